@@ -1,0 +1,364 @@
+"""The main job: characterise the block (hand analysis, behavioural view; later the transistor view)
+against spec/ocfilter.yaml and write datasheet/ocfilter.md with its plots."""
+from __future__ import annotations
+
+import math
+import time
+from pathlib import Path
+
+import numpy as np
+
+from ocfilter import hand, params, parallel, spec
+from ocfilter.model import Block, characterise as ch, multisine_freqs
+
+REPO = Path(__file__).resolve().parents[2]
+OUT = REPO / "datasheet"
+
+AMPS_THD = (0.3, 1.0, 3.0, 10.0, 30.0, 100.0, 300.0)  # x I_X; 1x, 10x, 100x are the spec/seed points
+AMPS_SNR = tuple(np.round(np.geomspace(0.1, 300, 16), 4))  # x I_X
+SNR_SEEDS = (1, 2, 3, 4)
+IZ_AMP = 10.0  # x I_X: the seed's Figs. 9/10 tone is 10x the quiescent current
+IZ_POWER_REL = 0.1  # injected multisine rms / I_X
+
+
+def _cond():
+    c, figs = spec.load()
+    s = c["fc_setting"]
+    return c, figs, s["i_f_code"], s["i_z_code"], float(c["test_tone_hz"]), tuple(c["noise_band_hz"])
+
+
+# ----------------------------------------------------------------------------- hand column
+def hand_column(p: params.Params, n_unit: float) -> dict:
+    c, figs, code_f, code_z, f0, band = _cond()
+    vt = p.n_loop * hand.ut_v()
+    fc = [hand.cutoff_hz(p.i_f(k), p.c_int_f, p.n_loop) for k in p.i_f_codes]
+    lsb = 1000.0 / 6
+    idle = hand.idle_noise_rms(i_f=p.i_f(code_f), i_x=p.i_x_a, i_z=p.i_z(code_z), c=p.c_int_f, vt=vt,
+                               noise_excess=p.noise_excess, band=band)
+    # largest signal: the ideal translinear integrator has no distortion, so the hand bound is the
+    # weak-inversion edge of the loop devices, IC = Id/I_spec = 0.1 (Enz-Vittoz), a conservative proxy
+    i_max = WI_EDGE_IC * p.i_spec_a
+    dnl, inl = hand.dac_mismatch_3sigma(bits=p.i_f_bits, unit_w_um=p.unit_w_um, unit_l_um=p.unit_l_um,
+                                        avt_mv_um=AVT_NFET_MV_UM, n_ut_v=n_unit * hand.ut_v())
+    n_units = 2**p.i_f_bits + 2**p.i_z_bits + p.i_x_units + 1
+    return {
+        "fc_code0_hz": fc[0], "fc_code31_hz": fc[-1],
+        "fc_step": worst([(f / (lsb * (k + 1)) - 1) * 100 for k, f in enumerate(fc)]),
+        "dc_gain_db": 0.0,
+        "thd_pct": None,
+        "snr_max_db": hand.max_snr_db(p.c_int_f, vt),
+        "dr_idle_db": 20 * math.log10(i_max / math.sqrt(2) / idle),
+        "dac_dnl_lsb": dnl, "dac_inl_lsb": inl,
+        "i_supply_a": hand.supply_current_a(i_f=p.i_f(code_f), i_x=p.i_x_a, i_z=p.i_z(code_z),
+                                            i_unit=p.i_unit_a),
+        "area_mm2": hand.area_estimate_mm2(c=p.c_int_f, devices=[
+            (p.unit_w_um, p.unit_l_um, n_units), (p.nfet_w_um, p.nfet_l_um, N_LOOP_DEVICES),
+            (p.mirror_w_um, p.mirror_l_um, N_MIRROR_DEVICES)]),
+        "_idle_noise_a": idle,
+    }
+
+
+WI_EDGE_IC = 0.1
+# Pelgrom coefficient of sky130_fd_pr__nfet_01v8 (sw_mm_vth0 in libs.tech/combined models_global.spice)
+AVT_NFET_MV_UM = 3.356
+# Device inventory of the seed 000 Fig. 4 block until Release 2a draws it: splitter 4, dividers 2 x 4,
+# sinh/cosh loop 4 -> 16 loop nfets; pfet mirrors: splitter outputs 2, I_cosh copies 4, output/feedback 4,
+# bias 2 -> 12.
+N_LOOP_DEVICES = 16
+N_MIRROR_DEVICES = 12
+
+
+# ----------------------------------------------------------------------------- behavioural column
+def _task(args):
+    kind, p, kw = args
+    code_f, code_z = kw.get("code_f"), kw.get("code_z")
+    b = Block.from_params(p, i_f_code=code_f, i_z_code=code_z)
+    if kind == "fc":
+        return ch.fc_hz(b)
+    if kind == "dc":
+        return ch.dc_gain_db(b)
+    if kind == "thd":
+        return ch.thd_pct(b, np.array(kw["amps"]) * b.i_x, kw["f0"])
+    if kind == "snr":
+        return ch.snr_db(b, np.array(kw["amps"]) * b.i_x, kw["f0"], kw["band"], seed=kw["seed"])
+    if kind == "idle":
+        return ch.idle_noise_rms(b, kw["band"])
+    if kind == "amax":
+        return ch.max_input_for_thd(b, kw["f0"], kw["thd"], 0.3 * b.i_x, 1000 * b.i_x)
+    if kind == "iz":
+        return ch.iz_sweep([b], amp=kw["amp"] * b.i_x, f0=kw["f0"], source=kw["source"],
+                           power=(kw["rel"] * b.i_x) ** 2, band=kw["band"])[0]
+    if kind == "bode":
+        return ch.ac_response(b, b.fc_hz * np.geomspace(0.1, 10, 21))
+    raise ValueError(kind)
+
+
+def behavioural_column(p: params.Params) -> tuple[dict, dict]:
+    c, figs, code_f, code_z, f0, band = _cond()
+    fz = dict(code_f=code_f, code_z=code_z)
+    tasks = [("fc", p, dict(code_f=k, code_z=code_z)) for k in p.i_f_codes]
+    tasks += [("dc", p, dict(code_f=k, code_z=code_z)) for k in (0, code_f, 2**p.i_f_bits - 1)]
+    tasks += [("thd", p, dict(fz, amps=AMPS_THD, f0=f0))]
+    tasks += [("idle", p, dict(fz, band=band)), ("amax", p, dict(fz, f0=f0, thd=figs["thd_pct"].maximum))]
+    tasks += [("iz", p, dict(code_f=code_f, code_z=z, amp=IZ_AMP, f0=f0, source=s, rel=IZ_POWER_REL, band=band))
+              for s in ("e2", "e3") for z in p.i_z_codes]
+    tasks += [("snr", p, dict(code_f=code_f, code_z=z, amps=(IZ_AMP,), f0=f0, band=band, seed=1))
+              for z in p.i_z_codes]
+    tasks += [("bode", p, dict(code_f=k, code_z=code_z)) for k in (0, code_f, 2**p.i_f_bits - 1)]
+    tasks += [("snr", p, dict(fz, amps=AMPS_SNR, f0=f0, band=band, seed=s)) for s in SNR_SEEDS]
+    res = parallel.pmap(_task, tasks, "behavioural")
+    it = iter(res)
+    fc = [next(it) for _ in p.i_f_codes]
+    dc = [next(it) for _ in range(3)]
+    thd = next(it)
+    idle, amax = next(it), next(it)
+    nz = len(p.i_z_codes)
+    iz_e2 = np.array([next(it) for _ in range(nz)])
+    iz_e3 = np.array([next(it) for _ in range(nz)])
+    iz_snr = np.array([next(it)[0] for _ in range(nz)])
+    bode = [next(it) for _ in range(3)]
+    snr = np.mean([next(it) for _ in SNR_SEEDS], axis=0)
+    # max SNR over the inputs whose THD meets its limit (spec snr_max_db), incl. the largest one
+    snr_amax = float(np.mean(parallel.pmap(_task, [("snr", p, dict(fz, amps=(amax / p.i_x_a,), f0=f0, band=band,
+                                                                  seed=s)) for s in SNR_SEEDS], "snr@amax")))
+    usable = np.array(AMPS_SNR) * p.i_x_a <= amax
+    snr_max = max(snr_amax, float(np.max(snr[usable])))
+    lsb = 1000.0 / 6
+    col = {
+        "fc_code0_hz": fc[0], "fc_code31_hz": fc[-1],
+        "fc_step": worst([(f / (lsb * (k + 1)) - 1) * 100 for k, f in enumerate(fc)]),
+        "dc_gain_db": worst(dc),
+        "thd_pct": float(thd[AMPS_THD.index(1.0)]),
+        "snr_max_db": snr_max,
+        "dr_idle_db": 20 * math.log10(amax / math.sqrt(2) / idle),
+        "dac_dnl_lsb": None, "dac_inl_lsb": None, "i_supply_a": None, "area_mm2": None,
+    }
+    curves = dict(fc=fc, thd=thd, snr=snr, idle=idle, amax=amax, iz_e2=iz_e2, iz_e3=iz_e3, iz_snr=iz_snr,
+                  bode=bode, snr_amax=snr_amax)
+    return col, curves
+
+
+def worst(values):
+    """The signed value with the largest magnitude."""
+    return max(values, key=abs)
+
+
+# ----------------------------------------------------------------------------- plots
+def plots(p: params.Params, curves: dict, out: Path) -> dict:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    c, figs, code_f, code_z, f0, band = _cond()
+    files = {}
+
+    def save(fig, name):
+        fig.tight_layout()
+        fig.savefig(out / name, dpi=80)
+        plt.close(fig)
+        files[name.split(".")[0]] = name
+
+    # Bode
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+    for (f, h), k in zip(curves["bode"], (0, code_f, 2**p.i_f_bits - 1)):
+        fh = hand.cutoff_hz(p.i_f(k), p.c_int_f, p.n_loop)
+        ff = np.geomspace(f[0], f[-1], 200)
+        l, = a1.semilogx(f, 20 * np.log10(np.abs(h)), "o", ms=4, label=f"code {k} behavioural")
+        a1.semilogx(ff, -10 * np.log10(1 + (ff / fh) ** 2), "-", color=l.get_color(), lw=1, label=f"code {k} hand")
+        a2.semilogx(f, np.degrees(np.angle(h)), "o", ms=4, color=l.get_color())
+        a2.semilogx(ff, -np.degrees(np.arctan(ff / fh)), "-", color=l.get_color(), lw=1)
+    a1.set_ylabel("|H| (dB)"); a1.grid(True, which="both", alpha=.3); a1.legend(fontsize=7)
+    a2.set_ylabel("phase (deg)"); a2.set_xlabel("frequency (Hz)"); a2.grid(True, which="both", alpha=.3)
+    a1.set_title("Bode: I_out/I_in, I_F codes 0, 5, 31")
+    save(fig, "bode.png")
+
+    # fc vs code
+    fig, ax = plt.subplots(figsize=(6.4, 3.6))
+    codes = np.arange(2**p.i_f_bits)
+    lsb = 1000.0 / 6
+    ax.semilogy(codes, curves["fc"], "o", ms=4, label="behavioural (-3 dB)")
+    ax.semilogy(codes, [hand.cutoff_hz(p.i_f(k), p.c_int_f, p.n_loop) for k in codes], "-", label="hand law")
+    ax.fill_between(codes, lsb * (codes + 1) * 0.85, lsb * (codes + 1) * 1.15, alpha=.15, label="spec +-15 %")
+    ax.set_xlabel("I_F code"); ax.set_ylabel("fc (Hz)"); ax.grid(True, which="both", alpha=.3); ax.legend(fontsize=8)
+    save(fig, "fc_vs_code.png")
+
+    # THD vs amplitude
+    fig, ax = plt.subplots(figsize=(6.4, 3.6))
+    ax.loglog(AMPS_THD, curves["thd"], "o-", label=f"behavioural, {f0:g} Hz, fc code {code_f}")
+    ax.loglog([1, 10, 100], [0.12, 2.0, 10.0], "s", mfc="none", label="seed 000 Figs. 6-8 (bipolar, integrator)")
+    ax.axhline(figs["thd_pct"].maximum, color="r", ls="--", lw=1, label="spec limit at 1x I_X")
+    ax.set_xlabel("input peak / I_X"); ax.set_ylabel("THD (%)"); ax.grid(True, which="both", alpha=.3)
+    ax.legend(fontsize=7)
+    save(fig, "thd_vs_amplitude.png")
+
+    # SNR vs input
+    fig, ax = plt.subplots(figsize=(6.4, 3.6))
+    a = np.array(AMPS_SNR)
+    ax.semilogx(a, curves["snr"], "o-", label=f"behavioural (mean of {len(SNR_SEEDS)} seeds)")
+    lim = hand.max_snr_db(p.c_int_f, p.n_loop * hand.ut_v())
+    ax.axhline(lim, color="k", ls=":", label=f"seed 001 eq. (4): C n U_T/q = {lim:.1f} dB")
+    ax.axhline(figs["snr_max_db"].minimum, color="r", ls="--", lw=1, label="spec minimum")
+    ax.semilogx(a[:4], curves["snr"][0] + 20 * np.log10(a[:4] / a[0]), "k-", lw=.8, label="20 dB/decade")
+    ax.axvline(curves["amax"] / p.i_x_a, color="g", ls="-.", lw=1, label=f"THD = {figs['thd_pct'].maximum:g} %")
+    ax.set_xlabel("input peak / I_X"); ax.set_ylabel(f"SNR (dB), {band[0]:g} Hz-{band[1] / 1e3:g} kHz")
+    ax.grid(True, which="both", alpha=.3); ax.legend(fontsize=7)
+    save(fig, "snr_vs_input.png")
+
+    # I_Z trade-off
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 5.4), sharex=True)
+    iz = np.array([p.i_z(z) for z in p.i_z_codes])
+    h2, h3 = hand_iz_curves(p, iz)
+    a1.loglog(iz * 1e9, curves["iz_e2"] * 1e12, "o", label="behavioural, multisine at e2")
+    a1.loglog(iz * 1e9, curves["iz_e3"] * 1e12, "s", label="behavioural, multisine at e3")
+    a1.loglog(iz * 1e9, h2 * 1e12, "-", color="C0", label="hand eq. (35)")
+    a1.loglog(iz * 1e9, h3 * 1e12, "-", color="C1", label="hand eq. (35)")
+    a1.set_ylabel("output noise (pA rms)"); a1.grid(True, which="both", alpha=.3); a1.legend(fontsize=7)
+    a1.set_title(f"I_Z trade-off, tone {IZ_AMP:g} x I_X at {f0:g} Hz (seed 000 Figs. 9, 10)")
+    a2.semilogx(iz * 1e9, curves["iz_snr"], "o-", label="behavioural SNR, device noise")
+    a2.axvline(p.i_z() * 1e9, color="k", ls=":", label=f"chosen I_Z (code {p.i_z_code})")
+    a2.set_xlabel("I_Z (nA)"); a2.set_ylabel("SNR (dB)"); a2.grid(True, which="both", alpha=.3)
+    a2.legend(fontsize=7)
+    save(fig, "iz_tradeoff.png")
+    return files
+
+
+def hand_iz_curves(p: params.Params, iz):
+    """Hand prediction of the Figs. 9/10 experiment: each of the 12 multisine tones (power P/12) is
+    referred to the integrator input with eq. (35)'s gamma/delta (iz_tradeoff) and low-pass filtered."""
+    c, figs, code_f, code_z, f0, band = _cond()
+    i_f = p.i_f(code_f)
+    vt = p.n_loop * hand.ut_v()
+    fc = hand.cutoff_hz(i_f, p.c_int_f, p.n_loop)
+    amp_out = IZ_AMP * p.i_x_a / math.hypot(1, f0 / fc)
+    tones = multisine_freqs()
+    h2 = np.zeros(len(iz)); h3 = np.zeros(len(iz))
+    power = (IZ_POWER_REL * p.i_x_a) ** 2 / tones.size
+    for ft in tones:
+        g = 1 / (1 + (ft / fc) ** 2)
+        a, b = hand.iz_tradeoff(iz, a=amp_out, f0_hz=f0, c=p.c_int_f, vt=vt, i_f=i_f,
+                                s_i2=power, s_i3=power)
+        h2 += a * g; h3 += b * g
+    return np.sqrt(h2), np.sqrt(h3)
+
+
+# ----------------------------------------------------------------------------- the document
+def _fmt(v, unit):
+    if v is None:
+        return "—"
+    if unit == "A":
+        return f"{v * 1e9:.1f} nA"
+    if unit == "mm^2":
+        return f"{v:.4f} mm²"
+    if abs(v) >= 1000:
+        return f"{v:,.0f} {unit}"
+    return f"{v:.3g} {unit}"
+
+
+def _margin(fig, v):
+    if v is None:
+        return None
+    return fig.margin(v)
+
+
+def _rel_margin(fig, v):
+    m = _margin(fig, v)
+    if m is None:
+        return math.inf
+    ref = max(abs(x) for x in (fig.minimum, fig.maximum) if x is not None) or 1.0
+    return m / ref
+
+
+def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit: float):
+    c, figs, code_f, code_z, f0, band = _cond()
+    order = sorted(figs, key=lambda k: min(_rel_margin(figs[k], beh_col[k]), _rel_margin(figs[k], hand_col[k])))
+    lines = [
+        "# ocfilter — datasheet",
+        "",
+        "Class-AB dynamic-translinear (log-domain) first-order low-pass, current in / current out, SKY130, 1.2 V.",
+        "Generated by `make datasheet` (`python -m ocfilter.datasheet`) from the committed code; do not edit by hand.",
+        "",
+        f"Setting: I_F code {code_f} (fc ≈ 1 kHz), I_Z code {code_z} (I_Z = {p.i_z(code_z) * 1e9:.2f} nA), "
+        f"I_X = {p.i_x_a * 1e9:.2f} nA, C = {p.c_int_f * 1e12:.1f} pF, test tone {f0:g} Hz, "
+        f"noise band {band[0]:g} Hz–{band[1] / 1e3:g} kHz. Loop n = {p.n_loop:.3f} at I_Z "
+        f"(EKV n_wi = {p.n_wi}, I_spec = {p.i_spec_a * 1e9:.0f} nA).",
+        "",
+        "## Figures against the fixed specification (worst relative margin first)",
+        "",
+        "Margin = distance to the nearest limit (negative = missed). The transistor-view columns (TT, worst "
+        "corner, Monte Carlo) arrive with Release 2a/2b; until then no figure here is a signed-off measurement "
+        "of the circuit.",
+        "",
+        "| Figure | Limit | Hand | Behavioural | Margin (behavioural) | Transistor TT | Worst corner |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for k in order:
+        fig = figs[k]
+        m = _margin(fig, beh_col[k])
+        mtxt = "—" if m is None else (("**MISSED** " if m < 0 else "") + _fmt(m, fig.unit))
+        lines.append(f"| `{k}` | {fig.limit_text()} | {_fmt(hand_col[k], fig.unit)} | {_fmt(beh_col[k], fig.unit)} "
+                     f"| {mtxt} | pending (2a) | pending (2a) |")
+    lines += [
+        "",
+        "Notes on the columns:",
+        "- Hand: `ocfilter.hand` — cutoff law I_F/(2π n U_T C); max SNR seed 001 eq. (4) with n from the "
+        "nfet_wi bench; DR from the hand idle noise and the largest output peak that keeps the loop "
+        f"devices in weak inversion (IC ≤ {WI_EDGE_IC}, a conservative proxy: the ideal translinear integrator "
+        "has no distortion, so the THD hand cell is empty); DAC 3σ mismatch from the Pelgrom coefficient of nfet_01v8 "
+        f"({AVT_NFET_MV_UM} mV·µm) with n = {n_unit:.3f} of the unit cell from the nfet_wi bench; supply current "
+        "by branch count; area = MIM plate × {0} + each device's gate grown by a {1} µm halo × {2} for "
+        "routing (until Release 3 measures the layout).".format(hand.AREA_OVERHEAD_MIM, hand.AREA_HALO_UM,
+                                                                hand.AREA_ROUTING),
+        "- Behavioural: `ocfilter.model`, time-domain with EKV loop devices and device shot noise "
+        "(noise_excess from the .noise bench). It has no DAC, no supply and no layout, so those cells are "
+        "empty: the DAC and supply figures are transistor-view measurements (Release 2a/2b).",
+        f"- THD reaches {figs['thd_pct'].maximum:g} % at {curves['amax'] / p.i_x_a:.1f} × I_X, the largest usable "
+        f"signal (the DR's numerator and the end of the max-SNR search; SNR there {curves['snr_amax']:.1f} dB); idle "
+        f"noise {curves['idle'] * 1e12:.2f} pA rms (hand {hand_col['_idle_noise_a'] * 1e12:.2f} pA rms).",
+        "",
+        "## THD at the seed's three levels (behavioural)",
+        "",
+        "| input peak | " + " | ".join(f"{a:g} × I_X" for a in AMPS_THD) + " |",
+        "|---|" + "---|" * len(AMPS_THD),
+        "| THD (%) | " + " | ".join(f"{t:.3g}" for t in curves["thd"]) + " |",
+        "",
+        "## Plots",
+        "",
+    ]
+    captions = {"bode": "Bode plot, behavioural (points) against the hand first-order law (lines)",
+                "fc_vs_code": "fc versus I_F code: behavioural -3 dB points, hand law, and the ±15 % spec band",
+                "thd_vs_amplitude": "THD versus input amplitude",
+                "snr_vs_input": "SNR versus input with the signal present (seed 001 Fig. 7)",
+                "iz_tradeoff": "I_Z trade-off: e2 noise falls and e3 noise rises as I_Z falls (seed 000 Figs. 9, 10)"}
+    for key, name in files.items():
+        lines += [f"### {captions[key]}", "", f"![{key}]({name})", ""]
+    lines += [f"_Characterisation wall time: {seconds:.0f} s on {parallel.cores()} cores._", ""]
+    (out / "ocfilter.md").write_text("\n".join(lines))
+
+
+def main(argv=None):
+    import argparse
+
+    ap = argparse.ArgumentParser(description="Characterise ocfilter and write its datasheet.")
+    ap.add_argument("--out", type=Path, default=OUT, help="folder for ocfilter.md and the plots")
+    args = ap.parse_args(argv)
+    t0 = time.time()
+    p = params.load()
+    from ocfilter.benches import nfet_wi
+    vgs, i_d = nfet_wi.run(device="unit", p=p)
+    n_unit = nfet_wi.slope_factor(vgs, i_d, p.i_unit_a)
+    hand_col = hand_column(p, n_unit)
+    beh_col, curves = behavioural_column(p)
+    tmp = args.out.with_name(args.out.name + ".tmp")
+    tmp.mkdir(parents=True, exist_ok=True)
+    files = plots(p, curves, tmp)
+    write(p, hand_col, beh_col, curves, files, tmp, time.time() - t0, n_unit)
+    # only now replace the committed datasheet: nothing is half-written
+    args.out.mkdir(parents=True, exist_ok=True)
+    for f in tmp.iterdir():
+        f.replace(args.out / f.name)
+    tmp.rmdir()
+    print(f"datasheet written to {args.out / 'ocfilter.md'} in {time.time() - t0:.0f} s")
+
+
+if __name__ == "__main__":
+    main()

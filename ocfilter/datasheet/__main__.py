@@ -1,0 +1,3 @@
+from ocfilter.datasheet import main
+
+main()

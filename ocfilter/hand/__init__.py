@@ -1,0 +1,234 @@
+"""Hand analysis of the companding (dynamic-translinear) integrator.
+
+Seed 000 = Serdijn et al., "Design of high dynamic range fully integratable translinear filters".
+Seed 001 = the brief on dynamic range and maximal SNR of translinear filters.
+
+Names follow seed 000 Fig. 2: e1 at the integrator input, e2 at the multiplier/divider output
+(dv/dt), e3 at the derivative block dF/dv, e4 at the output; G1, G2 are eq. (10), (11).
+"""
+from __future__ import annotations
+
+import math
+
+import numpy as np
+from scipy import integrate, optimize
+
+Q_E = 1.602176634e-19  # C
+K_B = 1.380649e-23  # J/K
+
+TRANSCONDUCTORS = ("exp", "sinh", "quad", "lin")
+
+
+def ut_v(temp_c: float = 27.0) -> float:
+    """Thermal voltage kT/q at temp_c."""
+    return K_B * (temp_c + 273.15) / Q_E
+
+
+# ----------------------------------------------------------------------------- cutoff law
+def cutoff_hz(i_f: float, c: float, n: float, ut: float | None = None, temp_c: float = 27.0) -> float:
+    """fc = I_F / (2*pi*n*U_T*C): the unity-feedback integrator of seed 000 Fig. 4,
+    tau = V_T*C/I_F with V_T -> n*U_T for a weak-inversion MOS loop (the capacitor drives gates)."""
+    ut = ut_v(temp_c) if ut is None else ut
+    return i_f / (2 * math.pi * n * ut * c)
+
+
+def i_f_for_cutoff(fc_hz: float, c: float, n: float, ut: float | None = None, temp_c: float = 27.0) -> float:
+    """Inverse of cutoff_hz: the I_F that puts the -3 dB point at fc_hz."""
+    ut = ut_v(temp_c) if ut is None else ut
+    return 2 * math.pi * fc_hz * n * ut * c
+
+
+# ----------------------------------------------------------------------------- max SNR
+def max_snr_db(c: float, vt: float) -> float:
+    """Maximal SNR of a class-AB translinear filter, seed 001 eq. (4): SNR_max = C*V_T/q.
+    (10 pF, 26 mV -> 62.1 dB.) For MOS in weak inversion use vt = n*U_T."""
+    return 10 * math.log10(c * vt / Q_E)
+
+
+def c_min_for_snr(snr_db: float, vt: float) -> float:
+    """Smallest integrating capacitance whose eq. (4) limit reaches snr_db."""
+    return Q_E * 10 ** (snr_db / 10) / vt
+
+
+# ----------------------------------------------------------------------------- Table 1
+def noise_factors(transconductor: str, *, A: float, i_ref: float, alpha: float | None = None):
+    """Noise-multiplication factors (gamma, delta) of seed 000 Table 1 for a sinusoidal integrator
+    output y = A*sin(w0 t) (class AB) or A*(alpha + sin(w0 t)) (class A), written as in the table,
+    i.e. without the 1/V_ref^2 and V_ref^2*w0^2 factors of eq. (32), (36), (40), (43).
+    alpha is used by "exp" and "quad" (alpha > 1) and ignored by "sinh" and "lin"."""
+    if transconductor not in TRANSCONDUCTORS:
+        raise ValueError(f"unknown transconductor {transconductor!r}; expected one of {TRANSCONDUCTORS}")
+    if A <= 0 or i_ref <= 0:
+        raise ValueError("A and i_ref must be positive")
+    if transconductor in ("exp", "quad") and (alpha is None or alpha <= 1):
+        raise ValueError(f"{transconductor}: class-A operation needs alpha > 1, got {alpha!r}")
+    if transconductor == "exp":  # eq. (31)
+        r = math.sqrt(alpha**2 - 1)
+        return A**2 * (2 * alpha**2 + 1) / 2, (alpha - r) / r
+    if transconductor == "sinh":  # eq. (35)
+        return (A**2 + 8 * i_ref**2) / 2, (math.sqrt(A**2 + 4 * i_ref**2) - 2 * i_ref) / (2 * i_ref)
+    if transconductor == "quad":  # eq. (39)
+        r = math.sqrt(alpha**2 - 1)
+        return 4 * A * alpha * i_ref, A * (alpha - r) / (4 * i_ref)
+    return 16 * i_ref**2, A**2 / (32 * i_ref**2)  # "lin", eq. (42)
+
+
+def g1(transconductor: str, y, *, i_ref: float, v_ref: float):
+    """G1 = dF/dv evaluated at v = F^-1(y), eq. (10), for the four transconductors of eq. (28)-(41)."""
+    y = np.asarray(y, dtype=float)
+    if transconductor == "exp":
+        return y / v_ref
+    if transconductor == "sinh":
+        return np.sqrt(y**2 + 4 * i_ref**2) / v_ref
+    if transconductor == "quad":
+        return 2 * np.sqrt(i_ref * y) / v_ref
+    if transconductor == "lin":
+        return np.full_like(y, 4 * i_ref / v_ref)
+    raise ValueError(f"unknown transconductor {transconductor!r}; expected one of {TRANSCONDUCTORS}")
+
+
+def noise_factors_quadrature(transconductor: str, *, A: float, i_ref: float, alpha: float | None = None,
+                             v_ref: float = 1.0, w0: float = 1.0):
+    """(gamma, delta) by direct numerical integration of eq. (30) over one period: the check on Table 1."""
+    offset = alpha if transconductor in ("exp", "quad") else 0.0
+
+    def y(t):
+        return A * (offset + np.sin(w0 * t))
+
+    def x(t):
+        return A * w0 * np.cos(w0 * t)
+
+    period = 2 * math.pi / w0
+    kw = dict(limit=400, epsabs=0.0, epsrel=1e-11)
+    e_g1sq = integrate.quad(lambda t: g1(transconductor, y(t), i_ref=i_ref, v_ref=v_ref) ** 2,
+                            -period / 2, period / 2, **kw)[0] / period
+    e_g2sq = integrate.quad(lambda t: (x(t) / g1(transconductor, y(t), i_ref=i_ref, v_ref=v_ref)) ** 2,
+                            -period / 2, period / 2, **kw)[0] / period
+    return e_g1sq * v_ref**2, e_g2sq / (v_ref**2 * w0**2)
+
+
+# ----------------------------------------------------------------------------- eq. (20)-(25)
+def output_noise_psd(omega, *, s_e1, s_e2, s_e3, s_e4, e_g1sq, e_g2sq):
+    """Integrator output noise PSD, eq. (20): sources e1..e4 (white), E_x[G1^2], E_x[G2^2]."""
+    omega = np.asarray(omega, dtype=float)
+    return (s_e1 + s_e2 * e_g1sq + s_e3 * e_g2sq) / omega**2 + s_e4
+
+
+def output_noise_power(w1, w2, **kw):
+    """Average output noise power in [w1, w2], eq. (22)/(24) for stationary white sources."""
+    return integrate.quad(lambda w: output_noise_psd(w, **kw), w1, w2, limit=200)[0] / (2 * math.pi)
+
+
+def signal_power(w1, w2, s_x):
+    """Output signal power, eq. (21), for an input PSD function s_x(omega)."""
+    return integrate.quad(lambda w: s_x(w) / w**2, w1, w2, limit=200)[0] / (2 * math.pi)
+
+
+# ----------------------------------------------------------------------------- I_Z trade-off
+def iz_tradeoff(i_z, *, a: float, f0_hz: float, c: float, vt: float, i_f: float,
+                s_i2: float, s_i3: float):
+    """Input-referred noise PSD (A^2/Hz) of the sinh integrator (seed 000 Fig. 4) from e2 and e3,
+    for an output sinusoid of amplitude a at f0_hz, versus I_Z (= I_ref of the sinh transconductor).
+
+    e2 is a current s_i2 (A^2/Hz) into the capacitor, so S_e2 = s_i2/C^2; e3 a current s_i3 in
+    I_cosh = V_T*dF/dv, so S_e3 = s_i3/V_T^2 (eq. (34)). With eq. (36) the dy/dt noise is
+    S_e2*gamma/V_T^2 + S_e3*V_T^2*w0^2*delta; referred to the integrator input current
+    (dy/dt = I_F*i_in/(C*V_T)) it is multiplied by (C*V_T/I_F)^2.
+    Returns (p_e2, p_e3) arrays: e2 falls as I_Z falls, e3 rises (seed 000 Figs. 9, 10)."""
+    i_z = np.atleast_1d(np.asarray(i_z, dtype=float))
+    w0 = 2 * math.pi * f0_hz
+    gam = np.array([noise_factors("sinh", A=a, i_ref=i)[0] for i in i_z])
+    dlt = np.array([noise_factors("sinh", A=a, i_ref=i)[1] for i in i_z])
+    p_e2 = s_i2 / (c * vt) ** 2 * gam * (c * vt / i_f) ** 2
+    p_e3 = s_i3 / vt**2 * vt**2 * w0**2 * dlt * (c * vt / i_f) ** 2
+    return p_e2, p_e3
+
+
+def optimum_i_z(*, a: float, f0_hz: float, c: float, vt: float, i_f: float, s_i2: float, s_i3: float,
+                i_z_min: float = 1e-12, i_z_max: float = 1e-5) -> float:
+    """The I_Z that minimises e2 + e3 noise (seed 000 eq. (27)) for the given input."""
+    def total(log_iz):
+        p2, p3 = iz_tradeoff(math.exp(log_iz), a=a, f0_hz=f0_hz, c=c, vt=vt, i_f=i_f, s_i2=s_i2, s_i3=s_i3)
+        return math.log(p2[0] + p3[0])
+
+    res = optimize.minimize_scalar(total, bounds=(math.log(i_z_min), math.log(i_z_max)), method="bounded",
+                                   options=dict(xatol=1e-6))
+    return math.exp(res.x)
+
+
+# ----------------------------------------------------------------------------- block-level estimates
+def idle_noise_rms(*, i_f: float, i_x: float, i_z: float, c: float, vt: float, noise_excess: float,
+                   band=(20.0, 20e3)) -> float:
+    """Output noise (A rms) with no signal, from the same device sources as the behavioural model
+    at the quiescent point (i_a = i_b = I_X, I2 = I3 = I_Z, e3 has no effect since x = 0, eq. (11)):
+    e1 (4 splitter-mirror devices) and e2 (two dividers, i_m = I_F*I_X/(2 I_Z)) are low-pass
+    filtered by the loop (noise bandwidth pi/2*fc), e4 (output mirrors, 2*q*2*I_cosh) is white."""
+    q2k = 2 * Q_E * noise_excess
+    i_cosh = 2 * i_z
+    i_m = i_f * i_x / i_cosh
+    s_e1 = q2k * 4 * i_x
+    s_e2_in = 2 * (q2k * i_m**2 * (1 / i_f + 1 / i_x + 1 / i_cosh) + q2k * i_m) * (i_cosh / i_f) ** 2
+    fc = i_f / (2 * math.pi * vt * c)
+    lp = fc * (math.atan(band[1] / fc) - math.atan(band[0] / fc))  # integral of 1/(1+(f/fc)^2)
+    s_e4 = q2k * 2 * i_cosh
+    return math.sqrt((s_e1 + s_e2_in) * lp + s_e4 * (band[1] - band[0]))
+
+
+def ekv_gain_error(i_out, *, i_z: float, i_spec: float) -> float:
+    """Relative integrator-gain error I_cosh/(V_T dF/dv) - 1 of the EKV sinh/cosh loop at output current
+    i_out (the moderate-inversion mechanism the behavioural model carries)."""
+    x0 = 2 * math.log(math.expm1(math.sqrt(i_z / i_spec)))
+    v = optimize.brentq(lambda u: _ekv(u, x0, i_spec) - _ekv(-u, x0, i_spec) - i_out, -60, 60)
+    dfdv = _ekv_d(v, x0, i_spec) + _ekv_d(-v, x0, i_spec)
+    return (_ekv(v, x0, i_spec) + _ekv(-v, x0, i_spec)) / dfdv - 1
+
+
+def _ekv(u, x0, i_spec):
+    return i_spec * math.log1p(math.exp((u + x0) / 2)) ** 2
+
+
+def _ekv_d(u, x0, i_spec):  # d/du of _ekv(u) + contribution sign handled by caller
+    z = (u + x0) / 2
+    return i_spec * math.log1p(math.exp(z)) / (1 + math.exp(-z))
+
+
+def dac_mismatch_3sigma(*, bits: int, unit_w_um: float, unit_l_um: float, avt_mv_um: float, n_ut_v: float):
+    """3-sigma DNL (worst, the MSB step: 2^bits - 1 cells change) and end-point INL (mid-scale) in LSB of
+    an offset-binary unit-cell current DAC in weak inversion: sigma_u = A_VT/sqrt(WL)/(n*U_T)."""
+    sigma_u = avt_mv_um * 1e-3 / math.sqrt(unit_w_um * unit_l_um) / n_ut_v
+    dnl = 3 * sigma_u * math.sqrt(2**bits - 1)
+    inl = 3 * sigma_u * math.sqrt(2**bits) / 2
+    return dnl, inl
+
+
+def supply_current_a(*, i_f: float, i_x: float, i_z: float, i_unit: float) -> float:
+    """Quiescent supply current of the seed 000 Fig. 4 block in unity feedback, branch by branch:
+    splitter 2 I_X bias + 2 outputs (i_a = i_b = I_X); each divider I_F, i_a copy, I_cosh copy,
+    output i_m = I_F*I_X/I_cosh (2 halves); sinh/cosh loop 2 I_Z + I2 + I3; output and feedback
+    copies 2 x 2 I_Z; DAC reference branch 1 unit (+ I_REF itself)."""
+    i_cosh = 2 * i_z
+    i_m = i_f * i_x / i_cosh
+    splitter = 4 * i_x
+    dividers = 2 * (i_f + i_x + i_cosh + i_m)
+    loop = 2 * i_z + i_cosh
+    copies = 2 * 2 * i_cosh
+    return splitter + dividers + loop + copies + 2 * i_unit
+
+
+# Area model until Release 3 measures the layout: each device occupies its gate area grown by a halo
+# (diffusion ends, contacts, guard-ring spacing) on every side, times a routing factor; the MIM plate
+# grows by its capm.2a spacing / met3 enclosure (~15 % on 30 um cells).
+AREA_HALO_UM = 1.5
+AREA_ROUTING = 1.5
+AREA_OVERHEAD_MIM = 1.15
+MIM_F_PER_UM2 = 2.0e-15
+
+
+def device_area_um2(w_um: float, l_um: float) -> float:
+    return (w_um + 2 * AREA_HALO_UM) * (l_um + 2 * AREA_HALO_UM) * AREA_ROUTING
+
+
+def area_estimate_mm2(*, c: float, devices) -> float:
+    """MIM plate area plus devices [(w_um, l_um, count), ...] with the halo and routing model above."""
+    mim = c / MIM_F_PER_UM2 * AREA_OVERHEAD_MIM
+    return (mim + sum(device_area_um2(w, l) * n for w, l, n in devices)) * 1e-6

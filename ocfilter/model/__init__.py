@@ -1,0 +1,180 @@
+"""Behavioural (system-level) time-domain model of the whole block, in numpy, no transistor simulator.
+
+Circuit (seed 000 Fig. 4 in unity feedback):
+  i_in = i_x - I_sinh                     (unity feedback)
+  i_a, i_b = (+-i_in + sqrt(i_in^2 + 4 I_X^2))/2   geometric-mean class-AB splitter (i_a*i_b = I_X^2)
+  i_ma = I_F*i_a/I_cosh, i_mb = I_F*i_b/I_cosh       two class-A multiplier/dividers
+  C dv/dt = i_ma - i_mb                   the two halves meet in one capacitor
+  I2 = f(+v), I3 = f(-v)                  sinh/cosh loop Q1..Q4 biased by I_Z
+  I_sinh = I2 - I3 = F(v),  I_cosh = I2 + I3 = V_T dF/dv   (eq. (33), (34))
+so dI_sinh/dt = I_F*i_in/(C*V_T): a linear integrator, fc = I_F/(2 pi n U_T C).
+
+Second-order effect modelled: f is the EKV interpolation of the loop nfet, so at currents near its
+specific current I_spec the measured I_cosh no longer equals V_T*dF/dv (moderate inversion): the
+integrator gain becomes signal dependent -> distortion at large inputs.
+
+Noise: the four sources of seed 000 Fig. 2, each white with the PSD of the shot noise
+(2*q*Id*noise_excess) of the devices that make it, evaluated from the instantaneous currents
+(so they are non-stationary, as eq. (15)-(17) allow), or replaced by an injected signal:
+  e1: splitter output mirrors            -> added to i_in
+  e2: multiplier/divider loops           -> added to the capacitor current
+  e3: sinh/cosh loop and its copies      -> added to I_cosh seen by the dividers
+  e4: output mirrors                     -> added to the output copy of I_sinh only
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from ocfilter import hand
+from ocfilter.params import Params
+
+SOURCES = ("e1", "e2", "e3", "e4")
+
+
+@dataclass(frozen=True)
+class Block:
+    c: float
+    vt: float  # n*U_T
+    i_f: float
+    i_x: float
+    i_z: float
+    i_spec: float
+    noise_excess: float
+
+    @classmethod
+    def from_params(cls, p: Params, *, i_f_code: int = 0, i_z_code: int | None = None,
+                    temp_c: float = 27.0, i_f: float | None = None, **over) -> "Block":
+        b = cls(c=p.c_int_f, vt=p.n_wi * hand.ut_v(temp_c), i_f=p.i_f(i_f_code) if i_f is None else i_f,
+                i_x=p.i_x_a, i_z=p.i_z(i_z_code), i_spec=p.i_spec_a, noise_excess=p.noise_excess)
+        return b.with_(**over) if over else b
+
+    def with_(self, **kw) -> "Block":
+        d = self.__dict__.copy()
+        d.update(kw)
+        return Block(**d)
+
+    @property
+    def tau(self) -> float:
+        return self.c * self.vt / self.i_f
+
+    @property
+    def fc_hz(self) -> float:
+        return 1.0 / (2 * math.pi * self.tau)
+
+    # ---- sinh/cosh loop with EKV devices; x0 puts f(0) at I_Z
+    def _loop(self, v):
+        x0 = 2 * math.log(math.expm1(math.sqrt(self.i_z / self.i_spec)))
+        a2 = np.logaddexp(0.0, (v / self.vt + x0) / 2)
+        a3 = np.logaddexp(0.0, (-v / self.vt + x0) / 2)
+        return self.i_spec * a2 * a2, self.i_spec * a3 * a3
+
+    def quiescent_snr_limit_db(self) -> float:
+        return hand.max_snr_db(self.c, self.vt)
+
+
+def _injected(spec, n_steps, m, dt, rng):
+    """Noise source spec: None | 'white' | array (n_steps,) or (m, n_steps) injected current."""
+    if spec is None or isinstance(spec, str):
+        return None
+    arr = np.asarray(spec, dtype=float)
+    if arr.ndim == 1:
+        arr = np.broadcast_to(arr, (m, arr.size))
+    if arr.shape[1] < n_steps:
+        raise ValueError(f"injected noise has {arr.shape[1]} samples, the run needs {n_steps}")
+    return arr
+
+
+def simulate(block: Block, i_x, dt: float, *, noise: dict | None = None, seed: int = 1,
+             v0=None):
+    """Integrate the block for input current i_x (array (n,) or (m, n), A, sampled at dt).
+
+    noise: {"e1": "white" | array, ...}; "white" draws device shot noise from the instantaneous
+    currents, an array injects that current at the source's node (seed 000 Figs. 9, 10).
+    Returns dict with time, out (output current incl. e4), i_sinh, v, i_a, i_b, i_cosh.
+    Fixed-step RK4 (deterministic part; tau is constant in the log domain, dt << tau)."""
+    i_x = np.atleast_2d(np.asarray(i_x, dtype=float))
+    m, n = i_x.shape
+    noise = noise or {}
+    unknown = set(noise) - set(SOURCES)
+    if unknown:
+        raise ValueError(f"unknown noise source(s) {sorted(unknown)}; the sources are {SOURCES}")
+    if dt > block.tau / 20:
+        raise ValueError(f"time step {dt:.3g} s is too coarse for tau = {block.tau:.3g} s (need <= tau/20)")
+    rng = np.random.default_rng(seed)
+    inj = {k: _injected(s, n, m, dt, rng) for k, s in noise.items()}
+    white = {k for k, s in noise.items() if isinstance(s, str)}
+    bad = {noise[k] for k in white} - {"white"}
+    if bad:
+        raise ValueError(f"noise spec must be 'white' or an array, got {sorted(bad)}")
+    q2k = 2 * hand.Q_E * block.noise_excess
+    sq = 1.0 / math.sqrt(2 * dt)  # white PSD S (A^2/Hz, single-sided) held over dt -> sigma = sqrt(S/(2 dt))
+    i_f, i_x_q, c, i_z = block.i_f, block.i_x, block.c, block.i_z
+
+    def rhs(v, ix, n1, n2, n3):
+        i2, i3 = block._loop(v)
+        i_in = ix - (i2 - i3) + n1
+        return (i_f * i_in / (i2 + i3 + n3) + n2) / c
+
+    v = np.zeros(m) if v0 is None else np.array(v0, dtype=float)
+    out = np.empty((m, n))
+    keep = {k: np.empty((m, n)) for k in ("v", "i_sinh", "i_a", "i_b", "i_cosh")}
+    zero = np.zeros(m)
+    for k in range(n):
+        i2, i3 = block._loop(v)
+        i_sinh, i_cosh = i2 - i3, i2 + i3
+        i_in = i_x[:, k] - i_sinh
+        root = np.sqrt(i_in * i_in + 4 * i_x_q * i_x_q)
+        i_a, i_b = (root + i_in) / 2, (root - i_in) / 2
+        nz = {}
+        for src in SOURCES:
+            if src in inj and inj[src] is not None:
+                nz[src] = inj[src][:, k]
+            elif src in white:
+                if src == "e1":
+                    s = q2k * 2 * (i_a + i_b)
+                elif src == "e2":
+                    s = zero.copy()
+                    for ih in (i_a, i_b):
+                        i_m = i_f * ih / i_cosh
+                        s += q2k * i_m * i_m * (1 / i_f + 1 / ih + 1 / i_cosh) + q2k * i_m
+                elif src == "e3":
+                    s = q2k * (i_cosh + (i2 * i2 + i3 * i3) / i_z)
+                else:
+                    s = q2k * 2 * i_cosh
+                nz[src] = np.sqrt(s) * sq * rng.standard_normal(m)
+            else:
+                nz[src] = zero
+        keep["v"][:, k], keep["i_sinh"][:, k], keep["i_cosh"][:, k] = v, i_sinh, i_cosh
+        keep["i_a"][:, k], keep["i_b"][:, k] = i_a, i_b
+        out[:, k] = i_sinh + nz["e4"]
+        ix0 = i_x[:, k]
+        ix1 = i_x[:, k + 1] if k + 1 < n else ix0
+        ixm = 0.5 * (ix0 + ix1)
+        args = (nz["e1"], nz["e2"], nz["e3"])
+        k1 = rhs(v, ix0, *args)
+        k2 = rhs(v + 0.5 * dt * k1, ixm, *args)
+        k3 = rhs(v + 0.5 * dt * k2, ixm, *args)
+        k4 = rhs(v + dt * k3, ix1, *args)
+        v = v + dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+    res = {"time": np.arange(n) * dt, "out": out}
+    res.update(keep)
+    return res
+
+
+def multisine_freqs(f_lo=100.0, f_hi=10e3, count=12):
+    """Tone frequencies of the seed's pseudo-random signal: `count` sines log-spaced over f_lo..f_hi."""
+    return np.geomspace(f_lo, f_hi, count)
+
+
+def multisine(t, *, power=1.0, seed=12, **band):
+    """The seed's pseudo-random noise signal (seed 000 Figs. 9, 10): the multisine_freqs tones with
+    random phases, scaled to mean power `power` (A^2)."""
+    rng = np.random.default_rng(seed)
+    f = multisine_freqs(**band)
+    count = f.size
+    ph = rng.uniform(0, 2 * math.pi, count)
+    s = np.sin(2 * math.pi * f[:, None] * t[None, :] + ph[:, None]).sum(axis=0)
+    return s * math.sqrt(power / (count / 2))

@@ -1,0 +1,30 @@
+"""Run independent evaluations across the available cores, with progress on stdout."""
+from __future__ import annotations
+
+import os
+import sys
+from concurrent.futures import ProcessPoolExecutor
+
+
+def cores() -> int:
+    env = os.environ.get("OCFILTER_JOBS")
+    return max(1, int(env)) if env else max(1, len(os.sched_getaffinity(0)))
+
+
+def pmap(fn, items, label: str):
+    """[fn(x) for x in items] in a process pool; prints 'label k/n' as results arrive.
+    An exception in any item propagates (no silent gaps)."""
+    items = list(items)
+    out = [None] * len(items)
+    if cores() == 1 or len(items) == 1:
+        for k, x in enumerate(items):
+            out[k] = fn(x)
+            print(f"[{label}] {k + 1}/{len(items)}", file=sys.stderr, flush=True)
+        return out
+    with ProcessPoolExecutor(max_workers=min(cores(), len(items))) as ex:
+        futs = {ex.submit(fn, x): k for k, x in enumerate(items)}
+        from concurrent.futures import as_completed
+        for n, fut in enumerate(as_completed(futs), 1):
+            out[futs[fut]] = fut.result()
+            print(f"[{label}] {n}/{len(items)}", file=sys.stderr, flush=True)
+    return out

@@ -1,0 +1,147 @@
+"""The design's parameter file (ocfilter/params.toml): load, validate, and the DAC code laws.
+
+Everything that needs a size or a bias current reads it from here, so nothing is typed twice.
+"""
+from __future__ import annotations
+
+import math
+import numbers
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+PARAMS_FILE = Path(__file__).with_name("params.toml")
+
+# key -> (section, lower bound, upper bound); bounds are physical sanity limits, not spec limits
+_SCHEMA = {
+    "vdd_v": ("supply", 0.9, 1.5),
+    "c_int_f": ("integrator", 0.1e-12, 200e-12),
+    "i_unit_a": ("bias", 1e-12, 1e-6),
+    "i_f_bits": ("bias", 1, 8),
+    "i_z_bits": ("bias", 1, 8),
+    "i_x_units": ("bias", 1, 64),
+    "i_z_code": ("bias", 0, 255),
+    "nfet_w_um": ("loop", 0.42, 100.0),
+    "nfet_l_um": ("loop", 0.15, 20.2),
+    "n_wi": ("loop", 1.0, 2.0),
+    "i_spec_a": ("loop", 1e-9, 1e-4),
+    "noise_excess": ("loop", 0.5, 4.0),
+    "unit_w_um": ("dac", 0.42, 100.0),
+    "unit_l_um": ("dac", 0.15, 100.0),
+    "mirror_w_um": ("mirror", 0.42, 100.0),
+    "mirror_l_um": ("mirror", 0.15, 100.0),
+    "pfet_w_um": ("pmos", 0.42, 100.0),
+    "pfet_l_um": ("pmos", 0.35, 20.0),
+}
+
+
+class ParamError(ValueError):
+    """The parameter file is missing a key, has a wrong type, or a value outside its physical range."""
+
+
+@dataclass(frozen=True)
+class Params:
+    vdd_v: float
+    c_int_f: float
+    i_unit_a: float
+    i_f_bits: int
+    i_z_bits: int
+    i_x_units: int
+    i_z_code: int
+    nfet_w_um: float
+    nfet_l_um: float
+    n_wi: float
+    i_spec_a: float
+    noise_excess: float
+    unit_w_um: float
+    unit_l_um: float
+    mirror_w_um: float
+    mirror_l_um: float
+    pfet_w_um: float
+    pfet_l_um: float
+
+    # --- DAC laws: offset-binary so code 0 is one LSB, never zero current (a zero I_F would stall
+    # the integrator and leave the output floating); see spec/rationale.md "fc range".
+    def i_f(self, code: int) -> float:
+        return self.i_unit_a * (_check_code(code, self.i_f_bits, "I_F") + 1)
+
+    def i_z(self, code: int | None = None) -> float:
+        code = self.i_z_code if code is None else code
+        return self.i_unit_a * (_check_code(code, self.i_z_bits, "I_Z") + 1)
+
+    @property
+    def i_x_a(self) -> float:
+        return self.i_unit_a * self.i_x_units
+
+    def n_at(self, i_d: float) -> float:
+        """Effective slope factor Id/(gm*U_T) of the loop nfet at drain current i_d (EKV)."""
+        a = math.sqrt(i_d / self.i_spec_a)
+        return self.n_wi * a / -math.expm1(-a)
+
+    @property
+    def n_loop(self) -> float:
+        """n at the sinh/cosh loop's quiescent current I_Z: sets V_T = n*U_T of the cutoff law."""
+        return self.n_at(self.i_z())
+
+    @property
+    def i_f_codes(self) -> range:
+        return range(2 ** self.i_f_bits)
+
+    @property
+    def i_z_codes(self) -> range:
+        return range(2 ** self.i_z_bits)
+
+    def replace(self, **kw) -> "Params":
+        d = {k: getattr(self, k) for k in _SCHEMA}
+        d.update(kw)
+        return _validated(d, "<replace>")
+
+
+def _check_code(code, bits: int, name: str) -> int:
+    if isinstance(code, bool) or not isinstance(code, numbers.Integral):
+        raise ValueError(f"{name} DAC code must be an integer, got {code!r}")
+    code = int(code)
+    if not 0 <= code < 2 ** bits:
+        raise ValueError(f"{name} DAC code {code} is out of range 0..{2 ** bits - 1} ({bits} bits)")
+    return code
+
+
+def _validated(flat: dict, where: str) -> Params:
+    out = {}
+    for key, (section, lo, hi) in _SCHEMA.items():
+        if key not in flat:
+            raise ParamError(f"{where}: missing [{section}] {key}")
+        val = flat[key]
+        want_int = isinstance(lo, int) and isinstance(hi, int)
+        if want_int and (isinstance(val, bool) or not isinstance(val, int)):
+            raise ParamError(f"{where}: [{section}] {key} must be an integer, got {val!r}")
+        if not want_int and (isinstance(val, bool) or not isinstance(val, (int, float))):
+            raise ParamError(f"{where}: [{section}] {key} must be a number, got {val!r}")
+        if not lo <= val <= hi:
+            raise ParamError(f"{where}: [{section}] {key} = {val} is outside its range [{lo}, {hi}]")
+        out[key] = float(val) if not want_int else int(val)
+    unknown = set(flat) - set(_SCHEMA)
+    if unknown:
+        raise ParamError(f"{where}: unknown parameter(s) {sorted(unknown)}")
+    p = Params(**out)
+    _check_code(p.i_z_code, p.i_z_bits, "I_Z")
+    return p
+
+
+def load(path: str | Path | None = None) -> Params:
+    path = Path(path) if path else PARAMS_FILE
+    if not path.is_file():
+        raise ParamError(f"parameter file not found: {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as exc:
+        raise ParamError(f"{path}: malformed TOML: {exc}") from None
+    flat = {}
+    for section, body in data.items():
+        if not isinstance(body, dict):
+            raise ParamError(f"{path}: top-level key {section!r} is not a [section]")
+        for k, v in body.items():
+            if k in _SCHEMA and _SCHEMA[k][0] != section:
+                raise ParamError(f"{path}: {k} belongs in [{_SCHEMA[k][0]}], found in [{section}]")
+            flat[k] = v
+    return _validated(flat, str(path))

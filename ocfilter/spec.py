@@ -1,0 +1,76 @@
+"""The fixed specification (spec/ocfilter.yaml): load, validate, and judge a measured value."""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+SPEC_FILE = Path(__file__).resolve().parents[1] / "spec" / "ocfilter.yaml"
+
+
+class SpecError(ValueError):
+    """The spec file is missing, malformed, or a figure is not defined in it."""
+
+
+@dataclass(frozen=True)
+class Figure:
+    name: str
+    description: str
+    unit: str
+    minimum: float | None
+    typical: float | None
+    maximum: float | None
+    bench: str
+
+    def margin(self, value: float) -> float:
+        """Distance to the nearest limit in the figure's unit: >= 0 passes, < 0 fails."""
+        if value is None or (isinstance(value, float) and math.isnan(value)):
+            raise SpecError(f"{self.name}: no measured value to judge")
+        m = [value - self.minimum] if self.minimum is not None else []
+        m += [self.maximum - value] if self.maximum is not None else []
+        return min(m)
+
+    def passes(self, value: float) -> bool:
+        return self.margin(value) >= 0
+
+    def limit_text(self) -> str:
+        if self.minimum is not None and self.maximum is not None:
+            return f"{_g(self.minimum)} to {_g(self.maximum)} {self.unit}"
+        if self.minimum is not None:
+            return f">= {_g(self.minimum)} {self.unit}"
+        return f"<= {_g(self.maximum)} {self.unit}"
+
+
+def _g(x: float) -> str:
+    return f"{x:.4g}"
+
+
+def load(path: str | Path | None = None) -> tuple[dict, dict[str, Figure]]:
+    """Return (conditions, {name: Figure})."""
+    path = Path(path) if path else SPEC_FILE
+    if not path.is_file():
+        raise SpecError(f"spec file not found: {path}")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as exc:
+        raise SpecError(f"{path}: malformed YAML: {exc}") from None
+    if not isinstance(data, dict) or "figures" not in data or "conditions" not in data:
+        raise SpecError(f"{path}: needs top-level 'conditions' and 'figures'")
+    figs = {}
+    for name, body in data["figures"].items():
+        try:
+            lim = body["spec"]
+            fig = Figure(name, body["description"], body["unit"], lim.get("minimum"), lim.get("typical"),
+                         lim.get("maximum"), body["bench"])
+        except (KeyError, TypeError, AttributeError) as exc:
+            raise SpecError(f"{path}: figure {name!r} lacks {exc}") from None
+        for k in ("minimum", "typical", "maximum"):
+            v = getattr(fig, k)
+            if v is not None and not isinstance(v, (int, float)):
+                raise SpecError(f"{path}: figure {name!r} {k} must be a number or null, got {v!r}")
+        if fig.minimum is None and fig.maximum is None:
+            raise SpecError(f"{path}: figure {name!r} has no limit")
+        figs[name] = fig
+    return data["conditions"], figs

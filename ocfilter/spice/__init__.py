@@ -1,0 +1,120 @@
+"""Render SPICE decks from jinja2 templates and run them in ngspice (batch, through spicelib),
+in parallel across the available cores. A deck that fails or does not converge raises
+SimulationError naming the deck; no result is ever silently skipped."""
+from __future__ import annotations
+
+import os
+import re
+from pathlib import Path
+
+import jinja2
+
+from ocfilter import params as _params
+
+REPO = Path(__file__).resolve().parents[2]
+BUILD = Path(os.environ.get("OCFILTER_BUILD", REPO / "build"))
+PKG = Path(__file__).resolve().parents[1]
+
+# sections of libs.tech/combined/sky130.lib.spice (checked: ../shared/toolchain/README.md §1)
+CORNERS = ("tt", "ss", "ff", "sf", "fs", "tt_mm", "ss_mm", "ff_mm", "sf_mm", "fs_mm", "mc")
+
+# ngspice log lines that mean the run is not to be trusted
+_FAIL = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|singular matrix|could not find a valid modelname|"
+                   r"no convergence|gmin stepping failed|source stepping failed|simulation interrupted",
+                   re.IGNORECASE)
+
+
+class PdkError(RuntimeError):
+    """$PDK_ROOT/$PDK is not set up as the benches need it."""
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run failed or did not converge; the message names the deck and the log."""
+
+
+def pdk_lib() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    pdk = os.environ.get("PDK", "sky130A")
+    if not root:
+        raise PdkError("PDK_ROOT is not set: point it at the folder that holds sky130A (e.g. /opt/pdk)")
+    lib = Path(root) / pdk / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not lib.is_file():
+        raise PdkError(f"sky130 combined model library not found at {lib} (check $PDK_ROOT and $PDK)")
+    return lib
+
+
+def check_corner(corner: str) -> str:
+    if corner not in CORNERS:
+        raise ValueError(f"unknown corner {corner!r}; the combined library has {', '.join(CORNERS)}")
+    return corner
+
+
+_env = jinja2.Environment(
+    loader=jinja2.FileSystemLoader([str(PKG / "templates"), str(PKG / "benches")]),
+    undefined=jinja2.StrictUndefined, keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+
+
+def render(template: str, **ctx) -> str:
+    """Render a template; every deck sees the parameter file as `p` and the model library as `lib`."""
+    ctx.setdefault("p", _params.load())
+    ctx.setdefault("lib", pdk_lib())
+    return _env.get_template(template).render(**ctx)
+
+
+def write_deck(folder: Path, name: str, text: str) -> Path:
+    folder.mkdir(parents=True, exist_ok=True)
+    # the kit's ngspice start-up (hsa compatibility, no model check) beside every deck
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    deck = folder / name
+    deck.write_text(text)
+    return deck
+
+
+def jobs() -> int:
+    env = os.environ.get("OCFILTER_JOBS")
+    return max(1, int(env)) if env else max(1, len(os.sched_getaffinity(0)))
+
+
+def _check_log(deck: Path, log: Path | None, raw: Path | None, want_raw: bool) -> None:
+    if log is None or not log.is_file():
+        raise SimulationError(f"ngspice produced no log for deck {deck}")
+    text = log.read_text(errors="replace")
+    bad = [ln.strip() for ln in text.splitlines() if _FAIL.search(ln)]
+    if bad:
+        raise SimulationError(f"ngspice failed on deck {deck}: {bad[0]} (log: {log})")
+    if want_raw and (raw is None or not raw.is_file() or raw.stat().st_size == 0):
+        raise SimulationError(f"ngspice wrote no waveform for deck {deck} (log: {log})")
+
+
+def run(decks: list[Path], *, want_raw: bool = True, timeout: float = 1800.0, progress: str | None = None):
+    """Run decks in parallel; return [(raw, log)] in the order of decks. Raises on the first failure."""
+    from spicelib import SimRunner
+    from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+    NGspiceSimulator.set_compatibility_mode("hsa")
+    decks = [Path(d) for d in decks]
+    results: dict[Path, tuple] = {}
+    by_folder: dict[Path, list[Path]] = {}
+    for d in decks:
+        by_folder.setdefault(d.parent, []).append(d)
+    done = 0
+    for folder, group in by_folder.items():
+        runner = SimRunner(simulator=NGspiceSimulator, parallel_sims=jobs(), timeout=timeout,
+                           cwd=folder)
+        tasks = [(d, runner.run(d, exe_log=True)) for d in group]
+        runner.wait_completion()
+        for d, task in tasks:
+            raw, log = task.get_results() if task is not None else (None, None)
+            raw = Path(raw) if raw else None
+            log = Path(log) if log else d.with_suffix(".log")
+            _check_log(d, log, raw, want_raw)
+            results[d] = (raw, log)
+            done += 1
+            if progress:
+                print(f"[{progress}] {done}/{len(decks)} {d.name}", flush=True)
+    return [results[d] for d in decks]
+
+
+def read_raw(raw: Path):
+    from spicelib import RawRead
+    return RawRead(str(raw), verbose=False)

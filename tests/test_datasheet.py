@@ -1,0 +1,21 @@
+"""The main job runs end to end and its datasheet carries every figure of the spec."""
+import re
+
+from ocfilter import datasheet, spec
+
+
+def test_main_job_writes_every_spec_figure_and_plot(tmp_path):
+    out = tmp_path / "ds"
+    datasheet.main(["--out", str(out)])
+    text = (out / "ocfilter.md").read_text()
+    _, figs = spec.load()
+    for name in figs:
+        row = [ln for ln in text.splitlines() if ln.startswith(f"| `{name}` |")]
+        assert len(row) == 1, name
+    # the behavioural column holds a number for every figure it can measure
+    for name in ("fc_code0_hz", "fc_code31_hz", "dc_gain_db", "thd_pct", "snr_max_db", "dr_idle_db"):
+        row = next(ln for ln in text.splitlines() if ln.startswith(f"| `{name}` |"))
+        assert re.search(r"\d", row.split("|")[4]), row
+    for png in ("bode", "fc_vs_code", "thd_vs_amplitude", "snr_vs_input", "iz_tradeoff"):
+        assert (out / f"{png}.png").stat().st_size > 5000
+    assert not (tmp_path / "ds.tmp").exists()

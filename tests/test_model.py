@@ -1,0 +1,82 @@
+"""Behavioural view: the figures Release 1 asks of it, each against the hand analysis or the seeds."""
+import math
+
+import numpy as np
+import pytest
+
+from ocfilter import hand, params
+from ocfilter.model import Block, characterise as ch, simulate
+
+P = params.load()
+F0 = 250.0
+BAND = (20.0, 20e3)
+
+
+def blk(code_f=5, **kw):
+    return Block.from_params(P, i_f_code=code_f, **kw)
+
+
+@pytest.mark.parametrize("code", [0, 5, 31])
+def test_fc_follows_the_hand_cutoff_law(code):
+    # the model carries EKV loop devices; the hand law uses n at I_Z: they must agree within 2 %
+    fc_hand = hand.cutoff_hz(P.i_f(code), P.c_int_f, P.n_loop)
+    assert ch.fc_hz(blk(code)) == pytest.approx(fc_hand, rel=0.02)
+
+
+def test_fc_scales_linearly_with_i_f():
+    assert ch.fc_hz(blk(31)) / ch.fc_hz(blk(0)) == pytest.approx(32, rel=0.01)
+
+
+def test_dc_gain_is_unity():
+    assert abs(ch.dc_gain_db(blk())) < 0.01
+
+
+def test_thd_at_1x_within_the_seed_class_ab_integrator_and_growing():
+    thd = ch.thd_pct(blk(), np.array([1.0, 10.0, 100.0]) * P.i_x_a, F0)
+    # seed 000 Fig. 6: 0.12 % at a peak equal to the quiescent current
+    assert thd[0] < 0.12
+    # the moderate-inversion mechanism is in the model: distortion grows with amplitude
+    assert thd[0] < thd[1] < thd[2]
+    assert thd[1] > 0.1  # 10x: tenths of a percent, as in seed 000 Fig. 7 (2 % bipolar)
+
+
+def test_snr_rises_20_db_per_decade_then_saturates_near_the_max_snr_limit():
+    amps = np.array([0.1, 0.3, 100.0, 300.0, 1000.0]) * P.i_x_a
+    # mean of 3 noise seeds: one record scatters by +-0.5 dB
+    snr = np.mean([ch.snr_db(blk(), amps, F0, BAND, seed=s) for s in (1, 2, 3)], axis=0)
+    slope_lo = (snr[1] - snr[0]) / math.log10(3)
+    assert slope_lo == pytest.approx(20, abs=1.5)  # seed 001 Fig. 7, small signals
+    # saturation: over a decade of input (100x..1000x I_X) the SNR moves by less than 3 dB, where the
+    # small-signal regime would gain 20 dB
+    assert np.ptp(snr[2:]) < 3
+    # seed 001 eq. (4) with V_T = n*U_T. Within 4 dB: eq. (4) assumes the two constant-current loop
+    # devices carry I_F; here the divider currents are I_F*i_in/I_cosh, and in unity feedback at
+    # f0 = fc/4 the error current i_in is a fraction of the output, which lowers e2 (a few dB).
+    limit = hand.max_snr_db(P.c_int_f, P.n_loop * hand.ut_v())
+    assert np.max(snr[2:]) == pytest.approx(limit, abs=4)
+
+
+def test_idle_noise_matches_the_hand_estimate():
+    b = blk()
+    h = hand.idle_noise_rms(i_f=b.i_f, i_x=b.i_x, i_z=b.i_z, c=b.c, vt=P.n_loop * hand.ut_v(),
+                            noise_excess=b.noise_excess, band=BAND)
+    # 4 records of 0.1 s, ~2000 bins each: the power estimate scatters by ~1 %
+    assert ch.idle_noise_rms(b, BAND) == pytest.approx(h, rel=0.05)
+
+
+def test_iz_experiment_e2_falls_e3_rises_as_i_z_falls():
+    codes = (0, 5, 15)
+    blocks = [blk(i_z_code=z) for z in codes]
+    kw = dict(amp=10 * P.i_x_a, f0=F0, power=(0.1 * P.i_x_a) ** 2, band=BAND)
+    e2 = ch.iz_sweep(blocks, source="e2", **kw)
+    e3 = ch.iz_sweep(blocks, source="e3", **kw)
+    assert e2[0] < e2[1] < e2[2]
+    assert e3[0] > e3[1] > e3[2]
+
+
+def test_simulate_refuses_bad_requests():
+    b = blk()
+    with pytest.raises(ValueError, match="unknown noise source"):
+        simulate(b, np.zeros(10), b.tau / 40, noise={"e5": "white"})
+    with pytest.raises(ValueError, match="too coarse"):
+        simulate(b, np.zeros(10), b.tau)

@@ -1,0 +1,54 @@
+# ocfilter
+
+A tunable audio-band low-pass filter IP for sensor microcontrollers on SkyWater SKY130 at 1.2 V:
+a class-AB dynamic-translinear (log-domain) first-order low-pass — a companding integrator (sinh/cosh
+loop, one integrating MIM capacitor) in unity feedback, fed by a geometric-mean class-AB splitter
+(seed 000 Fig. 4). Current in, current out. A 5-bit current DAC sets the cutoff current I_F
+(fc = I_F / (2π n U_T C)), a 4-bit DAC from the same unit-cell array sets the noise-optimisation
+current I_Z.
+
+Views: the hand analysis (`ocfilter.hand`), the behavioural time-domain model (`ocfilter.model`), and
+the transistor view on sky130A (benches in `ocfilter/benches`; the full block arrives with Release 2a).
+
+## Quick start (fresh machine with ngspice 45 and `$PDK_ROOT` = the folder holding sky130A)
+
+```sh
+make install datasheet    # characterise the block, write datasheet/ocfilter.md and its plots (~1 min on 8 cores, ~3 on 2)
+make install test         # run the test suite (what CI runs: .ci/run)
+```
+
+`make install` is `python3 -m pip install -e .` (Python 3.11; dependencies in `pyproject.toml`).
+`OCFILTER_JOBS=N` limits the parallel workers (default: all cores).
+
+## Specification (fixed in Release 1: `spec/ocfilter.yaml`, reasons in `spec/rationale.md`)
+
+Over tt/ss/ff, 1.1–1.3 V, −40…85 °C, 30 Monte Carlo seeds unless a line says otherwise; PTAT I_REF at
+its pin; the "1 kHz setting" is I_F code 5, I_Z code 5; test tone 250 Hz; noise band 20 Hz–20 kHz.
+
+| Figure | Limit | Measured where |
+|---|---|---|
+| fc at code 0 / code 31 | 142–192 Hz / 4.53–6.13 kHz (167 Hz·(code+1) ±15 %) | `fc_vs_code` bench (.ac, −3 dB), all codes; behavioural: `model.characterise.fc_hz` |
+| DC gain | 0 ± 0.5 dB | `dc_gain` bench; behavioural `dc_gain_db` |
+| THD at input peak = I_X | ≤ 1 % | `thd` bench (transient, FFT); behavioural `thd_pct` |
+| Max SNR (THD ≤ 1 % inputs) | ≥ 57 dB | `snr_vs_input` bench with device noise; behavioural `snr_db` |
+| Idle-noise DR | ≥ 65 dB | `dr_idle` bench; behavioural `max_input_for_thd` / `idle_noise_rms` |
+| DAC DNL / INL (both DACs, end-point) | ≤ 0.5 / 1 LSB | `dac_linearity` bench + Monte Carlo |
+| Supply current at 1 kHz setting | ≤ 2 µA | `supply_current` bench (.op) |
+| Area | ≤ 0.02 mm² | layout bounding box (estimate in `ocfilter.hand` until then) |
+
+The current figures of each view are in [`datasheet/ocfilter.md`](datasheet/ocfilter.md).
+
+## Layout of the repository
+
+| folder | what |
+|---|---|
+| `ocfilter/params.toml` | the one parameter file: sizes, bias currents, fitted device constants |
+| `ocfilter/hand/` | hand analysis: seed 000 eq. (9)–(43), Table 1, cutoff law, eq. (4) of seed 001, I_Z trade-off, estimates |
+| `ocfilter/model/` | behavioural time-domain model and its measurements |
+| `ocfilter/benches/` | ngspice benches (jinja2 decks) and their Python |
+| `ocfilter/spice/` | rendering decks and running ngspice through spicelib, in parallel, with failure detection |
+| `ocfilter/datasheet/` | the main job |
+| `spec/` | the specification and its rationale |
+| `tests/` | pytest; `-m spice` selects the ones that run ngspice |
+
+Generated files go to `build/` (ignored).

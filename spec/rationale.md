@@ -1,0 +1,158 @@
+# ocfilter specification — rationale (Release 1)
+
+Every line of `spec/ocfilter.yaml`, confirmed or revised, with the reason. Numbers come from the committed
+code: `ocfilter.hand`, the behavioural model (`ocfilter.model`) and the first transistor benches
+(`ocfilter/benches/nfet_wi`, `nfet_noise`, `leakage`), as reported in `datasheet/ocfilter.md`. After
+Release 1 this table is fixed; a later release may change a limit only by adding a dated, written
+engineering reason below the line it changes.
+
+## The circuit this specification is written for
+
+Seed 000 Fig. 4 in unity feedback, in weak-inversion MOS: a geometric-mean class-AB splitter
+(i_a·i_b = I_X²) feeds two class-A multiplier/dividers (i_m = I_F·i_a/I_cosh), whose outputs meet in
+**one** integrating capacitor; the capacitor voltage drives the sinh/cosh translinear loop biased by
+I_Z, which makes I_sinh = 2 I_Z sinh(v/V_T) (the output) and I_cosh = V_T dF/dv (back to the dividers),
+eq. (33)–(34). Then dI_sinh/dt = I_F·i_in/(C·V_T) with V_T = n·U_T, and unity feedback gives
+fc = I_F/(2π n U_T C). I_Z changes nothing in the transfer function and trades the e2 noise against
+the e3 noise (eq. (27), (35)); it is the 4-bit I_Z DAC.
+
+## Conditions
+
+* **Temperature −40 … 85 °C.** The table named none; a sensor microcontroller is specified over the
+  industrial range, so the block is too. The upper end is where leakage stops being negligible
+  (`python -m ocfilter.benches.leakage`, Vgs = 0, |Vds| = 1.2 V, per µm of W):
+
+  | corner, T | nfet_01v8_lvt L=4 | nfet_01v8 L=4 | pfet_01v8_lvt L=0.35 | pfet_01v8 L=4 |
+  |---|---|---|---|---|
+  | tt, 27 °C | 0.23 pA | 0.04 pA | 2.4 nA | 0.002 pA |
+  | tt, 85 °C | 4.8 pA | 1.6 pA | 41 nA | 0.43 pA |
+  | ff, 85 °C | 8.1 pA | 2.3 pA | 280 nA | 0.43 pA |
+
+  At 125 °C these grow about tenfold again, and the nfet_01v8_lvt off-current of a unit cell would
+  reach a third of the 360 pA LSB: an automotive range would need longer devices or a larger LSB and
+  is not offered.
+* **Where each device type may sit** (follows from the table):
+  * `nfet_01v8_lvt` (W = 2, L = 4 µm): the translinear loops, weak inversion. Loop devices are never
+    switched off; their currents are set by the loop, and their gate-source voltage can go negative
+    where a loop current must fall below the Vgs = 0 value, so the 8 pA/µm is not a floor for them.
+    The leakage that does add is junction leakage (fA to 1 pA at 85 °C, toolchain §2).
+  * `nfet_01v8` (standard Vt, W = 3, L = 8 µm): the DAC unit cells and their steering switches, whose
+    off side must not leak into the output: 2.3 pA/µm at ff 85 °C is 1.9 % of the LSB for W = 3 µm.
+  * `pfet_01v8` (standard Vt, L ≥ 4 µm): every pfet current source and mirror: 0.43 pA/µm at 85 °C.
+  * `pfet_01v8_lvt` at L = 0.35 µm: only where a feedback loop drives its gate with room above its
+    source (nullor, level shift, input buffer), never as a current source, mirror or switch: at ff 85 °C
+    it passes 280 nA per µm at Vsg = 0, more than the whole quiescent budget of the filter core.
+    This narrows the developers' guide, which named it for the loops: the bench shows it cannot
+    carry the loop's nA currents where its gate sits at its source.
+* **Supply 1.1 … 1.3 V, corners tt/ss/ff** (the combined library's process sections), **Monte Carlo**
+  30 fixed seeds of `mc` with MC_MM_SWITCH=1 (process and mismatch; toolchain §1).
+* **Reference current.** I_REF comes in at a pin and is PTAT (an ideal PTAT source in the benches),
+  because τ = n U_T C/I_F is temperature independent only if I_F is PTAT (seed 000 Sec. 4). The
+  product integrating the IP provides it (MCU bias generators commonly have a PTAT output).
+* **Test tone 250 Hz at the 1 kHz setting (fc/4), noise band 20 Hz – 20 kHz.** In band, one octave and
+  more below fc so THD is the integrator's and not the roll-off's; the band is the audio band a
+  microphone front end is judged over.
+
+## Headroom at 1.1 V
+
+The weak-inversion nfet_01v8_lvt W2 L4 needs 185 / 261 / 343 / 435 mV of Vgs at 0.1 / 1 / 10 / 100 nA
+(tt 27 °C; ss adds ≈ 21 mV, toolchain §2), and about 2 mV/°C more when cold. A MOS sinh/cosh or
+multiplier loop with the capacitor on gates stacks two Vgs: ≤ 0.9 V at ss, −40 °C and the ~60 nA the
+loop reaches at the largest usable signal. The pfet sources on top need only their saturation voltage
+(4 U_T ≈ 0.1 V in weak inversion), so a branch is ≤ 1.0 V: the loops fit 1.1 V with about 0.1 V to
+spare, provided no pfet *diode* is stacked on a loop (pfet diodes sit in their own reference branches).
+Release 2a must show every loop device with Vds ≥ 4 U_T at ss / 1.1 V / −40 °C in its operating-point
+report. If a stack does not fit, the loop is re-arranged with the capacitor on sources, which changes
+V_T from n·U_T to U_T in the cutoff law (and lowers the max SNR by n, 1.2 dB).
+
+## The lines
+
+### fc range — **revised: 167 Hz to 5.33 kHz** (was 100 Hz to 5 kHz)
+
+A linear 5-bit DAC spans at most 32:1 (offset-binary, I_F = I_unit·(code + 1): code 0 is one unit, never
+zero current, which would stall the integrator); 100 Hz – 5 kHz is 50:1. Options weighed:
+
+* exponential (segmented) coding reaches 50:1, but then DNL/INL in LSB no longer mean anything, and
+  the spec needs them;
+* a switched second capacitor or a range bit puts a switch on the high-impedance capacitor node
+  (charge injection, leakage on the integrating node) and spends area, the figure we care most about;
+* keep the linear DAC and give up one end. The top end is kept: 5 kHz is the audio band a microphone
+  path needs; the bottom end becomes fc_LSB = 1000/6 Hz = 167 Hz, which also puts **1 kHz exactly on
+  code 5**. A product that needs 100 Hz for an accelerometer runs the same block with I_REF at 0.6 of
+  nominal (100 Hz – 3.2 kHz): fc scales with I_REF, a supported use, not a spec line.
+
+Tolerance ±15 % on every code over corners, supply, temperature and Monte Carlo: the MIM density varies
+±11 % (cap_low/cap_high of the library's corner sections; per-instance in `mc`), n varies ±1 % across
+process corners and a few % over temperature (toolchain §2), and the DAC adds < 1 % at 3σ. Hand: 166 Hz
+and 5.32 kHz; behavioural: 166 Hz and 5.30 kHz (the EKV loop lowers fc by 0.4 %).
+
+### DC gain — **confirmed: 0 ± 0.5 dB**
+
+The known DC-accuracy problem of class-AB log-domain filters is the dynamic common mode: when each class-A
+half has its own capacitor and exponential output, the halves' common mode is a second state that only
+the non-linear splitter sets, and any mismatch between the halves turns that large common-mode swing into
+output error. The chosen circuit has **one capacitor and one state**: the two dividers' outputs are
+subtracted in the capacitor (C dv/dt = I_F(i_a − i_b)/I_cosh = I_F·i_in/I_cosh), so their common mode
+never reaches a state variable. What is left:
+
+* finite integrator DC gain (conductance at the capacitor node): the node sees only gates and the
+  dividers' output drains, and unity feedback reduces the error by the loop gain; an integrator DC gain
+  of 17 already keeps the error inside 0.5 dB;
+* mismatch between the output copy and the feedback copy of I_sinh, which is a gain error one-for-one.
+  That pair is sized for it: pfet_01v8 W·L = 144 µm² (σ ΔVth = 0.49 mV per device, 1.8 % for the pair
+  in weak inversion, 3σ = 0.45 dB). This pair is the area driver of this line.
+
+The ideal model gives 0.000 dB; the transistor view (Release 2a, 2b with Monte Carlo) is the measurement.
+
+### THD at input peak = quiescent current I_X — **confirmed: ≤ 1 %**
+
+Seed 000 Fig. 6 reports 0.12 % for the bipolar class-AB integrator at this level. The behavioural
+model with EKV loop devices gives 0.03 % at 250 Hz (1.0 % is reached at 28.7 × I_X); there is room
+for the second-order effects of the transistor circuit (finite output resistance, divider and splitter
+devices leaving weak inversion at corners). THD counts harmonics 2 … 9.
+
+### Max SNR — **confirmed: ≥ 57 dB**, over inputs whose THD ≤ 1 %
+
+Seed 001 eq. (4): SNR_max = C·V_T/q with V_T = n·U_T for a weak-inversion loop with the capacitor on
+gates. With n = 1.333 (nfet_wi bench at I_Z, tt 27 °C):
+
+* C_min for 57 dB is 2.3 pF at 27 °C and 3.0 pF at −40 °C (U_T = 20.1 mV);
+* the behavioural model with all four device-noise sources reaches 61.8 dB at the largest input that
+  meets the THD limit, 1.5 dB below eq. (4) for 10 pF (63.3 dB);
+* eq. (4) leaves out 1/f noise, the mirror, DAC and reference noise, and loses 1.1 dB at −40 °C.
+
+C = 10 pF is chosen: eq. (4) gives 62.2 dB at −40 °C, ≈ 60.7 dB after the model's 1.5 dB, so 3.7 dB are
+left for the noise the model lacks. Its MIM area is 5000 µm² (5750 µm² with spacing), 29 % of the area
+line. If Release 2b measures less than 57 dB, C grows (the area line has room for ≈ 2×), not the limit.
+"Max SNR" is searched only over inputs whose THD meets the 1 % line: beyond that the block is not
+usable and the SNR, which keeps rising a little in the model, would be a figure no user can have.
+
+### Idle-noise dynamic range — **confirmed: ≥ 65 dB**
+
+Seed 000's "virtual DR": rms of the largest sine with THD ≤ 1 % over the rms output noise with no signal,
+20 Hz – 20 kHz. Behavioural: 71.8 dB (28.7 × I_X peak over 11.3 pA rms idle noise; the hand idle-noise
+estimate agrees to 0.1 %). The hand bound that stops the signal at the weak-inversion edge of the loop
+devices (IC = 0.1) gives 64.5 dB; it is conservative (the model shows usable signal well into moderate
+inversion). The seed's measured bipolar filter reached 76 dB.
+
+### DAC DNL / INL — **confirmed: ≤ 0.5 LSB / ≤ 1 LSB**, both DACs, every code, end-point line
+
+Linear offset-binary coding (above) keeps them meaningful. One unit-cell array serves both DACs and
+I_X (32 + 16 + 6 cells and the reference cell). Unit cell nfet_01v8 W = 3, L = 8 µm in weak inversion:
+σ(I)/I = A_VT/√(WL)/(n U_T) = 3.356 mV·µm/√24 µm² /(1.478 · 25.9 mV) = 1.8 %. The worst DNL step is the
+MSB transition, where 31 cells change: 3σ = 0.30 LSB; end-point INL at mid-scale 3σ = 0.15 LSB. Both are
+verified by Monte Carlo in Release 2b.
+
+### Supply current at the 1 kHz setting — **confirmed: ≤ 2 µA**
+
+Branch count (hand): 55 nA for splitter, dividers, sinh/cosh loop, output and feedback copies and the
+DAC reference. The limit is kept, not tightened: bias for any nullor amplifiers, the reference
+distribution and leakage at ff 85 °C are not yet drawn, and a limit moves only with a reason, not with
+an estimate.
+
+### Area — **confirmed: ≤ 0.02 mm²**, bounding box of the DRC/LVS-clean layout
+
+Estimate (hand): 0.0161 mm² = MIM 0.0058 mm² + devices (55 DAC cells, 16 loop nfets, 12 pfet mirrors,
+each gate grown by a 1.5 µm halo, × 1.5 for routing). The largest items are the MIM (set by max SNR),
+the output/feedback pfet pair (set by DC gain) and the DAC cells (set by DNL). Release 2c minimises it;
+Release 3 replaces the estimate with the layout's bounding box.
