@@ -80,3 +80,9 @@ def test_simulate_refuses_bad_requests():
         simulate(b, np.zeros(10), b.tau / 40, noise={"e5": "white"})
     with pytest.raises(ValueError, match="too coarse"):
         simulate(b, np.zeros(10), b.tau)
+
+
+def test_first_order_phase_at_the_cutoff():
+    b = blk()
+    f, h = ch.ac_response(b, [ch.fc_hz(b)])
+    assert np.degrees(np.angle(h[0])) == pytest.approx(-45, abs=3)

@@ -31,7 +31,8 @@ def ac_response(block: Block, freqs, amp_rel: float = 0.05):
     x = amp * np.sin(2 * math.pi * fq[:, None] * t[None, :])
     r = simulate(block, x, dt)
     out = r["out"][:, n_settle:]
-    h = np.array([measure.tone(out[i], dt, fq[i]) / (-1j * amp) for i in range(len(fq))])
+    inp = x[:, n_settle:]
+    h = np.array([measure.tone(out[i], dt, fq[i]) / measure.tone(inp[i], dt, fq[i]) for i in range(len(fq))])
     return fq, h
 
 

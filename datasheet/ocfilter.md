@@ -56,4 +56,4 @@ Notes on the columns:
 
 ![iz_tradeoff](iz_tradeoff.png)
 
-_Characterisation wall time: 44 s on 8 cores._
+_Characterisation wall time: 45 s on 8 cores._
