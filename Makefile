@@ -2,14 +2,16 @@
 PYTHON ?= python3
 export OCFILTER_JOBS ?= $(shell nproc)
 
-.PHONY: all install datasheet hand test bench clean help
+.PHONY: all install datasheet hand test bench sim corners clean help
 
 all: datasheet
 
 help:
 	@echo "make install    - pip-install the package and its Python dependencies (pyproject.toml)"
 	@echo "make datasheet  - characterise the block (hand + behavioural view) -> datasheet/ocfilter.md"
-	@echo "make bench      - the first transistor benches: loop nfet n / I_spec / noise, leakage table"
+	@echo "make bench      - device benches: loop nfet n / I_spec / noise, leakage table"
+	@echo "make sim        - transistor view at tt/1.2 V/27 C: fc at codes 0/5/31, THD at 1/10/100 x I_X, op report"
+	@echo "make corners    - full corner run (all I_F codes, tt/ss/ff x 1.1/1.3 V x -40/27/85 C) -> reports/corners.md"
 	@echo "make test       - the test suite (what CI runs)"
 	@echo "make clean      - remove build/"
 
@@ -24,6 +26,12 @@ hand: datasheet
 bench:
 	$(PYTHON) -m ocfilter.benches.nfet_wi
 	$(PYTHON) -m ocfilter.benches.leakage
+
+sim:
+	$(PYTHON) -m ocfilter.benches.block
+
+corners:
+	$(PYTHON) -m ocfilter.corners
 
 test:
 	$(PYTHON) -m pytest -q

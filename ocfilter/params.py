@@ -11,27 +11,41 @@ from dataclasses import dataclass
 from pathlib import Path
 
 PARAMS_FILE = Path(__file__).with_name("params.toml")
+# cap_mim_m3_1 in libs.tech/combined: C = 2.0 fF/um^2 * (W + 0.15) * (L + 0.15) (toolchain §3)
+MIM_F_PER_UM2 = 2.0e-15
 
 # key -> (section, lower bound, upper bound); bounds are physical sanity limits, not spec limits
 _SCHEMA = {
     "vdd_v": ("supply", 0.9, 1.5),
-    "c_int_f": ("integrator", 0.1e-12, 200e-12),
+    "mim_w_um": ("integrator", 2.0, 30.0),
+    "mim_m": ("integrator", 1, 200),
     "i_unit_a": ("bias", 1e-12, 1e-6),
     "i_f_bits": ("bias", 1, 8),
     "i_z_bits": ("bias", 1, 8),
     "i_x_units": ("bias", 1, 64),
+    "ref_units": ("bias", 1, 64),
     "i_z_code": ("bias", 0, 255),
     "nfet_w_um": ("loop", 0.42, 100.0),
     "nfet_l_um": ("loop", 0.15, 20.2),
     "n_wi": ("loop", 1.0, 2.0),
     "i_spec_a": ("loop", 1e-9, 1e-4),
     "noise_excess": ("loop", 0.5, 4.0),
+    "lift_w_um": ("loop", 0.42, 100.0),
+    "lift_l_um": ("loop", 0.15, 20.2),
+    "lift_m": ("loop", 1, 64),
+    "lift_bias_m": ("loop", 0, 64),
+    "ik_ratio": ("loop", 1, 64),
+    "tail_w_um": ("tail", 0.42, 100.0),
+    "tail_l_um": ("tail", 0.15, 100.0),
+    "casc_w_um": ("tail", 0.42, 100.0),
+    "casc_l_um": ("tail", 0.15, 100.0),
+    "comp_mim_w_um": ("tail", 2.0, 30.0),
+    "mirror_w_um": ("mirror", 0.42, 100.0),
+    "mirror_l_um": ("mirror", 0.35, 20.0),
     "unit_w_um": ("dac", 0.42, 100.0),
     "unit_l_um": ("dac", 0.15, 100.0),
-    "mirror_w_um": ("mirror", 0.42, 100.0),
-    "mirror_l_um": ("mirror", 0.15, 100.0),
-    "pfet_w_um": ("pmos", 0.42, 100.0),
-    "pfet_l_um": ("pmos", 0.35, 20.0),
+    "switch_w_um": ("dac", 0.42, 100.0),
+    "switch_l_um": ("dac", 0.15, 100.0),
 }
 
 
@@ -42,23 +56,35 @@ class ParamError(ValueError):
 @dataclass(frozen=True)
 class Params:
     vdd_v: float
-    c_int_f: float
+    mim_w_um: float
+    mim_m: int
     i_unit_a: float
     i_f_bits: int
     i_z_bits: int
     i_x_units: int
+    ref_units: int
     i_z_code: int
     nfet_w_um: float
     nfet_l_um: float
     n_wi: float
     i_spec_a: float
     noise_excess: float
-    unit_w_um: float
-    unit_l_um: float
+    lift_w_um: float
+    lift_l_um: float
+    lift_m: int
+    lift_bias_m: int
+    ik_ratio: int
+    tail_w_um: float
+    tail_l_um: float
+    casc_w_um: float
+    casc_l_um: float
+    comp_mim_w_um: float
     mirror_w_um: float
     mirror_l_um: float
-    pfet_w_um: float
-    pfet_l_um: float
+    unit_w_um: float
+    unit_l_um: float
+    switch_w_um: float
+    switch_l_um: float
 
     # --- DAC laws: offset-binary so code 0 is one LSB, never zero current (a zero I_F would stall
     # the integrator and leave the output floating); see spec/rationale.md "fc range".
@@ -68,6 +94,15 @@ class Params:
     def i_z(self, code: int | None = None) -> float:
         code = self.i_z_code if code is None else code
         return self.i_unit_a * (_check_code(code, self.i_z_bits, "I_Z") + 1)
+
+    @property
+    def c_int_f(self) -> float:
+        """Integrating capacitance of the MIM array (combined-library law, toolchain §3)."""
+        return MIM_F_PER_UM2 * (self.mim_w_um + 0.15) ** 2 * self.mim_m
+
+    @property
+    def i_ref_a(self) -> float:
+        return self.i_unit_a * self.ref_units
 
     @property
     def i_x_a(self) -> float:

@@ -6,6 +6,8 @@ from ocfilter import params, spec
 
 def test_params_load_and_dac_laws():
     p = params.load()
+    # MIM law of the combined library: 2 fF/um^2 * (W + 0.15)^2 * m
+    assert p.c_int_f == pytest.approx(2e-15 * (p.mim_w_um + 0.15) ** 2 * p.mim_m)
     assert p.i_f(0) == pytest.approx(p.i_unit_a)
     assert p.i_f(31) == pytest.approx(32 * p.i_unit_a)
     assert p.i_z(15) == pytest.approx(16 * p.i_unit_a)
@@ -36,10 +38,12 @@ def test_malformed_parameter_file(tmp_path):
 
 def test_missing_and_out_of_range_parameters(tmp_path):
     good = params.PARAMS_FILE.read_text()
-    with pytest.raises(params.ParamError, match=r"missing \[integrator\] c_int_f"):
-        params.load(_write(tmp_path, good.replace("c_int_f", "c_other")))
-    with pytest.raises(params.ParamError, match="c_int_f = 1.0 is outside"):
-        params.load(_write(tmp_path, good.replace("c_int_f = 10.0e-12", "c_int_f = 1.0")))
+    with pytest.raises(params.ParamError, match=r"missing \[integrator\] mim_w_um"):
+        params.load(_write(tmp_path, good.replace("mim_w_um", "mim_other")))
+    with pytest.raises(params.ParamError, match="mim_w_um = 40.0 is outside"):
+        params.load(_write(tmp_path, good.replace("mim_w_um = 22.2", "mim_w_um = 40.0")))
+    with pytest.raises(params.ParamError, match="mim_m must be an integer"):
+        params.load(_write(tmp_path, good.replace("mim_m = 10", "mim_m = 10.5")))
     with pytest.raises(params.ParamError, match="not found"):
         params.load(tmp_path / "nope.toml")
 

@@ -40,7 +40,6 @@ def hand_column(p: params.Params, n_unit: float) -> dict:
     i_max = WI_EDGE_IC * p.i_spec_a
     dnl, inl = hand.dac_mismatch_3sigma(bits=p.i_f_bits, unit_w_um=p.unit_w_um, unit_l_um=p.unit_l_um,
                                         avt_mv_um=AVT_NFET_MV_UM, n_ut_v=n_unit * hand.ut_v())
-    n_units = 2**p.i_f_bits + 2**p.i_z_bits + p.i_x_units + 1
     return {
         "fc_code0_hz": fc[0], "fc_code31_hz": fc[-1],
         "fc_step": worst([(f / (lsb * (k + 1)) - 1) * 100 for k, f in enumerate(fc)]),
@@ -51,9 +50,7 @@ def hand_column(p: params.Params, n_unit: float) -> dict:
         "dac_dnl_lsb": dnl, "dac_inl_lsb": inl,
         "i_supply_a": hand.supply_current_a(i_f=p.i_f(code_f), i_x=p.i_x_a, i_z=p.i_z(code_z),
                                             i_unit=p.i_unit_a),
-        "area_mm2": hand.area_estimate_mm2(c=p.c_int_f, devices=[
-            (p.unit_w_um, p.unit_l_um, n_units), (p.nfet_w_um, p.nfet_l_um, N_LOOP_DEVICES),
-            (p.mirror_w_um, p.mirror_l_um, N_MIRROR_DEVICES)]),
+        "area_mm2": netlist_area_mm2(p),
         "_idle_noise_a": idle,
     }
 
@@ -61,11 +58,25 @@ def hand_column(p: params.Params, n_unit: float) -> dict:
 WI_EDGE_IC = 0.1
 # Pelgrom coefficient of sky130_fd_pr__nfet_01v8 (sw_mm_vth0 in libs.tech/combined models_global.spice)
 AVT_NFET_MV_UM = 3.356
-# Device inventory of the seed 000 Fig. 4 block until Release 2a draws it: splitter 4, dividers 2 x 4,
-# sinh/cosh loop 4 -> 16 loop nfets; pfet mirrors: splitter outputs 2, I_cosh copies 4, output/feedback 4,
-# bias 2 -> 12.
-N_LOOP_DEVICES = 16
-N_MIRROR_DEVICES = 12
+def netlist_area_mm2(p: params.Params) -> float:
+    """Area estimate of the drawn circuit: every transistor (W, L, m) and MIM of the rendered netlist
+    through ocfilter.hand's halo/routing model, until Release 3 measures the layout."""
+    import re
+    from ocfilter import spice
+
+    devs, c_mim = [], 0.0
+    for ln in spice.render("ocfilter.spice.j2", p=p).splitlines():
+        m = re.match(r"^X\S+\s.*sky130_fd_pr__(\S+)\s+W=(\S+)\s+L=(\S+)(.*)$", ln)
+        if not m:
+            continue
+        w, l = float(m.group(2)), float(m.group(3))
+        mm = re.search(r"\bm=(\d+)", m.group(4))
+        mult = int(mm.group(1)) if mm else 1
+        if m.group(1).startswith("cap_mim"):
+            c_mim += params.MIM_F_PER_UM2 * (w + 0.15) * (l + 0.15) * mult
+        else:
+            devs.append((w, l, mult))
+    return hand.area_estimate_mm2(c=c_mim, devices=devs)
 
 
 # ----------------------------------------------------------------------------- behavioural column
@@ -141,6 +152,44 @@ def behavioural_column(p: params.Params) -> tuple[dict, dict]:
 def worst(values):
     """The signed value with the largest magnitude."""
     return max(values, key=abs)
+
+
+# ----------------------------------------------------------------------------- transistor columns
+def transistor_tt(p: params.Params) -> tuple[dict, dict]:
+    """The transistor view at tt / nominal supply / 27 C: all I_F codes (.ac), THD at the three levels,
+    supply current (benches in ocfilter.benches.block)."""
+    from ocfilter.benches import block
+    from ocfilter.benches.harness import Point
+    from ocfilter import corners
+
+    c, figs, code_f, code_z, f0, band = _cond()
+    pt = Point("tt", float(c["temperature_c"]["typical"]), float(c["supply_v"]["typical"]))
+    fc = block.fc_dc(pt, list(p.i_f_codes), code_z, p)
+    thd = block.thd(pt, corners.THD_AMPS, f0, code_f, code_z, p)
+    i_sup, _ = block.op_report(pt, code_f, code_z, p)
+    res = {"point": {"corner": pt.corner, "temp_c": pt.temp_c, "vdd_v": pt.vdd_v},
+           "fc": [{"code_f": r.code_f, "fc_hz": r.fc_hz, "dc_gain_db": r.dc_gain_db, "op": r.op} for r in fc],
+           "thd_pct": dict(zip(map(str, corners.THD_AMPS), thd)), "i_supply_a": i_sup}
+    return corners.figures(res, p), res
+
+
+def worst_corner(p: params.Params) -> tuple[dict, dict, int]:
+    """Worst value per figure over the last corner run (build/corners/corners.json), with where."""
+    import json
+    from ocfilter import corners, spice as _spice
+
+    path = _spice.BUILD / "corners" / "corners.json"
+    if not path.is_file():
+        return {}, {}, 0
+    runs = json.loads(path.read_text())
+    c, figs, *_ = _cond()
+    val, at = {}, {}
+    for r in runs:
+        for k, v in corners.figures(r, p).items():
+            if k not in val or figs[k].margin(v) < figs[k].margin(val[k]):
+                pt = r["point"]
+                val[k], at[k] = v, f"{pt['corner']} {pt['temp_c']:g} °C {pt['vdd_v']:g} V"
+    return val, at, len(runs)
 
 
 # ----------------------------------------------------------------------------- plots
@@ -245,6 +294,8 @@ def hand_iz_curves(p: params.Params, iz):
 def _fmt(v, unit):
     if v is None:
         return "—"
+    if isinstance(v, str):
+        return v
     if unit == "A":
         return f"{v * 1e9:.1f} nA"
     if unit == "mm^2":
@@ -268,9 +319,14 @@ def _rel_margin(fig, v):
     return m / ref
 
 
-def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit: float):
+def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit: float,
+          tr_col: dict, tr_res: dict, wc_col: dict, wc_at: dict, n_corners: int):
     c, figs, code_f, code_z, f0, band = _cond()
-    order = sorted(figs, key=lambda k: min(_rel_margin(figs[k], beh_col[k]), _rel_margin(figs[k], hand_col[k])))
+
+    def tr_worst(k):
+        return min(_rel_margin(figs[k], tr_col.get(k)), _rel_margin(figs[k], wc_col.get(k)))
+
+    order = sorted(figs, key=lambda k: (tr_worst(k), _rel_margin(figs[k], beh_col[k])))
     lines = [
         "# ocfilter — datasheet",
         "",
@@ -284,19 +340,22 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         "",
         "## Figures against the fixed specification (worst relative margin first)",
         "",
-        "Margin = distance to the nearest limit (negative = missed). The transistor-view columns (TT, worst "
-        "corner, Monte Carlo) arrive with Release 2a/2b; until then no figure here is a signed-off measurement "
-        "of the circuit.",
+        "Margin = distance to the nearest limit (negative = missed), for the worse of the two transistor "
+        f"columns. Worst corner: over the {n_corners} points of the last `make corners` run "
+        "(`reports/corners.md`; tt/ss/ff × 1.1/1.3 V × −40/27/85 °C + tt nominal). Monte Carlo arrives with "
+        "Release 2b; the DAC DNL/INL and noise figures (SNR, DR) of the transistor view too.",
         "",
-        "| Figure | Limit | Hand | Behavioural | Margin (behavioural) | Transistor TT | Worst corner |",
-        "|---|---|---|---|---|---|---|",
+        "| Figure | Limit | Hand | Behavioural | Transistor TT | Worst corner | at | Margin (transistor) |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for k in order:
         fig = figs[k]
-        m = _margin(fig, beh_col[k])
+        ms = [m for m in (_margin(fig, tr_col.get(k)), _margin(fig, wc_col.get(k))) if m is not None]
+        m = min(ms) if ms else None
         mtxt = "—" if m is None else (("**MISSED** " if m < 0 else "") + _fmt(m, fig.unit))
         lines.append(f"| `{k}` | {fig.limit_text()} | {_fmt(hand_col[k], fig.unit)} | {_fmt(beh_col[k], fig.unit)} "
-                     f"| {mtxt} | pending (2a) | pending (2a) |")
+                     f"| {_fmt(tr_col.get(k), fig.unit)} | {_fmt(wc_col.get(k), fig.unit)} | {wc_at.get(k, '—')} "
+                     f"| {mtxt} |")
     lines += [
         "",
         "Notes on the columns:",
@@ -305,8 +364,8 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         f"devices in weak inversion (IC ≤ {WI_EDGE_IC}, a conservative proxy: the ideal translinear integrator "
         "has no distortion, so the THD hand cell is empty); DAC 3σ mismatch from the Pelgrom coefficient of nfet_01v8 "
         f"({AVT_NFET_MV_UM} mV·µm) with n = {n_unit:.3f} of the unit cell from the nfet_wi bench; supply current "
-        "by branch count; area = MIM plate × {0} + each device's gate grown by a {1} µm halo × {2} for "
-        "routing (until Release 3 measures the layout).".format(hand.AREA_OVERHEAD_MIM, hand.AREA_HALO_UM,
+        "by branch count; area = every MIM plate of the netlist × {0} + every transistor's gate grown "
+        "by a {1} µm halo × {2} for routing (until Release 3 measures the layout).".format(hand.AREA_OVERHEAD_MIM, hand.AREA_HALO_UM,
                                                                 hand.AREA_ROUTING),
         "- Behavioural: `ocfilter.model`, time-domain with EKV loop devices and device shot noise "
         "(noise_excess from the .noise bench). It has no DAC, no supply and no layout, so those cells are "
@@ -319,7 +378,12 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         "",
         "| input peak | " + " | ".join(f"{a:g} × I_X" for a in AMPS_THD) + " |",
         "|---|" + "---|" * len(AMPS_THD),
-        "| THD (%) | " + " | ".join(f"{t:.3g}" for t in curves["thd"]) + " |",
+        "| THD (%), behavioural | " + " | ".join(f"{t:.3g}" for t in curves["thd"]) + " |",
+        "",
+        "Transistor view, tt / 1.2 V / 27 °C: " + ", ".join(f"{a} × I_X: {t:.3g} %" for a, t in tr_res["thd_pct"].items())
+        + ". The behavioural model does not yet carry the transistor's second-order effects (divider and "
+        "splitter moderate inversion, residual output conductance): it under-predicts THD by ~10 dB at 1 × I_X "
+        "(issue 3 open).",
         "",
         "## Plots",
         "",
@@ -348,10 +412,13 @@ def main(argv=None):
     n_unit = nfet_wi.slope_factor(vgs, i_d, p.i_unit_a)
     hand_col = hand_column(p, n_unit)
     beh_col, curves = behavioural_column(p)
+    tr_col, tr_res = transistor_tt(p)
+    wc_col, wc_at, n_corners = worst_corner(p)
     tmp = args.out.with_name(args.out.name + ".tmp")
     tmp.mkdir(parents=True, exist_ok=True)
     files = plots(p, curves, tmp)
-    write(p, hand_col, beh_col, curves, files, tmp, time.time() - t0, n_unit)
+    write(p, hand_col, beh_col, curves, files, tmp, time.time() - t0, n_unit, tr_col, tr_res, wc_col, wc_at,
+          n_corners)
     # only now replace the committed datasheet: nothing is half-written
     args.out.mkdir(parents=True, exist_ok=True)
     for f in tmp.iterdir():

@@ -221,7 +221,6 @@ def supply_current_a(*, i_f: float, i_x: float, i_z: float, i_unit: float) -> fl
 AREA_HALO_UM = 1.5
 AREA_ROUTING = 1.5
 AREA_OVERHEAD_MIM = 1.15
-MIM_F_PER_UM2 = 2.0e-15
 
 
 def device_area_um2(w_um: float, l_um: float) -> float:
@@ -230,5 +229,7 @@ def device_area_um2(w_um: float, l_um: float) -> float:
 
 def area_estimate_mm2(*, c: float, devices) -> float:
     """MIM plate area plus devices [(w_um, l_um, count), ...] with the halo and routing model above."""
+    from ocfilter.params import MIM_F_PER_UM2
+
     mim = c / MIM_F_PER_UM2 * AREA_OVERHEAD_MIM
     return (mim + sum(device_area_um2(w, l) * n for w, l, n in devices)) * 1e-6

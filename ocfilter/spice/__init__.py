@@ -19,8 +19,9 @@ PKG = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss", "ff", "sf", "fs", "tt_mm", "ss_mm", "ff_mm", "sf_mm", "fs_mm", "mc")
 
 # ngspice log lines that mean the run is not to be trusted
+# (gmin stepping may fail on the way and source stepping then succeed: only the last resort counts)
 _FAIL = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|singular matrix|could not find a valid modelname|"
-                   r"no convergence|gmin stepping failed|source stepping failed|simulation interrupted",
+                   r"no convergence|source stepping failed|simulation interrupted",
                    re.IGNORECASE)
 
 

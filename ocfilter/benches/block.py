@@ -1,0 +1,167 @@
+"""Block-level benches of the transistor view (each renders the harness with its own control script):
+
+  fc_dc    .ac on N copies (one per I_F code): -3 dB frequency and gain at 1 Hz (DC gain), and the
+           measured I_F, I_X, I_Z and loop n of each copy (what the behavioural view takes)
+  thd      transient sine at the test tone, one copy per amplitude, FFT over whole settled periods
+  op       one copy at the 1 kHz setting: supply current and every transistor's operating point
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from ocfilter import hand, params, spice
+from ocfilter.benches import harness as h
+from ocfilter.model import measure
+
+# the devices whose currents are the block's bias and whose n sets V_T (templates: divider KA, splitter
+# S1A, sinh loop E1A/E2A)
+I_F_DEV = ("div", "ka")
+I_X_DEV = ("split", "s1a")
+I_Z_DEV = ("sc", "e1a")
+N_DEVS = (("sc", "e1c"), ("sc", "e2a"))
+LVT = "sky130_fd_pr__nfet_01v8_lvt"
+
+
+def _folder(bench: str, point: h.Point):
+    return spice.BUILD / "benches" / bench / point.name
+
+
+def _op_vectors(k: int) -> list[str]:
+    v = [h.dev_vector(k, *I_F_DEV, LVT, "id"), h.dev_vector(k, *I_X_DEV, LVT, "id"),
+         h.dev_vector(k, *I_Z_DEV, LVT, "id")]
+    for d in N_DEVS:
+        v += [h.dev_vector(k, *d, LVT, "id"), h.dev_vector(k, *d, LVT, "gm")]
+    return v
+
+
+def _op_of(vals: dict, k: int, temp_c: float) -> dict:
+    g = lambda s: vals[s.lower()]  # noqa: E731
+    n = [g(h.dev_vector(k, *d, LVT, "id")) / (g(h.dev_vector(k, *d, LVT, "gm")) * hand.ut_v(temp_c)) for d in N_DEVS]
+    return {"i_f": g(h.dev_vector(k, *I_F_DEV, LVT, "id")), "i_x": g(h.dev_vector(k, *I_X_DEV, LVT, "id")),
+            "i_z": g(h.dev_vector(k, *I_Z_DEV, LVT, "id")), "n": float(np.mean(n))}
+
+
+@dataclass
+class FcResult:
+    code_f: int
+    fc_hz: float
+    dc_gain_db: float
+    op: dict
+
+
+def fc_dc(point: h.Point, codes, code_z: int, p: params.Params | None = None) -> list[FcResult]:
+    p = p or params.load()
+    codes = list(codes)
+    folder = _folder("fc_dc", point)
+    code_groups = h.groups(codes)
+    copy_groups = [[h.Copy(c, code_z) for c in g] for g in code_groups]
+    nodesets = h.find_ops(folder, point, copy_groups, p)
+    decks, files = [], []
+    for gi, (g, copies, nodeset) in enumerate(zip(code_groups, copy_groups, nodesets)):
+        res_file = f"fc_{point.name}_g{gi}.txt"
+        ctl = ["op"]
+        ctl += [f"print {v} >> {res_file}" for k in range(1, len(g) + 1) for v in _op_vectors(k)]
+        ctl += ["ac dec 40 1 200k"]
+        for k in range(1, len(g) + 1):
+            ctl += [f"let mag{k} = db(i(vout{k}))", f"meas ac f3_{k} when mag{k}=-3.0103",
+                    f"meas ac g1_{k} find mag{k} at=1", f"print f3_{k} g1_{k} >> {res_file}"]
+        (folder / res_file).unlink(missing_ok=True)
+        decks.append(h.deck(folder, f"fc_dc_{point.name}_g{gi}.cir", point, copies, "\n".join(ctl), p,
+                            nodeset=nodeset, title="fc and DC gain versus I_F code (.ac)"))
+        files.append(folder / res_file)
+    logs = spice.run(decks, want_raw=False)
+    out = []
+    for g, d, f, (_, log) in zip(code_groups, decks, files, logs):
+        h.check_converged(log, d)
+        vals = h.read_values(f)
+        for k, c in enumerate(g, 1):
+            if f"f3_{k}" not in vals:
+                raise spice.SimulationError(f"no -3 dB point for I_F code {c} in deck {d} (log {log})")
+            out.append(FcResult(c, vals[f"f3_{k}"], vals[f"g1_{k}"], _op_of(vals, k, point.temp_c)))
+    return out
+
+
+def thd(point: h.Point, amps_rel, f0: float, code_f: int, code_z: int, p: params.Params | None = None,
+        periods: int = 6, settle_s: float = 4e-3):
+    """THD (%) at input peaks amps_rel x I_X (nominal I_X of the parameter file) and the op of the copy."""
+    p = p or params.load()
+    folder = _folder("thd", point)
+    amps = [a * p.i_x_a for a in amps_rel]
+    nodeset1 = h.find_op(folder, point, [h.Copy(code_f, code_z)], p)
+    nodeset = " ".join([nodeset1] + [h.renumber(nodeset1, 1, k) for k in range(2, len(amps) + 1)])
+    copies = [h.Copy(code_f, code_z, f"SIN(0 {a:.6g} {f0:g})") for a in amps]
+    t_end = settle_s + periods / f0
+    n_pts = periods * 256
+    dt = (periods / f0) / n_pts
+    data_file = f"thd_{point.name}.dat"
+    outs = " ".join(f"i(vout{k})" for k in range(1, len(amps) + 1))
+    ctl = [f"tran {dt / 2:.4g} {t_end:.6g} {settle_s:.6g} {dt / 2:.4g}", f"linearize {outs}",
+           f"wrdata {data_file} {outs}"]
+    d = h.deck(folder, f"thd_{point.name}.cir", point, copies, "\n".join(ctl), p, nodeset=nodeset,
+               title=f"THD at {f0:g} Hz, input peaks {list(amps_rel)} x I_X")
+    (_, log), = spice.run([d], want_raw=False)
+    h.check_converged(log, d)
+    raw = np.loadtxt(folder / data_file)
+    t = raw[:, 0]
+    out = []
+    for k in range(len(amps)):
+        y = raw[:, 2 * k + 1]
+        tt = settle_s + np.arange(n_pts) * dt
+        yy = np.interp(tt, t, y)
+        out.append(float(measure.thd_pct(yy, dt, f0)))
+    return out
+
+
+def op_report(point: h.Point, code_f: int, code_z: int, p: params.Params | None = None):
+    """Supply current (A) and a table of every transistor: (block, device, model, Id, Vgs, Vds, n, IC)."""
+    p = p or params.load()
+    folder = _folder("op", point)
+    nodeset = h.find_op(folder, point, [h.Copy(code_f, code_z)], p)
+    devs = [d for d in h.devices(spice.render("ocfilter.spice.j2", p=p)) if "fet" in d[2]]
+    res_file = f"op_{point.name}.txt"
+    ctl = ["op", f"print i(vdd) >> {res_file}"]
+    for inst, name, model in devs:
+        for par in ("id", "gm", "vgs", "vds"):
+            ctl.append(f"print {h.dev_vector(1, inst, name, model, par)} >> {res_file}")
+    (folder / res_file).unlink(missing_ok=True)
+    d = h.deck(folder, f"op_{point.name}.cir", point, [h.Copy(code_f, code_z)], "\n".join(ctl), p,
+               nodeset=nodeset, title="operating point of every device")
+    (_, log), = spice.run([d], want_raw=False)
+    h.check_converged(log, d)
+    vals = h.read_values(folder / res_file)
+    ut = hand.ut_v(point.temp_c)
+    table = []
+    for inst, name, model in devs:
+        g = lambda par: vals[h.dev_vector(1, inst, name, model, par).lower()]  # noqa: E731
+        i_d, gm = abs(g("id")), g("gm")
+        n = i_d / (gm * ut) if gm > 0 else math.inf
+        table.append(dict(block=inst or "top", device=name, model=model.replace("sky130_fd_pr__", ""),
+                          id_a=i_d, vgs_v=g("vgs"), vds_v=g("vds"), n=n))
+    return -vals["i(vdd)"], table
+
+
+def main():
+    """make sim: the transistor view at the nominal point, printed for a designer."""
+    from ocfilter import spec as _spec
+    cond, _ = _spec.load()
+    code_f, code_z = cond["fc_setting"]["i_f_code"], cond["fc_setting"]["i_z_code"]
+    pt = h.Point("tt", float(cond["temperature_c"]["typical"]), float(cond["supply_v"]["typical"]))
+    for r in fc_dc(pt, [0, code_f, 2 ** params.load().i_f_bits - 1], code_z):
+        print(f"I_F code {r.code_f:2d}: fc = {r.fc_hz:8.1f} Hz, DC gain = {r.dc_gain_db:+.3f} dB, "
+              f"I_F = {r.op['i_f'] * 1e9:.3f} nA, n = {r.op['n']:.3f}")
+    amps = (1.0, 10.0, 100.0)
+    for a, t in zip(amps, thd(pt, amps, float(cond["test_tone_hz"]), code_f, code_z)):
+        print(f"THD at {a:g} x I_X, {cond['test_tone_hz']} Hz: {t:.3f} %")
+    i_sup, table = op_report(pt, code_f, code_z)
+    print(f"supply current: {i_sup * 1e9:.1f} nA")
+    print("block  device model          Id (nA)  Vgs (V)  Vds (V)  n")
+    for r in table:
+        print(f"{r['block']:6s} {r['device']:6s} {r['model']:14s} {r['id_a'] * 1e9:8.3f} {r['vgs_v']:8.3f} "
+              f"{r['vds_v']:8.3f} {r['n']:6.3f}")
+
+
+if __name__ == "__main__":
+    main()

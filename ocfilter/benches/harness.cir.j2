@@ -1,0 +1,29 @@
+* {{ title }}
+* {{ corner }}, {{ temp_c }} C, VDD = {{ vdd }} V; {{ copies|length }} copies of the block, each at its own pins.
+* Ideal sources only here, at the pins: supply, I_REF (PTAT), code levels, input current, output held at {{ vout }} V.
+.lib "{{ lib }}" {{ corner }}
+.temp {{ temp_c }}
+* default gmin (1e-12) adds ~pA per junction and swamps the loop currents
+.option gmin=1e-15 abstol=1e-16 reltol=1e-4
+.include {{ netlist }}
+VDD vdd 0 {{ vdd }}
+{% for c in copies %}
+{% set k = loop.index %}
+IREF{{ k }} vdd iref{{ k }} {{ '%.6g' % c.iref }}
+VOUT{{ k }} out{{ k }} 0 {{ vout }}
+IIN{{ k }} 0 in{{ k }} {{ c.input }}
+{% for b in range(p.i_f_bits) %}
+VF{{ k }}_{{ b }} f{{ k }}_{{ b }} 0 {{ vdd if c.f_bits[b] else 0 }}
+{% endfor %}
+{% for b in range(p.i_z_bits) %}
+VZ{{ k }}_{{ b }} z{{ k }}_{{ b }} 0 {{ vdd if c.z_bits[b] else 0 }}
+{% endfor %}
+X{{ k }} vdd 0 in{{ k }} out{{ k }} iref{{ k }} {% for b in range(p.i_f_bits) %}f{{ k }}_{{ b }} {% endfor %}{% for b in range(p.i_z_bits) %}z{{ k }}_{{ b }} {% endfor %}{{ subckt }}
+{% endfor %}
+{% if nodeset %}
+.nodeset {{ nodeset }}
+{% endif %}
+.control
+{{ control }}
+.endc
+.end

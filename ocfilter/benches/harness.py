@@ -1,0 +1,196 @@
+"""Bench harness: N copies of the block in one deck (one library load, one process), pin sources only,
+and a robust operating point.
+
+Operating point. ngspice's Newton, gmin and source stepping do not find the DC point of this
+integrator loop at the cold, low-supply corners (the capacitor node has no DC path, the loop gain is
+~1e5, and every current is pA-nA). So every bench first runs an op-finder deck in which the
+capacitor of each copy is replaced by a source (template flag op_break); the source values are
+bisected in one ngspice session until each carries < OP_TOL of current, which is then an exact DC
+solution of the closed block. The closed block is simulated with all node voltages of that solution
+as .nodeset, and its own op must converge (checked: no 'source stepping failed' in the log).
+"""
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from ocfilter import params, spice
+
+OP_TOL_A = 1e-12  # residual current in the break source that counts as balanced
+OP_STEPS = 26  # bisection steps
+VBRK_RANGE = (0.05, 0.9)  # bracket for v(p) - v(lift)
+T_NOM_K = 300.15
+
+
+@dataclass(frozen=True)
+class Point:
+    corner: str
+    temp_c: float
+    vdd_v: float
+
+    @property
+    def name(self) -> str:
+        return f"{self.corner}_{self.temp_c:g}C_{self.vdd_v:g}V"
+
+
+@dataclass(frozen=True)
+class Copy:
+    code_f: int
+    code_z: int
+    input: str = "DC 0 AC 1"
+
+
+def iref_a(p: params.Params, temp_c: float) -> float:
+    """I_REF at the pin: PTAT, nominal at 27 C (spec conditions)."""
+    return p.i_ref_a * (temp_c + 273.15) / T_NOM_K
+
+
+def netlist(folder: Path, p: params.Params, op_break: bool = False) -> Path:
+    name = "ocfilter_opbrk.spice" if op_break else "ocfilter.spice"
+    path = folder / name
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(spice.render("ocfilter.spice.j2", p=p, op_break=op_break))
+    return path
+
+
+def deck(folder: Path, name: str, point: Point, copies: list[Copy], control: str, p: params.Params,
+         *, op_break: bool = False, nodeset: str = "", vout: float | None = None, title: str = "") -> Path:
+    spice.check_corner(point.corner)
+    for c in copies:
+        p.i_f(c.code_f), p.i_z(c.code_z)  # range checks with clear messages
+    net = netlist(folder, p, op_break)
+    cps = [dict(f_bits=[(c.code_f >> b) & 1 for b in range(p.i_f_bits)],
+                z_bits=[(c.code_z >> b) & 1 for b in range(p.i_z_bits)],
+                input=c.input, iref=iref_a(p, point.temp_c)) for c in copies]
+    text = spice.render("harness.cir.j2", p=p, title=title or name, corner=point.corner, temp_c=point.temp_c,
+                        vdd=point.vdd_v, vout=point.vdd_v / 2 if vout is None else vout, copies=cps,
+                        netlist=net.name, subckt="ocfilter_opbrk" if op_break else "ocfilter",
+                        nodeset=nodeset, control=control)
+    return spice.write_deck(folder, name, text)
+
+
+def _opfind_control(n: int, nodes_file: str) -> str:
+    """Bisection of v(p) - v(lift) of every copy at once (one op per step for all copies). The balance
+    current changes by ~60 nS x dv, so OP_STEPS halvings of the 0.85 V bracket (~13 nV) leave fA."""
+    size = max(n, 2)  # a 1-element vector is a scalar in ngspice and cannot be indexed
+    lines = [f"let lo = vector({size}) * 0 + {VBRK_RANGE[0]}", f"let hi = vector({size}) * 0 + {VBRK_RANGE[1]}",
+             "let it = 0", f"while it < {OP_STEPS}", "  let mid = (lo + hi) / 2"]
+    for k in range(n):
+        lines += [f"  let m{k} = mid[{k}]", f"  alter v.x{k + 1}.vbrk dc = $&m{k}"]
+    lines += ["  op"]
+    for k in range(n):
+        lines += [f"  if i(v.x{k + 1}.vbrk) > 0", f"    let lo[{k}] = mid[{k}]", "  else",
+                  f"    let hi[{k}] = mid[{k}]", "  end"]
+    lines += ["  let it = it + 1", "end", f"print all > {nodes_file}"]
+    return "\n".join(lines)
+
+
+_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+
+
+def read_values(path: Path) -> dict[str, float]:
+    out = {}
+    for ln in path.read_text().splitlines():
+        m = _LINE.match(ln)
+        if m:
+            try:
+                out[m.group(1).lower()] = float(m.group(2))
+            except ValueError:
+                pass
+    return out
+
+
+GROUP = 8  # copies per deck: a deck's op time grows faster than its copy count; groups run in parallel
+
+
+def groups(items: list, size: int = GROUP) -> list[list]:
+    return [items[i:i + size] for i in range(0, len(items), size)]
+
+
+def find_ops(folder: Path, point: Point, copy_groups: list[list[Copy]], p: params.Params) -> list[str]:
+    """Run the op-finder for each group of copies (in parallel); return the .nodeset text per group."""
+    decks, files = [], []
+    for g, copies in enumerate(copy_groups):
+        nodes_file = f"{point.name}_g{g}_nodes.txt"
+        (folder / nodes_file).unlink(missing_ok=True)
+        decks.append(deck(folder, f"opfind_{point.name}_g{g}.cir", point, copies,
+                          _opfind_control(len(copies), nodes_file), p, op_break=True,
+                          title="operating-point finder (capacitor replaced by a bisected source)"))
+        files.append(folder / nodes_file)
+    spice.run(decks, want_raw=False)
+    keep = re.compile(r"^(x\d+\.[^#]+|in\d+|iref\d+)$")
+    out = []
+    for d, f, copies in zip(decks, files, copy_groups):
+        vals = read_values(f)
+        for k in range(len(copies)):
+            key = f"v.x{k + 1}.vbrk#branch"
+            if key not in vals:
+                raise spice.SimulationError(f"op-finder gave no current for copy {k + 1} in deck {d}")
+            if abs(vals[key]) > OP_TOL_A:
+                raise spice.SimulationError(
+                    f"op-finder did not balance copy {k + 1} ({vals[key]:.3g} A left) in deck {d}")
+        out.append(" ".join(f"v({n})={v:.9g}" for n, v in sorted(vals.items()) if keep.match(n)))
+    return out
+
+
+def find_op(folder: Path, point: Point, copies: list[Copy], p: params.Params) -> str:
+    return find_ops(folder, point, [copies], p)[0]
+
+
+def renumber(nodeset: str, src: int, dst: int) -> str:
+    """The nodeset of copy `src` written for copy `dst` (same setting, other input)."""
+    out = []
+    for item in nodeset.split():
+        m = re.match(r"v\((x|in|iref)(\d+)(\S*)\)=(\S+)$", item)
+        if m and int(m.group(2)) == src:
+            out.append(f"v({m.group(1)}{dst}{m.group(3)})={m.group(4)}")
+    return " ".join(out)
+
+
+def check_converged(log: Path, deck_path: Path) -> None:
+    """The closed block's own op must converge from the nodeset (no fallback garbage)."""
+    text = log.read_text(errors="replace")
+    if "source stepping failed" in text or "Transient op started" in text:
+        raise spice.SimulationError(f"closed-loop operating point did not converge in deck {deck_path} (log {log})")
+
+
+_DEV = re.compile(r"^X(\S+)\s+(.*?)\s+(sky130_fd_pr__\S+)", re.IGNORECASE)
+
+
+def devices(net_text: str) -> list[tuple[str, str, str]]:
+    """(subckt instance, device name, model) of every transistor of the top cell, from the rendered netlist:
+    the top cell's X lines name the block instances; each block's X lines with a sky130 model are devices."""
+    blocks: dict[str, list[tuple[str, str]]] = {}
+    cur = None
+    top_insts: list[tuple[str, str]] = []
+    for ln in net_text.splitlines():
+        low = ln.strip()
+        if low.lower().startswith(".subckt"):
+            cur = low.split()[1]
+            blocks[cur] = []
+            continue
+        if low.lower().startswith(".ends"):
+            cur = None
+            continue
+        if cur and low.startswith("X"):
+            m = _DEV.match(low)
+            if m:
+                blocks[cur].append((m.group(1), m.group(3)))
+            elif cur == "ocfilter":
+                parts = low.split()
+                top_insts.append((parts[0][1:], parts[-1]))
+    out = []
+    for inst, sub in top_insts:
+        for name, model in blocks.get(sub, []):
+            out.append((inst.lower(), name.lower(), model.lower()))
+    for name, model in blocks.get("ocfilter", []):
+        out.append(("", name.lower(), model.lower()))
+    return out
+
+
+def dev_vector(copy: int, inst: str, name: str, model: str, param: str) -> str:
+    path = f"x{copy}." + (f"x{inst}." if inst else "") + f"x{name}"
+    prefix = "m" if "fet" in model else "c"
+    return f"@{prefix}.{path}.m{model}[{param}]"

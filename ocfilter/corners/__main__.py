@@ -1,0 +1,3 @@
+from ocfilter.corners import main
+
+main()

@@ -8,7 +8,9 @@ loop, one integrating MIM capacitor) in unity feedback, fed by a geometric-mean 
 current I_Z.
 
 Views: the hand analysis (`ocfilter.hand`), the behavioural time-domain model (`ocfilter.model`), and
-the transistor view on sky130A (benches in `ocfilter/benches`; the full block arrives with Release 2a).
+the transistor view on sky130A: netlists rendered from `ocfilter/templates` (one jinja2 template per
+subcircuit: DAC, bias/log diodes, splitter, divider, sinh/cosh loop, output stage, top cell), benches in
+`ocfilter/benches`, corners in `ocfilter/corners`.
 
 ## Quick start (fresh machine with ngspice 45 and `$PDK_ROOT` = the folder holding sky130A)
 
@@ -18,7 +20,19 @@ make install test         # run the test suite (what CI runs: .ci/run)
 ```
 
 `make install` is `python3 -m pip install -e .` (Python 3.11; dependencies in `pyproject.toml`).
-`OCFILTER_JOBS=N` limits the parallel workers (default: all cores).
+`OCFILTER_JOBS=N` limits the parallel workers (default: all cores). Other targets: `make sim` (transistor
+view at tt / 1.2 V / 27 °C with the op report of every device), `make corners` (corner run →
+`reports/corners.md`), `make bench` (device benches), `make help`.
+
+### Transistor-view run times (this machine, 8 cores)
+
+Each bench finds its operating point with an op-finder deck (the integrator's capacitor replaced by a
+bisected source, see `ocfilter/benches/harness.py`) and then runs the closed block from that exact
+solution; N copies of the block share one deck, so the library loads once per deck. A corner point is
+6 ngspice runs (op-finder + analysis for .ac over the I_F codes, THD transient, op report). The corner
+run at codes 0, 5, 31 (19 points, 114 ngspice runs) took 7.4 min wall on 8 cores (50 min CPU), i.e.
+about 25 min on 2 cores; the full 32-code run is not yet timed. CI runs `tests/test_transistor.py`
+(tt and ff/85 °C/1.3 V at three codes, ss/−40 °C/1.1 V at one, THD and op at tt).
 
 ## Specification (fixed in Release 1: `spec/ocfilter.yaml`, reasons in `spec/rationale.md`)
 

@@ -7,24 +7,24 @@ Setting: I_F code 5 (fc ≈ 1 kHz), I_Z code 5 (I_Z = 2.16 nA), I_X = 2.16 nA, C
 
 ## Figures against the fixed specification (worst relative margin first)
 
-Margin = distance to the nearest limit (negative = missed). The transistor-view columns (TT, worst corner, Monte Carlo) arrive with Release 2a/2b; until then no figure here is a signed-off measurement of the circuit.
+Margin = distance to the nearest limit (negative = missed), for the worse of the two transistor columns. Worst corner: over the 19 points of the last `make corners` run (`reports/corners.md`; tt/ss/ff × 1.1/1.3 V × −40/27/85 °C + tt nominal). Monte Carlo arrives with Release 2b; the DAC DNL/INL and noise figures (SNR, DR) of the transistor view too.
 
-| Figure | Limit | Hand | Behavioural | Margin (behavioural) | Transistor TT | Worst corner |
-|---|---|---|---|---|---|---|
-| `dr_idle_db` | >= 65 dB | 64.5 dB | 71.8 dB | 6.77 dB | pending (2a) | pending (2a) |
-| `snr_max_db` | >= 57 dB | 63.3 dB | 61.8 dB | 4.8 dB | pending (2a) | pending (2a) |
-| `fc_code0_hz` | 142 to 192 Hz | 166 Hz | 166 Hz | 23.5 Hz | pending (2a) | pending (2a) |
-| `fc_code31_hz` | 4530 to 6130 Hz | 5,317 Hz | 5,296 Hz | 766 Hz | pending (2a) | pending (2a) |
-| `area_mm2` | <= 0.02 mm^2 | 0.0161 mm² | — | — | pending (2a) | pending (2a) |
-| `dac_dnl_lsb` | -0.5 to 0.5 LSB | 0.299 LSB | — | — | pending (2a) | pending (2a) |
-| `dac_inl_lsb` | -1 to 1 LSB | 0.152 LSB | — | — | pending (2a) | pending (2a) |
-| `fc_step` | -15 to 15 % | -0.306 % | -0.7 % | 14.3 % | pending (2a) | pending (2a) |
-| `thd_pct` | <= 1 % | — | 0.0293 % | 0.971 % | pending (2a) | pending (2a) |
-| `i_supply_a` | <= 2e-06 A | 54.7 nA | — | — | pending (2a) | pending (2a) |
-| `dc_gain_db` | -0.5 to 0.5 dB | 0 dB | -4.52e-08 dB | 0.5 dB | pending (2a) | pending (2a) |
+| Figure | Limit | Hand | Behavioural | Transistor TT | Worst corner | at | Margin (transistor) |
+|---|---|---|---|---|---|---|---|
+| `fc_step` | -15 to 15 % | -0.211 % | -0.605 % | 13.1 % | -33.8 % | ss -40 °C 1.1 V | **MISSED** -18.8 % |
+| `fc_code31_hz` | 4530 to 6130 Hz | 5,322 Hz | 5,301 Hz | 5,826 Hz | 3,528 Hz | ss -40 °C 1.1 V | **MISSED** -1,002 Hz |
+| `fc_code0_hz` | 142 to 192 Hz | 166 Hz | 166 Hz | 189 Hz | 199 Hz | ff 85 °C 1.3 V | **MISSED** -6.8 Hz |
+| `dc_gain_db` | -0.5 to 0.5 dB | 0 dB | -4.52e-08 dB | -0.0188 dB | 0.095 dB | ss -40 °C 1.1 V | 0.405 dB |
+| `thd_pct` | <= 1 % | — | 0.0292 % | 0.0983 % | 0.146 % | ss -40 °C 1.1 V | 0.854 % |
+| `i_supply_a` | <= 2e-06 A | 54.7 nA | — | 110.7 nA | 143.3 nA | ff 85 °C 1.3 V | 1856.7 nA |
+| `snr_max_db` | >= 57 dB | 63.3 dB | 61.8 dB | — | — | — | — |
+| `dr_idle_db` | >= 65 dB | 64.5 dB | 71.8 dB | — | — | — | — |
+| `dac_dnl_lsb` | -0.5 to 0.5 LSB | 0.299 LSB | — | — | — | — | — |
+| `dac_inl_lsb` | -1 to 1 LSB | 0.152 LSB | — | — | — | — | — |
+| `area_mm2` | <= 0.02 mm^2 | 0.0209 mm² | — | — | — | — | — |
 
 Notes on the columns:
-- Hand: `ocfilter.hand` — cutoff law I_F/(2π n U_T C); max SNR seed 001 eq. (4) with n from the nfet_wi bench; DR from the hand idle noise and the largest output peak that keeps the loop devices in weak inversion (IC ≤ 0.1, a conservative proxy: the ideal translinear integrator has no distortion, so the THD hand cell is empty); DAC 3σ mismatch from the Pelgrom coefficient of nfet_01v8 (3.356 mV·µm) with n = 1.478 of the unit cell from the nfet_wi bench; supply current by branch count; area = MIM plate × 1.15 + each device's gate grown by a 1.5 µm halo × 1.5 for routing (until Release 3 measures the layout).
+- Hand: `ocfilter.hand` — cutoff law I_F/(2π n U_T C); max SNR seed 001 eq. (4) with n from the nfet_wi bench; DR from the hand idle noise and the largest output peak that keeps the loop devices in weak inversion (IC ≤ 0.1, a conservative proxy: the ideal translinear integrator has no distortion, so the THD hand cell is empty); DAC 3σ mismatch from the Pelgrom coefficient of nfet_01v8 (3.356 mV·µm) with n = 1.478 of the unit cell from the nfet_wi bench; supply current by branch count; area = every MIM plate of the netlist × 1.15 + every transistor's gate grown by a 1.5 µm halo × 1.5 for routing (until Release 3 measures the layout).
 - Behavioural: `ocfilter.model`, time-domain with EKV loop devices and device shot noise (noise_excess from the .noise bench). It has no DAC, no supply and no layout, so those cells are empty: the DAC and supply figures are transistor-view measurements (Release 2a/2b).
 - THD reaches 1 % at 28.7 × I_X, the largest usable signal (the DR's numerator and the end of the max-SNR search; SNR there 61.8 dB); idle noise 11.29 pA rms (hand 11.28 pA rms).
 
@@ -32,7 +32,9 @@ Notes on the columns:
 
 | input peak | 0.3 × I_X | 1 × I_X | 3 × I_X | 10 × I_X | 30 × I_X | 100 × I_X | 300 × I_X |
 |---|---|---|---|---|---|---|---|
-| THD (%) | 0.00285 | 0.0293 | 0.169 | 0.531 | 1.02 | 1.91 | 3.25 |
+| THD (%), behavioural | 0.00285 | 0.0292 | 0.169 | 0.531 | 1.02 | 1.91 | 3.25 |
+
+Transistor view, tt / 1.2 V / 27 °C: 1.0 × I_X: 0.0983 %, 10.0 × I_X: 1.6 %, 100.0 × I_X: 29.9 %. The behavioural model does not yet carry the transistor's second-order effects (divider and splitter moderate inversion, residual output conductance): it under-predicts THD by ~10 dB at 1 × I_X (issue 3 open).
 
 ## Plots
 
@@ -56,4 +58,4 @@ Notes on the columns:
 
 ![iz_tradeoff](iz_tradeoff.png)
 
-_Characterisation wall time: 45 s on 8 cores._
+_Characterisation wall time: 116 s on 8 cores._

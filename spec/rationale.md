@@ -31,19 +31,26 @@ the e3 noise (eq. (27), (35)); it is the 4-bit I_Z DAC.
   At 125 °C these grow about tenfold again, and the nfet_01v8_lvt off-current of a unit cell would
   reach a third of the 360 pA LSB: an automotive range would need longer devices or a larger LSB and
   is not offered.
-* **Where each device type may sit** (follows from the table):
-  * `nfet_01v8_lvt` (W = 2, L = 4 µm): the translinear loops, weak inversion. Loop devices are never
-    switched off; their currents are set by the loop, and their gate-source voltage can go negative
-    where a loop current must fall below the Vgs = 0 value, so the 8 pA/µm is not a floor for them.
-    The leakage that does add is junction leakage (fA to 1 pA at 85 °C, toolchain §2).
-  * `nfet_01v8` (standard Vt, W = 3, L = 8 µm): the DAC unit cells and their steering switches, whose
-    off side must not leak into the output: 2.3 pA/µm at ff 85 °C is 1.9 % of the LSB for W = 3 µm.
-  * `pfet_01v8` (standard Vt, L ≥ 4 µm): every pfet current source and mirror: 0.43 pA/µm at 85 °C.
-  * `pfet_01v8_lvt` at L = 0.35 µm: only where a feedback loop drives its gate with room above its
-    source (nullor, level shift, input buffer), never as a current source, mirror or switch: at ff 85 °C
-    it passes 280 nA per µm at Vsg = 0, more than the whole quiescent budget of the filter core.
-    This narrows the developers' guide, which named it for the loops: the bench shows it cannot
-    carry the loop's nA currents where its gate sits at its source.
+* **Where each device type may sit** (follows from the table; revised in Release 2a when the circuit
+  was drawn — device placement is a design choice, not a spec line):
+  * `nfet_01v8_lvt` (W = 2, L = 4 µm): every translinear loop device and log diode, weak inversion.
+    Loop devices are never switched off; their currents are set by the loop, and their gate-source
+    voltage can go negative where a loop current must fall below the Vgs = 0 value, so the 8 pA/µm
+    is not a floor for them. The leakage that does add is junction leakage (fA to 1 pA at 85 °C,
+    toolchain §2). Also the cascodes, the lift diode and the DAC steering switches (a switch whose gate
+    is at 1.1 V must still conduct at ss −40 °C with its source ~0.5 V up; off, its Vgs is negative).
+  * `nfet_01v8` (standard Vt, W = 3, L = 8 µm): the DAC unit cells (off-leakage 2.3 pA/µm at ff 85 °C
+    is 1.9 % of the LSB for W = 3 µm), and the nullor tails (their higher Vgs keeps the cells' A drains
+    above their sources).
+  * `pfet_01v8_lvt` at L = 20 µm, W = 1 µm: every pfet current mirror. The standard-Vt `pfet_01v8`
+    needs 0.76–1.0 V of Vsg at nA, which leaves a loop stack no room at 1.1 V; the lvt device needs
+    0.35–0.62 V. At L = 20 its off-current at ff 85 °C is ~50 pA per device (0.26 nA·µm⁻¹ at L = 4,
+    scaled by 4/20), so a mirror carrying ≥ 2 nA errs by < 1 % through its diode's triode region
+    (Vsg ≈ n U_T ln(I/I_off) ≥ 0.17 V); at the smallest I_F (code 0, 0.36 nA) it errs by ~5 % at ff 85 °C.
+  * `pfet_01v8_lvt` at L = 0.35 µm: nowhere. At ff 85 °C it passes 280 nA per µm at Vsg = 0, more than
+    the whole quiescent budget of the filter core, so it can be neither a mirror nor a current source;
+    the developers' guide named it for the loops, but the leakage bench shows it cannot carry the
+    loop's nA currents where its gate sits at its source.
 * **Supply 1.1 … 1.3 V, corners tt/ss/ff** (the combined library's process sections), **Monte Carlo**
   30 fixed seeds of `mc` with MC_MM_SWITCH=1 (process and mismatch; toolchain §1).
 * **Reference current.** I_REF comes in at a pin and is PTAT (an ideal PTAT source in the benches),
@@ -99,8 +106,11 @@ never reaches a state variable. What is left:
   dividers' output drains, and unity feedback reduces the error by the loop gain; an integrator DC gain
   of 17 already keeps the error inside 0.5 dB;
 * mismatch between the output copy and the feedback copy of I_sinh, which is a gain error one-for-one.
-  That pair is sized for it: pfet_01v8 W·L = 144 µm² (σ ΔVth = 0.49 mV per device, 1.8 % for the pair
-  in weak inversion, 3σ = 0.45 dB). This pair is the area driver of this line.
+  In the drawn circuit every copy of I2 and I3 is cascoded, so the output copy and the feedback copy see
+  the same drain voltage whatever the output pin does. Their mismatch (nfet_01v8_lvt W2 L4 copies and
+  the pfet_01v8_lvt I3 mirror) is the Monte Carlo question of Release 2b; a 3σ error inside 0.5 dB needs
+  W·L ≈ 140 µm² (nfet) and ≈ 500 µm² (pfet lvt, A_VT = 10.9 mV·µm) for that pair, which is where
+  this line's area goes.
 
 The ideal model gives 0.000 dB; the transistor view (Release 2a, 2b with Monte Carlo) is the measurement.
 
