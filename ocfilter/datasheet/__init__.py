@@ -383,7 +383,9 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         "Transistor view, tt / 1.2 V / 27 °C: " + ", ".join(f"{a} × I_X: {t:.3g} %" for a, t in tr_res["thd_pct"].items())
         + ". The behavioural model does not yet carry the transistor's second-order effects (divider and "
         "splitter moderate inversion, residual output conductance): it under-predicts THD by ~10 dB at 1 × I_X "
-        "(issue 3 open).",
+        "(issue 3 open). fc agreement with the behavioural view (n, U_T, C and the bias currents from the "
+        "transistor op): within 10 % from I_F code 5 up at tt; code 0 is 10.2 % above it at tt and code 31 is 12 % "
+        "above it at ff / 85 °C / 1.3 V (issue 3 open).",
         "",
         "## Plots",
         "",

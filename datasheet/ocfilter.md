@@ -34,7 +34,7 @@ Notes on the columns:
 |---|---|---|---|---|---|---|---|
 | THD (%), behavioural | 0.00285 | 0.0292 | 0.169 | 0.531 | 1.02 | 1.91 | 3.25 |
 
-Transistor view, tt / 1.2 V / 27 °C: 1.0 × I_X: 0.0983 %, 10.0 × I_X: 1.6 %, 100.0 × I_X: 29.9 %. The behavioural model does not yet carry the transistor's second-order effects (divider and splitter moderate inversion, residual output conductance): it under-predicts THD by ~10 dB at 1 × I_X (issue 3 open).
+Transistor view, tt / 1.2 V / 27 °C: 1.0 × I_X: 0.0983 %, 10.0 × I_X: 1.6 %, 100.0 × I_X: 29.9 %. The behavioural model does not yet carry the transistor's second-order effects (divider and splitter moderate inversion, residual output conductance): it under-predicts THD by ~10 dB at 1 × I_X (issue 3 open). fc agreement with the behavioural view (n, U_T, C and the bias currents from the transistor op): within 10 % from I_F code 5 up at tt; code 0 is 10.2 % above it at tt and code 31 is 12 % above it at ff / 85 °C / 1.3 V (issue 3 open).
 
 ## Plots
 
