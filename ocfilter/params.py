@@ -7,7 +7,7 @@ from __future__ import annotations
 import math
 import numbers
 import tomllib
-from dataclasses import dataclass
+from dataclasses import make_dataclass
 from pathlib import Path
 
 PARAMS_FILE = Path(__file__).with_name("params.toml")
@@ -53,39 +53,16 @@ class ParamError(ValueError):
     """The parameter file is missing a key, has a wrong type, or a value outside its physical range."""
 
 
-@dataclass(frozen=True)
-class Params:
-    vdd_v: float
-    mim_w_um: float
-    mim_m: int
-    i_unit_a: float
-    i_f_bits: int
-    i_z_bits: int
-    i_x_units: int
-    ref_units: int
-    i_z_code: int
-    nfet_w_um: float
-    nfet_l_um: float
-    n_wi: float
-    i_spec_a: float
-    noise_excess: float
-    lift_w_um: float
-    lift_l_um: float
-    lift_m: int
-    lift_bias_m: int
-    ik_ratio: int
-    tail_w_um: float
-    tail_l_um: float
-    casc_w_um: float
-    casc_l_um: float
-    comp_mim_w_um: float
-    mirror_w_um: float
-    mirror_l_um: float
-    unit_w_um: float
-    unit_l_um: float
-    switch_w_um: float
-    switch_l_um: float
+def _is_int(key: str) -> bool:
+    _, lo, hi = _SCHEMA[key]
+    return isinstance(lo, int) and isinstance(hi, int)
 
+
+# the fields are the schema's keys, typed by their bounds: nothing is listed twice
+_Fields = make_dataclass("_Fields", [(k, int if _is_int(k) else float) for k in _SCHEMA], frozen=True)
+
+
+class Params(_Fields):
     # --- DAC laws: offset-binary so code 0 is one LSB, never zero current (a zero I_F would stall
     # the integrator and leave the output floating); see spec/rationale.md "fc range".
     def i_f(self, code: int) -> float:
@@ -147,7 +124,7 @@ def _validated(flat: dict, where: str) -> Params:
         if key not in flat:
             raise ParamError(f"{where}: missing [{section}] {key}")
         val = flat[key]
-        want_int = isinstance(lo, int) and isinstance(hi, int)
+        want_int = _is_int(key)
         if want_int and (isinstance(val, bool) or not isinstance(val, int)):
             raise ParamError(f"{where}: [{section}] {key} must be an integer, got {val!r}")
         if not want_int and (isinstance(val, bool) or not isinstance(val, (int, float))):
