@@ -32,7 +32,8 @@ solution; N copies of the block share one deck, so the library loads once per de
 6 ngspice runs (op-finder + analysis for .ac over the I_F codes, THD transient, op report). The corner
 run at codes 0, 5, 31 (19 points, 114 ngspice runs) took 7.4 min wall on 8 cores (50 min CPU), i.e.
 about 25 min on 2 cores; the full 32-code run is not yet timed. CI runs `tests/test_transistor.py`
-(tt and ff/85 °C/1.3 V at three codes, ss/−40 °C/1.1 V at one, THD and op at tt).
+(tt at codes 0, 5, 15, 31 against the spec and the behavioural view, ss/−40 °C/1.1 V at code 5, THD and
+op at tt); `.ci/run` took 7.7 min on 2 cores.
 
 ## Specification (fixed in Release 1: `spec/ocfilter.yaml`, reasons in `spec/rationale.md`)
 
