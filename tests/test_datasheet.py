@@ -1,7 +1,11 @@
 """The main job runs end to end and its datasheet carries every figure of the spec."""
 import re
 
+import pytest
+
 from ocfilter import datasheet, spec
+
+pytestmark = pytest.mark.spice  # the main job runs the transistor view at tt
 
 
 def test_main_job_writes_every_spec_figure_and_plot(tmp_path):
