@@ -35,6 +35,7 @@ _SCHEMA = {
     "lift_m": ("loop", 1, 64),
     "lift_bias_m": ("loop", 0, 64),
     "ik_ratio": ("loop", 1, 64),
+    "ik_mirror_m": ("mirror", 1, 64),
     "tail_w_um": ("tail", 0.42, 100.0),
     "tail_l_um": ("tail", 0.15, 100.0),
     "casc_w_um": ("tail", 0.42, 100.0),

@@ -14,15 +14,16 @@ COND, FIGS = spec.load()
 CODE_F = COND["fc_setting"]["i_f_code"]
 CODE_Z = COND["fc_setting"]["i_z_code"]
 TT = Point("tt", 27.0, 1.2)
+# the second corner of the agreement bars: the one with the least headroom and the slowest devices
+SS_COLD = Point("ss", -40.0, 1.1)
 CODES = (0, CODE_F, 15, 31)
-# the agreement bar is asserted from code 5 up; at code 0 the transistor sits 10.2 % above the
-# behavioural view (tt), just outside the bar: open in issue 3, not hidden (datasheet, issue note)
-AGREE_CODES = (CODE_F, 15, 31)
+AGREE_POINTS = (TT, SS_COLD)
+THD_AMPS = (1.0, 10.0)
 
 
 @pytest.fixture(scope="module")
-def fc_tt():
-    return block.fc_dc(TT, CODES, CODE_Z)
+def fc_by_point():
+    return {pt: block.fc_dc(pt, CODES, CODE_Z) for pt in AGREE_POINTS}
 
 
 def behavioural_fc(r, point):
@@ -30,21 +31,50 @@ def behavioural_fc(r, point):
     n of the sinh-loop devices from their op (Id/(gm U_T)), U_T at the point's temperature, C of the
     MIM array, and the bias currents the DAC actually delivers."""
     op = r.op
-    b = Block(c=P.c_int_f, vt=op["n"] * hand.ut_v(point.temp_c), i_f=op["i_f"], i_x=op["i_x"], i_z=op["i_z"],
-              i_spec=P.i_spec_a, noise_excess=P.noise_excess)
+    b = Block.from_op(c=P.c_int_f, n_eff=op["n"], temp_c=point.temp_c, i_f=op["i_f"], i_x=op["i_x"],
+                      i_z=op["i_z"], i_spec=P.i_spec_a, noise_excess=P.noise_excess)
     return ch.fc_hz(b)
 
 
-def test_fc_agrees_with_the_behavioural_view_within_10_percent_at_tt(fc_tt):
-    # issue 3 asks for tt and one more corner; at ff / 85 C / 1.3 V code 31 is 12 % above the
-    # behavioural view (6110 vs 5449 Hz), so that corner is not asserted yet (issue 3 stays open)
-    res, pt = fc_tt, TT
-    for r in res:
-        if r.code_f in AGREE_CODES:
-            assert r.fc_hz == pytest.approx(behavioural_fc(r, pt), rel=0.10), f"I_F code {r.code_f} at {pt.name}"
+@pytest.mark.parametrize("pt", AGREE_POINTS, ids=lambda p: p.name)
+def test_fc_agrees_with_the_behavioural_view_within_10_percent(fc_by_point, pt):
+    # measured over the whole corner run: worst +7.3 % (code 0, ff 85 C 1.3 V)
+    for r in fc_by_point[pt]:
+        assert r.fc_hz == pytest.approx(behavioural_fc(r, pt), rel=0.10), f"I_F code {r.code_f} at {pt.name}"
 
 
-def test_fc_and_dc_gain_meet_the_spec_at_tt(fc_tt):
+@pytest.fixture(scope="module", params=AGREE_POINTS, ids=lambda p: p.name)
+def extracted(request):
+    """Transistor THD and the behavioural view built on the transistor's extracted characteristic."""
+    pt = request.param
+    thd_tr = block.thd(pt, THD_AMPS, float(COND["test_tone_hz"]), CODE_F, CODE_Z)
+    b = Block.from_params(P, i_f_code=CODE_F, i_z_code=CODE_Z, temp_c=pt.temp_c).with_(
+        char=block.characteristic(pt, CODE_F, CODE_Z))
+    thd_model = ch.thd_pct(b, [a * P.i_x_a for a in THD_AMPS], float(COND["test_tone_hz"]))
+    return pt, thd_tr, b, thd_model
+
+
+def test_thd_at_10x_agrees_with_the_extracted_behavioural_view_within_3_db(extracted):
+    # the issue-3 bar at 10x I_X. At 1x the views are 3.2-4.2 dB apart (tt: model 0.17 %, transistor
+    # 0.106 %; ss -40 C: 0.117 % vs 0.170 %): a dynamic effect at the input node the static
+    # characteristic does not hold (1 pF more on that node moves the transistor's 1x THD by 3 dB).
+    # That half of the bar is open in issue 3 and not asserted here.
+    pt, thd_tr, _, thd_model = extracted
+    db = 20 * math.log10(thd_model[1] / thd_tr[1])
+    assert abs(db) < 3.0, f"10x I_X at {pt.name}: model {thd_model[1]:.3g} %, transistor {thd_tr[1]:.3g} %"
+
+
+def test_extracted_view_keeps_the_transistor_fc_and_dc_gain(extracted, fc_by_point):
+    # the extracted characteristic is static; the dynamics are C alone. fc within 5 % (measured 2.3-2.7 %
+    # low: the cells' own parasitics), DC gain within 0.05 dB of the transistor's .ac
+    pt, _, b, _ = extracted
+    r = next(r for r in fc_by_point[pt] if r.code_f == CODE_F)
+    assert ch.fc_hz(b) == pytest.approx(r.fc_hz, rel=0.05)
+    assert ch.dc_gain_db(b) == pytest.approx(r.dc_gain_db, abs=0.05)
+
+
+def test_fc_and_dc_gain_meet_the_spec_at_tt(fc_by_point):
+    fc_tt = fc_by_point[TT]
     by = {r.code_f: r for r in fc_tt}
     assert FIGS["fc_code0_hz"].passes(by[0].fc_hz)
     assert FIGS["fc_code31_hz"].passes(by[31].fc_hz)
@@ -54,16 +84,19 @@ def test_fc_and_dc_gain_meet_the_spec_at_tt(fc_tt):
         assert FIGS["fc_step"].passes(step), r.code_f
 
 
-def test_operating_point_found_at_ss_cold_low_supply():
-    # the hardest corner for ngspice's own op: the op-finder must give a converged closed-loop point
-    r, = block.fc_dc(Point("ss", -40.0, 1.1), [CODE_F], CODE_Z)
-    assert r.fc_hz == pytest.approx(1000.0, rel=0.15)
-    assert abs(r.dc_gain_db) < 0.5
+def test_operating_point_found_and_fc_in_spec_at_ss_cold_low_supply(fc_by_point):
+    # the hardest corner for ngspice's own op (the op-finder gives the closed loop its point) and the
+    # one with least headroom: code 31 missed its limit there before the I_k mirror got 4 devices
+    by = {r.code_f: r for r in fc_by_point[SS_COLD]}
+    assert FIGS["fc_code31_hz"].passes(by[31].fc_hz)
+    assert FIGS["fc_code0_hz"].passes(by[0].fc_hz)
+    for r in by.values():
+        assert FIGS["dc_gain_db"].passes(r.dc_gain_db)
 
 
-def test_thd_at_the_quiescent_current_meets_the_spec_at_tt():
-    thd1, thd10 = block.thd(TT, (1.0, 10.0), float(COND["test_tone_hz"]), CODE_F, CODE_Z)
-    assert FIGS["thd_pct"].passes(thd1)
+def test_thd_at_the_quiescent_current_meets_the_spec(extracted):
+    pt, (thd1, thd10), _, _ = extracted
+    assert FIGS["thd_pct"].passes(thd1), pt.name
     assert thd1 < thd10  # distortion grows with amplitude: the measurement sees the signal
 
 

@@ -8,6 +8,7 @@
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -113,6 +114,59 @@ def thd(point: h.Point, amps_rel, f0: float, code_f: int, code_z: int, p: params
         yy = np.interp(tt, t, y)
         out.append(float(measure.thd_pct(yy, dt, f0)))
     return out
+
+
+CHAR_V_SPAN = 4.0  # state grid: +-4 n_wi U_T around the quiescent point (sinh up to ~27 I_Z; 10x I_X
+# at ss -40 C, where the PTAT bias is 22 % low and n is 1.36, needs ~2.7 n_wi U_T)
+CHAR_I_SPAN = 12.0  # input grid: +-12 I_X (the 10x THD point plus the error current's margin)
+CHAR_POINTS = 25
+# i_c is the difference of the two divider currents (~I_F each): the default reltol (1e-4 of them) would
+# leave ~0.05 % of the signal as error in the table, the size of the 1x THD itself
+CHAR_RELTOL = 1e-6
+
+
+def characteristic(point: h.Point, code_f: int, code_z: int, p: params.Params | None = None,
+                   v_points: int = CHAR_POINTS, i_points: int = CHAR_POINTS):
+    """The integrator's static characteristic for the behavioural view (model.Characteristic): with the
+    capacitor replaced by a source (op-finder netlist), that source is stepped over the state grid and
+    the input current is swept (.dc) at each step; the source's current is the capacitor current
+    i_c(v, i_in) and -i(vout) the output current. Decks of a few state values run in parallel."""
+    from ocfilter.model import Characteristic
+
+    p = p or params.load()
+    folder = _folder("char", point)
+    nodeset = h.find_op(folder, point, [h.Copy(code_f, code_z)], p)
+    nodes = dict(re.findall(r"v\((\S+)\)=(\S+)", nodeset))
+    v0 = float(nodes["x1.p"]) - float(nodes["x1.lift"])
+    n_ut = p.n_wi * hand.ut_v(point.temp_c)
+    v_grid = v0 + n_ut * np.linspace(-CHAR_V_SPAN, CHAR_V_SPAN, v_points)
+    step = 2 * CHAR_I_SPAN * p.i_x_a / (i_points - 1)
+    i_lo = -CHAR_I_SPAN * p.i_x_a
+    decks, files = [], []
+    for gi, vs in enumerate(np.array_split(v_grid, max(1, min(len(v_grid), 2 * spice.jobs())))):
+        res_file = f"char_{point.name}_g{gi}.dat"
+        ctl = ["foreach vb " + " ".join(f"{x:.9g}" for x in vs), "  alter v.x1.vbrk dc = $vb",
+               f"  dc iin1 {i_lo:.9g} {-i_lo + step / 2:.9g} {step:.9g}",
+               f"  wrdata {res_file} i(v.x1.vbrk) i(vout1)", "  set appendwrite", "end"]
+        (folder / res_file).unlink(missing_ok=True)
+        decks.append(h.deck(folder, f"char_{point.name}_g{gi}.cir", point, [h.Copy(code_f, code_z)],
+                            "\n".join(ctl), p, op_break=True, nodeset=nodeset,
+                            title="integrator characteristic: capacitor and output current vs state and input",
+                            reltol=CHAR_RELTOL))
+        files.append((folder / res_file, len(vs)))
+    logs = spice.run(decks, want_raw=False)
+    i_c, i_out = [], []
+    for (f, nv), d, (_, log) in zip(files, decks, logs):
+        if not f.exists():
+            raise spice.SimulationError(f"characteristic sweep wrote nothing in deck {d} (log {log})")
+        a = np.loadtxt(f, ndmin=2)
+        if a.shape[0] != nv * i_points:
+            raise spice.SimulationError(f"characteristic sweep has {a.shape[0]} of {nv * i_points} points "
+                                        f"in deck {d} (log {log})")
+        i_c.append(a[:, 1].reshape(nv, i_points))
+        i_out.append(-a[:, 3].reshape(nv, i_points))
+    i_grid = i_lo + step * np.arange(i_points)
+    return Characteristic(v_grid - v0, i_grid, np.vstack(i_c), np.vstack(i_out))
 
 
 def op_report(point: h.Point, code_f: int, code_z: int, p: params.Params | None = None):

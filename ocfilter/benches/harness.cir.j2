@@ -4,7 +4,7 @@
 .lib "{{ lib }}" {{ corner }}
 .temp {{ temp_c }}
 * default gmin (1e-12) adds ~pA per junction and swamps the loop currents
-.option gmin=1e-15 abstol=1e-16 reltol=1e-4
+.option gmin=1e-15 abstol=1e-16 reltol={{ reltol|default(1e-4) }}
 .include {{ netlist }}
 VDD vdd 0 {{ vdd }}
 {% for c in copies %}

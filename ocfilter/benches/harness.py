@@ -56,7 +56,8 @@ def netlist(folder: Path, p: params.Params, op_break: bool = False) -> Path:
 
 
 def deck(folder: Path, name: str, point: Point, copies: list[Copy], control: str, p: params.Params,
-         *, op_break: bool = False, nodeset: str = "", vout: float | None = None, title: str = "") -> Path:
+         *, op_break: bool = False, nodeset: str = "", vout: float | None = None, title: str = "",
+         reltol: float = 1e-4) -> Path:
     spice.check_corner(point.corner)
     for c in copies:
         p.i_f(c.code_f), p.i_z(c.code_z)  # range checks with clear messages
@@ -67,7 +68,7 @@ def deck(folder: Path, name: str, point: Point, copies: list[Copy], control: str
     text = spice.render("harness.cir.j2", p=p, title=title or name, corner=point.corner, temp_c=point.temp_c,
                         vdd=point.vdd_v, vout=point.vdd_v / 2 if vout is None else vout, copies=cps,
                         netlist=net.name, subckt="ocfilter_opbrk" if op_break else "ocfilter",
-                        nodeset=nodeset, control=control)
+                        nodeset=nodeset, control=control, reltol=reltol)
     return spice.write_deck(folder, name, text)
 
 
@@ -109,8 +110,21 @@ def groups(items: list, size: int = GROUP) -> list[list]:
     return [items[i:i + size] for i in range(0, len(items), size)]
 
 
+# Operating points already found in this process, per (point, parameters, I_F code, I_Z code), written
+# for copy 1: fc_dc, thd and op_report at one point share the 1 kHz setting's op instead of finding it
+# three times. Every copy's input is DC 0 at its op, so the setting alone names the solution.
+_OP_CACHE: dict[tuple, str] = {}
+
+
+def _cache_key(point: Point, p: params.Params, c: Copy) -> tuple:
+    return (point, p, c.code_f, c.code_z)
+
+
 def find_ops(folder: Path, point: Point, copy_groups: list[list[Copy]], p: params.Params) -> list[str]:
     """Run the op-finder for each group of copies (in parallel); return the .nodeset text per group."""
+    cached = [[_OP_CACHE.get(_cache_key(point, p, c)) for c in copies] for copies in copy_groups]
+    if all(n is not None for g in cached for n in g):
+        return [" ".join(renumber(n, 1, k) for k, n in enumerate(g, 1)) for g in cached]
     decks, files = [], []
     for g, copies in enumerate(copy_groups):
         nodes_file = f"{point.name}_g{g}_nodes.txt"
@@ -131,7 +145,10 @@ def find_ops(folder: Path, point: Point, copy_groups: list[list[Copy]], p: param
             if abs(vals[key]) > OP_TOL_A:
                 raise spice.SimulationError(
                     f"op-finder did not balance copy {k + 1} ({vals[key]:.3g} A left) in deck {d}")
-        out.append(" ".join(f"v({n})={v:.9g}" for n, v in sorted(vals.items()) if keep.match(n)))
+        nodeset = " ".join(f"v({n})={v:.9g}" for n, v in sorted(vals.items()) if keep.match(n))
+        for k, c in enumerate(copies, 1):
+            _OP_CACHE[_cache_key(point, p, c)] = renumber(nodeset, k, 1)
+        out.append(nodeset)
     return out
 
 

@@ -170,6 +170,17 @@ def transistor_tt(p: params.Params) -> tuple[dict, dict]:
     res = {"point": {"corner": pt.corner, "temp_c": pt.temp_c, "vdd_v": pt.vdd_v},
            "fc": [{"code_f": r.code_f, "fc_hz": r.fc_hz, "dc_gain_db": r.dc_gain_db, "op": r.op} for r in fc],
            "thd_pct": dict(zip(map(str, corners.THD_AMPS), thd)), "i_supply_a": i_sup}
+    # agreement with the behavioural view (issue 3 bars): fc of the analytic model built on each code's
+    # op, and THD of the model built on the extracted static characteristic (1x and 10x I_X)
+    fc_model = [ch.fc_hz(Block.from_op(c=p.c_int_f, n_eff=r.op["n"], temp_c=pt.temp_c, i_f=r.op["i_f"],
+                                       i_x=r.op["i_x"], i_z=r.op["i_z"], i_spec=p.i_spec_a,
+                                       noise_excess=p.noise_excess)) for r in fc]
+    b_char = Block.from_params(p, i_f_code=code_f, i_z_code=code_z, temp_c=pt.temp_c).with_(
+        char=block.characteristic(pt, code_f, code_z, p))
+    amps = corners.THD_AMPS[:2]
+    res["agree"] = {"fc_model_hz": fc_model, "thd_amps": list(amps),
+                    "thd_extracted_pct": list(ch.thd_pct(b_char, [a * p.i_x_a for a in amps], f0)),
+                    "fc_extracted_hz": ch.fc_hz(b_char), "code_f": code_f}
     return corners.figures(res, p), res
 
 
@@ -190,6 +201,58 @@ def worst_corner(p: params.Params) -> tuple[dict, dict, int]:
                 pt = r["point"]
                 val[k], at[k] = v, f"{pt['corner']} {pt['temp_c']:g} °C {pt['vdd_v']:g} V"
     return val, at, len(runs)
+
+
+def worst_corner_fc_agreement():
+    """(points, worst fc error %, code, where) of transistor vs behavioural-on-op over the last corner run."""
+    import json
+    from ocfilter import spice as _spice
+
+    path = _spice.BUILD / "corners" / "corners.json"
+    if not path.is_file():
+        return None
+    p = params.load()
+    runs = json.loads(path.read_text())
+    codes = {0, 2 ** p.i_f_bits // 2 - 1, 2 ** p.i_f_bits - 1, _cond()[2]}  # ends, middle, the 1 kHz code
+    cases = [(r["point"], x) for r in runs for x in r["fc"] if x["code_f"] in codes]
+    blocks = [Block.from_op(c=p.c_int_f, n_eff=x["op"]["n"], temp_c=pt["temp_c"], i_f=x["op"]["i_f"],
+                            i_x=x["op"]["i_x"], i_z=x["op"]["i_z"], i_spec=p.i_spec_a, noise_excess=p.noise_excess)
+              for pt, x in cases]
+    model = parallel.pmap(ch.fc_hz, blocks, "fc agreement over corners")
+    worst = None
+    for (pt, x), m in zip(cases, model):
+        e = (x["fc_hz"] / m - 1) * 100
+        if worst is None or abs(e) > abs(worst[0]):
+            worst = (e, x["code_f"], f"{pt['corner']} {pt['temp_c']:g} °C {pt['vdd_v']:g} V")
+    return (len(runs),) + worst + (sorted(codes),)
+
+
+def agreement_lines(tr_res: dict) -> list[str]:
+    """The issue-3 agreement bars at tt, as measured by this run (CI asserts them at tt and ss -40 C 1.1 V)."""
+    ag = tr_res["agree"]
+    errs = [(r["fc_hz"] / m - 1) * 100 for r, m in zip(tr_res["fc"], ag["fc_model_hz"])]
+    k = max(range(len(errs)), key=lambda i: abs(errs[i]))
+    wc = worst_corner_fc_agreement()
+    wc_txt = "" if wc is None else (f"; over the {wc[0]} points of the last corner run the worst is {wc[1]:+.1f} %, "
+                                    f"code {wc[2]} at {wc[3]}, over I_F codes {', '.join(map(str, wc[4]))}")
+    lines = ["## Agreement of the transistor and behavioural views (tt)", "",
+             f"- fc, every I_F code, behavioural view on each code's transistor op (n, U_T, C, bias currents): "
+             f"worst {errs[k]:+.1f} % at code {tr_res['fc'][k]['code_f']} (bar ±10 %{wc_txt}).",
+             "- THD, behavioural view on the transistor's extracted static characteristic (`benches.block."
+             "characteristic`: capacitor and output current over state × input):", "",
+             "| input peak | transistor THD (%) | extracted model THD (%) | difference (dB) | bar |", "|---|---|---|---|---|"]
+    for a, tm in zip(ag["thd_amps"], ag["thd_extracted_pct"]):
+        tt = tr_res["thd_pct"][str(float(a))]
+        db = 20 * math.log10(tm / tt)
+        lines.append(f"| {a:g} × I_X | {tt:.3g} | {tm:.3g} | {db:+.1f} | {'met' if abs(db) < 3 else '**MISSED**'} (±3 dB) |")
+    lines += ["", "The analytic model (ideal splitter and dividers, EKV sinh loop) under-predicts THD by ~10 dB; the "
+              "extracted one holds the drawn loops' static second-order effects and meets the bar at 10 × I_X. At "
+              "1 × I_X the transistor's THD (~0.1 %) differs from the static prediction by 3–4 dB, in opposite "
+              "directions at tt and ss −40 °C: a dynamic effect at the input node (1 pF added there moves the "
+              "transistor's 1 × THD by 3 dB) that a static characteristic cannot hold. Open in issue 3.",
+              f"- The extracted model's fc at the 1 kHz setting: {ag['fc_extracted_hz']:.0f} Hz (transistor "
+              f"{next(r['fc_hz'] for r in tr_res['fc'] if r['code_f'] == ag['code_f']):.0f} Hz)."]
+    return lines
 
 
 # ----------------------------------------------------------------------------- plots
@@ -381,11 +444,9 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         "| THD (%), behavioural | " + " | ".join(f"{t:.3g}" for t in curves["thd"]) + " |",
         "",
         "Transistor view, tt / 1.2 V / 27 °C: " + ", ".join(f"{a} × I_X: {t:.3g} %" for a, t in tr_res["thd_pct"].items())
-        + ". The behavioural model does not yet carry the transistor's second-order effects (divider and "
-        "splitter moderate inversion, residual output conductance): it under-predicts THD by ~10 dB at 1 × I_X "
-        "(issue 3 open). fc agreement with the behavioural view (n, U_T, C and the bias currents from the "
-        "transistor op): within 10 % from I_F code 5 up at tt; code 0 is 10.2 % above it at tt and code 31 is 12 % "
-        "above it at ff / 85 °C / 1.3 V (issue 3 open).",
+        + ".",
+        "",
+    ] + agreement_lines(tr_res) + [
         "",
         "## Plots",
         "",

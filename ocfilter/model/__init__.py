@@ -23,6 +23,7 @@ Noise: the four sources of seed 000 Fig. 2, each white with the PSD of the shot 
 """
 from __future__ import annotations
 
+import functools
 import math
 from dataclasses import dataclass
 
@@ -34,6 +35,48 @@ from ocfilter.params import Params
 SOURCES = ("e1", "e2", "e3", "e4")
 
 
+class Characteristic:
+    """The integrator's static characteristic extracted from the transistor view (benches.block.characteristic):
+    capacitor current i_c(v, i_in) and output current i_out(v, i_in) on a grid of the state v (capacitor
+    voltage from its quiescent value, V) and the DC input current (A). With it the model keeps only the
+    integration C dv/dt = i_c: every second-order effect of the drawn loops (DIBL of the cells, the
+    splitter's and the cells' moderate inversion, copy mismatch, input feed-through to the output) is in
+    the two tables, while the dynamics stay those of eq. (1) of seed 000 (one state, one capacitor).
+    Valid below the cells' own poles (~0.4 MHz with their compensation), i.e. across the audio band."""
+
+    def __init__(self, v, i_in, i_c, i_out):
+        from scipy.interpolate import RectBivariateSpline
+
+        self.v, self.i_in = np.asarray(v, float), np.asarray(i_in, float)
+        self.i_c_tab, self.i_out_tab = np.asarray(i_c, float), np.asarray(i_out, float)
+        shape = (self.v.size, self.i_in.size)
+        if self.i_c_tab.shape != shape or self.i_out_tab.shape != shape:
+            raise ValueError(f"characteristic tables must be {shape} (v x i_in)")
+        self._ic = RectBivariateSpline(self.v, self.i_in, self.i_c_tab)
+        self._io = RectBivariateSpline(self.v, self.i_in, self.i_out_tab)
+
+    def _check(self, v, i_in):
+        if np.any(np.abs(i_in) > self.i_in[-1] * 1.0001) or np.any(v < self.v[0]) or np.any(v > self.v[-1]):
+            raise ValueError(f"input or state outside the extracted characteristic (|i_in| <= {self.i_in[-1]:.3g} A, "
+                             f"v in [{self.v[0]:.3g}, {self.v[-1]:.3g}] V): extract a wider grid")
+
+    def i_c(self, v, i_in):
+        self._check(v, i_in)
+        return self._ic.ev(v, i_in)
+
+    def i_out(self, v, i_in):
+        return self._io.ev(v, i_in)
+
+    @functools.cached_property
+    def _small(self):
+        return (float(self._ic.ev(0, 0, dx=1)), float(self._ic.ev(0, 0, dy=1)),
+                float(self._io.ev(0, 0, dx=1)), float(self._io.ev(0, 0, dy=1)))
+
+    def small_signal(self):
+        """(d i_c/dv, d i_c/d i_in, d i_out/dv, d i_out/d i_in) at the quiescent point (v = 0, i_in = 0)."""
+        return self._small
+
+
 @dataclass(frozen=True)
 class Block:
     c: float
@@ -43,6 +86,9 @@ class Block:
     i_z: float
     i_spec: float
     noise_excess: float
+    # None: the analytic loop (EKV sinh/cosh, ideal splitter and dividers). Else the transistor view's
+    # extracted static characteristic (Characteristic above) replaces the analytic right-hand side.
+    char: Characteristic | None = None
 
     @classmethod
     def from_params(cls, p: Params, *, i_f_code: int = 0, i_z_code: int | None = None,
@@ -51,6 +97,16 @@ class Block:
                 i_x=p.i_x_a, i_z=p.i_z(i_z_code), i_spec=p.i_spec_a, noise_excess=p.noise_excess)
         return b.with_(**over) if over else b
 
+    @classmethod
+    def from_op(cls, *, c: float, n_eff: float, temp_c: float, i_f: float, i_x: float, i_z: float,
+                i_spec: float, noise_excess: float) -> "Block":
+        """The model of a measured operating point: n_eff = Id/(gm U_T) of the sinh-loop devices at I_Z
+        already holds the moderate-inversion rise, while the EKV loop here takes the weak-inversion slope:
+        with L = sqrt(I_Z/I_spec), Id/gm = L*vt/(1 - exp(-L)), so vt = n_eff*U_T*(1 - exp(-L))/L."""
+        a = math.sqrt(i_z / i_spec)
+        vt = n_eff * hand.ut_v(temp_c) * -math.expm1(-a) / a
+        return cls(c=c, vt=vt, i_f=i_f, i_x=i_x, i_z=i_z, i_spec=i_spec, noise_excess=noise_excess)
+
     def with_(self, **kw) -> "Block":
         d = self.__dict__.copy()
         d.update(kw)
@@ -58,6 +114,8 @@ class Block:
 
     @property
     def tau(self) -> float:
+        if self.char is not None:  # the extracted loop's own time constant, C / (-d i_c / dv)
+            return -self.c / self.char.small_signal()[0]
         return self.c * self.vt / self.i_f
 
     @property
@@ -113,7 +171,13 @@ def simulate(block: Block, i_x, dt: float, *, noise: dict | None = None, seed: i
     sq = 1.0 / math.sqrt(2 * dt)  # white PSD S (A^2/Hz, single-sided) held over dt -> sigma = sqrt(S/(2 dt))
     i_f, i_x_q, c, i_z = block.i_f, block.i_x, block.c, block.i_z
 
+    ch = block.char
+    if ch is not None and (white or noise.get("e3") is not None or noise.get("e4") is not None):
+        raise ValueError("with an extracted characteristic only injected e1 (input) and e2 (capacitor) noise exist")
+
     def rhs(v, ix, n1, n2, n3):
+        if ch is not None:
+            return (ch.i_c(v, ix + n1) + n2) / c
         i2, i3 = block._loop(v)
         i_in = ix - (i2 - i3) + n1
         return (i_f * i_in / (i2 + i3 + n3) + n2) / c
@@ -149,7 +213,7 @@ def simulate(block: Block, i_x, dt: float, *, noise: dict | None = None, seed: i
                 nz[src] = zero
         keep["v"][:, k], keep["i_sinh"][:, k], keep["i_cosh"][:, k] = v, i_sinh, i_cosh
         keep["i_a"][:, k], keep["i_b"][:, k] = i_a, i_b
-        out[:, k] = i_sinh + nz["e4"]
+        out[:, k] = i_sinh + nz["e4"] if ch is None else ch.i_out(v, i_x[:, k] + nz["e1"])
         ix0 = i_x[:, k]
         ix1 = i_x[:, k + 1] if k + 1 < n else ix0
         ixm = 0.5 * (ix0 + ix1)

@@ -47,11 +47,12 @@ def fc_hz(block: Block, points: int = 9) -> float:
 
 
 def dc_gain_db(block: Block, amp_rel: float = 0.5) -> float:
-    """Output over input for a DC step of amp_rel*I_X, after 20 tau."""
+    """Output change over input change for a DC step of amp_rel*I_X, after 20 tau (incremental, so an
+    output offset -- the transistor view has 0.02-0.3 nA -- is not counted as gain, as in the .ac bench)."""
     dt = block.tau / 40
     n = 20 * 40
-    r = simulate(block, np.full(n, amp_rel * block.i_x), dt)
-    return 20 * math.log10(r["out"][0, -1] / (amp_rel * block.i_x))
+    r = simulate(block, np.outer([amp_rel * block.i_x, 0.0], np.ones(n)), dt)
+    return 20 * math.log10((r["out"][0, -1] - r["out"][1, -1]) / (amp_rel * block.i_x))
 
 
 def thd_pct(block: Block, amps, f0: float, cycles: int = 6):

@@ -3,11 +3,16 @@ in parallel across the available cores. A deck that fails or does not converge r
 SimulationError naming the deck; no result is ever silently skipped."""
 from __future__ import annotations
 
+import logging
 import os
 import re
 from pathlib import Path
 
 import jinja2
+
+# spicelib logs "Raw file or Log file were not found" for every batch run without a .raw (want_raw=False,
+# the benches write their results with print/wrdata); run() checks each log itself and raises on failure
+logging.getLogger("spicelib.RunTask").setLevel(logging.CRITICAL)
 
 from ocfilter import params as _params
 

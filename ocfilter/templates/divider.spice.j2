@@ -12,9 +12,9 @@
 {{ dev.casc('KC', 'ik', 'ck') }}
 {{ dev.tail('KT', 'sk', 'if_in') }}
 {{ dev.comp('K', 'if_in') }}
-{{ dev.pmir('MID', 'ik', 'ik') }}
-{{ dev.pmir('MI1', 'dd1', 'ik') }}
-{{ dev.pmir('MI2', 'dd2', 'ik') }}
+{{ dev.pmir('MID', 'ik', 'ik', p.ik_mirror_m) }}
+{{ dev.pmir('MI1', 'dd1', 'ik', p.ik_mirror_m) }}
+{{ dev.pmir('MI2', 'dd2', 'ik', p.ik_mirror_m) }}
 {{ dev.loop('D1A', 'dd1', 'vx', 'sd1', p.ik_ratio) }}
 {{ dev.loop('D1B', 'c1', 'k', 'sd1') }}
 {{ dev.casc('D1C', 'ima', 'c1') }}

@@ -1,0 +1,3 @@
+from ocfilter.mc import main
+
+main()
