@@ -12,7 +12,7 @@ help:
 	@echo "make bench      - device benches: loop nfet n / I_spec / noise, leakage table"
 	@echo "make sim        - transistor view at tt/1.2 V/27 C: fc at codes 0/5/31, THD at 1/10/100 x I_X, op report"
 	@echo "make corners    - full corner run (all I_F codes, tt/ss/ff x 1.1/1.3 V x -40/27/85 C) -> reports/corners.md"
-	@echo "make mc         - DAC DNL/INL: 30-seed Monte Carlo + every corner -> reports/mc.md"
+	@echo "make mc         - 30-seed Monte Carlo: DAC DNL/INL (+ every corner) -> reports/mc.md, whole block -> reports/mc_block.md"
 	@echo "make test       - the test suite (what CI runs)"
 	@echo "make clean      - remove build/"
 
@@ -36,6 +36,7 @@ corners:
 
 mc:
 	$(PYTHON) -m ocfilter.mc
+	$(PYTHON) -m ocfilter.mc.block
 
 test:
 	$(PYTHON) -m pytest -q

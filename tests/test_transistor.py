@@ -56,8 +56,8 @@ def extracted(request):
 
 def test_thd_at_10x_agrees_with_the_extracted_behavioural_view_within_3_db(extracted):
     # the issue-3 bar at 10x I_X. At 1x the views are 3.2-4.2 dB apart (tt: model 0.17 %, transistor
-    # 0.106 %; ss -40 C: 0.117 % vs 0.170 %): a dynamic effect at the input node the static
-    # characteristic does not hold (1 pF more on that node moves the transistor's 1x THD by 3 dB).
+    # 0.106 %; ss -40 C: 0.117 % vs 0.170 %): a dynamic effect (the slow W1/L20 pfet mirrors; the
+    # transistor comes within 1 dB of the model when made quasi-static, datasheet "Agreement").
     # That half of the bar is open in issue 3 and not asserted here.
     pt, thd_tr, _, thd_model = extracted
     db = 20 * math.log10(thd_model[1] / thd_tr[1])
@@ -110,3 +110,23 @@ def test_supply_current_and_weak_inversion_at_tt():
     for r in loop:
         assert 1.2 < r["n"] < 1.45, r  # weak inversion: n of the WI law, not the moderate-inversion rise
         assert r["vds_v"] > 2 * ut, r  # conducting in saturation or at its edge (cascodes on the cap node)
+
+
+def test_monte_carlo_dies_are_repeatable_and_differ():
+    # one die per seed (section mc, MC_MM_SWITCH=1, .option seed): the same seed gives the same die, another
+    # seed another die; the run of all 30 is `make mc` (reports/mc_block.md)
+    a = block.fc_dc(Point("mc", 27.0, 1.2, seed=1), [CODE_F], CODE_Z)[0]
+    b = block.fc_dc(Point("mc", 27.0, 1.2, seed=1), [CODE_F], CODE_Z)[0]
+    c = block.fc_dc(Point("mc", 27.0, 1.2, seed=2), [CODE_F], CODE_Z)[0]
+    assert a.fc_hz == pytest.approx(b.fc_hz, rel=1e-6)
+    assert a.dc_gain_db == pytest.approx(b.dc_gain_db, abs=1e-6)
+    assert abs(a.fc_hz / c.fc_hz - 1) > 1e-3 or abs(a.dc_gain_db - c.dc_gain_db) > 1e-3
+
+
+def test_monte_carlo_point_needs_corner_mc_and_a_seed():
+    with pytest.raises(ValueError, match="seed"):
+        Point("mc", 27.0, 1.2)
+    with pytest.raises(ValueError, match="corner 'mc'"):
+        Point("tt", 27.0, 1.2, seed=3)
+    with pytest.raises(ValueError, match="positive"):
+        Point("mc", 27.0, 1.2, seed=0)

@@ -2,6 +2,11 @@
 * {{ corner }}, {{ temp_c }} C, VDD = {{ vdd }} V; {{ copies|length }} copies of the block, each at its own pins.
 * Ideal sources only here, at the pins: supply, I_REF (PTAT), code levels, input current, output held at {{ vout }} V.
 .lib "{{ lib }}" {{ corner }}
+{% if seed %}
+* Monte Carlo sample: process and mismatch (combined library section mc), fixed seed
+.param MC_MM_SWITCH=1
+.option seed={{ seed }}
+{% endif %}
 .temp {{ temp_c }}
 * default gmin (1e-12) adds ~pA per junction and swamps the loop currents
 .option gmin=1e-15 abstol=1e-16 reltol={{ reltol|default(1e-4) }}

@@ -29,10 +29,21 @@ class Point:
     corner: str
     temp_c: float
     vdd_v: float
+    # Monte Carlo: corner 'mc' with MC_MM_SWITCH=1 (process and mismatch) and this fixed seed; every
+    # device instance of every copy draws its own mismatch, so a deck of one copy is one MC sample
+    seed: int | None = None
+
+    def __post_init__(self):
+        if (self.corner == "mc") != (self.seed is not None):
+            raise ValueError(f"a Monte Carlo point needs corner 'mc' and a seed (got corner {self.corner!r}, "
+                             f"seed {self.seed!r})")
+        if self.seed is not None and not (isinstance(self.seed, int) and self.seed > 0):
+            raise ValueError(f"Monte Carlo seed must be a positive integer (ngspice refuses 0), got {self.seed!r}")
 
     @property
     def name(self) -> str:
-        return f"{self.corner}_{self.temp_c:g}C_{self.vdd_v:g}V"
+        base = f"{self.corner}_{self.temp_c:g}C_{self.vdd_v:g}V"
+        return base if self.seed is None else f"{base}_seed{self.seed}"
 
 
 @dataclass(frozen=True)
@@ -65,7 +76,8 @@ def deck(folder: Path, name: str, point: Point, copies: list[Copy], control: str
     cps = [dict(f_bits=[(c.code_f >> b) & 1 for b in range(p.i_f_bits)],
                 z_bits=[(c.code_z >> b) & 1 for b in range(p.i_z_bits)],
                 input=c.input, iref=iref_a(p, point.temp_c)) for c in copies]
-    text = spice.render("harness.cir.j2", p=p, title=title or name, corner=point.corner, temp_c=point.temp_c,
+    text = spice.render("harness.cir.j2", p=p, title=title or name, corner=point.corner, seed=point.seed,
+                        temp_c=point.temp_c,
                         vdd=point.vdd_v, vout=point.vdd_v / 2 if vout is None else vout, copies=cps,
                         netlist=net.name, subckt="ocfilter_opbrk" if op_break else "ocfilter",
                         nodeset=nodeset, control=control, reltol=reltol)

@@ -167,6 +167,8 @@ def transistor_tt(p: params.Params) -> tuple[dict, dict]:
     fc = block.fc_dc(pt, list(p.i_f_codes), code_z, p)
     thd = block.thd(pt, corners.THD_AMPS, f0, code_f, code_z, p)
     i_sup, _ = block.op_report(pt, code_f, code_z, p)
+    from ocfilter.benches import dac
+    lin = dac.linearity(pt.corner, pt.temp_c, pt.vdd_v, p=p).runs[0]
     res = {"point": {"corner": pt.corner, "temp_c": pt.temp_c, "vdd_v": pt.vdd_v},
            "fc": [{"code_f": r.code_f, "fc_hz": r.fc_hz, "dc_gain_db": r.dc_gain_db, "op": r.op} for r in fc],
            "thd_pct": dict(zip(map(str, corners.THD_AMPS), thd)), "i_supply_a": i_sup}
@@ -181,7 +183,10 @@ def transistor_tt(p: params.Params) -> tuple[dict, dict]:
     res["agree"] = {"fc_model_hz": fc_model, "thd_amps": list(amps),
                     "thd_extracted_pct": list(ch.thd_pct(b_char, [a * p.i_x_a for a in amps], f0)),
                     "fc_extracted_hz": ch.fc_hz(b_char), "code_f": code_f}
-    return corners.figures(res, p), res
+    figures = corners.figures(res, p)
+    figures["dac_dnl_lsb"] = max((lin.i_f.dnl_worst, lin.i_z.dnl_worst), key=abs)
+    figures["dac_inl_lsb"] = max((lin.i_f.inl_worst, lin.i_z.inl_worst), key=abs)
+    return figures, res
 
 
 def worst_corner(p: params.Params) -> tuple[dict, dict, int]:
@@ -200,6 +205,16 @@ def worst_corner(p: params.Params) -> tuple[dict, dict, int]:
             if k not in val or figs[k].margin(v) < figs[k].margin(val[k]):
                 pt = r["point"]
                 val[k], at[k] = v, f"{pt['corner']} {pt['temp_c']:g} °C {pt['vdd_v']:g} V"
+    # DAC linearity: the corners and the 30-seed Monte Carlo of the last `make mc` (build/mc/summary.json)
+    mc_path = _spice.BUILD / "mc" / "summary.json"
+    if mc_path.is_file():
+        summ = json.loads(mc_path.read_text())
+        for k, what in (("dac_dnl_lsb", "dnl"), ("dac_inl_lsb", "inl")):
+            cands = []
+            for d in ("i_f", "i_z"):
+                e = summ[f"{d}_{what}"]
+                cands += [(e["corner_worst"], f"{d} DAC, {e['corner_at']}"), (e["mc_worst"], f"{d} DAC, MC 30 seeds")]
+            val[k], at[k] = max(cands, key=lambda x: abs(x[0]))
     return val, at, len(runs)
 
 
@@ -248,8 +263,12 @@ def agreement_lines(tr_res: dict) -> list[str]:
     lines += ["", "The analytic model (ideal splitter and dividers, EKV sinh loop) under-predicts THD by ~10 dB; the "
               "extracted one holds the drawn loops' static second-order effects and meets the bar at 10 × I_X. At "
               "1 × I_X the transistor's THD (~0.1 %) differs from the static prediction by 3–4 dB, in opposite "
-              "directions at tt and ss −40 °C: a dynamic effect at the input node (1 pF added there moves the "
-              "transistor's 1 × THD by 3 dB) that a static characteristic cannot hold. Open in issue 3.",
+              "directions at tt and ss −40 °C. The difference is dynamic, not static: the closed-loop DC transfer "
+              "of both views agrees to 1e-5, and the transistor moves to within 1 dB of the model when the loop is "
+              "made quasi-static (C × 4 at f0 / 4, same f/fc: 0.154 % at tt; or the splitter's feedback mirror "
+              "MKD/MKO at L = 4 instead of 20: 0.150 %, fc within 0.5 %). The slow W1/L20 pfet mirrors at nA "
+              "(poles at ~10–60 kHz) give the input node an effective −3.3 pF at fixed state; a one-state "
+              "model of that lag is the next step. Open in issue 3.",
               f"- The extracted model's fc at the 1 kHz setting: {ag['fc_extracted_hz']:.0f} Hz (transistor "
               f"{next(r['fc_hz'] for r in tr_res['fc'] if r['code_f'] == ag['code_f']):.0f} Hz)."]
     return lines
@@ -405,8 +424,10 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         "",
         "Margin = distance to the nearest limit (negative = missed), for the worse of the two transistor "
         f"columns. Worst corner: over the {n_corners} points of the last `make corners` run "
-        "(`reports/corners.md`; tt/ss/ff × 1.1/1.3 V × −40/27/85 °C + tt nominal). Monte Carlo arrives with "
-        "Release 2b; the DAC DNL/INL and noise figures (SNR, DR) of the transistor view too.",
+        "(`reports/corners.md`; tt/ss/ff × 1.1/1.3 V × −40/27/85 °C + tt nominal); for the DAC DNL/INL, the "
+        "worse of the same corners and the 30-seed Monte Carlo of the last `make mc` (`reports/mc.md`, end-point "
+        "line, both DACs). Monte Carlo of fc, DC gain and THD and the transistor view's noise figures (SNR, DR) "
+        "are not measured yet (Release 2b, issue 4).",
         "",
         "| Figure | Limit | Hand | Behavioural | Transistor TT | Worst corner | at | Margin (transistor) |",
         "|---|---|---|---|---|---|---|---|",

@@ -59,6 +59,7 @@ def run(seeds: list[int] | None = None, report: Path | None = REPORT) -> dict:
     (OUT / "dac.json").write_text(json.dumps(data, indent=1))
     plots = plot(mc_res, OUT)
     summary = summarise(mc_res, corner_res, drop_res)
+    (OUT / "summary.json").write_text(json.dumps(summary, indent=1))  # read by the datasheet
     if report:
         write_report(report, summary, mc_res, corner_res, drop_res, figs, wall, plots, p)
     return summary
