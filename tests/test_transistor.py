@@ -56,8 +56,8 @@ def extracted(request):
 
 def test_thd_at_10x_agrees_with_the_extracted_behavioural_view_within_3_db(extracted):
     # the issue-3 bar at 10x I_X. At 1x the views are 3.2-4.2 dB apart (tt: model 0.17 %, transistor
-    # 0.106 %; ss -40 C: 0.117 % vs 0.170 %): a dynamic effect (the slow W1/L20 pfet mirrors; the
-    # transistor comes within 1 dB of the model when made quasi-static, datasheet "Agreement").
+    # 0.106 %; ss -40 C: 0.117 % vs 0.170 %): a dynamic effect (the transistor comes within 1 dB of the
+    # model with C x 4 at f0 / 4; an internal lag, not yet located: datasheet "Agreement").
     # That half of the bar is open in issue 3 and not asserted here.
     pt, thd_tr, _, thd_model = extracted
     db = 20 * math.log10(thd_model[1] / thd_tr[1])

@@ -210,12 +210,33 @@ def worst_corner(p: params.Params) -> tuple[dict, dict, int]:
     if mc_path.is_file():
         summ = json.loads(mc_path.read_text())
         for k, what in (("dac_dnl_lsb", "dnl"), ("dac_inl_lsb", "inl")):
-            cands = []
-            for d in ("i_f", "i_z"):
-                e = summ[f"{d}_{what}"]
-                cands += [(e["corner_worst"], f"{d} DAC, {e['corner_at']}"), (e["mc_worst"], f"{d} DAC, MC 30 seeds")]
+            cands = [(summ[f"{d}_{what}"]["corner_worst"], f"{d} DAC, {summ[f'{d}_{what}']['corner_at']}")
+                     for d in ("i_f", "i_z")]
             val[k], at[k] = max(cands, key=lambda x: abs(x[0]))
     return val, at, len(runs)
+
+
+def monte_carlo(p: params.Params) -> tuple[dict, dict, int]:
+    """Worst of the last `make mc` per figure, with its seed: the whole block (build/mc/block.json) and the
+    DACs (build/mc/summary.json)."""
+    import json
+    from ocfilter import spice as _spice
+    from ocfilter.mc import block as mc_block
+
+    val, at, runs = {}, {}, 0
+    path = _spice.BUILD / "mc" / "block.json"
+    if path.is_file():
+        data = json.loads(path.read_text())
+        runs = len(data["runs"])
+        for k, e in mc_block.summary(data["runs"], _cond()[1], p).items():
+            val[k], at[k] = e["worst"], f"seed {e['seed']}"
+    dac_path = _spice.BUILD / "mc" / "summary.json"
+    if dac_path.is_file():
+        summ = json.loads(dac_path.read_text())
+        for k, what in (("dac_dnl_lsb", "dnl"), ("dac_inl_lsb", "inl")):
+            val[k], at[k] = max(((summ[f"{d}_{what}"]["mc_worst"], f"{d} DAC") for d in ("i_f", "i_z")),
+                                key=lambda x: abs(x[0]))
+    return val, at, runs
 
 
 def worst_corner_fc_agreement():
@@ -265,10 +286,10 @@ def agreement_lines(tr_res: dict) -> list[str]:
               "1 × I_X the transistor's THD (~0.1 %) differs from the static prediction by 3–4 dB, in opposite "
               "directions at tt and ss −40 °C. The difference is dynamic, not static: the closed-loop DC transfer "
               "of both views agrees to 1e-5, and the transistor moves to within 1 dB of the model when the loop is "
-              "made quasi-static (C × 4 at f0 / 4, same f/fc: 0.154 % at tt; or the splitter's feedback mirror "
-              "MKD/MKO at L = 4 instead of 20: 0.150 %, fc within 0.5 %). The slow W1/L20 pfet mirrors at nA "
-              "(poles at ~10–60 kHz) give the input node an effective −3.3 pF at fixed state; a one-state "
-              "model of that lag is the next step. Open in issue 3.",
+              "made slower against its internal poles (C × 4 at f0 / 4, the same f/fc: 0.154 % at tt). The "
+              "internal lag is not yet located: at fixed state the input node shows an effective −3.3 pF "
+              "(.ac, flat to 3 kHz), i.e. a feedback current that lags; the slow W1/L20 pfet mirrors at nA "
+              "are the suspects. Modelling that lag is the next step. Open in issue 3.",
               f"- The extracted model's fc at the 1 kHz setting: {ag['fc_extracted_hz']:.0f} Hz (transistor "
               f"{next(r['fc_hz'] for r in tr_res['fc'] if r['code_f'] == ag['code_f']):.0f} Hz)."]
     return lines
@@ -402,11 +423,13 @@ def _rel_margin(fig, v):
 
 
 def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit: float,
-          tr_col: dict, tr_res: dict, wc_col: dict, wc_at: dict, n_corners: int):
+          tr_col: dict, tr_res: dict, wc_col: dict, wc_at: dict, n_corners: int, mc_col: dict, mc_at: dict,
+          n_mc: int):
     c, figs, code_f, code_z, f0, band = _cond()
 
     def tr_worst(k):
-        return min(_rel_margin(figs[k], tr_col.get(k)), _rel_margin(figs[k], wc_col.get(k)))
+        cols = (tr_col, wc_col, mc_col) if k != "area_mm2" else (hand_col,)  # area: the estimate, no layout yet
+        return min(_rel_margin(figs[k], col.get(k)) for col in cols)
 
     order = sorted(figs, key=lambda k: (tr_worst(k), _rel_margin(figs[k], beh_col[k])))
     lines = [
@@ -422,24 +445,29 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         "",
         "## Figures against the fixed specification (worst relative margin first)",
         "",
-        "Margin = distance to the nearest limit (negative = missed), for the worse of the two transistor "
-        f"columns. Worst corner: over the {n_corners} points of the last `make corners` run "
+        "Margin = distance to the nearest limit (negative = missed), for the worst of the three transistor "
+        f"columns (area: of the hand estimate until the layout exists). Worst corner: over the {n_corners} points of the last `make corners` run "
         "(`reports/corners.md`; tt/ss/ff × 1.1/1.3 V × −40/27/85 °C + tt nominal); for the DAC DNL/INL, the "
         "worse of the same corners and the 30-seed Monte Carlo of the last `make mc` (`reports/mc.md`, end-point "
-        "line, both DACs). Monte Carlo of fc, DC gain and THD and the transistor view's noise figures (SNR, DR) "
-        "are not measured yet (Release 2b, issue 4).",
+        "line, both DACs). MC: worst of the last `make mc` (`reports/mc_block.md`, `reports/mc.md`): one die per "
+        "seed, section mc with MC_MM_SWITCH=1, 27 °C, 1.2 V. The transistor view's noise figures (SNR, DR) are "
+        "not measured yet (Release 2b, issue 4).",
         "",
-        "| Figure | Limit | Hand | Behavioural | Transistor TT | Worst corner | at | Margin (transistor) |",
-        "|---|---|---|---|---|---|---|---|",
+        f"| Figure | Limit | Hand | Behavioural | Transistor TT | Worst corner | at | MC worst of {n_mc} | at "
+        "| Margin (transistor) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for k in order:
         fig = figs[k]
-        ms = [m for m in (_margin(fig, tr_col.get(k)), _margin(fig, wc_col.get(k))) if m is not None]
+        ms = [m for m in (_margin(fig, col.get(k)) for col in (tr_col, wc_col, mc_col)) if m is not None]
         m = min(ms) if ms else None
         mtxt = "—" if m is None else (("**MISSED** " if m < 0 else "") + _fmt(m, fig.unit))
+        if m is None and k == "area_mm2":  # no layout yet: the estimate's margin, marked as such
+            m = _margin(fig, hand_col[k])
+            mtxt = ("**MISSED** " if m < 0 else "") + _fmt(m, fig.unit) + " (estimate)"
         lines.append(f"| `{k}` | {fig.limit_text()} | {_fmt(hand_col[k], fig.unit)} | {_fmt(beh_col[k], fig.unit)} "
                      f"| {_fmt(tr_col.get(k), fig.unit)} | {_fmt(wc_col.get(k), fig.unit)} | {wc_at.get(k, '—')} "
-                     f"| {mtxt} |")
+                     f"| {_fmt(mc_col.get(k), fig.unit)} | {mc_at.get(k, '—')} | {mtxt} |")
     lines += [
         "",
         "Notes on the columns:",
@@ -498,11 +526,12 @@ def main(argv=None):
     beh_col, curves = behavioural_column(p)
     tr_col, tr_res = transistor_tt(p)
     wc_col, wc_at, n_corners = worst_corner(p)
+    mc_col, mc_at, n_mc = monte_carlo(p)
     tmp = args.out.with_name(args.out.name + ".tmp")
     tmp.mkdir(parents=True, exist_ok=True)
     files = plots(p, curves, tmp)
     write(p, hand_col, beh_col, curves, files, tmp, time.time() - t0, n_unit, tr_col, tr_res, wc_col, wc_at,
-          n_corners)
+          n_corners, mc_col, mc_at, n_mc)
     # only now replace the committed datasheet: nothing is half-written
     args.out.mkdir(parents=True, exist_ok=True)
     for f in tmp.iterdir():

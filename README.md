@@ -22,18 +22,23 @@ make install test         # run the test suite (what CI runs: .ci/run)
 `make install` is `python3 -m pip install -e .` (Python 3.11; dependencies in `pyproject.toml`).
 `OCFILTER_JOBS=N` limits the parallel workers (default: all cores). Other targets: `make sim` (transistor
 view at tt / 1.2 V / 27 °C with the op report of every device), `make corners` (corner run →
-`reports/corners.md`), `make bench` (device benches), `make help`.
+`reports/corners.md`), `make mc` (Monte Carlo → `reports/mc.md`, `reports/mc_block.md`), `make bench`
+(device benches), `make help`.
 
-### Transistor-view run times (this machine, 8 cores)
+### Transistor-view run times
 
 Each bench finds its operating point with an op-finder deck (the integrator's capacitor replaced by a
 bisected source, see `ocfilter/benches/harness.py`) and then runs the closed block from that exact
-solution; N copies of the block share one deck, so the library loads once per deck. A corner point is
-6 ngspice runs (op-finder + analysis for .ac over the I_F codes, THD transient, op report). The corner
-run at codes 0, 5, 31 (19 points, 114 ngspice runs) took 7.4 min wall on 8 cores (50 min CPU), i.e.
-about 25 min on 2 cores; the full 32-code run is not yet timed. CI runs `tests/test_transistor.py`
-(tt at codes 0, 5, 15, 31 against the spec and the behavioural view, ss/−40 °C/1.1 V at code 5, THD and
-op at tt); `.ci/run` took 7.7 min on 2 cores.
+solution; up to 8 copies of the block share one deck, so the library loads once per deck, and the
+benches at one point share one op-finder per setting. A corner point with all 32 I_F codes is 10
+ngspice runs (4 decks of 8 codes × op-finder + .ac, THD transient, op report); the full corner run
+(`make corners`, 19 points, 190 ngspice runs) took 26.8 min wall on 8 cores (shared with other jobs);
+on 2 cores the first 4 of 19 points took 27 min, so the full run needs about 2 h there — it is not in
+CI. `make mc` (30 dies of the whole block, one deck per die and setting: 240 runs; 30-seed DAC
+linearity and all corners: 37 s on 8 cores) — wall time in `reports/mc_block.md`.
+CI (`.ci/run`, 2 cores): 27 min, of which `tests/test_transistor.py` is most (tt and ss/−40 °C/1.1 V at
+codes 0, 5, 15, 31 against the spec and the behavioural view, the extracted characteristic and THD at
+both points, op at tt, two Monte Carlo dies).
 
 ## Specification (fixed in Release 1: `spec/ocfilter.yaml`, reasons in `spec/rationale.md`)
 
@@ -61,6 +66,7 @@ The current figures of each view are in [`datasheet/ocfilter.md`](datasheet/ocfi
 | `ocfilter/hand/` | hand analysis: seed 000 eq. (9)–(43), Table 1, cutoff law, eq. (4) of seed 001, I_Z trade-off, estimates |
 | `ocfilter/model/` | behavioural time-domain model and its measurements |
 | `ocfilter/benches/` | ngspice benches (jinja2 decks) and their Python |
+| `ocfilter/corners/`, `ocfilter/mc/` | corner run and Monte Carlo (reports in `reports/`) |
 | `ocfilter/spice/` | rendering decks and running ngspice through spicelib, in parallel, with failure detection |
 | `ocfilter/datasheet/` | the main job |
 | `spec/` | the specification and its rationale |

@@ -7,21 +7,21 @@ Setting: I_F code 5 (fc ≈ 1 kHz), I_Z code 5 (I_Z = 2.01 nA), I_X = 2.01 nA, C
 
 ## Figures against the fixed specification (worst relative margin first)
 
-Margin = distance to the nearest limit (negative = missed), for the worse of the two transistor columns. Worst corner: over the 19 points of the last `make corners` run (`reports/corners.md`; tt/ss/ff × 1.1/1.3 V × −40/27/85 °C + tt nominal). Monte Carlo arrives with Release 2b; the DAC DNL/INL and noise figures (SNR, DR) of the transistor view too.
+Margin = distance to the nearest limit (negative = missed), for the worst of the three transistor columns (area: of the hand estimate until the layout exists). Worst corner: over the 19 points of the last `make corners` run (`reports/corners.md`; tt/ss/ff × 1.1/1.3 V × −40/27/85 °C + tt nominal); for the DAC DNL/INL, the worse of the same corners and the 30-seed Monte Carlo of the last `make mc` (`reports/mc.md`, end-point line, both DACs). MC: worst of the last `make mc` (`reports/mc_block.md`, `reports/mc.md`): one die per seed, section mc with MC_MM_SWITCH=1, 27 °C, 1.2 V. The transistor view's noise figures (SNR, DR) are not measured yet (Release 2b, issue 4).
 
-| Figure | Limit | Hand | Behavioural | Transistor TT | Worst corner | at | Margin (transistor) |
-|---|---|---|---|---|---|---|---|
-| `fc_code0_hz` | 142 to 192 Hz | 155 Hz | 154 Hz | 177 Hz | 191 Hz | ff 85 °C 1.3 V | 1.18 Hz |
-| `fc_code31_hz` | 4530 to 6130 Hz | 4,960 Hz | 4,941 Hz | 5,461 Hz | 4,684 Hz | ss -40 °C 1.1 V | 154 Hz |
-| `fc_step` | -15 to 15 % | -7 % | -7.35 % | 6.45 % | 14.5 % | ff 85 °C 1.3 V | 0.508 % |
-| `dc_gain_db` | -0.5 to 0.5 dB | 0 dB | -4.38e-08 dB | -0.0197 dB | 0.0889 dB | ss -40 °C 1.1 V | 0.411 dB |
-| `thd_pct` | <= 1 % | — | 0.0293 % | 0.106 % | 0.17 % | ss -40 °C 1.1 V | 0.83 % |
-| `i_supply_a` | <= 2e-06 A | 50.9 nA | — | 103.2 nA | 134.3 nA | ff 85 °C 1.3 V | 1865.7 nA |
-| `snr_max_db` | >= 57 dB | 63.3 dB | 61.5 dB | — | — | — | — |
-| `dr_idle_db` | >= 65 dB | 64.8 dB | 71.5 dB | — | — | — | — |
-| `dac_dnl_lsb` | -0.5 to 0.5 LSB | 0.3 LSB | — | — | — | — | — |
-| `dac_inl_lsb` | -1 to 1 LSB | 0.152 LSB | — | — | — | — | — |
-| `area_mm2` | <= 0.02 mm^2 | 0.0221 mm² | — | — | — | — | — |
+| Figure | Limit | Hand | Behavioural | Transistor TT | Worst corner | at | MC worst of 30 | at | Margin (transistor) |
+|---|---|---|---|---|---|---|---|---|---|
+| `fc_step` | -15 to 15 % | -7 % | -7.35 % | 6.45 % | 14.5 % | ff 85 °C 1.3 V | 61 % | seed 3 | **MISSED** -46 % |
+| `dc_gain_db` | -0.5 to 0.5 dB | 0 dB | -4.38e-08 dB | -0.0197 dB | 0.0889 dB | ss -40 °C 1.1 V | 1.46 dB | seed 20 | **MISSED** -0.961 dB |
+| `thd_pct` | <= 1 % | — | 0.0293 % | 0.106 % | 0.17 % | ss -40 °C 1.1 V | 1.46 % | seed 5 | **MISSED** -0.458 % |
+| `fc_code0_hz` | 142 to 192 Hz | 155 Hz | 154 Hz | 177 Hz | 191 Hz | ff 85 °C 1.3 V | 268 Hz | seed 3 | **MISSED** -76.3 Hz |
+| `fc_code31_hz` | 4530 to 6130 Hz | 4,960 Hz | 4,941 Hz | 5,461 Hz | 4,684 Hz | ss -40 °C 1.1 V | 8,268 Hz | seed 3 | **MISSED** -2,138 Hz |
+| `area_mm2` | <= 0.02 mm^2 | 0.0221 mm² | — | — | — | — | — | — | **MISSED** -0.0021 mm² (estimate) |
+| `dac_dnl_lsb` | -0.5 to 0.5 LSB | 0.3 LSB | — | -0.0226 LSB | -0.05 LSB | i_f DAC, ss -40 °C 1.3 V | -0.281 LSB | i_f DAC | 0.219 LSB |
+| `dac_inl_lsb` | -1 to 1 LSB | 0.152 LSB | — | 0.0113 LSB | -0.025 LSB | i_f DAC, ss -40 °C 1.3 V | -0.172 LSB | i_f DAC | 0.828 LSB |
+| `i_supply_a` | <= 2e-06 A | 50.9 nA | — | 103.2 nA | 134.3 nA | ff 85 °C 1.3 V | 112.4 nA | seed 8 | 1865.7 nA |
+| `snr_max_db` | >= 57 dB | 63.3 dB | 61.5 dB | — | — | — | — | — | — |
+| `dr_idle_db` | >= 65 dB | 64.8 dB | 71.5 dB | — | — | — | — | — | — |
 
 Notes on the columns:
 - Hand: `ocfilter.hand` — cutoff law I_F/(2π n U_T C); max SNR seed 001 eq. (4) with n from the nfet_wi bench; DR from the hand idle noise and the largest output peak that keeps the loop devices in weak inversion (IC ≤ 0.1, a conservative proxy: the ideal translinear integrator has no distortion, so the THD hand cell is empty); DAC 3σ mismatch from the Pelgrom coefficient of nfet_01v8 (3.356 mV·µm) with n = 1.476 of the unit cell from the nfet_wi bench; supply current by branch count; area = every MIM plate of the netlist × 1.15 + every transistor's gate grown by a 1.5 µm halo × 1.5 for routing (until Release 3 measures the layout).
@@ -38,7 +38,7 @@ Transistor view, tt / 1.2 V / 27 °C: 1.0 × I_X: 0.106 %, 10.0 × I_X: 1.71 %, 
 
 ## Agreement of the transistor and behavioural views (tt)
 
-- fc, every I_F code, behavioural view on each code's transistor op (n, U_T, C, bias currents): worst +6.1 % at code 0 (bar ±10 %; over the 19 corner points the worst is +7.7 %, code 0 at ff 85 °C 1.3 V).
+- fc, every I_F code, behavioural view on each code's transistor op (n, U_T, C, bias currents): worst +6.1 % at code 0 (bar ±10 %; over the 19 points of the last corner run the worst is +7.7 %, code 0 at ff 85 °C 1.3 V, over I_F codes 0, 5, 15, 31).
 - THD, behavioural view on the transistor's extracted static characteristic (`benches.block.characteristic`: capacitor and output current over state × input):
 
 | input peak | transistor THD (%) | extracted model THD (%) | difference (dB) | bar |
@@ -46,7 +46,7 @@ Transistor view, tt / 1.2 V / 27 °C: 1.0 × I_X: 0.106 %, 10.0 × I_X: 1.71 %, 
 | 1 × I_X | 0.106 | 0.171 | +4.2 | **MISSED** (±3 dB) |
 | 10 × I_X | 1.71 | 1.63 | -0.4 | met (±3 dB) |
 
-The analytic model (ideal splitter and dividers, EKV sinh loop) under-predicts THD by ~10 dB; the extracted one holds the drawn loops' static second-order effects and meets the bar at 10 × I_X. At 1 × I_X the transistor's THD (~0.1 %) differs from the static prediction by 3–4 dB, in opposite directions at tt and ss −40 °C: a dynamic effect at the input node (1 pF added there moves the transistor's 1 × THD by 3 dB) that a static characteristic cannot hold. Open in issue 3.
+The analytic model (ideal splitter and dividers, EKV sinh loop) under-predicts THD by ~10 dB; the extracted one holds the drawn loops' static second-order effects and meets the bar at 10 × I_X. At 1 × I_X the transistor's THD (~0.1 %) differs from the static prediction by 3–4 dB, in opposite directions at tt and ss −40 °C. The difference is dynamic, not static: the closed-loop DC transfer of both views agrees to 1e-5, and the transistor moves to within 1 dB of the model when the loop is made slower against its internal poles (C × 4 at f0 / 4, the same f/fc: 0.154 % at tt). The internal lag is not yet located: at fixed state the input node shows an effective −3.3 pF (.ac, flat to 3 kHz), i.e. a feedback current that lags; the slow W1/L20 pfet mirrors at nA are the suspects. Modelling that lag is the next step. Open in issue 3.
 - The extracted model's fc at the 1 kHz setting: 959 Hz (transistor 982 Hz).
 
 ## Plots
@@ -71,4 +71,4 @@ The analytic model (ideal splitter and dividers, EKV sinh loop) under-predicts T
 
 ![iz_tradeoff](iz_tradeoff.png)
 
-_Characterisation wall time: 161 s on 8 cores._
+_Characterisation wall time: 163 s on 8 cores._
