@@ -287,9 +287,10 @@ def agreement_lines(tr_res: dict) -> list[str]:
               "directions at tt and ss −40 °C. The difference is dynamic, not static: the closed-loop DC transfer "
               "of both views agrees to 1e-5, and the transistor moves to within 1 dB of the model when the loop is "
               "made slower against its internal poles (C × 4 at f0 / 4, the same f/fc: 0.154 % at tt). The "
-              "internal lag is not yet located: at fixed state the input node shows an effective −3.3 pF "
-              "(.ac, flat to 3 kHz), i.e. a feedback current that lags; the slow W1/L20 pfet mirrors at nA "
-              "are the suspects. Modelling that lag is the next step. Open in issue 3.",
+              "internal lag is not yet located: at the quiescent state (.ac with the state held) the input → "
+              "capacitor-current path lags by 2.3 µs and the 1.6 % input → output feed-through by 12.8 µs, "
+              "and a lag of up to 6 µs on the state in the model moves its THD by < 2 %, so neither explains "
+              "it. Open in issue 3.",
               f"- The extracted model's fc at the 1 kHz setting: {ag['fc_extracted_hz']:.0f} Hz (transistor "
               f"{next(r['fc_hz'] for r in tr_res['fc'] if r['code_f'] == ag['code_f']):.0f} Hz)."]
     return lines

@@ -46,7 +46,7 @@ Transistor view, tt / 1.2 V / 27 °C: 1.0 × I_X: 0.106 %, 10.0 × I_X: 1.71 %, 
 | 1 × I_X | 0.106 | 0.171 | +4.2 | **MISSED** (±3 dB) |
 | 10 × I_X | 1.71 | 1.63 | -0.4 | met (±3 dB) |
 
-The analytic model (ideal splitter and dividers, EKV sinh loop) under-predicts THD by ~10 dB; the extracted one holds the drawn loops' static second-order effects and meets the bar at 10 × I_X. At 1 × I_X the transistor's THD (~0.1 %) differs from the static prediction by 3–4 dB, in opposite directions at tt and ss −40 °C. The difference is dynamic, not static: the closed-loop DC transfer of both views agrees to 1e-5, and the transistor moves to within 1 dB of the model when the loop is made slower against its internal poles (C × 4 at f0 / 4, the same f/fc: 0.154 % at tt). The internal lag is not yet located: at fixed state the input node shows an effective −3.3 pF (.ac, flat to 3 kHz), i.e. a feedback current that lags; the slow W1/L20 pfet mirrors at nA are the suspects. Modelling that lag is the next step. Open in issue 3.
+The analytic model (ideal splitter and dividers, EKV sinh loop) under-predicts THD by ~10 dB; the extracted one holds the drawn loops' static second-order effects and meets the bar at 10 × I_X. At 1 × I_X the transistor's THD (~0.1 %) differs from the static prediction by 3–4 dB, in opposite directions at tt and ss −40 °C. The difference is dynamic, not static: the closed-loop DC transfer of both views agrees to 1e-5, and the transistor moves to within 1 dB of the model when the loop is made slower against its internal poles (C × 4 at f0 / 4, the same f/fc: 0.154 % at tt). The internal lag is not yet located: at the quiescent state (.ac with the state held) the input → capacitor-current path lags by 2.3 µs and the 1.6 % input → output feed-through by 12.8 µs, and a lag of up to 6 µs on the state in the model moves its THD by < 2 %, so neither explains it. Open in issue 3.
 - The extracted model's fc at the 1 kHz setting: 959 Hz (transistor 982 Hz).
 
 ## Plots
@@ -71,4 +71,4 @@ The analytic model (ideal splitter and dividers, EKV sinh loop) under-predicts T
 
 ![iz_tradeoff](iz_tradeoff.png)
 
-_Characterisation wall time: 163 s on 8 cores._
+_Characterisation wall time: 236 s on 6 cores._
