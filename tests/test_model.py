@@ -86,3 +86,33 @@ def test_first_order_phase_at_the_cutoff():
     b = blk()
     f, h = ch.ac_response(b, [ch.fc_hz(b)])
     assert np.degrees(np.angle(h[0])) == pytest.approx(-45, abs=3)
+
+
+def _ideal_characteristic(b: Block, v_span=4.0, i_span=12.0, points=33):
+    """Tables of the ideal translinear integrator (exponential loop, ideal splitter and dividers):
+    i_c = I_F (i_in - 2 I_Z sinh(v/V_T)) / (2 I_Z cosh(v/V_T)), i_out = 2 I_Z sinh(v/V_T)."""
+    from ocfilter.model import Characteristic
+
+    v = b.vt * np.linspace(-v_span, v_span, points)
+    i_in = b.i_x * np.linspace(-i_span, i_span, points)
+    vv, ii = np.meshgrid(v, i_in, indexing="ij")
+    s, c = 2 * b.i_z * np.sinh(vv / b.vt), 2 * b.i_z * np.cosh(vv / b.vt)
+    return Characteristic(v, i_in, b.i_f * (ii - s) / c, s)
+
+
+def test_extracted_view_of_the_ideal_integrator_is_the_ideal_first_order_low_pass():
+    # the machinery the transistor's characteristic runs through: on ideal tables it must give the
+    # hand cutoff law and no distortion (what is left is interpolation and integration error)
+    b = blk(5)
+    e = b.with_(char=_ideal_characteristic(b))
+    assert e.tau == pytest.approx(b.tau, rel=1e-3)
+    assert ch.fc_hz(e) == pytest.approx(b.fc_hz, rel=0.01)
+    assert abs(ch.dc_gain_db(e)) < 0.01
+    assert ch.thd_pct(e, [P.i_x_a], F0)[0] < 0.005
+
+
+def test_extracted_view_refuses_inputs_outside_its_tables():
+    b = blk(5)
+    e = b.with_(char=_ideal_characteristic(b, i_span=2.0))
+    with pytest.raises(ValueError, match="outside the extracted characteristic"):
+        ch.thd_pct(e, [10 * P.i_x_a], F0)
