@@ -36,7 +36,7 @@ ngspice runs (4 decks of 8 codes × op-finder + .ac, THD transient, op report); 
 on 2 cores the first 4 of 19 points took 27 min, so the full run needs about 2 h there — it is not in
 CI. `make mc` (30 dies of the whole block, one deck per die and setting: 240 runs; 30-seed DAC
 linearity and all corners: 37 s on 8 cores) — wall time in `reports/mc_block.md`.
-CI (`.ci/run`, 2 cores): 27 min, of which `tests/test_transistor.py` is most (tt and ss/−40 °C/1.1 V at
+CI (`.ci/run`, 2 cores): 37 min, of which `tests/test_transistor.py` is most (tt and ss/−40 °C/1.1 V at
 codes 0, 5, 15, 31 against the spec and the behavioural view, the extracted characteristic and THD at
 both points, op at tt, two Monte Carlo dies).
 
