@@ -31,9 +31,7 @@ def behavioural_fc(r, point):
     n of the sinh-loop devices from their op (Id/(gm U_T)), U_T at the point's temperature, C of the
     MIM array, and the bias currents the DAC actually delivers."""
     op = r.op
-    b = Block.from_op(c=P.c_int_f, n_eff=op["n"], temp_c=point.temp_c, i_f=op["i_f"], i_x=op["i_x"],
-                      i_z=op["i_z"], i_spec=P.i_spec_a, noise_excess=P.noise_excess)
-    return ch.fc_hz(b)
+    return ch.fc_hz(Block.from_op(P, op, point.temp_c))
 
 
 @pytest.mark.parametrize("pt", AGREE_POINTS, ids=lambda p: p.name)

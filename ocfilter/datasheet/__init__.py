@@ -174,9 +174,7 @@ def transistor_tt(p: params.Params) -> tuple[dict, dict]:
            "thd_pct": dict(zip(map(str, corners.THD_AMPS), thd)), "i_supply_a": i_sup}
     # agreement with the behavioural view (issue 3 bars): fc of the analytic model built on each code's
     # op, and THD of the model built on the extracted static characteristic (1x and 10x I_X)
-    fc_model = [ch.fc_hz(Block.from_op(c=p.c_int_f, n_eff=r.op["n"], temp_c=pt.temp_c, i_f=r.op["i_f"],
-                                       i_x=r.op["i_x"], i_z=r.op["i_z"], i_spec=p.i_spec_a,
-                                       noise_excess=p.noise_excess)) for r in fc]
+    fc_model = [ch.fc_hz(Block.from_op(p, r.op, pt.temp_c)) for r in fc]
     b_char = Block.from_params(p, i_f_code=code_f, i_z_code=code_z, temp_c=pt.temp_c).with_(
         char=block.characteristic(pt, code_f, code_z, p))
     amps = corners.THD_AMPS[:2]
@@ -251,9 +249,7 @@ def worst_corner_fc_agreement():
     runs = json.loads(path.read_text())
     codes = {0, 2 ** p.i_f_bits // 2 - 1, 2 ** p.i_f_bits - 1, _cond()[2]}  # ends, middle, the 1 kHz code
     cases = [(r["point"], x) for r in runs for x in r["fc"] if x["code_f"] in codes]
-    blocks = [Block.from_op(c=p.c_int_f, n_eff=x["op"]["n"], temp_c=pt["temp_c"], i_f=x["op"]["i_f"],
-                            i_x=x["op"]["i_x"], i_z=x["op"]["i_z"], i_spec=p.i_spec_a, noise_excess=p.noise_excess)
-              for pt, x in cases]
+    blocks = [Block.from_op(p, x["op"], pt["temp_c"]) for pt, x in cases]
     model = parallel.pmap(ch.fc_hz, blocks, "fc agreement over corners")
     worst = None
     for (pt, x), m in zip(cases, model):

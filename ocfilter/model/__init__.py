@@ -98,14 +98,15 @@ class Block:
         return b.with_(**over) if over else b
 
     @classmethod
-    def from_op(cls, *, c: float, n_eff: float, temp_c: float, i_f: float, i_x: float, i_z: float,
-                i_spec: float, noise_excess: float) -> "Block":
+    def from_op(cls, p: Params, op: dict, temp_c: float) -> "Block":
         """The model of a measured operating point: n_eff = Id/(gm U_T) of the sinh-loop devices at I_Z
         already holds the moderate-inversion rise, while the EKV loop here takes the weak-inversion slope:
         with L = sqrt(I_Z/I_spec), Id/gm = L*vt/(1 - exp(-L)), so vt = n_eff*U_T*(1 - exp(-L))/L."""
-        a = math.sqrt(i_z / i_spec)
-        vt = n_eff * hand.ut_v(temp_c) * -math.expm1(-a) / a
-        return cls(c=c, vt=vt, i_f=i_f, i_x=i_x, i_z=i_z, i_spec=i_spec, noise_excess=noise_excess)
+        # op: the transistor bench's {"n", "i_f", "i_x", "i_z"} (benches.block.fc_dc); C of the MIM array
+        a = math.sqrt(op["i_z"] / p.i_spec_a)
+        vt = op["n"] * hand.ut_v(temp_c) * -math.expm1(-a) / a
+        return cls(c=p.c_int_f, vt=vt, i_f=op["i_f"], i_x=op["i_x"], i_z=op["i_z"], i_spec=p.i_spec_a,
+                   noise_excess=p.noise_excess)
 
     def with_(self, **kw) -> "Block":
         d = self.__dict__.copy()
