@@ -20,6 +20,10 @@ def test_main_job_writes_every_spec_figure_and_plot(tmp_path):
     for name in ("fc_code0_hz", "fc_code31_hz", "dc_gain_db", "thd_pct", "snr_max_db", "dr_idle_db"):
         row = next(ln for ln in text.splitlines() if ln.startswith(f"| `{name}` |"))
         assert re.search(r"\d", row.split("|")[4]), row
+    # the transistor TT column measures the noise figures too (benches.noise)
+    for name in ("snr_max_db", "dr_idle_db"):
+        row = next(ln for ln in text.splitlines() if ln.startswith(f"| `{name}` |"))
+        assert re.search(r"\d", row.split("|")[5]), row
     for png in ("bode", "fc_vs_code", "thd_vs_amplitude", "snr_vs_input", "iz_tradeoff"):
         assert (out / f"{png}.png").stat().st_size > 5000
     assert not (tmp_path / "ds.tmp").exists()

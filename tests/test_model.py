@@ -116,3 +116,27 @@ def test_extracted_view_refuses_inputs_outside_its_tables():
     e = b.with_(char=_ideal_characteristic(b, i_span=2.0))
     with pytest.raises(ValueError, match="outside the extracted characteristic"):
         ch.thd_pct(e, [10 * P.i_x_a], F0)
+
+
+def test_mirror_lag_on_the_ideal_integrator_adds_its_charge_to_the_capacitor():
+    # a mirror current i_ma = I exp(v/V_T) has d ln(i_ma)/dv = 1/V_T and no input term: its gate charge
+    # lag_q*d(ln i_ma)/dt = (lag_q/V_T) dv/dt is then a capacitor lag_q/V_T in parallel with C, so the
+    # simulated fc must fall by 1/(1 + lag_q/(C V_T)); the lag must not touch the DC gain
+    from ocfilter.model import Characteristic
+
+    b = blk(5)
+    ideal = _ideal_characteristic(b)
+    i_ma = b.i_f * np.exp(ideal.v[:, None] / b.vt) * np.ones_like(ideal.i_c_tab)
+    q = 0.2 * b.c * b.vt  # +20 % of C
+    e = b.with_(char=Characteristic(ideal.v, ideal.i_in, ideal.i_c_tab, ideal.i_out_tab, i_ma=i_ma, lag_q=q))
+    assert ch.fc_hz(e) == pytest.approx(b.fc_hz / 1.2, rel=0.01)
+    assert abs(ch.dc_gain_db(e)) < 0.01
+    assert ch.fc_hz(e.with_(char=e.char.without_lag())) == pytest.approx(b.fc_hz, rel=0.01)
+
+
+def test_mirror_lag_needs_its_current_table():
+    from ocfilter.model import Characteristic
+
+    ideal = _ideal_characteristic(blk(5))
+    with pytest.raises(ValueError, match="mirror current table"):
+        Characteristic(ideal.v, ideal.i_in, ideal.i_c_tab, ideal.i_out_tab, lag_q=1e-15)

@@ -52,14 +52,25 @@ def extracted(request):
     return pt, thd_tr, b, thd_model
 
 
-def test_thd_at_10x_agrees_with_the_extracted_behavioural_view_within_3_db(extracted):
-    # the issue-3 bar at 10x I_X. At 1x the views are 3.2-4.2 dB apart (tt: model 0.17 %, transistor
-    # 0.106 %; ss -40 C: 0.117 % vs 0.170 %): a dynamic effect (the transistor comes within 1 dB of the
-    # model with C x 4 at f0 / 4; an internal lag, not yet located: datasheet "Agreement").
-    # That half of the bar is open in issue 3 and not asserted here.
-    pt, thd_tr, _, thd_model = extracted
-    db = 20 * math.log10(thd_model[1] / thd_tr[1])
-    assert abs(db) < 3.0, f"10x I_X at {pt.name}: model {thd_model[1]:.3g} %, transistor {thd_tr[1]:.3g} %"
+@pytest.mark.parametrize("k", range(len(THD_AMPS)), ids=[f"{a:g}x" for a in THD_AMPS])
+def test_thd_agrees_with_the_extracted_behavioural_view_within_3_db(extracted, k):
+    # the issue-3 bar at 1x and 10x I_X. Measured (this commit): tt 0.112 vs 0.106 % (1x), 1.48 vs
+    # 1.71 % (10x); ss -40 C 1.1 V 0.157 vs 0.170 %, 2.54 % at 10x. Without the i_ma mirror's lag
+    # (model.Characteristic lag_q) the 1x point was 3.2-4.2 dB apart: the lag must be in the model
+    pt, thd_tr, b, thd_model = extracted
+    db = 20 * math.log10(thd_model[k] / thd_tr[k])
+    assert abs(db) < 3.0, f"{THD_AMPS[k]:g}x I_X at {pt.name}: model {thd_model[k]:.3g} %, transistor {thd_tr[k]:.3g} %"
+
+
+def test_the_mirror_lag_is_what_brings_1x_thd_into_agreement(extracted):
+    # the lag is a physical term taken from the op, not a fit: C_m n_p U_T of a W/L = 1/20 pfet pair at
+    # nA is a few fC (0.05-0.3 pF x 1.3-1.7 x U_T); and the static view alone must miss the 1x bar by
+    # more than the lagged one, else the term is not doing what the datasheet says it does
+    pt, thd_tr, b, thd_model = extracted
+    q = b.char.lag_q
+    assert 0.05e-12 * 1.3 * 0.02 < q < 0.3e-12 * 1.7 * 0.026, f"lag_q {q:.3g} C at {pt.name}"
+    static = ch.thd_pct(b.with_(char=b.char.without_lag()), [THD_AMPS[0] * P.i_x_a], float(COND["test_tone_hz"]))[0]
+    assert abs(math.log10(static / thd_tr[0])) > abs(math.log10(thd_model[0] / thd_tr[0]))
 
 
 def test_extracted_view_keeps_the_transistor_fc_and_dc_gain(extracted, fc_by_point):

@@ -86,7 +86,7 @@ def fc_dc(point: h.Point, codes, code_z: int, p: params.Params | None = None) ->
 
 
 def thd(point: h.Point, amps_rel, f0: float, code_f: int, code_z: int, p: params.Params | None = None,
-        periods: int = 6, settle_s: float = 4e-3):
+        periods: int = 6, settle_s: float = 4e-3, reltol: float = 1e-4, pts_per_period: int = 256):
     """THD (%) at input peaks amps_rel x I_X (nominal I_X of the parameter file) and the op of the copy."""
     p = p or params.load()
     folder = _folder("thd", point)
@@ -95,14 +95,14 @@ def thd(point: h.Point, amps_rel, f0: float, code_f: int, code_z: int, p: params
     nodeset = " ".join([nodeset1] + [h.renumber(nodeset1, 1, k) for k in range(2, len(amps) + 1)])
     copies = [h.Copy(code_f, code_z, f"SIN(0 {a:.6g} {f0:g})") for a in amps]
     t_end = settle_s + periods / f0
-    n_pts = periods * 256
+    n_pts = periods * pts_per_period
     dt = (periods / f0) / n_pts
     data_file = f"thd_{point.name}.dat"
     outs = " ".join(f"i(vout{k})" for k in range(1, len(amps) + 1))
     ctl = [f"tran {dt / 2:.4g} {t_end:.6g} {settle_s:.6g} {dt / 2:.4g}", f"linearize {outs}",
            f"wrdata {data_file} {outs}"]
     d = h.deck(folder, f"thd_{point.name}.cir", point, copies, "\n".join(ctl), p, nodeset=nodeset,
-               title=f"THD at {f0:g} Hz, input peaks {list(amps_rel)} x I_X")
+               title=f"THD at {f0:g} Hz, input peaks {list(amps_rel)} x I_X", reltol=reltol)
     (_, log), = spice.run([d], want_raw=False)
     h.check_converged(log, d)
     raw = np.loadtxt(folder / data_file)
@@ -142,12 +142,19 @@ def characteristic(point: h.Point, code_f: int, code_z: int, p: params.Params | 
     v_grid = v0 + n_ut * np.linspace(-CHAR_V_SPAN, CHAR_V_SPAN, v_points)
     step = 2 * CHAR_I_SPAN * p.i_x_a / (i_points - 1)
     i_lo = -CHAR_I_SPAN * p.i_x_a
+    i_ma = h.dev_vector(1, *LAG_MIRROR[0], PFET, "id")
+    op_file = f"char_{point.name}_op.txt"
+    (folder / op_file).unlink(missing_ok=True)
     decks, files = [], []
     for gi, vs in enumerate(np.array_split(v_grid, max(1, min(len(v_grid), 2 * spice.jobs())))):
         res_file = f"char_{point.name}_g{gi}.dat"
-        ctl = ["foreach vb " + " ".join(f"{x:.9g}" for x in vs), "  alter v.x1.vbrk dc = $vb",
-               f"  dc iin1 {i_lo:.9g} {-i_lo + step / 2:.9g} {step:.9g}",
-               f"  wrdata {res_file} i(v.x1.vbrk) i(vout1)", "  set appendwrite", "end"]
+        ctl = [f"save i(v.x1.vbrk) i(vout1) {i_ma}"]
+        if gi == 0:  # the mirror's node capacitance and slope at the quiescent state
+            ctl += [f"alter v.x1.vbrk dc = {v0:.9g}", "op"]
+            ctl += [f"print {v} >> {op_file}" for v in _lag_vectors()]
+        ctl += ["foreach vb " + " ".join(f"{x:.9g}" for x in vs), "  alter v.x1.vbrk dc = $vb",
+                f"  dc iin1 {i_lo:.9g} {-i_lo + step / 2:.9g} {step:.9g}",
+                f"  wrdata {res_file} i(v.x1.vbrk) i(vout1) {i_ma}", "  set appendwrite", "end"]
         (folder / res_file).unlink(missing_ok=True)
         decks.append(h.deck(folder, f"char_{point.name}_g{gi}.cir", point, [h.Copy(code_f, code_z)],
                             "\n".join(ctl), p, op_break=True, nodeset=nodeset,
@@ -155,18 +162,58 @@ def characteristic(point: h.Point, code_f: int, code_z: int, p: params.Params | 
                             reltol=CHAR_RELTOL))
         files.append((folder / res_file, len(vs)))
     logs = spice.run(decks, want_raw=False)
-    i_c, i_out = [], []
+    i_c, i_out, i_m = [], [], []
     for (f, nv), d, (_, log) in zip(files, decks, logs):
         if not f.exists():
             raise spice.SimulationError(f"characteristic sweep wrote nothing in deck {d} (log {log})")
         a = np.loadtxt(f, ndmin=2)
-        if a.shape[0] != nv * i_points:
-            raise spice.SimulationError(f"characteristic sweep has {a.shape[0]} of {nv * i_points} points "
+        if a.shape != (nv * i_points, 6):
+            raise spice.SimulationError(f"characteristic sweep has {a.shape} of {(nv * i_points, 6)} points "
                                         f"in deck {d} (log {log})")
         i_c.append(a[:, 1].reshape(nv, i_points))
         i_out.append(-a[:, 3].reshape(nv, i_points))
+        i_m.append(np.abs(a[:, 5]).reshape(nv, i_points))
+    if not (folder / op_file).exists():
+        raise spice.SimulationError(f"characteristic op wrote no mirror capacitances in deck {decks[0]}")
+    c_m, n_p = lag_mirror(h.read_values(folder / op_file), point.temp_c)
     i_grid = i_lo + step * np.arange(i_points)
-    return Characteristic(v_grid - v0, i_grid, np.vstack(i_c), np.vstack(i_out))
+    return Characteristic(v_grid - v0, i_grid, np.vstack(i_c), np.vstack(i_out), i_ma=np.vstack(i_m),
+                          lag_q=c_m * n_p * hand.ut_v(point.temp_c))
+
+
+# The i_ma mirror (divider MPD diode, MPO output into the capacitor) and the cascode whose drain shares
+# its gate node: the devices and terminals (g, d) on that node. Its charge is the one internal lag
+# the extracted static characteristic has to carry (model.Characteristic, lag_q).
+PFET = "sky130_fd_pr__pfet_01v8_lvt"
+LAG_MIRROR = (("div", "mpd"), ("div", "mpo"), ("div", "d1c"))
+_LAG_TERMINALS = {"mpd": "gd", "mpo": "g", "d1c": "d"}
+_LAG_MODEL = {"mpd": PFET, "mpo": PFET, "d1c": LVT}
+
+
+def _lag_vectors() -> list[str]:
+    out = []
+    for inst, name in LAG_MIRROR:
+        t = _LAG_TERMINALS[name]
+        pars = [f"c{a}{b}" for a in t for b in t] + (["capbd"] if "d" in t else [])
+        out += [h.dev_vector(1, inst, name, _LAG_MODEL[name], x) for x in pars]
+    out += [h.dev_vector(1, "div", "mpd", PFET, x) for x in ("id", "gm")]
+    return out
+
+
+def lag_mirror(vals: dict, temp_c: float) -> tuple[float, float]:
+    """(C_m, n_p) of the i_ma mirror's gate node from an op: C_m is the node's row of BSIM4's signed
+    (Maxwell) capacitance matrix summed over the terminals on the node, plus drain junctions; n_p is
+    the diode's Id/(gm U_T)."""
+    g = lambda s: vals[s.lower()]  # noqa: E731
+    c_m = 0.0
+    for inst, name in LAG_MIRROR:
+        t = _LAG_TERMINALS[name]
+        pars = [f"c{a}{b}" for a in t for b in t] + (["capbd"] if "d" in t else [])
+        c_m += sum(g(h.dev_vector(1, inst, name, _LAG_MODEL[name], x)) for x in pars)
+    i_d, gm = (abs(g(h.dev_vector(1, "div", "mpd", PFET, x))) for x in ("id", "gm"))
+    if not (c_m > 0 and gm > 0):
+        raise spice.SimulationError(f"i_ma mirror op is not physical (C_m {c_m:.3g} F, gm {gm:.3g} S)")
+    return c_m, i_d / (gm * hand.ut_v(temp_c))
 
 
 def op_report(point: h.Point, code_f: int, code_z: int, p: params.Params | None = None):

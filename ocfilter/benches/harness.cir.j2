@@ -1,6 +1,7 @@
 * {{ title }}
 * {{ corner }}, {{ temp_c }} C, VDD = {{ vdd }} V; {{ copies|length }} copies of the block, each at its own pins.
-* Ideal sources only here, at the pins: supply, I_REF (PTAT), code levels, input current, output held at {{ vout }} V.
+* Ideal sources only here, at the pins: supply, I_REF (PTAT), code levels, input current, output held at {{ vout }} V
+* (and, for .noise, a unity transresistance that reads the output pin's current as a voltage).
 .lib "{{ lib }}" {{ corner }}
 {% if seed %}
 * Monte Carlo sample: process and mismatch (combined library section mc), fixed seed
@@ -25,6 +26,9 @@ VZ{{ k }}_{{ b }} z{{ k }}_{{ b }} 0 {{ vdd if c.z_bits[b] else 0 }}
 {% endfor %}
 X{{ k }} vdd 0 in{{ k }} out{{ k }} iref{{ k }} {% for b in range(p.i_f_bits) %}f{{ k }}_{{ b }} {% endfor %}{% for b in range(p.i_z_bits) %}z{{ k }}_{{ b }} {% endfor %}{{ subckt }}
 {% endfor %}
+{% if extra %}
+{{ extra }}
+{% endif %}
 {% if nodeset %}
 .nodeset {{ nodeset }}
 {% endif %}

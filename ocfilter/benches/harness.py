@@ -58,21 +58,22 @@ def iref_a(p: params.Params, temp_c: float) -> float:
     return p.i_ref_a * (temp_c + 273.15) / T_NOM_K
 
 
-def netlist(folder: Path, p: params.Params, op_break: bool = False) -> Path:
-    name = "ocfilter_opbrk.spice" if op_break else "ocfilter.spice"
+def netlist(folder: Path, p: params.Params, op_break: bool = False, devnoise: dict | None = None) -> Path:
+    """The block's netlist beside the deck; devnoise (noise bench only) adds each device's noise stream."""
+    name = "ocfilter_opbrk.spice" if op_break else ("ocfilter_devnoise.spice" if devnoise else "ocfilter.spice")
     path = folder / name
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(spice.render("ocfilter.spice.j2", p=p, op_break=op_break))
+    path.write_text(spice.render("ocfilter.spice.j2", p=p, op_break=op_break, devnoise=devnoise))
     return path
 
 
 def deck(folder: Path, name: str, point: Point, copies: list[Copy], control: str, p: params.Params,
          *, op_break: bool = False, nodeset: str = "", vout: float | None = None, title: str = "",
-         reltol: float = 1e-4) -> Path:
+         reltol: float = 1e-4, extra: str = "", devnoise: dict | None = None) -> Path:
     spice.check_corner(point.corner)
     for c in copies:
         p.i_f(c.code_f), p.i_z(c.code_z)  # range checks with clear messages
-    net = netlist(folder, p, op_break)
+    net = netlist(folder, p, op_break, devnoise)
     cps = [dict(f_bits=[(c.code_f >> b) & 1 for b in range(p.i_f_bits)],
                 z_bits=[(c.code_z >> b) & 1 for b in range(p.i_z_bits)],
                 input=c.input, iref=iref_a(p, point.temp_c)) for c in copies]
@@ -80,7 +81,7 @@ def deck(folder: Path, name: str, point: Point, copies: list[Copy], control: str
                         temp_c=point.temp_c,
                         vdd=point.vdd_v, vout=point.vdd_v / 2 if vout is None else vout, copies=cps,
                         netlist=net.name, subckt="ocfilter_opbrk" if op_break else "ocfilter",
-                        nodeset=nodeset, control=control, reltol=reltol)
+                        nodeset=nodeset, control=control, reltol=reltol, extra=extra)
     return spice.write_deck(folder, name, text)
 
 

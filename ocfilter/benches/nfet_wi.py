@@ -63,17 +63,19 @@ if __name__ == "__main__":
 
 
 def noise_excess(i_d: float, corner: str = "tt", temp_c: float = 27.0, p: params.Params | None = None,
-                 f_white: float = 50e3):
-    """White drain-current noise of the loop nfet over 2*q*Id (the behavioural model's noise_excess).
-    The input-referred noise of the diode-connected device to its bias current source is its drain-
-    current noise at every frequency (the gate capacitance divides signal and noise alike); read it at
-    f_white, far above the 1/f corner."""
+                 f_white: float = 50e3, dev: str = "nfet_01v8_lvt", w: float | None = None, l: float | None = None):
+    """White drain-current noise of a device over 2*q*Id (default: the loop nfet, the behavioural model's
+    noise_excess). The input-referred noise of the diode-connected device to its bias current source is
+    its drain-current noise at every frequency (the gate capacitance divides signal and noise alike);
+    read it at f_white, far above the 1/f corner."""
     spice.check_corner(corner)
     p = p or params.load()
+    w = p.nfet_w_um if w is None else w
+    l = p.nfet_l_um if l is None else l
     folder = spice.BUILD / "benches" / "nfet_noise"
-    deck = spice.write_deck(folder, f"nfet_noise_{corner}_{temp_c:g}C_{i_d:.3g}A.cir",
+    deck = spice.write_deck(folder, f"noise_{dev}_{w:g}x{l:g}_{corner}_{temp_c:g}C_{i_d:.3g}A.cir",
                             spice.render("nfet_noise.cir.j2", p=p, corner=corner, temp_c=temp_c, i_d=i_d,
-                                         dev="nfet_01v8_lvt", w=p.nfet_w_um, l=p.nfet_l_um))
+                                         dev=dev, w=w, l=l))
     (raw, _log), = spice.run([deck])
     r = spice.read_raw(raw)
     f = np.real(r.get_trace("frequency").get_wave())

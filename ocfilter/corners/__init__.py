@@ -36,8 +36,10 @@ def run_point(args):
     fc = block.fc_dc(point, codes, code_z, p)
     thd = block.thd(point, THD_AMPS, float(cond["test_tone_hz"]), code_f, code_z, p)
     i_sup, _table = block.op_report(point, code_f, code_z, p)
+    from ocfilter.benches import noise
+    nz = noise.summary(noise.at_point(point, p))
     return {"point": asdict(point), "fc": [asdict(r) for r in fc], "thd_pct": dict(zip(map(str, THD_AMPS), thd)),
-            "i_supply_a": i_sup}
+            "i_supply_a": i_sup, "noise": nz}
 
 
 FC_LSB_HZ = 1000.0 / 6
@@ -57,6 +59,9 @@ def figures(res: dict, p: params.Params) -> dict:
     out["dc_gain_db"] = max((r["dc_gain_db"] for r in fc.values()), key=abs)
     out["thd_pct"] = res["thd_pct"]["1.0"]
     out["i_supply_a"] = res["i_supply_a"]
+    if "noise" in res:  # noise benches (benches.noise.at_point)
+        out["dr_idle_db"] = res["noise"]["dr_idle_db"]
+        out["snr_max_db"] = res["noise"]["snr_max_db"]
     return out
 
 

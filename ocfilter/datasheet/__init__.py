@@ -180,7 +180,10 @@ def transistor_tt(p: params.Params) -> tuple[dict, dict]:
     amps = corners.THD_AMPS[:2]
     res["agree"] = {"fc_model_hz": fc_model, "thd_amps": list(amps),
                     "thd_extracted_pct": list(ch.thd_pct(b_char, [a * p.i_x_a for a in amps], f0)),
-                    "fc_extracted_hz": ch.fc_hz(b_char), "code_f": code_f}
+                    "fc_extracted_hz": ch.fc_hz(b_char), "code_f": code_f, "lag_q": b_char.char.lag_q}
+    # noise (issue 4): .noise shares, THD-limited input, idle DR, SNR with the signal present
+    from ocfilter.benches import noise
+    res["noise"] = noise.summary(noise.at_point(pt, p))
     figures = corners.figures(res, p)
     figures["dac_dnl_lsb"] = max((lin.i_f.dnl_worst, lin.i_z.dnl_worst), key=abs)
     figures["dac_inl_lsb"] = max((lin.i_f.inl_worst, lin.i_z.inl_worst), key=abs)
@@ -270,25 +273,56 @@ def agreement_lines(tr_res: dict) -> list[str]:
     lines = ["## Agreement of the transistor and behavioural views (tt)", "",
              f"- fc, every I_F code, behavioural view on each code's transistor op (n, U_T, C, bias currents): "
              f"worst {errs[k]:+.1f} % at code {tr_res['fc'][k]['code_f']} (bar ±10 %{wc_txt}).",
-             "- THD, behavioural view on the transistor's extracted static characteristic (`benches.block."
-             "characteristic`: capacitor and output current over state × input):", "",
+             "- THD, behavioural view on the transistor's extracted characteristic (`benches.block."
+             "characteristic`: capacitor and output current over state × input, and the i_ma mirror's lag):", "",
              "| input peak | transistor THD (%) | extracted model THD (%) | difference (dB) | bar |", "|---|---|---|---|---|"]
     for a, tm in zip(ag["thd_amps"], ag["thd_extracted_pct"]):
         tt = tr_res["thd_pct"][str(float(a))]
         db = 20 * math.log10(tm / tt)
         lines.append(f"| {a:g} × I_X | {tt:.3g} | {tm:.3g} | {db:+.1f} | {'met' if abs(db) < 3 else '**MISSED**'} (±3 dB) |")
-    lines += ["", "The analytic model (ideal splitter and dividers, EKV sinh loop) under-predicts THD by ~10 dB; the "
-              "extracted one holds the drawn loops' static second-order effects and meets the bar at 10 × I_X. At "
-              "1 × I_X the transistor's THD (~0.1 %) differs from the static prediction by 3–4 dB, in opposite "
-              "directions at tt and ss −40 °C. The difference is dynamic, not static: the closed-loop DC transfer "
-              "of both views agrees to 1e-5, and the transistor moves to within 1 dB of the model when the loop is "
-              "made slower against its internal poles (C × 4 at f0 / 4, the same f/fc: 0.154 % at tt). The "
-              "internal lag is not yet located: at the quiescent state (.ac with the state held) the input → "
-              "capacitor-current path lags by 2.3 µs and the 1.6 % input → output feed-through by 12.8 µs, "
-              "and a lag of up to 6 µs on the state in the model moves its THD by < 2 %, so neither explains "
-              "it. Open in issue 3.",
+    lines += ["", "The analytic model (ideal splitter and dividers, EKV sinh loop) under-predicts THD by ~10 dB. The "
+              "extracted view holds the drawn loops' static second-order effects (two tables over state × input) "
+              "and one dynamic one: the pfet mirror that copies the divider current i_ma into the capacitor "
+              "(divider MPD/MPO, W/L = 1/20 at ~1 nA) is itself a log-domain first-order stage. Its gate node "
+              "(C_m ≈ 0.1 pF) takes C_m n_p U_T d(ln i_ma)/dt of the capacitor current, with a time constant "
+              f"that follows the class-AB current, so the error is non-linear; C_m n_p U_T = {ag.get('lag_q', 0) * 1e15:.2f} fC "
+              "comes from this run's op (BSIM4 capacitances of the node, n_p of the diode). Without it the static "
+              "view is 3–4 dB off at 1 × I_X, in opposite directions at tt and ss −40 °C; located by loading "
+              "each internal node of the transistor view with 0.3 pF in turn (only this node turned the 2nd "
+              "harmonic's phase, by 140°).",
               f"- The extracted model's fc at the 1 kHz setting: {ag['fc_extracted_hz']:.0f} Hz (transistor "
               f"{next(r['fc_hz'] for r in tr_res['fc'] if r['code_f'] == ag['code_f']):.0f} Hz)."]
+    return lines
+
+
+def noise_lines(tr_res: dict, beh_col: dict, figs: dict, curves: dict, i_x: float) -> list[str]:
+    """Transistor-view noise at tt (benches.noise): where the idle noise comes from, SNR versus input,
+    and the SNR agreement bar of issue 4 against the behavioural view."""
+    nz = tr_res["noise"]
+    tot = nz["idle_noise_a"]
+    d_snr = beh_col["snr_max_db"] - nz["snr_max_db"]
+    lines = ["", "## Noise of the transistor view (tt)", "",
+             f"- Idle output noise (.noise, noise band): {tot * 1e12:.2f} pA rms; the "
+             f"device-noise transient (fixed-seed streams on the devices holding {100 * nz['covered']:.2f} % of it) "
+             f"gives {nz['idle_tran_a'] * 1e12:.2f} pA rms. By block: " +
+             ", ".join(f"{b} {v * 1e12:.1f} pA ({100 * v * v / tot ** 2:.0f} %)" for b, v in nz["by_block"].items()) + ".",
+             f"- THD reaches 1 % at {nz['a_max_rel']:.2f} × I_X (behavioural: see above), so the idle-noise DR is "
+             f"{nz['dr_idle_db']:.1f} dB (spec ≥ {figs['dr_idle_db'].minimum:g} dB).",
+             "- SNR with the signal present: " + ", ".join(f"{a:g} × I_X: {s:.1f} dB" for a, s, _ in nz["snr"]) +
+             f"; max {nz['snr_max_db']:.1f} dB (spec ≥ {figs['snr_max_db'].minimum:g} dB).",
+             f"- Agreement bar (issue 4: max SNR within 1.5 dB): behavioural {beh_col['snr_max_db']:.1f} dB, transistor "
+             f"{nz['snr_max_db']:.1f} dB, {d_snr:+.1f} dB: {'met' if abs(d_snr) <= 1.5 else '**MISSED**'}.",
+             "",
+             f"The idle noise is {20 * math.log10(tot / curves['idle']):+.1f} dB from the behavioural view's: the loop devices "
+             "(sc, split, div, out) give about what the model's four sources give, but the I_Z chain (DAC I_Z "
+             "cells, its pfet line BZD and the copies BZ1..BZ3, the log diode LR at vr) is not in the model and is "
+             f"the larger part: noise on vr moves p − vr, i.e. the sinh output directly, above fc where the loop "
+             "no longer corrects it, and the I_Z line's noise does not cancel between I2 and I3 (I2 ∝ I_Z1/I_Z3, "
+             f"I3 ∝ I_Z2·I_Z3). And the transistor reaches 1 % THD at {nz['a_max_rel']:.1f} × I_X where the behavioural view "
+             f"reaches {curves['amax'] / i_x:.1f} ×, {20 * math.log10(curves['amax'] / i_x / nz['a_max_rel']):.1f} dB "
+             "more signal. Plan (issue 4 note): filter or share the I_Z chain "
+             "(one copy for vr and the forced inputs), find the large-signal THD mechanism, then let the "
+             "optimiser (issue 5) trade C and I_X against area."]
     return lines
 
 
@@ -447,8 +481,9 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         "(`reports/corners.md`; tt/ss/ff × 1.1/1.3 V × −40/27/85 °C + tt nominal); for the DAC DNL/INL, the "
         "worse of the same corners and the 30-seed Monte Carlo of the last `make mc` (`reports/mc.md`, end-point "
         "line, both DACs). MC: worst of the last `make mc` (`reports/mc_block.md`, `reports/mc.md`): one die per "
-        "seed, section mc with MC_MM_SWITCH=1, 27 °C, 1.2 V. The transistor view's noise figures (SNR, DR) are "
-        "not measured yet (Release 2b, issue 4).",
+        "seed, section mc with MC_MM_SWITCH=1, 27 °C, 1.2 V. The transistor view's noise figures (SNR, DR) come "
+        "from `benches.noise` (`reports/noise.md`); their Monte Carlo is not run (mismatch hardly moves noise; "
+        "the MC column shows the THD that bounds the DR).",
         "",
         f"| Figure | Limit | Hand | Behavioural | Transistor TT | Worst corner | at | MC worst of {n_mc} | at "
         "| Margin (transistor) |",
@@ -492,7 +527,7 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         "Transistor view, tt / 1.2 V / 27 °C: " + ", ".join(f"{a} × I_X: {t:.3g} %" for a, t in tr_res["thd_pct"].items())
         + ".",
         "",
-    ] + agreement_lines(tr_res) + [
+    ] + agreement_lines(tr_res) + noise_lines(tr_res, beh_col, figs, curves, p.i_x_a) + [
         "",
         "## Plots",
         "",

@@ -44,7 +44,7 @@ class Characteristic:
     the two tables, while the dynamics stay those of eq. (1) of seed 000 (one state, one capacitor).
     Valid below the cells' own poles (~0.4 MHz with their compensation), i.e. across the audio band."""
 
-    def __init__(self, v, i_in, i_c, i_out):
+    def __init__(self, v, i_in, i_c, i_out, i_ma=None, lag_q=0.0):
         from scipy.interpolate import RectBivariateSpline
 
         self.v, self.i_in = np.asarray(v, float), np.asarray(i_in, float)
@@ -54,6 +54,20 @@ class Characteristic:
             raise ValueError(f"characteristic tables must be {shape} (v x i_in)")
         self._ic = RectBivariateSpline(self.v, self.i_in, self.i_c_tab)
         self._io = RectBivariateSpline(self.v, self.i_in, self.i_out_tab)
+        # The one internal lag that is not static: the pfet mirror that copies i_ma into the capacitor
+        # (divider MPD/MPO) is itself a log-domain first-order stage. Its gate node (capacitance C_m,
+        # slope n_p U_T) charges with C_m n_p U_T d(ln i_ma)/dt, which the capacitor does not receive;
+        # its time constant C_m n_p U_T / i_ma follows the class-AB current, so the error is
+        # non-linear (it sets the 1x THD, issue 3). lag_q = C_m n_p U_T (C*V), from the transistor op.
+        self.lag_q = float(lag_q)
+        self._lnm = None
+        if i_ma is not None:
+            i_ma = np.asarray(i_ma, float)
+            if i_ma.shape != shape or np.any(i_ma <= 0):
+                raise ValueError(f"mirror current table must be {shape} (v x i_in) and positive")
+            self._lnm = RectBivariateSpline(self.v, self.i_in, np.log(i_ma))
+        elif self.lag_q:
+            raise ValueError("a mirror lag needs the mirror current table i_ma")
 
     def _check(self, v, i_in):
         if np.any(np.abs(i_in) > self.i_in[-1] * 1.0001) or np.any(v < self.v[0]) or np.any(v > self.v[-1]):
@@ -66,6 +80,19 @@ class Characteristic:
 
     def i_out(self, v, i_in):
         return self._io.ev(v, i_in)
+
+    def without_lag(self) -> "Characteristic":
+        """The same static tables without the mirror lag (the purely static view)."""
+        return Characteristic(self.v, self.i_in, self.i_c_tab, self.i_out_tab)
+
+    def dv_dt(self, v, i_in, di_dt, c):
+        """State derivative with the mirror lag: C dv/dt = i_c - lag_q (dL/dv dv/dt + dL/di di/dt),
+        L = ln i_ma(v, i_in), solved for dv/dt."""
+        i_c = self.i_c(v, i_in)
+        if self._lnm is None or not self.lag_q:
+            return i_c / c
+        dl_dv, dl_di = self._lnm.ev(v, i_in, dx=1), self._lnm.ev(v, i_in, dy=1)
+        return (i_c - self.lag_q * dl_di * di_dt) / (c + self.lag_q * dl_dv)
 
     @functools.cached_property
     def _small(self):
@@ -176,9 +203,9 @@ def simulate(block: Block, i_x, dt: float, *, noise: dict | None = None, seed: i
     if ch is not None and (white or noise.get("e3") is not None or noise.get("e4") is not None):
         raise ValueError("with an extracted characteristic only injected e1 (input) and e2 (capacitor) noise exist")
 
-    def rhs(v, ix, n1, n2, n3):
+    def rhs(v, ix, n1, n2, n3, dix=0.0):
         if ch is not None:
-            return (ch.i_c(v, ix + n1) + n2) / c
+            return ch.dv_dt(v, ix + n1, dix, c) + n2 / c
         i2, i3 = block._loop(v)
         i_in = ix - (i2 - i3) + n1
         return (i_f * i_in / (i2 + i3 + n3) + n2) / c
@@ -218,7 +245,8 @@ def simulate(block: Block, i_x, dt: float, *, noise: dict | None = None, seed: i
         ix0 = i_x[:, k]
         ix1 = i_x[:, k + 1] if k + 1 < n else ix0
         ixm = 0.5 * (ix0 + ix1)
-        args = (nz["e1"], nz["e2"], nz["e3"])
+        # input slope over the step (the mirror lag sees di/dt; the input is piecewise linear in dt)
+        args = (nz["e1"], nz["e2"], nz["e3"], (ix1 - ix0) / dt)
         k1 = rhs(v, ix0, *args)
         k2 = rhs(v + 0.5 * dt * k1, ixm, *args)
         k3 = rhs(v + 0.5 * dt * k2, ixm, *args)

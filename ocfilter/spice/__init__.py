@@ -64,6 +64,7 @@ def render(template: str, **ctx) -> str:
     """Render a template; every deck sees the parameter file as `p` and the model library as `lib`."""
     ctx.setdefault("p", _params.load())
     ctx.setdefault("lib", pdk_lib())
+    ctx.setdefault("devnoise", None)  # device noise streams: only the noise bench renders them
     return _env.get_template(template).render(**ctx)
 
 

@@ -3,6 +3,20 @@
    library: delvto ~ AGAUSS/sqrt(l*w*mult)). #}
 {% macro fet(name, d, g, s, b, type, w, l, m=1) -%}
 X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ type }} W={{ w }} L={{ l }} ad={{ '%.4g' % (0.29 * w) }} as={{ '%.4g' % (0.29 * w) }} pd={{ '%.4g' % (2 * (w + 0.29)) }} ps={{ '%.4g' % (2 * (w + 0.29)) }}{% if m > 1 %} m={{ m }} mult={{ m }}{% endif %}
+{%- if devnoise and name|lower in devnoise %}{% set nz = devnoise[name|lower] %}
+
+* noise bench only (benches/noise.py): the device's white channel noise, a band-limited numpy stream of
+* its quiescent PSD played from a file{% if nz.sign %}, scaled by sqrt(Id/Id_q) = exp((Vgs - Vgs_q)/(2 n U_T))
+* so it stays shot noise of the instantaneous current (weak inversion) as the class-AB currents swing{% endif %}
+
+ANZ{{ name }} %vd([nz_{{ name }} 0]) nzsrc_{{ name }}
+.model nzsrc_{{ name }} filesource(file="{{ nz.file }}" amploffset=[0] amplscale=[1] timeoffset=0 timescale=1 timerelative=false amplstep=false)
+{% if nz.sign %}
+BNZ{{ name }} {{ d }} {{ s }} I=v(nz_{{ name }})*exp(min(({{ nz.sign }}*(v({{ g }})-v({{ s }}))-{{ '%.6g' % nz.vgs_q }})/{{ '%.6g' % nz.two_nut }}, 10))
+{% else %}
+GNZ{{ name }} {{ d }} {{ s }} nz_{{ name }} 0 1
+{% endif %}
+{%- endif %}
 {%- endmacro %}
 {% macro loop(name, d, g, s, m=1) -%}{{ fet(name, d, g, s, 'vss', 'nfet_01v8_lvt', p.nfet_w_um, p.nfet_l_um, m) }}{%- endmacro %}
 {% macro tail(name, s, gate) -%}{{ fet(name, s, gate, 'vss', 'vss', 'nfet_01v8', p.tail_w_um, p.tail_l_um) }}{%- endmacro %}

@@ -1,0 +1,371 @@
+"""Noise benches of the transistor view.
+
+  idle            .noise at the quiescent point (no signal): output current noise spectrum, its rms in the
+                  spec's noise band, and every device's share (BSIM4 channel noise: white 'id' and '1overf')
+  max_input       the largest input peak whose THD stays within the limit (one transient deck, a grid of
+                  amplitudes side by side, log-log interpolation between the bracketing pair)
+  dr_idle_db      the spec's idle-noise dynamic range (seed 000's "virtual DR") from the two
+  noise_sources   one white noise stream per device for the transient, sized from the device's own
+                  .noise (drain-current PSD over 2qId at its quiescent current, per geometry) and, in the
+                  signal path, scaled with its instantaneous current so it follows the class-AB swing
+  transient       output with device noise and a signal (SNR with the signal present, seed 001 Fig. 7),
+                  or with none (idle: checked against .noise)
+
+The streams carry white noise only: the 1/f share of the idle output noise is < 1 % (.noise). They are
+numpy streams with a fixed seed played through XSPICE filesource, not trnoise: ngspice 45's trnoise
+cannot be seeded (../shared/toolchain/README.md), and its unfiltered 4 us kinks cost ~10 time points each.
+
+`python -m ocfilter.benches.noise` (make noise) writes reports/noise.md at tt / 1.2 V / 27 C.
+"""
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ocfilter import hand, params, spice
+from ocfilter.benches import block
+from ocfilter.benches import harness as h
+from ocfilter.model import measure
+
+REPO = Path(__file__).resolve().parents[2]
+REPORT = REPO / "reports" / "noise.md"
+POINTS_PER_DEC = 20
+# amplitude grid (x I_X) of the THD search: 8 copies, one deck; geometric so the log-log interpolation
+# between neighbours is good to a few % in amplitude (THD grows ~ a^1..a^2 here)
+THD_GRID = tuple(float(x) for x in np.round(np.geomspace(1.0, 16.0, 8), 3))
+
+_TOTAL = re.compile(r"^onoise_total\.m\.x1\.(?:x(\w+)\.)?x(\w+)\.m(\S+?)(?:\.(\w+))?\s*=\s*(\S+)\s*$")
+
+
+@dataclass
+class IdleNoise:
+    point: h.Point
+    band: tuple
+    freq_hz: np.ndarray
+    psd_a_rthz: np.ndarray  # output current noise density, A/sqrt(Hz)
+    rms_a: float  # in band
+    # (block, device) -> (total rms, 1/f rms) output contribution in band, A
+    by_device: dict = field(default_factory=dict)
+
+    def by_block(self) -> dict:
+        out: dict = {}
+        for (blk, _), (v, _f) in self.by_device.items():
+            out[blk] = out.get(blk, 0.0) + v * v
+        return {k: math.sqrt(v) for k, v in sorted(out.items(), key=lambda kv: -kv[1])}
+
+    def flicker_share(self) -> float:
+        """Fraction of the output noise power that is 1/f."""
+        return sum(f * f for _, f in self.by_device.values()) / self.rms_a ** 2
+
+
+def idle(point: h.Point, code_f: int, code_z: int, band=(20.0, 20e3), p: params.Params | None = None) -> IdleNoise:
+    """.noise of the output pin current (read through a unity transresistance in the bench) against the
+    input source, over the noise band; integrated totals per device from ngspice's noise2 plot."""
+    p = p or params.load()
+    folder = spice.BUILD / "benches" / "noise" / point.name
+    nodeset = h.find_op(folder, point, [h.Copy(code_f, code_z)], p)
+    spec_file, tot_file = f"noise_{point.name}_spec.dat", f"noise_{point.name}_tot.txt"
+    for f in (spec_file, tot_file):
+        (folder / f).unlink(missing_ok=True)
+    ctl = [f"noise v(nout1) iin1 dec {POINTS_PER_DEC} {band[0]:g} {band[1]:g} 1", "setplot noise1",
+           f"wrdata {spec_file} onoise_spectrum", "setplot noise2", f"print all > {tot_file}"]
+    d = h.deck(folder, f"noise_{point.name}.cir", point, [h.Copy(code_f, code_z)], "\n".join(ctl), p,
+               nodeset=nodeset, extra="HOUT1 nout1 0 VOUT1 1", title="idle output noise (.noise), no signal")
+    (_, log), = spice.run([d], want_raw=False)
+    h.check_converged(log, d)
+    if not (folder / spec_file).exists() or not (folder / tot_file).exists():
+        raise spice.SimulationError(f".noise wrote no result in deck {d} (log {log})")
+    sp = np.loadtxt(folder / spec_file, ndmin=2)
+    total, parts = None, {}
+    for ln in (folder / tot_file).read_text().splitlines():
+        m = re.match(r"^onoise_total\s*=\s*(\S+)", ln)
+        if m:
+            total = float(m.group(1))
+            continue
+        m = _TOTAL.match(ln)
+        if m:
+            blk, dev, _model, part, v = m.groups()
+            key = (blk or "top", dev)
+            cur = parts.setdefault(key, [0.0, 0.0])
+            if part is None:
+                cur[0] = float(v)
+            elif part == "1overf":
+                cur[1] = float(v)
+    if total is None or not parts or not np.all(np.isfinite(sp[:, 1])):
+        raise spice.SimulationError(f".noise gave no total or no device contributions in deck {d} (log {log})")
+    return IdleNoise(point, tuple(band), sp[:, 0], sp[:, 1], total, {k: tuple(v) for k, v in parts.items()})
+
+
+def max_input(point: h.Point, code_f: int, code_z: int, f0: float, thd_limit_pct: float,
+              p: params.Params | None = None, grid=THD_GRID) -> tuple[float, list]:
+    """Largest input peak (A) whose THD <= the limit, and the (peak x I_X, THD %) grid it came from.
+    The crossing is interpolated in log-log between the last grid point within the limit and the next;
+    an error if the grid does not bracket it (a wider grid is then needed, not a clipped answer)."""
+    p = p or params.load()
+    thd = block.thd(point, grid, f0, code_f, code_z, p)
+    pairs = list(zip(grid, thd))
+    ok = [i for i, t in enumerate(thd) if t <= thd_limit_pct]
+    if not ok or ok[0] != 0:
+        raise spice.SimulationError(f"THD at {grid[0]:g} x I_X is {thd[0]:.3g} % at {point.name}, above the "
+                                    f"{thd_limit_pct:g} % limit: the THD search grid does not bracket the limit")
+    k = ok[-1]
+    if k == len(grid) - 1:
+        raise spice.SimulationError(f"THD stays within {thd_limit_pct:g} % up to {grid[-1]:g} x I_X at "
+                                    f"{point.name}: the THD search grid does not bracket the limit")
+    la = np.interp(math.log(thd_limit_pct), [math.log(thd[k]), math.log(thd[k + 1])],
+                   [math.log(grid[k]), math.log(grid[k + 1])])
+    return math.exp(la) * p.i_x_a, pairs
+
+
+def dr_idle_db(a_max: float, idle_rms: float) -> float:
+    """Spec dr_idle_db: rms of the largest sine input within the THD limit over the idle output noise."""
+    return 20 * math.log10(a_max / math.sqrt(2) / idle_rms)
+
+
+def write_report(res: dict, report: Path = REPORT) -> None:
+    """reports/noise.md: per point, idle noise, THD-limited input and DR, and the device shares."""
+    lines = ["# Transistor-view noise (`make noise`, `ocfilter.benches.noise`)", "",
+             "Idle output noise from ngspice `.noise` at the quiescent point of the 1 kHz setting (no signal), "
+             "output pin current read through a unity transresistance, integrated over the spec's noise band. "
+             "Device shares are each device's integrated output contribution (BSIM4 channel noise, white + 1/f). "
+             "The THD-limited input is interpolated on a transient grid of input peaks (THD bench). "
+             "DR = rms of that input over the idle output noise (spec `dr_idle_db`). SNR with the signal present "
+             "from a transient with each device's white channel noise as a fixed-seed stream (see the module's "
+             "docstring), fundamental over in-band noise with the harmonic bins excluded.", ""]
+    for name, r in res.items():
+        n: IdleNoise = r["idle"]
+        lines += [f"## {name}", "",
+                  f"- idle output noise {n.rms_a * 1e12:.2f} pA rms in {n.band[0]:g} Hz–{n.band[1] / 1e3:g} kHz "
+                  f"({100 * n.flicker_share():.1f} % of its power 1/f)",
+                  f"- largest input with THD ≤ {r['thd_limit']:g} %: {r['a_max'] / r['i_x']:.2f} × I_X "
+                  f"({r['a_max'] * 1e9:.2f} nA peak); THD grid: " +
+                  ", ".join(f"{a:g}×: {t:.3g} %" for a, t in r["grid"]),
+                  f"- idle-noise DR {r['dr_db']:.1f} dB (spec ≥ {r['dr_limit']:g} dB: "
+                  f"{'met' if r['dr_db'] >= r['dr_limit'] else '**MISSED**'}, margin {r['dr_db'] - r['dr_limit']:+.1f} dB)",
+                  f"- max SNR with the signal present {r['snr_max_db']:.1f} dB at {r['snr_at_rel']:g} × I_X (spec ≥ "
+                  f"{r['snr_limit']:g} dB: {'met' if r['snr_max_db'] >= r['snr_limit'] else '**MISSED**'}, margin "
+                  f"{r['snr_max_db'] - r['snr_limit']:+.1f} dB); device-noise transient, {r['n_streams']} device streams "
+                  f"covering {100 * r['covered']:.2f} % of the idle noise power; its idle output "
+                  f"{r['idle_tran_a'] * 1e12:.2f} pA rms against .noise {n.rms_a * 1e12:.2f} pA rms",
+                  "", "| input peak (× I_X) | SNR (dB) | output noise with the signal (pA rms) |", "|---|---|---|"]
+        lines += [f"| {a:g} | {s:.1f} | {nz * 1e12:.2f} |" for a, s, nz in r["snr"]]
+        lines += [
+                  "", "| block | idle output noise (pA rms) | share of power |", "|---|---|---|"]
+        for blk, v in n.by_block().items():
+            lines.append(f"| {blk} | {v * 1e12:.2f} | {100 * v * v / n.rms_a ** 2:.1f} % |")
+        lines += ["", "| largest device contributions | pA rms | of which 1/f (pA rms) | share of power |",
+                  "|---|---|---|---|"]
+        for (blk, dev), (v, f) in sorted(n.by_device.items(), key=lambda kv: -kv[1][0])[:12]:
+            lines.append(f"| {blk}.{dev} | {v * 1e12:.2f} | {f * 1e12:.2f} | {100 * v * v / n.rms_a ** 2:.1f} % |")
+        lines.append("")
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text("\n".join(lines))
+
+
+# ------------------------------------------------------------------ device noise in the transient
+# Each device's white channel noise as a numpy stream (fixed seed: every run repeats exactly, which
+# ngspice 45's unseedable trnoise cannot) sampled every STREAM_DT_S and low-passed at STREAM_BW_HZ
+# (4th-order Butterworth, far above the 20 kHz band) so the simulator is not driven by sample-to-sample
+# kinks, played through an XSPICE filesource. Only the devices that carry >= MIN_SHARE of the idle
+# output noise power (.noise), plus every device of the signal path, get a stream: the covered share is
+# reported. Signal-path devices (splitter, dividers, sinh/cosh loop, output mirror) have their stream
+# scaled by sqrt(Id/Id_q), i.e. shot noise of the instantaneous class-AB current; bias devices hold
+# their current, their noise is stationary.
+STREAM_DT_S = 2e-6
+STREAM_BW_HZ = 40e3
+MIN_SHARE = 1e-3
+SIGNAL_BLOCKS = ("split", "div", "sc", "out")
+NOISE_RELTOL = 1e-3  # the streams make every step a fresh excitation; 1e-3 keeps the run ~10x shorter and
+# its numerical floor (noiseless run, same options) > 20 dB under the device noise (tests/test_noise.py)
+
+
+def _geometry(net_text: str) -> dict:
+    """device name (lower) -> (model, W, L, m) from the rendered block netlist; names are unique per block."""
+    out = {}
+    for ln in net_text.splitlines():
+        m = re.match(r"^X(\S+)\s.*?sky130_fd_pr__(\S+)\s+W=(\S+)\s+L=(\S+)(?:.*?\bm=(\d+))?", ln.strip())
+        if m:
+            name = m.group(1).lower()
+            if name in out:
+                raise ValueError(f"device name {name} appears twice in the block: noise streams need unique names")
+            out[name] = (m.group(2), float(m.group(3)), float(m.group(4)), int(m.group(5) or 1))
+    return out
+
+
+def noise_sources(point: h.Point, code_f: int, code_z: int, idle_noise: IdleNoise,
+                  p: params.Params | None = None) -> dict:
+    """Per device that gets a stream: its quiescent white drain-noise PSD s_w = gamma 2 q Id (gamma from a
+    diode-connected copy of the same geometry at the same current per finger, nfet_noise.cir.j2), and
+    for signal-path devices the sign, Vgs_q and 2 n U_T of the current scaling."""
+    p = p or params.load()
+    _i_sup, table = block.op_report(point, code_f, code_z, p)
+    geom = _geometry(spice.render("ocfilter.spice.j2", p=p))
+    tot2 = idle_noise.rms_a ** 2
+    keep = [r for r in table if r["id_a"] > 1e-12 and (
+        r["block"] in SIGNAL_BLOCKS or idle_noise.by_device.get((r["block"], r["device"]), (0, 0))[0] ** 2 >= MIN_SHARE * tot2)]
+    folder = spice.BUILD / "benches" / "noise" / point.name / "gamma"
+    todo, decks = {}, []
+    for r in keep:
+        model, w, l, m = geom[r["device"]]
+        key = (model, w, l, float(f"{r['id_a'] / m:.2g}"))
+        if key not in todo:
+            todo[key] = len(decks)
+            decks.append(spice.write_deck(folder, f"gamma_{model}_{w:g}x{l:g}_{key[3]:.2g}A.cir",
+                                          spice.render("nfet_noise.cir.j2", p=p, corner=point.corner,
+                                                       temp_c=point.temp_c, i_d=key[3], dev=model, w=w, l=l)))
+    results = spice.run(decks)
+    gamma = {}
+    for key, k in todo.items():
+        tr = spice.read_raw(results[k][0])
+        f = np.real(tr.get_trace("frequency").get_wave())
+        i_n = np.abs(tr.get_trace("inoise_spectrum").get_wave())
+        g = float(np.interp(50e3, f, i_n) ** 2 / (2 * hand.Q_E * key[3]))
+        if not (0.1 < g < 10):
+            raise spice.SimulationError(f"device noise over 2qId is {g:.3g} in deck {decks[k]}: not physical")
+        gamma[key] = g
+    ut = hand.ut_v(point.temp_c)
+    out = {}
+    for r in keep:
+        model, w, l, m = geom[r["device"]]
+        d = {"s_w": gamma[(model, w, l, float(f"{r['id_a'] / m:.2g}"))] * 2 * hand.Q_E * r["id_a"],
+             "block": r["block"], "sign": 0}
+        if r["block"] in SIGNAL_BLOCKS and math.isfinite(r["n"]) and 1.0 < r["n"] < 3.0:
+            # |Vgs_q|: the op prints a pfet's Vgs as the magnitude of its Vsg
+            d.update(sign=-1 if "pfet" in model else 1, vgs_q=abs(r["vgs_v"]), two_nut=2 * r["n"] * ut)
+        out[r["device"]] = d
+    covered = sum(idle_noise.by_device.get((d["block"], k), (0, 0))[0] ** 2 for k, d in out.items()) / tot2
+    return {"devices": out, "covered": covered}
+
+
+def _streams(folder: Path, sources: dict, t_end: float, seed: int) -> dict:
+    """Write one band-limited white stream per device (A per V of the file, PSD s_w flat in band);
+    return the template's devnoise dict. Same seed, same streams."""
+    from scipy import signal
+
+    n = int(math.ceil(t_end / STREAM_DT_S)) + 2
+    t = np.arange(n) * STREAM_DT_S
+    folder.mkdir(parents=True, exist_ok=True)
+    sos = signal.butter(4, STREAM_BW_HZ, fs=1 / STREAM_DT_S, output="sos")
+    rng = np.random.default_rng(seed)
+    out = {}
+    for name in sorted(sources["devices"]):
+        d = sources["devices"][name]
+        x = signal.sosfilt(sos, math.sqrt(d["s_w"] / (2 * STREAM_DT_S)) * rng.standard_normal(n))
+        f = f"nz_{name}.txt"
+        np.savetxt(folder / f, np.column_stack([t, x]), fmt="%.6e")
+        out[name] = dict(d, file=f)
+    return out
+
+
+@dataclass
+class NoisyRun:
+    amps_rel: tuple
+    snr_db: np.ndarray  # per copy (nan for the idle copy)
+    noise_rms_a: np.ndarray  # in band (signal copies: from the SNR, harmonic bins excluded)
+    thd_pct: np.ndarray
+
+
+def transient(point: h.Point, amps_rel, code_f: int, code_z: int, f0: float, sources: dict,
+              band=(20.0, 20e3), p: params.Params | None = None, cycles: int = 8, settle_s: float = 5e-3,
+              seed: int = 1, with_noise: bool = True) -> NoisyRun:
+    """Transient with the device noise streams: amps_rel x I_X input peaks at f0 (0 = idle), one copy per
+    deck, decks in parallel (all copies see the same streams: common random numbers across amplitudes).
+    SNR as the behavioural view measures it (measure.snr_db). with_noise=False: the same deck and options
+    without streams (the numerical floor)."""
+    p = p or params.load()
+    folder = spice.BUILD / "benches" / "devnoise" / point.name
+    nodeset = h.find_op(folder, point, [h.Copy(code_f, code_z)], p)
+    t_end = settle_s + cycles / f0
+    devnoise = _streams(folder, sources, t_end, seed) if with_noise else None
+    n_pts = cycles * 512
+    dt = cycles / f0 / n_pts
+    amps_rel = tuple(float(a) for a in amps_rel)
+    decks, files = [], []
+    for k, a in enumerate(amps_rel):
+        tag = f"{point.name}_{'n' if with_noise else 'q'}{k}"
+        data = f"dn_{tag}.dat"
+        ctl = [f"tran {STREAM_DT_S:.4g} {t_end:.6g} {settle_s:.6g} {STREAM_DT_S / 2:.4g}", "linearize i(vout1)",
+               f"wrdata {data} i(vout1)"]
+        (folder / data).unlink(missing_ok=True)
+        inp = f"SIN(0 {a * p.i_x_a:.6g} {f0:g})" if a else "DC 0"
+        decks.append(h.deck(folder, f"dn_{tag}.cir", point, [h.Copy(code_f, code_z, inp)], "\n".join(ctl), p,
+                            nodeset=nodeset, devnoise=devnoise, reltol=NOISE_RELTOL,
+                            title=f"device-noise transient, input peak {a:g} x I_X"))
+        files.append(folder / data)
+    logs = spice.run(decks, want_raw=False, progress="noise transient")
+    snr, noise, thd = np.full(len(amps_rel), np.nan), np.zeros(len(amps_rel)), np.full(len(amps_rel), np.nan)
+    t_uni = settle_s + np.arange(n_pts) * dt
+    for k, (d, f, (_, log)) in enumerate(zip(decks, files, logs)):
+        h.check_converged(log, d)
+        if not f.exists():
+            raise spice.SimulationError(f"noise transient wrote nothing in deck {d} (log {log})")
+        raw = np.loadtxt(f, ndmin=2)
+        y = np.interp(t_uni, raw[:, 0], raw[:, 1])
+        if amps_rel[k]:
+            snr[k] = float(measure.snr_db(y, dt, f0, band))
+            thd[k] = float(measure.thd_pct(y, dt, f0))
+            noise[k] = abs(measure.tone(y, dt, f0)) / math.sqrt(2) / 10 ** (snr[k] / 20)
+        else:
+            noise[k] = float(measure.noise_rms(y, dt, band))
+    return NoisyRun(amps_rel, snr, noise, thd)
+
+
+SNR_FRACS = (0.25, 0.5, 1.0)  # of the THD-limited input: SNR rises with the input up to it (the largest
+# input within the THD limit bounds the max-SNR search, as the spec's definition says)
+
+
+def at_point(pt: h.Point, p: params.Params | None = None, snr_fracs=SNR_FRACS) -> dict:
+    """At one point, the 1 kHz setting of the spec: idle noise (.noise) with its device shares, the
+    THD-limited input, the idle-noise DR, and SNR with the signal present (device-noise transient at
+    snr_fracs of the THD-limited input, plus an idle transient checked against .noise)."""
+    from ocfilter import spec as _spec
+    p = p or params.load()
+    cond, figs = _spec.load()
+    code_f, code_z = cond["fc_setting"]["i_f_code"], cond["fc_setting"]["i_z_code"]
+    band = tuple(float(x) for x in cond["noise_band_hz"])
+    f0 = float(cond["test_tone_hz"])
+    limit = float(figs["thd_pct"].maximum)
+    n = idle(pt, code_f, code_z, band, p)
+    a_max, grid = max_input(pt, code_f, code_z, f0, limit, p)
+    src = noise_sources(pt, code_f, code_z, n, p)
+    amps = (0.0,) + tuple(round(fr * a_max / p.i_x_a, 4) for fr in snr_fracs)
+    tr = transient(pt, amps, code_f, code_z, f0, src, band, p)
+    k = int(np.nanargmax(tr.snr_db))
+    return {"idle": n, "a_max": a_max, "grid": grid, "thd_limit": limit, "i_x": p.i_x_a,
+            "dr_db": dr_idle_db(a_max, n.rms_a), "dr_limit": float(figs["dr_idle_db"].minimum),
+            "covered": src["covered"], "n_streams": len(src["devices"]), "idle_tran_a": float(tr.noise_rms_a[0]),
+            "snr": [(a, float(s), float(nz)) for a, s, nz in zip(amps[1:], tr.snr_db[1:], tr.noise_rms_a[1:])],
+            "snr_max_db": float(tr.snr_db[k]), "snr_at_rel": amps[k], "snr_limit": float(figs["snr_max_db"].minimum)}
+
+
+def summary(r: dict) -> dict:
+    """The JSON-able figures of at_point (corner run, datasheet)."""
+    return {"dr_idle_db": r["dr_db"], "snr_max_db": r["snr_max_db"], "snr_at_rel": r["snr_at_rel"],
+            "idle_noise_a": r["idle"].rms_a, "idle_tran_a": r["idle_tran_a"], "a_max_rel": r["a_max"] / r["i_x"],
+            "snr": r["snr"], "covered": r["covered"],
+            "by_block": r["idle"].by_block()}
+
+
+def main():
+    """make noise: tt nominal and the two extreme corners (cold slow low supply, hot fast high supply)."""
+    from ocfilter import spec as _spec
+    cond, _ = _spec.load()
+    t, v = cond["temperature_c"], cond["supply_v"]
+    pts = [h.Point("tt", float(t["typical"]), float(v["typical"])),
+           h.Point("ss", float(t["minimum"]), float(v["minimum"])),
+           h.Point("ff", float(t["maximum"]), float(v["maximum"]))]
+    res = {}
+    for pt in pts:
+        r = res[pt.name] = at_point(pt)
+        print(f"{pt.name}: idle noise {r['idle'].rms_a * 1e12:.2f} pA rms, THD-limited input "
+              f"{r['a_max'] / r['i_x']:.2f} x I_X, DR {r['dr_db']:.1f} dB, max SNR {r['snr_max_db']:.1f} dB", flush=True)
+    write_report(res)
+    print(f"-> {REPORT}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,69 @@
+"""Noise benches of the transistor view (benches.noise): the idle .noise and its attribution, the
+device-noise transient against .noise, and the streams' determinism."""
+import math
+
+import numpy as np
+import pytest
+
+from ocfilter import params, spec, spice
+from ocfilter.benches import noise
+from ocfilter.benches.harness import Point
+
+P = params.load()
+COND, FIGS = spec.load()
+CODE_F = COND["fc_setting"]["i_f_code"]
+CODE_Z = COND["fc_setting"]["i_z_code"]
+BAND = tuple(float(x) for x in COND["noise_band_hz"])
+TT = Point("tt", 27.0, 1.2)
+
+
+@pytest.fixture(scope="module")
+def idle_tt():
+    return noise.idle(TT, CODE_F, CODE_Z, BAND)
+
+
+@pytest.mark.spice
+def test_device_shares_add_up_to_the_total_output_noise(idle_tt):
+    # every device's integrated contribution was parsed: their powers add to ngspice's total
+    assert len(idle_tt.by_device) > 60
+    s = sum(v * v for v, _ in idle_tt.by_device.values())
+    assert s == pytest.approx(idle_tt.rms_a ** 2, rel=1e-3)
+    assert 1e-12 < idle_tt.rms_a < 1e-9
+    assert idle_tt.flicker_share() < 0.05  # the streams carry white noise only (module docstring)
+
+
+@pytest.mark.spice
+def test_device_noise_transient_reproduces_dot_noise(idle_tt):
+    # tolerance 10 % in rms: 8 cycles of 250 Hz leave ~640 bins in the band, so the estimate of the noise
+    # power has ~4 % spread (2 % in rms) for one fixed seed; plus the streams' 1/f omission (< 1 %), the
+    # devices without a stream (covered share) and the 40 kHz stream filter (< 1 % at 20 kHz)
+    src = noise.noise_sources(TT, CODE_F, CODE_Z, idle_tt)
+    assert src["covered"] > 0.99
+    run = noise.transient(TT, [0.0], CODE_F, CODE_Z, float(COND["test_tone_hz"]), src, BAND)
+    assert run.noise_rms_a[0] == pytest.approx(idle_tt.rms_a, rel=0.10)
+    # the relaxed tolerance of the noise transient is not itself a noise source
+    floor = noise.transient(TT, [0.0], CODE_F, CODE_Z, float(COND["test_tone_hz"]), src, BAND, with_noise=False)
+    assert floor.noise_rms_a[0] < 0.03 * idle_tt.rms_a
+
+
+def test_streams_repeat_with_their_seed_and_differ_between_seeds(tmp_path):
+    src = {"devices": {"e1a": {"s_w": 1e-27, "block": "sc", "sign": 0},
+                       "lr": {"s_w": 4e-27, "block": "bias", "sign": 0}}}
+    a = noise._streams(tmp_path / "a", src, 2e-3, seed=3)
+    b = noise._streams(tmp_path / "b", src, 2e-3, seed=3)
+    c = noise._streams(tmp_path / "c", src, 2e-3, seed=4)
+    xa, xb, xc = (np.loadtxt(tmp_path / d / a["lr"]["file"]) for d in "abc")
+    assert np.array_equal(xa, xb) and not np.array_equal(xa, xc)
+    # the stream's PSD in band is the device's: white of s_w, so rms over the band ~ sqrt(s_w * 20 kHz)
+    x = np.loadtxt(tmp_path / "a" / a["e1a"]["file"])[:, 1]
+    assert np.std(x) == pytest.approx(math.sqrt(1e-27 * noise.STREAM_BW_HZ), rel=0.25)
+
+
+def test_thd_search_refuses_a_grid_that_does_not_bracket_the_limit(monkeypatch):
+    from ocfilter.benches import block
+    monkeypatch.setattr(block, "thd", lambda pt, grid, *a, **k: [2.0] * len(grid))
+    with pytest.raises(spice.SimulationError, match="does not bracket"):
+        noise.max_input(TT, CODE_F, CODE_Z, 250.0, 1.0)
+    monkeypatch.setattr(block, "thd", lambda pt, grid, *a, **k: [0.1] * len(grid))
+    with pytest.raises(spice.SimulationError, match="does not bracket"):
+        noise.max_input(TT, CODE_F, CODE_Z, 250.0, 1.0)

@@ -22,7 +22,9 @@ make install test         # run the test suite (what CI runs: .ci/run)
 `make install` is `python3 -m pip install -e .` (Python 3.11; dependencies in `pyproject.toml`).
 `OCFILTER_JOBS=N` limits the parallel workers (default: all cores). Other targets: `make sim` (transistor
 view at tt / 1.2 V / 27 °C with the op report of every device), `make corners` (corner run →
-`reports/corners.md`), `make mc` (Monte Carlo → `reports/mc.md`, `reports/mc_block.md`), `make bench`
+`reports/corners.md`), `make mc` (Monte Carlo → `reports/mc.md`, `reports/mc_block.md`), `make noise` (transistor noise at
+tt and the two extreme corners: `.noise` with every device's share, THD-limited input, idle-noise DR, SNR
+with the signal present from a device-noise transient → `reports/noise.md`), `make bench`
 (device benches), `make help`.
 
 ### Transistor-view run times
@@ -65,7 +67,7 @@ The current figures of each view are in [`datasheet/ocfilter.md`](datasheet/ocfi
 | `ocfilter/params.toml` | the one parameter file: sizes, bias currents, fitted device constants |
 | `ocfilter/hand/` | hand analysis: seed 000 eq. (9)–(43), Table 1, cutoff law, eq. (4) of seed 001, I_Z trade-off, estimates |
 | `ocfilter/model/` | behavioural time-domain model and its measurements |
-| `ocfilter/benches/` | ngspice benches (jinja2 decks) and their Python |
+| `ocfilter/benches/` | ngspice benches (jinja2 decks) and their Python: block (fc, DC gain, THD, op, extracted characteristic), noise, DAC, devices |
 | `ocfilter/corners/`, `ocfilter/mc/` | corner run and Monte Carlo (reports in `reports/`) |
 | `ocfilter/spice/` | rendering decks and running ngspice through spicelib, in parallel, with failure detection |
 | `ocfilter/datasheet/` | the main job |
