@@ -364,7 +364,12 @@ def main():
         print(f"{pt.name}: idle noise {r['idle'].rms_a * 1e12:.2f} pA rms, THD-limited input "
               f"{r['a_max'] / r['i_x']:.2f} x I_X, DR {r['dr_db']:.1f} dB, max SNR {r['snr_max_db']:.1f} dB", flush=True)
     write_report(res)
-    print(f"-> {REPORT}")
+    import json
+    out = spice.BUILD / "noise" / "noise.json"  # the datasheet's worst-corner column reads it
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps([{"point": {"corner": pt.corner, "temp_c": pt.temp_c, "vdd_v": pt.vdd_v},
+                                **summary(res[pt.name])} for pt in pts], indent=1))
+    print(f"-> {REPORT}, {out}")
 
 
 if __name__ == "__main__":

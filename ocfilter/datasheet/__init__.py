@@ -206,6 +206,15 @@ def worst_corner(p: params.Params) -> tuple[dict, dict, int]:
             if k not in val or figs[k].margin(v) < figs[k].margin(val[k]):
                 pt = r["point"]
                 val[k], at[k] = v, f"{pt['corner']} {pt['temp_c']:g} °C {pt['vdd_v']:g} V"
+    # noise figures: the corner run's points if it measured them, else the extreme corners of the last
+    # `make noise` (build/noise/noise.json)
+    noise_path = _spice.BUILD / "noise" / "noise.json"
+    if noise_path.is_file() and "snr_max_db" not in val:
+        for r in json.loads(noise_path.read_text()):
+            for k in ("snr_max_db", "dr_idle_db"):
+                if k not in val or figs[k].margin(r[k]) < figs[k].margin(val[k]):
+                    pt = r["point"]
+                    val[k], at[k] = r[k], f"{pt['corner']} {pt['temp_c']:g} °C {pt['vdd_v']:g} V (make noise)"
     # DAC linearity: the corners and the 30-seed Monte Carlo of the last `make mc` (build/mc/summary.json)
     mc_path = _spice.BUILD / "mc" / "summary.json"
     if mc_path.is_file():
