@@ -2,7 +2,7 @@
 PYTHON ?= python3
 export OCFILTER_JOBS ?= $(shell nproc)
 
-.PHONY: all install datasheet hand test bench sim noise corners mc clean help
+.PHONY: all install datasheet hand test bench sim noise corners mc sensitivity clean help
 
 all: datasheet
 
@@ -14,6 +14,7 @@ help:
 	@echo "make noise      - transistor noise at tt and the extreme corners: .noise shares, THD-limited input, DR, SNR -> reports/noise.md"
 	@echo "make corners    - full corner run (all I_F codes, tt/ss/ff x 1.1/1.3 V x -40/27/85 C) -> reports/corners.md"
 	@echo "make mc         - 30-seed Monte Carlo: DAC DNL/INL (+ every corner) -> reports/mc.md, whole block -> reports/mc_block.md"
+	@echo "make sensitivity - per-device mismatch sensitivity of fc and DC gain (tt) -> reports/mc_sensitivity.md (~30 min on 4 cores)"
 	@echo "make test       - the test suite (what CI runs)"
 	@echo "make clean      - remove build/"
 
@@ -41,6 +42,9 @@ corners:
 mc:
 	$(PYTHON) -m ocfilter.mc
 	$(PYTHON) -m ocfilter.mc.block
+
+sensitivity:
+	$(PYTHON) -m ocfilter.mc.sensitivity
 
 test:
 	$(PYTHON) -m pytest -q

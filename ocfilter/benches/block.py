@@ -134,6 +134,9 @@ def characteristic(point: h.Point, code_f: int, code_z: int, p: params.Params | 
     from ocfilter.model import Characteristic
 
     p = p or params.load()
+    key = (point, code_f, code_z, p, v_points, i_points)
+    if key in _CHAR_CACHE:  # the main job and the tests extract the same one
+        return _CHAR_CACHE[key]
     folder = _folder("char", point)
     nodeset = h.find_op(folder, point, [h.Copy(code_f, code_z)], p)
     nodes = dict(re.findall(r"v\((\S+)\)=(\S+)", nodeset))
@@ -177,8 +180,12 @@ def characteristic(point: h.Point, code_f: int, code_z: int, p: params.Params | 
         raise spice.SimulationError(f"characteristic op wrote no mirror capacitances in deck {decks[0]}")
     c_m, n_p = lag_mirror(h.read_values(folder / op_file), point.temp_c)
     i_grid = i_lo + step * np.arange(i_points)
-    return Characteristic(v_grid - v0, i_grid, np.vstack(i_c), np.vstack(i_out), i_ma=np.vstack(i_m),
-                          lag_q=c_m * n_p * hand.ut_v(point.temp_c))
+    _CHAR_CACHE[key] = Characteristic(v_grid - v0, i_grid, np.vstack(i_c), np.vstack(i_out), i_ma=np.vstack(i_m),
+                                      lag_q=c_m * n_p * hand.ut_v(point.temp_c))
+    return _CHAR_CACHE[key]
+
+
+_CHAR_CACHE: dict = {}
 
 
 # The i_ma mirror (divider MPD diode, MPO output into the capacitor) and the cascode whose drain shares

@@ -38,6 +38,11 @@ POINTS_PER_DEC = 20
 # between neighbours is good to a few % in amplitude (THD grows ~ a^1..a^2 here)
 THD_GRID = tuple(float(x) for x in np.round(np.geomspace(1.0, 16.0, 8), 3))
 
+# Results already measured in this process (the main job and the tests share them, as harness.find_ops
+# shares operating points): keyed by everything that sets them; the streams are seeded, so a transient
+# of one amplitude is the same run wherever it is asked for.
+_CACHE: dict = {}
+
 _TOTAL = re.compile(r"^onoise_total\.m\.x1\.(?:x(\w+)\.)?x(\w+)\.m(\S+?)(?:\.(\w+))?\s*=\s*(\S+)\s*$")
 
 
@@ -66,6 +71,9 @@ def idle(point: h.Point, code_f: int, code_z: int, band=(20.0, 20e3), p: params.
     """.noise of the output pin current (read through a unity transresistance in the bench) against the
     input source, over the noise band; integrated totals per device from ngspice's noise2 plot."""
     p = p or params.load()
+    key = ("idle", point, code_f, code_z, tuple(band), p)
+    if key in _CACHE:
+        return _CACHE[key]
     folder = spice.BUILD / "benches" / "noise" / point.name
     nodeset = h.find_op(folder, point, [h.Copy(code_f, code_z)], p)
     spec_file, tot_file = f"noise_{point.name}_spec.dat", f"noise_{point.name}_tot.txt"
@@ -97,7 +105,8 @@ def idle(point: h.Point, code_f: int, code_z: int, band=(20.0, 20e3), p: params.
                 cur[1] = float(v)
     if total is None or not parts or not np.all(np.isfinite(sp[:, 1])):
         raise spice.SimulationError(f".noise gave no total or no device contributions in deck {d} (log {log})")
-    return IdleNoise(point, tuple(band), sp[:, 0], sp[:, 1], total, {k: tuple(v) for k, v in parts.items()})
+    _CACHE[key] = IdleNoise(point, tuple(band), sp[:, 0], sp[:, 1], total, {k: tuple(v) for k, v in parts.items()})
+    return _CACHE[key]
 
 
 def max_input(point: h.Point, code_f: int, code_z: int, f0: float, thd_limit_pct: float,
@@ -202,6 +211,9 @@ def noise_sources(point: h.Point, code_f: int, code_z: int, idle_noise: IdleNois
     diode-connected copy of the same geometry at the same current per finger, nfet_noise.cir.j2), and
     for signal-path devices the sign, Vgs_q and 2 n U_T of the current scaling."""
     p = p or params.load()
+    key = ("sources", point, code_f, code_z, p, idle_noise.rms_a)
+    if key in _CACHE:
+        return _CACHE[key]
     _i_sup, table = block.op_report(point, code_f, code_z, p)
     geom = _geometry(spice.render("ocfilter.spice.j2", p=p))
     tot2 = idle_noise.rms_a ** 2
@@ -238,7 +250,8 @@ def noise_sources(point: h.Point, code_f: int, code_z: int, idle_noise: IdleNois
             d.update(sign=-1 if "pfet" in model else 1, vgs_q=abs(r["vgs_v"]), two_nut=2 * r["n"] * ut)
         out[r["device"]] = d
     covered = sum(idle_noise.by_device.get((d["block"], k), (0, 0))[0] ** 2 for k, d in out.items()) / tot2
-    return {"devices": out, "covered": covered}
+    _CACHE[key] = {"devices": out, "covered": covered}
+    return _CACHE[key]
 
 
 def _streams(folder: Path, sources: dict, t_end: float, seed: int) -> dict:
@@ -277,13 +290,24 @@ def transient(point: h.Point, amps_rel, code_f: int, code_z: int, f0: float, sou
     SNR as the behavioural view measures it (measure.snr_db). with_noise=False: the same deck and options
     without streams (the numerical floor)."""
     p = p or params.load()
+    amps_rel = tuple(float(a) for a in amps_rel)
+    import json
+    base = (point, code_f, code_z, f0, tuple(band), p, cycles, settle_s, seed, with_noise,
+            json.dumps(sources, sort_keys=True) if with_noise else "")
+    todo = [a for a in dict.fromkeys(amps_rel) if ("tran", a) + base not in _CACHE]
+    if todo:
+        _transient_runs(point, todo, code_f, code_z, f0, sources, band, p, cycles, settle_s, seed, with_noise, base)
+    got = [_CACHE[("tran", a) + base] for a in amps_rel]
+    return NoisyRun(amps_rel, *(np.array([g[i] for g in got]) for i in range(3)))
+
+
+def _transient_runs(point, amps_rel, code_f, code_z, f0, sources, band, p, cycles, settle_s, seed, with_noise, base):
     folder = spice.BUILD / "benches" / "devnoise" / point.name
     nodeset = h.find_op(folder, point, [h.Copy(code_f, code_z)], p)
     t_end = settle_s + cycles / f0
     devnoise = _streams(folder, sources, t_end, seed) if with_noise else None
     n_pts = cycles * 512
     dt = cycles / f0 / n_pts
-    amps_rel = tuple(float(a) for a in amps_rel)
     decks, files = [], []
     for k, a in enumerate(amps_rel):
         tag = f"{point.name}_{'n' if with_noise else 'q'}{k}"
@@ -297,7 +321,6 @@ def transient(point: h.Point, amps_rel, code_f: int, code_z: int, f0: float, sou
                             title=f"device-noise transient, input peak {a:g} x I_X"))
         files.append(folder / data)
     logs = spice.run(decks, want_raw=False, progress="noise transient")
-    snr, noise, thd = np.full(len(amps_rel), np.nan), np.zeros(len(amps_rel)), np.full(len(amps_rel), np.nan)
     t_uni = settle_s + np.arange(n_pts) * dt
     for k, (d, f, (_, log)) in enumerate(zip(decks, files, logs)):
         h.check_converged(log, d)
@@ -306,12 +329,11 @@ def transient(point: h.Point, amps_rel, code_f: int, code_z: int, f0: float, sou
         raw = np.loadtxt(f, ndmin=2)
         y = np.interp(t_uni, raw[:, 0], raw[:, 1])
         if amps_rel[k]:
-            snr[k] = float(measure.snr_db(y, dt, f0, band))
-            thd[k] = float(measure.thd_pct(y, dt, f0))
-            noise[k] = abs(measure.tone(y, dt, f0)) / math.sqrt(2) / 10 ** (snr[k] / 20)
+            snr = float(measure.snr_db(y, dt, f0, band))
+            res = (snr, abs(measure.tone(y, dt, f0)) / math.sqrt(2) / 10 ** (snr / 20), float(measure.thd_pct(y, dt, f0)))
         else:
-            noise[k] = float(measure.noise_rms(y, dt, band))
-    return NoisyRun(amps_rel, snr, noise, thd)
+            res = (math.nan, float(measure.noise_rms(y, dt, band)), math.nan)
+        _CACHE[("tran", amps_rel[k]) + base] = res
 
 
 SNR_FRACS = (0.25, 0.5, 1.0)  # of the THD-limited input: SNR rises with the input up to it (the largest

@@ -183,7 +183,9 @@ def transistor_tt(p: params.Params) -> tuple[dict, dict]:
                     "fc_extracted_hz": ch.fc_hz(b_char), "code_f": code_f, "lag_q": b_char.char.lag_q}
     # noise (issue 4): .noise shares, THD-limited input, idle DR, SNR with the signal present
     from ocfilter.benches import noise
-    res["noise"] = noise.summary(noise.at_point(pt, p))
+    # SNR at the THD-limited input only (it is the maximum: SNR rises with the input up to it, see
+    # reports/noise.md for the curve); the idle transient rides along in the same parallel round
+    res["noise"] = noise.summary(noise.at_point(pt, p, snr_fracs=(1.0,)))
     figures = corners.figures(res, p)
     figures["dac_dnl_lsb"] = max((lin.i_f.dnl_worst, lin.i_z.dnl_worst), key=abs)
     figures["dac_inl_lsb"] = max((lin.i_f.inl_worst, lin.i_z.inl_worst), key=abs)
@@ -196,9 +198,7 @@ def worst_corner(p: params.Params) -> tuple[dict, dict, int]:
     from ocfilter import corners, spice as _spice
 
     path = _spice.BUILD / "corners" / "corners.json"
-    if not path.is_file():
-        return {}, {}, 0
-    runs = json.loads(path.read_text())
+    runs = json.loads(path.read_text()) if path.is_file() else []
     c, figs, *_ = _cond()
     val, at = {}, {}
     for r in runs:
@@ -486,8 +486,11 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         "## Figures against the fixed specification (worst relative margin first)",
         "",
         "Margin = distance to the nearest limit (negative = missed), for the worst of the three transistor "
-        f"columns (area: of the hand estimate until the layout exists). Worst corner: over the {n_corners} points of the last `make corners` run "
-        "(`reports/corners.md`; tt/ss/ff × 1.1/1.3 V × −40/27/85 °C + tt nominal); for the DAC DNL/INL, the "
+        f"columns (area: of the hand estimate until the layout exists). Worst corner: " + (
+            f"over the {n_corners} points of the last `make corners` run " if n_corners else
+            "no `make corners` run in this build (the committed `reports/corners.md` holds the last one) ") +
+        "(`reports/corners.md`; tt/ss/ff × 1.1/1.3 V × −40/27/85 °C + tt nominal); for SNR and DR, if the corner "
+        "run has none, tt and the two extreme corners of the last `make noise`; for the DAC DNL/INL, the "
         "worse of the same corners and the 30-seed Monte Carlo of the last `make mc` (`reports/mc.md`, end-point "
         "line, both DACs). MC: worst of the last `make mc` (`reports/mc_block.md`, `reports/mc.md`): one die per "
         "seed, section mc with MC_MM_SWITCH=1, 27 °C, 1.2 V. The transistor view's noise figures (SNR, DR) come "

@@ -1,0 +1,114 @@
+# Transistor-view noise (`make noise`, `ocfilter.benches.noise`)
+
+Idle output noise from ngspice `.noise` at the quiescent point of the 1 kHz setting (no signal), output pin current read through a unity transresistance, integrated over the spec's noise band. Device shares are each device's integrated output contribution (BSIM4 channel noise, white + 1/f). The THD-limited input is interpolated on a transient grid of input peaks (THD bench). DR = rms of that input over the idle output noise (spec `dr_idle_db`). SNR with the signal present from a transient with each device's white channel noise as a fixed-seed stream (see the module's docstring), fundamental over in-band noise with the harmonic bins excluded.
+
+## tt_27C_1.2V
+
+- idle output noise 19.54 pA rms in 20 Hz–20 kHz (0.6 % of its power 1/f)
+- largest input with THD ≤ 1 %: 5.88 × I_X (11.82 nA peak); THD grid: 1×: 0.106 %, 1.486×: 0.174 %, 2.208×: 0.294 %, 3.281×: 0.499 %, 4.876×: 0.815 %, 7.246×: 1.26 %, 10.767×: 1.82 %, 16×: 2.49 %
+- idle-noise DR 52.6 dB (spec ≥ 65 dB: **MISSED**, margin -12.4 dB)
+- max SNR with the signal present 45.4 dB at 5.8787 × I_X (spec ≥ 57 dB: **MISSED**, margin -11.6 dB); device-noise transient, 59 device streams covering 99.86 % of the idle noise power; its idle output 19.21 pA rms against .noise 19.54 pA rms
+
+| input peak (× I_X) | SNR (dB) | output noise with the signal (pA rms) |
+|---|---|---|
+| 1.4697 | 39.4 | 21.61 |
+| 2.9394 | 43.3 | 27.67 |
+| 5.8787 | 45.4 | 43.52 |
+
+| block | idle output noise (pA rms) | share of power |
+|---|---|---|
+| bias | 12.43 | 40.5 % |
+| sc | 9.93 | 25.8 % |
+| dac | 9.63 | 24.3 % |
+| out | 3.85 | 3.9 % |
+| div | 3.33 | 2.9 % |
+| split | 3.17 | 2.6 % |
+
+| largest device contributions | pA rms | of which 1/f (pA rms) | share of power |
+|---|---|---|---|
+| bias.lr | 9.34 | 0.39 | 22.8 % |
+| dac.uz2 | 7.22 | 0.45 | 13.6 % |
+| bias.bz3 | 5.18 | 0.35 | 7.0 % |
+| bias.bzd | 4.98 | 0.34 | 6.5 % |
+| sc.e1o | 4.95 | 0.36 | 6.4 % |
+| sc.e2o | 4.84 | 0.35 | 6.1 % |
+| sc.e2a | 4.84 | 0.20 | 6.1 % |
+| sc.e1a | 4.81 | 0.19 | 6.1 % |
+| dac.uzon | 3.62 | 0.23 | 3.4 % |
+| dac.uz0 | 3.62 | 0.23 | 3.4 % |
+| dac.ref | 3.61 | 0.33 | 3.4 % |
+| out.moo | 2.75 | 0.24 | 2.0 % |
+
+## ss_-40C_1.1V
+
+- idle output noise 15.83 pA rms in 20 Hz–20 kHz (0.7 % of its power 1/f)
+- largest input with THD ≤ 1 %: 4.01 × I_X (8.06 nA peak); THD grid: 1×: 0.17 %, 1.486×: 0.283 %, 2.208×: 0.483 %, 3.281×: 0.805 %, 4.876×: 1.24 %, 7.246×: 1.75 %, 10.767×: 3 %, 16×: 4.33 %
+- idle-noise DR 51.1 dB (spec ≥ 65 dB: **MISSED**, margin -13.9 dB)
+- max SNR with the signal present 44.6 dB at 4.0095 × I_X (spec ≥ 57 dB: **MISSED**, margin -12.4 dB); device-noise transient, 58 device streams covering 99.79 % of the idle noise power; its idle output 15.90 pA rms against .noise 15.83 pA rms
+
+| input peak (× I_X) | SNR (dB) | output noise with the signal (pA rms) |
+|---|---|---|
+| 1.0024 | 38.0 | 17.52 |
+| 2.0047 | 42.1 | 21.68 |
+| 4.0095 | 44.6 | 32.69 |
+
+| block | idle output noise (pA rms) | share of power |
+|---|---|---|
+| bias | 9.80 | 38.4 % |
+| dac | 8.29 | 27.4 % |
+| sc | 7.99 | 25.5 % |
+| out | 3.06 | 3.7 % |
+| div | 2.56 | 2.6 % |
+| split | 2.46 | 2.4 % |
+
+| largest device contributions | pA rms | of which 1/f (pA rms) | share of power |
+|---|---|---|---|
+| bias.lr | 7.56 | 0.32 | 22.8 % |
+| dac.uz2 | 6.25 | 0.40 | 15.6 % |
+| sc.e2a | 4.15 | 0.18 | 6.9 % |
+| sc.e2o | 3.98 | 0.31 | 6.3 % |
+| bias.bzd | 3.92 | 0.32 | 6.1 % |
+| sc.e1o | 3.88 | 0.27 | 6.0 % |
+| bias.bz3 | 3.84 | 0.30 | 5.9 % |
+| sc.e1a | 3.62 | 0.15 | 5.2 % |
+| dac.uz0 | 3.12 | 0.20 | 3.9 % |
+| dac.uzon | 3.12 | 0.20 | 3.9 % |
+| dac.ref | 3.05 | 0.30 | 3.7 % |
+| out.moo | 2.20 | 0.22 | 1.9 % |
+
+## ff_85C_1.3V
+
+- idle output noise 22.08 pA rms in 20 Hz–20 kHz (0.6 % of its power 1/f)
+- largest input with THD ≤ 1 %: 7.80 × I_X (15.67 nA peak); THD grid: 1×: 0.122 %, 1.486×: 0.182 %, 2.208×: 0.275 %, 3.281×: 0.417 %, 4.876×: 0.631 %, 7.246×: 0.935 %, 10.767×: 1.34 %, 16×: 1.87 %
+- idle-noise DR 54.0 dB (spec ≥ 65 dB: **MISSED**, margin -11.0 dB)
+- max SNR with the signal present 46.4 dB at 7.7976 × I_X (spec ≥ 57 dB: **MISSED**, margin -10.6 dB); device-noise transient, 59 device streams covering 99.83 % of the idle noise power; its idle output 21.60 pA rms against .noise 22.08 pA rms
+
+| input peak (× I_X) | SNR (dB) | output noise with the signal (pA rms) |
+|---|---|---|
+| 1.9494 | 40.7 | 24.71 |
+| 3.8988 | 44.4 | 32.34 |
+| 7.7976 | 46.4 | 51.61 |
+
+| block | idle output noise (pA rms) | share of power |
+|---|---|---|
+| bias | 14.29 | 41.9 % |
+| sc | 11.25 | 26.0 % |
+| dac | 10.39 | 22.1 % |
+| out | 4.49 | 4.1 % |
+| div | 3.87 | 3.1 % |
+| split | 3.67 | 2.8 % |
+
+| largest device contributions | pA rms | of which 1/f (pA rms) | share of power |
+|---|---|---|---|
+| bias.lr | 10.45 | 0.43 | 22.4 % |
+| dac.uz2 | 7.77 | 0.48 | 12.4 % |
+| bias.bz3 | 6.28 | 0.37 | 8.1 % |
+| sc.e1o | 5.73 | 0.43 | 6.7 % |
+| sc.e1a | 5.70 | 0.23 | 6.7 % |
+| bias.bzd | 5.68 | 0.34 | 6.6 % |
+| sc.e2o | 5.35 | 0.38 | 5.9 % |
+| sc.e2a | 5.21 | 0.21 | 5.6 % |
+| dac.ref | 3.92 | 0.36 | 3.1 % |
+| dac.uzon | 3.89 | 0.24 | 3.1 % |
+| dac.uz0 | 3.89 | 0.24 | 3.1 % |
+| bias.bz1 | 3.32 | 0.19 | 2.3 % |
