@@ -7,21 +7,21 @@ Setting: I_F code 5 (fc ≈ 1 kHz), I_Z code 5 (I_Z = 2.01 nA), I_X = 2.01 nA, C
 
 ## Figures against the fixed specification (worst relative margin first)
 
-Margin = distance to the nearest limit (negative = missed), for the worst of the three transistor columns (area: of the hand estimate until the layout exists). Worst corner: over the 19 points of the last `make corners` run (`reports/corners.md`; tt/ss/ff × 1.1/1.3 V × −40/27/85 °C + tt nominal); for the DAC DNL/INL, the worse of the same corners and the 30-seed Monte Carlo of the last `make mc` (`reports/mc.md`, end-point line, both DACs). MC: worst of the last `make mc` (`reports/mc_block.md`, `reports/mc.md`): one die per seed, section mc with MC_MM_SWITCH=1, 27 °C, 1.2 V. The transistor view's noise figures (SNR, DR) are not measured yet (Release 2b, issue 4).
+Margin = distance to the nearest limit (negative = missed), for the worst of the three transistor columns (area: of the hand estimate until the layout exists). Worst corner: no `make corners` run in this build (the committed `reports/corners.md` holds the last one) (`reports/corners.md`; tt/ss/ff × 1.1/1.3 V × −40/27/85 °C + tt nominal); for SNR and DR, if the corner run has none, tt and the two extreme corners of the last `make noise`; for the DAC DNL/INL, the worse of the same corners and the 30-seed Monte Carlo of the last `make mc` (`reports/mc.md`, end-point line, both DACs). MC: worst of the last `make mc` (`reports/mc_block.md`, `reports/mc.md`): one die per seed, section mc with MC_MM_SWITCH=1, 27 °C, 1.2 V. The transistor view's noise figures (SNR, DR) come from `benches.noise` (`reports/noise.md`); their Monte Carlo is not run (mismatch hardly moves noise; the MC column shows the THD that bounds the DR).
 
 | Figure | Limit | Hand | Behavioural | Transistor TT | Worst corner | at | MC worst of 30 | at | Margin (transistor) |
 |---|---|---|---|---|---|---|---|---|---|
-| `fc_step` | -15 to 15 % | -7 % | -7.35 % | 6.45 % | 14.5 % | ff 85 °C 1.3 V | 61 % | seed 3 | **MISSED** -46 % |
-| `dc_gain_db` | -0.5 to 0.5 dB | 0 dB | -4.38e-08 dB | -0.0197 dB | 0.0889 dB | ss -40 °C 1.1 V | 1.46 dB | seed 20 | **MISSED** -0.961 dB |
-| `thd_pct` | <= 1 % | — | 0.0293 % | 0.106 % | 0.17 % | ss -40 °C 1.1 V | 1.46 % | seed 5 | **MISSED** -0.458 % |
-| `fc_code0_hz` | 142 to 192 Hz | 155 Hz | 154 Hz | 177 Hz | 191 Hz | ff 85 °C 1.3 V | 268 Hz | seed 3 | **MISSED** -76.3 Hz |
-| `fc_code31_hz` | 4530 to 6130 Hz | 4,960 Hz | 4,941 Hz | 5,461 Hz | 4,684 Hz | ss -40 °C 1.1 V | 8,268 Hz | seed 3 | **MISSED** -2,138 Hz |
+| `fc_step` | -15 to 15 % | -7 % | -7.35 % | 6.45 % | — | — | 61 % | seed 3 | **MISSED** -46 % |
+| `dc_gain_db` | -0.5 to 0.5 dB | 0 dB | -4.38e-08 dB | -0.0197 dB | — | — | 1.46 dB | seed 20 | **MISSED** -0.961 dB |
+| `thd_pct` | <= 1 % | — | 0.0293 % | 0.106 % | — | — | 1.46 % | seed 5 | **MISSED** -0.458 % |
+| `fc_code0_hz` | 142 to 192 Hz | 155 Hz | 154 Hz | 177 Hz | — | — | 268 Hz | seed 3 | **MISSED** -76.3 Hz |
+| `fc_code31_hz` | 4530 to 6130 Hz | 4,960 Hz | 4,941 Hz | 5,461 Hz | — | — | 8,268 Hz | seed 3 | **MISSED** -2,138 Hz |
+| `snr_max_db` | >= 57 dB | 63.3 dB | 61.5 dB | 45.4 dB | 44.6 dB | ss -40 °C 1.1 V (make noise) | — | — | **MISSED** -12.4 dB |
+| `dr_idle_db` | >= 65 dB | 64.8 dB | 71.5 dB | 52.6 dB | 51.1 dB | ss -40 °C 1.1 V (make noise) | — | — | **MISSED** -13.9 dB |
 | `area_mm2` | <= 0.02 mm^2 | 0.0221 mm² | — | — | — | — | — | — | **MISSED** -0.0021 mm² (estimate) |
 | `dac_dnl_lsb` | -0.5 to 0.5 LSB | 0.3 LSB | — | -0.0226 LSB | -0.05 LSB | i_f DAC, ss -40 °C 1.3 V | -0.281 LSB | i_f DAC | 0.219 LSB |
 | `dac_inl_lsb` | -1 to 1 LSB | 0.152 LSB | — | 0.0113 LSB | -0.025 LSB | i_f DAC, ss -40 °C 1.3 V | -0.172 LSB | i_f DAC | 0.828 LSB |
-| `i_supply_a` | <= 2e-06 A | 50.9 nA | — | 103.2 nA | 134.3 nA | ff 85 °C 1.3 V | 112.4 nA | seed 8 | 1865.7 nA |
-| `snr_max_db` | >= 57 dB | 63.3 dB | 61.5 dB | — | — | — | — | — | — |
-| `dr_idle_db` | >= 65 dB | 64.8 dB | 71.5 dB | — | — | — | — | — | — |
+| `i_supply_a` | <= 2e-06 A | 50.9 nA | — | 103.2 nA | — | — | 112.4 nA | seed 8 | 1887.6 nA |
 
 Notes on the columns:
 - Hand: `ocfilter.hand` — cutoff law I_F/(2π n U_T C); max SNR seed 001 eq. (4) with n from the nfet_wi bench; DR from the hand idle noise and the largest output peak that keeps the loop devices in weak inversion (IC ≤ 0.1, a conservative proxy: the ideal translinear integrator has no distortion, so the THD hand cell is empty); DAC 3σ mismatch from the Pelgrom coefficient of nfet_01v8 (3.356 mV·µm) with n = 1.476 of the unit cell from the nfet_wi bench; supply current by branch count; area = every MIM plate of the netlist × 1.15 + every transistor's gate grown by a 1.5 µm halo × 1.5 for routing (until Release 3 measures the layout).
@@ -38,16 +38,25 @@ Transistor view, tt / 1.2 V / 27 °C: 1.0 × I_X: 0.106 %, 10.0 × I_X: 1.71 %, 
 
 ## Agreement of the transistor and behavioural views (tt)
 
-- fc, every I_F code, behavioural view on each code's transistor op (n, U_T, C, bias currents): worst +6.1 % at code 0 (bar ±10 %; over the 19 points of the last corner run the worst is +7.7 %, code 0 at ff 85 °C 1.3 V, over I_F codes 0, 5, 15, 31).
-- THD, behavioural view on the transistor's extracted static characteristic (`benches.block.characteristic`: capacitor and output current over state × input):
+- fc, every I_F code, behavioural view on each code's transistor op (n, U_T, C, bias currents): worst +6.1 % at code 0 (bar ±10 %).
+- THD, behavioural view on the transistor's extracted characteristic (`benches.block.characteristic`: capacitor and output current over state × input, and the i_ma mirror's lag):
 
 | input peak | transistor THD (%) | extracted model THD (%) | difference (dB) | bar |
 |---|---|---|---|---|
-| 1 × I_X | 0.106 | 0.171 | +4.2 | **MISSED** (±3 dB) |
-| 10 × I_X | 1.71 | 1.63 | -0.4 | met (±3 dB) |
+| 1 × I_X | 0.106 | 0.112 | +0.5 | met (±3 dB) |
+| 10 × I_X | 1.71 | 1.48 | -1.2 | met (±3 dB) |
 
-The analytic model (ideal splitter and dividers, EKV sinh loop) under-predicts THD by ~10 dB; the extracted one holds the drawn loops' static second-order effects and meets the bar at 10 × I_X. At 1 × I_X the transistor's THD (~0.1 %) differs from the static prediction by 3–4 dB, in opposite directions at tt and ss −40 °C. The difference is dynamic, not static: the closed-loop DC transfer of both views agrees to 1e-5, and the transistor moves to within 1 dB of the model when the loop is made slower against its internal poles (C × 4 at f0 / 4, the same f/fc: 0.154 % at tt). The internal lag is not yet located: at the quiescent state (.ac with the state held) the input → capacitor-current path lags by 2.3 µs and the 1.6 % input → output feed-through by 12.8 µs, and a lag of up to 6 µs on the state in the model moves its THD by < 2 %, so neither explains it. Open in issue 3.
-- The extracted model's fc at the 1 kHz setting: 959 Hz (transistor 982 Hz).
+The analytic model (ideal splitter and dividers, EKV sinh loop) under-predicts THD by ~10 dB. The extracted view holds the drawn loops' static second-order effects (two tables over state × input) and one dynamic one: the pfet mirror that copies the divider current i_ma into the capacitor (divider MPD/MPO, W/L = 1/20 at ~1 nA) is itself a log-domain first-order stage. Its gate node (C_m ≈ 0.1 pF) takes C_m n_p U_T d(ln i_ma)/dt of the capacitor current, with a time constant that follows the class-AB current, so the error is non-linear; C_m n_p U_T = 4.48 fC comes from this run's op (BSIM4 capacitances of the node, n_p of the diode). Without it the static view is 3–4 dB off at 1 × I_X, in opposite directions at tt and ss −40 °C; located by loading each internal node of the transistor view with 0.3 pF in turn (only this node turned the 2nd harmonic's phase, by 140°).
+- The extracted model's fc at the 1 kHz setting: 971 Hz (transistor 982 Hz).
+
+## Noise of the transistor view (tt)
+
+- Idle output noise (.noise, noise band): 19.54 pA rms; the device-noise transient (fixed-seed streams on the devices holding 99.86 % of it) gives 19.21 pA rms. By block: bias 12.4 pA (40 %), sc 9.9 pA (26 %), dac 9.6 pA (24 %), out 3.9 pA (4 %), div 3.3 pA (3 %), split 3.2 pA (3 %).
+- THD reaches 1 % at 5.88 × I_X (behavioural: see above), so the idle-noise DR is 52.6 dB (spec ≥ 65 dB).
+- SNR with the signal present: 5.8787 × I_X: 45.4 dB; max 45.4 dB (spec ≥ 57 dB).
+- Agreement bar (issue 4: max SNR within 1.5 dB): behavioural 61.5 dB, transistor 45.4 dB, +16.1 dB: **MISSED**.
+
+The idle noise is +5.1 dB from the behavioural view's: the loop devices (sc, split, div, out) give about what the model's four sources give, but the I_Z chain (DAC I_Z cells, its pfet line BZD and the copies BZ1..BZ3, the log diode LR at vr) is not in the model and is the larger part: noise on vr moves p − vr, i.e. the sinh output directly, above fc where the loop no longer corrects it, and the I_Z line's noise does not cancel between I2 and I3 (I2 ∝ I_Z1/I_Z3, I3 ∝ I_Z2·I_Z3). And the transistor reaches 1 % THD at 5.9 × I_X where the behavioural view reaches 28.7 ×, 13.8 dB more signal. Plan (issue 4 note): filter or share the I_Z chain (one copy for vr and the forced inputs), find the large-signal THD mechanism, then let the optimiser (issue 5) trade C and I_X against area.
 
 ## Plots
 
@@ -71,4 +80,4 @@ The analytic model (ideal splitter and dividers, EKV sinh loop) under-predicts T
 
 ![iz_tradeoff](iz_tradeoff.png)
 
-_Characterisation wall time: 236 s on 6 cores._
+_Characterisation wall time: 657 s on 6 cores._
