@@ -38,9 +38,13 @@ ngspice runs (4 decks of 8 codes × op-finder + .ac, THD transient, op report); 
 on 2 cores the first 4 of 19 points took 27 min, so the full run needs about 2 h there — it is not in
 CI. `make mc` (30 dies of the whole block, one deck per die and setting: 240 runs; 30-seed DAC
 linearity and all corners: 37 s on 8 cores) — wall time in `reports/mc_block.md`.
-CI (`.ci/run`, 2 cores): 37 min, of which `tests/test_transistor.py` is most (tt and ss/−40 °C/1.1 V at
+CI (`.ci/run`, 2 cores): 37 min before the noise benches; with them an estimated 60–65 min (measured on 2
+cores of a shared machine: the main-job test, now with `.noise`, the THD search and two device-noise
+transients at tt, ~35 min). `tests/test_transistor.py` is the other large part (tt and ss/−40 °C/1.1 V at
 codes 0, 5, 15, 31 against the spec and the behavioural view, the extracted characteristic and THD at
-both points, op at tt, two Monte Carlo dies).
+both points, op at tt, two Monte Carlo dies); the noise benches and the characteristic cache their
+results in-process, so the tests reuse what the main job measured. `make noise` (3 points): ~20 min on
+4 cores; `make sensitivity`: ~30 min on 4 cores.
 
 ## Specification (fixed in Release 1: `spec/ocfilter.yaml`, reasons in `spec/rationale.md`)
 
