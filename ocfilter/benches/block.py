@@ -86,7 +86,7 @@ def fc_dc(point: h.Point, codes, code_z: int, p: params.Params | None = None) ->
 
 
 def thd(point: h.Point, amps_rel, f0: float, code_f: int, code_z: int, p: params.Params | None = None,
-        periods: int = 6, settle_s: float = 4e-3, reltol: float = 1e-4, pts_per_period: int = 256):
+        periods: int = 6, settle_s: float = 4e-3):
     """THD (%) at input peaks amps_rel x I_X (nominal I_X of the parameter file) and the op of the copy."""
     p = p or params.load()
     folder = _folder("thd", point)
@@ -95,14 +95,14 @@ def thd(point: h.Point, amps_rel, f0: float, code_f: int, code_z: int, p: params
     nodeset = " ".join([nodeset1] + [h.renumber(nodeset1, 1, k) for k in range(2, len(amps) + 1)])
     copies = [h.Copy(code_f, code_z, f"SIN(0 {a:.6g} {f0:g})") for a in amps]
     t_end = settle_s + periods / f0
-    n_pts = periods * pts_per_period
+    n_pts = periods * 256
     dt = (periods / f0) / n_pts
     data_file = f"thd_{point.name}.dat"
     outs = " ".join(f"i(vout{k})" for k in range(1, len(amps) + 1))
     ctl = [f"tran {dt / 2:.4g} {t_end:.6g} {settle_s:.6g} {dt / 2:.4g}", f"linearize {outs}",
            f"wrdata {data_file} {outs}"]
     d = h.deck(folder, f"thd_{point.name}.cir", point, copies, "\n".join(ctl), p, nodeset=nodeset,
-               title=f"THD at {f0:g} Hz, input peaks {list(amps_rel)} x I_X", reltol=reltol)
+               title=f"THD at {f0:g} Hz, input peaks {list(amps_rel)} x I_X")
     (_, log), = spice.run([d], want_raw=False)
     h.check_converged(log, d)
     raw = np.loadtxt(folder / data_file)
@@ -198,26 +198,23 @@ _LAG_MODEL = {"mpd": PFET, "mpo": PFET, "d1c": LVT}
 
 
 def _lag_vectors() -> list[str]:
+    """The op vectors of the i_ma mirror's gate node: every (device, capacitance) on it, then the diode's
+    Id and gm."""
     out = []
     for inst, name in LAG_MIRROR:
         t = _LAG_TERMINALS[name]
         pars = [f"c{a}{b}" for a in t for b in t] + (["capbd"] if "d" in t else [])
         out += [h.dev_vector(1, inst, name, _LAG_MODEL[name], x) for x in pars]
-    out += [h.dev_vector(1, "div", "mpd", PFET, x) for x in ("id", "gm")]
-    return out
+    return out + [h.dev_vector(1, "div", "mpd", PFET, x) for x in ("id", "gm")]
 
 
 def lag_mirror(vals: dict, temp_c: float) -> tuple[float, float]:
     """(C_m, n_p) of the i_ma mirror's gate node from an op: C_m is the node's row of BSIM4's signed
     (Maxwell) capacitance matrix summed over the terminals on the node, plus drain junctions; n_p is
     the diode's Id/(gm U_T)."""
-    g = lambda s: vals[s.lower()]  # noqa: E731
-    c_m = 0.0
-    for inst, name in LAG_MIRROR:
-        t = _LAG_TERMINALS[name]
-        pars = [f"c{a}{b}" for a in t for b in t] + (["capbd"] if "d" in t else [])
-        c_m += sum(g(h.dev_vector(1, inst, name, _LAG_MODEL[name], x)) for x in pars)
-    i_d, gm = (abs(g(h.dev_vector(1, "div", "mpd", PFET, x))) for x in ("id", "gm"))
+    *caps, v_id, v_gm = _lag_vectors()
+    c_m = sum(vals[v.lower()] for v in caps)
+    i_d, gm = abs(vals[v_id.lower()]), abs(vals[v_gm.lower()])
     if not (c_m > 0 and gm > 0):
         raise spice.SimulationError(f"i_ma mirror op is not physical (C_m {c_m:.3g} F, gm {gm:.3g} S)")
     return c_m, i_d / (gm * hand.ut_v(temp_c))

@@ -63,21 +63,34 @@ if __name__ == "__main__":
 
 
 def noise_excess(i_d: float, corner: str = "tt", temp_c: float = 27.0, p: params.Params | None = None,
-                 f_white: float = 50e3, dev: str = "nfet_01v8_lvt", w: float | None = None, l: float | None = None):
+                 dev: str = "nfet_01v8_lvt", w: float | None = None, l: float | None = None) -> float:
     """White drain-current noise of a device over 2*q*Id (default: the loop nfet, the behavioural model's
-    noise_excess). The input-referred noise of the diode-connected device to its bias current source is
-    its drain-current noise at every frequency (the gate capacitance divides signal and noise alike);
-    read it at f_white, far above the 1/f corner."""
-    spice.check_corner(corner)
+    noise_excess)."""
     p = p or params.load()
     w = p.nfet_w_um if w is None else w
     l = p.nfet_l_um if l is None else l
+    return noise_excess_many([(dev, w, l, i_d)], corner, temp_c, p)[0]
+
+
+def noise_excess_many(cases, corner: str = "tt", temp_c: float = 27.0, p: params.Params | None = None,
+                      f_white: float = 50e3) -> list[float]:
+    """noise_excess of each (device, W, L, Id) case, decks in parallel. The input-referred noise of the
+    diode-connected device to its bias current source is its drain-current noise at every frequency (the
+    gate capacitance divides signal and noise alike); read it at f_white, far above the 1/f corner."""
+    spice.check_corner(corner)
+    p = p or params.load()
     folder = spice.BUILD / "benches" / "nfet_noise"
-    deck = spice.write_deck(folder, f"noise_{dev}_{w:g}x{l:g}_{corner}_{temp_c:g}C_{i_d:.3g}A.cir",
-                            spice.render("nfet_noise.cir.j2", p=p, corner=corner, temp_c=temp_c, i_d=i_d,
-                                         dev=dev, w=w, l=l))
-    (raw, _log), = spice.run([deck])
-    r = spice.read_raw(raw)
-    f = np.real(r.get_trace("frequency").get_wave())
-    i_n = np.abs(r.get_trace("inoise_spectrum").get_wave())
-    return float(np.interp(f_white, f, i_n) ** 2 / (2 * hand.Q_E * i_d))
+    decks = [spice.write_deck(folder, f"noise_{dev}_{w:g}x{l:g}_{corner}_{temp_c:g}C_{i_d:.3g}A.cir",
+                              spice.render("nfet_noise.cir.j2", p=p, corner=corner, temp_c=temp_c, i_d=i_d,
+                                           dev=dev, w=w, l=l))
+             for dev, w, l, i_d in cases]
+    out = []
+    for (dev, w, l, i_d), d, (raw, _log) in zip(cases, decks, spice.run(decks)):
+        r = spice.read_raw(raw)
+        f = np.real(r.get_trace("frequency").get_wave())
+        i_n = np.abs(r.get_trace("inoise_spectrum").get_wave())
+        g = float(np.interp(f_white, f, i_n) ** 2 / (2 * hand.Q_E * i_d))
+        if not (0.1 < g < 10):
+            raise spice.SimulationError(f"device noise over 2qId is {g:.3g} in deck {d}: not physical")
+        out.append(g)
+    return out

@@ -15,7 +15,8 @@ The streams carry white noise only: the 1/f share of the idle output noise is < 
 numpy streams with a fixed seed played through XSPICE filesource, not trnoise: ngspice 45's trnoise
 cannot be seeded (../shared/toolchain/README.md), and its unfiltered 4 us kinks cost ~10 time points each.
 
-`python -m ocfilter.benches.noise` (make noise) writes reports/noise.md at tt / 1.2 V / 27 C.
+`python -m ocfilter.benches.noise` (make noise) writes reports/noise.md at tt nominal and the two extreme
+corners (ss -40 C 1.1 V, ff 85 C 1.3 V).
 """
 from __future__ import annotations
 
@@ -27,7 +28,7 @@ from pathlib import Path
 import numpy as np
 
 from ocfilter import hand, params, spice
-from ocfilter.benches import block
+from ocfilter.benches import block, nfet_wi
 from ocfilter.benches import harness as h
 from ocfilter.model import measure
 
@@ -97,8 +98,7 @@ def idle(point: h.Point, code_f: int, code_z: int, band=(20.0, 20e3), p: params.
         m = _TOTAL.match(ln)
         if m:
             blk, dev, _model, part, v = m.groups()
-            key = (blk or "top", dev)
-            cur = parts.setdefault(key, [0.0, 0.0])
+            cur = parts.setdefault((blk or "top", dev), [0.0, 0.0])
             if part is None:
                 cur[0] = float(v)
             elif part == "1overf":
@@ -162,8 +162,7 @@ def write_report(res: dict, report: Path = REPORT) -> None:
                   f"{r['idle_tran_a'] * 1e12:.2f} pA rms against .noise {n.rms_a * 1e12:.2f} pA rms",
                   "", "| input peak (× I_X) | SNR (dB) | output noise with the signal (pA rms) |", "|---|---|---|"]
         lines += [f"| {a:g} | {s:.1f} | {nz * 1e12:.2f} |" for a, s, nz in r["snr"]]
-        lines += [
-                  "", "| block | idle output noise (pA rms) | share of power |", "|---|---|---|"]
+        lines += ["", "| block | idle output noise (pA rms) | share of power |", "|---|---|---|"]
         for blk, v in n.by_block().items():
             lines.append(f"| {blk} | {v * 1e12:.2f} | {100 * v * v / n.rms_a ** 2:.1f} % |")
         lines += ["", "| largest device contributions | pA rms | of which 1/f (pA rms) | share of power |",
@@ -219,31 +218,18 @@ def noise_sources(point: h.Point, code_f: int, code_z: int, idle_noise: IdleNois
     tot2 = idle_noise.rms_a ** 2
     keep = [r for r in table if r["id_a"] > 1e-12 and (
         r["block"] in SIGNAL_BLOCKS or idle_noise.by_device.get((r["block"], r["device"]), (0, 0))[0] ** 2 >= MIN_SHARE * tot2)]
-    folder = spice.BUILD / "benches" / "noise" / point.name / "gamma"
-    todo, decks = {}, []
+    # gamma per geometry and current per finger: one diode-connected .noise deck each
+    case = {}
     for r in keep:
         model, w, l, m = geom[r["device"]]
-        key = (model, w, l, float(f"{r['id_a'] / m:.2g}"))
-        if key not in todo:
-            todo[key] = len(decks)
-            decks.append(spice.write_deck(folder, f"gamma_{model}_{w:g}x{l:g}_{key[3]:.2g}A.cir",
-                                          spice.render("nfet_noise.cir.j2", p=p, corner=point.corner,
-                                                       temp_c=point.temp_c, i_d=key[3], dev=model, w=w, l=l)))
-    results = spice.run(decks)
-    gamma = {}
-    for key, k in todo.items():
-        tr = spice.read_raw(results[k][0])
-        f = np.real(tr.get_trace("frequency").get_wave())
-        i_n = np.abs(tr.get_trace("inoise_spectrum").get_wave())
-        g = float(np.interp(50e3, f, i_n) ** 2 / (2 * hand.Q_E * key[3]))
-        if not (0.1 < g < 10):
-            raise spice.SimulationError(f"device noise over 2qId is {g:.3g} in deck {decks[k]}: not physical")
-        gamma[key] = g
+        case[r["device"]] = (model, w, l, float(f"{r['id_a'] / m:.2g}"))
+    cases = list(dict.fromkeys(case.values()))
+    gamma = dict(zip(cases, nfet_wi.noise_excess_many(cases, point.corner, point.temp_c, p)))
     ut = hand.ut_v(point.temp_c)
     out = {}
     for r in keep:
-        model, w, l, m = geom[r["device"]]
-        d = {"s_w": gamma[(model, w, l, float(f"{r['id_a'] / m:.2g}"))] * 2 * hand.Q_E * r["id_a"],
+        model = geom[r["device"]][0]
+        d = {"s_w": gamma[case[r["device"]]] * 2 * hand.Q_E * r["id_a"],
              "block": r["block"], "sign": 0}
         if r["block"] in SIGNAL_BLOCKS and math.isfinite(r["n"]) and 1.0 < r["n"] < 3.0:
             # |Vgs_q|: the op prints a pfet's Vgs as the magnitude of its Vsg

@@ -494,8 +494,8 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         "worse of the same corners and the 30-seed Monte Carlo of the last `make mc` (`reports/mc.md`, end-point "
         "line, both DACs). MC: worst of the last `make mc` (`reports/mc_block.md`, `reports/mc.md`): one die per "
         "seed, section mc with MC_MM_SWITCH=1, 27 °C, 1.2 V. The transistor view's noise figures (SNR, DR) come "
-        "from `benches.noise` (`reports/noise.md`); their Monte Carlo is not run (mismatch hardly moves noise; "
-        "the MC column shows the THD that bounds the DR).",
+        "from `benches.noise` (`reports/noise.md`); their Monte Carlo is not run (the MC column "
+        "shows the 1 × THD only).",
         "",
         f"| Figure | Limit | Hand | Behavioural | Transistor TT | Worst corner | at | MC worst of {n_mc} | at "
         "| Margin (transistor) |",
