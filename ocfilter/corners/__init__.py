@@ -37,7 +37,7 @@ def run_point(args):
     thd = block.thd(point, THD_AMPS, float(cond["test_tone_hz"]), code_f, code_z, p)
     i_sup, _table = block.op_report(point, code_f, code_z, p)
     from ocfilter.benches import noise
-    nz = noise.summary(noise.at_point(point, p))
+    nz = noise.summary(noise.at_point(point, p, snr_fracs=(1.0,)))  # max SNR is at the THD-limited input
     return {"point": asdict(point), "fc": [asdict(r) for r in fc], "thd_pct": dict(zip(map(str, THD_AMPS), thd)),
             "i_supply_a": i_sup, "noise": nz}
 
