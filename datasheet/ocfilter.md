@@ -7,7 +7,7 @@ Setting: I_F code 5 (fc ≈ 1 kHz), I_Z code 5 (I_Z = 2.01 nA), I_X = 2.01 nA, C
 
 ## Figures against the fixed specification (worst relative margin first)
 
-Margin = distance to the nearest limit (negative = missed), for the worst of the three transistor columns (area: of the hand estimate until the layout exists). Worst corner: no `make corners` run in this build (the committed `reports/corners.md` holds the last one) (`reports/corners.md`; tt/ss/ff × 1.1/1.3 V × −40/27/85 °C + tt nominal); for SNR and DR, if the corner run has none, tt and the two extreme corners of the last `make noise`; for the DAC DNL/INL, the worse of the same corners and the 30-seed Monte Carlo of the last `make mc` (`reports/mc.md`, end-point line, both DACs). MC: worst of the last `make mc` (`reports/mc_block.md`, `reports/mc.md`): one die per seed, section mc with MC_MM_SWITCH=1, 27 °C, 1.2 V. The transistor view's noise figures (SNR, DR) come from `benches.noise` (`reports/noise.md`); their Monte Carlo is not run (mismatch hardly moves noise; the MC column shows the THD that bounds the DR).
+Margin = distance to the nearest limit (negative = missed), for the worst of the three transistor columns (area: of the hand estimate until the layout exists). Worst corner: no `make corners` run in this build (the committed `reports/corners.md` holds the last one) (`reports/corners.md`; tt/ss/ff × 1.1/1.3 V × −40/27/85 °C + tt nominal); for SNR and DR, if the corner run has none, tt and the two extreme corners of the last `make noise`; for the DAC DNL/INL, the worse of the same corners and the 30-seed Monte Carlo of the last `make mc` (`reports/mc.md`, end-point line, both DACs). MC: worst of the last `make mc` (`reports/mc_block.md`, `reports/mc.md`): one die per seed, section mc with MC_MM_SWITCH=1, 27 °C, 1.2 V. The transistor view's noise figures (SNR, DR) come from `benches.noise` (`reports/noise.md`); their Monte Carlo is not run (the MC column shows the 1 × THD only).
 
 | Figure | Limit | Hand | Behavioural | Transistor TT | Worst corner | at | MC worst of 30 | at | Margin (transistor) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -80,4 +80,4 @@ The idle noise is +5.1 dB from the behavioural view's: the loop devices (sc, spl
 
 ![iz_tradeoff](iz_tradeoff.png)
 
-_Characterisation wall time: 657 s on 6 cores._
+_Characterisation wall time: 680 s on 6 cores._
