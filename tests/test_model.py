@@ -77,6 +77,8 @@ def test_iz_experiment_e2_falls_e3_rises_as_i_z_falls():
 def test_simulate_refuses_bad_requests():
     b = blk()
     with pytest.raises(ValueError, match="unknown noise source"):
+        simulate(b, np.zeros(10), b.tau / 40, noise={"e6": "white"})
+    with pytest.raises(ValueError, match="only on the extracted view"):
         simulate(b, np.zeros(10), b.tau / 40, noise={"e5": "white"})
     with pytest.raises(ValueError, match="too coarse"):
         simulate(b, np.zeros(10), b.tau)
@@ -140,3 +142,36 @@ def test_mirror_lag_needs_its_current_table():
     ideal = _ideal_characteristic(blk(5))
     with pytest.raises(ValueError, match="mirror current table"):
         Characteristic(ideal.v, ideal.i_in, ideal.i_c_tab, ideal.i_out_tab, lag_q=1e-15)
+
+
+@pytest.mark.parametrize("source", ["e1", "e2", "e4", "e5"])
+def test_calibrated_device_noise_gives_its_idle_output_power(source):
+    # the extracted view's device noise is sized from the idle output power of each group (.noise on the
+    # transistor) over the view's own small-signal gain (idle_gain); a transient of the view with that
+    # noise alone must give the power back. On ideal tables; 4 records of 0.1 s: ~1 % statistical spread
+    from ocfilter.model import calibrated_noise
+
+    b = blk(5)
+    e = b.with_(char=_ideal_characteristic(b))
+    power = (10e-12) ** 2
+    e = e.with_(dev_noise=calibrated_noise(e, [(source, "const", power)], BAND))
+    got = ch.idle_noise_rms(e, BAND)
+    assert got == pytest.approx(10e-12, rel=0.05)
+
+
+def test_device_noise_follows_its_law_with_the_signal():
+    # shot noise of a class-AB current grows with the signal: a group at the output (e4) whose PSD follows
+    # I2 (the output copy E1O) gives ~I0(2.1) = 2.5 x the idle power under an 8 x I_X tone (v swings
+    # +-asinh(4) V_T), a constant one the idle power
+    from ocfilter.model import calibrated_noise
+
+    b = blk(5)
+    e = b.with_(char=_ideal_characteristic(b))
+    amp = 8 * P.i_x_a
+    snr = {}
+    for law in ("const", "i2"):
+        en = e.with_(dev_noise=calibrated_noise(e, [("e4", law, (10e-12) ** 2)], BAND))
+        snr[law] = ch.snr_db(en, [amp], F0, BAND, noise={"e4": "white"})[0]
+    sig_db = 20 * math.log10(amp / math.hypot(1, F0 / e.fc_hz) / math.sqrt(2) / 10e-12)
+    assert snr["const"] == pytest.approx(sig_db, abs=0.7)
+    assert snr["i2"] < snr["const"] - 2.5

@@ -67,3 +67,41 @@ def test_thd_search_refuses_a_grid_that_does_not_bracket_the_limit(monkeypatch):
     monkeypatch.setattr(block, "thd", lambda pt, grid, *a, **k: [0.1] * len(grid))
     with pytest.raises(spice.SimulationError, match="does not bracket"):
         noise.max_input(TT, CODE_F, CODE_Z, 250.0, 1.0)
+
+
+@pytest.mark.spice
+def test_behavioural_view_agrees_with_the_transistor_on_max_snr_within_1p5_db():
+    # the issue-4 bar. Transistor: device-noise transient at its THD-limited input (at_point, as the
+    # main job measures it; cached in-process). Behavioural: extracted characteristic + the drawn devices'
+    # noise sized from .noise at idle; what the bar tests is the rest: the THD-limited input the view
+    # finds and how the noise grows with the class-AB signal. Measured (this commit, tt): 45.4 vs 45.3 dB.
+    # Spread: one transistor record (~640 band bins, ~0.2 dB) and 4 behavioural records (0.1 dB)
+    tr = noise.at_point(TT, snr_fracs=(1.0,))
+    be = noise.behavioural_snr(TT)
+    assert be["mapped"] > noise.MIN_MAPPED
+    assert be["idle_noise_a"] == pytest.approx(tr["idle"].rms_a, rel=0.08)  # the calibration itself
+    assert abs(be["snr_max_db"] - tr["snr_max_db"]) < 1.5, (be, tr["snr_max_db"])
+
+
+def test_device_noise_map_must_cover_the_idle_noise():
+    n = noise.IdleNoise(TT, BAND, np.zeros(1), np.zeros(1), 1e-11,
+                        {("sc", "e1o"): (0.5e-11, 0.0), ("bias", "unknown"): (0.8e-11, 0.0)})
+    with pytest.raises(ValueError, match="DEVICE_NOISE_MAP"):
+        noise.device_noise_groups(n)
+
+
+@pytest.mark.spice
+def test_iz_experiment_on_the_transistor_follows_the_seed_and_the_behavioural_view():
+    # seed 000 Figs. 9/10 on the drawn block at two I_Z codes: e2's output noise falls as I_Z falls, e3's
+    # rises; each within 3 dB of the behavioural view's (measured at codes 0/5/15: e2 1016/1005/1212 vs
+    # 953/991/1203 pA, e3 599/68/42 vs 166/70/38 pA -- code 0, I_Z = 0.34 nA under a 0.2 nA rms
+    # injection, is far from small-signal on the transistor and is left out of the bar)
+    from ocfilter.benches import iz_sweep
+
+    codes = [3, 15]
+    f0 = float(COND["test_tone_hz"])
+    tr = iz_sweep.run(TT, CODE_F, f0=f0, band=BAND, codes=codes, cycles=6)
+    be = iz_sweep.behavioural(CODE_F, codes, f0=f0, band=BAND, cycles=6)
+    assert tr.e2_a[0] < tr.e2_a[1] and tr.e3_a[0] > tr.e3_a[1]
+    for got, want in ((tr.e2_a, be.e2_a), (tr.e3_a, be.e3_a)):
+        assert np.all(np.abs(20 * np.log10(got / want)) < 3.0), (got, want)

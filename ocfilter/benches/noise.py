@@ -29,6 +29,7 @@ import numpy as np
 
 from ocfilter import hand, params, spice
 from ocfilter.benches import block, nfet_wi
+from ocfilter.benches.iz_sweep import AMP_REL as AMP_REL_IZ, POWER_REL as POWER_REL_IZ
 from ocfilter.benches import harness as h
 from ocfilter.model import measure
 
@@ -322,6 +323,96 @@ def _transient_runs(point, amps_rel, code_f, code_z, f0, sources, band, p, cycle
         _CACHE[("tran", amps_rel[k]) + base] = res
 
 
+# ------------------------------------------------------------------ the behavioural view's device noise
+# Where each drawn device's noise enters the extracted behavioural view (model.Block.dev_noise) and which
+# current its PSD follows (model.NOISE_LAWS), from the netlist's topology (templates):
+#  e1 the input node k: splitter cells and the sinh loop's feedback copies (a splitter A device, forced
+#     I_X, scales i_a or i_b by the cell's gain: law i_a^2 / i_b^2); the kfeed mirror carries i_b + I3
+#  e2 the capacitor: the multiplier/dividers (i_ma + i_mb = I_F (i_a + i_b)/I_cosh)
+#  e4 the output pin: the sinh loop's output copies and the output mirror (I3)
+#  e5 the sinh exponent (the state the tables are read at): the log reference vr (LR and its feed BZ3)
+#     and the cells' A devices and forced inputs (I2 alone: E1A, BZ1; I3 alone: E2A, BZ2); the common
+#     I_Z line (DAC I_Z cells, its reference, BZD) cancels in I2 ~ I_Z1/I_Z3 and doubles in
+#     I3 ~ I_Z2*I_Z3, so it acts on I3
+#  e3 (not here: no output at idle, so it cannot be sized from .noise) the cosh copies, whose noise is a
+#     relative error of the integrator's gain: the analytic e3 (shot noise of I_cosh and I2, I3)
+DEVICE_NOISE_MAP = {
+    ("split", "s1a"): ("e1", "i_a^2"), ("split", "s1t"): ("e1", "i_a^2"), ("split", "s1b"): ("e1", "i_a"),
+    ("split", "s2a"): ("e1", "i_b^2"), ("split", "s2t"): ("e1", "i_b^2"), ("split", "s2b"): ("e1", "i_b"),
+    ("split", "s2c"): ("e1", "i_b"), ("split", "mkd"): ("e1", "i_b+i3"), ("split", "mko"): ("e1", "i_b+i3"),
+    ("sc", "e1f"): ("e1", "i2"), ("sc", "e1kf"): ("e1", "i2"), ("sc", "e2f"): ("e1", "i3"), ("sc", "e2kf"): ("e1", "i3"),
+    ("sc", "e1o"): ("e4", "i2"), ("sc", "e1ko"): ("e4", "i2"), ("sc", "e2o"): ("e4", "i3"), ("sc", "e2ko"): ("e4", "i3"),
+    ("out", "mod"): ("e4", "i3"), ("out", "moo"): ("e4", "i3"),
+    ("sc", "e1a"): ("e5", "(i2/i_cosh)^2"), ("sc", "e1t"): ("e5", "(i2/i_cosh)^2"),
+    ("sc", "e2a"): ("e5", "(i3/i_cosh)^2"), ("sc", "e2t"): ("e5", "(i3/i_cosh)^2"),
+    ("bias", "lr"): ("e5", "const"), ("bias", "bz3"): ("e5", "const"),
+    ("bias", "bz1"): ("e5", "(i2/i_cosh)^2"), ("bias", "bz2"): ("e5", "(i3/i_cosh)^2"),
+    ("bias", "bzd"): ("e5", "(i3/i_cosh)^2"), ("dac", "ref"): ("e5", "(i3/i_cosh)^2"),
+    **{("dac", f"uz{k}"): ("e5", "(i3/i_cosh)^2") for k in ["on"] + list(range(8))},
+    **{("div", d): ("e2", "(i_a+i_b)/i_cosh") for d in
+       ("ka", "kb", "kc", "kt", "mid", "mi1", "mi2", "d1a", "d1b", "d1c", "d1t", "d2a", "d2b", "d2c", "d2t", "mpd", "mpo")},
+}
+MIN_MAPPED = 0.95  # of the idle output noise power the map must account for (the rest is reported)
+
+
+def device_noise_groups(n: IdleNoise) -> tuple[list, float]:
+    """[(source, law, idle output power)] summed per (source, law) from the .noise shares, and the
+    fraction of the idle output power they carry."""
+    groups: dict = {}
+    for key, (v, _f) in n.by_device.items():
+        if key in DEVICE_NOISE_MAP:
+            groups[DEVICE_NOISE_MAP[key]] = groups.get(DEVICE_NOISE_MAP[key], 0.0) + v * v
+    mapped = sum(groups.values()) / n.rms_a ** 2
+    if mapped < MIN_MAPPED:
+        raise ValueError(f"the device noise map covers only {100 * mapped:.1f} % of the idle output noise at "
+                         f"{n.point.name}: a device of the netlist is missing from DEVICE_NOISE_MAP")
+    return [(src, law, pw) for (src, law), pw in groups.items()], mapped
+
+
+def behavioural(pt: h.Point, code_f: int, code_z: int, band, p: params.Params | None = None):
+    """The behavioural view of one point with the transistor's extracted characteristic (its static
+    non-linearity and the i_ma mirror lag, block.characteristic) and the drawn devices' noise sized from
+    .noise (device_noise_groups, model.calibrated_noise); plus the analytic e3."""
+    from ocfilter.model import Block, calibrated_noise
+
+    p = p or params.load()
+    b = Block.from_params(p, i_f_code=code_f, i_z_code=code_z, temp_c=pt.temp_c).with_(
+        char=block.characteristic(pt, code_f, code_z, p))
+    groups, mapped = device_noise_groups(idle(pt, code_f, code_z, band, p))
+    return b.with_(dev_noise=calibrated_noise(b, groups, band)), mapped
+
+
+BEHAV_SEEDS = 4  # noise records averaged (in power) per SNR of the behavioural view
+
+
+def behavioural_snr(pt: h.Point, p: params.Params | None = None, grid=THD_GRID) -> dict:
+    """Max SNR of the behavioural view measured the way the transistor's is (at_point): THD on the same
+    grid of input peaks and the same log-log interpolation for the THD-limited input, then SNR with the
+    signal present there (BEHAV_SEEDS records)."""
+    from ocfilter import spec as _spec
+    from ocfilter.model import characterise as ch
+
+    p = p or params.load()
+    cond, figs = _spec.load()
+    code_f, code_z = cond["fc_setting"]["i_f_code"], cond["fc_setting"]["i_z_code"]
+    band = tuple(float(x) for x in cond["noise_band_hz"])
+    f0, limit = float(cond["test_tone_hz"]), float(figs["thd_pct"].maximum)
+    b, mapped = behavioural(pt, code_f, code_z, band, p)
+    grid = [a for a in grid if a <= block.CHAR_I_SPAN / 1.1]  # inside the extracted tables, noise included
+    thd = ch.thd_pct(b, [a * p.i_x_a for a in grid], f0)
+    ok = [i for i, t in enumerate(thd) if t <= limit]
+    if not ok or ok[0] != 0 or ok[-1] == len(grid) - 1:
+        raise ValueError(f"behavioural THD {list(np.round(thd, 3))} % on the grid {grid} x I_X does not bracket "
+                         f"{limit:g} % at {pt.name}")
+    k = ok[-1]
+    a_rel = math.exp(np.interp(math.log(limit), [math.log(thd[k]), math.log(thd[k + 1])],
+                               [math.log(grid[k]), math.log(grid[k + 1])]))
+    snr = ch.snr_db(b, [a_rel * p.i_x_a] * BEHAV_SEEDS, f0, band, cycles=8, seed=1)
+    idle_rms = ch.idle_noise_rms(b, band)
+    return {"snr_max_db": float(10 * np.log10(np.mean(10 ** (snr / 10)))), "snr_spread_db": float(np.std(snr)),
+            "a_max_rel": a_rel, "idle_noise_a": idle_rms, "mapped": mapped, "thd_grid": list(zip(grid, thd))}
+
+
 SNR_FRACS = (0.25, 0.5, 1.0)  # of the THD-limited input: SNR rises with the input up to it (the largest
 # input within the THD limit bounds the max-SNR search, as the spec's definition says)
 
@@ -358,25 +449,71 @@ def summary(r: dict) -> dict:
             "by_block": r["idle"].by_block()}
 
 
+def write_agreement(res: dict, behav: dict, iz, iz_model, report: Path = REPORT) -> None:
+    """Append to reports/noise.md: the behavioural view's max SNR against the transistor's per point, and
+    the seed's I_Z experiment on both views."""
+    lines = ["## Behavioural view against the transistor view (max SNR)", "",
+             "Behavioural view = the transistor's extracted characteristic (static non-linearity and mirror lag) "
+             "with the drawn devices' noise injected where each device acts, sized from the .noise shares above "
+             "(`benches.noise.DEVICE_NOISE_MAP`, `model.calibrated_noise`) and following each device's current; "
+             "max SNR measured as on the transistor (THD-limited input on the same grid, SNR with the signal "
+             f"present, {BEHAV_SEEDS} records). Agreement bar (issue 4): 1.5 dB.", "",
+             "| point | transistor max SNR (dB) | behavioural (dB) | difference (dB) | THD-limited input, transistor / behavioural (× I_X) | idle noise, .noise / behavioural (pA) |",
+             "|---|---|---|---|---|---|"]
+    for name, r in res.items():
+        b = behav[name]
+        lines.append(f"| {name} | {r['snr_max_db']:.2f} | {b['snr_max_db']:.2f} | {b['snr_max_db'] - r['snr_max_db']:+.2f} "
+                     f"| {r['a_max'] / r['i_x']:.2f} / {b['a_max_rel']:.2f} | {r['idle'].rms_a * 1e12:.2f} / "
+                     f"{b['idle_noise_a'] * 1e12:.2f} |")
+    lines += ["", f"## I_Z experiment (seed 000 Figs. 9, 10) at {iz.point.name}", "",
+              f"Tone {AMP_REL_IZ:g} × I_X at the test frequency, a 12-sine multisine (100 Hz–10 kHz, rms "
+              f"{POWER_REL_IZ:g} × I_X) injected at e2 (across the integrating capacitor) or at e3 (into the cosh "
+              "mirror's diode: I_cosh = V_T dF/dv), output noise = in-band rms of (injected − clean) "
+              "(`benches.iz_sweep`); behavioural: the same tones on the analytic view.", "",
+              "| I_Z code | I_Z (nA) | e2 transistor (pA) | e2 behavioural (pA) | e3 transistor (pA) | e3 behavioural (pA) | e2+e3 transistor (pA) |",
+              "|---|---|---|---|---|---|---|"]
+    for k, z in enumerate(iz.codes):
+        lines.append(f"| {z} | {iz.i_z_a[k] * 1e9:.3f} | {iz.e2_a[k] * 1e12:.0f} | {iz_model.e2_a[k] * 1e12:.0f} | "
+                     f"{iz.e3_a[k] * 1e12:.0f} | {iz_model.e3_a[k] * 1e12:.0f} | {iz.total_a[k] * 1e12:.0f} |")
+    lines += ["", f"Optimum I_Z code (smallest e2+e3): transistor {iz.optimum_code}, behavioural {iz_model.optimum_code}.", ""]
+    with report.open("a") as fh:
+        fh.write("\n".join(lines))
+
+
 def main():
-    """make noise: tt nominal and the two extreme corners (cold slow low supply, hot fast high supply)."""
+    """make noise: tt nominal and the two extreme corners (cold slow low supply, hot fast high supply),
+    the behavioural view's max SNR at each, and the seed's I_Z experiment at tt."""
+    import json
     from ocfilter import spec as _spec
+    from ocfilter.benches import iz_sweep
     cond, _ = _spec.load()
     t, v = cond["temperature_c"], cond["supply_v"]
+    band = tuple(float(x) for x in cond["noise_band_hz"])
+    f0, code_f = float(cond["test_tone_hz"]), cond["fc_setting"]["i_f_code"]
     pts = [h.Point("tt", float(t["typical"]), float(v["typical"])),
            h.Point("ss", float(t["minimum"]), float(v["minimum"])),
            h.Point("ff", float(t["maximum"]), float(v["maximum"]))]
-    res = {}
+    res, behav = {}, {}
     for pt in pts:
         r = res[pt.name] = at_point(pt)
+        b = behav[pt.name] = behavioural_snr(pt)
         print(f"{pt.name}: idle noise {r['idle'].rms_a * 1e12:.2f} pA rms, THD-limited input "
-              f"{r['a_max'] / r['i_x']:.2f} x I_X, DR {r['dr_db']:.1f} dB, max SNR {r['snr_max_db']:.1f} dB", flush=True)
+              f"{r['a_max'] / r['i_x']:.2f} x I_X, DR {r['dr_db']:.1f} dB, max SNR {r['snr_max_db']:.1f} dB "
+              f"(behavioural {b['snr_max_db']:.1f} dB)", flush=True)
+    p = params.load()
+    iz = iz_sweep.run(pts[0], code_f, f0=f0, band=band, p=p)
+    iz_model = iz_sweep.behavioural(code_f, iz.codes, f0=f0, band=band, p=p)
     write_report(res)
-    import json
-    out = spice.BUILD / "noise" / "noise.json"  # the datasheet's worst-corner column reads it
+    write_agreement(res, behav, iz, iz_model)
+    out = spice.BUILD / "noise" / "noise.json"  # the datasheet's worst-corner column and I_Z plot read it
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps([{"point": {"corner": pt.corner, "temp_c": pt.temp_c, "vdd_v": pt.vdd_v},
-                                **summary(res[pt.name])} for pt in pts], indent=1))
+                                **summary(res[pt.name]), "behavioural": behav[pt.name]} for pt in pts], indent=1,
+                              default=float))
+    (out.parent / "iz_sweep.json").write_text(json.dumps(
+        {"point": iz.point.name, "codes": iz.codes, "i_z_a": list(iz.i_z_a), "e2_a": list(iz.e2_a),
+         "e3_a": list(iz.e3_a), "optimum_code": iz.optimum_code, "behavioural_optimum_code": iz_model.optimum_code},
+        indent=1))
     print(f"-> {REPORT}, {out}")
 
 

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from ocfilter import hand, params, parallel, spec
+from ocfilter.benches.iz_sweep import AMP_REL as IZ_AMP, POWER_REL as IZ_POWER_REL
 from ocfilter.model import Block, characterise as ch, multisine_freqs
 
 REPO = Path(__file__).resolve().parents[2]
@@ -17,8 +18,6 @@ OUT = REPO / "datasheet"
 AMPS_THD = (0.3, 1.0, 3.0, 10.0, 30.0, 100.0, 300.0)  # x I_X; 1x, 10x, 100x are the spec/seed points
 AMPS_SNR = tuple(np.round(np.geomspace(0.1, 300, 16), 4))  # x I_X
 SNR_SEEDS = (1, 2, 3, 4)
-IZ_AMP = 10.0  # x I_X: the seed's Figs. 9/10 tone is 10x the quiescent current
-IZ_POWER_REL = 0.1  # injected multisine rms / I_X
 
 
 def _cond():
@@ -169,7 +168,7 @@ def transistor_tt(p: params.Params) -> tuple[dict, dict]:
     i_sup, _ = block.op_report(pt, code_f, code_z, p)
     from ocfilter.benches import dac
     lin = dac.linearity(pt.corner, pt.temp_c, pt.vdd_v, p=p).runs[0]
-    res = {"point": {"corner": pt.corner, "temp_c": pt.temp_c, "vdd_v": pt.vdd_v},
+    res = {"point": {"corner": pt.corner, "temp_c": pt.temp_c, "vdd_v": pt.vdd_v}, "code_z": code_z,
            "fc": [{"code_f": r.code_f, "fc_hz": r.fc_hz, "dc_gain_db": r.dc_gain_db, "op": r.op} for r in fc],
            "thd_pct": dict(zip(map(str, corners.THD_AMPS), thd)), "i_supply_a": i_sup}
     # agreement with the behavioural view (issue 3 bars): fc of the analytic model built on each code's
@@ -186,10 +185,23 @@ def transistor_tt(p: params.Params) -> tuple[dict, dict]:
     # SNR at the THD-limited input only (it is the maximum: SNR rises with the input up to it, see
     # reports/noise.md for the curve); the idle transient rides along in the same parallel round
     res["noise"] = noise.summary(noise.at_point(pt, p, snr_fracs=(1.0,)))
+    # the issue-4 bar: max SNR of the behavioural view on the extracted characteristic with the drawn
+    # devices' noise (sized from this run's .noise), measured as on the transistor
+    res["agree"]["snr_behavioural"] = noise.behavioural_snr(pt, p)
     figures = corners.figures(res, p)
     figures["dac_dnl_lsb"] = max((lin.i_f.dnl_worst, lin.i_z.dnl_worst), key=abs)
     figures["dac_inl_lsb"] = max((lin.i_f.inl_worst, lin.i_z.inl_worst), key=abs)
     return figures, res
+
+
+def transistor_iz_sweep() -> dict | None:
+    """The I_Z experiment on the transistor view from the last `make noise` (build/noise/iz_sweep.json):
+    16 decks of three copies, too long for the main job's CI run."""
+    import json
+    from ocfilter import spice as _spice
+
+    path = _spice.BUILD / "noise" / "iz_sweep.json"
+    return json.loads(path.read_text()) if path.is_file() else None
 
 
 def worst_corner(p: params.Params) -> tuple[dict, dict, int]:
@@ -309,7 +321,8 @@ def noise_lines(tr_res: dict, beh_col: dict, figs: dict, curves: dict, i_x: floa
     and the SNR agreement bar of issue 4 against the behavioural view."""
     nz = tr_res["noise"]
     tot = nz["idle_noise_a"]
-    d_snr = beh_col["snr_max_db"] - nz["snr_max_db"]
+    be = tr_res["agree"]["snr_behavioural"]
+    d_snr = be["snr_max_db"] - nz["snr_max_db"]
     lines = ["", "## Noise of the transistor view (tt)", "",
              f"- Idle output noise (.noise, noise band): {tot * 1e12:.2f} pA rms; the "
              f"device-noise transient (fixed-seed streams on the devices holding {100 * nz['covered']:.2f} % of it) "
@@ -319,19 +332,40 @@ def noise_lines(tr_res: dict, beh_col: dict, figs: dict, curves: dict, i_x: floa
              f"{nz['dr_idle_db']:.1f} dB (spec ≥ {figs['dr_idle_db'].minimum:g} dB).",
              "- SNR with the signal present: " + ", ".join(f"{a:g} × I_X: {s:.1f} dB" for a, s, _ in nz["snr"]) +
              f"; max {nz['snr_max_db']:.1f} dB (spec ≥ {figs['snr_max_db'].minimum:g} dB).",
-             f"- Agreement bar (issue 4: max SNR within 1.5 dB): behavioural {beh_col['snr_max_db']:.1f} dB, transistor "
-             f"{nz['snr_max_db']:.1f} dB, {d_snr:+.1f} dB: {'met' if abs(d_snr) <= 1.5 else '**MISSED**'}.",
+             f"- Agreement bar (issue 4: max SNR within 1.5 dB): behavioural view on the extracted characteristic "
+             f"with the drawn devices' noise {be['snr_max_db']:.1f} dB (THD-limited input {be['a_max_rel']:.2f} × I_X, "
+             f"idle noise {be['idle_noise_a'] * 1e12:.2f} pA), transistor {nz['snr_max_db']:.1f} dB: {d_snr:+.1f} dB, "
+             f"{'met' if abs(d_snr) <= 1.5 else '**MISSED**'}. The analytic view (behavioural column) gives "
+             f"{beh_col['snr_max_db']:.1f} dB.",
              "",
-             f"The idle noise is {20 * math.log10(tot / curves['idle']):+.1f} dB from the behavioural view's: the loop devices "
-             "(sc, split, div, out) give about what the model's four sources give, but the I_Z chain (DAC I_Z "
-             "cells, its pfet line BZD and the copies BZ1..BZ3, the log diode LR at vr) is not in the model and is "
-             f"the larger part: noise on vr moves p − vr, i.e. the sinh output directly, above fc where the loop "
-             "no longer corrects it, and the I_Z line's noise does not cancel between I2 and I3 (I2 ∝ I_Z1/I_Z3, "
-             f"I3 ∝ I_Z2·I_Z3). And the transistor reaches 1 % THD at {nz['a_max_rel']:.1f} × I_X where the behavioural view "
-             f"reaches {curves['amax'] / i_x:.1f} ×, {20 * math.log10(curves['amax'] / i_x / nz['a_max_rel']):.1f} dB "
-             "more signal. Plan (issue 4 note): filter or share the I_Z chain "
-             "(one copy for vr and the forced inputs), find the large-signal THD mechanism, then let the "
-             "optimiser (issue 5) trade C and I_X against area."]
+             "The extracted view: the static tables and mirror lag of the THD bar, plus each drawn device's noise "
+             "injected where it acts (input node, capacitor, output, or the sinh exponent), its PSD sized so that "
+             "at idle it gives the output noise .noise gives it and scaled in time with the current it carries "
+             "(`benches.noise.DEVICE_NOISE_MAP`). So the bar tests what is not calibrated: the THD-limited input "
+             "the view finds and how the noise grows with the class-AB signal "
+             f"({nz['snr'][-1][2] * 1e12:.1f} pA at the THD-limited input against {tot * 1e12:.1f} pA idle on the "
+             "transistor).",
+             "",
+             f"Why the analytic view is {beh_col['snr_max_db'] - nz['snr_max_db']:.0f} dB more optimistic: (1) the I_Z "
+             "chain (DAC I_Z cells, its pfet line BZD and copies BZ1..BZ3, the log diode LR at vr) is ~60 % of the "
+             "idle noise power and is not in it: noise on vr moves p − vr, i.e. the sinh output directly, above fc "
+             "where the loop does not correct it, and the I_Z line's noise cancels in I2 ∝ I_Z1/I_Z3 but doubles in "
+             f"I3 ∝ I_Z2·I_Z3. (2) The transistor reaches 1 % THD at {nz['a_max_rel']:.1f} × I_X, the analytic view "
+             f"at {curves['amax'] / i_x:.1f} ×: the dividers' and splitter's devices run in moderate inversion at the "
+             "class-AB peaks (tens of nA against I_spec = 267 nA: their V_GS exceeds the exponential law by "
+             "≈ n U_T √(I/I_spec)), and the loops compare devices at very different currents, so the translinear "
+             "products err by up to 25 % (DC sweeps of the divider loop D1 against the splitter cell S1). The "
+             "analytic view has EKV only in the sinh loop."]
+    it = curves.get("iz_tr")
+    if it:
+        lines += ["", f"I_Z experiment (seed 000 Figs. 9, 10) on the transistor view ({it['point']}, last `make noise`, "
+                  "plot `iz_tradeoff.png`): a 12-sine multisine injected across the integrating capacitor (e2) or into "
+                  f"the cosh mirror (e3) with a {IZ_AMP:g} × I_X tone; e2's output noise falls as I_Z falls, e3's "
+                  f"rises; smallest e2+e3 at I_Z code {it['optimum_code']} (behavioural: code "
+                  f"{it['behavioural_optimum_code']}); the chosen code is {tr_res.get('code_z', '—')}. Table in "
+                  "reports/noise.md."]
+    else:
+        lines += ["", "I_Z experiment on the transistor view: not in this build (run `make noise`)."]
     return lines
 
 
@@ -378,6 +412,12 @@ def plots(p: params.Params, curves: dict, out: Path) -> dict:
     fig, ax = plt.subplots(figsize=(6.4, 3.6))
     ax.loglog(AMPS_THD, curves["thd"], "o-", label=f"behavioural, {f0:g} Hz, fc code {code_f}")
     ax.loglog([1, 10, 100], [0.12, 2.0, 10.0], "s", mfc="none", label="seed 000 Figs. 6-8 (bipolar, integrator)")
+    tr = curves.get("tr")
+    if tr:
+        ta = sorted(float(k) for k in tr["thd_pct"])
+        ax.loglog(ta, [tr["thd_pct"][str(a)] for a in ta], "D", color="C3", label="transistor (tt)")
+        ag = tr["agree"]
+        ax.loglog(ag["thd_amps"], ag["thd_extracted_pct"], "x", color="C2", ms=8, label="behavioural, extracted view")
     ax.axhline(figs["thd_pct"].maximum, color="r", ls="--", lw=1, label="spec limit at 1x I_X")
     ax.set_xlabel("input peak / I_X"); ax.set_ylabel("THD (%)"); ax.grid(True, which="both", alpha=.3)
     ax.legend(fontsize=7)
@@ -392,6 +432,12 @@ def plots(p: params.Params, curves: dict, out: Path) -> dict:
     ax.axhline(figs["snr_max_db"].minimum, color="r", ls="--", lw=1, label="spec minimum")
     ax.semilogx(a[:4], curves["snr"][0] + 20 * np.log10(a[:4] / a[0]), "k-", lw=.8, label="20 dB/decade")
     ax.axvline(curves["amax"] / p.i_x_a, color="g", ls="-.", lw=1, label=f"THD = {figs['thd_pct'].maximum:g} %")
+    if tr:
+        nz, be = tr["noise"], tr["agree"]["snr_behavioural"]
+        ax.semilogx([x[0] for x in nz["snr"]], [x[1] for x in nz["snr"]], "D", color="C3",
+                    label="transistor, device-noise transient (tt)")
+        ax.semilogx([be["a_max_rel"]], [be["snr_max_db"]], "x", color="C2", ms=8,
+                    label="behavioural, extracted view at its THD limit")
     ax.set_xlabel("input peak / I_X"); ax.set_ylabel(f"SNR (dB), {band[0]:g} Hz-{band[1] / 1e3:g} kHz")
     ax.grid(True, which="both", alpha=.3); ax.legend(fontsize=7)
     save(fig, "snr_vs_input.png")
@@ -404,6 +450,12 @@ def plots(p: params.Params, curves: dict, out: Path) -> dict:
     a1.loglog(iz * 1e9, curves["iz_e3"] * 1e12, "s", label="behavioural, multisine at e3")
     a1.loglog(iz * 1e9, h2 * 1e12, "-", color="C0", label="hand eq. (35)")
     a1.loglog(iz * 1e9, h3 * 1e12, "-", color="C1", label="hand eq. (35)")
+    if curves.get("iz_tr"):
+        it = curves["iz_tr"]
+        a1.loglog(np.array(it["i_z_a"]) * 1e9, np.array(it["e2_a"]) * 1e12, "D", mfc="none", color="C0",
+                  label=f"transistor ({it['point']}), e2")
+        a1.loglog(np.array(it["i_z_a"]) * 1e9, np.array(it["e3_a"]) * 1e12, "D", mfc="none", color="C1",
+                  label=f"transistor ({it['point']}), e3")
     a1.set_ylabel("output noise (pA rms)"); a1.grid(True, which="both", alpha=.3); a1.legend(fontsize=7)
     a1.set_title(f"I_Z trade-off, tone {IZ_AMP:g} x I_X at {f0:g} Hz (seed 000 Figs. 9, 10)")
     a2.semilogx(iz * 1e9, curves["iz_snr"], "o-", label="behavioural SNR, device noise")
@@ -573,6 +625,8 @@ def main(argv=None):
     mc_col, mc_at, n_mc = monte_carlo(p)
     tmp = args.out.with_name(args.out.name + ".tmp")
     tmp.mkdir(parents=True, exist_ok=True)
+    curves["tr"] = tr_res
+    curves["iz_tr"] = transistor_iz_sweep()
     files = plots(p, curves, tmp)
     write(p, hand_col, beh_col, curves, files, tmp, time.time() - t0, n_unit, tr_col, tr_res, wc_col, wc_at,
           n_corners, mc_col, mc_at, n_mc)

@@ -20,6 +20,11 @@ Noise: the four sources of seed 000 Fig. 2, each white with the PSD of the shot 
   e2: multiplier/divider loops           -> added to the capacitor current
   e3: sinh/cosh loop and its copies      -> added to I_cosh seen by the dividers
   e4: output mirrors                     -> added to the output copy of I_sinh only
+With the transistor's extracted characteristic (Characteristic) the sources are the drawn devices'
+own: Block.dev_noise holds, per device group, the injection point (e1 input, e2 capacitor, e4 output,
+e5 a voltage on the sinh exponent, i.e. on the state the tables are read at: the I_Z chain's log
+reference vr and the sinh cells' A devices) and the current its PSD follows, sized so that at the
+quiescent point each group gives the output noise ngspice's .noise gives it (calibrated_noise).
 """
 from __future__ import annotations
 
@@ -32,7 +37,7 @@ import numpy as np
 from ocfilter import hand
 from ocfilter.params import Params
 
-SOURCES = ("e1", "e2", "e3", "e4")
+SOURCES = ("e1", "e2", "e3", "e4", "e5")
 
 
 class Characteristic:
@@ -116,6 +121,10 @@ class Block:
     # None: the analytic loop (EKV sinh/cosh, ideal splitter and dividers). Else the transistor view's
     # extracted static characteristic (Characteristic above) replaces the analytic right-hand side.
     char: Characteristic | None = None
+    # With char: the device noise of the drawn block, ((source, law, S_q), ...) -- S_q the quiescent PSD
+    # (A^2/Hz; V^2/Hz for e5) of one device group injected at `source`, scaled in time by NOISE_LAWS[law]
+    # of the instantaneous currents over its quiescent value (calibrated_noise builds it).
+    dev_noise: tuple | None = None
 
     @classmethod
     def from_params(cls, p: Params, *, i_f_code: int = 0, i_z_code: int | None = None,
@@ -161,6 +170,61 @@ class Block:
         return hand.max_snr_db(self.c, self.vt)
 
 
+# How a device group's noise PSD follows the class-AB currents (shot noise of its own current, times
+# the square of the gain to its injection point): f(state) with state = {i_a, i_b, i2, i3, i_cosh};
+# used as f(state)/f(quiescent state).
+NOISE_LAWS = {
+    "const": lambda s: np.ones_like(s["i2"]),
+    "i_a": lambda s: s["i_a"], "i_b": lambda s: s["i_b"], "i2": lambda s: s["i2"], "i3": lambda s: s["i3"],
+    "i_b+i3": lambda s: s["i_b"] + s["i3"],
+    # the multiplier/divider currents i_ma + i_mb = I_F (i_a + i_b)/I_cosh
+    "(i_a+i_b)/i_cosh": lambda s: (s["i_a"] + s["i_b"]) / s["i_cosh"],
+    # a splitter cell's A device (forced I_X): its noise scales i_a (i_b) by the cell's gain i_a/I_X
+    "i_a^2": lambda s: s["i_a"] ** 2, "i_b^2": lambda s: s["i_b"] ** 2,
+    # on the exponent (e5): a relative error eps of I2 alone is a shift V_T eps I2/I_cosh of the state
+    "(i2/i_cosh)^2": lambda s: (s["i2"] / s["i_cosh"]) ** 2, "(i3/i_cosh)^2": lambda s: (s["i3"] / s["i_cosh"]) ** 2,
+}
+
+
+def _states(block: "Block", v, i_x):
+    """The analytic view's internal currents at state v and input i_x (also what the extracted view's
+    noise laws read: the tables give i_c and i_out only)."""
+    i2, i3 = block._loop(v)
+    i_in = i_x - (i2 - i3)
+    root = np.sqrt(i_in * i_in + 4 * block.i_x * block.i_x)
+    return {"i2": i2, "i3": i3, "i_cosh": i2 + i3, "i_a": (root + i_in) / 2, "i_b": (root - i_in) / 2}
+
+
+def _law_ratio(block: "Block", law: str):
+    """s -> law(s)/law(quiescent state)."""
+    if law not in NOISE_LAWS:
+        raise ValueError(f"unknown noise law {law!r}; the laws are {sorted(NOISE_LAWS)}")
+    q = float(NOISE_LAWS[law](_states(block, np.zeros(1), np.zeros(1)))[0])
+    return lambda s: NOISE_LAWS[law](s) / q
+
+
+def idle_gain(block: "Block", source: str, band, points: int = 4000) -> float:
+    """Output noise power in band per unit white PSD at `source`, at the quiescent point of the extracted
+    view (small-signal slopes of the tables): e1 in the input, e2 in the capacitor, e4 at the output,
+    e5 on the state the tables are read at (C s v = a (v + e5) + b i, out = c (v + e5) + d i)."""
+    a, b, c, d = block.char.small_signal()
+    f = np.geomspace(band[0], band[1], points)
+    sc = 2j * math.pi * f * block.c
+    h = {"e1": c * b / (sc - a) + d, "e2": c / (sc - a), "e4": np.ones_like(sc), "e5": c * sc / (sc - a)}
+    if source not in h:
+        raise ValueError(f"noise source {source!r} cannot be sized at the quiescent point (no idle output); "
+                         f"calibrated sources: {sorted(h)}")
+    return float(np.trapezoid(np.abs(h[source]) ** 2, f))
+
+
+def calibrated_noise(block: "Block", groups, band) -> tuple:
+    """Block.dev_noise from device groups [(source, law, output noise power in band at idle, A^2)]:
+    each group's quiescent PSD is its measured idle output power over the view's own idle gain."""
+    if block.char is None:
+        raise ValueError("device noise is sized on the extracted view: the block needs its characteristic")
+    return tuple((src, law, power / idle_gain(block, src, band)) for src, law, power in groups)
+
+
 def _injected(spec, n_steps, m, dt, rng):
     """Noise source spec: None | 'white' | array (n_steps,) or (m, n_steps) injected current."""
     if spec is None or isinstance(spec, str):
@@ -200,12 +264,18 @@ def simulate(block: Block, i_x, dt: float, *, noise: dict | None = None, seed: i
     i_f, i_x_q, c, i_z = block.i_f, block.i_x, block.c, block.i_z
 
     ch = block.char
-    if ch is not None and (white or noise.get("e3") is not None or noise.get("e4") is not None):
-        raise ValueError("with an extracted characteristic only injected e1 (input) and e2 (capacitor) noise exist")
+    if ch is None and "e5" in noise:
+        raise ValueError("e5 (noise on the sinh exponent) exists only on the extracted view (Block.char)")
+    if ch is not None and white - {"e3"} and not block.dev_noise:
+        raise ValueError("white device noise on the extracted view needs Block.dev_noise (calibrated_noise)")
+    terms = {s: [(_law_ratio(block, law), s_q) for src, law, s_q in (block.dev_noise or ()) if src == s]
+             for s in SOURCES}
 
-    def rhs(v, ix, n1, n2, n3, dix=0.0):
+    def rhs(v, ix, n1, n2, n3, dix=0.0, n5=0.0):
         if ch is not None:
-            return ch.dv_dt(v, ix + n1, dix, c) + n2 / c
+            # e3 is a relative error of I_cosh, i.e. of the integrator's gain (i_c ~ 1/I_cosh)
+            g = 1.0 if n3 is zero else (lambda ic: ic / (ic + n3))(_states(block, v, ix)["i_cosh"])
+            return ch.dv_dt(v + n5, ix + n1, dix, c) * g + n2 / c
         i2, i3 = block._loop(v)
         i_in = ix - (i2 - i3) + n1
         return (i_f * i_in / (i2 + i3 + n3) + n2) / c
@@ -221,9 +291,14 @@ def simulate(block: Block, i_x, dt: float, *, noise: dict | None = None, seed: i
         root = np.sqrt(i_in * i_in + 4 * i_x_q * i_x_q)
         i_a, i_b = (root + i_in) / 2, (root - i_in) / 2
         nz = {}
+        st = None
         for src in SOURCES:
             if src in inj and inj[src] is not None:
                 nz[src] = inj[src][:, k]
+            elif src in white and ch is not None and src != "e3":
+                st = st or dict(i2=i2, i3=i3, i_cosh=i_cosh, i_a=i_a, i_b=i_b)
+                s = sum(s_q * ratio(st) for ratio, s_q in terms[src]) + zero
+                nz[src] = np.sqrt(s) * sq * rng.standard_normal(m)
             elif src in white:
                 if src == "e1":
                     s = q2k * 2 * (i_a + i_b)
@@ -241,12 +316,12 @@ def simulate(block: Block, i_x, dt: float, *, noise: dict | None = None, seed: i
                 nz[src] = zero
         keep["v"][:, k], keep["i_sinh"][:, k], keep["i_cosh"][:, k] = v, i_sinh, i_cosh
         keep["i_a"][:, k], keep["i_b"][:, k] = i_a, i_b
-        out[:, k] = i_sinh + nz["e4"] if ch is None else ch.i_out(v, i_x[:, k] + nz["e1"])
+        out[:, k] = i_sinh + nz["e4"] if ch is None else ch.i_out(v + nz["e5"], i_x[:, k] + nz["e1"]) + nz["e4"]
         ix0 = i_x[:, k]
         ix1 = i_x[:, k + 1] if k + 1 < n else ix0
         ixm = 0.5 * (ix0 + ix1)
         # input slope over the step (the mirror lag sees di/dt; the input is piecewise linear in dt)
-        args = (nz["e1"], nz["e2"], nz["e3"], (ix1 - ix0) / dt)
+        args = (nz["e1"], nz["e2"], nz["e3"], (ix1 - ix0) / dt, nz["e5"])
         k1 = rhs(v, ix0, *args)
         k2 = rhs(v + 0.5 * dt * k1, ixm, *args)
         k3 = rhs(v + 0.5 * dt * k2, ixm, *args)
@@ -262,12 +337,17 @@ def multisine_freqs(f_lo=100.0, f_hi=10e3, count=12):
     return np.geomspace(f_lo, f_hi, count)
 
 
-def multisine(t, *, power=1.0, seed=12, **band):
-    """The seed's pseudo-random noise signal (seed 000 Figs. 9, 10): the multisine_freqs tones with
-    random phases, scaled to mean power `power` (A^2)."""
+def multisine_tones(*, power=1.0, seed=12, **band):
+    """(frequencies, phases (rad), peak per tone) of the seed's pseudo-random signal (seed 000 Figs. 9,
+    10): the multisine_freqs tones with random phases, of total mean power `power` (A^2). The transistor
+    bench (benches.iz_sweep) plays the same tones as SIN sources."""
     rng = np.random.default_rng(seed)
     f = multisine_freqs(**band)
-    count = f.size
-    ph = rng.uniform(0, 2 * math.pi, count)
-    s = np.sin(2 * math.pi * f[:, None] * t[None, :] + ph[:, None]).sum(axis=0)
-    return s * math.sqrt(power / (count / 2))
+    ph = rng.uniform(0, 2 * math.pi, f.size)
+    return f, ph, math.sqrt(2 * power / f.size)
+
+
+def multisine(t, *, power=1.0, seed=12, **band):
+    """The seed's pseudo-random noise signal sampled at t (A)."""
+    f, ph, amp = multisine_tones(power=power, seed=seed, **band)
+    return amp * np.sin(2 * math.pi * f[:, None] * t[None, :] + ph[:, None]).sum(axis=0)

@@ -10,6 +10,11 @@ from ocfilter.model import Block, measure, multisine, simulate
 NOISE_ALL = {"e1": "white", "e2": "white", "e3": "white", "e4": "white"}
 
 
+def _all_noise(block: Block) -> dict:
+    """Every device-noise source of the view: the extracted view also has e5 (the sinh exponent)."""
+    return dict(NOISE_ALL, e5="white") if block.char is not None else NOISE_ALL
+
+
 def _record(block: Block, f0: float, cycles: int, steps_per_tau: int = 40):
     """dt and sample counts so that the record after settling holds whole cycles of f0."""
     t_rec = cycles / f0
@@ -70,7 +75,7 @@ def snr_db(block: Block, amps, f0: float, band, cycles: int = 20, seed: int = 1,
     dt, n_settle, n_rec = _record(block, f0, cycles)
     t = np.arange(n_settle + n_rec) * dt
     r = simulate(block, amps[:, None] * np.sin(2 * math.pi * f0 * t)[None, :], dt,
-                 noise=NOISE_ALL if noise is None else noise, seed=seed)
+                 noise=_all_noise(block) if noise is None else noise, seed=seed)
     return measure.snr_db(r["out"][:, n_settle:], dt, f0, band)
 
 
@@ -79,7 +84,7 @@ def idle_noise_rms(block: Block, band, t_rec: float = 0.1, seed: int = 1, runs: 
     dt = block.tau / 40
     n_settle = int(12 * block.tau / dt)
     n_rec = int(t_rec / dt)
-    r = simulate(block, np.zeros((runs, n_settle + n_rec)), dt, noise=NOISE_ALL, seed=seed)
+    r = simulate(block, np.zeros((runs, n_settle + n_rec)), dt, noise=_all_noise(block), seed=seed)
     return float(np.sqrt(np.mean(measure.noise_rms(r["out"][:, n_settle:], dt, band) ** 2)))
 
 

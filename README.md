@@ -24,7 +24,8 @@ make install test         # run the test suite (what CI runs: .ci/run)
 view at tt / 1.2 V / 27 °C with the op report of every device), `make corners` (corner run →
 `reports/corners.md`), `make mc` (Monte Carlo → `reports/mc.md`, `reports/mc_block.md`), `make noise` (transistor noise at
 tt and the two extreme corners: `.noise` with every device's share, THD-limited input, idle-noise DR, SNR
-with the signal present from a device-noise transient → `reports/noise.md`), `make bench`
+with the signal present from a device-noise transient, the behavioural view's max SNR at each point, and
+the seed's I_Z experiment on the transistor view at tt → `reports/noise.md`), `make bench`
 (device benches), `make help`.
 
 ### Transistor-view run times
