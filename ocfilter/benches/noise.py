@@ -393,6 +393,9 @@ def behavioural_snr(pt: h.Point, p: params.Params | None = None, grid=THD_GRID) 
     from ocfilter.model import characterise as ch
 
     p = p or params.load()
+    key = ("behavioural_snr", pt, p, tuple(grid))
+    if key in _CACHE:  # the main job and the agreement test ask for the same one
+        return _CACHE[key]
     cond, figs = _spec.load()
     code_f, code_z = cond["fc_setting"]["i_f_code"], cond["fc_setting"]["i_z_code"]
     band = tuple(float(x) for x in cond["noise_band_hz"])
@@ -409,8 +412,10 @@ def behavioural_snr(pt: h.Point, p: params.Params | None = None, grid=THD_GRID) 
                                [math.log(grid[k]), math.log(grid[k + 1])]))
     snr = ch.snr_db(b, [a_rel * p.i_x_a] * BEHAV_SEEDS, f0, band, cycles=8, seed=1)
     idle_rms = ch.idle_noise_rms(b, band)
-    return {"snr_max_db": float(10 * np.log10(np.mean(10 ** (snr / 10)))), "snr_spread_db": float(np.std(snr)),
-            "a_max_rel": a_rel, "idle_noise_a": idle_rms, "mapped": mapped, "thd_grid": list(zip(grid, thd))}
+    _CACHE[key] = {"snr_max_db": float(10 * np.log10(np.mean(10 ** (snr / 10)))), "snr_spread_db": float(np.std(snr)),
+                   "a_max_rel": a_rel, "idle_noise_a": idle_rms, "mapped": mapped,
+                   "thd_grid": [(a, float(t)) for a, t in zip(grid, thd)]}
+    return _CACHE[key]
 
 
 SNR_FRACS = (0.25, 0.5, 1.0)  # of the THD-limited input: SNR rises with the input up to it (the largest

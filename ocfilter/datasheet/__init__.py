@@ -204,6 +204,17 @@ def transistor_iz_sweep() -> dict | None:
     return json.loads(path.read_text()) if path.is_file() else None
 
 
+def monte_carlo_runs():
+    """(DAC runs, block runs) of the last `make mc`, or None."""
+    import json
+    from ocfilter import spice as _spice
+
+    d, b = _spice.BUILD / "mc" / "dac.json", _spice.BUILD / "mc" / "block.json"
+    if not (d.is_file() and b.is_file()):
+        return None
+    return json.loads(d.read_text())["mc"]["runs"], json.loads(b.read_text())["runs"]
+
+
 def worst_corner(p: params.Params) -> tuple[dict, dict, int]:
     """Worst value per figure over the last corner run (build/corners/corners.json), with where."""
     import json
@@ -463,7 +474,41 @@ def plots(p: params.Params, curves: dict, out: Path) -> dict:
     a2.set_xlabel("I_Z (nA)"); a2.set_ylabel("SNR (dB)"); a2.grid(True, which="both", alpha=.3)
     a2.legend(fontsize=7)
     save(fig, "iz_tradeoff.png")
+
+    # Monte Carlo (the last `make mc`: build/mc/dac.json, build/mc/block.json), if there is one
+    if curves.get("mc"):
+        save(plot_monte_carlo(curves["mc"], figs), "monte_carlo.png")
     return files
+
+
+def plot_monte_carlo(mc, figs):
+    """DAC DNL/INL of every seed and code, and histograms of the whole block's fc error and DC gain."""
+    import matplotlib.pyplot as plt
+
+    dacs, blk = mc
+    fig, axs = plt.subplots(2, 3, figsize=(10, 5.6))
+    for col, d in enumerate(("i_f", "i_z")):
+        for r in dacs:
+            axs[0, col].plot(range(1, len(r[d]["dnl"]) + 1), r[d]["dnl"], lw=.6, alpha=.6)
+            axs[1, col].plot(range(len(r[d]["inl"])), r[d]["inl"], lw=.6, alpha=.6)
+        axs[0, col].set_title(f"{d.upper()} DAC, {len(dacs)} seeds", fontsize=9)
+        for row, lim, lab in ((0, figs["dac_dnl_lsb"].maximum, "DNL (LSB)"), (1, figs["dac_inl_lsb"].maximum,
+                                                                               "INL (LSB, end-point)")):
+            axs[row, col].axhline(lim, color="r", ls="--", lw=.8)
+            axs[row, col].axhline(-lim, color="r", ls="--", lw=.8)
+            axs[row, col].set_ylabel(lab, fontsize=8); axs[row, col].grid(alpha=.3)
+        axs[1, col].set_xlabel("code", fontsize=8)
+    lsb = 1000.0 / 6
+    for ax, (vals, lo, hi, lab) in zip((axs[0, 2], axs[1, 2]), (
+            ([100 * (f["fc_hz"] / (lsb * (f["code_f"] + 1)) - 1) for r in blk for f in r["fc"]],
+             figs["fc_step"].minimum, figs["fc_step"].maximum, "fc error vs 167 Hz (code+1), codes 0/5/31 (%)"),
+            ([f["dc_gain_db"] for r in blk for f in r["fc"]], figs["dc_gain_db"].minimum,
+             figs["dc_gain_db"].maximum, "DC gain, codes 0/5/31 (dB)"))):
+        ax.hist(vals, bins=15, alpha=.7)
+        ax.axvline(lo, color="r", ls="--", lw=.8); ax.axvline(hi, color="r", ls="--", lw=.8)
+        ax.set_xlabel(lab, fontsize=8); ax.set_ylabel("dies × codes", fontsize=8); ax.grid(alpha=.3)
+    axs[0, 2].set_title(f"whole block, {len(blk)} dies (tt, 27 °C, 1.2 V)", fontsize=9)
+    return fig
 
 
 def hand_iz_curves(p: params.Params, iz):
@@ -600,7 +645,9 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
                 "fc_vs_code": "fc versus I_F code: behavioural -3 dB points, hand law, and the ±15 % spec band",
                 "thd_vs_amplitude": "THD versus input amplitude",
                 "snr_vs_input": "SNR versus input with the signal present (seed 001 Fig. 7)",
-                "iz_tradeoff": "I_Z trade-off: e2 noise falls and e3 noise rises as I_Z falls (seed 000 Figs. 9, 10)"}
+                "iz_tradeoff": "I_Z trade-off: e2 noise falls and e3 noise rises as I_Z falls (seed 000 Figs. 9, 10)",
+                "monte_carlo": "Monte Carlo (last `make mc`, seeds 1..30, mc section with MC_MM_SWITCH=1): DAC DNL/INL "
+                               "of every code, and the whole block's fc error and DC gain"}
     for key, name in files.items():
         lines += [f"### {captions[key]}", "", f"![{key}]({name})", ""]
     lines += [f"_Characterisation wall time: {seconds:.0f} s on {parallel.cores()} cores._", ""]
@@ -627,6 +674,7 @@ def main(argv=None):
     tmp.mkdir(parents=True, exist_ok=True)
     curves["tr"] = tr_res
     curves["iz_tr"] = transistor_iz_sweep()
+    curves["mc"] = monte_carlo_runs()
     files = plots(p, curves, tmp)
     write(p, hand_col, beh_col, curves, files, tmp, time.time() - t0, n_unit, tr_col, tr_res, wc_col, wc_at,
           n_corners, mc_col, mc_at, n_mc)
