@@ -155,9 +155,13 @@ def characteristic(point: h.Point, code_f: int, code_z: int, p: params.Params | 
         if gi == 0:  # the mirror's node capacitance and slope at the quiescent state
             ctl += [f"alter v.x1.vbrk dc = {v0:.9g}", "op"]
             ctl += [f"print {v} >> {op_file}" for v in _lag_vectors()]
-        ctl += ["foreach vb " + " ".join(f"{x:.9g}" for x in vs), "  alter v.x1.vbrk dc = $vb",
-                f"  dc iin1 {i_lo:.9g} {-i_lo + step / 2:.9g} {step:.9g}",
-                f"  wrdata {res_file} i(v.x1.vbrk) i(vout1) {i_ma}", "  set appendwrite", "end"]
+        # the input sweep runs up at even and down at odd states, so each sweep starts where the last one
+        # ended (same input, the next state): a jump from +12 I_X back to -12 I_X at a new state is what
+        # made Newton, gmin and source stepping fail at ff 85 C
+        for j, x in enumerate(vs):
+            lo, hi, st = (i_lo, -i_lo + step / 2, step) if j % 2 == 0 else (-i_lo, i_lo - step / 2, -step)
+            ctl += [f"alter v.x1.vbrk dc = {x:.9g}", f"dc iin1 {lo:.9g} {hi:.9g} {st:.9g}",
+                    f"wrdata {res_file} i(v.x1.vbrk) i(vout1) {i_ma}", "set appendwrite"]
         (folder / res_file).unlink(missing_ok=True)
         decks.append(h.deck(folder, f"char_{point.name}_g{gi}.cir", point, [h.Copy(code_f, code_z)],
                             "\n".join(ctl), p, op_break=True, nodeset=nodeset,
@@ -173,6 +177,11 @@ def characteristic(point: h.Point, code_f: int, code_z: int, p: params.Params | 
         if a.shape != (nv * i_points, 6):
             raise spice.SimulationError(f"characteristic sweep has {a.shape} of {(nv * i_points, 6)} points "
                                         f"in deck {d} (log {log})")
+        a = a.reshape(nv, i_points, 6)
+        a[1::2] = a[1::2, ::-1]  # the down-sweeps, in rising input order
+        if not np.allclose(np.diff(a[:, :, 0], axis=1), step, rtol=1e-3):
+            raise spice.SimulationError(f"characteristic sweep's input column is not the grid in deck {d}")
+        a = a.reshape(nv * i_points, 6)
         i_c.append(a[:, 1].reshape(nv, i_points))
         i_out.append(-a[:, 3].reshape(nv, i_points))
         i_m.append(np.abs(a[:, 5]).reshape(nv, i_points))
