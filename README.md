@@ -34,10 +34,10 @@ Each bench finds its operating point with an op-finder deck (the integrator's ca
 bisected source, see `ocfilter/benches/harness.py`) and then runs the closed block from that exact
 solution; up to 8 copies of the block share one deck, so the library loads once per deck, and the
 benches at one point share one op-finder per setting. A corner point with all 32 I_F codes is 10
-ngspice runs (4 decks of 8 codes × op-finder + .ac, THD transient, op report); the full corner run
-(`make corners`, 19 points, 190 ngspice runs) took 26.8 min wall on 8 cores (shared with other jobs);
-on 2 cores the first 4 of 19 points took 27 min, so the full run needs about 2 h there — it is not in
-CI. `make mc` (30 dies of the whole block, one deck per die and setting: 240 runs; 30-seed DAC
+ngspice runs (4 decks of 8 codes × op-finder + .ac, THD transient, op report) plus the noise benches
+(.noise, the 8-amplitude THD search, the per-geometry gamma decks, two device-noise transients); the full
+corner run (`make corners`, 19 points) took 134 min wall on 8 cores shared with other jobs (27 min before
+the noise benches were added) — it is not in CI. `make mc` (30 dies of the whole block, one deck per die and setting: 240 runs; 30-seed DAC
 linearity and all corners: 37 s on 8 cores) — wall time in `reports/mc_block.md`.
 CI (`.ci/run`, 2 cores): 37 min before the noise benches; with them an estimated 60–65 min (measured on 2
 cores of a shared machine: the main-job test, now with `.noise`, the THD search and two device-noise
