@@ -74,8 +74,10 @@ def test_behavioural_view_agrees_with_the_transistor_on_max_snr_within_1p5_db():
     # the issue-4 bar. Transistor: device-noise transient at its THD-limited input (at_point, as the
     # main job measures it; cached in-process). Behavioural: extracted characteristic + the drawn devices'
     # noise sized from .noise at idle; what the bar tests is the rest: the THD-limited input the view
-    # finds and how the noise grows with the class-AB signal. Measured (this commit, tt): 45.4 vs 45.3 dB.
-    # Spread: one transistor record (~640 band bins, ~0.2 dB) and 4 behavioural records (0.1 dB)
+    # finds and how the noise grows with the class-AB signal. Measured (this commit): tt 45.41 vs 45.27 dB
+    # (ss -40 C 1.1 V 44.61 vs 44.30, ff 85 C 1.3 V 46.40 vs 46.19: `make noise`). Spread: the transistor's
+    # stream seed 1, 2, 3 gave 45.41, 45.99, 45.44 dB at tt (one 32 ms record, ~640 band bins: sigma
+    # ~0.3 dB); the behavioural view averages 4 records (sigma 0.08 dB between them)
     tr = noise.at_point(TT, snr_fracs=(1.0,))
     be = noise.behavioural_snr(TT)
     assert be["mapped"] > noise.MIN_MAPPED

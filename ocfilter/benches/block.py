@@ -145,32 +145,25 @@ def characteristic(point: h.Point, code_f: int, code_z: int, p: params.Params | 
     v_grid = v0 + n_ut * np.linspace(-CHAR_V_SPAN, CHAR_V_SPAN, v_points)
     step = 2 * CHAR_I_SPAN * p.i_x_a / (i_points - 1)
     i_lo = -CHAR_I_SPAN * p.i_x_a
-    i_ma = h.dev_vector(1, *LAG_MIRROR[0], PFET, "id")
     op_file = f"char_{point.name}_op.txt"
-    (folder / op_file).unlink(missing_ok=True)
-    decks, files = [], []
-    for gi, vs in enumerate(np.array_split(v_grid, max(1, min(len(v_grid), 2 * spice.jobs())))):
-        res_file = f"char_{point.name}_g{gi}.dat"
-        ctl = [f"save i(v.x1.vbrk) i(vout1) {i_ma}"]
-        if gi == 0:  # the mirror's node capacitance and slope at the quiescent state
-            ctl += [f"alter v.x1.vbrk dc = {v0:.9g}", "op"]
-            ctl += [f"print {v} >> {op_file}" for v in _lag_vectors()]
-        # the input sweep runs up at even and down at odd states, so each sweep starts where the last one
-        # ended (same input, the next state): a jump from +12 I_X back to -12 I_X at a new state is what
-        # made Newton, gmin and source stepping fail at ff 85 C
-        for j, x in enumerate(vs):
-            lo, hi, st = (i_lo, -i_lo + step / 2, step) if j % 2 == 0 else (-i_lo, i_lo - step / 2, -step)
-            ctl += [f"alter v.x1.vbrk dc = {x:.9g}", f"dc iin1 {lo:.9g} {hi:.9g} {st:.9g}",
-                    f"wrdata {res_file} i(v.x1.vbrk) i(vout1) {i_ma}", "set appendwrite"]
-        (folder / res_file).unlink(missing_ok=True)
-        decks.append(h.deck(folder, f"char_{point.name}_g{gi}.cir", point, [h.Copy(code_f, code_z)],
-                            "\n".join(ctl), p, op_break=True, nodeset=nodeset,
-                            title="integrator characteristic: capacitor and output current vs state and input",
-                            reltol=CHAR_RELTOL))
-        files.append((folder / res_file, len(vs)))
-    logs = spice.run(decks, want_raw=False)
+    # Continuation order of the sweeps. "up": every state's input sweep runs -12 -> +12 I_X (the next state
+    # starts from +12 at the previous one). Where Newton, gmin and source stepping all fail on that jump
+    # (ff 85 C 1.3 V), "snake": the sweep runs up at even and down at odd states of a deck, so the state
+    # steps at the end input. Neither is accepted with ngspice's transient-op fallback (spice.run refuses
+    # it); the tables are the same DC solutions either way (tt and ss -40 C checked: equal model THD).
+    try:
+        decks, files = _char_decks(folder, point, code_f, code_z, p, v_grid, v0, i_lo, step, i_points, nodeset,
+                                   op_file, "up")
+        logs = spice.run(decks, want_raw=False)
+    except spice.SimulationError as first:
+        decks, files = _char_decks(folder, point, code_f, code_z, p, v_grid, v0, i_lo, step, i_points, nodeset,
+                                   op_file, "snake")
+        try:
+            logs = spice.run(decks, want_raw=False)
+        except spice.SimulationError as second:
+            raise spice.SimulationError(f"characteristic did not converge in either sweep order: {first}; {second}")
     i_c, i_out, i_m = [], [], []
-    for (f, nv), d, (_, log) in zip(files, decks, logs):
+    for (f, nv, order), d, (_, log) in zip(files, decks, logs):
         if not f.exists():
             raise spice.SimulationError(f"characteristic sweep wrote nothing in deck {d} (log {log})")
         a = np.loadtxt(f, ndmin=2)
@@ -178,7 +171,8 @@ def characteristic(point: h.Point, code_f: int, code_z: int, p: params.Params | 
             raise spice.SimulationError(f"characteristic sweep has {a.shape} of {(nv * i_points, 6)} points "
                                         f"in deck {d} (log {log})")
         a = a.reshape(nv, i_points, 6)
-        a[1::2] = a[1::2, ::-1]  # the down-sweeps, in rising input order
+        if order == "snake":
+            a[1::2] = a[1::2, ::-1]  # the down-sweeps, in rising input order
         if not np.allclose(np.diff(a[:, :, 0], axis=1), step, rtol=1e-3):
             raise spice.SimulationError(f"characteristic sweep's input column is not the grid in deck {d}")
         a = a.reshape(nv * i_points, 6)
@@ -195,6 +189,34 @@ def characteristic(point: h.Point, code_f: int, code_z: int, p: params.Params | 
 
 
 _CHAR_CACHE: dict = {}
+
+
+def _char_decks(folder, point, code_f, code_z, p, v_grid, v0, i_lo, step, i_points, nodeset, op_file, order):
+    """The characteristic's decks (a few states each, in parallel) in one continuation order."""
+    i_ma = h.dev_vector(1, *LAG_MIRROR[0], PFET, "id")
+    (folder / op_file).unlink(missing_ok=True)
+    up = f"{i_lo:.9g} {-i_lo + step / 2:.9g} {step:.9g}"
+    down = f"{-i_lo:.9g} {i_lo - step / 2:.9g} {-step:.9g}"
+    decks, files = [], []
+    for gi, vs in enumerate(np.array_split(v_grid, max(1, min(len(v_grid), 2 * spice.jobs())))):
+        res_file = f"char_{point.name}_g{gi}.dat"
+        ctl = [f"save i(v.x1.vbrk) i(vout1) {i_ma}"]
+        if gi == 0:  # the mirror's node capacitance and slope at the quiescent state
+            ctl += [f"alter v.x1.vbrk dc = {v0:.9g}", "op"]
+            ctl += [f"print {v} >> {op_file}" for v in _lag_vectors()]
+        for j, x in enumerate(vs):
+            sweep = down if order == "snake" and j % 2 else up
+            ctl += [f"alter v.x1.vbrk dc = {x:.9g}", f"dc iin1 {sweep}",
+                    f"wrdata {res_file} i(v.x1.vbrk) i(vout1) {i_ma}", "set appendwrite"]
+        (folder / res_file).unlink(missing_ok=True)
+        decks.append(h.deck(folder, f"char_{point.name}_g{gi}.cir", point, [h.Copy(code_f, code_z)],
+                            "\n".join(ctl), p, op_break=True, nodeset=nodeset,
+                            title=f"integrator characteristic ({order} sweeps): capacitor and output current "
+                                  "vs state and input", reltol=CHAR_RELTOL))
+        files.append((folder / res_file, len(vs), order))
+    return decks, files
+
+
 
 
 # The i_ma mirror (divider MPD diode, MPO output into the capacitor) and the cascode whose drain shares

@@ -365,8 +365,9 @@ def noise_lines(tr_res: dict, beh_col: dict, figs: dict, curves: dict, i_x: floa
              f"at {curves['amax'] / i_x:.1f} ×: the dividers' and splitter's devices run in moderate inversion at the "
              "class-AB peaks (tens of nA against I_spec = 267 nA: their V_GS exceeds the exponential law by "
              "≈ n U_T √(I/I_spec)), and the loops compare devices at very different currents, so the translinear "
-             "products err by up to 25 % (DC sweeps of the divider loop D1 against the splitter cell S1). The "
-             "analytic view has EKV only in the sinh loop."]
+             "products err by tens of % at the class-AB extremes (a diagnostic DC sweep of the divider loop D1 "
+             "against the splitter cell S1, issue-4 note; the extracted tables carry the effect). The analytic "
+             "view has EKV only in the sinh loop."]
     it = curves.get("iz_tr")
     if it:
         lines += ["", f"I_Z experiment (seed 000 Figs. 9, 10) on the transistor view ({it['point']}, last `make noise`, "

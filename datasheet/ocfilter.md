@@ -7,21 +7,21 @@ Setting: I_F code 5 (fc ≈ 1 kHz), I_Z code 5 (I_Z = 2.01 nA), I_X = 2.01 nA, C
 
 ## Figures against the fixed specification (worst relative margin first)
 
-Margin = distance to the nearest limit (negative = missed), for the worst of the three transistor columns (area: of the hand estimate until the layout exists). Worst corner: no `make corners` run in this build (the committed `reports/corners.md` holds the last one) (`reports/corners.md`; tt/ss/ff × 1.1/1.3 V × −40/27/85 °C + tt nominal); for SNR and DR, if the corner run has none, tt and the two extreme corners of the last `make noise`; for the DAC DNL/INL, the worse of the same corners and the 30-seed Monte Carlo of the last `make mc` (`reports/mc.md`, end-point line, both DACs). MC: worst of the last `make mc` (`reports/mc_block.md`, `reports/mc.md`): one die per seed, section mc with MC_MM_SWITCH=1, 27 °C, 1.2 V. The transistor view's noise figures (SNR, DR) come from `benches.noise` (`reports/noise.md`); their Monte Carlo is not run (the MC column shows the 1 × THD only).
+Margin = distance to the nearest limit (negative = missed), for the worst of the three transistor columns (area: of the hand estimate until the layout exists). Worst corner: over the 19 points of the last `make corners` run (`reports/corners.md`; tt/ss/ff × 1.1/1.3 V × −40/27/85 °C + tt nominal); for SNR and DR, if the corner run has none, tt and the two extreme corners of the last `make noise`; for the DAC DNL/INL, the worse of the same corners and the 30-seed Monte Carlo of the last `make mc` (`reports/mc.md`, end-point line, both DACs). MC: worst of the last `make mc` (`reports/mc_block.md`, `reports/mc.md`): one die per seed, section mc with MC_MM_SWITCH=1, 27 °C, 1.2 V. The transistor view's noise figures (SNR, DR) come from `benches.noise` (`reports/noise.md`); their Monte Carlo is not run (the MC column shows the 1 × THD only).
 
 | Figure | Limit | Hand | Behavioural | Transistor TT | Worst corner | at | MC worst of 30 | at | Margin (transistor) |
 |---|---|---|---|---|---|---|---|---|---|
-| `fc_step` | -15 to 15 % | -7 % | -7.35 % | 6.45 % | — | — | 61 % | seed 3 | **MISSED** -46 % |
-| `dc_gain_db` | -0.5 to 0.5 dB | 0 dB | -4.38e-08 dB | -0.0197 dB | — | — | 1.46 dB | seed 20 | **MISSED** -0.961 dB |
-| `thd_pct` | <= 1 % | — | 0.0293 % | 0.106 % | — | — | 1.46 % | seed 5 | **MISSED** -0.458 % |
-| `fc_code0_hz` | 142 to 192 Hz | 155 Hz | 154 Hz | 177 Hz | — | — | 268 Hz | seed 3 | **MISSED** -76.3 Hz |
-| `fc_code31_hz` | 4530 to 6130 Hz | 4,960 Hz | 4,941 Hz | 5,461 Hz | — | — | 8,268 Hz | seed 3 | **MISSED** -2,138 Hz |
-| `snr_max_db` | >= 57 dB | 63.3 dB | 61.5 dB | 45.4 dB | 44.6 dB | ss -40 °C 1.1 V (make noise) | — | — | **MISSED** -12.4 dB |
-| `dr_idle_db` | >= 65 dB | 64.8 dB | 71.5 dB | 52.6 dB | 51.1 dB | ss -40 °C 1.1 V (make noise) | — | — | **MISSED** -13.9 dB |
+| `fc_step` | -15 to 15 % | -7 % | -7.35 % | 6.45 % | 14.5 % | ff 85 °C 1.3 V | 61 % | seed 3 | **MISSED** -46 % |
+| `dc_gain_db` | -0.5 to 0.5 dB | 0 dB | -4.38e-08 dB | -0.0197 dB | 0.0889 dB | ss -40 °C 1.1 V | 1.46 dB | seed 20 | **MISSED** -0.961 dB |
+| `thd_pct` | <= 1 % | — | 0.0293 % | 0.106 % | 0.17 % | ss -40 °C 1.1 V | 1.46 % | seed 5 | **MISSED** -0.458 % |
+| `fc_code0_hz` | 142 to 192 Hz | 155 Hz | 154 Hz | 177 Hz | 191 Hz | ff 85 °C 1.3 V | 268 Hz | seed 3 | **MISSED** -76.3 Hz |
+| `fc_code31_hz` | 4530 to 6130 Hz | 4,960 Hz | 4,941 Hz | 5,461 Hz | 4,684 Hz | ss -40 °C 1.1 V | 8,268 Hz | seed 3 | **MISSED** -2,138 Hz |
+| `dr_idle_db` | >= 65 dB | 64.8 dB | 71.5 dB | 52.6 dB | 50 dB | ss -40 °C 1.3 V | — | — | **MISSED** -15 dB |
+| `snr_max_db` | >= 57 dB | 63.3 dB | 61.5 dB | 45.4 dB | 44.2 dB | tt -40 °C 1.1 V | — | — | **MISSED** -12.8 dB |
 | `area_mm2` | <= 0.02 mm^2 | 0.0221 mm² | — | — | — | — | — | — | **MISSED** -0.0021 mm² (estimate) |
 | `dac_dnl_lsb` | -0.5 to 0.5 LSB | 0.3 LSB | — | -0.0226 LSB | -0.05 LSB | i_f DAC, ss -40 °C 1.3 V | -0.281 LSB | i_f DAC | 0.219 LSB |
 | `dac_inl_lsb` | -1 to 1 LSB | 0.152 LSB | — | 0.0113 LSB | -0.025 LSB | i_f DAC, ss -40 °C 1.3 V | -0.172 LSB | i_f DAC | 0.828 LSB |
-| `i_supply_a` | <= 2e-06 A | 50.9 nA | — | 103.2 nA | — | — | 112.4 nA | seed 8 | 1887.6 nA |
+| `i_supply_a` | <= 2e-06 A | 50.9 nA | — | 103.2 nA | 134.3 nA | ff 85 °C 1.3 V | 112.4 nA | seed 8 | 1865.7 nA |
 
 Notes on the columns:
 - Hand: `ocfilter.hand` — cutoff law I_F/(2π n U_T C); max SNR seed 001 eq. (4) with n from the nfet_wi bench; DR from the hand idle noise and the largest output peak that keeps the loop devices in weak inversion (IC ≤ 0.1, a conservative proxy: the ideal translinear integrator has no distortion, so the THD hand cell is empty); DAC 3σ mismatch from the Pelgrom coefficient of nfet_01v8 (3.356 mV·µm) with n = 1.476 of the unit cell from the nfet_wi bench; supply current by branch count; area = every MIM plate of the netlist × 1.15 + every transistor's gate grown by a 1.5 µm halo × 1.5 for routing (until Release 3 measures the layout).
@@ -38,7 +38,7 @@ Transistor view, tt / 1.2 V / 27 °C: 1.0 × I_X: 0.106 %, 10.0 × I_X: 1.71 %, 
 
 ## Agreement of the transistor and behavioural views (tt)
 
-- fc, every I_F code, behavioural view on each code's transistor op (n, U_T, C, bias currents): worst +6.1 % at code 0 (bar ±10 %).
+- fc, every I_F code, behavioural view on each code's transistor op (n, U_T, C, bias currents): worst +6.1 % at code 0 (bar ±10 %; over the 19 points of the last corner run the worst is +7.7 %, code 0 at ff 85 °C 1.3 V, over I_F codes 0, 5, 15, 31).
 - THD, behavioural view on the transistor's extracted characteristic (`benches.block.characteristic`: capacitor and output current over state × input, and the i_ma mirror's lag):
 
 | input peak | transistor THD (%) | extracted model THD (%) | difference (dB) | bar |
@@ -54,9 +54,13 @@ The analytic model (ideal splitter and dividers, EKV sinh loop) under-predicts T
 - Idle output noise (.noise, noise band): 19.54 pA rms; the device-noise transient (fixed-seed streams on the devices holding 99.86 % of it) gives 19.21 pA rms. By block: bias 12.4 pA (40 %), sc 9.9 pA (26 %), dac 9.6 pA (24 %), out 3.9 pA (4 %), div 3.3 pA (3 %), split 3.2 pA (3 %).
 - THD reaches 1 % at 5.88 × I_X (behavioural: see above), so the idle-noise DR is 52.6 dB (spec ≥ 65 dB).
 - SNR with the signal present: 5.8787 × I_X: 45.4 dB; max 45.4 dB (spec ≥ 57 dB).
-- Agreement bar (issue 4: max SNR within 1.5 dB): behavioural 61.5 dB, transistor 45.4 dB, +16.1 dB: **MISSED**.
+- Agreement bar (issue 4: max SNR within 1.5 dB): behavioural view on the extracted characteristic with the drawn devices' noise 45.3 dB (THD-limited input 6.64 × I_X, idle noise 19.71 pA), transistor 45.4 dB: -0.1 dB, met. The analytic view (behavioural column) gives 61.5 dB.
 
-The idle noise is +5.1 dB from the behavioural view's: the loop devices (sc, split, div, out) give about what the model's four sources give, but the I_Z chain (DAC I_Z cells, its pfet line BZD and the copies BZ1..BZ3, the log diode LR at vr) is not in the model and is the larger part: noise on vr moves p − vr, i.e. the sinh output directly, above fc where the loop no longer corrects it, and the I_Z line's noise does not cancel between I2 and I3 (I2 ∝ I_Z1/I_Z3, I3 ∝ I_Z2·I_Z3). And the transistor reaches 1 % THD at 5.9 × I_X where the behavioural view reaches 28.7 ×, 13.8 dB more signal. Plan (issue 4 note): filter or share the I_Z chain (one copy for vr and the forced inputs), find the large-signal THD mechanism, then let the optimiser (issue 5) trade C and I_X against area.
+The extracted view: the static tables and mirror lag of the THD bar, plus each drawn device's noise injected where it acts (input node, capacitor, output, or the sinh exponent), its PSD sized so that at idle it gives the output noise .noise gives it and scaled in time with the current it carries (`benches.noise.DEVICE_NOISE_MAP`). So the bar tests what is not calibrated: the THD-limited input the view finds and how the noise grows with the class-AB signal (43.5 pA at the THD-limited input against 19.5 pA idle on the transistor).
+
+Why the analytic view is 16 dB more optimistic: (1) the I_Z chain (DAC I_Z cells, its pfet line BZD and copies BZ1..BZ3, the log diode LR at vr) is ~60 % of the idle noise power and is not in it: noise on vr moves p − vr, i.e. the sinh output directly, above fc where the loop does not correct it, and the I_Z line's noise cancels in I2 ∝ I_Z1/I_Z3 but doubles in I3 ∝ I_Z2·I_Z3. (2) The transistor reaches 1 % THD at 5.9 × I_X, the analytic view at 28.7 ×: the dividers' and splitter's devices run in moderate inversion at the class-AB peaks (tens of nA against I_spec = 267 nA: their V_GS exceeds the exponential law by ≈ n U_T √(I/I_spec)), and the loops compare devices at very different currents, so the translinear products err by tens of % at the class-AB extremes (a diagnostic DC sweep of the divider loop D1 against the splitter cell S1, issue-4 note; the extracted tables carry the effect). The analytic view has EKV only in the sinh loop.
+
+I_Z experiment (seed 000 Figs. 9, 10) on the transistor view (tt_27C_1.2V, last `make noise`, plot `iz_tradeoff.png`): a 12-sine multisine injected across the integrating capacitor (e2) or into the cosh mirror (e3) with a 10 × I_X tone; e2's output noise falls as I_Z falls, e3's rises; smallest e2+e3 at I_Z code 2 (behavioural: code 1); the chosen code is 5. Table in reports/noise.md.
 
 ## Plots
 
@@ -80,4 +84,8 @@ The idle noise is +5.1 dB from the behavioural view's: the loop devices (sc, spl
 
 ![iz_tradeoff](iz_tradeoff.png)
 
-_Characterisation wall time: 680 s on 6 cores._
+### Monte Carlo (last `make mc`, seeds 1..30, mc section with MC_MM_SWITCH=1): DAC DNL/INL of every code, and the whole block's fc error and DC gain
+
+![monte_carlo](monte_carlo.png)
+
+_Characterisation wall time: 755 s on 6 cores._

@@ -112,3 +112,37 @@ Idle output noise from ngspice `.noise` at the quiescent point of the 1 kHz sett
 | dac.uzon | 3.89 | 0.24 | 3.1 % |
 | dac.uz0 | 3.89 | 0.24 | 3.1 % |
 | bias.bz1 | 3.32 | 0.19 | 2.3 % |
+## Behavioural view against the transistor view (max SNR)
+
+Behavioural view = the transistor's extracted characteristic (static non-linearity and mirror lag) with the drawn devices' noise injected where each device acts, sized from the .noise shares above (`benches.noise.DEVICE_NOISE_MAP`, `model.calibrated_noise`) and following each device's current; max SNR measured as on the transistor (THD-limited input on the same grid, SNR with the signal present, 4 records). Agreement bar (issue 4): 1.5 dB.
+
+| point | transistor max SNR (dB) | behavioural (dB) | difference (dB) | THD-limited input, transistor / behavioural (× I_X) | idle noise, .noise / behavioural (pA) |
+|---|---|---|---|---|---|
+| tt_27C_1.2V | 45.41 | 45.27 | -0.14 | 5.88 / 6.64 | 19.54 / 19.71 |
+| ss_-40C_1.1V | 44.61 | 44.30 | -0.30 | 4.01 / 4.56 | 15.83 / 15.93 |
+| ff_85C_1.3V | 46.40 | 46.19 | -0.20 | 7.80 / 9.03 | 22.08 / 22.23 |
+
+## I_Z experiment (seed 000 Figs. 9, 10) at tt_27C_1.2V
+
+Tone 10 × I_X at the test frequency, a 12-sine multisine (100 Hz–10 kHz, rms 0.1 × I_X) injected at e2 (across the integrating capacitor) or at e3 (into the cosh mirror's diode: I_cosh = V_T dF/dv), output noise = in-band rms of (injected − clean) (`benches.iz_sweep`); behavioural: the same tones on the analytic view.
+
+| I_Z code | I_Z (nA) | e2 transistor (pA) | e2 behavioural (pA) | e3 transistor (pA) | e3 behavioural (pA) | e2+e3 transistor (pA) |
+|---|---|---|---|---|---|---|
+| 0 | 0.335 | 1016 | 953 | 599 | 166 | 1179 |
+| 1 | 0.670 | 987 | 956 | 130 | 123 | 995 |
+| 2 | 1.005 | 984 | 962 | 99 | 101 | 989 |
+| 3 | 1.340 | 988 | 969 | 84 | 88 | 991 |
+| 4 | 1.675 | 995 | 979 | 75 | 78 | 998 |
+| 5 | 2.010 | 1005 | 991 | 68 | 70 | 1007 |
+| 6 | 2.345 | 1018 | 1004 | 63 | 64 | 1019 |
+| 7 | 2.680 | 1032 | 1020 | 59 | 60 | 1034 |
+| 8 | 3.015 | 1049 | 1038 | 56 | 56 | 1050 |
+| 9 | 3.350 | 1067 | 1057 | 53 | 52 | 1069 |
+| 10 | 3.685 | 1088 | 1077 | 51 | 49 | 1089 |
+| 11 | 4.020 | 1110 | 1100 | 49 | 46 | 1111 |
+| 12 | 4.355 | 1133 | 1124 | 47 | 44 | 1134 |
+| 13 | 4.690 | 1158 | 1149 | 45 | 42 | 1159 |
+| 14 | 5.025 | 1185 | 1175 | 43 | 40 | 1186 |
+| 15 | 5.360 | 1212 | 1203 | 42 | 38 | 1213 |
+
+Optimum I_Z code (smallest e2+e3): transistor 2, behavioural 1.
