@@ -15,7 +15,7 @@ subcircuit: DAC, bias/log diodes, splitter, divider, sinh/cosh loop, output stag
 ## Quick start (fresh machine with ngspice 45 and `$PDK_ROOT` = the folder holding sky130A)
 
 ```sh
-make install datasheet    # characterise the block, write datasheet/ocfilter.md and its plots (~1 min on 8 cores, ~3 on 2)
+make install datasheet    # characterise the block, write datasheet/ocfilter.md and its plots (~9-13 min on 6 cores, ~20 on 2)
 make install test         # run the test suite (what CI runs: .ci/run)
 ```
 
@@ -39,9 +39,8 @@ ngspice runs (4 decks of 8 codes × op-finder + .ac, THD transient, op report) p
 corner run (`make corners`, 19 points) took 134 min wall on 8 cores shared with other jobs (27 min before
 the noise benches were added) — it is not in CI. `make mc` (30 dies of the whole block, one deck per die and setting: 240 runs; 30-seed DAC
 linearity and all corners: 37 s on 8 cores) — wall time in `reports/mc_block.md`.
-CI (`.ci/run`, 2 cores): 37 min before the noise benches; with them an estimated 60–65 min (measured on 2
-cores of a shared machine: the main-job test, now with `.noise`, the THD search and two device-noise
-transients at tt, ~35 min). `tests/test_transistor.py` is the other large part (tt and ss/−40 °C/1.1 V at
+CI (`.ci/run`, 2 cores): 45 min measured on 2 dedicated cores of a fresh clone (the main-job test, with
+`.noise`, the THD search, the device-noise transients and the behavioural view's SNR at tt, ~20 min). `tests/test_transistor.py` is the other large part (tt and ss/−40 °C/1.1 V at
 codes 0, 5, 15, 31 against the spec and the behavioural view, the extracted characteristic and THD at
 both points, op at tt, two Monte Carlo dies); the noise benches and the characteristic cache their
 results in-process, so the tests reuse what the main job measured. `make noise` (3 points): ~20 min on
