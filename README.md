@@ -43,8 +43,8 @@ CI (`.ci/run`, 2 cores): 45 min measured on 2 dedicated cores of a fresh clone (
 `.noise`, the THD search, the device-noise transients and the behavioural view's SNR at tt, ~20 min). `tests/test_transistor.py` is the other large part (tt and ss/−40 °C/1.1 V at
 codes 0, 5, 15, 31 against the spec and the behavioural view, the extracted characteristic and THD at
 both points, op at tt, two Monte Carlo dies); the noise benches and the characteristic cache their
-results in-process, so the tests reuse what the main job measured. `make noise` (3 points): ~20 min on
-4 cores; `make sensitivity`: ~30 min on 4 cores.
+results in-process, so the tests reuse what the main job measured. `make noise` (3 points and the 16-code I_Z experiment): ~40 min on 8 shared
+cores; `make sensitivity`: ~30 min on 4 cores.
 
 ## Specification (fixed in Release 1: `spec/ocfilter.yaml`, reasons in `spec/rationale.md`)
 
