@@ -217,8 +217,6 @@ def _char_decks(folder, point, code_f, code_z, p, v_grid, v0, i_lo, step, i_poin
     return decks, files
 
 
-
-
 # The i_ma mirror (divider MPD diode, MPO output into the capacitor) and the cascode whose drain shares
 # its gate node: the devices and terminals (g, d) on that node. Its charge is the one internal lag
 # the extracted static characteristic has to carry (model.Characteristic, lag_q).

@@ -117,18 +117,22 @@ def max_input(point: h.Point, code_f: int, code_z: int, f0: float, thd_limit_pct
     an error if the grid does not bracket it (a wider grid is then needed, not a clipped answer)."""
     p = p or params.load()
     thd = block.thd(point, grid, f0, code_f, code_z, p)
-    pairs = list(zip(grid, thd))
+    return thd_limited(grid, thd, thd_limit_pct, point.name) * p.i_x_a, list(zip(grid, thd))
+
+
+def thd_limited(grid, thd, thd_limit_pct: float, where: str) -> float:
+    """Input peak (x I_X) where THD reaches the limit: log-log interpolation between the last grid point
+    within it and the next; an error if the grid does not bracket it (both views measure it so)."""
     ok = [i for i, t in enumerate(thd) if t <= thd_limit_pct]
     if not ok or ok[0] != 0:
-        raise spice.SimulationError(f"THD at {grid[0]:g} x I_X is {thd[0]:.3g} % at {point.name}, above the "
+        raise spice.SimulationError(f"THD at {grid[0]:g} x I_X is {thd[0]:.3g} % at {where}, above the "
                                     f"{thd_limit_pct:g} % limit: the THD search grid does not bracket the limit")
     k = ok[-1]
     if k == len(grid) - 1:
         raise spice.SimulationError(f"THD stays within {thd_limit_pct:g} % up to {grid[-1]:g} x I_X at "
-                                    f"{point.name}: the THD search grid does not bracket the limit")
-    la = np.interp(math.log(thd_limit_pct), [math.log(thd[k]), math.log(thd[k + 1])],
-                   [math.log(grid[k]), math.log(grid[k + 1])])
-    return math.exp(la) * p.i_x_a, pairs
+                                    f"{where}: the THD search grid does not bracket the limit")
+    return math.exp(np.interp(math.log(thd_limit_pct), [math.log(thd[k]), math.log(thd[k + 1])],
+                              [math.log(grid[k]), math.log(grid[k + 1])]))
 
 
 def dr_idle_db(a_max: float, idle_rms: float) -> float:
@@ -403,13 +407,7 @@ def behavioural_snr(pt: h.Point, p: params.Params | None = None, grid=THD_GRID) 
     b, mapped = behavioural(pt, code_f, code_z, band, p)
     grid = [a for a in grid if a <= block.CHAR_I_SPAN / 1.1]  # inside the extracted tables, noise included
     thd = ch.thd_pct(b, [a * p.i_x_a for a in grid], f0)
-    ok = [i for i, t in enumerate(thd) if t <= limit]
-    if not ok or ok[0] != 0 or ok[-1] == len(grid) - 1:
-        raise ValueError(f"behavioural THD {list(np.round(thd, 3))} % on the grid {grid} x I_X does not bracket "
-                         f"{limit:g} % at {pt.name}")
-    k = ok[-1]
-    a_rel = math.exp(np.interp(math.log(limit), [math.log(thd[k]), math.log(thd[k + 1])],
-                               [math.log(grid[k]), math.log(grid[k + 1])]))
+    a_rel = thd_limited(grid, thd, limit, f"{pt.name} (behavioural view)")
     snr = ch.snr_db(b, [a_rel * p.i_x_a] * BEHAV_SEEDS, f0, band, cycles=8, seed=1)
     idle_rms = ch.idle_noise_rms(b, band)
     _CACHE[key] = {"snr_max_db": float(10 * np.log10(np.mean(10 ** (snr / 10)))), "snr_spread_db": float(np.std(snr)),

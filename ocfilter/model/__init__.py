@@ -274,7 +274,7 @@ def simulate(block: Block, i_x, dt: float, *, noise: dict | None = None, seed: i
     def rhs(v, ix, n1, n2, n3, dix=0.0, n5=0.0):
         if ch is not None:
             # e3 is a relative error of I_cosh, i.e. of the integrator's gain (i_c ~ 1/I_cosh)
-            g = 1.0 if n3 is zero else (lambda ic: ic / (ic + n3))(_states(block, v, ix)["i_cosh"])
+            g = 1.0 if n3 is zero else (lambda ic: ic / (ic + n3))(sum(block._loop(v)))
             return ch.dv_dt(v + n5, ix + n1, dix, c) * g + n2 / c
         i2, i3 = block._loop(v)
         i_in = ix - (i2 - i3) + n1
@@ -285,18 +285,14 @@ def simulate(block: Block, i_x, dt: float, *, noise: dict | None = None, seed: i
     keep = {k: np.empty((m, n)) for k in ("v", "i_sinh", "i_a", "i_b", "i_cosh")}
     zero = np.zeros(m)
     for k in range(n):
-        i2, i3 = block._loop(v)
-        i_sinh, i_cosh = i2 - i3, i2 + i3
-        i_in = i_x[:, k] - i_sinh
-        root = np.sqrt(i_in * i_in + 4 * i_x_q * i_x_q)
-        i_a, i_b = (root + i_in) / 2, (root - i_in) / 2
+        st = _states(block, v, i_x[:, k])
+        i2, i3, i_cosh, i_a, i_b = st["i2"], st["i3"], st["i_cosh"], st["i_a"], st["i_b"]
+        i_sinh = i2 - i3
         nz = {}
-        st = None
         for src in SOURCES:
             if src in inj and inj[src] is not None:
                 nz[src] = inj[src][:, k]
             elif src in white and ch is not None and src != "e3":
-                st = st or dict(i2=i2, i3=i3, i_cosh=i_cosh, i_a=i_a, i_b=i_b)
                 s = sum(s_q * ratio(st) for ratio, s_q in terms[src]) + zero
                 nz[src] = np.sqrt(s) * sq * rng.standard_normal(m)
             elif src in white:
