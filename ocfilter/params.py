@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import math
 import numbers
+import re
 import tomllib
 from dataclasses import make_dataclass
 from pathlib import Path
@@ -141,20 +142,62 @@ def _validated(flat: dict, where: str) -> Params:
     return p
 
 
+_VALUE_LINE = re.compile(r"^(?P<key>[a-z_0-9]+)(?P<eq>\s*=\s*)(?P<val>[^#\n]*?)(?P<tail>\s*(#.*)?)$")
+
+
+def _toml_value(v) -> str:
+    return str(v) if isinstance(v, int) else repr(float(v))
+
+
+def dumps(p: Params, template: str | Path | None = None) -> str:
+    """The parameter file's text with p's values: every `key = value` line of the template (default: the
+    committed file) gets p's value, so its sections and comments stay. Round-trips through load()."""
+    text = Path(template or PARAMS_FILE).read_text()
+    seen, out = set(), []
+    for ln in text.splitlines():
+        m = _VALUE_LINE.match(ln)
+        if m and m.group("key") in _SCHEMA:
+            key = m.group("key")
+            seen.add(key)
+            ln = f"{key}{m.group('eq')}{_toml_value(getattr(p, key))}{m.group('tail')}"
+        out.append(ln)
+    missing = set(_SCHEMA) - seen
+    if missing:
+        raise ParamError(f"{template or PARAMS_FILE}: no line for {sorted(missing)} to write into")
+    return "\n".join(out) + "\n"
+
+
+def dump(p: Params, path: str | Path, template: str | Path | None = None) -> Path:
+    """Write p as a parameter file (written whole to a temporary name, then renamed: never half-written)."""
+    path = Path(path)
+    text = dumps(p, template)
+    tmp = path.with_name(path.name + ".tmp")
+    tmp.write_text(text)
+    if _validated_text(text, str(path)) != p:
+        tmp.unlink()
+        raise ParamError(f"{path}: the written file does not load back to the same parameters")
+    tmp.replace(path)
+    return path
+
+
+def _validated_text(text: str, where: str) -> Params:
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as exc:
+        raise ParamError(f"{where}: malformed TOML: {exc}") from None
+    flat = {}
+    for section, body in data.items():
+        if not isinstance(body, dict):
+            raise ParamError(f"{where}: top-level key {section!r} is not a [section]")
+        for k, v in body.items():
+            if k in _SCHEMA and _SCHEMA[k][0] != section:
+                raise ParamError(f"{where}: {k} belongs in [{_SCHEMA[k][0]}], found in [{section}]")
+            flat[k] = v
+    return _validated(flat, where)
+
+
 def load(path: str | Path | None = None) -> Params:
     path = Path(path) if path else PARAMS_FILE
     if not path.is_file():
         raise ParamError(f"parameter file not found: {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as exc:
-        raise ParamError(f"{path}: malformed TOML: {exc}") from None
-    flat = {}
-    for section, body in data.items():
-        if not isinstance(body, dict):
-            raise ParamError(f"{path}: top-level key {section!r} is not a [section]")
-        for k, v in body.items():
-            if k in _SCHEMA and _SCHEMA[k][0] != section:
-                raise ParamError(f"{path}: {k} belongs in [{_SCHEMA[k][0]}], found in [{section}]")
-            flat[k] = v
-    return _validated(flat, str(path))
+    return _validated_text(path.read_text(), str(path))

@@ -420,28 +420,42 @@ SNR_FRACS = (0.25, 0.5, 1.0)  # of the THD-limited input: SNR rises with the inp
 # input within the THD limit bounds the max-SNR search, as the spec's definition says)
 
 
-def at_point(pt: h.Point, p: params.Params | None = None, snr_fracs=SNR_FRACS) -> dict:
-    """At one point, the 1 kHz setting of the spec: idle noise (.noise) with its device shares, the
-    THD-limited input, the idle-noise DR, and SNR with the signal present (device-noise transient at
-    snr_fracs of the THD-limited input, plus an idle transient checked against .noise)."""
+def _setting():
+    """The spec's 1 kHz setting, noise band, test tone and THD limit."""
     from ocfilter import spec as _spec
-    p = p or params.load()
     cond, figs = _spec.load()
-    code_f, code_z = cond["fc_setting"]["i_f_code"], cond["fc_setting"]["i_z_code"]
-    band = tuple(float(x) for x in cond["noise_band_hz"])
-    f0 = float(cond["test_tone_hz"])
+    return (cond["fc_setting"]["i_f_code"], cond["fc_setting"]["i_z_code"],
+            tuple(float(x) for x in cond["noise_band_hz"]), float(cond["test_tone_hz"]), figs)
+
+
+def dr_at(pt: h.Point, p: params.Params | None = None, grid=THD_GRID) -> dict:
+    """At one point, the 1 kHz setting: idle noise (.noise) with its device shares, the THD-limited input
+    (searched over grid, x I_X) and the idle-noise DR -- the cheaper half of at_point."""
+    p = p or params.load()
+    code_f, code_z, band, f0, figs = _setting()
     limit = float(figs["thd_pct"].maximum)
     n = idle(pt, code_f, code_z, band, p)
-    a_max, grid = max_input(pt, code_f, code_z, f0, limit, p)
+    a_max, thd_grid = max_input(pt, code_f, code_z, f0, limit, p, grid)
+    return {"idle": n, "a_max": a_max, "grid": thd_grid, "thd_limit": limit, "i_x": p.i_x_a,
+            "dr_db": dr_idle_db(a_max, n.rms_a), "dr_limit": float(figs["dr_idle_db"].minimum)}
+
+
+def at_point(pt: h.Point, p: params.Params | None = None, snr_fracs=SNR_FRACS, grid=THD_GRID) -> dict:
+    """At one point, the 1 kHz setting of the spec: dr_at, then SNR with the signal present (device-noise
+    transient at snr_fracs of the THD-limited input, plus an idle transient checked against .noise)."""
+    p = p or params.load()
+    code_f, code_z, band, f0, figs = _setting()
+    out = dr_at(pt, p, grid)
+    n, a_max = out["idle"], out["a_max"]
     src = noise_sources(pt, code_f, code_z, n, p)
     amps = (0.0,) + tuple(round(fr * a_max / p.i_x_a, 4) for fr in snr_fracs)
     tr = transient(pt, amps, code_f, code_z, f0, src, band, p)
     k = int(np.nanargmax(tr.snr_db))
-    return {"idle": n, "a_max": a_max, "grid": grid, "thd_limit": limit, "i_x": p.i_x_a,
-            "dr_db": dr_idle_db(a_max, n.rms_a), "dr_limit": float(figs["dr_idle_db"].minimum),
-            "covered": src["covered"], "n_streams": len(src["devices"]), "idle_tran_a": float(tr.noise_rms_a[0]),
-            "snr": [(a, float(s), float(nz)) for a, s, nz in zip(amps[1:], tr.snr_db[1:], tr.noise_rms_a[1:])],
-            "snr_max_db": float(tr.snr_db[k]), "snr_at_rel": amps[k], "snr_limit": float(figs["snr_max_db"].minimum)}
+    out.update({"covered": src["covered"], "n_streams": len(src["devices"]), "idle_tran_a": float(tr.noise_rms_a[0]),
+                "snr": [(a, float(s), float(nz)) for a, s, nz in zip(amps[1:], tr.snr_db[1:], tr.noise_rms_a[1:])],
+                "snr_max_db": float(tr.snr_db[k]), "snr_at_rel": amps[k],
+                "snr_limit": float(figs["snr_max_db"].minimum)})
+    return out
 
 
 def summary(r: dict) -> dict:

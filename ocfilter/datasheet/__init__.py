@@ -9,11 +9,13 @@ from pathlib import Path
 import numpy as np
 
 from ocfilter import hand, params, parallel, spec
+from ocfilter.opt.area import block_area_mm2
 from ocfilter.benches.iz_sweep import AMP_REL as IZ_AMP, POWER_REL as IZ_POWER_REL
 from ocfilter.model import Block, characterise as ch, multisine_freqs
 
 REPO = Path(__file__).resolve().parents[2]
 OUT = REPO / "datasheet"
+OPT_SUMMARY = REPO / "reports" / "opt.json"  # written by make opt (ocfilter.opt.report)
 
 AMPS_THD = (0.3, 1.0, 3.0, 10.0, 30.0, 100.0, 300.0)  # x I_X; 1x, 10x, 100x are the spec/seed points
 AMPS_SNR = tuple(np.round(np.geomspace(0.1, 300, 16), 4))  # x I_X
@@ -49,7 +51,7 @@ def hand_column(p: params.Params, n_unit: float) -> dict:
         "dac_dnl_lsb": dnl, "dac_inl_lsb": inl,
         "i_supply_a": hand.supply_current_a(i_f=p.i_f(code_f), i_x=p.i_x_a, i_z=p.i_z(code_z),
                                             i_unit=p.i_unit_a),
-        "area_mm2": netlist_area_mm2(p),
+        "area_mm2": block_area_mm2(p),
         "_idle_noise_a": idle,
     }
 
@@ -57,25 +59,6 @@ def hand_column(p: params.Params, n_unit: float) -> dict:
 WI_EDGE_IC = 0.1
 # Pelgrom coefficient of sky130_fd_pr__nfet_01v8 (sw_mm_vth0 in libs.tech/combined models_global.spice)
 AVT_NFET_MV_UM = 3.356
-def netlist_area_mm2(p: params.Params) -> float:
-    """Area estimate of the drawn circuit: every transistor (W, L, m) and MIM of the rendered netlist
-    through ocfilter.hand's halo/routing model, until Release 3 measures the layout."""
-    import re
-    from ocfilter import spice
-
-    devs, c_mim = [], 0.0
-    for ln in spice.render("ocfilter.spice.j2", p=p).splitlines():
-        m = re.match(r"^X\S+\s.*sky130_fd_pr__(\S+)\s+W=(\S+)\s+L=(\S+)(.*)$", ln)
-        if not m:
-            continue
-        w, l = float(m.group(2)), float(m.group(3))
-        mm = re.search(r"\bm=(\d+)", m.group(4))
-        mult = int(mm.group(1)) if mm else 1
-        if m.group(1).startswith("cap_mim"):
-            c_mim += params.MIM_F_PER_UM2 * (w + 0.15) * (l + 0.15) * mult
-        else:
-            devs.append((w, l, mult))
-    return hand.area_estimate_mm2(c=c_mim, devices=devs)
 
 
 # ----------------------------------------------------------------------------- behavioural column
@@ -560,6 +543,34 @@ def _rel_margin(fig, v):
     return m / ref
 
 
+def opt_lines(summary: Path, out: Path) -> list[str]:
+    """The last area study's outcome (reports/opt.json, written by make opt), if one was run."""
+    if not summary.is_file():
+        return ["", "## Area optimisation", "", "No `make opt` study has been reported yet (`reports/opt.json`).", ""]
+    import json
+    s = json.loads(summary.read_text())
+    start = s["start"]
+    lines = ["", "## Area optimisation (last `make opt`: `reports/opt.md`)", "",
+             f"{s['n_trials']} trials of the optuna study `{s['study']}` (area = the hand estimate, minimised against "
+             "every spec line on the transistor benches; stages nominal → extremes → noise → mc → corners)."]
+    best = s["best_feasible"]
+    if best:
+        lines.append(f"Best feasible design: trial {best['trial']}, {best['area_mm2']:.5f} mm² "
+                     f"({100 * (1 - best['area_mm2'] / start['area_mm2']):+.1f} % against the hand-sized start).")
+    else:
+        lines.append("**No feasible design was found**: the parameter file keeps the hand-sized design. Smallest "
+                     "design that passed each stage:")
+    lines += ["", "| passed up to | trial | area (mm²) | vs start | stopped at |", "|---|---|---|---|---|"]
+    for stage, r in s["best_by_stage"].items():
+        if r:
+            lines.append(f"| {stage} | {r['trial']} | {r['area_mm2']:.5f} | "
+                         f"{100 * (r['area_mm2'] / start['area_mm2'] - 1):+.1f} % | "
+                         f"{(r['stopped'] or '—') + (': ' + r['reason'] if r['stopped'] else '')} |")
+    if (out / "opt_tradeoff.png").is_file():
+        lines += ["", "![opt_tradeoff](opt_tradeoff.png)"]
+    return lines + [""]
+
+
 def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit: float,
           tr_col: dict, tr_res: dict, wc_col: dict, wc_at: dict, n_corners: int, mc_col: dict, mc_at: dict,
           n_mc: int):
@@ -637,7 +648,8 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         "Transistor view, tt / 1.2 V / 27 °C: " + ", ".join(f"{a} × I_X: {t:.3g} %" for a, t in tr_res["thd_pct"].items())
         + ".",
         "",
-    ] + agreement_lines(tr_res) + noise_lines(tr_res, beh_col, figs, curves, p.i_x_a) + [
+    ] + agreement_lines(tr_res) + noise_lines(tr_res, beh_col, figs, curves, p.i_x_a) + opt_lines(
+        OPT_SUMMARY, OUT) + [
         "",
         "## Plots",
         "",

@@ -1,0 +1,138 @@
+"""The area optimiser (ocfilter.opt): search space, area, staged evaluation, constraints, study and report."""
+import math
+import time
+
+import pytest
+
+from ocfilter import params, spec, spice
+from ocfilter.opt import area, evaluate, report, space, study
+
+P = params.load()
+FIGS = spec.load()[1]
+
+
+def test_the_committed_design_is_a_point_of_the_search_space():
+    v = space.values_of(P)
+    assert set(v) == set(space.NAMES)
+    assert space.design(v, P) == P  # trial 0 of every study is exactly the hand-sized design
+
+
+def test_a_design_point_keeps_fc_with_c_and_snaps_sizes_to_the_grid():
+    v = space.values_of(P) | {"mim_m": 16, "nfet_w_um": 7.123456}
+    p = space.design(v, P)
+    assert p.i_unit_a / p.c_int_f == pytest.approx(P.i_unit_a / P.c_int_f, rel=1e-3)  # I_unit follows C
+    assert p.i_unit_a == pytest.approx(1.6 * P.i_unit_a, rel=1e-3)
+    assert p.nfet_w_um == 7.12
+    assert p.unit_w_um == P.unit_w_um  # untouched variables keep the file's values
+
+
+def test_bad_design_points_are_refused_by_name():
+    v = space.values_of(P)
+    with pytest.raises(space.SpaceError, match="nfet_l_um = 9.0 is outside"):
+        space.design(v | {"nfet_l_um": 9.0}, P)
+    with pytest.raises(space.SpaceError, match="missing.*ik_ratio"):
+        space.design({k: x for k, x in v.items() if k != "ik_ratio"}, P)
+    with pytest.raises(space.SpaceError, match="unknown.*c_pf"):
+        space.design(v | {"c_pf": 3.0}, P)
+
+
+def test_parameter_file_written_by_the_optimiser_loads_back_with_its_comments(tmp_path):
+    q = space.design(space.values_of(P) | {"mim_m": 7, "nfet_w_um": 8.0, "i_x_units": 17}, P)
+    f = params.dump(q, tmp_path / "p.toml")
+    assert params.load(f) == q
+    text = f.read_text()
+    assert "the ONE place that holds sizes" in text and "nfet_w_um = 8.0" in text and "i_x_units = 17" in text
+
+
+def test_area_counts_every_device_and_capacitor_of_the_netlist():
+    devs, c = area.netlist_devices(P)
+    assert c == pytest.approx(P.c_int_f, rel=0.05)  # the integrating C dominates; compensation caps add the rest
+    assert c > P.c_int_f
+    a = area.block_area_mm2(P)
+    assert 0.015 < a < 0.03  # the datasheet's estimate of the hand-sized design (0.0221 mm^2)
+    # monotonic in what the optimiser moves
+    assert area.block_area_mm2(P.replace(mim_m=P.mim_m + 1)) > a
+    assert area.block_area_mm2(P.replace(unit_l_um=P.unit_l_um / 2)) < a
+    assert area.block_area_mm2(P.replace(mirror_l_um=10.0)) < a
+
+
+def _result(passed, figures, stopped=None, reason="", error=None):
+    return {"area_mm2": figures["area_mm2"]["value"], "passed": list(passed), "stopped": stopped, "reason": reason,
+            "error": error, "figures": figures, "feasible": list(passed) == list(evaluate.STAGES) and
+            all(FIGS[k].passes(v["value"]) for k, v in figures.items())}
+
+
+def test_constraints_are_feasible_only_when_every_stage_passed_and_every_figure_is_in():
+    names = study.constraint_names(FIGS)
+    good = {"area_mm2": {"value": 0.015, "where": "estimate"}, "thd_pct": {"value": 0.5, "where": "tt"},
+            "fc_code0_hz": {"value": 167.0, "where": "tt"}}
+    c = dict(zip(names, study.constraints_of(_result(evaluate.STAGES, good), FIGS)))
+    assert all(v <= 0 for v in c.values())
+    assert c["thd_pct"] == pytest.approx(-0.5)  # -margin/|limit|: 0.5 % under 1 %
+    assert c["fc_code0_hz"] == pytest.approx(-25 / 192)
+    assert c["snr_max_db"] == 0.0  # not measured: neutral, the stage count carries it
+    early = dict(zip(names, study.constraints_of(_result(["nominal"], good, "extremes", "missed: x"), FIGS)))
+    assert early["stages_not_passed"] == len(evaluate.STAGES) - 1
+    bad = dict(good, thd_pct={"value": 1.5, "where": "ss"})
+    assert dict(zip(names, study.constraints_of(_result(evaluate.STAGES, bad), FIGS)))["thd_pct"] == pytest.approx(0.5)
+
+
+def test_figures_keep_the_worst_case_and_refuse_a_missing_number():
+    f = evaluate.Figures(FIGS)
+    f.add("fc_code0_hz", 170.0, "tt")
+    f.add("fc_code0_hz", 150.0, "ss")  # 8 Hz from the minimum: worse than 22 (and 12) Hz from the maximum
+    f.add("fc_code0_hz", 180.0, "ff")
+    assert f.worst["fc_code0_hz"] == (150.0, "ss")
+    f.add("area_mm2", 0.03, "estimate")
+    assert f.failing() == []  # area gates only the expensive stages
+    assert f.failing(but=()) == ["area_mm2"]
+    with pytest.raises(spice.SimulationError, match="thd_pct at ss.*not a measured number"):
+        f.add("thd_pct", math.nan, "ss")
+
+
+def test_no_stage_starts_past_the_budget_and_no_expensive_stage_over_the_area_limit():
+    r = evaluate.evaluate(P, deadline=time.time())  # no simulation runs
+    assert r["stopped"] == "nominal" and r["reason"].startswith("budget") and not r["feasible"]
+    big = P.replace(mim_m=40, i_unit_a=4 * P.i_unit_a)
+    r = evaluate.evaluate(big, stages=("mc", "corners"))
+    assert r["stopped"] == "mc" and "over its limit" in r["reason"] and r["passed"] == []
+    with pytest.raises(ValueError, match="unknown stage 'dc'"):
+        evaluate.evaluate(P, stages=("dc",))
+
+
+def test_study_needs_a_budget():
+    with pytest.raises(ValueError, match="budget"):
+        study.run()
+    with pytest.raises(ValueError, match="trials must be >= 1"):
+        study.run(trials=0)
+
+
+@pytest.mark.spice
+def test_study_runs_the_hand_design_first_persists_and_resumes(tmp_path, monkeypatch):
+    """A two-trial study of the nominal stage in its own storage: trial 0 is the committed design and measures
+    what the transistor benches measure; a second run continues the same study; the report is written."""
+    monkeypatch.setenv("OCFILTER_JOBS", "2")
+    db = tmp_path / "study.db"
+    st = study.run(trials=2, jobs_per_trial=1, path=db, stages=("nominal",))
+    trials = study.evaluated(st)
+    assert db.is_file() and len(trials) == 2
+    t0 = next(t for t in trials if t.number == 0)
+    assert space.design(dict(t0.params), P) == P
+    res = t0.user_attrs["result"]
+    assert res["area_mm2"] == pytest.approx(area.block_area_mm2(P))
+    # the benches' figures of the committed design at tt (tests/test_transistor.py holds them to the spec)
+    assert 142 < res["figures"]["fc_code0_hz"]["value"] < 192
+    assert res["figures"]["thd_pct"]["value"] < 1.0
+    assert abs(res["figures"]["dac_dnl_lsb"]["value"]) < 0.5
+    assert "30 MC seeds" in res["figures"]["dac_dnl_lsb"]["where"] or "tt" in res["figures"]["dac_dnl_lsb"]["where"]
+    assert res["passed"] == ["nominal"] and not res["feasible"]  # over the area limit, later stages not run
+    assert t0.constraints["stages_not_passed"] > 0 and t0.constraints["area_mm2"] > 0
+    # resume: the same study grows
+    st2 = study.run(trials=1, jobs_per_trial=1, path=db, stages=("nominal",))
+    assert len(study.evaluated(st2)) == 3
+    assert study.best_feasible(st2) is None
+    s = report.write(st2, tmp_path / "opt.md", tmp_path / "opt.json", tmp_path / "opt.png", storage=db)
+    text = (tmp_path / "opt.md").read_text()
+    assert "No feasible design" in text and s["n_trials"] == 3 and (tmp_path / "opt.png").stat().st_size > 1000
+    assert report.adopt(st2) is None  # nothing feasible: the parameter file is not touched
+    assert params.load() == P
