@@ -136,3 +136,15 @@ def test_study_runs_the_hand_design_first_persists_and_resumes(tmp_path, monkeyp
     assert "No feasible design" in text and s["n_trials"] == 3 and (tmp_path / "opt.png").stat().st_size > 1000
     assert report.adopt(st2) is None  # nothing feasible: the parameter file is not touched
     assert params.load() == P
+
+
+@pytest.mark.spice
+def test_adopting_a_design_refits_the_loop_device_constants_the_file_holds():
+    """adopt() writes n_wi, I_spec and noise_excess refitted for the design's loop geometry: for the committed
+    geometry the refit gives back the committed constants (the tolerances of tests/test_benches.py)."""
+    q = report.refit_constants(P.replace(n_wi=1.5, i_spec_a=1e-6, noise_excess=3.0))
+    assert q.n_wi == pytest.approx(P.n_wi, rel=0.01)
+    assert q.i_spec_a == pytest.approx(P.i_spec_a, rel=0.05)
+    assert q.noise_excess == pytest.approx(P.noise_excess, rel=0.05)
+    wide = report.refit_constants(P.replace(nfet_w_um=8.0, nfet_l_um=1.0))
+    assert wide.i_spec_a > 8 * P.i_spec_a  # I_spec ~ W/L: x16 by the square law, less by short-channel effects

@@ -25,8 +25,26 @@ view at tt / 1.2 V / 27 °C with the op report of every device), `make corners` 
 `reports/corners.md`), `make mc` (Monte Carlo → `reports/mc.md`, `reports/mc_block.md`), `make noise` (transistor noise at
 tt and the two extreme corners: `.noise` with every device's share, THD-limited input, idle-noise DR, SNR
 with the signal present from a device-noise transient, the behavioural view's max SNR at each point, and
-the seed's I_Z experiment on the transistor view at tt → `reports/noise.md`), `make bench`
-(device benches), `make help`.
+the seed's I_Z experiment on the transistor view at tt → `reports/noise.md`), `make opt` (the optuna area
+study, below), `make bench` (device benches), `make help`.
+
+### Area optimisation (`make opt`)
+
+An optuna study minimises the block's area (`ocfilter/opt/area.py`: the hand estimate of the rendered
+netlist until the layout exists — the one function to change then) subject to every line of the spec,
+measured on the transistor benches in stages, cheap first (`ocfilter/opt/evaluate.py`): nominal (tt: fc at
+codes 0/5/31, DC gain, THD, supply, both DACs at tt and over the 30 MC seeds) → extremes (ss −40 °C 1.1 V,
+ff 85 °C 1.3 V) → noise (idle DR at tt, ss −40 °C 1.3 V, tt −40 °C 1.1 V; max SNR only if every DR passes) →
+mc (30 dies) → corners (19 points, all codes). A trial stops at its first failing stage and is kept as
+infeasible with the figures it missed; mc and corners run only within the area limit. Variables and
+ranges: `ocfilter/opt/space.py`. The study lives in `build/opt/study.db` (optuna's SQLite storage: `make
+opt` again continues it; `optuna trials --study-name ocfilter-area --storage sqlite:///build/opt/study.db`
+inspects it), seeded TPE with constraints, `nproc / OPT_JOBS_PER_TRIAL` trials at once, one subprocess
+and build folder per trial, progress one line per trial. Budget: `make opt OPT_TRIALS=200 OPT_MINUTES=60`
+(defaults; no stage starts that would end after the minutes). At the end it writes `reports/opt.md`,
+`reports/opt.json` and `datasheet/opt_tradeoff.png`, and, if a design passed every stage and is smaller
+than the file's, writes it to `ocfilter/params.toml` (loop device constants refitted); `make corners mc
+datasheet` then regenerates the full reports. `make opt-report` rewrites the report from the stored study.
 
 ### Transistor-view run times
 
@@ -73,6 +91,7 @@ The current figures of each view are in [`datasheet/ocfilter.md`](datasheet/ocfi
 | `ocfilter/model/` | behavioural time-domain model and its measurements |
 | `ocfilter/benches/` | ngspice benches (jinja2 decks) and their Python: block (fc, DC gain, THD, op, extracted characteristic), noise, DAC, devices |
 | `ocfilter/corners/`, `ocfilter/mc/` | corner run and Monte Carlo (reports in `reports/`) |
+| `ocfilter/opt/` | the optimiser: search space, area model, staged spec evaluation, optuna study, report |
 | `ocfilter/spice/` | rendering decks and running ngspice through spicelib, in parallel, with failure detection |
 | `ocfilter/datasheet/` | the main job |
 | `spec/` | the specification and its rationale |
