@@ -148,3 +148,15 @@ def test_adopting_a_design_refits_the_loop_device_constants_the_file_holds():
     assert q.noise_excess == pytest.approx(P.noise_excess, rel=0.05)
     wide = report.refit_constants(P.replace(nfet_w_um=8.0, nfet_l_um=1.0))
     assert wide.i_spec_a > 8 * P.i_spec_a  # I_spec ~ W/L: x16 by the square law, less by short-channel effects
+
+
+def test_datasheet_reports_the_last_study_or_that_there_was_none(tmp_path):
+    from ocfilter import datasheet
+    assert "No `make opt` study" in "\n".join(datasheet.opt_lines(tmp_path / "none.json", tmp_path))
+    row = {"trial": 7, "area_mm2": 0.018, "stopped": "noise", "reason": "missed: dr_idle_db"}
+    s = {"n_trials": 9, "study": "ocfilter-area", "start": {"area_mm2": 0.0221}, "best_feasible": None,
+         "best_by_stage": {"nominal": row, "extremes": row, "noise": None, "mc": None, "corners": None}}
+    (tmp_path / "opt.json").write_text(__import__("json").dumps(s))
+    text = "\n".join(datasheet.opt_lines(tmp_path / "opt.json", tmp_path))
+    assert "No feasible design was found" in text
+    assert "| extremes | 7 | 0.01800 | -18.6 % | noise: missed: dr_idle_db |" in text
