@@ -66,6 +66,10 @@ def summarise(st, storage: Path = _study.STORAGE_FILE) -> dict:
             "rows": rows}
 
 
+def _clip(pct: float) -> float:
+    return max(-100.0, min(100.0, pct))
+
+
 def plot(s: dict, path: Path = PLOT) -> Path:
     import matplotlib
     matplotlib.use("Agg")
@@ -77,18 +81,22 @@ def plot(s: dict, path: Path = PLOT) -> Path:
     colours = {"nominal": "#bbbbbb", "extremes": "#e6a23c", "noise": "#409eff", "mc": "#9b59b6",
                "corners": "#2ecc71", "feasible": "#000000"}
     for stage, c in colours.items():
-        rs = [r for r in s["rows"] if (_stage_reached(r) if not r["feasible"] else "feasible") == stage]
+        rs = [r for r in s["rows"] if not r["error"] and _stage_reached(r) == stage]
         if rs:
-            a1.scatter([r["area_mm2"] for r in rs], [100 * r["worst_rel_margin"] for r in rs], s=14, c=c,
+            a1.scatter([r["area_mm2"] for r in rs], [_clip(100 * r["worst_rel_margin"]) for r in rs], s=14, c=c,
                        label=f"stopped at {stage}" if stage != "feasible" else "feasible")
+    errs = [r for r in s["rows"] if r["error"]]
+    if errs:
+        a1.scatter([r["area_mm2"] for r in errs], [_clip(100 * r["worst_rel_margin"]) for r in errs], marker="x",
+                   s=30, c="#c0392b", label="simulation error (infeasible)")
     if s["start"]:
-        a1.scatter([s["start"]["area_mm2"]], [100 * s["start"]["worst_rel_margin"]], marker="*", s=160,
+        a1.scatter([s["start"]["area_mm2"]], [_clip(100 * s["start"]["worst_rel_margin"])], marker="*", s=160,
                    c="red", label="hand-sized start (trial 0)")
     a1.axhline(0, color="k", lw=0.8)
     a1.axvline(area_max, color="r", ls="--", lw=0.8, label="area limit")
     a1.set_xlabel("block area (mm², hand estimate)")
-    a1.set_ylabel("worst margin of the measured figures (% of limit)")
-    a1.set_ylim(-100, 100)
+    a1.set_ylabel("worst margin of the measured figures (% of limit;\nbelow -100 % drawn at -100 %)")
+    a1.set_ylim(-105, 100)
     a1.legend(fontsize=7)
     a1.set_title("every trial: area against its worst margin")
     noisy = [r for r in s["rows"] if "dr_idle_db" in r["figures"]]
