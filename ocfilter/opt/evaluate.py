@@ -36,11 +36,13 @@ STAGES = ("nominal", "extremes", "noise", "mc", "corners")
 EXPENSIVE = ("mc", "corners")
 # Wall minutes a stage may take with 2 ngspice jobs (measured on the committed design, rounded up): a stage
 # starts only if this much of the budget is left, so a study ends within its budget
-STAGE_MINUTES = {"nominal": 2.0, "extremes": 3.0, "noise": 10.0, "mc": 25.0, "corners": 25.0}
+# (corners: 48 min for one design on 2 jobs of a loaded 8-core machine, this session's one full run)
+STAGE_MINUTES = {"nominal": 2.0, "extremes": 3.0, "noise": 10.0, "mc": 25.0, "corners": 50.0}
 # THD search for the DR: the optimiser's designs reach 1 % THD anywhere from ~3 to ~40 x I_X, wider than
 # the 1..16 grid of benches.noise for the committed design; 10 geometric points (ratio 1.6)
 THD_GRID = tuple(float(x) for x in np.round(np.geomspace(1.0, 64.0, 10), 3))
 FC_LSB_HZ = 1000.0 / 6
+BUDGET_REASON = "budget: the study's time ran out before this stage"
 
 
 def _nominal(cond) -> Point:
@@ -192,7 +194,7 @@ def evaluate(p: params.Params, stages=STAGES, deadline: float | None = None) -> 
     out = {"area_mm2": area, "passed": [], "stopped": None, "reason": "", "error": None, "wall_s": {}}
     for s in stages:
         if deadline is not None and time.time() + 60 * STAGE_MINUTES[s] > deadline:
-            out.update(stopped=s, reason="budget: the study's time ran out before this stage")
+            out.update(stopped=s, reason=BUDGET_REASON)
             break
         if s in EXPENSIVE and not spec_figs["area_mm2"].passes(area):
             out.update(stopped=s, reason=f"area {area:.4g} mm^2 is over its limit: no expensive stage")

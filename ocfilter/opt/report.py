@@ -10,7 +10,7 @@ from pathlib import Path
 from ocfilter import params, spec
 from ocfilter.opt import space, study as _study
 from ocfilter.opt.area import SOURCE as AREA_SOURCE
-from ocfilter.opt.evaluate import STAGES
+from ocfilter.opt.evaluate import BUDGET_REASON, STAGES
 
 REPO = Path(__file__).resolve().parents[2]
 REPORT = REPO / "reports" / "opt.md"
@@ -29,6 +29,8 @@ def worst_margin(res: dict, figs: dict, but=("area_mm2",)) -> tuple[float, str]:
 
 
 def _stage_reached(res: dict) -> str:
+    if res["reason"] == BUDGET_REASON:
+        return "budget"
     return "feasible" if res["feasible"] else (res["stopped"] or "all stages run")
 
 
@@ -79,12 +81,13 @@ def plot(s: dict, path: Path = PLOT) -> Path:
     area_max = figs["area_mm2"].maximum
     fig, (a1, a2) = plt.subplots(1, 2, figsize=(11, 4.2))
     colours = {"nominal": "#bbbbbb", "extremes": "#e6a23c", "noise": "#409eff", "mc": "#9b59b6",
-               "corners": "#2ecc71", "feasible": "#000000"}
+               "corners": "#2ecc71", "feasible": "#000000", "budget": "#dddddd"}
+    names = {"feasible": "feasible", "budget": "cut short by the budget"}
     for stage, c in colours.items():
         rs = [r for r in s["rows"] if not r["error"] and _stage_reached(r) == stage]
         if rs:
             a1.scatter([r["area_mm2"] for r in rs], [_clip(100 * r["worst_rel_margin"]) for r in rs], s=14, c=c,
-                       label=f"stopped at {stage}" if stage != "feasible" else "feasible")
+                       label=names.get(stage, f"stopped at {stage}"))
     errs = [r for r in s["rows"] if r["error"]]
     if errs:
         a1.scatter([r["area_mm2"] for r in errs], [_clip(100 * r["worst_rel_margin"]) for r in errs], marker="x",
@@ -154,9 +157,10 @@ def write(st, report: Path = REPORT, summary: Path = SUMMARY, png: Path = PLOT,
         L += ["**No feasible design**: no trial passed every stage of the specification. The parameter file is "
               "left as it was (the hand-sized design, itself not feasible: see the datasheet)."]
     L += ["", "| stage reached | trials |", "|---|---|"]
-    for k in list(STAGES) + ["all stages run", "feasible"]:
+    label = {"budget": "cut short by the budget (not taught to the sampler)"}
+    for k in list(STAGES) + ["all stages run", "budget", "feasible"]:
         if k in s["reached"]:
-            L.append(f"| {'stopped at ' + k if k in STAGES else k} | {s['reached'][k]} |")
+            L.append(f"| {'stopped at ' + k if k in STAGES else label.get(k, k)} | {s['reached'][k]} |")
     L += ["", "Figures that stopped a trial (first failing stage; a trial can miss several):", "",
           "| figure | trials |", "|---|---|"]
     L += [f"| `{k}` | {n} |" for k, n in s["first_missed"].items()]

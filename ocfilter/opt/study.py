@@ -30,7 +30,7 @@ from pathlib import Path
 
 from ocfilter import parallel, params, spec, spice
 from ocfilter.opt import space
-from ocfilter.opt.evaluate import STAGE_MINUTES, STAGES
+from ocfilter.opt.evaluate import BUDGET_REASON, STAGE_MINUTES, STAGES
 
 OUT = spice.BUILD / "opt"
 STORAGE_FILE = OUT / "study.db"
@@ -175,8 +175,9 @@ def run(trials: int | None = None, minutes: float | None = None, jobs_per_trial:
 
     def next_trial():
         with lock:
+            # a new trial starts only if its cheap stages fit in what is left of the budget
             if (trials is not None and asked[0] >= trials) or (
-                    deadline is not None and time.time() + 60 * STAGE_MINUTES[stages[0]] > deadline):
+                    deadline is not None and time.time() + 60 * sum(STAGE_MINUTES[s] for s in stages[:2]) > deadline):
                 return None
             asked[0] += 1
             trial = study.ask()
@@ -195,9 +196,12 @@ def run(trials: int | None = None, minutes: float | None = None, jobs_per_trial:
             with lock:
                 trial.set_user_attr("result", res)
                 trial.set_user_attr("folder", str(folder))
-                for n, c in zip(names, constraints_of(res, figs)):
-                    trial.set_constraint(n, c)
-                study.tell(trial, res["area_mm2"])
+                if res["reason"] == BUDGET_REASON:  # cut short, not infeasible: kept, but not taught to TPE
+                    study.tell(trial, state=optuna.trial.TrialState.FAIL)
+                else:
+                    for n, c in zip(names, constraints_of(res, figs)):
+                        trial.set_constraint(n, c)
+                    study.tell(trial, res["area_mm2"])
             prog.line(f"trial {trial.number}: " + describe(res, figs))
 
     print(f"[opt] study {STUDY_NAME} in {path} ({len(study.trials)} trials so far); {n_parallel} trials at once, "
@@ -210,18 +214,22 @@ def run(trials: int | None = None, minutes: float | None = None, jobs_per_trial:
 
 
 def evaluated(study) -> list:
-    """The completed trials that carry an evaluation (oldest first)."""
-    import optuna
-    return [t for t in study.trials if t.state == optuna.trial.TrialState.COMPLETE and "result" in t.user_attrs]
+    """The trials that carry an evaluation (oldest first), those the budget cut short included (their
+    result says so)."""
+    return [t for t in study.trials if "result" in t.user_attrs]
 
 
 def best_feasible(study):
     feas = [t for t in evaluated(study) if t.user_attrs["result"]["feasible"]]
-    return min(feas, key=lambda t: t.value) if feas else None
+    return min(feas, key=_area) if feas else None
+
+
+def _area(t) -> float:
+    return t.user_attrs["result"]["area_mm2"]
 
 
 def best_by_stage(study, stage: str):
     """The smallest design that passed every stage up to `stage` (inclusive)."""
     k = STAGES.index(stage)
     ok = [t for t in evaluated(study) if t.user_attrs["result"]["passed"][:k + 1] == list(STAGES[:k + 1])]
-    return min(ok, key=lambda t: t.value) if ok else None
+    return min(ok, key=_area) if ok else None
