@@ -160,3 +160,13 @@ def test_datasheet_reports_the_last_study_or_that_there_was_none(tmp_path):
     text = "\n".join(datasheet.opt_lines(tmp_path / "opt.json", tmp_path))
     assert "No feasible design was found" in text
     assert "| extremes | 7 | 0.01800 | -18.6 % | noise: missed: dr_idle_db |" in text
+
+
+def test_a_budget_too_short_for_the_cheap_stages_starts_no_trial(tmp_path):
+    t0 = time.time()
+    st = study.run(minutes=0.5, path=tmp_path / "study.db")  # nominal + extremes need 5 min
+    assert study.evaluated(st) == [] and time.time() - t0 < 30
+    # the committed design and the hand seeds wait in the storage for the next run
+    waiting = [t for t in st.trials if t.state.name == "WAITING"]
+    assert len(waiting) == 1 + len(study.HAND_SEEDS)
+    assert space.design(dict(waiting[0].system_attrs["fixed_params"]), P) == P
