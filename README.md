@@ -45,6 +45,9 @@ and build folder per trial, progress one line per trial. Budget: `make opt OPT_T
 `reports/opt.json` and `datasheet/opt_tradeoff.png`, and, if a design passed every stage and is smaller
 than the file's, writes it to `ocfilter/params.toml` (loop device constants refitted); `make corners mc
 datasheet` then regenerates the full reports. `make opt-report` rewrites the report from the stored study.
+Measured: 92 trials in 89 min on 8 cores (3 trials at once, 2 jobs each); per stage ~1 min (nominal),
+~1 min (extremes), 4–9 min (noise), 2 min (mc, stopped at its first failing batch) and 48 min (corners, one
+full run on 2 jobs). The last study's outcome: `reports/opt.md`.
 
 ### Transistor-view run times
 
