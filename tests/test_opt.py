@@ -170,3 +170,15 @@ def test_a_budget_too_short_for_the_cheap_stages_starts_no_trial(tmp_path):
     waiting = [t for t in st.trials if t.state.name == "WAITING"]
     assert len(waiting) == 1 + len(study.HAND_SEEDS)
     assert space.design(dict(waiting[0].system_attrs["fixed_params"]), P) == P
+
+
+def test_a_crashed_evaluation_stops_the_study_and_is_marked_failed(tmp_path, monkeypatch):
+    def crash(number, *a, **k):
+        raise RuntimeError(f"trial {number}: the evaluation crashed")
+    monkeypatch.setattr(study, "_evaluate_in_subprocess", crash)
+    monkeypatch.setenv("OCFILTER_JOBS", "1")
+    with pytest.raises(RuntimeError, match="trial 0: the evaluation crashed"):
+        study.run(trials=5, path=tmp_path / "study.db")
+    st = study.open_study(path=tmp_path / "study.db", create=False)
+    asked = [t for t in st.trials if t.state.name != "WAITING"]
+    assert [t.state.name for t in asked] == ["FAIL"]  # no further trial was started

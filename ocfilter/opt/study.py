@@ -172,9 +172,12 @@ def run(trials: int | None = None, minutes: float | None = None, jobs_per_trial:
     lock = threading.Lock()
     asked = [0]
     names = constraint_names(figs)
+    crashed = threading.Event()  # an evaluation crashed (a bug, not a simulation error): no new trials
 
     def next_trial():
         with lock:
+            if crashed.is_set():
+                return None
             # a new trial starts only if its cheap stages fit in what is left of the budget
             if (trials is not None and asked[0] >= trials) or (
                     deadline is not None and time.time() + 60 * sum(STAGE_MINUTES[s] for s in stages[:2]) > deadline):
@@ -190,6 +193,7 @@ def run(trials: int | None = None, minutes: float | None = None, jobs_per_trial:
                 res, folder = _evaluate_in_subprocess(trial.number, space.design(values, base), jobs_per_trial,
                                                       deadline, stages, path.parent)
             except BaseException:
+                crashed.set()
                 with lock:
                     study.tell(trial, state=optuna.trial.TrialState.FAIL)
                 raise
