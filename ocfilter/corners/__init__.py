@@ -29,17 +29,24 @@ def points(cond: dict) -> list[Point]:
     return pts
 
 
+def block_point(point: Point, codes, p: params.Params, cond: dict, thd_amps=THD_AMPS) -> dict:
+    """fc and DC gain at the codes, THD at thd_amps x I_X and supply current at one point: the input of
+    figures() (the corner run and the optimiser's stages share it)."""
+    code_f, code_z = cond["fc_setting"]["i_f_code"], cond["fc_setting"]["i_z_code"]
+    fc = block.fc_dc(point, codes, code_z, p)
+    thd = block.thd(point, thd_amps, float(cond["test_tone_hz"]), code_f, code_z, p)
+    i_sup, _table = block.op_report(point, code_f, code_z, p)
+    return {"point": asdict(point), "fc": [asdict(r) for r in fc], "thd_pct": dict(zip(map(str, thd_amps), thd)),
+            "i_supply_a": i_sup}
+
+
 def run_point(args):
     """All benches at one point; returns a plain dict (picklable, JSON-able)."""
     point, codes, p, cond = args
-    code_f, code_z = cond["fc_setting"]["i_f_code"], cond["fc_setting"]["i_z_code"]
-    fc = block.fc_dc(point, codes, code_z, p)
-    thd = block.thd(point, THD_AMPS, float(cond["test_tone_hz"]), code_f, code_z, p)
-    i_sup, _table = block.op_report(point, code_f, code_z, p)
     from ocfilter.benches import noise
-    nz = noise.summary(noise.at_point(point, p, snr_fracs=(1.0,)))  # max SNR is at the THD-limited input
-    return {"point": asdict(point), "fc": [asdict(r) for r in fc], "thd_pct": dict(zip(map(str, THD_AMPS), thd)),
-            "i_supply_a": i_sup, "noise": nz}
+    out = block_point(point, codes, p, cond)
+    out["noise"] = noise.summary(noise.at_point(point, p, snr_fracs=(1.0,)))  # max SNR at the THD-limited input
+    return out
 
 
 FC_LSB_HZ = 1000.0 / 6

@@ -90,14 +90,10 @@ class Figures:
 
 
 def _block_point(args) -> dict:
-    """fc/DC gain at the codes, THD at 1 x I_X and supply current at one point (corners.figures' input)."""
+    """corners.block_point at THD 1 x I_X only (the spec's point), for a process pool."""
     pt, codes, p, cond = args
-    code_f, code_z = cond["fc_setting"]["i_f_code"], cond["fc_setting"]["i_z_code"]
-    fc = block.fc_dc(pt, codes, code_z, p)
-    thd = block.thd(pt, (1.0,), float(cond["test_tone_hz"]), code_f, code_z, p)[0]
-    i_sup, _ = block.op_report(pt, code_f, code_z, p)
-    return {"fc": [{"code_f": r.code_f, "fc_hz": r.fc_hz, "dc_gain_db": r.dc_gain_db} for r in fc],
-            "thd_pct": {"1.0": thd}, "i_supply_a": i_sup}
+    from ocfilter.corners import block_point
+    return block_point(pt, codes, p, cond, thd_amps=(1.0,))
 
 
 def _dac(figs: Figures, pt_args: list[tuple], p: params.Params) -> None:

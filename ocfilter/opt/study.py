@@ -35,7 +35,6 @@ from ocfilter.opt.evaluate import BUDGET_REASON, STAGE_MINUTES, STAGES
 OUT = spice.BUILD / "opt"
 STORAGE_FILE = OUT / "study.db"
 STUDY_NAME = "ocfilter-area"
-CONSTRAINT_KEYS_ATTR = "constraint_names"
 
 
 # Hand-sized seeds enqueued after the committed design when a study starts (seed 000 Fig. 4 reasoning): the
@@ -157,7 +156,6 @@ def run(trials: int | None = None, minutes: float | None = None, jobs_per_trial:
     _, figs = spec.load()
     base = params.load()
     study = open_study(seed, path)
-    study.set_user_attr(CONSTRAINT_KEYS_ATTR, constraint_names(figs))
     import optuna
     if not study.trials:  # a new study starts from the hand-sized design (the committed file)
         enqueue_start(study, base)
