@@ -71,7 +71,7 @@ def render(template: str, **ctx) -> str:
 def write_deck(folder: Path, name: str, text: str) -> Path:
     folder.mkdir(parents=True, exist_ok=True)
     # the kit's ngspice start-up (hsa compatibility, no model check) beside every deck
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n# one thread per run: the pool spreads runs over the cores (ngspice here is OpenMP-built)\nset num_threads=1\n")
     deck = folder / name
     deck.write_text(text)
     return deck
