@@ -1,0 +1,594 @@
+"""ocf_dac drawn from Python-written Magic Tcl: the one unit-cell array (reference, I_F, I_Z, I_X cells),
+its dummies and p-tap guard ring, and the bank of steering switches and code-bit inverters beneath it.
+
+Every device is the kit's generator (`magic::gencell sky130::...`) at the sizes of params.toml; the only
+geometry typed here is the kit's design rules (comments name them) and the arrangement.
+
+Unit-cell array (row 0 at the bottom, column 0 at the left; R x C active cells, one full ring of dummy
+cells around it, then the guard ring):
+  * Common centroid: every group of 2^k cells (and the reference's and I_X's cells) is point-symmetric
+    about the array centre -- cell (r, c) and cell (R-1-r, C-1-c) belong to the same group -- so a linear
+    gradient of V_T or oxide in any direction cancels within each group. The four 1-cell groups (I_F's
+    always-on cell and bit 0, I_Z's likewise) cannot be symmetric alone: each DAC's two 1-cell groups sit
+    on one diagonal pair of the four centre cells, so each pair is symmetric and the odd cell is at most
+    half a pitch from the centre. The largest groups are spread over every row (2 cells of the MSB, 1 of
+    each 8-cell group per row) and every column.
+  * The pattern for the committed sizes is PATTERN below (bottom half; the top half is its point image).
+    plan() checks it against params.toml and refuses a mismatch by name.
+Routing (no router): each row's sources reach a metal1 VSS bar under the row through their stripes; each
+drain reaches a metal2 track over the row (one track per drain net present in the row) by a via; the
+gates reach a metal2 gate track over the gate contacts. One metal3 vertical per net over the array joins
+that net's tracks and runs down past the guard ring to its steering switches (or up to the iref pin).
+"""
+from __future__ import annotations
+
+import json
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ocfilter import params as _params
+from ocfilter.layout import magic
+from ocfilter.layout.magic import Tcl, f
+
+CELL = "ocf_dac"
+
+# Bottom half of the active array (rows 0..3, columns 0..7); "-" is a dummy cell inside the array.
+# Row 3 holds I_F's always-on cell (fon) and I_Z's (zon) at the centre; their point images in row 4
+# are bit 0 of the same DAC (f0, z0) -- see the module docstring.
+PATTERN = (
+    ("ref", "f4", "f2", "z3", "f3", "z1", "f4", "x"),
+    ("x", "z2", "f4", "ref", "f1", "f4", "f3", "z3"),
+    ("f3", "z2", "f2", "f4", "f4", "z3", "ref", "x"),
+    ("f4", "z3", "ref", "fon", "zon", "f3", "-", "f4"),
+)
+# the 1-cell groups whose point image is the other 1-cell group of the same DAC
+SINGLE_IMAGE = {"fon": "f0", "zon": "z0", "f0": "fon", "z0": "zon"}
+
+# ---- design rules of the kit used for the routing (sky130 periphery rules, um) ----------------------
+M1_SPACE = 0.14      # m1.2
+M2_SPACE = 0.14      # m2.2
+M3_WIDTH = 0.30      # m3.1
+M3_SPACE = 0.30      # m3.2
+DIFF_SPACE = 0.27    # difftap.3
+POLY_SPACE = 0.21    # poly.2
+VIA1 = 0.26          # via1 0.15 + 2 x 0.055 enclosure (Magic draws the contact with its enclosure)
+VIA1_PAD = 0.32      # 0.15 + 2 x 0.085: the enclosure on one pair of opposite sides (via.5a / m2.5)
+VIA2 = 0.28          # via2 0.20 + 2 x 0.04 (via2.4)
+M3_PAD = 0.38        # via2 0.20 + 2 x 0.085: met3 enclosure on two adjacent sides (KLayout via2.5)
+V2_M2 = 0.39         # metal2 under a via2 along x: 0.20 + 2 x 0.085 (via2.4a), on grid
+TRACK = 0.28         # metal2 track width: takes a via2 (0.04 enclosure) as well as a via1
+NWELL_DIFF = 0.34    # nwell.5 / difftap.8: nwell to n-diffusion outside it
+NWELL_ENC = 0.18     # difftap.8: nwell enclosure of p-diffusion
+POLY_TAP = 0.055     # poly.5: poly to tap
+POLYCONT_TAP = 0.235  # licon.14 + psdm.5a: poly contact to p+ tap (also covers li.3, 0.17, of their li)
+TAP_H = 0.41         # a tap strip with one row of licons: 0.17 + 2 x 0.12 enclosure (licon.7)
+RING_W = 0.6         # guard-ring width (psubdiff with one row of contacts, li and metal1 over it)
+RING_GAP = 0.4       # device edge to ring (tap to diffusion 0.27 + margin)
+
+
+class PlanError(ValueError):
+    """The layout's arrangement does not fit the parameter file."""
+
+
+def _groups(p: _params.Params) -> dict[str, int]:
+    """Cells per group, from the parameter file (the template's instances: REF, U<dac>on, U<dac><k>, UX)."""
+    g = {"ref": p.ref_units, "x": p.i_x_units, "fon": 1, "zon": 1}
+    g.update({f"f{k}": 2 ** k for k in range(p.i_f_bits)})
+    g.update({f"z{k}": 2 ** k for k in range(p.i_z_bits)})
+    return g
+
+
+def drain_net(group: str) -> str:
+    """Net of a cell's drain: the reference diode's is iref, the others the node above their switch."""
+    return "iref" if group == "ref" else f"n{group}"
+
+
+def template_name(group: str) -> str:
+    return {"ref": "REF", "x": "UX"}.get(group, f"U{group}")
+
+
+@dataclass
+class Plan:
+    rows: int
+    cols: int
+    cells: dict[tuple[int, int], str]   # (r, c) of the active grid -> group, or "-" (dummy)
+
+    def group_cells(self) -> dict[str, list[tuple[int, int]]]:
+        out: dict[str, list[tuple[int, int]]] = {}
+        for rc, g in sorted(self.cells.items()):
+            out.setdefault(g, []).append(rc)
+        return out
+
+    def centroid(self, group: str) -> tuple[float, float]:
+        cs = self.group_cells()[group]
+        return (sum(r for r, _ in cs) / len(cs), sum(c for _, c in cs) / len(cs))
+
+
+def plan(p: _params.Params, pattern=PATTERN) -> Plan:
+    """The common-centroid arrangement: PATTERN and its point image. Raises PlanError if the cell counts
+    of the parameter file differ from the pattern's, or the pattern is not point-symmetric."""
+    half = len(pattern)
+    cols = len(pattern[0])
+    rows = 2 * half
+    cells = {}
+    for r, row in enumerate(pattern):
+        if len(row) != cols:
+            raise PlanError(f"PATTERN row {r} has {len(row)} cells, row 0 has {cols}")
+        for c, g in enumerate(row):
+            cells[(r, c)] = g
+            cells[(rows - 1 - r, cols - 1 - c)] = SINGLE_IMAGE.get(g, g)
+    want = _groups(p)
+    got: dict[str, int] = {}
+    for g in cells.values():
+        got[g] = got.get(g, 0) + 1
+    got.pop("-", None)
+    if got != want:
+        diff = {k: (got.get(k, 0), want.get(k, 0)) for k in sorted(set(got) | set(want)) if got.get(k) != want.get(k)}
+        raise PlanError("the layout's common-centroid pattern (ocfilter/layout/dac.py PATTERN) does not hold "
+                        f"the cell counts of params.toml: group -> (pattern, params) {diff}")
+    pl = Plan(rows, cols, cells)
+    centre = ((rows - 1) / 2, (cols - 1) / 2)
+    for g, cs in pl.group_cells().items():
+        if g == "-" or g in SINGLE_IMAGE:
+            continue
+        if pl.centroid(g) != centre:
+            raise PlanError(f"group {g} is not centred: centroid {pl.centroid(g)} against {centre}")
+    return pl
+
+
+# ---- geometry -----------------------------------------------------------------------------------------
+
+def _up(v: float, grid: float = 0.005) -> float:
+    import math
+    return round(math.ceil(v / grid - 1e-6) * grid, 3)
+
+
+@dataclass
+class Fault:
+    """Planted faults for the tests (drawn on a copy under build/, never the committed design)."""
+    msb_w_um: float | None = None          # (a) every cell of the MSB group of I_F drawn at this W
+    drop_dummy_row: bool = False           # (b) the top dummy row left out
+    open_drain: bool = False               # (c) one drain via left out
+    short_tracks: bool = False             # (d) a metal2 patch joining two tracks of one row
+    m1_gap_um: float | None = None         # (e) a metal1 shape this far from the guard ring's metal1
+    single_l_um: float | None = None       # (f) I_F bit 0's cell drawn at this L (layout only)
+
+    def any(self) -> bool:
+        return any(v not in (None, False) for v in vars(self).values())
+
+
+@dataclass
+class Drawn:
+    """What draw() made: files, bounding box and the planned grid (read by the layout check)."""
+    folder: Path
+    mag: Path
+    gds: Path
+    bbox_um: tuple[float, float, float, float]
+    plan: dict = field(default_factory=dict)
+
+    @property
+    def area_um2(self) -> float:
+        x1, y1, x2, y2 = self.bbox_um
+        return (x2 - x1) * (y2 - y1)
+
+
+class _Writer:
+    def __init__(self, p: _params.Params, devs: dict, pl: Plan, fault: Fault):
+        self.p, self.devs, self.pl, self.fault = p, devs, pl, fault
+        self.t = Tcl(f"{CELL}: unit-cell array, dummies, guard ring, switch bank")
+        self.unit = devs[("nfet_01v8", p.unit_w_um, p.unit_l_um, 1, 0)]
+        self.n_inst = 0
+
+    # -- primitives --
+    def R(self, layer, x1, y1, x2, y2):
+        self.t.rect(layer, x1, y1, x2, y2)
+
+    def via1(self, x, y, m1="v", m2="h"):
+        """A via1 with the 0.085 enclosure of both metals on the named direction (h: along x)."""
+        h, e = VIA1 / 2, VIA1_PAD / 2
+        self.R("metal1", *((x - e, y - h, x + e, y + h) if m1 == "h" else (x - h, y - e, x + h, y + e)))
+        self.R("metal2", *((x - e, y - h, x + e, y + h) if m2 == "h" else (x - h, y - e, x + h, y + e)))
+        self.R("via1", x - h, y - h, x + h, y + h)
+
+    def via2(self, x, y):
+        h = VIA2 / 2
+        self.R("metal2", x - V2_M2 / 2, y - TRACK / 2, x + V2_M2 / 2, y + TRACK / 2)
+        self.R("metal3", x - M3_PAD / 2, y - M3_PAD / 2, x + M3_PAD / 2, y + M3_PAD / 2)
+        self.R("via2", x - h, y - h, x + h, y + h)
+
+    def place(self, dev: magic.Device, name: str, cx: float, cy: float):
+        """Put the generated device with its origin (centre) at (cx, cy)."""
+        b = dev.bbox
+        self.t.box(cx + b[0], cy + b[1], cx + b[0], cy + b[1])
+        self.t(dev.gencell(name))
+        self.n_inst += 1
+
+    def label(self, name: str, layer: str, x1, y1, x2, y2, index: int, use: str = "signal"):
+        """A port: a patch of paint in this cell (a label on a child's paint makes no port) and its label."""
+        self.R(layer, x1, y1, x2, y2)
+        self.t(f"label {name} c {layer}")
+        self.t(f"port make {index}")
+        self.t(f"port {name} class inout")
+        self.t(f"port {name} use {use}")
+
+
+def _unit_for(w: _Writer, group: str) -> magic.Device:
+    p, fl = w.p, w.fault
+    width = fl.msb_w_um if (fl.msb_w_um and group == f"f{p.i_f_bits - 1}") else p.unit_w_um
+    length = fl.single_l_um if (fl.single_l_um and group == "f0") else p.unit_l_um
+    return w.devs[("nfet_01v8", width, length, 1, 0)]
+
+
+def device_specs(p: _params.Params, fault: Fault | None = None) -> list[tuple]:
+    fault = fault or Fault()
+    specs = [("nfet_01v8", p.unit_w_um, p.unit_l_um, 1, 0),
+             ("nfet_01v8_lvt", p.switch_w_um, p.switch_l_um, 1, 0),
+             ("nfet_01v8_lvt", p.switch_w_um, p.switch_l_um, 0, 1),
+             ("nfet_01v8", p.switch_w_um, 0.15, 1, 0),
+             ("pfet_01v8", p.switch_w_um, 0.15, 1, 0)]
+    if fault.msb_w_um:
+        specs.append(("nfet_01v8", fault.msb_w_um, p.unit_l_um, 1, 0))
+    if fault.single_l_um:
+        specs.append(("nfet_01v8", p.unit_w_um, fault.single_l_um, 1, 0))
+    return specs
+
+
+def draw(folder: Path, p: _params.Params | None = None, fault: Fault | None = None) -> Drawn:
+    """Draw ocf_dac into an emptied folder (a stale .mag would be painted over): .mag, .gds, plan.json."""
+    p = p or _params.load()
+    fault = fault or Fault()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in list(folder.glob("*.mag")) + list(folder.glob("*.gds")):
+        old.unlink()
+    pl = plan(p)
+    devs = magic.measure(device_specs(p, fault), folder / "devices")
+    w = _Writer(p, devs, pl, fault)
+    t = w.t
+    t(f"load {CELL} -silent")
+    t("snap internal")
+    geo = _draw_array(w)
+    _draw_switches(w, geo)
+    t("select top cell")
+    t('puts "BBOX_UM [box values]"')
+    t("writeall force")
+    t(f"gds write {CELL}.gds")
+    t("quit -noprompt")
+    out = magic.run(t.write(folder / f"{CELL}.tcl"), folder)
+    import re
+    m = re.search(r"^BBOX_UM (\S+) (\S+) (\S+) (\S+)", out, re.MULTILINE)
+    if not m:
+        raise magic.LayoutError(f"Magic did not report the bounding box of {CELL} (log {folder / (CELL + '.log')})")
+    # box values prints internal units (0.005 um)
+    bbox = tuple(round(int(v) * 0.005, 3) for v in m.groups())
+    geo["bbox_um"] = bbox
+    (folder / "plan.json").write_text(json.dumps(geo, indent=1))
+    return Drawn(folder, folder / f"{CELL}.mag", folder / f"{CELL}.gds", bbox, geo)
+
+
+def _draw_array(w: _Writer) -> dict:
+    p, pl, u, fl = w.p, w.pl, w.unit, w.fault
+    R = w.R
+    ch, src, drn, gt = u.channel, u.src, u.drn, u.gate_top
+    # vertical structure of a row (row centre = device origin)
+    # p-tap strip under every row (latch-up: every n-diffusion within 15 um of a tap, LU.2), its contacts
+    # and the metal1 VSS bar over it that the source stripes reach
+    tap = (ch[1] - DIFF_SPACE - TAP_H, ch[1] - DIFF_SPACE)
+    tap_c = ((tap[0] + tap[1]) / 2 - 0.085, (tap[0] + tap[1]) / 2 + 0.085)
+    bar = (tap_c[0] - 0.03, ch[1] - M1_SPACE)
+    gate_y = (gt[1] + gt[3]) / 2                                    # metal2 gate track over the contacts
+    top_slot = min(gt[1] - M1_SPACE - VIA1_PAD / 2, gate_y - TRACK - M2_SPACE)
+    pitch_t = TRACK + M2_SPACE
+    slots = []
+    y = top_slot
+    while y - VIA1_PAD / 2 >= bar[1] + M1_SPACE - 1e-9:
+        slots.append(round(y, 3))
+        y -= pitch_t
+    # row pitch: metal1 (this row's gate via pad vs the next row's bar), poly ends, diffusion
+    q = _up(max(gate_y + VIA1 / 2 + M1_SPACE - bar[0], u.bbox[3] + POLY_TAP - tap[0],
+                u.polycont_top + POLYCONT_TAP - tap[0],
+                2 * u.bbox[3] + POLY_SPACE, ch[3] - ch[1] + DIFF_SPACE))
+    # column pitch: diffusion, and a drain via pad against the next cell's source stripe
+    sd = (drn[0] + drn[2]) / 2
+    pp = _up(max(u.bbox[2] - u.bbox[0] + DIFF_SPACE, sd + VIA1 / 2 + M1_SPACE - src[0]))
+    rows, cols = pl.rows, pl.cols
+    # tracks: each row's drain nets in a fixed order (iref first, then I_F, I_Z, I_X)
+    order = ["ref", "fon"] + [f"f{k}" for k in range(p.i_f_bits)] + ["zon"] + \
+            [f"z{k}" for k in range(p.i_z_bits)] + ["x"]
+    row_tracks: dict[int, dict[str, float]] = {}
+    for r in range(rows):
+        nets = [g for g in order if g in {pl.cells[(r, c)] for c in range(cols)}]
+        if len(nets) > len(slots):
+            raise PlanError(f"row {r} needs {len(nets)} drain tracks, the unit cell (W = {p.unit_w_um}) "
+                            f"holds {len(slots)}")
+        row_tracks[r] = {drain_net(g): slots[k] for k, g in enumerate(nets)}
+
+    # -- devices: active cells and the dummy ring (rows -1 and R, columns -1 and C) --
+    top_dummy = rows if not fl.drop_dummy_row else None
+    dummies = [(r, c) for r in range(-1, rows + 1) for c in range(-1, cols + 1)
+               if not (0 <= r < rows and 0 <= c < cols) and not (r == rows and fl.drop_dummy_row)]
+    dummies += [rc for rc, g in pl.cells.items() if g == "-"]
+    count: dict[str, int] = {}
+    cell_dev = {}  # (r, c) -> (device, y offset that puts its gate contact where the unit's is)
+    for (r, c), g in sorted(pl.cells.items()):
+        if g == "-":
+            continue
+        count[g] = count.get(g, 0) + 1
+        dev = _unit_for(w, g)
+        off = gt[1] - dev.gate_top[1]
+        cell_dev[(r, c)] = (dev, off)
+        w.place(dev, f"X{template_name(g)}_{count[g]}", c * pp, r * q + off)
+    for k, (r, c) in enumerate(sorted(dummies)):
+        cell_dev[(r, c)] = (u, 0.0)
+        w.place(u, f"XDUMMY_{k + 1}", c * pp, r * q)
+
+    # -- guard ring (psubdiff + contacts + li + metal1) around everything above --
+    y_rows = [r for r in range(-1, rows + 1) if r != rows or top_dummy is not None]
+    ring_in = (-pp + u.bbox[0] - RING_GAP, -q + tap[0] - RING_GAP,
+               cols * pp + u.bbox[2] + RING_GAP, max(y_rows) * q + u.bbox[3] + RING_GAP)
+    if fl.drop_dummy_row:  # keep the ring where it was: only the dummy row is missing
+        ring_in = (ring_in[0], ring_in[1], ring_in[2], rows * q + u.bbox[3] + RING_GAP)
+    ring = _ring(w, ring_in)
+
+    # -- per cell: source to the VSS bar, drain to its track, gate to the gate track; dummies tied --
+    opened = False
+    for (r, c), (dev, off) in cell_dev.items():
+        cx, cy = c * pp, r * q
+        s, d, g = ([v + (off if k % 2 else 0) for k, v in enumerate(x)] for x in (dev.src, dev.drn, dev.gate_top))
+        R("metal1", cx + s[0], cy + bar[1] - 0.01, cx + s[2], cy + s[1] + 0.01)
+        active = 0 <= r < rows and 0 <= c < cols and pl.cells[(r, c)] != "-"
+        if not active:
+            # dummy: gate, source and drain joined by a metal1 band over the top of the device
+            R("metal1", cx + s[0], cy + s[3] - 0.2, cx + d[2], cy + g[3])
+            continue
+        grp = pl.cells[(r, c)]
+        net = drain_net(grp)
+        ty = row_tracks[r][net]
+        xd = cx + (d[0] + d[2]) / 2
+        if d[1] > ty - VIA1_PAD / 2:  # a shorter (fault) device: stretch its drain stripe to the track
+            R("metal1", cx + d[0], cy + ty - VIA1_PAD / 2, cx + d[2], cy + d[1] + 0.01)
+        if fl.open_drain and not opened and grp == "f3":
+            opened = True  # (c) planted open: this drain never reaches its track
+        else:
+            w.via1(xd, cy + ty, m1="v", m2="h")
+        w.via1(cx, cy + gate_y, m1="h", m2="h")
+    # VSS bars: every row, from ring to ring (metal1 joins the ring's metal1)
+    for r in y_rows:
+        xa, xb = ring["in"][0] - 0.01, ring["in"][2] + 0.01
+        R("psubdiff", xa, r * q + tap[0], xb, r * q + tap[1])
+        R("locali", xa, r * q + tap[0], xb, r * q + tap[1])
+        R("psubdiffcont", xa + 0.2, r * q + tap_c[0], xb - 0.2, r * q + tap_c[1])
+        R("mcon", xa + 0.2, r * q + tap_c[0], xb - 0.2, r * q + tap_c[1])
+        R("metal1", xa, r * q + bar[0], xb, r * q + bar[1])
+
+    # -- metal3 verticals: one per net, x chosen by the switch bank below (iref at the left) --
+    nets = ["iref"] + [drain_net(g) for g in order if g != "ref"]
+    return {"cell": CELL, "rows": rows, "cols": cols, "pitch_x_um": pp, "pitch_y_um": q,
+            "unit_w_um": p.unit_w_um, "unit_l_um": p.unit_l_um,
+            "cells": {f"{r},{c}": g for (r, c), g in sorted(pl.cells.items())},
+            "dummies": [f"{r},{c}" for r, c in sorted(dummies)],
+            "row_tracks": {str(r): v for r, v in row_tracks.items()}, "slots": slots, "gate_y": gate_y,
+            "bar": bar, "tap": tap, "ring_inner": ring["in"], "ring_outer": ring["out"], "nets": nets, "order": order,
+            "drain_x": {f"{r},{c}": c * pp + (dev.drn[0] + dev.drn[2]) / 2 for (r, c), (dev, _) in cell_dev.items()}}
+
+
+def _ring(w: _Writer, inner) -> dict:
+    x1, y1, x2, y2 = inner
+    o = (x1 - RING_W, y1 - RING_W, x2 + RING_W, y2 + RING_W)
+    inset = (RING_W - 0.17) / 2
+    for layer, e, width in (("psubdiff", 0, RING_W), ("locali", 0, RING_W), ("metal1", 0, RING_W),
+                            ("psubdiffcont", inset, 0.17), ("mcon", inset, 0.17)):
+        a = (o[0] + e, o[1] + e, o[2] - e, o[3] - e)
+        w.R(layer, a[0], a[1], a[2], a[1] + width)
+        w.R(layer, a[0], a[3] - width, a[2], a[3])
+        w.R(layer, a[0], a[1], a[0] + width, a[3])
+        w.R(layer, a[2] - width, a[1], a[2], a[3])
+    return {"in": inner, "out": o}
+
+
+def _draw_switches(w: _Writer, geo: dict):
+    """The steering switches and bit inverters, one bit cell per net in a row under the guard ring, the
+    rails, the metal2 tracks of the array and the metal3 verticals that join each net's tracks to its bit
+    cell (iref's runs up to the pin at the top).
+
+    A bit cell, left to right on one diffusion row (x from the S switch's centre):
+      S  (nfet_01v8_lvt, gate contact on top): line <- S -> n      gate = bit k  (or vdd: always-on, I_X)
+      D  (same, gate contact at the bottom):    n <- D -> vdd      gate = bit k inverted
+      IN (nfet_01v8, L 0.15) and IP (pfet_01v8, L 0.15, own n-well and n-tap): the bit's inverter.
+    metal1: S/D bridge (n), top bar (bit: gates of S, IN, IP), bottom bar (inverted bit: D's gate, IN/IP
+    drains). metal2: vdd rail above, the three line rails below, short jumpers. metal3: n up to the array,
+    bit down to its pin, S's line down to its rail. A p-tap strip (vss) runs under the row.
+    """
+    p, t, R = w.p, w.t, w.R
+    ds, dd = w.devs[("nfet_01v8_lvt", p.switch_w_um, p.switch_l_um, 1, 0)], \
+        w.devs[("nfet_01v8_lvt", p.switch_w_um, p.switch_l_um, 0, 1)]
+    dn, dp = w.devs[("nfet_01v8", p.switch_w_um, 0.15, 1, 0)], w.devs[("pfet_01v8", p.switch_w_um, 0.15, 1, 0)]
+
+    def mid(r, k):
+        return (r[k] + r[k + 2]) / 2
+
+    # local x of the devices (S at 0) from the diffusion and well rules
+    x_d = _up(max(ds.bbox[2] + DIFF_SPACE - dd.bbox[0], 1.7))
+    x_n = x_d / 2                                                   # bridge: n's via stack
+    x_vdd_d = x_d + mid(dd.drn, 0)                                  # D's drain jumper to the vdd rail
+    # bit's via stack on the top bar: its metal3 clear of n's, its metal2 clear of D's vdd jumper
+    lo, hi = x_n + M3_PAD + M3_SPACE, x_vdd_d - VIA1 / 2 - M2_SPACE - V2_M2 / 2
+    if hi < lo - 1e-9:
+        raise PlanError("switch bank: no room between n's and the bit's metal3 (switch sizes?)")
+    x_bit = _up((lo + hi) / 2)
+    diff_n, diff_p = dn.channel[2] + 0.29, dp.channel[2] + 0.29      # the generators' diffusion half widths
+    x_in = _up(x_d + dd.bbox[2] + DIFF_SPACE + diff_n)
+    nw_left = x_in + diff_n + NWELL_DIFF
+    x_ip = _up(nw_left + NWELL_ENC + diff_p)
+    x_tap = x_ip + diff_p + 0.3 + 0.3                               # n-tap (0.6 square) right of IP
+    nw_right = x_tap + 0.3 + NWELL_ENC
+    pitch = _up(nw_right + NWELL_DIFF + (-ds.bbox[0]) + 0.2)
+
+    # vertical plan of the bank (y from the diffusion row's centre line)
+    half_w = (ds.channel[3] - ds.channel[1]) / 2
+    y_top_bar = (half_w + 0.16, half_w + 0.39)                      # over the top gate contacts
+    y_bot_bar = (-half_w - 0.39, -half_w - 0.16)
+    y_vdd = (y_top_bar[1] + 0.2 + M2_SPACE, y_top_bar[1] + 0.6 + M2_SPACE)
+    y_tap = (-half_w - 1.34, -half_w - 0.74)                        # p-tap strip (vss)
+    y_lines = {}
+    y = y_tap[0] - 0.12
+    for ln in ("if_line", "iz_line", "ix_line"):
+        y_lines[ln] = (y - TRACK, y)
+        y -= TRACK + M2_SPACE
+    y_pin = y - 0.2
+
+    ring_out = geo["ring_outer"]
+    nets = [g for g in geo["order"] if g != "ref"]
+    width = pitch * len(nets)
+    x0 = (ring_out[0] + ring_out[2]) / 2 - width / 2 + (-ds.bbox[0])
+    y0 = _up(ring_out[1] - 0.8 - y_vdd[1])
+    xl, xr = ring_out[0], ring_out[2]
+    x_iref = x0 + width - pitch + x_n + 2.0                        # right of the last bit cell's n
+
+    # rails: vdd (metal2), p-tap strip (vss), lines (metal2)
+    R("metal2", xl, y0 + y_vdd[0], xr, y0 + y_vdd[1])
+    for layer, e in (("psubdiff", 0), ("locali", 0), ("metal1", 0), ("psubdiffcont", 0.215), ("mcon", 0.215)):
+        R(layer, xl + e, y0 + y_tap[0] + e, xr - e, y0 + y_tap[1] - e)
+    for ln, (a, b) in y_lines.items():
+        R("metal2", xl, y0 + a, xr, y0 + b)
+    # the strip's vss up to the guard ring at both ends (metal1 over the vdd rail's metal2)
+    for xa in (xl, xr - 0.6):
+        R("metal1", xa, y0 + y_tap[0], xa + 0.6, ring_out[1] + 0.3)
+
+    x_of = {}
+    for k, g in enumerate(nets):
+        xs = x0 + k * pitch
+        x_of[drain_net(g)] = xs + x_n
+        line = {"f": "if_line", "z": "iz_line", "x": "ix_line"}[g[0]]
+        bit = g if g not in ("fon", "zon", "x") else None
+        _bit_cell(w, g, bit, line, xs, y0, ds, dd, dn, dp, x_d, x_n, x_bit, x_in, x_ip, x_tap,
+                  nw_left, nw_right, y_top_bar, y_bot_bar, y_vdd, y_tap, y_lines, y_pin)
+    x_of["iref"] = x_iref
+
+    # array tracks and the metal3 verticals
+    pp, q = geo["pitch_x_um"], geo["pitch_y_um"]
+    top_y, low_y = {}, {}
+    for r, tracks in geo["row_tracks"].items():
+        r = int(r)
+        cy = r * q
+        for net, ty in tracks.items():
+            xs = [geo["drain_x"][f"{r},{c}"] for c in range(geo["cols"])
+                  if drain_net(geo["cells"][f"{r},{c}"]) == net and geo["cells"][f"{r},{c}"] != "-"]
+            xs.append(x_of[net])
+            R("metal2", min(xs) - 0.2, cy + ty - TRACK / 2, max(xs) + 0.2, cy + ty + TRACK / 2)
+            w.via2(x_of[net], cy + ty)
+            top_y[net] = max(top_y.get(net, -1e9), cy + ty)
+            low_y[net] = min(low_y.get(net, 1e9), cy + ty)
+        # gate track: every active cell's gate, out to iref's vertical
+        gx = [c * pp for c in range(geo["cols"]) if geo["cells"][f"{r},{c}"] != "-"] + [x_iref]
+        gy = cy + geo["gate_y"]
+        R("metal2", min(gx) - 0.2, gy - TRACK / 2, max(gx) + 0.2, gy + TRACK / 2)
+        w.via2(x_iref, gy)
+        low_y["iref"] = min(low_y.get("iref", 1e9), gy)
+    if w.fault.short_tracks:  # (d) planted short: metal2 patch across two tracks of row 0
+        (na, ya), (nb, yb) = sorted(geo["row_tracks"]["0"].items(), key=lambda kv: kv[1])[:2]
+        xm = (geo["drain_x"]["0,0"] + geo["drain_x"]["0,1"]) / 2
+        R("metal2", xm - 0.2, ya, xm + 0.2, yb)
+    for net, x in x_of.items():
+        if net == "iref":  # from its lowest track up to the pin at the top edge
+            R("metal3", x - M3_PAD / 2, low_y[net] - M3_PAD / 2, x + M3_PAD / 2, ring_out[3] + 0.5)
+        else:              # from its bit cell's via stack up to its highest track
+            R("metal3", x - M3_PAD / 2, y0 - M3_PAD / 2, x + M3_PAD / 2, top_y[net] + M3_PAD / 2)
+    if w.fault.m1_gap_um:  # (e) planted spacing error: metal1 this close to the ring's metal1
+        gx0 = ring_out[2] + w.fault.m1_gap_um
+        R("metal1", gx0, ring_out[1] + 3.0, gx0 + 0.5, ring_out[1] + 4.0)
+
+    # pins, in the template's order: iref f0.. z0.. if_line iz_line ix_line vdd vss
+    idx = 1
+    ytop = ring_out[3] + 0.5
+    w.label("iref", "metal3", x_iref - M3_PAD / 2, ytop - 0.5, x_iref + M3_PAD / 2, ytop, idx)
+    idx += 1
+    for dac, bits in (("f", p.i_f_bits), ("z", p.i_z_bits)):
+        for k in range(bits):
+            xb = x_of[f"n{dac}{k}"] - x_n + x_bit
+            w.label(f"{dac}{k}", "metal3", xb - M3_PAD / 2, y0 + y_pin, xb + M3_PAD / 2, y0 + y_pin + 0.5, idx)
+            idx += 1
+    for ln, (a, b) in y_lines.items():
+        w.label(ln, "metal2", xr - 0.5, y0 + a, xr, y0 + b, idx)
+        idx += 1
+    w.label("vdd", "metal2", xr - 0.5, y0 + y_vdd[0], xr, y0 + y_vdd[1], idx, use="power")
+    idx += 1
+    w.label("vss", "metal1", ring_out[0], (ring_out[1] + ring_out[3]) / 2, ring_out[0] + RING_W,
+            (ring_out[1] + ring_out[3]) / 2 + 0.5, idx, use="ground")
+    geo.update({"x_of": x_of, "bank_pitch_um": pitch, "bank_y0": y0})
+
+
+def _bit_cell(w, g, bit, line, xs, y0, ds, dd, dn, dp, x_d, x_n, x_bit, x_in, x_ip, x_tap,
+              nw_left, nw_right, y_top_bar, y_bot_bar, y_vdd, y_tap, y_lines, y_pin):
+    R = w.R
+
+    def at(dev, x):  # origin that puts the device's channel centre on the row line
+        return xs + x, y0 - (dev.channel[1] + dev.channel[3]) / 2
+
+    sx, sy = at(ds, 0.0)
+    w.place(ds, f"XS{g if g != 'x' else 'X'}", sx, sy)
+    hw = (ds.channel[3] - ds.channel[1]) / 2
+    row = (y0 - hw, y0 + hw)
+    # S's source stripe (line): via1 + via2, metal3 down to its line rail
+    xsl = sx + (ds.src[0] + ds.src[2]) / 2
+    w.via1(xsl, y0, m1="v", m2="h")
+    w.via2(xsl, y0)
+    yl = y0 + (y_lines[line][0] + y_lines[line][1]) / 2
+    R("metal3", xsl - M3_PAD / 2, yl - M3_PAD / 2, xsl + M3_PAD / 2, y0 + M3_PAD / 2)
+    w.via2(xsl, yl)
+    # n: via stack on S's drain stripe (always-on) or on the S/D bridge
+    xn = xs + x_n
+    if bit is None:
+        R("metal1", sx + ds.drn[0], row[0], xn + VIA1 / 2, row[1])
+        w.via1(xn, y0, m1="v", m2="h")
+        w.via2(xn, y0)
+        # gate to vdd: via1 on the top contact, metal2 up to the rail
+        gy = sy + (ds.gate_top[1] + ds.gate_top[3]) / 2
+        w.via1(sx, gy, m1="h", m2="v")
+        R("metal2", sx - VIA1 / 2, gy, sx + VIA1 / 2, y0 + y_vdd[0] + 0.01)
+        return
+    dx, dy = at(dd, x_d)
+    w.place(dd, f"XD{g}", dx, dy)
+    R("metal1", sx + ds.drn[0], row[0], dx + dd.src[2], row[1])        # S/D bridge = n
+    w.via1(xn, y0, m1="v", m2="h")
+    w.via2(xn, y0)
+    # D's drain to vdd
+    xdv = dx + (dd.drn[0] + dd.drn[2]) / 2
+    w.via1(xdv, y0, m1="v", m2="v")
+    R("metal2", xdv - VIA1 / 2, y0, xdv + VIA1 / 2, y0 + y_vdd[0] + 0.01)
+    # inverter
+    nx_, ny_ = at(dn, x_in)
+    w.place(dn, f"XIN{g}", nx_, ny_)
+    px_, py_ = at(dp, x_ip)
+    w.place(dp, f"XIP{g}", px_, py_)
+    # top bar (bit): S, IN and IP gate contacts
+    R("metal1", sx + ds.gate_top[0], y0 + y_top_bar[0], px_ + dp.gate_top[2], y0 + y_top_bar[1])
+    for dev, ox, oy in ((ds, sx, sy), (dn, nx_, ny_), (dp, px_, py_)):
+        gt = dev.gate_top
+        R("metal1", ox + gt[0], min(oy + gt[1], y0 + y_top_bar[0]), ox + gt[2], max(oy + gt[3], y0 + y_top_bar[1]))
+    xb = xs + x_bit
+    yb = y0 + (y_top_bar[0] + y_top_bar[1]) / 2
+    w.via1(xb, yb, m1="h", m2="h")
+    w.via2(xb, yb)
+    R("metal3", xb - M3_PAD / 2, y0 + y_pin, xb + M3_PAD / 2, yb + M3_PAD / 2)
+    # bottom bar (inverted bit): D's bottom gate contact to IN's drain; IN's drain to IP's source
+    gb = dd.gate_bot
+    R("metal1", dx + gb[0], dy + gb[1], dx + gb[2], dy + gb[3])
+    xin_d = nx_ + dn.drn[2]
+    R("metal1", dx + gb[0], y0 + y_bot_bar[0], xin_d, y0 + y_bot_bar[1])
+    R("metal1", nx_ + dn.drn[0], y0 + y_bot_bar[0], xin_d, row[1])
+    R("metal1", nx_ + dn.drn[0], row[0], px_ + dp.src[2], row[1])
+    # IN's source to the p-tap strip (metal2 jumper over the bottom bar)
+    xis = nx_ + (dn.src[0] + dn.src[2]) / 2
+    yt = y0 + (y_tap[0] + y_tap[1]) / 2
+    w.via1(xis, y0, m1="v", m2="v")
+    w.via1(xis, yt, m1="v", m2="v")
+    R("metal2", xis - VIA1 / 2, yt, xis + VIA1 / 2, y0)
+    # n-well with its tap; IP's drain and the tap to the vdd rail
+    R("nwell", xs + nw_left, y0 - 0.75, xs + nw_right, y0 + y_vdd[1] - 0.2)
+    xt = xs + x_tap
+    for layer, e in (("nsubdiff", 0.3), ("locali", 0.3), ("metal1", 0.3), ("nsubdiffcont", 0.085), ("mcon", 0.085)):
+        R(layer, xt - e, y0 - e, xt + e, y0 + e)
+    R("metal1", px_ + dp.drn[0], row[0], xt, row[1])
+    w.via1(xt, y0, m1="v", m2="v")
+    R("metal2", xt - VIA1 / 2, y0, xt + VIA1 / 2, y0 + y_vdd[0] + 0.01)

@@ -1,0 +1,193 @@
+"""Magic in batch, driven by Tcl that Python writes: the script writer, the runner (a failed run or a cell
+that does not load is an error naming the script), the .mag reader, and the geometry of the kit's
+generated devices measured from the generator itself (so routing follows the sizes of params.toml).
+
+Facts used (../shared/toolchain/README.md §5, §8): `magic -dnull -noconsole -rcfile <kit magicrc>`;
+`box values` takes "um" on each number; `writeall force` (no argument) saves the generated subcells, and a
+"couldn't be read" line means the cell on disk is a placeholder whose DRC would read 0.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from ocfilter import spice
+
+
+class LayoutError(RuntimeError):
+    """Magic failed, a cell did not load, or the drawn geometry is not what the generator planned."""
+
+
+# lines of Magic's output that mean the run is not to be trusted
+_FAIL = re.compile(r"couldn't be read|Failure to read|Error parsing|invalid command name|"
+                   r"^Error|can't read|Cell .* not found|Unknown layer|is not a valid",
+                   re.IGNORECASE | re.MULTILINE)
+
+
+def magicrc() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    pdk = os.environ.get("PDK", "sky130A")
+    if not root:
+        raise spice.PdkError("PDK_ROOT is not set: point it at the folder that holds sky130A (e.g. /opt/pdk)")
+    rc = Path(root) / pdk / "libs.tech" / "magic" / f"{pdk}.magicrc"
+    if not rc.is_file():
+        raise spice.PdkError(f"Magic start-up file of the kit not found at {rc} (check $PDK_ROOT and $PDK)")
+    return rc
+
+
+def run(script: Path, cwd: Path, *, allow: tuple[str, ...] = ()) -> str:
+    """Run one Tcl script in batch Magic in cwd; return its output (also written beside it as .log).
+    Raises LayoutError naming the script on a non-zero exit or an error line (except those matching
+    a pattern in `allow`)."""
+    script = Path(script).resolve()
+    proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
+                          cwd=cwd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    out = proc.stdout + proc.stderr
+    script.with_suffix(".log").write_text(out)
+    bad = [m.group(0) for m in _FAIL.finditer(out)
+           if not any(a in out[m.start():out.find("\n", m.start())] for a in allow)]
+    if proc.returncode != 0 or bad:
+        raise LayoutError(f"Magic failed on {script}: {bad[0] if bad else f'exit {proc.returncode}'} "
+                          f"(log: {script.with_suffix('.log')})")
+    return out
+
+
+def f(v: float) -> str:
+    """A coordinate in um on the 5 nm manufacturing grid."""
+    g = round(v / 0.005) * 0.005
+    s = f"{g:.3f}".rstrip("0").rstrip(".")
+    return "0" if s in ("", "-0") else s
+
+
+class Tcl:
+    """A Magic Tcl script under construction (coordinates in um)."""
+
+    def __init__(self, header: str):
+        self.lines = [f"# {header}", "# written by ocfilter.layout -- do not edit; regenerate with make layout"]
+
+    def __call__(self, line: str):
+        self.lines.append(line)
+
+    def box(self, x1, y1, x2, y2):
+        self(f"box values {f(min(x1, x2))}um {f(min(y1, y2))}um {f(max(x1, x2))}um {f(max(y1, y2))}um")
+
+    def rect(self, layer: str, x1, y1, x2, y2):
+        self.box(x1, y1, x2, y2)
+        self(f"paint {layer}")
+
+    def erase(self, layer: str, x1, y1, x2, y2):
+        self.box(x1, y1, x2, y2)
+        self(f"erase {layer}")
+
+    def write(self, path: Path) -> Path:
+        path.write_text("\n".join(self.lines) + "\n")
+        return path
+
+
+# ---- the kit's generated devices ------------------------------------------------------------------
+
+Rect = tuple[float, float, float, float]
+
+
+def parse_mag(path: Path) -> dict[str, list[Rect]]:
+    """Paint of one .mag file by layer, in um (magscale honoured; checkpaint and labels skipped)."""
+    scale = 0.01
+    layers: dict[str, list[Rect]] = {}
+    cur = None
+    for ln in Path(path).read_text().splitlines():
+        if ln.startswith("magscale"):
+            a, b = ln.split()[1:3]
+            scale = 0.01 * int(a) / int(b)
+        elif ln.startswith("<< "):
+            cur = ln[3:-3].strip()
+        elif ln.startswith("rect ") and cur and cur != "checkpaint":
+            x1, y1, x2, y2 = (int(v) * scale for v in ln.split()[1:5])
+            layers.setdefault(cur, []).append((x1, y1, x2, y2))
+        elif ln.startswith("use ") or ln.startswith("<< labels"):
+            cur = None
+    return layers
+
+
+def hull(rects) -> Rect:
+    rects = list(rects)
+    if not rects:
+        raise LayoutError("no shapes to bound")
+    return (min(r[0] for r in rects), min(r[1] for r in rects), max(r[2] for r in rects), max(r[3] for r in rects))
+
+
+@dataclass(frozen=True)
+class Device:
+    """What a device generator call draws, in the generated cell's coordinates (origin: device centre).
+    The left diffusion stripe is called the source, the right one the drain (a MOSFET is symmetric)."""
+    kind: str            # e.g. nfet_01v8
+    w: float
+    l: float
+    topc: int
+    botc: int
+    bbox: Rect
+    channel: Rect
+    src: Rect            # met1 stripe on the left diffusion
+    drn: Rect            # met1 stripe on the right diffusion
+    gate_top: Rect | None
+    gate_bot: Rect | None
+    polycont_top: float | None = None   # top edge of the top gate's poly contact (licon.14 / li.3 spacing)
+
+    @property
+    def key(self) -> str:
+        return f"{self.kind}_w{f(self.w)}_l{f(self.l)}_t{self.topc}b{self.botc}"
+
+    def gencell(self, name: str) -> str:
+        return (f"magic::gencell sky130::sky130_fd_pr__{self.kind} {name} w {f(self.w)} l {f(self.l)} "
+                f"nf 1 m 1 guard 0 topc {self.topc} botc {self.botc}")
+
+
+_CHANNEL = ("nmos", "nmoslvt", "pmos", "pmoslvt", "pmoshvt")
+
+
+def _device_from_mag(kind, w, l, topc, botc, layers) -> Device:
+    chan = hull(r for k in _CHANNEL for r in layers.get(k, []))
+    bbox = hull(r for rs in layers.values() for r in rs)
+    top, bot, src, drn = [], [], [], []
+    for r in layers.get("metal1", []):
+        if r[1] >= chan[3] - 1e-9:
+            top.append(r)
+        elif r[3] <= chan[1] + 1e-9:
+            bot.append(r)
+        elif r[2] <= chan[0] + 1e-9:
+            src.append(r)
+        elif r[0] >= chan[2] - 1e-9:
+            drn.append(r)
+    if not src or not drn:
+        raise LayoutError(f"generated {kind} W={w} L={l}: no metal1 on its diffusion stripes")
+    if bool(top) != bool(topc) or bool(bot) != bool(botc):
+        raise LayoutError(f"generated {kind} W={w} L={l}: gate contacts are not where topc/botc asked")
+    pcs = [r[3] for r in layers.get("polycont", []) if r[1] >= chan[3]]
+    return Device(kind, w, l, topc, botc, bbox, chan, hull(src), hull(drn),
+                  hull(top) if top else None, hull(bot) if bot else None, max(pcs) if pcs else None)
+
+
+def measure(specs: list[tuple[str, float, float, int, int]], folder: Path) -> dict[tuple, Device]:
+    """Generate each (kind, W, L, topc, botc) once in an empty folder and read back its geometry."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("*.mag"):
+        old.unlink()
+    tcl = Tcl("device geometry probe")
+    for k, (kind, w, l, topc, botc) in enumerate(specs):
+        tcl(f"load probe{k} -silent")
+        tcl("box 0 0 0 0")
+        dev = Device(kind, w, l, topc, botc, *(None,) * 7)
+        tcl(dev.gencell("XP"))
+        tcl(f"puts \"PROBE {k} [lindex [cellname list children probe{k}] 0]\"")
+    tcl("writeall force")
+    tcl("quit -noprompt")
+    out = run(tcl.write(folder / "probe.tcl"), folder)
+    got = dict(re.findall(r"^PROBE (\d+) (\S+)$", out, re.MULTILINE))
+    devs = {}
+    for k, spec in enumerate(specs):
+        if str(k) not in got:
+            raise LayoutError(f"device probe {spec}: the generator drew no cell (log {folder / 'probe.log'})")
+        devs[spec] = _device_from_mag(*spec, parse_mag(folder / f"{got[str(k)]}.mag"))
+    return devs
