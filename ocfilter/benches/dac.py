@@ -124,9 +124,12 @@ def _netlist(folder: Path, p: params.Params) -> Path:
 
 
 def prepare(corner: str, temp_c: float, vdd_v: float, seeds=None, *, v_drop: float = V_DROP,
-            n_decks: int | None = None, folder: Path | None = None, p: params.Params | None = None) -> Job:
+            n_decks: int | None = None, folder: Path | None = None, p: params.Params | None = None,
+            dac_netlist: Path | None = None) -> Job:
     """Write the deck(s) of one linearity call. seeds=None: the named corner, no mismatch, one deck.
-    seeds given: the corner must be 'mc' (process + mismatch, MC_MM_SWITCH=1), seeds split over n_decks."""
+    seeds given: the corner must be 'mc' (process + mismatch, MC_MM_SWITCH=1), seeds split over n_decks.
+    dac_netlist: a file defining subcircuit ocf_dac (e.g. the layout's R+C extraction) included instead
+    of the netlist rendered from the templates -- the only line of the deck that changes."""
     spice.check_corner(corner)
     if (corner == "mc") != (seeds is not None):
         raise ValueError("Monte Carlo runs the 'mc' section with seeds; other corners take no seeds "
@@ -136,7 +139,11 @@ def prepare(corner: str, temp_c: float, vdd_v: float, seeds=None, *, v_drop: flo
     p = p or params.load()
     folder = folder or spice.BUILD / "dac"
     folder.mkdir(parents=True, exist_ok=True)
-    net = _netlist(folder, p)
+    if dac_netlist is not None:
+        dac_netlist = Path(dac_netlist).resolve()
+        if not dac_netlist.is_file() or not re.search(r"^\.subckt ocf_dac\s", dac_netlist.read_text(), re.MULTILINE):
+            raise ValueError(f"{dac_netlist}: no file with a subcircuit ocf_dac to include")
+    net = dac_netlist or _netlist(folder, p)
     if seeds is None:
         chunks = [()]
     else:
@@ -144,14 +151,16 @@ def prepare(corner: str, temp_c: float, vdd_v: float, seeds=None, *, v_drop: flo
         n = max(1, min(n_decks or spice.jobs(), len(seeds)))
         chunks = [tuple(seeds[k::n]) for k in range(n)]
     iref = p.i_ref_a * (temp_c + 273.15) / T_NOM_K  # PTAT at the pin, nominal at 27 C (spec conditions)
-    tag = f"{corner}_{temp_c:g}C_{vdd_v:g}V" + (f"_drop{v_drop:g}V" if v_drop != V_DROP else "")
+    tag = f"{corner}_{temp_c:g}C_{vdd_v:g}V" + (f"_drop{v_drop:g}V" if v_drop != V_DROP else "") + \
+        (f"_{dac_netlist.stem}" if dac_netlist else "")
     decks, outs = [], []
     for g, chunk in enumerate(chunks):
         name = f"dac_{tag}" + (f"_g{g}" if seeds else "")
         out = folder / f"{name}.out"
         out.unlink(missing_ok=True)  # the deck appends: a stale file would add old points
         text = spice.render("dac.cir.j2", p=p, title=f"DAC linearity {tag}", corner=corner, temp_c=temp_c,
-                            vdd=vdd_v, v_drop=v_drop, iref=iref, netlist=net.name, seeds=list(chunk),
+                            vdd=vdd_v, v_drop=v_drop, iref=iref,
+                            netlist=str(net) if dac_netlist else net.name, seeds=list(chunk),
                             codes=_codes(p), out=out.name)
         decks.append(spice.write_deck(folder, f"{name}.cir", text))
         outs.append(out)

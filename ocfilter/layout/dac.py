@@ -13,8 +13,8 @@ cells around it, then the guard ring):
     on one diagonal pair of the four centre cells, so each pair is symmetric and the odd cell is at most
     half a pitch from the centre. The largest groups are spread over every row (2 cells of the MSB, 1 of
     each 8-cell group per row) and every column.
-  * The pattern for the committed sizes is PATTERN below (bottom half; the top half is its point image).
-    plan() checks it against params.toml and refuses a mismatch by name.
+  * plan() builds the arrangement from the cell counts of params.toml (nothing typed twice) and checks
+    every even group's centroid; the drawn grid is printed in reports/layout.md.
 Routing (no router): each row's sources reach a metal1 VSS bar under the row through their stripes; each
 drain reaches a metal2 track over the row (one track per drain net present in the row) by a via; the
 gates reach a metal2 gate track over the gate contacts. One metal3 vertical per net over the array joins
@@ -32,18 +32,7 @@ from ocfilter.layout.magic import Tcl, f
 
 CELL = "ocf_dac"
 
-# Bottom half of the active array (rows 0..3, columns 0..7); "-" is a dummy cell inside the array.
-# Row 3 holds I_F's always-on cell (fon) and I_Z's (zon) at the centre; their point images in row 4
-# are bit 0 of the same DAC (f0, z0) -- see the module docstring.
-PATTERN = (
-    ("ref", "f4", "f2", "z3", "f3", "z1", "f4", "x"),
-    ("x", "z2", "f4", "ref", "f1", "f4", "f3", "z3"),
-    ("f3", "z2", "f2", "f4", "f4", "z3", "ref", "x"),
-    ("f4", "z3", "ref", "fon", "zon", "f3", "-", "f4"),
-)
-# the 1-cell groups whose point image is the other 1-cell group of the same DAC
-SINGLE_IMAGE = {"fon": "f0", "zon": "z0", "f0": "fon", "z0": "zon"}
-
+COLS = 8             # active columns: the 5-bit MSB (16 cells) puts two cells in every row of 8
 # ---- design rules of the kit used for the routing (sky130 periphery rules, um) ----------------------
 M1_SPACE = 0.14      # m1.2
 M2_SPACE = 0.14      # m2.2
@@ -103,36 +92,72 @@ class Plan:
         cs = self.group_cells()[group]
         return (sum(r for r, _ in cs) / len(cs), sum(c for _, c in cs) / len(cs))
 
+    def row_nets(self, r: int) -> set[str]:
+        return {g for (rr, _), g in self.cells.items() if rr == r and g != "-"}
 
-def plan(p: _params.Params, pattern=PATTERN) -> Plan:
-    """The common-centroid arrangement: PATTERN and its point image. Raises PlanError if the cell counts
-    of the parameter file differ from the pattern's, or the pattern is not point-symmetric."""
-    half = len(pattern)
-    cols = len(pattern[0])
-    rows = 2 * half
-    cells = {}
-    for r, row in enumerate(pattern):
-        if len(row) != cols:
-            raise PlanError(f"PATTERN row {r} has {len(row)} cells, row 0 has {cols}")
-        for c, g in enumerate(row):
-            cells[(r, c)] = g
-            cells[(rows - 1 - r, cols - 1 - c)] = SINGLE_IMAGE.get(g, g)
+    def text(self) -> list[str]:
+        """The grid, top row first, as a designer reads the layout."""
+        return [" ".join(f"{self.cells[(r, c)]:>4}" for c in range(self.cols)) for r in reversed(range(self.rows))]
+
+
+def plan(p: _params.Params, max_nets_per_row: int = 7, cols: int = COLS) -> Plan:
+    """The common-centroid arrangement of the unit cells, from the parameter file's cell counts.
+
+    Positions come in point-symmetric pairs (r, c) / (R-1-r, C-1-c). Groups of an odd cell count (each
+    DAC's always-on cell and bit 0) are paired with the other odd group of the same DAC and take the pairs
+    nearest the centre; then the groups, largest first, take pairs one at a time, each pair chosen to
+    spread the group over rows and columns (fewest cells of the group already in those rows/columns) and
+    to keep every row within the drain tracks a unit cell can hold; what is left is dummy cells."""
     want = _groups(p)
-    got: dict[str, int] = {}
-    for g in cells.values():
-        got[g] = got.get(g, 0) + 1
-    got.pop("-", None)
-    if got != want:
-        diff = {k: (got.get(k, 0), want.get(k, 0)) for k in sorted(set(got) | set(want)) if got.get(k) != want.get(k)}
-        raise PlanError("the layout's common-centroid pattern (ocfilter/layout/dac.py PATTERN) does not hold "
-                        f"the cell counts of params.toml: group -> (pattern, params) {diff}")
-    pl = Plan(rows, cols, cells)
+    total = sum(want.values())
+    rows = 2 * -(-total // (2 * cols))
+    free = [((r, c), (rows - 1 - r, cols - 1 - c)) for r in range(rows // 2) for c in range(cols)]
     centre = ((rows - 1) / 2, (cols - 1) / 2)
+    free.sort(key=lambda pr: (abs(pr[0][0] - centre[0]) + abs(pr[0][1] - centre[1]), pr[0]))
+    cells: dict[tuple[int, int], str] = {}
+    odd = [g for g in want if want[g] % 2]
+    odd_pairs = []
+    for dac in ("f", "z", "r", "x"):
+        mine = [g for g in odd if g[0] == dac]
+        while len(mine) >= 2:
+            odd_pairs.append((mine.pop(0), mine.pop(0)))
+        odd = [g for g in odd if g not in [x for pr in odd_pairs for x in pr]]
+    while odd:
+        odd_pairs.append((odd.pop(0), odd.pop(0) if odd else "-"))
+    for a, b in odd_pairs:
+        pa, pb = free.pop(0)
+        cells[pa], cells[pb] = a, b
+    row_n: dict[tuple[str, int], int] = {}
+    col_n: dict[tuple[str, int], int] = {}
+
+    def nets(r):
+        return {g for (rr, _), g in cells.items() if rr == r and g != "-"}
+
+    for g in sorted(want, key=lambda g: (-(want[g] // 2), g)):
+        for _ in range(want[g] // 2):
+            def cost(pr):
+                (r1, c1), (r2, c2) = pr
+                new = sum(1 for r in {r1, r2} if g not in nets(r) and len(nets(r)) >= max_nets_per_row)
+                return (new, row_n.get((g, r1), 0) + row_n.get((g, r2), 0),
+                        col_n.get((g, c1), 0) + col_n.get((g, c2), 0), free.index(pr))
+            best = min(free, key=cost)
+            if cost(best)[0]:
+                raise PlanError(f"the unit cells cannot be placed with at most {max_nets_per_row} drain nets "
+                                f"per row (group {g})")
+            free.remove(best)
+            for r, c in best:
+                cells[(r, c)] = g
+                row_n[(g, r)] = row_n.get((g, r), 0) + 1
+                col_n[(g, c)] = col_n.get((g, c), 0) + 1
+    for pa, pb in free:
+        cells[pa] = cells[pb] = "-"
+    pl = Plan(rows, cols, cells)
     for g, cs in pl.group_cells().items():
-        if g == "-" or g in SINGLE_IMAGE:
-            continue
-        if pl.centroid(g) != centre:
-            raise PlanError(f"group {g} is not centred: centroid {pl.centroid(g)} against {centre}")
+        n_want = want.get(g)
+        if g != "-" and len(cs) != n_want:
+            raise PlanError(f"internal: group {g} placed {len(cs)} cells of {n_want}")
+        if g != "-" and want[g] % 2 == 0 and pl.centroid(g) != centre:
+            raise PlanError(f"internal: group {g} is not centred: {pl.centroid(g)} against {centre}")
     return pl
 
 
@@ -241,8 +266,9 @@ def draw(folder: Path, p: _params.Params | None = None, fault: Fault | None = No
     folder.mkdir(parents=True, exist_ok=True)
     for old in list(folder.glob("*.mag")) + list(folder.glob("*.gds")):
         old.unlink()
-    pl = plan(p)
     devs = magic.measure(device_specs(p, fault), folder / "devices")
+    unit = devs[("nfet_01v8", p.unit_w_um, p.unit_l_um, 1, 0)]
+    pl = plan(p, max_nets_per_row=len(_track_slots(unit)))
     w = _Writer(p, devs, pl, fault)
     t = w.t
     t(f"load {CELL} -silent")
@@ -266,6 +292,27 @@ def draw(folder: Path, p: _params.Params | None = None, fault: Fault | None = No
     return Drawn(folder, folder / f"{CELL}.mag", folder / f"{CELL}.gds", bbox, geo)
 
 
+def _row_levels(u: magic.Device):
+    """(tap strip, its contact row, metal1 VSS bar, gate track y) of a row, from the unit device."""
+    ch, gt = u.channel, u.gate_top
+    tap = (ch[1] - DIFF_SPACE - TAP_H, ch[1] - DIFF_SPACE)
+    tap_c = ((tap[0] + tap[1]) / 2 - 0.085, (tap[0] + tap[1]) / 2 + 0.085)
+    bar = (tap_c[0] - 0.03, ch[1] - M1_SPACE)
+    return tap, tap_c, bar, (gt[1] + gt[3]) / 2
+
+
+def _track_slots(u: magic.Device) -> list[float]:
+    """y of the metal2 drain tracks over a unit cell: between the gate track and the VSS bar, each via's
+    metal1 pad on the drain stripe kept clear of the gate contact and of the bar."""
+    _, _, bar, gate_y = _row_levels(u)
+    y = min(u.gate_top[1] - M1_SPACE - VIA1_PAD / 2, gate_y - TRACK - M2_SPACE)
+    slots = []
+    while y - VIA1_PAD / 2 >= bar[1] + M1_SPACE - 1e-9:
+        slots.append(round(y, 3))
+        y -= TRACK + M2_SPACE
+    return slots
+
+
 def _draw_array(w: _Writer) -> dict:
     p, pl, u, fl = w.p, w.pl, w.unit, w.fault
     R = w.R
@@ -273,17 +320,9 @@ def _draw_array(w: _Writer) -> dict:
     # vertical structure of a row (row centre = device origin)
     # p-tap strip under every row (latch-up: every n-diffusion within 15 um of a tap, LU.2), its contacts
     # and the metal1 VSS bar over it that the source stripes reach
-    tap = (ch[1] - DIFF_SPACE - TAP_H, ch[1] - DIFF_SPACE)
-    tap_c = ((tap[0] + tap[1]) / 2 - 0.085, (tap[0] + tap[1]) / 2 + 0.085)
-    bar = (tap_c[0] - 0.03, ch[1] - M1_SPACE)
+    tap, tap_c, bar, _ = _row_levels(u)
     gate_y = (gt[1] + gt[3]) / 2                                    # metal2 gate track over the contacts
-    top_slot = min(gt[1] - M1_SPACE - VIA1_PAD / 2, gate_y - TRACK - M2_SPACE)
-    pitch_t = TRACK + M2_SPACE
-    slots = []
-    y = top_slot
-    while y - VIA1_PAD / 2 >= bar[1] + M1_SPACE - 1e-9:
-        slots.append(round(y, 3))
-        y -= pitch_t
+    slots = _track_slots(u)
     # row pitch: metal1 (this row's gate via pad vs the next row's bar), poly ends, diffusion
     q = _up(max(gate_y + VIA1 / 2 + M1_SPACE - bar[0], u.bbox[3] + POLY_TAP - tap[0],
                 u.polycont_top + POLYCONT_TAP - tap[0],
@@ -592,3 +631,17 @@ def _bit_cell(w, g, bit, line, xs, y0, ds, dd, dn, dp, x_d, x_n, x_bit, x_in, x_
     R("metal1", px_ + dp.drn[0], row[0], xt, row[1])
     w.via1(xt, y0, m1="v", m2="v")
     R("metal2", xt - VIA1 / 2, y0, xt + VIA1 / 2, y0 + y_vdd[0] + 0.01)
+
+
+def lvs_reference(p: _params.Params, n_dummies: int, schematic: str | None = None) -> str:
+    """The schematic view LVS compares with: ocf_dac as the templates render it, plus the layout's dummy
+    unit cells (every terminal on vss), sized from the same parameters. `schematic` replaces the
+    rendered subcircuit (a planted fault's copy)."""
+    from ocfilter import spice
+    text = schematic if schematic is not None else spice.render("dac.spice.j2", p=p)
+    end = f".ends {CELL}"
+    if text.count(end) != 1:
+        raise PlanError(f"the rendered schematic has no single '{end}' line")
+    dummies = (f"* dummy unit cells of the layout (gate, source, drain and body on vss)\n"
+               f"XDUMMY vss vss vss vss sky130_fd_pr__nfet_01v8 W={p.unit_w_um} L={p.unit_l_um} m={n_dummies}\n")
+    return text.replace(end, dummies + end)

@@ -1,0 +1,188 @@
+"""Physical sign-off of a drawn block, one step per make target: layout -> DRC (both decks) -> LVS ->
+layout check -> extraction (C, R+C) -> the block's benches on the R+C netlist. Today's block is ocf_dac
+(the unit-cell array and its switches); the steps take a cell and a folder, so the translinear core and
+the integrating capacitor go through the same machinery.
+
+Every step returns its result and raises nothing for a failed verdict (the caller and the tests judge),
+but a step that could not run (a tool error, a cell that did not load) raises, naming its script."""
+from __future__ import annotations
+
+import json
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from ocfilter import params as _params
+from ocfilter import spec, spice
+from ocfilter.benches import dac as dac_bench
+from ocfilter.layout import dac as dac_layout
+from ocfilter.layout import picture
+from ocfilter.signoff import drc, layout_check, lvs, pex
+
+REPO = Path(__file__).resolve().parents[2]
+FOLDER = spice.BUILD / "layout"
+PICTURE = REPO / "datasheet" / "layout_ocf_dac.png"
+REPORTS = REPO / "reports"
+CELL = dac_layout.CELL
+
+
+def layout(folder: Path | None = None, p: _params.Params | None = None, fault: dac_layout.Fault | None = None,
+           png: Path | None = None) -> dac_layout.Drawn:
+    """Draw ocf_dac (build/layout/ocf_dac.{mag,gds} unless folder says otherwise) and, if asked, its PNG."""
+    drawn = dac_layout.draw(folder or FOLDER, p, fault)
+    if png:
+        picture.render(drawn.gds, png)
+    return drawn
+
+
+def run_drc(drawn: dac_layout.Drawn, threads: int = 1) -> tuple[drc.DrcResult, drc.DrcResult]:
+    return drc.run(drawn.gds, CELL, drawn.folder, threads)
+
+
+def run_lvs(drawn: dac_layout.Drawn, p: _params.Params | None = None, schematic: str | None = None) -> lvs.LvsResult:
+    """Flat extraction of the layout against the rendered subcircuit plus the layout's dummies.
+    schematic: the text of a (planted-fault) rendered ocf_dac to compare against instead."""
+    p = p or _params.load()
+    ref = drawn.folder / f"{CELL}_schematic_lvs.spice"
+    ref.write_text(dac_layout.lvs_reference(p, len(drawn.plan["dummies"]), schematic))
+    net = lvs.extract(drawn.folder, CELL)
+    return lvs.compare(net, f"{CELL}_lvs", ref, CELL, drawn.folder / f"{CELL}_lvs.out")
+
+
+def run_pex(drawn: dac_layout.Drawn) -> dict[str, pex.Extracted]:
+    return {k: pex.extract(drawn.folder, CELL, k) for k in ("c", "rc")}
+
+
+@dataclass(frozen=True)
+class Point:
+    corner: str
+    temp_c: float
+    vdd_v: float
+
+    @property
+    def name(self) -> str:
+        return f"{self.corner} {self.temp_c:g} °C {self.vdd_v:g} V"
+
+
+def post_layout_points(cond: dict) -> list[Point]:
+    """Where the DAC's post-layout DNL/INL is measured: typical, and the two extremes of the spec's
+    conditions (slow corner cold at the low supply, fast corner hot at the high supply)."""
+    t, v = cond["temperature_c"], cond["supply_v"]
+    corners = cond["corners"]
+    for c in ("tt", "ss", "ff"):
+        if c not in corners:
+            raise spec.SpecError(f"spec conditions name corners {corners}; the post-layout run needs tt, ss and ff")
+    return [Point("tt", float(t["typical"]), float(v["typical"])),
+            Point("ss", float(t["minimum"]), float(v["minimum"])),
+            Point("ff", float(t["maximum"]), float(v["maximum"]))]
+
+
+def post_layout_dnl(netlist: Path, seeds: list[int] | None = None, folder: Path | None = None,
+                    p: _params.Params | None = None) -> dict:
+    """The dac_linearity bench on an extracted (or any) ocf_dac netlist at the post-layout points and over
+    the spec's Monte Carlo seeds (mc section, mismatch on, typical temperature and supply): all decks at
+    once across the cores. Returns {"points": [Result...], "mc": Result}."""
+    from ocfilter import mc
+    p = p or _params.load()
+    cond, _ = spec.load()
+    seeds = mc.spec_seeds(cond) if seeds is None else dac_bench.check_seeds(seeds)
+    folder = folder or spice.BUILD / "postlayout"
+    pts = post_layout_points(cond)
+    jobs = [dac_bench.prepare(pt.corner, pt.temp_c, pt.vdd_v, folder=folder, p=p, dac_netlist=netlist) for pt in pts]
+    mc_job = dac_bench.prepare("mc", pts[0].temp_c, pts[0].vdd_v, seeds, folder=folder, p=p, dac_netlist=netlist,
+                               n_decks=spice.jobs())
+    spice.run([d for j in [mc_job, *jobs] for d in j.decks], want_raw=False, progress="post-layout DNL")
+    return {"points": [dac_bench.collect(j, p) for j in jobs], "mc": dac_bench.collect(mc_job, p)}
+
+
+def dnl_summary(res: dict) -> dict:
+    """Worst DNL / INL (signed, largest |.|) of both DACs over the points and over the seeds, with where."""
+    out = {}
+    for what in ("dnl", "inl"):
+        cands = [(r.worst(d, what), f"{d} DAC, {r.corner} {r.temp_c:g} °C {r.vdd_v:g} V")
+                 for r in res["points"] for d in dac_bench.DACS]
+        out[f"{what}_points"] = max(cands, key=lambda c: abs(c[0]))
+        mc_c = [(r_.__getattribute__(d).__getattribute__(f"{what}_worst"), f"{d} DAC, seed {r_.seed}")
+                for r_ in res["mc"].runs for d in dac_bench.DACS]
+        out[f"{what}_mc"] = max(mc_c, key=lambda c: abs(c[0]))
+    return out
+
+
+# ---- reports ----------------------------------------------------------------------------------------
+
+def _rules_table(res: drc.DrcResult) -> list[str]:
+    if not res.rules:
+        return ["no markers (0)"]
+    return ["| rule | markers |", "|---|---|"] + [f"| {r} | {n} |" for r, n in sorted(res.rules.items())]
+
+
+def write_drc_report(path: Path, drawn: dac_layout.Drawn, magic_res, klayout_res, seconds: float) -> None:
+    lines = [f"# DRC of {CELL}", "",
+             f"Generated by `make drc` (`python -m ocfilter.signoff drc`) on the layout drawn by `make layout` "
+             f"(`build/layout/{CELL}.gds`, bounding box {drawn.area_um2:.0f} µm²). Wall time {seconds:.1f} s.", "",
+             f"Magic `drc(full)` style, `drc euclidean on`, on the top cell in place and on a flattened copy "
+             f"(markers of both added): **{magic_res.total}** markers.", ""] + _rules_table(magic_res) + [
+             "", f"KLayout `sky130A_mr.drc` with `feol=true beol=true offgrid=true` (floating-metal and seal-ring "
+             f"groups off: a block, not a chip): **{klayout_res.total}** markers.", ""] + _rules_table(klayout_res) + [
+             "", f"Verdict: {'clean' if magic_res.clean and klayout_res.clean else '**NOT CLEAN**'}.", ""]
+    path.write_text("\n".join(lines))
+
+
+def write_lvs_report(path: Path, drawn: dac_layout.Drawn, res: lvs.LvsResult, seconds: float) -> None:
+    lines = [f"# LVS of {CELL}", "",
+             "Generated by `make lvs` (`python -m ocfilter.signoff lvs`): Magic extracts the flattened layout "
+             f"(`extract all`, `ext2spice lvs`), netgen compares it with the kit's setup file against the "
+             f"subcircuit rendered from `ocfilter/templates/dac.spice.j2` plus the layout's "
+             f"{len(drawn.plan['dummies'])} dummy unit cells (every terminal on vss, W/L of params.toml). "
+             f"Wall time {seconds:.1f} s.", "",
+             f"- devices after netgen's parallel merging (layout / schematic): {res.devices}",
+             f"- nets (layout / schematic): {res.nets}",
+             "- passes only with netgen's unique match, equivalent pin lists, no property errors, no black box "
+             "or empty cell of ours (`ocfilter.signoff.lvs.verdict`)",
+             "", f"Verdict: {'**clean** (unique match, pins matched, no property errors)' if res.clean else '**FAILED**: ' + '; '.join(res.reasons)}.", ""]
+    path.write_text("\n".join(lines))
+
+
+def write_layout_report(path: Path, drawn: dac_layout.Drawn, check: layout_check.LayoutCheck,
+                        extracted: dict, p: _params.Params) -> None:
+    pl = dac_layout.plan(p)
+    g = drawn.plan
+    x1, y1, x2, y2 = drawn.bbox_um
+    lines = [f"# Layout of {CELL}", "",
+             "Generated by `make layout` / `make check-layout` (`python -m ocfilter.signoff`). Drawn by "
+             "`ocfilter/layout/dac.py` as Magic Tcl; every device by the kit's generator at the sizes of "
+             "`ocfilter/params.toml`. Picture: `datasheet/layout_ocf_dac.png`.", "",
+             f"- bounding box {x2 - x1:.2f} × {y2 - y1:.2f} µm = {drawn.area_um2:.0f} µm² "
+             f"({drawn.area_um2 * 1e-6:.5f} mm²)",
+             f"- unit cell nfet_01v8 W/L = {p.unit_w_um:g}/{p.unit_l_um:g} µm at a pitch of {g['pitch_x_um']:.3f} × "
+             f"{g['pitch_y_um']:.3f} µm; active grid {pl.rows} × {pl.cols}, a full ring of dummy cells "
+             f"({len(g['dummies'])} dummies in all), a p-tap strip under every row, p-tap guard ring",
+             "- switch bank under the array: per net one nfet_01v8_lvt steering pair (S to its line, D to vdd) "
+             "and the bit's inverter (nfet_01v8 / pfet_01v8, L = 0.15 µm, own n-well and tap)", "",
+             "## Common-centroid arrangement (top row first; the reference's cells are `ref`, `-` a dummy)", "",
+             "Cell (r, c) and cell (R−1−r, C−1−c) belong to the same group, so each group of 2, 4, 8, 16 cells "
+             "(and the reference's and I_X's) has its centroid at the array centre; each DAC's two 1-cell "
+             "groups (always-on cell and bit 0) share the centre pair of a diagonal. "
+             "Drain tracks per row: " + ", ".join(str(len(g["row_tracks"][str(r)])) for r in range(pl.rows)) +
+             f" (a unit cell holds {len(g['slots'])}).", "", "```"] + pl.text() + ["```", "",
+             "## Layout check (KLayout, on the GDS)", "",
+             f"- gates per row (bottom first): {check.rows}; per column: {check.cols}; planned {check.expected[0]} "
+             f"rows × {check.expected[1]} columns including the dummy ring",
+             f"- gate sizes (L × W µm: count): {check.sizes}",
+             f"- verdict: {'pass' if check.ok else '**FAIL**: ' + '; '.join(check.failures)}", ""]
+    if extracted:
+        lines += ["## Extraction", ""] + [
+            f"- {k.upper()}: `build/layout/{e.netlist.name}`: {e.devices} devices, {e.resistors} resistors, "
+            f"{e.capacitors} capacitors" for k, e in extracted.items()] + [""]
+    path.write_text("\n".join(lines))
+
+
+def write_json(path: Path, data: dict) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(json.dumps(data, indent=1, default=str))
+    tmp.replace(path)
+
+
+def elapsed(t0: float) -> float:
+    return time.time() - t0

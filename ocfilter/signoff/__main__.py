@@ -1,0 +1,62 @@
+"""make layout | drc | lvs | check-layout | pex: one step of the DAC's physical sign-off each (every step
+draws the layout afresh first: 3 s, so a target never reads a stale drawing). Exit status 1 on a failed
+verdict, with the reason printed."""
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+
+from ocfilter import params, spec
+from ocfilter import signoff as so
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m ocfilter.signoff", description=__doc__)
+    ap.add_argument("step", choices=["layout", "drc", "lvs", "check-layout", "pex"])
+    args = ap.parse_args(argv)
+    p = params.load()
+    t0 = time.time()
+    drawn = so.layout(p=p, png=so.PICTURE)
+    print(f"[layout] {so.CELL}: {drawn.gds} ({drawn.area_um2:.0f} um^2), picture {so.PICTURE}")
+    ok = True
+    if args.step == "drc":
+        m, k = so.run_drc(drawn, threads=max(1, so.spice.jobs()))
+        so.write_drc_report(so.REPORTS / "drc.md", drawn, m, k, so.elapsed(t0))
+        print(f"[drc] Magic drc(full): {m.total} markers; KLayout sky130A_mr.drc: {k.total} markers")
+        for res in (m, k):
+            for rule, n in sorted(res.rules.items()):
+                print(f"  {res.deck}: {n} x {rule}")
+        ok = m.clean and k.clean
+    elif args.step == "lvs":
+        res = so.run_lvs(drawn, p)
+        so.write_lvs_report(so.REPORTS / "lvs.md", drawn, res, so.elapsed(t0))
+        print(f"[lvs] {'clean' if res.clean else 'FAILED: ' + '; '.join(res.reasons)} "
+              f"(devices {res.devices}, nets {res.nets})")
+        ok = res.clean
+    elif args.step in ("check-layout", "pex"):
+        check = so.layout_check.check(drawn.gds, p=p)
+        print(f"[check-layout] {'pass' if check.ok else 'FAIL: ' + '; '.join(check.failures)}")
+        ok = check.ok
+        extracted = so.run_pex(drawn) if args.step == "pex" else {}
+        so.write_layout_report(so.REPORTS / "layout.md", drawn, check, extracted, p)
+        if extracted:
+            for k, e in extracted.items():
+                print(f"[pex] {k}: {e.netlist} ({e.devices} devices, {e.resistors} R, {e.capacitors} C)")
+            res = so.post_layout_dnl(extracted["rc"].netlist, p=p)
+            summ = so.dnl_summary(res)
+            _, figs = spec.load()
+            for key, (v, at) in summ.items():
+                fig = figs["dac_dnl_lsb" if key.startswith("dnl") else "dac_inl_lsb"]
+                good = fig.passes(v)
+                ok &= good
+                print(f"[post-layout] {key}: {v:+.3f} LSB ({at}) limit {fig.limit_text()}: {'pass' if good else 'MISSED'}")
+            so.write_json(so.spice.BUILD / "postlayout" / "summary.json",
+                          {"summary": summ, "points": [r.to_dict() for r in res["points"]],
+                           "mc": res["mc"].to_dict()})
+    print(f"[{args.step}] {time.time() - t0:.1f} s")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
