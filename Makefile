@@ -7,7 +7,8 @@ OPT_TRIALS ?= 200
 OPT_MINUTES ?= 60
 OPT_JOBS_PER_TRIAL ?= 2
 
-.PHONY: all install datasheet hand test bench sim noise corners mc sensitivity opt opt-report clean help
+.PHONY: all install datasheet hand test bench sim noise corners mc sensitivity opt opt-report layout drc lvs \
+	check-layout pex signoff clean help
 
 all: datasheet
 
@@ -23,6 +24,13 @@ help:
 	@echo "make opt        - optuna area study against the whole spec on the transistor benches (budget: OPT_TRIALS,"
 	@echo "                  OPT_MINUTES; resumable, build/opt/study.db) -> reports/opt.md; writes the best feasible design"
 	@echo "make opt-report - rewrite reports/opt.md from the stored study without running trials"
+	@echo "make layout     - draw ocf_dac (Magic Tcl, kit generators) -> build/layout/ocf_dac.{mag,gds}, datasheet/layout_ocf_dac.png"
+	@echo "make drc        - Magic drc(full) + KLayout sky130A_mr.drc (feol, beol, offgrid) -> reports/drc.md"
+	@echo "make lvs        - flat extraction vs the rendered ocf_dac (+ the layout's dummies), netgen -> reports/lvs.md"
+	@echo "make check-layout - KLayout check of the GDS: guard ring closed, dummy rows/columns, unit W/L -> reports/layout.md"
+	@echo "make pex        - C and R+C extraction (build/layout/ocf_dac_pex_{c,rc}.spice) and post-layout DNL/INL"
+	@echo "                  (tt, ss -40 C 1.1 V, ff 85 C 1.3 V, 30 MC seeds) -> reports/layout.md, build/postlayout/"
+	@echo "make signoff   - the whole physical path: layout drc lvs check-layout pex"
 	@echo "make test       - the test suite (what CI runs)"
 	@echo "make clean      - remove build/"
 
@@ -59,6 +67,23 @@ opt:
 
 opt-report:
 	$(PYTHON) -m ocfilter.opt --report-only --no-write
+
+layout:
+	$(PYTHON) -m ocfilter.signoff layout
+
+drc:
+	$(PYTHON) -m ocfilter.signoff drc
+
+lvs:
+	$(PYTHON) -m ocfilter.signoff lvs
+
+check-layout:
+	$(PYTHON) -m ocfilter.signoff check-layout
+
+pex:
+	$(PYTHON) -m ocfilter.signoff pex
+
+signoff: layout drc lvs check-layout pex
 
 test:
 	$(PYTHON) -m pytest -q

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from ocfilter import hand, params, parallel, spec
-from ocfilter.opt.area import block_area_mm2
+from ocfilter.opt.area import block_area_mm2, estimate_mm2
 from ocfilter.benches.iz_sweep import AMP_REL as IZ_AMP, POWER_REL as IZ_POWER_REL
 from ocfilter.model import Block, characterise as ch, multisine_freqs
 
@@ -51,7 +51,7 @@ def hand_column(p: params.Params, n_unit: float) -> dict:
         "dac_dnl_lsb": dnl, "dac_inl_lsb": inl,
         "i_supply_a": hand.supply_current_a(i_f=p.i_f(code_f), i_x=p.i_x_a, i_z=p.i_z(code_z),
                                             i_unit=p.i_unit_a),
-        "area_mm2": block_area_mm2(p),
+        "area_mm2": estimate_mm2(p),
         "_idle_noise_a": idle,
     }
 
@@ -175,6 +175,55 @@ def transistor_tt(p: params.Params) -> tuple[dict, dict]:
     figures["dac_dnl_lsb"] = max((lin.i_f.dnl_worst, lin.i_z.dnl_worst), key=abs)
     figures["dac_inl_lsb"] = max((lin.i_f.inl_worst, lin.i_z.inl_worst), key=abs)
     return figures, res
+
+
+def post_layout(p: params.Params, out: Path) -> tuple[dict, dict, dict]:
+    """The DAC laid out and signed off (ocfilter.signoff): layout and its picture, both DRC decks, LVS, the
+    layout check, R+C extraction, and the dac_linearity bench on the R+C netlist at tt and the two extreme
+    points and over the spec's Monte Carlo seeds. Returns (column, where, sign-off facts)."""
+    from ocfilter import signoff as so
+    drawn = so.layout(p=p, png=out / "layout_ocf_dac.png")
+    m, k = so.run_drc(drawn)
+    lv = so.run_lvs(drawn, p)
+    chk = so.layout_check.check(drawn.gds, p=p)
+    ext = so.run_pex(drawn)
+    res = so.post_layout_dnl(ext["rc"].netlist, p=p)
+    summ = so.dnl_summary(res)
+    col, at = {}, {}
+    for key, what in (("dac_dnl_lsb", "dnl"), ("dac_inl_lsb", "inl")):
+        v, where = max((summ[f"{what}_points"], summ[f"{what}_mc"]), key=lambda c: abs(c[0]))
+        col[key], at[key] = v, where
+    col["area_mm2"], at["area_mm2"] = block_area_mm2(p), "DAC drawn + rest estimated"
+    facts = {"bbox_um": drawn.bbox_um, "dac_area_mm2": drawn.area_um2 * 1e-6, "drc_magic": m.total,
+             "drc_klayout": k.total, "lvs": lv, "check": chk, "extracted": ext, "points": res["points"],
+             "mc": res["mc"], "summary": summ, "dummies": len(drawn.plan["dummies"])}
+    return col, at, facts
+
+
+def layout_lines(facts: dict, figs: dict) -> list[str]:
+    lv, chk = facts["lvs"], facts["check"]
+    x1, y1, x2, y2 = facts["bbox_um"]
+    lines = ["## Layout and post-layout figures (ocf_dac: unit-cell array, switches, inverters)", "",
+             f"Drawn by `ocfilter/layout/dac.py` (Magic Tcl, the kit's device generators; `make layout`): "
+             f"{x2 - x1:.1f} × {y2 - y1:.1f} µm = {facts['dac_area_mm2']:.5f} mm², common-centroid unit grid with "
+             f"a full ring of dummy cells ({facts['dummies']}), a p-tap strip under every row and a p-tap guard "
+             "ring (`reports/layout.md` has the grid). Sign-off in this run: "
+             f"DRC Magic drc(full) {facts['drc_magic']} / KLayout sky130A_mr.drc (feol, beol, offgrid) "
+             f"{facts['drc_klayout']} markers; LVS {'clean (unique match, pins, no property errors)' if lv.clean else 'FAILED: ' + '; '.join(lv.reasons)}; "
+             f"layout check {'pass' if chk.ok else 'FAIL: ' + '; '.join(chk.failures)}; R+C extraction "
+             f"{facts['extracted']['rc'].resistors} R, {facts['extracted']['rc'].capacitors} C.", "",
+             "Post-layout DNL / INL (LSB, end-point line, worst of the codes; the dac_linearity bench with the R+C "
+             "netlist included in place of the rendered one):", "",
+             "| point | I_F DNL | I_F INL | I_Z DNL | I_Z INL |", "|---|---|---|---|---|"]
+    for r in facts["points"]:
+        lines.append(f"| {r.corner} {r.temp_c:g} °C {r.vdd_v:g} V | {r.worst('i_f', 'dnl'):+.3f} | "
+                     f"{r.worst('i_f', 'inl'):+.3f} | {r.worst('i_z', 'dnl'):+.3f} | {r.worst('i_z', 'inl'):+.3f} |")
+    m = facts["mc"]
+    lines += [f"| Monte Carlo, worst of {len(m.runs)} seeds (mc, 27 °C 1.2 V) | {m.worst('i_f', 'dnl'):+.3f} | "
+              f"{m.worst('i_f', 'inl'):+.3f} | {m.worst('i_z', 'dnl'):+.3f} | {m.worst('i_z', 'inl'):+.3f} |", "",
+              f"Limits: DNL {figs['dac_dnl_lsb'].limit_text()}, INL {figs['dac_inl_lsb'].limit_text()}.", "",
+              "![layout of ocf_dac](layout_ocf_dac.png)", ""]
+    return lines
 
 
 def transistor_iz_sweep() -> dict | None:
@@ -573,12 +622,11 @@ def opt_lines(summary: Path, out: Path) -> list[str]:
 
 def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit: float,
           tr_col: dict, tr_res: dict, wc_col: dict, wc_at: dict, n_corners: int, mc_col: dict, mc_at: dict,
-          n_mc: int):
+          n_mc: int, pl_col: dict, pl_at: dict, pl_facts: dict):
     c, figs, code_f, code_z, f0, band = _cond()
 
     def tr_worst(k):
-        cols = (tr_col, wc_col, mc_col) if k != "area_mm2" else (hand_col,)  # area: the estimate, no layout yet
-        return min(_rel_margin(figs[k], col.get(k)) for col in cols)
+        return min(_rel_margin(figs[k], col.get(k)) for col in (tr_col, wc_col, mc_col, pl_col))
 
     order = sorted(figs, key=lambda k: (tr_worst(k), _rel_margin(figs[k], beh_col[k])))
     lines = [
@@ -594,8 +642,10 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         "",
         "## Figures against the fixed specification (worst relative margin first)",
         "",
-        "Margin = distance to the nearest limit (negative = missed), for the worst of the three transistor "
-        f"columns (area: of the hand estimate until the layout exists). Worst corner: " + (
+        "Margin = distance to the nearest limit (negative = missed), for the worst of the transistor and "
+        "post-layout columns. Post-layout: what is laid out (today the DAC, `ocf_dac`): DNL/INL on its R+C "
+        "extraction at tt and the two extreme points and over the 30 Monte Carlo seeds; area = the DAC's drawn "
+        "bounding box plus the hand estimate of the rest of the block (`ocfilter/opt/area.py`). Worst corner: " + (
             f"over the {n_corners} points of the last `make corners` run " if n_corners else
             "no `make corners` run in this build (the committed `reports/corners.md` holds the last one) ") +
         "(`reports/corners.md`; tt/ss/ff × 1.1/1.3 V × −40/27/85 °C + tt nominal); for SNR and DR, if the corner "
@@ -607,20 +657,20 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         "shows the 1 × THD only).",
         "",
         f"| Figure | Limit | Hand | Behavioural | Transistor TT | Worst corner | at | MC worst of {n_mc} | at "
-        "| Margin (transistor) |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| Post-layout worst | at | Margin (transistor) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for k in order:
         fig = figs[k]
-        ms = [m for m in (_margin(fig, col.get(k)) for col in (tr_col, wc_col, mc_col)) if m is not None]
+        ms = [m for m in (_margin(fig, col.get(k)) for col in (tr_col, wc_col, mc_col, pl_col)) if m is not None]
         m = min(ms) if ms else None
         mtxt = "—" if m is None else (("**MISSED** " if m < 0 else "") + _fmt(m, fig.unit))
-        if m is None and k == "area_mm2":  # no layout yet: the estimate's margin, marked as such
-            m = _margin(fig, hand_col[k])
-            mtxt = ("**MISSED** " if m < 0 else "") + _fmt(m, fig.unit) + " (estimate)"
+        if k == "area_mm2":  # only the DAC is drawn: the rest of the block is still the estimate
+            mtxt += " (DAC drawn, rest estimated)"
         lines.append(f"| `{k}` | {fig.limit_text()} | {_fmt(hand_col[k], fig.unit)} | {_fmt(beh_col[k], fig.unit)} "
                      f"| {_fmt(tr_col.get(k), fig.unit)} | {_fmt(wc_col.get(k), fig.unit)} | {wc_at.get(k, '—')} "
-                     f"| {_fmt(mc_col.get(k), fig.unit)} | {mc_at.get(k, '—')} | {mtxt} |")
+                     f"| {_fmt(mc_col.get(k), fig.unit)} | {mc_at.get(k, '—')} "
+                     f"| {_fmt(pl_col.get(k), fig.unit)} | {pl_at.get(k, '—')} | {mtxt} |")
     lines += [
         "",
         "Notes on the columns:",
@@ -630,7 +680,8 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         "has no distortion, so the THD hand cell is empty); DAC 3σ mismatch from the Pelgrom coefficient of nfet_01v8 "
         f"({AVT_NFET_MV_UM} mV·µm) with n = {n_unit:.3f} of the unit cell from the nfet_wi bench; supply current "
         "by branch count; area = every MIM plate of the netlist × {0} + every transistor's gate grown "
-        "by a {1} µm halo × {2} for routing (until Release 3 measures the layout).".format(hand.AREA_OVERHEAD_MIM, hand.AREA_HALO_UM,
+        "by a {1} µm halo × {2} for routing (the whole block, DAC included; the post-layout column has the "
+        "drawn DAC).".format(hand.AREA_OVERHEAD_MIM, hand.AREA_HALO_UM,
                                                                 hand.AREA_ROUTING),
         "- Behavioural: `ocfilter.model`, time-domain with EKV loop devices and device shot noise "
         "(noise_excess from the .noise bench). It has no DAC, no supply and no layout, so those cells are "
@@ -648,8 +699,8 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         "Transistor view, tt / 1.2 V / 27 °C: " + ", ".join(f"{a} × I_X: {t:.3g} %" for a, t in tr_res["thd_pct"].items())
         + ".",
         "",
-    ] + agreement_lines(tr_res) + noise_lines(tr_res, beh_col, figs, curves, p.i_x_a) + opt_lines(
-        OPT_SUMMARY, OUT) + [
+    ] + agreement_lines(tr_res) + noise_lines(tr_res, beh_col, figs, curves, p.i_x_a) + layout_lines(
+        pl_facts, figs) + opt_lines(OPT_SUMMARY, OUT) + [
         "",
         "## Plots",
         "",
@@ -689,8 +740,9 @@ def main(argv=None):
     curves["iz_tr"] = transistor_iz_sweep()
     curves["mc"] = monte_carlo_runs()
     files = plots(p, curves, tmp)
+    pl_col, pl_at, pl_facts = post_layout(p, tmp)
     write(p, hand_col, beh_col, curves, files, tmp, time.time() - t0, n_unit, tr_col, tr_res, wc_col, wc_at,
-          n_corners, mc_col, mc_at, n_mc)
+          n_corners, mc_col, mc_at, n_mc, pl_col, pl_at, pl_facts)
     # only now replace the committed datasheet: nothing is half-written
     args.out.mkdir(parents=True, exist_ok=True)
     for f in tmp.iterdir():

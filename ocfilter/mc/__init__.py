@@ -52,16 +52,21 @@ def run(seeds: list[int] | None = None, report: Path | None = REPORT) -> dict:
     spice.run([d for j in jobs for d in j.decks], want_raw=False, progress="mc")
     mc_res, *rest = [dac.collect(j, p) for j in jobs]
     corner_res, drop_res = rest[:len(corner_jobs)], rest[len(corner_jobs):]
+    # post-layout: the same bench on the R+C extraction of the drawn ocf_dac (ocfilter.signoff)
+    from ocfilter import signoff
+    ext = signoff.run_pex(signoff.layout(p=p))
+    post = signoff.post_layout_dnl(ext["rc"].netlist, seeds, p=p)
     wall = time.time() - t0
     OUT.mkdir(parents=True, exist_ok=True)
     data = {"seeds": seeds, "wall_s": wall, "cores": parallel.cores(), "mc": mc_res.to_dict(),
-            "corners": [r.to_dict() for r in corner_res], "drops": [r.to_dict() for r in drop_res]}
+            "corners": [r.to_dict() for r in corner_res], "drops": [r.to_dict() for r in drop_res],
+            "post_layout": {"points": [r.to_dict() for r in post["points"]], "mc": post["mc"].to_dict()}}
     (OUT / "dac.json").write_text(json.dumps(data, indent=1))
     plots = plot(mc_res, OUT)
     summary = summarise(mc_res, corner_res, drop_res)
     (OUT / "summary.json").write_text(json.dumps(summary, indent=1))  # read by the datasheet
     if report:
-        write_report(report, summary, mc_res, corner_res, drop_res, figs, wall, plots, p)
+        write_report(report, summary, mc_res, corner_res, drop_res, figs, wall, plots, p, post)
     return summary
 
 
@@ -132,7 +137,36 @@ def _rel(path: Path) -> str:
         return str(path)
 
 
-def write_report(path: Path, s: dict, mc_res, corner_res, drop_res, figs, wall, plots, p) -> None:
+def post_layout_lines(post: dict, mc_res: dac.Result, figs) -> list[str]:
+    """The post-layout run beside the schematic's: per point, and the Monte Carlo distribution."""
+    lim = {"dnl": figs["dac_dnl_lsb"], "inl": figs["dac_inl_lsb"]}
+    lines = ["## Post-layout (R+C extraction of the drawn `ocf_dac`)", "",
+             "The same bench with the layout's R+C netlist (`make pex`: Magic `extresist` on the flattened layout, "
+             "`build/layout/ocf_dac_pex_rc.spice`) included in place of the rendered one. In the layout every unit "
+             "cell is its own instance and draws its own mismatch (the schematic draws one per binary group, "
+             "scaled by 1/√m): the seeds do not pair die for die, the distributions compare.", "",
+             "| point | I_F DNL | I_F INL | I_Z DNL | I_Z INL | Status |", "|---|---|---|---|---|---|"]
+    for r in post["points"]:
+        vals = [r.worst(d, w) for d in dac.DACS for w in ("dnl", "inl")]
+        ok = all(lim[w].passes(r.worst(d, w)) for d in dac.DACS for w in ("dnl", "inl"))
+        lines.append(f"| {r.corner} {r.temp_c:g} °C {r.vdd_v:g} V | " + " | ".join(f"{v:+.3f}" for v in vals) +
+                     f" | {'pass' if ok else '**MISSED**'} |")
+    for name, res in (("post-layout", post["mc"]), ("schematic", mc_res)):
+        ok = all(lim[w].passes(res.worst(d, w)) for d in dac.DACS for w in ("dnl", "inl"))
+        lines.append(f"| MC worst of {len(res.runs)} seeds, {name} | " +
+                     " | ".join(f"{res.worst(d, w):+.3f}" for d in dac.DACS for w in ("dnl", "inl")) +
+                     f" | {'pass' if ok else '**MISSED**'} |")
+    for name, res in (("post-layout", post["mc"]), ("schematic", mc_res)):
+        cells = []
+        for d in dac.DACS:
+            for w in ("dnl", "inl"):
+                m, sd = _stats([abs(getattr(getattr(r, d), f"{w}_worst")) for r in res.runs])
+                cells.append(f"{m:.3f} ± {3 * sd:.3f}")
+        lines.append(f"| MC mean ± 3σ of per-seed worst abs, {name} | " + " | ".join(cells) + " | |")
+    return lines + [""]
+
+
+def write_report(path: Path, s: dict, mc_res, corner_res, drop_res, figs, wall, plots, p, post=None) -> None:
     lim = {"dnl": figs["dac_dnl_lsb"], "inl": figs["dac_inl_lsb"]}
     seeds = mc_res.seeds
     lines = ["# DAC linearity — Monte Carlo and corners", "",
@@ -169,6 +203,8 @@ def write_report(path: Path, s: dict, mc_res, corner_res, drop_res, figs, wall, 
         lines.append(f"| {r.corner} | {r.temp_c:g} | {r.vdd_v:g} | {r.runs[0].i_f.lsb_a * 1e9:.4f} | "
                      f"{r.worst('i_f', 'dnl'):+.3f} | {r.worst('i_f', 'inl'):+.3f} | "
                      f"{r.worst('i_z', 'dnl'):+.3f} | {r.worst('i_z', 'inl'):+.3f} |")
+    if post:
+        lines += [""] + post_layout_lines(post, mc_res, figs)
     lines += ["", "## Every seed (worst DNL / INL, LSB)", "",
               "| seed | I_F DNL | I_F INL | I_Z DNL | I_Z INL |", "|---|---|---|---|---|"]
     for r in mc_res.runs:

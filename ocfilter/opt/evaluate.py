@@ -30,7 +30,8 @@ import numpy as np
 from ocfilter import parallel, params, spec, spice
 from ocfilter.benches import block, dac
 from ocfilter.benches.harness import Point
-from ocfilter.opt.area import block_area_mm2
+from ocfilter.layout.dac import PlanError
+from ocfilter.opt.area import block_area_mm2, estimate_mm2
 
 STAGES = ("nominal", "extremes", "noise", "mc", "corners")
 EXPENSIVE = ("mc", "corners")
@@ -185,8 +186,15 @@ def evaluate(p: params.Params, stages=STAGES, deadline: float | None = None) -> 
         if s not in STAGES:
             raise ValueError(f"unknown stage {s!r}; stages are {', '.join(STAGES)}")
     figs = Figures(spec_figs)
-    area = block_area_mm2(p)
-    figs.add("area_mm2", area, "estimate")
+    try:
+        area, where = block_area_mm2(p), "layout + estimate"
+    except PlanError as exc:  # the DAC generator cannot draw this point: infeasible, with the reason
+        area = estimate_mm2(p)
+        figs.add("area_mm2", area, "estimate (DAC not drawable)")
+        return {"area_mm2": area, "passed": [], "stopped": stages[0] if stages else None,
+                "reason": f"layout: {exc}", "error": None, "wall_s": {}, "feasible": False,
+                "figures": {k: {"value": v, "where": w} for k, (v, w) in figs.worst.items()}}
+    figs.add("area_mm2", area, where)
     out = {"area_mm2": area, "passed": [], "stopped": None, "reason": "", "error": None, "wall_s": {}}
     for s in stages:
         if deadline is not None and time.time() + 60 * STAGE_MINUTES[s] > deadline:

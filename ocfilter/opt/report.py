@@ -97,7 +97,7 @@ def plot(s: dict, path: Path = PLOT) -> Path:
                    c="red", label="hand-sized start (trial 0)")
     a1.axhline(0, color="k", lw=0.8)
     a1.axvline(area_max, color="r", ls="--", lw=0.8, label="area limit")
-    a1.set_xlabel("block area (mm², hand estimate)")
+    a1.set_xlabel("block area (mm², ocfilter.opt.area)")
     a1.set_ylabel("worst margin of the measured figures (% of limit;\nbelow -100 % drawn at -100 %)")
     a1.set_ylim(-105, 100)
     a1.legend(fontsize=7)
@@ -114,7 +114,7 @@ def plot(s: dict, path: Path = PLOT) -> Path:
         a2.axhline(figs["snr_max_db"].minimum, color="#e74c3c", ls="--", lw=0.8, label="SNR limit")
         a2.axvline(area_max, color="r", ls="--", lw=0.8)
         a2.legend(fontsize=7)
-    a2.set_xlabel("block area (mm², hand estimate)")
+    a2.set_xlabel("block area (mm², ocfilter.opt.area)")
     a2.set_ylabel("dB")
     a2.set_title("designs that passed nominal and extremes: noise figures")
     fig.tight_layout()
@@ -145,7 +145,7 @@ def write(st, report: Path = REPORT, summary: Path = SUMMARY, png: Path = PLOT,
          f"(SQLite storage `{s['storage']}`, resumable; `optuna trials --study-name {s['study']} --storage "
          f"sqlite:///{s['storage']}` lists it). {s['n_trials']} evaluated trials, {s['trial_minutes_total']:.0f} "
          f"trial-minutes over {s['span_minutes']:.0f} min of wall time. Objective: block area, "
-         f"{'the hand estimate of the rendered netlist (ocfilter.opt.area: gate + 1.5 µm halo × 1.5 routing, MIM × 1.15)' if s['area_source'] == 'estimate' else 'the layout bounding box'}; "
+         f"{'the hand estimate of the rendered netlist (ocfilter.opt.area: gate + 1.5 µm halo × 1.5 routing, MIM × 1.15)' if s['area_source'] == 'estimate' else s['area_source']}; "
          "constraints: every line of `spec/ocfilter.yaml` on the transistor benches, cheap stages first "
          "(`ocfilter/opt/evaluate.py`: nominal → extremes → noise → mc → corners; mc and corners only for "
          "designs within the area limit). A trial is feasible only if it passes all five.", "",
