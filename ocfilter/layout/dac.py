@@ -177,6 +177,7 @@ class Fault:
     short_tracks: bool = False             # (d) a metal2 patch joining two tracks of one row
     m1_gap_um: float | None = None         # (e) a metal1 shape this far from the guard ring's metal1
     single_l_um: float | None = None       # (f) I_F bit 0's cell drawn at this L (layout only)
+    ring_gap: bool = False                 # a cut through the guard ring's left side (layout check)
 
     def any(self) -> bool:
         return any(v not in (None, False) for v in vars(self).values())
@@ -368,6 +369,10 @@ def _draw_array(w: _Writer) -> dict:
     if fl.drop_dummy_row:  # keep the ring where it was: only the dummy row is missing
         ring_in = (ring_in[0], ring_in[1], ring_in[2], rows * q + u.bbox[3] + RING_GAP)
     ring = _ring(w, ring_in)
+    if fl.ring_gap:  # cut the ring's left side (tap, li, metal1) over one row
+        o = ring["out"]
+        for layer in ("psubdiff", "psubdiffcont", "locali", "mcon", "metal1"):
+            w.t.erase(layer, o[0] - 0.1, 3 * q - 1.0, ring_in[0] + 0.1, 3 * q + 1.0)
 
     # -- per cell: source to the VSS bar, drain to its track, gate to the gate track; dummies tied --
     opened = False
@@ -507,6 +512,7 @@ def _draw_switches(w: _Writer, geo: dict):
     # array tracks and the metal3 verticals
     pp, q = geo["pitch_x_um"], geo["pitch_y_um"]
     top_y, low_y = {}, {}
+    extent = {}
     for r, tracks in geo["row_tracks"].items():
         r = int(r)
         cy = r * q
@@ -515,6 +521,7 @@ def _draw_switches(w: _Writer, geo: dict):
                   if drain_net(geo["cells"][f"{r},{c}"]) == net and geo["cells"][f"{r},{c}"] != "-"]
             xs.append(x_of[net])
             R("metal2", min(xs) - 0.2, cy + ty - TRACK / 2, max(xs) + 0.2, cy + ty + TRACK / 2)
+            extent[(r, net)] = (min(xs), max(xs), cy + ty)
             w.via2(x_of[net], cy + ty)
             top_y[net] = max(top_y.get(net, -1e9), cy + ty)
             low_y[net] = min(low_y.get(net, 1e9), cy + ty)
@@ -524,10 +531,15 @@ def _draw_switches(w: _Writer, geo: dict):
         R("metal2", min(gx) - 0.2, gy - TRACK / 2, max(gx) + 0.2, gy + TRACK / 2)
         w.via2(x_iref, gy)
         low_y["iref"] = min(low_y.get("iref", 1e9), gy)
-    if w.fault.short_tracks:  # (d) planted short: metal2 patch across two tracks of row 0
-        (na, ya), (nb, yb) = sorted(geo["row_tracks"]["0"].items(), key=lambda kv: kv[1])[:2]
-        xm = (geo["drain_x"]["0,0"] + geo["drain_x"]["0,1"]) / 2
-        R("metal2", xm - 0.2, ya, xm + 0.2, yb)
+    if w.fault.short_tracks:  # (d) planted short: a metal2 patch across two neighbouring tracks of row 0
+        tracks = sorted((e for (r, _), e in extent.items() if r == 0), key=lambda e: e[2])
+        for a, b in zip(tracks, tracks[1:]):
+            lo, hi = max(a[0], b[0]), min(a[1], b[1])
+            if hi - lo > 1.0:
+                R("metal2", (lo + hi) / 2 - 0.2, a[2], (lo + hi) / 2 + 0.2, b[2])
+                break
+        else:
+            raise PlanError("no two neighbouring tracks of row 0 overlap: nowhere to plant the short")
     for net, x in x_of.items():
         if net == "iref":  # from its lowest track up to the pin at the top edge
             R("metal3", x - M3_PAD / 2, low_y[net] - M3_PAD / 2, x + M3_PAD / 2, ring_out[3] + 0.5)

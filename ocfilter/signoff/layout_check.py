@@ -64,7 +64,7 @@ def check(gds: Path, cell: str = dac.CELL, p: _params.Params | None = None) -> L
         res.failures.append("no p-tap shapes: no guard ring")
         return res
     ring = max(tap.each(), key=lambda poly: poly.bbox().area())
-    inside = kdb.Region(kdb.Polygon(list(ring.each_point_hull())))
+    inside = kdb.Region(ring.bbox())  # the array: everything within the ring's extent
     array = gates & inside
     array_gates = [g for g in gates.each() if not (kdb.Region(g) & inside).is_empty()]
     if not array_gates:
