@@ -125,8 +125,10 @@ def test_study_runs_the_hand_design_first_persists_and_resumes(tmp_path, monkeyp
     assert res["figures"]["thd_pct"]["value"] < 1.0
     assert abs(res["figures"]["dac_dnl_lsb"]["value"]) < 0.5
     assert "30 MC seeds" in res["figures"]["dac_dnl_lsb"]["where"] or "tt" in res["figures"]["dac_dnl_lsb"]["where"]
-    assert res["passed"] == ["nominal"] and not res["feasible"]  # over the area limit, later stages not run
-    assert t0.constraints["stages_not_passed"] > 0 and t0.constraints["area_mm2"] > 0
+    assert res["passed"] == ["nominal"] and not res["feasible"]  # the later stages were not asked for
+    assert t0.constraints["stages_not_passed"] > 0
+    # the area constraint follows the area line (the drawn DAC brought the block to 0.0199 mm^2)
+    assert (t0.constraints["area_mm2"] <= 0) == FIGS["area_mm2"].passes(res["area_mm2"])
     # resume: the same study grows
     st2 = study.run(trials=1, jobs_per_trial=1, path=db, stages=("nominal",))
     assert len(study.evaluated(st2)) == 3
