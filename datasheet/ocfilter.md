@@ -7,24 +7,24 @@ Setting: I_F code 5 (fc ≈ 1 kHz), I_Z code 5 (I_Z = 2.01 nA), I_X = 2.01 nA, C
 
 ## Figures against the fixed specification (worst relative margin first)
 
-Margin = distance to the nearest limit (negative = missed), for the worst of the three transistor columns (area: of the hand estimate until the layout exists). Worst corner: over the 19 points of the last `make corners` run (`reports/corners.md`; tt/ss/ff × 1.1/1.3 V × −40/27/85 °C + tt nominal); for SNR and DR, if the corner run has none, tt and the two extreme corners of the last `make noise`; for the DAC DNL/INL, the worse of the same corners and the 30-seed Monte Carlo of the last `make mc` (`reports/mc.md`, end-point line, both DACs). MC: worst of the last `make mc` (`reports/mc_block.md`, `reports/mc.md`): one die per seed, section mc with MC_MM_SWITCH=1, 27 °C, 1.2 V. The transistor view's noise figures (SNR, DR) come from `benches.noise` (`reports/noise.md`); their Monte Carlo is not run (the MC column shows the 1 × THD only).
+Margin = distance to the nearest limit (negative = missed), for the worst of the transistor and post-layout columns. Post-layout: what is laid out (today the DAC, `ocf_dac`): DNL/INL on its R+C extraction at tt and the two extreme points and over the 30 Monte Carlo seeds; area = the DAC's drawn bounding box plus the hand estimate of the rest of the block (`ocfilter/opt/area.py`). Worst corner: over the 19 points of the last `make corners` run (`reports/corners.md`; tt/ss/ff × 1.1/1.3 V × −40/27/85 °C + tt nominal); for SNR and DR, if the corner run has none, tt and the two extreme corners of the last `make noise`; for the DAC DNL/INL, the worse of the same corners and the 30-seed Monte Carlo of the last `make mc` (`reports/mc.md`, end-point line, both DACs). MC: worst of the last `make mc` (`reports/mc_block.md`, `reports/mc.md`): one die per seed, section mc with MC_MM_SWITCH=1, 27 °C, 1.2 V. The transistor view's noise figures (SNR, DR) come from `benches.noise` (`reports/noise.md`); their Monte Carlo is not run (the MC column shows the 1 × THD only).
 
-| Figure | Limit | Hand | Behavioural | Transistor TT | Worst corner | at | MC worst of 30 | at | Margin (transistor) |
-|---|---|---|---|---|---|---|---|---|---|
-| `fc_step` | -15 to 15 % | -7 % | -7.35 % | 6.45 % | 14.5 % | ff 85 °C 1.3 V | 61 % | seed 3 | **MISSED** -46 % |
-| `dc_gain_db` | -0.5 to 0.5 dB | 0 dB | -4.38e-08 dB | -0.0197 dB | 0.0889 dB | ss -40 °C 1.1 V | 1.46 dB | seed 20 | **MISSED** -0.961 dB |
-| `thd_pct` | <= 1 % | — | 0.0293 % | 0.106 % | 0.17 % | ss -40 °C 1.1 V | 1.46 % | seed 5 | **MISSED** -0.458 % |
-| `fc_code0_hz` | 142 to 192 Hz | 155 Hz | 154 Hz | 177 Hz | 191 Hz | ff 85 °C 1.3 V | 268 Hz | seed 3 | **MISSED** -76.3 Hz |
-| `fc_code31_hz` | 4530 to 6130 Hz | 4,960 Hz | 4,941 Hz | 5,461 Hz | 4,684 Hz | ss -40 °C 1.1 V | 8,268 Hz | seed 3 | **MISSED** -2,138 Hz |
-| `dr_idle_db` | >= 65 dB | 64.8 dB | 71.5 dB | 52.6 dB | 50 dB | ss -40 °C 1.3 V | — | — | **MISSED** -15 dB |
-| `snr_max_db` | >= 57 dB | 63.3 dB | 61.5 dB | 45.4 dB | 44.2 dB | tt -40 °C 1.1 V | — | — | **MISSED** -12.8 dB |
-| `area_mm2` | <= 0.02 mm^2 | 0.0221 mm² | — | — | — | — | — | — | **MISSED** -0.0021 mm² (estimate) |
-| `dac_dnl_lsb` | -0.5 to 0.5 LSB | 0.3 LSB | — | -0.0226 LSB | -0.05 LSB | i_f DAC, ss -40 °C 1.3 V | -0.281 LSB | i_f DAC | 0.219 LSB |
-| `dac_inl_lsb` | -1 to 1 LSB | 0.152 LSB | — | 0.0113 LSB | -0.025 LSB | i_f DAC, ss -40 °C 1.3 V | -0.172 LSB | i_f DAC | 0.828 LSB |
-| `i_supply_a` | <= 2e-06 A | 50.9 nA | — | 103.2 nA | 134.3 nA | ff 85 °C 1.3 V | 112.4 nA | seed 8 | 1865.7 nA |
+| Figure | Limit | Hand | Behavioural | Transistor TT | Worst corner | at | MC worst of 30 | at | Post-layout worst | at | Margin (transistor) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| `fc_step` | -15 to 15 % | -7 % | -7.35 % | 6.45 % | 14.5 % | ff 85 °C 1.3 V | 61 % | seed 3 | — | — | **MISSED** -46 % |
+| `dc_gain_db` | -0.5 to 0.5 dB | 0 dB | -4.38e-08 dB | -0.0197 dB | 0.0889 dB | ss -40 °C 1.1 V | 1.46 dB | seed 20 | — | — | **MISSED** -0.961 dB |
+| `thd_pct` | <= 1 % | — | 0.0293 % | 0.106 % | 0.17 % | ss -40 °C 1.1 V | 1.46 % | seed 5 | — | — | **MISSED** -0.458 % |
+| `fc_code0_hz` | 142 to 192 Hz | 155 Hz | 154 Hz | 177 Hz | 191 Hz | ff 85 °C 1.3 V | 268 Hz | seed 3 | — | — | **MISSED** -76.3 Hz |
+| `fc_code31_hz` | 4530 to 6130 Hz | 4,960 Hz | 4,941 Hz | 5,461 Hz | 4,684 Hz | ss -40 °C 1.1 V | 8,268 Hz | seed 3 | — | — | **MISSED** -2,138 Hz |
+| `dr_idle_db` | >= 65 dB | 64.8 dB | 71.5 dB | 52.6 dB | 50 dB | ss -40 °C 1.3 V | — | — | — | — | **MISSED** -15 dB |
+| `snr_max_db` | >= 57 dB | 63.3 dB | 61.5 dB | 45.4 dB | 44.2 dB | tt -40 °C 1.1 V | — | — | — | — | **MISSED** -12.8 dB |
+| `area_mm2` | <= 0.02 mm^2 | 0.0221 mm² | — | — | — | — | — | — | 0.0199 mm² | DAC drawn + rest estimated | 0.0001 mm² (DAC drawn, rest estimated) |
+| `dac_dnl_lsb` | -0.5 to 0.5 LSB | 0.3 LSB | — | -0.0226 LSB | -0.05 LSB | i_f DAC, ss -40 °C 1.3 V | -0.281 LSB | i_f DAC | -0.214 LSB | i_f DAC, seed 1 | 0.219 LSB |
+| `dac_inl_lsb` | -1 to 1 LSB | 0.152 LSB | — | 0.0113 LSB | -0.025 LSB | i_f DAC, ss -40 °C 1.3 V | -0.172 LSB | i_f DAC | -0.121 LSB | i_f DAC, seed 10 | 0.828 LSB |
+| `i_supply_a` | <= 2e-06 A | 50.9 nA | — | 103.2 nA | 134.3 nA | ff 85 °C 1.3 V | 112.4 nA | seed 8 | — | — | 1865.7 nA |
 
 Notes on the columns:
-- Hand: `ocfilter.hand` — cutoff law I_F/(2π n U_T C); max SNR seed 001 eq. (4) with n from the nfet_wi bench; DR from the hand idle noise and the largest output peak that keeps the loop devices in weak inversion (IC ≤ 0.1, a conservative proxy: the ideal translinear integrator has no distortion, so the THD hand cell is empty); DAC 3σ mismatch from the Pelgrom coefficient of nfet_01v8 (3.356 mV·µm) with n = 1.476 of the unit cell from the nfet_wi bench; supply current by branch count; area = every MIM plate of the netlist × 1.15 + every transistor's gate grown by a 1.5 µm halo × 1.5 for routing (until Release 3 measures the layout).
+- Hand: `ocfilter.hand` — cutoff law I_F/(2π n U_T C); max SNR seed 001 eq. (4) with n from the nfet_wi bench; DR from the hand idle noise and the largest output peak that keeps the loop devices in weak inversion (IC ≤ 0.1, a conservative proxy: the ideal translinear integrator has no distortion, so the THD hand cell is empty); DAC 3σ mismatch from the Pelgrom coefficient of nfet_01v8 (3.356 mV·µm) with n = 1.476 of the unit cell from the nfet_wi bench; supply current by branch count; area = every MIM plate of the netlist × 1.15 + every transistor's gate grown by a 1.5 µm halo × 1.5 for routing (the whole block, DAC included; the post-layout column has the drawn DAC).
 - Behavioural: `ocfilter.model`, time-domain with EKV loop devices and device shot noise (noise_excess from the .noise bench). It has no DAC, no supply and no layout, so those cells are empty: the DAC and supply figures are transistor-view measurements (Release 2a/2b).
 - THD reaches 1 % at 28.7 × I_X, the largest usable signal (the DR's numerator and the end of the max-SNR search; SNR there 61.5 dB); idle noise 10.81 pA rms (hand 10.81 pA rms).
 
@@ -61,6 +61,36 @@ The extracted view: the static tables and mirror lag of the THD bar, plus each d
 Why the analytic view is 16 dB more optimistic: (1) the I_Z chain (DAC I_Z cells, its pfet line BZD and copies BZ1..BZ3, the log diode LR at vr) is ~60 % of the idle noise power and is not in it: noise on vr moves p − vr, i.e. the sinh output directly, above fc where the loop does not correct it, and the I_Z line's noise cancels in I2 ∝ I_Z1/I_Z3 but doubles in I3 ∝ I_Z2·I_Z3. (2) The transistor reaches 1 % THD at 5.9 × I_X, the analytic view at 28.7 ×: the dividers' and splitter's devices run in moderate inversion at the class-AB peaks (tens of nA against I_spec = 267 nA: their V_GS exceeds the exponential law by ≈ n U_T √(I/I_spec)), and the loops compare devices at very different currents, so the translinear products err by tens of % at the class-AB extremes (a diagnostic DC sweep of the divider loop D1 against the splitter cell S1, issue-4 note; the extracted tables carry the effect). The analytic view has EKV only in the sinh loop.
 
 I_Z experiment (seed 000 Figs. 9, 10) on the transistor view (tt_27C_1.2V, last `make noise`, plot `iz_tradeoff.png`): a 12-sine multisine injected across the integrating capacitor (e2) or into the cosh mirror (e3) with a 10 × I_X tone; e2's output noise falls as I_Z falls, e3's rises; smallest e2+e3 at I_Z code 2 (behavioural: code 1); the chosen code is 5. Table in reports/noise.md.
+## Layout and post-layout figures (ocf_dac: unit-cell array, switches, inverters)
+
+Drawn by `ocfilter/layout/dac.py` (Magic Tcl, the kit's device generators; `make layout`): 90.2 × 50.4 µm = 0.00454 mm², common-centroid unit grid with a full ring of dummy cells (38), a p-tap strip under every row and a p-tap guard ring (`reports/layout.md` has the grid). Sign-off in this run: DRC Magic drc(full) 0 / KLayout sky130A_mr.drc (feol, beol, offgrid) 0 markers; LVS clean (unique match, pins, no property errors); layout check pass; R+C extraction 1015 R, 501 C.
+
+Post-layout DNL / INL (LSB, end-point line, worst of the codes; the dac_linearity bench with the R+C netlist included in place of the rendered one):
+
+| point | I_F DNL | I_F INL | I_Z DNL | I_Z INL |
+|---|---|---|---|---|
+| tt 27 °C 1.2 V | -0.023 | +0.011 | -0.007 | -0.003 |
+| ss -40 °C 1.1 V | -0.050 | -0.025 | -0.020 | +0.010 |
+| ff 85 °C 1.3 V | -0.011 | +0.006 | -0.005 | +0.002 |
+| Monte Carlo, worst of 30 seeds (mc, 27 °C 1.2 V) | -0.214 | -0.121 | +0.154 | +0.090 |
+
+Limits: DNL -0.5 to 0.5 LSB, INL -1 to 1 LSB.
+
+![layout of ocf_dac](layout_ocf_dac.png)
+
+
+## Area optimisation (last `make opt`: `reports/opt.md`)
+
+134 trials of the optuna study `ocfilter-area` (area = the hand estimate, minimised against every spec line on the transistor benches; stages nominal → extremes → noise → mc → corners).
+**No feasible design was found**: the parameter file keeps the hand-sized design. Smallest design that passed each stage:
+
+| passed up to | trial | area (mm²) | vs start | stopped at |
+|---|---|---|---|---|
+| nominal | 1 | 0.01412 | -36.3 % | extremes: missed: fc_code0_hz, fc_code31_hz, fc_step |
+| extremes | 58 | 0.01741 | -21.4 % | noise: missed: dr_idle_db |
+
+![opt_tradeoff](opt_tradeoff.png)
+
 
 ## Plots
 
@@ -88,4 +118,4 @@ I_Z experiment (seed 000 Figs. 9, 10) on the transistor view (tt_27C_1.2V, last 
 
 ![monte_carlo](monte_carlo.png)
 
-_Characterisation wall time: 755 s on 6 cores._
+_Characterisation wall time: 395 s on 2 cores._
