@@ -23,6 +23,8 @@ class Figure:
     typical: float | None
     maximum: float | None
     bench: str
+    brief: str = ""              # the user's original figure, printed beside the limit
+    revised: str | None = None   # the revision of the limit and its reason, if it was revised
 
     def margin(self, value: float) -> float:
         """Distance to the nearest limit in the figure's unit: >= 0 passes, < 0 fails."""
@@ -63,7 +65,7 @@ def load(path: str | Path | None = None) -> tuple[dict, dict[str, Figure]]:
         try:
             lim = body["spec"]
             fig = Figure(name, body["description"], body["unit"], lim.get("minimum"), lim.get("typical"),
-                         lim.get("maximum"), body["bench"])
+                         lim.get("maximum"), body["bench"], body["brief"], body.get("revised"))
         except (KeyError, TypeError, AttributeError) as exc:
             raise SpecError(f"{path}: figure {name!r} lacks {exc}") from None
         for k in ("minimum", "typical", "maximum"):
@@ -72,5 +74,12 @@ def load(path: str | Path | None = None) -> tuple[dict, dict[str, Figure]]:
                 raise SpecError(f"{path}: figure {name!r} {k} must be a number or null, got {v!r}")
         if fig.minimum is None and fig.maximum is None:
             raise SpecError(f"{path}: figure {name!r} has no limit")
+        if not isinstance(fig.brief, str) or not fig.brief.strip():
+            raise SpecError(f"{path}: figure {name!r} needs the user's original figure (brief)")
         figs[name] = fig
-    return data["conditions"], figs
+    cond = data["conditions"]
+    for key, allowed in (("corners", ("tt", "ss", "ff", "sf", "fs")), ("mim_corners", ("nom", "low", "high"))):
+        vals = cond.get(key)
+        if not isinstance(vals, list) or not vals or any(v not in allowed for v in vals):
+            raise SpecError(f"{path}: conditions.{key} must be a list of {allowed}, got {vals!r}")
+    return cond, figs

@@ -21,7 +21,14 @@ BUILD = Path(os.environ.get("OCFILTER_BUILD", REPO / "build"))
 PKG = Path(__file__).resolve().parents[1]
 
 # sections of libs.tech/combined/sky130.lib.spice (checked: ../shared/toolchain/README.md §1)
-CORNERS = ("tt", "ss", "ff", "sf", "fs", "tt_mm", "ss_mm", "ff_mm", "sf_mm", "fs_mm", "mc")
+KIT_SECTIONS = ("tt", "ss", "ff", "sf", "fs", "tt_mm", "ss_mm", "ff_mm", "sf_mm", "fs_mm", "mc")
+# The kit's FET corners all load parameters_cap_nom.spice: the MIM capacitance moves only in ll / hh (with
+# FETs at tt). A FET corner paired with a MIM corner is a section of ours, "<fet>_cap<low|high>", composed
+# from the kit's own files (the FET section with its parameters_cap_nom.spice include swapped for
+# parameters_cap_low/high.spice) in a library generated under build/ -- the kit is never edited.
+FET_CORNERS = ("tt", "ss", "ff", "sf", "fs")
+MIM_CORNERS = ("nom", "low", "high")
+CORNERS = KIT_SECTIONS + tuple(f"{f}_cap{m}" for f in FET_CORNERS for m in MIM_CORNERS if m != "nom")
 
 # ngspice log lines that mean the run is not to be trusted
 # (gmin stepping may fail on the way and source stepping then succeed: only the last resort counts)
@@ -51,8 +58,52 @@ def pdk_lib() -> Path:
 
 def check_corner(corner: str) -> str:
     if corner not in CORNERS:
-        raise ValueError(f"unknown corner {corner!r}; the combined library has {', '.join(CORNERS)}")
+        raise ValueError(f"unknown corner {corner!r}; the benches know {', '.join(CORNERS)}")
     return corner
+
+
+def corner_name(fet: str, mim: str = "nom") -> str:
+    """Model section of a FET corner paired with a MIM corner ('nom' is the kit's own section)."""
+    if fet not in FET_CORNERS or mim not in MIM_CORNERS:
+        raise ValueError(f"unknown corner pair ({fet!r}, {mim!r}): FET corners {FET_CORNERS}, MIM corners {MIM_CORNERS}")
+    return fet if mim == "nom" else f"{fet}_cap{mim}"
+
+
+def split_corner(corner: str) -> tuple[str, str]:
+    """(FET corner, MIM corner) of a model section name."""
+    check_corner(corner)
+    fet, _, mim = corner.partition("_cap")
+    return fet, mim or "nom"
+
+
+def model_lib(corner: str) -> Path:
+    """The library file that holds corner: the kit's combined library, or for a FET x MIM pair the library
+    of composed sections written under build/models (regenerated when the kit's text changes)."""
+    check_corner(corner)
+    kit = pdk_lib()
+    if corner in KIT_SECTIONS:
+        return kit
+    text = kit.read_text()
+    out = [f"* FET corner x MIM corner sections composed from {kit} by ocfilter.spice.model_lib;",
+           "* each is the kit's FET section with parameters_cap_nom.spice replaced; do not edit", ""]
+    for fet in FET_CORNERS:
+        m = re.search(rf"^\.lib {fet}\n(.*?)^\.endl {fet}\s*$", text, re.MULTILINE | re.DOTALL)
+        if not m or "continuous/parameters_cap_nom.spice" not in m.group(1):
+            raise PdkError(f"{kit}: section {fet} not found or without parameters_cap_nom.spice")
+        body = re.sub(r"^\.include (\S+)", lambda mm: f'.include "{kit.parent / mm.group(1)}"', m.group(1),
+                      flags=re.MULTILINE)
+        for mim in ("low", "high"):
+            name = corner_name(fet, mim)
+            out += [f".lib {name}", body.replace("parameters_cap_nom.spice", f"parameters_cap_{mim}.spice"),
+                    f".endl {name}", ""]
+    path = BUILD / "models" / "sky130_fet_x_mim.lib.spice"
+    new = "\n".join(out)
+    if not (path.is_file() and path.read_text() == new):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        tmp = path.with_suffix(f".{os.getpid()}.tmp")
+        tmp.write_text(new)
+        os.replace(tmp, path)
+    return path
 
 
 _env = jinja2.Environment(
@@ -63,7 +114,7 @@ _env = jinja2.Environment(
 def render(template: str, **ctx) -> str:
     """Render a template; every deck sees the parameter file as `p` and the model library as `lib`."""
     ctx.setdefault("p", _params.load())
-    ctx.setdefault("lib", pdk_lib())
+    ctx.setdefault("lib", model_lib(ctx["corner"]) if "corner" in ctx else pdk_lib())
     ctx.setdefault("devnoise", None)  # device noise streams: only the noise bench renders them
     return _env.get_template(template).render(**ctx)
 
