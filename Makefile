@@ -1,10 +1,9 @@
 # ocfilter: the targets a designer expects. PYTHON may be overridden (make PYTHON=python3.11 ...).
 PYTHON ?= python3
 export OCFILTER_JOBS ?= $(shell nproc)
-# make opt's budget: the run stops asking for trials at either limit (a running trial starts no stage that
-# would end after OPT_MINUTES); the study in build/opt/study.db continues where the last run stopped
+# make opt's budget, a count of trials (never minutes); the study in build/opt/study.db continues where the
+# last run stopped
 OPT_TRIALS ?= 200
-OPT_MINUTES ?= 60
 OPT_JOBS_PER_TRIAL ?= 2
 
 .PHONY: all install datasheet hand test bench sim noise corners mc sensitivity opt opt-report layout drc lvs \
@@ -21,8 +20,8 @@ help:
 	@echo "make corners    - full corner run (all I_F codes, tt/ss/ff x 1.1/1.3 V x -40/27/85 C) -> reports/corners.md"
 	@echo "make mc         - 30-seed Monte Carlo: DAC DNL/INL (+ every corner) -> reports/mc.md, whole block -> reports/mc_block.md"
 	@echo "make sensitivity - per-device mismatch sensitivity of fc and DC gain (tt) -> reports/mc_sensitivity.md (~30 min on 4 cores)"
-	@echo "make opt        - optuna area study against the whole spec on the transistor benches (budget: OPT_TRIALS,"
-	@echo "                  OPT_MINUTES; resumable, build/opt/study.db) -> reports/opt.md; writes the best feasible design"
+	@echo "make opt        - optuna area study against the whole spec on the transistor benches (budget: OPT_TRIALS;"
+	@echo "                  resumable, build/opt/study.db) -> reports/opt.md; writes the best feasible design"
 	@echo "make opt-report - rewrite reports/opt.md from the stored study without running trials"
 	@echo "make layout     - draw ocf_dac (Magic Tcl, kit generators) -> build/layout/ocf_dac.{mag,gds}, datasheet/layout_ocf_dac.png"
 	@echo "make drc        - Magic drc(full) + KLayout sky130A_mr.drc (feol, beol, offgrid) -> reports/drc.md"
@@ -63,7 +62,7 @@ sensitivity:
 	$(PYTHON) -m ocfilter.mc.sensitivity
 
 opt:
-	$(PYTHON) -m ocfilter.opt --trials $(OPT_TRIALS) --minutes $(OPT_MINUTES) --jobs-per-trial $(OPT_JOBS_PER_TRIAL)
+	$(PYTHON) -m ocfilter.opt --trials $(OPT_TRIALS) --jobs-per-trial $(OPT_JOBS_PER_TRIAL)
 
 opt-report:
 	$(PYTHON) -m ocfilter.opt --report-only --no-write

@@ -11,9 +11,15 @@ def cores() -> int:
     return max(1, int(env)) if env else max(1, len(os.sched_getaffinity(0)))
 
 
+def _worker_init():
+    # one pool: inside a worker, ngspice runs one at a time and a nested pmap runs in line
+    os.environ["OCFILTER_JOBS"] = "1"
+
+
 def pmap(fn, items, label: str):
     """[fn(x) for x in items] in a process pool; prints 'label k/n' as results arrive.
-    An exception in any item propagates (no silent gaps)."""
+    An exception in any item propagates (no silent gaps). The pool is the only one: its workers run their
+    ngspice decks one at a time (OCFILTER_JOBS=1 inside), so the cores are never oversubscribed."""
     items = list(items)
     out = [None] * len(items)
     if cores() == 1 or len(items) == 1:
@@ -21,7 +27,7 @@ def pmap(fn, items, label: str):
             out[k] = fn(x)
             print(f"[{label}] {k + 1}/{len(items)}", file=sys.stderr, flush=True)
         return out
-    with ProcessPoolExecutor(max_workers=min(cores(), len(items))) as ex:
+    with ProcessPoolExecutor(max_workers=min(cores(), len(items)), initializer=_worker_init) as ex:
         futs = {ex.submit(fn, x): k for k, x in enumerate(items)}
         from concurrent.futures import as_completed
         for n, fut in enumerate(as_completed(futs), 1):

@@ -25,6 +25,7 @@ class Figure:
     bench: str
     brief: str = ""              # the user's original figure, printed beside the limit
     revised: str | None = None   # the revision of the limit and its reason, if it was revised
+    over: tuple = ()             # the conditions it must hold over (corners, supply_v, temperature_c, monte_carlo)
 
     def margin(self, value: float) -> float:
         """Distance to the nearest limit in the figure's unit: >= 0 passes, < 0 fails."""
@@ -65,7 +66,8 @@ def load(path: str | Path | None = None) -> tuple[dict, dict[str, Figure]]:
         try:
             lim = body["spec"]
             fig = Figure(name, body["description"], body["unit"], lim.get("minimum"), lim.get("typical"),
-                         lim.get("maximum"), body["bench"], body["brief"], body.get("revised"))
+                         lim.get("maximum"), body["bench"], body["brief"], body.get("revised"),
+                         tuple((body.get("conditions") or {}).get("over", ())))
         except (KeyError, TypeError, AttributeError) as exc:
             raise SpecError(f"{path}: figure {name!r} lacks {exc}") from None
         for k in ("minimum", "typical", "maximum"):
@@ -74,6 +76,9 @@ def load(path: str | Path | None = None) -> tuple[dict, dict[str, Figure]]:
                 raise SpecError(f"{path}: figure {name!r} {k} must be a number or null, got {v!r}")
         if fig.minimum is None and fig.maximum is None:
             raise SpecError(f"{path}: figure {name!r} has no limit")
+        unknown = set(fig.over) - {"corners", "supply_v", "temperature_c", "monte_carlo"}
+        if unknown:
+            raise SpecError(f"{path}: figure {name!r} holds over unknown conditions {sorted(unknown)}")
         if not isinstance(fig.brief, str) or not fig.brief.strip():
             raise SpecError(f"{path}: figure {name!r} needs the user's original figure (brief)")
         figs[name] = fig

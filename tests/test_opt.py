@@ -1,6 +1,5 @@
 """The area optimiser (ocfilter.opt): search space, area, staged evaluation, constraints, study and report."""
 import math
-import time
 
 import pytest
 
@@ -90,9 +89,7 @@ def test_figures_keep_the_worst_case_and_refuse_a_missing_number():
         f.add("thd_pct", math.nan, "ss")
 
 
-def test_no_stage_starts_past_the_budget_and_no_expensive_stage_over_the_area_limit():
-    r = evaluate.evaluate(P, deadline=time.time())  # no simulation runs
-    assert r["stopped"] == "nominal" and r["reason"].startswith("budget") and not r["feasible"]
+def test_no_expensive_stage_over_the_area_limit():
     big = P.replace(mim_m=40, i_unit_a=4 * P.i_unit_a)
     r = evaluate.evaluate(big, stages=("mc", "corners"))
     assert r["stopped"] == "mc" and "over its limit" in r["reason"] and r["passed"] == []
@@ -100,11 +97,21 @@ def test_no_stage_starts_past_the_budget_and_no_expensive_stage_over_the_area_li
         evaluate.evaluate(P, stages=("dc",))
 
 
-def test_study_needs_a_budget():
-    with pytest.raises(ValueError, match="budget"):
+def test_a_design_the_dac_generator_cannot_draw_is_infeasible_with_the_reason():
+    r = evaluate.evaluate(P.replace(unit_w_um=1.0), stages=("nominal",))  # no simulation runs
+    assert r["passed"] == [] and not r["feasible"] and r["reason"].startswith("layout:")
+    assert "drain nets per row" in r["reason"] and r["figures"]["area_mm2"]["where"].startswith("estimate")
+
+
+def test_study_needs_a_budget_of_trials():
+    with pytest.raises(ValueError, match="budget: a number of trials"):
         study.run()
     with pytest.raises(ValueError, match="trials must be >= 1"):
         study.run(trials=0)
+    with pytest.raises(ValueError, match="trials must be >= 1"):
+        study.run(trials=2.5)
+    with pytest.raises(TypeError):
+        study.run(trials=2, minutes=30)  # no time budget: the same count asks the same trials anywhere
 
 
 @pytest.mark.spice
@@ -162,16 +169,6 @@ def test_datasheet_reports_the_last_study_or_that_there_was_none(tmp_path):
     text = "\n".join(datasheet.opt_lines(tmp_path / "opt.json", tmp_path))
     assert "No feasible design was found" in text
     assert "| extremes | 7 | 0.01800 | -18.6 % | noise: missed: dr_idle_db |" in text
-
-
-def test_a_budget_too_short_for_the_cheap_stages_starts_no_trial(tmp_path):
-    t0 = time.time()
-    st = study.run(minutes=0.5, path=tmp_path / "study.db")  # nominal + extremes need 5 min
-    assert study.evaluated(st) == [] and time.time() - t0 < 30
-    # the committed design and the hand seeds wait in the storage for the next run
-    waiting = [t for t in st.trials if t.state.name == "WAITING"]
-    assert len(waiting) == 1 + len(study.HAND_SEEDS)
-    assert space.design(dict(waiting[0].system_attrs["fixed_params"]), P) == P
 
 
 def test_a_crashed_evaluation_stops_the_study_and_is_marked_failed(tmp_path, monkeypatch):

@@ -498,18 +498,17 @@ def write_agreement(res: dict, behav: dict, iz, iz_model, report: Path = REPORT)
 
 
 def main():
-    """make noise: tt nominal and the two extreme corners (cold slow low supply, hot fast high supply),
-    the behavioural view's max SNR at each, and the seed's I_Z experiment at tt."""
+    """make noise: tt nominal, the two extreme corners (ocfilter.corners.extremes) and the two points where
+    DR and SNR are worst (corners.noise_worst), the behavioural view's max SNR at each, and the seed's I_Z
+    experiment at tt."""
     import json
     from ocfilter import spec as _spec
     from ocfilter.benches import iz_sweep
     cond, _ = _spec.load()
-    t, v = cond["temperature_c"], cond["supply_v"]
     band = tuple(float(x) for x in cond["noise_band_hz"])
     f0, code_f = float(cond["test_tone_hz"]), cond["fc_setting"]["i_f_code"]
-    pts = [h.Point("tt", float(t["typical"]), float(v["typical"])),
-           h.Point("ss", float(t["minimum"]), float(v["minimum"])),
-           h.Point("ff", float(t["maximum"]), float(v["maximum"]))]
+    from ocfilter import corners
+    pts = [corners.nominal(cond)] + corners.extremes(cond) + corners.noise_worst(cond)
     res, behav = {}, {}
     for pt in pts:
         r = res[pt.name] = at_point(pt)

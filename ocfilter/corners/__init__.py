@@ -15,18 +15,53 @@ from ocfilter.benches.harness import Point
 
 REPO = Path(__file__).resolve().parents[2]
 REPORT = REPO / "reports" / "corners.md"
+# the figures of every point of the last full run, with the design they belong to: committed, so the main job
+# on a fresh clone carries them forward (only for the same design_id)
+FIGURES = REPO / "reports" / "corners.json"
 THD_AMPS = (1.0, 10.0, 100.0)  # x I_X: the spec point (1x) and the seed's 10x, 100x
 
 
-def points(cond: dict) -> list[Point]:
-    """tt, ss, ff at the supply extremes and the three spec temperatures, plus tt at nominal."""
+def nominal(cond: dict) -> Point:
+    return Point("tt", float(cond["temperature_c"]["typical"]), float(cond["supply_v"]["typical"]))
+
+
+def points(cond: dict, mim: bool = True) -> list[Point]:
+    """tt at nominal, then every FET corner paired with every MIM corner of the spec (mim=False: the kit's
+    own FET sections only, for a circuit without a MIM) at the supply extremes and the three spec
+    temperatures."""
     sup, tmp = cond["supply_v"], cond["temperature_c"]
-    pts = [Point("tt", float(tmp["typical"]), float(sup["typical"]))]
-    for corner in cond["corners"]:
-        for v in (sup["minimum"], sup["maximum"]):
-            for t in (tmp["minimum"], tmp["typical"], tmp["maximum"]):
-                pts.append(Point(corner, float(t), float(v)))
+    pts = [nominal(cond)]
+    for fet in cond["corners"]:
+        for cap in (cond["mim_corners"] if mim else ["nom"]):
+            for v in (sup["minimum"], sup["maximum"]):
+                for t in (tmp["minimum"], tmp["typical"], tmp["maximum"]):
+                    pts.append(Point(spice.corner_name(fet, cap), float(t), float(v)))
     return pts
+
+
+def _pick(cond: dict, key: str, want: str, fallback: str) -> str:
+    return want if want in cond[key] else fallback
+
+
+def extremes(cond: dict) -> list[Point]:
+    """The two points that bound fc, fc_step, DC gain, THD and the supply current in every corner run so far
+    (reports/corners.md): slow FETs with the largest MIM, cold, at the low supply (fc lowest, least
+    headroom); fast FETs with the smallest MIM, hot, at the high supply (fc highest, most leakage)."""
+    sup, tmp = cond["supply_v"], cond["temperature_c"]
+    slow = spice.corner_name(_pick(cond, "corners", "ss", "tt"), _pick(cond, "mim_corners", "high", "nom"))
+    fast = spice.corner_name(_pick(cond, "corners", "ff", "tt"), _pick(cond, "mim_corners", "low", "nom"))
+    return [Point(slow, float(tmp["minimum"]), float(sup["minimum"])),
+            Point(fast, float(tmp["maximum"]), float(sup["maximum"]))]
+
+
+def noise_worst(cond: dict) -> list[Point]:
+    """Where the idle-noise DR and the max SNR are worst in the corner runs (reports/corners.md: DR at ss
+    cold at the high supply, SNR at tt cold at the low supply), each with the smallest MIM (the largest
+    kT/C-like noise, seed 001 eq. (4))."""
+    sup, tmp = cond["supply_v"], cond["temperature_c"]
+    low = _pick(cond, "mim_corners", "low", "nom")
+    return [Point(spice.corner_name(_pick(cond, "corners", "ss", "tt"), low), float(tmp["minimum"]), float(sup["maximum"])),
+            Point(spice.corner_name("tt", low), float(tmp["minimum"]), float(sup["minimum"]))]
 
 
 def block_point(point: Point, codes, p: params.Params, cond: dict, thd_amps=THD_AMPS) -> dict:
@@ -85,7 +120,16 @@ def run(codes=None, pts: list[Point] | None = None, report: Path | None = REPORT
     (out_dir / "corners.json").write_text(json.dumps(results, indent=1))
     if report:
         write_table(results, p, figs, wall, report, codes)
+        write_figures(FIGURES, results, p, codes)
     return results
+
+
+def write_figures(path: Path, results: list[dict], p: params.Params, codes) -> None:
+    data = {"design_id": spice.design_id(p), "codes": list(codes),
+            "points": [{"point": r["point"], "figures": figures(r, p)} for r in results]}
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(json.dumps(data, indent=1))
+    tmp.replace(path)
 
 
 def _codes_text(codes):

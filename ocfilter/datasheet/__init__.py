@@ -247,61 +247,121 @@ def monte_carlo_runs():
     return json.loads(d.read_text())["mc"]["runs"], json.loads(b.read_text())["runs"]
 
 
-def worst_corner(p: params.Params) -> tuple[dict, dict, int]:
-    """Worst value per figure over the last corner run (build/corners/corners.json), with where."""
-    import json
-    from ocfilter import corners, spice as _spice
+DAC_FIGURES = ("dac_dnl_lsb", "dac_inl_lsb")
 
-    path = _spice.BUILD / "corners" / "corners.json"
-    runs = json.loads(path.read_text()) if path.is_file() else []
+
+def _load(path: Path):
+    import json
+    return json.loads(path.read_text()) if path.is_file() else None
+
+
+def carried(p: params.Params) -> dict:
+    """The committed results of the last full runs (reports/corners.json, mc_block.json, mc_dac.json), each
+    kept only if it measured this design (design_id of the rendered netlist) over every condition the spec
+    names; otherwise the reason it is not used. Returns {source: (data or None, reason)}."""
+    from ocfilter import corners, mc, spice as _spice
+    from ocfilter.mc import block as mc_block
+    c, figs, *_ = _cond()
+    did = _spice.design_id(p)
+    seeds = mc.spec_seeds(c)
+    out = {}
+    runs = {"corners": (corners.FIGURES, "make corners"), "mc_block": (mc_block.FIGURES, "make mc"),
+            "mc_dac": (mc.FIGURES, "make mc")}
+    for key, (path, make) in runs.items():
+        data = _load(path)
+        if data is None:
+            out[key] = (None, f"no `{make}` results ({_rel(path)})")
+        elif data.get("design_id") != did:
+            out[key] = (None, f"`{_rel(path)}` measured another design ({data.get('design_id')}, this one {did}): "
+                              f"run `{make}`")
+        else:
+            out[key] = (data, "")
+    d, _ = out["corners"]
+    if d is not None:
+        missing = {pt.name for pt in corners.points(c)} - {_name(x["point"]) for x in d["points"]}
+        if missing:
+            out["corners"] = (None, f"the corner run lacks {len(missing)} of the spec's points, e.g. {sorted(missing)[0]}")
+    d, _ = out["mc_block"]
+    if d is not None and list(d["seeds"]) != seeds:
+        out["mc_block"] = (None, f"the Monte Carlo ran seeds {d['seeds'][:3]}..., the spec's are {seeds[0]}..{seeds[-1]}")
+    d, _ = out["mc_dac"]
+    if d is not None:
+        want = {pt.corner for pt in corners.points(c, mim=False)}
+        if list(d["seeds"]) != seeds or not want <= set(d["corners"]):
+            out["mc_dac"] = (None, "the DAC Monte Carlo does not cover the spec's seeds and FET corners")
+    return out
+
+
+def _name(pt: dict) -> str:
+    from ocfilter.benches.harness import Point
+    return Point(pt["corner"], pt["temp_c"], pt["vdd_v"]).name
+
+
+def _at(pt: dict) -> str:
+    return f"{pt['corner']} {pt['temp_c']:g} °C {pt['vdd_v']:g} V"
+
+
+def worst_corner(p: params.Params, runs: dict) -> tuple[dict, dict, int]:
+    """Worst value per figure over the carried corner run (all the spec's points), with where; the DAC's
+    DNL/INL over its corners from the carried DAC run."""
     c, figs, *_ = _cond()
     val, at = {}, {}
-    for r in runs:
-        for k, v in corners.figures(r, p).items():
+    d, _ = runs["corners"]
+    for r in (d or {}).get("points", []):
+        for k, v in r["figures"].items():
             if k not in val or figs[k].margin(v) < figs[k].margin(val[k]):
-                pt = r["point"]
-                val[k], at[k] = v, f"{pt['corner']} {pt['temp_c']:g} °C {pt['vdd_v']:g} V"
-    # noise figures: the corner run's points if it measured them, else the extreme corners of the last
-    # `make noise` (build/noise/noise.json)
-    noise_path = _spice.BUILD / "noise" / "noise.json"
-    if noise_path.is_file() and "snr_max_db" not in val:
-        for r in json.loads(noise_path.read_text()):
-            for k in ("snr_max_db", "dr_idle_db"):
-                if k not in val or figs[k].margin(r[k]) < figs[k].margin(val[k]):
-                    pt = r["point"]
-                    val[k], at[k] = r[k], f"{pt['corner']} {pt['temp_c']:g} °C {pt['vdd_v']:g} V (make noise)"
-    # DAC linearity: the corners and the 30-seed Monte Carlo of the last `make mc` (build/mc/summary.json)
-    mc_path = _spice.BUILD / "mc" / "summary.json"
-    if mc_path.is_file():
-        summ = json.loads(mc_path.read_text())
+                val[k], at[k] = v, _at(r["point"])
+    d, _ = runs["mc_dac"]
+    if d is not None:
+        summ = d["summary"]
         for k, what in (("dac_dnl_lsb", "dnl"), ("dac_inl_lsb", "inl")):
-            cands = [(summ[f"{d}_{what}"]["corner_worst"], f"{d} DAC, {summ[f'{d}_{what}']['corner_at']}")
-                     for d in ("i_f", "i_z")]
+            cands = [(summ[f"{x}_{what}"]["corner_worst"], f"{x} DAC, {summ[f'{x}_{what}']['corner_at']}")
+                     for x in ("i_f", "i_z")]
             val[k], at[k] = max(cands, key=lambda x: abs(x[0]))
-    return val, at, len(runs)
+    return val, at, len((runs["corners"][0] or {}).get("points", []))
 
 
-def monte_carlo(p: params.Params) -> tuple[dict, dict, int]:
-    """Worst of the last `make mc` per figure, with its seed: the whole block (build/mc/block.json) and the
-    DACs (build/mc/summary.json)."""
-    import json
-    from ocfilter import spice as _spice
-    from ocfilter.mc import block as mc_block
-
-    val, at, runs = {}, {}, 0
-    path = _spice.BUILD / "mc" / "block.json"
-    if path.is_file():
-        data = json.loads(path.read_text())
-        runs = len(data["runs"])
-        for k, e in mc_block.summary(data["runs"], _cond()[1], p).items():
-            val[k], at[k] = e["worst"], f"seed {e['seed']}"
-    dac_path = _spice.BUILD / "mc" / "summary.json"
-    if dac_path.is_file():
-        summ = json.loads(dac_path.read_text())
+def monte_carlo(p: params.Params, runs: dict) -> tuple[dict, dict, int]:
+    """Worst of the carried Monte Carlo per figure, with its seed: the whole block and the DACs."""
+    c, figs, *_ = _cond()
+    val, at, n = {}, {}, 0
+    d, _ = runs["mc_block"]
+    if d is not None:
+        n = len(d["dies"])
+        for die in d["dies"]:
+            for k, v in die["figures"].items():
+                if k not in val or figs[k].margin(v) < figs[k].margin(val[k]):
+                    val[k], at[k] = v, f"seed {die['seed']}"
+    d, _ = runs["mc_dac"]
+    if d is not None:
+        summ = d["summary"]
         for k, what in (("dac_dnl_lsb", "dnl"), ("dac_inl_lsb", "inl")):
-            val[k], at[k] = max(((summ[f"{d}_{what}"]["mc_worst"], f"{d} DAC") for d in ("i_f", "i_z")),
+            val[k], at[k] = max(((summ[f"{x}_{what}"]["mc_worst"], f"{x} DAC") for x in ("i_f", "i_z")),
                                 key=lambda x: abs(x[0]))
-    return val, at, runs
+    return val, at, n
+
+
+def not_judged(fig, runs: dict) -> str | None:
+    """Why a figure cannot be judged from this run: a condition the spec holds it over that neither this run
+    nor a carried full run of this design measured; None if it can be."""
+    dac = fig.name in DAC_FIGURES
+    why = []
+    if set(fig.over) & {"corners", "supply_v", "temperature_c"}:
+        d, reason = runs["mc_dac" if dac else "corners"]
+        if d is None:
+            why.append(reason)
+    if "monte_carlo" in fig.over:
+        d, reason = runs["mc_dac" if dac else "mc_block"]
+        if d is None:
+            why.append(reason)
+    return "; ".join(dict.fromkeys(why)) or None
+
+
+def _rel(path: Path) -> str:
+    try:
+        return str(Path(path).resolve().relative_to(REPO))
+    except ValueError:
+        return str(path)
 
 
 def worst_corner_fc_agreement():
@@ -622,11 +682,13 @@ def opt_lines(summary: Path, out: Path) -> list[str]:
 
 def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit: float,
           tr_col: dict, tr_res: dict, wc_col: dict, wc_at: dict, n_corners: int, mc_col: dict, mc_at: dict,
-          n_mc: int, pl_col: dict, pl_at: dict, pl_facts: dict):
+          n_mc: int, pl_col: dict, pl_at: dict, pl_facts: dict, runs: dict):
     c, figs, code_f, code_z, f0, band = _cond()
 
     def tr_worst(k):
         return min(_rel_margin(figs[k], col.get(k)) for col in (tr_col, wc_col, mc_col, pl_col))
+
+    judged_note = [f"`{k}`: {not_judged(figs[k], runs)}" for k in figs if not_judged(figs[k], runs)]
 
     order = sorted(figs, key=lambda k: (tr_worst(k), _rel_margin(figs[k], beh_col[k])))
     lines = [
@@ -645,17 +707,16 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         "Margin = distance to the nearest limit (negative = missed), for the worst of the transistor and "
         "post-layout columns. Post-layout: what is laid out (today the DAC, `ocf_dac`): DNL/INL on its R+C "
         "extraction at tt and the two extreme points and over the 30 Monte Carlo seeds; area = the DAC's drawn "
-        "bounding box plus the hand estimate of the rest of the block (`ocfilter/opt/area.py`). Worst corner: " + (
-            f"over the {n_corners} points of the last `make corners` run " if n_corners else
-            "no `make corners` run in this build (the committed `reports/corners.md` holds the last one) ") +
-        "(`reports/corners.md`; tt/ss/ff × 1.1/1.3 V × −40/27/85 °C + tt nominal); for SNR and DR, if the corner "
-        "run has none, tt and the two extreme corners of the last `make noise`; for the DAC DNL/INL, the "
-        "worse of the same corners and the 30-seed Monte Carlo of the last `make mc` (`reports/mc.md`, end-point "
-        "line, both DACs). MC: worst of the last `make mc` (`reports/mc_block.md`, `reports/mc.md`): one die per "
-        "seed, section mc with MC_MM_SWITCH=1, 27 °C, 1.2 V. The transistor view's noise figures (SNR, DR) come "
-        "from `benches.noise` (`reports/noise.md`); their Monte Carlo is not run (the MC column "
-        "shows the 1 × THD only).",
+        "bounding box plus the hand estimate of the rest of the block (`ocfilter/opt/area.py`). Worst corner and "
+        "MC: the committed results of the last full runs (`reports/corners.json` from `make corners`: "
+        f"{n_corners} points, every FET corner × MIM corner × supply × temperature of the spec plus tt nominal, "
+        "the noise benches at each; `reports/mc_block.json`, `reports/mc_dac.json` from `make mc`: the spec's 30 "
+        "seeds, section mc with MC_MM_SWITCH=1, 27 °C, 1.2 V; the DAC also at every FET corner), carried forward "
+        "only for the design they measured (the rendered netlist's `design_id`). A figure whose spec conditions "
+        "were not all measured for this design is **not judged**: it gets no margin and no pass (a miss seen "
+        "anywhere is still shown as missed). The transistor view's noise figures have no Monte Carlo in the spec.",
         "",
+    ] + ([f"Not judged in this run: " + "; ".join(judged_note), ""] if judged_note else []) + [
         f"| Figure | Limit | Hand | Behavioural | Transistor TT | Worst corner | at | MC worst of {n_mc} | at "
         "| Post-layout worst | at | Margin (transistor) |",
         "|---|---|---|---|---|---|---|---|---|---|---|---|",
@@ -664,7 +725,11 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         fig = figs[k]
         ms = [m for m in (_margin(fig, col.get(k)) for col in (tr_col, wc_col, mc_col, pl_col)) if m is not None]
         m = min(ms) if ms else None
-        mtxt = "—" if m is None else (("**MISSED** " if m < 0 else "") + _fmt(m, fig.unit))
+        nj = not_judged(fig, runs)
+        if nj and not (m is not None and m < 0):  # a miss seen is a miss; a pass needs every condition
+            mtxt = f"not judged: {nj}"
+        else:
+            mtxt = "—" if m is None else (("**MISSED** " if m < 0 else "") + _fmt(m, fig.unit))
         if k == "area_mm2":  # only the DAC is drawn: the rest of the block is still the estimate
             mtxt += " (DAC drawn, rest estimated)"
         lines.append(f"| `{k}` | {fig.limit_text()} | {_fmt(hand_col[k], fig.unit)} | {_fmt(beh_col[k], fig.unit)} "
@@ -732,8 +797,9 @@ def main(argv=None):
     hand_col = hand_column(p, n_unit)
     beh_col, curves = behavioural_column(p)
     tr_col, tr_res = transistor_tt(p)
-    wc_col, wc_at, n_corners = worst_corner(p)
-    mc_col, mc_at, n_mc = monte_carlo(p)
+    runs = carried(p)
+    wc_col, wc_at, n_corners = worst_corner(p, runs)
+    mc_col, mc_at, n_mc = monte_carlo(p, runs)
     tmp = args.out.with_name(args.out.name + ".tmp")
     tmp.mkdir(parents=True, exist_ok=True)
     curves["tr"] = tr_res
@@ -742,7 +808,7 @@ def main(argv=None):
     files = plots(p, curves, tmp)
     pl_col, pl_at, pl_facts = post_layout(p, tmp)
     write(p, hand_col, beh_col, curves, files, tmp, time.time() - t0, n_unit, tr_col, tr_res, wc_col, wc_at,
-          n_corners, mc_col, mc_at, n_mc, pl_col, pl_at, pl_facts)
+          n_corners, mc_col, mc_at, n_mc, pl_col, pl_at, pl_facts, runs)
     # only now replace the committed datasheet: nothing is half-written
     args.out.mkdir(parents=True, exist_ok=True)
     for f in tmp.iterdir():

@@ -16,6 +16,7 @@ from ocfilter.corners import points
 
 REPO = Path(__file__).resolve().parents[2]
 REPORT = REPO / "reports" / "mc.md"
+FIGURES = REPO / "reports" / "mc_dac.json"  # the DAC's worst DNL/INL over seeds and corners, with its design
 OUT = spice.BUILD / "mc"
 # line-drop sensitivity at tt nominal: the real line sits 0.31-0.51 V below VDD at tt (0.11-0.70 V over
 # the corners), so the fixed-node figure is checked at both ends of that range as well
@@ -44,7 +45,7 @@ def run(seeds: list[int] | None = None, report: Path | None = REPORT) -> dict:
     folder = OUT / "decks"
     t0 = time.time()
     mc_job = dac.prepare("mc", t_nom, v_nom, seeds, n_decks=parallel.cores(), folder=folder, p=p)
-    pts = points(cond)
+    pts = points(cond, mim=False)  # the DAC has no MIM: its corners are the kit's FET sections
     corner_jobs = [dac.prepare(pt.corner, pt.temp_c, pt.vdd_v, folder=folder, p=p) for pt in pts]
     drop_jobs = [dac.prepare("tt", t_nom, v_nom, v_drop=d, folder=folder, p=p) for d in DROPS]
     jobs = [mc_job] + corner_jobs + drop_jobs
@@ -67,6 +68,9 @@ def run(seeds: list[int] | None = None, report: Path | None = REPORT) -> dict:
     (OUT / "summary.json").write_text(json.dumps(summary, indent=1))  # read by the datasheet
     if report:
         write_report(report, summary, mc_res, corner_res, drop_res, figs, wall, plots, p, post)
+        FIGURES.write_text(json.dumps({"design_id": spice.design_id(p), "seeds": seeds,
+                                       "corners": [r.corner for r in corner_res],
+                                       "summary": summary}, indent=1))
     return summary
 
 

@@ -20,6 +20,7 @@ from ocfilter.corners import figures
 from ocfilter.mc import OUT, REPO, spec_seeds
 
 REPORT = REPO / "reports" / "mc_block.md"
+FIGURES = REPO / "reports" / "mc_block.json"  # every die's figures and the design they belong to (committed)
 THD_AMPS = (1.0,)  # the spec's THD point; 10x and 100x are corner-run information, not spec lines
 
 
@@ -48,6 +49,9 @@ def run(seeds: list[int] | None = None, report: Path | None = REPORT) -> list[di
     (OUT / "block.json").write_text(json.dumps({"seeds": seeds, "wall_s": wall, "runs": res}, indent=1))
     if report:
         write_report(report, res, figs, p, wall)
+        from ocfilter import spice
+        FIGURES.write_text(json.dumps({"design_id": spice.design_id(p), "seeds": seeds,
+                                       "dies": [{"seed": r["seed"], "figures": figures(r, p)} for r in res]}, indent=1))
     return res
 
 

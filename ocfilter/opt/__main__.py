@@ -9,7 +9,6 @@ import sys
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m ocfilter.opt", description=__doc__)
     ap.add_argument("--trials", type=int, default=None, help="number of trials to add in this run")
-    ap.add_argument("--minutes", type=float, default=None, help="wall-time budget of this run (minutes)")
     ap.add_argument("--jobs-per-trial", type=int, default=2, help="ngspice jobs per trial (trials at once = "
                     "cores // this)")
     ap.add_argument("--seed", type=int, default=1, help="TPE sampler seed")
@@ -23,7 +22,7 @@ def main(argv=None):
         if a.report_only:
             st = study.open_study(a.seed, create=False)
         else:
-            st = study.run(a.trials, a.minutes, a.jobs_per_trial, a.seed)
+            st = study.run(a.trials, a.jobs_per_trial, a.seed)
     except (ValueError, FileNotFoundError) as exc:
         ap.error(str(exc))
     report.write(st)

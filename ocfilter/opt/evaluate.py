@@ -27,7 +27,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ocfilter import parallel, params, spec, spice
+from ocfilter import corners, parallel, params, spec, spice
 from ocfilter.benches import block, dac
 from ocfilter.benches.harness import Point
 from ocfilter.layout.dac import PlanError
@@ -35,31 +35,24 @@ from ocfilter.opt.area import block_area_mm2, estimate_mm2
 
 STAGES = ("nominal", "extremes", "noise", "mc", "corners")
 EXPENSIVE = ("mc", "corners")
-# Wall minutes a stage may take with 2 ngspice jobs (measured on the committed design, rounded up): a stage
-# starts only if this much of the budget is left, so a study ends within its budget
-# (corners: 48 min for one design on 2 jobs of a loaded 8-core machine, this session's one full run)
-STAGE_MINUTES = {"nominal": 2.0, "extremes": 3.0, "noise": 10.0, "mc": 25.0, "corners": 50.0}
 # THD search for the DR: the optimiser's designs reach 1 % THD anywhere from ~3 to ~40 x I_X, wider than
 # the 1..16 grid of benches.noise for the committed design; 10 geometric points (ratio 1.6)
 THD_GRID = tuple(float(x) for x in np.round(np.geomspace(1.0, 64.0, 10), 3))
 FC_LSB_HZ = 1000.0 / 6
+# trials of studies run before the budget became a trial count carry this reason (kept, not taught to TPE)
 BUDGET_REASON = "budget: the study's time ran out before this stage"
 
 
 def _nominal(cond) -> Point:
-    return Point("tt", float(cond["temperature_c"]["typical"]), float(cond["supply_v"]["typical"]))
+    return corners.nominal(cond)
 
 
 def extreme_points(cond) -> list[Point]:
-    sup, tmp = cond["supply_v"], cond["temperature_c"]
-    return [Point("ss", float(tmp["minimum"]), float(sup["minimum"])),
-            Point("ff", float(tmp["maximum"]), float(sup["maximum"]))]
+    return corners.extremes(cond)
 
 
 def noise_points(cond) -> list[Point]:
-    sup, tmp = cond["supply_v"], cond["temperature_c"]
-    return [_nominal(cond), Point("ss", float(tmp["minimum"]), float(sup["maximum"])),
-            Point("tt", float(tmp["minimum"]), float(sup["minimum"]))]
+    return [corners.nominal(cond)] + corners.noise_worst(cond)
 
 
 def _where(pt: Point) -> str:
@@ -177,8 +170,8 @@ _RUN = {"nominal": stage_nominal, "extremes": stage_extremes, "noise": stage_noi
         "corners": stage_corners}
 
 
-def evaluate(p: params.Params, stages=STAGES, deadline: float | None = None) -> dict:
-    """Every stage in order until one fails (or the deadline passes before a stage starts). Returns a
+def evaluate(p: params.Params, stages=STAGES) -> dict:
+    """Every stage in order until one fails. Returns a
     JSON-able dict: area, the worst value and place of every figure measured, the stages passed, the stage
     that failed and why (failing figures, or the simulation error naming its deck)."""
     cond, spec_figs = spec.load()
@@ -197,9 +190,6 @@ def evaluate(p: params.Params, stages=STAGES, deadline: float | None = None) -> 
     figs.add("area_mm2", area, where)
     out = {"area_mm2": area, "passed": [], "stopped": None, "reason": "", "error": None, "wall_s": {}}
     for s in stages:
-        if deadline is not None and time.time() + 60 * STAGE_MINUTES[s] > deadline:
-            out.update(stopped=s, reason=BUDGET_REASON)
-            break
         if s in EXPENSIVE and not spec_figs["area_mm2"].passes(area):
             out.update(stopped=s, reason=f"area {area:.4g} mm^2 is over its limit: no expensive stage")
             break
@@ -227,10 +217,9 @@ def main(argv=None):
     ap.add_argument("params_file")
     ap.add_argument("out_json")
     ap.add_argument("--stages", default=",".join(STAGES), help="comma-separated, in order")
-    ap.add_argument("--deadline", type=float, default=None, help="epoch seconds: start no stage that would end after it")
     a = ap.parse_args(argv)
     p = params.load(a.params_file)
-    res = evaluate(p, [s for s in a.stages.split(",") if s], a.deadline)
+    res = evaluate(p, [s for s in a.stages.split(",") if s])
     tmp = Path(a.out_json + ".tmp")
     tmp.write_text(json.dumps(res, indent=1))
     tmp.replace(a.out_json)

@@ -13,7 +13,7 @@ specification, measured by the transistor benches of ocfilter.opt.evaluate.
   lock: optuna's own n_jobs can hand an enqueued trial to two threads on SQLite), each evaluated in its own
   subprocess with OCFILTER_JOBS = jobs_per_trial and its own build folder. With more than one trial at
   once the sampler's seed does not fix the trial sequence (the order results arrive in varies).
-- Budget: --trials and/or --minutes; a trial running when the time is up starts no further stage.
+- Budget: --trials, a count (never minutes: the same budget asks the same trials on any machine).
 - Every trial is kept, feasible or not, with its figures, the stage it stopped at and why (the simulation
   error and its deck, where one failed).
 """
@@ -30,7 +30,7 @@ from pathlib import Path
 
 from ocfilter import parallel, params, spec, spice
 from ocfilter.opt import space
-from ocfilter.opt.evaluate import BUDGET_REASON, STAGE_MINUTES, STAGES
+from ocfilter.opt.evaluate import BUDGET_REASON, STAGES
 
 OUT = spice.BUILD / "opt"
 STORAGE_FILE = OUT / "study.db"
@@ -104,8 +104,8 @@ class _Progress:
             print(f"[opt {self.done}{of}, {(time.time() - self.t0) / 60:.1f} min] {text}", flush=True)
 
 
-def _evaluate_in_subprocess(number: int, p: params.Params, jobs: int, deadline: float | None,
-                            stages=STAGES, root: Path = OUT) -> tuple[dict, Path]:
+def _evaluate_in_subprocess(number: int, p: params.Params, jobs: int, stages=STAGES,
+                            root: Path = OUT) -> tuple[dict, Path]:
     folder = root / "trials" / f"{number:04d}"
     folder.mkdir(parents=True, exist_ok=True)
     pfile = params.dump(p, folder / "params.toml")
@@ -113,8 +113,6 @@ def _evaluate_in_subprocess(number: int, p: params.Params, jobs: int, deadline: 
     out.unlink(missing_ok=True)
     env = dict(os.environ, OCFILTER_BUILD=str(folder / "build"), OCFILTER_JOBS=str(jobs))
     cmd = [sys.executable, "-m", "ocfilter.opt.evaluate", str(pfile), str(out), "--stages", ",".join(stages)]
-    if deadline is not None:
-        cmd += ["--deadline", f"{deadline:.0f}"]
     log = folder / "evaluate.log"
     with log.open("w") as fh:
         rc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, env=env).returncode
@@ -141,15 +139,13 @@ def describe(res: dict, figs: dict) -> str:
     return s
 
 
-def run(trials: int | None = None, minutes: float | None = None, jobs_per_trial: int = 2, seed: int = 1,
-        path: Path = STORAGE_FILE, stages=STAGES):
-    """Run (or continue) the study within the budget; returns the study."""
-    if trials is None and minutes is None:
-        raise ValueError("give the study a budget: a number of trials, minutes, or both")
-    if trials is not None and trials < 1:
+def run(trials: int | None = None, jobs_per_trial: int = 2, seed: int = 1, path: Path = STORAGE_FILE,
+        stages=STAGES):
+    """Run (or continue) the study for `trials` more trials; returns the study."""
+    if trials is None:
+        raise ValueError("give the study a budget: a number of trials")
+    if isinstance(trials, bool) or not isinstance(trials, int) or trials < 1:
         raise ValueError(f"trials must be >= 1, got {trials}")
-    if minutes is not None and minutes <= 0:
-        raise ValueError(f"minutes must be > 0, got {minutes}")
     if jobs_per_trial < 1:
         raise ValueError(f"jobs per trial must be >= 1, got {jobs_per_trial}")
     spice.pdk_lib()  # a missing kit is an error now, not in every trial
@@ -165,7 +161,6 @@ def run(trials: int | None = None, minutes: float | None = None, jobs_per_trial:
         print(f"[opt] trial {t.number} was left running by an interrupted run: marked failed", flush=True)
     n_parallel = max(1, parallel.cores() // jobs_per_trial)
     t0 = time.time()
-    deadline = t0 + 60 * minutes if minutes is not None else None
     prog = _Progress(trials, t0)
     lock = threading.Lock()
     asked = [0]
@@ -176,9 +171,7 @@ def run(trials: int | None = None, minutes: float | None = None, jobs_per_trial:
         with lock:
             if crashed.is_set():
                 return None
-            # a new trial starts only if its cheap stages fit in what is left of the budget
-            if (trials is not None and asked[0] >= trials) or (
-                    deadline is not None and time.time() + 60 * sum(STAGE_MINUTES[s] for s in stages[:2]) > deadline):
+            if asked[0] >= trials:
                 return None
             asked[0] += 1
             trial = study.ask()
@@ -189,7 +182,7 @@ def run(trials: int | None = None, minutes: float | None = None, jobs_per_trial:
             trial, values = job
             try:
                 res, folder = _evaluate_in_subprocess(trial.number, space.design(values, base), jobs_per_trial,
-                                                      deadline, stages, path.parent)
+                                                      stages, path.parent)
             except BaseException:
                 crashed.set()
                 with lock:
@@ -198,7 +191,7 @@ def run(trials: int | None = None, minutes: float | None = None, jobs_per_trial:
             with lock:
                 trial.set_user_attr("result", res)
                 trial.set_user_attr("folder", str(folder))
-                if res["reason"] == BUDGET_REASON:  # cut short, not infeasible: kept, but not taught to TPE
+                if res["reason"] == BUDGET_REASON:  # (studies run with a time budget before it was removed)
                     study.tell(trial, state=optuna.trial.TrialState.FAIL)
                 else:
                     for n, c in zip(names, constraints_of(res, figs)):
@@ -207,7 +200,7 @@ def run(trials: int | None = None, minutes: float | None = None, jobs_per_trial:
             prog.line(f"trial {trial.number}: " + describe(res, figs))
 
     print(f"[opt] study {STUDY_NAME} in {path} ({len(study.trials)} trials so far); {n_parallel} trials at once, "
-          f"{jobs_per_trial} ngspice jobs each; budget {trials or '-'} trials, {minutes or '-'} min", flush=True)
+          f"{jobs_per_trial} ngspice jobs each; budget {trials} trials", flush=True)
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(max_workers=n_parallel) as ex:
         for f in [ex.submit(worker) for _ in range(n_parallel)]:

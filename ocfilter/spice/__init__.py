@@ -119,6 +119,13 @@ def render(template: str, **ctx) -> str:
     return _env.get_template(template).render(**ctx)
 
 
+def design_id(p=None) -> str:
+    """A short fingerprint of the block as the templates render it from p: results carried from one run to
+    another (the committed corner and Monte Carlo figures) are used only for the design they measured."""
+    import hashlib
+    return hashlib.sha1(render("ocfilter.spice.j2", p=p or _params.load()).encode()).hexdigest()[:12]
+
+
 def write_deck(folder: Path, name: str, text: str) -> Path:
     folder.mkdir(parents=True, exist_ok=True)
     # the kit's ngspice start-up (hsa compatibility, no model check) beside every deck

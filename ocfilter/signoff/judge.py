@@ -1,0 +1,289 @@
+"""The judge (`make check`, and CI through tests/test_judge.py): every figure of spec/ocfilter.yaml measured
+by the short form of its bench at typical and at the points where its worst case lies, plus a short
+fixed-seed Monte Carlo, held against its limit -- and against spec/unmet.yaml, the ONE list of figures not
+yet met. A miss that is not on the list fails; a listed row that now passes fails (the list stays true).
+
+Columns (ocfilter.corners; every point from the spec's conditions):
+  tt            typical: every figure (area too)
+  extremes      ss with the largest MIM, cold, low supply / ff with the smallest MIM, hot, high supply: fc,
+                fc_step, DC gain, THD, supply current, DAC DNL/INL (the worst points of every corner run)
+  noise_worst   where DR and max SNR are worst in the corner runs, with the smallest MIM: DR, SNR
+  mc            MC_SEEDS dies of the whole block (fc, DC gain, THD at 1x I_X, supply) and all the spec's
+                seeds of the DAC (DNL/INL): a figure is judged here only if the spec holds it over Monte Carlo
+Short forms (full bench -> judge): fc at I_F codes 0, 5, 31 (full: all 32; fc_step over these three codes --
+the corner run's fc_step worst is at code 0 or 31 at every point of reports/corners.md); THD at 1 x I_X only
+(the spec's point); the noise benches as the main job runs them (SNR at the THD-limited input only: SNR
+rises with the input up to it, reports/noise.md).
+"""
+from __future__ import annotations
+
+import json
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+from ocfilter import corners, params, spec, spice
+from ocfilter.benches.harness import Point
+
+REPO = Path(__file__).resolve().parents[2]
+UNMET = REPO / "spec" / "unmet.yaml"
+OUT = spice.BUILD / "check"
+# A handful of the spec's 30 seeds: 3, 5 and 20 are the worst dies of the last 30-seed run of the whole
+# block (reports/mc_block.md: fc / fc_step, THD, DC gain), 1 a typical one.
+MC_SEEDS = (1, 3, 5, 20)
+
+
+@dataclass(frozen=True)
+class Column:
+    key: str                  # the name a row of spec/unmet.yaml uses
+    kind: str                 # nominal | extreme | noise | mc
+    point: Point | None
+
+    @property
+    def label(self) -> str:
+        if self.point is None:
+            return "MC"
+        fet, cap = spice.split_corner(self.point.corner)
+        return f"{fet}{'' if cap == 'nom' else ' cap_' + cap} {self.point.temp_c:g} °C {self.point.vdd_v:g} V"
+
+
+def columns(cond: dict) -> list[Column]:
+    cols = [Column(corners.nominal(cond).name, "nominal", corners.nominal(cond))]
+    cols += [Column(pt.name, "extreme", pt) for pt in corners.extremes(cond)]
+    cols += [Column(pt.name, "noise", pt) for pt in corners.noise_worst(cond)]
+    return cols + [Column("mc", "mc", None)]
+
+
+# figures each kind of column measures (a figure is judged where it is measured and the spec holds it)
+MEASURES = {
+    "nominal": ("fc_code0_hz", "fc_code31_hz", "fc_step", "dc_gain_db", "thd_pct", "snr_max_db", "dr_idle_db",
+                "dac_dnl_lsb", "dac_inl_lsb", "i_supply_a", "area_mm2"),
+    "extreme": ("fc_code0_hz", "fc_code31_hz", "fc_step", "dc_gain_db", "thd_pct", "dac_dnl_lsb", "dac_inl_lsb",
+                "i_supply_a"),
+    "noise": ("snr_max_db", "dr_idle_db"),
+    "mc": ("fc_code0_hz", "fc_code31_hz", "fc_step", "dc_gain_db", "thd_pct", "dac_dnl_lsb", "dac_inl_lsb",
+           "i_supply_a"),
+}
+
+
+def applies(fig: spec.Figure, col: Column) -> bool:
+    """Is the figure judged in this column: measured there and held by the spec over its kind of condition."""
+    if fig.name not in MEASURES[col.kind]:
+        return False
+    if col.kind == "mc":
+        return "monte_carlo" in fig.over
+    if col.kind == "nominal":
+        return True
+    return "corners" in fig.over
+
+
+def short_codes(p: params.Params, cond: dict) -> list[int]:
+    return sorted({0, int(cond["fc_setting"]["i_f_code"]), 2 ** p.i_f_bits - 1})
+
+
+def _dac_worst(res, what: str) -> tuple[float, str]:
+    cands = [(res.worst(d, what), d) for d in ("i_f", "i_z")]
+    return max(cands, key=lambda c: abs(c[0]))
+
+
+def measure(cond: dict, p: params.Params | None = None, seeds=MC_SEEDS, log=print) -> dict:
+    """{column key: {figure: [value, where]}} by the short forms, in this process (the benches spread their
+    decks over the cores; the Monte Carlo dies run in the one process pool)."""
+    from ocfilter import mc, parallel
+    from ocfilter.benches import dac, noise
+    from ocfilter.mc import block as mc_block
+    from ocfilter.opt.area import block_area_mm2
+    p = p or params.load()
+    codes = short_codes(p, cond)
+    out: dict = {}
+    t0 = time.time()
+    for col in columns(cond):
+        vals: dict = {}
+        if col.kind in ("nominal", "extreme"):
+            r = corners.block_point(col.point, codes, p, cond, thd_amps=(1.0,))
+            for k, v in corners.figures(r, p).items():
+                vals[k] = [v, col.key]
+            lin = dac.linearity(col.point.corner, col.point.temp_c, col.point.vdd_v, p=p)
+            for k, what in (("dac_dnl_lsb", "dnl"), ("dac_inl_lsb", "inl")):
+                v, d = _dac_worst(lin, what)
+                vals[k] = [v, f"{col.key} {d} DAC"]
+        if col.kind in ("nominal", "noise"):
+            s = noise.summary(noise.at_point(col.point, p, snr_fracs=(1.0,)))
+            vals["dr_idle_db"] = [s["dr_idle_db"], col.key]
+            vals["snr_max_db"] = [s["snr_max_db"], col.key]
+        if col.kind == "nominal":
+            vals["area_mm2"] = [block_area_mm2(p), "DAC drawn + rest estimated"]
+        if col.kind == "mc":
+            _, figs = spec.load()
+            dies = parallel.pmap(mc_block.run_seed, [(s, p, cond) for s in seeds], "judge mc")
+            for k, e in mc_block.summary(dies, figs, p).items():
+                vals[k] = [e["worst"], f"seed {e['seed']}"]
+            lin = dac.linearity("mc", float(cond["temperature_c"]["typical"]), float(cond["supply_v"]["typical"]),
+                                seeds=mc.spec_seeds(cond), p=p)
+            for k, what in (("dac_dnl_lsb", "dnl"), ("dac_inl_lsb", "inl")):
+                v, d = _dac_worst(lin, what)
+                seed = next(r.seed for r in lin.runs if getattr(getattr(r, d), f"{what}_worst") == v)
+                vals[k] = [v, f"seed {seed} {d} DAC"]
+        out[col.key] = vals
+        log(f"[judge] {col.key} measured ({time.time() - t0:.0f} s)")
+    return out
+
+
+# ---- the unmet list ---------------------------------------------------------------------------------------
+
+class UnmetError(ValueError):
+    """spec/unmet.yaml is malformed or names what the judge does not measure."""
+
+
+def load_unmet(path: Path = UNMET, cond: dict | None = None, figs: dict | None = None) -> list[dict]:
+    cond, figs = (cond, figs) if cond and figs else spec.load()
+    if not Path(path).is_file():
+        raise UnmetError(f"the list of unmet figures {path} is missing")
+    try:
+        data = yaml.safe_load(Path(path).read_text())
+    except yaml.YAMLError as exc:
+        raise UnmetError(f"{path}: malformed YAML: {exc}") from None
+    rows = (data or {}).get("unmet") if isinstance(data, dict) else None
+    if not isinstance(rows, list):
+        raise UnmetError(f"{path}: needs a top-level 'unmet' list")
+    keys = {c.key for c in columns(cond)}
+    seen = set()
+    for k, row in enumerate(rows):
+        if not isinstance(row, dict) or set(row) != {"figure", "point", "measured", "reason", "plan"}:
+            raise UnmetError(f"{path}: row {k} must have exactly figure, point, measured, reason, plan: {row!r}")
+        if row["figure"] not in figs:
+            raise UnmetError(f"{path}: row {k}: no figure {row['figure']!r} in the spec")
+        if row["point"] not in keys:
+            raise UnmetError(f"{path}: row {k}: point {row['point']!r} is not a judge column ({sorted(keys)})")
+        if (row["figure"], row["point"]) in seen:
+            raise UnmetError(f"{path}: row {k}: ({row['figure']}, {row['point']}) listed twice")
+        seen.add((row["figure"], row["point"]))
+    return rows
+
+
+# ---- verdict ------------------------------------------------------------------------------------------
+
+@dataclass
+class Cell:
+    figure: str
+    column: str
+    value: float
+    where: str
+    margin: float
+    listed: bool
+
+    @property
+    def status(self) -> str:
+        if self.margin >= 0:
+            return "LISTED BUT PASSES" if self.listed else "pass"
+        return "missed (listed)" if self.listed else "MISSED, NOT LISTED"
+
+
+def judge(values: dict, cond: dict, figs: dict, unmet: list[dict]) -> tuple[list[Cell], list[str]]:
+    """Every (figure, column) judged, and the problems that fail CI: a figure not measured where the spec
+    holds it, a miss not on the list, a listed row that passes or that names nothing judged."""
+    listed = {(r["figure"], r["point"]) for r in unmet}
+    cells, problems = [], []
+    judged = set()
+    for name, fig in figs.items():
+        for col in columns(cond):
+            if not applies(fig, col):
+                continue
+            got = values.get(col.key, {}).get(name)
+            if got is None:
+                problems.append(f"{name} was not measured at {col.key}")
+                continue
+            v, where = got
+            c = Cell(name, col.key, float(v), where, fig.margin(float(v)), (name, col.key) in listed)
+            cells.append(c)
+            judged.add((name, col.key))
+            if c.status == "MISSED, NOT LISTED":
+                problems.append(f"{name} at {col.key}: {v:.5g} {fig.unit} misses {fig.limit_text()} and is not in "
+                                f"spec/unmet.yaml")
+            elif c.status == "LISTED BUT PASSES":
+                problems.append(f"{name} at {col.key}: {v:.5g} {fig.unit} now passes {fig.limit_text()}: take its "
+                                f"row out of spec/unmet.yaml")
+    for f_, pt in sorted(listed - judged):
+        problems.append(f"spec/unmet.yaml lists {f_} at {pt}, which the judge does not judge")
+    return cells, problems
+
+
+def _fmt(v: float, unit: str) -> str:
+    if unit == "A":
+        return f"{v * 1e9:.1f} nA"
+    if unit == "mm^2":
+        return f"{v:.5f}"
+    return f"{v:.4g}"
+
+
+def table(cells: list[Cell], cond: dict, figs: dict) -> str:
+    """ONE table: figure, the brief's figure, the limit (marked if revised), the value at each column, the
+    worst, its margin and the verdict."""
+    cols = columns(cond)
+    by = {(c.figure, c.column): c for c in cells}
+    head = ["figure", "brief (user's figure)", "spec limit"] + [c.label for c in cols] + ["worst", "margin", "verdict"]
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    order = sorted(figs, key=lambda n: min((by[(n, c.key)].margin / _scale(figs[n]) for c in cols if (n, c.key) in by),
+                                           default=0.0))
+    for n in order:
+        fig = figs[n]
+        mine = [by[(n, c.key)] for c in cols if (n, c.key) in by]
+        if not mine:
+            continue
+        worst = min(mine, key=lambda c: c.margin)
+        lim = fig.limit_text() + (" (revised†)" if fig.revised else "")
+        vals = []
+        for c in cols:
+            cell = by.get((n, c.key))
+            vals.append("—" if cell is None else _fmt(cell.value, fig.unit) + ("" if cell.margin >= 0 else " ✗"))
+        statuses = {c.status for c in mine}
+        verdict = ("MISSED, NOT LISTED" if "MISSED, NOT LISTED" in statuses else
+                   "LISTED BUT PASSES" if "LISTED BUT PASSES" in statuses else
+                   "missed (listed)" if "missed (listed)" in statuses else "pass")
+        lines.append(f"| `{n}` | {fig.brief} | {lim} | " + " | ".join(vals) +
+                     f" | {_fmt(worst.value, fig.unit)} ({worst.where}) | {_fmt(worst.margin, fig.unit)}"
+                     f"{'' if fig.unit == 'A' else ' ' + fig.unit} "
+                     f"| {verdict} |")
+    rev = sorted({f"† `{n}`: {figs[n].revised}" for n in figs if figs[n].revised})
+    return "\n".join(lines + [""] + rev)
+
+
+def _scale(fig: spec.Figure) -> float:
+    return max(abs(x) for x in (fig.minimum, fig.maximum) if x is not None) or 1.0
+
+
+def unmet_text(unmet: list[dict], cells: list[Cell]) -> str:
+    now = {(c.figure, c.column): c for c in cells}
+    lines = [f"Unmet figures (spec/unmet.yaml, {len(unmet)} rows):"]
+    for r in unmet:
+        c = now.get((r["figure"], r["point"]))
+        lines.append(f"- {r['figure']} at {r['point']}: listed {r['measured']}, measured now "
+                     f"{'—' if c is None else f'{c.value:.5g}'}; {r['reason']} Plan: {r['plan']}")
+    return "\n".join(lines)
+
+
+def write(values: dict, cond: dict, figs: dict, unmet: list[dict], folder: Path = OUT) -> tuple[str, list[str]]:
+    cells, problems = judge(values, cond, figs, unmet)
+    text = "\n".join(["# The judge: every spec figure at typical, the extreme points and Monte Carlo", "",
+                      table(cells, cond, figs), "", unmet_text(unmet, cells), "",
+                      "Problems: " + ("none" if not problems else ""), *[f"- {x}" for x in problems], ""])
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "judge.md").write_text(text)
+    (folder / "judge.json").write_text(json.dumps({"values": values, "problems": problems}, indent=1))
+    return text, problems
+
+
+def main(argv=None) -> int:
+    cond, figs = spec.load()
+    unmet = load_unmet(UNMET, cond, figs)
+    values = measure(cond)
+    text, problems = write(values, cond, figs, unmet)
+    print(text)
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
