@@ -7,7 +7,7 @@ OPT_TRIALS ?= 200
 OPT_JOBS_PER_TRIAL ?= 2
 
 .PHONY: all install datasheet hand test bench sim noise corners mc sensitivity opt opt-report layout drc lvs \
-	check-layout pex signoff clean help
+	check-layout pex signoff check clean help
 
 all: datasheet
 
@@ -30,6 +30,9 @@ help:
 	@echo "make pex        - C and R+C extraction (build/layout/ocf_dac_pex_{c,rc}.spice) and post-layout DNL/INL"
 	@echo "                  (tt, ss -40 C 1.1 V, ff 85 C 1.3 V, 30 MC seeds) -> reports/layout.md, build/postlayout/"
 	@echo "make signoff   - the whole physical path: layout drc lvs check-layout pex"
+	@echo "make check      - the judge: every spec figure by the short form of its bench at tt, the extreme and noise"
+	@echo "                  points (FET x MIM corners) and a short Monte Carlo, against spec/unmet.yaml"
+	@echo "                  -> build/check/judge.md (CI runs it through tests/test_judge.py)"
 	@echo "make test       - the test suite (what CI runs)"
 	@echo "make clean      - remove build/"
 
@@ -83,6 +86,9 @@ pex:
 	$(PYTHON) -m ocfilter.signoff pex
 
 signoff: layout drc lvs check-layout pex
+
+check:
+	$(PYTHON) -m ocfilter.signoff.judge
 
 test:
 	$(PYTHON) -m pytest -q

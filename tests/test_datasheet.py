@@ -37,3 +37,46 @@ def test_main_job_writes_every_spec_figure_and_plot(tmp_path):
     for png in ("bode", "fc_vs_code", "thd_vs_amplitude", "snr_vs_input", "iz_tradeoff", "layout_ocf_dac"):
         assert (out / f"{png}.png").stat().st_size > 5000
     assert not (tmp_path / "ds.tmp").exists()
+
+
+def test_a_figure_is_not_judged_unless_every_condition_was_measured_for_this_design(tmp_path, monkeypatch):
+    """The main job gives no margin that its run did not measure over all the spec's conditions: the
+    carried full runs count only for the design they measured and only if they cover every condition."""
+    import json
+    from ocfilter import corners, mc, params, spice
+    from ocfilter.mc import block as mc_block
+    p = params.load()
+    _, figs = spec.load()
+    for mod, name in ((corners, "corners.json"), (mc_block, "mc_block.json"), (mc, "mc_dac.json")):
+        monkeypatch.setattr(mod, "FIGURES", tmp_path / name)
+    runs = datasheet.carried(p)  # nothing carried: no full run in this (fresh) folder
+    assert all(d is None for d, _ in runs.values())
+    for name, fig in figs.items():
+        why = datasheet.not_judged(fig, runs)
+        assert (why is None) == (name == "area_mm2"), (name, why)
+    assert "make corners" in datasheet.not_judged(figs["fc_code0_hz"], runs)
+    assert "make mc" in datasheet.not_judged(figs["dac_dnl_lsb"], runs)
+    # a run of another design is not carried forward
+    cond, _ = spec.load()
+    pts = [{"point": {"corner": pt.corner, "temp_c": pt.temp_c, "vdd_v": pt.vdd_v}, "figures": {}}
+           for pt in corners.points(cond)]
+    (tmp_path / "corners.json").write_text(json.dumps({"design_id": "nokit", "codes": [], "points": pts}))
+    assert "another design" in datasheet.carried(p)["corners"][1]
+    # this design, but a point of the spec missing
+    (tmp_path / "corners.json").write_text(json.dumps({"design_id": spice.design_id(p), "codes": [],
+                                                       "points": pts[:-1]}))
+    assert "lacks 1 of the spec's points" in datasheet.carried(p)["corners"][1]
+    # this design over every point: the corner conditions are covered (Monte Carlo still missing)
+    (tmp_path / "corners.json").write_text(json.dumps({"design_id": spice.design_id(p), "codes": [], "points": pts}))
+    runs = datasheet.carried(p)
+    assert runs["corners"][0] is not None
+    assert datasheet.not_judged(figs["fc_step"], runs) is None  # corners, supply, temperature only
+    assert "make mc" in datasheet.not_judged(figs["fc_code0_hz"], runs)
+
+
+def test_the_committed_full_runs_are_of_the_committed_design():
+    """reports/corners.json, mc_block.json, mc_dac.json: the runs the datasheet carries forward measured the
+    design in ocfilter/params.toml over every condition of the spec (else: make corners mc)."""
+    from ocfilter import params
+    runs = datasheet.carried(params.load())
+    assert {k: why for k, (d, why) in runs.items() if d is None} == {}

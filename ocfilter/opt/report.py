@@ -38,7 +38,7 @@ def _row(t, figs) -> dict:
     res = t.user_attrs["result"]
     m, k = worst_margin(res, figs)
     return {"trial": t.number, "area_mm2": res["area_mm2"], "passed": res["passed"], "stopped": res["stopped"],
-            "reason": res["reason"], "error": res["error"], "feasible": res["feasible"],
+            "reason": res["reason"], "error": _repo_relative(res["error"]), "feasible": res["feasible"],
             "worst_rel_margin": m, "worst_figure": k, "params": dict(t.params),
             "figures": res["figures"]}
 
@@ -132,6 +132,14 @@ def _fmt(name: str, v: float, figs) -> str:
 
 def _design_text(r: dict) -> str:
     return ", ".join(f"{k} {v:.4g}" if isinstance(v, float) else f"{k} {v}" for k, v in r["params"].items())
+
+
+def _repo_relative(text):
+    """A tool message with the repository's paths written relative to it (reports name no machine's paths)."""
+    if not text:
+        return text
+    from ocfilter.spice import REPO
+    return text.replace(str(REPO) + "/", "")
 
 
 def write(st, report: Path = REPORT, summary: Path = SUMMARY, png: Path = PLOT,

@@ -62,15 +62,16 @@ An optuna study minimises the block's area (`ocfilter/opt/area.py`: the drawn DA
 hand estimate of the rest of the rendered netlist; a point the DAC generator cannot draw is kept as
 infeasible with the reason; the study of `reports/opt.md` was run on the hand estimate alone) subject to every line of the spec,
 measured on the transistor benches in stages, cheap first (`ocfilter/opt/evaluate.py`): nominal (tt: fc at
-codes 0/5/31, DC gain, THD, supply, both DACs at tt and over the 30 MC seeds) → extremes (ss −40 °C 1.1 V,
-ff 85 °C 1.3 V) → noise (idle DR at tt, ss −40 °C 1.3 V, tt −40 °C 1.1 V; max SNR only if every DR passes) →
-mc (30 dies) → corners (19 points, all codes). A trial stops at its first failing stage and is kept as
+codes 0/5/31, DC gain, THD, supply, both DACs at tt and over the 30 MC seeds) → extremes (the judge's:
+ss with the large MIM −40 °C 1.1 V, ff with the small MIM 85 °C 1.3 V) → noise (idle DR at tt and the
+judge's noise points; max SNR only if every DR passes) → mc (30 dies) → corners (every point of the spec,
+all codes). A trial stops at its first failing stage and is kept as
 infeasible with the figures it missed; mc and corners run only within the area limit. Variables and
 ranges: `ocfilter/opt/space.py`. The study lives in `build/opt/study.db` (optuna's SQLite storage: `make
 opt` again continues it; `optuna trials --study-name ocfilter-area --storage sqlite:///build/opt/study.db`
 inspects it), seeded TPE with constraints, `nproc / OPT_JOBS_PER_TRIAL` trials at once, one subprocess
-and build folder per trial, progress one line per trial. Budget: `make opt OPT_TRIALS=200 OPT_MINUTES=60`
-(defaults; no stage starts that would end after the minutes). At the end it writes `reports/opt.md`,
+and build folder per trial, progress one line per trial. Budget: `make opt OPT_TRIALS=200`, a count of
+trials (never minutes, so a budget asks the same trials on any machine). At the end it writes `reports/opt.md`,
 `reports/opt.json` and `datasheet/opt_tradeoff.png`, and, if a design passed every stage and is smaller
 than the file's, writes it to `ocfilter/params.toml` (loop device constants refitted); `make corners mc
 datasheet` then regenerates the full reports. `make opt-report` rewrites the report from the stored study.

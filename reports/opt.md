@@ -27,7 +27,7 @@ Figures that stopped a trial (first failing stage; a trial can miss several):
 
 Simulation errors (1 trials, recorded as infeasible; decks kept under build/opt/trials/):
 
-- trial 36: ngspice failed on deck /work/main/build/opt/trials/0036/build/benches/fc_dc/ss_-40C_1.1V/opfind_ss_-40C_1.1V_g0.cir: Warning: source stepping failed (log: /work/main/build/opt/trials/0036/build/benches/fc_dc/ss_-40C_1.1V/opfind_ss_-40C_1.1V_g0_1.log)
+- trial 36: ngspice failed on deck build/opt/trials/0036/build/benches/fc_dc/ss_-40C_1.1V/opfind_ss_-40C_1.1V_g0.cir: Warning: source stepping failed (log: build/opt/trials/0036/build/benches/fc_dc/ss_-40C_1.1V/opfind_ss_-40C_1.1V_g0_1.log)
 
 ## Smallest design per stage passed, against the hand-sized start
 

@@ -60,6 +60,19 @@ the e3 noise (eq. (27), (35)); it is the 4-bit I_Z DAC.
   more below fc so THD is the integrator's and not the roll-off's; the band is the audio band a
   microphone front end is judged over.
 
+* **Capacitor corners (revision 2, 2026-12-16: a condition added, no limit moved).** The combined
+  library's FET sections (tt, ss, ff, and `mc`) all load `parameters_cap_nom.spice`: the MIM capacitance
+  moves only in `ll` / `hh` (measured on a 30 × 30 µm `cap_mim_m3_1`: 1.818 pF nominal, 1.608 pF low
+  (−11.6 %), 2.040 pF high (+12.2 %)), which pair it with tt FETs. The MIM's spread is a separate process
+  step from the FETs' and fc ∝ 1/C, so a corner run over the FET sections alone never saw it. The
+  conditions therefore pair every FET corner with every MIM corner (`mim_corners: [nom, low, high]`);
+  the pairs the kit lacks are sections of ours composed from the kit's own files under `build/models`
+  (the FET section with `parameters_cap_nom.spice` swapped for `parameters_cap_low/high.spice`;
+  `ocfilter.spice.model_lib`), the kit untouched. This makes the specification stricter: fc at code 0
+  on ff with the small MIM at 85 °C and code 31 on ss with the large MIM at −40 °C now miss their
+  windows (216 Hz, 4131 Hz); they are on `spec/unmet.yaml` with their plan. Every limit stays the
+  user's; the brief's original figure is printed beside each limit (`brief:` in `spec/ocfilter.yaml`).
+
 ## Headroom at 1.1 V
 
 The weak-inversion nfet_01v8_lvt W2 L4 needs 185 / 261 / 343 / 435 mV of Vgs at 0.1 / 1 / 10 / 100 nA
