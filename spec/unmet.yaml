@@ -2,7 +2,7 @@
 # the value measured when the row was written (the judge prints today's beside it), the reason and the
 # plan. CI fails on a miss that is not listed and on a listed row that passes; nothing else is skipped.
 # point: a column of the judge (ocfilter/signoff/judge.py): tt_27C_1.2V, the extreme points
-# ss_caphigh_-40C_1.1V / ff_caplow_85C_1.3V, the noise points ss_caplow_-40C_1.3V / tt_caplow_-40C_1.1V,
+# ss_caphigh_-40C_1.1V / ff_caplow_85C_1.3V, the noise points ss_caphigh_-40C_1.3V / tt_caphigh_-40C_1.1V,
 # or mc (the judge's Monte Carlo dies; the full 30-die run is reports/mc_block.md).
 unmet:
   - figure: fc_code0_hz
@@ -56,14 +56,14 @@ unmet:
     reason: "noise of the I_Z chain and the sinh cells' forced A sides, and the THD-limited input of the moderate-inversion loops (reports/noise.md)"
     plan: "issues 14 and 15: the noise redesign"
   - figure: snr_max_db
-    point: ss_caplow_-40C_1.3V
-    measured: "44.43"
-    reason: "as at tt, with the smaller MIM"
+    point: ss_caphigh_-40C_1.3V
+    measured: "44.13"
+    reason: "as at tt; cold slow corner, the large MIM (fc −11 %, and the THD-limited input with it)"
     plan: "issues 14 and 15: the noise redesign"
   - figure: snr_max_db
-    point: tt_caplow_-40C_1.1V
-    measured: "44.4"
-    reason: "as at tt, cold, low supply and the smaller MIM"
+    point: tt_caphigh_-40C_1.1V
+    measured: "44.1"
+    reason: "as at tt; cold, low supply, the large MIM: the worst SNR of the 55-point corner run"
     plan: "issues 14 and 15: the noise redesign"
   - figure: dr_idle_db
     point: tt_27C_1.2V
@@ -71,12 +71,12 @@ unmet:
     reason: "idle noise 19.5 pA rms against a THD-limited input of 5.9 × I_X (reports/noise.md)"
     plan: "issues 14 and 15: the noise redesign"
   - figure: dr_idle_db
-    point: ss_caplow_-40C_1.3V
-    measured: "50.55"
-    reason: "as at tt; the cold corner's THD-limited input is lower"
+    point: ss_caphigh_-40C_1.3V
+    measured: "49.61"
+    reason: "as at tt; cold slow corner, the large MIM: the worst DR of the 55-point corner run"
     plan: "issues 14 and 15: the noise redesign"
   - figure: dr_idle_db
-    point: tt_caplow_-40C_1.1V
-    measured: "50.57"
-    reason: "as at tt; cold, low supply"
+    point: tt_caphigh_-40C_1.1V
+    measured: "49.64"
+    reason: "as at tt; cold, low supply, the large MIM"
     plan: "issues 14 and 15: the noise redesign"

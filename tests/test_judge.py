@@ -130,8 +130,8 @@ def test_every_consumer_takes_its_conditions_from_the_spec():
     ext, nw = corners.extremes(COND), corners.noise_worst(COND)
     assert [(p.corner, p.temp_c, p.vdd_v) for p in ext] == [("ss_caphigh", t["minimum"], v["minimum"]),
                                                             ("ff_caplow", t["maximum"], v["maximum"])]
-    assert [(p.corner, p.temp_c, p.vdd_v) for p in nw] == [("ss_caplow", t["minimum"], v["maximum"]),
-                                                           ("tt_caplow", t["minimum"], v["minimum"])]
+    assert [(p.corner, p.temp_c, p.vdd_v) for p in nw] == [("ss_caphigh", t["minimum"], v["maximum"]),
+                                                           ("tt_caphigh", t["minimum"], v["minimum"])]
     assert [c.point for c in judge.columns(COND)] == [corners.nominal(COND)] + ext + nw + [None]
     assert evaluate.extreme_points(COND) == ext and evaluate.noise_points(COND) == [corners.nominal(COND)] + nw
     assert [(x.corner, x.temp_c, x.vdd_v) for x in signoff.post_layout_points(COND)] == [
@@ -173,3 +173,33 @@ def test_a_corner_outside_the_kit_is_refused_by_name():
     path.write_text(__import__("yaml").safe_dump(data))
     with pytest.raises(spec.SpecError, match="mim_corners"):
         spec.load(path)
+
+
+def test_the_judge_sees_the_worst_case_of_the_committed_corner_run():
+    """For every figure of the corner run, the worst over the judge's points (read from the same run) is the
+    run's worst, to 1 % of the limit: the judge's few points stand for all 55 (reports/corners.json)."""
+    import json
+    data = json.loads(corners.FIGURES.read_text())
+    by = {harness.Point(x["point"]["corner"], x["point"]["temp_c"], x["point"]["vdd_v"]).name: x["figures"]
+          for x in data["points"]}
+    assert data["design_id"] == spice.design_id(P)
+    cols = [c for c in judge.columns(COND) if c.point is not None]
+    for name, fig in FIGS.items():
+        runs = [v[name] for v in by.values() if name in v]
+        if not runs:
+            continue
+        worst = min(fig.margin(x) for x in runs)
+        mine = min(fig.margin(by[c.key][name]) for c in cols if judge.applies(fig, c))
+        assert mine - worst <= 0.01 * judge._scale(fig), (name, worst, mine)
+
+
+def test_the_judges_dies_hold_the_worst_die_of_every_monte_carlo_figure():
+    import json
+    from ocfilter.mc import block as mc_block
+    data = json.loads(mc_block.FIGURES.read_text())
+    assert data["design_id"] == spice.design_id(P) and data["seeds"] == mc.spec_seeds(COND)
+    for name, fig in FIGS.items():
+        if "monte_carlo" not in fig.over or name not in data["dies"][0]["figures"]:
+            continue
+        worst = min(data["dies"], key=lambda d: fig.margin(d["figures"][name]))
+        assert worst["seed"] in judge.MC_SEEDS, (name, worst["seed"])

@@ -7,13 +7,18 @@ Columns (ocfilter.corners; every point from the spec's conditions):
   tt            typical: every figure (area too)
   extremes      ss with the largest MIM, cold, low supply / ff with the smallest MIM, hot, high supply: fc,
                 fc_step, DC gain, THD, supply current, DAC DNL/INL (the worst points of every corner run)
-  noise_worst   where DR and max SNR are worst in the corner runs, with the smallest MIM: DR, SNR
+  noise_worst   where DR and max SNR are worst in the 55-point corner run (both with the large MIM): DR, SNR
   mc            MC_SEEDS dies of the whole block (fc, DC gain, THD at 1x I_X, supply) and all the spec's
                 seeds of the DAC (DNL/INL): a figure is judged here only if the spec holds it over Monte Carlo
-Short forms (full bench -> judge): fc at I_F codes 0, 5, 31 (full: all 32; fc_step over these three codes --
-the corner run's fc_step worst is at code 0 or 31 at every point of reports/corners.md); THD at 1 x I_X only
-(the spec's point); the noise benches as the main job runs them (SNR at the THD-limited input only: SNR
-rises with the input up to it, reports/noise.md).
+Short forms, with their measured effect against the full corner-run bench at the same points (reports/
+corners.json): fc at I_F codes 0, 5, 31 instead of all 32 -- fc at those codes identical; fc_step over the
+three codes 6.452 / -22.54 / 29.82 % against 6.452 / -23.14 / 29.82 % over 32 (tt / ss+cap_high -40 C 1.1 V /
+ff+cap_low 85 C 1.3 V: at the slow point a middle code is 0.6 points worse, both miss); DC gain over three
+codes -0.0149 dB against -0.0163 dB at the fast point. THD at 1 x I_X alone: 0.1056 / 0.1851 / 0.1124 % against
+0.1057 / 0.1850 / 0.1122 % in the deck with 10x and 100x. The noise benches exactly as the corner run runs
+them (the same DR and SNR to the last digit at tt). Monte Carlo: 4 of the 30 dies, chosen to include the
+worst die of every figure the spec holds over Monte Carlo (fc codes 0/31: seed 3, THD: 5, DC gain: 20;
+reports/mc_block.json, a test holds it), so the MC column's worst is the 30-die run's.
 """
 from __future__ import annotations
 
