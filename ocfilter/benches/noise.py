@@ -477,8 +477,8 @@ def write_agreement(res: dict, behav: dict, iz, iz_model, report: Path = REPORT)
              f"present, {BEHAV_SEEDS} records). Agreement bar (issue 4): 1.5 dB.", "",
              "| point | transistor max SNR (dB) | behavioural (dB) | difference (dB) | THD-limited input, transistor / behavioural (× I_X) | idle noise, .noise / behavioural (pA) |",
              "|---|---|---|---|---|---|"]
-    for name, r in res.items():
-        b = behav[name]
+    for name, b in behav.items():
+        r = res[name]
         lines.append(f"| {name} | {r['snr_max_db']:.2f} | {b['snr_max_db']:.2f} | {b['snr_max_db'] - r['snr_max_db']:+.2f} "
                      f"| {r['a_max'] / r['i_x']:.2f} / {b['a_max_rel']:.2f} | {r['idle'].rms_a * 1e12:.2f} / "
                      f"{b['idle_noise_a'] * 1e12:.2f} |")
@@ -499,8 +499,9 @@ def write_agreement(res: dict, behav: dict, iz, iz_model, report: Path = REPORT)
 
 def main():
     """make noise: tt nominal, the two extreme corners (ocfilter.corners.extremes) and the two points where
-    DR and SNR are worst (corners.noise_worst), the behavioural view's max SNR at each, and the seed's I_Z
-    experiment at tt."""
+    DR and SNR are worst (corners.noise_worst); the behavioural view's max SNR at tt and at the extremes'
+    FET corners with the nominal MIM (the behavioural view holds the parameter file's C, so it is compared
+    where the transistor has it too); the seed's I_Z experiment at tt."""
     import json
     from ocfilter import spec as _spec
     from ocfilter.benches import iz_sweep
@@ -508,14 +509,17 @@ def main():
     band = tuple(float(x) for x in cond["noise_band_hz"])
     f0, code_f = float(cond["test_tone_hz"]), cond["fc_setting"]["i_f_code"]
     from ocfilter import corners
-    pts = [corners.nominal(cond)] + corners.extremes(cond) + corners.noise_worst(cond)
+    agree = [corners.nominal(cond)] + [h.Point(spice.split_corner(pt.corner)[0], pt.temp_c, pt.vdd_v)
+                                       for pt in corners.extremes(cond)]
+    pts = list(dict.fromkeys([corners.nominal(cond)] + corners.extremes(cond) + corners.noise_worst(cond) + agree))
     res, behav = {}, {}
     for pt in pts:
         r = res[pt.name] = at_point(pt)
-        b = behav[pt.name] = behavioural_snr(pt)
+        b = behav[pt.name] = behavioural_snr(pt) if pt in agree else None
         print(f"{pt.name}: idle noise {r['idle'].rms_a * 1e12:.2f} pA rms, THD-limited input "
-              f"{r['a_max'] / r['i_x']:.2f} x I_X, DR {r['dr_db']:.1f} dB, max SNR {r['snr_max_db']:.1f} dB "
-              f"(behavioural {b['snr_max_db']:.1f} dB)", flush=True)
+              f"{r['a_max'] / r['i_x']:.2f} x I_X, DR {r['dr_db']:.1f} dB, max SNR {r['snr_max_db']:.1f} dB" +
+              (f" (behavioural {b['snr_max_db']:.1f} dB)" if b else ""), flush=True)
+    behav = {k: v for k, v in behav.items() if v is not None}
     p = params.load()
     iz = iz_sweep.run(pts[0], code_f, f0=f0, band=band, p=p)
     iz_model = iz_sweep.behavioural(code_f, iz.codes, f0=f0, band=band, p=p)
@@ -524,7 +528,7 @@ def main():
     out = spice.BUILD / "noise" / "noise.json"  # the datasheet's worst-corner column and I_Z plot read it
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps([{"point": {"corner": pt.corner, "temp_c": pt.temp_c, "vdd_v": pt.vdd_v},
-                                **summary(res[pt.name]), "behavioural": behav[pt.name]} for pt in pts], indent=1,
+                                **summary(res[pt.name]), "behavioural": behav.get(pt.name)} for pt in pts], indent=1,
                               default=float))
     (out.parent / "iz_sweep.json").write_text(json.dumps(
         {"point": iz.point.name, "codes": iz.codes, "i_z_a": list(iz.i_z_a), "e2_a": list(iz.e2_a),

@@ -108,8 +108,9 @@ solution; up to 8 copies of the block share one deck, so the library loads once 
 benches at one point share one op-finder per setting. A corner point with all 32 I_F codes is 10
 ngspice runs (4 decks of 8 codes × op-finder + .ac, THD transient, op report) plus the noise benches
 (.noise, the 8-amplitude THD search, the per-geometry gamma decks, two device-noise transients); the full
-corner run (`make corners`, 19 points) took 134 min wall on 8 cores shared with other jobs (27 min before
-the noise benches were added) — it is not in CI. `make mc` (30 dies of the whole block, one deck per die and setting: 240 runs; 30-seed DAC
+corner run (`make corners`, 55 points: FET × MIM corner × supply × temperature, plus tt nominal) took
+49.8 min wall on 6 cores (one process pool, one point per worker, its decks one at a time; 19 points took
+134 min before `num_threads=1`) — it is not in CI; the judge runs its worst points. `make mc` (30 dies of the whole block, one deck per die and setting: 240 runs; 30-seed DAC
 linearity and all corners: 37 s on 8 cores) — wall time in `reports/mc_block.md`.
 CI (`.ci/run`, 2 cores): CI_TIME_PLACEHOLDER. `tests/test_transistor.py` (tt and ss/−40 °C/1.1 V at
 codes 0, 5, 15, 31 against the behavioural view, the extracted characteristic and THD at both points, op at
