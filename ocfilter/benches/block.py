@@ -123,6 +123,11 @@ CHAR_POINTS = 25
 # i_c is the difference of the two divider currents (~I_F each): the default reltol (1e-4 of them) would
 # leave ~0.05 % of the signal as error in the table, the size of the 1x THD itself
 CHAR_RELTOL = 1e-6
+# States per deck follow from a fixed number of decks, never from the machine's core count: the
+# continuation from state to state inside a deck decides whether Newton converges (ff 85 C 1.3 V failed in
+# both sweep orders with 12 decks -- 6 cores -- and converges with 10), so the tables must not depend on
+# OCFILTER_JOBS. 10: converged at tt, ss -40 C 1.1 V and ff 85 C 1.3 V.
+CHAR_DECKS = 10
 
 
 def characteristic(point: h.Point, code_f: int, code_z: int, p: params.Params | None = None,
@@ -198,7 +203,7 @@ def _char_decks(folder, point, code_f, code_z, p, v_grid, v0, i_lo, step, i_poin
     up = f"{i_lo:.9g} {-i_lo + step / 2:.9g} {step:.9g}"
     down = f"{-i_lo:.9g} {i_lo - step / 2:.9g} {-step:.9g}"
     decks, files = [], []
-    for gi, vs in enumerate(np.array_split(v_grid, max(1, min(len(v_grid), 2 * spice.jobs())))):
+    for gi, vs in enumerate(np.array_split(v_grid, max(1, min(len(v_grid), CHAR_DECKS)))):
         res_file = f"char_{point.name}_g{gi}.dat"
         ctl = [f"save i(v.x1.vbrk) i(vout1) {i_ma}"]
         if gi == 0:  # the mirror's node capacitance and slope at the quiescent state
