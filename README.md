@@ -15,7 +15,7 @@ subcircuit: DAC, bias/log diodes, splitter, divider, sinh/cosh loop, output stag
 ## Quick start (fresh machine with ngspice 45 and `$PDK_ROOT` = the folder holding sky130A)
 
 ```sh
-make install datasheet    # characterise the block, write datasheet/ocfilter.md and its plots (~9-13 min on 6 cores, ~20 on 2)
+make install datasheet    # characterise the block, write datasheet/ocfilter.md and its plots (~4 min on 6 cores, ~8 on 2)
 make install test         # run the test suite (what CI runs: .ci/run)
 ```
 
@@ -112,7 +112,8 @@ corner run (`make corners`, 55 points: FET × MIM corner × supply × temperatur
 49.8 min wall on 6 cores (one process pool, one point per worker, its decks one at a time; 19 points took
 134 min before `num_threads=1`) — it is not in CI; the judge runs its worst points. `make mc` (30 dies of the whole block, one deck per die and setting: 240 runs; 30-seed DAC
 linearity and all corners: 37 s on 8 cores) — wall time in `reports/mc_block.md`.
-CI (`.ci/run`, 2 cores): CI_TIME_PLACEHOLDER. `tests/test_transistor.py` (tt and ss/−40 °C/1.1 V at
+CI (`.ci/run`, 2 cores): 19 min for 155 tests on a fresh clone with an empty HOME, pinned to 2 cores while the
+machine's other cores ran a corner run (the 60-minute budget leaves room for the layout of the whole block). `tests/test_transistor.py` (tt and ss/−40 °C/1.1 V at
 codes 0, 5, 15, 31 against the behavioural view, the extracted characteristic and THD at both points, op at
 tt, two Monte Carlo dies), the main-job test and the judge are the large parts; the noise benches and the
 characteristic cache their results in-process, so the tests reuse what the main job measured. Every deck's

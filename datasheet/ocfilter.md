@@ -7,17 +7,17 @@ Setting: I_F code 5 (fc ≈ 1 kHz), I_Z code 5 (I_Z = 2.01 nA), I_X = 2.01 nA, C
 
 ## Figures against the fixed specification (worst relative margin first)
 
-Margin = distance to the nearest limit (negative = missed), for the worst of the transistor and post-layout columns. Post-layout: what is laid out (today the DAC, `ocf_dac`): DNL/INL on its R+C extraction at tt and the two extreme points and over the 30 Monte Carlo seeds; area = the DAC's drawn bounding box plus the hand estimate of the rest of the block (`ocfilter/opt/area.py`). Worst corner: over the 19 points of the last `make corners` run (`reports/corners.md`; tt/ss/ff × 1.1/1.3 V × −40/27/85 °C + tt nominal); for SNR and DR, if the corner run has none, tt and the two extreme corners of the last `make noise`; for the DAC DNL/INL, the worse of the same corners and the 30-seed Monte Carlo of the last `make mc` (`reports/mc.md`, end-point line, both DACs). MC: worst of the last `make mc` (`reports/mc_block.md`, `reports/mc.md`): one die per seed, section mc with MC_MM_SWITCH=1, 27 °C, 1.2 V. The transistor view's noise figures (SNR, DR) come from `benches.noise` (`reports/noise.md`); their Monte Carlo is not run (the MC column shows the 1 × THD only).
+Margin = distance to the nearest limit (negative = missed), for the worst of the transistor and post-layout columns. Post-layout: what is laid out (today the DAC, `ocf_dac`): DNL/INL on its R+C extraction at tt and the two extreme points and over the 30 Monte Carlo seeds; area = the DAC's drawn bounding box plus the hand estimate of the rest of the block (`ocfilter/opt/area.py`). Worst corner and MC: the committed results of the last full runs (`reports/corners.json` from `make corners`: 55 points, every FET corner × MIM corner × supply × temperature of the spec plus tt nominal, the noise benches at each; `reports/mc_block.json`, `reports/mc_dac.json` from `make mc`: the spec's 30 seeds, section mc with MC_MM_SWITCH=1, 27 °C, 1.2 V; the DAC also at every FET corner), carried forward only for the design they measured (the rendered netlist's `design_id`). A figure whose spec conditions were not all measured for this design is **not judged**: it gets no margin and no pass (a miss seen anywhere is still shown as missed). The transistor view's noise figures have no Monte Carlo in the spec.
 
 | Figure | Limit | Hand | Behavioural | Transistor TT | Worst corner | at | MC worst of 30 | at | Post-layout worst | at | Margin (transistor) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| `fc_step` | -15 to 15 % | -7 % | -7.35 % | 6.45 % | 14.5 % | ff 85 °C 1.3 V | 61 % | seed 3 | — | — | **MISSED** -46 % |
-| `dc_gain_db` | -0.5 to 0.5 dB | 0 dB | -4.38e-08 dB | -0.0197 dB | 0.0889 dB | ss -40 °C 1.1 V | 1.46 dB | seed 20 | — | — | **MISSED** -0.961 dB |
-| `thd_pct` | <= 1 % | — | 0.0293 % | 0.106 % | 0.17 % | ss -40 °C 1.1 V | 1.46 % | seed 5 | — | — | **MISSED** -0.458 % |
-| `fc_code0_hz` | 142 to 192 Hz | 155 Hz | 154 Hz | 177 Hz | 191 Hz | ff 85 °C 1.3 V | 268 Hz | seed 3 | — | — | **MISSED** -76.3 Hz |
-| `fc_code31_hz` | 4530 to 6130 Hz | 4,960 Hz | 4,941 Hz | 5,461 Hz | 4,684 Hz | ss -40 °C 1.1 V | 8,268 Hz | seed 3 | — | — | **MISSED** -2,138 Hz |
-| `dr_idle_db` | >= 65 dB | 64.8 dB | 71.5 dB | 52.6 dB | 50 dB | ss -40 °C 1.3 V | — | — | — | — | **MISSED** -15 dB |
-| `snr_max_db` | >= 57 dB | 63.3 dB | 61.5 dB | 45.4 dB | 44.2 dB | tt -40 °C 1.1 V | — | — | — | — | **MISSED** -12.8 dB |
+| `fc_step` | -15 to 15 % | -7 % | -7.35 % | 6.45 % | 29.8 % | ff_caplow 85 °C 1.3 V | 61 % | seed 3 | — | — | **MISSED** -46 % |
+| `dc_gain_db` | -0.5 to 0.5 dB | 0 dB | -4.38e-08 dB | -0.0197 dB | 0.0889 dB | ss_caplow -40 °C 1.1 V | 1.46 dB | seed 20 | — | — | **MISSED** -0.961 dB |
+| `thd_pct` | <= 1 % | — | 0.0293 % | 0.106 % | 0.185 % | ss_caphigh -40 °C 1.1 V | 1.46 % | seed 5 | — | — | **MISSED** -0.458 % |
+| `fc_code0_hz` | 142 to 192 Hz | 155 Hz | 154 Hz | 177 Hz | 216 Hz | ff_caplow 85 °C 1.3 V | 268 Hz | seed 3 | — | — | **MISSED** -76.3 Hz |
+| `fc_code31_hz` | 4530 to 6130 Hz | 4,960 Hz | 4,941 Hz | 5,461 Hz | 6,571 Hz | ff_caplow 85 °C 1.3 V | 8,268 Hz | seed 3 | — | — | **MISSED** -2,138 Hz |
+| `dr_idle_db` | >= 65 dB | 64.8 dB | 71.5 dB | 52.6 dB | 49.6 dB | ss_caphigh -40 °C 1.3 V | — | — | — | — | **MISSED** -15.4 dB |
+| `snr_max_db` | >= 57 dB | 63.3 dB | 61.5 dB | 45.4 dB | 44.1 dB | tt_caphigh -40 °C 1.1 V | — | — | — | — | **MISSED** -12.9 dB |
 | `area_mm2` | <= 0.02 mm^2 | 0.0221 mm² | — | — | — | — | — | — | 0.0199 mm² | DAC drawn + rest estimated | 0.0001 mm² (DAC drawn, rest estimated) |
 | `dac_dnl_lsb` | -0.5 to 0.5 LSB | 0.3 LSB | — | -0.0226 LSB | -0.05 LSB | i_f DAC, ss -40 °C 1.3 V | -0.281 LSB | i_f DAC | -0.214 LSB | i_f DAC, seed 1 | 0.219 LSB |
 | `dac_inl_lsb` | -1 to 1 LSB | 0.152 LSB | — | 0.0113 LSB | -0.025 LSB | i_f DAC, ss -40 °C 1.3 V | -0.172 LSB | i_f DAC | -0.121 LSB | i_f DAC, seed 10 | 0.828 LSB |
@@ -38,7 +38,7 @@ Transistor view, tt / 1.2 V / 27 °C: 1.0 × I_X: 0.106 %, 10.0 × I_X: 1.71 %, 
 
 ## Agreement of the transistor and behavioural views (tt)
 
-- fc, every I_F code, behavioural view on each code's transistor op (n, U_T, C, bias currents): worst +6.1 % at code 0 (bar ±10 %; over the 19 points of the last corner run the worst is +7.7 %, code 0 at ff 85 °C 1.3 V, over I_F codes 0, 5, 15, 31).
+- fc, every I_F code, behavioural view on each code's transistor op (n, U_T, C, bias currents): worst +6.1 % at code 0 (bar ±10 %; over the 55 points of the last corner run the worst is +23.0 %, code 31 at tt_caplow 85 °C 1.3 V, over I_F codes 0, 5, 15, 31).
 - THD, behavioural view on the transistor's extracted characteristic (`benches.block.characteristic`: capacitor and output current over state × input, and the i_ma mirror's lag):
 
 | input peak | transistor THD (%) | extracted model THD (%) | difference (dB) | bar |
@@ -118,4 +118,4 @@ Limits: DNL -0.5 to 0.5 LSB, INL -1 to 1 LSB.
 
 ![monte_carlo](monte_carlo.png)
 
-_Characterisation wall time: 395 s on 2 cores._
+_Characterisation wall time: 221 s on 6 cores._

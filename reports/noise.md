@@ -39,6 +39,154 @@ Idle output noise from ngspice `.noise` at the quiescent point of the 1 kHz sett
 | dac.ref | 3.61 | 0.33 | 3.4 % |
 | out.moo | 2.75 | 0.24 | 2.0 % |
 
+## ss_caphigh_-40C_1.1V
+
+- idle output noise 15.73 pA rms in 20 Hz–20 kHz (0.8 % of its power 1/f)
+- largest input with THD ≤ 1 %: 3.74 × I_X (7.52 nA peak); THD grid: 1×: 0.185 %, 1.486×: 0.308 %, 2.208×: 0.525 %, 3.281×: 0.87 %, 4.876×: 1.33 %, 7.246×: 1.83 %, 10.767×: 2.96 %, 16×: 4.47 %
+- idle-noise DR 50.6 dB (spec ≥ 65 dB: **MISSED**, margin -14.4 dB)
+- max SNR with the signal present 45.0 dB at 3.74 × I_X (spec ≥ 57 dB: **MISSED**, margin -12.0 dB); device-noise transient, 57 device streams covering 99.71 % of the idle noise power; its idle output 15.02 pA rms against .noise 15.73 pA rms
+
+| input peak (× I_X) | SNR (dB) | output noise with the signal (pA rms) |
+|---|---|---|
+| 0.935 | 38.0 | 16.13 |
+| 1.87 | 42.4 | 19.47 |
+| 3.74 | 45.0 | 28.70 |
+
+| block | idle output noise (pA rms) | share of power |
+|---|---|---|
+| bias | 9.76 | 38.5 % |
+| dac | 8.26 | 27.6 % |
+| sc | 7.95 | 25.6 % |
+| out | 3.06 | 3.8 % |
+| div | 2.41 | 2.4 % |
+| split | 2.33 | 2.2 % |
+
+| largest device contributions | pA rms | of which 1/f (pA rms) | share of power |
+|---|---|---|---|
+| bias.lr | 7.53 | 0.32 | 22.9 % |
+| dac.uz2 | 6.22 | 0.41 | 15.6 % |
+| sc.e2a | 4.12 | 0.18 | 6.9 % |
+| sc.e2o | 3.97 | 0.31 | 6.4 % |
+| bias.bzd | 3.90 | 0.33 | 6.2 % |
+| sc.e1o | 3.87 | 0.27 | 6.0 % |
+| bias.bz3 | 3.83 | 0.31 | 5.9 % |
+| sc.e1a | 3.61 | 0.15 | 5.3 % |
+| dac.uz0 | 3.11 | 0.20 | 3.9 % |
+| dac.uzon | 3.11 | 0.20 | 3.9 % |
+| dac.ref | 3.08 | 0.30 | 3.8 % |
+| out.moo | 2.20 | 0.22 | 2.0 % |
+
+## ff_caplow_85C_1.3V
+
+- idle output noise 22.19 pA rms in 20 Hz–20 kHz (0.6 % of its power 1/f)
+- largest input with THD ≤ 1 %: 8.66 × I_X (17.40 nA peak); THD grid: 1×: 0.112 %, 1.486×: 0.167 %, 2.208×: 0.251 %, 3.281×: 0.377 %, 4.876×: 0.57 %, 7.246×: 0.847 %, 10.767×: 1.23 %, 16×: 1.73 %
+- idle-noise DR 54.9 dB (spec ≥ 65 dB: **MISSED**, margin -10.1 dB)
+- max SNR with the signal present 46.5 dB at 8.6577 × I_X (spec ≥ 57 dB: **MISSED**, margin -10.5 dB); device-noise transient, 59 device streams covering 99.83 % of the idle noise power; its idle output 21.71 pA rms against .noise 22.19 pA rms
+
+| input peak (× I_X) | SNR (dB) | output noise with the signal (pA rms) |
+|---|---|---|
+| 2.1644 | 41.4 | 25.57 |
+| 4.3289 | 44.8 | 34.63 |
+| 8.6577 | 46.5 | 56.73 |
+
+| block | idle output noise (pA rms) | share of power |
+|---|---|---|
+| bias | 14.32 | 41.6 % |
+| sc | 11.29 | 25.9 % |
+| dac | 10.39 | 21.9 % |
+| out | 4.49 | 4.1 % |
+| div | 4.11 | 3.4 % |
+| split | 3.89 | 3.1 % |
+
+| largest device contributions | pA rms | of which 1/f (pA rms) | share of power |
+|---|---|---|---|
+| bias.lr | 10.46 | 0.42 | 22.2 % |
+| dac.uz2 | 7.78 | 0.47 | 12.3 % |
+| bias.bz3 | 6.29 | 0.37 | 8.0 % |
+| sc.e1o | 5.74 | 0.43 | 6.7 % |
+| sc.e1a | 5.70 | 0.22 | 6.6 % |
+| bias.bzd | 5.69 | 0.33 | 6.6 % |
+| sc.e2o | 5.36 | 0.38 | 5.8 % |
+| sc.e2a | 5.22 | 0.21 | 5.5 % |
+| dac.uzon | 3.90 | 0.24 | 3.1 % |
+| dac.uz0 | 3.90 | 0.24 | 3.1 % |
+| dac.ref | 3.86 | 0.34 | 3.0 % |
+| bias.bz1 | 3.32 | 0.19 | 2.2 % |
+
+## ss_caphigh_-40C_1.3V
+
+- idle output noise 16.15 pA rms in 20 Hz–20 kHz (0.8 % of its power 1/f)
+- largest input with THD ≤ 1 %: 3.44 × I_X (6.91 nA peak); THD grid: 1×: 0.149 %, 1.486×: 0.285 %, 2.208×: 0.534 %, 3.281×: 0.944 %, 4.876×: 1.54 %, 7.246×: 2.32 %, 10.767×: 3.22 %, 16×: 4.23 %
+- idle-noise DR 49.6 dB (spec ≥ 65 dB: **MISSED**, margin -15.4 dB)
+- max SNR with the signal present 44.1 dB at 3.437 × I_X (spec ≥ 57 dB: **MISSED**, margin -12.9 dB); device-noise transient, 58 device streams covering 99.81 % of the idle noise power; its idle output 16.18 pA rms against .noise 16.15 pA rms
+
+| input peak (× I_X) | SNR (dB) | output noise with the signal (pA rms) |
+|---|---|---|
+| 0.8592 | 36.6 | 17.27 |
+| 1.7185 | 41.2 | 20.32 |
+| 3.437 | 44.1 | 29.05 |
+
+| block | idle output noise (pA rms) | share of power |
+|---|---|---|
+| bias | 10.08 | 38.9 % |
+| dac | 8.36 | 26.8 % |
+| sc | 8.21 | 25.9 % |
+| out | 3.09 | 3.7 % |
+| div | 2.55 | 2.5 % |
+| split | 2.44 | 2.3 % |
+
+| largest device contributions | pA rms | of which 1/f (pA rms) | share of power |
+|---|---|---|---|
+| bias.lr | 7.79 | 0.34 | 23.2 % |
+| dac.uz2 | 6.29 | 0.41 | 15.1 % |
+| sc.e2a | 4.13 | 0.18 | 6.5 % |
+| sc.e2o | 4.09 | 0.32 | 6.4 % |
+| sc.e1o | 4.03 | 0.29 | 6.2 % |
+| bias.bz3 | 4.00 | 0.32 | 6.1 % |
+| bias.bzd | 3.95 | 0.33 | 6.0 % |
+| sc.e1a | 3.84 | 0.16 | 5.7 % |
+| dac.uz0 | 3.14 | 0.21 | 3.8 % |
+| dac.uzon | 3.14 | 0.21 | 3.8 % |
+| dac.ref | 3.13 | 0.31 | 3.8 % |
+| out.moo | 2.20 | 0.22 | 1.9 % |
+
+## tt_caphigh_-40C_1.1V
+
+- idle output noise 16.04 pA rms in 20 Hz–20 kHz (0.7 % of its power 1/f)
+- largest input with THD ≤ 1 %: 3.43 × I_X (6.89 nA peak); THD grid: 1×: 0.144 %, 1.486×: 0.281 %, 2.208×: 0.534 %, 3.281×: 0.948 %, 4.876×: 1.55 %, 7.246×: 2.31 %, 10.767×: 3.18 %, 16×: 4.06 %
+- idle-noise DR 49.6 dB (spec ≥ 65 dB: **MISSED**, margin -15.4 dB)
+- max SNR with the signal present 44.1 dB at 3.4264 × I_X (spec ≥ 57 dB: **MISSED**, margin -12.9 dB); device-noise transient, 58 device streams covering 99.80 % of the idle noise power; its idle output 16.08 pA rms against .noise 16.04 pA rms
+
+| input peak (× I_X) | SNR (dB) | output noise with the signal (pA rms) |
+|---|---|---|
+| 0.8566 | 36.6 | 17.19 |
+| 1.7132 | 41.2 | 20.29 |
+| 3.4264 | 44.1 | 29.12 |
+
+| block | idle output noise (pA rms) | share of power |
+|---|---|---|
+| bias | 10.02 | 39.0 % |
+| dac | 8.30 | 26.8 % |
+| sc | 8.16 | 25.9 % |
+| out | 3.09 | 3.7 % |
+| div | 2.51 | 2.4 % |
+| split | 2.40 | 2.2 % |
+
+| largest device contributions | pA rms | of which 1/f (pA rms) | share of power |
+|---|---|---|---|
+| bias.lr | 7.73 | 0.33 | 23.2 % |
+| dac.uz2 | 6.24 | 0.40 | 15.1 % |
+| sc.e2a | 4.12 | 0.18 | 6.6 % |
+| sc.e2o | 4.06 | 0.31 | 6.4 % |
+| sc.e1o | 4.00 | 0.28 | 6.2 % |
+| bias.bz3 | 3.98 | 0.30 | 6.1 % |
+| bias.bzd | 3.94 | 0.31 | 6.0 % |
+| sc.e1a | 3.81 | 0.16 | 5.6 % |
+| dac.uz0 | 3.12 | 0.20 | 3.8 % |
+| dac.uzon | 3.12 | 0.20 | 3.8 % |
+| dac.ref | 3.11 | 0.30 | 3.8 % |
+| out.moo | 2.20 | 0.21 | 1.9 % |
+
 ## ss_-40C_1.1V
 
 - idle output noise 15.83 pA rms in 20 Hz–20 kHz (0.7 % of its power 1/f)
