@@ -23,9 +23,10 @@ make install test         # run the test suite (what CI runs: .ci/run)
 `OCFILTER_JOBS=N` limits the parallel workers (default: all cores). Other targets: `make sim` (transistor
 view at tt / 1.2 V / 27 °C with the op report of every device), `make corners` (corner run →
 `reports/corners.md`), `make mc` (Monte Carlo → `reports/mc.md`, `reports/mc_block.md`), `make noise` (transistor noise at
-tt and the two extreme corners: `.noise` with every device's share, THD-limited input, idle-noise DR, SNR
-with the signal present from a device-noise transient, the behavioural view's max SNR at each point, and
-the seed's I_Z experiment on the transistor view at tt → `reports/noise.md`), `make opt` (the optuna area
+tt, the judge's extreme and noise points: `.noise` with every device's share, THD-limited input, idle-noise
+DR, SNR with the signal present from a device-noise transient; the behavioural view's max SNR at tt and the
+extremes' FET corners; the seed's I_Z experiment on the transistor view at tt → `reports/noise.md`),
+`make check` (the judge, below), `make opt` (the optuna area
 study, below), `make bench` (device benches), the DAC's physical sign-off (`make layout drc lvs check-layout
 pex`, or `make signoff` for all five, below), `make help`.
 
@@ -119,8 +120,7 @@ tt, two Monte Carlo dies), the main-job test and the judge are the large parts; 
 characteristic cache their results in-process, so the tests reuse what the main job measured. Every deck's
 `.spiceinit` sets `num_threads=1` (ngspice here is OpenMP-built: one run took 1.6 cores, so parallel runs
 oversubscribed the machine; this alone took CI from 58 to 11 min on 2 cores), and there is one process pool
-(`ocfilter.parallel.pmap`: its workers run their decks one at a time). `make noise` (5 points and the 16-code I_Z experiment): ~40 min on 8 shared
-cores; `make sensitivity`: ~30 min on 4 cores.
+(`ocfilter.parallel.pmap`: its workers run their decks one at a time). `make noise` (the judge's 5 points, the behavioural agreement at tt and the extremes' FET corners with the nominal MIM, and the 16-code I_Z experiment): ~14 min on 6 cores; `make sensitivity`: ~30 min on 4 cores.
 
 ## Specification (fixed in Release 1: `spec/ocfilter.yaml`, reasons in `spec/rationale.md`)
 
