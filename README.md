@@ -113,8 +113,8 @@ corner run (`make corners`, 55 points: FET × MIM corner × supply × temperatur
 49.8 min wall on 6 cores (one process pool, one point per worker, its decks one at a time; 19 points took
 134 min before `num_threads=1`) — it is not in CI; the judge runs its worst points. `make mc` (30 dies of the whole block, one deck per die and setting: 240 runs; 30-seed DAC
 linearity and all corners: 37 s on 8 cores) — wall time in `reports/mc_block.md`.
-CI (`.ci/run`, 2 cores): 19 min for 155 tests on a fresh clone with an empty HOME, pinned to 2 cores while the
-machine's other cores ran a corner run (the 60-minute budget leaves room for the layout of the whole block). `tests/test_transistor.py` (tt and ss/−40 °C/1.1 V at
+CI (`.ci/run`, 2 cores): 18 min for 155 tests on a fresh clone with an empty HOME, pinned to 2 cores (17.7 min
+of pytest; the 60-minute budget leaves room for the layout of the whole block). `tests/test_transistor.py` (tt and ss/−40 °C/1.1 V at
 codes 0, 5, 15, 31 against the behavioural view, the extracted characteristic and THD at both points, op at
 tt, two Monte Carlo dies), the main-job test and the judge are the large parts; the noise benches and the
 characteristic cache their results in-process, so the tests reuse what the main job measured. Every deck's
@@ -124,7 +124,7 @@ oversubscribed the machine; this alone took CI from 58 to 11 min on 2 cores), an
 
 ## Specification (fixed in Release 1: `spec/ocfilter.yaml`, reasons in `spec/rationale.md`)
 
-Over tt/ss/ff, 1.1–1.3 V, −40…85 °C, 30 Monte Carlo seeds unless a line says otherwise; PTAT I_REF at
+Over tt/ss/ff × MIM nom/low/high (revision 2), 1.1–1.3 V, −40…85 °C, 30 Monte Carlo seeds unless a line says otherwise; PTAT I_REF at
 its pin; the "1 kHz setting" is I_F code 5, I_Z code 5; test tone 250 Hz; noise band 20 Hz–20 kHz.
 
 | Figure | Limit | Measured where |
