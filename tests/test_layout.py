@@ -228,12 +228,17 @@ def test_magic_drc_gate_refuses_an_output_that_proves_nothing():
         drc.parse_magic(clean.replace("DRC_DONE", ""))
 
 
-def test_klayout_drc_gate_clean_zero_and_one_marker():
-    assert drc.parse_lyrdb(CASES / "klayout_clean.lyrdb", "gatecase").clean
-    one = drc.parse_lyrdb(CASES / "klayout_one_error.lyrdb", "gatecase")
+def test_klayout_drc_gate_clean_zero_and_one_marker(tmp_path):
+    import importlib.util
+    spec_ = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
+    make_cases = importlib.util.module_from_spec(spec_)
+    spec_.loader.exec_module(make_cases)
+    reports = make_cases.drc_cases(tmp_path, klayout_only=True)  # the cells of the recorded Magic outputs
+    assert drc.parse_lyrdb(reports["clean"], "gatecase").clean
+    one = drc.parse_lyrdb(reports["one_error"], "gatecase")
     assert one.total == 1 and not one.clean and one.rules == {"m1.2": 1}
     with pytest.raises(drc.DrcError, match="not 'ocf_dac'"):
-        drc.parse_lyrdb(CASES / "klayout_clean.lyrdb", "ocf_dac")
+        drc.parse_lyrdb(reports["clean"], "ocf_dac")
 
 
 def test_lvs_gate_clean_property_only_and_empty_cell():

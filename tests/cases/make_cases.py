@@ -3,11 +3,11 @@ the tests read the committed files, so the gates are judged on fixed text).
 
   magic_drc_{clean,one_error}.out   Magic drc(full) output of ocfilter.signoff.drc's script on a cell with
                                     one nfet, clean / with one metal1 shape 0.10 um from its drain stripe
-  klayout_{clean,one_error}.lyrdb   KLayout sky130A_mr.drc reports of the same two cells
+  (the KLayout reports of the same two cells are tool output, not committed: tests/test_layout.py draws
+  the cells and runs KLayout on them with drc_cases(folder, klayout_only=True))
   netgen_{clean,property_only,empty_cell}.out   netgen LVS outputs: a matching pair of small netlists; the
                                     same with one L changed; a layout whose subcell is empty (black-boxed)
 """
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -20,7 +20,10 @@ from ocfilter.layout import magic  # noqa: E402
 from ocfilter.signoff import drc, lvs  # noqa: E402
 
 
-def drc_cases(tmp: Path):
+def drc_cases(tmp: Path, out: Path = HERE, klayout_only: bool = False) -> dict[str, Path]:
+    """Draw the two gate cells in tmp; write the Magic DRC outputs to out (unless klayout_only) and return
+    the KLayout reports {name: lyrdb path}."""
+    reports = {}
     for name, gap in (("clean", None), ("one_error", 0.10)):
         d = tmp / name
         d.mkdir()
@@ -35,11 +38,12 @@ def drc_cases(tmp: Path):
         t("gds write gatecase.gds")
         t("quit -noprompt")
         magic.run(t.write(d / "draw.tcl"), d)
-        (d / "drc.tcl").write_text(drc.magic_script("gatecase"))
-        out = magic.run(d / "drc.tcl", d)
-        (HERE / f"magic_drc_{name}.out").write_text(out)
+        if not klayout_only:
+            (d / "drc.tcl").write_text(drc.magic_script("gatecase"))
+            (out / f"magic_drc_{name}.out").write_text(magic.run(d / "drc.tcl", d))
         drc.run_klayout(d / "gatecase.gds", "gatecase", d)
-        shutil.copy(d / "gatecase_klayout.lyrdb", HERE / f"klayout_{name}.lyrdb")
+        reports[name] = d / "gatecase_klayout.lyrdb"
+    return reports
 
 
 REF = """.subckt gate_top a b vss
