@@ -35,6 +35,11 @@ class Figure:
         m += [self.maximum - value] if self.maximum is not None else []
         return min(m)
 
+    @property
+    def scale(self) -> float:
+        """The largest magnitude of the limits: what a margin is divided by to compare figures."""
+        return max(abs(x) for x in (self.minimum, self.maximum) if x is not None) or 1.0
+
     def passes(self, value: float) -> bool:
         return self.margin(value) >= 0
 

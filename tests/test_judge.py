@@ -190,7 +190,7 @@ def test_the_judge_sees_the_worst_case_of_the_committed_corner_run():
             continue
         worst = min(fig.margin(x) for x in runs)
         mine = min(fig.margin(by[c.key][name]) for c in cols if judge.applies(fig, c))
-        assert mine - worst <= 0.01 * judge._scale(fig), (name, worst, mine)
+        assert mine - worst <= 0.01 * fig.scale, (name, worst, mine)
 
 
 def test_the_judges_dies_hold_the_worst_die_of_every_monte_carlo_figure():
@@ -203,3 +203,12 @@ def test_the_judges_dies_hold_the_worst_die_of_every_monte_carlo_figure():
             continue
         worst = min(data["dies"], key=lambda d: fig.margin(d["figures"][name]))
         assert worst["seed"] in judge.MC_SEEDS, (name, worst["seed"])
+
+
+@pytest.mark.spice
+def test_the_composed_mim_corners_move_the_capacitor_as_the_kits_own_ll_and_hh():
+    from ocfilter.benches import mim
+    r = mim.c_ratio(["ss", "ff", "ss_caphigh", "ff_caplow", "hh", "ll"], P)
+    assert r["ss"] == pytest.approx(1.0, abs=1e-6) and r["ff"] == pytest.approx(1.0, abs=1e-6)  # FETs only
+    assert r["ss_caphigh"] == pytest.approx(r["hh"], rel=1e-6) and 1.10 < r["hh"] < 1.15
+    assert r["ff_caplow"] == pytest.approx(r["ll"], rel=1e-6) and 0.85 < r["ll"] < 0.90

@@ -110,7 +110,7 @@ def test_post_layout_points_and_seeds_are_the_specs():
         ("tt", t["typical"], v["typical"]), ("ss", t["minimum"], v["minimum"]), ("ff", t["maximum"], v["maximum"])]
     assert set(COND["corners"]) >= {"tt", "ss", "ff"}
     assert mc.spec_seeds(COND) == list(range(1, 31)) and COND["monte_carlo"]["runs"] == 30
-    with pytest.raises(spec.SpecError, match="needs tt, ss and ff"):
+    with pytest.raises(spec.SpecError, match="need tt, ss and ff"):
         so.post_layout_points(COND | {"corners": ["tt", "nokit"]})
 
 

@@ -83,6 +83,11 @@ class Result:
         """Signed value of the largest |DNL| ('dnl') or |INL| ('inl') of one DAC over all runs."""
         return max((getattr(getattr(r, dac), f"{what}_worst") for r in self.runs), key=abs)
 
+    def worst_of_dacs(self, what: str) -> tuple[float, str, int]:
+        """(signed value, DAC, seed) of the largest |DNL| ('dnl') or |INL| ('inl') over both DACs and all runs."""
+        return max(((getattr(getattr(r, d), f"{what}_worst"), d, r.seed) for r in self.runs for d in DACS),
+                   key=lambda c: abs(c[0]))
+
     def to_dict(self) -> dict:
         return asdict(self)
 

@@ -509,8 +509,7 @@ def main():
     band = tuple(float(x) for x in cond["noise_band_hz"])
     f0, code_f = float(cond["test_tone_hz"]), cond["fc_setting"]["i_f_code"]
     from ocfilter import corners
-    agree = [corners.nominal(cond)] + [h.Point(spice.split_corner(pt.corner)[0], pt.temp_c, pt.vdd_v)
-                                       for pt in corners.extremes(cond)]
+    agree = [corners.nominal(cond)] + corners.extremes(cond, mim=False)
     pts = list(dict.fromkeys([corners.nominal(cond)] + corners.extremes(cond) + corners.noise_worst(cond) + agree))
     res, behav = {}, {}
     for pt in pts:

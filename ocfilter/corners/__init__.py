@@ -39,19 +39,24 @@ def points(cond: dict, mim: bool = True) -> list[Point]:
     return pts
 
 
-def _pick(cond: dict, key: str, want: str, fallback: str) -> str:
-    return want if want in cond[key] else fallback
+def _need(cond: dict) -> None:
+    """The extreme and noise points are named in the spec's own corners: refuse a spec without them."""
+    if not {"tt", "ss", "ff"} <= set(cond["corners"]) or not {"nom", "low", "high"} <= set(cond["mim_corners"]):
+        from ocfilter.spec import SpecError
+        raise SpecError(f"the extreme points need tt, ss and ff among the spec's corners and nom, low, high among "
+                        f"its MIM corners; it has {cond['corners']} and {cond['mim_corners']}")
 
 
-def extremes(cond: dict) -> list[Point]:
+def extremes(cond: dict, mim: bool = True) -> list[Point]:
     """The two points that bound fc, fc_step, DC gain, THD and the supply current in every corner run so far
     (reports/corners.md): slow FETs with the largest MIM, cold, at the low supply (fc lowest, least
-    headroom); fast FETs with the smallest MIM, hot, at the high supply (fc highest, most leakage)."""
+    headroom); fast FETs with the smallest MIM, hot, at the high supply (fc highest, most leakage).
+    mim=False: the same FET corners with the nominal MIM (a circuit without one, or a view that holds the
+    nominal C)."""
+    _need(cond)
     sup, tmp = cond["supply_v"], cond["temperature_c"]
-    slow = spice.corner_name(_pick(cond, "corners", "ss", "tt"), _pick(cond, "mim_corners", "high", "nom"))
-    fast = spice.corner_name(_pick(cond, "corners", "ff", "tt"), _pick(cond, "mim_corners", "low", "nom"))
-    return [Point(slow, float(tmp["minimum"]), float(sup["minimum"])),
-            Point(fast, float(tmp["maximum"]), float(sup["maximum"]))]
+    return [Point(spice.corner_name("ss", "high" if mim else "nom"), float(tmp["minimum"]), float(sup["minimum"])),
+            Point(spice.corner_name("ff", "low" if mim else "nom"), float(tmp["maximum"]), float(sup["maximum"]))]
 
 
 def noise_worst(cond: dict) -> list[Point]:
@@ -59,10 +64,10 @@ def noise_worst(cond: dict) -> list[Point]:
     the MIM corners): DR on ss with the large MIM, cold, at the high supply (49.6 dB); SNR on tt with the large
     MIM, cold, at the low supply (44.1 dB). The large MIM lowers fc by 11 %, and the THD-limited input with it
     (the small MIM's points are 0.5-1 dB better)."""
+    _need(cond)
     sup, tmp = cond["supply_v"], cond["temperature_c"]
-    high = _pick(cond, "mim_corners", "high", "nom")
-    return [Point(spice.corner_name(_pick(cond, "corners", "ss", "tt"), high), float(tmp["minimum"]), float(sup["maximum"])),
-            Point(spice.corner_name("tt", high), float(tmp["minimum"]), float(sup["minimum"]))]
+    return [Point(spice.corner_name("ss", "high"), float(tmp["minimum"]), float(sup["maximum"])),
+            Point(spice.corner_name("tt", "high"), float(tmp["minimum"]), float(sup["minimum"]))]
 
 
 def block_point(point: Point, codes, p: params.Params, cond: dict, thd_amps=THD_AMPS) -> dict:
@@ -139,9 +144,12 @@ def _codes_text(codes):
     return ", ".join(map(str, codes)) + " (fc_step over these codes only)"
 
 
-def _fmt(v, unit):
+def fmt_value(v, unit):
+    """A figure's value as the corner table and the judge print it."""
     if unit == "A":
         return f"{v * 1e9:.1f} nA"
+    if unit == "mm^2":
+        return f"{v:.5f}"
     return f"{v:.4g}"
 
 
@@ -160,19 +168,18 @@ def write_table(results, p, figs, wall, path: Path, codes):
         fig = figs[n]
         cand = [(fig.margin(f[n]), f[n], r["point"]) for r, f in rows]
         m, v, pt = min(cand, key=lambda x: x[0])
-        ref = max(abs(x) for x in (fig.minimum, fig.maximum) if x is not None)
-        worst.append((m / ref, n, fig, m, v, pt))
+        worst.append((m / fig.scale, n, fig, m, v, pt))
     for _, n, fig, m, v, pt in sorted(worst, key=lambda x: x[0]):
         at = f"{pt['corner']} {pt['temp_c']:g} °C {pt['vdd_v']:g} V"
-        lines.append(f"| `{n}` | {fig.limit_text()} | {_fmt(v, fig.unit)} {fig.unit if fig.unit != 'A' else ''} | {at} "
-                     f"| {_fmt(m, fig.unit)} | {'pass' if m >= 0 else '**MISSED**'} |")
+        lines.append(f"| `{n}` | {fig.limit_text()} | {fmt_value(v, fig.unit)} {fig.unit if fig.unit != 'A' else ''} | {at} "
+                     f"| {fmt_value(m, fig.unit)} | {'pass' if m >= 0 else '**MISSED**'} |")
     lines += ["", "## Every point", "",
               "| corner | T (°C) | VDD (V) | " + " | ".join(f"`{n}`" for n in names) + " | THD 10× (%) | THD 100× (%) |",
               "|---|---|---|" + "---|" * (len(names) + 2)]
     for r, f in rows:
         pt = r["point"]
         lines.append(f"| {pt['corner']} | {pt['temp_c']:g} | {pt['vdd_v']:g} | " +
-                     " | ".join(_fmt(f[n], figs[n].unit) for n in names) +
+                     " | ".join(fmt_value(f[n], figs[n].unit) for n in names) +
                      f" | {r['thd_pct']['10.0']:.3g} | {r['thd_pct']['100.0']:.3g} |")
     lines.append("")
     path.parent.mkdir(parents=True, exist_ok=True)

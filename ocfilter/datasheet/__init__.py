@@ -150,7 +150,7 @@ def transistor_tt(p: params.Params) -> tuple[dict, dict]:
     thd = block.thd(pt, corners.THD_AMPS, f0, code_f, code_z, p)
     i_sup, _ = block.op_report(pt, code_f, code_z, p)
     from ocfilter.benches import dac
-    lin = dac.linearity(pt.corner, pt.temp_c, pt.vdd_v, p=p).runs[0]
+    lin = dac.linearity(pt.corner, pt.temp_c, pt.vdd_v, p=p)
     res = {"point": {"corner": pt.corner, "temp_c": pt.temp_c, "vdd_v": pt.vdd_v}, "code_z": code_z,
            "fc": [{"code_f": r.code_f, "fc_hz": r.fc_hz, "dc_gain_db": r.dc_gain_db, "op": r.op} for r in fc],
            "thd_pct": dict(zip(map(str, corners.THD_AMPS), thd)), "i_supply_a": i_sup}
@@ -172,8 +172,8 @@ def transistor_tt(p: params.Params) -> tuple[dict, dict]:
     # devices' noise (sized from this run's .noise), measured as on the transistor
     res["agree"]["snr_behavioural"] = noise.behavioural_snr(pt, p)
     figures = corners.figures(res, p)
-    figures["dac_dnl_lsb"] = max((lin.i_f.dnl_worst, lin.i_z.dnl_worst), key=abs)
-    figures["dac_inl_lsb"] = max((lin.i_f.inl_worst, lin.i_z.inl_worst), key=abs)
+    figures["dac_dnl_lsb"] = lin.worst_of_dacs("dnl")[0]
+    figures["dac_inl_lsb"] = lin.worst_of_dacs("inl")[0]
     return figures, res
 
 
@@ -374,9 +374,14 @@ def worst_corner_fc_agreement():
         return None
     p = params.load()
     runs = json.loads(path.read_text())
+    from ocfilter import corners
+    if {_name(r["point"]) for r in runs} != {pt.name for pt in corners.points(_cond()[0])}:
+        return None  # a run over other conditions than the spec's: no claim from it
     codes = {0, 2 ** p.i_f_bits // 2 - 1, 2 ** p.i_f_bits - 1, _cond()[2]}  # ends, middle, the 1 kHz code
     cases = [(r["point"], x) for r in runs for x in r["fc"] if x["code_f"] in codes]
-    blocks = [Block.from_op(p, x["op"], pt["temp_c"]) for pt, x in cases]
+    from ocfilter.benches import mim
+    c_ratio = mim.c_ratio({pt["corner"] for pt, _ in cases}, p)  # the model takes the corner's MIM too
+    blocks = [Block.from_op(p, x["op"], pt["temp_c"], c_ratio[pt["corner"]]) for pt, x in cases]
     model = parallel.pmap(ch.fc_hz, blocks, "fc agreement over corners")
     worst = None
     for (pt, x), m in zip(cases, model):
@@ -648,8 +653,7 @@ def _rel_margin(fig, v):
     m = _margin(fig, v)
     if m is None:
         return math.inf
-    ref = max(abs(x) for x in (fig.minimum, fig.maximum) if x is not None) or 1.0
-    return m / ref
+    return m / fig.scale
 
 
 def opt_lines(summary: Path, out: Path) -> list[str]:

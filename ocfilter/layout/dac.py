@@ -321,8 +321,7 @@ def _draw_array(w: _Writer) -> dict:
     # vertical structure of a row (row centre = device origin)
     # p-tap strip under every row (latch-up: every n-diffusion within 15 um of a tap, LU.2), its contacts
     # and the metal1 VSS bar over it that the source stripes reach
-    tap, tap_c, bar, _ = _row_levels(u)
-    gate_y = (gt[1] + gt[3]) / 2                                    # metal2 gate track over the contacts
+    tap, tap_c, bar, gate_y = _row_levels(u)                       # gate_y: metal2 gate track over the contacts
     slots = _track_slots(u)
     # row pitch: metal1 (this row's gate via pad vs the next row's bar), poly ends, diffusion
     q = _up(max(gate_y + VIA1 / 2 + M1_SPACE - bar[0], u.bbox[3] + POLY_TAP - tap[0],
@@ -344,7 +343,6 @@ def _draw_array(w: _Writer) -> dict:
         row_tracks[r] = {drain_net(g): slots[k] for k, g in enumerate(nets)}
 
     # -- devices: active cells and the dummy ring (rows -1 and R, columns -1 and C) --
-    top_dummy = rows if not fl.drop_dummy_row else None
     dummies = [(r, c) for r in range(-1, rows + 1) for c in range(-1, cols + 1)
                if not (0 <= r < rows and 0 <= c < cols) and not (r == rows and fl.drop_dummy_row)]
     dummies += [rc for rc, g in pl.cells.items() if g == "-"]
@@ -363,7 +361,7 @@ def _draw_array(w: _Writer) -> dict:
         w.place(u, f"XDUMMY_{k + 1}", c * pp, r * q)
 
     # -- guard ring (psubdiff + contacts + li + metal1) around everything above --
-    y_rows = [r for r in range(-1, rows + 1) if r != rows or top_dummy is not None]
+    y_rows = [r for r in range(-1, rows + 1) if not (r == rows and fl.drop_dummy_row)]
     ring_in = (-pp + u.bbox[0] - RING_GAP, -q + tap[0] - RING_GAP,
                cols * pp + u.bbox[2] + RING_GAP, max(y_rows) * q + u.bbox[3] + RING_GAP)
     if fl.drop_dummy_row:  # keep the ring where it was: only the dummy row is missing
@@ -405,14 +403,12 @@ def _draw_array(w: _Writer) -> dict:
         R("mcon", xa + 0.2, r * q + tap_c[0], xb - 0.2, r * q + tap_c[1])
         R("metal1", xa, r * q + bar[0], xb, r * q + bar[1])
 
-    # -- metal3 verticals: one per net, x chosen by the switch bank below (iref at the left) --
-    nets = ["iref"] + [drain_net(g) for g in order if g != "ref"]
     return {"cell": CELL, "rows": rows, "cols": cols, "pitch_x_um": pp, "pitch_y_um": q,
             "unit_w_um": p.unit_w_um, "unit_l_um": p.unit_l_um,
             "cells": {f"{r},{c}": g for (r, c), g in sorted(pl.cells.items())},
             "dummies": [f"{r},{c}" for r, c in sorted(dummies)],
             "row_tracks": {str(r): v for r, v in row_tracks.items()}, "slots": slots, "gate_y": gate_y,
-            "bar": bar, "tap": tap, "ring_inner": ring["in"], "ring_outer": ring["out"], "nets": nets, "order": order,
+            "bar": bar, "tap": tap, "ring_inner": ring["in"], "ring_outer": ring["out"], "order": order,
             "drain_x": {f"{r},{c}": c * pp + (dev.drn[0] + dev.drn[2]) / 2 for (r, c), (dev, _) in cell_dev.items()}}
 
 

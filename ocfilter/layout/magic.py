@@ -38,17 +38,15 @@ def magicrc() -> Path:
     return rc
 
 
-def run(script: Path, cwd: Path, *, allow: tuple[str, ...] = ()) -> str:
+def run(script: Path, cwd: Path) -> str:
     """Run one Tcl script in batch Magic in cwd; return its output (also written beside it as .log).
-    Raises LayoutError naming the script on a non-zero exit or an error line (except those matching
-    a pattern in `allow`)."""
+    Raises LayoutError naming the script on a non-zero exit or an error line."""
     script = Path(script).resolve()
     proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
                           cwd=cwd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     out = proc.stdout + proc.stderr
     script.with_suffix(".log").write_text(out)
-    bad = [m.group(0) for m in _FAIL.finditer(out)
-           if not any(a in out[m.start():out.find("\n", m.start())] for a in allow)]
+    bad = [m.group(0) for m in _FAIL.finditer(out)]
     if proc.returncode != 0 or bad:
         raise LayoutError(f"Magic failed on {script}: {bad[0] if bad else f'exit {proc.returncode}'} "
                           f"(log: {script.with_suffix('.log')})")

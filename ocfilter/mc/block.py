@@ -76,8 +76,7 @@ def write_report(path: Path, res: list[dict], figs: dict, p: params.Params, wall
              "I_F codes 0, 5, 31 (fc_step over these codes), DC gain, THD at 1 × I_X (250 Hz), supply "
              f"current at the 1 kHz setting. Wall time {wall / 60:.1f} min on {parallel.cores()} cores.", "",
              "| Figure | Limit | Worst of runs | Seed | Margin | Mean | ±3σ | Status |", "|---|---|---|---|---|---|---|---|"]
-    for k, e in sorted(s.items(), key=lambda kv: figs[kv[0]].margin(kv[1]["worst"]) /
-                       max(abs(x) for x in (figs[kv[0]].minimum, figs[kv[0]].maximum) if x is not None)):
+    for k, e in sorted(s.items(), key=lambda kv: figs[kv[0]].margin(kv[1]["worst"]) / figs[kv[0]].scale):
         fig = figs[k]
         m = fig.margin(e["worst"])
         lines.append(f"| `{k}` | {fig.limit_text()} | {e['worst']:.4g} | {e['seed']} | {m:.4g} | {e['mean']:.4g} "

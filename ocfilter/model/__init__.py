@@ -134,14 +134,15 @@ class Block:
         return b.with_(**over) if over else b
 
     @classmethod
-    def from_op(cls, p: Params, op: dict, temp_c: float) -> "Block":
+    def from_op(cls, p: Params, op: dict, temp_c: float, c_ratio: float = 1.0) -> "Block":
         """The model of a measured operating point: n_eff = Id/(gm U_T) of the sinh-loop devices at I_Z
         already holds the moderate-inversion rise, while the EKV loop here takes the weak-inversion slope:
-        with L = sqrt(I_Z/I_spec), Id/gm = L*vt/(1 - exp(-L)), so vt = n_eff*U_T*(1 - exp(-L))/L."""
+        with L = sqrt(I_Z/I_spec), Id/gm = L*vt/(1 - exp(-L)), so vt = n_eff*U_T*(1 - exp(-L))/L.
+        c_ratio: the MIM at the op's corner against the nominal (benches.mim.c_ratio)."""
         # op: the transistor bench's {"n", "i_f", "i_x", "i_z"} (benches.block.fc_dc); C of the MIM array
         a = math.sqrt(op["i_z"] / p.i_spec_a)
         vt = op["n"] * hand.ut_v(temp_c) * -math.expm1(-a) / a
-        return cls(c=p.c_int_f, vt=vt, i_f=op["i_f"], i_x=op["i_x"], i_z=op["i_z"], i_spec=p.i_spec_a,
+        return cls(c=p.c_int_f * c_ratio, vt=vt, i_f=op["i_f"], i_x=op["i_x"], i_z=op["i_z"], i_spec=p.i_spec_a,
                    noise_excess=p.noise_excess)
 
     def with_(self, **kw) -> "Block":

@@ -18,13 +18,9 @@ SUMMARY = REPO / "reports" / "opt.json"
 PLOT = REPO / "datasheet" / "opt_tradeoff.png"
 
 
-def _ref(fig) -> float:
-    return max(abs(x) for x in (fig.minimum, fig.maximum) if x is not None)
-
-
 def worst_margin(res: dict, figs: dict, but=("area_mm2",)) -> tuple[float, str]:
     """Smallest relative margin (margin / |limit|) over the figures the trial measured, and its figure."""
-    rel = [(figs[k].margin(v["value"]) / _ref(figs[k]), k) for k, v in res["figures"].items() if k not in but]
+    rel = [(figs[k].margin(v["value"]) / figs[k].scale, k) for k, v in res["figures"].items() if k not in but]
     return min(rel)
 
 

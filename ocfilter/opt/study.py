@@ -70,8 +70,7 @@ def constraints_of(res: dict, figs: dict) -> list[float]:
     out = []
     for name, fig in figs.items():
         if name in res["figures"]:
-            ref = max(abs(x) for x in (fig.minimum, fig.maximum) if x is not None)
-            out.append(-fig.margin(res["figures"][name]["value"]) / ref)
+            out.append(-fig.margin(res["figures"][name]["value"]) / fig.scale)
         else:
             out.append(0.0)
     out.append(float(len(STAGES) - len(res["passed"])))

@@ -8,12 +8,11 @@ but a step that could not run (a tool error, a cell that did not load) raises, n
 from __future__ import annotations
 
 import json
-import time
-from dataclasses import dataclass
 from pathlib import Path
 
 from ocfilter import params as _params
-from ocfilter import spec, spice
+from ocfilter import corners, spec, spice
+from ocfilter.benches.harness import Point
 from ocfilter.benches import dac as dac_bench
 from ocfilter.layout import dac as dac_layout
 from ocfilter.layout import picture
@@ -53,28 +52,10 @@ def run_pex(drawn: dac_layout.Drawn) -> dict[str, pex.Extracted]:
     return {k: pex.extract(drawn.folder, CELL, k) for k in ("c", "rc")}
 
 
-@dataclass(frozen=True)
-class Point:
-    corner: str
-    temp_c: float
-    vdd_v: float
-
-    @property
-    def name(self) -> str:
-        return f"{self.corner} {self.temp_c:g} °C {self.vdd_v:g} V"
-
-
 def post_layout_points(cond: dict) -> list[Point]:
-    """Where the DAC's post-layout DNL/INL is measured: typical, and the two extremes of the spec's
-    conditions (slow corner cold at the low supply, fast corner hot at the high supply)."""
-    t, v = cond["temperature_c"], cond["supply_v"]
-    corners = cond["corners"]
-    for c in ("tt", "ss", "ff"):
-        if c not in corners:
-            raise spec.SpecError(f"spec conditions name corners {corners}; the post-layout run needs tt, ss and ff")
-    return [Point("tt", float(t["typical"]), float(v["typical"])),
-            Point("ss", float(t["minimum"]), float(v["minimum"])),
-            Point("ff", float(t["maximum"]), float(v["maximum"]))]
+    """Where the DAC's post-layout DNL/INL is measured: typical and the two extreme points with the kit's
+    FET sections (the DAC has no MIM)."""
+    return [corners.nominal(cond)] + corners.extremes(cond, mim=False)
 
 
 def post_layout_dnl(netlist: Path, seeds: list[int] | None = None, folder: Path | None = None,
@@ -99,12 +80,11 @@ def dnl_summary(res: dict) -> dict:
     """Worst DNL / INL (signed, largest |.|) of both DACs over the points and over the seeds, with where."""
     out = {}
     for what in ("dnl", "inl"):
-        cands = [(r.worst(d, what), f"{d} DAC, {r.corner} {r.temp_c:g} °C {r.vdd_v:g} V")
-                 for r in res["points"] for d in dac_bench.DACS]
-        out[f"{what}_points"] = max(cands, key=lambda c: abs(c[0]))
-        mc_c = [(r_.__getattribute__(d).__getattribute__(f"{what}_worst"), f"{d} DAC, seed {r_.seed}")
-                for r_ in res["mc"].runs for d in dac_bench.DACS]
-        out[f"{what}_mc"] = max(mc_c, key=lambda c: abs(c[0]))
+        pts = [(r.worst_of_dacs(what), r) for r in res["points"]]
+        (v, d, _), r = max(pts, key=lambda c: abs(c[0][0]))
+        out[f"{what}_points"] = (v, f"{d} DAC, {r.corner} {r.temp_c:g} °C {r.vdd_v:g} V")
+        v, d, seed = res["mc"].worst_of_dacs(what)
+        out[f"{what}_mc"] = (v, f"{d} DAC, seed {seed}")
     return out
 
 
@@ -184,5 +164,3 @@ def write_json(path: Path, data: dict) -> None:
     tmp.replace(path)
 
 
-def elapsed(t0: float) -> float:
-    return time.time() - t0

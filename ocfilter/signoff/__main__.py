@@ -22,7 +22,7 @@ def main(argv=None) -> int:
     ok = True
     if args.step == "drc":
         m, k = so.run_drc(drawn, threads=max(1, so.spice.jobs()))
-        so.write_drc_report(so.REPORTS / "drc.md", drawn, m, k, so.elapsed(t0))
+        so.write_drc_report(so.REPORTS / "drc.md", drawn, m, k, time.time() - t0)
         print(f"[drc] Magic drc(full): {m.total} markers; KLayout sky130A_mr.drc: {k.total} markers")
         for res in (m, k):
             for rule, n in sorted(res.rules.items()):
@@ -30,7 +30,7 @@ def main(argv=None) -> int:
         ok = m.clean and k.clean
     elif args.step == "lvs":
         res = so.run_lvs(drawn, p)
-        so.write_lvs_report(so.REPORTS / "lvs.md", drawn, res, so.elapsed(t0))
+        so.write_lvs_report(so.REPORTS / "lvs.md", drawn, res, time.time() - t0)
         print(f"[lvs] {'clean' if res.clean else 'FAILED: ' + '; '.join(res.reasons)} "
               f"(devices {res.devices}, nets {res.nets})")
         ok = res.clean

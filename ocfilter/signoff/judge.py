@@ -89,11 +89,6 @@ def short_codes(p: params.Params, cond: dict) -> list[int]:
     return sorted({0, int(cond["fc_setting"]["i_f_code"]), 2 ** p.i_f_bits - 1})
 
 
-def _dac_worst(res, what: str) -> tuple[float, str]:
-    cands = [(res.worst(d, what), d) for d in ("i_f", "i_z")]
-    return max(cands, key=lambda c: abs(c[0]))
-
-
 def measure(cond: dict, p: params.Params | None = None, seeds=MC_SEEDS, log=print) -> dict:
     """{column key: {figure: [value, where]}} by the short forms, in this process (the benches spread their
     decks over the cores; the Monte Carlo dies run in the one process pool)."""
@@ -113,7 +108,7 @@ def measure(cond: dict, p: params.Params | None = None, seeds=MC_SEEDS, log=prin
                 vals[k] = [v, col.key]
             lin = dac.linearity(col.point.corner, col.point.temp_c, col.point.vdd_v, p=p)
             for k, what in (("dac_dnl_lsb", "dnl"), ("dac_inl_lsb", "inl")):
-                v, d = _dac_worst(lin, what)
+                v, d, _ = lin.worst_of_dacs(what)
                 vals[k] = [v, f"{col.key} {d} DAC"]
         if col.kind in ("nominal", "noise"):
             s = noise.summary(noise.at_point(col.point, p, snr_fracs=(1.0,)))
@@ -129,8 +124,7 @@ def measure(cond: dict, p: params.Params | None = None, seeds=MC_SEEDS, log=prin
             lin = dac.linearity("mc", float(cond["temperature_c"]["typical"]), float(cond["supply_v"]["typical"]),
                                 seeds=mc.spec_seeds(cond), p=p)
             for k, what in (("dac_dnl_lsb", "dnl"), ("dac_inl_lsb", "inl")):
-                v, d = _dac_worst(lin, what)
-                seed = next(r.seed for r in lin.runs if getattr(getattr(r, d), f"{what}_worst") == v)
+                v, d, seed = lin.worst_of_dacs(what)
                 vals[k] = [v, f"seed {seed} {d} DAC"]
         out[col.key] = vals
         log(f"[judge] {col.key} measured ({time.time() - t0:.0f} s)")
@@ -216,14 +210,6 @@ def judge(values: dict, cond: dict, figs: dict, unmet: list[dict]) -> tuple[list
     return cells, problems
 
 
-def _fmt(v: float, unit: str) -> str:
-    if unit == "A":
-        return f"{v * 1e9:.1f} nA"
-    if unit == "mm^2":
-        return f"{v:.5f}"
-    return f"{v:.4g}"
-
-
 def table(cells: list[Cell], cond: dict, figs: dict) -> str:
     """ONE table: figure, the brief's figure, the limit (marked if revised), the value at each column, the
     worst, its margin and the verdict."""
@@ -231,7 +217,7 @@ def table(cells: list[Cell], cond: dict, figs: dict) -> str:
     by = {(c.figure, c.column): c for c in cells}
     head = ["figure", "brief (user's figure)", "spec limit"] + [c.label for c in cols] + ["worst", "margin", "verdict"]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
-    order = sorted(figs, key=lambda n: min((by[(n, c.key)].margin / _scale(figs[n]) for c in cols if (n, c.key) in by),
+    order = sorted(figs, key=lambda n: min((by[(n, c.key)].margin / figs[n].scale for c in cols if (n, c.key) in by),
                                            default=0.0))
     for n in order:
         fig = figs[n]
@@ -243,21 +229,17 @@ def table(cells: list[Cell], cond: dict, figs: dict) -> str:
         vals = []
         for c in cols:
             cell = by.get((n, c.key))
-            vals.append("—" if cell is None else _fmt(cell.value, fig.unit) + ("" if cell.margin >= 0 else " ✗"))
+            vals.append("—" if cell is None else corners.fmt_value(cell.value, fig.unit) + ("" if cell.margin >= 0 else " ✗"))
         statuses = {c.status for c in mine}
         verdict = ("MISSED, NOT LISTED" if "MISSED, NOT LISTED" in statuses else
                    "LISTED BUT PASSES" if "LISTED BUT PASSES" in statuses else
                    "missed (listed)" if "missed (listed)" in statuses else "pass")
         lines.append(f"| `{n}` | {fig.brief} | {lim} | " + " | ".join(vals) +
-                     f" | {_fmt(worst.value, fig.unit)} ({worst.where}) | {_fmt(worst.margin, fig.unit)}"
+                     f" | {corners.fmt_value(worst.value, fig.unit)} ({worst.where}) | {corners.fmt_value(worst.margin, fig.unit)}"
                      f"{'' if fig.unit == 'A' else ' ' + fig.unit} "
                      f"| {verdict} |")
     rev = sorted({f"† `{n}`: {figs[n].revised}" for n in figs if figs[n].revised})
     return "\n".join(lines + [""] + rev)
-
-
-def _scale(fig: spec.Figure) -> float:
-    return max(abs(x) for x in (fig.minimum, fig.maximum) if x is not None) or 1.0
 
 
 def unmet_text(unmet: list[dict], cells: list[Cell]) -> str:

@@ -21,7 +21,7 @@ BUILD = Path(os.environ.get("OCFILTER_BUILD", REPO / "build"))
 PKG = Path(__file__).resolve().parents[1]
 
 # sections of libs.tech/combined/sky130.lib.spice (checked: ../shared/toolchain/README.md §1)
-KIT_SECTIONS = ("tt", "ss", "ff", "sf", "fs", "tt_mm", "ss_mm", "ff_mm", "sf_mm", "fs_mm", "mc")
+KIT_SECTIONS = ("tt", "ss", "ff", "sf", "fs", "ll", "hh", "lh", "hl", "tt_mm", "ss_mm", "ff_mm", "sf_mm", "fs_mm", "mc")
 # The kit's FET corners all load parameters_cap_nom.spice: the MIM capacitance moves only in ll / hh (with
 # FETs at tt). A FET corner paired with a MIM corner is a section of ours, "<fet>_cap<low|high>", composed
 # from the kit's own files (the FET section with its parameters_cap_nom.spice include swapped for
