@@ -38,7 +38,7 @@ Transistor view, tt / 1.2 V / 27 °C: 1.0 × I_X: 0.106 %, 10.0 × I_X: 1.71 %, 
 
 ## Agreement of the transistor and behavioural views (tt)
 
-- fc, every I_F code, behavioural view on each code's transistor op (n, U_T, C, bias currents): worst +6.1 % at code 0 (bar ±10 %; over the 55 points of the last corner run the worst is +23.0 %, code 31 at tt_caplow 85 °C 1.3 V, over I_F codes 0, 5, 15, 31).
+- fc, every I_F code, behavioural view on each code's transistor op (n, U_T, C, bias currents): worst +6.1 % at code 0 (bar ±10 %; over the 55 points of the last corner run the worst is +8.5 %, code 31 at tt_caplow 85 °C 1.3 V, over I_F codes 0, 5, 15, 31).
 - THD, behavioural view on the transistor's extracted characteristic (`benches.block.characteristic`: capacitor and output current over state × input, and the i_ma mirror's lag):
 
 | input peak | transistor THD (%) | extracted model THD (%) | difference (dB) | bar |
@@ -118,4 +118,4 @@ Limits: DNL -0.5 to 0.5 LSB, INL -1 to 1 LSB.
 
 ![monte_carlo](monte_carlo.png)
 
-_Characterisation wall time: 221 s on 6 cores._
+_Characterisation wall time: 197 s on 8 cores._
