@@ -84,8 +84,11 @@ def test_area_counts_the_drawn_dac_by_its_bounding_box(drawn):
     x1, y1, x2, y2 = drawn.bbox_um
     assert area.dac_layout_mm2(P) == pytest.approx((x2 - x1) * (y2 - y1) * 1e-6)
     assert area.block_area_mm2(P) == pytest.approx(area.dac_layout_mm2(P) + area.estimate_mm2(P, skip=("ocf_dac",)))
-    # the drawn DAC is smaller than its hand estimate (the estimate's halo and routing factor)
-    assert area.dac_layout_mm2(P) < area.estimate_mm2(P) - area.estimate_mm2(P, skip=("ocf_dac",))
+    # the drawn DAC is smaller than its hand estimate (the estimate's halo and routing factor; no MIM over it)
+    from ocfilter import hand
+    dac_est = sum(hand.device_area_um2(w, l) * n for w, l, n in area.netlist_devices(P)[0]) * 1e-6 - \
+        area.parts_mm2(P, skip=("ocf_dac",))[1]
+    assert area.dac_layout_mm2(P) < dac_est
 
 
 @pytest.fixture(scope="module")

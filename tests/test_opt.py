@@ -45,14 +45,34 @@ def test_parameter_file_written_by_the_optimiser_loads_back_with_its_comments(tm
 
 def test_area_counts_every_device_and_capacitor_of_the_netlist():
     devs, c = area.netlist_devices(P)
-    assert c == pytest.approx(P.c_int_f, rel=0.05)  # the integrating C dominates; compensation caps add the rest
-    assert c > P.c_int_f
+    # the integrating C and the three bias filters (filt_mim_m cells each) dominate; compensation caps add the rest
+    c_filters = 3 * P.filt_mim_m * params.MIM_F_PER_UM2 * (P.mim_w_um + 0.15) ** 2
+    assert c == pytest.approx(P.c_int_f + c_filters, rel=0.05)
+    assert c > P.c_int_f + c_filters
     a = area.block_area_mm2(P)
-    assert 0.015 < a < 0.03  # the datasheet's estimate of the hand-sized design (0.0221 mm^2)
-    # monotonic in what the optimiser moves
+    assert 0.015 < a < 0.03
+    # MIM over the devices: the rest of the block counts the larger of the two, never their sum
+    mim, dev = area.parts_mm2(P, skip=area.DRAWN)
+    assert a == pytest.approx(area.dac_layout_mm2(P) + max(mim, dev))
+    assert a < area.dac_layout_mm2(P) + mim + dev
+    # monotonic in what the optimiser moves, in the part that is the larger
+    assert mim > dev  # this design: the MIM is the larger part, so C costs area and the mirrors do not
     assert area.block_area_mm2(P.replace(mim_m=P.mim_m + 1)) > a
     assert area.block_area_mm2(P.replace(unit_l_um=P.unit_l_um / 2)) < a
-    assert area.block_area_mm2(P.replace(mirror_l_um=10.0)) < a
+    small_mim = P.replace(filt_mim_m=0)  # devices the larger part: shorter mirrors shrink the block
+    assert area.parts_mm2(small_mim, skip=area.DRAWN)[1] > area.parts_mm2(small_mim, skip=area.DRAWN)[0]
+    assert area.block_area_mm2(small_mim.replace(mirror_l_um=10.0)) < area.block_area_mm2(small_mim)
+    assert area.block_area_mm2(P.replace(mirror_l_um=10.0)) <= a
+
+
+def test_hand_area_stacks_the_mim_over_the_devices():
+    from ocfilter import hand
+    devs = [(2.0, 4.0, 10)]
+    one = hand.device_area_um2(2.0, 4.0) * 10 * 1e-6
+    for c in (1e-12, 100e-12):
+        mim = c / params.MIM_F_PER_UM2 * hand.AREA_OVERHEAD_MIM * 1e-6
+        assert hand.area_parts_mm2(c=c, devices=devs) == pytest.approx((mim, one))
+        assert hand.area_estimate_mm2(c=c, devices=devs) == pytest.approx(max(mim, one))
 
 
 def _result(passed, figures, stopped=None, reason="", error=None):

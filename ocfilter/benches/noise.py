@@ -338,23 +338,26 @@ def _transient_runs(point, amps_rel, code_f, code_z, f0, sources, band, p, cycle
 #     and the cells' A devices and forced inputs (I2 alone: E1A, BZ1; I3 alone: E2A, BZ2); the common
 #     I_Z line (DAC I_Z cells, its reference, BZD) cancels in I2 ~ I_Z1/I_Z3 and doubles in
 #     I3 ~ I_Z2*I_Z3, so it acts on I3
+#  the A devices' cascodes (templates/_devices.j2 adev) carry their A device's current and act where it does
 #  e3 (not here: no output at idle, so it cannot be sized from .noise) the cosh copies, whose noise is a
 #     relative error of the integrator's gain: the analytic e3 (shot noise of I_cosh and I2, I3)
 DEVICE_NOISE_MAP = {
     ("split", "s1a"): ("e1", "i_a^2"), ("split", "s1t"): ("e1", "i_a^2"), ("split", "s1b"): ("e1", "i_a"),
     ("split", "s2a"): ("e1", "i_b^2"), ("split", "s2t"): ("e1", "i_b^2"), ("split", "s2b"): ("e1", "i_b"),
-    ("split", "s2c"): ("e1", "i_b"), ("split", "mkd"): ("e1", "i_b+i3"), ("split", "mko"): ("e1", "i_b+i3"),
+    ("split", "s1ak"): ("e1", "i_a^2"), ("split", "s2ak"): ("e1", "i_b^2"), ("split", "s2c"): ("e1", "i_b"), ("split", "mkd"): ("e1", "i_b+i3"), ("split", "mko"): ("e1", "i_b+i3"),
     ("sc", "e1f"): ("e1", "i2"), ("sc", "e1kf"): ("e1", "i2"), ("sc", "e2f"): ("e1", "i3"), ("sc", "e2kf"): ("e1", "i3"),
     ("sc", "e1o"): ("e4", "i2"), ("sc", "e1ko"): ("e4", "i2"), ("sc", "e2o"): ("e4", "i3"), ("sc", "e2ko"): ("e4", "i3"),
     ("out", "mod"): ("e4", "i3"), ("out", "moo"): ("e4", "i3"),
     ("sc", "e1a"): ("e5", "(i2/i_cosh)^2"), ("sc", "e1t"): ("e5", "(i2/i_cosh)^2"),
     ("sc", "e2a"): ("e5", "(i3/i_cosh)^2"), ("sc", "e2t"): ("e5", "(i3/i_cosh)^2"),
+    ("sc", "e1ak"): ("e5", "(i2/i_cosh)^2"), ("sc", "e2ak"): ("e5", "(i3/i_cosh)^2"),
     ("bias", "lr"): ("e5", "const"), ("bias", "bz3"): ("e5", "const"),
     ("bias", "bz1"): ("e5", "(i2/i_cosh)^2"), ("bias", "bz2"): ("e5", "(i3/i_cosh)^2"),
     ("bias", "bzd"): ("e5", "(i3/i_cosh)^2"), ("dac", "ref"): ("e5", "(i3/i_cosh)^2"),
     **{("dac", f"uz{k}"): ("e5", "(i3/i_cosh)^2") for k in ["on"] + list(range(8))},
     **{("div", d): ("e2", "(i_a+i_b)/i_cosh") for d in
-       ("ka", "kb", "kc", "kt", "mid", "mi1", "mi2", "d1a", "d1b", "d1c", "d1t", "d2a", "d2b", "d2c", "d2t", "mpd", "mpo")},
+       ("ka", "kak", "kb", "kc", "kt", "mid", "mi1", "mi2", "d1a", "d1ak", "d1b", "d1c", "d1t", "d2a", "d2ak", "d2b",
+        "d2c", "d2t", "mpd", "mpo")},
 }
 MIN_MAPPED = 0.95  # of the idle output noise power the map must account for (the rest is reported)
 

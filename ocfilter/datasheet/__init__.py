@@ -193,7 +193,7 @@ def post_layout(p: params.Params, out: Path) -> tuple[dict, dict, dict]:
     for key, what in (("dac_dnl_lsb", "dnl"), ("dac_inl_lsb", "inl")):
         v, where = max((summ[f"{what}_points"], summ[f"{what}_mc"]), key=lambda c: abs(c[0]))
         col[key], at[key] = v, where
-    col["area_mm2"], at["area_mm2"] = block_area_mm2(p), "DAC drawn + rest estimated"
+    col["area_mm2"], at["area_mm2"] = block_area_mm2(p), "DAC drawn + rest estimated (MIM over devices)"
     facts = {"bbox_um": drawn.bbox_um, "dac_area_mm2": drawn.area_um2 * 1e-6, "drc_magic": m.total,
              "drc_klayout": k.total, "lvs": lv, "check": chk, "extracted": ext, "points": res["points"],
              "mc": res["mc"], "summary": summ, "dummies": len(drawn.plan["dummies"])}
@@ -735,7 +735,7 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         else:
             mtxt = "—" if m is None else (("**MISSED** " if m < 0 else "") + _fmt(m, fig.unit))
         if k == "area_mm2":  # only the DAC is drawn: the rest of the block is still the estimate
-            mtxt += " (DAC drawn, rest estimated)"
+            mtxt += " (DAC drawn, rest estimated with the MIM over the devices)"
         lines.append(f"| `{k}` | {fig.limit_text()} | {_fmt(hand_col[k], fig.unit)} | {_fmt(beh_col[k], fig.unit)} "
                      f"| {_fmt(tr_col.get(k), fig.unit)} | {_fmt(wc_col.get(k), fig.unit)} | {wc_at.get(k, '—')} "
                      f"| {_fmt(mc_col.get(k), fig.unit)} | {mc_at.get(k, '—')} "

@@ -217,7 +217,10 @@ def supply_current_a(*, i_f: float, i_x: float, i_z: float, i_unit: float) -> fl
 
 # Area model until Release 3 measures the layout: each device occupies its gate area grown by a halo
 # (diffusion ends, contacts, guard-ring spacing) on every side, times a routing factor; the MIM plate
-# grows by its capm.2a spacing / met3 enclosure (~15 % on 30 um cells).
+# grows by its capm.2a spacing / met3 enclosure (~15 % on 30 um cells). The MIM (met3 bottom plate, capm,
+# met4) is drawn over the transistors, whose routing stays on li/met1/met2 beneath it (the spine's layout
+# probe: MIM over devices is DRC- and LVS-clean), so the footprint is the larger of the two, each with
+# what its layout adds (halo and routing; plate overhead), not their sum.
 AREA_HALO_UM = 1.5
 AREA_ROUTING = 1.5
 AREA_OVERHEAD_MIM = 1.15
@@ -227,9 +230,14 @@ def device_area_um2(w_um: float, l_um: float) -> float:
     return (w_um + 2 * AREA_HALO_UM) * (l_um + 2 * AREA_HALO_UM) * AREA_ROUTING
 
 
-def area_estimate_mm2(*, c: float, devices) -> float:
-    """MIM plate area plus devices [(w_um, l_um, count), ...] with the halo and routing model above."""
+def area_parts_mm2(*, c: float, devices) -> tuple[float, float]:
+    """(MIM plates with their overhead, devices [(w_um, l_um, count), ...] with halo and routing), mm^2."""
     from ocfilter.params import MIM_F_PER_UM2
 
     mim = c / MIM_F_PER_UM2 * AREA_OVERHEAD_MIM
-    return (mim + sum(device_area_um2(w, l) * n for w, l, n in devices)) * 1e-6
+    return mim * 1e-6, sum(device_area_um2(w, l) * n for w, l, n in devices) * 1e-6
+
+
+def area_estimate_mm2(*, c: float, devices) -> float:
+    """Footprint of MIM plates stacked over devices: the larger of the two (area_parts_mm2)."""
+    return max(area_parts_mm2(c=c, devices=devices))

@@ -3,8 +3,9 @@
 What is laid out counts by its drawn bounding box: today the DAC (ocf_dac, drawn by ocfilter.layout.dac
 at the point's sizes -- 3 s of Magic, cached per process). The rest of the block is the hand estimate of
 the rendered netlist (ocfilter.hand's model: every transistor's gate grown by a 1.5 um halo on each side,
-times 1.5 for routing; every MIM plate times 1.15 for its capm spacing and met3 enclosure; nothing
-stacked, MIM not over devices) until it is drawn too. The optimiser, the datasheet and the report all
+times 1.5 for routing; every MIM plate times 1.15 for its capm spacing and met3 enclosure; the MIM
+drawn over the devices, so the rest counts max(MIM, devices), not their sum: hand.area_estimate_mm2) until
+it is drawn too. The DAC is not under the MIM: its column lines run on metal3, the MIM's bottom plate. The optimiser, the datasheet and the report all
 call block_area_mm2. A design point the DAC generator cannot draw raises layout.dac.PlanError (the
 optimiser keeps it as infeasible, with the reason)."""
 from __future__ import annotations
@@ -16,7 +17,7 @@ import re
 
 from ocfilter import hand, params, spice
 
-SOURCE = "DAC: drawn bounding box; rest of the block: hand estimate"
+SOURCE = "DAC: drawn bounding box; rest of the block: hand estimate, MIM over devices"
 DRAWN = ("ocf_dac",)  # subcircuits counted by their layout
 
 _DEVICE = re.compile(r"^X\S+\s.*sky130_fd_pr__(\S+)\s+W=(\S+)\s+L=(\S+)(.*)$")
@@ -48,9 +49,15 @@ def netlist_devices(p: params.Params, skip: tuple[str, ...] = ()) -> tuple[list[
 
 
 def estimate_mm2(p: params.Params, skip: tuple[str, ...] = ()) -> float:
-    """The hand estimate of the rendered netlist (mm^2), without the subcircuits in skip."""
+    """The hand estimate of the rendered netlist (mm^2), without the subcircuits in skip: MIM over devices."""
     devs, c_mim = netlist_devices(p, skip)
     return hand.area_estimate_mm2(c=c_mim, devices=devs)
+
+
+def parts_mm2(p: params.Params, skip: tuple[str, ...] = ()) -> tuple[float, float]:
+    """(MIM, devices) of the hand estimate, each with its overhead (the datasheet states both)."""
+    devs, c_mim = netlist_devices(p, skip)
+    return hand.area_parts_mm2(c=c_mim, devices=devs)
 
 
 _DAC_KEYS = ("unit_w_um", "unit_l_um", "switch_w_um", "switch_l_um", "i_f_bits", "i_z_bits", "i_x_units",

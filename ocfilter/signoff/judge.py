@@ -115,7 +115,7 @@ def measure(cond: dict, p: params.Params | None = None, seeds=MC_SEEDS, log=prin
             vals["dr_idle_db"] = [s["dr_idle_db"], col.key]
             vals["snr_max_db"] = [s["snr_max_db"], col.key]
         if col.kind == "nominal":
-            vals["area_mm2"] = [block_area_mm2(p), "DAC drawn + rest estimated"]
+            vals["area_mm2"] = [block_area_mm2(p), "DAC drawn + rest estimated (MIM over devices)"]
         if col.kind == "mc":
             _, figs = spec.load()
             dies = parallel.pmap(mc_block.run_seed, [(s, p, cond) for s in seeds], "judge mc")

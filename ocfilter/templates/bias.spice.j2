@@ -3,17 +3,26 @@
 * Log diodes (loop devices, diode-connected) turn I_X, I_Z and I_cosh into the gate voltages vx, vr, vc
 * the cells compare; they share the lift node so only differences matter (the capacitor also returns
 * to lift). The DAC lines (sinks) are mirrored by pfets into the cells' forced inputs and the diodes.
+* Quiet bias: the I_Z log diode LR, its feed BZ3 and the sinh cells' forced feeds BZ1/BZ2 are quiet_m units
+* at quiet_m x I_Z (each unit at I_Z's density, so the translinear laws are unchanged and their shot noise
+* is 1/sqrt(quiet_m) relative), and MIM filters hold the references: iz_line to vdd (the pfet gate line:
+* DAC and BZD noise), vr and vx to lift (the log diodes' common node, which carries the capacitor's current:
+* to vss instead, vr would not follow lift and fc falls). Noise on vr moves the sinh output above fc, where
+* the loop cannot correct it.
 .subckt ocf_bias if_line iz_line ix_line if_in iz1 iz2 ix1 ix2 vx vr vc lift vcn vdd vss
 {{ dev.loop('LX', 'vx', 'vx', 'lift') }}
-{{ dev.loop('LR', 'vr', 'vr', 'lift') }}
+{{ dev.loop('LR', 'vr', 'vr', 'lift', p.quiet_m) }}
 {{ dev.loop('LC', 'vc', 'vc', 'lift') }}
 {{ dev.fet('LL', 'lift', 'lift', 'vss', 'vss', 'nfet_01v8_lvt', p.lift_w_um, p.lift_l_um, p.lift_m) }}
 {{ dev.pmir('BFD', 'if_line', 'if_line') }}
 {{ dev.pmir('BF1', 'if_in', 'if_line') }}
 {{ dev.pmir('BZD', 'iz_line', 'iz_line') }}
-{{ dev.pmir('BZ1', 'iz1', 'iz_line') }}
-{{ dev.pmir('BZ2', 'iz2', 'iz_line') }}
-{{ dev.pmir('BZ3', 'vr', 'iz_line') }}
+{{ dev.pmir('BZ1', 'iz1', 'iz_line', p.quiet_m) }}
+{{ dev.pmir('BZ2', 'iz2', 'iz_line', p.quiet_m) }}
+{{ dev.pmir('BZ3', 'vr', 'iz_line', p.quiet_m) }}
+{{ dev.filt('Z', 'iz_line', 'vdd') }}
+{{ dev.filt('R', 'vr', 'lift') }}
+{{ dev.filt('X', 'vx', 'lift') }}
 {{ dev.pmir('BXD', 'ix_line', 'ix_line') }}
 {{ dev.pmir('BX1', 'ix1', 'ix_line') }}
 {{ dev.pmir('BX2', 'ix2', 'ix_line') }}

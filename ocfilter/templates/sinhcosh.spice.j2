@@ -7,8 +7,10 @@
 * dividers (through the cosh mirror into the log diode at vc). Same-source copies of I2 and I3 feed
 * the feedback node (kfb sinks I2, kfeed collects I3) and the output stage (o2, o3), each cascoded
 * (gate vcn) so the output copy and the feedback copy see the same drain voltage (DC gain).
+* The A devices are quiet_m units forced with quiet_m x I_Z (bias: quiet_m feeds), so their shot noise on
+* the exponent is 1/sqrt(quiet_m) relative, and cascoded like the B outputs (dev.adev).
 .subckt ocf_sinhcosh p vr vc iz1 iz2 kfb kfeed o2 o3 vcn vdd vss
-{{ dev.loop('E1A', 'iz1', 'vr', 'se1') }}
+{{ dev.adev('E1A', 'iz1', 'vr', 'se1', p.quiet_m) }}
 {{ dev.loop('E1C', 'c1c', 'p', 'se1') }}
 {{ dev.casc('E1KC', 'icosh', 'c1c') }}
 {{ dev.loop('E1F', 'c1f', 'p', 'se1') }}
@@ -17,7 +19,7 @@
 {{ dev.casc('E1KO', 'o2', 'c1o') }}
 {{ dev.tail('E1T', 'se1', 'iz1') }}
 {{ dev.comp('E1', 'iz1') }}
-{{ dev.loop('E2A', 'iz2', 'p', 'se2') }}
+{{ dev.adev('E2A', 'iz2', 'p', 'se2', p.quiet_m) }}
 {{ dev.loop('E2C', 'c2c', 'vr', 'se2') }}
 {{ dev.casc('E2KC', 'icosh', 'c2c') }}
 {{ dev.loop('E2F', 'c2f', 'vr', 'se2') }}

@@ -9,11 +9,11 @@
 * conductance is ~2.5 %/100 mV at any L in weak inversion). A MIM on each A drain (the nullor's
 * high-impedance node) makes it the dominant pole: without it the loops ring at ~0.4 MHz under signal.
 .subckt ocf_splitter k vx ix1 ix2 kfeed vcn vdd vss
-{{ dev.loop('S1A', 'ix1', 'vx', 'ss1') }}
+{{ dev.adev('S1A', 'ix1', 'vx', 'ss1') }}
 {{ dev.loop('S1B', 'k', 'k', 'ss1') }}
 {{ dev.tail('S1T', 'ss1', 'ix1') }}
 {{ dev.comp('S1', 'ix1') }}
-{{ dev.loop('S2A', 'ix2', 'k', 'ss2') }}
+{{ dev.adev('S2A', 'ix2', 'k', 'ss2') }}
 {{ dev.loop('S2B', 'c2', 'vx', 'ss2') }}
 {{ dev.casc('S2C', 'kfeed', 'c2') }}
 {{ dev.tail('S2T', 'ss2', 'ix2') }}

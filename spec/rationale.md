@@ -179,3 +179,10 @@ Estimate (hand): 0.0161 mm² = MIM 0.0058 mm² + devices (55 DAC cells, 16 loop 
 each gate grown by a 1.5 µm halo, × 1.5 for routing). The largest items are the MIM (set by max SNR),
 the output/feedback pfet pair (set by DC gain) and the DAC cells (set by DNL). Release 2c minimises it;
 Release 3 replaces the estimate with the layout's bounding box.
+
+How it is counted until the whole block is drawn (issue 14, `ocfilter/opt/area.py`, the one place): the
+DAC by its drawn bounding box; the rest by the hand estimate with the MIM drawn over the transistors
+(met3 bottom plate, capm, met4 above devices whose routing stays on li/met1/met2: issue 14 reports the layout probe
+of a MIM over transistors was DRC- and LVS-clean), so the rest counts max(MIM plates × 1.15, devices with
+halo × 1.5 routing), not their sum. The DAC is not under the MIM (its column lines are metal3). The limit
+is unchanged.
