@@ -90,16 +90,26 @@ def test_first_order_phase_at_the_cutoff():
     assert np.degrees(np.angle(h[0])) == pytest.approx(-45, abs=3)
 
 
-def _ideal_characteristic(b: Block, v_span=4.0, i_span=12.0, points=33):
+def _ideal_characteristic(b: Block, v_span=4.0, i_span=12.0, points=33, sheared=False, lag_q=0.0):
     """Tables of the ideal translinear integrator (exponential loop, ideal splitter and dividers):
-    i_c = I_F (i_in - 2 I_Z sinh(v/V_T)) / (2 I_Z cosh(v/V_T)), i_out = 2 I_Z sinh(v/V_T)."""
+    i_c = I_F (i_in - 2 I_Z sinh(v/V_T)) / (2 I_Z cosh(v/V_T)), i_out = 2 I_Z sinh(v/V_T).
+    sheared: the second axis is the error d = i_in - s(v) (+-i_span I_X) from the trajectory s(v) =
+    2 I_Z sinh(v/V_T), where i_c = 0 (what benches.block.characteristic extracts). lag_q: with the divider A
+    mirror's current i_ma = I_F i_a/I_cosh (i_a of the geometric-mean splitter, ocfilter.model's docstring)."""
     from ocfilter.model import Characteristic
 
     v = b.vt * np.linspace(-v_span, v_span, points)
-    i_in = b.i_x * np.linspace(-i_span, i_span, points)
-    vv, ii = np.meshgrid(v, i_in, indexing="ij")
+    axis = b.i_x * np.linspace(-i_span, i_span, points)
+    vv, aa = np.meshgrid(v, axis, indexing="ij")
     s, c = 2 * b.i_z * np.sinh(vv / b.vt), 2 * b.i_z * np.cosh(vv / b.vt)
-    return Characteristic(v, i_in, b.i_f * (ii - s) / c, s)
+    err = aa if sheared else aa - s
+    i_ma = b.i_f * (err + np.sqrt(err * err + 4 * b.i_x * b.i_x)) / 2 / c
+    return Characteristic(v, axis, b.i_f * err / c, s, i_ma=i_ma if lag_q else None, lag_q=lag_q,
+                          shear=s[:, 0] if sheared else None)
+
+
+def _ideal_i_c(b: Block, v, i_in):
+    return b.i_f * (i_in - 2 * b.i_z * np.sinh(v / b.vt)) / (2 * b.i_z * np.cosh(v / b.vt))
 
 
 def test_extracted_view_of_the_ideal_integrator_is_the_ideal_first_order_low_pass():
@@ -175,3 +185,81 @@ def test_device_noise_follows_its_law_with_the_signal():
     sig_db = 20 * math.log10(amp / math.hypot(1, F0 / e.fc_hz) / math.sqrt(2) / 10e-12)
     assert snr["const"] == pytest.approx(sig_db, abs=0.7)
     assert snr["i2"] < snr["const"] - 2.5
+
+
+# The sheared grid (benches.block.characteristic): tables on (v, i_in - s(v)) around the DC trajectory s(v).
+# The same analytic law on a sheared and on a rectangular grid must be the same view.
+LAG = 0.1  # lag_q in C*V_T: large enough that its non-linear term sets the 1x THD, as on the transistor
+
+
+def test_sheared_characteristic_is_the_rectangular_one():
+    b = blk(5)
+    rect, shear = (_ideal_characteristic(b, i_span=span, sheared=s, lag_q=LAG * b.c * b.vt)
+                   for span, s in ((12.0, False), (8.0, True)))
+    # i_c inside both grids against the law (values up to 3 I_F; the splines' own error is ~2e-4 I_F)
+    v = b.vt * np.linspace(-2.5, 2.5, 41)[:, None]
+    i_in = np.clip(2 * b.i_z * np.sinh(v / b.vt) + b.i_x * np.linspace(-6, 6, 13)[None, :], -11 * b.i_x, 11 * b.i_x)
+    vv = np.broadcast_to(v, i_in.shape)
+    law = _ideal_i_c(b, vv, i_in)
+    for e in (rect, shear):
+        assert np.max(np.abs(e.i_c(vv, i_in) - law)) < 5e-4 * b.i_f
+    # small-signal slopes at the quiescent point: -I_F/V_T, I_F/(2 I_Z), 2 I_Z/V_T, 0 (on the sheared grid
+    # d i_c/dv = 0 at fixed error: all of it comes from the chain rule's -(d i_c/d err) s'(0))
+    exact = (-b.i_f / b.vt, b.i_f / (2 * b.i_z), 2 * b.i_z / b.vt)
+    for e in (rect, shear):
+        a, bb, c, d = e.small_signal()
+        assert (a, bb, c) == pytest.approx(exact, rel=1e-3)
+        assert abs(d) < 1e-6
+    assert abs(shear._ic.ev(0.0, 0.0, dx=1)) < 1e-6 * abs(exact[0])
+    # the dynamics: fc and THD at 1x and 10x I_X, with the mirror lag and without it (the shear kept)
+    er, es = b.with_(char=rect), b.with_(char=shear)
+    assert ch.fc_hz(es) == pytest.approx(ch.fc_hz(er), rel=1e-3)
+    thd_r, thd_s = (ch.thd_pct(e, [P.i_x_a, 10 * P.i_x_a], F0) for e in (er, es))
+    assert thd_r[0] > 0.02  # the lag's distortion is there to compare (the static law alone has none)
+    assert thd_s == pytest.approx(thd_r, rel=0.01)
+    static = shear.without_lag()
+    assert np.array_equal(static.shear, shear.shear) and static.lag_q == 0
+    assert ch.fc_hz(b.with_(char=static)) == pytest.approx(ch.fc_hz(b.with_(char=rect.without_lag())), rel=1e-3)
+
+
+def test_sheared_view_refuses_points_off_its_band():
+    b = blk(5)
+    e = _ideal_characteristic(b, i_span=2.0, sheared=True)
+    s3 = 2 * b.i_z * math.sinh(3.0)  # ~20 I_X: beyond a +-2 I_X rectangle, on the band at v = 3 V_T
+    assert e.i_c(3 * b.vt, s3 + 1.5 * b.i_x) == pytest.approx(_ideal_i_c(b, 3 * b.vt, s3 + 1.5 * b.i_x), rel=1e-3)
+    for v, i_in in ((3 * b.vt, s3 + 2.5 * b.i_x), (3 * b.vt, s3 - 2.5 * b.i_x), (0.0, s3), (4.5 * b.vt, s3)):
+        with pytest.raises(ValueError, match="outside the extracted characteristic"):
+            e.i_c(v, i_in)
+    # in a run: a 10x tone at 250 Hz asks for an error of ~2.4 I_X
+    with pytest.raises(ValueError, match="outside the extracted characteristic"):
+        ch.thd_pct(b.with_(char=e), [10 * P.i_x_a], F0)
+    with pytest.raises(ValueError, match="one finite input per state"):
+        type(e)(e.v, e.i_in, e.i_c_tab, e.i_out_tab, shear=e.shear[1:])
+
+
+def test_sheared_mirror_lag_takes_the_chain_rule():
+    # C dv/dt = i_c - lag_q (L_v dv/dt + L_i di/dt) with L = ln i_ma at a fixed input (L_i at a fixed state):
+    # both from central finite differences of the analytic law, against the view's dv_dt on sheared tables
+    b = blk(5)
+    q = 0.5 * b.c * b.vt
+    e = _ideal_characteristic(b, i_span=8.0, sheared=True, lag_q=q)
+    vt, ix = b.vt, b.i_x
+
+    def ln_ma(v, i_in):
+        err = i_in - 2 * b.i_z * np.sinh(v / vt)
+        return np.log(b.i_f * (err + np.sqrt(err * err + 4 * ix * ix)) / 2 / (2 * b.i_z * np.cosh(v / vt)))
+
+    di_dt = 2 * math.pi * 1e3 * 5 * ix
+    for v, off in ((1.5 * vt, 2 * ix), (-2.0 * vt, -3 * ix), (0.7 * vt, -1 * ix)):
+        i_in = 2 * b.i_z * math.sinh(v / vt) + off
+        hv, hi = 1e-4 * vt, 1e-4 * ix
+        l_v = (ln_ma(v + hv, i_in) - ln_ma(v - hv, i_in)) / (2 * hv)
+        l_i = (ln_ma(v, i_in + hi) - ln_ma(v, i_in - hi)) / (2 * hi)
+        i_c = _ideal_i_c(b, v, i_in)
+        want = (i_c - q * l_i * di_dt) / (b.c + q * l_v)
+        got = float(e.dv_dt(np.array([v]), np.array([i_in]), di_dt, b.c)[0])
+        assert got == pytest.approx(want, rel=2e-3)
+        # the check can tell: the slope at a fixed error instead (no -l_d s' term) is far off
+        s_prime = 2 * b.i_z * math.cosh(v / vt) / vt
+        wrong = (i_c - q * l_i * di_dt) / (b.c + q * (l_v + l_i * s_prime))
+        assert abs(wrong / want - 1) > 0.05

@@ -54,9 +54,10 @@ def extracted(request):
 
 @pytest.mark.parametrize("k", range(len(THD_AMPS)), ids=[f"{a:g}x" for a in THD_AMPS])
 def test_thd_agrees_with_the_extracted_behavioural_view_within_3_db(extracted, k):
-    # the issue-3 bar at 1x and 10x I_X. Measured (this commit): tt 0.112 vs 0.106 % (1x), 1.48 vs
-    # 1.71 % (10x); ss -40 C 1.1 V 0.157 vs 0.170 %, 2.54 % at 10x. Without the i_ma mirror's lag
-    # (model.Characteristic lag_q) the 1x point was 3.2-4.2 dB apart: the lag must be in the model
+    # the issue-3 bar at 1x and 10x I_X. Measured (4/2 loop devices, sheared characteristic), transistor vs
+    # model: tt 0.063 vs 0.071 % (1x), 1.01 vs 0.85 % (10x); ss -40 C 1.1 V 0.193 vs 0.185 % (1x), 2.35 vs
+    # 2.37 % (10x). Without the i_ma mirror's lag (model.Characteristic lag_q) the 1x point is 5.5-6.0 dB
+    # apart: the lag must be in the model
     pt, thd_tr, b, thd_model = extracted
     db = 20 * math.log10(thd_model[k] / thd_tr[k])
     assert abs(db) < 3.0, f"{THD_AMPS[k]:g}x I_X at {pt.name}: model {thd_model[k]:.3g} %, transistor {thd_tr[k]:.3g} %"
@@ -74,8 +75,8 @@ def test_the_mirror_lag_is_what_brings_1x_thd_into_agreement(extracted):
 
 
 def test_extracted_view_keeps_the_transistor_fc_and_dc_gain(extracted, fc_by_point):
-    # the extracted characteristic is static; the dynamics are C alone. fc within 5 % (measured 2.3-2.7 %
-    # low: the cells' own parasitics), DC gain within 0.05 dB of the transistor's .ac
+    # the extracted characteristic is static; the dynamics are C alone. fc within 5 % (measured 1.1-1.3 %
+    # high with the 4/2 loop devices), DC gain within 0.05 dB of the transistor's .ac
     pt, _, b, _ = extracted
     r = next(r for r in fc_by_point[pt] if r.code_f == CODE_F)
     assert ch.fc_hz(b) == pytest.approx(r.fc_hz, rel=0.05)
@@ -113,12 +114,24 @@ def test_supply_current_and_weak_inversion_at_tt():
     i_sup, table = block.op_report(TT, CODE_F, CODE_Z)
     assert FIGS["i_supply_a"].passes(i_sup)
     ut = hand.ut_v(TT.temp_c)
-    loop = [r for r in table if r["model"] == "nfet_01v8_lvt" and r["block"] in ("split", "div", "sc", "bias")
-            and r["device"] != "ll"]
-    assert len(loop) >= 30
-    for r in loop:
+    from ocfilter import spice
+    from ocfilter.benches.noise import _geometry
+    geom = _geometry(spice.render("ocfilter.spice.j2", p=P))
+    lvt = [r for r in table if r["model"] == "nfet_01v8_lvt" and r["block"] in ("split", "div", "sc", "bias")
+           and r["device"] != "ll"]
+    loop = [r for r in lvt if geom[r["device"]][1:3] == (P.nfet_w_um, P.nfet_l_um)]
+    casc = [r for r in lvt if geom[r["device"]][1:3] == (P.casc_w_um, P.casc_l_um)]
+    assert len(loop) >= 20 and len(casc) >= 15 and len(loop) + len(casc) == len(lvt)
+    for r in lvt:
         assert 1.2 < r["n"] < 1.45, r  # weak inversion: n of the WI law, not the moderate-inversion rise
-        assert r["vds_v"] > 2 * ut, r  # conducting in saturation or at its edge (cascodes on the cap node)
+    for r in loop:
+        assert r["vds_v"] > 4 * ut, r  # every exponential device saturated (Id within 2 % of Vds -> inf)
+    # cascodes conduct at or above the triode edge: measured (issue 14) 1.65 U_T for the splitter's A-side
+    # cascodes (their drain is the tail's gate, n U_T ln 2 above the vcn replica's tail), 1.78 U_T for D2C
+    # into the capacitor node, 2.2-3.1 U_T for the other A-side cascodes and E1KF; the devices under them are
+    # the loop devices above. (At ss -40 C 1.1 V the cascodes into the pfet diodes are dead: issue 15.)
+    for r in casc:
+        assert r["vds_v"] > 1.5 * ut, r
 
 
 def test_monte_carlo_dies_are_repeatable_and_differ():

@@ -116,18 +116,43 @@ def thd(point: h.Point, amps_rel, f0: float, code_f: int, code_z: int, p: params
     return out
 
 
-CHAR_V_SPAN = 4.0  # state grid: +-4 n_wi U_T around the quiescent point (sinh up to ~27 I_Z; 10x I_X
-# at ss -40 C, where the PTAT bias is 22 % low and n is 1.36, needs ~2.7 n_wi U_T)
-CHAR_I_SPAN = 12.0  # input grid: +-12 I_X (the 10x THD point plus the error current's margin)
+CHAR_V_SPAN = 4.0  # state grid: +-4 n_wi U_T around the quiescent point. Its ends are outputs of
+# -19 / +24 I_X at ss -40 C 1.1 V (the PTAT bias 22 % low, n 1.36), -52 / +36 at tt, -61 / +47 at ff 85 C 1.3 V;
+# a 10x I_X tone's output peak is at -2.8 / +2.9 n_wi U_T at ss -40 C
+# Error grid: the input's distance d = i_in - s(v) from the DC trajectory s(v), +-7 I_X. In unity feedback
+# the capacitor is charged by the error i_in - i_out = (1 - H) i_in, |1 - H(j f/fc)| = (f/fc)/sqrt(1 + (f/fc)^2):
+# 0.243 at the 250 Hz test tone with fc = 1 kHz, so 10x I_X needs +-2.4 I_X and 25x +-6.1 I_X (+-6.6 with the
+# 0.91 kHz of ss -40 C); 7 I_X covers 25x with 15 % to spare. Not wider: beyond it (high state, large negative
+# error, or the mirror image) the class-AB splitter would carry more than its pfet diode MKD can and no normal
+# DC solution exists; at ss -40 C 1.1 V that fold is at d ~ -9.3 I_X (input -7 I_X, v = v0 + 1.31 n_wi U_T),
+# and there the slope d i_c/d d at -8 I_X is already 1.3-1.7 x its value at 0.
+CHAR_ERR_SPAN = 7.0
+# Beyond the fold the only DC solution has the whole bias collapsed (vcn ~1 V -> 0.02 V): a sweep that gmin
+# stepping carries onto it would converge silently, so every table point must hold vcn at its quiescent value
+# (on the normal branch it moves < 0.1 uV over the whole grid at tt, ss -40 C 1.1 V and ff 85 C 1.3 V)
+CHAR_VCN_DRIFT_V = 0.1
+# The largest input peak (x I_X) the view built on the tables is used for at the test tone (noise.
+# behavioural_snr keeps its THD grid below CHAR_I_SPAN/1.1 and below the state grid's trajectory ends,
+# Characteristic.input_span()/1.1): 20 x 0.243 = 4.9 I_X of error, inside CHAR_ERR_SPAN with margin; the
+# state grid's ends bind first at ss -40 C 1.1 V (19 I_X)
+CHAR_I_SPAN = 20.0
 CHAR_POINTS = 25
 # i_c is the difference of the two divider currents (~I_F each): the default reltol (1e-4 of them) would
 # leave ~0.05 % of the signal as error in the table, the size of the 1x THD itself
 CHAR_RELTOL = 1e-6
 # States per deck follow from a fixed number of decks, never from the machine's core count: the
-# continuation from state to state inside a deck decides whether Newton converges (ff 85 C 1.3 V failed in
-# both sweep orders with 12 decks -- 6 cores -- and converges with 10), so the tables must not depend on
-# OCFILTER_JOBS. 10: converged at tt, ss -40 C 1.1 V and ff 85 C 1.3 V.
+# history inside a deck decided whether Newton converged (ff 85 C 1.3 V, rectangular grid, failed with 12
+# decks -- 6 cores -- and converged with 10), so the tables must not depend on OCFILTER_JOBS. 10: converged
+# at tt, ss -40 C 1.1 V and ff 85 C 1.3 V.
 CHAR_DECKS = 10
+# The trajectory walk (_walk_control): each grid step of the state is walked in CHAR_WALK_SUB sub-steps, each
+# an input sweep of CHAR_WALK_POINTS around the crossing extrapolated from the last two, +-(CHAR_WALK_MIN I_X +
+# |last step of s| / 2). Linear extrapolation of s ~ 2 I_Z sinh(v/nU_T) misses by ~h |last step| (h the sub-step
+# in n U_T, 1/12 here), so the window holds the crossing; at the grid's edge (ff 85 C: s = -61 I_X, a sub-step
+# of s ~4 I_X) the window stays within +-3 I_X of the trajectory, inside the error band the tables ask for.
+CHAR_WALK_SUB = 4
+CHAR_WALK_POINTS = 9
+CHAR_WALK_MIN = 0.5
 
 
 def characteristic(point: h.Point, code_f: int, code_z: int, p: params.Params | None = None,
@@ -135,90 +160,153 @@ def characteristic(point: h.Point, code_f: int, code_z: int, p: params.Params | 
     """The integrator's static characteristic for the behavioural view (model.Characteristic): with the
     capacitor replaced by a source (op-finder netlist), that source is stepped over the state grid and
     the input current is swept (.dc) at each step; the source's current is the capacitor current
-    i_c(v, i_in) and -i(vout) the output current. Decks of a few state values run in parallel."""
+    i_c(v, i_in) and -i(vout) the output current. The grid is sheared: a first deck walks the DC
+    trajectory s(v) (the input at which i_c = 0, _walk), then each state's input is swept over
+    s(v) +- CHAR_ERR_SPAN I_X. Decks of a few state values run in parallel."""
     from ocfilter.model import Characteristic
 
     p = p or params.load()
     key = (point, code_f, code_z, p, v_points, i_points)
     if key in _CHAR_CACHE:  # the main job and the tests extract the same one
         return _CHAR_CACHE[key]
+    if v_points % 2 == 0 or i_points % 2 == 0:
+        raise ValueError("the characteristic needs odd grids: the quiescent state and zero error on the grid")
     folder = _folder("char", point)
     nodeset = h.find_op(folder, point, [h.Copy(code_f, code_z)], p)
     nodes = dict(re.findall(r"v\((\S+)\)=(\S+)", nodeset))
     v0 = float(nodes["x1.p"]) - float(nodes["x1.lift"])
     n_ut = p.n_wi * hand.ut_v(point.temp_c)
     v_grid = v0 + n_ut * np.linspace(-CHAR_V_SPAN, CHAR_V_SPAN, v_points)
-    step = 2 * CHAR_I_SPAN * p.i_x_a / (i_points - 1)
-    i_lo = -CHAR_I_SPAN * p.i_x_a
+    shear = _walk(folder, point, code_f, code_z, p, v_grid, nodeset)
+    half = i_points // 2
+    step = CHAR_ERR_SPAN * p.i_x_a / half
+    d_grid = step * np.arange(-half, half + 1)
     op_file = f"char_{point.name}_op.txt"
-    # Continuation order of the sweeps. "up": every state's input sweep runs -12 -> +12 I_X (the next state
-    # starts from +12 at the previous one). Where Newton, gmin and source stepping all fail on that jump
-    # (ff 85 C 1.3 V), "snake": the sweep runs up at even and down at odd states of a deck, so the state
-    # steps at the end input. Neither is accepted with ngspice's transient-op fallback (spice.run refuses
-    # it); the tables are the same DC solutions either way (tt and ss -40 C checked: equal model THD).
-    try:
-        decks, files = _char_decks(folder, point, code_f, code_z, p, v_grid, v0, i_lo, step, i_points, nodeset,
-                                   op_file, "up")
-        logs = spice.run(decks, want_raw=False)
-    except spice.SimulationError as first:
-        decks, files = _char_decks(folder, point, code_f, code_z, p, v_grid, v0, i_lo, step, i_points, nodeset,
-                                   op_file, "snake")
-        try:
-            logs = spice.run(decks, want_raw=False)
-        except spice.SimulationError as second:
-            raise spice.SimulationError(f"characteristic did not converge in either sweep order: {first}; {second}")
+    # Every state is entered on its trajectory (error 0, input s(v)) and its error swept 0 -> +span and
+    # 0 -> -span. ngspice solves the first point of every .dc afresh from the nodeset (gmin stepping in every
+    # log), not from the previous sweep, so the order of the states gives no continuation: what matters is
+    # where each sweep starts, and zero error is the point nearest the quiescent solution (the splitter at
+    # rest). The older orders ("up", "snake": sweeps entered at an end of the input range) started where the
+    # splitter carries the full error and were removed with the rectangle. ngspice's transient-op fallback is
+    # never accepted (spice.run refuses it).
+    decks, files = _char_decks(folder, point, code_f, code_z, p, v_grid, shear, v0, step, half, nodeset, op_file)
+    logs = spice.run(decks, want_raw=False)
+    vcn0 = float(nodes["x1.vcn"])
     i_c, i_out, i_m = [], [], []
-    for (f, nv, order), d, (_, log) in zip(files, decks, logs):
+    for (f, ks), d, (_, log) in zip(files, decks, logs):
         if not f.exists():
             raise spice.SimulationError(f"characteristic sweep wrote nothing in deck {d} (log {log})")
         a = np.loadtxt(f, ndmin=2)
-        if a.shape != (nv * i_points, 6):
-            raise spice.SimulationError(f"characteristic sweep has {a.shape} of {(nv * i_points, 6)} points "
+        rows = i_points + 1  # zero error twice per state
+        if a.shape != (len(ks) * rows, 8):
+            raise spice.SimulationError(f"characteristic sweep has {a.shape} of {(len(ks) * rows, 8)} points "
                                         f"in deck {d} (log {log})")
-        a = a.reshape(nv, i_points, 6)
-        if order == "snake":
-            a[1::2] = a[1::2, ::-1]  # the down-sweeps, in rising input order
-        if not np.allclose(np.diff(a[:, :, 0], axis=1), step, rtol=1e-3):
-            raise spice.SimulationError(f"characteristic sweep's input column is not the grid in deck {d}")
-        a = a.reshape(nv * i_points, 6)
-        i_c.append(a[:, 1].reshape(nv, i_points))
-        i_out.append(-a[:, 3].reshape(nv, i_points))
-        i_m.append(np.abs(a[:, 5]).reshape(nv, i_points))
+        a = a.reshape(len(ks), rows, 8)
+        drift = np.abs(a[:, :, 7] - vcn0)
+        if drift.max() > CHAR_VCN_DRIFT_V:
+            j, r = np.unravel_index(drift.argmax(), drift.shape)
+            raise spice.SimulationError(
+                f"characteristic sweep left the normal branch in deck {d}: vcn {a[j, r, 7]:.3f} V (quiescent "
+                f"{vcn0:.3f} V) at state {v_grid[ks[j]] - v0:+.4g} V, input {a[j, r, 0]:.4g} A (log {log})")
+        # [0 .. +span] then [0 .. -span]: the down half reversed, its zero dropped
+        a = np.concatenate([a[:, half + 1:][:, ::-1][:, :-1], a[:, :half + 1]], axis=1)
+        if not np.allclose(a[:, :, 0] - shear[ks, None], d_grid[None, :], rtol=0, atol=step * 1e-3):
+            raise spice.SimulationError(f"characteristic sweep's input column is not s(v) + the error grid "
+                                        f"in deck {d}")
+        i_c.append(a[:, :, 1])
+        i_out.append(-a[:, :, 3])
+        i_m.append(np.abs(a[:, :, 5]))
     if not (folder / op_file).exists():
         raise spice.SimulationError(f"characteristic op wrote no mirror capacitances in deck {decks[0]}")
     c_m, n_p = lag_mirror(h.read_values(folder / op_file), point.temp_c)
-    i_grid = i_lo + step * np.arange(i_points)
-    _CHAR_CACHE[key] = Characteristic(v_grid - v0, i_grid, np.vstack(i_c), np.vstack(i_out), i_ma=np.vstack(i_m),
-                                      lag_q=c_m * n_p * hand.ut_v(point.temp_c))
+    _CHAR_CACHE[key] = Characteristic(v_grid - v0, d_grid, np.vstack(i_c), np.vstack(i_out), i_ma=np.vstack(i_m),
+                                      lag_q=c_m * n_p * hand.ut_v(point.temp_c), shear=shear)
     return _CHAR_CACHE[key]
 
 
 _CHAR_CACHE: dict = {}
 
 
-def _char_decks(folder, point, code_f, code_z, p, v_grid, v0, i_lo, step, i_points, nodeset, op_file, order):
-    """The characteristic's decks (a few states each, in parallel) in one continuation order."""
+def _walk_control(v_grid, i_x: float, res_file: str) -> str:
+    """The trajectory walk in one ngspice session: from the quiescent state (the grid's middle) at zero
+    input, up the state grid, then from the middle down, each grid step in CHAR_WALK_SUB sub-steps; at each
+    sub-step an input sweep around the crossing extrapolated from the last two (s0, s1) and `meas` of the
+    crossing i_c = 0. Each sweep starts on the side away from the fold (at a high state a large negative error
+    has no solution, at a low state a large positive one). The grid states' crossings are printed as s_<k>."""
+    k0 = len(v_grid) // 2
+    w_min = CHAR_WALK_MIN * i_x
+    lines = ["save i(v.x1.vbrk)", "let s0 = 0", "let s1 = 0"]
+
+    def sub_step(x, outward, k=None):
+        lines.extend([f"alter v.x1.vbrk dc = {x:.9g}", f"let w = {w_min:.6g} + abs(s1 - s0) / 2",
+                      "let pr = 2 * s1 - s0", "let lo = pr - w", "let hi = pr + w",
+                      f"let st = w * {2 / (CHAR_WALK_POINTS - 1):.6g}", "let mst = -st",
+                      "dc iin1 $&hi $&lo $&mst" if outward > 0 else "dc iin1 $&lo $&hi $&st",
+                      "meas dc sx when i(v.x1.vbrk)=0", "let s0 = s1", "let s1 = sx"])
+        if k is not None:
+            # printed at once: a vector made by let lives in the plot of a recent analysis and is gone a few
+            # sweeps on (s0, s1 survive by being made anew at every sub-step)
+            lines.extend([f"let s_{k} = sx", f"print s_{k} >> {res_file}"])
+
+    # the two crossings the way down starts from are kept as variables (set), which are global
+    sub_step(v_grid[k0], 0, k0)
+    lines.append("set s_mid = $&sx")
+    for direction, ks in ((+1, range(k0 + 1, len(v_grid))), (-1, range(k0 - 1, -1, -1))):
+        if direction < 0:  # back at the quiescent state: extrapolate from its first step up, mirrored
+            lines.extend(["let s0 = $s_first", "let s1 = $s_mid"])
+        for k in ks:
+            x0, x1 = v_grid[k - direction], v_grid[k]
+            for j in range(1, CHAR_WALK_SUB + 1):
+                sub_step(x0 + (x1 - x0) * j / CHAR_WALK_SUB, direction, k if j == CHAR_WALK_SUB else None)
+                if direction > 0 and k == k0 + 1 and j == 1:
+                    lines.append("set s_first = $&sx")
+    return "\n".join(lines)
+
+
+def _walk(folder, point, code_f, code_z, p, v_grid, nodeset) -> np.ndarray:
+    """The DC trajectory s(v) at every grid state (A), by the walk deck (_walk_control), rounded as the
+    sweep decks write it (so that their input column minus s is the error grid exactly)."""
+    res_file = f"char_{point.name}_walk.txt"
+    (folder / res_file).unlink(missing_ok=True)
+    d = h.deck(folder, f"char_{point.name}_walk.cir", point, [h.Copy(code_f, code_z)],
+               _walk_control(v_grid, p.i_x_a, res_file), p, op_break=True, nodeset=nodeset,
+               title="integrator characteristic: the DC trajectory s(v), where the capacitor current crosses 0",
+               reltol=CHAR_RELTOL)
+    (_, log), = spice.run([d], want_raw=False)
+    vals = h.read_values(folder / res_file) if (folder / res_file).exists() else {}
+    missing = [k for k in range(len(v_grid)) if f"s_{k}" not in vals]
+    if missing:
+        raise spice.SimulationError(f"the trajectory walk found no crossing i_c = 0 at state(s) {missing} "
+                                    f"in deck {d} (log {log})")
+    return np.array([float(f"{vals[f's_{k}']:.9g}") for k in range(len(v_grid))])
+
+
+def _char_decks(folder, point, code_f, code_z, p, v_grid, shear, v0, step, half, nodeset, op_file):
+    """The characteristic's sweep decks (a few states each, in parallel): each state entered at its
+    trajectory input s(v), the error swept up to +half steps and from 0 down to -half steps."""
     i_ma = h.dev_vector(1, *LAG_MIRROR[0], PFET, "id")
     (folder / op_file).unlink(missing_ok=True)
-    up = f"{i_lo:.9g} {-i_lo + step / 2:.9g} {step:.9g}"
-    down = f"{-i_lo:.9g} {i_lo - step / 2:.9g} {-step:.9g}"
     decks, files = [], []
-    for gi, vs in enumerate(np.array_split(v_grid, max(1, min(len(v_grid), CHAR_DECKS)))):
+    for gi, ks in enumerate(np.array_split(np.arange(len(v_grid)), max(1, min(len(v_grid), CHAR_DECKS)))):
         res_file = f"char_{point.name}_g{gi}.dat"
-        ctl = [f"save i(v.x1.vbrk) i(vout1) {i_ma}"]
+        ctl = [f"save i(v.x1.vbrk) i(vout1) {i_ma} v(x1.vcn)"]
         if gi == 0:  # the mirror's node capacitance and slope at the quiescent state
             ctl += [f"alter v.x1.vbrk dc = {v0:.9g}", "op"]
             ctl += [f"print {v} >> {op_file}" for v in _lag_vectors()]
-        for j, x in enumerate(vs):
-            sweep = down if order == "snake" and j % 2 else up
-            ctl += [f"alter v.x1.vbrk dc = {x:.9g}", f"dc iin1 {sweep}",
-                    f"wrdata {res_file} i(v.x1.vbrk) i(vout1) {i_ma}", "set appendwrite"]
+        for k in ks:
+            s = shear[k]
+            ctl += [f"alter v.x1.vbrk dc = {v_grid[k]:.9g}"]
+            for sign in (1, -1):
+                ctl += [f"dc iin1 {s:.9g} {s + sign * step * (half + 0.5):.9g} {sign * step:.9g}",
+                        f"wrdata {res_file} i(v.x1.vbrk) i(vout1) {i_ma} v(x1.vcn)", "set appendwrite"]
         (folder / res_file).unlink(missing_ok=True)
         decks.append(h.deck(folder, f"char_{point.name}_g{gi}.cir", point, [h.Copy(code_f, code_z)],
                             "\n".join(ctl), p, op_break=True, nodeset=nodeset,
-                            title=f"integrator characteristic ({order} sweeps): capacitor and output current "
-                                  "vs state and input", reltol=CHAR_RELTOL))
-        files.append((folder / res_file, len(vs), order))
+                            # no "error" in a title: spice.run reads that word in the log as a failure
+                            title="integrator characteristic (sheared grid: input swept off the DC "
+                                  "trajectory): capacitor and output current vs state and input",
+                            reltol=CHAR_RELTOL))
+        files.append((folder / res_file, ks))
     return decks, files
 
 

@@ -408,7 +408,8 @@ def behavioural_snr(pt: h.Point, p: params.Params | None = None, grid=THD_GRID) 
     band = tuple(float(x) for x in cond["noise_band_hz"])
     f0, limit = float(cond["test_tone_hz"]), float(figs["thd_pct"].maximum)
     b, mapped = behavioural(pt, code_f, code_z, band, p)
-    grid = [a for a in grid if a <= block.CHAR_I_SPAN / 1.1]  # inside the extracted tables, noise included
+    # inside the extracted tables (the state grid's DC trajectory), with 10 % for the error current and noise
+    grid = [a for a in grid if a * p.i_x_a <= min(b.char.input_span(), block.CHAR_I_SPAN * p.i_x_a) / 1.1]
     thd = ch.thd_pct(b, [a * p.i_x_a for a in grid], f0)
     a_rel = thd_limited(grid, thd, limit, f"{pt.name} (behavioural view)")
     snr = ch.snr_db(b, [a_rel * p.i_x_a] * BEHAV_SEEDS, f0, band, cycles=8, seed=1)

@@ -47,16 +47,31 @@ class Characteristic:
     integration C dv/dt = i_c: every second-order effect of the drawn loops (DIBL of the cells, the
     splitter's and the cells' moderate inversion, copy mismatch, input feed-through to the output) is in
     the two tables, while the dynamics stay those of eq. (1) of seed 000 (one state, one capacitor).
-    Valid below the cells' own poles (~0.4 MHz with their compensation), i.e. across the audio band."""
+    Valid below the cells' own poles (~0.4 MHz with their compensation), i.e. across the audio band.
 
-    def __init__(self, v, i_in, i_c, i_out, i_ma=None, lag_q=0.0):
-        from scipy.interpolate import RectBivariateSpline
+    shear: the grid's input axis is the error d = i_in - s(v) from the DC trajectory s(v) (the input at
+    which i_c = 0 at state v; one value per state). In operation the input differs from the output
+    ~ s(v) only by the error current that charges C, so the tables need a band |d| <= span around s(v),
+    not a rectangle: a rectangle's far corners (high state, large negative input) ask the splitter for
+    more than it can carry and have no DC solution on the normal branch. None: s = 0, i.e. the second
+    axis is the input itself (a rectangular grid)."""
 
+    def __init__(self, v, i_in, i_c, i_out, i_ma=None, lag_q=0.0, shear=None):
+        from scipy.interpolate import CubicSpline, RectBivariateSpline
+
+        # i_in: the second axis of the tables, the input's offset from the shear (the input itself without one)
         self.v, self.i_in = np.asarray(v, float), np.asarray(i_in, float)
         self.i_c_tab, self.i_out_tab = np.asarray(i_c, float), np.asarray(i_out, float)
         shape = (self.v.size, self.i_in.size)
         if self.i_c_tab.shape != shape or self.i_out_tab.shape != shape:
             raise ValueError(f"characteristic tables must be {shape} (v x i_in)")
+        self.shear = None if shear is None else np.asarray(shear, float)
+        self._s = None
+        if self.shear is not None:
+            if self.shear.shape != self.v.shape or not np.all(np.isfinite(self.shear)):
+                raise ValueError(f"the shear must hold one finite input per state ({self.v.size} values)")
+            # a cubic spline, so that ds/dv exists everywhere for the chain rule (dv_dt, small_signal)
+            self._s = CubicSpline(self.v, self.shear)
         self._ic = RectBivariateSpline(self.v, self.i_in, self.i_c_tab)
         self._io = RectBivariateSpline(self.v, self.i_in, self.i_out_tab)
         # The one internal lag that is not static: the pfet mirror that copies i_ma into the capacitor
@@ -74,35 +89,63 @@ class Characteristic:
         elif self.lag_q:
             raise ValueError("a mirror lag needs the mirror current table i_ma")
 
-    def _check(self, v, i_in):
-        if np.any(np.abs(i_in) > self.i_in[-1] * 1.0001) or np.any(v < self.v[0]) or np.any(v > self.v[-1]):
-            raise ValueError(f"input or state outside the extracted characteristic (|i_in| <= {self.i_in[-1]:.3g} A, "
-                             f"v in [{self.v[0]:.3g}, {self.v[-1]:.3g}] V): extract a wider grid")
+    def _d(self, v, i_in):
+        """The tables' second coordinate: the input's offset from the shear at state v."""
+        return i_in if self._s is None else i_in - self._s(v)
+
+    def _ds_dv(self, v):
+        return 0.0 if self._s is None else self._s(v, 1)
+
+    def _checked_d(self, v, i_in):
+        """The tables' second coordinate at (v, i_in), refused outside the tables."""
+        v, d = np.asarray(v), np.asarray(self._d(v, i_in))
+        tol = 1e-4 * (self.i_in[-1] - self.i_in[0])
+        if np.any(d < self.i_in[0] - tol) or np.any(d > self.i_in[-1] + tol) or np.any(v < self.v[0]) \
+                or np.any(v > self.v[-1]):
+            what = "input" if self._s is None else "input's distance from the DC trajectory s(v)"
+            raise ValueError(f"input or state outside the extracted characteristic ({what} in "
+                             f"[{self.i_in[0]:.3g}, {self.i_in[-1]:.3g}] A, v in [{self.v[0]:.3g}, "
+                             f"{self.v[-1]:.3g}] V; worst {what} {d.min():.3g} .. {d.max():.3g} A, v "
+                             f"{v.min():.3g} .. {v.max():.3g} V): extract a wider grid")
+        return d
+
+    def input_span(self) -> float:
+        """The largest input amplitude (A) whose DC trajectory stays inside the tables: the shear's ends (the
+        state grid's), or the rectangle's input axis without a shear."""
+        if self.shear is None:
+            return float(min(-self.i_in[0], self.i_in[-1]))
+        return float(min(-self.shear[0], self.shear[-1]))
 
     def i_c(self, v, i_in):
-        self._check(v, i_in)
-        return self._ic.ev(v, i_in)
+        return self._ic.ev(v, self._checked_d(v, i_in))
 
     def i_out(self, v, i_in):
-        return self._io.ev(v, i_in)
+        return self._io.ev(v, self._d(v, i_in))
 
     def without_lag(self) -> "Characteristic":
-        """The same static tables without the mirror lag (the purely static view)."""
-        return Characteristic(self.v, self.i_in, self.i_c_tab, self.i_out_tab)
+        """The same static tables (and shear) without the mirror lag (the purely static view)."""
+        return Characteristic(self.v, self.i_in, self.i_c_tab, self.i_out_tab, shear=self.shear)
 
     def dv_dt(self, v, i_in, di_dt, c):
         """State derivative with the mirror lag: C dv/dt = i_c - lag_q (dL/dv dv/dt + dL/di di/dt),
-        L = ln i_ma(v, i_in), solved for dv/dt."""
-        i_c = self.i_c(v, i_in)
+        L = ln i_ma(v, i_in), solved for dv/dt. On the sheared tables L = l(v, i_in - s(v)), so at fixed
+        input dL/dv = l_v - l_d s'(v) and dL/di = l_d."""
+        d = self._checked_d(v, i_in)
+        i_c = self._ic.ev(v, d)
         if self._lnm is None or not self.lag_q:
             return i_c / c
-        dl_dv, dl_di = self._lnm.ev(v, i_in, dx=1), self._lnm.ev(v, i_in, dy=1)
-        return (i_c - self.lag_q * dl_di * di_dt) / (c + self.lag_q * dl_dv)
+        dl_dd = self._lnm.ev(v, d, dy=1)
+        dl_dv = self._lnm.ev(v, d, dx=1) - dl_dd * self._ds_dv(v)
+        return (i_c - self.lag_q * dl_dd * di_dt) / (c + self.lag_q * dl_dv)
 
     @functools.cached_property
     def _small(self):
-        return (float(self._ic.ev(0, 0, dx=1)), float(self._ic.ev(0, 0, dy=1)),
-                float(self._io.ev(0, 0, dx=1)), float(self._io.ev(0, 0, dy=1)))
+        d, ds = float(self._d(0.0, 0.0)), float(self._ds_dv(0.0))
+        out = []
+        for tab in (self._ic, self._io):  # the chain rule of dv_dt: d/dv at fixed input = f_v - f_d s'
+            f_d = float(tab.ev(0.0, d, dy=1))
+            out += [float(tab.ev(0.0, d, dx=1)) - f_d * ds, f_d]
+        return tuple(out)
 
     def small_signal(self):
         """(d i_c/dv, d i_c/d i_in, d i_out/dv, d i_out/d i_in) at the quiescent point (v = 0, i_in = 0)."""

@@ -5,7 +5,10 @@ a class-AB dynamic-translinear (log-domain) first-order low-pass — a compandin
 loop, one integrating MIM capacitor) in unity feedback, fed by a geometric-mean class-AB splitter
 (seed 000 Fig. 4). Current in, current out. A 5-bit current DAC sets the cutoff current I_F
 (fc = I_F / (2π n U_T C)), a 4-bit DAC from the same unit-cell array sets the noise-optimisation
-current I_Z.
+current I_Z. The bias is quiet by construction (issue 14): the I_Z log diode and the sinh cells' forced
+sides are `quiet_m` units at `quiet_m` × I_Z, the references iz_line, vr and vx are held by MIM filters
+(5 pF each, over the devices), every translinear cell's forced (A) device is cascoded like its outputs, and
+the loop devices are nfet_01v8_lvt W/L 4/2.
 
 Views: the hand analysis (`ocfilter.hand`), the behavioural time-domain model (`ocfilter.model`), and
 the transistor view on sky130A: netlists rendered from `ocfilter/templates` (one jinja2 template per
@@ -26,7 +29,8 @@ view at tt / 1.2 V / 27 °C with the op report of every device), `make corners` 
 tt, the judge's extreme and noise points: `.noise` with every device's share, THD-limited input, idle-noise
 DR, SNR with the signal present from a device-noise transient; the behavioural view's max SNR at tt and the
 extremes' FET corners; the seed's I_Z experiment on the transistor view at tt → `reports/noise.md`),
-`make check` (the judge, below), `make opt` (the optuna area
+`make loops` (which translinear loop limits THD: every loop's law checked on the THD transient at tt and ss −40 °C
+1.1 V, each error referred to the output's harmonics → `reports/thd_loops.md`), `make check` (the judge, below), `make opt` (the optuna area
 study, below), `make bench` (device benches), the DAC's physical sign-off (`make layout drc lvs check-layout
 pex`, or `make signoff` for all five, below), `make help`.
 
