@@ -61,9 +61,10 @@ def extremes(cond: dict, mim: bool = True) -> list[Point]:
 
 def noise_worst(cond: dict) -> list[Point]:
     """Where the idle-noise DR and the max SNR are worst in the corner run (reports/corners.md, 55 points with
-    the MIM corners): DR on ss with the large MIM, cold, at the high supply (49.6 dB); SNR on tt with the large
-    MIM, cold, at the low supply (44.1 dB). The large MIM lowers fc by 11 %, and the THD-limited input with it
-    (the small MIM's points are 0.5-1 dB better)."""
+    the MIM corners): both on ss with the large MIM, cold, at the high supply (58.36 / 52.73 dB with issue 14's
+    quiet bias); and tt with the large MIM, cold, at the low supply (58.67 / 52.84 dB; the SNR's worst point
+    before issue 14). The large MIM lowers fc by 11 %, and the THD-limited input with it (the small MIM's
+    points are 0.5-1 dB better); every cold point is 2-3 dB under the 27 C ones."""
     _need(cond)
     sup, tmp = cond["supply_v"], cond["temperature_c"]
     return [Point(spice.corner_name("ss", "high"), float(tmp["minimum"]), float(sup["maximum"])),
