@@ -17,7 +17,7 @@ ff+cap_low 85 C 1.3 V: at the slow point a middle code is 0.6 points worse, both
 codes -0.0149 dB against -0.0163 dB at the fast point. THD at 1 x I_X alone: 0.1056 / 0.1851 / 0.1124 % against
 0.1057 / 0.1850 / 0.1122 % in the deck with 10x and 100x. The noise benches exactly as the corner run runs
 them (the same DR and SNR to the last digit at tt). Monte Carlo: 4 of the 30 dies, chosen to include the
-worst die of every figure the spec holds over Monte Carlo (fc codes 0/31: seed 3, THD: 5, DC gain: 20;
+worst die of every figure the spec holds over Monte Carlo (fc codes 0/31: seed 27, THD: 7, DC gain: 26;
 reports/mc_block.json, a test holds it), so the MC column's worst is the 30-die run's.
 """
 from __future__ import annotations
@@ -36,9 +36,9 @@ from ocfilter.benches.harness import Point
 REPO = Path(__file__).resolve().parents[2]
 UNMET = REPO / "spec" / "unmet.yaml"
 OUT = spice.BUILD / "check"
-# A handful of the spec's 30 seeds: 3, 5 and 20 are the worst dies of the last 30-seed run of the whole
-# block (reports/mc_block.md: fc / fc_step, THD, DC gain), 1 a typical one.
-MC_SEEDS = (1, 3, 5, 20)
+# A handful of the spec's 30 seeds: 27, 7 and 26 are the worst dies of the last 30-seed run of the whole
+# block (reports/mc_block.md, issue 14's design: fc / fc_step / supply, THD, DC gain), 1 a typical one.
+MC_SEEDS = (1, 7, 26, 27)
 
 
 @dataclass(frozen=True)

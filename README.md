@@ -70,7 +70,7 @@ figure); the extreme points, ss with the large MIM at −40 °C 1.1 V and ff wit
 1.3 V (fc, fc_step, DC gain, THD, supply, DAC DNL/INL: the worst points of every corner run); the points
 where DR and max SNR are worst in the corner run, both with the large MIM (ss −40 °C 1.3 V, tt −40 °C
 1.1 V; a test holds the judge's points to the committed corner run's worst of every figure); and a short Monte
-Carlo (`MC_SEEDS` = 1, 3, 5, 20 of the spec's 30 for the block: the worst dies of the 30-die run and a
+Carlo (`MC_SEEDS` = 1, 7, 26, 27 of the spec's 30 for the block: the worst dies of the 30-die run and a
 typical one; all 30 for the DACs). Short forms: fc at codes 0, 5, 31 (fc_step over those three), THD at
 1 × I_X, the noise benches as the main job runs them. A figure is judged only where the spec holds it
 (`conditions.over`). What misses must be a row of `spec/unmet.yaml` (figure, point, measured value, reason,
@@ -114,14 +114,18 @@ benches at one point share one op-finder per setting. A corner point with all 32
 ngspice runs (4 decks of 8 codes × op-finder + .ac, THD transient, op report) plus the noise benches
 (.noise, the 8-amplitude THD search, the per-geometry gamma decks, two device-noise transients); the full
 corner run (`make corners`, 55 points: FET × MIM corner × supply × temperature, plus tt nominal) took
-49.8 min wall on 6 cores (one process pool, one point per worker, its decks one at a time; 19 points took
-134 min before `num_threads=1`) — it is not in CI; the judge runs its worst points. `make mc` (30 dies of the whole block, one deck per die and setting: 240 runs; 30-seed DAC
+66.7 min wall on 6 cores for issue 14's design (189 transistors and MIMs, 49.8 min for the 112 before it; one
+process pool, one point per worker, its decks one at a time; 19 points took 134 min before `num_threads=1`) — it is not in CI; the judge runs its worst points. `make mc` (30 dies of the whole block, one deck per die and setting: 240 runs; 30-seed DAC
 linearity and all corners: 37 s on 8 cores) — wall time in `reports/mc_block.md`.
 CI (`.ci/run`, 2 cores): 18 min for 155 tests on a fresh clone with an empty HOME, pinned to 2 cores (17.7 min
 of pytest; the 60-minute budget leaves room for the layout of the whole block). `tests/test_transistor.py` (tt and ss/−40 °C/1.1 V at
 codes 0, 5, 15, 31 against the behavioural view, the extracted characteristic and THD at both points, op at
 tt, two Monte Carlo dies), the main-job test and the judge are the large parts; the noise benches and the
-characteristic cache their results in-process, so the tests reuse what the main job measured. Every deck's
+characteristic cache their results in-process, so the tests reuse what the main job measured. The
+characteristic (the static tables the behavioural view integrates) is extracted on a sheared grid: a first
+deck walks the DC trajectory s(v) (the input where the capacitor current is zero at each state), then every
+state's input is swept ±7 I_X around it — a rectangle's far corners (a high state with a large opposite input)
+have no DC solution on the normal branch at ss −40 °C 1.1 V, and every table point is checked to hold vcn. Every deck's
 `.spiceinit` sets `num_threads=1` (ngspice here is OpenMP-built: one run took 1.6 cores, so parallel runs
 oversubscribed the machine; this alone took CI from 58 to 11 min on 2 cores), and there is one process pool
 (`ocfilter.parallel.pmap`: its workers run their decks one at a time). `make noise` (the judge's 5 points, the behavioural agreement at tt and the extremes' FET corners with the nominal MIM, and the 16-code I_Z experiment): ~14 min on 6 cores; `make sensitivity`: ~30 min on 4 cores.
