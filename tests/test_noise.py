@@ -74,10 +74,10 @@ def test_behavioural_view_agrees_with_the_transistor_on_max_snr_within_1p5_db():
     # the issue-4 bar. Transistor: device-noise transient at its THD-limited input (at_point, as the
     # main job measures it; cached in-process). Behavioural: extracted characteristic + the drawn devices'
     # noise sized from .noise at idle; what the bar tests is the rest: the THD-limited input the view
-    # finds and how the noise grows with the class-AB signal. Measured (this commit): tt 45.41 vs 45.27 dB
-    # (ss -40 C 1.1 V 44.61 vs 44.30, ff 85 C 1.3 V 46.40 vs 46.19: `make noise`). Spread: the transistor's
-    # stream seed 1, 2, 3 gave 45.41, 45.99, 45.44 dB at tt (one 32 ms record, ~640 band bins: sigma
-    # ~0.3 dB); the behavioural view averages 4 records (sigma 0.08 dB between them)
+    # finds and how the noise grows with the class-AB signal. Measured (issue 14's design): tt 54.28 vs 54.34 dB
+    # (ss -40 C 1.1 V 53.48 vs 52.58, ff 85 C 1.3 V 54.49 vs 54.32: `make noise`, reports/noise.md). Spread
+    # (the design before issue 14): the transistor's stream seed 1, 2, 3 gave 45.41, 45.99, 45.44 dB at tt (one
+    # 32 ms record, ~640 band bins: sigma ~0.3 dB); the behavioural view averages 4 records (sigma 0.08 dB)
     tr = noise.at_point(TT, snr_fracs=(1.0,))
     be = noise.behavioural_snr(TT)
     assert be["mapped"] > noise.MIN_MAPPED
@@ -95,9 +95,10 @@ def test_device_noise_map_must_cover_the_idle_noise():
 @pytest.mark.spice
 def test_iz_experiment_on_the_transistor_follows_the_seed_and_the_behavioural_view():
     # seed 000 Figs. 9/10 on the drawn block at two I_Z codes: e2's output noise falls as I_Z falls, e3's
-    # rises; each within 3 dB of the behavioural view's (measured at codes 0/5/15: e2 1016/1005/1212 vs
-    # 953/991/1203 pA, e3 599/68/42 vs 166/70/38 pA -- code 0, I_Z = 0.34 nA under a 0.2 nA rms
-    # injection, is far from small-signal on the transistor and is left out of the bar)
+    # rises; each within 3 dB of the behavioural view's (measured, issue 14's design, at codes 0/3/5/15: e2
+    # 934/959/981/1205 vs 953/970/992/1205 pA, e3 183/78/64/36 vs 163/85/68/37 pA -- code 0, I_Z = 0.33 nA
+    # under a 0.2 nA rms injection, is the furthest from small-signal on the transistor; before issue 14 it
+    # was 599 vs 166 pA, and it stays out of the bar)
     from ocfilter.benches import iz_sweep
 
     codes = [3, 15]

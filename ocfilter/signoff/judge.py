@@ -11,12 +11,12 @@ Columns (ocfilter.corners; every point from the spec's conditions):
   mc            MC_SEEDS dies of the whole block (fc, DC gain, THD at 1x I_X, supply) and all the spec's
                 seeds of the DAC (DNL/INL): a figure is judged here only if the spec holds it over Monte Carlo
 Short forms, with their measured effect against the full corner-run bench at the same points (reports/
-corners.json): fc at I_F codes 0, 5, 31 instead of all 32 -- fc at those codes identical; fc_step over the
-three codes 6.452 / -22.54 / 29.82 % against 6.452 / -23.14 / 29.82 % over 32 (tt / ss+cap_high -40 C 1.1 V /
-ff+cap_low 85 C 1.3 V: at the slow point a middle code is 0.6 points worse, both miss); DC gain over three
-codes -0.0149 dB against -0.0163 dB at the fast point. THD at 1 x I_X alone: 0.1056 / 0.1851 / 0.1124 % against
-0.1057 / 0.1850 / 0.1122 % in the deck with 10x and 100x. The noise benches exactly as the corner run runs
-them (the same DR and SNR to the last digit at tt). Monte Carlo: 4 of the 30 dies, chosen to include the
+corners.json, issue 14's design): fc at I_F codes 0, 5, 31 instead of all 32 -- fc at those codes identical;
+fc_step over the three codes 7.178 / -21.49 / 28.02 % against the same over 32 (tt / ss+cap_high -40 C 1.1 V /
+ff+cap_low 85 C 1.3 V: the worst codes are the end codes); DC gain over three codes -0.03197 / 0.1118 /
+0.01932 dB against -0.03197 / 0.1118 / 0.01932 dB. THD at 1 x I_X alone: 0.06305 / 0.2072 / 0.1275 % against
+0.06309 / 0.2070 / 0.1273 % in the deck with 10x and 100x. The noise benches exactly as the corner run runs
+them (the same DR and SNR to the last digit: 61.94 / 58.36 / 58.67 dB and 54.28 / 52.73 / 52.84 dB). Monte Carlo: 4 of the 30 dies, chosen to include the
 worst die of every figure the spec holds over Monte Carlo (fc codes 0/31: seed 27, THD: 7, DC gain: 26;
 reports/mc_block.json, a test holds it), so the MC column's worst is the 30-die run's.
 """
