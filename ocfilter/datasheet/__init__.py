@@ -409,22 +409,24 @@ def agreement_lines(tr_res: dict) -> list[str]:
         tt = tr_res["thd_pct"][str(float(a))]
         db = 20 * math.log10(tm / tt)
         lines.append(f"| {a:g} × I_X | {tt:.3g} | {tm:.3g} | {db:+.1f} | {'met' if abs(db) < 3 else '**MISSED**'} (±3 dB) |")
-    lines += ["", "The analytic model (ideal splitter and dividers, EKV sinh loop) under-predicts THD by ~10 dB. The "
+    lines += ["", "The analytic model (ideal splitter and dividers, EKV sinh loop) under-predicts THD by 10 dB and more. The "
               "extracted view holds the drawn loops' static second-order effects (two tables over state × input) "
               "and one dynamic one: the pfet mirror that copies the divider current i_ma into the capacitor "
               "(divider MPD/MPO, W/L = 1/20 at ~1 nA) is itself a log-domain first-order stage. Its gate node "
               "(C_m ≈ 0.1 pF) takes C_m n_p U_T d(ln i_ma)/dt of the capacitor current, with a time constant "
               f"that follows the class-AB current, so the error is non-linear; C_m n_p U_T = {ag.get('lag_q', 0) * 1e15:.2f} fC "
               "comes from this run's op (BSIM4 capacitances of the node, n_p of the diode). Without it the static "
-              "view is 3–4 dB off at 1 × I_X, in opposite directions at tt and ss −40 °C; located by loading "
-              "each internal node of the transistor view with 0.3 pF in turn (only this node turned the 2nd "
-              "harmonic's phase, by 140°).",
+              "view is 5–6 dB off at 1 × I_X (issue 14's design; 3–4 dB before it), in opposite directions at tt "
+              "and ss −40 °C (tests/test_transistor.py holds that the lag is what closes the gap); located by "
+              "loading each internal node of the transistor view with 0.3 pF in turn (only this node turned the "
+              "2nd harmonic's phase, by 140°). The I_k copy MID→MI1/MI2 lags too (~9 µs at 10 × I_X, "
+              "reports/thd_loops.md) and is not in the view.",
               f"- The extracted model's fc at the 1 kHz setting: {ag['fc_extracted_hz']:.0f} Hz (transistor "
               f"{next(r['fc_hz'] for r in tr_res['fc'] if r['code_f'] == ag['code_f']):.0f} Hz)."]
     return lines
 
 
-def noise_lines(tr_res: dict, beh_col: dict, figs: dict, curves: dict, i_x: float) -> list[str]:
+def noise_lines(tr_res: dict, beh_col: dict, figs: dict, curves: dict, i_x: float, p_ispec: float) -> list[str]:
     """Transistor-view noise at tt (benches.noise): where the idle noise comes from, SNR versus input,
     and the SNR agreement bar of issue 4 against the behavioural view."""
     nz = tr_res["noise"]
@@ -454,17 +456,19 @@ def noise_lines(tr_res: dict, beh_col: dict, figs: dict, curves: dict, i_x: floa
              f"({nz['snr'][-1][2] * 1e12:.1f} pA at the THD-limited input against {tot * 1e12:.1f} pA idle on the "
              "transistor).",
              "",
-             f"Why the analytic view is {beh_col['snr_max_db'] - nz['snr_max_db']:.0f} dB more optimistic: (1) the I_Z "
-             "chain (DAC I_Z cells, its pfet line BZD and copies BZ1..BZ3, the log diode LR at vr) is ~60 % of the "
-             "idle noise power and is not in it: noise on vr moves p − vr, i.e. the sinh output directly, above fc "
-             "where the loop does not correct it, and the I_Z line's noise cancels in I2 ∝ I_Z1/I_Z3 but doubles in "
-             f"I3 ∝ I_Z2·I_Z3. (2) The transistor reaches 1 % THD at {nz['a_max_rel']:.1f} × I_X, the analytic view "
-             f"at {curves['amax'] / i_x:.1f} ×: the dividers' and splitter's devices run in moderate inversion at the "
-             "class-AB peaks (tens of nA against I_spec = 267 nA: their V_GS exceeds the exponential law by "
-             "≈ n U_T √(I/I_spec)), and the loops compare devices at very different currents, so the translinear "
-             "products err by tens of % at the class-AB extremes (a diagnostic DC sweep of the divider loop D1 "
-             "against the splitter cell S1, issue-4 note; the extracted tables carry the effect). The analytic "
-             "view has EKV only in the sinh loop."]
+             f"Why the analytic view is {beh_col['snr_max_db'] - nz['snr_max_db']:.0f} dB more optimistic: (1) not the idle "
+             f"noise: the analytic view's {curves['idle'] * 1e12:.2f} pA against the transistor's {tot * 1e12:.2f} pA "
+             "(issue 14's quiet bias took the I_Z chain -- log diode LR, the I_Z line and the sinh cells' forced "
+             "sides, ~65 % of the idle power before -- down to the class-AB output's own quiescent shot noise, the "
+             "sinh loop's output copies and the output mirror: the sc and out rows above). (2) The transistor "
+             f"reaches 1 % THD at {nz['a_max_rel']:.1f} × I_X, the analytic view at {curves['amax'] / i_x:.1f} ×: "
+             "the loop devices run in moderate inversion at the class-AB peaks (tens of nA against "
+             f"I_spec = {p_ispec * 1e9:.0f} nA: their V_GS exceeds the exponential law by ≈ n U_T √(I/I_spec)), the "
+             "translinear products err between devices at different drain and source potentials, the reference "
+             "vr moves against lift through the log diode's back gate, and at −40 °C 1.1 V the cascodes into the "
+             "pfet diodes run out of headroom (`make loops`, reports/thd_loops.md, ranks the loops). The analytic "
+             "view has EKV only in the sinh loop. (3) The noise grows with the class-AB signal "
+             f"({nz['snr'][-1][2] / tot:.1f} × the idle noise at the THD-limited input)."]
     it = curves.get("iz_tr")
     if it:
         lines += ["", f"I_Z experiment (seed 000 Figs. 9, 10) on the transistor view ({it['point']}, last `make noise`, "
@@ -768,7 +772,7 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         "Transistor view, tt / 1.2 V / 27 °C: " + ", ".join(f"{a} × I_X: {t:.3g} %" for a, t in tr_res["thd_pct"].items())
         + ".",
         "",
-    ] + agreement_lines(tr_res) + noise_lines(tr_res, beh_col, figs, curves, p.i_x_a) + layout_lines(
+    ] + agreement_lines(tr_res) + noise_lines(tr_res, beh_col, figs, curves, p.i_x_a, p.i_spec_a) + layout_lines(
         pl_facts, figs) + opt_lines(OPT_SUMMARY, OUT) + [
         "",
         "## Plots",
