@@ -46,7 +46,7 @@ Transistor view, tt / 1.2 V / 27 °C: 1.0 × I_X: 0.0631 %, 10.0 × I_X: 1.01 %,
 | 1 × I_X | 0.0631 | 0.0712 | +1.0 | met (±3 dB) |
 | 10 × I_X | 1.01 | 0.848 | -1.5 | met (±3 dB) |
 
-The analytic model (ideal splitter and dividers, EKV sinh loop) under-predicts THD by ~10 dB. The extracted view holds the drawn loops' static second-order effects (two tables over state × input) and one dynamic one: the pfet mirror that copies the divider current i_ma into the capacitor (divider MPD/MPO, W/L = 1/20 at ~1 nA) is itself a log-domain first-order stage. Its gate node (C_m ≈ 0.1 pF) takes C_m n_p U_T d(ln i_ma)/dt of the capacitor current, with a time constant that follows the class-AB current, so the error is non-linear; C_m n_p U_T = 4.49 fC comes from this run's op (BSIM4 capacitances of the node, n_p of the diode). Without it the static view is 3–4 dB off at 1 × I_X, in opposite directions at tt and ss −40 °C; located by loading each internal node of the transistor view with 0.3 pF in turn (only this node turned the 2nd harmonic's phase, by 140°).
+The analytic model (ideal splitter and dividers, EKV sinh loop) under-predicts THD by 10 dB and more. The extracted view holds the drawn loops' static second-order effects (two tables over state × input) and one dynamic one: the pfet mirror that copies the divider current i_ma into the capacitor (divider MPD/MPO, W/L = 1/20 at ~1 nA) is itself a log-domain first-order stage. Its gate node (C_m ≈ 0.1 pF) takes C_m n_p U_T d(ln i_ma)/dt of the capacitor current, with a time constant that follows the class-AB current, so the error is non-linear; C_m n_p U_T = 4.49 fC comes from this run's op (BSIM4 capacitances of the node, n_p of the diode). Without it the static view is 5–6 dB off at 1 × I_X (issue 14's design; 3–4 dB before it), in opposite directions at tt and ss −40 °C (tests/test_transistor.py holds that the lag is what closes the gap); located by loading each internal node of the transistor view with 0.3 pF in turn (only this node turned the 2nd harmonic's phase, by 140°). The I_k copy MID→MI1/MI2 lags too (~9 µs at 10 × I_X, reports/thd_loops.md) and is not in the view.
 - The extracted model's fc at the 1 kHz setting: 1014 Hz (transistor 1001 Hz).
 
 ## Noise of the transistor view (tt)
@@ -58,7 +58,7 @@ The analytic model (ideal splitter and dividers, EKV sinh loop) under-predicts T
 
 The extracted view: the static tables and mirror lag of the THD bar, plus each drawn device's noise injected where it acts (input node, capacitor, output, or the sinh exponent), its PSD sized so that at idle it gives the output noise .noise gives it and scaled in time with the current it carries (`benches.noise.DEVICE_NOISE_MAP`). So the bar tests what is not calibrated: the THD-limited input the view finds and how the noise grows with the class-AB signal (26.2 pA at the THD-limited input against 11.1 pA idle on the transistor).
 
-Why the analytic view is 11 dB more optimistic: (1) the I_Z chain (DAC I_Z cells, its pfet line BZD and copies BZ1..BZ3, the log diode LR at vr) is ~60 % of the idle noise power and is not in it: noise on vr moves p − vr, i.e. the sinh output directly, above fc where the loop does not correct it, and the I_Z line's noise cancels in I2 ∝ I_Z1/I_Z3 but doubles in I3 ∝ I_Z2·I_Z3. (2) The transistor reaches 1 % THD at 10.0 × I_X, the analytic view at 111.8 ×: the dividers' and splitter's devices run in moderate inversion at the class-AB peaks (tens of nA against I_spec = 267 nA: their V_GS exceeds the exponential law by ≈ n U_T √(I/I_spec)), and the loops compare devices at very different currents, so the translinear products err by tens of % at the class-AB extremes (a diagnostic DC sweep of the divider loop D1 against the splitter cell S1, issue-4 note; the extracted tables carry the effect). The analytic view has EKV only in the sinh loop.
+Why the analytic view is 11 dB more optimistic: (1) not the idle noise: the analytic view's 10.89 pA against the transistor's 11.15 pA (issue 14's quiet bias took the I_Z chain -- log diode LR, the I_Z line and the sinh cells' forced sides, ~65 % of the idle power before -- down to the class-AB output's own quiescent shot noise, the sinh loop's output copies and the output mirror: the sc and out rows above). (2) The transistor reaches 1 % THD at 10.0 × I_X, the analytic view at 111.8 ×: the loop devices run in moderate inversion at the class-AB peaks (tens of nA against I_spec = 1070 nA: their V_GS exceeds the exponential law by ≈ n U_T √(I/I_spec)), the translinear products err between devices at different drain and source potentials, the reference vr moves against lift through the log diode's back gate, and at −40 °C 1.1 V the cascodes into the pfet diodes run out of headroom (`make loops`, reports/thd_loops.md, ranks the loops). The analytic view has EKV only in the sinh loop. (3) The noise grows with the class-AB signal (2.3 × the idle noise at the THD-limited input).
 
 I_Z experiment (seed 000 Figs. 9, 10) on the transistor view (tt_27C_1.2V, last `make noise`, plot `iz_tradeoff.png`): a 12-sine multisine injected across the integrating capacitor (e2) or into the cosh mirror (e3) with a 10 × I_X tone; e2's output noise falls as I_Z falls, e3's rises; smallest e2+e3 at I_Z code 1 (behavioural: code 1); the chosen code is 5. Table in reports/noise.md.
 ## Layout and post-layout figures (ocf_dac: unit-cell array, switches, inverters)
@@ -118,4 +118,4 @@ Limits: DNL -0.5 to 0.5 LSB, INL -1 to 1 LSB.
 
 ![monte_carlo](monte_carlo.png)
 
-_Characterisation wall time: 364 s on 8 cores._
+_Characterisation wall time: 368 s on 6 cores._
