@@ -6,7 +6,7 @@ export OCFILTER_JOBS ?= $(shell nproc)
 OPT_TRIALS ?= 200
 OPT_JOBS_PER_TRIAL ?= 2
 
-.PHONY: all install datasheet hand test bench sim noise loops corners mc sensitivity opt opt-report layout drc lvs \
+.PHONY: all install datasheet hand test bench sim noise loops startup corners mc sensitivity opt opt-report layout drc lvs \
 	check-layout pex signoff check clean help
 
 all: datasheet
@@ -18,6 +18,7 @@ help:
 	@echo "make sim        - transistor view at tt/1.2 V/27 C: fc at codes 0/5/31, THD at 1/10/100 x I_X, op report"
 	@echo "make noise      - transistor noise at tt and the extreme corners: .noise shares, THD-limited input, DR, SNR, the behavioural view's SNR, the I_Z experiment (tt) -> reports/noise.md"
 	@echo "make loops      - which translinear loop limits THD: every loop's law on the THD transient at tt and ss -40 C 1.1 V -> reports/thd_loops.md"
+	@echo "make startup    - power-up from 0 V at every FET corner x supply x temperature: does the block reach its op? -> reports/startup.md"
 	@echo "make corners    - full corner run (all I_F codes, tt/ss/ff x 1.1/1.3 V x -40/27/85 C) -> reports/corners.md"
 	@echo "make mc         - 30-seed Monte Carlo: DAC DNL/INL (+ every corner) -> reports/mc.md, whole block -> reports/mc_block.md"
 	@echo "make sensitivity - per-device mismatch sensitivity of fc and DC gain (tt) -> reports/mc_sensitivity.md (~30 min on 4 cores)"
@@ -57,6 +58,9 @@ noise:
 
 loops:
 	$(PYTHON) -m ocfilter.benches.tl_loops
+
+startup:
+	$(PYTHON) -m ocfilter.benches.startup
 
 corners:
 	$(PYTHON) -m ocfilter.corners

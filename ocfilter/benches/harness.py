@@ -69,7 +69,7 @@ def netlist(folder: Path, p: params.Params, op_break: bool = False, devnoise: di
 
 def deck(folder: Path, name: str, point: Point, copies: list[Copy], control: str, p: params.Params,
          *, op_break: bool = False, nodeset: str = "", vout: float | None = None, title: str = "",
-         reltol: float = 1e-4, extra: str = "", devnoise: dict | None = None) -> Path:
+         reltol: float = 1e-4, extra: str = "", devnoise: dict | None = None, ramp_s: float = 0.0) -> Path:
     spice.check_corner(point.corner)
     for c in copies:
         p.i_f(c.code_f), p.i_z(c.code_z)  # range checks with clear messages
@@ -81,7 +81,7 @@ def deck(folder: Path, name: str, point: Point, copies: list[Copy], control: str
                         temp_c=point.temp_c,
                         vdd=point.vdd_v, vout=point.vdd_v / 2 if vout is None else vout, copies=cps,
                         netlist=net.name, subckt="ocfilter_opbrk" if op_break else "ocfilter",
-                        nodeset=nodeset, control=control, reltol=reltol, extra=extra)
+                        nodeset=nodeset, control=control, reltol=reltol, extra=extra, ramp_s=ramp_s)
     return spice.write_deck(folder, name, text)
 
 

@@ -30,7 +30,9 @@ tt, the judge's extreme and noise points: `.noise` with every device's share, TH
 DR, SNR with the signal present from a device-noise transient; the behavioural view's max SNR at tt and the
 extremes' FET corners; the seed's I_Z experiment on the transistor view at tt → `reports/noise.md`),
 `make loops` (which translinear loop limits THD: every loop's law checked on the THD transient at tt and ss −40 °C
-1.1 V, each error referred to the output's harmonics → `reports/thd_loops.md`), `make check` (the judge, below), `make opt` (the optuna area
+1.1 V, each error referred to the output's harmonics → `reports/thd_loops.md`), `make startup` (power-up from 0 V: supply, I_REF and codes ramped at every FET corner × supply × temperature, the
+bias references, cascode gate and capacitor state checked against the op-finder's solution → `reports/startup.md`;
+19 points in ~1 min on 5 cores), `make check` (the judge, below), `make opt` (the optuna area
 study, below), `make bench` (device benches), the DAC's physical sign-off (`make layout drc lvs check-layout
 pex`, or `make signoff` for all five, below), `make help`.
 
