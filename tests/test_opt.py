@@ -176,7 +176,9 @@ def test_adopting_a_design_refits_the_loop_device_constants_the_file_holds():
     assert q.i_spec_a == pytest.approx(P.i_spec_a, rel=0.05)
     assert q.noise_excess == pytest.approx(P.noise_excess, rel=0.05)
     wide = report.refit_constants(P.replace(nfet_w_um=8.0, nfet_l_um=1.0))
-    assert wide.i_spec_a > 8 * P.i_spec_a  # I_spec ~ W/L: x16 by the square law, less by short-channel effects
+    ratio = 8.0 / (P.nfet_w_um / P.nfet_l_um)  # x4 from today's 4/2 (x16 from the 2/4 before issue 14)
+    # I_spec ~ W/L by the square law, less by short-channel effects (measured x3.5 from 4/2)
+    assert ratio / 2 * P.i_spec_a < wide.i_spec_a < ratio * P.i_spec_a * 1.05
 
 
 def test_datasheet_reports_the_last_study_or_that_there_was_none(tmp_path):

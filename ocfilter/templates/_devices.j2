@@ -18,18 +18,21 @@ GNZ{{ name }} {{ d }} {{ s }} nz_{{ name }} 0 1
 {% endif %}
 {%- endif %}
 {%- endmacro %}
-{% macro loop(name, d, g, s, m=1) -%}{{ fet(name, d, g, s, 'vss', 'nfet_01v8_lvt', p.nfet_w_um, p.nfet_l_um, m) }}{%- endmacro %}
+{% macro loop(name, d, g, s, m=1, w=none) -%}{{ fet(name, d, g, s, 'vss', 'nfet_01v8_lvt', p.nfet_w_um if w is none else w, p.nfet_l_um, m) }}{%- endmacro %}
 {% macro tail(name, s, gate) -%}{{ fet(name, s, gate, 'vss', 'vss', 'nfet_01v8', p.tail_w_um, p.tail_l_um) }}{%- endmacro %}
 {% macro pmir(name, d, g, m=1) -%}{{ fet(name, d, g, 'vdd', 'vdd', 'pfet_01v8_lvt', p.mirror_w_um, p.mirror_l_um, m) }}{%- endmacro %}
+{# the class-AB mirrors (splitter MKD/MKO, cosh MCD/MCO, output MOD/MOO) carry the class-AB peaks: their own
+   geometry, so their Vsg at the peaks can be lowered without widening the bias mirrors (code-0 leakage) #}
+{% macro abmir(name, d, g, m=1) -%}{{ fet(name, d, g, 'vdd', 'vdd', 'pfet_01v8_lvt', p.ab_mirror_w_um, p.ab_mirror_l_um, m) }}{%- endmacro %}
 {% macro casc(name, d, s) -%}{{ fet(name, d, 'vcn', s, 'vss', 'nfet_01v8_lvt', p.casc_w_um, p.casc_l_um) }}{%- endmacro %}
 {# A (forced) device of a translinear cell: with p.a_casc its drain is cascoded (gate vcn, the same m so the
    cascode's source sits where the cell's cascoded B drains sit: the A and B devices see one Vds, no DIBL
    error between them -- without it the A drain is the tail's gate and rises with current); the forced
    node stays the tail's gate. #}
-{% macro adev(name, forced, g, s, m=1) -%}
-{% if p.a_casc %}{{ loop(name, 'a' ~ name|lower, g, s, m) }}
+{% macro adev(name, forced, g, s, m=1, w=none) -%}
+{% if p.a_casc %}{{ loop(name, 'a' ~ name|lower, g, s, m, w) }}
 {{ fet(name ~ 'K', forced, 'vcn', 'a' ~ name|lower, 'vss', 'nfet_01v8_lvt', p.casc_w_um, p.casc_l_um, m) }}
-{%- else %}{{ loop(name, forced, g, s, m) }}{% endif %}
+{%- else %}{{ loop(name, forced, g, s, m, w) }}{% endif %}
 {%- endmacro %}
 {# Noise filter of a bias line: filt_mim_m cells of the integrator's MIM unit from node to ref (the node
    that moves with the line's own reference, so the filter keeps fc). #}

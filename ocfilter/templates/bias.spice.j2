@@ -12,7 +12,7 @@
 .subckt ocf_bias if_line iz_line ix_line if_in iz1 iz2 ix1 ix2 vx vr vc lift vcn vdd vss
 {{ dev.loop('LX', 'vx', 'vx', 'lift') }}
 {{ dev.loop('LR', 'vr', 'vr', 'lift', p.quiet_m) }}
-{{ dev.loop('LC', 'vc', 'vc', 'lift') }}
+{{ dev.loop('LC', 'vc', 'vc', 'lift', w=p.kc_w_um) }}
 {{ dev.fet('LL', 'lift', 'lift', 'vss', 'vss', 'nfet_01v8_lvt', p.lift_w_um, p.lift_l_um, p.lift_m) }}
 {{ dev.pmir('BFD', 'if_line', 'if_line') }}
 {{ dev.pmir('BF1', 'if_in', 'if_line') }}

@@ -9,7 +9,7 @@
 * cascoded alike (dev.adev): at code 31 the K cell's A drain (its tail's gate) rose with I_F while the B
 * drain was held, and DIBL left I_k 8 % low.
 .subckt ocf_divider p k vx vc if_in vcn vdd vss
-{{ dev.adev('KA', 'if_in', 'vc', 'sk') }}
+{{ dev.adev('KA', 'if_in', 'vc', 'sk', w=p.kc_w_um) }}
 {{ dev.loop('KB', 'ck', 'vx', 'sk', p.ik_ratio) }}
 {{ dev.casc('KC', 'ik', 'ck') }}
 {{ dev.tail('KT', 'sk', 'if_in') }}

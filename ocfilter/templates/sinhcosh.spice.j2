@@ -28,6 +28,6 @@
 {{ dev.casc('E2KO', 'o3', 'c2o') }}
 {{ dev.tail('E2T', 'se2', 'iz2') }}
 {{ dev.comp('E2', 'iz2') }}
-{{ dev.pmir('MCD', 'icosh', 'icosh') }}
-{{ dev.pmir('MCO', 'vc', 'icosh') }}
+{{ dev.abmir('MCD', 'icosh', 'icosh') }}
+{{ dev.abmir('MCO', 'vc', 'icosh') }}
 .ends ocf_sinhcosh

@@ -18,6 +18,6 @@
 {{ dev.casc('S2C', 'kfeed', 'c2') }}
 {{ dev.tail('S2T', 'ss2', 'ix2') }}
 {{ dev.comp('S2', 'ix2') }}
-{{ dev.pmir('MKD', 'kfeed', 'kfeed') }}
-{{ dev.pmir('MKO', 'k', 'kfeed') }}
+{{ dev.abmir('MKD', 'kfeed', 'kfeed') }}
+{{ dev.abmir('MKO', 'k', 'kfeed') }}
 .ends ocf_splitter
