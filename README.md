@@ -119,8 +119,9 @@ corner run (`make corners`, 55 points: FET × MIM corner × supply × temperatur
 66.7 min wall on 6 cores for issue 14's design (189 transistors and MIMs, 49.8 min for the 112 before it; one
 process pool, one point per worker, its decks one at a time; 19 points took 134 min before `num_threads=1`) — it is not in CI; the judge runs its worst points. `make mc` (30 dies of the whole block, one deck per die and setting: 240 runs; 30-seed DAC
 linearity and all corners: 37 s on 8 cores) — wall time in `reports/mc_block.md`.
-CI (`.ci/run`, 2 cores): 18 min for 155 tests on a fresh clone with an empty HOME, pinned to 2 cores (17.7 min
-of pytest; the 60-minute budget leaves room for the layout of the whole block). `tests/test_transistor.py` (tt and ss/−40 °C/1.1 V at
+CI (`.ci/run`, 2 cores): 190 tests in 32.3 min of pytest on a fresh clone with an empty HOME, pinned to 2 cores
+(issue 14's design: 189 devices, the sheared characteristic's walk, the start-up tests; 18 min for 155 tests before;
+the 60-minute budget leaves room for the layout of the whole block). `tests/test_transistor.py` (tt and ss/−40 °C/1.1 V at
 codes 0, 5, 15, 31 against the behavioural view, the extracted characteristic and THD at both points, op at
 tt, two Monte Carlo dies), the main-job test and the judge are the large parts; the noise benches and the
 characteristic cache their results in-process, so the tests reuse what the main job measured. The
