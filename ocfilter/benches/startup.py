@@ -96,7 +96,7 @@ def run(point: h.Point, p: params.Params | None = None, code_f: int | None = Non
     target["in"] = float(re.search(r"v\(in1\)=(\S+)", target_set).group(1))
     i_sup_op, _table = block.op_report(point, code_f, code_z, p)
     data = f"startup_{point.name}.dat"
-    nodes = " ".join(f"v(in1)" if n == "in" else f"v(x1.{n})" for n in WATCH)
+    nodes = " ".join("v(in1)" if n == "in" else f"v(x1.{n})" for n in WATCH)
     ctl = [f"tran 1u {T_END_S:.6g} 0 20u uic", f"linearize {nodes} i(vdd)", f"wrdata {data} {nodes} i(vdd)"]
     (folder / data).unlink(missing_ok=True)
     d = h.deck(folder, f"startup_{point.name}.cir", point, [copy], "\n".join(ctl), p, ramp_s=RAMP_S,
