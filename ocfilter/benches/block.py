@@ -85,35 +85,54 @@ def fc_dc(point: h.Point, codes, code_z: int, p: params.Params | None = None) ->
     return out
 
 
+@dataclass(frozen=True)
+class Tone:
+    """The tone transient of the THD bench: a copy per input peak (amps_rel x I_X, SIN at f0) started from the
+    setting's op, `periods` settled periods after settle_s, resampled on a uniform grid of pts_per_period points
+    a period (benches that watch the same transient, e.g. tl_loops, build it here too)."""
+    copies: list
+    nodeset: str
+    amps_a: list
+    settle_s: float
+    t_end: float
+    n_pts: int
+    dt: float
+
+    @property
+    def tran(self) -> str:
+        return f"tran {self.dt / 2:.4g} {self.t_end:.6g} {self.settle_s:.6g} {self.dt / 2:.4g}"
+
+    @property
+    def grid(self) -> np.ndarray:
+        return self.settle_s + np.arange(self.n_pts) * self.dt
+
+
+def tone(folder, point: h.Point, amps_rel, f0: float, code_f: int, code_z: int, p: params.Params,
+         periods: int = 6, settle_s: float = 4e-3, pts_per_period: int = 256) -> Tone:
+    amps = [a * p.i_x_a for a in amps_rel]
+    nodeset1 = h.find_op(folder, point, [h.Copy(code_f, code_z)], p)
+    nodeset = " ".join([nodeset1] + [h.renumber(nodeset1, 1, k) for k in range(2, len(amps) + 1)])
+    copies = [h.Copy(code_f, code_z, f"SIN(0 {a:.6g} {f0:g})") for a in amps]
+    n_pts = periods * pts_per_period
+    return Tone(copies, nodeset, amps, settle_s, settle_s + periods / f0, n_pts, (periods / f0) / n_pts)
+
+
 def thd(point: h.Point, amps_rel, f0: float, code_f: int, code_z: int, p: params.Params | None = None,
         periods: int = 6, settle_s: float = 4e-3):
     """THD (%) at input peaks amps_rel x I_X (nominal I_X of the parameter file) and the op of the copy."""
     p = p or params.load()
     folder = _folder("thd", point)
-    amps = [a * p.i_x_a for a in amps_rel]
-    nodeset1 = h.find_op(folder, point, [h.Copy(code_f, code_z)], p)
-    nodeset = " ".join([nodeset1] + [h.renumber(nodeset1, 1, k) for k in range(2, len(amps) + 1)])
-    copies = [h.Copy(code_f, code_z, f"SIN(0 {a:.6g} {f0:g})") for a in amps]
-    t_end = settle_s + periods / f0
-    n_pts = periods * 256
-    dt = (periods / f0) / n_pts
+    tn = tone(folder, point, amps_rel, f0, code_f, code_z, p, periods, settle_s)
     data_file = f"thd_{point.name}.dat"
-    outs = " ".join(f"i(vout{k})" for k in range(1, len(amps) + 1))
-    ctl = [f"tran {dt / 2:.4g} {t_end:.6g} {settle_s:.6g} {dt / 2:.4g}", f"linearize {outs}",
-           f"wrdata {data_file} {outs}"]
-    d = h.deck(folder, f"thd_{point.name}.cir", point, copies, "\n".join(ctl), p, nodeset=nodeset,
+    outs = " ".join(f"i(vout{k})" for k in range(1, len(tn.copies) + 1))
+    ctl = [tn.tran, f"linearize {outs}", f"wrdata {data_file} {outs}"]
+    d = h.deck(folder, f"thd_{point.name}.cir", point, tn.copies, "\n".join(ctl), p, nodeset=tn.nodeset,
                title=f"THD at {f0:g} Hz, input peaks {list(amps_rel)} x I_X")
     (_, log), = spice.run([d], want_raw=False)
     h.check_converged(log, d)
     raw = np.loadtxt(folder / data_file)
     t = raw[:, 0]
-    out = []
-    for k in range(len(amps)):
-        y = raw[:, 2 * k + 1]
-        tt = settle_s + np.arange(n_pts) * dt
-        yy = np.interp(tt, t, y)
-        out.append(float(measure.thd_pct(yy, dt, f0)))
-    return out
+    return [float(measure.thd_pct(np.interp(tn.grid, t, raw[:, 2 * k + 1]), tn.dt, f0)) for k in range(len(tn.copies))]
 
 
 CHAR_V_SPAN = 4.0  # state grid: +-4 n_wi U_T around the quiescent point. Its ends are outputs of

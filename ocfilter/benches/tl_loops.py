@@ -41,6 +41,7 @@ from pathlib import Path
 import numpy as np
 
 from ocfilter import hand, params, parallel, spice
+from ocfilter.benches import block
 from ocfilter.benches import harness as h
 from ocfilter.model import measure
 
@@ -169,6 +170,15 @@ def _pair(ra: np.ndarray, rb: np.ndarray, i_a: np.ndarray, i_b: np.ndarray):
     return (ra - 1 - eps) * i_a, -(rb - 1 - eps) * i_b
 
 
+def exponent_fit(c: dict, nodes: dict) -> tuple[np.ndarray, np.ndarray, float, float]:
+    """The E cells' exponent w = ln(I2/I3)/2 less the A currents' ratio, against their gate difference p - vr,
+    and its straight-line fit (slope = 1/V_T; a V_T error is an fc error, linear): (w, p - vr, slope, icpt)."""
+    w_law = 0.5 * np.log((c["e1f"] / c["e1a"]) / (c["e2f"] / c["e2a"]))
+    v_e = nodes["p"] - nodes["vr"]
+    slope, icpt = np.polyfit(v_e, w_law, 1)
+    return w_law, v_e, float(slope), float(icpt)
+
+
 def errors(c: dict, r: int, q: int, nodes: dict, dt: float, w_c: float) -> dict[str, np.ndarray]:
     """Input-referred error current (A) of each relation, first order (module docstring).
     c: drain currents (A, positive); nodes: v(p), v(vr), v(lift) (V); w_c: the loop's corner (rad/s)."""
@@ -181,11 +191,8 @@ def errors(c: dict, r: int, q: int, nodes: dict, dt: float, w_c: float) -> dict[
     e = {}
     # sinh product against the forced A currents (the A currents' own product is a forced-current error)
     e["sinh E1/E2 (F copies)"] = i_out / 2 * ddt(np.log(lw["sinh E1/E2 (F copies)"])) / w_c
-    # exponent: w = ln(I2/I3)/2 less the A currents' ratio, against the E cells' gate difference p - vr;
-    # 1/V_T fitted over the record (a V_T error is an fc error, linear)
-    w_law = 0.5 * np.log((i2 / c["e1a"]) / (i3 / c["e2a"]))
-    v_e = nodes["p"] - nodes["vr"]
-    slope, icpt = np.polyfit(v_e, w_law, 1)
+    # exponent against the E cells' gate difference p - vr (exponent_fit)
+    w_law, v_e, slope, icpt = exponent_fit(c, nodes)
     e["exponent w(p - vr) (E cells)"] = i_cosh * ddt(w_law - (slope * v_e + icpt)) / w_c
     # the capacitor holds p - lift, the E cells compare p with vr: vr must sit still on lift
     e["vr against lift (LR back-gate)"] = -i_cosh * slope * ddt(nodes["vr"] - nodes["lift"]) / w_c
@@ -292,7 +299,7 @@ def analyse(c: dict, nodes: dict, vds: dict, i_in: np.ndarray, amp_a: float, amp
     contrib["output copy E1O, MOD/MOO"] = output_harmonics(pin - i_fb, dt, f0, w_c_r, fund, referred="output")
     tot2 = sum(a for a, _ in contrib.values())
     tot3 = sum(b for _, b in contrib.values())
-    slope = np.polyfit(nodes["p"] - nodes["vr"], 0.5 * np.log(c["e1f"] * c["e2a"] / (c["e2f"] * c["e1a"])), 1)[0]
+    slope = exponent_fit(c, nodes)[2]
     return AmpResult(
         amp_rel, float(measure.thd_pct(pin, dt, f0)), 100 * abs(measure.tone(pin, dt, 2 * f0) / fund),
         100 * abs(measure.tone(pin, dt, 3 * f0) / fund), w_c_r / (2 * math.pi), 1 / (slope * ut_v),
@@ -328,20 +335,15 @@ def run_point(args) -> PointResult:
     """One point: op (harness.find_op), one transient with a copy per amplitude, the analysis of each."""
     point, amps_rel, f0, code_f, code_z, p = args
     folder = _folder(point)
-    amps = [a * p.i_x_a for a in amps_rel]
-    nodeset1 = h.find_op(folder, point, [h.Copy(code_f, code_z)], p)
-    nodeset = " ".join([nodeset1] + [h.renumber(nodeset1, 1, k) for k in range(2, len(amps) + 1)])
-    copies = [h.Copy(code_f, code_z, f"SIN(0 {a:.6g} {f0:g})") for a in amps]
-    t_end = SETTLE_S + PERIODS / f0
-    n_pts = PERIODS * PTS_PER_PERIOD
-    dt = (PERIODS / f0) / n_pts
+    tn = block.tone(folder, point, amps_rel, f0, code_f, code_z, p, PERIODS, SETTLE_S, PTS_PER_PERIOD)
+    amps, t_end, dt = tn.amps_a, tn.t_end, tn.dt
     models = _models(p)
     per_copy = [_vectors(k, models) for k in range(1, len(amps) + 1)]
     order = []  # column order of the data file
     for ids, vds, nodes in per_copy:
         order += list(ids.values()) + list(vds.values()) + list(nodes.values())
     ctl = [f"save {v}" for v in order]
-    ctl += [f"tran {dt / 2:.4g} {t_end:.6g} {SETTLE_S:.6g} {dt / 2:.4g}"]
+    ctl += [tn.tran]
     # one wrdata per copy keeps each line of the file short
     files = []
     for k, (ids, vds, nodes) in enumerate(per_copy, 1):
@@ -350,13 +352,13 @@ def run_point(args) -> PointResult:
         ctl.append(f"wrdata {f} " + " ".join(list(ids.values()) + list(vds.values()) + list(nodes.values())))
         files.append(folder / f)
     deck_name = f"tl_loops_{point.name}.cir"
-    d = h.deck(folder, deck_name, point, copies, "\n".join(ctl), p, nodeset=nodeset,
+    d = h.deck(folder, deck_name, point, tn.copies, "\n".join(ctl), p, nodeset=tn.nodeset,
                title=f"translinear loops at {f0:g} Hz, input peaks {list(amps_rel)} x I_X")
     (_, log), = spice.run([d], want_raw=False)
     h.check_converged(log, d)
     ut = hand.ut_v(point.temp_c)
     res = PointResult(point, str(d), ut)
-    tt = SETTLE_S + np.arange(n_pts) * dt
+    tt = tn.grid
     for k, (f, (ids, vds, nodes), a_a, a_rel) in enumerate(zip(files, per_copy, amps, amps_rel), 1):
         if not f.is_file():
             raise spice.SimulationError(f"transient wrote no waveforms for copy {k} in deck {d} (log {log})")
