@@ -218,8 +218,8 @@ def supply_current_a(*, i_f: float, i_x: float, i_z: float, i_unit: float) -> fl
 # Area model until Release 3 measures the layout: each device occupies its gate area grown by a halo
 # (diffusion ends, contacts, guard-ring spacing) on every side, times a routing factor; the MIM plate
 # grows by its capm.2a spacing / met3 enclosure (~15 % on 30 um cells). The MIM (met3 bottom plate, capm,
-# met4) is drawn over the transistors, whose routing stays on li/met1/met2 beneath it (the spine's layout
-# probe: MIM over devices is DRC- and LVS-clean), so the footprint is the larger of the two, each with
+# met4) is drawn over the transistors, whose routing stays on li/met1/met2 beneath it (issue 14 reports a
+# layout probe of a MIM over devices as DRC- and LVS-clean), so the footprint is the larger of the two, each with
 # what its layout adds (halo and routing; plate overhead), not their sum.
 AREA_HALO_UM = 1.5
 AREA_ROUTING = 1.5

@@ -5,9 +5,9 @@ at the point's sizes -- 3 s of Magic, cached per process). The rest of the block
 the rendered netlist (ocfilter.hand's model: every transistor's gate grown by a 1.5 um halo on each side,
 times 1.5 for routing; every MIM plate times 1.15 for its capm spacing and met3 enclosure; the MIM
 drawn over the devices, so the rest counts max(MIM, devices), not their sum: hand.area_estimate_mm2) until
-it is drawn too. The DAC is not under the MIM: its column lines run on metal3, the MIM's bottom plate. The optimiser, the datasheet and the report all
-call block_area_mm2. A design point the DAC generator cannot draw raises layout.dac.PlanError (the
-optimiser keeps it as infeasible, with the reason)."""
+it is drawn too. The DAC is not under the MIM: its column lines run on metal3, the MIM's bottom plate.
+The optimiser, the datasheet and the report all call block_area_mm2. A design point the DAC generator cannot
+draw raises layout.dac.PlanError (the optimiser keeps it as infeasible, with the reason)."""
 from __future__ import annotations
 
 import functools
@@ -55,7 +55,7 @@ def estimate_mm2(p: params.Params, skip: tuple[str, ...] = ()) -> float:
 
 
 def parts_mm2(p: params.Params, skip: tuple[str, ...] = ()) -> tuple[float, float]:
-    """(MIM, devices) of the hand estimate, each with its overhead (the datasheet states both)."""
+    """(MIM, devices) of the hand estimate, each with its overhead: which of the two sets the footprint."""
     devs, c_mim = netlist_devices(p, skip)
     return hand.area_parts_mm2(c=c_mim, devices=devs)
 
