@@ -7,7 +7,7 @@ OPT_TRIALS ?= 200
 OPT_JOBS_PER_TRIAL ?= 2
 
 .PHONY: all install datasheet hand test bench sim noise loops startup corners mc sensitivity opt opt-report layout drc lvs \
-	check-layout pex signoff check clean help
+	check-layout pex signoff check cases clean help
 
 all: datasheet
 
@@ -35,6 +35,7 @@ help:
 	@echo "make check      - the judge: every spec figure by the short form of its bench at tt, the extreme and noise"
 	@echo "                  points (FET x MIM corners) and a short Monte Carlo, against spec/unmet.yaml"
 	@echo "                  -> build/check/judge.md (CI runs it through tests/test_judge.py)"
+	@echo "make cases      - regenerate the recorded tool outputs the gates are tested on (tests/cases/make_cases.py)"
 	@echo "make test       - the test suite (what CI runs)"
 	@echo "make clean      - remove build/"
 
@@ -97,6 +98,9 @@ signoff: layout drc lvs check-layout pex
 
 check:
 	$(PYTHON) -m ocfilter.signoff.judge
+
+cases:
+	$(PYTHON) tests/cases/make_cases.py
 
 test:
 	$(PYTHON) -m pytest -q

@@ -12,7 +12,7 @@ from dataclasses import make_dataclass
 from pathlib import Path
 
 PARAMS_FILE = Path(__file__).with_name("params.toml")
-# cap_mim_m3_1 in libs.tech/combined: C = 2.0 fF/um^2 * (W + 0.15) * (L + 0.15) (toolchain §3)
+# cap_mim_m3_1 in libs.tech/combined: C = 2.0 fF/um^2 * (W + 0.15) * (L + 0.15) ("SKY130 toolchain facts for the log-domain filter", §3)
 MIM_F_PER_UM2 = 2.0e-15
 
 # key -> (section, lower bound, upper bound); bounds are physical sanity limits, not spec limits
@@ -27,6 +27,7 @@ _SCHEMA = {
     "i_x_units": ("bias", 1, 64),
     "ref_units": ("bias", 1, 64),
     "i_z_code": ("bias", 0, 255),
+    "fc_lsb_hz": ("bias", 1.0, 1e5),
     "nfet_w_um": ("loop", 0.42, 100.0),
     "nfet_l_um": ("loop", 0.15, 20.2),
     "n_wi": ("loop", 1.0, 2.0),
@@ -80,9 +81,18 @@ class Params(_Fields):
         code = self.i_z_code if code is None else code
         return self.i_unit_a * (_check_code(code, self.i_z_bits, "I_Z") + 1)
 
+    def fc_law_hz(self, code: int) -> float:
+        """The cutoff the design states for an I_F code: fc_lsb_hz per unit of the DAC's law, so it follows the
+        DAC (today offset-binary: fc_lsb_hz * (code + 1)). fc_step is every code's fc against it."""
+        return self.fc_lsb_hz * self.i_f(code) / self.i_unit_a
+
+    def code_nearest_fc(self, fc_hz: float) -> int:
+        """The I_F code whose fc on the design's law is nearest fc_hz (the spec's "1 kHz setting")."""
+        return min(self.i_f_codes, key=lambda k: (abs(self.fc_law_hz(k) - fc_hz), k))
+
     @property
     def c_int_f(self) -> float:
-        """Integrating capacitance of the MIM array (combined-library law, toolchain §3)."""
+        """Integrating capacitance of the MIM array (combined-library law, "SKY130 toolchain facts for the log-domain filter", §3)."""
         return MIM_F_PER_UM2 * (self.mim_w_um + 0.15) ** 2 * self.mim_m
 
     @property

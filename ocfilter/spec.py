@@ -23,9 +23,14 @@ class Figure:
     typical: float | None
     maximum: float | None
     bench: str
-    brief: str = ""              # the user's original figure, printed beside the limit
-    revised: str | None = None   # the revision of the limit and its reason, if it was revised
+    original: str | None = None  # the specification table's figure, printed beside the limit (None: a project line)
+    project: str | None = None   # for a line the project adds: why it holds it
     over: tuple = ()             # the conditions it must hold over (corners, supply_v, temperature_c, monte_carlo)
+
+    @property
+    def origin(self) -> str:
+        """What the judge prints beside the limit: the table's figure, or that the line is the project's."""
+        return self.original if self.original is not None else "— (a line of the project)"
 
     def margin(self, value: float) -> float:
         """Distance to the nearest limit in the figure's unit: >= 0 passes, < 0 fails."""
@@ -70,8 +75,12 @@ def load(path: str | Path | None = None) -> tuple[dict, dict[str, Figure]]:
     for name, body in data["figures"].items():
         try:
             lim = body["spec"]
+            for gone in ("brief", "revised"):
+                if gone in body:
+                    raise SpecError(f"{path}: figure {name!r} has {gone!r}: the table's figure is `original:`, and a "
+                                    f"limit of the table is never revised")
             fig = Figure(name, body["description"], body["unit"], lim.get("minimum"), lim.get("typical"),
-                         lim.get("maximum"), body["bench"], body["brief"], body.get("revised"),
+                         lim.get("maximum"), body["bench"], body["original"], body.get("project"),
                          tuple((body.get("conditions") or {}).get("over", ())))
         except (KeyError, TypeError, AttributeError) as exc:
             raise SpecError(f"{path}: figure {name!r} lacks {exc}") from None
@@ -84,12 +93,35 @@ def load(path: str | Path | None = None) -> tuple[dict, dict[str, Figure]]:
         unknown = set(fig.over) - {"corners", "supply_v", "temperature_c", "monte_carlo"}
         if unknown:
             raise SpecError(f"{path}: figure {name!r} holds over unknown conditions {sorted(unknown)}")
-        if not isinstance(fig.brief, str) or not fig.brief.strip():
-            raise SpecError(f"{path}: figure {name!r} needs the user's original figure (brief)")
+        if fig.original is None:
+            if not isinstance(fig.project, str) or not fig.project.strip():
+                raise SpecError(f"{path}: figure {name!r} has no figure of the table (original: null) and no "
+                                f"`project:` reason for the line")
+        elif not isinstance(fig.original, str) or not fig.original.strip():
+            raise SpecError(f"{path}: figure {name!r} needs the specification table's figure (original)")
+        elif fig.project is not None:
+            raise SpecError(f"{path}: figure {name!r} is a line of the table (original) and of the project at once")
         figs[name] = fig
     cond = data["conditions"]
     for key, allowed in (("corners", ("tt", "ss", "ff", "sf", "fs")), ("mim_corners", ("nom", "low", "high"))):
         vals = cond.get(key)
         if not isinstance(vals, list) or not vals or any(v not in allowed for v in vals):
             raise SpecError(f"{path}: conditions.{key} must be a list of {allowed}, got {vals!r}")
+    fs = cond.get("fc_setting")
+    if not isinstance(fs, dict) or set(fs) != {"fc_hz", "i_z_code"} or not isinstance(fs["fc_hz"], (int, float)) \
+            or isinstance(fs["i_z_code"], bool) or not isinstance(fs["i_z_code"], int):
+        raise SpecError(f"{path}: conditions.fc_setting must be {{fc_hz: <Hz>, i_z_code: <code>}} (the I_F code is "
+                        f"derived from the design's cutoff law), got {fs!r}")
     return cond, figs
+
+
+def setting(cond: dict, p) -> tuple[int, int]:
+    """(I_F code, I_Z code) of the spec's "1 kHz setting": the I_F code whose fc is nearest fc_setting.fc_hz on
+    the design's cutoff law (p.fc_law_hz), derived here and nowhere typed; the I_Z code as the spec gives it."""
+    fs = cond["fc_setting"]
+    return p.code_nearest_fc(float(fs["fc_hz"])), _iz(fs["i_z_code"], p)
+
+
+def _iz(code: int, p) -> int:
+    p.i_z(code)  # range check by name
+    return int(code)

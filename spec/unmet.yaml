@@ -1,35 +1,43 @@
-# The ONE list of figures not yet met (issue 13): each figure and judge point that misses its limit, with
-# the value measured when the row was written (the judge prints today's beside it), the reason and the
-# plan. CI fails on a miss that is not listed and on a listed row that passes; nothing else is skipped.
-# point: a column of the judge (ocfilter/signoff/judge.py): tt_27C_1.2V, the extreme points
-# ss_caphigh_-40C_1.1V / ff_caplow_85C_1.3V, the noise points ss_caphigh_-40C_1.3V / tt_caphigh_-40C_1.1V,
-# or mc (the judge's Monte Carlo dies; the full 30-die run is reports/mc_block.md).
+# The ONE list of what is not yet met or not yet built (ocfilter/unmet.py); CI prints it with today's values.
+# Figure rows {figure, point, measured, reason, plan}: a figure of spec/ocfilter.yaml that misses its limit at a
+# column of the judge (ocfilter/signoff/judge.py): tt_27C_1.2V, the extreme points ss_caphigh_-40C_1.1V /
+# ff_caplow_85C_1.3V, the noise points ss_caphigh_-40C_1.3V / tt_caphigh_-40C_1.1V, or mc (the judge's Monte Carlo
+# dies; the full 30-die run is reports/mc_block.md). `measured` is the value when the row was written (the
+# judge prints today's beside it). CI fails on a miss that is not listed and on a listed row that passes.
+# Requirement rows {requirement, what, source, plan [, measured]}: a requirement of spec/requirements.yaml that
+# is not built (or, for one a test decides, not met). CI fails on a built one that is still listed and on one
+# that is not built and not listed. Nothing else is skipped.
 unmet:
+  - figure: fc_code0_hz
+    point: tt_27C_1.2V
+    measured: "178.6"
+    reason: "the fc range is the specification table's again (100 Hz - 5 kHz): the offset-binary 5-bit I_F DAC spans 32:1 (I_F = i_unit (code + 1)), and i_unit is centred on the design's law fc_LSB = 166.7 Hz, so code 0 sits at one fc_LSB; 100 Hz and 5 kHz need ~92:1 between the extreme corners alone (issue 24)"
+    plan: "issue 24: a DAC law that covers 100 Hz - 5 kHz with margin (e.g. 3-bit exponent x 2-bit mantissa), the hot leakage floor lowered"
+  - figure: fc_code0_hz
+    point: ss_caphigh_-40C_1.1V
+    measured: "150.9"
+    reason: "as at tt: code 0 is one fc_LSB of the 32:1 DAC law; the large MIM lowers it 11 %"
+    plan: "issue 24: the DAC law"
   - figure: fc_code0_hz
     point: ff_caplow_85C_1.3V
     measured: "213.4"
-    reason: "fc ∝ 1/C: the smallest MIM (cap_low, −11.6 %) on the fast, hot corner where the pfet mirrors' leakage already lifts code 0 (188.4 Hz with the nominal MIM)"
-    plan: "issue 16: fc over the capacitor corners (trim or a wider window for the MIM spread, area first)"
+    reason: "code 0 is one fc_LSB of the 32:1 DAC law; fc ∝ 1/C, the smallest MIM (cap_low, −11.6 %) on the fast, hot corner where the pfet mirrors' leakage lifts code 0 (the hot floor: ≥ 54 Hz as I_F → 0)"
+    plan: "issue 24: the DAC law and the hot leakage floor"
   - figure: fc_code0_hz
     point: mc
     measured: "283.9 (seed 27)"
-    reason: "mismatch of the loop nfets and pfet mirrors: σ(fc) ≈ 20 % over the dies (reports/mc_block.md; sensitivities reports/mc_sensitivity.md, of the design before issue 14)"
-    plan: "issue 16: fc over Monte Carlo"
+    reason: "code 0 at one fc_LSB, and mismatch of the loop nfets and pfet mirrors: σ(ln fc) ≈ 0.2 over the dies (reports/mc_block.md)"
+    plan: "issue 24: the DAC law with room for the spread, the spread reduced or trimmed"
   - figure: fc_code31_hz
     point: ss_caphigh_-40C_1.1V
     measured: "4187"
-    reason: "fc ∝ 1/C: the largest MIM (cap_high, +12.2 %) on the slow, cold corner at 1.1 V, where headroom lowers code 31 (4732 Hz with the nominal MIM)"
-    plan: "issue 16: fc over the capacitor corners"
-  - figure: fc_code31_hz
-    point: ff_caplow_85C_1.3V
-    measured: "6379"
-    reason: "fc ∝ 1/C: the smallest MIM lifts every code by 13 %"
-    plan: "issue 16: fc over the capacitor corners"
+    reason: "fc ∝ 1/C: the largest MIM (cap_high, +12.2 %) on the slow, cold corner at 1.1 V, where the I_k mirror diode MID, its cascode KC and D1C run out of headroom (4732 Hz with the nominal MIM)"
+    plan: "issue 24: the DAC law with margin at the top, the cold headroom of MID/KC/D1C restored"
   - figure: fc_code31_hz
     point: mc
-    measured: "8600 (seed 27)"
-    reason: "mismatch: σ(fc) ≈ 20 % (reports/mc_sensitivity.md)"
-    plan: "issue 16: fc over Monte Carlo"
+    measured: "3646 (seed 25)"
+    reason: "mismatch: σ(ln fc) ≈ 0.2 over the dies; the slowest die is 0.68 × tt at code 31 (reports/mc_block.md)"
+    plan: "issue 24: the DAC law with room for the spread, the spread reduced or trimmed"
   - figure: fc_step
     point: ss_caphigh_-40C_1.1V
     measured: "-21.49"
@@ -80,3 +88,102 @@ unmet:
     measured: "58.67"
     reason: "as at ss cap_high −40 °C 1.3 V (THD-limited input 5.6 × I_X)"
     plan: "issue 15: headroom and exponential loops at −40 °C, then C = 20 pF"
+
+  # ---- requirements not yet built (spec/requirements.yaml) ----------------------------------------------------
+  - requirement: layout_ocf_bias
+    what: "ocf_bias is not drawn (only ocf_dac is): log diodes, lift, bias mirrors and the three 5 pF bias filters"
+    source: "What counts: the taped-out transistor view, cell by cell"
+    plan: "after the noise and fc redesigns (issues 23, 24) settle the netlist: one Python layout file per cell that places and abuts, as ocfilter/layout/dac.py"
+  - requirement: layout_ocf_splitter
+    what: "ocf_splitter is not drawn"
+    source: "What counts: the taped-out transistor view, cell by cell"
+    plan: "as layout_ocf_bias; its translinear quads common-centroid with dummies"
+  - requirement: layout_ocf_divider
+    what: "ocf_divider is not drawn"
+    source: "What counts: the taped-out transistor view, cell by cell"
+    plan: "as layout_ocf_bias"
+  - requirement: layout_ocf_sinhcosh
+    what: "ocf_sinhcosh is not drawn (a probe of one translinear cell exists in the toolchain notes, no project code)"
+    source: "What counts: the taped-out transistor view, cell by cell"
+    plan: "as layout_ocf_bias; the E1/E2 loop devices cross-coupled about the centre"
+  - requirement: layout_ocf_output
+    what: "ocf_output is not drawn"
+    source: "What counts: the taped-out transistor view, cell by cell"
+    plan: "as layout_ocf_bias"
+  - requirement: layout_integrating_mim
+    what: "the integrating MIM (10 pF) and the compensation capacitors are not drawn; the area model counts the MIM over the devices, which no drawn layout of this project shows yet"
+    source: "What counts: the taped-out transistor view, cell by cell"
+    plan: "issue 23 draws the filter capacitor array and a MIM-over-devices cell; the integrating MIM follows with the core"
+  - requirement: layout_top
+    what: "no top cell ocfilter: the block's area is the DAC's drawn box plus a hand estimate of the rest"
+    source: "What counts: the taped-out transistor view"
+    plan: "after the cells: the top cell placed and abutted, its bounding box judged as area_mm2"
+  - requirement: drc_block
+    what: "DRC of the whole block (Magic drc(full), KLayout sky130A_mr.drc): only ocf_dac is checked"
+    source: "What counts: clean in DRC (the kit's full deck)"
+    plan: "with layout_top: the DAC's DRC path (ocfilter/signoff/drc.py) on the top cell"
+  - requirement: lvs_block
+    what: "LVS of the whole block: only ocf_dac is compared"
+    source: "What counts: clean in LVS (pins, sizes, no property errors, no black box)"
+    plan: "with layout_top: the DAC's LVS path with the pin-order check of issue 22"
+  - requirement: layout_check_core
+    what: "no layout check of the core's translinear quads (common centroid), guard rings and dummies"
+    source: "What counts; Gates: every layout check with a case just past it"
+    plan: "with the core cells: a KLayout check like ocfilter/signoff/layout_check.py, with its planted faults"
+  - requirement: pex_block
+    what: "no R+C extraction or re-simulation of the whole block: the datasheet's post-layout column is the DAC's DNL/INL only"
+    source: "What counts: still meets it after R+C extraction"
+    plan: "with layout_top: the judge's short benches on the R+C netlist, a datasheet column per netlist source (schematic, layout, R+C)"
+  - requirement: extraction_corners
+    what: "one nominal extraction of ocf_dac; no extraction at the kit's parasitic corners"
+    source: "Gates: a test holds the benches' extraction corners to the spec's values"
+    plan: "with pex_block: extraction corners named in the spec and held by a test"
+  - requirement: view_lef
+    what: "no LEF view of the block"
+    source: "the requirements' views: SPICE, LEF, Verilog-A"
+    plan: "with layout_top: `lef write -hide` of the top cell into views/, checked against the pins of the .subckt line"
+  - requirement: view_verilog_a
+    what: "no Verilog-A view: the system model is the Python view alone"
+    source: "the requirements: a system model in Python and Verilog-A, with CI proving the views agree"
+    plan: "a Verilog-A module of the behavioural view (one state, the sinh/cosh law, the DAC laws) compiled with OpenVAF and run in ngspice; fc, DC gain and THD against the Python view in CI"
+  - requirement: noise_trnoise
+    what: "device noise is played from fixed-seed numpy streams through filesource, not from trnoise sources (trnoise does not repeat between runs in ngspice 45): the substitution is a reason, not the build"
+    source: "the user's requirements: device noise from trnoise sources sized from .noise"
+    plan: "the trnoise transient beside the filesource one (sources sized from the .noise shares, band-limited), run a few times, its spread stated and its idle noise and max SNR held against .noise and the filesource result"
+  - requirement: crosscheck_every_figure
+    what: "only the idle noise has an independent second simulation (.noise against the device-noise transient); fc, THD, supply, DC gain, DNL/INL, DR, max SNR and the datasheet's summary columns have none"
+    source: "Gates: each reported figure is compared with an independent simulation"
+    plan: "issue 17's list: fc from the step response, THD by ngspice's fourier, supply from the transient's average, DC gain from two .op points, DNL/INL from a second deck, DR/SNR recomputed from the saved waveforms"
+  - requirement: fault_loop_device_double_width
+    what: "the user's planted fault (one translinear-loop device at double width, the gain error must fail) is not in CI"
+    source: "the user's planted faults"
+    plan: "a patch applied to a rendered copy of the netlist (first lines say it is a deliberate test bug), the judge's DC gain bench at tt must fail"
+  - requirement: fault_cap_top_plate_open
+    what: "the user's planted fault (the capacitor's top plate opened in layout: LVS fails and fc fails) cannot be planted: the integrating MIM is not drawn"
+    source: "the user's planted faults"
+    plan: "with layout_integrating_mim and pex_block: a patch to a copy of the drawn layout; LVS and the post-layout fc must fail"
+  - requirement: fault_iz_mirror_diode_double_l
+    what: "a netlist fault no check catches yet: BZD at 2 × L doubles I_Z in every copy (supply +32 %) and passes every figure the judge measures at tt; fc and DC gain cannot see I_Z (the translinear law cancels it), only the noise benches could"
+    source: "Gates: a planted fault must be caught (a random draw of eight netlist faults at tt left this one)"
+    plan: "a check that sees I_Z: the supply current against its nominal within a stated band, or the I_Z mirror's current in the op report against the DAC law, with the fault as a patch in CI"
+  - requirement: fault_lvs_size_past_tolerance
+    what: "no LVS case just past the netgen setup's tolerance (1 %): the planted faults are far past it (L 8 → 7.5, W × 0.8)"
+    source: "Gates: LVS alone must fail one device's W or L just past the netgen setup's tolerance"
+    plan: "issue 22: W +1.5 % and L −1.5 % on a copy fail LVS alone, ±0.5 % pass, the tolerance read from the setup file"
+  - requirement: fault_lvs_ports_swapped
+    what: "two ports swapped in the .subckt line pass LVS (netgen matches the top cell's pins by name)"
+    source: "Gates: LVS alone must fail two ports swapped in the .subckt line"
+    plan: "issue 22: LVS compares the extracted port order with the .subckt line; the swap planted on a copy must fail"
+  - requirement: loop_vds_cold_signal
+    what: "at ss −40 °C 1.1 V the loop devices keep ≥ 4 U_T at rest (the operating point meets the rule) but not over the signal: at the THD-limited input the cascodes into the pfet diodes (dead already at rest) let the B devices under them collapse at the peaks"
+    measured: "at 6.4 x I_X: E2C 0 mV, S2B 17 mV, E1C 25 mV, E2F 69 mV, E2O 76 mV against 4 U_T = 80 mV (tests/test_transistor.py, make loops)"
+    source: "the specification's rationale, Headroom at 1.1 V"
+    plan: "issue 23: cold headroom (the divider's pfet signal mirrors shorter, a stiffer lift), then the cascodes into the pfet diodes given room"
+  - requirement: phase2_second_order
+    what: "phase-2 option not started: a second-order low-pass section"
+    source: "the requirements' phase-2 options"
+    plan: "after the first-order block is drawn and signed off"
+  - requirement: phase2_sg13g2
+    what: "phase-2 option not started: the same design on IHP SG13G2 with npn13G2 loops (the kit is on this machine; the toolchain notes measured its exponential law and headroom)"
+    source: "the requirements' phase-2 options"
+    plan: "after the first-order block is drawn and signed off"

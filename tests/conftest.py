@@ -1,5 +1,5 @@
-"""CI prints the judge's table (written by tests/test_judge.py in this run) and the list of unmet figures
-at the end of every run."""
+"""CI prints the judge's table (written by tests/test_judge.py in this run) and the ONE list of what is not yet
+met or not yet built (spec/unmet.yaml: figure rows and requirement rows) at the end of every run."""
 import time
 from pathlib import Path
 
@@ -16,9 +16,7 @@ def pytest_terminal_summary(terminalreporter):
     else:
         tr.write_line("(the judge did not run in this session: tests/test_judge.py was not selected)")
         try:
-            rows = judge.load_unmet()
-            tr.write_line(f"Unmet figures (spec/unmet.yaml, {len(rows)} rows):")
-            for r in rows:
-                tr.write_line(f"- {r['figure']} at {r['point']}: {r['measured']}; {r['reason']} Plan: {r['plan']}")
+            from ocfilter import unmet
+            tr.write_line(unmet.text(judge.load_unmet()))
         except Exception as exc:  # the judge's test fails on it; here only what can be shown is shown
             tr.write_line(f"spec/unmet.yaml: {exc}")

@@ -18,7 +18,7 @@ def loop_sweep():
 def test_parameter_file_n_matches_the_op_bench_at_the_loop_bias(loop_sweep):
     vgs, i_d = loop_sweep
     n_bench = nfet_wi.slope_factor(vgs, i_d, P.i_z())
-    assert 1.2 < n_bench < 1.5  # weak inversion (toolchain: 1.25-1.46 for nfet_lvt at pA-nA)
+    assert 1.2 < n_bench < 1.5  # weak inversion ("SKY130 toolchain facts for the log-domain filter", §2: 1.25-1.46 for nfet_lvt at pA-nA)
     assert P.n_loop == pytest.approx(n_bench, rel=0.015)
 
 

@@ -8,7 +8,7 @@ from ocfilter import hand
 
 
 def test_max_snr_10pf_26mv_is_62_1_db():
-    # seed 001 eq. (4) and Fig. 7: 62.1 dB for C = 10 pF, V_T = 26 mV
+    # "Translinear filters: dynamic range and maximal SNR", eq. (4) and Fig. 7: 62.1 dB for C = 10 pF, V_T = 26 mV
     assert hand.max_snr_db(10e-12, 26e-3) == pytest.approx(62.1, abs=0.05)
 
 
@@ -42,7 +42,7 @@ def test_noise_factors_reject_bad_input():
 
 
 def test_cutoff_law_on_the_seed_audio_filter():
-    # seed 000 Sec. 4: C = 100 pF, T = 293 K, fc = 1.6 kHz -> "I_F must equal 26 nA" (bipolar: n = 1)
+    # Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters", Sec. 4: C = 100 pF, T = 293 K, fc = 1.6 kHz -> "I_F must equal 26 nA" (bipolar: n = 1)
     i_f = hand.i_f_for_cutoff(1.6e3, 100e-12, 1.0, temp_c=293 - 273.15)
     assert i_f == pytest.approx(26e-9, rel=0.03)
     assert hand.cutoff_hz(i_f, 100e-12, 1.0, temp_c=293 - 273.15) == pytest.approx(1.6e3, rel=1e-12)
@@ -58,7 +58,7 @@ IZ = dict(a=20e-9, f0_hz=250.0, c=10e-12, vt=0.0345, i_f=2.16e-9, s_i2=1e-24, s_
 def test_e2_falls_and_e3_rises_as_i_z_falls():
     iz = np.geomspace(0.1e-9, 100e-9, 40)
     p2, p3 = hand.iz_tradeoff(iz, **IZ)
-    assert np.all(np.diff(p2) > 0)  # e2 noise grows with I_Z (seed 000 Fig. 9)
+    assert np.all(np.diff(p2) > 0)  # e2 noise grows with I_Z (Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters", Fig. 9)
     assert np.all(np.diff(p3) < 0)  # e3 noise falls with I_Z (Fig. 10)
 
 

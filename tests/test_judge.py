@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from ocfilter import corners, mc, params, signoff, spec, spice
+from ocfilter import unmet as unmet_list
 from ocfilter.benches import dac, harness
 from ocfilter.opt import evaluate
 from ocfilter.signoff import judge
@@ -42,23 +43,27 @@ def test_every_figure_is_judged_where_the_spec_holds_it_and_the_unmet_list_is_tr
     for name, fig in FIGS.items():
         want = {c.key for c in judge.columns(COND) if judge.applies(fig, c)}
         assert {c.column for c in cells if c.figure == name} == want, name
-    for name, fig in FIGS.items():  # the table prints the brief's figure beside the limit
+    for name, fig in FIGS.items():  # the table prints the specification table's figure beside the limit
         row = next(ln for ln in text.splitlines() if ln.startswith(f"| `{name}` |"))
-        assert fig.brief in row and fig.limit_text() in row
+        assert fig.origin in row and fig.limit_text() in row
+    # the printed list holds both kinds of row: every figure row and every requirement row
+    for r in unmet:
+        assert (f"- {r['figure']} at {r['point']}:" if "figure" in r else f"- {r['requirement']}:") in text, r
 
 
 @pytest.mark.spice
 def test_deleting_any_row_of_the_unmet_list_fails(values, unmet):
-    assert unmet, "the list is empty: every figure is met (then this test has nothing to delete)"
-    for k, row in enumerate(unmet):
-        _, problems = judge.judge(values, COND, FIGS, unmet[:k] + unmet[k + 1:])
+    rows = unmet_list.figure_rows(unmet)
+    assert rows, "no figure row: every figure is met (then this test has nothing to delete)"
+    for row in rows:
+        _, problems = judge.judge(values, COND, FIGS, [r for r in unmet if r is not row])
         assert any(p.startswith(f"{row['figure']} at {row['point']}") and "not in spec/unmet.yaml" in p
                    for p in problems), row
 
 
 @pytest.mark.spice
 def test_a_listed_row_that_now_passes_fails(values, unmet):
-    row = unmet[0]
+    row = unmet_list.figure_rows(unmet)[0]
     fig = FIGS[row["figure"]]
     good = copy.deepcopy(values)
     good[row["point"]][row["figure"]][0] = fig.typical if fig.typical is not None else (
@@ -84,13 +89,16 @@ def test_each_limit_just_past_fails_and_just_inside_passes(name, side):
     out = -eps if side == "minimum" else eps
     col = judge.columns(COND)[0]  # typical: every figure is judged there
     for value, ok in ((limit + out, False), (limit - out, True)):
-        cells, problems = judge.judge({col.key: {name: [value, col.key]}}, COND, {name: fig}, [])
+        reqs = unmet_list.requirement_rows(judge.load_unmet())
+        cells, problems = judge.judge({col.key: {name: [value, col.key]}}, COND, {name: fig}, reqs)
         mine = [c for c in cells if c.figure == name]
         assert mine[0].status == ("pass" if ok else "MISSED, NOT LISTED"), (name, side, value)
         assert any("misses" in p for p in problems) == (not ok)
         listed = [{"figure": name, "point": col.key, "measured": value, "reason": "r", "plan": "p"}]
+        listed += unmet_list.requirement_rows(judge.load_unmet())  # the requirement rows are judged too
         _, problems = judge.judge({col.key: {name: [value, col.key]}}, COND, {name: fig}, listed)
         assert any("now passes" in p for p in problems) == ok  # a listed pass is a stale row
+        assert not any(p.startswith("requirement") for p in problems)
 
 
 def test_the_unmet_list_is_refused_when_malformed(tmp_path):
@@ -99,6 +107,11 @@ def test_the_unmet_list_is_refused_when_malformed(tmp_path):
                         ("unmet:\n- {figure: nokit, point: tt_27C_1.2V, measured: 1, reason: r, plan: p}", "no figure"),
                         ("unmet:\n- {figure: thd_pct, point: nowhere, measured: 1, reason: r, plan: p}", "not a judge column"),
                         ("unmet:\n- {figure: thd_pct, point: tt_27C_1.2V}", "exactly figure"),
+                        ("unmet:\n- {requirement: nokit, what: w, source: s, plan: p}", "no requirement 'nokit'"),
+                        ("unmet:\n- {requirement: view_lef, what: w, source: s}", "exactly figure"),
+                        ("unmet:\n- {requirement: view_lef, what: '', source: s, plan: p}", "must be said"),
+                        ("unmet:\n- {requirement: view_lef, what: w, source: s, plan: p}\n"
+                         "- {requirement: view_lef, what: w, source: s, plan: p}", "listed twice"),
                         ("unmet: [", "malformed")):
         bad.write_text(text)
         with pytest.raises(judge.UnmetError, match=match):
@@ -153,7 +166,7 @@ def test_every_consumer_takes_its_conditions_from_the_spec():
     thd_cond = spec.load()[1]["thd_pct"]
     assert "1 x I_X" in str((__import__("yaml").safe_load(spec.SPEC_FILE.read_text()))["figures"]["thd_pct"]
                             ["conditions"]["input_peak"]) and thd_cond.maximum == 1.0
-    assert judge.short_codes(P, COND) == [0, COND["fc_setting"]["i_f_code"], 2 ** P.i_f_bits - 1]
+    assert judge.short_codes(P, COND) == [0, spec.setting(COND, P)[0], 2 ** P.i_f_bits - 1]
     # a MIM corner moves the capacitor: the composed sections load the kit's cap parameter files
     lib = spice.model_lib("ss_caphigh").read_text()
     sec = re.search(r"^\.lib ss_caphigh\n(.*?)^\.endl", lib, re.M | re.S).group(1)

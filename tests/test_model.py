@@ -33,11 +33,11 @@ def test_dc_gain_is_unity():
 
 def test_thd_at_1x_within_the_seed_class_ab_integrator_and_growing():
     thd = ch.thd_pct(blk(), np.array([1.0, 10.0, 100.0]) * P.i_x_a, F0)
-    # seed 000 Fig. 6: 0.12 % at a peak equal to the quiescent current
+    # Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters", Fig. 6: 0.12 % at a peak equal to the quiescent current
     assert thd[0] < 0.12
     # the moderate-inversion mechanism is in the model: distortion grows with amplitude
     assert thd[0] < thd[1] < thd[2]
-    assert thd[1] > 0.1  # 10x: tenths of a percent, as in seed 000 Fig. 7 (2 % bipolar)
+    assert thd[1] > 0.1  # 10x: tenths of a percent, as in Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters", Fig. 7 (2 % bipolar)
 
 
 def test_snr_rises_20_db_per_decade_then_saturates_near_the_max_snr_limit():
@@ -45,11 +45,11 @@ def test_snr_rises_20_db_per_decade_then_saturates_near_the_max_snr_limit():
     # mean of 3 noise seeds: one record scatters by +-0.5 dB
     snr = np.mean([ch.snr_db(blk(), amps, F0, BAND, seed=s) for s in (1, 2, 3)], axis=0)
     slope_lo = (snr[1] - snr[0]) / math.log10(3)
-    assert slope_lo == pytest.approx(20, abs=1.5)  # seed 001 Fig. 7, small signals
+    assert slope_lo == pytest.approx(20, abs=1.5)  # "Translinear filters: dynamic range and maximal SNR", Fig. 7, small signals
     # saturation: over a decade of input (100x..1000x I_X) the SNR moves by less than 3 dB, where the
     # small-signal regime would gain 20 dB
     assert np.ptp(snr[2:]) < 3
-    # seed 001 eq. (4) with V_T = n*U_T. Within 4 dB: eq. (4) assumes the two constant-current loop
+    # "Translinear filters: dynamic range and maximal SNR", eq. (4) with V_T = n*U_T. Within 4 dB: eq. (4) assumes the two constant-current loop
     # devices carry I_F; here the divider currents are I_F*i_in/I_cosh, and in unity feedback at
     # f0 = fc/4 the error current i_in is a fraction of the output, which lowers e2 (a few dB).
     limit = hand.max_snr_db(P.c_int_f, P.n_loop * hand.ut_v())

@@ -11,8 +11,7 @@ from ocfilter.benches.harness import Point
 
 P = params.load()
 COND, FIGS = spec.load()
-CODE_F = COND["fc_setting"]["i_f_code"]
-CODE_Z = COND["fc_setting"]["i_z_code"]
+CODE_F, CODE_Z = spec.setting(COND, P)
 BAND = tuple(float(x) for x in COND["noise_band_hz"])
 TT = Point("tt", 27.0, 1.2)
 
@@ -93,8 +92,8 @@ def test_device_noise_map_must_cover_the_idle_noise():
 
 
 @pytest.mark.spice
-def test_iz_experiment_on_the_transistor_follows_the_seed_and_the_behavioural_view():
-    # seed 000 Figs. 9/10 on the drawn block at two I_Z codes: e2's output noise falls as I_Z falls, e3's
+def test_iz_experiment_on_the_transistor_follows_the_paper_and_the_behavioural_view():
+    # Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters", Figs. 9/10 on the drawn block at two I_Z codes: e2's output noise falls as I_Z falls, e3's
     # rises; each within 3 dB of the behavioural view's (measured, issue 14's design, at codes 0/3/5/15: e2
     # 934/959/981/1205 vs 953/970/992/1205 pA, e3 183/78/64/36 vs 163/85/68/37 pA -- code 0, I_Z = 0.33 nA
     # under a 0.2 nA rms injection, is the furthest from small-signal on the transistor; before issue 14 it

@@ -84,11 +84,11 @@ def _result(passed, figures, stopped=None, reason="", error=None):
 def test_constraints_are_feasible_only_when_every_stage_passed_and_every_figure_is_in():
     names = study.constraint_names(FIGS)
     good = {"area_mm2": {"value": 0.015, "where": "estimate"}, "thd_pct": {"value": 0.5, "where": "tt"},
-            "fc_code0_hz": {"value": 167.0, "where": "tt"}}
+            "fc_code0_hz": {"value": 90.0, "where": "tt"}}
     c = dict(zip(names, study.constraints_of(_result(evaluate.STAGES, good), FIGS)))
     assert all(v <= 0 for v in c.values())
     assert c["thd_pct"] == pytest.approx(-0.5)  # -margin/|limit|: 0.5 % under 1 %
-    assert c["fc_code0_hz"] == pytest.approx(-25 / 192)
+    assert c["fc_code0_hz"] == pytest.approx(-10 / 100)  # 10 Hz under the 100 Hz maximum
     assert c["snr_max_db"] == 0.0  # not measured: neutral, the stage count carries it
     early = dict(zip(names, study.constraints_of(_result(["nominal"], good, "extremes", "missed: x"), FIGS)))
     assert early["stages_not_passed"] == len(evaluate.STAGES) - 1
@@ -98,10 +98,14 @@ def test_constraints_are_feasible_only_when_every_stage_passed_and_every_figure_
 
 def test_figures_keep_the_worst_case_and_refuse_a_missing_number():
     f = evaluate.Figures(FIGS)
-    f.add("fc_code0_hz", 170.0, "tt")
-    f.add("fc_code0_hz", 150.0, "ss")  # 8 Hz from the minimum: worse than 22 (and 12) Hz from the maximum
-    f.add("fc_code0_hz", 180.0, "ff")
-    assert f.worst["fc_code0_hz"] == (150.0, "ss")
+    f.add("fc_code0_hz", 70.0, "tt")
+    f.add("fc_code0_hz", 95.0, "ff")  # 5 Hz under the 100 Hz maximum: worse than 30 (and 50) Hz
+    f.add("fc_code0_hz", 50.0, "ss")
+    assert f.worst["fc_code0_hz"] == (95.0, "ff")
+    f.add("fc_code31_hz", 5200.0, "tt")
+    f.add("fc_code31_hz", 5050.0, "ss")  # 50 Hz over the 5 kHz minimum
+    f.add("fc_code31_hz", 6000.0, "ff")
+    assert f.worst["fc_code31_hz"] == (5050.0, "ss")
     f.add("area_mm2", 0.03, "estimate")
     assert f.failing() == []  # area gates only the expensive stages
     assert f.failing(but=()) == ["area_mm2"]
@@ -185,12 +189,19 @@ def test_datasheet_reports_the_last_study_or_that_there_was_none(tmp_path):
     from ocfilter import datasheet
     assert "No `make opt` study" in "\n".join(datasheet.opt_lines(tmp_path / "none.json", tmp_path))
     row = {"trial": 7, "area_mm2": 0.018, "stopped": "noise", "reason": "missed: dr_idle_db"}
+    from ocfilter import provenance
     s = {"n_trials": 9, "study": "ocfilter-area", "start": {"area_mm2": 0.0221}, "best_feasible": None,
-         "best_by_stage": {"nominal": row, "extremes": row, "noise": None, "mc": None, "corners": None}}
+         "best_by_stage": {"nominal": row, "extremes": row, "noise": None, "mc": None, "corners": None},
+         "run": provenance.stamp("make opt")}
     (tmp_path / "opt.json").write_text(__import__("json").dumps(s))
     text = "\n".join(datasheet.opt_lines(tmp_path / "opt.json", tmp_path))
     assert "No feasible design was found" in text
     assert "| extremes | 7 | 0.01800 | -18.6 % | noise: missed: dr_idle_db |" in text
+    # a study of another design, or one that names none, is not reported as this design's
+    for run in ({**s["run"], "design_id": "000000000000"}, None):
+        (tmp_path / "opt.json").write_text(__import__("json").dumps({**s, "run": run, "stale": "Stale: old."}))
+        text = "\n".join(datasheet.opt_lines(tmp_path / "opt.json", tmp_path))
+        assert "Not of this design" in text and "Stale: old." in text and "| extremes |" not in text
 
 
 def test_a_crashed_evaluation_stops_the_study_and_is_marked_failed(tmp_path, monkeypatch):

@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from ocfilter import hand, params, spec
+from ocfilter import hand, params, spec, unmet
 from ocfilter.benches import block
 from ocfilter.benches.harness import Point
 from ocfilter.model import Block, characterise as ch
@@ -11,11 +11,12 @@ from ocfilter.model import Block, characterise as ch
 pytestmark = pytest.mark.spice
 P = params.load()
 COND, FIGS = spec.load()
-CODE_F = COND["fc_setting"]["i_f_code"]
-CODE_Z = COND["fc_setting"]["i_z_code"]
+CODE_F, CODE_Z = spec.setting(COND, P)
 TT = Point("tt", 27.0, 1.2)
 # the second corner of the agreement bars: the one with the least headroom and the slowest devices
 SS_COLD = Point("ss", -40.0, 1.1)
+# the third corner of the fc agreement: the most leakage and the fastest devices (a requirement row while it misses)
+FF_HOT = Point("ff", 85.0, 1.3)
 CODES = (0, CODE_F, 15, 31)
 AGREE_POINTS = (TT, SS_COLD)
 THD_AMPS = (1.0, 10.0)
@@ -23,7 +24,7 @@ THD_AMPS = (1.0, 10.0)
 
 @pytest.fixture(scope="module")
 def fc_by_point():
-    return {pt: block.fc_dc(pt, CODES, CODE_Z) for pt in AGREE_POINTS}
+    return {pt: block.fc_dc(pt, CODES, CODE_Z) for pt in AGREE_POINTS + (FF_HOT,)}
 
 
 def behavioural_fc(r, point):
@@ -39,6 +40,61 @@ def test_fc_agrees_with_the_behavioural_view_within_10_percent(fc_by_point, pt):
     # measured over the whole corner run: worst +7.3 % (code 0, ff 85 C 1.3 V)
     for r in fc_by_point[pt]:
         assert r.fc_hz == pytest.approx(behavioural_fc(r, pt), rel=0.10), f"I_F code {r.code_f} at {pt.name}"
+
+
+def test_fc_agrees_with_the_behavioural_view_at_ff_hot(fc_by_point):
+    # the case a past commit dropped instead of listing: decided here against spec/unmet.yaml (a listed miss
+    # passes and is printed, an unlisted miss or a listed row that is met fails)
+    errs = {r.code_f: (r.fc_hz / behavioural_fc(r, FF_HOT) - 1) * 100 for r in fc_by_point[FF_HOT]}
+    worst = max(errs, key=lambda k: abs(errs[k]))
+    unmet.decide("fc_agreement_ff_hot", all(abs(e) <= 10 for e in errs.values()),
+                 f"worst {errs[worst]:+.1f} % at code {worst} ({', '.join(f'{k}: {e:+.1f} %' for k, e in errs.items())})")
+
+
+def test_every_loop_device_has_4_ut_of_drain_voltage_at_ss_cold_low_supply():
+    # the rule of the specification's rationale ("Headroom at 1.1 V") on the op at the 1 kHz setting
+    _, table = block.op_report(SS_COLD, CODE_F, CODE_Z)
+    ut = hand.ut_v(SS_COLD.temp_c)
+    loop = _loop_devices(table)
+    assert len(loop) >= 20
+    low = sorted((r["vds_v"] / ut, r["device"]) for r in loop if r["vds_v"] <= 4 * ut)
+    unmet.decide("loop_vds_cold_rest", not low, ", ".join(f"{d} {x:.2f} U_T" for x, d in low) or "all >= 4 U_T")
+
+
+def test_every_loop_device_keeps_4_ut_over_the_signal_at_ss_cold_low_supply():
+    # the same rule over the THD transient at the cold point's THD-limited input (tl_loops.AMP_LIMIT, the
+    # figure of reports/noise.md): the smallest Vds of every loop device over whole periods
+    from ocfilter.benches import tl_loops as tl
+    amp = tl.AMP_LIMIT[tl.COLD]
+    assert tl.COLD == SS_COLD
+    res = tl.run_point((tl.COLD, (amp,), float(COND["test_tone_hz"]), CODE_F, CODE_Z, P))
+    ut = hand.ut_v(SS_COLD.temp_c)
+    geom = _geom()
+    big = res.amps[0]
+    assert big.amp_rel == amp
+    loop = {dev: v for (_, dev), (v, _) in big.vds.items()
+            if geom[dev][1:3] == (P.nfet_w_um, P.nfet_l_um)}
+    assert len(loop) >= 8, sorted(big.vds)
+    low = sorted((v / ut, d) for d, v in loop.items() if v <= 4 * ut)
+    unmet.decide("loop_vds_cold_signal", not low,
+                 f"at {amp:g} x I_X: " + (", ".join(f"{d.upper()} {x * ut * 1e3:.0f} mV" for x, d in low)
+                                         or "all >= 4 U_T"))
+
+
+def _lvt(table):
+    return [r for r in table if r["model"] == "nfet_01v8_lvt" and r["block"] in ("split", "div", "sc", "bias")
+            and r["device"] != "ll"]
+
+
+def _geom():
+    from ocfilter import spice
+    from ocfilter.benches.noise import _geometry
+    return _geometry(spice.render("ocfilter.spice.j2", p=P))
+
+
+def _loop_devices(table):
+    geom = _geom()
+    return [r for r in _lvt(table) if geom[r["device"]][1:3] == (P.nfet_w_um, P.nfet_l_um)]
 
 
 @pytest.fixture(scope="module", params=AGREE_POINTS, ids=lambda p: p.name)
@@ -90,7 +146,7 @@ def test_fc_and_dc_gain_meet_the_spec_at_tt(fc_by_point):
     assert FIGS["fc_code31_hz"].passes(by[31].fc_hz)
     for r in fc_tt:
         assert FIGS["dc_gain_db"].passes(r.dc_gain_db)
-        step = (r.fc_hz / (1000 / 6 * (r.code_f + 1)) - 1) * 100
+        step = (r.fc_hz / P.fc_law_hz(r.code_f) - 1) * 100
         assert FIGS["fc_step"].passes(step), r.code_f
 
 
@@ -114,12 +170,9 @@ def test_supply_current_and_weak_inversion_at_tt():
     i_sup, table = block.op_report(TT, CODE_F, CODE_Z)
     assert FIGS["i_supply_a"].passes(i_sup)
     ut = hand.ut_v(TT.temp_c)
-    from ocfilter import spice
-    from ocfilter.benches.noise import _geometry
-    geom = _geometry(spice.render("ocfilter.spice.j2", p=P))
-    lvt = [r for r in table if r["model"] == "nfet_01v8_lvt" and r["block"] in ("split", "div", "sc", "bias")
-           and r["device"] != "ll"]
-    loop = [r for r in lvt if geom[r["device"]][1:3] == (P.nfet_w_um, P.nfet_l_um)]
+    geom = _geom()
+    lvt = _lvt(table)
+    loop = _loop_devices(table)
     casc = [r for r in lvt if geom[r["device"]][1:3] == (P.casc_w_um, P.casc_l_um)]
     assert len(loop) >= 20 and len(casc) >= 15 and len(loop) + len(casc) == len(lvt)
     for r in lvt:

@@ -393,7 +393,7 @@ def main():
     """make sim: the transistor view at the nominal point, printed for a designer."""
     from ocfilter import spec as _spec
     cond, _ = _spec.load()
-    code_f, code_z = cond["fc_setting"]["i_f_code"], cond["fc_setting"]["i_z_code"]
+    code_f, code_z = _spec.setting(cond, params.load())
     pt = h.Point("tt", float(cond["temperature_c"]["typical"]), float(cond["supply_v"]["typical"]))
     for r in fc_dc(pt, [0, code_f, 2 ** params.load().i_f_bits - 1], code_z):
         print(f"I_F code {r.code_f:2d}: fc = {r.fc_hz:8.1f} Hz, DC gain = {r.dc_gain_db:+.3f} dB, "

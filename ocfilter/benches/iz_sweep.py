@@ -1,4 +1,4 @@
-"""The seed's I_Z experiment on the transistor view (seed 000 Figs. 9, 10; issue 4).
+"""The I_Z experiment of the paper on the transistor view (Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters", Figs. 9, 10; issue 4).
 
 A pseudo-random signal of 12 sines (100 Hz..10 kHz, model.multisine_tones: the behavioural view plays
 the very same tones) is injected once at e2, the multiplier/divider output (a current across the
@@ -6,11 +6,11 @@ integrating capacitor, node p to lift), and once at e3, the derivative block dF/
 cosh mirror's diode node icosh, i.e. into I_cosh = V_T dF/dv that the dividers see), with an in-band
 tone at the input. For every I_Z code, three copies of the block run side by side in one deck: without
 injection, with e2, with e3; the output noise is the in-band rms of (injected - clean), so the tone and
-its harmonics cancel and what is left is the injected signal's path to the output, as in the seed.
+its harmonics cancel and what is left is the injected signal's path to the output, as in that paper.
 
-Seed 000 eq. (35)/(36): e2 reaches the output through gamma (falls with I_Z), e3 through delta (rises as
+Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters", eq. (35)/(36): e2 reaches the output through gamma (falls with I_Z), e3 through delta (rises as
 I_Z falls): their crossing is the optimum I_Z. The injection sources sit on internal nodes: a bench-only
-experiment (the seed's), not part of the block.
+experiment (the paper's), not part of the block.
 """
 from __future__ import annotations
 
@@ -25,7 +25,7 @@ from ocfilter.model import measure, multisine_tones
 
 # the injection node of each source, inside copy k (flattened names: top instance X<k>, block instance)
 NODES = {"e2": ("x{k}.lift", "x{k}.p"), "e3": ("0", "x{k}.xsc.icosh")}
-AMP_REL = 10.0  # x I_X: the seed's Figs. 9/10 tone is 10x the quiescent current
+AMP_REL = 10.0  # x I_X: the tone of Figs. 9/10 of that paper is 10x the quiescent current
 POWER_REL = 0.1  # injected multisine rms / I_X
 PTS_PER_PERIOD = 512  # record sampling: 128 kHz at 250 Hz, the 10 kHz tones are well inside Nyquist
 

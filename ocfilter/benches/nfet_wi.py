@@ -1,6 +1,6 @@
 """First transistor-level bench: slope factor n and EKV specific current of the loop nfet.
 
-The hand model's V_T = n*U_T (seed 000 eq. (28) with V_ref = n*U_T for a MOS loop whose capacitor
+The hand model's V_T = n*U_T (Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters", eq. (28) with V_ref = n*U_T for a MOS loop whose capacitor
 drives gates) takes n from here, measured at the loop's own bias current."""
 from __future__ import annotations
 

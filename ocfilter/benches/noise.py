@@ -4,16 +4,17 @@
                   spec's noise band, and every device's share (BSIM4 channel noise: white 'id' and '1overf')
   max_input       the largest input peak whose THD stays within the limit (one transient deck, a grid of
                   amplitudes side by side, log-log interpolation between the bracketing pair)
-  dr_idle_db      the spec's idle-noise dynamic range (seed 000's "virtual DR") from the two
+  dr_idle_db      the spec's idle-noise dynamic range (the "virtual DR" of Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters") from the two
   noise_sources   one white noise stream per device for the transient, sized from the device's own
                   .noise (drain-current PSD over 2qId at its quiescent current, per geometry) and, in the
                   signal path, scaled with its instantaneous current so it follows the class-AB swing
-  transient       output with device noise and a signal (SNR with the signal present, seed 001 Fig. 7),
-                  or with none (idle: checked against .noise)
+  transient       output with device noise and a signal (SNR with the signal present, "Translinear filters: dynamic range and maximal SNR", Fig. 7),
+                  or with none (idle: its rms is reported beside the .noise figure at every point;
+                  tests/test_noise.py holds the two within 10 % at tt only)
 
 The streams carry white noise only: the 1/f share of the idle output noise is < 1 % (.noise). They are
 numpy streams with a fixed seed played through XSPICE filesource, not trnoise: ngspice 45's trnoise
-cannot be seeded (../shared/toolchain/README.md), and its unfiltered 4 us kinks cost ~10 time points each.
+cannot be seeded ("SKY130 toolchain facts for the log-domain filter", §4), and its unfiltered 4 us kinks cost ~10 time points each.
 
 `python -m ocfilter.benches.noise` (make noise) writes reports/noise.md at tt nominal and the two extreme
 corners (ss -40 C 1.1 V, ff 85 C 1.3 V).
@@ -140,9 +141,11 @@ def dr_idle_db(a_max: float, idle_rms: float) -> float:
     return 20 * math.log10(a_max / math.sqrt(2) / idle_rms)
 
 
-def write_report(res: dict, report: Path = REPORT) -> None:
+def write_report(res: dict, report: Path = REPORT, st: dict | None = None) -> None:
     """reports/noise.md: per point, idle noise, THD-limited input and DR, and the device shares."""
+    from ocfilter import provenance
     lines = ["# Transistor-view noise (`make noise`, `ocfilter.benches.noise`)", "",
+             provenance.line(st or provenance.stamp("make noise")), "",
              "Idle output noise from ngspice `.noise` at the quiescent point of the 1 kHz setting (no signal), "
              "output pin current read through a unity transresistance, integrated over the spec's noise band. "
              "Device shares are each device's integrated output contribution (BSIM4 channel noise, white + 1/f). "
@@ -404,7 +407,7 @@ def behavioural_snr(pt: h.Point, p: params.Params | None = None, grid=THD_GRID) 
     if key in _CACHE:  # the main job and the agreement test ask for the same one
         return _CACHE[key]
     cond, figs = _spec.load()
-    code_f, code_z = cond["fc_setting"]["i_f_code"], cond["fc_setting"]["i_z_code"]
+    code_f, code_z = _spec.setting(cond, p)
     band = tuple(float(x) for x in cond["noise_band_hz"])
     f0, limit = float(cond["test_tone_hz"]), float(figs["thd_pct"].maximum)
     b, mapped = behavioural(pt, code_f, code_z, band, p)
@@ -424,11 +427,11 @@ SNR_FRACS = (0.25, 0.5, 1.0)  # of the THD-limited input: SNR rises with the inp
 # input within the THD limit bounds the max-SNR search, as the spec's definition says)
 
 
-def _setting():
-    """The spec's 1 kHz setting, noise band, test tone and THD limit."""
+def _setting(p: params.Params | None = None):
+    """The spec's 1 kHz setting (for the design p), noise band, test tone and THD limit."""
     from ocfilter import spec as _spec
     cond, figs = _spec.load()
-    return (cond["fc_setting"]["i_f_code"], cond["fc_setting"]["i_z_code"],
+    return (*_spec.setting(cond, p or params.load()),
             tuple(float(x) for x in cond["noise_band_hz"]), float(cond["test_tone_hz"]), figs)
 
 
@@ -436,7 +439,7 @@ def dr_at(pt: h.Point, p: params.Params | None = None, grid=THD_GRID) -> dict:
     """At one point, the 1 kHz setting: idle noise (.noise) with its device shares, the THD-limited input
     (searched over grid, x I_X) and the idle-noise DR -- the cheaper half of at_point."""
     p = p or params.load()
-    code_f, code_z, band, f0, figs = _setting()
+    code_f, code_z, band, f0, figs = _setting(p)
     limit = float(figs["thd_pct"].maximum)
     n = idle(pt, code_f, code_z, band, p)
     a_max, thd_grid = max_input(pt, code_f, code_z, f0, limit, p, grid)
@@ -446,9 +449,10 @@ def dr_at(pt: h.Point, p: params.Params | None = None, grid=THD_GRID) -> dict:
 
 def at_point(pt: h.Point, p: params.Params | None = None, snr_fracs=SNR_FRACS, grid=THD_GRID) -> dict:
     """At one point, the 1 kHz setting of the spec: dr_at, then SNR with the signal present (device-noise
-    transient at snr_fracs of the THD-limited input, plus an idle transient checked against .noise)."""
+    transient at snr_fracs of the THD-limited input, plus an idle transient whose rms is reported beside .noise's;
+    tests/test_noise.py compares the two at tt only)."""
     p = p or params.load()
-    code_f, code_z, band, f0, figs = _setting()
+    code_f, code_z, band, f0, figs = _setting(p)
     out = dr_at(pt, p, grid)
     n, a_max = out["idle"], out["a_max"]
     src = noise_sources(pt, code_f, code_z, n, p)
@@ -472,7 +476,7 @@ def summary(r: dict) -> dict:
 
 def write_agreement(res: dict, behav: dict, iz, iz_model, report: Path = REPORT) -> None:
     """Append to reports/noise.md: the behavioural view's max SNR against the transistor's per point, and
-    the seed's I_Z experiment on both views."""
+    the I_Z experiment of Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters" (Figs. 9, 10) on both views."""
     lines = ["## Behavioural view against the transistor view (max SNR)", "",
              "Behavioural view = the transistor's extracted characteristic (static non-linearity and mirror lag) "
              "with the drawn devices' noise injected where each device acts, sized from the .noise shares above "
@@ -486,7 +490,7 @@ def write_agreement(res: dict, behav: dict, iz, iz_model, report: Path = REPORT)
         lines.append(f"| {name} | {r['snr_max_db']:.2f} | {b['snr_max_db']:.2f} | {b['snr_max_db'] - r['snr_max_db']:+.2f} "
                      f"| {r['a_max'] / r['i_x']:.2f} / {b['a_max_rel']:.2f} | {r['idle'].rms_a * 1e12:.2f} / "
                      f"{b['idle_noise_a'] * 1e12:.2f} |")
-    lines += ["", f"## I_Z experiment (seed 000 Figs. 9, 10) at {iz.point.name}", "",
+    lines += ["", f"## I_Z experiment (Serdijn et al., *Design of High Dynamic Range Fully Integratable Translinear Filters*, Figs. 9, 10) at {iz.point.name}", "",
               f"Tone {AMP_REL_IZ:g} × I_X at the test frequency, a 12-sine multisine (100 Hz–10 kHz, rms "
               f"{POWER_REL_IZ:g} × I_X) injected at e2 (across the integrating capacitor) or at e3 (into the cosh "
               "mirror's diode: I_cosh = V_T dF/dv), output noise = in-band rms of (injected − clean) "
@@ -505,13 +509,15 @@ def main():
     """make noise: tt nominal, the two extreme corners (ocfilter.corners.extremes) and the two points where
     DR and SNR are worst (corners.noise_worst); the behavioural view's max SNR at tt and at the extremes'
     FET corners with the nominal MIM (the behavioural view holds the parameter file's C, so it is compared
-    where the transistor has it too); the seed's I_Z experiment at tt."""
+    where the transistor has it too); the I_Z experiment of Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters" (Figs. 9, 10) at tt."""
     import json
     from ocfilter import spec as _spec
     from ocfilter.benches import iz_sweep
+    from ocfilter import provenance
+    st = provenance.stamp("make noise")
     cond, _ = _spec.load()
     band = tuple(float(x) for x in cond["noise_band_hz"])
-    f0, code_f = float(cond["test_tone_hz"]), cond["fc_setting"]["i_f_code"]
+    f0, code_f = float(cond["test_tone_hz"]), _spec.setting(cond, params.load())[0]
     from ocfilter import corners
     agree = [corners.nominal(cond)] + corners.extremes(cond, mim=False)
     pts = list(dict.fromkeys([corners.nominal(cond)] + corners.extremes(cond) + corners.noise_worst(cond) + agree))
@@ -526,15 +532,15 @@ def main():
     p = params.load()
     iz = iz_sweep.run(pts[0], code_f, f0=f0, band=band, p=p)
     iz_model = iz_sweep.behavioural(code_f, iz.codes, f0=f0, band=band, p=p)
-    write_report(res)
+    write_report(res, st=st)
     write_agreement(res, behav, iz, iz_model)
     out = spice.BUILD / "noise" / "noise.json"  # the datasheet's worst-corner column and I_Z plot read it
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps([{"point": {"corner": pt.corner, "temp_c": pt.temp_c, "vdd_v": pt.vdd_v},
-                                **summary(res[pt.name]), "behavioural": behav.get(pt.name)} for pt in pts], indent=1,
-                              default=float))
+    out.write_text(json.dumps({"run": st, "points": [
+        {"point": {"corner": pt.corner, "temp_c": pt.temp_c, "vdd_v": pt.vdd_v}, **summary(res[pt.name]),
+         "behavioural": behav.get(pt.name)} for pt in pts]}, indent=1, default=float))
     (out.parent / "iz_sweep.json").write_text(json.dumps(
-        {"point": iz.point.name, "codes": iz.codes, "i_z_a": list(iz.i_z_a), "e2_a": list(iz.e2_a),
+        {"run": st, "point": iz.point.name, "codes": iz.codes, "i_z_a": list(iz.i_z_a), "e2_a": list(iz.e2_a),
          "e3_a": list(iz.e3_a), "optimum_code": iz.optimum_code, "behavioural_optimum_code": iz_model.optimum_code},
         indent=1))
     print(f"-> {REPORT}, {out}")

@@ -87,8 +87,9 @@ def run(point: h.Point, p: params.Params | None = None, code_f: int | None = Non
     added to the bench (tests plant a fault with it, e.g. a node held at a collapsed level during the ramp)."""
     p = p or params.load()
     cond, _ = spec.load()
-    code_f = cond["fc_setting"]["i_f_code"] if code_f is None else code_f
-    code_z = cond["fc_setting"]["i_z_code"] if code_z is None else code_z
+    set_f, set_z = spec.setting(cond, p)
+    code_f = set_f if code_f is None else code_f
+    code_z = set_z if code_z is None else code_z
     folder = spice.BUILD / "benches" / "startup" / point.name
     copy = h.Copy(code_f, code_z, "DC 0")
     target_set = h.find_op(folder, point, [copy], p)  # the intended state (the op-finder's exact solution)
@@ -124,8 +125,10 @@ def _run_point(args):
     return run(pt, p)
 
 
-def write_report(res: list[Startup], path: Path = REPORT) -> None:
+def write_report(res: list[Startup], path: Path = REPORT, st: dict | None = None) -> None:
+    from ocfilter import provenance
     lines = ["# Start-up from power-up (`make startup`, `ocfilter.benches.startup`)", "",
+             provenance.line(st or provenance.stamp("make startup")), "",
              f"Every node at 0 V (`uic`, no operating point), supply, I_REF (PTAT) and the code levels ramped from "
              f"zero in {RAMP_S * 1e6:g} µs, no input, {T_END_S * 1e3:g} ms; the 1 kHz setting. Started = every "
              f"watched node ({', '.join(WATCH)}) within {V_TOL_V * 1e3:g} mV of the op-finder's solution and moving "
@@ -151,8 +154,10 @@ def points(cond: dict) -> list[h.Point]:
 def main():
     cond, _ = spec.load()
     p = params.load()
+    from ocfilter import provenance
+    st = provenance.stamp("make startup", p)
     res = parallel.pmap(_run_point, [(pt, p) for pt in points(cond)], "startup")
-    write_report(res)
+    write_report(res, st=st)
     bad = [r for r in res if not r.ok]
     for r in res:
         print(f"{r.point.name}: {'started' if r.ok else 'NOT STARTED: ' + '; '.join(r.failures)}")

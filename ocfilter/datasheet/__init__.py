@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ocfilter import hand, params, parallel, spec
+from ocfilter import hand, params, parallel, provenance, spec
 from ocfilter.opt.area import block_area_mm2, estimate_mm2
 from ocfilter.benches.iz_sweep import AMP_REL as IZ_AMP, POWER_REL as IZ_POWER_REL
 from ocfilter.model import Block, characterise as ch, multisine_freqs
@@ -24,8 +24,8 @@ SNR_SEEDS = (1, 2, 3, 4)
 
 def _cond():
     c, figs = spec.load()
-    s = c["fc_setting"]
-    return c, figs, s["i_f_code"], s["i_z_code"], float(c["test_tone_hz"]), tuple(c["noise_band_hz"])
+    code_f, code_z = spec.setting(c, params.load())
+    return c, figs, code_f, code_z, float(c["test_tone_hz"]), tuple(c["noise_band_hz"])
 
 
 # ----------------------------------------------------------------------------- hand column
@@ -33,7 +33,6 @@ def hand_column(p: params.Params, n_unit: float) -> dict:
     c, figs, code_f, code_z, f0, band = _cond()
     vt = p.n_loop * hand.ut_v()
     fc = [hand.cutoff_hz(p.i_f(k), p.c_int_f, p.n_loop) for k in p.i_f_codes]
-    lsb = 1000.0 / 6
     idle = hand.idle_noise_rms(i_f=p.i_f(code_f), i_x=p.i_x_a, i_z=p.i_z(code_z), c=p.c_int_f, vt=vt,
                                noise_excess=p.noise_excess, band=band)
     # largest signal: the ideal translinear integrator has no distortion, so the hand bound is the
@@ -43,7 +42,7 @@ def hand_column(p: params.Params, n_unit: float) -> dict:
                                         avt_mv_um=AVT_NFET_MV_UM, n_ut_v=n_unit * hand.ut_v())
     return {
         "fc_code0_hz": fc[0], "fc_code31_hz": fc[-1],
-        "fc_step": worst([(f / (lsb * (k + 1)) - 1) * 100 for k, f in enumerate(fc)]),
+        "fc_step": worst([(f / p.fc_law_hz(k) - 1) * 100 for k, f in enumerate(fc)]),
         "dc_gain_db": 0.0,
         "thd_pct": None,
         "snr_max_db": hand.max_snr_db(p.c_int_f, vt),
@@ -116,10 +115,9 @@ def behavioural_column(p: params.Params) -> tuple[dict, dict]:
                                                                   seed=s)) for s in SNR_SEEDS], "snr@amax")))
     usable = np.array(AMPS_SNR) * p.i_x_a <= amax
     snr_max = max(snr_amax, float(np.max(snr[usable])))
-    lsb = 1000.0 / 6
     col = {
         "fc_code0_hz": fc[0], "fc_code31_hz": fc[-1],
-        "fc_step": worst([(f / (lsb * (k + 1)) - 1) * 100 for k, f in enumerate(fc)]),
+        "fc_step": worst([(f / p.fc_law_hz(k) - 1) * 100 for k, f in enumerate(fc)]),
         "dc_gain_db": worst(dc),
         "thd_pct": float(thd[AMPS_THD.index(1.0)]),
         "snr_max_db": snr_max,
@@ -226,25 +224,39 @@ def layout_lines(facts: dict, figs: dict) -> list[str]:
     return lines
 
 
-def transistor_iz_sweep() -> dict | None:
+# what the main job found under build/ and did not use (another design, no run stamp): printed in the datasheet
+REFUSED: list[str] = []
+
+
+def build_result(path: Path, p: params.Params, make: str):
+    """A result file under build/ if it measured this design (its run stamp names this design_id), else None;
+    a refused file is recorded in REFUSED with its reason (never used, never judged)."""
+    data = _load(path)
+    if data is None:
+        return None
+    why = provenance.check(data, p, f"`{_rel(path)}`")
+    if why:
+        REFUSED.append(f"{why}: not used (run `{make}`)")
+        return None
+    return data
+
+
+def transistor_iz_sweep(p: params.Params | None = None) -> dict | None:
     """The I_Z experiment on the transistor view from the last `make noise` (build/noise/iz_sweep.json):
     16 decks of three copies, too long for the main job's CI run."""
-    import json
     from ocfilter import spice as _spice
-
-    path = _spice.BUILD / "noise" / "iz_sweep.json"
-    return json.loads(path.read_text()) if path.is_file() else None
+    return build_result(_spice.BUILD / "noise" / "iz_sweep.json", p or params.load(), "make noise")
 
 
-def monte_carlo_runs():
-    """(DAC runs, block runs) of the last `make mc`, or None."""
-    import json
+def monte_carlo_runs(p: params.Params | None = None):
+    """(DAC runs, block runs) of the last `make mc` of this design, or None."""
     from ocfilter import spice as _spice
-
-    d, b = _spice.BUILD / "mc" / "dac.json", _spice.BUILD / "mc" / "block.json"
-    if not (d.is_file() and b.is_file()):
+    p = p or params.load()
+    d = build_result(_spice.BUILD / "mc" / "dac.json", p, "make mc")
+    b = build_result(_spice.BUILD / "mc" / "block.json", p, "make mc")
+    if d is None or b is None:
         return None
-    return json.loads(d.read_text())["mc"]["runs"], json.loads(b.read_text())["runs"]
+    return d["mc"]["runs"], b["runs"]
 
 
 DAC_FIGURES = ("dac_dnl_lsb", "dac_inl_lsb")
@@ -274,6 +286,8 @@ def carried(p: params.Params) -> dict:
         elif data.get("design_id") != did:
             out[key] = (None, f"`{_rel(path)}` measured another design ({data.get('design_id')}, this one {did}): "
                               f"run `{make}`")
+        elif not isinstance(data.get("run"), dict) or provenance.check(data, p):
+            out[key] = (None, f"`{_rel(path)}` names no run (command, design, commit, date): run `{make}`")
         else:
             out[key] = (data, "")
     d, _ = out["corners"]
@@ -369,11 +383,11 @@ def worst_corner_fc_agreement():
     import json
     from ocfilter import spice as _spice
 
-    path = _spice.BUILD / "corners" / "corners.json"
-    if not path.is_file():
-        return None
     p = params.load()
-    runs = json.loads(path.read_text())
+    data = build_result(_spice.BUILD / "corners" / "corners.json", p, "make corners")
+    if data is None:
+        return None
+    runs = data["points"]
     from ocfilter import corners
     if {_name(r["point"]) for r in runs} != {pt.name for pt in corners.points(_cond()[0])}:
         return None  # a run over other conditions than the spec's: no claim from it
@@ -471,7 +485,7 @@ def noise_lines(tr_res: dict, beh_col: dict, figs: dict, curves: dict, i_x: floa
              f"({nz['snr'][-1][2] / tot:.1f} × the idle noise at the THD-limited input)."]
     it = curves.get("iz_tr")
     if it:
-        lines += ["", f"I_Z experiment (seed 000 Figs. 9, 10) on the transistor view ({it['point']}, last `make noise`, "
+        lines += ["", f"I_Z experiment (Serdijn et al., *Design of High Dynamic Range Fully Integratable Translinear Filters*, Figs. 9, 10) on the transistor view ({it['point']}, last `make noise`, "
                   "plot `iz_tradeoff.png`): a 12-sine multisine injected across the integrating capacitor (e2) or into "
                   f"the cosh mirror (e3) with a {IZ_AMP:g} × I_X tone; e2's output noise falls as I_Z falls, e3's "
                   f"rises; smallest e2+e3 at I_Z code {it['optimum_code']} (behavioural: code "
@@ -514,17 +528,21 @@ def plots(p: params.Params, curves: dict, out: Path) -> dict:
     # fc vs code
     fig, ax = plt.subplots(figsize=(6.4, 3.6))
     codes = np.arange(2**p.i_f_bits)
-    lsb = 1000.0 / 6
     ax.semilogy(codes, curves["fc"], "o", ms=4, label="behavioural (-3 dB)")
     ax.semilogy(codes, [hand.cutoff_hz(p.i_f(k), p.c_int_f, p.n_loop) for k in codes], "-", label="hand law")
-    ax.fill_between(codes, lsb * (codes + 1) * 0.85, lsb * (codes + 1) * 1.15, alpha=.15, label="spec +-15 %")
+    law = np.array([p.fc_law_hz(int(k)) for k in codes])
+    ax.fill_between(codes, law * 0.85, law * 1.15, alpha=.15, label="fc_step: the design's law +-15 %")
+    # the specification's range: the lowest code at or below its maximum, the highest at or above its minimum
+    ax.plot([0], [figs["fc_code0_hz"].maximum], "rv", ms=7, label=f"spec: code 0 <= {figs['fc_code0_hz'].maximum:g} Hz")
+    ax.plot([codes[-1]], [figs["fc_code31_hz"].minimum], "r^", ms=7,
+            label=f"spec: code {codes[-1]} >= {figs['fc_code31_hz'].minimum:g} Hz")
     ax.set_xlabel("I_F code"); ax.set_ylabel("fc (Hz)"); ax.grid(True, which="both", alpha=.3); ax.legend(fontsize=8)
     save(fig, "fc_vs_code.png")
 
     # THD vs amplitude
     fig, ax = plt.subplots(figsize=(6.4, 3.6))
     ax.loglog(AMPS_THD, curves["thd"], "o-", label=f"behavioural, {f0:g} Hz, fc code {code_f}")
-    ax.loglog([1, 10, 100], [0.12, 2.0, 10.0], "s", mfc="none", label="seed 000 Figs. 6-8 (bipolar, integrator)")
+    ax.loglog([1, 10, 100], [0.12, 2.0, 10.0], "s", mfc="none", label="Serdijn et al., Design of High Dynamic Range Fully Integratable Translinear Filters, Figs. 6-8 (bipolar, integrator)")
     tr = curves.get("tr")
     if tr:
         ta = sorted(float(k) for k in tr["thd_pct"])
@@ -541,7 +559,7 @@ def plots(p: params.Params, curves: dict, out: Path) -> dict:
     a = np.array(AMPS_SNR)
     ax.semilogx(a, curves["snr"], "o-", label=f"behavioural (mean of {len(SNR_SEEDS)} seeds)")
     lim = hand.max_snr_db(p.c_int_f, p.n_loop * hand.ut_v())
-    ax.axhline(lim, color="k", ls=":", label=f"seed 001 eq. (4): C n U_T/q = {lim:.1f} dB")
+    ax.axhline(lim, color="k", ls=":", label=f"Translinear filters: dynamic range and maximal SNR, eq. (4): C n U_T/q = {lim:.1f} dB")
     ax.axhline(figs["snr_max_db"].minimum, color="r", ls="--", lw=1, label="spec minimum")
     ax.semilogx(a[:4], curves["snr"][0] + 20 * np.log10(a[:4] / a[0]), "k-", lw=.8, label="20 dB/decade")
     ax.axvline(curves["amax"] / p.i_x_a, color="g", ls="-.", lw=1, label=f"THD = {figs['thd_pct'].maximum:g} %")
@@ -570,7 +588,7 @@ def plots(p: params.Params, curves: dict, out: Path) -> dict:
         a1.loglog(np.array(it["i_z_a"]) * 1e9, np.array(it["e3_a"]) * 1e12, "D", mfc="none", color="C1",
                   label=f"transistor ({it['point']}), e3")
     a1.set_ylabel("output noise (pA rms)"); a1.grid(True, which="both", alpha=.3); a1.legend(fontsize=7)
-    a1.set_title(f"I_Z trade-off, tone {IZ_AMP:g} x I_X at {f0:g} Hz (seed 000 Figs. 9, 10)")
+    a1.set_title(f"I_Z trade-off, tone {IZ_AMP:g} x I_X at {f0:g} Hz\n(Serdijn et al., Design of High Dynamic Range Fully Integratable Translinear Filters, Figs. 9, 10)")
     a2.semilogx(iz * 1e9, curves["iz_snr"], "o-", label="behavioural SNR, device noise")
     a2.axvline(p.i_z() * 1e9, color="k", ls=":", label=f"chosen I_Z (code {p.i_z_code})")
     a2.set_xlabel("I_Z (nA)"); a2.set_ylabel("SNR (dB)"); a2.grid(True, which="both", alpha=.3)
@@ -579,11 +597,11 @@ def plots(p: params.Params, curves: dict, out: Path) -> dict:
 
     # Monte Carlo (the last `make mc`: build/mc/dac.json, build/mc/block.json), if there is one
     if curves.get("mc"):
-        save(plot_monte_carlo(curves["mc"], figs), "monte_carlo.png")
+        save(plot_monte_carlo(curves["mc"], figs, p), "monte_carlo.png")
     return files
 
 
-def plot_monte_carlo(mc, figs):
+def plot_monte_carlo(mc, figs, p):
     """DAC DNL/INL of every seed and code, and histograms of the whole block's fc error and DC gain."""
     import matplotlib.pyplot as plt
 
@@ -600,10 +618,9 @@ def plot_monte_carlo(mc, figs):
             axs[row, col].axhline(-lim, color="r", ls="--", lw=.8)
             axs[row, col].set_ylabel(lab, fontsize=8); axs[row, col].grid(alpha=.3)
         axs[1, col].set_xlabel("code", fontsize=8)
-    lsb = 1000.0 / 6
     for ax, (vals, lo, hi, lab) in zip((axs[0, 2], axs[1, 2]), (
-            ([100 * (f["fc_hz"] / (lsb * (f["code_f"] + 1)) - 1) for r in blk for f in r["fc"]],
-             figs["fc_step"].minimum, figs["fc_step"].maximum, "fc error vs 167 Hz (code+1), codes 0/5/31 (%)"),
+            ([100 * (f["fc_hz"] / p.fc_law_hz(f["code_f"]) - 1) for r in blk for f in r["fc"]],
+             figs["fc_step"].minimum, figs["fc_step"].maximum, "fc error vs the design's law (fc_step), codes 0/5/31 (%)"),
             ([f["dc_gain_db"] for r in blk for f in r["fc"]], figs["dc_gain_db"].minimum,
              figs["dc_gain_db"].maximum, "DC gain, codes 0/5/31 (dB)"))):
         ax.hist(vals, bins=15, alpha=.7)
@@ -666,6 +683,10 @@ def opt_lines(summary: Path, out: Path) -> list[str]:
         return ["", "## Area optimisation", "", "No `make opt` study has been reported yet (`reports/opt.json`).", ""]
     import json
     s = json.loads(summary.read_text())
+    why = provenance.check(s, params.load(), "the last study")
+    if why:
+        return ["", "## Area optimisation", "", f"Not of this design: {why}. {s.get('stale', '')} Its figures are not "
+                "repeated here (`reports/opt.md` keeps them, marked stale).", ""]
     start = s["start"]
     lines = ["", "## Area optimisation (last `make opt`: `reports/opt.md`)", "",
              f"{s['n_trials']} trials of the optuna study `{s['study']}` (area = the hand estimate, minimised against "
@@ -688,9 +709,17 @@ def opt_lines(summary: Path, out: Path) -> list[str]:
     return lines + [""]
 
 
+def carried_files(runs: dict) -> list[tuple[Path, dict]]:
+    """(path, data) of the carried committed runs that are used (they name their run)."""
+    from ocfilter import corners, mc
+    from ocfilter.mc import block as mc_block
+    paths = {"corners": corners.FIGURES, "mc_block": mc_block.FIGURES, "mc_dac": mc.FIGURES}
+    return [(paths[k], d) for k, (d, _) in runs.items() if d is not None]
+
+
 def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit: float,
           tr_col: dict, tr_res: dict, wc_col: dict, wc_at: dict, n_corners: int, mc_col: dict, mc_at: dict,
-          n_mc: int, pl_col: dict, pl_at: dict, pl_facts: dict, runs: dict):
+          n_mc: int, pl_col: dict, pl_at: dict, pl_facts: dict, runs: dict, stamp: dict):
     c, figs, code_f, code_z, f0, band = _cond()
 
     def tr_worst(k):
@@ -705,6 +734,13 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         "Class-AB dynamic-translinear (log-domain) first-order low-pass, current in / current out, SKY130, 1.2 V.",
         "Generated by `make datasheet` (`python -m ocfilter.datasheet`) from the committed code; do not edit by hand.",
         "",
+        provenance.line(stamp),
+        "",
+        "Results carried from earlier runs of this design (each file's own run): " + "; ".join(
+            f"`{_rel(path)}`: {provenance.line(d['run'])}" for path, d in carried_files(runs)) + ".",
+        "",
+    ] + ([f"Refused (measured another design, or names none; not used, not judged): " + "; ".join(REFUSED), ""]
+         if REFUSED else []) + [
         f"Setting: I_F code {code_f} (fc ≈ 1 kHz), I_Z code {code_z} (I_Z = {p.i_z(code_z) * 1e9:.2f} nA), "
         f"I_X = {p.i_x_a * 1e9:.2f} nA, C = {p.c_int_f * 1e12:.1f} pF, test tone {f0:g} Hz, "
         f"noise band {band[0]:g} Hz–{band[1] / 1e3:g} kHz. Loop n = {p.n_loop:.3f} at I_Z "
@@ -747,7 +783,7 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
     lines += [
         "",
         "Notes on the columns:",
-        "- Hand: `ocfilter.hand` — cutoff law I_F/(2π n U_T C); max SNR seed 001 eq. (4) with n from the "
+        "- Hand: `ocfilter.hand` — cutoff law I_F/(2π n U_T C); max SNR *Translinear filters: dynamic range and maximal SNR*, eq. (4) with n from the "
         "nfet_wi bench; DR from the hand idle noise and the largest output peak that keeps the loop "
         f"devices in weak inversion (IC ≤ {WI_EDGE_IC}, a conservative proxy: the ideal translinear integrator "
         "has no distortion, so the THD hand cell is empty); DAC 3σ mismatch from the Pelgrom coefficient of nfet_01v8 "
@@ -763,7 +799,7 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         f"signal (the DR's numerator and the end of the max-SNR search; SNR there {curves['snr_amax']:.1f} dB); idle "
         f"noise {curves['idle'] * 1e12:.2f} pA rms (hand {hand_col['_idle_noise_a'] * 1e12:.2f} pA rms).",
         "",
-        "## THD at the seed's three levels (behavioural)",
+        "## THD at the three levels of Serdijn et al., *Design of High Dynamic Range Fully Integratable Translinear Filters*, Figs. 6–8 (behavioural)",
         "",
         "| input peak | " + " | ".join(f"{a:g} × I_X" for a in AMPS_THD) + " |",
         "|---|" + "---|" * len(AMPS_THD),
@@ -781,8 +817,8 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
     captions = {"bode": "Bode plot, behavioural (points) against the hand first-order law (lines)",
                 "fc_vs_code": "fc versus I_F code: behavioural -3 dB points, hand law, and the ±15 % spec band",
                 "thd_vs_amplitude": "THD versus input amplitude",
-                "snr_vs_input": "SNR versus input with the signal present (seed 001 Fig. 7)",
-                "iz_tradeoff": "I_Z trade-off: e2 noise falls and e3 noise rises as I_Z falls (seed 000 Figs. 9, 10)",
+                "snr_vs_input": "SNR versus input with the signal present (*Translinear filters: dynamic range and maximal SNR*, Fig. 7)",
+                "iz_tradeoff": "I_Z trade-off: e2 noise falls and e3 noise rises as I_Z falls (Serdijn et al., *Design of High Dynamic Range Fully Integratable Translinear Filters*, Figs. 9, 10)",
                 "monte_carlo": "Monte Carlo (last `make mc`, seeds 1..30, mc section with MC_MM_SWITCH=1): DAC DNL/INL "
                                "of every code, and the whole block's fc error and DC gain"}
     for key, name in files.items():
@@ -799,6 +835,8 @@ def main(argv=None):
     args = ap.parse_args(argv)
     t0 = time.time()
     p = params.load()
+    stamp = provenance.stamp("make datasheet", p)
+    REFUSED.clear()
     from ocfilter.benches import nfet_wi
     vgs, i_d = nfet_wi.run(device="unit", p=p)
     n_unit = nfet_wi.slope_factor(vgs, i_d, p.i_unit_a)
@@ -811,12 +849,12 @@ def main(argv=None):
     tmp = args.out.with_name(args.out.name + ".tmp")
     tmp.mkdir(parents=True, exist_ok=True)
     curves["tr"] = tr_res
-    curves["iz_tr"] = transistor_iz_sweep()
-    curves["mc"] = monte_carlo_runs()
+    curves["iz_tr"] = transistor_iz_sweep(p)
+    curves["mc"] = monte_carlo_runs(p)
     files = plots(p, curves, tmp)
     pl_col, pl_at, pl_facts = post_layout(p, tmp)
     write(p, hand_col, beh_col, curves, files, tmp, time.time() - t0, n_unit, tr_col, tr_res, wc_col, wc_at,
-          n_corners, mc_col, mc_at, n_mc, pl_col, pl_at, pl_facts, runs)
+          n_corners, mc_col, mc_at, n_mc, pl_col, pl_at, pl_facts, runs, stamp)
     # only now replace the committed datasheet: nothing is half-written
     args.out.mkdir(parents=True, exist_ok=True)
     for f in tmp.iterdir():

@@ -1,9 +1,9 @@
 """Hand analysis of the companding (dynamic-translinear) integrator.
 
-Seed 000 = Serdijn et al., "Design of high dynamic range fully integratable translinear filters".
-Seed 001 = the brief on dynamic range and maximal SNR of translinear filters.
+Papers cited: Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters" (1998), and the brief paper
+"Translinear filters: dynamic range and maximal SNR".
 
-Names follow seed 000 Fig. 2: e1 at the integrator input, e2 at the multiplier/divider output
+Names follow Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters", Fig. 2: e1 at the integrator input, e2 at the multiplier/divider output
 (dv/dt), e3 at the derivative block dF/dv, e4 at the output; G1, G2 are eq. (10), (11).
 """
 from __future__ import annotations
@@ -26,7 +26,7 @@ def ut_v(temp_c: float = 27.0) -> float:
 
 # ----------------------------------------------------------------------------- cutoff law
 def cutoff_hz(i_f: float, c: float, n: float, ut: float | None = None, temp_c: float = 27.0) -> float:
-    """fc = I_F / (2*pi*n*U_T*C): the unity-feedback integrator of seed 000 Fig. 4,
+    """fc = I_F / (2*pi*n*U_T*C): the unity-feedback integrator of Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters", Fig. 4,
     tau = V_T*C/I_F with V_T -> n*U_T for a weak-inversion MOS loop (the capacitor drives gates)."""
     ut = ut_v(temp_c) if ut is None else ut
     return i_f / (2 * math.pi * n * ut * c)
@@ -40,7 +40,7 @@ def i_f_for_cutoff(fc_hz: float, c: float, n: float, ut: float | None = None, te
 
 # ----------------------------------------------------------------------------- max SNR
 def max_snr_db(c: float, vt: float) -> float:
-    """Maximal SNR of a class-AB translinear filter, seed 001 eq. (4): SNR_max = C*V_T/q.
+    """Maximal SNR of a class-AB translinear filter, "Translinear filters: dynamic range and maximal SNR", eq. (4): SNR_max = C*V_T/q.
     (10 pF, 26 mV -> 62.1 dB.) For MOS in weak inversion use vt = n*U_T."""
     return 10 * math.log10(c * vt / Q_E)
 
@@ -52,7 +52,7 @@ def c_min_for_snr(snr_db: float, vt: float) -> float:
 
 # ----------------------------------------------------------------------------- Table 1
 def noise_factors(transconductor: str, *, A: float, i_ref: float, alpha: float | None = None):
-    """Noise-multiplication factors (gamma, delta) of seed 000 Table 1 for a sinusoidal integrator
+    """Noise-multiplication factors (gamma, delta) of Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters", Table 1 for a sinusoidal integrator
     output y = A*sin(w0 t) (class AB) or A*(alpha + sin(w0 t)) (class A), written as in the table,
     i.e. without the 1/V_ref^2 and V_ref^2*w0^2 factors of eq. (32), (36), (40), (43).
     alpha is used by "exp" and "quad" (alpha > 1) and ignored by "sinh" and "lin"."""
@@ -127,14 +127,14 @@ def signal_power(w1, w2, s_x):
 # ----------------------------------------------------------------------------- I_Z trade-off
 def iz_tradeoff(i_z, *, a: float, f0_hz: float, c: float, vt: float, i_f: float,
                 s_i2: float, s_i3: float):
-    """Input-referred noise PSD (A^2/Hz) of the sinh integrator (seed 000 Fig. 4) from e2 and e3,
+    """Input-referred noise PSD (A^2/Hz) of the sinh integrator (Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters", Fig. 4) from e2 and e3,
     for an output sinusoid of amplitude a at f0_hz, versus I_Z (= I_ref of the sinh transconductor).
 
     e2 is a current s_i2 (A^2/Hz) into the capacitor, so S_e2 = s_i2/C^2; e3 a current s_i3 in
     I_cosh = V_T*dF/dv, so S_e3 = s_i3/V_T^2 (eq. (34)). With eq. (36) the dy/dt noise is
     S_e2*gamma/V_T^2 + S_e3*V_T^2*w0^2*delta; referred to the integrator input current
     (dy/dt = I_F*i_in/(C*V_T)) it is multiplied by (C*V_T/I_F)^2.
-    Returns (p_e2, p_e3) arrays: e2 falls as I_Z falls, e3 rises (seed 000 Figs. 9, 10)."""
+    Returns (p_e2, p_e3) arrays: e2 falls as I_Z falls, e3 rises (Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters", Figs. 9, 10)."""
     i_z = np.atleast_1d(np.asarray(i_z, dtype=float))
     w0 = 2 * math.pi * f0_hz
     gam = np.array([noise_factors("sinh", A=a, i_ref=i)[0] for i in i_z])
@@ -146,7 +146,7 @@ def iz_tradeoff(i_z, *, a: float, f0_hz: float, c: float, vt: float, i_f: float,
 
 def optimum_i_z(*, a: float, f0_hz: float, c: float, vt: float, i_f: float, s_i2: float, s_i3: float,
                 i_z_min: float = 1e-12, i_z_max: float = 1e-5) -> float:
-    """The I_Z that minimises e2 + e3 noise (seed 000 eq. (27)) for the given input."""
+    """The I_Z that minimises e2 + e3 noise (Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters", eq. (27)) for the given input."""
     def total(log_iz):
         p2, p3 = iz_tradeoff(math.exp(log_iz), a=a, f0_hz=f0_hz, c=c, vt=vt, i_f=i_f, s_i2=s_i2, s_i3=s_i3)
         return math.log(p2[0] + p3[0])
@@ -202,7 +202,7 @@ def dac_mismatch_3sigma(*, bits: int, unit_w_um: float, unit_l_um: float, avt_mv
 
 
 def supply_current_a(*, i_f: float, i_x: float, i_z: float, i_unit: float) -> float:
-    """Quiescent supply current of the seed 000 Fig. 4 block in unity feedback, branch by branch:
+    """Quiescent supply current of the Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters", Fig. 4 block in unity feedback, branch by branch:
     splitter 2 I_X bias + 2 outputs (i_a = i_b = I_X); each divider I_F, i_a copy, I_cosh copy,
     output i_m = I_F*I_X/I_cosh (2 halves); sinh/cosh loop 2 I_Z + I2 + I3; output and feedback
     copies 2 x 2 I_Z; DAC reference branch 1 unit (+ I_REF itself)."""

@@ -2,7 +2,7 @@
 that does not load is an error naming the script), the .mag reader, and the geometry of the kit's
 generated devices measured from the generator itself (so routing follows the sizes of params.toml).
 
-Facts used (../shared/toolchain/README.md §5, §8): `magic -dnull -noconsole -rcfile <kit magicrc>`;
+Facts used ("SKY130 toolchain facts for the log-domain filter", §5, §8): `magic -dnull -noconsole -rcfile <kit magicrc>`;
 `box values` takes "um" on each number; `writeall force` (no argument) saves the generated subcells, and a
 "couldn't be read" line means the cell on disk is a placeholder whose DRC would read 0.
 """

@@ -1,6 +1,6 @@
 """Behavioural (system-level) time-domain model of the whole block, in numpy, no transistor simulator.
 
-Circuit (seed 000 Fig. 4 in unity feedback):
+Circuit (Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters", Fig. 4 in unity feedback):
   i_in = i_x - I_sinh                     (unity feedback)
   i_a, i_b = (+-i_in + sqrt(i_in^2 + 4 I_X^2))/2   geometric-mean class-AB splitter (i_a*i_b = I_X^2)
   i_ma = I_F*i_a/I_cosh, i_mb = I_F*i_b/I_cosh       two class-A multiplier/dividers
@@ -13,7 +13,7 @@ Second-order effect modelled: f is the EKV interpolation of the loop nfet, so at
 specific current I_spec the measured I_cosh no longer equals V_T*dF/dv (moderate inversion): the
 integrator gain becomes signal dependent -> distortion at large inputs.
 
-Noise: the four sources of seed 000 Fig. 2, each white with the PSD of the shot noise
+Noise: the four sources of Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters", Fig. 2, each white with the PSD of the shot noise
 (2*q*Id*noise_excess) of the devices that make it, evaluated from the instantaneous currents
 (so they are non-stationary, as eq. (15)-(17) allow), or replaced by an injected signal:
   e1: splitter output mirrors            -> added to i_in
@@ -46,7 +46,7 @@ class Characteristic:
     voltage from its quiescent value, V) and the DC input current (A). With it the model keeps only the
     integration C dv/dt = i_c: every second-order effect of the drawn loops (DIBL of the cells, the
     splitter's and the cells' moderate inversion, copy mismatch, input feed-through to the output) is in
-    the two tables, while the dynamics stay those of eq. (1) of seed 000 (one state, one capacitor).
+    the two tables, while the dynamics stay those of eq. (1) of Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters" (one state, one capacitor).
     Valid below the cells' own poles (~0.4 MHz with their compensation), i.e. across the audio band.
 
     shear: the grid's input axis is the error d = i_in - s(v) from the DC trajectory s(v) (the input at
@@ -286,7 +286,7 @@ def simulate(block: Block, i_x, dt: float, *, noise: dict | None = None, seed: i
     """Integrate the block for input current i_x (array (n,) or (m, n), A, sampled at dt).
 
     noise: {"e1": "white" | array, ...}; "white" draws device shot noise from the instantaneous
-    currents, an array injects that current at the source's node (seed 000 Figs. 9, 10).
+    currents, an array injects that current at the source's node (Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters", Figs. 9, 10).
     Returns dict with time, out (output current incl. e4), i_sinh, v, i_a, i_b, i_cosh.
     Fixed-step RK4 (deterministic part; tau is constant in the log domain, dt << tau)."""
     i_x = np.atleast_2d(np.asarray(i_x, dtype=float))
@@ -373,12 +373,12 @@ def simulate(block: Block, i_x, dt: float, *, noise: dict | None = None, seed: i
 
 
 def multisine_freqs(f_lo=100.0, f_hi=10e3, count=12):
-    """Tone frequencies of the seed's pseudo-random signal: `count` sines log-spaced over f_lo..f_hi."""
+    """Tone frequencies of the pseudo-random signal of Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters" (Figs. 9, 10): `count` sines log-spaced over f_lo..f_hi."""
     return np.geomspace(f_lo, f_hi, count)
 
 
 def multisine_tones(*, power=1.0, seed=12, **band):
-    """(frequencies, phases (rad), peak per tone) of the seed's pseudo-random signal (seed 000 Figs. 9,
+    """(frequencies, phases (rad), peak per tone) of the pseudo-random signal of that paper (Figs. 9,
     10): the multisine_freqs tones with random phases, of total mean power `power` (A^2). The transistor
     bench (benches.iz_sweep) plays the same tones as SIN sources."""
     rng = np.random.default_rng(seed)
@@ -388,6 +388,6 @@ def multisine_tones(*, power=1.0, seed=12, **band):
 
 
 def multisine(t, *, power=1.0, seed=12, **band):
-    """The seed's pseudo-random noise signal sampled at t (A)."""
+    """The pseudo-random noise signal of that paper (Figs. 9, 10) sampled at t (A)."""
     f, ph, amp = multisine_tones(power=power, seed=seed, **band)
     return amp * np.sin(2 * math.pi * f[:, None] * t[None, :] + ph[:, None]).sum(axis=0)

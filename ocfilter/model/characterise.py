@@ -70,7 +70,7 @@ def thd_pct(block: Block, amps, f0: float, cycles: int = 6):
 
 
 def snr_db(block: Block, amps, f0: float, band, cycles: int = 20, seed: int = 1, noise=None):
-    """SNR (dB) with the signal present (seed 001 Fig. 7): all four device-noise sources."""
+    """SNR (dB) with the signal present ("Translinear filters: dynamic range and maximal SNR", Fig. 7): all four device-noise sources."""
     amps = np.atleast_1d(np.asarray(amps, dtype=float))
     dt, n_settle, n_rec = _record(block, f0, cycles)
     t = np.arange(n_settle + n_rec) * dt
@@ -104,7 +104,7 @@ def max_input_for_thd(block: Block, f0: float, thd_limit_pct: float, a_lo: float
 
 def iz_sweep(blocks: list[Block], *, amp: float, f0: float, source: str, power: float,
              band, cycles: int = 10, seed: int = 12):
-    """Seed 000 Figs. 9/10 experiment: a multisine (12 sines, 100 Hz..10 kHz) of `power` injected at
+    """Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters", Figs. 9/10 experiment: a multisine (12 sines, 100 Hz..10 kHz) of `power` injected at
     e2 or e3 with an in-band tone of peak amp, per block (I_Z setting); returns output noise (A rms)
     in band with the tone and its harmonics removed (difference against the noiseless run)."""
     if source not in ("e2", "e3"):

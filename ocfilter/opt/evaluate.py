@@ -38,7 +38,6 @@ EXPENSIVE = ("mc", "corners")
 # THD search for the DR: the optimiser's designs reach 1 % THD anywhere from ~3 to ~40 x I_X, wider than
 # the 1..16 grid of benches.noise for the committed design; 10 geometric points (ratio 1.6)
 THD_GRID = tuple(float(x) for x in np.round(np.geomspace(1.0, 64.0, 10), 3))
-FC_LSB_HZ = 1000.0 / 6
 # trials of studies run before the budget became a trial count carry this reason (kept, not taught to TPE)
 BUDGET_REASON = "budget: the study's time ran out before this stage"
 
@@ -108,14 +107,14 @@ def stage_nominal(figs: Figures, p, cond) -> None:
     from ocfilter.mc import spec_seeds
     pt = _nominal(cond)
     top = 2 ** p.i_f_bits - 1
-    figs.add_point(_block_point((pt, [0, cond["fc_setting"]["i_f_code"], top], p, cond)), p, pt.name)
+    figs.add_point(_block_point((pt, [0, spec.setting(cond, p)[0], top], p, cond)), p, pt.name)
     _dac(figs, [(pt.corner, pt.temp_c, pt.vdd_v, None), ("mc", pt.temp_c, pt.vdd_v, spec_seeds(cond))], p)
 
 
 def stage_extremes(figs: Figures, p, cond) -> None:
     top = 2 ** p.i_f_bits - 1
     pts = extreme_points(cond)
-    res = parallel.pmap(_block_point, [(pt, [0, cond["fc_setting"]["i_f_code"], top], p, cond) for pt in pts],
+    res = parallel.pmap(_block_point, [(pt, [0, spec.setting(cond, p)[0], top], p, cond) for pt in pts],
                         "extremes")
     for pt, r in zip(pts, res):
         figs.add_point(r, p, pt.name)

@@ -19,14 +19,14 @@ class Var:
 
 
 VARS = (
-    # integrating C = mim_m cells of the committed square (~1 pF each): the noise floor (seed 001 eq. (4),
+    # integrating C = mim_m cells of the committed square (~1 pF each): the noise floor ("Translinear filters: dynamic range and maximal SNR", eq. (4),
     # SNR_max ~ C n U_T / q) against the largest single area item
     Var("mim_m", 4, 16, integer=True, why="integrating capacitor cells (~1 pF each)"),
     # I_unit / C (A/F): fc_LSB = I_unit / (2 pi n U_T C); the hand law gives 36 A/F at n = 1.33, the committed
     # trim 33.5 A/F (code 0 runs +6.5 % fast at tt); -22..+0 % of the hand law covers the drawn block's fc
     # offsets (DIBL of the DAC cells, loop errors, leakage at code 0)
     Var("i_unit_per_c", 28.0, 36.0, why="fc trim: unit current per farad of C (A/F)"),
-    # I_X in unit cells: the THD-limited input is a multiple of I_X (seed 000 Fig. 4 splitter), so DR grows
+    # I_X in unit cells: the THD-limited input is a multiple of I_X (Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters", Fig. 4 splitter), so DR grows
     # with it while the bias/I_Z-chain noise does not (measured: 6 -> 12 units, +5.6 dB DR at W/L 8/1)
     Var("i_x_units", 4, 32, integer=True, why="splitter quiescent current I_X (unit cells)"),
     # the one loop nfet geometry (every translinear loop): W/L up keeps the class-AB peaks in weak
@@ -34,7 +34,7 @@ VARS = (
     Var("nfet_w_um", 1.0, 24.0, log=True, why="translinear-loop nfet_01v8_lvt W (um)"),
     Var("nfet_l_um", 0.5, 4.0, log=True, why="translinear-loop nfet_01v8_lvt L (um)"),
     # every pfet_01v8_lvt mirror: long and narrow for low Vsg and low off-current at ff 85 C
-    # (L = 4: 0.5 nA/um off-current at ff 85 C, toolchain README; below that leakage takes code 0's current)
+    # (L = 4: 0.5 nA/um off-current at ff 85 C, "SKY130 toolchain facts for the log-domain filter", §2; below that leakage takes code 0's current)
     Var("mirror_w_um", 0.42, 2.0, log=True, why="pfet_01v8_lvt mirror W (um)"),
     Var("mirror_l_um", 4.0, 20.0, log=True, why="pfet_01v8_lvt mirror L (um)"),
     # DAC unit cell (nfet_01v8, 62+ cells: the largest device area): W*L sets DNL/INL (Pelgrom)

@@ -37,7 +37,7 @@ STORAGE_FILE = OUT / "study.db"
 STUDY_NAME = "ocfilter-area"
 
 
-# Hand-sized seeds enqueued after the committed design when a study starts (seed 000 Fig. 4 reasoning): the
+# Hand-sized seeds enqueued after the committed design when a study starts (Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters", Fig. 4 reasoning): the
 # THD-limited input is a multiple of I_X while the bias / I_Z-chain noise that dominates the idle noise does
 # not grow with I_X, so DR rises ~20 log(I_X); the loop products stay translinear only while the class-AB
 # peaks keep the loop devices in weak inversion, I_spec ~ W/L (2/4 -> 8/1 is x16).

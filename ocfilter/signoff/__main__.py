@@ -7,7 +7,7 @@ import argparse
 import sys
 import time
 
-from ocfilter import params, spec
+from ocfilter import params, provenance, spec
 from ocfilter import signoff as so
 
 
@@ -16,13 +16,14 @@ def main(argv=None) -> int:
     ap.add_argument("step", choices=["layout", "drc", "lvs", "check-layout", "pex"])
     args = ap.parse_args(argv)
     p = params.load()
+    st = provenance.stamp(f"make {args.step}", p)
     t0 = time.time()
     drawn = so.layout(p=p, png=so.PICTURE)
     print(f"[layout] {so.CELL}: {drawn.gds} ({drawn.area_um2:.0f} um^2), picture {so.PICTURE}")
     ok = True
     if args.step == "drc":
         m, k = so.run_drc(drawn, threads=max(1, so.spice.jobs()))
-        so.write_drc_report(so.REPORTS / "drc.md", drawn, m, k, time.time() - t0)
+        so.write_drc_report(so.REPORTS / "drc.md", drawn, m, k, time.time() - t0, st)
         print(f"[drc] Magic drc(full): {m.total} markers; KLayout sky130A_mr.drc: {k.total} markers")
         for res in (m, k):
             for rule, n in sorted(res.rules.items()):
@@ -30,7 +31,7 @@ def main(argv=None) -> int:
         ok = m.clean and k.clean
     elif args.step == "lvs":
         res = so.run_lvs(drawn, p)
-        so.write_lvs_report(so.REPORTS / "lvs.md", drawn, res, time.time() - t0)
+        so.write_lvs_report(so.REPORTS / "lvs.md", drawn, res, time.time() - t0, st)
         print(f"[lvs] {'clean' if res.clean else 'FAILED: ' + '; '.join(res.reasons)} "
               f"(devices {res.devices}, nets {res.nets})")
         ok = res.clean
@@ -39,7 +40,7 @@ def main(argv=None) -> int:
         print(f"[check-layout] {'pass' if check.ok else 'FAIL: ' + '; '.join(check.failures)}")
         ok = check.ok
         extracted = so.run_pex(drawn) if args.step == "pex" else {}
-        so.write_layout_report(so.REPORTS / "layout.md", drawn, check, extracted, p)
+        so.write_layout_report(so.REPORTS / "layout.md", drawn, check, extracted, p, st)
         if extracted:
             for k, e in extracted.items():
                 print(f"[pex] {k}: {e.netlist} ({e.devices} devices, {e.resistors} R, {e.capacitors} C)")
@@ -52,7 +53,7 @@ def main(argv=None) -> int:
                 ok &= good
                 print(f"[post-layout] {key}: {v:+.3f} LSB ({at}) limit {fig.limit_text()}: {'pass' if good else 'MISSED'}")
             so.write_json(so.spice.BUILD / "postlayout" / "summary.json",
-                          {"summary": summ, "points": [r.to_dict() for r in res["points"]],
+                          {"run": st, "summary": summ, "points": [r.to_dict() for r in res["points"]],
                            "mc": res["mc"].to_dict()})
     print(f"[{args.step}] {time.time() - t0:.1f} s")
     return 0 if ok else 1

@@ -1,6 +1,6 @@
 """DRC with the kit's full decks: Magic's drc(full) style (on the top cell in place and on a flattened copy,
 so rules between cells are judged in context) and KLayout's sky130A_mr.drc with its front-end, back-end
-and off-grid groups switched on (without feol/beol that deck checks nothing: toolchain README §8).
+and off-grid groups switched on (without feol/beol that deck checks nothing: "SKY130 toolchain facts for the log-domain filter", §8).
 
 A verdict is clean only with zero markers in BOTH decks and proof that the deck saw the layout: the style
 in force is drc(full), the top cell has its subcells (a cell that fails to load is a placeholder whose

@@ -1,7 +1,8 @@
 """The judge (`make check`, and CI through tests/test_judge.py): every figure of spec/ocfilter.yaml measured
 by the short form of its bench at typical and at the points where its worst case lies, plus a short
-fixed-seed Monte Carlo, held against its limit -- and against spec/unmet.yaml, the ONE list of figures not
-yet met. A miss that is not on the list fails; a listed row that now passes fails (the list stays true).
+fixed-seed Monte Carlo, held against its limit -- and against spec/unmet.yaml, the ONE list of what is not yet
+met or not yet built (ocfilter/unmet.py). A miss that is not on the list fails; a listed row that now passes
+fails (the list stays true); so do a requirement that is built but listed and one not built and not listed.
 
 Columns (ocfilter.corners; every point from the spec's conditions):
   tt            typical: every figure (area too)
@@ -18,7 +19,8 @@ ff+cap_low 85 C 1.3 V: the worst codes are the end codes); DC gain over three co
 0.06309 / 0.2070 / 0.1273 % in the deck with 10x and 100x. The noise benches exactly as the corner run runs
 them (the same DR and SNR to the last digit: 61.94 / 58.36 / 58.67 dB and 54.28 / 52.73 / 52.84 dB). Monte Carlo: 4 of the 30 dies, chosen to include the
 worst die of every figure the spec holds over Monte Carlo (fc codes 0/31: seed 27, THD: 7, DC gain: 26;
-reports/mc_block.json, a test holds it), so the MC column's worst is the 30-die run's.
+reports/mc_block.json, a test holds it), so the MC column's worst is the 30-die run's. With the fc range restored
+to the specification table's (code 0 <= 100 Hz, code 31 >= 5 kHz) code 31's worst die is the slowest (seed 25).
 """
 from __future__ import annotations
 
@@ -30,15 +32,17 @@ from pathlib import Path
 
 import yaml
 
-from ocfilter import corners, params, spec, spice
+from ocfilter import corners, params, provenance, spec, spice
+from ocfilter import unmet as unmet_list
+from ocfilter.unmet import UnmetError  # noqa: F401  (the judge's callers catch it by this name)
 from ocfilter.benches.harness import Point
 
 REPO = Path(__file__).resolve().parents[2]
-UNMET = REPO / "spec" / "unmet.yaml"
+UNMET = unmet_list.UNMET
 OUT = spice.BUILD / "check"
-# A handful of the spec's 30 seeds: 27, 7 and 26 are the worst dies of the last 30-seed run of the whole
-# block (reports/mc_block.md, issue 14's design: fc / fc_step / supply, THD, DC gain), 1 a typical one.
-MC_SEEDS = (1, 7, 26, 27)
+# A handful of the spec's 30 seeds: the worst dies of the last 30-seed run of the whole block
+# (reports/mc_block.json): 27 (fc code 0 highest, fc_step, supply), 25 (fc code 31 lowest), 7 (THD), 26 (DC gain).
+MC_SEEDS = (7, 25, 26, 27)
 
 
 @dataclass(frozen=True)
@@ -86,7 +90,7 @@ def applies(fig: spec.Figure, col: Column) -> bool:
 
 
 def short_codes(p: params.Params, cond: dict) -> list[int]:
-    return sorted({0, int(cond["fc_setting"]["i_f_code"]), 2 ** p.i_f_bits - 1})
+    return sorted({0, spec.setting(cond, p)[0], 2 ** p.i_f_bits - 1})
 
 
 def measure(cond: dict, p: params.Params | None = None, seeds=MC_SEEDS, log=print) -> dict:
@@ -133,34 +137,11 @@ def measure(cond: dict, p: params.Params | None = None, seeds=MC_SEEDS, log=prin
 
 # ---- the unmet list ---------------------------------------------------------------------------------------
 
-class UnmetError(ValueError):
-    """spec/unmet.yaml is malformed or names what the judge does not measure."""
-
-
 def load_unmet(path: Path = UNMET, cond: dict | None = None, figs: dict | None = None) -> list[dict]:
+    """Every row of the list (figure rows and requirement rows), each validated; figure rows must name a judge
+    column."""
     cond, figs = (cond, figs) if cond and figs else spec.load()
-    if not Path(path).is_file():
-        raise UnmetError(f"the list of unmet figures {path} is missing")
-    try:
-        data = yaml.safe_load(Path(path).read_text())
-    except yaml.YAMLError as exc:
-        raise UnmetError(f"{path}: malformed YAML: {exc}") from None
-    rows = (data or {}).get("unmet") if isinstance(data, dict) else None
-    if not isinstance(rows, list):
-        raise UnmetError(f"{path}: needs a top-level 'unmet' list")
-    keys = {c.key for c in columns(cond)}
-    seen = set()
-    for k, row in enumerate(rows):
-        if not isinstance(row, dict) or set(row) != {"figure", "point", "measured", "reason", "plan"}:
-            raise UnmetError(f"{path}: row {k} must have exactly figure, point, measured, reason, plan: {row!r}")
-        if row["figure"] not in figs:
-            raise UnmetError(f"{path}: row {k}: no figure {row['figure']!r} in the spec")
-        if row["point"] not in keys:
-            raise UnmetError(f"{path}: row {k}: point {row['point']!r} is not a judge column ({sorted(keys)})")
-        if (row["figure"], row["point"]) in seen:
-            raise UnmetError(f"{path}: row {k}: ({row['figure']}, {row['point']}) listed twice")
-        seen.add((row["figure"], row["point"]))
-    return rows
+    return unmet_list.load(path, figs, {c.key for c in columns(cond)})
 
 
 # ---- verdict ------------------------------------------------------------------------------------------
@@ -184,7 +165,7 @@ class Cell:
 def judge(values: dict, cond: dict, figs: dict, unmet: list[dict]) -> tuple[list[Cell], list[str]]:
     """Every (figure, column) judged, and the problems that fail CI: a figure not measured where the spec
     holds it, a miss not on the list, a listed row that passes or that names nothing judged."""
-    listed = {(r["figure"], r["point"]) for r in unmet}
+    listed = {(r["figure"], r["point"]) for r in unmet_list.figure_rows(unmet)}
     cells, problems = [], []
     judged = set()
     for name, fig in figs.items():
@@ -207,15 +188,16 @@ def judge(values: dict, cond: dict, figs: dict, unmet: list[dict]) -> tuple[list
                                 f"row out of spec/unmet.yaml")
     for f_, pt in sorted(listed - judged):
         problems.append(f"spec/unmet.yaml lists {f_} at {pt}, which the judge does not judge")
+    problems += unmet_list.requirement_problems(unmet)
     return cells, problems
 
 
 def table(cells: list[Cell], cond: dict, figs: dict) -> str:
-    """ONE table: figure, the brief's figure, the limit (marked if revised), the value at each column, the
-    worst, its margin and the verdict."""
+    """ONE table: figure, the specification table's figure (or that the line is the project's), the limit, the
+    value at each column, the worst, its margin and the verdict."""
     cols = columns(cond)
     by = {(c.figure, c.column): c for c in cells}
-    head = ["figure", "brief (user's figure)", "spec limit"] + [c.label for c in cols] + ["worst", "margin", "verdict"]
+    head = ["figure", "specification table", "spec limit"] + [c.label for c in cols] + ["worst", "margin", "verdict"]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     order = sorted(figs, key=lambda n: min((by[(n, c.key)].margin / figs[n].scale for c in cols if (n, c.key) in by),
                                            default=0.0))
@@ -225,7 +207,7 @@ def table(cells: list[Cell], cond: dict, figs: dict) -> str:
         if not mine:
             continue
         worst = min(mine, key=lambda c: c.margin)
-        lim = fig.limit_text() + (" (revised†)" if fig.revised else "")
+        lim = fig.limit_text()
         vals = []
         for c in cols:
             cell = by.get((n, c.key))
@@ -234,27 +216,23 @@ def table(cells: list[Cell], cond: dict, figs: dict) -> str:
         verdict = ("MISSED, NOT LISTED" if "MISSED, NOT LISTED" in statuses else
                    "LISTED BUT PASSES" if "LISTED BUT PASSES" in statuses else
                    "missed (listed)" if "missed (listed)" in statuses else "pass")
-        lines.append(f"| `{n}` | {fig.brief} | {lim} | " + " | ".join(vals) +
+        lines.append(f"| `{n}` | {fig.origin} | {lim} | " + " | ".join(vals) +
                      f" | {corners.fmt_value(worst.value, fig.unit)} ({worst.where}) | {corners.fmt_value(worst.margin, fig.unit)}"
                      f"{'' if fig.unit == 'A' else ' ' + fig.unit} "
                      f"| {verdict} |")
-    rev = sorted({f"† `{n}`: {figs[n].revised}" for n in figs if figs[n].revised})
-    return "\n".join(lines + [""] + rev)
+    proj = [f"`{n}`: {figs[n].project}" for n in figs if figs[n].project]
+    return "\n".join(lines + ([""] + ["Lines of the project (not of the specification table): " + "; ".join(proj)]
+                               if proj else []))
 
 
 def unmet_text(unmet: list[dict], cells: list[Cell]) -> str:
-    now = {(c.figure, c.column): c for c in cells}
-    lines = [f"Unmet figures (spec/unmet.yaml, {len(unmet)} rows):"]
-    for r in unmet:
-        c = now.get((r["figure"], r["point"]))
-        lines.append(f"- {r['figure']} at {r['point']}: listed {r['measured']}, measured now "
-                     f"{'—' if c is None else f'{c.value:.5g}'}; {r['reason']} Plan: {r['plan']}")
-    return "\n".join(lines)
+    return unmet_list.text(unmet, {(c.figure, c.column): c.value for c in cells})
 
 
 def write(values: dict, cond: dict, figs: dict, unmet: list[dict], folder: Path = OUT) -> tuple[str, list[str]]:
     cells, problems = judge(values, cond, figs, unmet)
     text = "\n".join(["# The judge: every spec figure at typical, the extreme points and Monte Carlo", "",
+                      provenance.line(provenance.stamp("make check")), "",
                       table(cells, cond, figs), "", unmet_text(unmet, cells), "",
                       "Problems: " + ("none" if not problems else ""), *[f"- {x}" for x in problems], ""])
     folder.mkdir(parents=True, exist_ok=True)

@@ -1,7 +1,7 @@
 """LVS: the layout extracted flat by Magic against the schematic rendered from the templates, compared by
 netgen with the kit's setup file.
 
-The verdict is strict (toolchain README §8, "LVS verdict traps"): netgen prints "Circuits match uniquely"
+The verdict is strict ("SKY130 toolchain facts for the log-domain filter", §8, "LVS verdict traps"): netgen prints "Circuits match uniquely"
 even when properties differ, and treats an empty cell as a black box without a word. A run passes only
 with the unique-match line, the pin lists equivalent, no "property errors", no mismatch or pin-matching
 failure, and no placeholder / black box / device-less cell other than the kit's sky130_fd_pr primitives.

@@ -20,7 +20,7 @@ REPO = Path(__file__).resolve().parents[2]
 BUILD = Path(os.environ.get("OCFILTER_BUILD", REPO / "build"))
 PKG = Path(__file__).resolve().parents[1]
 
-# sections of libs.tech/combined/sky130.lib.spice (checked: ../shared/toolchain/README.md §1)
+# sections of libs.tech/combined/sky130.lib.spice (checked: "SKY130 toolchain facts for the log-domain filter", §1)
 KIT_SECTIONS = ("tt", "ss", "ff", "sf", "fs", "ll", "hh", "lh", "hl", "tt_mm", "ss_mm", "ff_mm", "sf_mm", "fs_mm", "mc")
 # The kit's FET corners all load parameters_cap_nom.spice: the MIM capacitance moves only in ll / hh (with
 # FETs at tt). A FET corner paired with a MIM corner is a section of ours, "<fet>_cap<low|high>", composed
@@ -121,9 +121,12 @@ def render(template: str, **ctx) -> str:
 
 def design_id(p=None) -> str:
     """A short fingerprint of the block as the templates render it from p: results carried from one run to
-    another (the committed corner and Monte Carlo figures) are used only for the design they measured."""
+    another (the committed corner and Monte Carlo figures) are used only for the design they measured. Comment
+    lines and blank lines are left out: a comment is not a design change."""
     import hashlib
-    return hashlib.sha1(render("ocfilter.spice.j2", p=p or _params.load()).encode()).hexdigest()[:12]
+    lines = [ln.rstrip() for ln in render("ocfilter.spice.j2", p=p or _params.load()).splitlines()]
+    text = "\n".join(ln for ln in lines if ln and not ln.lstrip().startswith("*"))
+    return hashlib.sha1(text.encode()).hexdigest()[:12]
 
 
 def write_deck(folder: Path, name: str, text: str) -> Path:

@@ -1,5 +1,5 @@
 {% import '_devices.j2' as dev with context %}
-* ocf_divider: the two class-A multiplier/divider halves (seed 000 Fig. 4, Q_d1..Q_d4) in MOS weak
+* ocf_divider: the two class-A multiplier/divider halves (Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters", Fig. 4, Q_d1..Q_d4) in MOS weak
 * inversion. First I_k = I_F*I_X/I_cosh (cell K: A forced I_F at vc = log I_cosh, B at vx, B is
 * {{ p.ik_ratio }}x so the copy is {{ p.ik_ratio }}*I_k), mirrored into both halves:
 *   D1: A forced {{ p.ik_ratio }}*I_k (gate vx), B gate k  -> i_ma = I_k*i_a/I_X = I_F*i_a/I_cosh

@@ -1,4 +1,4 @@
-* ocfilter: class-AB dynamic-translinear first-order low-pass (seed 000 Fig. 4 in unity feedback), SKY130.
+* ocfilter: class-AB dynamic-translinear first-order low-pass (Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters", Fig. 4 in unity feedback), SKY130.
 * Pins: vdd vss in out iref f0..f{{ p.i_f_bits - 1 }} (I_F code) z0..z{{ p.i_z_bits - 1 }} (I_Z code).
 * in: current input (node k, ~0.6 V); out: current output I2 - I3 (sink positive); iref: I_REF = {{ '%.3g' % (p.i_ref_a * 1e9) }} nA in.
 * Rendered from ocfilter/templates with ocfilter/params.toml; do not edit.

@@ -1,5 +1,5 @@
 {% import '_devices.j2' as dev with context %}
-* ocf_sinhcosh: the sinh/cosh translinear loop (seed 000 Fig. 4, Q1..Q4; eq. (33), (34)).
+* ocf_sinhcosh: the sinh/cosh translinear loop (Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters", Fig. 4, Q1..Q4; eq. (33), (34)).
 * The capacitor voltage p (against lift) and vr = log I_Z set
 *   E1: A forced I_Z (gate vr), B gate p  -> I2 = I_Z*exp((p-vr)/nU_T)
 *   E2: A forced I_Z (gate p),  B gate vr -> I3 = I_Z*exp((vr-p)/nU_T)

@@ -1,5 +1,5 @@
 {% import '_devices.j2' as dev with context %}
-* ocf_splitter: geometric-mean class-AB splitter (seed 001 Fig. 2; seed 000 Fig. 4, left).
+* ocf_splitter: geometric-mean class-AB splitter ("Translinear filters: dynamic range and maximal SNR", Fig. 2; Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters", Fig. 4, left).
 * Two translinear cells on the log voltage vx of I_X (bias log diode):
 *   S1: A forced I_X (gate vx), B gate/drain k  -> i_a = I_X*exp((k-vx)/nU_T), sunk from k
 *   S2: A forced I_X (gate k),  B gate vx       -> i_b = I_X*exp((vx-k)/nU_T), so i_a*i_b = I_X^2

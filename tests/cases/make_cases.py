@@ -1,5 +1,6 @@
-"""Regenerate the recorded tool outputs of this folder (run by hand: `python tests/cases/make_cases.py`;
-the tests read the committed files, so the gates are judged on fixed text).
+"""Regenerate the recorded tool outputs of this folder (`make cases`, which runs this file; run it when the
+tools or the sign-off scripts change; CI does not run it: the tests read the committed files, so the gates are
+judged on fixed text).
 
   magic_drc_{clean,one_error}.out   Magic drc(full) output of ocfilter.signoff.drc's script on a cell with
                                     one nfet, clean / with one metal1 shape 0.10 um from its drain stripe

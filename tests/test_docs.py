@@ -1,0 +1,130 @@
+"""What the repository says: documents cited by title (never by file name or number), and every report and the
+datasheet naming the run that made it (command, design, commit, date); a result of another design refused."""
+import json
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from ocfilter import params, provenance, spice
+
+REPO = Path(__file__).resolve().parents[1]
+# the forms of a file-number citation (built from parts so this file does not hold them itself)
+FORMS = ["seed " + "00", "000" + "_", "001" + "_", "shared/" + "toolchain/" + "README"]
+RUN_LINE = re.compile(r"^Run: `([^`]+)` · design `([0-9a-f]{12})` · commit `([0-9a-f]{7,12}(\+modified)?)` · "
+                      r"(\d{4}-\d\d-\d\d( \d\d:\d\d UTC)?)$", re.M)
+
+
+def _files():
+    out = subprocess.run(["git", "-C", str(REPO), "ls-files", "--cached", "--others", "--exclude-standard"],
+                         capture_output=True, text=True, check=True).stdout.split()
+    assert len(out) > 50
+    return [REPO / f for f in out if (REPO / f).is_file()]
+
+
+def _hits(files):
+    hits = []
+    for f in files:
+        data = f.read_bytes()
+        if b"\0" in data[:4096]:
+            continue  # a picture
+        text = data.decode("utf-8", errors="replace").lower()
+        hits += [f"{f.relative_to(REPO) if f.is_relative_to(REPO) else f}: {form}" for form in FORMS if form.lower() in text]
+    return hits
+
+
+def test_no_document_is_cited_by_file_name_or_number():
+    assert _hits(_files()) == []
+
+
+def test_the_citation_check_finds_each_form(tmp_path):
+    for k, form in enumerate(FORMS):
+        f = tmp_path / f"c{k}.md"
+        f.write_text(f"as in {form.upper() if k == 0 else form}x Fig. 4")
+        assert _hits([f]) == [f"{f}: {form}"]
+
+
+def test_the_papers_are_cited_by_their_titles():
+    text = (REPO / "ocfilter" / "hand" / "__init__.py").read_text()
+    assert "Design of High Dynamic Range Fully Integratable Translinear Filters" in text
+    assert "Translinear filters: dynamic range and maximal SNR" in text
+
+
+# ---- every figure names its run -------------------------------------------------------------------------
+
+REPORTS = sorted((REPO / "reports").glob("*.md"))
+
+
+@pytest.mark.parametrize("path", REPORTS, ids=lambda p: p.name)
+def test_every_report_names_its_run(path):
+    text = path.read_text()
+    m = RUN_LINE.search("\n".join(text.splitlines()[:6]))
+    assert m, f"{path.name}: no run line (command, design, commit, date) at its head"
+    if m.group(2) != spice.design_id():
+        # a report of another design says so plainly
+        assert "Stale" in "\n".join(text.splitlines()[:8]), f"{path.name} measured {m.group(2)} and does not say it is stale"
+
+
+@pytest.mark.parametrize("path", sorted((REPO / "reports").glob("*.json")), ids=lambda p: p.name)
+def test_every_result_file_names_its_run(path):
+    data = json.loads(path.read_text())
+    st = data.get("run")
+    assert isinstance(st, dict) and provenance.line(st)
+    assert data.get("design_id") == st["design_id"]
+    if st["design_id"] != spice.design_id():
+        assert "Stale" in data.get("stale", ""), path.name
+
+
+def test_the_datasheet_names_its_run_and_is_of_this_design():
+    text = (REPO / "datasheet" / "ocfilter.md").read_text()
+    m = RUN_LINE.search(text)
+    assert m and m.group(1) == "make datasheet" and m.group(2) == spice.design_id()
+
+
+def test_a_stamp_names_command_design_commit_and_date():
+    st = provenance.stamp("make nokit")
+    line = provenance.line(st)
+    m = RUN_LINE.search(line)
+    assert m and m.group(1) == "make nokit" and m.group(2) == spice.design_id()
+    for k in ("command", "design_id", "commit", "date"):
+        with pytest.raises(provenance.ProvenanceError, match=k):
+            provenance.line({**st, k: ""})
+
+
+def test_a_result_of_another_design_or_without_a_stamp_is_refused():
+    p = params.load()
+    did = spice.design_id(p)
+    assert provenance.check({"run": {"design_id": did}}, p) is None
+    assert provenance.check({"design_id": did}, p) is None
+    assert "another design" in provenance.check({"run": {"design_id": "000000000000"}}, p, "x")
+    assert "names no design" in provenance.check({"points": []}, p, "x")
+    assert "not a result file" in provenance.check([1, 2], p, "x")
+
+
+def test_the_datasheet_refuses_a_build_file_of_another_design(tmp_path):
+    from ocfilter import datasheet
+    p = params.load()
+    datasheet.REFUSED.clear()
+    f = tmp_path / "iz_sweep.json"
+    f.write_text(json.dumps({"run": {"design_id": "000000000000"}, "codes": [0]}))
+    assert datasheet.build_result(f, p, "make noise") is None
+    assert len(datasheet.REFUSED) == 1 and "another design" in datasheet.REFUSED[0]
+    f.write_text(json.dumps({"codes": [0]}))  # no stamp at all
+    assert datasheet.build_result(f, p, "make noise") is None and "names no design" in datasheet.REFUSED[1]
+    f.write_text(json.dumps({"run": provenance.stamp("make noise", p), "codes": [0]}))
+    assert datasheet.build_result(f, p, "make noise")["codes"] == [0] and len(datasheet.REFUSED) == 2
+    datasheet.REFUSED.clear()
+
+
+def test_a_comment_is_not_a_design_change(monkeypatch):
+    p = params.load()
+    base = spice.design_id(p)
+    orig = spice.render
+    monkeypatch.setattr(spice, "render", lambda *a, **k: "* a comment\n\n" + orig(*a, **k) + "\n   * another\n")
+    assert spice.design_id(p) == base
+    # a device line changed is another design
+    monkeypatch.setattr(spice, "render", lambda *a, **k: re.sub(r"(?im)^(x\S+ .*? l=)", r"\g<1>1", orig(*a, **k), 1))
+    assert spice.design_id(p) != base
+    monkeypatch.setattr(spice, "render", orig)
+    assert spice.design_id(p.replace(mim_m=p.mim_m + 1)) != base

@@ -3,7 +3,7 @@
 A tunable audio-band low-pass filter IP for sensor microcontrollers on SkyWater SKY130 at 1.2 V:
 a class-AB dynamic-translinear (log-domain) first-order low-pass — a companding integrator (sinh/cosh
 loop, one integrating MIM capacitor) in unity feedback, fed by a geometric-mean class-AB splitter
-(seed 000 Fig. 4). Current in, current out. A 5-bit current DAC sets the cutoff current I_F
+(Serdijn et al., *Design of High Dynamic Range Fully Integratable Translinear Filters*, Fig. 4). Current in, current out. A 5-bit current DAC sets the cutoff current I_F
 (fc = I_F / (2π n U_T C)), a 4-bit DAC from the same unit-cell array sets the noise-optimisation
 current I_Z. The bias is quiet by construction (issue 14): the I_Z log diode and the sinh cells' forced
 sides are `quiet_m` units at `quiet_m` × I_Z, the references iz_line, vr and vx are held by MIM filters
@@ -28,7 +28,7 @@ view at tt / 1.2 V / 27 °C with the op report of every device), `make corners` 
 `reports/corners.md`), `make mc` (Monte Carlo → `reports/mc.md`, `reports/mc_block.md`), `make noise` (transistor noise at
 tt, the judge's extreme and noise points: `.noise` with every device's share, THD-limited input, idle-noise
 DR, SNR with the signal present from a device-noise transient; the behavioural view's max SNR at tt and the
-extremes' FET corners; the seed's I_Z experiment on the transistor view at tt → `reports/noise.md`),
+extremes' FET corners; the I_Z experiment of Serdijn et al., *Design of High Dynamic Range Fully Integratable Translinear Filters* (Figs. 9, 10) on the transistor view at tt → `reports/noise.md`),
 `make loops` (which translinear loop limits THD: every loop's law checked on the THD transient at tt and ss −40 °C
 1.1 V, each error referred to the output's harmonics → `reports/thd_loops.md`), `make startup` (power-up from 0 V: supply, I_REF and codes ramped at every FET corner × supply × temperature, the
 bias references, cascode gate and capacitor state checked against the op-finder's solution → `reports/startup.md`;
@@ -156,7 +156,7 @@ The current figures of each view are in [`datasheet/ocfilter.md`](datasheet/ocfi
 | folder | what |
 |---|---|
 | `ocfilter/params.toml` | the one parameter file: sizes, bias currents, fitted device constants |
-| `ocfilter/hand/` | hand analysis: seed 000 eq. (9)–(43), Table 1, cutoff law, eq. (4) of seed 001, I_Z trade-off, estimates |
+| `ocfilter/hand/` | hand analysis: Serdijn et al., *Design of High Dynamic Range Fully Integratable Translinear Filters*, eq. (9)–(43), Table 1, cutoff law, eq. (4) of *Translinear filters: dynamic range and maximal SNR*, I_Z trade-off, estimates |
 | `ocfilter/model/` | behavioural time-domain model and its measurements |
 | `ocfilter/benches/` | ngspice benches (jinja2 decks) and their Python: block (fc, DC gain, THD, op, extracted characteristic), noise, DAC, devices |
 | `ocfilter/corners/`, `ocfilter/mc/` | corner run and Monte Carlo (reports in `reports/`) |

@@ -24,11 +24,11 @@ Margin = distance to the nearest limit (negative = missed), for the worst of the
 | `i_supply_a` | <= 2e-06 A | 50.2 nA | — | 146.1 nA | 187.0 nA | ff 85 °C 1.3 V | 160.4 nA | seed 27 | — | — | 1813.0 nA |
 
 Notes on the columns:
-- Hand: `ocfilter.hand` — cutoff law I_F/(2π n U_T C); max SNR seed 001 eq. (4) with n from the nfet_wi bench; DR from the hand idle noise and the largest output peak that keeps the loop devices in weak inversion (IC ≤ 0.1, a conservative proxy: the ideal translinear integrator has no distortion, so the THD hand cell is empty); DAC 3σ mismatch from the Pelgrom coefficient of nfet_01v8 (3.356 mV·µm) with n = 1.476 of the unit cell from the nfet_wi bench; supply current by branch count; area = every MIM plate of the netlist × 1.15 + every transistor's gate grown by a 1.5 µm halo × 1.5 for routing (the whole block, DAC included; the post-layout column has the drawn DAC).
+- Hand: `ocfilter.hand` — cutoff law I_F/(2π n U_T C); max SNR *Translinear filters: dynamic range and maximal SNR*, eq. (4) with n from the nfet_wi bench; DR from the hand idle noise and the largest output peak that keeps the loop devices in weak inversion (IC ≤ 0.1, a conservative proxy: the ideal translinear integrator has no distortion, so the THD hand cell is empty); DAC 3σ mismatch from the Pelgrom coefficient of nfet_01v8 (3.356 mV·µm) with n = 1.476 of the unit cell from the nfet_wi bench; supply current by branch count; area = every MIM plate of the netlist × 1.15 + every transistor's gate grown by a 1.5 µm halo × 1.5 for routing (the whole block, DAC included; the post-layout column has the drawn DAC).
 - Behavioural: `ocfilter.model`, time-domain with EKV loop devices and device shot noise (noise_excess from the .noise bench). It has no DAC, no supply and no layout, so those cells are empty: the DAC and supply figures are transistor-view measurements (Release 2a/2b).
 - THD reaches 1 % at 111.8 × I_X, the largest usable signal (the DR's numerator and the end of the max-SNR search; SNR there 65.4 dB); idle noise 10.89 pA rms (hand 10.89 pA rms).
 
-## THD at the seed's three levels (behavioural)
+## THD at the three levels of Serdijn et al., *Design of High Dynamic Range Fully Integratable Translinear Filters*, Figs. 6–8 (behavioural)
 
 | input peak | 0.3 × I_X | 1 × I_X | 3 × I_X | 10 × I_X | 30 × I_X | 100 × I_X | 300 × I_X |
 |---|---|---|---|---|---|---|---|
@@ -60,7 +60,7 @@ The extracted view: the static tables and mirror lag of the THD bar, plus each d
 
 Why the analytic view is 11 dB more optimistic: (1) not the idle noise: the analytic view's 10.89 pA against the transistor's 11.15 pA (issue 14's quiet bias took the I_Z chain -- log diode LR, the I_Z line and the sinh cells' forced sides, ~65 % of the idle power before -- down to the class-AB output's own quiescent shot noise, the sinh loop's output copies and the output mirror: the sc and out rows above). (2) The transistor reaches 1 % THD at 10.0 × I_X, the analytic view at 111.8 ×: the loop devices run in moderate inversion at the class-AB peaks (tens of nA against I_spec = 1070 nA: their V_GS exceeds the exponential law by ≈ n U_T √(I/I_spec)), the translinear products err between devices at different drain and source potentials, the reference vr moves against lift through the log diode's back gate, and at −40 °C 1.1 V the cascodes into the pfet diodes run out of headroom (`make loops`, reports/thd_loops.md, ranks the loops). The analytic view has EKV only in the sinh loop. (3) The noise grows with the class-AB signal (2.3 × the idle noise at the THD-limited input).
 
-I_Z experiment (seed 000 Figs. 9, 10) on the transistor view (tt_27C_1.2V, last `make noise`, plot `iz_tradeoff.png`): a 12-sine multisine injected across the integrating capacitor (e2) or into the cosh mirror (e3) with a 10 × I_X tone; e2's output noise falls as I_Z falls, e3's rises; smallest e2+e3 at I_Z code 1 (behavioural: code 1); the chosen code is 5. Table in reports/noise.md.
+I_Z experiment (Serdijn et al., *Design of High Dynamic Range Fully Integratable Translinear Filters*, Figs. 9, 10) on the transistor view (tt_27C_1.2V, last `make noise`, plot `iz_tradeoff.png`): a 12-sine multisine injected across the integrating capacitor (e2) or into the cosh mirror (e3) with a 10 × I_X tone; e2's output noise falls as I_Z falls, e3's rises; smallest e2+e3 at I_Z code 1 (behavioural: code 1); the chosen code is 5. Table in reports/noise.md.
 ## Layout and post-layout figures (ocf_dac: unit-cell array, switches, inverters)
 
 Drawn by `ocfilter/layout/dac.py` (Magic Tcl, the kit's device generators; `make layout`): 90.2 × 50.4 µm = 0.00454 mm², common-centroid unit grid with a full ring of dummy cells (38), a p-tap strip under every row and a p-tap guard ring (`reports/layout.md` has the grid). Sign-off in this run: DRC Magic drc(full) 0 / KLayout sky130A_mr.drc (feol, beol, offgrid) 0 markers; LVS clean (unique match, pins, no property errors); layout check pass; R+C extraction 1015 R, 501 C.
@@ -106,11 +106,11 @@ Limits: DNL -0.5 to 0.5 LSB, INL -1 to 1 LSB.
 
 ![thd_vs_amplitude](thd_vs_amplitude.png)
 
-### SNR versus input with the signal present (seed 001 Fig. 7)
+### SNR versus input with the signal present (*Translinear filters: dynamic range and maximal SNR*, Fig. 7)
 
 ![snr_vs_input](snr_vs_input.png)
 
-### I_Z trade-off: e2 noise falls and e3 noise rises as I_Z falls (seed 000 Figs. 9, 10)
+### I_Z trade-off: e2 noise falls and e3 noise rises as I_Z falls (Serdijn et al., *Design of High Dynamic Range Fully Integratable Translinear Filters*, Figs. 9, 10)
 
 ![iz_tradeoff](iz_tradeoff.png)
 

@@ -270,7 +270,7 @@ Behavioural view = the transistor's extracted characteristic (static non-lineari
 | ss_-40C_1.1V | 53.48 | 52.58 | -0.90 | 6.56 / 6.68 | 9.15 / 9.12 |
 | ff_85C_1.3V | 54.49 | 54.32 | -0.17 | 9.53 / 10.77 | 12.50 / 12.47 |
 
-## I_Z experiment (seed 000 Figs. 9, 10) at tt_27C_1.2V
+## I_Z experiment (Serdijn et al., *Design of High Dynamic Range Fully Integratable Translinear Filters*, Figs. 9, 10) at tt_27C_1.2V
 
 Tone 10 × I_X at the test frequency, a 12-sine multisine (100 Hz–10 kHz, rms 0.1 × I_X) injected at e2 (across the integrating capacitor) or at e3 (into the cosh mirror's diode: I_cosh = V_T dF/dv), output noise = in-band rms of (injected − clean) (`benches.iz_sweep`); behavioural: the same tones on the analytic view.
 

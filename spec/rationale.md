@@ -1,14 +1,19 @@
-# ocfilter specification — rationale (Release 1)
+# ocfilter specification — rationale
 
-Every line of `spec/ocfilter.yaml`, confirmed or revised, with the reason. Numbers come from the committed
-code: `ocfilter.hand`, the behavioural model (`ocfilter.model`) and the first transistor benches
-(`ocfilter/benches/nfet_wi`, `nfet_noise`, `leakage`), as reported in `datasheet/ocfilter.md`. After
-Release 1 this table is fixed; a later release may change a limit only by adding a dated, written
-engineering reason below the line it changes.
+Every line of `spec/ocfilter.yaml` with its reason. Every limit is the specification table's, as the table
+gives it (printed beside each limit: `original:`); no limit of the table is eased, and one that was eased is
+restored (revision 3, "fc range" below). A line the project adds (`fc_step`) says so (`project:`).
+
+Where the figures quoted below come from: unless a paragraph names another run, they were measured by
+`make datasheet` on the Release 1 design (commit a710ab2, 2026-12-16): `ocfilter.hand`, the behavioural
+model (`ocfilter.model`) and the first transistor benches (`ocfilter/benches/nfet_wi`, `nfet_noise`,
+`leakage`), before the transistor view of the block existed. They are the reasons the lines were set, not
+today's figures: today's are in `datasheet/ocfilter.md` (its run line names the design, commit and date) and
+the reports under `reports/`.
 
 ## The circuit this specification is written for
 
-Seed 000 Fig. 4 in unity feedback, in weak-inversion MOS: a geometric-mean class-AB splitter
+Serdijn et al., *Design of High Dynamic Range Fully Integratable Translinear Filters*, Fig. 4 in unity feedback, in weak-inversion MOS: a geometric-mean class-AB splitter
 (i_a·i_b = I_X²) feeds two class-A multiplier/dividers (i_m = I_F·i_a/I_cosh), whose outputs meet in
 **one** integrating capacitor; the capacitor voltage drives the sinh/cosh translinear loop biased by
 I_Z, which makes I_sinh = 2 I_Z sinh(v/V_T) (the output) and I_cosh = V_T dF/dv (back to the dividers),
@@ -37,7 +42,7 @@ the e3 noise (eq. (27), (35)); it is the 4-bit I_Z DAC.
     Loop devices are never switched off; their currents are set by the loop, and their gate-source
     voltage can go negative where a loop current must fall below the Vgs = 0 value, so the 8 pA/µm
     is not a floor for them. The leakage that does add is junction leakage (fA to 1 pA at 85 °C,
-    toolchain §2). Also the cascodes, the lift diode and the DAC steering switches (a switch whose gate
+    *SKY130 toolchain facts for the log-domain filter*, §2). Also the cascodes, the lift diode and the DAC steering switches (a switch whose gate
     is at 1.1 V must still conduct at ss −40 °C with its source ~0.5 V up; off, its Vgs is negative).
   * `nfet_01v8` (standard Vt, W = 3, L = 8 µm): the DAC unit cells (off-leakage 2.3 pA/µm at ff 85 °C
     is 1.9 % of the LSB for W = 3 µm), and the nullor tails (their higher Vgs keeps the cells' A drains
@@ -49,12 +54,12 @@ the e3 noise (eq. (27), (35)); it is the 4-bit I_Z DAC.
     (Vsg ≈ n U_T ln(I/I_off) ≥ 0.17 V); at the smallest I_F (code 0, 0.36 nA) it errs by ~5 % at ff 85 °C.
   * `pfet_01v8_lvt` at L = 0.35 µm: nowhere. At ff 85 °C it passes 280 nA per µm at Vsg = 0, more than
     the whole quiescent budget of the filter core, so it can be neither a mirror nor a current source;
-    the developers' guide named it for the loops, but the leakage bench shows it cannot carry the
-    loop's nA currents where its gate sits at its source.
+    it was first considered for the loops, but the leakage bench shows it cannot carry the loop's nA
+    currents where its gate sits at its source.
 * **Supply 1.1 … 1.3 V, corners tt/ss/ff** (the combined library's process sections), **Monte Carlo**
-  30 fixed seeds of `mc` with MC_MM_SWITCH=1 (process and mismatch; toolchain §1).
+  30 fixed seeds of `mc` with MC_MM_SWITCH=1 (process and mismatch; *SKY130 toolchain facts for the log-domain filter*, §1).
 * **Reference current.** I_REF comes in at a pin and is PTAT (an ideal PTAT source in the benches),
-  because τ = n U_T C/I_F is temperature independent only if I_F is PTAT (seed 000 Sec. 4). The
+  because τ = n U_T C/I_F is temperature independent only if I_F is PTAT (Serdijn et al., *Design of High Dynamic Range Fully Integratable Translinear Filters*, Sec. 4). The
   product integrating the IP provides it (MCU bias generators commonly have a PTAT output).
 * **Test tone 250 Hz at the 1 kHz setting (fc/4), noise band 20 Hz – 20 kHz.** In band, one octave and
   more below fc so THD is the integrator's and not the roll-off's; the band is the audio band a
@@ -70,13 +75,14 @@ the e3 noise (eq. (27), (35)); it is the 4-bit I_Z DAC.
   (the FET section with `parameters_cap_nom.spice` swapped for `parameters_cap_low/high.spice`;
   `ocfilter.spice.model_lib`), the kit untouched. This makes the specification stricter: fc at code 0
   on ff with the small MIM at 85 °C and code 31 on ss with the large MIM at −40 °C now miss their
-  windows (216 Hz, 4131 Hz); they are on `spec/unmet.yaml` with their plan. Every limit stays the
-  user's; the brief's original figure is printed beside each limit (`brief:` in `spec/ocfilter.yaml`).
+  windows (216 Hz, 4131 Hz, `make corners` of 2026-12-16 on that day's design); they are on `spec/unmet.yaml`
+  with their plan. Every limit stays the specification table's; its figure is printed beside each limit
+  (`original:` in `spec/ocfilter.yaml`).
 
 ## Headroom at 1.1 V
 
 The weak-inversion nfet_01v8_lvt W2 L4 needs 185 / 261 / 343 / 435 mV of Vgs at 0.1 / 1 / 10 / 100 nA
-(tt 27 °C; ss adds ≈ 21 mV, toolchain §2), and about 2 mV/°C more when cold. A MOS sinh/cosh or
+(tt 27 °C; ss adds ≈ 21 mV, *SKY130 toolchain facts for the log-domain filter*, §2), and about 2 mV/°C more when cold. A MOS sinh/cosh or
 multiplier loop with the capacitor on gates stacks two Vgs: ≤ 0.9 V at ss, −40 °C and the ~60 nA the
 loop reaches at the largest usable signal. The pfet sources on top need only their saturation voltage
 (4 U_T ≈ 0.1 V in weak inversion), so a branch is ≤ 1.0 V: the loops fit 1.1 V with about 0.1 V to
@@ -87,24 +93,37 @@ V_T from n·U_T to U_T in the cutoff law (and lowers the max SNR by n, 1.2 dB).
 
 ## The lines
 
-### fc range — **revised: 167 Hz to 5.33 kHz** (was 100 Hz to 5 kHz)
+### fc range — **the specification table's: 100 Hz to 5 kHz** (restored in revision 3, 2026-12-17)
 
-A linear 5-bit DAC spans at most 32:1 (offset-binary, I_F = I_unit·(code + 1): code 0 is one unit, never
-zero current, which would stall the integrator); 100 Hz – 5 kHz is 50:1. Options weighed:
+The table asks for a cutoff range of 100 Hz to 5 kHz: `fc_code0_hz` ≤ 100 Hz at the lowest I_F code and
+`fc_code31_hz` ≥ 5 kHz at the highest, over every condition the spec names (FET × MIM corners, supply,
+temperature, the 30 Monte Carlo dies).
 
-* exponential (segmented) coding reaches 50:1, but then DNL/INL in LSB no longer mean anything, and
-  the spec needs them;
-* a switched second capacitor or a range bit puts a switch on the high-impedance capacitor node
-  (charge injection, leakage on the integrating node) and spends area, the figure we care most about;
-* keep the linear DAC and give up one end. The top end is kept: 5 kHz is the audio band a microphone
-  path needs; the bottom end becomes fc_LSB = 1000/6 Hz = 167 Hz, which also puts **1 kHz exactly on
-  code 5**. A product that needs 100 Hz for an accelerometer runs the same block with I_REF at 0.6 of
-  nominal (100 Hz – 3.2 kHz): fc scales with I_REF, a supported use, not a spec line.
+Release 1 had replaced this line by "167 Hz to 5.33 kHz": code 0 within 142–192 Hz and code 31 within
+4.53–6.13 kHz (167 Hz·(code + 1) ±15 %). That was an easing: 100 Hz was never reached, and code 31 could sit
+at 4.53 kHz, below 5 kHz. Revision 3 restores the table's line. Release 1's reasons are design facts the
+redesign has to answer, not grounds to move the line:
 
-Tolerance ±15 % on every code over corners, supply, temperature and Monte Carlo: the MIM density varies
-±11 % (cap_low/cap_high of the library's corner sections; per-instance in `mc`), n varies ±1 % across
-process corners and a few % over temperature (toolchain §2), and the DAC adds < 1 % at 3σ. Hand: 166 Hz
-and 5.32 kHz; behavioural: 166 Hz and 5.30 kHz (the EKV loop lowers fc by 0.4 %).
+* a linear offset-binary 5-bit DAC (I_F = I_unit·(code + 1); code 0 is one unit, never zero current, which
+  would stall the integrator) spans at most 32:1, where 100 Hz – 5 kHz is 50:1 before any spread; the two
+  extreme corners alone ask for ~92:1 and the Monte Carlo spread on top for ~325:1 (issue 24's probe);
+* I_REF at 0.6 of nominal reaches 100 Hz, but the range the table asks for is the block's at its pin's
+  nominal reference, not a second setting of the product.
+
+The options Release 1 weighed (exponential or segmented coding, a switched second capacitor, a range bit)
+are the redesign's (issue 24: e.g. a floating-point law, 3-bit exponent × 2-bit mantissa, with DNL/INL
+defined against the stated law and their limits unmoved). Until it lands, the restored lines miss at every
+point the judge measures and are rows of `spec/unmet.yaml` with their measured values.
+
+`fc_step` is a line of the project, not of the table: every code's fc within ±15 % of the cutoff law the
+design states, so that the codes between the ends are usable steps. The law is the design's and follows
+the DAC (`Params.fc_law_hz`: today fc_LSB·(code + 1) with fc_LSB = 166.7 Hz, the parameter file's
+`fc_lsb_hz`, on which the unit current is centred); a non-linear DAC brings its own law. The ±15 % does not
+move: the MIM density varies ±11 % (cap_low/cap_high), n ±1 % across process corners and a few % over
+temperature (*SKY130 toolchain facts for the log-domain filter*, §2), and the DAC < 1 % at 3σ. The "1 kHz
+setting" of the conditions is the I_F code whose fc on the design's law is nearest 1 kHz (`spec.setting`:
+code 5 today), derived, never typed. Release 1 (hand): 166 Hz and 5.32 kHz at codes 0 and 31; behavioural:
+166 Hz and 5.30 kHz.
 
 ### DC gain — **confirmed: 0 ± 0.5 dB**
 
@@ -129,14 +148,14 @@ The ideal model gives 0.000 dB; the transistor view (Release 2a, 2b with Monte C
 
 ### THD at input peak = quiescent current I_X — **confirmed: ≤ 1 %**
 
-Seed 000 Fig. 6 reports 0.12 % for the bipolar class-AB integrator at this level. The behavioural
+Serdijn et al., *Design of High Dynamic Range Fully Integratable Translinear Filters*, Fig. 6 reports 0.12 % for the bipolar class-AB integrator at this level. The behavioural
 model with EKV loop devices gives 0.03 % at 250 Hz (1.0 % is reached at 28.7 × I_X); there is room
 for the second-order effects of the transistor circuit (finite output resistance, divider and splitter
 devices leaving weak inversion at corners). THD counts harmonics 2 … 9.
 
 ### Max SNR — **confirmed: ≥ 57 dB**, over inputs whose THD ≤ 1 %
 
-Seed 001 eq. (4): SNR_max = C·V_T/q with V_T = n·U_T for a weak-inversion loop with the capacitor on
+*Translinear filters: dynamic range and maximal SNR*, eq. (4): SNR_max = C·V_T/q with V_T = n·U_T for a weak-inversion loop with the capacitor on
 gates. With n = 1.333 (nfet_wi bench at I_Z, tt 27 °C):
 
 * C_min for 57 dB is 2.3 pF at 27 °C and 3.0 pF at −40 °C (U_T = 20.1 mV);
@@ -152,11 +171,11 @@ usable and the SNR, which keeps rising a little in the model, would be a figure 
 
 ### Idle-noise dynamic range — **confirmed: ≥ 65 dB**
 
-Seed 000's "virtual DR": rms of the largest sine with THD ≤ 1 % over the rms output noise with no signal,
+the "virtual DR" of Serdijn et al., *Design of High Dynamic Range Fully Integratable Translinear Filters*: rms of the largest sine with THD ≤ 1 % over the rms output noise with no signal,
 20 Hz – 20 kHz. Behavioural: 71.8 dB (28.7 × I_X peak over 11.3 pA rms idle noise; the hand idle-noise
 estimate agrees to 0.1 %). The hand bound that stops the signal at the weak-inversion edge of the loop
 devices (IC = 0.1) gives 64.5 dB; it is conservative (the model shows usable signal well into moderate
-inversion). The seed's measured bipolar filter reached 76 dB.
+inversion). The bipolar filter measured in Serdijn et al., *Design of High Dynamic Range Fully Integratable Translinear Filters* (Sec. 4) reached 76 dB.
 
 ### DAC DNL / INL — **confirmed: ≤ 0.5 LSB / ≤ 1 LSB**, both DACs, every code, end-point line
 
