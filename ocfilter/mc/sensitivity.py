@@ -268,6 +268,7 @@ def run(only: str | None = None) -> dict:
     """Simulate and collect (a JSON-able dict, also written to JSON unless `only`, a regex on block.device
     for a quick check)."""
     p = params.load()
+    st = provenance.stamp("make sensitivity", p)  # at the start: the run is of the code as it was then
     t0 = time.time()
     sig_fn, mmf = vt_sigma_fn()
     every = devices(spice.render("ocfilter.spice.j2", p=p))
@@ -290,7 +291,7 @@ def run(only: str | None = None) -> dict:
     top = max(rows, key=lambda r: r["c_fc"])
     d = next(x for x in devs if x.label == top["device"])
     lin = simulate({"lin_p": (d, DV_LIN), "lin_m": (d, -DV_LIN)}, p)
-    data = dict(run=provenance.stamp("make sensitivity", p), rows=rows, fc_hz=nom["f3_1"], dc_gain_db=nom["g1_1"], mismatch_factor=mmf,
+    data = dict(run=st, rows=rows, fc_hz=nom["f3_1"], dc_gain_db=nom["g1_1"], mismatch_factor=mmf,
                 skipped=len(every) - len(devs), jobs=parallel.cores(), wall_s=time.time() - t0,
                 lin=dict(device=d.label, s1=[top["s_fc"], top["s_gain"]], s3=list(sens(lin, "lin_p", "lin_m", DV_LIN))))
     if not only:
