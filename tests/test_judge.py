@@ -34,7 +34,7 @@ def unmet():
 
 @pytest.mark.spice
 def test_every_figure_is_judged_where_the_spec_holds_it_and_the_unmet_list_is_true(values, unmet):
-    text, problems = judge.write(values, COND, FIGS, unmet)
+    text, problems = judge.write(values, COND, FIGS, unmet, command="pytest tests/test_judge.py")
     assert problems == [], "\n".join(problems)
     cells, _ = judge.judge(values, COND, FIGS, unmet)
     judged = {c.figure for c in cells}

@@ -229,10 +229,11 @@ def unmet_text(unmet: list[dict], cells: list[Cell]) -> str:
     return unmet_list.text(unmet, {(c.figure, c.column): c.value for c in cells})
 
 
-def write(values: dict, cond: dict, figs: dict, unmet: list[dict], folder: Path = OUT) -> tuple[str, list[str]]:
+def write(values: dict, cond: dict, figs: dict, unmet: list[dict], folder: Path = OUT,
+          command: str = "make check") -> tuple[str, list[str]]:
     cells, problems = judge(values, cond, figs, unmet)
     text = "\n".join(["# The judge: every spec figure at typical, the extreme points and Monte Carlo", "",
-                      provenance.line(provenance.stamp("make check")), "",
+                      provenance.line(provenance.stamp(command)), "",
                       table(cells, cond, figs), "", unmet_text(unmet, cells), "",
                       "Problems: " + ("none" if not problems else ""), *[f"- {x}" for x in problems], ""])
     folder.mkdir(parents=True, exist_ok=True)

@@ -91,6 +91,12 @@ Release 2a must show every loop device with Vds ≥ 4 U_T at ss / 1.1 V / −40 
 report. If a stack does not fit, the loop is re-arranged with the capacitor on sources, which changes
 V_T from n·U_T to U_T in the cutoff law (and lowers the max SNR by n, 1.2 dB).
 
+Status (requirements `loop_vds_cold_rest` and `loop_vds_cold_signal` of `spec/requirements.yaml`, decided by
+`tests/test_transistor.py` in every CI run): at the operating point of the 1 kHz setting at ss / 1.1 V / −40 °C
+every loop device holds ≥ 4 U_T; over the signal at the THD-limited input (6.4 × I_X) it does not: E2C falls
+to 0 mV, S2B 17 mV, E1C 25 mV, E2F 69 mV and E2O 76 mV against 4 U_T = 80 mV at the peaks (the cascodes into
+the pfet diodes above them have no headroom there) — a row of `spec/unmet.yaml`.
+
 ## The lines
 
 ### fc range — **the specification table's: 100 Hz to 5 kHz** (restored in revision 3, 2026-12-17)
