@@ -218,9 +218,11 @@ def supply_current_a(*, i_f: float, i_x: float, i_z: float, i_unit: float) -> fl
 # Area model until Release 3 measures the layout: each device occupies its gate area grown by a halo
 # (diffusion ends, contacts, guard-ring spacing) on every side, times a routing factor; the MIM plate
 # grows by its capm.2a spacing / met3 enclosure (~15 % on 30 um cells). The MIM (met3 bottom plate, capm,
-# met4) is drawn over the transistors, whose routing stays on li/met1/met2 beneath it (issue 14 reports a
-# layout probe of a MIM over devices as DRC- and LVS-clean), so the footprint is the larger of the two, each with
-# what its layout adds (halo and routing; plate overhead), not their sum.
+# met4) is assumed drawn over the transistors, whose routing stays on li/met1/met2 beneath it, so the footprint
+# is the larger of the two, each with what its layout adds (halo and routing; plate overhead), not their sum.
+# What this rests on: the toolchain notes ("SKY130 toolchain facts for the log-domain filter", §8) record a
+# probe of a 20 x 20 um MIM over six active unit cells that was clean in both DRC decks and in LVS; no layout
+# of this project draws a MIM over devices yet (requirement layout_integrating_mim of spec/requirements.yaml).
 AREA_HALO_UM = 1.5
 AREA_ROUTING = 1.5
 AREA_OVERHEAD_MIM = 1.15

@@ -207,7 +207,9 @@ Release 3 replaces the estimate with the layout's bounding box.
 
 How it is counted until the whole block is drawn (issue 14, `ocfilter/opt/area.py`, the one place): the
 DAC by its drawn bounding box; the rest by the hand estimate with the MIM drawn over the transistors
-(met3 bottom plate, capm, met4 above devices whose routing stays on li/met1/met2: issue 14 reports the layout probe
-of a MIM over transistors was DRC- and LVS-clean), so the rest counts max(MIM plates × 1.15, devices with
-halo × 1.5 routing), not their sum. The DAC is not under the MIM (its column lines are metal3). The limit
+(met3 bottom plate, capm, met4 above devices whose routing stays on li/met1/met2), so the rest counts
+max(MIM plates × 1.15, devices with halo × 1.5 routing), not their sum. That rests on a probe recorded in the
+toolchain notes (*SKY130 toolchain facts for the log-domain filter*, §8: a 20 × 20 µm MIM over six active unit
+cells, clean in both DRC decks and in LVS), not on a layout of this project: no project layout draws a MIM
+over devices yet (requirement `layout_integrating_mim`, a row of `spec/unmet.yaml`). The DAC is not under the MIM (its column lines are metal3). The limit
 is unchanged.
