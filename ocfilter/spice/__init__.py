@@ -20,7 +20,8 @@ REPO = Path(__file__).resolve().parents[2]
 BUILD = Path(os.environ.get("OCFILTER_BUILD", REPO / "build"))
 PKG = Path(__file__).resolve().parents[1]
 
-# sections of libs.tech/combined/sky130.lib.spice (checked: "SKY130 toolchain facts for the log-domain filter", §1)
+# sections of libs.tech/combined/sky130.lib.spice (as the toolchain notes list them: "SKY130 toolchain facts for the
+# log-domain filter", §1)
 KIT_SECTIONS = ("tt", "ss", "ff", "sf", "fs", "ll", "hh", "lh", "hl", "tt_mm", "ss_mm", "ff_mm", "sf_mm", "fs_mm", "mc")
 # The kit's FET corners all load parameters_cap_nom.spice: the MIM capacitance moves only in ll / hh (with
 # FETs at tt). A FET corner paired with a MIM corner is a section of ours, "<fet>_cap<low|high>", composed

@@ -189,7 +189,7 @@ Linear offset-binary coding (above) keeps them meaningful. One unit-cell array s
 I_X (32 + 16 + 6 cells and the reference cell). Unit cell nfet_01v8 W = 3, L = 8 µm in weak inversion:
 σ(I)/I = A_VT/√(WL)/(n U_T) = 3.356 mV·µm/√24 µm² /(1.478 · 25.9 mV) = 1.8 %. The worst DNL step is the
 MSB transition, where 31 cells change: 3σ = 0.30 LSB; end-point INL at mid-scale 3σ = 0.15 LSB. Both are
-verified by Monte Carlo in Release 2b.
+measured by Monte Carlo since Release 2b (`make mc`: `reports/mc.md`, 30 seeds and every FET corner).
 
 ### Supply current at the 1 kHz setting — **confirmed: ≤ 2 µA**
 
