@@ -18,9 +18,9 @@ ff+cap_low 85 C 1.3 V: the worst codes are the end codes); DC gain over three co
 0.01932 dB against -0.03197 / 0.1118 / 0.01932 dB. THD at 1 x I_X alone: 0.06305 / 0.2072 / 0.1275 % against
 0.06309 / 0.2070 / 0.1273 % in the deck with 10x and 100x. The noise benches exactly as the corner run runs
 them (the same DR and SNR to the last digit: 61.94 / 58.36 / 58.67 dB and 54.28 / 52.73 / 52.84 dB). Monte Carlo: 4 of the 30 dies, chosen to include the
-worst die of every figure the spec holds over Monte Carlo (fc codes 0/31: seed 27, THD: 7, DC gain: 26;
-reports/mc_block.json, a test holds it), so the MC column's worst is the 30-die run's. With the fc range restored
-to the specification table's (code 0 <= 100 Hz, code 31 >= 5 kHz) code 31's worst die is the slowest (seed 25).
+worst die of every figure the spec holds over Monte Carlo (fc code 0 and fc_step: seed 27, fc code 31: 25 -- the
+slowest die, since the restored line is a minimum --, THD: 7, DC gain: 26; reports/mc_block.json, a test holds
+it), so the MC column's worst is the 30-die run's.
 """
 from __future__ import annotations
 
@@ -29,8 +29,6 @@ import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
-
-import yaml
 
 from ocfilter import corners, params, provenance, spec, spice
 from ocfilter import unmet as unmet_list
