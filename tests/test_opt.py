@@ -151,12 +151,14 @@ def test_study_runs_the_hand_design_first_persists_and_resumes(tmp_path, monkeyp
     assert space.design(dict(t0.params), P) == P
     res = t0.user_attrs["result"]
     assert res["area_mm2"] == pytest.approx(area.block_area_mm2(P))
-    # the benches' figures of the committed design at tt (tests/test_transistor.py holds them to the spec)
-    assert 142 < res["figures"]["fc_code0_hz"]["value"] < 192
+    # the benches' figures of the committed design at tt: code 0 on the design's law within fc_step's 15 %
+    assert res["figures"]["fc_code0_hz"]["value"] == pytest.approx(P.fc_law_hz(0), rel=0.15)
     assert res["figures"]["thd_pct"]["value"] < 1.0
     assert abs(res["figures"]["dac_dnl_lsb"]["value"]) < 0.5
     assert "30 MC seeds" in res["figures"]["dac_dnl_lsb"]["where"] or "tt" in res["figures"]["dac_dnl_lsb"]["where"]
-    assert res["passed"] == ["nominal"] and not res["feasible"]  # the later stages were not asked for
+    # the restored fc range (code 0 <= 100 Hz) stops today's design at its first stage (a row of spec/unmet.yaml)
+    assert res["passed"] == [] and res["stopped"] == "nominal" and "fc_code0_hz" in res["reason"]
+    assert not res["feasible"]
     assert t0.constraints["stages_not_passed"] > 0
     # the area constraint follows the area line (the drawn DAC brought the block to 0.0199 mm^2)
     assert (t0.constraints["area_mm2"] <= 0) == FIGS["area_mm2"].passes(res["area_mm2"])
