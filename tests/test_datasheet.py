@@ -62,12 +62,18 @@ def test_a_figure_is_not_judged_unless_every_condition_was_measured_for_this_des
            for pt in corners.points(cond)]
     (tmp_path / "corners.json").write_text(json.dumps({"design_id": "nokit", "codes": [], "points": pts}))
     assert "another design" in datasheet.carried(p)["corners"][1]
+    # this design, every point, but no run named (command, design, commit, date)
+    (tmp_path / "corners.json").write_text(json.dumps({"design_id": spice.design_id(p), "codes": [], "points": pts}))
+    assert "names no run" in datasheet.carried(p)["corners"][1]
+    from ocfilter import provenance
+    st = provenance.stamp("make corners", p)
     # this design, but a point of the spec missing
-    (tmp_path / "corners.json").write_text(json.dumps({"design_id": spice.design_id(p), "codes": [],
+    (tmp_path / "corners.json").write_text(json.dumps({"design_id": spice.design_id(p), "run": st, "codes": [],
                                                        "points": pts[:-1]}))
     assert "lacks 1 of the spec's points" in datasheet.carried(p)["corners"][1]
     # this design over every point: the corner conditions are covered (Monte Carlo still missing)
-    (tmp_path / "corners.json").write_text(json.dumps({"design_id": spice.design_id(p), "codes": [], "points": pts}))
+    (tmp_path / "corners.json").write_text(json.dumps({"design_id": spice.design_id(p), "run": st, "codes": [],
+                                                       "points": pts}))
     runs = datasheet.carried(p)
     assert runs["corners"][0] is not None
     assert datasheet.not_judged(figs["fc_step"], runs) is None  # corners, supply, temperature only
