@@ -815,7 +815,7 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         "",
     ]
     captions = {"bode": "Bode plot, behavioural (points) against the hand first-order law (lines)",
-                "fc_vs_code": "fc versus I_F code: behavioural -3 dB points, hand law, and the ±15 % spec band",
+                "fc_vs_code": "fc versus I_F code: behavioural -3 dB points, hand law, fc_step's ±15 % band around the design's law and the spec's range ends (code 0 ≤ 100 Hz, code 31 ≥ 5 kHz)",
                 "thd_vs_amplitude": "THD versus input amplitude",
                 "snr_vs_input": "SNR versus input with the signal present (*Translinear filters: dynamic range and maximal SNR*, Fig. 7)",
                 "iz_tradeoff": "I_Z trade-off: e2 noise falls and e3 noise rises as I_Z falls (Serdijn et al., *Design of High Dynamic Range Fully Integratable Translinear Filters*, Figs. 9, 10)",
