@@ -3,70 +3,70 @@
 #   evidence:   files (path, or path::name for a function/test defined in it) that exist once it is built.
 #               Not built: its row must be in spec/unmet.yaml; built: its row must leave it. CI checks both.
 #   decided_by: a test that measures it; that test fails on a miss not listed and on a listed row that is met.
-# Sources: "What counts" = a block counts when it meets its specification over corners, supply, temperature
+# Sources ("ocfilter — developers' guide", by section): "What counts" = a block counts when it meets its specification over corners, supply, temperature
 # and Monte Carlo, is clean in DRC (the kit's full deck) and LVS (pins, sizes, no property errors, no black
-# box), and still meets it after R+C extraction; "Gates" = every gate has a case just past its limit that must
+# box), and still meets it after R+C extraction; "Gates and planted faults" = every gate has a case just past its limit that must
 # fail, and LVS alone must fail one device's W or L just past the netgen setup's tolerance and two ports
 # swapped in the .subckt line; the user's planted faults and views as the requirements name them.
 requirements:
   # ---- the DAC: drawn and signed off (built) --------------------------------------------------------------
   layout_ocf_dac:
     title: layout of ocf_dac (unit-cell array, switches, inverters) from Python-written Magic Tcl
-    source: "What counts: the taped-out transistor view"
+    source: "developers' guide, What counts: the taped-out transistor view"
     evidence: [ocfilter/layout/dac.py, tests/test_layout.py]
   signoff_ocf_dac:
     title: DRC (Magic full, KLayout), LVS (netgen, kit setup), layout check and R+C extraction of ocf_dac
-    source: "What counts"
+    source: "developers' guide, What counts"
     evidence: [ocfilter/signoff/drc.py, ocfilter/signoff/lvs.py, ocfilter/signoff/layout_check.py,
                ocfilter/signoff/pex.py]
   # ---- the rest of the block: not drawn yet ---------------------------------------------------------------
   layout_ocf_bias:
     title: layout of ocf_bias (log diodes, lift, bias mirrors, the bias filters)
-    source: "What counts: the taped-out transistor view, cell by cell"
+    source: "developers' guide, What counts: the taped-out transistor view, cell by cell"
     evidence: [ocfilter/layout/bias.py]
   layout_ocf_splitter:
     title: layout of ocf_splitter (the geometric-mean class-AB splitter and its K cell)
-    source: "What counts: the taped-out transistor view, cell by cell"
+    source: "developers' guide, What counts: the taped-out transistor view, cell by cell"
     evidence: [ocfilter/layout/splitter.py]
   layout_ocf_divider:
     title: layout of ocf_divider (the two multiplier/divider halves and their pfet mirrors)
-    source: "What counts: the taped-out transistor view, cell by cell"
+    source: "developers' guide, What counts: the taped-out transistor view, cell by cell"
     evidence: [ocfilter/layout/divider.py]
   layout_ocf_sinhcosh:
     title: layout of ocf_sinhcosh (the sinh/cosh translinear loop)
-    source: "What counts: the taped-out transistor view, cell by cell"
+    source: "developers' guide, What counts: the taped-out transistor view, cell by cell"
     evidence: [ocfilter/layout/sinhcosh.py]
   layout_ocf_output:
     title: layout of ocf_output (the class-AB output mirrors)
-    source: "What counts: the taped-out transistor view, cell by cell"
+    source: "developers' guide, What counts: the taped-out transistor view, cell by cell"
     evidence: [ocfilter/layout/output.py]
   layout_integrating_mim:
     title: layout of the integrating MIM capacitor (over the devices) and the compensation capacitors
-    source: "What counts: the taped-out transistor view, cell by cell"
+    source: "developers' guide, What counts: the taped-out transistor view, cell by cell"
     evidence: [ocfilter/layout/mim.py]
   layout_top:
     title: layout of the top cell ocfilter (cells placed and abutted, pins)
-    source: "What counts: the taped-out transistor view"
+    source: "developers' guide, What counts: the taped-out transistor view"
     evidence: [ocfilter/layout/ocfilter.py]
   drc_block:
     title: DRC of the whole block, Magic drc(full) and KLayout sky130A_mr.drc, zero markers
-    source: "What counts: clean in DRC (the kit's full deck)"
+    source: "developers' guide, What counts: clean in DRC (the kit's full deck)"
     evidence: [tests/test_block_signoff.py::test_drc_of_the_whole_block_is_clean]
   lvs_block:
     title: LVS of the whole block against the rendered netlist (pins and their order, sizes, no property error, no black box)
-    source: "What counts: clean in LVS"
+    source: "developers' guide, What counts: clean in LVS"
     evidence: [tests/test_block_signoff.py::test_lvs_of_the_whole_block_is_clean]
   layout_check_core:
     title: layout check of the core (common-centroid quads of the translinear loops, guard rings, dummies)
-    source: "What counts; Gates: every layout check with a case just past it"
+    source: "developers' guide, What counts; Gates: every layout check with a case just past it"
     evidence: [tests/test_block_signoff.py::test_layout_check_of_the_core]
   pex_block:
     title: R+C extraction of the whole block and the spec re-simulated on it (a datasheet column per netlist source - schematic, layout, R+C)
-    source: "What counts: still meets it after R+C extraction"
+    source: "developers' guide, What counts: still meets it after R+C extraction"
     evidence: [tests/test_block_signoff.py::test_the_block_meets_the_spec_after_rc_extraction]
   extraction_corners:
     title: extraction at the kit's parasitic corners (today one nominal extraction of ocf_dac)
-    source: "Gates: a test holds the benches' extraction corners to the spec's values"
+    source: "developers' guide, Gates and planted faults: a test holds the benches' extraction corners to the spec's values"
     evidence: [tests/test_block_signoff.py::test_post_layout_at_every_extraction_corner]
   # ---- views ------------------------------------------------------------------------------------------------
   view_lef:
@@ -84,7 +84,7 @@ requirements:
     evidence: [tests/test_noise.py::test_trnoise_transient_agrees_with_noise_analysis]
   crosscheck_every_figure:
     title: every reported figure compared with an independent simulation (another analysis or deck) tightly enough to catch a factor of 2, a swapped edge or sign and min for max
-    source: "Gates: each reported figure is compared with an independent simulation"
+    source: "developers' guide, Gates and planted faults: each reported figure is compared with an independent simulation"
     evidence: [tests/test_crosscheck.py]
   # ---- planted faults -------------------------------------------------------------------------------------
   fault_loop_device_double_width:
@@ -97,15 +97,15 @@ requirements:
     evidence: [tests/test_faults.py::test_capacitor_top_plate_open_fails_lvs_and_fc]
   fault_iz_mirror_diode_double_l:
     title: "a netlist fault the checks do not catch yet: the I_Z mirror diode BZD at 2 x L (I_Z doubled in every copy, supply +32 %) passes every figure the judge measures at tt (fc and DC gain cannot see I_Z; only the noise benches can)"
-    source: "Gates: a planted fault must be caught (found by a random draw of eight netlist faults at tt)"
+    source: "developers' guide, Gates and planted faults: a planted fault must be caught (found by a random draw of eight netlist faults at tt)"
     evidence: [tests/test_faults.py::test_iz_mirror_diode_at_double_length_is_caught]
   fault_lvs_size_past_tolerance:
     title: "planted fault: one device's W or L just past the netgen setup's tolerance, LVS alone must fail (and +-0.5 % must pass)"
-    source: "Gates: LVS alone must fail one device's W or L just past the netgen setup's tolerance"
+    source: "developers' guide, Gates and planted faults: LVS alone must fail one device's W or L just past the netgen setup's tolerance"
     evidence: [tests/test_layout.py::test_lvs_fails_on_a_size_just_past_the_setup_tolerance]
   fault_lvs_ports_swapped:
     title: "planted fault: two ports swapped in the .subckt line, LVS alone must fail (netgen matches the top cell's pins by name)"
-    source: "Gates: LVS alone must fail two ports swapped in the .subckt line"
+    source: "developers' guide, Gates and planted faults: LVS alone must fail two ports swapped in the .subckt line"
     evidence: [tests/test_layout.py::test_lvs_fails_on_two_ports_swapped]
   # ---- the project's own rules, decided by the tests that measure them -------------------------------------
   loop_vds_cold_rest:

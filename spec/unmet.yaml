@@ -92,51 +92,51 @@ unmet:
   # ---- requirements not yet built (spec/requirements.yaml) ----------------------------------------------------
   - requirement: layout_ocf_bias
     what: "ocf_bias is not drawn (only ocf_dac is): log diodes, lift, bias mirrors and the three 5 pF bias filters"
-    source: "What counts: the taped-out transistor view, cell by cell"
+    source: "developers' guide, What counts: the taped-out transistor view, cell by cell"
     plan: "after the noise and fc redesigns (issues 23, 24) settle the netlist: one Python layout file per cell that places and abuts, as ocfilter/layout/dac.py"
   - requirement: layout_ocf_splitter
     what: "ocf_splitter is not drawn"
-    source: "What counts: the taped-out transistor view, cell by cell"
+    source: "developers' guide, What counts: the taped-out transistor view, cell by cell"
     plan: "as layout_ocf_bias; its translinear quads common-centroid with dummies"
   - requirement: layout_ocf_divider
     what: "ocf_divider is not drawn"
-    source: "What counts: the taped-out transistor view, cell by cell"
+    source: "developers' guide, What counts: the taped-out transistor view, cell by cell"
     plan: "as layout_ocf_bias"
   - requirement: layout_ocf_sinhcosh
     what: "ocf_sinhcosh is not drawn (a probe of one translinear cell exists in the toolchain notes, no project code)"
-    source: "What counts: the taped-out transistor view, cell by cell"
+    source: "developers' guide, What counts: the taped-out transistor view, cell by cell"
     plan: "as layout_ocf_bias; the E1/E2 loop devices cross-coupled about the centre"
   - requirement: layout_ocf_output
     what: "ocf_output is not drawn"
-    source: "What counts: the taped-out transistor view, cell by cell"
+    source: "developers' guide, What counts: the taped-out transistor view, cell by cell"
     plan: "as layout_ocf_bias"
   - requirement: layout_integrating_mim
     what: "the integrating MIM (10 pF) and the compensation capacitors are not drawn; the area model counts the MIM over the devices, which no drawn layout of this project shows yet"
-    source: "What counts: the taped-out transistor view, cell by cell"
+    source: "developers' guide, What counts: the taped-out transistor view, cell by cell"
     plan: "issue 23 draws the filter capacitor array and a MIM-over-devices cell; the integrating MIM follows with the core"
   - requirement: layout_top
     what: "no top cell ocfilter: the block's area is the DAC's drawn box plus a hand estimate of the rest"
-    source: "What counts: the taped-out transistor view"
+    source: "developers' guide, What counts: the taped-out transistor view"
     plan: "after the cells: the top cell placed and abutted, its bounding box judged as area_mm2"
   - requirement: drc_block
     what: "DRC of the whole block (Magic drc(full), KLayout sky130A_mr.drc): only ocf_dac is checked"
-    source: "What counts: clean in DRC (the kit's full deck)"
+    source: "developers' guide, What counts: clean in DRC (the kit's full deck)"
     plan: "with layout_top: the DAC's DRC path (ocfilter/signoff/drc.py) on the top cell"
   - requirement: lvs_block
     what: "LVS of the whole block: only ocf_dac is compared"
-    source: "What counts: clean in LVS (pins, sizes, no property errors, no black box)"
+    source: "developers' guide, What counts: clean in LVS (pins, sizes, no property errors, no black box)"
     plan: "with layout_top: the DAC's LVS path with the pin-order check of issue 22"
   - requirement: layout_check_core
     what: "no layout check of the core's translinear quads (common centroid), guard rings and dummies"
-    source: "What counts; Gates: every layout check with a case just past it"
+    source: "developers' guide, What counts; Gates: every layout check with a case just past it"
     plan: "with the core cells: a KLayout check like ocfilter/signoff/layout_check.py, with its planted faults"
   - requirement: pex_block
     what: "no R+C extraction or re-simulation of the whole block: the datasheet's post-layout column is the DAC's DNL/INL only"
-    source: "What counts: still meets it after R+C extraction"
+    source: "developers' guide, What counts: still meets it after R+C extraction"
     plan: "with layout_top: the judge's short benches on the R+C netlist, a datasheet column per netlist source (schematic, layout, R+C)"
   - requirement: extraction_corners
     what: "one nominal extraction of ocf_dac; no extraction at the kit's parasitic corners"
-    source: "Gates: a test holds the benches' extraction corners to the spec's values"
+    source: "developers' guide, Gates and planted faults: a test holds the benches' extraction corners to the spec's values"
     plan: "with pex_block: extraction corners named in the spec and held by a test"
   - requirement: view_lef
     what: "no LEF view of the block"
@@ -152,7 +152,7 @@ unmet:
     plan: "the trnoise transient beside the filesource one (sources sized from the .noise shares, band-limited), run a few times, its spread stated and its idle noise and max SNR held against .noise and the filesource result"
   - requirement: crosscheck_every_figure
     what: "only the idle noise has an independent second simulation (.noise against the device-noise transient); fc, THD, supply, DC gain, DNL/INL, DR, max SNR and the datasheet's summary columns have none"
-    source: "Gates: each reported figure is compared with an independent simulation"
+    source: "developers' guide, Gates and planted faults: each reported figure is compared with an independent simulation"
     plan: "issue 17's list: fc from the step response, THD by ngspice's fourier, supply from the transient's average, DC gain from two .op points, DNL/INL from a second deck, DR/SNR recomputed from the saved waveforms"
   - requirement: fault_loop_device_double_width
     what: "the user's planted fault (one translinear-loop device at double width, the gain error must fail) is not in CI"
@@ -164,15 +164,15 @@ unmet:
     plan: "with layout_integrating_mim and pex_block: a patch to a copy of the drawn layout; LVS and the post-layout fc must fail"
   - requirement: fault_iz_mirror_diode_double_l
     what: "a netlist fault no check catches yet: BZD at 2 × L doubles I_Z in every copy (supply +32 %) and passes every figure the judge measures at tt; fc and DC gain cannot see I_Z (the translinear law cancels it), only the noise benches could"
-    source: "Gates: a planted fault must be caught (a random draw of eight netlist faults at tt left this one)"
+    source: "developers' guide, Gates and planted faults: a planted fault must be caught (a random draw of eight netlist faults at tt left this one)"
     plan: "a check that sees I_Z: the supply current against its nominal within a stated band, or the I_Z mirror's current in the op report against the DAC law, with the fault as a patch in CI"
   - requirement: fault_lvs_size_past_tolerance
     what: "no LVS case just past the netgen setup's tolerance (1 %): the planted faults are far past it (L 8 → 7.5, W × 0.8)"
-    source: "Gates: LVS alone must fail one device's W or L just past the netgen setup's tolerance"
+    source: "developers' guide, Gates and planted faults: LVS alone must fail one device's W or L just past the netgen setup's tolerance"
     plan: "issue 22: W +1.5 % and L −1.5 % on a copy fail LVS alone, ±0.5 % pass, the tolerance read from the setup file"
   - requirement: fault_lvs_ports_swapped
     what: "two ports swapped in the .subckt line pass LVS (netgen matches the top cell's pins by name)"
-    source: "Gates: LVS alone must fail two ports swapped in the .subckt line"
+    source: "developers' guide, Gates and planted faults: LVS alone must fail two ports swapped in the .subckt line"
     plan: "issue 22: LVS compares the extracted port order with the .subckt line; the swap planted on a copy must fail"
   - requirement: loop_vds_cold_signal
     what: "at ss −40 °C 1.1 V the loop devices keep ≥ 4 U_T at rest (the operating point meets the rule) but not over the signal: at the THD-limited input the cascodes into the pfet diodes (dead already at rest) let the B devices under them collapse at the peaks"
