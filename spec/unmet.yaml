@@ -26,7 +26,7 @@ unmet:
   - figure: fc_code0_hz
     point: mc
     measured: "283.9 (seed 27)"
-    reason: "code 0 at one fc_LSB, and mismatch of the loop nfets and pfet mirrors: σ(ln fc) ≈ 0.2 over the dies (reports/mc_block.md)"
+    reason: "code 0 at one fc_LSB, and mismatch of the loop nfets and pfet mirrors: σ(ln fc) ≈ 0.21 over the dies (reports/mc_block.md); KA, LC, E1O, LX, E2O lead the sensitivities (reports/mc_sensitivity.md)"
     plan: "issue 24: the DAC law with room for the spread, the spread reduced or trimmed"
   - figure: fc_code31_hz
     point: ss_caphigh_-40C_1.1V
@@ -36,7 +36,7 @@ unmet:
   - figure: fc_code31_hz
     point: mc
     measured: "3646 (seed 25)"
-    reason: "mismatch: σ(ln fc) ≈ 0.2 over the dies; the slowest die is 0.68 × tt at code 31 (reports/mc_block.md)"
+    reason: "mismatch: σ(ln fc) ≈ 0.21 over the dies; the slowest die is 0.68 × tt at code 31 (reports/mc_block.md); KA, LC, E1O, LX, E2O lead the sensitivities (reports/mc_sensitivity.md)"
     plan: "issue 24: the DAC law with room for the spread, the spread reduced or trimmed"
   - figure: fc_step
     point: ss_caphigh_-40C_1.1V
