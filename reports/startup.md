@@ -1,5 +1,7 @@
 # Start-up from power-up (`make startup`, `ocfilter.benches.startup`)
 
+Run: `make startup` · design `6d9a9cd5be13` · commit `2804b7de0f15` · 2026-12-17 13:49 UTC
+
 Every node at 0 V (`uic`, no operating point), supply, I_REF (PTAT) and the code levels ramped from zero in 100 µs, no input, 20 ms; the 1 kHz setting. Started = every watched node (lift, vr, vx, vc, vcn, p, in, iz_line, ix_line, if_line) within 5 mV of the op-finder's solution and moving < 1 mV over the last 2 ms, supply current within 2 % of the .op.
 
 | point | started | worst node (end − intended, mV) | vcn end / intended (V) | lift end / intended (V) | supply end / .op (nA) |
