@@ -42,52 +42,52 @@ unmet:
     point: ss_caphigh_-40C_1.1V
     measured: "-21.49"
     reason: "the MIM's +12.2 % on top of the corner's −11.3 % at code 31"
-    plan: "issue 16: fc over the capacitor corners"
+    plan: "issue 24: every code within ±15 % of the DAC's law over the FET × MIM corners (issue 16, which held it first, ended without it)"
   - figure: fc_step
     point: ff_caplow_85C_1.3V
     measured: "28.02"
     reason: "the MIM's −11.6 % on top of the corner's +13.0 % at code 0"
-    plan: "issue 16: fc over the capacitor corners"
+    plan: "issue 24: every code within ±15 % of the DAC's law over the FET × MIM corners (issue 16, which held it first, ended without it)"
   - figure: dc_gain_db
     point: mc
     measured: "1.354 (seed 26)"
     reason: "mismatch of the sinh-loop output and feedback copies, the output mirror and the splitter mirror (reports/mc_sensitivity.md)"
-    plan: "issue 16: DC gain over Monte Carlo"
+    plan: "no open issue holds it yet (issue 16, which did, ended without it): the output and feedback copies and the output and splitter mirrors sized for 3σ inside 0.5 dB (reports/mc_sensitivity.md gives the least-area sizing)"
   - figure: thd_pct
     point: mc
     measured: "1.233 (seed 7)"
     reason: "mismatch; mechanism not yet named (reports/mc_block.md)"
-    plan: "issue 16: THD over Monte Carlo"
+    plan: "no open issue holds it yet (issue 16, which did, ended without it): name the mechanism (make loops on seed 7), then size it"
   - figure: snr_max_db
     point: tt_27C_1.2V
     measured: "54.28"
     reason: "after issue 14's quiet bias (idle noise 19.5 → 11.2 pA): the class-AB output's quiescent shot noise over the whole band (E1O/E2O, MOD/MOO ~55 % of the idle power), and the noise with the signal present 2.3 × the idle noise at the THD-limited input 10 × I_X (reports/noise.md)"
-    plan: "issue 15: C = 20 pF with the currents doubled, the class-AB mirrors at lower Vsg"
+    plan: "issue 23: the core scaled uniformly under one capacitor (k ≈ 2 for the SNR, 2.8–3 for the DR), the bias filters as MOS capacitors, the THD-limited input raised at both ends"
   - figure: snr_max_db
     point: ss_caphigh_-40C_1.3V
     measured: "52.73"
     reason: "as at tt; cold (THD-limited input 5.5 × I_X: the cascodes into the pfet diodes have no headroom and the loops are in moderate inversion, reports/thd_loops.md) with the large MIM: the worst SNR of the 55-point corner run"
-    plan: "issue 15: headroom and exponential loops at −40 °C, then C = 20 pF"
+    plan: "issue 23: cold headroom (shorter divider mirrors, a stiffer lift) and the core scaled uniformly under one capacitor"
   - figure: snr_max_db
     point: tt_caphigh_-40C_1.1V
     measured: "52.84"
     reason: "as at ss cap_high −40 °C 1.3 V (THD-limited input 5.6 × I_X)"
-    plan: "issue 15: headroom and exponential loops at −40 °C, then C = 20 pF"
+    plan: "issue 23: cold headroom (shorter divider mirrors, a stiffer lift) and the core scaled uniformly under one capacitor"
   - figure: dr_idle_db
     point: tt_27C_1.2V
     measured: "61.94"
     reason: "idle noise 11.2 pA rms against a THD-limited input of 10 × I_X (reports/noise.md); the output floor (E1O/E2O, MOD/MOO) is most of the idle power"
-    plan: "issue 15: C = 20 pF with the currents doubled"
+    plan: "issue 23: the core scaled uniformly under one capacitor, the THD-limited input raised"
   - figure: dr_idle_db
     point: ss_caphigh_-40C_1.3V
     measured: "58.36"
     reason: "cold: THD-limited input 5.5 × I_X (9.3 pA idle noise): the cascodes into the pfet diodes have no headroom and the loops are in moderate inversion (reports/thd_loops.md); the worst DR of the 55-point corner run"
-    plan: "issue 15: headroom and exponential loops at −40 °C, then C = 20 pF"
+    plan: "issue 23: cold headroom (shorter divider mirrors, a stiffer lift) and the core scaled uniformly under one capacitor"
   - figure: dr_idle_db
     point: tt_caphigh_-40C_1.1V
     measured: "58.67"
     reason: "as at ss cap_high −40 °C 1.3 V (THD-limited input 5.6 × I_X)"
-    plan: "issue 15: headroom and exponential loops at −40 °C, then C = 20 pF"
+    plan: "issue 23: cold headroom (shorter divider mirrors, a stiffer lift) and the core scaled uniformly under one capacitor"
 
   # ---- requirements not yet built (spec/requirements.yaml) ----------------------------------------------------
   - requirement: layout_ocf_bias
@@ -153,7 +153,7 @@ unmet:
   - requirement: crosscheck_every_figure
     what: "only the idle noise has an independent second simulation (.noise against the device-noise transient); fc, THD, supply, DC gain, DNL/INL, DR, max SNR and the datasheet's summary columns have none"
     source: "developers' guide, Gates and planted faults: each reported figure is compared with an independent simulation"
-    plan: "issue 17's list: fc from the step response, THD by ngspice's fourier, supply from the transient's average, DC gain from two .op points, DNL/INL from a second deck, DR/SNR recomputed from the saved waveforms"
+    plan: "no open issue holds it yet (issue 17, which did, ended without it): fc from the step response, THD by ngspice's fourier, supply from the transient's average, DC gain from two .op points, DNL/INL from a second deck, DR/SNR recomputed from the saved waveforms"
   - requirement: fault_loop_device_double_width
     what: "the user's planted fault (one translinear-loop device at double width, the gain error must fail) is not in CI"
     source: "the user's planted faults"
