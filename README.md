@@ -142,7 +142,9 @@ ngspice runs (4 decks of 8 codes × op-finder + .ac, THD transient, op report) p
 (.noise, the 8-amplitude THD search, the per-geometry gamma decks, two device-noise transients); the full
 corner run (`make corners`, 55 points: FET × MIM corner × supply × temperature, plus tt nominal) took
 66.7 min wall on 6 cores for issue 14's design (189 transistors and MIMs, 49.8 min for the 112 before it; one
-process pool, one point per worker, its decks one at a time; 19 points took 134 min before `num_threads=1`) — it is not in CI; the judge runs its worst points. `make mc` (30 dies of the whole block, one deck per die and setting: 240 runs; 30-seed DAC
+process pool, one point per worker, its decks one at a time; 19 points took 134 min before `num_threads=1`); the
+re-run of the same design for issue 21 took 148.3 min on 4 workers while `make mc`, `make noise` and `make
+sensitivity` shared the machine (`reports/corners.md`, its run line) — it is not in CI; the judge runs its worst points. `make mc` (30 dies of the whole block, one deck per die and setting: 240 runs; 30-seed DAC
 linearity and all corners: 37 s on 8 cores) — wall time in `reports/mc_block.md`.
 CI (`.ci/run`, 2 cores): 190 tests in 32.3 min of pytest on a fresh clone with an empty HOME, pinned to 2 cores
 (issue 14's design: 189 devices, the sheared characteristic's walk, the start-up tests; 18 min for 155 tests before;
