@@ -146,8 +146,10 @@ process pool, one point per worker, its decks one at a time; 19 points took 134 
 re-run of the same design for issue 21 took 148.3 min on 4 workers while `make mc`, `make noise` and `make
 sensitivity` shared the machine (`reports/corners.md`, its run line) — it is not in CI; the judge runs its worst points. `make mc` (30 dies of the whole block, one deck per die and setting: 240 runs; 30-seed DAC
 linearity and all corners: 37 s on 8 cores) — wall time in `reports/mc_block.md`.
-CI (`.ci/run`, 2 cores): 190 tests in 32.3 min of pytest on a fresh clone with an empty HOME, pinned to 2 cores
-(issue 14's design: 189 devices, the sheared characteristic's walk, the start-up tests; 18 min for 155 tests before;
+CI (`.ci/run`, 2 cores): 274 tests in 36.6 min of pytest on a fresh clone with an empty HOME, pinned to 2 cores
+(commit 9c0f1e2, 2026-12-17, issue 21: the restored fc lines, the one list's two kinds of row, the run lines, the
+cold corner's Vds rule and the ff 85 °C fc agreement added; 190 tests in 32.3 min for issue 14's design before
+it: 189 devices, the sheared characteristic's walk, the start-up tests; 18 min for 155 tests before that;
 the 60-minute budget leaves room for the layout of the whole block). `tests/test_transistor.py` (tt and ss/−40 °C/1.1 V at
 codes 0, 5, 15, 31 against the behavioural view, the extracted characteristic and THD at both points, op at
 tt, two Monte Carlo dies), the main-job test and the judge are the large parts; the noise benches and the
