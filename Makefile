@@ -97,7 +97,7 @@ pex:
 signoff: layout drc lvs check-layout pex
 
 check:
-	$(PYTHON) -m ocfilter.signoff.judge
+	$(PYTHON) -m ocfilter.judge
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py

@@ -3,7 +3,7 @@ requirements it is checked against (spec/requirements.yaml).
 
 Two kinds of row:
   figure row       {figure, point, measured, reason, plan}: a figure of spec/ocfilter.yaml that misses its limit
-                   at a column of the judge (ocfilter/signoff/judge.py decides it: a miss not listed fails, a
+                   at a column of the judge (ocfilter/judge decides it: a miss not listed fails, a
                    listed row that passes fails).
   requirement row  {requirement, what, source, plan} (+ measured where there is a figure): a row, cell, view,
                    planted fault or rule of the requirements that is not built (or not met) yet. The catalogue

@@ -1,6 +1,6 @@
 # The ONE list of what is not yet met or not yet built (ocfilter/unmet.py); CI prints it with today's values.
 # Figure rows {figure, point, measured, reason, plan}: a figure of spec/ocfilter.yaml that misses its limit at a
-# column of the judge (ocfilter/signoff/judge.py): tt_27C_1.2V, the extreme points ss_caphigh_-40C_1.1V /
+# column of the judge (ocfilter/judge): tt_27C_1.2V, the extreme points ss_caphigh_-40C_1.1V /
 # ff_caplow_85C_1.3V, the noise points ss_caphigh_-40C_1.3V / tt_caphigh_-40C_1.1V, or mc (the judge's Monte Carlo
 # dies; the full 30-die run is reports/mc_block.md). `measured` is the value when the row was written (the
 # judge prints today's beside it). CI fails on a miss that is not listed and on a listed row that passes.

@@ -7,7 +7,7 @@ START = time.time()
 
 
 def pytest_terminal_summary(terminalreporter):
-    from ocfilter.signoff import judge
+    from ocfilter import judge
     tr = terminalreporter
     table = judge.OUT / "judge.md"
     tr.section("the judge: every spec figure (spec/ocfilter.yaml) against its limit")

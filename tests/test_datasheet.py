@@ -43,7 +43,7 @@ def test_a_figure_is_not_judged_unless_every_condition_was_measured_for_this_des
     """The main job gives no margin that its run did not measure over all the spec's conditions: the
     carried full runs count only for the design they measured and only if they cover every condition."""
     import json
-    from ocfilter import corners, mc, params, spice
+    from ocfilter import corners, mc, params, points, spice
     from ocfilter.mc import block as mc_block
     p = params.load()
     _, figs = spec.load()
@@ -59,7 +59,7 @@ def test_a_figure_is_not_judged_unless_every_condition_was_measured_for_this_des
     # a run of another design is not carried forward
     cond, _ = spec.load()
     pts = [{"point": {"corner": pt.corner, "temp_c": pt.temp_c, "vdd_v": pt.vdd_v}, "figures": {}}
-           for pt in corners.points(cond)]
+           for pt in points.corner_points(cond)]
     (tmp_path / "corners.json").write_text(json.dumps({"design_id": "nokit", "codes": [], "points": pts}))
     assert "another design" in datasheet.carried(p)["corners"][1]
     # this design, every point, but no run named (command, design, commit, date)

@@ -9,11 +9,11 @@ from pathlib import Path
 
 import pytest
 
-from ocfilter import corners, mc, params, signoff, spec, spice
+from ocfilter import corners, mc, params, points, signoff, spec, spice
 from ocfilter import unmet as unmet_list
 from ocfilter.benches import dac, harness
 from ocfilter.opt import evaluate
-from ocfilter.signoff import judge
+from ocfilter import judge
 
 COND, FIGS = spec.load()
 P = params.load()
@@ -136,17 +136,17 @@ def test_every_consumer_takes_its_conditions_from_the_spec():
     # the corner run: every FET corner x MIM corner x supply extreme x temperature, plus tt nominal
     want = {(spice.corner_name(f, m), float(tt), float(vv)) for f, m, vv, tt in itertools.product(
         COND["corners"], COND["mim_corners"], (v["minimum"], v["maximum"]), (t["minimum"], t["typical"], t["maximum"]))}
-    got = [(pt.corner, pt.temp_c, pt.vdd_v) for pt in corners.points(COND)]
+    got = [(pt.corner, pt.temp_c, pt.vdd_v) for pt in points.corner_points(COND)]
     assert got[0] == ("tt", t["typical"], v["typical"]) and set(got[1:]) == want and len(got) == len(want) + 1
     assert set(COND["mim_corners"]) == {"nom", "low", "high"} and set(COND["corners"]) == {"tt", "ss", "ff"}
     # the extreme and noise points, the judge, the optimiser and the noise bench share them
-    ext, nw = corners.extremes(COND), corners.noise_worst(COND)
+    ext, nw = points.extremes(COND), points.noise_worst(COND)
     assert [(p.corner, p.temp_c, p.vdd_v) for p in ext] == [("ss_caphigh", t["minimum"], v["minimum"]),
                                                             ("ff_caplow", t["maximum"], v["maximum"])]
     assert [(p.corner, p.temp_c, p.vdd_v) for p in nw] == [("ss_caphigh", t["minimum"], v["maximum"]),
                                                            ("tt_caphigh", t["minimum"], v["minimum"])]
-    assert [c.point for c in judge.columns(COND)] == [corners.nominal(COND)] + ext + nw + [None]
-    assert evaluate.extreme_points(COND) == ext and evaluate.noise_points(COND) == [corners.nominal(COND)] + nw
+    assert [c.point for c in judge.columns(COND)] == [points.nominal(COND)] + ext + nw + [None]
+    assert evaluate.extreme_points(COND) == ext and evaluate.noise_points(COND) == [points.nominal(COND)] + nw
     assert [(x.corner, x.temp_c, x.vdd_v) for x in signoff.post_layout_points(COND)] == [
         ("tt", t["typical"], v["typical"]), ("ss", t["minimum"], v["minimum"]), ("ff", t["maximum"], v["maximum"])]
     # Monte Carlo: section mc with mismatch on, the spec's seeds; the judge's handful is among them

@@ -7,7 +7,7 @@ import pytest
 
 from ocfilter import params, spec, spice
 from ocfilter.benches import noise
-from ocfilter.benches.harness import Point
+from ocfilter.points import Point
 
 P = params.load()
 COND, FIGS = spec.load()

@@ -3,7 +3,7 @@ cold slow corner, a block held off that state is reported as not started, and th
 import pytest
 
 from ocfilter.benches import startup
-from ocfilter.benches.harness import Point
+from ocfilter.points import Point
 
 COLD_SLOW = Point("ss", -40.0, 1.1)  # least headroom and the slowest (PTAT, 22 % low) bias: the worst to start
 TARGET = {n: 0.5 for n in startup.WATCH}

@@ -3,9 +3,9 @@ import math
 
 import pytest
 
-from ocfilter import corners, hand, params, spec, unmet
+from ocfilter import hand, params, points, spec, unmet
 from ocfilter.benches import block
-from ocfilter.benches.harness import Point
+from ocfilter.points import Point
 from ocfilter.model import Block, characterise as ch
 
 pytestmark = pytest.mark.spice
@@ -166,7 +166,7 @@ def test_operating_point_found_and_fc_in_spec_at_ss_cold_low_supply(fc_by_point)
     by = {r.code_f: r for r in fc_by_point[SS_COLD]}
     # with the nominal MIM this point is no judge column; the judge's ss point with the large MIM (the same
     # temperature and supply) lies below it at both codes, so a miss here must be listed there
-    ext = corners.extremes(COND)[0].name
+    ext = points.extremes(COND)[0].name
     _spec_or_listed("fc_code31_hz", by[31].fc_hz, ext)
     _spec_or_listed("fc_code0_hz", by[0].fc_hz, ext)
     for r in by.values():

@@ -1,6 +1,7 @@
 """Block-level benches of the transistor view (each renders the harness with its own control script):
 
-  fc_dc    .ac on N copies (one per I_F code): -3 dB frequency and gain at 1 Hz (DC gain), and the
+  fc_dc    .ac on N copies (one per I_F code): -3 dB frequency relative to the gain at 1 Hz, that gain (DC
+           gain), and the
            measured I_F, I_X, I_Z and loop n of each copy (what the behavioural view takes)
   thd      transient sine at the test tone, one copy per amplitude, FFT over whole settled periods
   op       one copy at the 1 kHz setting: supply current and every transistor's operating point
@@ -65,11 +66,17 @@ def fc_dc(point: h.Point, codes, code_z: int, p: params.Params | None = None) ->
         res_file = f"fc_{point.name}_g{gi}.txt"
         ctl = ["op"]
         ctl += [f"print {v} >> {res_file}" for k in range(1, len(g) + 1) for v in _op_vectors(k)]
+        # the sweep starts at 1 Hz: fc is read 3.0103 dB under the gain there (the pass band), by ngspice's
+        # meas and again in Python from the recorded response (measure.f3db_hz); the two must agree
         ctl += ["ac dec 40 1 200k"]
         for k in range(1, len(g) + 1):
-            ctl += [f"let mag{k} = db(i(vout{k}))", f"meas ac f3_{k} when mag{k}=-3.0103",
+            ctl += [f"let mag{k} = db(i(vout{k}))", f"let rel{k} = mag{k} - mag{k}[0]",
+                    f"meas ac f3_{k} when rel{k}=-3.0103",
                     f"meas ac g1_{k} find mag{k} at=1", f"print f3_{k} g1_{k} >> {res_file}"]
-        (folder / res_file).unlink(missing_ok=True)
+        ctl += ["set wr_singlescale", "set wr_vecnames",
+                f"wrdata {resp_file(res_file)} " + " ".join(f"mag{k}" for k in range(1, len(g) + 1))]
+        for old in (res_file, resp_file(res_file)):
+            (folder / old).unlink(missing_ok=True)
         decks.append(h.deck(folder, f"fc_dc_{point.name}_g{gi}.cir", point, copies, "\n".join(ctl), p,
                             nodeset=nodeset, title="fc and DC gain versus I_F code (.ac)"))
         files.append(folder / res_file)
@@ -78,11 +85,49 @@ def fc_dc(point: h.Point, codes, code_z: int, p: params.Params | None = None) ->
     for g, d, f, (_, log) in zip(code_groups, decks, files, logs):
         h.check_converged(log, d)
         vals = h.read_values(f)
+        resp = read_response(f.parent / resp_file(f.name), len(g), d)
         for k, c in enumerate(g, 1):
-            if f"f3_{k}" not in vals:
-                raise spice.SimulationError(f"no -3 dB point for I_F code {c} in deck {d} (log {log})")
-            out.append(FcResult(c, vals[f"f3_{k}"], vals[f"g1_{k}"], _op_of(vals, k, point.temp_c)))
+            if f"f3_{k}" not in vals or f"g1_{k}" not in vals:
+                raise spice.SimulationError(f"no -3 dB point or gain at 1 Hz for I_F code {c} in deck {d} (log {log})")
+            out.append(FcResult(c, fc_of(resp, k, vals[f"f3_{k}"], d), vals[f"g1_{k}"], _op_of(vals, k, point.temp_c)))
     return out
+
+
+FC_AGREE = 2e-3  # ngspice's meas (linear in f between points) and measure.f3db_hz (linear in log f), 40 points/decade
+
+
+def resp_file(res_file: str) -> str:
+    return res_file.replace(".txt", "_resp.txt")
+
+
+def read_response(path, n: int, deck) -> np.ndarray:
+    """The recorded .ac response (wrdata, one scale): rows of frequency, mag1..magn in dB."""
+    if not path.is_file():
+        raise spice.SimulationError(f"deck {deck} wrote no response file {path}")
+    lines = path.read_text().splitlines()
+    head = lines[0].split() if lines else []
+    if head != ["frequency"] + [f"mag{k}" for k in range(1, n + 1)]:
+        raise spice.SimulationError(f"response {path} of deck {deck} has columns {head}, want frequency and mag1..{n}")
+    rows = [ln.split() for ln in lines[1:] if ln.strip()]
+    if len(rows) < 2 or any(len(r) != n + 1 for r in rows):
+        raise spice.SimulationError(f"response {path} of deck {deck} is truncated ({len(rows)} rows, "
+                                    f"{sorted({len(r) for r in rows})} columns)")
+    try:
+        return np.array([[float(x) for x in r] for r in rows])
+    except ValueError as e:
+        raise spice.SimulationError(f"response {path} of deck {deck}: unparsable line ({e})") from None
+
+
+def fc_of(resp: np.ndarray, k: int, f3_meas: float, deck) -> float:
+    """fc of copy k from the recorded response, relative to its gain at 1 Hz, checked against ngspice's meas."""
+    try:
+        fc = measure.f3db_hz(resp[:, 0], resp[:, k])
+    except ValueError as e:
+        raise spice.SimulationError(f"copy {k} of deck {deck}: {e}") from None
+    if abs(fc / f3_meas - 1) > FC_AGREE:
+        raise spice.SimulationError(f"copy {k} of deck {deck}: fc {fc:.6g} Hz from the response, {f3_meas:.6g} Hz by "
+                                    f"ngspice's meas (more than {FC_AGREE:.1%} apart)")
+    return fc
 
 
 @dataclass(frozen=True)

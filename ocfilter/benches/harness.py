@@ -17,33 +17,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ocfilter import params, spice
+from ocfilter.points import Point  # noqa: F401  (the benches' callers take it from here too)
 
 OP_TOL_A = 1e-12  # residual current in the break source that counts as balanced
 OP_STEPS = 26  # bisection steps
 VBRK_RANGE = (0.05, 0.9)  # bracket for v(p) - v(lift)
 T_NOM_K = 300.15
-
-
-@dataclass(frozen=True)
-class Point:
-    corner: str
-    temp_c: float
-    vdd_v: float
-    # Monte Carlo: corner 'mc' with MC_MM_SWITCH=1 (process and mismatch) and this fixed seed; every
-    # device instance of every copy draws its own mismatch, so a deck of one copy is one MC sample
-    seed: int | None = None
-
-    def __post_init__(self):
-        if (self.corner == "mc") != (self.seed is not None):
-            raise ValueError(f"a Monte Carlo point needs corner 'mc' and a seed (got corner {self.corner!r}, "
-                             f"seed {self.seed!r})")
-        if self.seed is not None and not (isinstance(self.seed, int) and self.seed > 0):
-            raise ValueError(f"Monte Carlo seed must be a positive integer (ngspice refuses 0), got {self.seed!r}")
-
-    @property
-    def name(self) -> str:
-        base = f"{self.corner}_{self.temp_c:g}C_{self.vdd_v:g}V"
-        return base if self.seed is None else f"{base}_seed{self.seed}"
 
 
 @dataclass(frozen=True)
@@ -105,14 +84,27 @@ _LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 
 def read_values(path: Path) -> dict[str, float]:
-    out = {}
-    for ln in path.read_text().splitlines():
+    """The `name = value` lines a deck printed to path. A missing file, a line of another form, a value that
+    is not a finite number or a name printed twice with two values is an error naming the file (never a
+    value left out, which a caller could read as 'not measured')."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimulationError(f"the deck wrote no values file {path}")
+    out: dict[str, float] = {}
+    for i, ln in enumerate(path.read_text().splitlines(), 1):
+        if not ln.strip():
+            continue
         m = _LINE.match(ln)
-        if m:
-            try:
-                out[m.group(1).lower()] = float(m.group(2))
-            except ValueError:
-                pass
+        try:
+            v = float(m.group(2)) if m else math.nan
+        except ValueError:
+            v = math.nan
+        if not m or not math.isfinite(v):
+            raise spice.SimulationError(f"{path}:{i}: unparsable line {ln.strip()!r}")
+        key = m.group(1).lower()
+        if key in out and out[key] != v:
+            raise spice.SimulationError(f"{path}:{i}: {key} printed twice ({out[key]} and {v})")
+        out[key] = v
     return out
 
 

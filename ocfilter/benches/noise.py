@@ -32,6 +32,7 @@ from ocfilter import hand, params, spice
 from ocfilter.benches import block, nfet_wi
 from ocfilter.benches.iz_sweep import AMP_REL as AMP_REL_IZ, POWER_REL as POWER_REL_IZ
 from ocfilter.benches import harness as h
+from ocfilter import points
 from ocfilter.model import measure
 
 REPO = Path(__file__).resolve().parents[2]
@@ -506,8 +507,8 @@ def write_agreement(res: dict, behav: dict, iz, iz_model, report: Path = REPORT)
 
 
 def main():
-    """make noise: tt nominal, the two extreme corners (ocfilter.corners.extremes) and the two points where
-    DR and SNR are worst (corners.noise_worst); the behavioural view's max SNR at tt and at the extremes'
+    """make noise: tt nominal, the two extreme corners (ocfilter.points.extremes) and the two points where
+    DR and SNR are worst (points.noise_worst); the behavioural view's max SNR at tt and at the extremes'
     FET corners with the nominal MIM (the behavioural view holds the parameter file's C, so it is compared
     where the transistor has it too); the I_Z experiment of Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters" (Figs. 9, 10) at tt."""
     import json
@@ -518,9 +519,8 @@ def main():
     cond, _ = _spec.load()
     band = tuple(float(x) for x in cond["noise_band_hz"])
     f0, code_f = float(cond["test_tone_hz"]), _spec.setting(cond, params.load())[0]
-    from ocfilter import corners
-    agree = [corners.nominal(cond)] + corners.extremes(cond, mim=False)
-    pts = list(dict.fromkeys([corners.nominal(cond)] + corners.extremes(cond) + corners.noise_worst(cond) + agree))
+    agree = [points.nominal(cond)] + points.extremes(cond, mim=False)
+    pts = list(dict.fromkeys([points.nominal(cond)] + points.extremes(cond) + points.noise_worst(cond) + agree))
     res, behav = {}, {}
     for pt in pts:
         r = res[pt.name] = at_point(pt)

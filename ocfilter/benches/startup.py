@@ -29,6 +29,7 @@ import numpy as np
 from ocfilter import params, parallel, spec, spice
 from ocfilter.benches import block
 from ocfilter.benches import harness as h
+from ocfilter import points
 
 REPO = Path(__file__).resolve().parents[2]
 REPORT = REPO / "reports" / "startup.md"
@@ -146,9 +147,8 @@ def write_report(res: list[Startup], path: Path = REPORT, st: dict | None = None
     path.write_text("\n".join(lines))
 
 
-def points(cond: dict) -> list[h.Point]:
-    from ocfilter import corners
-    return corners.points(cond, mim=False)
+def corner_points(cond: dict) -> list[h.Point]:
+    return points.corner_points(cond, mim=False)
 
 
 def main():
@@ -156,7 +156,7 @@ def main():
     p = params.load()
     from ocfilter import provenance
     st = provenance.stamp("make startup", p)
-    res = parallel.pmap(_run_point, [(pt, p) for pt in points(cond)], "startup")
+    res = parallel.pmap(_run_point, [(pt, p) for pt in corner_points(cond)], "startup")
     write_report(res, st=st)
     bad = [r for r in res if not r.ok]
     for r in res:

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from ocfilter import params, parallel, provenance, spec, spice
 from ocfilter.benches import block
-from ocfilter.benches.harness import Point
+from ocfilter import points
 
 REPO = Path(__file__).resolve().parents[2]
 REPORT = REPO / "reports" / "corners.md"
@@ -19,56 +19,6 @@ REPORT = REPO / "reports" / "corners.md"
 # on a fresh clone carries them forward (only for the same design_id)
 FIGURES = REPO / "reports" / "corners.json"
 THD_AMPS = (1.0, 10.0, 100.0)  # x I_X: the spec point (1x) and the 10x, 100x of Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters", Figs. 6-8
-
-
-def nominal(cond: dict) -> Point:
-    return Point("tt", float(cond["temperature_c"]["typical"]), float(cond["supply_v"]["typical"]))
-
-
-def points(cond: dict, mim: bool = True) -> list[Point]:
-    """tt at nominal, then every FET corner paired with every MIM corner of the spec (mim=False: the kit's
-    own FET sections only, for a circuit without a MIM) at the supply extremes and the three spec
-    temperatures."""
-    sup, tmp = cond["supply_v"], cond["temperature_c"]
-    pts = [nominal(cond)]
-    for fet in cond["corners"]:
-        for cap in (cond["mim_corners"] if mim else ["nom"]):
-            for v in (sup["minimum"], sup["maximum"]):
-                for t in (tmp["minimum"], tmp["typical"], tmp["maximum"]):
-                    pts.append(Point(spice.corner_name(fet, cap), float(t), float(v)))
-    return pts
-
-
-def _need(cond: dict) -> None:
-    """The extreme and noise points are named in the spec's own corners: refuse a spec without them."""
-    if not {"tt", "ss", "ff"} <= set(cond["corners"]) or not {"nom", "low", "high"} <= set(cond["mim_corners"]):
-        from ocfilter.spec import SpecError
-        raise SpecError(f"the extreme points need tt, ss and ff among the spec's corners and nom, low, high among "
-                        f"its MIM corners; it has {cond['corners']} and {cond['mim_corners']}")
-
-
-def extremes(cond: dict, mim: bool = True) -> list[Point]:
-    """The two points that bound fc, fc_step, DC gain, THD and the supply current in every corner run so far
-    (reports/corners.md): slow FETs with the largest MIM, cold, at the low supply (fc lowest, least
-    headroom); fast FETs with the smallest MIM, hot, at the high supply (fc highest, most leakage).
-    mim=False: the same FET corners with the nominal MIM (a circuit without one, or a view that holds the
-    nominal C)."""
-    _need(cond)
-    sup, tmp = cond["supply_v"], cond["temperature_c"]
-    return [Point(spice.corner_name("ss", "high" if mim else "nom"), float(tmp["minimum"]), float(sup["minimum"])),
-            Point(spice.corner_name("ff", "low" if mim else "nom"), float(tmp["maximum"]), float(sup["maximum"]))]
-
-
-def noise_worst(cond: dict) -> list[Point]:
-    """Where the idle-noise DR and the max SNR are worst in the corner run (reports/corners.md, 55 points with
-    the MIM corners): both on ss with the large MIM, cold, at the high supply (58.36 / 52.73 dB with issue 14's
-    quiet bias); and tt with the large MIM, cold, at the low supply (58.67 / 52.84 dB; the SNR's worst point
-    before issue 14). The large MIM lowers fc by 11 %, and the THD-limited input with it (the small MIM's
-    points are 0.5-1 dB better); every cold point is 2-3 dB under the 27 C ones."""
-    _need(cond)
-    sup, tmp = cond["supply_v"], cond["temperature_c"]
-    return [Point(spice.corner_name("ss", "high"), float(tmp["minimum"]), float(sup["maximum"])),
-            Point(spice.corner_name("tt", "high"), float(tmp["minimum"]), float(sup["minimum"]))]
 
 
 def block_point(point: Point, codes, p: params.Params, cond: dict, thd_amps=THD_AMPS) -> dict:
@@ -115,7 +65,7 @@ def run(codes=None, pts: list[Point] | None = None, report: Path | None = REPORT
     p = params.load()
     cond, figs = spec.load()
     codes = list(p.i_f_codes) if codes is None else list(codes)
-    pts = pts or points(cond)
+    pts = pts or points.corner_points(cond)
     t0 = time.time()
     st = provenance.stamp("make corners" + ("" if codes == list(p.i_f_codes) else f" (codes {codes})"), p)
     results = parallel.pmap(run_point, [(pt, codes, p, cond) for pt in pts], "corners")

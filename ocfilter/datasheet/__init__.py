@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from ocfilter import hand, params, parallel, provenance, spec
+from ocfilter import hand, params, parallel, points, provenance, spec
 from ocfilter.opt.area import block_area_mm2, estimate_mm2
 from ocfilter.benches.iz_sweep import AMP_REL as IZ_AMP, POWER_REL as IZ_POWER_REL
 from ocfilter.model import Block, characterise as ch, multisine_freqs
@@ -139,7 +140,7 @@ def transistor_tt(p: params.Params) -> tuple[dict, dict]:
     """The transistor view at tt / nominal supply / 27 C: all I_F codes (.ac), THD at the three levels,
     supply current (benches in ocfilter.benches.block)."""
     from ocfilter.benches import block
-    from ocfilter.benches.harness import Point
+    from ocfilter.points import Point
     from ocfilter import corners
 
     c, figs, code_f, code_z, f0, band = _cond()
@@ -275,7 +276,7 @@ def carried(p: params.Params) -> dict:
     from ocfilter.mc import block as mc_block
     c, figs, *_ = _cond()
     did = _spice.design_id(p)
-    seeds = mc.spec_seeds(c)
+    seeds = points.spec_seeds(c)
     out = {}
     runs = {"corners": (corners.FIGURES, "make corners"), "mc_block": (mc_block.FIGURES, "make mc"),
             "mc_dac": (mc.FIGURES, "make mc")}
@@ -292,7 +293,7 @@ def carried(p: params.Params) -> dict:
             out[key] = (data, "")
     d, _ = out["corners"]
     if d is not None:
-        missing = {pt.name for pt in corners.points(c)} - {_name(x["point"]) for x in d["points"]}
+        missing = {pt.name for pt in points.corner_points(c)} - {_name(x["point"]) for x in d["points"]}
         if missing:
             out["corners"] = (None, f"the corner run lacks {len(missing)} of the spec's points, e.g. {sorted(missing)[0]}")
     d, _ = out["mc_block"]
@@ -300,14 +301,14 @@ def carried(p: params.Params) -> dict:
         out["mc_block"] = (None, f"the Monte Carlo ran seeds {d['seeds'][:3]}..., the spec's are {seeds[0]}..{seeds[-1]}")
     d, _ = out["mc_dac"]
     if d is not None:
-        want = {pt.corner for pt in corners.points(c, mim=False)}
+        want = {pt.corner for pt in points.corner_points(c, mim=False)}
         if list(d["seeds"]) != seeds or not want <= set(d["corners"]):
             out["mc_dac"] = (None, "the DAC Monte Carlo does not cover the spec's seeds and FET corners")
     return out
 
 
 def _name(pt: dict) -> str:
-    from ocfilter.benches.harness import Point
+    from ocfilter.points import Point
     return Point(pt["corner"], pt["temp_c"], pt["vdd_v"]).name
 
 
@@ -389,7 +390,7 @@ def worst_corner_fc_agreement():
         return None
     runs = data["points"]
     from ocfilter import corners
-    if {_name(r["point"]) for r in runs} != {pt.name for pt in corners.points(_cond()[0])}:
+    if {_name(r["point"]) for r in runs} != {pt.name for pt in points.corner_points(_cond()[0])}:
         return None  # a run over other conditions than the spec's: no claim from it
     codes = {0, 2 ** p.i_f_bits // 2 - 1, 2 ** p.i_f_bits - 1, _cond()[2]}  # ends, middle, the 1 kHz code
     cases = [(r["point"], x) for r in runs for x in r["fc"] if x["code_f"] in codes]

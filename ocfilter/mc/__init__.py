@@ -1,10 +1,9 @@
 """DAC Monte Carlo and corner run (spec figures dac_dnl_lsb, dac_inl_lsb): the spec's seeds in section mc
-with mismatch on at tt conditions (27 C, 1.2 V), and every corner point of ocfilter.corners.points, all
+with mismatch on at tt conditions (27 C, 1.2 V), and every corner point of ocfilter.points.corner_points, all
 decks run at once across the cores. Writes reports/mc.md, build/mc/dac.json and PNG plots in build/mc/."""
 from __future__ import annotations
 
 import json
-import re
 import statistics
 import sys
 import time
@@ -12,7 +11,7 @@ from pathlib import Path
 
 from ocfilter import parallel, params, provenance, spec, spice
 from ocfilter.benches import dac
-from ocfilter.corners import points
+from ocfilter import points
 
 REPO = Path(__file__).resolve().parents[2]
 REPORT = REPO / "reports" / "mc.md"
@@ -24,17 +23,8 @@ DROPS = (0.30, 0.60)
 
 
 def spec_seeds(cond: dict) -> list[int]:
-    """The spec's fixed seed list ('a..b'), checked against its run count."""
-    mc = cond["monte_carlo"]
-    m = re.fullmatch(r"\s*(\d+)\s*\.\.\s*(\d+)\s*", str(mc["seeds"]))
-    if not m:
-        raise spec.SpecError(f"monte_carlo seeds {mc['seeds']!r} is not of the form 'a..b'")
-    seeds = list(range(int(m.group(1)), int(m.group(2)) + 1))
-    if len(seeds) != int(mc["runs"]):
-        raise spec.SpecError(f"monte_carlo: seeds {mc['seeds']} are {len(seeds)}, runs says {mc['runs']}")
-    if mc["section"] != "mc" or str(mc["mismatch"]).replace(" ", "") != "MC_MM_SWITCH=1":
-        raise spec.SpecError(f"monte_carlo: the bench runs section mc with MC_MM_SWITCH=1, spec says {mc}")
-    return dac.check_seeds(seeds)
+    """The spec's seeds (ocfilter.points.spec_seeds), checked as the DAC bench takes them."""
+    return dac.check_seeds(points.spec_seeds(cond))
 
 
 def run(seeds: list[int] | None = None, report: Path | None = REPORT) -> dict:
@@ -46,7 +36,7 @@ def run(seeds: list[int] | None = None, report: Path | None = REPORT) -> dict:
     st = provenance.stamp("make mc" + ("" if seeds == spec_seeds(cond) else f" (seeds {seeds})"), p)
     t0 = time.time()
     mc_job = dac.prepare("mc", t_nom, v_nom, seeds, n_decks=parallel.cores(), folder=folder, p=p)
-    pts = points(cond, mim=False)  # the DAC has no MIM: its corners are the kit's FET sections
+    pts = points.corner_points(cond, mim=False)  # the DAC has no MIM: its corners are the kit's FET sections
     corner_jobs = [dac.prepare(pt.corner, pt.temp_c, pt.vdd_v, folder=folder, p=p) for pt in pts]
     drop_jobs = [dac.prepare("tt", t_nom, v_nom, v_drop=d, folder=folder, p=p) for d in DROPS]
     jobs = [mc_job] + corner_jobs + drop_jobs

@@ -15,7 +15,7 @@ from pathlib import Path
 
 from ocfilter import parallel, params, provenance, spec
 from ocfilter.benches import block
-from ocfilter.benches.harness import Point
+from ocfilter.points import Point
 from ocfilter.corners import figures
 from ocfilter.mc import OUT, REPO, spec_seeds
 

@@ -202,7 +202,8 @@ def simulate(variants: dict[str, tuple[Device | None, float]], p, probe: list[De
         if d is None:
             ctl += [f"print {h.dev_vector(1, x.block, x.name, x.model, q)} >> {tag}_fc.txt" for x in probe
                     for q in ("id", "gm")]
-        ctl += ["ac dec 200 1 100k", "let mag1 = db(i(vout1))", "meas ac f3_1 when mag1=-3.0103",
+        ctl += ["ac dec 200 1 100k", "let mag1 = db(i(vout1))", "let rel1 = mag1 - mag1[0]",
+                "meas ac f3_1 when rel1=-3.0103",  # relative to the gain at 1 Hz, as benches.block.fc_dc
                 "meas ac g1_1 find mag1 at=1", f"print f3_1 g1_1 >> {tag}_fc.txt"]
         ac_decks[tag] = _deck(f"ac_{tag}.cir", tag, "\n".join(ctl), p, nodeset=NODESET, reltol=RELTOL,
                               title=f"fc and DC gain, variant {tag}")

@@ -42,13 +42,12 @@ def ac_response(block: Block, freqs, amp_rel: float = 0.05):
 
 
 def fc_hz(block: Block, points: int = 9) -> float:
-    """-3 dB frequency found by log-interpolating |H| around the hand value."""
+    """-3 dB frequency relative to the pass band, as the transistor bench reads it (measure.f3db_hz), by
+    log-interpolating |H| around the hand value. The reference is the incremental DC gain (dc_gain_db): a
+    record long enough for a 1 Hz tone would be fc/1 Hz times longer, and at fc >= 100 Hz the gain at 1 Hz
+    differs from the one at DC by < 5e-4 dB."""
     f, h = ac_response(block, block.fc_hz * np.geomspace(0.5, 2.0, points))
-    mag_db = 20 * np.log10(np.abs(h))
-    rel = mag_db  # absolute |H| in dB (DC gain is part of the -3 dB point)
-    k = np.nonzero(rel < -3.0103)[0][0]
-    lf = np.interp(-3.0103, [rel[k], rel[k - 1]], [math.log(f[k]), math.log(f[k - 1])])
-    return math.exp(lf)
+    return measure.f3db_hz(f, 20 * np.log10(np.abs(h)), ref_db=dc_gain_db(block))
 
 
 def dc_gain_db(block: Block, amp_rel: float = 0.5) -> float:

@@ -56,3 +56,28 @@ def noise_rms(y, dt, band=(20.0, 20e3)):
     f, p = _spectrum(y, dt)
     sel = (f >= band[0]) & (f <= band[1])
     return np.sqrt(np.sum(p[..., sel], axis=-1))
+
+
+F3DB_DB = 10 * math.log10(2)  # 3.0103 dB: half the power
+
+
+def f3db_hz(f, mag_db, ref_db: float | None = None) -> float:
+    """The -3 dB frequency of a low-pass response relative to its pass band: the first frequency at which
+    |H| falls 3.0103 dB under ref_db (default: the gain at the first, lowest frequency of the sweep: the
+    benches sweep from 1 Hz), log-linear between the two points around it. A DC gain that is not 0 dB
+    (+0.11 dB at ss -40 C 1.1 V, or a gain fault) then moves the reference, not the cutoff. Raises
+    ValueError if the response never falls that far, or is already under it at the start."""
+    f = np.asarray(f, dtype=float)
+    m = np.asarray(mag_db, dtype=float)
+    if f.ndim != 1 or f.shape != m.shape or len(f) < 2 or not np.all(np.diff(f) > 0) or not np.all(np.isfinite(m)):
+        raise ValueError("a response needs two or more finite points at rising frequencies")
+    ref = float(m[0]) if ref_db is None else float(ref_db)
+    rel = m - ref
+    below = np.nonzero(rel <= -F3DB_DB)[0]
+    if len(below) == 0:
+        raise ValueError(f"the response never falls {F3DB_DB:.4f} dB under {ref:.4f} dB (up to {f[-1]:g} Hz)")
+    k = int(below[0])
+    if k == 0:
+        raise ValueError(f"the response starts {rel[0]:.4f} dB from its reference: no pass band to measure from")
+    lf = np.interp(-F3DB_DB, [rel[k], rel[k - 1]], [math.log(f[k]), math.log(f[k - 1])])
+    return float(math.exp(lf))

@@ -28,8 +28,9 @@ from pathlib import Path
 import numpy as np
 
 from ocfilter import corners, parallel, params, spec, spice
+from ocfilter import points
 from ocfilter.benches import block, dac
-from ocfilter.benches.harness import Point
+from ocfilter.points import Point
 from ocfilter.layout.dac import PlanError
 from ocfilter.opt.area import block_area_mm2, estimate_mm2
 
@@ -43,15 +44,15 @@ BUDGET_REASON = "budget: the study's time ran out before this stage"
 
 
 def _nominal(cond) -> Point:
-    return corners.nominal(cond)
+    return points.nominal(cond)
 
 
 def extreme_points(cond) -> list[Point]:
-    return corners.extremes(cond)
+    return points.extremes(cond)
 
 
 def noise_points(cond) -> list[Point]:
-    return [corners.nominal(cond)] + corners.noise_worst(cond)
+    return [points.nominal(cond)] + points.noise_worst(cond)
 
 
 def _where(pt: Point) -> str:
@@ -104,7 +105,7 @@ def _dac(figs: Figures, pt_args: list[tuple], p: params.Params) -> None:
 
 
 def stage_nominal(figs: Figures, p, cond) -> None:
-    from ocfilter.mc import spec_seeds
+    from ocfilter.points import spec_seeds
     pt = _nominal(cond)
     top = 2 ** p.i_f_bits - 1
     figs.add_point(_block_point((pt, [0, spec.setting(cond, p)[0], top], p, cond)), p, pt.name)
@@ -144,7 +145,7 @@ def stage_noise(figs: Figures, p, cond) -> None:
 
 
 def stage_mc(figs: Figures, p, cond) -> None:
-    from ocfilter.mc import spec_seeds
+    from ocfilter.points import spec_seeds
     from ocfilter.mc.block import run_seed
     seeds = spec_seeds(cond)
     batch = parallel.cores()
@@ -157,8 +158,7 @@ def stage_mc(figs: Figures, p, cond) -> None:
 
 
 def stage_corners(figs: Figures, p, cond) -> None:
-    from ocfilter.corners import points
-    pts = points(cond)
+    pts = points.corner_points(cond)
     codes = list(p.i_f_codes)
     for pt, r in zip(pts, parallel.pmap(_block_point, [(pt, codes, p, cond) for pt in pts], "corners")):
         figs.add_point(r, p, pt.name)

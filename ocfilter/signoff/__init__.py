@@ -11,8 +11,8 @@ import json
 from pathlib import Path
 
 from ocfilter import params as _params
-from ocfilter import corners, provenance, spec, spice
-from ocfilter.benches.harness import Point
+from ocfilter import points, provenance, spec, spice
+from ocfilter.points import Point
 from ocfilter.benches import dac as dac_bench
 from ocfilter.layout import dac as dac_layout
 from ocfilter.layout import picture
@@ -55,7 +55,7 @@ def run_pex(drawn: dac_layout.Drawn) -> dict[str, pex.Extracted]:
 def post_layout_points(cond: dict) -> list[Point]:
     """Where the DAC's post-layout DNL/INL is measured: typical and the two extreme points with the kit's
     FET sections (the DAC has no MIM)."""
-    return [corners.nominal(cond)] + corners.extremes(cond, mim=False)
+    return [points.nominal(cond)] + points.extremes(cond, mim=False)
 
 
 def post_layout_dnl(netlist: Path, seeds: list[int] | None = None, folder: Path | None = None,
@@ -63,10 +63,9 @@ def post_layout_dnl(netlist: Path, seeds: list[int] | None = None, folder: Path 
     """The dac_linearity bench on an extracted (or any) ocf_dac netlist at the post-layout points and over
     the spec's Monte Carlo seeds (mc section, mismatch on, typical temperature and supply): all decks at
     once across the cores. Returns {"points": [Result...], "mc": Result}."""
-    from ocfilter import mc
     p = p or _params.load()
     cond, _ = spec.load()
-    seeds = mc.spec_seeds(cond) if seeds is None else dac_bench.check_seeds(seeds)
+    seeds = points.spec_seeds(cond) if seeds is None else dac_bench.check_seeds(seeds)
     folder = folder or spice.BUILD / "postlayout"
     pts = post_layout_points(cond)
     jobs = [dac_bench.prepare(pt.corner, pt.temp_c, pt.vdd_v, folder=folder, p=p, dac_netlist=netlist) for pt in pts]

@@ -144,6 +144,16 @@ def jobs() -> int:
     return max(1, int(env)) if env else max(1, len(os.sched_getaffinity(0)))
 
 
+def _check_task(deck: Path, retcode, log: Path | None, why: str = "") -> None:
+    """ngspice ran to its end: exit status 0 and a .log (spicelib renames the log of a failed or timed-out
+    run to .fail; a time-out or a crash is retcode != 0 with no error line in the log)."""
+    if retcode is None or retcode != 0:
+        kind = "timed out or could not start" if retcode == -2 else f"exited with status {retcode}"
+        raise SimulationError(f"ngspice {kind} on deck {deck}{': ' + why if why else ''} (log: {log})")
+    if log is not None and Path(log).suffix == ".fail":
+        raise SimulationError(f"ngspice run of deck {deck} failed (spicelib's .fail log: {log})")
+
+
 def _check_log(deck: Path, log: Path | None, raw: Path | None, want_raw: bool) -> None:
     if log is None or not log.is_file():
         raise SimulationError(f"ngspice produced no log for deck {deck}")
@@ -156,7 +166,10 @@ def _check_log(deck: Path, log: Path | None, raw: Path | None, want_raw: bool) -
 
 
 def run(decks: list[Path], *, want_raw: bool = True, timeout: float = 1800.0, progress: str | None = None):
-    """Run decks in parallel; return [(raw, log)] in the order of decks. Raises on the first failure."""
+    """Run decks in parallel; return [(raw, log)] in the order of decks. Raises on the first failure: a
+    non-zero exit, a time-out (timeout is a guard against a hung process, not a budget), a .fail log, an
+    error line in the log, or no waveform where one is wanted. The files a deck writes itself are checked
+    by their readers (harness.read_values: a missing file or an unparsable line is an error)."""
     from spicelib import SimRunner
     from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
@@ -173,9 +186,12 @@ def run(decks: list[Path], *, want_raw: bool = True, timeout: float = 1800.0, pr
         tasks = [(d, runner.run(d, exe_log=True)) for d in group]
         runner.wait_completion()
         for d, task in tasks:
-            raw, log = task.get_results() if task is not None else (None, None)
+            if task is None:
+                raise SimulationError(f"spicelib did not start ngspice on deck {d}")
+            raw, log = task.get_results() or (None, None)
             raw = Path(raw) if raw else None
             log = Path(log) if log else d.with_suffix(".log")
+            _check_task(d, task.retcode, log, getattr(task, "exception_text", "") or "")
             _check_log(d, log, raw, want_raw)
             results[d] = (raw, log)
             done += 1

@@ -8,6 +8,8 @@ judged on fixed text).
   the cells and runs KLayout on them with drc_cases(folder, klayout_only=True))
   netgen_{clean,property_only,empty_cell}.out   netgen LVS outputs: a matching pair of small netlists; the
                                     same with one L changed; a layout whose subcell is empty (black-boxed)
+  fc_response_ss_caphigh_-40C_1.1V.txt   the .ac response the fc bench (ocfilter.benches.block.fc_dc) records
+                                    at I_F codes 0, 5, 31, ss with the large MIM, -40 C, 1.1 V (pass band +0.11 dB)
 """
 import subprocess
 import sys
@@ -73,8 +75,23 @@ def lvs_cases(tmp: Path):
         (HERE / f"netgen_{name}.out").write_text(rep.read_text())
 
 
+def fc_response_case(tmp: Path):
+    import shutil
+    from ocfilter import params, points, spec, spice
+    from ocfilter.benches import block
+    spice.BUILD = tmp / "build"  # the bench's folders are under it (read at each call)
+    cond, _ = spec.load()
+    pt = points.extremes(cond)[0]
+    block.fc_dc(pt, [0, 5, 31], spec.setting(cond, params.load())[1])
+    got = sorted((tmp / "build" / "benches" / "fc_dc" / pt.name).glob("*_resp.txt"))
+    if len(got) != 1:
+        raise SystemExit(f"the fc bench wrote {len(got)} response files, want 1")
+    shutil.copy(got[0], HERE / f"fc_response_{pt.name}.txt")
+
+
 if __name__ == "__main__":
     with tempfile.TemporaryDirectory() as t:
+        fc_response_case(Path(t))
         drc_cases(Path(t))
         lvs_cases(Path(t))
     print("cases written to", HERE)

@@ -1,10 +1,11 @@
-"""The judge (`make check`, and CI through tests/test_judge.py): every figure of spec/ocfilter.yaml measured
+"""The judge (`make check`, and CI through tests/test_judge.py), a room of its own above the corner run
+and Monte Carlo (it reads both, neither reads it): every figure of spec/ocfilter.yaml measured
 by the short form of its bench at typical and at the points where its worst case lies, plus a short
 fixed-seed Monte Carlo, held against its limit -- and against spec/unmet.yaml, the ONE list of what is not yet
 met or not yet built (ocfilter/unmet.py). A miss that is not on the list fails; a listed row that now passes
 fails (the list stays true); so do a requirement that is built but listed and one not built and not listed.
 
-Columns (ocfilter.corners; every point from the spec's conditions):
+Columns (ocfilter.points; every point from the spec's conditions):
   tt            typical: every figure (area too)
   extremes      ss with the largest MIM, cold, low supply / ff with the smallest MIM, hot, high supply: fc,
                 fc_step, DC gain, THD, supply current, DAC DNL/INL (the worst points of every corner run)
@@ -30,10 +31,10 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from ocfilter import corners, params, provenance, spec, spice
+from ocfilter import corners, params, points, provenance, spec, spice
 from ocfilter import unmet as unmet_list
 from ocfilter.unmet import UnmetError  # noqa: F401  (the judge's callers catch it by this name)
-from ocfilter.benches.harness import Point
+from ocfilter.points import Point
 
 REPO = Path(__file__).resolve().parents[2]
 UNMET = unmet_list.UNMET
@@ -58,9 +59,9 @@ class Column:
 
 
 def columns(cond: dict) -> list[Column]:
-    cols = [Column(corners.nominal(cond).name, "nominal", corners.nominal(cond))]
-    cols += [Column(pt.name, "extreme", pt) for pt in corners.extremes(cond)]
-    cols += [Column(pt.name, "noise", pt) for pt in corners.noise_worst(cond)]
+    cols = [Column(points.nominal(cond).name, "nominal", points.nominal(cond))]
+    cols += [Column(pt.name, "extreme", pt) for pt in points.extremes(cond)]
+    cols += [Column(pt.name, "noise", pt) for pt in points.noise_worst(cond)]
     return cols + [Column("mc", "mc", None)]
 
 
@@ -124,7 +125,7 @@ def measure(cond: dict, p: params.Params | None = None, seeds=MC_SEEDS, log=prin
             for k, e in mc_block.summary(dies, figs, p).items():
                 vals[k] = [e["worst"], f"seed {e['seed']}"]
             lin = dac.linearity("mc", float(cond["temperature_c"]["typical"]), float(cond["supply_v"]["typical"]),
-                                seeds=mc.spec_seeds(cond), p=p)
+                                seeds=points.spec_seeds(cond), p=p)
             for k, what in (("dac_dnl_lsb", "dnl"), ("dac_inl_lsb", "inl")):
                 v, d, seed = lin.worst_of_dacs(what)
                 vals[k] = [v, f"seed {seed} {d} DAC"]
@@ -248,6 +249,3 @@ def main(argv=None) -> int:
     print(text)
     return 1 if problems else 0
 
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,0 +1,5 @@
+import sys
+
+from ocfilter.judge import main
+
+sys.exit(main())
