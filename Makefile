@@ -28,7 +28,7 @@ help:
 	@echo "make layout     - draw ocf_dac (Magic Tcl, kit generators) -> build/layout/ocf_dac.{mag,gds}, datasheet/layout_ocf_dac.png"
 	@echo "make drc        - Magic drc(full) + KLayout sky130A_mr.drc (feol, beol, offgrid) -> reports/drc.md"
 	@echo "make lvs        - flat extraction vs the rendered ocf_dac (+ the layout's dummies), netgen -> reports/lvs.md"
-	@echo "make check-layout - KLayout check of the GDS: guard ring closed, dummy rows/columns, unit W/L -> reports/layout.md"
+	@echo "make check-layout - KLayout check of the GDS: guard ring closed, dummy rows/columns, unit W/L, switch bank sizes -> reports/layout.md"
 	@echo "make pex        - C and R+C extraction (build/layout/ocf_dac_pex_{c,rc}.spice) and post-layout DNL/INL"
 	@echo "                  (tt, ss -40 C 1.1 V, ff 85 C 1.3 V, 30 MC seeds) -> reports/layout.md, build/postlayout/"
 	@echo "make signoff   - the whole physical path: layout drc lvs check-layout pex"

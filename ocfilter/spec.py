@@ -67,10 +67,16 @@ def load(path: str | Path | None = None) -> tuple[dict, dict[str, Figure]]:
         raise SpecError(f"spec file not found: {path}")
     try:
         data = yaml.safe_load(path.read_text())
+    except (OSError, UnicodeDecodeError) as exc:
+        raise SpecError(f"{path}: unreadable: {exc}") from None
     except yaml.YAMLError as exc:
         raise SpecError(f"{path}: malformed YAML: {exc}") from None
     if not isinstance(data, dict) or "figures" not in data or "conditions" not in data:
         raise SpecError(f"{path}: needs top-level 'conditions' and 'figures'")
+    if not isinstance(data["figures"], dict) or not data["figures"]:
+        raise SpecError(f"{path}: 'figures' must be a mapping of at least one figure, got {data['figures']!r:.80}")
+    if not isinstance(data["conditions"], dict):
+        raise SpecError(f"{path}: 'conditions' must be a mapping, got {data['conditions']!r:.80}")
     figs = {}
     for name, body in data["figures"].items():
         try:
@@ -79,17 +85,21 @@ def load(path: str | Path | None = None) -> tuple[dict, dict[str, Figure]]:
                 if gone in body:
                     raise SpecError(f"{path}: figure {name!r} has {gone!r}: the table's figure is `original:`, and a "
                                     f"limit of the table is never revised")
+            over = (body.get("conditions") or {}).get("over", ())
+            if not isinstance(over, (list, tuple)):
+                raise SpecError(f"{path}: figure {name!r}: conditions.over must be a list, got {over!r}")
             fig = Figure(name, body["description"], body["unit"], lim.get("minimum"), lim.get("typical"),
-                         lim.get("maximum"), body["bench"], body["original"], body.get("project"),
-                         tuple((body.get("conditions") or {}).get("over", ())))
+                         lim.get("maximum"), body["bench"], body["original"], body.get("project"), tuple(over))
         except (KeyError, TypeError, AttributeError) as exc:
             raise SpecError(f"{path}: figure {name!r} lacks {exc}") from None
         for k in ("minimum", "typical", "maximum"):
             v = getattr(fig, k)
-            if v is not None and not isinstance(v, (int, float)):
-                raise SpecError(f"{path}: figure {name!r} {k} must be a number or null, got {v!r}")
+            if v is not None and (isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v)):
+                raise SpecError(f"{path}: figure {name!r} {k} must be a finite number or null, got {v!r}")
         if fig.minimum is None and fig.maximum is None:
             raise SpecError(f"{path}: figure {name!r} has no limit")
+        if fig.minimum is not None and fig.maximum is not None and fig.minimum > fig.maximum:
+            raise SpecError(f"{path}: figure {name!r}: minimum {fig.minimum} above maximum {fig.maximum}")
         unknown = set(fig.over) - {"corners", "supply_v", "temperature_c", "monte_carlo"}
         if unknown:
             raise SpecError(f"{path}: figure {name!r} holds over unknown conditions {sorted(unknown)}")

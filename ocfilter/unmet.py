@@ -38,7 +38,7 @@ def _yaml(path: Path, what: str):
         raise UnmetError(f"the {what} {path} is missing")
     try:
         return yaml.safe_load(Path(path).read_text())
-    except yaml.YAMLError as exc:
+    except (yaml.YAMLError, UnicodeDecodeError) as exc:
         raise UnmetError(f"{path}: malformed YAML: {exc}") from None
 
 

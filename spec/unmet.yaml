@@ -166,14 +166,6 @@ unmet:
     what: "a netlist fault no check catches yet: BZD at 2 × L doubles I_Z in every copy (supply +32 %) and passes every figure the judge measures at tt; fc and DC gain cannot see I_Z (the translinear law cancels it), only the noise benches could"
     source: "developers' guide, Gates and planted faults: a planted fault must be caught (a random draw of eight netlist faults at tt left this one)"
     plan: "a check that sees I_Z: the supply current against its nominal within a stated band, or the I_Z mirror's current in the op report against the DAC law, with the fault as a patch in CI"
-  - requirement: fault_lvs_size_past_tolerance
-    what: "no LVS case just past the netgen setup's tolerance (1 %): the planted faults are far past it (L 8 → 7.5, W × 0.8)"
-    source: "developers' guide, Gates and planted faults: LVS alone must fail one device's W or L just past the netgen setup's tolerance"
-    plan: "issue 22: W +1.5 % and L −1.5 % on a copy fail LVS alone, ±0.5 % pass, the tolerance read from the setup file"
-  - requirement: fault_lvs_ports_swapped
-    what: "two ports swapped in the .subckt line pass LVS (netgen matches the top cell's pins by name)"
-    source: "developers' guide, Gates and planted faults: LVS alone must fail two ports swapped in the .subckt line"
-    plan: "issue 22: LVS compares the extracted port order with the .subckt line; the swap planted on a copy must fail"
   - requirement: loop_vds_cold_signal
     what: "at ss −40 °C 1.1 V the loop devices keep ≥ 4 U_T at rest (the operating point meets the rule) but not over the signal: at the THD-limited input the cascodes into the pfet diodes (dead already at rest) let the B devices under them collapse at the peaks"
     measured: "at 6.4 x I_X: E2C 0 mV, S2B 17 mV, E1C 25 mV, E2F 69 mV, E2O 76 mV against 4 U_T = 80 mV (tests/test_transistor.py, make loops)"

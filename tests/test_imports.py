@@ -97,3 +97,38 @@ def test_a_planted_circle_is_found_direct_and_around_a_loop(tmp_path):
     (pkg / "d.py").write_text("")
     (pkg / "b.py").write_text("import ocfilter.a\n")          # a <-> b, direct
     assert circles(room_graph(pkg)) == [["ocfilter.a", "ocfilter.b"]]
+
+
+def fault_switches(pkg: Path) -> list[str]:
+    """Every class, function, parameter, dataclass field or module-level name whose name speaks of a fault
+    or of text planted into a netlist (the planted faults live in tests/, as patches applied to copies)."""
+    import re
+    bad = re.compile(r"(^|_)fault|netlist_extra|(^|_)plant", re.IGNORECASE)  # not "default"
+    found = []
+    for f in sorted(pkg.rglob("*.py")):
+        for node in ast.walk(ast.parse(f.read_text(), str(f))):
+            names = []
+            if isinstance(node, (ast.FunctionDef, ast.AsyncFunctionDef, ast.ClassDef)):
+                names.append(node.name)
+            if isinstance(node, (ast.FunctionDef, ast.AsyncFunctionDef)):
+                a = node.args
+                names += [x.arg for x in a.posonlyargs + a.args + a.kwonlyargs]
+            if isinstance(node, ast.AnnAssign) and isinstance(node.target, ast.Name):
+                names.append(node.target.id)
+            if isinstance(node, ast.Assign):
+                names += [t.id for t in node.targets if isinstance(t, ast.Name)]
+            found += [f"{f.relative_to(pkg.parent)}:{node.lineno}: {n}" for n in names if bad.search(n)]
+    return found
+
+
+def test_the_product_has_no_fault_switch(tmp_path):
+    assert fault_switches(ROOT) == []
+    # the scan sees each kind of switch the product once had
+    pkg = tmp_path / "ocfilter"
+    pkg.mkdir()
+    (pkg / "a.py").write_text("from dataclasses import dataclass\n@dataclass\nclass Fault:\n    x: int = 0\n")
+    (pkg / "b.py").write_text("def run(point, netlist_extra=''):\n    pass\n")
+    (pkg / "c.py").write_text("def draw(folder, *, fault=None, default=1):\n    pass\nclass W:\n    open_fault: bool = False\n"
+                              "PLANTED = 1\n")
+    got = fault_switches(pkg)
+    assert sorted(g.split(": ")[1] for g in got) == ["Fault", "PLANTED", "fault", "netlist_extra", "open_fault"], got

@@ -1,6 +1,7 @@
 """The DAC's physical sign-off path (issue: layout -> DRC -> LVS -> layout check -> extraction -> post-layout
-DNL/INL), each gate with a case just past its limit: planted faults drawn on copies under pytest's tmp
-folders (never the sources) and recorded tool outputs in tests/cases/."""
+DNL/INL), each gate with a case just past its limit: planted faults (patch files of tests/cases/faults,
+applied by tests/faults.py to copies of the drawn layout's Tcl under pytest's tmp folders, never the sources),
+changed copies of the rendered schematic, and recorded tool outputs in tests/cases/."""
 import re
 from pathlib import Path
 
@@ -11,6 +12,8 @@ from ocfilter.benches import dac as dac_bench
 from ocfilter.layout import dac, magic
 from ocfilter.opt import area
 from ocfilter.signoff import drc, layout_check, lvs
+
+import faults  # tests/faults.py: planted layout faults as patches on copies
 
 CASES = Path(__file__).parent / "cases"
 P = params.load()
@@ -146,14 +149,93 @@ def test_mismatch_reaches_the_extracted_devices(extracted, tmp_path):
 
 # ---- planted faults, each caught by its check ----------------------------------------------------------
 
-def _faulty(tmp_path, **kw):
-    return so.layout(tmp_path / "faulty", P, dac.Fault(**kw))
+def _lvs_against(drawn, text: str):
+    """LVS of the drawn layout against a copy of the rendered ocf_dac text (a planted schematic fault), with
+    the layout's dummies added as run_lvs adds them."""
+    return so.lvs_against(drawn, dac.lvs_reference(text, P, len(drawn.plan["dummies"])))
+
+# Every fault is a patch file of tests/cases/faults (its first lines say what it does), applied by
+# tests/faults.py to a copy of the Tcl that drew `drawn`, then drawn by Magic in a folder of its own. The list
+# is fixed; each entry's values come from this design's parameter file and plan (and, for the metal1 shape,
+# from the kit's DRC deck), so every entry applies to whatever design params.toml describes.
+
+MSB = f"f{P.i_f_bits - 1}"                     # the MSB group of I_F
+F0_CELL = f"X{dac.template_name('f0')}_1"      # I_F bit 0's one unit cell
+NARROW = 0.8                                   # fault a: the MSB's channels at W x 0.8
+SHORT = 0.9                                    # fault f: one unit's channel at L x 0.9
+PLAN = dac.plan(P)
+R, C = PLAN.rows, PLAN.cols
+
+
+def m1_spacing_rule_um() -> float:
+    """The metal1 spacing rule (m1.2) as the kit's KLayout deck checks it (its `.space(V, ...)` of m1.2)."""
+    deck = drc.klayout_deck()
+    m = re.search(r'\.space\(([0-9.]+)[^)]*\)\.output\("m1\.2"', deck.read_text())
+    assert m, f"no m1.2 spacing rule found in {deck}"
+    return float(m.group(1))
+
+
+FAULTS = {  # name: (patch file, values of its @placeholders@: a dict, or a function that returns one)
+    "a_msb_narrow": ("narrow_channel.patch", {"cells": rf"X{dac.template_name(MSB)}_\d+", "keep": NARROW}),
+    "one_cell_narrow": ("narrow_channel.patch", {"cells": F0_CELL, "keep": NARROW}),
+    "f_one_cell_short": ("short_channel.patch", {"cell": F0_CELL, "keep": SHORT}),
+    "no_top_dummy_row": ("drop_dummies.patch", {"where": rf"{R},-?\d+"}),
+    "no_bottom_dummy_row": ("drop_dummies.patch", {"where": r"-1,-?\d+"}),
+    "no_left_dummy_column": ("drop_dummies.patch", {"where": r"-?\d+,-1"}),
+    "no_right_dummy_column": ("drop_dummies.patch", {"where": rf"-?\d+,{C}"}),
+    "no_one_dummy": ("drop_dummies.patch", {"where": f"{R},{C // 2}"}),
+    "ring_cut": ("ring_cut.patch", {"row": 0}),
+    "c_open_drain": ("open_drain.patch", {"group": MSB}),
+    "d_short_tracks": ("short_tracks.patch", {}),
+    "e_metal1_below_rule": ("metal1_near_ring.patch", lambda: {"gap_um": f"{m1_spacing_rule_um() - 0.005:.3f}"}),
+    "e_metal1_at_rule": ("metal1_near_ring.patch", lambda: {"gap_um": f"{m1_spacing_rule_um():.3f}"}),
+}
+
+
+@pytest.fixture(scope="module")
+def planted(drawn, tmp_path_factory):
+    """planted(name): the copy of `drawn` with FAULTS[name] applied, drawn once per module on first use."""
+    root = tmp_path_factory.mktemp("faults")
+    built = {}
+
+    def get(name):
+        if name not in built:
+            patch, values = FAULTS[name]
+            built[name] = faults.build(drawn, patch, root / name, **(values() if callable(values) else values))
+        return built[name]
+    return get
+
+
+def _items(res: layout_check.LayoutCheck) -> list[str]:
+    """Which items of the layout check failed, in the check's order."""
+    kinds = {"guard ring open": "ring", "rows of the array": "rows", "columns of the array": "columns",
+             "unit cells not all": "sizes", "switch bank": "switches"}
+    return [next((v for k, v in kinds.items() if f.startswith(k)), f) for f in res.failures]
+
+
+def test_a_fault_patch_refuses_a_missing_anchor_and_plants_only_what_it_says(drawn, tmp_path):
+    tcl = (drawn.folder / "ocf_dac.tcl").read_text()
+    with pytest.raises(faults.PatchError, match="anchor not found"):
+        faults.apply(tcl, faults.FAULTS / "open_drain.patch", group="nogroup")
+    with pytest.raises(faults.PatchError, match="anchor must match exactly one line, it matched 0"):
+        faults.apply(tcl.replace("# end of drawing\n", ""), faults.FAULTS / "short_tracks.patch")
+    with pytest.raises(faults.PatchError, match="no value for @where@"):
+        faults.apply(tcl, faults.FAULTS / "drop_dummies.patch")
+    with pytest.raises(faults.PatchError, match="anchor not found"):  # build() raises before Magic runs
+        faults.build(drawn, "drop_dummies.patch", tmp_path / "none", where="99,99")
+    assert not (tmp_path / "none" / "ocf_dac.mag").exists()
+    for patch in {p for p, _ in FAULTS.values()}:
+        assert (faults.FAULTS / patch).read_text().startswith("# DELIBERATE TEST BUG"), patch
+    # the top-row patch removes exactly that row's C + 2 dummy placements and nothing else
+    top = faults.apply(tcl, faults.FAULTS / "drop_dummies.patch", **FAULTS["no_top_dummy_row"][1])
+    assert tcl.count("magic::gencell") - top.count("magic::gencell") == C + 2
+    assert f"# dummy {R}," not in top and f"# dummy {R - 1}," in top
 
 
 @pytest.mark.spice
-def test_fault_a_msb_unit_width_fails_schematic_and_post_layout_dnl_and_lvs_when_only_in_layout(tmp_path):
-    msb = f"Uf{P.i_f_bits - 1}"
-    w_bad = round(P.unit_w_um * 0.8, 3)
+def test_fault_a_msb_unit_width_fails_schematic_and_post_layout_dnl_and_lvs_when_only_in_layout(planted, tmp_path):
+    msb = f"U{MSB}"
+    w_bad = round(P.unit_w_um * NARROW, 3)
     text = spice.render("dac.spice.j2", p=P)
     line = re.search(rf"^X{msb} .*$", text, re.MULTILINE).group(0)
     bad = text.replace(line, line.replace(f"W={P.unit_w_um}", f"W={w_bad}"))
@@ -163,47 +245,131 @@ def test_fault_a_msb_unit_width_fails_schematic_and_post_layout_dnl_and_lvs_when
     sch.write_text(bad)
     r_sch = dac_bench.linearity("tt", 27.0, 1.2, folder=tmp_path / "sch", p=P, dac_netlist=sch)
     assert not FIGS["dac_dnl_lsb"].passes(r_sch.worst("i_f", "dnl"))
-    drawn = _faulty(tmp_path, msb_w_um=w_bad)
+    drawn = planted("a_msb_narrow")
     rc = so.run_pex(drawn)["rc"]
     r_pl = dac_bench.linearity("tt", 27.0, 1.2, folder=tmp_path / "pl", p=P, dac_netlist=rc.netlist)
     assert not FIGS["dac_dnl_lsb"].passes(r_pl.worst("i_f", "dnl"))
     assert r_pl.worst("i_f", "dnl") == pytest.approx(r_sch.worst("i_f", "dnl"), abs=0.05)
     lv = so.run_lvs(drawn, P)  # the layout has it, the schematic does not
-    assert not lv.clean and "property errors" in lv.reasons
-    assert so.run_lvs(drawn, P, schematic=bad).clean  # both have it: LVS alone cannot see a sizing error
+    assert not lv.clean and lv.reasons == ["property errors"]
+    assert _lvs_against(drawn, bad).clean  # both have it: LVS alone cannot see a sizing error
+    res = layout_check.check(drawn.gds, p=P)
+    assert _items(res) == ["sizes"] and f"{P.unit_l_um:.3f} x {w_bad:.3f}" in res.sizes
 
 
-def test_fault_b_missing_dummy_row_fails_the_layout_check(tmp_path):
-    res = layout_check.check(_faulty(tmp_path, drop_dummy_row=True).gds, p=P)
-    assert not res.ok and any(f.startswith("rows of the array") for f in res.failures)
+# what the layout check reports for each planted fault: the failed items, and the gates per row / column
+# (bottom row first, left column first; -1 and R / C are the dummy rows / columns)
+FULL_ROWS, FULL_COLS = [C + 2] * (R + 2), [R + 2] * (C + 2)
+LAYOUT_CHECK_FAULTS = {
+    # a whole dummy row gone: R + 1 rows are found, and every column holds R + 1 gates of R + 2, so the
+    # columns item fails too -- each column really is one dummy short
+    "no_top_dummy_row": (["rows", "columns"], [C + 2] * (R + 1), [R + 1] * (C + 2)),
+    "no_bottom_dummy_row": (["rows", "columns"], [C + 2] * (R + 1), [R + 1] * (C + 2)),
+    "no_left_dummy_column": (["rows", "columns"], [C + 1] * (R + 2), [R + 2] * (C + 1)),
+    "no_right_dummy_column": (["rows", "columns"], [C + 1] * (R + 2), [R + 2] * (C + 1)),
+    # one dummy gone (top row, column C // 2): its row and its column are one gate short, the others full
+    "no_one_dummy": (["rows", "columns"], [C + 2] * (R + 1) + [C + 1],
+                     [R + 2] * (C // 2 + 1) + [R + 1] + [R + 2] * (C - C // 2)),
+    "ring_cut": (["ring"], FULL_ROWS, FULL_COLS),
+    "one_cell_narrow": (["sizes"], FULL_ROWS, FULL_COLS),
+    "f_one_cell_short": (["sizes"], FULL_ROWS, FULL_COLS),
+}
 
 
-def test_guard_ring_cut_fails_the_layout_check(tmp_path):
-    res = layout_check.check(_faulty(tmp_path, ring_gap=True).gds, p=P)
-    assert not res.ok and any(f.startswith("guard ring open") for f in res.failures)
+@pytest.mark.parametrize("name", list(LAYOUT_CHECK_FAULTS))
+def test_each_layout_check_fault_fails_its_own_item_and_passes_the_others(planted, name):
+    items, rows, cols = LAYOUT_CHECK_FAULTS[name]
+    res = layout_check.check(planted(name).gds, p=P)
+    assert _items(res) == items, res.failures
+    assert (res.rows, res.cols) == (rows, cols)
+    if "sizes" in items:  # exactly one cell at another size, W or L
+        odd = {k: n for k, n in res.sizes.items() if k != f"{P.unit_l_um:.3f} x {P.unit_w_um:.3f}"}
+        want = f"{P.unit_l_um:.3f} x {P.unit_w_um * NARROW:.3f}" if "narrow" in name else \
+            f"{P.unit_l_um * SHORT:.3f} x {P.unit_w_um:.3f}"
+        assert odd == {want: 1}
+    if "ring" in items:
+        assert re.match(r"guard ring open: \d+ array gate", res.failures[0])
 
 
-def test_fault_c_open_drain_fails_lvs(tmp_path):
-    res = so.run_lvs(_faulty(tmp_path, open_drain=True), P)
+def test_fault_c_open_drain_fails_lvs(planted):
+    res = so.run_lvs(planted("c_open_drain"), P)
     assert not res.clean and "no unique match" in res.reasons
 
 
-def test_fault_d_metal_short_fails_lvs(tmp_path):
-    res = so.run_lvs(_faulty(tmp_path, short_tracks=True), P)
+def test_fault_d_metal_short_fails_lvs(planted):
+    res = so.run_lvs(planted("d_short_tracks"), P)
     assert not res.clean and "no unique match" in res.reasons
 
 
-def test_fault_e_metal1_gap_below_rule_fails_both_drc_decks(tmp_path):
-    m, k = so.run_drc(_faulty(tmp_path, m1_gap_um=0.10))
-    assert not m.clean and any("met1.2" in r for r in m.rules)
-    assert not k.clean and set(k.rules) == {"m1.2"}
+def test_fault_e_metal1_just_below_the_spacing_rule_fails_both_drc_decks_and_at_the_rule_passes(planted):
+    rule = m1_spacing_rule_um()
+    assert rule == dac.M1_SPACE  # the generator routes with the same rule (its m1.2)
+    m, k = so.run_drc(planted("e_metal1_below_rule"))  # rule - 0.005 um
+    assert not m.clean and all("(met1.2)" in r for r in m.rules), m.rules
+    assert not k.clean and set(k.rules) == {"m1.2"}, k.rules
+    m, k = so.run_drc(planted("e_metal1_at_rule"))     # exactly the rule
+    assert m.total == 0 and k.total == 0, (m.rules, k.rules)
 
 
-def test_fault_f_unit_length_in_layout_only_fails_lvs_on_the_property(tmp_path):
-    drawn = _faulty(tmp_path, single_l_um=P.unit_l_um - 0.5)
+def test_fault_f_unit_length_in_layout_only_fails_lvs_on_the_property(planted):
+    drawn = planted("f_one_cell_short")
     res = so.run_lvs(drawn, P)
     assert not res.clean and res.reasons == ["property errors"]
-    assert not layout_check.check(drawn.gds, p=P).ok
+    assert _items(layout_check.check(drawn.gds, p=P)) == ["sizes"]
+
+
+# ---- LVS on the schematic side: the unchanged drawing against a changed copy of the rendered subcircuit ----
+
+def netgen_mos_tolerance(device: str) -> dict[str, float]:
+    """{property: tolerance} that the kit's netgen setup file sets for a MOSFET kind: the block of
+    `lappend devices ...` that lists it and the `tolerance {w ..} {l ..}` lines of its foreach (both circuits,
+    which must agree)."""
+    text = lvs.setup_file().read_text()
+    for block in re.split(r"^set devices \{\}\s*$", text, flags=re.MULTILINE)[1:]:
+        if device in re.findall(r"^lappend devices (\S+)", block, re.MULTILINE):
+            lines = re.findall(r'^\s*property "-circuit[12] \$dev" tolerance (.*)$', block, re.MULTILINE)
+            tols = [{k: float(v) for k, v in re.findall(r"\{(\w+) ([0-9.eE+-]+)\}", ln)} for ln in lines]
+            assert len(tols) == 2 and tols[0] == tols[1] and {"w", "l"} <= set(tols[0]), lines
+            return tols[0]
+    raise AssertionError(f"{device}: no tolerance in {lvs.setup_file()}")
+
+
+def _resized(text: str, inst: str, prop: str, factor: float) -> str:
+    line = re.search(rf"^{inst} .*$", text, re.MULTILINE).group(0)
+    old = float(re.search(rf"\b{prop}=(\S+)", line).group(1))
+    new = re.sub(rf"\b{prop}=\S+", f"{prop}={old * factor:.6g}", line, count=1)
+    assert new != line
+    return text.replace(line, new)
+
+
+def test_lvs_fails_on_a_size_just_past_the_setup_tolerance(drawn):
+    # XSf0, I_F bit 0's steering switch (nfet_01v8_lvt): no other device shares its terminals (if_line, f0,
+    # nf0), so netgen merges it with nothing and compares its own W and L
+    inst, kind = "XSf0", "sky130_fd_pr__nfet_01v8_lvt"
+    text = spice.render("dac.spice.j2", p=P)
+    assert re.search(rf"^{inst} \S+ \S+ \S+ \S+ {kind} ", text, re.MULTILINE)
+    tol = netgen_mos_tolerance(kind)                      # relative: 0.01 = 1 % in the kit's setup today
+    for prop, sign in (("W", +1), ("L", -1)):
+        past = _lvs_against(drawn, _resized(text, inst, prop, 1 + sign * 1.5 * tol[prop.lower()]))
+        assert not past.clean and past.reasons == ["property errors"], (prop, past.reasons)
+        inside = _lvs_against(drawn, _resized(text, inst, prop, 1 + sign * 0.5 * tol[prop.lower()]))
+        assert inside.clean, (prop, inside.reasons)
+    # the layout is the committed drawing: DRC and the layout check pass on it (test_drc_is_clean_in_both_full_decks,
+    # test_layout_check_finds_the_planned_grid_ring_and_unit_size), so LVS alone fails here
+    assert layout_check.check(drawn.gds, p=P).ok
+
+
+def test_lvs_fails_on_two_ports_swapped(drawn):
+    text = spice.render("dac.spice.j2", p=P)
+    head = re.search(r"^\.subckt ocf_dac (.*)$", text, re.MULTILINE)
+    for a, b in (("f0", "f1"), ("if_line", "f3")):
+        ports = head.group(1).split()
+        i, j = ports.index(a), ports.index(b)
+        ports[i], ports[j] = ports[j], ports[i]
+        res = _lvs_against(drawn, text.replace(head.group(0), ".subckt ocf_dac " + " ".join(ports)))
+        assert not res.clean and any(r.startswith("port order") for r in res.reasons), (a, b, res.reasons)
+        # netgen matches the pins by name: the port-order check alone catches it
+        assert [r for r in res.reasons if not r.startswith("port order")] == [], (a, b, res.reasons)
 
 
 # ---- gates on recorded tool outputs (tests/cases, regenerated by tests/cases/make_cases.py) ---------------
@@ -236,7 +402,7 @@ def test_klayout_drc_gate_clean_zero_and_one_marker(tmp_path):
     spec_ = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
     make_cases = importlib.util.module_from_spec(spec_)
     spec_.loader.exec_module(make_cases)
-    reports = make_cases.drc_cases(tmp_path, klayout_only=True)  # the cells of the recorded Magic outputs
+    reports = make_cases.drc_cases(tmp_path, klayout_only=True, names=("clean", "one_error"))  # at_rule: test_signoff_gates
     assert drc.parse_lyrdb(reports["clean"], "gatecase").clean
     one = drc.parse_lyrdb(reports["one_error"], "gatecase")
     assert one.total == 1 and not one.clean and one.rules == {"m1.2": 1}

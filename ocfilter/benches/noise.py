@@ -28,11 +28,10 @@ from pathlib import Path
 
 import numpy as np
 
-from ocfilter import hand, params, spice
+from ocfilter import hand, params, points, spice
 from ocfilter.benches import block, nfet_wi
 from ocfilter.benches.iz_sweep import AMP_REL as AMP_REL_IZ, POWER_REL as POWER_REL_IZ
 from ocfilter.benches import harness as h
-from ocfilter import points
 from ocfilter.model import measure
 
 REPO = Path(__file__).resolve().parents[2]
@@ -448,6 +447,13 @@ def dr_at(pt: h.Point, p: params.Params | None = None, grid=THD_GRID) -> dict:
             "dr_db": dr_idle_db(a_max, n.rms_a), "dr_limit": float(figs["dr_idle_db"].minimum)}
 
 
+def snr_max(amps, snr_db) -> tuple[float, float]:
+    """(largest SNR, the input peak x I_X it was measured at) of at_point's transient runs; a NaN SNR (the
+    idle run's) is skipped. Pure: tests/test_selectors.py."""
+    k = int(np.nanargmax(snr_db))
+    return float(snr_db[k]), amps[k]
+
+
 def at_point(pt: h.Point, p: params.Params | None = None, snr_fracs=SNR_FRACS, grid=THD_GRID) -> dict:
     """At one point, the 1 kHz setting of the spec: dr_at, then SNR with the signal present (device-noise
     transient at snr_fracs of the THD-limited input, plus an idle transient whose rms is reported beside .noise's;
@@ -459,10 +465,10 @@ def at_point(pt: h.Point, p: params.Params | None = None, snr_fracs=SNR_FRACS, g
     src = noise_sources(pt, code_f, code_z, n, p)
     amps = (0.0,) + tuple(round(fr * a_max / p.i_x_a, 4) for fr in snr_fracs)
     tr = transient(pt, amps, code_f, code_z, f0, src, band, p)
-    k = int(np.nanargmax(tr.snr_db))
+    snr_max_db, snr_at_rel = snr_max(amps, tr.snr_db)
     out.update({"covered": src["covered"], "n_streams": len(src["devices"]), "idle_tran_a": float(tr.noise_rms_a[0]),
                 "snr": [(a, float(s), float(nz)) for a, s, nz in zip(amps[1:], tr.snr_db[1:], tr.noise_rms_a[1:])],
-                "snr_max_db": float(tr.snr_db[k]), "snr_at_rel": amps[k],
+                "snr_max_db": snr_max_db, "snr_at_rel": snr_at_rel,
                 "snr_limit": float(figs["snr_max_db"].minimum)})
     return out
 

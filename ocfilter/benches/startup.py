@@ -14,6 +14,9 @@ Time scale: the slowest node is the I_Z line's filter (5 pF to vdd, so it starts
 down by I_Z ~ 2 nA: ~1 ms for 0.45 V, 22 % slower at -40 C with the PTAT bias); the integrator settles with
 fc ~ 1 kHz. T_END_S = 20 ms is ~10 x the slowest.
 
+run = prepare (the deck and its targets) + spice.run + evaluate (the recorded file judged by verdict); a test runs a
+patched copy of prepare's deck and judges it with evaluate (the bench itself has no fault switch).
+
 `python -m ocfilter.benches.startup` (make startup) runs every FET corner x supply x temperature of the spec
 (nominal MIM: the capacitors set the time scale, not the states) and writes reports/startup.md.
 """
@@ -26,10 +29,9 @@ from pathlib import Path
 
 import numpy as np
 
-from ocfilter import params, parallel, spec, spice
+from ocfilter import params, parallel, points, spec, spice
 from ocfilter.benches import block
 from ocfilter.benches import harness as h
-from ocfilter import points
 
 REPO = Path(__file__).resolve().parents[2]
 REPORT = REPO / "reports" / "startup.md"
@@ -55,6 +57,7 @@ class Startup:
     i_supply_a: float  # average over the last SETTLE_WINDOW_S
     i_supply_op_a: float
     failures: list = field(default_factory=list)
+    data: Path | None = None  # the recorded transient (wrdata) it was judged on
 
     @property
     def ok(self) -> bool:
@@ -82,10 +85,27 @@ def verdict(final: dict, drift: dict, target: dict, i_sup: float, i_sup_op: floa
     return out
 
 
-def run(point: h.Point, p: params.Params | None = None, code_f: int | None = None, code_z: int | None = None,
-        netlist_extra: str = "") -> Startup:
-    """Power the block up at one point (the spec's 1 kHz setting unless codes are given). netlist_extra: text
-    added to the bench (tests plant a fault with it, e.g. a node held at a collapsed level during the ramp)."""
+@dataclass(frozen=True)
+class Context:
+    """What evaluate needs besides the recorded data: the point, the deck that wrote it, the file it writes
+    (wrdata, in the deck's folder: ngspice runs there), the op-finder's node voltages and the .op supply current."""
+    point: h.Point
+    deck: Path
+    data: str
+    target: dict
+    i_supply_op_a: float
+
+
+# wrdata of the linearized vectors: per vector a (time, value) pair of columns, on the linearize grid
+TSTEP_S = 1e-6
+N_COLS = 2 * (len(WATCH) + 1)
+
+
+def prepare(point: h.Point, p: params.Params | None = None, code_f: int | None = None,
+            code_z: int | None = None) -> tuple[Path, Context]:
+    """Render the power-up deck at one point (the spec's 1 kHz setting unless codes are given) beside the
+    files it includes, with its targets: the op-finder's solution and the closed block's .op supply current
+    (both simulated here). The deck's data file is removed first, so a run that writes none leaves none."""
     p = p or params.load()
     cond, _ = spec.load()
     set_f, set_z = spec.setting(cond, p)
@@ -99,26 +119,69 @@ def run(point: h.Point, p: params.Params | None = None, code_f: int | None = Non
     i_sup_op, _table = block.op_report(point, code_f, code_z, p)
     data = f"startup_{point.name}.dat"
     nodes = " ".join("v(in1)" if n == "in" else f"v(x1.{n})" for n in WATCH)
-    ctl = [f"tran 1u {T_END_S:.6g} 0 20u uic", f"linearize {nodes} i(vdd)", f"wrdata {data} {nodes} i(vdd)"]
+    ctl = [f"tran {TSTEP_S:g} {T_END_S:.6g} 0 20u uic", f"linearize {nodes} i(vdd)", f"wrdata {data} {nodes} i(vdd)"]
     (folder / data).unlink(missing_ok=True)
     d = h.deck(folder, f"startup_{point.name}.cir", point, [copy], "\n".join(ctl), p, ramp_s=RAMP_S,
-               extra=netlist_extra, title=f"power-up from 0 V: supply, I_REF and codes ramp in {RAMP_S * 1e6:g} us")
-    (_, log), = spice.run([d], want_raw=False)
-    if not (folder / data).exists():
-        raise spice.SimulationError(f"the power-up transient wrote nothing in deck {d} (log {log})")
-    raw = np.loadtxt(folder / data, ndmin=2)
+               title=f"power-up from 0 V: supply, I_REF and codes ramp in {RAMP_S * 1e6:g} us")
+    return d, Context(point, d, data, {n: target[n] for n in WATCH if n in target}, i_sup_op)
+
+
+def read_data(path: Path, deck: Path | None = None) -> np.ndarray:
+    """The power-up transient as the deck's wrdata wrote it: N_COLS columns of numbers, every row complete and
+    finite, the time columns one grid from 0 to T_END_S in TSTEP_S steps. Anything else (no file, a garbled
+    number, a missing column or row, a run stopped early) is a SimulationError naming the file."""
+    path = Path(path)
+    where = f"{path}" + (f" (deck {deck})" if deck else "")
+    if not path.is_file():
+        raise spice.SimulationError(f"the power-up transient wrote no data file {where}")
+    rows = [ln.split() for ln in path.read_text(errors="replace").splitlines() if ln.strip()]
+    if not rows:
+        raise spice.SimulationError(f"the power-up data file {where} is empty")
+    for i, r in enumerate(rows, 1):
+        if len(r) != N_COLS:
+            raise spice.SimulationError(f"{path}:{i}: {len(r)} columns, the deck writes {N_COLS} (deck {deck})")
+    try:
+        raw = np.array(rows, dtype=float)
+    except ValueError as exc:
+        raise spice.SimulationError(f"the power-up data file {where} holds a value that is not a number: {exc}") from None
+    if not np.all(np.isfinite(raw)):
+        i = int(np.argwhere(~np.isfinite(raw))[0][0]) + 1
+        raise spice.SimulationError(f"{path}:{i}: a value that is not finite (deck {deck})")
     t = raw[:, 0]
     if t[-1] < T_END_S * (1 - 1e-6):
-        raise spice.SimulationError(f"the power-up transient stopped at {t[-1]:.4g} s of {T_END_S:g} s in deck {d}")
+        raise spice.SimulationError(f"the power-up transient stopped at {t[-1]:.4g} s of {T_END_S:g} s in {where}")
+    n_want = int(round(T_END_S / TSTEP_S)) + 1
+    if len(t) != n_want or not np.allclose(t, np.arange(n_want) * TSTEP_S, rtol=0, atol=1e-3 * TSTEP_S):
+        raise spice.SimulationError(f"the power-up data file {where} has {len(t)} rows, not the {n_want} of a "
+                                    f"{TSTEP_S:g} s grid from 0 to {T_END_S:g} s")
+    if not np.array_equal(raw[:, 0::2], np.repeat(t[:, None], N_COLS // 2, axis=1)):
+        raise spice.SimulationError(f"the power-up data file {where}: the vectors' time columns differ")
+    return raw
+
+
+def evaluate(data_file: Path, ctx: Context) -> Startup:
+    """Judge a recorded power-up (read_data) against the context's targets: the verdict's failures."""
+    raw = read_data(data_file, ctx.deck)
+    t = raw[:, 0]
     cols = {n: raw[:, 2 * k + 1] for k, n in enumerate(WATCH)}
     i_vdd = -raw[:, 2 * len(WATCH) + 1]
     last = t >= T_END_S - SETTLE_WINDOW_S
     final = {n: float(v[-1]) for n, v in cols.items()}
     drift = {n: float(np.ptp(v[last])) for n, v in cols.items()}
     i_sup = float(np.mean(i_vdd[last]))
-    r = Startup(point, d, final, drift, {n: target[n] for n in WATCH if n in target}, i_sup, i_sup_op)
-    r.failures = verdict(final, drift, r.target, i_sup, i_sup_op)
+    r = Startup(ctx.point, ctx.deck, final, drift, dict(ctx.target), i_sup, ctx.i_supply_op_a)
+    r.failures = verdict(final, drift, r.target, i_sup, ctx.i_supply_op_a)
+    r.data = Path(data_file)
     return r
+
+
+def run(point: h.Point, p: params.Params | None = None, code_f: int | None = None,
+        code_z: int | None = None) -> Startup:
+    """Power the block up at one point (the spec's 1 kHz setting unless codes are given): prepare, ngspice,
+    evaluate."""
+    d, ctx = prepare(point, p, code_f, code_z)
+    spice.run([d], want_raw=False)
+    return evaluate(d.parent / ctx.data, ctx)
 
 
 def _run_point(args):

@@ -8,7 +8,6 @@ from pathlib import Path
 
 import numpy as np
 
-from ocfilter import hand, params, parallel, provenance, spec
 from ocfilter import hand, params, parallel, points, provenance, spec
 from ocfilter.opt.area import block_area_mm2, estimate_mm2
 from ocfilter.benches.iz_sweep import AMP_REL as IZ_AMP, POWER_REL as IZ_POWER_REL
@@ -176,6 +175,16 @@ def transistor_tt(p: params.Params) -> tuple[dict, dict]:
     return figures, res
 
 
+def post_layout_dac(summ: dict) -> tuple[dict, dict]:
+    """The post-layout column's DNL / INL: per figure the signed value of largest magnitude of the points' and the
+    Monte Carlo's worst (signoff.dnl_summary), with where. Pure: tests/test_selectors.py."""
+    col, at = {}, {}
+    for key, what in (("dac_dnl_lsb", "dnl"), ("dac_inl_lsb", "inl")):
+        v, where = max((summ[f"{what}_points"], summ[f"{what}_mc"]), key=lambda c: abs(c[0]))
+        col[key], at[key] = v, where
+    return col, at
+
+
 def post_layout(p: params.Params, out: Path) -> tuple[dict, dict, dict]:
     """The DAC laid out and signed off (ocfilter.signoff): layout and its picture, both DRC decks, LVS, the
     layout check, R+C extraction, and the dac_linearity bench on the R+C netlist at tt and the two extreme
@@ -188,10 +197,7 @@ def post_layout(p: params.Params, out: Path) -> tuple[dict, dict, dict]:
     ext = so.run_pex(drawn)
     res = so.post_layout_dnl(ext["rc"].netlist, p=p)
     summ = so.dnl_summary(res)
-    col, at = {}, {}
-    for key, what in (("dac_dnl_lsb", "dnl"), ("dac_inl_lsb", "inl")):
-        v, where = max((summ[f"{what}_points"], summ[f"{what}_mc"]), key=lambda c: abs(c[0]))
-        col[key], at[key] = v, where
+    col, at = post_layout_dac(summ)
     col["area_mm2"], at["area_mm2"] = block_area_mm2(p), "DAC drawn + rest estimated (MIM over devices)"
     facts = {"bbox_um": drawn.bbox_um, "dac_area_mm2": drawn.area_um2 * 1e-6, "drc_magic": m.total,
              "drc_klayout": k.total, "lvs": lv, "check": chk, "extracted": ext, "points": res["points"],
@@ -398,12 +404,18 @@ def worst_corner_fc_agreement():
     c_ratio = mim.c_ratio({pt["corner"] for pt, _ in cases}, p)  # the model takes the corner's MIM too
     blocks = [Block.from_op(p, x["op"], pt["temp_c"], c_ratio[pt["corner"]]) for pt, x in cases]
     model = parallel.pmap(ch.fc_hz, blocks, "fc agreement over corners")
+    return (len(runs),) + largest_fc_error(cases, model) + (sorted(codes),)
+
+
+def largest_fc_error(cases, model) -> tuple[float, int, str]:
+    """(signed fc error %, I_F code, where) of largest magnitude of the transistor's fc against the model's over
+    the (point, fc row) cases. Pure: tests/test_selectors.py."""
     worst = None
     for (pt, x), m in zip(cases, model):
         e = (x["fc_hz"] / m - 1) * 100
         if worst is None or abs(e) > abs(worst[0]):
             worst = (e, x["code_f"], f"{pt['corner']} {pt['temp_c']:g} °C {pt['vdd_v']:g} V")
-    return (len(runs),) + worst + (sorted(codes),)
+    return worst
 
 
 def agreement_lines(tr_res: dict) -> list[str]:
@@ -671,6 +683,13 @@ def _margin(fig, v):
     return fig.margin(v)
 
 
+def worst_margin(fig, values) -> float | None:
+    """The smallest margin of the values that were measured (None: none was): the datasheet's judged margin.
+    Pure: tests/test_selectors.py."""
+    ms = [m for m in (_margin(fig, v) for v in values) if m is not None]
+    return min(ms) if ms else None
+
+
 def _rel_margin(fig, v):
     m = _margin(fig, v)
     if m is None:
@@ -768,8 +787,7 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
     ]
     for k in order:
         fig = figs[k]
-        ms = [m for m in (_margin(fig, col.get(k)) for col in (tr_col, wc_col, mc_col, pl_col)) if m is not None]
-        m = min(ms) if ms else None
+        m = worst_margin(fig, [col.get(k) for col in (tr_col, wc_col, mc_col, pl_col)])
         nj = not_judged(fig, runs)
         if nj and not (m is not None and m < 0):  # a miss seen is a miss; a pass needs every condition
             mtxt = f"not judged: {nj}"

@@ -19,13 +19,14 @@ ff+cap_low 85 C 1.3 V: the worst codes are the end codes); DC gain over three co
 0.01932 dB against -0.03197 / 0.1118 / 0.01932 dB. THD at 1 x I_X alone: 0.06305 / 0.2072 / 0.1275 % against
 0.06309 / 0.2070 / 0.1273 % in the deck with 10x and 100x. The noise benches exactly as the corner run runs
 them (the same DR and SNR to the last digit: 61.94 / 58.36 / 58.67 dB and 54.28 / 52.73 / 52.84 dB). Monte Carlo: 4 of the 30 dies, chosen to include the
-worst die of every figure the spec holds over Monte Carlo (fc code 0 and fc_step: seed 27, fc code 31: 25 -- the
+worst die of every figure the spec holds over Monte Carlo (fc code 0 and fc_step: seed 27, fc code 31: 23 -- the
 slowest die, since the restored line is a minimum --, THD: 7, DC gain: 26; reports/mc_block.json, a test holds
 it), so the MC column's worst is the 30-die run's.
 """
 from __future__ import annotations
 
 import json
+import math
 import sys
 import time
 from dataclasses import dataclass
@@ -40,8 +41,8 @@ REPO = Path(__file__).resolve().parents[2]
 UNMET = unmet_list.UNMET
 OUT = spice.BUILD / "check"
 # A handful of the spec's 30 seeds: the worst dies of the last 30-seed run of the whole block
-# (reports/mc_block.json): 27 (fc code 0 highest, fc_step, supply), 25 (fc code 31 lowest), 7 (THD), 26 (DC gain).
-MC_SEEDS = (7, 25, 26, 27)
+# (reports/mc_block.json): 27 (fc code 0 highest, fc_step, supply), 23 (fc code 31 lowest), 7 (THD), 26 (DC gain).
+MC_SEEDS = (7, 23, 26, 27)
 
 
 @dataclass(frozen=True)
@@ -176,6 +177,9 @@ def judge(values: dict, cond: dict, figs: dict, unmet: list[dict]) -> tuple[list
                 problems.append(f"{name} was not measured at {col.key}")
                 continue
             v, where = got
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+                problems.append(f"{name} at {col.key}: {v!r} is not a finite number: not judged")
+                continue
             c = Cell(name, col.key, float(v), where, fig.margin(float(v)), (name, col.key) in listed)
             cells.append(c)
             judged.add((name, col.key))

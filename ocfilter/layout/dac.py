@@ -169,21 +169,6 @@ def _up(v: float, grid: float = 0.005) -> float:
 
 
 @dataclass
-class Fault:
-    """Planted faults for the tests (drawn on a copy under build/, never the committed design)."""
-    msb_w_um: float | None = None          # (a) every cell of the MSB group of I_F drawn at this W
-    drop_dummy_row: bool = False           # (b) the top dummy row left out
-    open_drain: bool = False               # (c) one drain via left out
-    short_tracks: bool = False             # (d) a metal2 patch joining two tracks of one row
-    m1_gap_um: float | None = None         # (e) a metal1 shape this far from the guard ring's metal1
-    single_l_um: float | None = None       # (f) I_F bit 0's cell drawn at this L (layout only)
-    ring_gap: bool = False                 # a cut through the guard ring's left side (layout check)
-
-    def any(self) -> bool:
-        return any(v not in (None, False) for v in vars(self).values())
-
-
-@dataclass
 class Drawn:
     """What draw() made: files, bounding box and the planned grid (read by the layout check)."""
     folder: Path
@@ -199,8 +184,8 @@ class Drawn:
 
 
 class _Writer:
-    def __init__(self, p: _params.Params, devs: dict, pl: Plan, fault: Fault):
-        self.p, self.devs, self.pl, self.fault = p, devs, pl, fault
+    def __init__(self, p: _params.Params, devs: dict, pl: Plan):
+        self.p, self.devs, self.pl = p, devs, pl
         self.t = Tcl(f"{CELL}: unit-cell array, dummies, guard ring, switch bank")
         self.unit = devs[("nfet_01v8", p.unit_w_um, p.unit_l_um, 1, 0)]
         self.n_inst = 0
@@ -238,44 +223,35 @@ class _Writer:
         self.t(f"port {name} use {use}")
 
 
-def _unit_for(w: _Writer, group: str) -> magic.Device:
-    p, fl = w.p, w.fault
-    width = fl.msb_w_um if (fl.msb_w_um and group == f"f{p.i_f_bits - 1}") else p.unit_w_um
-    length = fl.single_l_um if (fl.single_l_um and group == "f0") else p.unit_l_um
-    return w.devs[("nfet_01v8", width, length, 1, 0)]
-
-
-def device_specs(p: _params.Params, fault: Fault | None = None) -> list[tuple]:
-    fault = fault or Fault()
-    specs = [("nfet_01v8", p.unit_w_um, p.unit_l_um, 1, 0),
+def device_specs(p: _params.Params) -> list[tuple]:
+    return [("nfet_01v8", p.unit_w_um, p.unit_l_um, 1, 0),
              ("nfet_01v8_lvt", p.switch_w_um, p.switch_l_um, 1, 0),
              ("nfet_01v8_lvt", p.switch_w_um, p.switch_l_um, 0, 1),
              ("nfet_01v8", p.switch_w_um, 0.15, 1, 0),
              ("pfet_01v8", p.switch_w_um, 0.15, 1, 0)]
-    if fault.msb_w_um:
-        specs.append(("nfet_01v8", fault.msb_w_um, p.unit_l_um, 1, 0))
-    if fault.single_l_um:
-        specs.append(("nfet_01v8", p.unit_w_um, fault.single_l_um, 1, 0))
-    return specs
 
 
-def draw(folder: Path, p: _params.Params | None = None, fault: Fault | None = None) -> Drawn:
-    """Draw ocf_dac into an emptied folder (a stale .mag would be painted over): .mag, .gds, plan.json."""
+def draw(folder: Path, p: _params.Params | None = None) -> Drawn:
+    """Draw ocf_dac into an emptied folder (a stale .mag would be painted over): .mag, .gds, plan.json.
+
+    The Tcl carries comment lines that name what the lines after them draw (`# cell r,c group`,
+    `# dummy r,c`, `# wiring r,c group`, `# guard ring`, `# track r net`, `# end of drawing`); Magic
+    ignores them, and tests anchor their planted faults (tests/cases/faults/) on them."""
     p = p or _params.load()
-    fault = fault or Fault()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for old in list(folder.glob("*.mag")) + list(folder.glob("*.gds")):
         old.unlink()
-    devs = magic.measure(device_specs(p, fault), folder / "devices")
+    devs = magic.measure(device_specs(p), folder / "devices")
     unit = devs[("nfet_01v8", p.unit_w_um, p.unit_l_um, 1, 0)]
     pl = plan(p, max_nets_per_row=len(_track_slots(unit)))
-    w = _Writer(p, devs, pl, fault)
+    w = _Writer(p, devs, pl)
     t = w.t
     t(f"load {CELL} -silent")
     t("snap internal")
     geo = _draw_array(w)
     _draw_switches(w, geo)
+    t("# end of drawing")
     t("select top cell")
     t('puts "BBOX_UM [box values]"')
     t("writeall force")
@@ -315,9 +291,9 @@ def _track_slots(u: magic.Device) -> list[float]:
 
 
 def _draw_array(w: _Writer) -> dict:
-    p, pl, u, fl = w.p, w.pl, w.unit, w.fault
+    p, pl, u = w.p, w.pl, w.unit
     R = w.R
-    ch, src, drn, gt = u.channel, u.src, u.drn, u.gate_top
+    ch, src, drn = u.channel, u.src, u.drn
     # vertical structure of a row (row centre = device origin)
     # p-tap strip under every row (latch-up: every n-diffusion within 15 um of a tap, LU.2), its contacts
     # and the metal1 VSS bar over it that the source stripes reach
@@ -344,56 +320,43 @@ def _draw_array(w: _Writer) -> dict:
 
     # -- devices: active cells and the dummy ring (rows -1 and R, columns -1 and C) --
     dummies = [(r, c) for r in range(-1, rows + 1) for c in range(-1, cols + 1)
-               if not (0 <= r < rows and 0 <= c < cols) and not (r == rows and fl.drop_dummy_row)]
+               if not (0 <= r < rows and 0 <= c < cols)]
     dummies += [rc for rc, g in pl.cells.items() if g == "-"]
     count: dict[str, int] = {}
-    cell_dev = {}  # (r, c) -> (device, y offset that puts its gate contact where the unit's is)
+    placed = []  # (r, c) in drawing order: the active cells, then the dummies
     for (r, c), g in sorted(pl.cells.items()):
         if g == "-":
             continue
         count[g] = count.get(g, 0) + 1
-        dev = _unit_for(w, g)
-        off = gt[1] - dev.gate_top[1]
-        cell_dev[(r, c)] = (dev, off)
-        w.place(dev, f"X{template_name(g)}_{count[g]}", c * pp, r * q + off)
+        w.t(f"# cell {r},{c} {g}")
+        w.place(u, f"X{template_name(g)}_{count[g]}", c * pp, r * q)
+        placed.append((r, c))
     for k, (r, c) in enumerate(sorted(dummies)):
-        cell_dev[(r, c)] = (u, 0.0)
+        w.t(f"# dummy {r},{c}")
         w.place(u, f"XDUMMY_{k + 1}", c * pp, r * q)
+        placed.append((r, c))
 
     # -- guard ring (psubdiff + contacts + li + metal1) around everything above --
-    y_rows = [r for r in range(-1, rows + 1) if not (r == rows and fl.drop_dummy_row)]
+    y_rows = list(range(-1, rows + 1))
     ring_in = (-pp + u.bbox[0] - RING_GAP, -q + tap[0] - RING_GAP,
-               cols * pp + u.bbox[2] + RING_GAP, max(y_rows) * q + u.bbox[3] + RING_GAP)
-    if fl.drop_dummy_row:  # keep the ring where it was: only the dummy row is missing
-        ring_in = (ring_in[0], ring_in[1], ring_in[2], rows * q + u.bbox[3] + RING_GAP)
+               cols * pp + u.bbox[2] + RING_GAP, rows * q + u.bbox[3] + RING_GAP)
+    w.t("# guard ring")
     ring = _ring(w, ring_in)
-    if fl.ring_gap:  # cut the ring's left side (tap, li, metal1) over one row
-        o = ring["out"]
-        for layer in ("psubdiff", "psubdiffcont", "locali", "mcon", "metal1"):
-            w.t.erase(layer, o[0] - 0.1, 3 * q - 1.0, ring_in[0] + 0.1, 3 * q + 1.0)
 
     # -- per cell: source to the VSS bar, drain to its track, gate to the gate track; dummies tied --
-    opened = False
-    for (r, c), (dev, off) in cell_dev.items():
+    s, d, g = u.src, u.drn, u.gate_top
+    for r, c in placed:
         cx, cy = c * pp, r * q
-        s, d, g = ([v + (off if k % 2 else 0) for k, v in enumerate(x)] for x in (dev.src, dev.drn, dev.gate_top))
-        R("metal1", cx + s[0], cy + bar[1] - 0.01, cx + s[2], cy + s[1] + 0.01)
         active = 0 <= r < rows and 0 <= c < cols and pl.cells[(r, c)] != "-"
+        w.t(f"# wiring {r},{c} {pl.cells[(r, c)] if active else 'dummy'}")
+        R("metal1", cx + s[0], cy + bar[1] - 0.01, cx + s[2], cy + s[1] + 0.01)
         if not active:
             # dummy: gate, source and drain joined by a metal1 band over the top of the device
             R("metal1", cx + s[0], cy + s[3] - 0.2, cx + d[2], cy + g[3])
             continue
-        grp = pl.cells[(r, c)]
-        net = drain_net(grp)
-        ty = row_tracks[r][net]
-        xd = cx + (d[0] + d[2]) / 2
-        if d[1] > ty - VIA1_PAD / 2:  # a shorter (fault) device: stretch its drain stripe to the track
-            R("metal1", cx + d[0], cy + ty - VIA1_PAD / 2, cx + d[2], cy + d[1] + 0.01)
-        if fl.open_drain and not opened and grp == "f3":
-            opened = True  # (c) planted open: this drain never reaches its track
-        else:
-            w.via1(xd, cy + ty, m1="v", m2="h")
-        w.via1(cx, cy + gate_y, m1="h", m2="h")
+        ty = row_tracks[r][drain_net(pl.cells[(r, c)])]
+        w.via1(cx + (d[0] + d[2]) / 2, cy + ty, m1="v", m2="h")   # drain to its track
+        w.via1(cx, cy + gate_y, m1="h", m2="h")                    # gate to the gate track
     # VSS bars: every row, from ring to ring (metal1 joins the ring's metal1)
     for r in y_rows:
         xa, xb = ring["in"][0] - 0.01, ring["in"][2] + 0.01
@@ -409,7 +372,7 @@ def _draw_array(w: _Writer) -> dict:
             "dummies": [f"{r},{c}" for r, c in sorted(dummies)],
             "row_tracks": {str(r): v for r, v in row_tracks.items()}, "slots": slots, "gate_y": gate_y,
             "bar": bar, "tap": tap, "ring_inner": ring["in"], "ring_outer": ring["out"], "order": order,
-            "drain_x": {f"{r},{c}": c * pp + (dev.drn[0] + dev.drn[2]) / 2 for (r, c), (dev, _) in cell_dev.items()}}
+            "drain_x": {f"{r},{c}": c * pp + (drn[0] + drn[2]) / 2 for r, c in placed}}
 
 
 def _ring(w: _Writer, inner) -> dict:
@@ -508,7 +471,6 @@ def _draw_switches(w: _Writer, geo: dict):
     # array tracks and the metal3 verticals
     pp, q = geo["pitch_x_um"], geo["pitch_y_um"]
     top_y, low_y = {}, {}
-    extent = {}
     for r, tracks in geo["row_tracks"].items():
         r = int(r)
         cy = r * q
@@ -516,8 +478,8 @@ def _draw_switches(w: _Writer, geo: dict):
             xs = [geo["drain_x"][f"{r},{c}"] for c in range(geo["cols"])
                   if drain_net(geo["cells"][f"{r},{c}"]) == net and geo["cells"][f"{r},{c}"] != "-"]
             xs.append(x_of[net])
+            t(f"# track {r} {net}")
             R("metal2", min(xs) - 0.2, cy + ty - TRACK / 2, max(xs) + 0.2, cy + ty + TRACK / 2)
-            extent[(r, net)] = (min(xs), max(xs), cy + ty)
             w.via2(x_of[net], cy + ty)
             top_y[net] = max(top_y.get(net, -1e9), cy + ty)
             low_y[net] = min(low_y.get(net, 1e9), cy + ty)
@@ -527,23 +489,11 @@ def _draw_switches(w: _Writer, geo: dict):
         R("metal2", min(gx) - 0.2, gy - TRACK / 2, max(gx) + 0.2, gy + TRACK / 2)
         w.via2(x_iref, gy)
         low_y["iref"] = min(low_y.get("iref", 1e9), gy)
-    if w.fault.short_tracks:  # (d) planted short: a metal2 patch across two neighbouring tracks of row 0
-        tracks = sorted((e for (r, _), e in extent.items() if r == 0), key=lambda e: e[2])
-        for a, b in zip(tracks, tracks[1:]):
-            lo, hi = max(a[0], b[0]), min(a[1], b[1])
-            if hi - lo > 1.0:
-                R("metal2", (lo + hi) / 2 - 0.2, a[2], (lo + hi) / 2 + 0.2, b[2])
-                break
-        else:
-            raise PlanError("no two neighbouring tracks of row 0 overlap: nowhere to plant the short")
     for net, x in x_of.items():
         if net == "iref":  # from its lowest track up to the pin at the top edge
             R("metal3", x - M3_PAD / 2, low_y[net] - M3_PAD / 2, x + M3_PAD / 2, ring_out[3] + 0.5)
         else:              # from its bit cell's via stack up to its highest track
             R("metal3", x - M3_PAD / 2, y0 - M3_PAD / 2, x + M3_PAD / 2, top_y[net] + M3_PAD / 2)
-    if w.fault.m1_gap_um:  # (e) planted spacing error: metal1 this close to the ring's metal1
-        gx0 = ring_out[2] + w.fault.m1_gap_um
-        R("metal1", gx0, ring_out[1] + 3.0, gx0 + 0.5, ring_out[1] + 4.0)
 
     # pins, in the template's order: iref f0.. z0.. if_line iz_line ix_line vdd vss
     idx = 1
@@ -641,15 +591,12 @@ def _bit_cell(w, g, bit, line, xs, y0, ds, dd, dn, dp, x_d, x_n, x_bit, x_in, x_
     R("metal2", xt - VIA1 / 2, y0, xt + VIA1 / 2, y0 + y_vdd[0] + 0.01)
 
 
-def lvs_reference(p: _params.Params, n_dummies: int, schematic: str | None = None) -> str:
-    """The schematic view LVS compares with: ocf_dac as the templates render it, plus the layout's dummy
-    unit cells (every terminal on vss), sized from the same parameters. `schematic` replaces the
-    rendered subcircuit (a planted fault's copy)."""
-    from ocfilter import spice
-    text = schematic if schematic is not None else spice.render("dac.spice.j2", p=p)
+def lvs_reference(rendered: str, p: _params.Params, n_dummies: int) -> str:
+    """The schematic view LVS compares with: the rendered ocf_dac subcircuit (text holding it) plus the
+    layout's dummy unit cells (every terminal on vss), sized from the same parameters."""
     end = f".ends {CELL}"
-    if text.count(end) != 1:
+    if rendered.count(end) != 1:
         raise PlanError(f"the rendered schematic has no single '{end}' line")
     dummies = (f"* dummy unit cells of the layout (gate, source, drain and body on vss)\n"
                f"XDUMMY vss vss vss vss sky130_fd_pr__nfet_01v8 W={p.unit_w_um} L={p.unit_l_um} m={n_dummies}\n")
-    return text.replace(end, dummies + end)
+    return rendered.replace(end, dummies + end)

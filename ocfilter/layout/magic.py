@@ -10,6 +10,7 @@ from __future__ import annotations
 
 import os
 import re
+import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -40,8 +41,11 @@ def magicrc() -> Path:
 
 def run(script: Path, cwd: Path) -> str:
     """Run one Tcl script in batch Magic in cwd; return its output (also written beside it as .log).
-    Raises LayoutError naming the script on a non-zero exit or an error line."""
+    Raises LayoutError naming the script on a non-zero exit or an error line, or naming magic if it is not
+    on PATH."""
     script = Path(script).resolve()
+    if shutil.which("magic") is None:
+        raise LayoutError(f"magic not found on PATH: cannot run {script}")
     proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
                           cwd=cwd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     out = proc.stdout + proc.stderr

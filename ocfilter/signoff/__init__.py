@@ -25,10 +25,10 @@ REPORTS = REPO / "reports"
 CELL = dac_layout.CELL
 
 
-def layout(folder: Path | None = None, p: _params.Params | None = None, fault: dac_layout.Fault | None = None,
+def layout(folder: Path | None = None, p: _params.Params | None = None,
            png: Path | None = None) -> dac_layout.Drawn:
     """Draw ocf_dac (build/layout/ocf_dac.{mag,gds} unless folder says otherwise) and, if asked, its PNG."""
-    drawn = dac_layout.draw(folder or FOLDER, p, fault)
+    drawn = dac_layout.draw(folder or FOLDER, p)
     if png:
         picture.render(drawn.gds, png)
     return drawn
@@ -38,12 +38,18 @@ def run_drc(drawn: dac_layout.Drawn, threads: int = 1) -> tuple[drc.DrcResult, d
     return drc.run(drawn.gds, CELL, drawn.folder, threads)
 
 
-def run_lvs(drawn: dac_layout.Drawn, p: _params.Params | None = None, schematic: str | None = None) -> lvs.LvsResult:
-    """Flat extraction of the layout against the rendered subcircuit plus the layout's dummies.
-    schematic: the text of a (planted-fault) rendered ocf_dac to compare against instead."""
+def run_lvs(drawn: dac_layout.Drawn, p: _params.Params | None = None) -> lvs.LvsResult:
+    """Flat extraction of the layout against the rendered subcircuit plus the layout's dummies."""
     p = p or _params.load()
+    return lvs_against(drawn, dac_layout.lvs_reference(spice.render("dac.spice.j2", p=p), p,
+                                                       len(drawn.plan["dummies"])))
+
+
+def lvs_against(drawn: dac_layout.Drawn, reference: str) -> lvs.LvsResult:
+    """The LVS step proper: the drawn layout, extracted flat, against a schematic netlist text that holds
+    ocf_dac (written beside the layout as ocf_dac_schematic_lvs.spice)."""
     ref = drawn.folder / f"{CELL}_schematic_lvs.spice"
-    ref.write_text(dac_layout.lvs_reference(p, len(drawn.plan["dummies"]), schematic))
+    ref.write_text(reference)
     net = lvs.extract(drawn.folder, CELL)
     return lvs.compare(net, f"{CELL}_lvs", ref, CELL, drawn.folder / f"{CELL}_lvs.out")
 
@@ -117,7 +123,8 @@ def write_lvs_report(path: Path, drawn: dac_layout.Drawn, res: lvs.LvsResult, se
              f"- devices after netgen's parallel merging (layout / schematic): {res.devices}",
              f"- nets (layout / schematic): {res.nets}",
              "- passes only with netgen's unique match, equivalent pin lists, no property errors, no black box "
-             "or empty cell of ours (`ocfilter.signoff.lvs.verdict`)",
+             "or empty cell of ours (`ocfilter.signoff.lvs.verdict`), and the extracted top cell's ports in the order of the "
+             "schematic's .subckt line (`lvs.port_order`)",
              "", f"Verdict: {'**clean** (unique match, pins matched, no property errors)' if res.clean else '**FAILED**: ' + '; '.join(res.reasons)}.", ""]
     path.write_text("\n".join(lines))
 
@@ -148,6 +155,7 @@ def write_layout_report(path: Path, drawn: dac_layout.Drawn, check: layout_check
              f"- gates per row (bottom first): {check.rows}; per column: {check.cols}; planned {check.expected[0]} "
              f"rows × {check.expected[1]} columns including the dummy ring",
              f"- gate sizes (L × W µm: count): {check.sizes}",
+             f"- switch bank gates (kind L × W µm: count): {check.switches}; planned {check.switches_planned}",
              f"- verdict: {'pass' if check.ok else '**FAIL**: ' + '; '.join(check.failures)}", ""]
     if extracted:
         lines += ["## Extraction", ""] + [

@@ -10,6 +10,7 @@ from __future__ import annotations
 
 import os
 import re
+import shutil
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -71,23 +72,53 @@ quit -noprompt
 """
 
 
+_NUM = r"-?\d+(?:\.\d+)?"
+# every line the script prints starts with DRC_<kind>; each kind has one form
+_MAGIC_LINE = {
+    "STYLE": re.compile(r"^DRC_STYLE (\S.*)$"),
+    "CHILDREN": re.compile(r"^DRC_CHILDREN (\d+)$"),
+    "TOP": re.compile(r"^DRC_TOP (\d+) :: (\S.*)$"),
+    "AT": re.compile(rf"^DRC_AT {_NUM} {_NUM} {_NUM} {_NUM}$"),
+    "FLAT": re.compile(r"^DRC_FLAT (\d+) :: (\S.*)$"),
+    "DONE": re.compile(r"^DRC_DONE$"),
+}
+
+
 def parse_magic(out: str, where: str = "Magic DRC") -> DrcResult:
-    """Counts per rule from the script's output (top-cell and flattened markers added up). Raises
-    DrcError unless the output proves a full-style check of a loaded cell that has subcells."""
-    style = re.search(r"^DRC_STYLE (.*)$", out, re.MULTILINE)
-    if not style or "drc(full)" not in style.group(1):
-        raise DrcError(f"{where}: the drc(full) style was not in force (got {style.group(1) if style else 'none'})")
-    kids = re.search(r"^DRC_CHILDREN (\d+)$", out, re.MULTILINE)
-    if not kids or int(kids.group(1)) == 0:
-        raise DrcError(f"{where}: the top cell has no subcells (not loaded?): a 0 from it would mean nothing")
+    """Counts per rule from the script's output (top-cell and flattened markers added up). Every line that
+    starts with DRC_ is parsed; one that does not have its kind's form (a garbled count, a missing ' :: ',
+    an unknown kind) raises DrcError naming the line. Raises DrcError unless the output proves a
+    full-style check of a loaded cell that has subcells, run to its end (DRC_STYLE, DRC_CHILDREN and
+    DRC_DONE once each)."""
     if re.search(r"couldn't be read|Failure to read", out):
         raise DrcError(f"{where}: a cell failed to load")
-    if "DRC_DONE" not in out:
-        raise DrcError(f"{where}: the check did not finish")
     res = DrcResult("magic drc(full)")
-    for kind, n, rule in re.findall(r"^DRC_(TOP|FLAT) (\d+) :: (.*)$", out, re.MULTILINE):
-        key = f"{rule.strip()} [{kind.lower()}]"
-        res.rules[key] = res.rules.get(key, 0) + int(n)
+    seen: dict[str, list[re.Match]] = {}
+    for line in out.splitlines():
+        if not line.startswith("DRC_"):
+            continue
+        line = line.rstrip()
+        kind = line[4:].split(" ", 1)[0]
+        form = _MAGIC_LINE.get(kind)
+        m = form.match(line) if form else None
+        if m is None:
+            raise DrcError(f"{where}: cannot parse the line {line!r}" +
+                           ("" if form else f" (unknown kind DRC_{kind})"))
+        seen.setdefault(kind, []).append(m)
+        if kind in ("TOP", "FLAT"):
+            key = f"{m.group(2).strip()} [{kind.lower()}]"
+            res.rules[key] = res.rules.get(key, 0) + int(m.group(1))
+    for kind in ("STYLE", "CHILDREN", "DONE"):
+        if len(seen.get(kind, [])) > 1:
+            raise DrcError(f"{where}: DRC_{kind} printed {len(seen[kind])} times (one run per output expected)")
+    style = seen.get("STYLE", [None])[0]
+    if not style or "drc(full)" not in style.group(1):
+        raise DrcError(f"{where}: the drc(full) style was not in force (got {style.group(1) if style else 'none'})")
+    kids = seen.get("CHILDREN", [None])[0]
+    if not kids or int(kids.group(1)) == 0:
+        raise DrcError(f"{where}: the top cell has no subcells (not loaded?): a 0 from it would mean nothing")
+    if "DONE" not in seen:
+        raise DrcError(f"{where}: the check did not finish")
     return res
 
 
@@ -105,7 +136,10 @@ def parse_lyrdb(report: Path, cell: str) -> DrcResult:
     if not Path(report).is_file():
         raise DrcError(f"KLayout DRC wrote no report at {report}")
     db = rdb.ReportDatabase("drc")
-    db.load(str(report))
+    try:
+        db.load(str(report))
+    except RuntimeError as exc:
+        raise DrcError(f"KLayout DRC report {report} cannot be read: {exc}") from exc
     if db.top_cell_name != cell:
         raise DrcError(f"KLayout DRC report {report} is for cell {db.top_cell_name!r}, not {cell!r}")
     res = DrcResult("klayout sky130A_mr.drc (feol, beol, offgrid)")
@@ -118,6 +152,8 @@ def parse_lyrdb(report: Path, cell: str) -> DrcResult:
 def run_klayout(gds: Path, cell: str, folder: Path, threads: int = 1) -> DrcResult:
     report = Path(folder) / f"{cell}_klayout.lyrdb"
     report.unlink(missing_ok=True)
+    if shutil.which("klayout") is None:
+        raise DrcError(f"klayout not found on PATH: the KLayout DRC of {gds} cannot run")
     cmd = ["klayout", "-b", "-r", str(klayout_deck()), "-rd", f"input={Path(gds).resolve()}",
            "-rd", f"top_cell={cell}", "-rd", f"report={report.resolve()}", "-rd", "feol=true",
            "-rd", "beol=true", "-rd", "offgrid=true", "-rd", "floating_met=false", "-rd", "seal=false",

@@ -57,16 +57,20 @@ def extract(folder: Path, cell: str, kind: str) -> Extracted:
     flat = f"{cell}_pex_{kind}_flat"
     s = Path(folder) / f"pex_{kind}_{cell}.tcl"
     s.write_text(script(cell, flat, kind))
-    magic.run(s, folder)
     raw = Path(folder) / f"{flat}.spice"
+    out = Path(folder) / f"{cell}_pex_{kind}.spice"
+    for old in (raw, out):  # what an earlier run left must not stand in for this one
+        old.unlink(missing_ok=True)
+    magic.run(s, folder)
     if not raw.is_file():
         raise PexError(f"Magic wrote no {kind} extraction of {cell} ({raw})")
     text = raw.read_text()
+    if not text.strip():
+        raise PexError(f"Magic's {kind} extraction of {cell} is empty ({raw})")
     if not re.search(rf"^\.subckt {flat}\b", text, re.MULTILINE):
         raise PexError(f"{raw} has no subcircuit {flat}")
     text = re.sub(rf"^\.subckt {flat}\b", f".subckt {cell}", text, flags=re.MULTILINE)
     text = re.sub(rf"^\.ends {flat}\b", f".ends {cell}", text, flags=re.MULTILINE)
-    out = Path(folder) / f"{cell}_pex_{kind}.spice"
     out.write_text(f"* {kind.upper()} extraction of the flattened layout of {cell} (Magic); the subcircuit "
                    f"renamed from {flat}\n" + text)
     lines = text.splitlines()

@@ -158,7 +158,10 @@ def _check_log(deck: Path, log: Path | None, raw: Path | None, want_raw: bool) -
     if log is None or not log.is_file():
         raise SimulationError(f"ngspice produced no log for deck {deck}")
     text = log.read_text(errors="replace")
-    bad = [ln.strip() for ln in text.splitlines() if _FAIL.search(ln)]
+    # besides the error lines: a netlist line ngspice dropped (a resistor, capacitor or inductor line without
+    # its value is only a warning, and the run goes on without the element)
+    bad = [ln.strip() for ln in text.splitlines()
+           if _FAIL.search(ln) or re.search(r"is not a valid \w+ instance line, ignored", ln)]
     if bad:
         raise SimulationError(f"ngspice failed on deck {deck}: {bad[0]} (log: {log})")
     if want_raw and (raw is None or not raw.is_file() or raw.stat().st_size == 0):
@@ -166,13 +169,22 @@ def _check_log(deck: Path, log: Path | None, raw: Path | None, want_raw: bool) -
 
 
 def run(decks: list[Path], *, want_raw: bool = True, timeout: float = 1800.0, progress: str | None = None):
-    """Run decks in parallel; return [(raw, log)] in the order of decks. Raises on the first failure: a
-    non-zero exit, a time-out (timeout is a guard against a hung process, not a budget), a .fail log, an
-    error line in the log, or no waveform where one is wanted. The files a deck writes itself are checked
-    by their readers (harness.read_values: a missing file or an unparsable line is an error)."""
+    """Run decks in parallel (the ngspice on PATH); return [(raw, log)] in the order of decks. Raises on the
+    first failure: no ngspice on PATH, a non-zero exit, a time-out (timeout is a guard against a hung process,
+    not a budget), a .fail log, an error line in the log, a netlist line ngspice dropped, or no waveform where
+    one is wanted. The files a deck writes itself are checked by their readers (harness.read_values: a missing
+    file or an unparsable line is an error)."""
+    import shutil
+
     from spicelib import SimRunner
     from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
+    # the ngspice on PATH (spicelib would otherwise take a fixed path it finds at import, whatever PATH says)
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise SimulationError(f"ngspice is not on PATH ({os.environ.get('PATH', '')!r}): no deck can run")
+    if NGspiceSimulator.spice_exe != [exe]:
+        NGspiceSimulator.create_from(exe)
     NGspiceSimulator.set_compatibility_mode("hsa")
     decks = [Path(d) for d in decks]
     results: dict[Path, tuple] = {}

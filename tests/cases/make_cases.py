@@ -2,10 +2,16 @@
 tools or the sign-off scripts change; CI does not run it: the tests read the committed files, so the gates are
 judged on fixed text).
 
-  magic_drc_{clean,one_error}.out   Magic drc(full) output of ocfilter.signoff.drc's script on a cell with
-                                    one nfet, clean / with one metal1 shape 0.10 um from its drain stripe
-  (the KLayout reports of the same two cells are tool output, not committed: tests/test_layout.py draws
-  the cells and runs KLayout on them with drc_cases(folder, klayout_only=True))
+  magic_drc_{clean,at_rule,one_error}.out   Magic drc(full) output of ocfilter.signoff.drc's script on a
+                                    cell holding one generated nfet_01v8 (W 1, L 1, with its guard ring):
+                                    clean: nothing else; at_rule / one_error: also two 0.5 x 0.5 um metal1
+                                    squares side by side above the device (they start at y = 3.0 um, the
+                                    device's metal1 ends at y = 2.175 um), apart by the metal1 spacing rule
+                                    m1.2 (0.14 um; both decks must find it clean) / by the rule minus
+                                    0.005 um (0.135 um; as recorded, Magic marks it with 2 error boxes in
+                                    the top-cell and 2 in the flattened check, KLayout with one m1.2 marker)
+  (the KLayout reports of the same cells are tool output, not committed: tests/test_layout.py and
+  tests/test_signoff_gates.py draw the cells and run KLayout on them with drc_cases(folder, klayout_only=True))
   netgen_{clean,property_only,empty_cell}.out   netgen LVS outputs: a matching pair of small netlists; the
                                     same with one L changed; a layout whose subcell is empty (black-boxed)
   fc_response_ss_caphigh_-40C_1.1V.txt   the .ac response the fc bench (ocfilter.benches.block.fc_dc) records
@@ -20,21 +26,27 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[1]))
 
 from ocfilter.layout import magic  # noqa: E402
+from ocfilter.layout.dac import M1_SPACE  # noqa: E402  the metal1 spacing rule m1.2, 0.14 um
 from ocfilter.signoff import drc, lvs  # noqa: E402
 
 
-def drc_cases(tmp: Path, out: Path = HERE, klayout_only: bool = False) -> dict[str, Path]:
-    """Draw the two gate cells in tmp; write the Magic DRC outputs to out (unless klayout_only) and return
-    the KLayout reports {name: lyrdb path}."""
+DRC_GAPS = {"clean": None, "at_rule": M1_SPACE, "one_error": round(M1_SPACE - 0.005, 3)}
+
+
+def drc_cases(tmp: Path, out: Path = HERE, klayout_only: bool = False, names=tuple(DRC_GAPS)) -> dict[str, Path]:
+    """Draw the gate cells of DRC_GAPS (those in names; all by default) in tmp; write the Magic DRC outputs to
+    out (unless klayout_only) and return the KLayout reports {name: lyrdb path} (keys clean, at_rule,
+    one_error)."""
     reports = {}
-    for name, gap in (("clean", None), ("one_error", 0.10)):
+    for name in names:
+        gap = DRC_GAPS[name]
         d = tmp / name
         d.mkdir()
         t = magic.Tcl(f"gate case {name}")
         t("load gatecase -silent")
         t("box 0 0 0 0")
         t("magic::gencell sky130::sky130_fd_pr__nfet_01v8 XM1 w 1 l 1 nf 1 m 1 guard 1")
-        if gap:  # stripe of the generated device's drain ends at x = 0.5 + 0.26 (guard ring further out)
+        if gap:  # two metal1 squares gap apart, above the device (its metal1 ends at y = 2.175 um)
             t.rect("metal1", 0, 3.0, 0.5, 3.5)
             t.rect("metal1", 0.5 + gap, 3.0, 1.0 + gap, 3.5)
         t("writeall force")

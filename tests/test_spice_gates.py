@@ -1,0 +1,146 @@
+"""spice.run's gates on tiny decks that need no kit (a resistor on a source; ngspice only): a clean deck returns,
+and each way a run can fail -- a non-zero exit with no error line, a time-out, an error line with exit 0, a
+netlist line ngspice drops (exit 0), no waveform where one is wanted, no ngspice on PATH -- raises
+SimulationError, never returns. harness.read_values' gates on the files a deck prints: a good file reads; a
+missing file, a garbled line, a value that is not finite and a name printed twice with two values raise."""
+import time
+from pathlib import Path
+
+import pytest
+
+from ocfilter import spice
+from ocfilter.benches import harness
+
+CIRCUIT = "* tiny deck: 1 V across 1 kOhm\nV1 a 0 DC 1\nR1 a 0 1k\n"
+
+
+def tiny(tmp_path: Path, name: str, control: str | None, netlist: str = CIRCUIT) -> Path:
+    """A deck of its own folder under tmp_path: the circuit, then control as a .control block (None: none)."""
+    folder = tmp_path / name
+    folder.mkdir()
+    deck = folder / f"{name}.cir"
+    deck.write_text(netlist + (f".control\n{control}\n.endc\n" if control is not None else "") + ".end\n")
+    return deck
+
+
+def fail_lines(log: Path) -> list[str]:
+    return [ln for ln in log.read_text(errors="replace").splitlines() if spice._FAIL.search(ln)]
+
+
+def test_a_clean_deck_runs_and_its_printed_values_read(tmp_path):
+    d = tiny(tmp_path, "clean", "op\nprint v(a) i(v1) > vals.txt")
+    (raw, log), = spice.run([d], want_raw=False, timeout=60)
+    assert log.is_file() and log.suffix == ".log" and fail_lines(log) == []
+    vals = harness.read_values(d.parent / "vals.txt")
+    assert vals == {"v(a)": pytest.approx(1.0, rel=1e-9), "i(v1)": pytest.approx(-1e-3, rel=1e-9)}
+
+
+def test_a_clean_deck_with_a_waveform_returns_it(tmp_path):
+    d = tiny(tmp_path, "tran", None, CIRCUIT + ".tran 1u 10u\n")
+    (raw, log), = spice.run([d], want_raw=True, timeout=60)
+    assert raw.is_file() and raw.stat().st_size > 0
+    wave = spice.read_raw(raw).get_trace("v(a)").get_wave()
+    assert len(wave) > 1 and all(abs(v - 1.0) < 1e-9 for v in wave)
+
+
+def test_a_non_zero_exit_with_no_error_line_raises(tmp_path):
+    # ngspice 45 exits with the status `quit` is given (checked: `quit 3` in batch mode exits 3)
+    d = tiny(tmp_path, "quit1", "op\nprint v(a)\nquit 1")
+    with pytest.raises(spice.SimulationError, match="exited with status 1"):
+        spice.run([d], want_raw=False, timeout=60)
+    logs = list(d.parent.glob("*.fail")) + list(d.parent.glob("quit1_*.log"))
+    assert logs and all(fail_lines(x) == [] for x in logs)  # only the exit status told the failure
+
+
+def test_a_run_past_its_timeout_raises(tmp_path):
+    d = tiny(tmp_path, "loop", "let k = 0\nwhile k < 1e12\n  let k = k + 1\nend")
+    t0 = time.monotonic()
+    with pytest.raises(spice.SimulationError, match="timed out"):
+        spice.run([d], want_raw=False, timeout=2)
+    assert time.monotonic() - t0 < 60
+
+
+def test_an_error_line_with_exit_status_zero_raises(tmp_path):
+    # ngspice reports an unknown device in `alter` with an "Error:" line and goes on to exit 0
+    d = tiny(tmp_path, "alter", "op\nalter r9 = 5\nprint v(a)")
+    with pytest.raises(spice.SimulationError, match="Error: no such device or model name r9"):
+        spice.run([d], want_raw=False, timeout=60)
+
+
+@pytest.mark.parametrize("line", ["R2 a 0", "C1 a 0", "L1 a 0"])
+def test_a_netlist_line_ngspice_drops_raises(tmp_path, line):
+    # ngspice 45 warns "... is not a valid resistor instance line, ignored!" and exits 0 without the element
+    d = tiny(tmp_path, "dropped", "op\nprint v(a)", CIRCUIT + line + "\n")
+    with pytest.raises(spice.SimulationError, match="instance line, ignored"):
+        spice.run([d], want_raw=False, timeout=60)
+
+
+def test_no_waveform_where_one_is_wanted_raises(tmp_path):
+    d = tiny(tmp_path, "nowave", "op\nprint v(a)")
+    with pytest.raises(spice.SimulationError, match="wrote no waveform"):
+        spice.run([d], want_raw=True, timeout=60)
+    (raw, log), = spice.run([d], want_raw=False, timeout=60)  # the same deck is clean when none is wanted
+    assert fail_lines(log) == []
+
+
+def test_no_ngspice_on_path_raises_naming_ngspice(tmp_path, monkeypatch):
+    d = tiny(tmp_path, "nopath", "op\nprint v(a)")
+    empty = tmp_path / "empty_bin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    with pytest.raises(spice.SimulationError, match="ngspice is not on PATH"):
+        spice.run([d], want_raw=False, timeout=60)
+    assert not list(d.parent.glob("*.log"))  # nothing ran
+
+
+def test_the_task_and_log_checks_refuse_what_is_not_a_finished_run(tmp_path):
+    d = tmp_path / "x.cir"
+    log = tmp_path / "x.log"
+    log.write_text("No. of Data Rows : 1\n")
+    spice._check_task(d, 0, log)  # exit 0 with a .log: finished
+    spice._check_log(d, log, None, want_raw=False)
+    for retcode in (None, 1, -2, -9):
+        with pytest.raises(spice.SimulationError):
+            spice._check_task(d, retcode, log)
+    with pytest.raises(spice.SimulationError, match=r"\.fail"):
+        spice._check_task(d, 0, tmp_path / "x.fail")
+    with pytest.raises(spice.SimulationError, match="no log"):
+        spice._check_log(d, tmp_path / "none.log", None, want_raw=False)
+    empty_raw = tmp_path / "x.raw"
+    empty_raw.write_text("")
+    with pytest.raises(spice.SimulationError, match="no waveform"):
+        spice._check_log(d, log, empty_raw, want_raw=True)
+    for line in ("Error: unknown subckt", "doAnalyses: TRAN:  Timestep too small", "Warning: singular matrix",
+                 "ERROR: fatal error in ngspice, exit(1)", "source stepping failed", "no convergence in op"):
+        log.write_text(f"No. of Data Rows : 1\n{line}\n")
+        with pytest.raises(spice.SimulationError, match="ngspice failed"):
+            spice._check_log(d, log, None, want_raw=False)
+
+
+# ---- harness.read_values -------------------------------------------------------------------------------------
+
+def test_a_good_values_file_reads(tmp_path):
+    f = tmp_path / "v.txt"
+    f.write_text("v(x1.vcn) = 9.99926331e-01\n\nI(VDD) = -1.0868e-07\nv(x1.vcn) = 9.99926331e-01\n")
+    assert harness.read_values(f) == {"v(x1.vcn)": 0.999926331, "i(vdd)": -1.0868e-07}  # names lower-cased
+
+
+@pytest.mark.parametrize("text,match", [
+    ("v(a) = 1.0\nv(b) 2.0\n", "unparsable line"),                  # no '='
+    ("v(a) = 1.0\nv(b) = 2.0.1\n", "unparsable line"),              # not a number
+    ("v(a) = 1.0 V\n", "unparsable line"),                           # a word after the number
+    ("v(a) = nan\n", "unparsable line"),
+    ("v(a) = inf\n", "unparsable line"),
+    ("v(a) = -inf\n", "unparsable line"),
+    ("v(a) = 1.0\nV(A) = 1.5\n", "printed twice"),                   # one name, two values
+], ids=["no_equals", "garbled_number", "trailing_word", "nan", "inf", "minus_inf", "twice"])
+def test_a_damaged_values_file_raises(tmp_path, text, match):
+    f = tmp_path / "v.txt"
+    f.write_text(text)
+    with pytest.raises(spice.SimulationError, match=match):
+        harness.read_values(f)
+
+
+def test_a_missing_values_file_raises(tmp_path):
+    with pytest.raises(spice.SimulationError, match="wrote no values file"):
+        harness.read_values(tmp_path / "none.txt")

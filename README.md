@@ -72,8 +72,8 @@ figure); the extreme points, ss with the large MIM at −40 °C 1.1 V and ff wit
 1.3 V (fc, fc_step, DC gain, THD, supply, DAC DNL/INL: the worst points of every corner run); the points
 where DR and max SNR are worst in the corner run, both with the large MIM (ss −40 °C 1.3 V, tt −40 °C
 1.1 V; a test holds the judge's points to the committed corner run's worst of every figure); and a short Monte
-Carlo (`MC_SEEDS` = 7, 25, 26, 27 of the spec's 30 for the block: the worst die of every figure the spec
-holds over Monte Carlo in the 30-die run — 27 fc at code 0 and fc_step, 25 fc at code 31, 7 THD, 26 DC gain;
+Carlo (`MC_SEEDS` = 7, 23, 26, 27 of the spec's 30 for the block: the worst die of every figure the spec
+holds over Monte Carlo in the 30-die run — 27 fc at code 0 and fc_step, 23 fc at code 31, 7 THD, 26 DC gain;
 a test holds it; all 30 for the DACs). Short forms: fc at codes 0, 5, 31 (fc_step over those three), THD at
 1 × I_X, the noise benches as the main job runs them. A figure is judged only where the spec holds it
 (`conditions.over`). `make check` writes `build/check/judge.md` and exits 1 on a problem.
@@ -190,8 +190,10 @@ The current figures of each view are in [`datasheet/ocfilter.md`](datasheet/ocfi
 | `ocfilter/params.toml` | the one parameter file: sizes, bias currents, fitted device constants |
 | `ocfilter/hand/` | hand analysis: Serdijn et al., *Design of High Dynamic Range Fully Integratable Translinear Filters*, eq. (9)–(43), Table 1, cutoff law, eq. (4) of *Translinear filters: dynamic range and maximal SNR*, I_Z trade-off, estimates |
 | `ocfilter/model/` | behavioural time-domain model and its measurements |
-| `ocfilter/benches/` | ngspice benches (jinja2 decks) and their Python: block (fc, DC gain, THD, op, extracted characteristic), noise, DAC, devices |
+| `ocfilter/benches/` | ngspice benches (jinja2 decks) and their Python: block (fc read 3.0103 dB under the gain at 1 Hz, DC gain, THD, op, extracted characteristic), noise, DAC, devices |
+| `ocfilter/points.py` | where the benches run, from the spec's conditions alone: a `Point`, typical, the corner run's points, the extreme and noise-worst points, the Monte Carlo seeds (below the benches: every room takes them from here) |
 | `ocfilter/corners/`, `ocfilter/mc/` | corner run and Monte Carlo (reports in `reports/`) |
+| `ocfilter/judge/` | the judge (`make check`): every figure at its worst points against the spec and the one list; a room above the corner run and Monte Carlo, read by none (`tests/test_imports.py` holds the house free of import circles) |
 | `ocfilter/opt/` | the optimiser: search space, area model, staged spec evaluation, optuna study, report |
 | `ocfilter/spice/` | rendering decks and running ngspice through spicelib, in parallel, with failure detection |
 | `ocfilter/layout/` | layout generators (Python writing Magic Tcl): the DAC; the PNG of a GDS |
