@@ -30,18 +30,18 @@ conditions:
 figures:
   fc_code0_hz:
     original: "fc range 100 Hz to 5 kHz"
-    description: cutoff (-3 dB) frequency at the lowest I_F code (0), the low end of the range
+    description: cutoff (-3 dB under the pass band) frequency at the lowest I_F code (0), the low end of the range
     unit: Hz
     spec: {minimum: null, typical: null, maximum: 100}
     conditions: {i_f_code: 0, over: [corners, supply_v, temperature_c, monte_carlo]}
-    bench: fc_vs_code (.ac, -3 dB)
+    bench: fc_vs_code (.ac, -3 dB relative to the gain at 1 Hz)
   fc_code31_hz:
     original: "fc range 100 Hz to 5 kHz"
-    description: cutoff (-3 dB) frequency at the highest I_F code (31), the high end of the range
+    description: cutoff (-3 dB under the pass band) frequency at the highest I_F code (31), the high end of the range
     unit: Hz
     spec: {minimum: 5000, typical: null, maximum: null}
     conditions: {i_f_code: 31, over: [corners, supply_v, temperature_c, monte_carlo]}
-    bench: fc_vs_code (.ac, -3 dB)
+    bench: fc_vs_code (.ac, -3 dB relative to the gain at 1 Hz)
   fc_step:
     original: null
     project: >-
@@ -52,7 +52,7 @@ figures:
     unit: "%"
     spec: {minimum: -15, typical: 0, maximum: 15}
     conditions: {i_f_code: all, over: [corners, supply_v, temperature_c]}
-    bench: fc_vs_code (.ac, -3 dB)
+    bench: fc_vs_code (.ac, -3 dB relative to the gain at 1 Hz)
   dc_gain_db:
     original: "0 +-0.5 dB"
     description: low-frequency output/input current gain

@@ -10,42 +10,42 @@
 unmet:
   - figure: fc_code0_hz
     point: tt_27C_1.2V
-    measured: "178.6"
+    measured: "179.9"
     reason: "the fc range is the specification table's again (100 Hz - 5 kHz): the offset-binary 5-bit I_F DAC spans 32:1 (I_F = i_unit (code + 1)), and i_unit is centred on the design's law fc_LSB = 166.7 Hz, so code 0 sits at one fc_LSB; 100 Hz and 5 kHz need ~92:1 between the extreme corners alone (issue 24)"
     plan: "issue 24: a DAC law that covers 100 Hz - 5 kHz with margin (e.g. 3-bit exponent x 2-bit mantissa), the hot leakage floor lowered"
   - figure: fc_code0_hz
     point: ss_caphigh_-40C_1.1V
-    measured: "150.9"
+    measured: "147.1"
     reason: "as at tt: code 0 is one fc_LSB of the 32:1 DAC law; the large MIM lowers it 11 %"
     plan: "issue 24: the DAC law"
   - figure: fc_code0_hz
     point: ff_caplow_85C_1.3V
-    measured: "213.4"
+    measured: "212.5"
     reason: "code 0 is one fc_LSB of the 32:1 DAC law; fc ∝ 1/C, the smallest MIM (cap_low, −11.6 %) on the fast, hot corner where the pfet mirrors' leakage lifts code 0 (the hot floor: ≥ 54 Hz as I_F → 0)"
     plan: "issue 24: the DAC law and the hot leakage floor"
   - figure: fc_code0_hz
     point: mc
-    measured: "283.9 (seed 27)"
-    reason: "code 0 at one fc_LSB, and mismatch of the loop nfets and pfet mirrors: σ(ln fc) ≈ 0.21 over the dies (reports/mc_block.md); KA, LC, E1O, LX, E2O lead the sensitivities (reports/mc_sensitivity.md)"
+    measured: "312.6 (seed 27)"
+    reason: "code 0 at one fc_LSB, and mismatch of the loop nfets and pfet mirrors: σ(ln fc) ≈ 0.19 over the dies, the fastest die 1.74 × tt at code 0 (reports/mc_block.md); KA, LC, E1O, LX, E2O lead the sensitivities (reports/mc_sensitivity.md)"
     plan: "issue 24: the DAC law with room for the spread, the spread reduced or trimmed"
   - figure: fc_code31_hz
     point: ss_caphigh_-40C_1.1V
-    measured: "4187"
+    measured: "4087"
     reason: "fc ∝ 1/C: the largest MIM (cap_high, +12.2 %) on the slow, cold corner at 1.1 V, where the I_k mirror diode MID, its cascode KC and D1C run out of headroom (4732 Hz with the nominal MIM)"
     plan: "issue 24: the DAC law with margin at the top, the cold headroom of MID/KC/D1C restored"
   - figure: fc_code31_hz
     point: mc
-    measured: "3646 (seed 25)"
-    reason: "mismatch: σ(ln fc) ≈ 0.21 over the dies; the slowest die is 0.68 × tt at code 31 (reports/mc_block.md); KA, LC, E1O, LX, E2O lead the sensitivities (reports/mc_sensitivity.md)"
+    measured: "4002 (seed 23)"
+    reason: "mismatch: σ(ln fc) ≈ 0.18 over the dies; the slowest die is 0.75 × tt at code 31 (reports/mc_block.md); KA, LC, E1O, LX, E2O lead the sensitivities (reports/mc_sensitivity.md)"
     plan: "issue 24: the DAC law with room for the spread, the spread reduced or trimmed"
   - figure: fc_step
     point: ss_caphigh_-40C_1.1V
-    measured: "-21.49"
+    measured: "-23.38"
     reason: "the MIM's +12.2 % on top of the corner's −11.3 % at code 31"
     plan: "issue 24: every code within ±15 % of the DAC's law over the FET × MIM corners (issue 16, which held it first, ended without it)"
   - figure: fc_step
     point: ff_caplow_85C_1.3V
-    measured: "28.02"
+    measured: "27.52"
     reason: "the MIM's −11.6 % on top of the corner's +13.0 % at code 0"
     plan: "issue 24: every code within ±15 % of the DAC's law over the FET × MIM corners (issue 16, which held it first, ended without it)"
   - figure: dc_gain_db

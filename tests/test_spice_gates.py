@@ -144,3 +144,12 @@ def test_a_damaged_values_file_raises(tmp_path, text, match):
 def test_a_missing_values_file_raises(tmp_path):
     with pytest.raises(spice.SimulationError, match="wrote no values file"):
         harness.read_values(tmp_path / "none.txt")
+
+
+@pytest.mark.parametrize("control,match", [("op\nprint v(nonode) > vals.txt", "is not available"),
+                                           ("op\nwrdata", "too few args")])
+def test_a_control_line_that_prints_nothing_raises(tmp_path, control, match):
+    # ngspice 45 warns and exits 0: the values or the response would be missing, read later as not measured
+    d = tiny(tmp_path, "quiet", control)
+    with pytest.raises(spice.SimulationError, match=match):
+        spice.run([d], want_raw=False, timeout=60)

@@ -34,7 +34,9 @@ CORNERS = KIT_SECTIONS + tuple(f"{f}_cap{m}" for f in FET_CORNERS for m in MIM_C
 # ngspice log lines that mean the run is not to be trusted
 # (gmin stepping may fail on the way and source stepping then succeed: only the last resort counts)
 _FAIL = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|singular matrix|could not find a valid modelname|"
-                   r"no convergence|source stepping failed|simulation interrupted",
+                   r"no convergence|source stepping failed|simulation interrupted|"
+                   # a control line that printed or wrote nothing, with exit status 0: a missing value later
+                   r"vector \S+ is not available|too few args",
                    re.IGNORECASE)
 
 

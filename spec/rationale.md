@@ -121,6 +121,12 @@ are the redesign's (issue 24: e.g. a floating-point law, 3-bit exponent × 2-bit
 defined against the stated law and their limits unmoved). Until it lands, the restored lines miss at every
 point the judge measures and are rows of `spec/unmet.yaml` with their measured values.
 
+How fc is read (2026-12-17, issue 22): the cutoff is the frequency 3.0103 dB under the pass band, the gain at
+1 Hz where every .ac sweep starts, not −3 dB absolute. The two differ by the DC gain's share of the slope: at ss
+with the large MIM, −40 °C, 1.1 V the pass band sits at +0.11 dB and code 31 read 4187 Hz absolute against
+4087 Hz relative; under a gain error (a loop device at 2 × W, +4.46 dB) the absolute reading meant nothing.
+The limits are unmoved; the DC gain keeps its own line.
+
 `fc_step` is a line of the project, not of the table: every code's fc within ±15 % of the cutoff law the
 design states, so that the codes between the ends are usable steps. The law is the design's and follows
 the DAC (`Params.fc_law_hz`: today fc_LSB·(code + 1) with fc_LSB = 166.7 Hz, the parameter file's
