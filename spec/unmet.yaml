@@ -26,27 +26,27 @@ unmet:
   - figure: fc_code0_hz
     point: mc
     measured: "312.6 (seed 27)"
-    reason: "code 0 at one fc_LSB, and mismatch of the loop nfets and pfet mirrors: σ(ln fc) ≈ 0.19 over the dies, the fastest die 1.74 × tt at code 0 (reports/mc_block.md); KA, LC, E1O, LX, E2O lead the sensitivities (reports/mc_sensitivity.md)"
+    reason: "code 0 at one fc_LSB, and mismatch of the loop nfets and pfet mirrors: σ(ln fc) ≈ 0.19 over the dies, the fastest die 1.74 × tt at code 0 (reports/mc_block.md); KA, LC, LX, then the pfet mirrors BF1, BFD, BX3 lead the sensitivities of fc (reports/mc_sensitivity.md)"
     plan: "issue 24: the DAC law with room for the spread, the spread reduced or trimmed"
   - figure: fc_code31_hz
     point: ss_caphigh_-40C_1.1V
     measured: "4087"
-    reason: "fc ∝ 1/C: the largest MIM (cap_high, +12.2 %) on the slow, cold corner at 1.1 V, where the I_k mirror diode MID, its cascode KC and D1C run out of headroom (4732 Hz with the nominal MIM)"
+    reason: "fc ∝ 1/C: the largest MIM (cap_high, +12.2 %) on the slow, cold corner at 1.1 V, where the I_k mirror diode MID, its cascode KC and D1C run out of headroom (4618 Hz with the nominal MIM, reports/corners.md)"
     plan: "issue 24: the DAC law with margin at the top, the cold headroom of MID/KC/D1C restored"
   - figure: fc_code31_hz
     point: mc
     measured: "4002 (seed 23)"
-    reason: "mismatch: σ(ln fc) ≈ 0.18 over the dies; the slowest die is 0.75 × tt at code 31 (reports/mc_block.md); KA, LC, E1O, LX, E2O lead the sensitivities (reports/mc_sensitivity.md)"
+    reason: "mismatch: σ(ln fc) ≈ 0.18 over the dies; the slowest die is 0.75 × tt at code 31 (reports/mc_block.md); KA, LC, LX, then the pfet mirrors BF1, BFD, BX3 lead the sensitivities of fc (reports/mc_sensitivity.md)"
     plan: "issue 24: the DAC law with room for the spread, the spread reduced or trimmed"
   - figure: fc_step
     point: ss_caphigh_-40C_1.1V
     measured: "-23.38"
-    reason: "the MIM's +12.2 % on top of the corner's −11.3 % at code 31"
+    reason: "the MIM's +12.2 % on top of the corner's −13.4 % at code 31 (reports/corners.md)"
     plan: "issue 24: every code within ±15 % of the DAC's law over the FET × MIM corners (issue 16, which held it first, ended without it)"
   - figure: fc_step
     point: ff_caplow_85C_1.3V
     measured: "27.52"
-    reason: "the MIM's −11.6 % on top of the corner's +13.0 % at code 0"
+    reason: "the MIM's −11.6 % on top of the corner's +12.6 % at code 0 (reports/corners.md)"
     plan: "issue 24: every code within ±15 % of the DAC's law over the FET × MIM corners (issue 16, which held it first, ended without it)"
   - figure: dc_gain_db
     point: mc

@@ -13,9 +13,9 @@ Columns (ocfilter.points; every point from the spec's conditions):
   mc            MC_SEEDS dies of the whole block (fc, DC gain, THD at 1x I_X, supply) and all the spec's
                 seeds of the DAC (DNL/INL): a figure is judged here only if the spec holds it over Monte Carlo
 Short forms, with their measured effect against the full corner-run bench at the same points (reports/
-corners.json, issue 14's design): fc at I_F codes 0, 5, 31 instead of all 32 -- fc at those codes identical;
-fc_step over the three codes 7.178 / -21.49 / 28.02 % against the same over 32 (tt / ss+cap_high -40 C 1.1 V /
-ff+cap_low 85 C 1.3 V: the worst codes are the end codes); DC gain over three codes -0.03197 / 0.1118 /
+corners.json, issue 22's corner run on design 6d9a9cd5be13, fc read under the pass band): fc at I_F codes 0, 5, 31
+instead of all 32 -- fc at those codes identical; fc_step over the three codes 7.945 / -23.38 / 27.52 % against
+the same over 32 (tt / ss+cap_high -40 C 1.1 V / ff+cap_low 85 C 1.3 V: the worst codes are the end codes); DC gain over three codes -0.03197 / 0.1118 /
 0.01932 dB against -0.03197 / 0.1118 / 0.01932 dB. THD at 1 x I_X alone: 0.06305 / 0.2072 / 0.1275 % against
 0.06309 / 0.2070 / 0.1273 % in the deck with 10x and 100x. The noise benches exactly as the corner run runs
 them (the same DR and SNR to the last digit: 61.94 / 58.36 / 58.67 dB and 54.28 / 52.73 / 52.84 dB). Monte Carlo: 4 of the 30 dies, chosen to include the

@@ -167,7 +167,9 @@ corner run (`make corners`, 55 points: FET × MIM corner × supply × temperatur
 66.7 min wall on 6 cores for issue 14's design (189 transistors and MIMs, 49.8 min for the 112 before it; one
 process pool, one point per worker, its decks one at a time; 19 points took 134 min before `num_threads=1`); the
 re-run of the same design for issue 21 took 148.3 min on 4 workers while `make mc`, `make noise` and `make
-sensitivity` shared the machine (`reports/corners.md`, its run line) — it is not in CI; the judge runs its worst points. `make mc` (30 dies of the whole block, one deck per die and setting: 240 runs; 30-seed DAC
+sensitivity` shared the machine; issue 22's re-run (fc read under the pass band) 94.9 min on 6 workers while
+`make mc`'s block run, `make sensitivity` and the test suite shared the 8 cores (`reports/corners.md`, its run
+line) — it is not in CI; the judge runs its worst points. `make mc` (30 dies of the whole block, one deck per die and setting: 240 runs; 30-seed DAC
 linearity and all corners: 37 s on 8 cores) — wall time in `reports/mc_block.md`.
 CI (`.ci/run`, 2 cores): 274 tests in 36.6 min of pytest on a fresh clone with an empty HOME, pinned to 2 cores
 (commit 9c0f1e2, 2026-12-17, issue 21: the restored fc lines, the one list's two kinds of row, the run lines, the
