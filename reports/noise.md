@@ -1,6 +1,6 @@
 # Transistor-view noise (`make noise`, `ocfilter.benches.noise`)
 
-Run: `make noise` · design `6d9a9cd5be13` · commit `98c3672253d1` · 2026-12-17 12:59 UTC
+Run: `make noise` · design `6d9a9cd5be13` · commit `8d8b90957db2` · 2026-12-17 19:22 UTC
 
 Idle output noise from ngspice `.noise` at the quiescent point of the 1 kHz setting (no signal), output pin current read through a unity transresistance, integrated over the spec's noise band. Device shares are each device's integrated output contribution (BSIM4 channel noise, white + 1/f). The THD-limited input is interpolated on a transient grid of input peaks (THD bench). DR = rms of that input over the idle output noise (spec `dr_idle_db`). SNR with the signal present from a transient with each device's white channel noise as a fixed-seed stream (see the module's docstring), fundamental over in-band noise with the harmonic bins excluded.
 
