@@ -210,16 +210,12 @@ def write_report(res: list[Startup], path: Path = REPORT, st: dict | None = None
     path.write_text("\n".join(lines))
 
 
-def corner_points(cond: dict) -> list[h.Point]:
-    return points.corner_points(cond, mim=False)
-
-
 def main():
     cond, _ = spec.load()
     p = params.load()
     from ocfilter import provenance
     st = provenance.stamp("make startup", p)
-    res = parallel.pmap(_run_point, [(pt, p) for pt in corner_points(cond)], "startup")
+    res = parallel.pmap(_run_point, [(pt, p) for pt in points.corner_points(cond, mim=False)], "startup")
     write_report(res, st=st)
     bad = [r for r in res if not r.ok]
     for r in res:

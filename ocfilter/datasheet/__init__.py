@@ -395,7 +395,6 @@ def worst_corner_fc_agreement():
     if data is None:
         return None
     runs = data["points"]
-    from ocfilter import corners
     if {_name(r["point"]) for r in runs} != {pt.name for pt in points.corner_points(_cond()[0])}:
         return None  # a run over other conditions than the spec's: no claim from it
     codes = {0, 2 ** p.i_f_bits // 2 - 1, 2 ** p.i_f_bits - 1, _cond()[2]}  # ends, middle, the 1 kHz code

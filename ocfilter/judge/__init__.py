@@ -27,7 +27,6 @@ from __future__ import annotations
 
 import json
 import math
-import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -96,7 +95,7 @@ def short_codes(p: params.Params, cond: dict) -> list[int]:
 def measure(cond: dict, p: params.Params | None = None, seeds=MC_SEEDS, log=print) -> dict:
     """{column key: {figure: [value, where]}} by the short forms, in this process (the benches spread their
     decks over the cores; the Monte Carlo dies run in the one process pool)."""
-    from ocfilter import mc, parallel
+    from ocfilter import parallel
     from ocfilter.benches import dac, noise
     from ocfilter.mc import block as mc_block
     from ocfilter.opt.area import block_area_mm2

@@ -27,7 +27,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ocfilter import corners, parallel, params, points, spec, spice
+from ocfilter import parallel, params, points, spec, spice
 from ocfilter.benches import block, dac
 from ocfilter.points import Point
 from ocfilter.layout.dac import PlanError

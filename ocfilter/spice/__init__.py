@@ -35,8 +35,9 @@ CORNERS = KIT_SECTIONS + tuple(f"{f}_cap{m}" for f in FET_CORNERS for m in MIM_C
 # (gmin stepping may fail on the way and source stepping then succeed: only the last resort counts)
 _FAIL = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|singular matrix|could not find a valid modelname|"
                    r"no convergence|source stepping failed|simulation interrupted|"
-                   # a control line that printed or wrote nothing, with exit status 0: a missing value later
-                   r"vector \S+ is not available|too few args",
+                   # warnings after which ngspice goes on and exits 0: a netlist line dropped (a resistor,
+                   # capacitor or inductor line without its value), a control line that printed or wrote nothing
+                   r"is not a valid \w+ instance line, ignored|vector \S+ is not available|too few args",
                    re.IGNORECASE)
 
 
@@ -160,10 +161,7 @@ def _check_log(deck: Path, log: Path | None, raw: Path | None, want_raw: bool) -
     if log is None or not log.is_file():
         raise SimulationError(f"ngspice produced no log for deck {deck}")
     text = log.read_text(errors="replace")
-    # besides the error lines: a netlist line ngspice dropped (a resistor, capacitor or inductor line without
-    # its value is only a warning, and the run goes on without the element)
-    bad = [ln.strip() for ln in text.splitlines()
-           if _FAIL.search(ln) or re.search(r"is not a valid \w+ instance line, ignored", ln)]
+    bad = [ln.strip() for ln in text.splitlines() if _FAIL.search(ln)]
     if bad:
         raise SimulationError(f"ngspice failed on deck {deck}: {bad[0]} (log: {log})")
     if want_raw and (raw is None or not raw.is_file() or raw.stat().st_size == 0):
