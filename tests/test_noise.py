@@ -63,9 +63,31 @@ def test_thd_search_refuses_a_grid_that_does_not_bracket_the_limit(monkeypatch):
     monkeypatch.setattr(block, "thd", lambda pt, grid, *a, **k: [2.0] * len(grid))
     with pytest.raises(spice.SimulationError, match="does not bracket"):
         noise.max_input(TT, CODE_F, CODE_Z, 250.0, 1.0)
-    monkeypatch.setattr(block, "thd", lambda pt, grid, *a, **k: [0.1] * len(grid))
+    # within the limit over the grid and every extension deck: still no bracket, an error (never the top)
+    asked = []
+    monkeypatch.setattr(block, "thd", lambda pt, grid, *a, **k: asked.append(tuple(grid)) or [0.1] * len(grid))
     with pytest.raises(spice.SimulationError, match="does not bracket"):
         noise.max_input(TT, CODE_F, CODE_Z, 250.0, 1.0)
+    assert len(asked) == 1 + noise.THD_EXTENSIONS  # a bounded count of decks
+
+
+@pytest.mark.parametrize("cross", [20.0, 100.0, 300.0])
+def test_thd_search_extends_upward_until_it_brackets_the_limit(monkeypatch, cross):
+    # THD ~ a^1.5 through 1 % at `cross` x I_X: beyond the base grid's 16 x, in the first or second extension
+    from ocfilter.benches import block
+    decks = []
+
+    def thd(pt, grid, *a, **k):
+        decks.append(tuple(grid))
+        return [(g / cross) ** 1.5 for g in grid]
+    monkeypatch.setattr(block, "thd", thd)
+    a, grid = noise.max_input(TT, CODE_F, CODE_Z, 250.0, 1.0)
+    assert a / P.i_x_a == pytest.approx(cross, rel=1e-6)  # log-log interpolation is exact on a power law
+    assert decks[0] == noise.THD_GRID and len(decks) == 1 + (cross > 16) + (cross > decks[1][-1])
+    assert [g for g, _ in grid] == sorted(g for g, _ in grid) and grid[-1][1] > 1.0
+    # the extension decks continue the base grid's own geometric step
+    r = noise.THD_GRID[-1] / noise.THD_GRID[-2]
+    assert decks[1][0] == pytest.approx(noise.THD_GRID[-1] * r, rel=1e-3)
 
 
 @pytest.mark.spice

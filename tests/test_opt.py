@@ -1,9 +1,10 @@
 """The area optimiser (ocfilter.opt): search space, area, staged evaluation, constraints, study and report."""
 import math
+import re
 
 import pytest
 
-from ocfilter import params, spec, spice
+from ocfilter import hand, params, spec, spice
 from ocfilter.opt import area, evaluate, report, space, study
 
 P = params.load()
@@ -17,10 +18,10 @@ def test_the_committed_design_is_a_point_of_the_search_space():
 
 
 def test_a_design_point_keeps_fc_with_c_and_snaps_sizes_to_the_grid():
-    v = space.values_of(P) | {"mim_m": 16, "nfet_w_um": 7.123456}
+    v = space.values_of(P) | {"mim_m": 2 * P.mim_m, "nfet_w_um": 7.123456}
     p = space.design(v, P)
     assert p.i_unit_a / p.c_int_f == pytest.approx(P.i_unit_a / P.c_int_f, rel=1e-3)  # I_unit follows C
-    assert p.i_unit_a == pytest.approx(1.6 * P.i_unit_a, rel=1e-3)
+    assert p.i_unit_a == pytest.approx(2 * P.i_unit_a, rel=1e-3)
     assert p.nfet_w_um == 7.12
     assert p.unit_w_um == P.unit_w_um  # untouched variables keep the file's values
 
@@ -43,36 +44,124 @@ def test_parameter_file_written_by_the_optimiser_loads_back_with_its_comments(tm
     assert "the ONE place that holds sizes" in text and "nfet_w_um = 8.0" in text and "i_x_units = 17" in text
 
 
-def test_area_counts_every_device_and_capacitor_of_the_netlist():
-    devs, c = area.netlist_devices(P)
-    # the integrating C and the three bias filters (filt_mim_m cells each) dominate; compensation caps add the rest
-    c_filters = 3 * P.filt_mim_m * params.MIM_F_PER_UM2 * (P.mim_w_um + 0.15) ** 2
-    assert c == pytest.approx(P.c_int_f + c_filters, rel=0.05)
-    assert c > P.c_int_f + c_filters
+def _device_lines(text: str) -> list[str]:
+    return [ln for ln in text.splitlines() if re.match(r"^X\S+ .*sky130_fd_pr__\S+ W=\S+ L=\S+", ln)]
+
+
+def test_area_counts_every_device_and_tells_transistors_mos_capacitors_and_mims_apart():
+    text = spice.render("ocfilter.spice.j2", p=P)
+    lines = _device_lines(text)
+    d = area.netlist_devices(P)
+    assert len(d.transistors) + len(d.moscaps) + len(d.mims) == len(lines)  # every device, once
+    # the MOS capacitors are the bias filters (dev.filt: XCF<name>), each filt_<name>_m x core_m fingers of W x L
+    filt = [ln for ln in lines if ln.startswith("XCF")]
+    assert filt and len(d.moscaps) == len(filt)
+    counts = [getattr(P, f"filt_{ln.split()[0][3:].lower()}_m") * P.core_m for ln in filt]
+    assert d.moscaps == [(P.filt_w_um, P.filt_l_um, float(n)) for n in counts]
+    assert d.moscap_gate_um2 == pytest.approx(sum(counts) * P.filt_w_um * P.filt_l_um)
+    # transistors: every other FET line; MIM: the integrating C and the compensation caps (core_m each)
+    mims = [ln for ln in lines if "cap_mim" in ln]
+    assert len(d.transistors) == len(lines) - len(filt) - len(mims)
+    n_comp = sum(1 for ln in mims if ln.startswith("XCC"))
+    c_comp = n_comp * P.core_m * params.MIM_F_PER_UM2 * (P.comp_mim_w_um + 0.15) ** 2
+    assert d.c_mim == pytest.approx(P.c_int_f + c_comp, rel=1e-9)
+    # skip leaves out a subcircuit's devices: the DAC's are transistors only
+    s = area.netlist_devices(P, skip=area.DRAWN)
+    assert s.moscaps == d.moscaps and s.c_mim == d.c_mim and 0 < len(s.transistors) < len(d.transistors)
+
+
+def test_netlist_devices_read_a_fractional_m_exactly_and_a_mos_capacitor_is_not_a_transistor():
+    text = "\n".join([
+        ".subckt blk x y vdd vss",
+        "XM1 x y vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=4.0 ad=0.58 m=2.5 mult=2.5",   # transistor, m 2.5
+        "XC1 x vdd x x sky130_fd_pr__pfet_01v8 W=10.0 L=10.0 m=1.5 mult=1.5",           # MOS capacitor
+        "XD1 vss vss vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=1.0",                      # dummy: one net, a transistor
+        "XM2 x y x vdd sky130_fd_pr__pfet_01v8 W=1.0 L=2.0 m=3",                        # diode: bulk elsewhere
+        "XK1 x vss sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0 m=2.5",
+        ".ends blk", ""])
+    d = area.devices_of(text)
+    assert d.transistors == [(2.0, 4.0, 2.5), (1.0, 1.0, 1.0), (1.0, 2.0, 3.0)]
+    assert d.moscaps == [(10.0, 10.0, 1.5)] and d.mims == [(5.0, 5.0, 2.5)]
+    assert d.c_mim == pytest.approx(params.MIM_F_PER_UM2 * 5.15 ** 2 * 2.5, rel=1e-12)
+    assert area.devices_of(text, skip=("blk",)) == area.Devices([], 0.0, [], [])
+    with pytest.raises(ValueError, match="cannot read m="):
+        area.devices_of(text.replace("m=3", "m=three"))
+
+
+def test_area_is_the_dac_beside_and_mim_over_transistors_plus_the_drawn_filter_array():
     a = area.block_area_mm2(P)
-    assert 0.015 < a < 0.03
-    # MIM over the devices: the rest of the block counts the larger of the two, never their sum
-    mim, dev = area.parts_mm2(P, skip=area.DRAWN)
-    assert a == pytest.approx(area.dac_layout_mm2(P) + max(mim, dev))
-    assert a < area.dac_layout_mm2(P) + mim + dev
-    # monotonic in what the optimiser moves, in the part that is the larger
-    assert mim > dev  # this design: the MIM is the larger part, so C costs area and the mirrors do not
-    assert area.block_area_mm2(P.replace(mim_m=P.mim_m + 1)) > a
-    assert area.block_area_mm2(P.replace(unit_l_um=P.unit_l_um / 2)) < a
-    small_mim = P.replace(filt_mim_m=0)  # devices the larger part: shorter mirrors shrink the block
-    assert area.parts_mm2(small_mim, skip=area.DRAWN)[1] > area.parts_mm2(small_mim, skip=area.DRAWN)[0]
-    assert area.block_area_mm2(small_mim.replace(mirror_l_um=10.0)) < area.block_area_mm2(small_mim)
-    assert area.block_area_mm2(P.replace(mirror_l_um=10.0)) <= a
+    b = area.breakdown(P)
+    assert {k: v.how for k, v in b.items()} == {
+        "dac": "drawn", "filter_array": "drawn", "transistors": "estimated", "mim": "estimated",
+        "devices": "estimated + drawn", "rest": "estimated + drawn", "footprint": "drawn + estimated",
+        "halo_check": "estimated"}
+    mim, trans, filt = area.parts_mm2(P, skip=area.DRAWN)
+    assert (b["mim"].mm2, b["transistors"].mm2, b["filter_array"].mm2) == (mim, trans, filt)
+    assert b["dac"].mm2 == area.dac_layout_mm2(P)
+    # MIM over devices: the rest counts the larger of the two, never their sum; the DAC beside it
+    assert b["rest"].mm2 == max(mim, trans + filt)
+    assert a == b["footprint"].mm2 == pytest.approx(area.dac_layout_mm2(P) + max(mim, trans + filt))
+    assert a < area.dac_layout_mm2(P) + mim + trans + filt
+    # the MOS capacitors count at the drawn array's density: today's are exactly the array's devices, so
+    # their part is the array's box (n-wells and guard rings inside it)
+    box, gate = area.filter_array(P)
+    assert gate == pytest.approx(area.netlist_devices(P).moscap_gate_um2)
+    assert filt == pytest.approx(box * 1e-6) and box > gate
+    # ... not the transistors' halo estimate of the same devices (the drawn array is the denser of the two)
+    halo = sum(hand.device_area_um2(w, l) * m for w, l, m in area.netlist_devices(P).moscaps) * 1e-6
+    assert filt < halo
+    # the transistors at the drawn DAC's own density: gate area x (DAC box / DAC gate area) ...
+    d = area.netlist_devices(P, skip=area.DRAWN)
+    dac_gate = area.gate_um2(area.netlist_devices(P, skip=area._ALL_BUT_DAC).transistors)
+    assert 1000 < dac_gate < area.gate_um2(area.netlist_devices(P).transistors)
+    assert trans == pytest.approx(area.gate_um2(d.transistors) * area.dac_layout_mm2(P) * 1e6 / dac_gate * 1e-6)
+    # ... and the hand halo rule, kept as a cross-check, over-counts the drawn DAC itself (so it is not used)
+    dac_halo = sum(hand.device_area_um2(w, l) * m for w, l, m in area.netlist_devices(P, skip=area._ALL_BUT_DAC).transistors)
+    assert dac_halo * 1e-6 > 1.3 * area.dac_layout_mm2(P)
+    assert b["halo_check"].mm2 > trans
+
+
+def _mim_cells_where_the_mim_takes_over(p):
+    """The largest mim_m whose MIM part stays below the devices (transistors + filter array) of p."""
+    mim, trans, filt = area.parts_mm2(p, skip=area.DRAWN)
+    per_cell = area.parts_mm2(p.replace(mim_m=p.mim_m + 1), skip=area.DRAWN)[0] - mim
+    other = mim - p.mim_m * per_cell                          # the compensation caps
+    return math.floor((trans + filt - other) / per_cell)
+
+
+def test_area_follows_the_larger_part_and_the_least_mim_that_sets_it():
+    k = _mim_cells_where_the_mim_takes_over(P)
+    below, above = P.replace(mim_m=k), P.replace(mim_m=k + 1)
+    dac = area.dac_layout_mm2(P)
+    for p, mim_larger in ((below, False), (above, True)):
+        mim, trans, filt = area.parts_mm2(p, skip=area.DRAWN)
+        assert (mim > trans + filt) == mim_larger, (p.mim_m, mim, trans + filt)
+        assert area.block_area_mm2(p) == pytest.approx(dac + (mim if mim_larger else trans + filt))
+    # monotonic in the larger part, deaf to the smaller one
+    big_mim, small_mim = P.replace(mim_m=k + 2), P.replace(mim_m=max(1, k - 2))
+    shorter = {"mirror_l_um": P.mirror_l_um / 2}
+    assert area.block_area_mm2(big_mim.replace(mim_m=k + 3)) > area.block_area_mm2(big_mim)
+    assert area.block_area_mm2(big_mim.replace(**shorter)) == pytest.approx(area.block_area_mm2(big_mim))
+    assert area.block_area_mm2(small_mim.replace(**shorter)) < area.block_area_mm2(small_mim)
+    more = {k: getattr(P, k) + 1 for k in ("filt_z_m", "filt_r_m", "filt_x_m")}
+    assert area.block_area_mm2(small_mim.replace(**more)) > area.block_area_mm2(small_mim)
+    assert area.block_area_mm2(small_mim.replace(mim_m=small_mim.mim_m + 1)) == \
+        pytest.approx(area.block_area_mm2(small_mim))
+    # the DAC beside counts whatever the rest is (its box shrinks with the unit cell; the transistors' estimate
+    # follows the drawn DAC's box per gate area, which a shorter cell raises)
+    assert area.dac_layout_mm2(P.replace(unit_l_um=P.unit_l_um / 2)) < area.dac_layout_mm2(P)
+    assert area.dac_density(P.replace(unit_l_um=P.unit_l_um / 2)) > area.dac_density(P)
 
 
 def test_hand_area_stacks_the_mim_over_the_devices():
-    from ocfilter import hand
     devs = [(2.0, 4.0, 10)]
     one = hand.device_area_um2(2.0, 4.0) * 10 * 1e-6
     for c in (1e-12, 100e-12):
         mim = c / params.MIM_F_PER_UM2 * hand.AREA_OVERHEAD_MIM * 1e-6
         assert hand.area_parts_mm2(c=c, devices=devs) == pytest.approx((mim, one))
         assert hand.area_estimate_mm2(c=c, devices=devs) == pytest.approx(max(mim, one))
+        # MOS capacitors (counted by the caller) add to the devices, under the MIM, not to the plates
+        assert hand.area_estimate_mm2(c=c, devices=devs, moscap_mm2=0.01) == pytest.approx(max(mim, one + 0.01))
 
 
 def _result(passed, figures, stopped=None, reason="", error=None):

@@ -43,7 +43,7 @@ def test_missing_and_out_of_range_parameters(tmp_path):
     with pytest.raises(params.ParamError, match="mim_w_um = 40.0 is outside"):
         params.load(_write(tmp_path, good.replace("mim_w_um = 22.2", "mim_w_um = 40.0")))
     with pytest.raises(params.ParamError, match="mim_m must be an integer"):
-        params.load(_write(tmp_path, good.replace("mim_m = 10", "mim_m = 10.5")))
+        params.load(_write(tmp_path, good.replace("mim_m = 22", "mim_m = 22.5")))
     with pytest.raises(params.ParamError, match="not found"):
         params.load(tmp_path / "nope.toml")
 

@@ -1,6 +1,7 @@
 """The rendered block netlist has the structure the templates promise (issue 14's levers): every translinear
 cell's forced (A) device cascoded between its drain and the tail gate, the quiet bias's units, the three
-reference filters on the nodes that keep fc. Pure text checks of spice.render (no ngspice)."""
+reference filters on the nodes that keep fc, and issue 23's uniform scale (core_m) of everything outside the
+DAC. Pure text checks of spice.render (no ngspice)."""
 import re
 
 import pytest
@@ -36,7 +37,7 @@ def test_every_a_device_is_cascoded_into_its_tail_gate(blk, a, forced, m):
     b = _blocks(P)[blk]
     (d, g, s, _), ma, _ = b[a]
     (kd, kg, ks, _), mk, kline = b[a + "K"]
-    assert ma == m and mk == m  # the cascode has the A device's m: its source sits where the B drains sit
+    assert ma == m * P.core_m and mk == m * P.core_m  # the cascode has the A device's m: its source sits where the B drains sit
     assert (kd, kg, ks) == (forced, "vcn", d) and d != forced
     assert f"W={P.casc_w_um}" in kline and f"L={P.casc_l_um}" in kline
     # the forced node is still the tail's gate
@@ -51,9 +52,31 @@ def test_quiet_bias_units_and_reference_filters():
     bias = b["ocf_bias"]
     assert P.quiet_m > 1
     for dev in ("LR", "BZ1", "BZ2", "BZ3"):
-        assert bias[dev][1] == P.quiet_m, dev
-    assert bias["BZD"][1] == 1  # the line's diode stays one unit: the feeds are quiet_m x I_Z
-    for name, node, ref in (("XCFZ", "iz_line", "vdd"), ("XCFR", "vr", "lift"), ("XCFX", "vx", "lift")):
-        nodes, m, line = bias[name[1:]]
-        assert nodes == [node, ref] and m == P.filt_mim_m and "cap_mim_m3_1" in line, name
-    assert not any(k.startswith("CF") for k in _blocks(P.replace(filt_mim_m=0))["ocf_bias"])
+        assert bias[dev][1] == P.quiet_m * P.core_m, dev
+    assert bias["BZD"][1] == P.core_m  # the line's diode stays one unit: the feeds are quiet_m x I_Z
+    # each filter a pfet_01v8 accumulation capacitor: gate on the higher node, drain, source and n-well on the lower
+    for name, hi, lo, fingers in (("CFZ", "vdd", "iz_line", P.filt_z_m), ("CFR", "vr", "lift", P.filt_r_m),
+                                  ("CFX", "vx", "lift", P.filt_x_m)):
+        nodes, m, line = bias[name]
+        assert nodes == [lo, hi, lo, lo] and m == fingers * P.core_m, name
+        assert "sky130_fd_pr__pfet_01v8 " in line and f"W={P.filt_w_um}" in line and f"L={P.filt_l_um}" in line
+    assert set(k for k in _blocks(P.replace(filt_r_m=0))["ocf_bias"] if k.startswith("CF")) == {"CFZ", "CFX"}
+    assert not any(k.startswith("CF") for k in _blocks(P.replace(filt_z_m=0, filt_r_m=0, filt_x_m=0))["ocf_bias"])
+
+
+def _unit_counts(p):
+    """{(block, device): m} of every device line, and the integrating capacitor's cell count."""
+    return {(blk, k): v[1] for blk, devs in _blocks(p).items() for k, v in devs.items()}
+
+
+@pytest.mark.parametrize("k", [2, 3])
+def test_core_m_scales_every_device_outside_the_dac_and_nothing_in_it(k):
+    one, scaled = _unit_counts(P.replace(core_m=1)), _unit_counts(P.replace(core_m=k))
+    assert one.keys() == scaled.keys()
+    outside = [key for key in one if key[0] not in ("ocf_dac", "ocfilter")]
+    assert len(outside) > 80 and any(key[1].startswith("CC") for key in outside)  # compensation MIMs too
+    for key in one:
+        want = one[key] if key[0] in ("ocf_dac", "ocfilter") else one[key] * k
+        assert scaled[key] == want, key
+    # the integrating capacitor is the parameter file's own count (set at core_m x 10 cells), not rescaled
+    assert scaled[("ocfilter", "C")] == one[("ocfilter", "C")] == P.mim_m

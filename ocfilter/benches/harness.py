@@ -126,22 +126,48 @@ def _cache_key(point: Point, p: params.Params, c: Copy) -> tuple:
 
 
 def find_ops(folder: Path, point: Point, copy_groups: list[list[Copy]], p: params.Params) -> list[str]:
-    """Run the op-finder for each group of copies (in parallel); return the .nodeset text per group."""
+    """Run the op-finder for each group of copies (in parallel); return the .nodeset text per group.
+    A deck of several copies that ngspice cannot solve (its op fails gmin and source stepping where each
+    copy alone converges: seen at ss + cap_high -40 C with the core scaled, issue 23) is run again as one
+    deck per copy, once; a copy that fails alone too is an error naming its deck."""
     cached = [[_OP_CACHE.get(_cache_key(point, p, c)) for c in copies] for copies in copy_groups]
     if all(n is not None for g in cached for n in g):
         return [" ".join(renumber(n, 1, k) for k, n in enumerate(g, 1)) for g in cached]
+    jobs = [(f"{point.name}_g{g}", copies) for g, copies in enumerate(copy_groups)]
+    try:
+        solved = _opfind(folder, point, jobs, p)
+    except spice.SimulationError:
+        if all(len(copies) == 1 for copies in copy_groups):
+            raise
+        # the batch again, one job at a time, each group that fails split into single copies
+        solved = []
+        for tag, copies in jobs:
+            try:
+                solved += _opfind(folder, point, [(tag, copies)], p)
+            except spice.SimulationError:
+                if len(copies) == 1:
+                    raise
+                singles = _opfind(folder, point, [(f"{tag}_c{k}", [c]) for k, c in enumerate(copies, 1)], p)
+                solved.append(" ".join(renumber(n, 1, k) for k, n in enumerate(singles, 1)))
+    for copies, nodeset in zip(copy_groups, solved):
+        for k, c in enumerate(copies, 1):
+            _OP_CACHE[_cache_key(point, p, c)] = renumber(nodeset, k, 1)
+    return solved
+
+
+def _opfind(folder: Path, point: Point, jobs: list[tuple[str, list[Copy]]], p: params.Params) -> list[str]:
+    """One op-finder deck per (tag, copies) job, run in parallel; the .nodeset text of each (copies 1..n)."""
     decks, files = [], []
-    for g, copies in enumerate(copy_groups):
-        nodes_file = f"{point.name}_g{g}_nodes.txt"
+    for tag, copies in jobs:
+        nodes_file = f"{tag}_nodes.txt"
         (folder / nodes_file).unlink(missing_ok=True)
-        decks.append(deck(folder, f"opfind_{point.name}_g{g}.cir", point, copies,
-                          _opfind_control(len(copies), nodes_file), p, op_break=True,
-                          title="operating-point finder (capacitor replaced by a bisected source)"))
+        decks.append(deck(folder, f"opfind_{tag}.cir", point, copies, _opfind_control(len(copies), nodes_file), p,
+                          op_break=True, title="operating-point finder (capacitor replaced by a bisected source)"))
         files.append(folder / nodes_file)
     spice.run(decks, want_raw=False)
     keep = re.compile(r"^(x\d+\.[^#]+|in\d+|iref\d+)$")
     out = []
-    for d, f, copies in zip(decks, files, copy_groups):
+    for d, f, (_, copies) in zip(decks, files, jobs):
         vals = read_values(f)
         for k in range(len(copies)):
             key = f"v.x{k + 1}.vbrk#branch"
@@ -150,10 +176,7 @@ def find_ops(folder: Path, point: Point, copy_groups: list[list[Copy]], p: param
             if abs(vals[key]) > OP_TOL_A:
                 raise spice.SimulationError(
                     f"op-finder did not balance copy {k + 1} ({vals[key]:.3g} A left) in deck {d}")
-        nodeset = " ".join(f"v({n})={v:.9g}" for n, v in sorted(vals.items()) if keep.match(n))
-        for k, c in enumerate(copies, 1):
-            _OP_CACHE[_cache_key(point, p, c)] = renumber(nodeset, k, 1)
-        out.append(nodeset)
+        out.append(" ".join(f"v({n})={v:.9g}" for n, v in sorted(vals.items()) if keep.match(n)))
     return out
 
 

@@ -111,13 +111,33 @@ def idle(point: h.Point, code_f: int, code_z: int, band=(20.0, 20e3), p: params.
     return _CACHE[key]
 
 
+# When the grid's last point is still within the limit, the search goes on upward in decks of THD_STEP_POINTS
+# at the grid's own geometric step, at most THD_EXTENSIONS of them (THD_GRID: 16 -> 78 -> 380 x I_X); no
+# bracket after those is an error, never a clipped answer.
+THD_STEP_POINTS = 4
+THD_EXTENSIONS = 2
+
+
+def extended_grid(grid) -> tuple:
+    """The next deck of the THD search above grid: THD_STEP_POINTS at its last geometric ratio, from its top."""
+    r = grid[-1] / grid[-2]
+    return tuple(float(x) for x in np.round(grid[-1] * r ** np.arange(1, THD_STEP_POINTS + 1), 3))
+
+
 def max_input(point: h.Point, code_f: int, code_z: int, f0: float, thd_limit_pct: float,
               p: params.Params | None = None, grid=THD_GRID) -> tuple[float, list]:
     """Largest input peak (A) whose THD <= the limit, and the (peak x I_X, THD %) grid it came from.
     The crossing is interpolated in log-log between the last grid point within the limit and the next;
-    an error if the grid does not bracket it (a wider grid is then needed, not a clipped answer)."""
+    while the grid's top is still within the limit, the search extends upward (extended_grid, at most
+    THD_EXTENSIONS decks); an error if it never brackets the limit (a clipped answer is never given)."""
     p = p or params.load()
-    thd = block.thd(point, grid, f0, code_f, code_z, p)
+    grid = tuple(grid)
+    thd = list(block.thd(point, grid, f0, code_f, code_z, p))
+    for _ in range(THD_EXTENSIONS):
+        if thd[-1] > thd_limit_pct:
+            break
+        more = extended_grid(grid)
+        grid, thd = grid + more, thd + list(block.thd(point, more, f0, code_f, code_z, p))
     return thd_limited(grid, thd, thd_limit_pct, point.name) * p.i_x_a, list(zip(grid, thd))
 
 

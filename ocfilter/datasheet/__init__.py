@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from ocfilter import hand, params, parallel, points, provenance, spec
-from ocfilter.opt.area import block_area_mm2, estimate_mm2
+from ocfilter.opt.area import block_area_mm2, hand_estimate_mm2
 from ocfilter.benches.iz_sweep import AMP_REL as IZ_AMP, POWER_REL as IZ_POWER_REL
 from ocfilter.model import Block, characterise as ch, multisine_freqs
 
@@ -50,7 +50,7 @@ def hand_column(p: params.Params, n_unit: float) -> dict:
         "dac_dnl_lsb": dnl, "dac_inl_lsb": inl,
         "i_supply_a": hand.supply_current_a(i_f=p.i_f(code_f), i_x=p.i_x_a, i_z=p.i_z(code_z),
                                             i_unit=p.i_unit_a),
-        "area_mm2": estimate_mm2(p),
+        "area_mm2": hand_estimate_mm2(p),
         "_idle_noise_a": idle,
     }
 

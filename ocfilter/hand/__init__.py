@@ -215,14 +215,22 @@ def supply_current_a(*, i_f: float, i_x: float, i_z: float, i_unit: float) -> fl
     return splitter + dividers + loop + copies + 2 * i_unit
 
 
-# Area model until Release 3 measures the layout: each device occupies its gate area grown by a halo
-# (diffusion ends, contacts, guard-ring spacing) on every side, times a routing factor; the MIM plate
-# grows by its capm.2a spacing / met3 enclosure (~15 % on 30 um cells). The MIM (met3 bottom plate, capm,
-# met4) is assumed drawn over the transistors, whose routing stays on li/met1/met2 beneath it, so the footprint
-# is the larger of the two, each with what its layout adds (halo and routing; plate overhead), not their sum.
-# What this rests on: the toolchain notes ("SKY130 toolchain facts for the log-domain filter", §8) record a
-# probe of a 20 x 20 um MIM over six active unit cells that was clean in both DRC decks and in LVS; no layout
-# of this project draws a MIM over devices yet (requirement layout_integrating_mim of spec/requirements.yaml).
+# Area model of what is not drawn (ocfilter.opt.area says what is drawn and how the parts add up): each
+# transistor occupies its gate area grown by a halo (diffusion ends, contacts, spacing to its neighbours) on
+# every side, times a routing factor; the MIM plate grows by its capm.2a spacing / met3 enclosure (~15 % on
+# 30 um cells). The MIM (met3 bottom plate, capm, met4) is assumed drawn over the devices, whose routing stays
+# on li/met1/met2 beneath it, so the footprint is the larger of the two, each with what its layout adds
+# (halo and routing; plate overhead), not their sum. MOS capacitors are not counted by the halo: opt.area
+# adds them (moscap_mm2 of area_estimate_mm2) at the drawn filter array's measured box per gate area.
+# pfets: the halo is ASSUMED to cover the p-diffusion's n-well enclosure (0.18 um, difftap.8) and a share of
+# the n-tap, i.e. the pfets on one net (the mirrors on vdd) sit in shared wells; the spacing between wells on
+# different nets (1.27 um, nwell.2a) and a well's own tap ring are not in it. The core's transistors are not
+# drawn yet, so the halo is not measured on them (the drawn DAC's box is smaller than its hand estimate:
+# tests/test_layout.py).
+# What the MIM-over-devices rule rests on: the toolchain notes ("SKY130 toolchain facts for the log-domain
+# filter", §8) record a probe of a 20 x 20 um MIM over six active unit cells that was clean in both DRC decks
+# and in LVS; no layout of this project draws a MIM over devices yet (requirement layout_integrating_mim of
+# spec/requirements.yaml).
 AREA_HALO_UM = 1.5
 AREA_ROUTING = 1.5
 AREA_OVERHEAD_MIM = 1.15
@@ -240,6 +248,9 @@ def area_parts_mm2(*, c: float, devices) -> tuple[float, float]:
     return mim * 1e-6, sum(device_area_um2(w, l) * n for w, l, n in devices) * 1e-6
 
 
-def area_estimate_mm2(*, c: float, devices) -> float:
-    """Footprint of MIM plates stacked over devices: the larger of the two (area_parts_mm2)."""
-    return max(area_parts_mm2(c=c, devices=devices))
+def area_estimate_mm2(*, c: float, devices, moscap_mm2: float = 0.0) -> float:
+    """Footprint of MIM plates stacked over devices: the larger of the MIM plates (with overhead) and the
+    devices -- the transistors [(w_um, l_um, count), ...] with halo and routing plus moscap_mm2 of MOS
+    capacitors counted by the caller (ocfilter.opt.area: the drawn filter array's density) -- never their sum."""
+    mim, dev = area_parts_mm2(c=c, devices=devices)
+    return max(mim, dev + moscap_mm2)

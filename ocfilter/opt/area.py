@@ -1,34 +1,70 @@
 """Block area for the optimiser and the datasheet: the ONE place that says how area is counted.
 
-What is laid out counts by its drawn bounding box: today the DAC (ocf_dac, drawn by ocfilter.layout.dac
-at the point's sizes -- 3 s of Magic, cached per process). The rest of the block is the hand estimate of
-the rendered netlist (ocfilter.hand's model: every transistor's gate grown by a 1.5 um halo on each side,
-times 1.5 for routing; every MIM plate times 1.15 for its capm spacing and met3 enclosure; the MIM
-drawn over the devices, so the rest counts max(MIM, devices), not their sum: hand.area_estimate_mm2) until
-it is drawn too. The DAC is not under the MIM: its column lines run on metal3, the MIM's bottom plate.
-The optimiser, the datasheet and the report all call block_area_mm2. A design point the DAC generator cannot
-draw raises layout.dac.PlanError (the optimiser keeps it as infeasible, with the reason)."""
+What is laid out counts by its drawn bounding box: the DAC (ocf_dac, drawn by ocfilter.layout.dac at the
+point's sizes) sits BESIDE the rest, because its column lines run on metal3, the MIM's bottom plate.
+
+The rest of the block is "MIM over devices": the MIM plates (metal3 / capm / metal4) are drawn over the
+devices, whose wiring stays on li, metal1 and metal2, so the rest counts the LARGER of
+  * the MIM plates, each grown by hand.AREA_OVERHEAD_MIM (capm spacing, metal3 enclosure), and
+  * the devices: the MOS capacitors by the drawn filter array's measured box per gate area (ocf_filtcap), and
+    the transistors, not drawn yet, by their gate area times the drawn DAC's measured box per gate area
+    (ocf_dac: unit cells with a full ring of dummies, p-tap guard ring, switch bank, routing -- the one
+    drawn cell of transistors of this project, so its density is measured, not assumed),
+never their sum. A MOS capacitor is a FET whose drain, source and bulk are one net and whose gate is another
+(the bias filters XCFZ/XCFR/XCFX, templates/_devices.j2 filt); the array (ocf_filtcap, ocfilter.layout.filtcap)
+is drawn at the point's filter sizes, and its box holds the n-wells, their tap rings and the well-to-well
+spacing, so the n-well is counted by construction. The transistors' n-wells (the pfet mirrors on vdd, one
+shared well) are inside the DAC density only as far as the DAC's own guard ring and spacing stand for them:
+an estimate, said so in breakdown(). The hand rule of ocfilter.hand (gate grown by a 1.5 um halo, x 1.5
+routing) is kept beside it as a cross-check: applied to the DAC's own devices it gives 1.50 x the drawn box
+(tests/test_opt.py holds that it over-counts), and much more on the core's long, narrow mirrors.
+
+Each drawing takes ~1-3 s of Magic and is cached per process (keyed by the sizes it depends on). The
+optimiser, the datasheet, the judge and the report all call block_area_mm2; breakdown() gives every part,
+each marked drawn or estimated. A design point the DAC generator cannot draw raises layout.dac.PlanError
+(the optimiser keeps it as infeasible, with the reason); one the filter generator cannot draw raises
+layout.filtcap.PlanError."""
 from __future__ import annotations
 
 import functools
 import hashlib
 import os
 import re
+from dataclasses import dataclass
+from typing import NamedTuple
 
 from ocfilter import hand, params, spice
 
-SOURCE = "DAC: drawn bounding box; rest of the block: hand estimate, MIM over devices"
-DRAWN = ("ocf_dac",)  # subcircuits counted by their layout
+SOURCE = ("DAC: drawn bounding box, beside the rest; rest of the block: MIM over devices, the larger of the MIM "
+          "plates (hand overhead) and the devices (MOS capacitors by the drawn filter array's box per gate area, "
+          "transistors estimated by their gate area x the drawn DAC's box per gate area)")
+DRAWN = ("ocf_dac",)  # subcircuits counted by their own layout's bounding box, beside the rest
 
-_DEVICE = re.compile(r"^X\S+\s.*sky130_fd_pr__(\S+)\s+W=(\S+)\s+L=(\S+)(.*)$")
+# an instance of a kit device: name, the nets before the model, model, W, L, the rest of the line
+_DEVICE = re.compile(r"^X\S+\s+(.*?)\s*sky130_fd_pr__(\S+)\s+W=(\S+)\s+L=(\S+)(.*)$")
+_MULT = re.compile(r"(?<![\w.])m=(\S+)")
 
 
-def netlist_devices(p: params.Params, skip: tuple[str, ...] = ()) -> tuple[list[tuple[float, float, int]], float]:
-    """([(W, L, m) of every transistor], total MIM capacitance) of the rendered block netlist, leaving out
-    the subcircuits named in skip."""
-    devs, c_mim = [], 0.0
+class Devices(NamedTuple):
+    """The kit devices of a netlist, told apart; (W, L, m) each, m as written (fractional allowed)."""
+    transistors: list[tuple[float, float, float]]
+    c_mim: float                                   # total MIM capacitance (F)
+    moscaps: list[tuple[float, float, float]]      # FETs with drain = source = bulk != gate
+    mims: list[tuple[float, float, float]]
+
+    @property
+    def moscap_gate_um2(self) -> float:
+        return sum(w * l * m for w, l, m in self.moscaps)
+
+
+def devices_of(text: str, skip: tuple[str, ...] = ()) -> Devices:
+    """The kit devices of a netlist text, leaving out the subcircuits named in skip. m= is read as a number
+    (m=2.5 counts 2.5 devices; a value that is not a number raises ValueError naming the line). A FET whose
+    drain, source and bulk are one net and whose gate is another is a MOS capacitor; cap_mim* are MIM
+    capacitors; every other FET is a transistor."""
+    trans, caps, mims, c_mim = [], [], [], 0.0
     inside = None
-    for ln in spice.render("ocfilter.spice.j2", p=p).splitlines():
+    for ln in text.splitlines():
         if ln.startswith(".subckt "):
             inside = ln.split()[1]
         elif ln.startswith(".ends"):
@@ -38,26 +74,100 @@ def netlist_devices(p: params.Params, skip: tuple[str, ...] = ()) -> tuple[list[
         m = _DEVICE.match(ln)
         if not m:
             continue
-        w, l = float(m.group(2)), float(m.group(3))
-        mm = re.search(r"\bm=(\d+)", m.group(4))
-        mult = int(mm.group(1)) if mm else 1
-        if m.group(1).startswith("cap_mim"):
+        nets, model = m.group(1).split(), m.group(2)
+        w, l = float(m.group(3)), float(m.group(4))
+        mm = _MULT.search(m.group(5))
+        try:
+            mult = float(mm.group(1)) if mm else 1.0
+        except ValueError as exc:
+            raise ValueError(f"cannot read m= of the line {ln!r}") from exc
+        if model.startswith("cap_mim"):
             c_mim += params.MIM_F_PER_UM2 * (w + 0.15) * (l + 0.15) * mult
+            mims.append((w, l, mult))
+        elif len(nets) == 4 and nets[0] == nets[2] == nets[3] != nets[1]:
+            caps.append((w, l, mult))
         else:
-            devs.append((w, l, mult))
-    return devs, c_mim
+            trans.append((w, l, mult))
+    return Devices(trans, c_mim, caps, mims)
+
+
+def netlist_devices(p: params.Params, skip: tuple[str, ...] = ()) -> Devices:
+    """The kit devices of the rendered block netlist (ocfilter.spice.j2 at p), told apart (devices_of),
+    leaving out the subcircuits named in skip."""
+    return devices_of(spice.render("ocfilter.spice.j2", p=p), skip)
 
 
 def estimate_mm2(p: params.Params, skip: tuple[str, ...] = ()) -> float:
-    """The hand estimate of the rendered netlist (mm^2), without the subcircuits in skip: MIM over devices."""
-    devs, c_mim = netlist_devices(p, skip)
-    return hand.area_estimate_mm2(c=c_mim, devices=devs)
+    """Footprint of the rendered netlist without the subcircuits in skip (mm^2): MIM over devices, the larger
+    of the MIM plates and the devices (transistors at the drawn DAC's density, MOS capacitors at the drawn
+    filter array's), never their sum."""
+    mim, trans, filt = parts_mm2(p, skip)
+    return max(mim, trans + filt)
 
 
-def parts_mm2(p: params.Params, skip: tuple[str, ...] = ()) -> tuple[float, float]:
-    """(MIM, devices) of the hand estimate, each with its overhead: which of the two sets the footprint."""
-    devs, c_mim = netlist_devices(p, skip)
-    return hand.area_parts_mm2(c=c_mim, devices=devs)
+def hand_estimate_mm2(p: params.Params) -> float:
+    """The hand rule alone, nothing drawn (the datasheet's hand column; a point the DAC generator cannot draw):
+    MIM over devices with every FET, MOS capacitors too, by the halo rule of ocfilter.hand."""
+    d = netlist_devices(p)
+    return hand.area_estimate_mm2(c=d.c_mim, devices=d.transistors + d.moscaps)
+
+
+def parts_mm2(p: params.Params, skip: tuple[str, ...] = ()) -> tuple[float, float, float]:
+    """(MIM plates, transistors, MOS capacitors) without the subcircuits in skip, each with its overhead
+    (mm^2). The footprint of the three is max(MIM, transistors + MOS capacitors)."""
+    d = netlist_devices(p, skip)
+    mim, _halo = hand.area_parts_mm2(c=d.c_mim, devices=[])
+    return mim, transistors_mm2(p, d), moscap_mm2(p, d)
+
+
+def gate_um2(devs) -> float:
+    return sum(w * l * m for w, l, m in devs)
+
+
+def dac_density(p: params.Params) -> float:
+    """Box per gate area of ocf_dac drawn at p's sizes: its bounding box over the gate area of its netlist's
+    transistors (the dummies and the guard ring are overhead of the box, as they would be for any cell)."""
+    gate = gate_um2(netlist_devices(p, skip=_ALL_BUT_DAC).transistors)
+    return dac_layout_mm2(p) * 1e6 / gate
+
+
+_ALL_BUT_DAC = ("ocf_bias", "ocf_splitter", "ocf_divider", "ocf_sinhcosh", "ocf_output", "ocfilter")
+
+
+def transistors_mm2(p: params.Params, d: Devices) -> float:
+    """The transistors of d at the drawn DAC's density: their gate area x dac_density(p) (mm^2)."""
+    g = gate_um2(d.transistors)
+    return g * dac_density(p) * 1e-6 if g else 0.0
+
+
+def moscap_mm2(p: params.Params, d: Devices | None = None) -> float:
+    """The MOS capacitors of d (default: the whole rendered netlist) at the drawn filter array's density:
+    their gate area x (array box / array gate area) at p's filter sizes (mm^2). No MOS capacitor: 0, and
+    nothing is drawn."""
+    d = netlist_devices(p) if d is None else d
+    gate = d.moscap_gate_um2
+    if gate == 0:
+        return 0.0
+    box, drawn_gate = filter_array(p)
+    return gate * box / drawn_gate * 1e-6
+
+
+_FILT_KEYS = ("filt_w_um", "filt_l_um", "filt_z_m", "filt_r_m", "filt_x_m", "core_m")
+
+
+@functools.lru_cache(maxsize=16)
+def _filt_drawn(key: tuple) -> tuple[float, float]:
+    from ocfilter.layout import filtcap
+    p = params.load().replace(**dict(zip(_FILT_KEYS, key)))
+    tag = hashlib.sha1(repr(key).encode()).hexdigest()[:10]
+    folder = spice.BUILD / "layout" / "area" / f"filtcap_{os.getpid()}_{tag}"
+    d = filtcap.draw(folder, p)
+    return d.area_um2, d.gate_um2
+
+
+def filter_array(p: params.Params) -> tuple[float, float]:
+    """(bounding box, gate area) of ocf_filtcap drawn at p's filter sizes, um^2 (cached per process)."""
+    return _filt_drawn(tuple(getattr(p, k) for k in _FILT_KEYS))
 
 
 _DAC_KEYS = ("unit_w_um", "unit_l_um", "switch_w_um", "switch_l_um", "i_f_bits", "i_z_bits", "i_x_units",
@@ -78,6 +188,45 @@ def dac_layout_mm2(p: params.Params) -> float:
     return _dac_drawn_mm2(tuple(getattr(p, k) for k in _DAC_KEYS))
 
 
+@dataclass(frozen=True)
+class Part:
+    mm2: float
+    how: str       # "drawn" (from a bounding box Magic reported), "estimated" (the hand model), or both
+    what: str
+
+
+def breakdown(p: params.Params) -> dict[str, Part]:
+    """Every part of block_area_mm2(p), each marked drawn or estimated:
+    dac (box, beside the rest), filter_array (MOS capacitors at the drawn array's box per gate area; at
+    today's netlist, whose MOS capacitors are exactly the array's devices, the array's box itself),
+    transistors (gate area x the drawn DAC's box per gate area), mim (plates with overhead), devices
+    (transistors + filter array), rest (max(mim, devices): MIM over devices), footprint (dac + rest =
+    block_area_mm2), and halo_check: the transistors by the hand halo rule (not used; a cross-check)."""
+    d = netlist_devices(p, skip=DRAWN)
+    mim, halo = hand.area_parts_mm2(c=d.c_mim, devices=d.transistors)
+    trans = transistors_mm2(p, d)
+    filt = moscap_mm2(p, d)
+    box, gate = filter_array(p) if d.moscaps else (0.0, 0.0)
+    dac = dac_layout_mm2(p)
+    rest = max(mim, trans + filt)
+    ratio = f"{box / gate:.3f}" if gate else "-"
+    return {
+        "dac": Part(dac, "drawn", "ocf_dac bounding box (beside the rest: its lines run on metal3)"),
+        "filter_array": Part(filt, "drawn", f"{len(d.moscaps)} MOS capacitor line(s), gate "
+                             f"{d.moscap_gate_um2:.0f} um^2 x ocf_filtcap box/gate {ratio} "
+                             f"(box {box:.0f} um^2, n-wells included)"),
+        "transistors": Part(trans, "estimated", f"{len(d.transistors)} transistor lines outside ocf_dac: gate "
+                            f"{gate_um2(d.transistors):.0f} um^2 x ocf_dac's drawn box/gate {dac_density(p):.3f}"),
+        "mim": Part(mim, "estimated", f"MIM plates ({d.c_mim * 1e12:.2f} pF) x {hand.AREA_OVERHEAD_MIM}"),
+        "devices": Part(trans + filt, "estimated + drawn", "transistors + filter array"),
+        "rest": Part(rest, "estimated + drawn", "MIM over devices: max(mim, devices), never the sum"),
+        "footprint": Part(dac + rest, "drawn + estimated", "dac + rest (block_area_mm2)"),
+        "halo_check": Part(halo, "estimated", f"the transistors by the hand rule (W + 2 x {hand.AREA_HALO_UM}) "
+                           f"(L + 2 x {hand.AREA_HALO_UM}) x {hand.AREA_ROUTING} x m: a cross-check, not counted"),
+    }
+
+
 def block_area_mm2(p: params.Params) -> float:
-    """Area of the block with parameters p (mm^2): the drawn DAC plus the hand estimate of the rest."""
+    """Area of the block with parameters p (mm^2): the drawn DAC beside the rest, the rest MIM over devices
+    (estimate_mm2 without ocf_dac: the MOS capacitors at the drawn filter array's density)."""
     return dac_layout_mm2(p) + estimate_mm2(p, skip=DRAWN)

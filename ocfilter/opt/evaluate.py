@@ -31,7 +31,7 @@ from ocfilter import parallel, params, points, spec, spice
 from ocfilter.benches import block, dac
 from ocfilter.points import Point
 from ocfilter.layout.dac import PlanError
-from ocfilter.opt.area import block_area_mm2, estimate_mm2
+from ocfilter.opt.area import block_area_mm2, hand_estimate_mm2
 
 STAGES = ("nominal", "extremes", "noise", "mc", "corners")
 EXPENSIVE = ("mc", "corners")
@@ -180,8 +180,8 @@ def evaluate(p: params.Params, stages=STAGES) -> dict:
     try:
         area, where = block_area_mm2(p), "layout + estimate"
     except PlanError as exc:  # the DAC generator cannot draw this point: infeasible, with the reason
-        area = estimate_mm2(p)
-        figs.add("area_mm2", area, "estimate (DAC not drawable)")
+        area = hand_estimate_mm2(p)
+        figs.add("area_mm2", area, "estimate (hand rule; DAC not drawable)")
         return {"area_mm2": area, "passed": [], "stopped": stages[0] if stages else None,
                 "reason": f"layout: {exc}", "error": None, "wall_s": {}, "feasible": False,
                 "figures": {k: {"value": v, "where": w} for k, (v, w) in figs.worst.items()}}

@@ -21,7 +21,8 @@ class Var:
 VARS = (
     # integrating C = mim_m cells of the committed square (~1 pF each): the noise floor ("Translinear filters: dynamic range and maximal SNR", eq. (4),
     # SNR_max ~ C n U_T / q) against the largest single area item
-    Var("mim_m", 4, 16, integer=True, why="integrating capacitor cells (~1 pF each)"),
+    # (issue 23: core_m x 10 cells, 20 at core_m = 2; the core's devices follow core_m, not this variable)
+    Var("mim_m", 4, 48, integer=True, why="integrating capacitor cells (~1 pF each)"),
     # I_unit / C (A/F): fc_LSB = I_unit / (2 pi n U_T C); the hand law gives 36 A/F at n = 1.33, the committed
     # trim 33.5 A/F (code 0 runs +6.5 % fast at tt); -22..+0 % of the hand law covers the drawn block's fc
     # offsets (DIBL of the DAC cells, loop errors, leakage at code 0)

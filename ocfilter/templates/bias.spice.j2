@@ -5,7 +5,7 @@
 * to lift). The DAC lines (sinks) are mirrored by pfets into the cells' forced inputs and the diodes.
 * Quiet bias: the I_Z log diode LR, its feed BZ3 and the sinh cells' forced feeds BZ1/BZ2 are quiet_m units
 * at quiet_m x I_Z (each unit at I_Z's density, so the translinear laws are unchanged and their shot noise
-* is 1/sqrt(quiet_m) relative), and MIM filters hold the references: iz_line to vdd (the pfet gate line:
+* is 1/sqrt(quiet_m) relative), and MOS-capacitor filters (dev.filt) hold the references: iz_line to vdd (the pfet gate line:
 * DAC and BZD noise), vr and vx to lift (the log diodes' common node, which carries the capacitor's current:
 * to vss instead, vr would not follow lift and fc falls). Noise on vr moves the sinh output above fc, where
 * the loop cannot correct it.
@@ -16,19 +16,20 @@
 {{ dev.fet('LL', 'lift', 'lift', 'vss', 'vss', 'nfet_01v8_lvt', p.lift_w_um, p.lift_l_um, p.lift_m) }}
 {{ dev.pmir('BFD', 'if_line', 'if_line') }}
 {{ dev.pmir('BF1', 'if_in', 'if_line') }}
-{{ dev.pmir('BZD', 'iz_line', 'iz_line') }}
-{{ dev.pmir('BZ1', 'iz1', 'iz_line', p.quiet_m) }}
-{{ dev.pmir('BZ2', 'iz2', 'iz_line', p.quiet_m) }}
-{{ dev.pmir('BZ3', 'vr', 'iz_line', p.quiet_m) }}
-{{ dev.filt('Z', 'iz_line', 'vdd') }}
-{{ dev.filt('R', 'vr', 'lift') }}
-{{ dev.filt('X', 'vx', 'lift') }}
+{{ dev.izmir('BZD', 'iz_line', 'iz_line') }}
+{{ dev.izmir('BZ1', 'iz1', 'iz_line', p.quiet_m) }}
+{{ dev.izmir('BZ2', 'iz2', 'iz_line', p.quiet_m) }}
+{{ dev.izmir('BZ3', 'vr', 'iz_line', p.quiet_m) }}
+{{ dev.filt('Z', 'vdd', 'iz_line', p.filt_z_m) }}
+{{ dev.filt('R', 'vr', 'lift', p.filt_r_m) }}
+{{ dev.filt('X', 'vx', 'lift', p.filt_x_m) }}
 {{ dev.pmir('BXD', 'ix_line', 'ix_line') }}
 {{ dev.pmir('BX1', 'ix1', 'ix_line') }}
 {{ dev.pmir('BX2', 'ix2', 'ix_line') }}
 {{ dev.pmir('BX3', 'vx', 'ix_line') }}
 {% if p.lift_bias_m > 0 %}
-{{ dev.pmir('BXL', 'lift', 'ix_line', p.lift_bias_m) }}
+{# one short device of lift_bias_m x the mirror's W/L (its ratio need not be exact: it only stiffens lift) #}
+{{ dev.fet('BXL', 'lift', 'ix_line', 'vdd', 'vdd', 'pfet_01v8_lvt', (p.lift_bias_m * p.mirror_w_um * p.lift_bias_l_um / p.mirror_l_um)|round(3), p.lift_bias_l_um) }}
 {% endif %}
 * cascode gate: a tail replica (diode) under a cascode replica (diode), both at I_X, so cascoded loop
 * drains sit at ~ Vgs(tail) like the A drains they are compared with

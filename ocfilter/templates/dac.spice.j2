@@ -7,19 +7,19 @@
 * conduct at ss -40 C with its source ~0.5 V up; off, its Vgs is negative, so it does not leak);
 * I_X is {{ p.i_x_units }} always-on cells.
 .subckt ocf_dac iref {% for k in range(p.i_f_bits) %}f{{ k }} {% endfor %}{% for k in range(p.i_z_bits) %}z{{ k }} {% endfor %}if_line iz_line ix_line vdd vss
-{{ dev.fet('REF', 'iref', 'iref', 'vss', 'vss', 'nfet_01v8', p.unit_w_um, p.unit_l_um, p.ref_units) }}
+{{ dev.fet('REF', 'iref', 'iref', 'vss', 'vss', 'nfet_01v8', p.unit_w_um, p.unit_l_um, p.ref_units, scale=1) }}
 {% for dac, bits, line in (('f', p.i_f_bits, 'if_line'), ('z', p.i_z_bits, 'iz_line')) %}
 * {{ line }}: always-on cell, then bits 0..{{ bits - 1 }}
-{{ dev.fet('U' ~ dac ~ 'on', 'n' ~ dac ~ 'on', 'iref', 'vss', 'vss', 'nfet_01v8', p.unit_w_um, p.unit_l_um) }}
-{{ dev.fet('S' ~ dac ~ 'on', line, 'vdd', 'n' ~ dac ~ 'on', 'vss', 'nfet_01v8_lvt', p.switch_w_um, p.switch_l_um) }}
+{{ dev.fet('U' ~ dac ~ 'on', 'n' ~ dac ~ 'on', 'iref', 'vss', 'vss', 'nfet_01v8', p.unit_w_um, p.unit_l_um, scale=1) }}
+{{ dev.fet('S' ~ dac ~ 'on', line, 'vdd', 'n' ~ dac ~ 'on', 'vss', 'nfet_01v8_lvt', p.switch_w_um, p.switch_l_um, scale=1) }}
 {% for k in range(bits) %}
-{{ dev.fet('U' ~ dac ~ k, 'n' ~ dac ~ k, 'iref', 'vss', 'vss', 'nfet_01v8', p.unit_w_um, p.unit_l_um, 2 ** k) }}
-{{ dev.fet('S' ~ dac ~ k, line, dac ~ k, 'n' ~ dac ~ k, 'vss', 'nfet_01v8_lvt', p.switch_w_um, p.switch_l_um) }}
-{{ dev.fet('D' ~ dac ~ k, 'vdd', dac ~ k ~ 'b', 'n' ~ dac ~ k, 'vss', 'nfet_01v8_lvt', p.switch_w_um, p.switch_l_um) }}
-{{ dev.fet('IP' ~ dac ~ k, dac ~ k ~ 'b', dac ~ k, 'vdd', 'vdd', 'pfet_01v8', p.switch_w_um, 0.15) }}
-{{ dev.fet('IN' ~ dac ~ k, dac ~ k ~ 'b', dac ~ k, 'vss', 'vss', 'nfet_01v8', p.switch_w_um, 0.15) }}
+{{ dev.fet('U' ~ dac ~ k, 'n' ~ dac ~ k, 'iref', 'vss', 'vss', 'nfet_01v8', p.unit_w_um, p.unit_l_um, 2 ** k, scale=1) }}
+{{ dev.fet('S' ~ dac ~ k, line, dac ~ k, 'n' ~ dac ~ k, 'vss', 'nfet_01v8_lvt', p.switch_w_um, p.switch_l_um, scale=1) }}
+{{ dev.fet('D' ~ dac ~ k, 'vdd', dac ~ k ~ 'b', 'n' ~ dac ~ k, 'vss', 'nfet_01v8_lvt', p.switch_w_um, p.switch_l_um, scale=1) }}
+{{ dev.fet('IP' ~ dac ~ k, dac ~ k ~ 'b', dac ~ k, 'vdd', 'vdd', 'pfet_01v8', p.switch_w_um, 0.15, scale=1) }}
+{{ dev.fet('IN' ~ dac ~ k, dac ~ k ~ 'b', dac ~ k, 'vss', 'vss', 'nfet_01v8', p.switch_w_um, 0.15, scale=1) }}
 {% endfor %}
 {% endfor %}
-{{ dev.fet('UX', 'nx', 'iref', 'vss', 'vss', 'nfet_01v8', p.unit_w_um, p.unit_l_um, p.i_x_units) }}
-{{ dev.fet('SX', 'ix_line', 'vdd', 'nx', 'vss', 'nfet_01v8_lvt', p.switch_w_um, p.switch_l_um) }}
+{{ dev.fet('UX', 'nx', 'iref', 'vss', 'vss', 'nfet_01v8', p.unit_w_um, p.unit_l_um, p.i_x_units, scale=1) }}
+{{ dev.fet('SX', 'ix_line', 'vdd', 'nx', 'vss', 'nfet_01v8_lvt', p.switch_w_um, p.switch_l_um, scale=1) }}
 .ends ocf_dac

@@ -14,9 +14,9 @@
 {{ dev.casc('KC', 'ik', 'ck') }}
 {{ dev.tail('KT', 'sk', 'if_in') }}
 {{ dev.comp('K', 'if_in') }}
-{{ dev.pmir('MID', 'ik', 'ik', p.ik_mirror_m) }}
-{{ dev.pmir('MI1', 'dd1', 'ik', p.ik_mirror_m) }}
-{{ dev.pmir('MI2', 'dd2', 'ik', p.ik_mirror_m) }}
+{{ dev.ikmir('MID', 'ik', 'ik') }}
+{{ dev.ikmir('MI1', 'dd1', 'ik') }}
+{{ dev.ikmir('MI2', 'dd2', 'ik') }}
 {{ dev.adev('D1A', 'dd1', 'vx', 'sd1', p.ik_ratio) }}
 {{ dev.loop('D1B', 'c1', 'k', 'sd1') }}
 {{ dev.casc('D1C', 'ima', 'c1') }}
@@ -27,6 +27,6 @@
 {{ dev.casc('D2C', 'p', 'c2') }}
 {{ dev.tail('D2T', 'sd2', 'dd2') }}
 {{ dev.comp('D2', 'dd2') }}
-{{ dev.pmir('MPD', 'ima', 'ima') }}
-{{ dev.pmir('MPO', 'p', 'ima') }}
+{{ dev.imamir('MPD', 'ima', 'ima') }}
+{{ dev.imamir('MPO', 'p', 'ima') }}
 .ends ocf_divider
