@@ -7,7 +7,7 @@ OPT_TRIALS ?= 200
 OPT_JOBS_PER_TRIAL ?= 2
 
 .PHONY: all install datasheet hand test bench sim noise loops startup corners mc sensitivity opt opt-report layout drc lvs \
-	check-layout pex signoff check cases clean help
+	check-layout pex signoff filtcap check cases clean help
 
 all: datasheet
 
@@ -32,6 +32,7 @@ help:
 	@echo "make pex        - C and R+C extraction (build/layout/ocf_dac_pex_{c,rc}.spice) and post-layout DNL/INL"
 	@echo "                  (tt, ss -40 C 1.1 V, ff 85 C 1.3 V, 30 MC seeds) -> reports/layout.md, build/postlayout/"
 	@echo "make signoff   - the whole physical path: layout drc lvs check-layout pex"
+	@echo "make filtcap    - draw ocf_filtcap (bias filters' MOS capacitors) and ocf_mimover (MIM over them), DRC both decks + LVS each -> reports/filtcap.md"
 	@echo "make check      - the judge: every spec figure by the short form of its bench at tt, the extreme and noise"
 	@echo "                  points (FET x MIM corners) and a short Monte Carlo, against spec/unmet.yaml"
 	@echo "                  -> build/check/judge.md (CI runs it through tests/test_judge.py)"
@@ -95,6 +96,9 @@ pex:
 	$(PYTHON) -m ocfilter.signoff pex
 
 signoff: layout drc lvs check-layout pex
+
+filtcap:
+	$(PYTHON) -m ocfilter.signoff filtcap
 
 check:
 	$(PYTHON) -m ocfilter.judge

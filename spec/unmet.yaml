@@ -91,7 +91,7 @@ unmet:
 
   # ---- requirements not yet built (spec/requirements.yaml) ----------------------------------------------------
   - requirement: layout_ocf_bias
-    what: "ocf_bias is not drawn (only ocf_dac is): log diodes, lift, bias mirrors and the three 5 pF bias filters"
+    what: "ocf_bias is not drawn, apart from its three bias filters: they are drawn as one array (ocf_filtcap, ocfilter/layout/filtcap.py, DRC and LVS clean, tests/test_filtcap.py), not yet placed in an ocf_bias cell; the log diodes, lift and bias mirrors are not drawn"
     source: "developers' guide, What counts: the taped-out transistor view, cell by cell"
     plan: "after the noise and fc redesigns (issues 23, 24) settle the netlist: one Python layout file per cell that places and abuts, as ocfilter/layout/dac.py"
   - requirement: layout_ocf_splitter
@@ -111,9 +111,9 @@ unmet:
     source: "developers' guide, What counts: the taped-out transistor view, cell by cell"
     plan: "as layout_ocf_bias"
   - requirement: layout_integrating_mim
-    what: "the integrating MIM (10 pF) and the compensation capacitors are not drawn; the area model counts the MIM over the devices, which no drawn layout of this project shows yet"
+    what: "the integrating MIM (22 pF) and the compensation capacitors are not drawn; the area model counts the MIM over the devices. A small cell shows a cap_mim_m3_1 over two MOS capacitors DRC and LVS clean with no metal3 under it (ocfilter/layout/mimover.py, tests/test_filtcap.py); the block's own MIM over its devices is not drawn"
     source: "developers' guide, What counts: the taped-out transistor view, cell by cell"
-    plan: "issue 23 draws the filter capacitor array and a MIM-over-devices cell; the integrating MIM follows with the core"
+    plan: "with the core's cells: the integrating MIM drawn over ocf_filtcap and the core's devices, their wiring on metal1/metal2"
   - requirement: layout_top
     what: "no top cell ocfilter: the block's area is the DAC's drawn box plus a hand estimate of the rest"
     source: "developers' guide, What counts: the taped-out transistor view"

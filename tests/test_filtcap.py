@@ -5,14 +5,18 @@ pins are not required; the latch-up law that bounds a block's rows agrees with M
 faults (patch files tests/cases/faults/filtcap_*.patch applied by tests/faults.py's apply() to a COPY of the
 drawn Tcl under pytest's tmp folder, never the sources), each caught by its check.
 Each array is drawn once per module (fixtures `drawn`, `unequal`). Last, the probe cell ocf_mimover
-(ocfilter.layout.mimover): one MIM cell over MOS capacitors of the same kind, DRC and LVS clean."""
+(ocfilter.layout.mimover): one MIM cell over MOS capacitors of the same kind, DRC and LVS clean (fixture
+`mim`, drawn and checked once through ocfilter.signoff.check_cell), and the report `make filtcap` writes
+(ocfilter.signoff.write_filtcap_report) on these two cells, with its exit status."""
+import dataclasses
 import re
 import shutil
 from pathlib import Path
 
 import pytest
 
-from ocfilter import params, spice
+from ocfilter import params, provenance, spice
+from ocfilter import signoff as so
 from ocfilter.layout import filtcap, magic
 from ocfilter.signoff import drc, lvs
 
@@ -248,7 +252,7 @@ def _build(d: filtcap.Drawn, patch: str, folder: Path, **values) -> filtcap.Draw
         if not f.is_file():
             raise magic.LayoutError(f"Magic wrote no {f.name} for the patched copy ({script})")
     return filtcap.Drawn(folder, folder / f"{filtcap.CELL}.mag", folder / f"{filtcap.CELL}.gds", d.bbox_um,
-                         d.gate_um2, dict(d.plan))
+                         dict(d.plan))
 
 
 SHORT = 0.9     # the shortened finger keeps 0.9 of its L (netgen's L tolerance in the kit's setup is 1 %)
@@ -318,19 +322,26 @@ def test_fault_metal2_just_below_the_spacing_rule_fails_both_drc_decks_and_at_th
 
 # ---- the MIM over devices (ocfilter.layout.mimover) -------------------------------------------------------
 
-def test_a_mim_cell_over_mos_capacitors_is_drc_and_lvs_clean_with_no_metal3_under_it(tmp_path):
+@pytest.fixture(scope="module")
+def mim(tmp_path_factory) -> so.CellCheck:
+    """ocf_mimover drawn at P, through both DRC decks and LVS against its lvs_reference (once per module)."""
+    from ocfilter.layout import mimover
+    d = mimover.draw(tmp_path_factory.mktemp("mimover") / "mimover", P)
+    return so.check_cell(d, mimover.CELL, mimover.lvs_reference(RENDERED))
+
+
+def test_a_mim_cell_over_mos_capacitors_is_drc_and_lvs_clean_with_no_metal3_under_it(mim):
     import klayout.db as kdb
     from ocfilter.layout import mimover
-    d = mimover.draw(tmp_path / "mimover", P)
+    d = mim.drawn
     assert d.plan["gate_under_capm_um2"] == pytest.approx(d.plan["gate_um2"])   # every channel under capm
     assert d.plan["gate_um2"] == pytest.approx(mimover.FINGERS * P.filt_w_um * P.filt_l_um)
-    m, k = drc.run(d.gds, mimover.CELL, d.folder)
+    m, k = mim.magic_drc, mim.klayout_drc
+    assert m.deck.startswith("magic drc(full)") and "feol" in k.deck and "beol" in k.deck
     assert m.total == 0 and k.total == 0, (m.rules, k.rules)
-    ref = d.folder / f"{mimover.CELL}_schematic_lvs.spice"
-    ref.write_text(mimover.lvs_reference(RENDERED))
-    net = lvs.extract(d.folder, mimover.CELL)
-    res = lvs.compare(net, f"{mimover.CELL}_lvs", ref, mimover.CELL, d.folder / f"{mimover.CELL}_lvs.out")
+    res = mim.lvs
     assert res.clean and res.devices == (2, 2), res.reasons
+    assert mim.ports == list(mimover.PORTS)
     # the devices and their wiring use no metal3 and no via2: only the MIM's cell draws on metal3
     ly = kdb.Layout()
     ly.read(str(d.gds))
@@ -340,3 +351,44 @@ def test_a_mim_cell_over_mos_capacitors_is_drc_and_lvs_clean_with_no_metal3_unde
             assert n == 0 or cell.name.startswith("sky130_fd_pr__cap_mim"), (cell.name, layer, n)
     mim_cells = [c for c in ly.each_cell() if c.name.startswith("sky130_fd_pr__cap_mim")]
     assert len(mim_cells) == 1 and not mim_cells[0].shapes(ly.layer(70, 20)).is_empty()
+
+
+# ---- make filtcap's report (ocfilter.signoff) ------------------------------------------------------------
+
+def test_make_filtcap_report_gives_each_cells_verdict_and_the_exit_status_follows_them(drawn, mim, tmp_path,
+                                                                                       monkeypatch):
+    """write_filtcap_report on the module's drawn array (checked here by check_cell) and `mim`: the run line,
+    each cell's verdict line, the array's box/gate, the overall verdict; then one cell's LVS replaced by
+    lvs.verdict's judgement of an empty netgen report: that cell's verdict and the whole one fail, and
+    `python -m ocfilter.signoff filtcap` (main, its sign-off step given these checks, the report into
+    tmp_path) exits 0 on the clean pair and 1 on the failed one."""
+    from ocfilter.signoff import __main__ as so_main
+    fc = so.check_cell(drawn, filtcap.CELL, filtcap.lvs_reference(RENDERED))
+    assert fc.clean and mim.clean, (fc, mim)
+    assert fc.ports == filtcap.ports(filtcap.filters(RENDERED))
+    st = provenance.stamp("make filtcap", P)
+    report = tmp_path / "filtcap.md"
+    so.write_filtcap_report(report, fc, mim, 1.0, st)
+    lines = report.read_text().splitlines()
+    assert provenance.line(st) in lines[:6]
+    assert "Verdict ocf_filtcap: DRC clean (Magic 0, KLayout 0 markers), LVS clean." in lines
+    assert "Verdict ocf_mimover: DRC clean (Magic 0, KLayout 0 markers), LVS clean." in lines
+    assert lines[-1] == "Verdict: clean (both cells)."
+    ratio = drawn.area_um2 / drawn.gate_um2
+    assert any(f"box / gate area **{ratio:.3f}**" in ln for ln in lines) and ratio > 1
+    bad = dataclasses.replace(mim, lvs=lvs.verdict(""))
+    assert not bad.clean
+    so.write_filtcap_report(report, fc, bad, 1.0, st)
+    lines = report.read_text().splitlines()
+    assert "Verdict ocf_filtcap: DRC clean (Magic 0, KLayout 0 markers), LVS clean." in lines
+    assert any(ln.startswith("Verdict ocf_mimover: DRC clean (Magic 0, KLayout 0 markers), LVS **FAILED**: "
+                             "no netgen output") for ln in lines), lines
+    assert lines[-1] == "Verdict: **NOT CLEAN**."
+    monkeypatch.setattr(so, "REPORTS", tmp_path / "reports")
+    (tmp_path / "reports").mkdir()
+    for checks, status, last in (((fc, mim), 0, "Verdict: clean (both cells)."),
+                                 ((fc, bad), 1, "Verdict: **NOT CLEAN**.")):
+        monkeypatch.setattr(so, "filtcap_signoff", lambda *a, _c=checks, **k: _c)
+        assert so_main.main(["filtcap"]) == status
+        out = (tmp_path / "reports" / "filtcap.md").read_text().splitlines()
+        assert out[-1] == last and out[2].startswith("Run: `make filtcap` ")

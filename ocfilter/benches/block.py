@@ -197,9 +197,11 @@ CHAR_ERR_SPAN = 7.0
 CHAR_VCN_DRIFT_V = 0.1
 # The largest input peak (x I_X) the view built on the tables is used for at the test tone (noise.
 # behavioural_snr keeps its THD grid below CHAR_I_SPAN/1.1 and below the state grid's trajectory ends,
-# Characteristic.input_span()/1.1): 20 x 0.243 = 4.9 I_X of error, inside CHAR_ERR_SPAN with margin; the
-# state grid's ends bind first at ss -40 C 1.1 V (19 I_X)
-CHAR_I_SPAN = 20.0
+# Characteristic.input_span()/1.1): 28 x 0.243 = 6.8 I_X of error at fc = 1 kHz, inside CHAR_ERR_SPAN (an
+# input whose error leaves the tables is refused by Characteristic, never extrapolated); the state grid's ends
+# bind first at ss -40 C 1.1 V (19 I_X). 28 (was 20): issue 23's core has its THD limit at ~21 x I_X at tt,
+# and the THD search's first extension deck starts at 23.8 x.
+CHAR_I_SPAN = 28.0
 CHAR_POINTS = 25
 # i_c is the difference of the two divider currents (~I_F each): the default reltol (1e-4 of them) would
 # leave ~0.05 % of the signal as error in the table, the size of the 1x THD itself

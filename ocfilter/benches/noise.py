@@ -432,8 +432,14 @@ def behavioural_snr(pt: h.Point, p: params.Params | None = None, grid=THD_GRID) 
     f0, limit = float(cond["test_tone_hz"]), float(figs["thd_pct"].maximum)
     b, mapped = behavioural(pt, code_f, code_z, band, p)
     # inside the extracted tables (the state grid's DC trajectory), with 10 % for the error current and noise
-    grid = [a for a in grid if a * p.i_x_a <= min(b.char.input_span(), block.CHAR_I_SPAN * p.i_x_a) / 1.1]
-    thd = ch.thd_pct(b, [a * p.i_x_a for a in grid], f0)
+    top = min(b.char.input_span(), block.CHAR_I_SPAN * p.i_x_a) / 1.1
+    grid = [a for a in grid if a * p.i_x_a <= top]
+    thd = list(ch.thd_pct(b, [a * p.i_x_a for a in grid], f0))
+    for _ in range(THD_EXTENSIONS):  # upward as the transistor's search goes (max_input), inside the tables
+        more = [a for a in extended_grid(grid) if a * p.i_x_a <= top] if thd[-1] <= limit else []
+        if not more:
+            break
+        grid, thd = grid + more, thd + list(ch.thd_pct(b, [a * p.i_x_a for a in more], f0))
     a_rel = thd_limited(grid, thd, limit, f"{pt.name} (behavioural view)")
     snr = ch.snr_db(b, [a_rel * p.i_x_a] * BEHAV_SEEDS, f0, band, cycles=8, seed=1)
     idle_rms = ch.idle_noise_rms(b, band)

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from ocfilter import hand, params, parallel, points, provenance, spec
-from ocfilter.opt.area import block_area_mm2, hand_estimate_mm2
+from ocfilter.opt.area import WHERE as AREA_WHERE, block_area_mm2, hand_estimate_mm2
 from ocfilter.benches.iz_sweep import AMP_REL as IZ_AMP, POWER_REL as IZ_POWER_REL
 from ocfilter.model import Block, characterise as ch, multisine_freqs
 
@@ -198,7 +198,7 @@ def post_layout(p: params.Params, out: Path) -> tuple[dict, dict, dict]:
     res = so.post_layout_dnl(ext["rc"].netlist, p=p)
     summ = so.dnl_summary(res)
     col, at = post_layout_dac(summ)
-    col["area_mm2"], at["area_mm2"] = block_area_mm2(p), "DAC drawn + rest estimated (MIM over devices)"
+    col["area_mm2"], at["area_mm2"] = block_area_mm2(p), AREA_WHERE
     facts = {"bbox_um": drawn.bbox_um, "dac_area_mm2": drawn.area_um2 * 1e-6, "drc_magic": m.total,
              "drc_klayout": k.total, "lvs": lv, "check": chk, "extracted": ext, "points": res["points"],
              "mc": res["mc"], "summary": summ, "dummies": len(drawn.plan["dummies"])}
@@ -770,7 +770,9 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         "Margin = distance to the nearest limit (negative = missed), for the worst of the transistor and "
         "post-layout columns. Post-layout: what is laid out (today the DAC, `ocf_dac`): DNL/INL on its R+C "
         "extraction at tt and the two extreme points and over the 30 Monte Carlo seeds; area = the DAC's drawn "
-        "bounding box plus the hand estimate of the rest of the block (`ocfilter/opt/area.py`). Worst corner and "
+        "bounding box beside the rest, the rest the larger of the MIM plates and the devices under them (the bias "
+        "filters' drawn array, the transistors at the drawn DAC's box per gate area; `ocfilter/opt/area.py`). "
+        "Worst corner and "
         "MC: the committed results of the last full runs (`reports/corners.json` from `make corners`: "
         f"{n_corners} points, every FET corner × MIM corner × supply × temperature of the spec plus tt nominal, "
         "the noise benches at each; `reports/mc_block.json`, `reports/mc_dac.json` from `make mc`: the spec's 30 "
@@ -792,8 +794,8 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
             mtxt = f"not judged: {nj}"
         else:
             mtxt = "—" if m is None else (("**MISSED** " if m < 0 else "") + _fmt(m, fig.unit))
-        if k == "area_mm2":  # only the DAC is drawn: the rest of the block is still the estimate
-            mtxt += " (DAC drawn, rest estimated with the MIM over the devices)"
+        if k == "area_mm2":  # the DAC and the filter array are drawn: the rest of the block is still the estimate
+            mtxt += f" ({AREA_WHERE})"
         lines.append(f"| `{k}` | {fig.limit_text()} | {_fmt(hand_col[k], fig.unit)} | {_fmt(beh_col[k], fig.unit)} "
                      f"| {_fmt(tr_col.get(k), fig.unit)} | {_fmt(wc_col.get(k), fig.unit)} | {wc_at.get(k, '—')} "
                      f"| {_fmt(mc_col.get(k), fig.unit)} | {mc_at.get(k, '—')} "
@@ -806,9 +808,9 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         f"devices in weak inversion (IC ≤ {WI_EDGE_IC}, a conservative proxy: the ideal translinear integrator "
         "has no distortion, so the THD hand cell is empty); DAC 3σ mismatch from the Pelgrom coefficient of nfet_01v8 "
         f"({AVT_NFET_MV_UM} mV·µm) with n = {n_unit:.3f} of the unit cell from the nfet_wi bench; supply current "
-        "by branch count; area = every MIM plate of the netlist × {0} + every transistor's gate grown "
-        "by a {1} µm halo × {2} for routing (the whole block, DAC included; the post-layout column has the "
-        "drawn DAC).".format(hand.AREA_OVERHEAD_MIM, hand.AREA_HALO_UM,
+        "by branch count; area = the larger of every MIM plate of the netlist × {0} and every FET's gate (MOS "
+        "capacitors too) grown by a {1} µm halo × {2} for routing (the whole block, DAC included, nothing drawn; "
+        "the post-layout column has the drawn parts).".format(hand.AREA_OVERHEAD_MIM, hand.AREA_HALO_UM,
                                                                 hand.AREA_ROUTING),
         "- Behavioural: `ocfilter.model`, time-domain with EKV loop devices and device shot noise "
         "(noise_excess from the .noise bench). It has no DAC, no supply and no layout, so those cells are "

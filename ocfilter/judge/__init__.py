@@ -98,7 +98,7 @@ def measure(cond: dict, p: params.Params | None = None, seeds=MC_SEEDS, log=prin
     from ocfilter import parallel
     from ocfilter.benches import dac, noise
     from ocfilter.mc import block as mc_block
-    from ocfilter.opt.area import block_area_mm2
+    from ocfilter.opt.area import WHERE as area_where, block_area_mm2
     p = p or params.load()
     codes = short_codes(p, cond)
     out: dict = {}
@@ -118,7 +118,7 @@ def measure(cond: dict, p: params.Params | None = None, seeds=MC_SEEDS, log=prin
             vals["dr_idle_db"] = [s["dr_idle_db"], col.key]
             vals["snr_max_db"] = [s["snr_max_db"], col.key]
         if col.kind == "nominal":
-            vals["area_mm2"] = [block_area_mm2(p), "DAC drawn + rest estimated (MIM over devices)"]
+            vals["area_mm2"] = [block_area_mm2(p), area_where]
         if col.kind == "mc":
             _, figs = spec.load()
             dies = parallel.pmap(mc_block.run_seed, [(s, p, cond) for s in seeds], "judge mc")

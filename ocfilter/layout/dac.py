@@ -22,13 +22,12 @@ that net's tracks and runs down past the guard ring to its steering switches (or
 """
 from __future__ import annotations
 
-import json
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from ocfilter import params as _params
 from ocfilter.layout import magic
-from ocfilter.layout.magic import Tcl, f
+from ocfilter.layout.magic import f
 
 CELL = "ocf_dac"
 
@@ -40,8 +39,7 @@ M3_WIDTH = 0.30      # m3.1
 M3_SPACE = 0.30      # m3.2
 DIFF_SPACE = 0.27    # difftap.3
 POLY_SPACE = 0.21    # poly.2
-VIA1 = 0.26          # via1 0.15 + 2 x 0.055 enclosure (Magic draws the contact with its enclosure)
-VIA1_PAD = 0.32      # 0.15 + 2 x 0.085: the enclosure on one pair of opposite sides (via.5a / m2.5)
+VIA1, VIA1_PAD = magic.VIA1, magic.VIA1_PAD   # via1 with its enclosure, and its metal pad (magic.Writer.via1)
 VIA2 = 0.28          # via2 0.20 + 2 x 0.04 (via2.4)
 M3_PAD = 0.38        # via2 0.20 + 2 x 0.085: met3 enclosure on two adjacent sides (KLayout via2.5)
 V2_M2 = 0.39         # metal2 under a via2 along x: 0.20 + 2 x 0.085 (via2.4a), on grid
@@ -168,39 +166,18 @@ def _up(v: float, grid: float = 0.005) -> float:
     return round(math.ceil(v / grid - 1e-6) * grid, 3)
 
 
-@dataclass
-class Drawn:
+class Drawn(magic.Drawn):
     """What draw() made: files, bounding box and the planned grid (read by the layout check)."""
-    folder: Path
-    mag: Path
-    gds: Path
-    bbox_um: tuple[float, float, float, float]
-    plan: dict = field(default_factory=dict)
-
-    @property
-    def area_um2(self) -> float:
-        x1, y1, x2, y2 = self.bbox_um
-        return (x2 - x1) * (y2 - y1)
 
 
-class _Writer:
+class _Writer(magic.Writer):
     def __init__(self, p: _params.Params, devs: dict, pl: Plan):
+        super().__init__(f"{CELL}: unit-cell array, dummies, guard ring, switch bank")
         self.p, self.devs, self.pl = p, devs, pl
-        self.t = Tcl(f"{CELL}: unit-cell array, dummies, guard ring, switch bank")
         self.unit = devs[("nfet_01v8", p.unit_w_um, p.unit_l_um, 1, 0)]
         self.n_inst = 0
 
-    # -- primitives --
-    def R(self, layer, x1, y1, x2, y2):
-        self.t.rect(layer, x1, y1, x2, y2)
-
-    def via1(self, x, y, m1="v", m2="h"):
-        """A via1 with the 0.085 enclosure of both metals on the named direction (h: along x)."""
-        h, e = VIA1 / 2, VIA1_PAD / 2
-        self.R("metal1", *((x - e, y - h, x + e, y + h) if m1 == "h" else (x - h, y - e, x + h, y + e)))
-        self.R("metal2", *((x - e, y - h, x + e, y + h) if m2 == "h" else (x - h, y - e, x + h, y + e)))
-        self.R("via1", x - h, y - h, x + h, y + h)
-
+    # -- primitives (R, via1, label: magic.Writer) --
     def via2(self, x, y):
         h = VIA2 / 2
         self.R("metal2", x - V2_M2 / 2, y - TRACK / 2, x + V2_M2 / 2, y + TRACK / 2)
@@ -213,14 +190,6 @@ class _Writer:
         self.t.box(cx + b[0], cy + b[1], cx + b[0], cy + b[1])
         self.t(dev.gencell(name))
         self.n_inst += 1
-
-    def label(self, name: str, layer: str, x1, y1, x2, y2, index: int, use: str = "signal"):
-        """A port: a patch of paint in this cell (a label on a child's paint makes no port) and its label."""
-        self.R(layer, x1, y1, x2, y2)
-        self.t(f"label {name} c {layer}")
-        self.t(f"port make {index}")
-        self.t(f"port {name} class inout")
-        self.t(f"port {name} use {use}")
 
 
 def device_specs(p: _params.Params) -> list[tuple]:
@@ -238,35 +207,17 @@ def draw(folder: Path, p: _params.Params | None = None) -> Drawn:
     `# dummy r,c`, `# wiring r,c group`, `# guard ring`, `# track r net`, `# end of drawing`); Magic
     ignores them, and tests anchor their planted faults (tests/cases/faults/) on them."""
     p = p or _params.load()
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in list(folder.glob("*.mag")) + list(folder.glob("*.gds")):
-        old.unlink()
+    folder = magic.fresh(folder)
     devs = magic.measure(device_specs(p), folder / "devices")
     unit = devs[("nfet_01v8", p.unit_w_um, p.unit_l_um, 1, 0)]
     pl = plan(p, max_nets_per_row=len(_track_slots(unit)))
     w = _Writer(p, devs, pl)
-    t = w.t
-    t(f"load {CELL} -silent")
-    t("snap internal")
+    magic.begin(w.t, CELL)
     geo = _draw_array(w)
     _draw_switches(w, geo)
-    t("# end of drawing")
-    t("select top cell")
-    t('puts "BBOX_UM [box values]"')
-    t("writeall force")
-    t(f"gds write {CELL}.gds")
-    t("quit -noprompt")
-    out = magic.run(t.write(folder / f"{CELL}.tcl"), folder)
-    import re
-    m = re.search(r"^BBOX_UM (\S+) (\S+) (\S+) (\S+)", out, re.MULTILINE)
-    if not m:
-        raise magic.LayoutError(f"Magic did not report the bounding box of {CELL} (log {folder / (CELL + '.log')})")
-    # box values prints internal units (0.005 um)
-    bbox = tuple(round(int(v) * 0.005, 3) for v in m.groups())
+    bbox = magic.finish(w.t, folder, CELL)
     geo["bbox_um"] = bbox
-    (folder / "plan.json").write_text(json.dumps(geo, indent=1))
-    return Drawn(folder, folder / f"{CELL}.mag", folder / f"{CELL}.gds", bbox, geo)
+    return Drawn.save(folder, CELL, bbox, geo)
 
 
 def _row_levels(u: magic.Device):

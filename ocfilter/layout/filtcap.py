@@ -49,9 +49,8 @@ from __future__ import annotations
 
 import functools
 import itertools
-import json
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from ocfilter import params as _params
@@ -70,8 +69,7 @@ SPLITS_PER_FILTER = 4        # plan(): the splits of each filter tried per colum
 M1_SPACE = 0.14      # m1.2
 M2_SPACE = 0.14      # m2.2
 NWELL_SPACE = 1.27   # nwell.2a: n-wells on different nets
-VIA1 = 0.26          # via1 0.15 + 2 x 0.055 enclosure (Magic draws the contact with its enclosure)
-VIA1_PAD = 0.32      # 0.15 + 2 x 0.085: the enclosure on one pair of opposite sides (via.5a / m2.5)
+VIA1, VIA1_PAD = magic.VIA1, magic.VIA1_PAD   # via1 with its enclosure, and its metal pad (magic.Writer.via1)
 M2_W = 0.26          # metal2 wires: a via1 with its 0.055 enclosure (m2.4) across them
 
 _FILT = re.compile(r"^XCF(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(\S+)\s+W=(\S+)\s+L=(\S+)(.*)$")
@@ -556,43 +554,18 @@ def place(pl: Plan, blocks: dict[tuple[int, int], Block], pitch: Pitch) -> tuple
 
 # ---- drawing ----------------------------------------------------------------------------------------------
 
-@dataclass
-class Drawn:
+class Drawn(magic.Drawn):
     """What draw() made: files, bounding box, gate area and the plan (read by the tests and the area model)."""
-    folder: Path
-    mag: Path
-    gds: Path
-    bbox_um: tuple[float, float, float, float]
-    gate_um2: float
-    plan: dict = field(default_factory=dict)
 
     @property
-    def area_um2(self) -> float:
-        x1, y1, x2, y2 = self.bbox_um
-        return (x2 - x1) * (y2 - y1)
+    def gate_um2(self) -> float:
+        """The drawn channels' area (um^2), the sum over the blocks of the plan."""
+        return self.plan["gate_um2"]
 
 
-class Writer:
+class Writer(magic.Writer):
     def __init__(self, header: str = f"{CELL}: the bias filters' MOS capacitors"):
-        self.t = Tcl(header)
-
-    def R(self, layer, x1, y1, x2, y2):
-        self.t.rect(layer, x1, y1, x2, y2)
-
-    def via1(self, x, y, m1="v", m2="v"):
-        """A via1 with the 0.085 enclosure of each metal along the named direction (h: along x)."""
-        h, e = VIA1 / 2, VIA1_PAD / 2
-        self.R("metal1", *((x - e, y - h, x + e, y + h) if m1 == "h" else (x - h, y - e, x + h, y + e)))
-        self.R("metal2", *((x - e, y - h, x + e, y + h) if m2 == "h" else (x - h, y - e, x + h, y + e)))
-        self.R("via1", x - h, y - h, x + h, y + h)
-
-    def label(self, name: str, layer: str, x1, y1, x2, y2, index: int, use: str = "signal"):
-        """A port: a patch of paint in this cell and its label."""
-        self.R(layer, x1, y1, x2, y2)
-        self.t(f"label {name} c {layer}")
-        self.t(f"port make {index}")
-        self.t(f"port {name} class inout")
-        self.t(f"port {name} use {use}")
+        super().__init__(header)
 
 
 def check_clearances(b: Block):
@@ -664,10 +637,7 @@ def draw(folder: Path, p: _params.Params | None = None) -> Drawn:
     `# end of drawing`); Magic ignores them, and tests anchor their planted faults
     (tests/cases/faults/filtcap_*.patch) on them."""
     p = p or _params.load()
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in list(folder.glob("*.mag")) + list(folder.glob("*.gds")):
-        old.unlink()
+    folder = magic.fresh(folder)
     fs = filters(spice.render("ocfilter.spice.j2", p=p))
     pitch = pitch_for(fs[0], folder / "devices" / "pitch")
     pl = plan(fs, pitch)
@@ -680,8 +650,7 @@ def draw(folder: Path, p: _params.Params | None = None) -> Drawn:
         raise magic.LayoutError(f"placed box {box} is not the planned {pl.width} x {pl.height} um")
     w = Writer()
     t = w.t
-    t(f"load {CELL} -silent")
-    t("snap internal")
+    magic.begin(t, CELL)
     fingers = [round((j - (pl.cols - 1) / 2) * pitch.px, 4) for j in range(pl.cols)]
     sd_x = [round(x - pitch.px / 2, 4) for x in fingers] + [round(fingers[-1] + pitch.px / 2, 4)]
     bare = bare_sides(pl.pieces)
@@ -731,17 +700,7 @@ def draw(folder: Path, p: _params.Params | None = None) -> Drawn:
             w.R("metal2", x - M2_W / 2, min(y0, to), x + M2_W / 2, max(y0, to))
         y1, y2 = (to, to + 0.5) if to == box[1] else (to - 0.5, to)
         w.label(net, "metal2", x - M2_W / 2, y1, x + M2_W / 2, y2, k, use="power" if net == "vdd" else "signal")
-    t("# end of drawing")
-    t("select top cell")
-    t('puts "BBOX_UM [box values]"')
-    t("writeall force")
-    t(f"gds write {CELL}.gds")
-    t("quit -noprompt")
-    out = magic.run(t.write(folder / f"{CELL}.tcl"), folder)
-    mt = re.search(r"^BBOX_UM (\S+) (\S+) (\S+) (\S+)", out, re.MULTILINE)
-    if not mt:
-        raise magic.LayoutError(f"Magic did not report the bounding box of {CELL} (log {folder / (CELL + '.log')})")
-    bbox = tuple(round(int(v) * 0.005, 3) for v in mt.groups())
+    bbox = magic.finish(t, folder, CELL)
     gate = sum(blocks[(pc.nf, pc.m)].gate_um2 for pc in pl.pieces)
     pieces = []
     for pc, (cx, cy) in zip(pl.pieces, centres):
@@ -754,5 +713,4 @@ def draw(folder: Path, p: _params.Params | None = None) -> Drawn:
            "ports": pins, "cols": pl.cols, "pitch": pitch.__dict__, "pieces": pieces, "spine_x": spine_x,
            "fingers_x": fingers, "sd_x": sd_x, "planned_box": list(box), "bbox_um": list(bbox), "gate_um2": gate,
            "channels": [c for pc in pieces for c in pc["channels"]]}
-    (folder / "plan.json").write_text(json.dumps(geo, indent=1))
-    return Drawn(folder, folder / f"{CELL}.mag", folder / f"{CELL}.gds", bbox, gate, geo)
+    return Drawn.save(folder, CELL, bbox, geo)

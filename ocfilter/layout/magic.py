@@ -5,14 +5,19 @@ generated devices measured from the generator itself (so routing follows the siz
 Facts used ("SKY130 toolchain facts for the log-domain filter", §5, §8): `magic -dnull -noconsole -rcfile <kit magicrc>`;
 `box values` takes "um" on each number; `writeall force` (no argument) saves the generated subcells, and a
 "couldn't be read" line means the cell on disk is a placeholder whose DRC would read 0.
+
+A drawn cell (ocf_dac, ocf_filtcap, ocf_mimover) goes through the same frame: fresh() empties its folder,
+begin() opens the cell in the script, finish() ends the script (saves the .mag and its subcells, writes the
+.gds), runs Magic and reads the top cell's bounding box; Drawn.save() writes plan.json and names the files.
 """
 from __future__ import annotations
 
+import json
 import os
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ocfilter import spice
@@ -87,6 +92,91 @@ class Tcl:
     def write(self, path: Path) -> Path:
         path.write_text("\n".join(self.lines) + "\n")
         return path
+
+
+VIA1 = 0.26          # via1 0.15 + 2 x 0.055 enclosure (Magic draws the contact with its enclosure)
+VIA1_PAD = 0.32      # 0.15 + 2 x 0.085: the enclosure on one pair of opposite sides (via.5a / m2.5)
+
+
+class Writer:
+    """Paint on a Tcl script (self.t): rectangles, a via1 with its metal pads, a port."""
+
+    def __init__(self, header: str):
+        self.t = Tcl(header)
+
+    def R(self, layer, x1, y1, x2, y2):
+        self.t.rect(layer, x1, y1, x2, y2)
+
+    def via1(self, x, y, m1: str, m2: str):
+        """A via1 with the 0.085 enclosure of each metal along the named direction (h: along x)."""
+        h, e = VIA1 / 2, VIA1_PAD / 2
+        self.R("metal1", *((x - e, y - h, x + e, y + h) if m1 == "h" else (x - h, y - e, x + h, y + e)))
+        self.R("metal2", *((x - e, y - h, x + e, y + h) if m2 == "h" else (x - h, y - e, x + h, y + e)))
+        self.R("via1", x - h, y - h, x + h, y + h)
+
+    def label(self, name: str, layer: str, x1, y1, x2, y2, index: int, use: str = "signal"):
+        """A port: a patch of paint in this cell (a label on a child's paint makes no port) and its label."""
+        self.R(layer, x1, y1, x2, y2)
+        self.t(f"label {name} c {layer}")
+        self.t(f"port make {index}")
+        self.t(f"port {name} class inout")
+        self.t(f"port {name} use {use}")
+
+
+# ---- the frame of a drawn cell --------------------------------------------------------------------
+
+@dataclass
+class Drawn:
+    """What a cell's draw() made: files, bounding box (um) and the plan (written beside them as plan.json)."""
+    folder: Path
+    mag: Path
+    gds: Path
+    bbox_um: tuple[float, float, float, float]
+    plan: dict = field(default_factory=dict)
+
+    @property
+    def area_um2(self) -> float:
+        x1, y1, x2, y2 = self.bbox_um
+        return (x2 - x1) * (y2 - y1)
+
+    @classmethod
+    def save(cls, folder: Path, cell: str, bbox: tuple, plan: dict):
+        """Write plan.json into folder and name the cell's .mag and .gds there."""
+        (folder / "plan.json").write_text(json.dumps(plan, indent=1))
+        return cls(folder, folder / f"{cell}.mag", folder / f"{cell}.gds", bbox, plan)
+
+
+def fresh(folder: Path) -> Path:
+    """The folder a cell is drawn into, made if missing, its .mag and .gds removed (a stale .mag would be
+    painted over)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in list(folder.glob("*.mag")) + list(folder.glob("*.gds")):
+        old.unlink()
+    return folder
+
+
+def begin(t: Tcl, cell: str) -> None:
+    """The script's first drawing lines: open the cell, coordinates on the internal grid."""
+    t(f"load {cell} -silent")
+    t("snap internal")
+
+
+def finish(t: Tcl, folder: Path, cell: str) -> tuple[float, float, float, float]:
+    """End the drawing (`# end of drawing`), save the cell and its generated subcells, write <cell>.gds; run
+    the script (<cell>.tcl in folder) in Magic and return the top cell's bounding box in um."""
+    t("# end of drawing")
+    t("select top cell")
+    t('puts "BBOX_UM [box values]"')
+    t("writeall force")
+    t(f"gds write {cell}.gds")
+    t("quit -noprompt")
+    out = run(t.write(folder / f"{cell}.tcl"), folder)
+    m = re.search(r"^BBOX_UM (\S+) (\S+) (\S+) (\S+)", out, re.MULTILINE)
+    if not m:
+        raise LayoutError(f"Magic did not report the bounding box of {cell} (log {folder / (cell + '.log')})")
+    # box values prints internal units (0.005 um)
+    return tuple(round(int(v) * 0.005, 3) for v in m.groups())
 
 
 # ---- the kit's generated devices ------------------------------------------------------------------

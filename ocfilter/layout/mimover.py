@@ -17,9 +17,8 @@ is drawn.
 """
 from __future__ import annotations
 
-import json
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from ocfilter import params as _params
@@ -96,28 +95,15 @@ def probe_mim(w_um: float, l_um: float, folder: Path) -> Mim:
                magic.hull(layers["mimcap"]), top[0], bot[0])
 
 
-@dataclass
-class Drawn:
-    folder: Path
-    mag: Path
-    gds: Path
-    bbox_um: tuple[float, float, float, float]
-    plan: dict = field(default_factory=dict)
-
-    @property
-    def area_um2(self) -> float:
-        x1, y1, x2, y2 = self.bbox_um
-        return (x2 - x1) * (y2 - y1)
+class Drawn(magic.Drawn):
+    """What draw() made: files, bounding box and the plan (capm, channels, gate area under capm)."""
 
 
 def draw(folder: Path, p: _params.Params | None = None) -> Drawn:
     """Draw ocf_mimover into an emptied folder: .mag, .gds, plan.json (the capm area, the channels, and
     how much of the channels' area lies under capm)."""
     p = p or _params.load()
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in list(folder.glob("*.mag")) + list(folder.glob("*.gds")):
-        old.unlink()
+    folder = magic.fresh(folder)
     rendered = spice.render("ocfilter.spice.j2", p=p)
     _, mw, ml = _mim_line(rendered)
     f = filtcap.filters(rendered)[0]
@@ -126,8 +112,7 @@ def draw(folder: Path, p: _params.Params | None = None) -> Drawn:
     mim = probe_mim(mw, ml, folder / "devices")
     w = filtcap.Writer(f"{CELL}: one MIM cell over {FINGERS} MOS capacitors")
     t = w.t
-    t(f"load {CELL} -silent")
-    t("snap internal")
+    magic.begin(t, CELL)
     # both centred on the origin (Magic places a generated cell by its FIXED_BBOX)
     t("# devices")
     t.box(b.fixed[0], b.fixed[1], b.fixed[0], b.fixed[1])
@@ -154,17 +139,7 @@ def draw(folder: Path, p: _params.Params | None = None) -> Drawn:
     for k, net in enumerate(PORTS, 1):
         t(f"# pin {net}")
         w.label(net, *pins[net], k)
-    t("# end of drawing")
-    t("select top cell")
-    t('puts "BBOX_UM [box values]"')
-    t("writeall force")
-    t(f"gds write {CELL}.gds")
-    t("quit -noprompt")
-    out = magic.run(t.write(folder / f"{CELL}.tcl"), folder)
-    mt = re.search(r"^BBOX_UM (\S+) (\S+) (\S+) (\S+)", out, re.MULTILINE)
-    if not mt:
-        raise magic.LayoutError(f"Magic did not report the bounding box of {CELL} (log {folder / (CELL + '.log')})")
-    bbox = tuple(round(int(v) * 0.005, 3) for v in mt.groups())
+    bbox = magic.finish(t, folder, CELL)
     cap = mim.cap
 
     def under(c):
@@ -175,5 +150,4 @@ def draw(folder: Path, p: _params.Params | None = None) -> Drawn:
     geo = {"cell": CELL, "capm_um": list(cap), "channels": [list(c) for c in b.channels],
            "gate_um2": b.gate_um2, "gate_under_capm_um2": sum(under(c) for c in b.channels),
            "mim_w_um": mw, "mim_l_um": ml, "bbox_um": list(bbox)}
-    (folder / "plan.json").write_text(json.dumps(geo, indent=1))
-    return Drawn(folder, folder / f"{CELL}.mag", folder / f"{CELL}.gds", bbox, geo)
+    return Drawn.save(folder, CELL, bbox, geo)

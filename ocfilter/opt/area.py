@@ -38,6 +38,8 @@ from ocfilter import hand, params, spice
 SOURCE = ("DAC: drawn bounding box, beside the rest; rest of the block: MIM over devices, the larger of the MIM "
           "plates (hand overhead) and the devices (MOS capacitors by the drawn filter array's box per gate area, "
           "transistors estimated by their gate area x the drawn DAC's box per gate area)")
+# the short form the judge and the datasheet print beside the figure
+WHERE = "DAC and filter array drawn, transistors estimated at the DAC's density, MIM over devices"
 DRAWN = ("ocf_dac",)  # subcircuits counted by their own layout's bounding box, beside the rest
 
 # an instance of a kit device: name, the nets before the model, model, W, L, the rest of the line

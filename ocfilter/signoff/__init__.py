@@ -1,13 +1,16 @@
 """Physical sign-off of a drawn block, one step per make target: layout -> DRC (both decks) -> LVS ->
 layout check -> extraction (C, R+C) -> the block's benches on the R+C netlist. Today's block is ocf_dac
 (the unit-cell array and its switches); the steps take a cell and a folder, so the translinear core and
-the integrating capacitor go through the same machinery.
+the integrating capacitor go through the same machinery. `make filtcap` takes the bias filters' MOS-capacitor
+array (ocf_filtcap) and the MIM-over-MOS-capacitor cell (ocf_mimover) through DRC and LVS (filtcap_signoff).
 
 Every step returns its result and raises nothing for a failed verdict (the caller and the tests judge),
 but a step that could not run (a tool error, a cell that did not load) raises, naming its script."""
 from __future__ import annotations
 
 import json
+import time
+from dataclasses import dataclass
 from pathlib import Path
 
 from ocfilter import params as _params
@@ -15,7 +18,8 @@ from ocfilter import points, provenance, spec, spice
 from ocfilter.points import Point
 from ocfilter.benches import dac as dac_bench
 from ocfilter.layout import dac as dac_layout
-from ocfilter.layout import picture
+from ocfilter.layout import filtcap as filtcap_layout
+from ocfilter.layout import magic, mimover, picture
 from ocfilter.signoff import drc, layout_check, lvs, pex
 
 REPO = Path(__file__).resolve().parents[2]
@@ -45,13 +49,59 @@ def run_lvs(drawn: dac_layout.Drawn, p: _params.Params | None = None) -> lvs.Lvs
                                                        len(drawn.plan["dummies"])))
 
 
-def lvs_against(drawn: dac_layout.Drawn, reference: str) -> lvs.LvsResult:
+def lvs_against(drawn: magic.Drawn, reference: str, cell: str = CELL) -> lvs.LvsResult:
     """The LVS step proper: the drawn layout, extracted flat, against a schematic netlist text that holds
-    ocf_dac (written beside the layout as ocf_dac_schematic_lvs.spice)."""
-    ref = drawn.folder / f"{CELL}_schematic_lvs.spice"
+    the cell (ocf_dac unless cell says otherwise; written beside the layout as <cell>_schematic_lvs.spice)."""
+    ref = drawn.folder / f"{cell}_schematic_lvs.spice"
     ref.write_text(reference)
-    net = lvs.extract(drawn.folder, CELL)
-    return lvs.compare(net, f"{CELL}_lvs", ref, CELL, drawn.folder / f"{CELL}_lvs.out")
+    net = lvs.extract(drawn.folder, cell)
+    return lvs.compare(net, f"{cell}_lvs", ref, cell, drawn.folder / f"{cell}_lvs.out")
+
+
+@dataclass
+class CellCheck:
+    """One drawn cell through both DRC decks and LVS."""
+    cell: str
+    drawn: magic.Drawn
+    magic_drc: drc.DrcResult
+    klayout_drc: drc.DrcResult
+    lvs: lvs.LvsResult
+    ports: list[str]          # the extracted top cell's ports, in order
+
+    @property
+    def clean(self) -> bool:
+        return self.magic_drc.clean and self.klayout_drc.clean and self.lvs.clean
+
+
+def check_cell(drawn: magic.Drawn, cell: str, reference: str, threads: int = 1) -> CellCheck:
+    """Both DRC decks and LVS against the schematic text reference on a drawn cell."""
+    m, k = drc.run(drawn.gds, cell, drawn.folder, threads)
+    res = lvs_against(drawn, reference, cell)
+    ports = lvs.subckt_ports(drawn.folder / f"{cell}_lvs.spice", f"{cell}_lvs")
+    return CellCheck(cell, drawn, m, k, res, ports)
+
+
+def filtcap_signoff(folder: Path | None = None, p: _params.Params | None = None,
+                    threads: int = 1) -> tuple[CellCheck, CellCheck]:
+    """Draw ocf_filtcap at p's sizes (build/layout/ocf_filtcap/ unless folder says otherwise) and ocf_mimover
+    (beside it, <folder>/ocf_mimover/), each checked by check_cell against its lvs_reference of the rendered
+    block netlist. Returns (ocf_filtcap, ocf_mimover)."""
+    p = p or _params.load()
+    folder = Path(folder or FOLDER)
+    rendered = spice.render("ocfilter.spice.j2", p=p)
+    fc = filtcap_layout.draw(folder / filtcap_layout.CELL, p)
+    fc_check = check_cell(fc, filtcap_layout.CELL, filtcap_layout.lvs_reference(rendered), threads)
+    mo = mimover.draw(folder / mimover.CELL, p)
+    return fc_check, check_cell(mo, mimover.CELL, mimover.lvs_reference(rendered), threads)
+
+
+def filtcap(report: Path, st: dict, folder: Path | None = None, p: _params.Params | None = None,
+            threads: int = 1) -> tuple[CellCheck, CellCheck]:
+    """make filtcap: filtcap_signoff, then write_filtcap_report to report (the run stamp st, the wall time)."""
+    t0 = time.time()
+    fc, mo = filtcap_signoff(folder, p, threads)
+    write_filtcap_report(report, fc, mo, time.time() - t0, st)
+    return fc, mo
 
 
 def run_pex(drawn: dac_layout.Drawn) -> dict[str, pex.Extracted]:
@@ -161,6 +211,63 @@ def write_layout_report(path: Path, drawn: dac_layout.Drawn, check: layout_check
         lines += ["## Extraction", ""] + [
             f"- {k.upper()}: `build/layout/{e.netlist.name}`: {e.devices} devices, {e.resistors} resistors, "
             f"{e.capacitors} capacitors" for k, e in extracted.items()] + [""]
+    path.write_text("\n".join(lines))
+
+
+def _shown(path: Path) -> str:
+    """A path for a report: relative to the repository when it lies inside it."""
+    path = Path(path).resolve()
+    return str(path.relative_to(REPO)) if path.is_relative_to(REPO) else str(path)
+
+
+def cell_verdict(c: CellCheck) -> str:
+    """The verdict line of one cell in reports/filtcap.md."""
+    d = "clean" if c.magic_drc.clean and c.klayout_drc.clean else "**NOT CLEAN**"
+    v = "clean" if c.lvs.clean else "**FAILED**: " + "; ".join(c.lvs.reasons)
+    return (f"Verdict {c.cell}: DRC {d} (Magic {c.magic_drc.total}, KLayout {c.klayout_drc.total} markers), "
+            f"LVS {v}.")
+
+
+def _cell_section(c: CellCheck, about: list[str]) -> list[str]:
+    """The box, the lines about what is drawn, DRC, LVS and the cell's verdict line."""
+    x1, y1, x2, y2 = c.drawn.bbox_um
+    return [f"- layout `{_shown(c.drawn.gds)}`: bounding box {x2 - x1:.2f} × {y2 - y1:.2f} µm = "
+            f"{c.drawn.area_um2:.0f} µm²"] + about + [
+            f"- DRC, Magic `drc(full)` (top cell in place and flattened): **{c.magic_drc.total}** markers; "
+            f"KLayout `sky130A_mr.drc` (feol, beol, offgrid): **{c.klayout_drc.total}** markers"] + [
+            ln for name, res in (("Magic", c.magic_drc), ("KLayout", c.klayout_drc)) if not res.clean
+            for ln in ["", f"  {name}, markers by rule:", "", *(f"  {r}" for r in _rules_table(res)), ""]] + [
+            f"- LVS: devices after netgen's parallel merging (layout / schematic) {c.lvs.devices}, "
+            f"nets {c.lvs.nets}; extracted pins in order: {', '.join(c.ports)}", "", cell_verdict(c), ""]
+
+
+def write_filtcap_report(path: Path, fc: CellCheck, mo: CellCheck, seconds: float, st: dict) -> None:
+    """reports/filtcap.md: DRC (both decks) and LVS of ocf_filtcap and ocf_mimover, the array's box, gate
+    area and box/gate (the density ocfilter.opt.area applies to the netlist's MOS capacitors)."""
+    g = fc.drawn.plan
+    gate = g["gate_um2"]
+    mp = mo.drawn.plan
+    cx1, cy1, cx2, cy2 = mp["capm_um"]
+    lines = [f"# Sign-off of {fc.cell} and {mo.cell}", "", provenance.line(st), "",
+             "Generated by `make filtcap` (`python -m ocfilter.signoff filtcap`). Both cells are drawn afresh at "
+             "the design's sizes (`make filtcap`: `ocfilter/params.toml`) (`ocfilter/layout/filtcap.py`, `ocfilter/layout/mimover.py`: "
+             "Magic Tcl, the kit's device generators), checked by Magic `drc(full)` and KLayout "
+             "`sky130A_mr.drc` (markers of both must be 0), and compared by netgen with the subcircuits made from "
+             "the rendered block netlist (`lvs_reference()` of each module; unique match, pins equivalent and "
+             f"in the schematic's order, no property errors). Wall time {seconds:.1f} s.", "",
+             f"## {fc.cell}: the bias filters' MOS-capacitor array", ""]
+    lines += _cell_section(fc, [
+        f"- filter {f['name']}: XCF{f['name']}, gate {f['gate']}, low node {f['low']}, {f['n']} fingers "
+        f"pfet_01v8 W/L = {f['w']:g}/{f['l']:g} µm" for f in g["filters"]] + [
+        f"- {len(g['pieces'])} generator blocks on a grid of {g['cols']} finger columns",
+        f"- gate area {gate:.0f} µm²; box / gate area **{fc.drawn.area_um2 / gate:.3f}** (the density "
+        "`ocfilter/opt/area.py` applies to the netlist's MOS capacitors)"])
+    lines += [f"## {mo.cell}: one MIM cell over MOS capacitors", ""] + _cell_section(mo, [
+        f"- MIM sky130_fd_pr__cap_mim_m3_1 {mp['mim_w_um']:g} × {mp['mim_l_um']:g} µm (capm "
+        f"{cx2 - cx1:.2f} × {cy2 - cy1:.2f} µm) over {mimover.FINGERS} pfet_01v8 fingers: gate area "
+        f"{mp['gate_um2']:.0f} µm², of it {mp['gate_under_capm_um2']:.0f} µm² under capm"])
+    ok = fc.clean and mo.clean
+    lines += [f"Verdict: {'clean (both cells)' if ok else '**NOT CLEAN**'}.", ""]
     path.write_text("\n".join(lines))
 
 

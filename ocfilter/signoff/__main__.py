@@ -1,5 +1,6 @@
 """make layout | drc | lvs | check-layout | pex: one step of the DAC's physical sign-off each (every step
-draws the layout afresh first: 3 s, so a target never reads a stale drawing). Exit status 1 on a failed
+draws the layout afresh first: 3 s, so a target never reads a stale drawing). make filtcap: ocf_filtcap and
+ocf_mimover drawn afresh, DRC (both decks) and LVS of each -> reports/filtcap.md. Exit status 1 on a failed
 verdict, with the reason printed."""
 from __future__ import annotations
 
@@ -13,11 +14,22 @@ from ocfilter import signoff as so
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m ocfilter.signoff", description=__doc__)
-    ap.add_argument("step", choices=["layout", "drc", "lvs", "check-layout", "pex"])
+    ap.add_argument("step", choices=["layout", "drc", "lvs", "check-layout", "pex", "filtcap"])
     args = ap.parse_args(argv)
     p = params.load()
     st = provenance.stamp(f"make {args.step}", p)
     t0 = time.time()
+    if args.step == "filtcap":
+        checks = so.filtcap(so.REPORTS / "filtcap.md", st, p=p, threads=max(1, so.spice.jobs()))
+        for c in checks:
+            print(f"[filtcap] {c.cell}: {c.drawn.gds} ({c.drawn.area_um2:.0f} um^2); Magic drc(full) "
+                  f"{c.magic_drc.total} markers, KLayout {c.klayout_drc.total} markers; LVS "
+                  f"{'clean' if c.lvs.clean else 'FAILED: ' + '; '.join(c.lvs.reasons)} (devices {c.lvs.devices})")
+            for res in (c.magic_drc, c.klayout_drc):
+                for rule, n in sorted(res.rules.items()):
+                    print(f"  {res.deck}: {n} x {rule}")
+        print(f"[filtcap] {so.REPORTS / 'filtcap.md'}; {time.time() - t0:.1f} s")
+        return 0 if all(c.clean for c in checks) else 1
     drawn = so.layout(p=p, png=so.PICTURE)
     print(f"[layout] {so.CELL}: {drawn.gds} ({drawn.area_um2:.0f} um^2), picture {so.PICTURE}")
     ok = True

@@ -55,7 +55,10 @@ the array with its own taps and n-well. Each target draws afresh (3 s) and then:
 | `make pex` | C-only and R+C extraction of the flattened layout, then the `dac_linearity` bench on the R+C netlist at tt 27 °C 1.2 V, ss −40 °C 1.1 V, ff 85 °C 1.3 V and the spec's 30 seeds | `build/layout/ocf_dac_pex_{c,rc}.spice`, `build/postlayout/summary.json`, `reports/layout.md` |
 
 Each step exits non-zero on a failed verdict. The area model (`ocfilter/opt/area.py`) counts the DAC by
-its drawn bounding box and the rest of the block by the hand estimate; `make mc` adds the post-layout run
+its drawn bounding box, beside the rest; the rest is the larger of the MIM plates and the devices under them:
+the bias filters by their drawn array (`ocf_filtcap`, `ocfilter/layout/filtcap.py`, DRC and LVS clean in
+`tests/test_filtcap.py`) and the transistors, not drawn yet, by their gate area times the drawn DAC's box
+per gate area (`area.breakdown` marks each part drawn or estimated); `make mc` adds the post-layout run
 to `reports/mc.md`, and the main job (`make datasheet`) runs the whole path for the datasheet's
 post-layout column and layout picture. Times on this machine: draw 3 s, both DRC decks 4 s, LVS 1 s,
 extraction 1 s, post-layout DNL at 3 points and 30 seeds ~20 s on 4 cores. `tests/test_layout.py` runs it
@@ -132,8 +135,8 @@ own parameter files under `build/models` (`ocfilter.spice.model_lib`); `make cor
 
 ### Area optimisation (`make opt`)
 
-An optuna study minimises the block's area (`ocfilter/opt/area.py`: the drawn DAC's bounding box plus the
-hand estimate of the rest of the rendered netlist; a point the DAC generator cannot draw is kept as
+An optuna study minimises the block's area (`ocfilter/opt/area.py`: the drawn DAC's bounding box beside the
+rest of the rendered netlist, counted as that module says; a point the DAC generator cannot draw is kept as
 infeasible with the reason; the study of `reports/opt.md` was run on the hand estimate alone) subject to every line of the spec,
 measured on the transistor benches in stages, cheap first (`ocfilter/opt/evaluate.py`): nominal (tt: fc at
 codes 0/5/31, DC gain, THD, supply, both DACs at tt and over the 30 MC seeds) → extremes (the judge's:
@@ -206,7 +209,7 @@ code 5 today) and I_Z code 5; test tone 250 Hz; noise band 20 Hz–20 kHz.
 | Idle-noise DR | ≥ 65 dB | `dr_idle` bench; behavioural `max_input_for_thd` / `idle_noise_rms` |
 | DAC DNL / INL (both DACs, end-point) | ≤ 0.5 / 1 LSB | `dac_linearity` bench + Monte Carlo |
 | Supply current at 1 kHz setting | ≤ 2 µA | `supply_current` bench (.op) |
-| Area | ≤ 0.02 mm² | `ocfilter/opt/area.py`: the DAC's drawn bounding box + the hand estimate of the rest until it is drawn |
+| Area | ≤ 0.02 mm² | `ocfilter/opt/area.py`: the DAC's drawn box beside the rest; the rest MIM over devices (filter array drawn, transistors at the DAC's density) until it is drawn |
 
 The current figures of each view are in [`datasheet/ocfilter.md`](datasheet/ocfilter.md).
 
