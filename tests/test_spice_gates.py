@@ -155,51 +155,45 @@ def test_a_control_line_that_prints_nothing_raises(tmp_path, control, match):
         spice.run([d], want_raw=False, timeout=60)
 
 
-# ---- the op-finder's fallback (issue 23): a multi-copy deck that fails is solved one copy at a time, once ------
+# ---- the op-finder (issue 23): one deck per copy, merged per group; a copy that fails is an error ---------------
 
-def _fake_opfind(fail_multi: bool, fail_single: set, calls: list):
-    """A stand-in for harness._opfind: a job of several copies fails when fail_multi; a single copy whose
-    I_F code is in fail_single fails; every other copy's nodeset names its code, so the merge can be checked."""
+def _fake_opfind(fail: set, calls: list):
+    """A stand-in for harness._opfind: every copy's nodeset names its I_F code; a copy whose code is in fail
+    raises as ngspice's failed op does."""
     def opfind(folder, point, jobs, p):
         calls.append([(tag, [c.code_f for c in copies]) for tag, copies in jobs])
         out = []
         for tag, copies in jobs:
-            if (len(copies) > 1 and fail_multi) or (len(copies) == 1 and copies[0].code_f in fail_single):
+            if any(c.code_f in fail for c in copies):
                 raise spice.SimulationError(f"ngspice failed on deck opfind_{tag}.cir: Warning: source stepping failed")
             out.append(" ".join(f"v(x{k}.p)={c.code_f}" for k, c in enumerate(copies, 1)))
         return out
     return opfind
 
 
-@pytest.mark.parametrize("point_seed", [1, 2])
-def test_the_op_finder_splits_a_failing_multi_copy_deck_into_single_copies(monkeypatch, point_seed):
+def test_the_op_finder_runs_one_deck_per_copy_and_numbers_each_group_1_to_n(monkeypatch):
     from ocfilter import params
     from ocfilter.points import Point
     p = params.load()
-    pt = Point("mc", 27.0, 1.2, seed=100 + point_seed)  # a point no other test caches
+    pt = Point("mc", 27.0, 1.2, seed=101)  # a point no other test caches
     calls: list = []
-    monkeypatch.setattr(harness, "_opfind", _fake_opfind(True, set(), calls))
-    copies = [harness.Copy(c, 5) for c in (0, 5, 31)]
-    nodesets = harness.find_ops(Path("."), pt, [copies], p)
-    # the batch, the group again, then the three copies alone; the group's nodeset numbers them 1..3
-    assert [len(c) for c in calls] == [1, 1, 3] and all(len(cs) == 1 for _, cs in calls[2])
-    assert nodesets == ["v(x1.p)=0 v(x2.p)=5 v(x3.p)=31"]
-    # each copy's solution is cached as copy 1, so a later bench at this point finds it without a deck
+    monkeypatch.setattr(harness, "_opfind", _fake_opfind(set(), calls))
+    groups = [[harness.Copy(c, 5) for c in (0, 5, 31)], [harness.Copy(c, 5) for c in (7, 9)]]
+    nodesets = harness.find_ops(Path("."), pt, groups, p)
+    # one call, five single-copy jobs (each its own deck), merged back in the groups' order
+    assert len(calls) == 1 and [cs for _, cs in calls[0]] == [[0], [5], [31], [7], [9]]
+    assert nodesets == ["v(x1.p)=0 v(x2.p)=5 v(x3.p)=31", "v(x1.p)=7 v(x2.p)=9"]
+    # each copy's solution is cached as copy 1: a later bench at this point finds it without a deck
     calls.clear()
-    assert harness.find_ops(Path("."), pt, [[copies[2]]], p) == ["v(x1.p)=31"] and calls == []
+    assert harness.find_ops(Path("."), pt, [[groups[0][2]], [groups[1][0]]], p) == ["v(x1.p)=31", "v(x1.p)=7"]
+    assert calls == []
 
 
-def test_the_op_finder_fails_when_a_copy_fails_alone_too(monkeypatch):
+def test_the_op_finder_fails_when_one_copy_fails(monkeypatch):
     from ocfilter import params
     from ocfilter.points import Point
-    p = params.load()
     calls: list = []
-    monkeypatch.setattr(harness, "_opfind", _fake_opfind(True, {5}, calls))
+    monkeypatch.setattr(harness, "_opfind", _fake_opfind({5}, calls))
     with pytest.raises(spice.SimulationError, match="source stepping failed"):
-        harness.find_ops(Path("."), Point("mc", 27.0, 1.2, seed=110), [[harness.Copy(c, 5) for c in (0, 5, 31)]], p)
-    # a single-copy deck that fails is not retried at all
-    calls.clear()
-    monkeypatch.setattr(harness, "_opfind", _fake_opfind(False, {7}, calls))
-    with pytest.raises(spice.SimulationError):
-        harness.find_ops(Path("."), Point("mc", 27.0, 1.2, seed=111), [[harness.Copy(7, 5)]], p)
-    assert len(calls) == 1
+        harness.find_ops(Path("."), Point("mc", 27.0, 1.2, seed=110), [[harness.Copy(c, 5) for c in (0, 5, 31)]],
+                         params.load())

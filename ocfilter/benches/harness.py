@@ -126,33 +126,22 @@ def _cache_key(point: Point, p: params.Params, c: Copy) -> tuple:
 
 
 def find_ops(folder: Path, point: Point, copy_groups: list[list[Copy]], p: params.Params) -> list[str]:
-    """Run the op-finder for each group of copies (in parallel); return the .nodeset text per group.
-    A deck of several copies that ngspice cannot solve (its op fails gmin and source stepping where each
-    copy alone converges: seen at ss + cap_high -40 C with the core scaled, issue 23) is run again as one
-    deck per copy, once; a copy that fails alone too is an error naming its deck."""
+    """The op-finder for every copy of the groups, one deck per copy (in parallel); the .nodeset text per
+    group, its copies numbered 1..n. One copy a deck: with the core scaled (issue 23) a deck of 8 copies took
+    230 s and at some points failed gmin and source stepping where each copy alone converged in 6 s (tt 27 C
+    1.2 V, design 622603784029). A copy that does not converge alone is an error naming its deck."""
     cached = [[_OP_CACHE.get(_cache_key(point, p, c)) for c in copies] for copies in copy_groups]
     if all(n is not None for g in cached for n in g):
         return [" ".join(renumber(n, 1, k) for k, n in enumerate(g, 1)) for g in cached]
-    jobs = [(f"{point.name}_g{g}", copies) for g, copies in enumerate(copy_groups)]
-    try:
-        solved = _opfind(folder, point, jobs, p)
-    except spice.SimulationError:
-        if all(len(copies) == 1 for copies in copy_groups):
-            raise
-        # the batch again, one job at a time, each group that fails split into single copies
-        solved = []
-        for tag, copies in jobs:
-            try:
-                solved += _opfind(folder, point, [(tag, copies)], p)
-            except spice.SimulationError:
-                if len(copies) == 1:
-                    raise
-                singles = _opfind(folder, point, [(f"{tag}_c{k}", [c]) for k, c in enumerate(copies, 1)], p)
-                solved.append(" ".join(renumber(n, 1, k) for k, n in enumerate(singles, 1)))
-    for copies, nodeset in zip(copy_groups, solved):
-        for k, c in enumerate(copies, 1):
-            _OP_CACHE[_cache_key(point, p, c)] = renumber(nodeset, k, 1)
-    return solved
+    jobs = [(f"{point.name}_g{g}_c{k}", [c]) for g, copies in enumerate(copy_groups) for k, c in enumerate(copies, 1)]
+    solved = iter(_opfind(folder, point, jobs, p))
+    out = []
+    for copies in copy_groups:
+        singles = [next(solved) for _ in copies]
+        for c, n in zip(copies, singles):
+            _OP_CACHE[_cache_key(point, p, c)] = n
+        out.append(" ".join(renumber(n, 1, k) for k, n in enumerate(singles, 1)))
+    return out
 
 
 def _opfind(folder: Path, point: Point, jobs: list[tuple[str, list[Copy]]], p: params.Params) -> list[str]:

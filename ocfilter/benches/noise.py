@@ -435,10 +435,11 @@ def behavioural_snr(pt: h.Point, p: params.Params | None = None, grid=THD_GRID) 
     top = min(b.char.input_span(), block.CHAR_I_SPAN * p.i_x_a) / 1.1
     grid = [a for a in grid if a * p.i_x_a <= top]
     thd = list(ch.thd_pct(b, [a * p.i_x_a for a in grid], f0))
-    for _ in range(THD_EXTENSIONS):  # upward as the transistor's search goes (max_input), inside the tables
-        more = [a for a in extended_grid(grid) if a * p.i_x_a <= top] if thd[-1] <= limit else []
-        if not more:
+    for _ in range(THD_EXTENSIONS):  # upward as the transistor's search goes (max_input), inside the tables:
+        # the deck's points the tables hold, or else the tables' top itself as the last point
+        if thd[-1] > limit or grid[-1] >= top / p.i_x_a * (1 - 1e-9):
             break
+        more = [a for a in extended_grid(grid) if a * p.i_x_a <= top] or [round(top / p.i_x_a * (1 - 1e-6), 3)]
         grid, thd = grid + more, thd + list(ch.thd_pct(b, [a * p.i_x_a for a in more], f0))
     a_rel = thd_limited(grid, thd, limit, f"{pt.name} (behavioural view)")
     snr = ch.snr_db(b, [a_rel * p.i_x_a] * BEHAV_SEEDS, f0, band, cycles=8, seed=1)
