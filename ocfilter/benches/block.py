@@ -180,7 +180,7 @@ def thd(point: h.Point, amps_rel, f0: float, code_f: int, code_z: int, p: params
     return [float(measure.thd_pct(np.interp(tn.grid, t, raw[:, 2 * k + 1]), tn.dt, f0)) for k in range(len(tn.copies))]
 
 
-CHAR_V_SPAN = 4.0  # state grid: +-4 n_wi U_T around the quiescent point. Its ends are outputs of
+CHAR_V_SPAN = 5.0  # state grid: +-5 n_wi U_T around the quiescent point (4 until issue 23). At 4 its ends were outputs of
 # -19 / +24 I_X at ss -40 C 1.1 V (the PTAT bias 22 % low, n 1.36), -52 / +36 at tt, -61 / +47 at ff 85 C 1.3 V;
 # a 10x I_X tone's output peak is at -2.8 / +2.9 n_wi U_T at ss -40 C
 # Error grid: the input's distance d = i_in - s(v) from the DC trajectory s(v), +-7 I_X. In unity feedback
@@ -189,19 +189,20 @@ CHAR_V_SPAN = 4.0  # state grid: +-4 n_wi U_T around the quiescent point. Its en
 # 0.91 kHz of ss -40 C); 7 I_X covers 25x with 15 % to spare. Not wider: beyond it (high state, large negative
 # error, or the mirror image) the class-AB splitter would carry more than its pfet diode MKD can and no normal
 # DC solution exists; at ss -40 C 1.1 V that fold is at d ~ -9.3 I_X (input -7 I_X, v = v0 + 1.31 n_wi U_T),
-# and there the slope d i_c/d d at -8 I_X is already 1.3-1.7 x its value at 0.
-CHAR_ERR_SPAN = 7.0
+# and there the slope d i_c/d d at -8 I_X is already 1.3-1.7 x its value at 0. Issue 23's core (design
+# 622603784029) is extracted at +-10 I_X at tt 27 C 1.2 V and ss -40 C 1.1 V with vcn held (the fold has moved
+# out): its THD limit at tt is ~21 x I_X on the transistor, ~28 x on this view.
+CHAR_ERR_SPAN = 10.0
 # Beyond the fold the only DC solution has the whole bias collapsed (vcn ~1 V -> 0.02 V): a sweep that gmin
 # stepping carries onto it would converge silently, so every table point must hold vcn at its quiescent value
 # (on the normal branch it moves < 0.1 uV over the whole grid at tt, ss -40 C 1.1 V and ff 85 C 1.3 V)
 CHAR_VCN_DRIFT_V = 0.1
 # The largest input peak (x I_X) the view built on the tables is used for at the test tone (noise.
-# behavioural_snr keeps its THD grid below CHAR_I_SPAN/1.1 and below the state grid's trajectory ends,
-# Characteristic.input_span()/1.1): 28 x 0.243 = 6.8 I_X of error at fc = 1 kHz, inside CHAR_ERR_SPAN (an
-# input whose error leaves the tables is refused by Characteristic, never extrapolated); the state grid's ends
-# bind first at ss -40 C 1.1 V (19 I_X). 28 (was 20): issue 23's core has its THD limit at ~21 x I_X at tt,
-# and the THD search's first extension deck starts at 23.8 x.
-CHAR_I_SPAN = 28.0
+# behavioural_snr keeps its THD grid below CHAR_I_SPAN/1.1, below the state grid's trajectory ends
+# (Characteristic.input_span()/1.1) and below what the error grid holds at the point's cutoff,
+# CHAR_ERR_SPAN/|1 - H(f0)|/1.1; an input whose error leaves the tables is refused by Characteristic, never
+# extrapolated). 40 (20 until issue 23, whose THD limit at tt is ~21 x I_X on the transistor).
+CHAR_I_SPAN = 40.0
 CHAR_POINTS = 25
 # i_c is the difference of the two divider currents (~I_F each): the default reltol (1e-4 of them) would
 # leave ~0.05 % of the signal as error in the table, the size of the 1x THD itself

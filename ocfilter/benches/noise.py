@@ -432,7 +432,11 @@ def behavioural_snr(pt: h.Point, p: params.Params | None = None, grid=THD_GRID) 
     f0, limit = float(cond["test_tone_hz"]), float(figs["thd_pct"].maximum)
     b, mapped = behavioural(pt, code_f, code_z, band, p)
     # inside the extracted tables (the state grid's DC trajectory), with 10 % for the error current and noise
-    top = min(b.char.input_span(), block.CHAR_I_SPAN * p.i_x_a) / 1.1
+    # the tables' reach: the state grid's trajectory, the input span, and the error grid at this cutoff (the
+    # capacitor is charged by |1 - H(f0)| of the input, H the first-order low-pass at the view's own fc)
+    x = f0 / (b.i_f / (2 * math.pi * b.vt * b.c))
+    err_reach = block.CHAR_ERR_SPAN * p.i_x_a * math.sqrt(1 + x * x) / x
+    top = min(b.char.input_span(), block.CHAR_I_SPAN * p.i_x_a, err_reach) / 1.1
     grid = [a for a in grid if a * p.i_x_a <= top]
     thd = list(ch.thd_pct(b, [a * p.i_x_a for a in grid], f0))
     for _ in range(THD_EXTENSIONS):  # upward as the transistor's search goes (max_input), inside the tables:
@@ -440,7 +444,15 @@ def behavioural_snr(pt: h.Point, p: params.Params | None = None, grid=THD_GRID) 
         if thd[-1] > limit or grid[-1] >= top / p.i_x_a * (1 - 1e-9):
             break
         more = [a for a in extended_grid(grid) if a * p.i_x_a <= top] or [round(top / p.i_x_a * (1 - 1e-6), 3)]
-        grid, thd = grid + more, thd + list(ch.thd_pct(b, [a * p.i_x_a for a in more], f0))
+        for a in more:  # one at a time: an input the tables refuse (model.Characteristic) ends the search there
+            try:
+                t_a = float(ch.thd_pct(b, [a * p.i_x_a], f0)[0])
+            except ValueError:
+                top = 0.0
+                break
+            grid, thd = grid + [a], thd + [t_a]
+            if t_a > limit:
+                break
     a_rel = thd_limited(grid, thd, limit, f"{pt.name} (behavioural view)")
     snr = ch.snr_db(b, [a_rel * p.i_x_a] * BEHAV_SEEDS, f0, band, cycles=8, seed=1)
     idle_rms = ch.idle_noise_rms(b, band)
@@ -508,7 +520,7 @@ def summary(r: dict) -> dict:
             "by_block": r["idle"].by_block()}
 
 
-def write_agreement(res: dict, behav: dict, iz, iz_model, report: Path = REPORT) -> None:
+def write_agreement(res: dict, behav: dict, iz, iz_model, report: Path = REPORT, beyond: dict | None = None) -> None:
     """Append to reports/noise.md: the behavioural view's max SNR against the transistor's per point, and
     the I_Z experiment of Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters" (Figs. 9, 10) on both views."""
     lines = ["## Behavioural view against the transistor view (max SNR)", "",
@@ -524,6 +536,15 @@ def write_agreement(res: dict, behav: dict, iz, iz_model, report: Path = REPORT)
         lines.append(f"| {name} | {r['snr_max_db']:.2f} | {b['snr_max_db']:.2f} | {b['snr_max_db'] - r['snr_max_db']:+.2f} "
                      f"| {r['a_max'] / r['i_x']:.2f} / {b['a_max_rel']:.2f} | {r['idle'].rms_a * 1e12:.2f} / "
                      f"{b['idle_noise_a'] * 1e12:.2f} |")
+    for name, why in (beyond or {}).items():
+        r = res[name]
+        lines.append(f"| {name} | {r['snr_max_db']:.2f} | not measured | — | {r['a_max'] / r['i_x']:.2f} / beyond the "
+                     f"view's tables | {r['idle'].rms_a * 1e12:.2f} / — |")
+    if beyond:
+        lines += ["", "Not measured on the behavioural view: " + "; ".join(f"{k}: {v}" for k, v in beyond.items()) +
+                  ". The view (static tables and the i_ma mirror lag) keeps its THD within the limit up to its tables' "
+                  "reach there; the transistor's THD-limited input at the same point is in the row above. The "
+                  "agreement bar is held at tt (tests/test_noise.py)."]
     lines += ["", f"## I_Z experiment (Serdijn et al., *Design of High Dynamic Range Fully Integratable Translinear Filters*, Figs. 9, 10) at {iz.point.name}", "",
               f"Tone {AMP_REL_IZ:g} × I_X at the test frequency, a 12-sine multisine (100 Hz–10 kHz, rms "
               f"{POWER_REL_IZ:g} × I_X) injected at e2 (across the integrating capacitor) or at e3 (into the cosh "
@@ -555,9 +576,15 @@ def main():
     agree = [points.nominal(cond)] + points.extremes(cond, mim=False)
     pts = list(dict.fromkeys([points.nominal(cond)] + points.extremes(cond) + points.noise_worst(cond) + agree))
     res, behav = {}, {}
+    beyond = {}  # extreme points where the view's THD stays within the limit up to its tables' reach
     for pt in pts:
         r = res[pt.name] = at_point(pt)
-        b = behav[pt.name] = behavioural_snr(pt) if pt in agree else None
+        try:
+            b = behav[pt.name] = behavioural_snr(pt) if pt in agree else None
+        except spice.SimulationError as exc:
+            if pt == agree[0] or "does not bracket" not in str(exc):
+                raise  # tt is the point the agreement bar holds (tests/test_noise.py): never a row instead
+            b, beyond[pt.name] = None, str(exc)
         print(f"{pt.name}: idle noise {r['idle'].rms_a * 1e12:.2f} pA rms, THD-limited input "
               f"{r['a_max'] / r['i_x']:.2f} x I_X, DR {r['dr_db']:.1f} dB, max SNR {r['snr_max_db']:.1f} dB" +
               (f" (behavioural {b['snr_max_db']:.1f} dB)" if b else ""), flush=True)
@@ -566,7 +593,7 @@ def main():
     iz = iz_sweep.run(pts[0], code_f, f0=f0, band=band, p=p)
     iz_model = iz_sweep.behavioural(code_f, iz.codes, f0=f0, band=band, p=p)
     write_report(res, st=st)
-    write_agreement(res, behav, iz, iz_model)
+    write_agreement(res, behav, iz, iz_model, beyond=beyond)
     out = spice.BUILD / "noise" / "noise.json"  # the datasheet's worst-corner column and I_Z plot read it
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({"run": st, "points": [
