@@ -25,8 +25,8 @@ unmet:
     plan: "issue 24: the DAC law and the hot leakage floor"
   - figure: fc_code0_hz
     point: mc
-    measured: "312.6 (seed 27)"
-    reason: "code 0 at one fc_LSB, and mismatch of the loop nfets and pfet mirrors: σ(ln fc) ≈ 0.19 over the dies, the fastest die 1.74 × tt at code 0 (reports/mc_block.md); KA, LC, LX, then the pfet mirrors BF1, BFD, BX3 lead the sensitivities of fc (reports/mc_sensitivity.md)"
+    measured: "272.7 (seed 27)"
+    reason: "code 0 at one fc_LSB, and mismatch of the loop nfets and pfet mirrors: the fastest die 1.48 × tt at code 0 (±3σ 83.5 Hz about a mean of 188.9 Hz over the 30 dies, reports/mc_block.md, issue 23's core at core_m 2); KA, LC, LX, then the pfet mirrors BF1, BFD, BX3 led the sensitivities of fc before the core was scaled (reports/mc_sensitivity.md)"
     plan: "issue 24: the DAC law with room for the spread, the spread reduced or trimmed"
   - figure: fc_code31_hz
     point: ss_caphigh_-40C_1.1V
@@ -35,8 +35,8 @@ unmet:
     plan: "issue 24: the DAC law with margin at the top, the cold headroom of MID/KC/D1C restored"
   - figure: fc_code31_hz
     point: mc
-    measured: "4002 (seed 23)"
-    reason: "mismatch: σ(ln fc) ≈ 0.18 over the dies; the slowest die is 0.75 × tt at code 31 (reports/mc_block.md); KA, LC, LX, then the pfet mirrors BF1, BFD, BX3 lead the sensitivities of fc (reports/mc_sensitivity.md)"
+    measured: "3741 (seed 28)"
+    reason: "mismatch: the slowest die is 0.78 × tt at code 31 (mean 4860 Hz over the 30 dies, reports/mc_block.md, issue 23's core); KA, LC, LX, then the pfet mirrors BF1, BFD, BX3 led the sensitivities of fc before the core was scaled (reports/mc_sensitivity.md)"
     plan: "issue 24: the DAC law with room for the spread, the spread reduced or trimmed"
   - figure: fc_step
     point: ss_caphigh_-40C_1.1V
@@ -50,13 +50,13 @@ unmet:
     plan: "issue 24: every code within ±15 % of the DAC's law over the FET × MIM corners (issue 16, which held it first, ended without it)"
   - figure: dc_gain_db
     point: mc
-    measured: "1.354 (seed 26)"
+    measured: "1.302 (seed 14)"
     reason: "mismatch of the sinh-loop output and feedback copies, the output mirror and the splitter mirror (reports/mc_sensitivity.md)"
     plan: "no open issue holds it yet (issue 16, which did, ended without it): the output and feedback copies and the output and splitter mirrors sized for 3σ inside 0.5 dB (reports/mc_sensitivity.md gives the least-area sizing)"
   - figure: thd_pct
     point: mc
-    measured: "1.233 (seed 7)"
-    reason: "mismatch; mechanism not yet named (reports/mc_block.md)"
+    measured: "1.358 (seed 14)"
+    reason: "mismatch; mechanism not yet named: THD at 1 × I_X is 0.05 % at tt but 0.54 % on the mean die (reports/mc_block.md, issue 23's core)"
     plan: "no open issue holds it yet (issue 16, which did, ended without it): name the mechanism (make loops on seed 7), then size it"
   - figure: snr_max_db
     point: tt_27C_1.2V

@@ -50,8 +50,9 @@ REPORT = REPO / "reports" / "thd_loops.md"
 
 TT = h.Point("tt", 27.0, 1.2)
 COLD = h.Point("ss", -40.0, 1.1)
-# THD-limited input peaks (x I_X) at the 1 kHz setting (reports/noise.md): the second copy of each deck
-AMP_LIMIT = {TT: 10.0, COLD: 6.4}
+# THD-limited input peaks (x I_X) at the 1 kHz setting (reports/noise.md, make noise on design 622603784029:
+# 21.39 at tt, 12.54 at ss -40 C 1.1 V): the second copy of each deck
+AMP_LIMIT = {TT: 21.4, COLD: 12.5}
 
 PERIODS = 6  # settled periods in the record (as block.thd)
 SETTLE_S = 4e-3

@@ -18,10 +18,10 @@ instead of all 32 -- fc at those codes identical; fc_step over the three codes 7
 the same over 32 (tt / ss+cap_high -40 C 1.1 V / ff+cap_low 85 C 1.3 V: the worst codes are the end codes); DC gain over three codes -0.03197 / 0.1118 /
 0.01932 dB against -0.03197 / 0.1118 / 0.01932 dB. THD at 1 x I_X alone: 0.06305 / 0.2072 / 0.1275 % against
 0.06309 / 0.2070 / 0.1273 % in the deck with 10x and 100x. The noise benches exactly as the corner run runs
-them (the same DR and SNR to the last digit: 61.94 / 58.36 / 58.67 dB and 54.28 / 52.73 / 52.84 dB). Monte Carlo: 4 of the 30 dies, chosen to include the
-worst die of every figure the spec holds over Monte Carlo (fc code 0 and fc_step: seed 27, fc code 31: 23 -- the
-slowest die, since the restored line is a minimum --, THD: 7, DC gain: 26; reports/mc_block.json, a test holds
-it), so the MC column's worst is the 30-die run's.
+them (the same DR and SNR to the last digit: 61.94 / 58.36 / 58.67 dB and 54.28 / 52.73 / 52.84 dB). Monte Carlo: 3 of the 30 dies, chosen to include the
+worst die of every figure the spec holds over Monte Carlo in issue 23's 30-die run (design 622603784029): fc
+code 0: seed 27, fc code 31: 28 -- the slowest die, since the restored line is a minimum --, THD and DC gain: 14
+(reports/mc_block.json, a test holds it), so the MC column's worst is the 30-die run's.
 """
 from __future__ import annotations
 
@@ -40,8 +40,8 @@ REPO = Path(__file__).resolve().parents[2]
 UNMET = unmet_list.UNMET
 OUT = spice.BUILD / "check"
 # A handful of the spec's 30 seeds: the worst dies of the last 30-seed run of the whole block
-# (reports/mc_block.json): 27 (fc code 0 highest, fc_step, supply), 23 (fc code 31 lowest), 7 (THD), 26 (DC gain).
-MC_SEEDS = (7, 23, 26, 27)
+# (reports/mc_block.json, design 622603784029): 27 (fc code 0 highest), 28 (fc code 31 lowest), 14 (THD, DC gain).
+MC_SEEDS = (14, 27, 28)
 
 
 @dataclass(frozen=True)

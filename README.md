@@ -98,8 +98,8 @@ figure); the extreme points, ss with the large MIM at −40 °C 1.1 V and ff wit
 1.3 V (fc, fc_step, DC gain, THD, supply, DAC DNL/INL: the worst points of every corner run); the points
 where DR and max SNR are worst in the corner run, both with the large MIM (ss −40 °C 1.3 V, tt −40 °C
 1.1 V; a test holds the judge's points to the committed corner run's worst of every figure); and a short Monte
-Carlo (`MC_SEEDS` = 7, 23, 26, 27 of the spec's 30 for the block: the worst die of every figure the spec
-holds over Monte Carlo in the 30-die run — 27 fc at code 0 and fc_step, 23 fc at code 31, 7 THD, 26 DC gain;
+Carlo (`MC_SEEDS` = 14, 27, 28 of the spec's 30 for the block: the worst die of every figure the spec
+holds over Monte Carlo in the 30-die run — 27 fc at code 0, 28 fc at code 31, 14 THD and DC gain;
 a test holds it; all 30 for the DACs). Short forms: fc at codes 0, 5, 31 (fc_step over those three), THD at
 1 × I_X, the noise benches as the main job runs them. A figure is judged only where the spec holds it
 (`conditions.over`). `make check` writes `build/check/judge.md` and exits 1 on a problem.

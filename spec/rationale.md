@@ -211,11 +211,19 @@ each gate grown by a 1.5 µm halo, × 1.5 for routing). The largest items are th
 the output/feedback pfet pair (set by DC gain) and the DAC cells (set by DNL). Release 2c minimises it;
 Release 3 replaces the estimate with the layout's bounding box.
 
-How it is counted until the whole block is drawn (issue 14, `ocfilter/opt/area.py`, the one place): the
-DAC by its drawn bounding box; the rest by the hand estimate with the MIM drawn over the transistors
-(met3 bottom plate, capm, met4 above devices whose routing stays on li/met1/met2), so the rest counts
-max(MIM plates × 1.15, devices with halo × 1.5 routing), not their sum. That rests on a probe recorded in the
-toolchain notes (*SKY130 toolchain facts for the log-domain filter*, §8: a 20 × 20 µm MIM over six active unit
-cells, clean in both DRC decks and in LVS), not on a layout of this project: no project layout draws a MIM
-over devices yet (requirement `layout_integrating_mim`, a row of `spec/unmet.yaml`). The DAC is not under the MIM (its column lines are metal3). The limit
-is unchanged.
+How it is counted until the whole block is drawn (`ocfilter/opt/area.py`, the one place; issue 23): the DAC
+by its drawn bounding box, beside the rest (its column lines are metal3, the MIM's bottom plate); the rest is
+"MIM over devices", the larger of the MIM plates × 1.15 and the devices under them (met3 bottom plate, capm,
+met4 above devices whose routing stays on li/met1/met2), never their sum. Of the devices, the bias filters'
+MOS capacitors count by their drawn array (`ocf_filtcap`, DRC and LVS clean: box 5962 µm² for 4800 µm² of
+gate, 1.242 × — n-wells, their tap rings and well spacing inside the box), and the transistors, not drawn yet,
+by their gate area times the drawn DAC's own box per gate area (3.04 ×: unit cells, a full ring of dummies,
+guard ring, switch bank and routing). The hand rule used before (each gate grown by a 1.5 µm halo, × 1.5 for
+routing) is kept only as a cross-check: applied to the DAC's own devices it gives 1.50 × the drawn box, and
+it counts the core's long, narrow mirrors at up to 6.9 × their gate area. At design 622603784029
+(`area.breakdown`, 2026-12-17): DAC 4544 µm² + max(MIM 13 461, transistors 7411 + filter array 5962 = 13 373)
+= 18 005 µm² = 0.0180 mm², 10 % under the line; the MIM sets the rest, and the devices under it are 1 % short
+of it. What this rests on: a cell of this project draws a cap_mim_m3_1 over two of the filters' MOS
+capacitors, clean in both DRC decks and in LVS with no metal3 under it (`ocfilter/layout/mimover.py`,
+`make filtcap`); the block's own MIM over its devices is not drawn (requirement `layout_integrating_mim`, a row
+of `spec/unmet.yaml`). The limit is unchanged.
