@@ -70,14 +70,15 @@ def extremes(cond: dict, mim: bool = True) -> list[Point]:
 
 
 def noise_worst(cond: dict) -> list[Point]:
-    """Where the idle-noise DR and the max SNR are worst in the corner run (reports/corners.md, 55 points with
-    the MIM corners): both on ss with the large MIM, cold, at the high supply (58.36 / 52.73 dB with issue 14's
-    quiet bias); and tt with the large MIM, cold, at the low supply (58.67 / 52.84 dB; the SNR's worst point
-    before issue 14). The large MIM lowers fc by 11 %, and the THD-limited input with it (the small MIM's
-    points are 0.5-1 dB better); every cold point is 2-3 dB under the 27 C ones."""
+    """Where the idle-noise DR and the max SNR are worst in the corner run (reports/corners.md, 55 points with the
+    MIM corners; issue 23's run on design 622603784029): DR on ff with the large MIM, hot, at the high supply
+    (66.79 dB: the hot points have the most idle noise); the SNR on the cold points with the large MIM --
+    worst at ss, -40 C, 1.1 V (58.02 dB), one of the extreme points, whose column measures no noise -- so this
+    column is tt with the large MIM, cold, at the low supply (58.24 dB, 0.22 dB above that worst: within the
+    1 % of the limit to which tests/test_judge.py holds the judge's worst to the run's)."""
     _need(cond)
     sup, tmp = cond["supply_v"], cond["temperature_c"]
-    return [Point(spice.corner_name("ss", "high"), float(tmp["minimum"]), float(sup["maximum"])),
+    return [Point(spice.corner_name("ff", "high"), float(tmp["maximum"]), float(sup["maximum"])),
             Point(spice.corner_name("tt", "high"), float(tmp["minimum"]), float(sup["minimum"]))]
 
 

@@ -1,7 +1,7 @@
 # The ONE list of what is not yet met or not yet built (ocfilter/unmet.py); CI prints it with today's values.
 # Figure rows {figure, point, measured, reason, plan}: a figure of spec/ocfilter.yaml that misses its limit at a
 # column of the judge (ocfilter/judge): tt_27C_1.2V, the extreme points ss_caphigh_-40C_1.1V /
-# ff_caplow_85C_1.3V, the noise points ss_caphigh_-40C_1.3V / tt_caphigh_-40C_1.1V, or mc (the judge's Monte Carlo
+# ff_caplow_85C_1.3V, the noise points ff_caphigh_85C_1.3V / tt_caphigh_-40C_1.1V, or mc (the judge's Monte Carlo
 # dies; the full 30-die run is reports/mc_block.md). `measured` is the value when the row was written (the
 # judge prints today's beside it). CI fails on a miss that is not listed and on a listed row that passes.
 # Requirement rows {requirement, what, source, plan [, measured]}: a requirement of spec/requirements.yaml that
@@ -10,43 +10,43 @@
 unmet:
   - figure: fc_code0_hz
     point: tt_27C_1.2V
-    measured: "179.9"
+    measured: "184.6"
     reason: "the fc range is the specification table's again (100 Hz - 5 kHz): the offset-binary 5-bit I_F DAC spans 32:1 (I_F = i_unit (code + 1)), and i_unit is centred on the design's law fc_LSB = 166.7 Hz, so code 0 sits at one fc_LSB; 100 Hz and 5 kHz need ~92:1 between the extreme corners alone (issue 24)"
     plan: "issue 24: a DAC law that covers 100 Hz - 5 kHz with margin (e.g. 3-bit exponent x 2-bit mantissa), the hot leakage floor lowered"
   - figure: fc_code0_hz
     point: ss_caphigh_-40C_1.1V
-    measured: "147.1"
+    measured: "152.9"
     reason: "as at tt: code 0 is one fc_LSB of the 32:1 DAC law; the large MIM lowers it 11 %"
     plan: "issue 24: the DAC law"
   - figure: fc_code0_hz
     point: ff_caplow_85C_1.3V
-    measured: "212.5"
+    measured: "218.1"
     reason: "code 0 is one fc_LSB of the 32:1 DAC law; fc ∝ 1/C, the smallest MIM (cap_low, −11.6 %) on the fast, hot corner where the pfet mirrors' leakage lifts code 0 (the hot floor: ≥ 54 Hz as I_F → 0)"
     plan: "issue 24: the DAC law and the hot leakage floor"
   - figure: fc_code0_hz
     point: mc
     measured: "272.7 (seed 27)"
-    reason: "code 0 at one fc_LSB, and mismatch of the loop nfets and pfet mirrors: the fastest die 1.48 × tt at code 0 (±3σ 83.5 Hz about a mean of 188.9 Hz over the 30 dies, reports/mc_block.md, issue 23's core at core_m 2); KA, LC, LX, then the pfet mirrors BF1, BFD, BX3 led the sensitivities of fc before the core was scaled (reports/mc_sensitivity.md)"
+    reason: "code 0 at one fc_LSB, and mismatch of the loop nfets and pfet mirrors: the fastest die 1.48 × tt at code 0 (±3σ 83.5 Hz about a mean of 188.9 Hz over the 30 dies, reports/mc_block.md, issue 23's core at core_m 2); LX, then the pfet mirrors BX3, BF1, BFD lead the sensitivities of fc (reports/mc_sensitivity.md: RSS 9.8 % against the Monte Carlo's σ(ln fc) 13.7 % at code 5)"
     plan: "issue 24: the DAC law with room for the spread, the spread reduced or trimmed"
   - figure: fc_code31_hz
     point: ss_caphigh_-40C_1.1V
-    measured: "4087"
-    reason: "fc ∝ 1/C: the largest MIM (cap_high, +12.2 %) on the slow, cold corner at 1.1 V, where the I_k mirror diode MID, its cascode KC and D1C run out of headroom (4618 Hz with the nominal MIM, reports/corners.md)"
+    measured: "3635"
+    reason: "fc ∝ 1/C: the largest MIM (cap_high, +12.2 %) on the slow, cold corner at 1.1 V, where the cascodes KC and D1C have 9 and 4 mV of drain voltage at code 31 (4101 Hz with the nominal MIM, reports/corners.md); and the K cell's tilt: issue 23's K cell at W 16 (the cold THD limit needs it) puts code 31 10-12 % lower at every corner than issue 22's design (tt 4776 against 5343 Hz)"
     plan: "issue 24: the DAC law with margin at the top, the cold headroom of MID/KC/D1C restored"
   - figure: fc_code31_hz
     point: mc
     measured: "3741 (seed 28)"
-    reason: "mismatch: the slowest die is 0.78 × tt at code 31 (mean 4860 Hz over the 30 dies, reports/mc_block.md, issue 23's core); KA, LC, LX, then the pfet mirrors BF1, BFD, BX3 led the sensitivities of fc before the core was scaled (reports/mc_sensitivity.md)"
+    reason: "mismatch: the slowest die is 0.78 × tt at code 31 (mean 4860 Hz over the 30 dies, reports/mc_block.md, issue 23's core); LX, then the pfet mirrors BX3, BF1, BFD lead the sensitivities of fc (reports/mc_sensitivity.md: RSS 9.8 % against the Monte Carlo's σ(ln fc) 13.7 % at code 5)"
     plan: "issue 24: the DAC law with room for the spread, the spread reduced or trimmed"
   - figure: fc_step
     point: ss_caphigh_-40C_1.1V
-    measured: "-23.38"
-    reason: "the MIM's +12.2 % on top of the corner's −13.4 % at code 31 (reports/corners.md)"
+    measured: "-31.84"
+    reason: "the MIM's +12.2 % on top of the corner's −23.1 % at code 31 (reports/corners.md); issue 23's K cell at W 16 added 8.5 points of that (−23.38 % on issue 22's design): the window is left at 22 more of the 55 points than before"
     plan: "issue 24: every code within ±15 % of the DAC's law over the FET × MIM corners (issue 16, which held it first, ended without it)"
   - figure: fc_step
     point: ff_caplow_85C_1.3V
-    measured: "27.52"
-    reason: "the MIM's −11.6 % on top of the corner's +12.6 % at code 0 (reports/corners.md)"
+    measured: "30.84"
+    reason: "the MIM's −11.6 % on top of the corner's +15.5 % at code 0 (reports/corners.md; +27.52 % on issue 22's design)"
     plan: "issue 24: every code within ±15 % of the DAC's law over the FET × MIM corners (issue 16, which held it first, ended without it)"
   - figure: dc_gain_db
     point: mc
@@ -57,37 +57,7 @@ unmet:
     point: mc
     measured: "1.358 (seed 14)"
     reason: "mismatch; mechanism not yet named: THD at 1 × I_X is 0.05 % at tt but 0.54 % on the mean die (reports/mc_block.md, issue 23's core)"
-    plan: "no open issue holds it yet (issue 16, which did, ended without it): name the mechanism (make loops on seed 7), then size it"
-  - figure: snr_max_db
-    point: tt_27C_1.2V
-    measured: "54.28"
-    reason: "after issue 14's quiet bias (idle noise 19.5 → 11.2 pA): the class-AB output's quiescent shot noise over the whole band (E1O/E2O, MOD/MOO ~55 % of the idle power), and the noise with the signal present 2.3 × the idle noise at the THD-limited input 10 × I_X (reports/noise.md)"
-    plan: "issue 23: the core scaled uniformly under one capacitor (k ≈ 2 for the SNR, 2.8–3 for the DR), the bias filters as MOS capacitors, the THD-limited input raised at both ends"
-  - figure: snr_max_db
-    point: ss_caphigh_-40C_1.3V
-    measured: "52.73"
-    reason: "as at tt; cold (THD-limited input 5.5 × I_X: the cascodes into the pfet diodes have no headroom and the loops are in moderate inversion, reports/thd_loops.md) with the large MIM: the worst SNR of the 55-point corner run"
-    plan: "issue 23: cold headroom (shorter divider mirrors, a stiffer lift) and the core scaled uniformly under one capacitor"
-  - figure: snr_max_db
-    point: tt_caphigh_-40C_1.1V
-    measured: "52.84"
-    reason: "as at ss cap_high −40 °C 1.3 V (THD-limited input 5.6 × I_X)"
-    plan: "issue 23: cold headroom (shorter divider mirrors, a stiffer lift) and the core scaled uniformly under one capacitor"
-  - figure: dr_idle_db
-    point: tt_27C_1.2V
-    measured: "61.94"
-    reason: "idle noise 11.2 pA rms against a THD-limited input of 10 × I_X (reports/noise.md); the output floor (E1O/E2O, MOD/MOO) is most of the idle power"
-    plan: "issue 23: the core scaled uniformly under one capacitor, the THD-limited input raised"
-  - figure: dr_idle_db
-    point: ss_caphigh_-40C_1.3V
-    measured: "58.36"
-    reason: "cold: THD-limited input 5.5 × I_X (9.3 pA idle noise): the cascodes into the pfet diodes have no headroom and the loops are in moderate inversion (reports/thd_loops.md); the worst DR of the 55-point corner run"
-    plan: "issue 23: cold headroom (shorter divider mirrors, a stiffer lift) and the core scaled uniformly under one capacitor"
-  - figure: dr_idle_db
-    point: tt_caphigh_-40C_1.1V
-    measured: "58.67"
-    reason: "as at ss cap_high −40 °C 1.3 V (THD-limited input 5.6 × I_X)"
-    plan: "issue 23: cold headroom (shorter divider mirrors, a stiffer lift) and the core scaled uniformly under one capacitor"
+    plan: "no open issue holds it yet (issue 16, which did, ended without it): name the mechanism (make loops on seed 14), then size it"
 
   # ---- requirements not yet built (spec/requirements.yaml) ----------------------------------------------------
   - requirement: layout_ocf_bias
@@ -168,9 +138,9 @@ unmet:
     plan: "a check that sees I_Z: the supply current against its nominal within a stated band, or the I_Z mirror's current in the op report against the DAC law, with the fault as a patch in CI"
   - requirement: loop_vds_cold_signal
     what: "at ss −40 °C 1.1 V the loop devices keep ≥ 4 U_T at rest (the operating point meets the rule) but not over the signal: at the THD-limited input the cascodes into the pfet diodes (dead already at rest) let the B devices under them collapse at the peaks"
-    measured: "at 6.4 x I_X: E2C 0 mV, S2B 17 mV, E1C 25 mV, E2F 69 mV, E2O 76 mV against 4 U_T = 80 mV (tests/test_transistor.py, make loops)"
+    measured: "at 12.5 x I_X (issue 23's core): S2B 37 mV, E1C 52 mV, D1B 62 mV, E2C 0 mV, E2F 79 mV against 4 U_T = 80 mV at the peaks (make loops, reports/thd_loops.md; tests/test_transistor.py decides)"
     source: "the specification's rationale, Headroom at 1.1 V"
-    plan: "issue 23: cold headroom (the divider's pfet signal mirrors shorter, a stiffer lift), then the cascodes into the pfet diodes given room"
+    plan: "no open issue holds it yet: issue 23 raised the cold THD-limited input to 12.5 x I_X (shorter I_k mirror, stiffer lift, wider K cell) but the cascodes into the pfet diodes (S2C, E2KF, KC, D1C, E1KC, E2KC, E2KO) are below 4 U_T already at 1 x I_X: give them room"
   - requirement: phase2_second_order
     what: "phase-2 option not started: a second-order low-pass section"
     source: "the requirements' phase-2 options"

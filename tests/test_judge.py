@@ -143,7 +143,7 @@ def test_every_consumer_takes_its_conditions_from_the_spec():
     ext, nw = points.extremes(COND), points.noise_worst(COND)
     assert [(p.corner, p.temp_c, p.vdd_v) for p in ext] == [("ss_caphigh", t["minimum"], v["minimum"]),
                                                             ("ff_caplow", t["maximum"], v["maximum"])]
-    assert [(p.corner, p.temp_c, p.vdd_v) for p in nw] == [("ss_caphigh", t["minimum"], v["maximum"]),
+    assert [(p.corner, p.temp_c, p.vdd_v) for p in nw] == [("ff_caphigh", t["maximum"], v["maximum"]),
                                                            ("tt_caphigh", t["minimum"], v["minimum"])]
     assert [c.point for c in judge.columns(COND)] == [points.nominal(COND)] + ext + nw + [None]
     assert evaluate.extreme_points(COND) == ext and evaluate.noise_points(COND) == [points.nominal(COND)] + nw

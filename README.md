@@ -96,8 +96,9 @@ ONE table printed at the end of every CI run with the specification table's figu
 (`original:` in the spec; `fc_step`, the project's own line, says so and why). Columns: tt 27 °C 1.2 V (every
 figure); the extreme points, ss with the large MIM at −40 °C 1.1 V and ff with the small MIM at 85 °C
 1.3 V (fc, fc_step, DC gain, THD, supply, DAC DNL/INL: the worst points of every corner run); the points
-where DR and max SNR are worst in the corner run, both with the large MIM (ss −40 °C 1.3 V, tt −40 °C
-1.1 V; a test holds the judge's points to the committed corner run's worst of every figure); and a short Monte
+where DR and max SNR are worst in the corner run, both with the large MIM (DR: ff 85 °C 1.3 V; SNR: tt −40 °C
+1.1 V, 0.22 dB above the run's worst, ss −40 °C 1.1 V, an extreme point; a test holds the judge's points to the
+committed corner run's worst of every figure to 1 % of each limit); and a short Monte
 Carlo (`MC_SEEDS` = 14, 27, 28 of the spec's 30 for the block: the worst die of every figure the spec
 holds over Monte Carlo in the 30-die run — 27 fc at code 0, 28 fc at code 31, 14 THD and DC gain;
 a test holds it; all 30 for the DACs). Short forms: fc at codes 0, 5, 31 (fc_step over those three), THD at
