@@ -72,8 +72,7 @@ def test_every_loop_device_keeps_4_ut_over_the_signal_at_ss_cold_low_supply():
     geom = _geom()
     big = res.amps[0]
     assert big.amp_rel == amp
-    loop = {dev: v for (_, dev), (v, _) in big.vds.items()
-            if geom[dev][1:3] == (P.nfet_w_um, P.nfet_l_um)}
+    loop = {dev: v for (_, dev), (v, _) in big.vds.items() if geom[dev][1:3] in LOOP_GEOMETRIES}
     assert len(loop) >= 8, sorted(big.vds)
     low = sorted((v / ut, d) for d, v in loop.items() if v <= 4 * ut)
     unmet.decide("loop_vds_cold_signal", not low,
@@ -102,9 +101,12 @@ def _geom():
     return _geometry(spice.render("ocfilter.spice.j2", p=P))
 
 
+LOOP_GEOMETRIES = {(P.nfet_w_um, P.nfet_l_um), (P.kc_w_um, P.nfet_l_um)}  # the loop device, and the K cell's KA/LC
+
+
 def _loop_devices(table):
     geom = _geom()
-    return [r for r in _lvt(table) if geom[r["device"]][1:3] == (P.nfet_w_um, P.nfet_l_um)]
+    return [r for r in _lvt(table) if geom[r["device"]][1:3] in LOOP_GEOMETRIES]
 
 
 @pytest.fixture(scope="module", params=AGREE_POINTS, ids=lambda p: p.name)

@@ -12,8 +12,9 @@ Columns (ocfilter.points; every point from the spec's conditions):
   noise_worst   where DR and max SNR are worst in the 55-point corner run (both with the large MIM): DR, SNR
   mc            MC_SEEDS dies of the whole block (fc, DC gain, THD at 1x I_X, supply) and all the spec's
                 seeds of the DAC (DNL/INL): a figure is judged here only if the spec holds it over Monte Carlo
-Short forms, with their measured effect against the full corner-run bench at the same points (reports/
-corners.json, issue 22's corner run on design 6d9a9cd5be13, fc read under the pass band): fc at I_F codes 0, 5, 31
+Short forms, with their measured effect against the full corner-run bench at the same points (issue 22's
+corner run on design 6d9a9cd5be13, fc read under the pass band; not re-measured on issue 23's design, whose
+worst cases tests/test_judge.py holds against its own corner run): fc at I_F codes 0, 5, 31
 instead of all 32 -- fc at those codes identical; fc_step over the three codes 7.945 / -23.38 / 27.52 % against
 the same over 32 (tt / ss+cap_high -40 C 1.1 V / ff+cap_low 85 C 1.3 V: the worst codes are the end codes); DC gain over three codes -0.03197 / 0.1118 /
 0.01932 dB against -0.03197 / 0.1118 / 0.01932 dB. THD at 1 x I_X alone: 0.06305 / 0.2072 / 0.1275 % against

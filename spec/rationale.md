@@ -93,9 +93,11 @@ V_T from n·U_T to U_T in the cutoff law (and lowers the max SNR by n, 1.2 dB).
 
 Status (requirements `loop_vds_cold_rest` and `loop_vds_cold_signal` of `spec/requirements.yaml`, decided by
 `tests/test_transistor.py` in every CI run): at the operating point of the 1 kHz setting at ss / 1.1 V / −40 °C
-every loop device holds ≥ 4 U_T; over the signal at the THD-limited input (6.4 × I_X) it does not: E2C falls
-to 0 mV, S2B 17 mV, E1C 25 mV, E2F 69 mV and E2O 76 mV against 4 U_T = 80 mV at the peaks (the cascodes into
-the pfet diodes above them have no headroom there) — a row of `spec/unmet.yaml`.
+every loop device holds ≥ 4 U_T (issue 22's design; the CI run decides it again on each design); over the signal
+at the THD-limited input it does not: on issue 23's design at 12.5 × I_X (`make loops`, reports/thd_loops.md)
+S2B falls to 37 mV, E1C 52 mV, D1B 62 mV, E2C 0 mV and E2F 79 mV against 4 U_T = 80 mV at the peaks (the
+cascodes into the pfet diodes above them have no headroom there, S2C, E2KF, KC, D1C, E1KC, E2KC, E2KO already
+at 1 × I_X) — a row of `spec/unmet.yaml`.
 
 ## The lines
 
@@ -136,6 +138,15 @@ temperature (*SKY130 toolchain facts for the log-domain filter*, §2), and the D
 setting" of the conditions is the I_F code whose fc on the design's law is nearest 1 kHz (`spec.setting`:
 code 5 today), derived, never typed. Release 1 (hand): 166 Hz and 5.32 kHz at codes 0 and 31; behavioural:
 166 Hz and 5.30 kHz.
+
+Where it stands after issue 23 (`make corners`, design 622603784029, commit d32a176, 2026-12-17): −31.84 % (code
+31, ss with the large MIM, −40 °C, 1.1 V) to +30.84 % (code 0, ff with the small MIM, 85 °C, 1.3 V); at tt
++10.79 %. Against issue 22's design (−23.38 % to +27.52 %) code 31 fell 10–12 % at every point: the K cell's A
+device KA and the cosh diode LC at W 16 (issue 23's lever for the cold THD limit: 6.2 → 11.6 × I_X going
+from W 4 to 16, in scratch probes at core_m 2 before the final filters and C) leave I_k 8.2 % under its law at
+code 31 at ss −40 °C 1.1 V (`block.op_report` on design 622603784029: KB 66.9 nA against 8 · I_F · I_X / I_cosh
+= 72.9 nA; the same design with W 4: −1.1 %). fc_step leaves the ±15 % window at 22 more of the 55 points. The cutoff law and its
+range are the next issue's (issue 24).
 
 ### DC gain — **confirmed: 0 ± 0.5 dB**
 
@@ -181,6 +192,16 @@ line. If Release 2b measures less than 57 dB, C grows (the area line has room fo
 "Max SNR" is searched only over inputs whose THD meets the 1 % line: beyond that the block is not
 usable and the SNR, which keeps rising a little in the model, would be a figure no user can have.
 
+Transistor view (issue 23, `make corners` on design 622603784029, commit d32a176, 2026-12-17, 55 points):
+worst 58.02 dB at ss with the large MIM, −40 °C, 1.1 V (margin 1.02 dB), 59.32 dB at tt. The core is scaled
+uniformly by `core_m` = 2 (every device outside the DAC, the compensation capacitors, the bias filters) under
+C = 22 pF (2.2 × the 10 pF above, with the unit current, so fc is unchanged); eq. (4) at that point
+(C = 24.7 pF with cap_high, n = 1.31, U_T = 20.1 mV) is 66.1 dB: the transistor view sits 8.1 dB under it.
+Its idle noise there is 13.52 pA rms: the sinh loop's output copies E2O/E1O 46 % (the output's own shot
+noise), the log diode LR 7.8 %, the output mirror MOO/MOD 10.4 %, the dividers 8.6 %, the splitter 8.4 %,
+the DAC 5.0 %. With the signal present the noise grows with the class-AB currents; the bias filters (pfet
+accumulation capacitors) on iz_line and vr took 1.0 dB of it off when doubled, that on vx none.
+
 ### Idle-noise dynamic range — **confirmed: ≥ 65 dB**
 
 the "virtual DR" of Serdijn et al., *Design of High Dynamic Range Fully Integratable Translinear Filters*: rms of the largest sine with THD ≤ 1 % over the rms output noise with no signal,
@@ -188,6 +209,15 @@ the "virtual DR" of Serdijn et al., *Design of High Dynamic Range Fully Integrat
 estimate agrees to 0.1 %). The hand bound that stops the signal at the weak-inversion edge of the loop
 devices (IC = 0.1) gives 64.5 dB; it is conservative (the model shows usable signal well into moderate
 inversion). The bipolar filter measured in Serdijn et al., *Design of High Dynamic Range Fully Integratable Translinear Filters* (Sec. 4) reached 76 dB.
+
+Transistor view (issue 23, the same corner run): worst 66.79 dB at ff with the large MIM, 85 °C, 1.3 V (margin
+1.79 dB; idle noise 18.88 pA rms, the hot points' shot noise the largest), 66.92 dB at ss with the large MIM,
+−40 °C, 1.1 V (THD-limited input 9.73 × I_X), 71.98 dB at tt (21.39 × I_X). The THD-limited input was raised at
+both ends before the core was scaled: cold by the wider K cell (`kc_w_um` 16), the class-AB mirrors at L 5,
+a stiffer lift (`lift_bias_m` 40) and the I_k mirror at L 10 (6 → 12.5 × I_X at ss −40 °C 1.1 V); hot by the
+i_ma mirror at L 20 (its off-current at L 10 set the hot limit: 11.1 → 13.6 × I_X at ff with the small MIM,
+85 °C, 1.3 V). Cost: the K cell's tilt (code 31 10–12 % lower at every corner, see "fc range") and a supply
+current of 408 nA at tt, 497.5 nA worst (limit 2 µA).
 
 ### DAC DNL / INL — **confirmed: ≤ 0.5 LSB / ≤ 1 LSB**, both DACs, every code, end-point line
 
