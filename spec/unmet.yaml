@@ -29,6 +29,11 @@ unmet:
     reason: "code 0 at one fc_LSB, and mismatch of the loop nfets and pfet mirrors: the fastest die 1.48 × tt at code 0 (±3σ 83.5 Hz about a mean of 188.9 Hz over the 30 dies, reports/mc_block.md, issue 23's core at core_m 2); LX, then the pfet mirrors BX3, BF1, BFD lead the sensitivities of fc (reports/mc_sensitivity.md: RSS 9.8 % against the Monte Carlo's σ(ln fc) 13.7 % at code 5)"
     plan: "issue 24: the DAC law with room for the spread, the spread reduced or trimmed"
   - figure: fc_code31_hz
+    point: tt_27C_1.2V
+    measured: "4776.2"
+    reason: "the K cell's tilt: issue 23's K cell at W 16 (kc_w_um, which the cold THD limit needs) leaves I_k 8 % under its law at code 31, so code 31 sits 10.6 % under issue 22's design at tt (5343 Hz then, reports/corners.md); and the offset-binary DAC law puts code 31 at 32 fc_LSB = 5333 Hz only, with nothing left for the corners"
+    plan: "issue 24: a DAC law that covers 100 Hz - 5 kHz with margin, and the K cell's tilt taken out (KA/LC density without the I_k error)"
+  - figure: fc_code31_hz
     point: ss_caphigh_-40C_1.1V
     measured: "3635"
     reason: "fc ∝ 1/C: the largest MIM (cap_high, +12.2 %) on the slow, cold corner at 1.1 V, where the cascodes KC and D1C have 9 and 4 mV of drain voltage at code 31 (4101 Hz with the nominal MIM, reports/corners.md); and the K cell's tilt: issue 23's K cell at W 16 (the cold THD limit needs it) puts code 31 10-12 % lower at every corner than issue 22's design (tt 4776 against 5343 Hz)"
