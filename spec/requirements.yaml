@@ -120,6 +120,10 @@ requirements:
     title: fc of the transistor view within 10 % of the behavioural view on its operating point at ff 85 C 1.3 V (every tested code)
     source: "the agreement bars of the views (tt and a corner with the least and the most headroom)"
     decided_by: tests/test_transistor.py::test_fc_agrees_with_the_behavioural_view_at_ff_hot
+  fc_agreement_ss_cold:
+    title: fc of the transistor view within 10 % of the behavioural view on its operating point at ss -40 C 1.1 V (every tested code)
+    source: "the agreement bars of the views (tt and a corner with the least and the most headroom)"
+    decided_by: tests/test_transistor.py::test_fc_agrees_with_the_behavioural_view_at_ss_cold
   # ---- phase-2 options of the requirements ----------------------------------------------------------------
   phase2_second_order:
     title: "phase-2 option: a second-order low-pass section from the same cells"

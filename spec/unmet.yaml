@@ -146,6 +146,11 @@ unmet:
     measured: "at 12.5 x I_X (issue 23's core): S2B 37 mV, E1C 52 mV, D1B 62 mV, E2C 0 mV, E2F 79 mV against 4 U_T = 80 mV at the peaks (make loops, reports/thd_loops.md; tests/test_transistor.py decides)"
     source: "the specification's rationale, Headroom at 1.1 V"
     plan: "no open issue holds it yet: issue 23 raised the cold THD-limited input to 12.5 x I_X (shorter I_k mirror, stiffer lift, wider K cell) but the cascodes into the pfet diodes (S2C, E2KF, KC, D1C, E1KC, E2KC, E2KO) are below 4 U_T already at 1 x I_X: give them room"
+  - requirement: fc_agreement_ss_cold
+    what: "at ss −40 °C 1.1 V the transistor's fc falls more than 10 % under the behavioural view's (on the transistor's own operating point) at the upper I_F codes: issue 23's K cell (KA/LC at W 16) leaves I_k under its law there (8 % at code 31), which the view does not model"
+    measured: "code 0 +6.5 %, code 5 −6.3 %, code 15 −12.7 %, code 31 −18.3 % (tests/test_transistor.py on design 622603784029)"
+    source: "the agreement bars of the views (tt and a corner with the least and the most headroom)"
+    plan: "issue 24: the K cell's I_k error taken out (then the bar holds again; issue 22's design was within it), or the view given the K cell's law if it stays"
   - requirement: phase2_second_order
     what: "phase-2 option not started: a second-order low-pass section"
     source: "the requirements' phase-2 options"

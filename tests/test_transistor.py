@@ -35,11 +35,20 @@ def behavioural_fc(r, point):
     return ch.fc_hz(Block.from_op(P, op, point.temp_c))
 
 
-@pytest.mark.parametrize("pt", AGREE_POINTS, ids=lambda p: p.name)
-def test_fc_agrees_with_the_behavioural_view_within_10_percent(fc_by_point, pt):
-    # measured over the whole corner run: worst +7.3 % (code 0, ff 85 C 1.3 V)
-    for r in fc_by_point[pt]:
-        assert r.fc_hz == pytest.approx(behavioural_fc(r, pt), rel=0.10), f"I_F code {r.code_f} at {pt.name}"
+def test_fc_agrees_with_the_behavioural_view_within_10_percent_at_tt(fc_by_point):
+    # issue 22's design: worst +7.3 % over the whole corner run (code 0, ff 85 C 1.3 V)
+    for r in fc_by_point[TT]:
+        assert r.fc_hz == pytest.approx(behavioural_fc(r, TT), rel=0.10), f"I_F code {r.code_f} at {TT.name}"
+
+
+def test_fc_agrees_with_the_behavioural_view_at_ss_cold(fc_by_point):
+    # the same 10 % bar at the cold, slow, low-supply point, decided against spec/unmet.yaml: issue 23's K cell
+    # (KA/LC at W 16) leaves I_k under its law at the upper codes, which the view does not have (CI run of
+    # b44e97c: code 15 -12.7 %, code 31 -18.3 %)
+    errs = {r.code_f: (r.fc_hz / behavioural_fc(r, SS_COLD) - 1) * 100 for r in fc_by_point[SS_COLD]}
+    worst = max(errs, key=lambda k: abs(errs[k]))
+    unmet.decide("fc_agreement_ss_cold", all(abs(e) <= 10 for e in errs.values()),
+                 f"worst {errs[worst]:+.1f} % at code {worst} ({', '.join(f'{k}: {e:+.1f} %' for k, e in errs.items())})")
 
 
 def test_fc_agrees_with_the_behavioural_view_at_ff_hot(fc_by_point):

@@ -215,13 +215,15 @@ def supply_current_a(*, i_f: float, i_x: float, i_z: float, i_unit: float) -> fl
     return splitter + dividers + loop + copies + 2 * i_unit
 
 
-# Area model of what is not drawn (ocfilter.opt.area says what is drawn and how the parts add up): each
+# The hand area rule (the datasheet's hand column, and a cross-check in ocfilter.opt.area, which counts what
+# is not drawn at the drawn DAC's box per gate area instead: this rule gives 1.50 x the DAC's drawn box): each
 # transistor occupies its gate area grown by a halo (diffusion ends, contacts, spacing to its neighbours) on
 # every side, times a routing factor; the MIM plate grows by its capm.2a spacing / met3 enclosure (~15 % on
 # 30 um cells). The MIM (met3 bottom plate, capm, met4) is assumed drawn over the devices, whose routing stays
 # on li/met1/met2 beneath it, so the footprint is the larger of the two, each with what its layout adds
-# (halo and routing; plate overhead), not their sum. MOS capacitors are not counted by the halo: opt.area
-# adds them (moscap_mm2 of area_estimate_mm2) at the drawn filter array's measured box per gate area.
+# (halo and routing; plate overhead), not their sum. opt.area counts MOS capacitors at the drawn filter
+# array's measured box per gate area (moscap_mm2 of area_estimate_mm2); its hand_estimate_mm2 gives them the
+# halo like any FET.
 # pfets: the halo is ASSUMED to cover the p-diffusion's n-well enclosure (0.18 um, difftap.8) and a share of
 # the n-tap, i.e. the pfets on one net (the mirrors on vdd) sit in shared wells; the spacing between wells on
 # different nets (1.27 um, nwell.2a) and a well's own tap ring are not in it. The core's transistors are not
@@ -229,8 +231,8 @@ def supply_current_a(*, i_f: float, i_x: float, i_z: float, i_unit: float) -> fl
 # tests/test_layout.py).
 # What the MIM-over-devices rule rests on: the toolchain notes ("SKY130 toolchain facts for the log-domain
 # filter", §8) record a probe of a 20 x 20 um MIM over six active unit cells that was clean in both DRC decks
-# and in LVS; no layout of this project draws a MIM over devices yet (requirement layout_integrating_mim of
-# spec/requirements.yaml).
+# and in LVS, and ocfilter/layout/mimover.py draws one over two MOS capacitors (make filtcap); the block's own
+# MIM over its devices is not drawn (requirement layout_integrating_mim of spec/requirements.yaml).
 AREA_HALO_UM = 1.5
 AREA_ROUTING = 1.5
 AREA_OVERHEAD_MIM = 1.15

@@ -53,6 +53,7 @@ the array with its own taps and n-well. Each target draws afresh (3 s) and then:
 | `make lvs` | flat Magic extraction against the subcircuit rendered from the templates plus the layout's dummies, netgen with the kit's setup; passes only on a unique match with pins, no property errors, no black box of ours, and the extracted top cell's ports in the order of the schematic's `.subckt` line (netgen matches pins by name; the benches instantiate by position) | `reports/lvs.md` |
 | `make check-layout` | KLayout Python on the GDS: guard ring closed, a dummy row/column on every side (gates counted per row and column against the grid from the parameter file), every unit cell L × W, and every switch-bank gate at one of its planned kinds and sizes with the planned count per size (one device of a merged parallel group can be off by n × the LVS tolerance unseen by LVS) | `reports/layout.md` |
 | `make pex` | C-only and R+C extraction of the flattened layout, then the `dac_linearity` bench on the R+C netlist at tt 27 °C 1.2 V, ss −40 °C 1.1 V, ff 85 °C 1.3 V and the spec's 30 seeds | `build/layout/ocf_dac_pex_{c,rc}.spice`, `build/postlayout/summary.json`, `reports/layout.md` |
+| `make filtcap` | the bias filters' MOS-capacitor array `ocf_filtcap` (`ocfilter/layout/filtcap.py`, its box per gate area is what the area model applies) and the MIM-over-MOS-capacitor cell (`ocfilter/layout/mimover.py`) drawn, both DRC decks and LVS on each | `reports/filtcap.md` |
 
 Each step exits non-zero on a failed verdict. The area model (`ocfilter/opt/area.py`) counts the DAC by
 its drawn bounding box, beside the rest; the rest is the larger of the MIM plates and the devices under them:
@@ -162,18 +163,21 @@ failing batch) and 48 min (corners, one full run on 2 jobs; measured on its firs
 ### Transistor-view run times
 
 Each bench finds its operating point with an op-finder deck (the integrator's capacitor replaced by a
-bisected source, see `ocfilter/benches/harness.py`) and then runs the closed block from that exact
-solution; up to 8 copies of the block share one deck, so the library loads once per deck, and the
-benches at one point share one op-finder per setting. A corner point with all 32 I_F codes is 10
-ngspice runs (4 decks of 8 codes × op-finder + .ac, THD transient, op report) plus the noise benches
+bisected source, see `ocfilter/benches/harness.py`), one deck per copy (issue 23: an 8-copy deck of the
+scaled core took 230 s and failed gmin and source stepping where each copy alone converged in 6 s), and then
+runs the closed block from that exact solution; up to 8 copies of the block share one closed-block deck, so
+the library loads once per deck, and the benches at one point share one op-finder per setting. A corner
+point with all 32 I_F codes is 32 op-finder runs and 4 decks of 8 codes for the .ac, a THD transient and an
+op report, plus the noise benches
 (.noise, the 8-amplitude THD search, the per-geometry gamma decks, two device-noise transients); the full
 corner run (`make corners`, 55 points: FET × MIM corner × supply × temperature, plus tt nominal) took
 66.7 min wall on 6 cores for issue 14's design (189 transistors and MIMs, 49.8 min for the 112 before it; one
 process pool, one point per worker, its decks one at a time; 19 points took 134 min before `num_threads=1`); the
 re-run of the same design for issue 21 took 148.3 min on 4 workers while `make mc`, `make noise` and `make
 sensitivity` shared the machine; issue 22's re-run (fc read under the pass band) 94.9 min on 6 workers while
-`make mc`'s block run, `make sensitivity` and the test suite shared the 8 cores (`reports/corners.md`, its run
-line) — it is not in CI; the judge runs its worst points. `make mc` (30 dies of the whole block, one deck per die and setting: 240 runs; 30-seed DAC
+`make mc`'s block run, `make sensitivity` and the test suite shared the 8 cores; issue 23's scaled core 60.2 min
+on 6 workers while `make noise` and `make mc` shared the machine (`reports/corners.md`, its run line) — it is
+not in CI; the judge runs its worst points. `make mc` (30 dies of the whole block, one deck per die and setting: 240 runs; 30-seed DAC
 linearity and all corners: 37 s on 8 cores) — wall time in `reports/mc_block.md`.
 CI (`.ci/run`, 2 cores): 1043 tests in 42.8 min of pytest on a fresh clone with an empty HOME, pinned to 2 cores
 (commit 5c487ac, 2026-12-17, issue 22: the gates' removed and garbled inputs, the selectors in both orders, one
