@@ -26,7 +26,8 @@ import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
-from ocfilter.layout import dac, magic
+from ocfilter.layout import magic
+from ocfilter.signoff import drc
 
 FAULTS = Path(__file__).parent / "cases" / "faults"
 _OP = re.compile(r"^@@ (sub1?|after|before): (.+)$")
@@ -102,24 +103,29 @@ def apply(text: str, path: Path, **values) -> str:
     return text
 
 
-def build(drawn: dac.Drawn, patch: str | Path, folder: Path, **values) -> dac.Drawn:
+def build(drawn: magic.Drawn, patch: str | Path, folder: Path, **values) -> magic.Drawn:
     """Copy drawn's Tcl into folder (emptied first), apply the patch (a file name under tests/cases/faults or
-    a path), run Magic on the copy there and return what it drew, with drawn's plan (a copy)."""
+    a path), run Magic on the copy there and return what it drew (the same kind of Drawn, its bounding box as
+    Magic reports it for the copy), with drawn's plan (a copy)."""
     path = Path(patch) if Path(patch).is_absolute() else FAULTS / patch
-    src = drawn.folder / f"{dac.CELL}.tcl"
+    cell = drawn.cell
+    src = drawn.folder / f"{cell}.tcl"
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     script = folder / src.name
     script.write_text(apply(src.read_text(), path, **values))
-    out = magic.run(script, folder)
-    m = re.search(r"^BBOX_UM (\S+) (\S+) (\S+) (\S+)", out, re.MULTILINE)
-    if not m:
-        raise magic.LayoutError(f"Magic did not report the bounding box of the patched copy ({script})")
-    bbox = tuple(round(int(v) * 0.005, 3) for v in m.groups())
-    for f in (folder / f"{dac.CELL}.mag", folder / f"{dac.CELL}.gds"):
+    bbox = magic.bbox_reported(magic.run(script, folder), script)
+    for f in (folder / f"{cell}.mag", folder / f"{cell}.gds"):
         if not f.is_file():
             raise magic.LayoutError(f"Magic wrote no {f.name} for the patched copy ({script})")
-    return dac.Drawn(folder, folder / f"{dac.CELL}.mag", folder / f"{dac.CELL}.gds", bbox,
-                     copy.deepcopy(drawn.plan))
+    return type(drawn)(folder, folder / f"{cell}.mag", folder / f"{cell}.gds", bbox, copy.deepcopy(drawn.plan))
+
+
+def spacing_rule_um(layer: str) -> float:
+    """The spacing rule <layer>.2 (m1, m2) as the kit's KLayout deck checks it (its `.space(V, ...)`)."""
+    deck = drc.klayout_deck()
+    m = re.search(rf'\.space\(([0-9.]+)[^)]*\)\.output\("{layer}\.2"', deck.read_text())
+    assert m, f"no {layer}.2 spacing rule found in {deck}"
+    return float(m.group(1))

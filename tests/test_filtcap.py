@@ -2,7 +2,7 @@
 at the parameter file's sizes and at an unequal set of finger counts (UNEQUAL), DRC clean in both full decks,
 LVS clean against the rendered XCF* lines, each filter at its own count; a filter at 0 is not drawn and its
 pins are not required; the latch-up law that bounds a block's rows agrees with Magic's LU.3; and two planted
-faults (patch files tests/cases/faults/filtcap_*.patch applied by tests/faults.py's apply() to a COPY of the
+faults (patch files tests/cases/faults/filtcap_*.patch applied by tests/faults.py's build() to a COPY of the
 drawn Tcl under pytest's tmp folder, never the sources), each caught by its check.
 Each array is drawn once per module (fixtures `drawn`, `unequal`). Last, the probe cell ocf_mimover
 (ocfilter.layout.mimover): one MIM cell over MOS capacitors of the same kind, DRC and LVS clean (fixture
@@ -10,8 +10,6 @@ Each array is drawn once per module (fixtures `drawn`, `unequal`). Last, the pro
 (ocfilter.signoff.write_filtcap_report) on these two cells, with its exit status."""
 import dataclasses
 import re
-import shutil
-from pathlib import Path
 
 import pytest
 
@@ -93,31 +91,32 @@ def unequal(tmp_path_factory):
 ARRAYS = {"drawn": P, "unequal": UNEQUAL}     # fixture name -> the parameters it is drawn at
 
 
-def _lvs(d, reference: str | None = None, p: params.Params = P) -> lvs.LvsResult:
-    ref = d.folder / f"{filtcap.CELL}_schematic_lvs.spice"
-    ref.write_text(reference if reference is not None else
-                   filtcap.lvs_reference(spice.render("ocfilter.spice.j2", p=p)))
-    net = lvs.extract(d.folder, filtcap.CELL)
-    return lvs.compare(net, f"{filtcap.CELL}_lvs", ref, filtcap.CELL, d.folder / f"{filtcap.CELL}_lvs.out")
+def _reference(p: params.Params = P) -> str:
+    return filtcap.lvs_reference(spice.render("ocfilter.spice.j2", p=p))
+
+
+@pytest.fixture(scope="module")
+def checked(request):
+    """Each array of ARRAYS through both DRC decks and LVS (ocfilter.signoff.check_cell), once per module."""
+    return {name: so.check_cell(request.getfixturevalue(name), _reference(p)) for name, p in ARRAYS.items()}
 
 
 @pytest.mark.parametrize("array", list(ARRAYS))
-def test_drc_is_clean_in_both_full_decks(array, request):
-    d = request.getfixturevalue(array)
-    m, k = drc.run(d.gds, filtcap.CELL, d.folder)
+def test_drc_is_clean_in_both_full_decks(array, checked):
+    m, k = checked[array].magic_drc, checked[array].klayout_drc
     assert m.deck.startswith("magic drc(full)") and m.total == 0, m.rules
     assert "feol" in k.deck and "beol" in k.deck and k.total == 0, k.rules
 
 
 @pytest.mark.parametrize("array", list(ARRAYS))
-def test_lvs_is_a_unique_match_with_pins_and_no_property_errors_each_filter_at_its_count(array, request):
+def test_lvs_is_a_unique_match_with_pins_and_no_property_errors_each_filter_at_its_count(array, request, checked):
     d, p = request.getfixturevalue(array), ARRAYS[array]
     fs = filtcap.filters(spice.render("ocfilter.spice.j2", p=p))
-    res = _lvs(d, p=p)
+    res = checked[array].lvs
     assert res.clean, res.reasons
     assert res.devices == (len(fs), len(fs))       # netgen merges each filter's parallel fingers
     net = (d.folder / f"{filtcap.CELL}_lvs.spice").read_text()
-    assert lvs.subckt_ports(d.folder / f"{filtcap.CELL}_lvs.spice", f"{filtcap.CELL}_lvs") == list(filtcap.PORTS)
+    assert checked[array].ports == list(filtcap.PORTS)
     # every finger extracted at the parameter file's W and L, each filter (told by its gate net) at its count
     fingers_ = re.findall(r"^X\S+ (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__pfet_01v8 .*\bw=(\S+) l=(\S+)", net, re.MULTILINE)
     assert {(float(w), float(l)) for *_, w, l in fingers_} == {(p.filt_w_um, p.filt_l_um)}
@@ -135,14 +134,20 @@ def test_array_box_gate_area_and_wells(array, request):
     assert d.gate_um2 == pytest.approx(sum(pc["nf"] * pc["m"] for pc in d.plan["pieces"]) * p.filt_w_um * p.filt_l_um)
     assert list(d.bbox_um) == pytest.approx(d.plan["planned_box"], abs=0.003)
     x1, y1, x2, y2 = d.bbox_um
-    assert d.area_um2 == pytest.approx((x2 - x1) * (y2 - y1)) and d.area_um2 > d.gate_um2
+    assert d.area_um2 > d.gate_um2
+    # the plan's box law gives the drawn box Magic reports
+    pl = filtcap.plan(fs, filtcap.Pitch(**d.plan["pitch"]))
+    assert (pl.width, pl.height) == pytest.approx((x2 - x1, y2 - y1), abs=0.003)
     # one n-well per low node (R and X share lift's), all inside the box
     ly = kdb.Layout()
     ly.read(str(d.gds))
     top = ly.top_cell()
     wells = kdb.Region(top.begin_shapes_rec(ly.layer(64, 20))).merged()
     assert wells.count() == len({f.low for f in fs})
-    assert top.dbbox().left == pytest.approx(x1) and top.dbbox().top == pytest.approx(y2)
+    # the box as KLayout reads the GDS: the one the area model counts
+    bb = top.dbbox()
+    assert (bb.left, bb.bottom, bb.right, bb.top) == pytest.approx((x1, y1, x2, y2))
+    assert bb.width() * bb.height() == pytest.approx(d.area_um2, rel=1e-6)
     # every pin a labelled port of the top cell, numbered in PORTS order, on the box's bottom or top edge
     ports = re.findall(r"^rlabel metal2 (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)\nport (\d+) ",
                        d.mag.read_text(), re.MULTILINE)
@@ -194,8 +199,8 @@ def test_plans_for_odd_and_single_finger_counts_keep_the_wiring_rules(counts, dr
         assert a.f.low != b.f.low or set(a.cols) <= set(b.cols) or set(b.cols) <= set(a.cols), (a.inst, b.inst)
     up = [pl.spine[f.name] for f in pl.order[1:]]
     assert len(set(up)) == len(up)
-    # the box by the law: the widest block and the stacked heights
-    assert pl.width == pytest.approx(pitch.width(max(pc.cols[-1] for pc in pl.pieces) + 1))
+    # the box holds every block
+    assert all(pitch.width(pc.cols[-1] + 1) <= pl.width + 1e-9 for pc in pl.pieces)
     assert pl.area_um2 >= sum(fingers(p).values()) * p.filt_w_um * p.filt_l_um
 
 
@@ -212,7 +217,7 @@ def test_the_unequal_set_is_what_the_area_model_measures(unequal):
 def test_an_array_without_a_filter_is_lvs_clean_with_the_pins_of_the_others(tmp_path):
     p = P.replace(filt_r_m=0)
     d = filtcap.draw(tmp_path / "no_r", p)
-    res = _lvs(d, p=p)
+    res = so.lvs_against(d, _reference(p))
     assert res.clean and res.devices == (2, 2), res.reasons
     assert lvs.subckt_ports(d.folder / f"{filtcap.CELL}_lvs.spice", f"{filtcap.CELL}_lvs") == \
         ["vdd", "iz_line", "vx", "lift"]
@@ -239,22 +244,6 @@ def test_the_latch_up_law_refuses_the_first_row_count_magic_flags(drawn, tmp_pat
 
 # ---- planted faults ---------------------------------------------------------------------------------------
 
-def _build(d: filtcap.Drawn, patch: str, folder: Path, **values) -> filtcap.Drawn:
-    """The drawn Tcl with the patch applied, drawn by Magic in folder (emptied first)."""
-    src = d.folder / f"{filtcap.CELL}.tcl"
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    script = folder / src.name
-    script.write_text(faults.apply(src.read_text(), faults.FAULTS / patch, **values))
-    magic.run(script, folder)
-    for f in (folder / f"{filtcap.CELL}.mag", folder / f"{filtcap.CELL}.gds"):
-        if not f.is_file():
-            raise magic.LayoutError(f"Magic wrote no {f.name} for the patched copy ({script})")
-    return filtcap.Drawn(folder, folder / f"{filtcap.CELL}.mag", folder / f"{filtcap.CELL}.gds", d.bbox_um,
-                         dict(d.plan))
-
-
 SHORT = 0.9     # the shortened finger keeps 0.9 of its L (netgen's L tolerance in the kit's setup is 1 %)
 
 
@@ -267,14 +256,6 @@ def _short_values(d: filtcap.Drawn) -> dict:
     x1, y1, x2, y2 = bottom["channels"][0]
     return {"filter": name, "x1": magic.f(x1), "y1": magic.f(y1), "x2": magic.f(x1 + (x2 - x1) * (1 - SHORT)),
             "y2": magic.f(y2)}
-
-
-def m2_spacing_rule_um() -> float:
-    """The metal2 spacing rule (m2.2) as the kit's KLayout deck checks it (its `.space(V, ...)` of m2.2)."""
-    deck = drc.klayout_deck()
-    m = re.search(r'\.space\(([0-9.]+)[^)]*\)\.output\("m2\.2"', deck.read_text())
-    assert m, f"no m2.2 spacing rule found in {deck}"
-    return float(m.group(1))
 
 
 def _near_values(d: filtcap.Drawn, gap_um: float) -> dict:
@@ -300,8 +281,8 @@ def test_fault_patches_refuse_a_missing_anchor_and_say_they_are_bugs(drawn):
 
 
 def test_fault_one_finger_shorter_in_layout_fails_lvs_on_the_property(drawn, tmp_path):
-    bad = _build(drawn, "filtcap_short_finger.patch", tmp_path / "short", **_short_values(drawn))
-    res = _lvs(bad)
+    bad = faults.build(drawn, "filtcap_short_finger.patch", tmp_path / "short", **_short_values(drawn))
+    res = so.lvs_against(bad, _reference())
     assert not res.clean and "property errors" in res.reasons, res.reasons
     net = (bad.folder / f"{filtcap.CELL}_lvs.spice").read_text()
     ls = [float(v) for v in re.findall(r"^X\S+ .*sky130_fd_pr__pfet_01v8 .*\bl=(\S+)", net, re.MULTILINE)]
@@ -309,13 +290,13 @@ def test_fault_one_finger_shorter_in_layout_fails_lvs_on_the_property(drawn, tmp
 
 
 def test_fault_metal2_just_below_the_spacing_rule_fails_both_drc_decks_and_at_the_rule_passes(drawn, tmp_path):
-    rule = m2_spacing_rule_um()
+    rule = faults.spacing_rule_um("m2")
     assert rule == filtcap.M2_SPACE  # the generator routes with the same rule (its m2.2)
-    below = _build(drawn, "filtcap_metal2_near.patch", tmp_path / "below", **_near_values(drawn, rule - 0.005))
+    below = faults.build(drawn, "filtcap_metal2_near.patch", tmp_path / "below", **_near_values(drawn, rule - 0.005))
     m, k = drc.run(below.gds, filtcap.CELL, below.folder)
     assert not m.clean and all("(met2.2)" in r for r in m.rules), m.rules
     assert not k.clean and set(k.rules) == {"m2.2"}, k.rules
-    at = _build(drawn, "filtcap_metal2_near.patch", tmp_path / "at", **_near_values(drawn, rule))
+    at = faults.build(drawn, "filtcap_metal2_near.patch", tmp_path / "at", **_near_values(drawn, rule))
     m, k = drc.run(at.gds, filtcap.CELL, at.folder)
     assert m.total == 0 and k.total == 0, (m.rules, k.rules)
 
@@ -327,7 +308,7 @@ def mim(tmp_path_factory) -> so.CellCheck:
     """ocf_mimover drawn at P, through both DRC decks and LVS against its lvs_reference (once per module)."""
     from ocfilter.layout import mimover
     d = mimover.draw(tmp_path_factory.mktemp("mimover") / "mimover", P)
-    return so.check_cell(d, mimover.CELL, mimover.lvs_reference(RENDERED))
+    return so.check_cell(d, mimover.lvs_reference(RENDERED))
 
 
 def test_a_mim_cell_over_mos_capacitors_is_drc_and_lvs_clean_with_no_metal3_under_it(mim):
@@ -355,15 +336,15 @@ def test_a_mim_cell_over_mos_capacitors_is_drc_and_lvs_clean_with_no_metal3_unde
 
 # ---- make filtcap's report (ocfilter.signoff) ------------------------------------------------------------
 
-def test_make_filtcap_report_gives_each_cells_verdict_and_the_exit_status_follows_them(drawn, mim, tmp_path,
+def test_make_filtcap_report_gives_each_cells_verdict_and_the_exit_status_follows_them(drawn, checked, mim, tmp_path,
                                                                                        monkeypatch):
-    """write_filtcap_report on the module's drawn array (checked here by check_cell) and `mim`: the run line,
+    """write_filtcap_report on the module's drawn array (checked once by check_cell, fixture `checked`) and `mim`: the run line,
     each cell's verdict line, the array's box/gate, the overall verdict; then one cell's LVS replaced by
     lvs.verdict's judgement of an empty netgen report: that cell's verdict and the whole one fail, and
     `python -m ocfilter.signoff filtcap` (main, its sign-off step given these checks, the report into
     tmp_path) exits 0 on the clean pair and 1 on the failed one."""
     from ocfilter.signoff import __main__ as so_main
-    fc = so.check_cell(drawn, filtcap.CELL, filtcap.lvs_reference(RENDERED))
+    fc = checked["drawn"]
     assert fc.clean and mim.clean, (fc, mim)
     assert fc.ports == filtcap.ports(filtcap.filters(RENDERED))
     st = provenance.stamp("make filtcap", P)

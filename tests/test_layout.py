@@ -89,8 +89,7 @@ def test_area_counts_the_drawn_dac_by_its_bounding_box(drawn):
     assert area.block_area_mm2(P) == pytest.approx(area.dac_layout_mm2(P) + area.estimate_mm2(P, skip=("ocf_dac",)))
     # the drawn DAC is smaller than its hand estimate (the estimate's halo and routing factor; no MIM over it)
     from ocfilter import hand
-    dac_est = sum(hand.device_area_um2(w, l) * n for w, l, n in area.netlist_devices(P)[0]) * 1e-6 - \
-        area.parts_mm2(P, skip=("ocf_dac",))[1]
+    dac_est = sum(hand.device_area_um2(w, l) * n for w, l, n in area.netlist_devices(P, only=("ocf_dac",)).transistors) * 1e-6
     assert area.dac_layout_mm2(P) < dac_est
 
 
@@ -167,14 +166,6 @@ PLAN = dac.plan(P)
 R, C = PLAN.rows, PLAN.cols
 
 
-def m1_spacing_rule_um() -> float:
-    """The metal1 spacing rule (m1.2) as the kit's KLayout deck checks it (its `.space(V, ...)` of m1.2)."""
-    deck = drc.klayout_deck()
-    m = re.search(r'\.space\(([0-9.]+)[^)]*\)\.output\("m1\.2"', deck.read_text())
-    assert m, f"no m1.2 spacing rule found in {deck}"
-    return float(m.group(1))
-
-
 FAULTS = {  # name: (patch file, values of its @placeholders@: a dict, or a function that returns one)
     "a_msb_narrow": ("narrow_channel.patch", {"cells": rf"X{dac.template_name(MSB)}_\d+", "keep": NARROW}),
     "one_cell_narrow": ("narrow_channel.patch", {"cells": F0_CELL, "keep": NARROW}),
@@ -187,8 +178,8 @@ FAULTS = {  # name: (patch file, values of its @placeholders@: a dict, or a func
     "ring_cut": ("ring_cut.patch", {"row": 0}),
     "c_open_drain": ("open_drain.patch", {"group": MSB}),
     "d_short_tracks": ("short_tracks.patch", {}),
-    "e_metal1_below_rule": ("metal1_near_ring.patch", lambda: {"gap_um": f"{m1_spacing_rule_um() - 0.005:.3f}"}),
-    "e_metal1_at_rule": ("metal1_near_ring.patch", lambda: {"gap_um": f"{m1_spacing_rule_um():.3f}"}),
+    "e_metal1_below_rule": ("metal1_near_ring.patch", lambda: {"gap_um": f"{faults.spacing_rule_um('m1') - 0.005:.3f}"}),
+    "e_metal1_at_rule": ("metal1_near_ring.patch", lambda: {"gap_um": f"{faults.spacing_rule_um('m1'):.3f}"}),
 }
 
 
@@ -302,7 +293,7 @@ def test_fault_d_metal_short_fails_lvs(planted):
 
 
 def test_fault_e_metal1_just_below_the_spacing_rule_fails_both_drc_decks_and_at_the_rule_passes(planted):
-    rule = m1_spacing_rule_um()
+    rule = faults.spacing_rule_um("m1")
     assert rule == dac.M1_SPACE  # the generator routes with the same rule (its m1.2)
     m, k = so.run_drc(planted("e_metal1_below_rule"))  # rule - 0.005 um
     assert not m.clean and all("(met1.2)" in r for r in m.rules), m.rules

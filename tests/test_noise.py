@@ -83,11 +83,29 @@ def test_thd_search_extends_upward_until_it_brackets_the_limit(monkeypatch, cros
     monkeypatch.setattr(block, "thd", thd)
     a, grid = noise.max_input(TT, CODE_F, CODE_Z, 250.0, 1.0)
     assert a / P.i_x_a == pytest.approx(cross, rel=1e-6)  # log-log interpolation is exact on a power law
-    assert decks[0] == noise.THD_GRID and len(decks) == 1 + (cross > 16) + (cross > decks[1][-1])
+    assert decks[0] == noise.THD_GRID and len(decks) == 1 + (cross > noise.THD_GRID[-1]) + (cross > decks[1][-1])
     assert [g for g, _ in grid] == sorted(g for g, _ in grid) and grid[-1][1] > 1.0
     # the extension decks continue the base grid's own geometric step
     r = noise.THD_GRID[-1] / noise.THD_GRID[-2]
     assert decks[1][0] == pytest.approx(noise.THD_GRID[-1] * r, rel=1e-3)
+
+
+def test_thd_search_up_stops_where_its_measure_stops():
+    # the one upward search of both views (noise.search_up): a measure that answers nothing more (the
+    # behavioural view's tables refuse the input) ends it; it never asks beyond THD_EXTENSIONS decks
+    asked = []
+
+    def measure(grid, deck):
+        asked.append(deck)
+        return [(a, 0.5) for a in deck if a < 40.0]  # nothing at or above 40 x I_X
+    grid, thd = noise.search_up(noise.THD_GRID, [0.1] * len(noise.THD_GRID), 1.0, measure)
+    assert grid[-1] < 40.0 and len(grid) == len(thd) and grid == sorted(grid)
+    assert len(asked) == 2 and asked[1][0] >= 40.0  # the second deck found nothing it could measure
+    with pytest.raises(spice.SimulationError, match="does not bracket"):
+        noise.thd_limited(grid, thd, 1.0, "test")
+    # above the limit at once: no deck asked
+    asked.clear()
+    assert noise.search_up((1.0, 2.0), [0.5, 1.5], 1.0, measure) == ([1.0, 2.0], [0.5, 1.5]) and asked == []
 
 
 @pytest.mark.spice

@@ -90,6 +90,7 @@ def test_netlist_devices_read_a_fractional_m_exactly_and_a_mos_capacitor_is_not_
 
 def test_area_is_the_dac_beside_and_mim_over_transistors_plus_the_drawn_filter_array():
     a = area.block_area_mm2(P)
+    assert 0.015 < a < 0.03
     b = area.breakdown(P)
     assert {k: v.how for k, v in b.items()} == {
         "dac": "drawn", "filter_array": "drawn", "transistors": "estimated", "mim": "estimated",
@@ -112,11 +113,11 @@ def test_area_is_the_dac_beside_and_mim_over_transistors_plus_the_drawn_filter_a
     assert filt < halo
     # the transistors at the drawn DAC's own density: gate area x (DAC box / DAC gate area) ...
     d = area.netlist_devices(P, skip=area.DRAWN)
-    dac_gate = area.gate_um2(area.netlist_devices(P, skip=area._ALL_BUT_DAC).transistors)
+    dac_gate = area.gate_um2(area.netlist_devices(P, only=("ocf_dac",)).transistors)
     assert 1000 < dac_gate < area.gate_um2(area.netlist_devices(P).transistors)
     assert trans == pytest.approx(area.gate_um2(d.transistors) * area.dac_layout_mm2(P) * 1e6 / dac_gate * 1e-6)
     # ... and the hand halo rule, kept as a cross-check, over-counts the drawn DAC itself (so it is not used)
-    dac_halo = sum(hand.device_area_um2(w, l) * m for w, l, m in area.netlist_devices(P, skip=area._ALL_BUT_DAC).transistors)
+    dac_halo = sum(hand.device_area_um2(w, l) * m for w, l, m in area.netlist_devices(P, only=("ocf_dac",)).transistors)
     assert dac_halo * 1e-6 > 1.3 * area.dac_layout_mm2(P)
     assert b["halo_check"].mm2 > trans
 
@@ -160,8 +161,6 @@ def test_hand_area_stacks_the_mim_over_the_devices():
         mim = c / params.MIM_F_PER_UM2 * hand.AREA_OVERHEAD_MIM * 1e-6
         assert hand.area_parts_mm2(c=c, devices=devs) == pytest.approx((mim, one))
         assert hand.area_estimate_mm2(c=c, devices=devs) == pytest.approx(max(mim, one))
-        # MOS capacitors (counted by the caller) add to the devices, under the MIM, not to the plates
-        assert hand.area_estimate_mm2(c=c, devices=devs, moscap_mm2=0.01) == pytest.approx(max(mim, one + 0.01))
 
 
 def _result(passed, figures, stopped=None, reason="", error=None):

@@ -161,12 +161,12 @@ def _fake_opfind(fail: set, calls: list):
     """A stand-in for harness._opfind: every copy's nodeset names its I_F code; a copy whose code is in fail
     raises as ngspice's failed op does."""
     def opfind(folder, point, jobs, p):
-        calls.append([(tag, [c.code_f for c in copies]) for tag, copies in jobs])
+        calls.append([(tag, [c.code_f]) for tag, c in jobs])
         out = []
-        for tag, copies in jobs:
-            if any(c.code_f in fail for c in copies):
+        for tag, c in jobs:
+            if c.code_f in fail:
                 raise spice.SimulationError(f"ngspice failed on deck opfind_{tag}.cir: Warning: source stepping failed")
-            out.append(" ".join(f"v(x{k}.p)={c.code_f}" for k, c in enumerate(copies, 1)))
+            out.append(f"v(x1.p)={c.code_f}")
         return out
     return opfind
 
@@ -175,8 +175,9 @@ def test_the_op_finder_runs_one_deck_per_copy_and_numbers_each_group_1_to_n(monk
     from ocfilter import params
     from ocfilter.points import Point
     p = params.load()
-    pt = Point("mc", 27.0, 1.2, seed=101)  # a point no other test caches
+    pt = Point("mc", 27.0, 1.2, seed=101)
     calls: list = []
+    monkeypatch.setattr(harness, "_OP_CACHE", {})  # the fake solutions never reach the process's cache
     monkeypatch.setattr(harness, "_opfind", _fake_opfind(set(), calls))
     groups = [[harness.Copy(c, 5) for c in (0, 5, 31)], [harness.Copy(c, 5) for c in (7, 9)]]
     nodesets = harness.find_ops(Path("."), pt, groups, p)
@@ -187,12 +188,16 @@ def test_the_op_finder_runs_one_deck_per_copy_and_numbers_each_group_1_to_n(monk
     calls.clear()
     assert harness.find_ops(Path("."), pt, [[groups[0][2]], [groups[1][0]]], p) == ["v(x1.p)=31", "v(x1.p)=7"]
     assert calls == []
+    # a group with one copy solved and one not: only the new one gets a deck
+    assert harness.find_ops(Path("."), pt, [[groups[0][1], harness.Copy(12, 5)]], p) == ["v(x1.p)=5 v(x2.p)=12"]
+    assert [[cs for _, cs in c] for c in calls] == [[[12]]]
 
 
 def test_the_op_finder_fails_when_one_copy_fails(monkeypatch):
     from ocfilter import params
     from ocfilter.points import Point
     calls: list = []
+    monkeypatch.setattr(harness, "_OP_CACHE", {})
     monkeypatch.setattr(harness, "_opfind", _fake_opfind({5}, calls))
     with pytest.raises(spice.SimulationError, match="source stepping failed"):
         harness.find_ops(Path("."), Point("mc", 27.0, 1.2, seed=110), [[harness.Copy(c, 5) for c in (0, 5, 31)]],

@@ -46,6 +46,9 @@ def test_fc_agrees_with_the_behavioural_view_at_ss_cold(fc_by_point):
     # (KA/LC at W 16) leaves I_k under its law at the upper codes, which the view does not have (CI run of
     # b44e97c: code 15 -12.7 %, code 31 -18.3 %)
     errs = {r.code_f: (r.fc_hz / behavioural_fc(r, SS_COLD) - 1) * 100 for r in fc_by_point[SS_COLD]}
+    # the lower codes, which the K cell's error leaves alone (code 0 +6.5 %, code 5 -6.3 %), keep the hard bar
+    for c in (0, CODE_F):
+        assert abs(errs[c]) <= 10, f"I_F code {c} at {SS_COLD.name}: {errs[c]:+.1f} %"
     worst = max(errs, key=lambda k: abs(errs[k]))
     unmet.decide("fc_agreement_ss_cold", all(abs(e) <= 10 for e in errs.values()),
                  f"worst {errs[worst]:+.1f} % at code {worst} ({', '.join(f'{k}: {e:+.1f} %' for k, e in errs.items())})")

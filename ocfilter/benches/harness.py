@@ -130,41 +130,34 @@ def find_ops(folder: Path, point: Point, copy_groups: list[list[Copy]], p: param
     group, its copies numbered 1..n. One copy a deck: with the core scaled (issue 23) a deck of 8 copies took
     230 s and at some points failed gmin and source stepping where each copy alone converged in 6 s (tt 27 C
     1.2 V, design 622603784029). A copy that does not converge alone is an error naming its deck."""
-    cached = [[_OP_CACHE.get(_cache_key(point, p, c)) for c in copies] for copies in copy_groups]
-    if all(n is not None for g in cached for n in g):
-        return [" ".join(renumber(n, 1, k) for k, n in enumerate(g, 1)) for g in cached]
-    jobs = [(f"{point.name}_g{g}_c{k}", [c]) for g, copies in enumerate(copy_groups) for k, c in enumerate(copies, 1)]
-    solved = iter(_opfind(folder, point, jobs, p))
-    out = []
-    for copies in copy_groups:
-        singles = [next(solved) for _ in copies]
-        for c, n in zip(copies, singles):
-            _OP_CACHE[_cache_key(point, p, c)] = n
-        out.append(" ".join(renumber(n, 1, k) for k, n in enumerate(singles, 1)))
-    return out
+    # only the copies not solved yet in this process get a deck (a setting another bench found is reused)
+    jobs = [(f"{point.name}_g{g}_c{k}", c) for g, copies in enumerate(copy_groups) for k, c in enumerate(copies, 1)
+            if _cache_key(point, p, c) not in _OP_CACHE]
+    for (_, c), n in zip(jobs, _opfind(folder, point, jobs, p) if jobs else []):
+        _OP_CACHE[_cache_key(point, p, c)] = n
+    return [" ".join(renumber(_OP_CACHE[_cache_key(point, p, c)], 1, k) for k, c in enumerate(copies, 1))
+            for copies in copy_groups]
 
 
-def _opfind(folder: Path, point: Point, jobs: list[tuple[str, list[Copy]]], p: params.Params) -> list[str]:
-    """One op-finder deck per (tag, copies) job, run in parallel; the .nodeset text of each (copies 1..n)."""
+def _opfind(folder: Path, point: Point, jobs: list[tuple[str, Copy]], p: params.Params) -> list[str]:
+    """One op-finder deck per (tag, copy) job, run in parallel; the .nodeset text of each (its copy as 1)."""
     decks, files = [], []
-    for tag, copies in jobs:
+    for tag, c in jobs:
         nodes_file = f"{tag}_nodes.txt"
         (folder / nodes_file).unlink(missing_ok=True)
-        decks.append(deck(folder, f"opfind_{tag}.cir", point, copies, _opfind_control(len(copies), nodes_file), p,
+        decks.append(deck(folder, f"opfind_{tag}.cir", point, [c], _opfind_control(1, nodes_file), p,
                           op_break=True, title="operating-point finder (capacitor replaced by a bisected source)"))
         files.append(folder / nodes_file)
     spice.run(decks, want_raw=False)
     keep = re.compile(r"^(x\d+\.[^#]+|in\d+|iref\d+)$")
     out = []
-    for d, f, (_, copies) in zip(decks, files, jobs):
+    for d, f in zip(decks, files):
         vals = read_values(f)
-        for k in range(len(copies)):
-            key = f"v.x{k + 1}.vbrk#branch"
-            if key not in vals:
-                raise spice.SimulationError(f"op-finder gave no current for copy {k + 1} in deck {d}")
-            if abs(vals[key]) > OP_TOL_A:
-                raise spice.SimulationError(
-                    f"op-finder did not balance copy {k + 1} ({vals[key]:.3g} A left) in deck {d}")
+        key = "v.x1.vbrk#branch"
+        if key not in vals:
+            raise spice.SimulationError(f"op-finder gave no current for its copy in deck {d}")
+        if abs(vals[key]) > OP_TOL_A:
+            raise spice.SimulationError(f"op-finder did not balance its copy ({vals[key]:.3g} A left) in deck {d}")
         out.append(" ".join(f"v({n})={v:.9g}" for n, v in sorted(vals.items()) if keep.match(n)))
     return out
 

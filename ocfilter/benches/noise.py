@@ -131,14 +131,30 @@ def max_input(point: h.Point, code_f: int, code_z: int, f0: float, thd_limit_pct
     while the grid's top is still within the limit, the search extends upward (extended_grid, at most
     THD_EXTENSIONS decks); an error if it never brackets the limit (a clipped answer is never given)."""
     p = p or params.load()
-    grid = tuple(grid)
-    thd = list(block.thd(point, grid, f0, code_f, code_z, p))
-    for _ in range(THD_EXTENSIONS):
-        if thd[-1] > thd_limit_pct:
-            break
-        more = extended_grid(grid)
-        grid, thd = grid + more, thd + list(block.thd(point, more, f0, code_f, code_z, p))
+    grid, thd = search_up(grid, block.thd(point, tuple(grid), f0, code_f, code_z, p), thd_limit_pct,
+                          lambda _grid, more: list(zip(more, block.thd(point, more, f0, code_f, code_z, p))))
     return thd_limited(grid, thd, thd_limit_pct, point.name) * p.i_x_a, list(zip(grid, thd))
+
+
+def search_up(grid, thd, limit: float, measure) -> tuple[list, list]:
+    """The THD search's upward extension, one for both views: while the grid's top is within the limit, at
+    most THD_EXTENSIONS more decks (extended_grid). measure(grid, deck) gives [(peak x I_X, THD %)] for the
+    points it measures, in order; an empty answer (nothing more it can measure) ends the search there."""
+    grid, thd = list(grid), list(thd)
+    for _ in range(THD_EXTENSIONS):
+        if thd[-1] > limit:
+            break
+        got = measure(grid, extended_grid(grid))
+        if not got:
+            break
+        grid += [a for a, _ in got]
+        thd += [float(t) for _, t in got]
+    return grid, thd
+
+
+class NotBracketed(spice.SimulationError):
+    """The THD search's grid does not bracket the limit (THD above it at the grid's first point, or within it
+    up to the grid's last)."""
 
 
 def thd_limited(grid, thd, thd_limit_pct: float, where: str) -> float:
@@ -146,11 +162,11 @@ def thd_limited(grid, thd, thd_limit_pct: float, where: str) -> float:
     within it and the next; an error if the grid does not bracket it (both views measure it so)."""
     ok = [i for i, t in enumerate(thd) if t <= thd_limit_pct]
     if not ok or ok[0] != 0:
-        raise spice.SimulationError(f"THD at {grid[0]:g} x I_X is {thd[0]:.3g} % at {where}, above the "
+        raise NotBracketed(f"THD at {grid[0]:g} x I_X is {thd[0]:.3g} % at {where}, above the "
                                     f"{thd_limit_pct:g} % limit: the THD search grid does not bracket the limit")
     k = ok[-1]
     if k == len(grid) - 1:
-        raise spice.SimulationError(f"THD stays within {thd_limit_pct:g} % up to {grid[-1]:g} x I_X at "
+        raise NotBracketed(f"THD stays within {thd_limit_pct:g} % up to {grid[-1]:g} x I_X at "
                                     f"{where}: the THD search grid does not bracket the limit")
     return math.exp(np.interp(math.log(thd_limit_pct), [math.log(thd[k]), math.log(thd[k + 1])],
                               [math.log(grid[k]), math.log(grid[k + 1])]))
@@ -433,26 +449,32 @@ def behavioural_snr(pt: h.Point, p: params.Params | None = None, grid=THD_GRID) 
     b, mapped = behavioural(pt, code_f, code_z, band, p)
     # inside the extracted tables (the state grid's DC trajectory), with 10 % for the error current and noise
     # the tables' reach: the state grid's trajectory, the input span, and the error grid at this cutoff (the
-    # capacitor is charged by |1 - H(f0)| of the input, H the first-order low-pass at the view's own fc)
-    x = f0 / (b.i_f / (2 * math.pi * b.vt * b.c))
+    # capacitor is charged by |1 - H(f0)| of the input, H the first-order low-pass at the cutoff law's fc for
+    # the view's I_F, n U_T and C)
+    x = f0 / hand.cutoff_hz(b.i_f, b.c, 1.0, ut=b.vt)
     err_reach = block.CHAR_ERR_SPAN * p.i_x_a * math.sqrt(1 + x * x) / x
     top = min(b.char.input_span(), block.CHAR_I_SPAN * p.i_x_a, err_reach) / 1.1
     grid = [a for a in grid if a * p.i_x_a <= top]
-    thd = list(ch.thd_pct(b, [a * p.i_x_a for a in grid], f0))
-    for _ in range(THD_EXTENSIONS):  # upward as the transistor's search goes (max_input), inside the tables:
-        # the deck's points the tables hold, or else the tables' top itself as the last point
-        if thd[-1] > limit or grid[-1] >= top / p.i_x_a * (1 - 1e-9):
-            break
-        more = [a for a in extended_grid(grid) if a * p.i_x_a <= top] or [round(top / p.i_x_a * (1 - 1e-6), 3)]
-        for a in more:  # one at a time: an input the tables refuse (model.Characteristic) ends the search there
+    top_rel, refused = top / p.i_x_a, []
+
+    def within_tables(grid, deck):
+        """Upward as the transistor's search goes, inside the tables: the deck's points the tables hold, or
+        else the tables' top itself as the last point; one at a time, and an input the tables refuse
+        (model.Characteristic) ends the search there."""
+        last = round(top_rel * (1 - 1e-6), 3)
+        got = []
+        for a in [a for a in deck if a <= top_rel] or ([last] if last > grid[-1] else []):
+            if refused:
+                break
             try:
-                t_a = float(ch.thd_pct(b, [a * p.i_x_a], f0)[0])
+                got.append((a, float(ch.thd_pct(b, [a * p.i_x_a], f0)[0])))
             except ValueError:
-                top = 0.0
+                refused.append(a)
                 break
-            grid, thd = grid + [a], thd + [t_a]
-            if t_a > limit:
+            if got[-1][1] > limit:
                 break
+        return got
+    grid, thd = search_up(grid, ch.thd_pct(b, [a * p.i_x_a for a in grid], f0), limit, within_tables)
     a_rel = thd_limited(grid, thd, limit, f"{pt.name} (behavioural view)")
     snr = ch.snr_db(b, [a_rel * p.i_x_a] * BEHAV_SEEDS, f0, band, cycles=8, seed=1)
     idle_rms = ch.idle_noise_rms(b, band)
@@ -581,8 +603,8 @@ def main():
         r = res[pt.name] = at_point(pt)
         try:
             b = behav[pt.name] = behavioural_snr(pt) if pt in agree else None
-        except spice.SimulationError as exc:
-            if pt == agree[0] or "does not bracket" not in str(exc):
+        except NotBracketed as exc:
+            if pt == agree[0]:
                 raise  # tt is the point the agreement bar holds (tests/test_noise.py): never a row instead
             b, beyond[pt.name] = None, str(exc)
         print(f"{pt.name}: idle noise {r['idle'].rms_a * 1e12:.2f} pA rms, THD-limited input "

@@ -222,7 +222,7 @@ def supply_current_a(*, i_f: float, i_x: float, i_z: float, i_unit: float) -> fl
 # 30 um cells). The MIM (met3 bottom plate, capm, met4) is assumed drawn over the devices, whose routing stays
 # on li/met1/met2 beneath it, so the footprint is the larger of the two, each with what its layout adds
 # (halo and routing; plate overhead), not their sum. opt.area counts MOS capacitors at the drawn filter
-# array's measured box per gate area (moscap_mm2 of area_estimate_mm2); its hand_estimate_mm2 gives them the
+# array's measured box per gate area (opt.area.moscap_mm2); its hand_estimate_mm2 gives them the
 # halo like any FET.
 # pfets: the halo is ASSUMED to cover the p-diffusion's n-well enclosure (0.18 um, difftap.8) and a share of
 # the n-tap, i.e. the pfets on one net (the mirrors on vdd) sit in shared wells; the spacing between wells on
@@ -250,9 +250,7 @@ def area_parts_mm2(*, c: float, devices) -> tuple[float, float]:
     return mim * 1e-6, sum(device_area_um2(w, l) * n for w, l, n in devices) * 1e-6
 
 
-def area_estimate_mm2(*, c: float, devices, moscap_mm2: float = 0.0) -> float:
+def area_estimate_mm2(*, c: float, devices) -> float:
     """Footprint of MIM plates stacked over devices: the larger of the MIM plates (with overhead) and the
-    devices -- the transistors [(w_um, l_um, count), ...] with halo and routing plus moscap_mm2 of MOS
-    capacitors counted by the caller (ocfilter.opt.area: the drawn filter array's density) -- never their sum."""
-    mim, dev = area_parts_mm2(c=c, devices=devices)
-    return max(mim, dev + moscap_mm2)
+    devices [(w_um, l_um, count), ...] with halo and routing (area_parts_mm2), never their sum."""
+    return max(area_parts_mm2(c=c, devices=devices))

@@ -27,14 +27,12 @@ from pathlib import Path
 
 from ocfilter import params as _params
 from ocfilter.layout import magic
-from ocfilter.layout.magic import f
 
 CELL = "ocf_dac"
 
 COLS = 8             # active columns: the 5-bit MSB (16 cells) puts two cells in every row of 8
 # ---- design rules of the kit used for the routing (sky130 periphery rules, um) ----------------------
-M1_SPACE = 0.14      # m1.2
-M2_SPACE = 0.14      # m2.2
+M1_SPACE, M2_SPACE = magic.M1_SPACE, magic.M2_SPACE   # m1.2, m2.2
 M3_WIDTH = 0.30      # m3.1
 M3_SPACE = 0.30      # m3.2
 DIFF_SPACE = 0.27    # difftap.3
@@ -216,7 +214,6 @@ def draw(folder: Path, p: _params.Params | None = None) -> Drawn:
     geo = _draw_array(w)
     _draw_switches(w, geo)
     bbox = magic.finish(w.t, folder, CELL)
-    geo["bbox_um"] = bbox
     return Drawn.save(folder, CELL, bbox, geo)
 
 

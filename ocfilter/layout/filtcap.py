@@ -56,7 +56,6 @@ from pathlib import Path
 from ocfilter import params as _params
 from ocfilter import spice
 from ocfilter.layout import magic
-from ocfilter.layout.magic import Tcl
 
 CELL = "ocf_filtcap"
 SUBCKT = "ocf_bias"          # the subcircuit whose XCF<name> lines are the filters
@@ -66,8 +65,7 @@ ASPECT_MAX = 2.0             # plan(): the box's longer side over its shorter, w
 SPLITS_PER_FILTER = 4        # plan(): the splits of each filter tried per column count, best heights first
 
 # ---- design rules of the kit used for the wiring (sky130 periphery rules, um) ----------------------------
-M1_SPACE = 0.14      # m1.2
-M2_SPACE = 0.14      # m2.2
+M1_SPACE, M2_SPACE = magic.M1_SPACE, magic.M2_SPACE   # m1.2, m2.2
 NWELL_SPACE = 1.27   # nwell.2a: n-wells on different nets
 VIA1, VIA1_PAD = magic.VIA1, magic.VIA1_PAD   # via1 with its enclosure, and its metal pad (magic.Writer.via1)
 M2_W = 0.26          # metal2 wires: a via1 with its 0.055 enclosure (m2.4) across them
@@ -150,43 +148,12 @@ def gencell(f: Filter, nf: int, m: int, name: str, top: bool = True, bot: bool =
             f"viagb {100 if bot else 0} viagl 0 viagr 0 gtc {int(top)} gbc {int(bot)}")
 
 
-def _components(rects: list[Rect]) -> list[Rect]:
-    """Hulls of the connected groups of tiles (tiles that overlap or share a stretch of edge)."""
-    parent = list(range(len(rects)))
-
-    def root(i):
-        while parent[i] != i:
-            parent[i] = parent[parent[i]]
-            i = parent[i]
-        return i
-
-    def touch(a, b):
-        e = 1e-6
-        ox = min(a[2], b[2]) - max(a[0], b[0])
-        oy = min(a[3], b[3]) - max(a[1], b[1])
-        return (ox > e and oy > -e) or (oy > e and ox > -e)
-
-    for i in range(len(rects)):
-        for j in range(i + 1, len(rects)):
-            if touch(rects[i], rects[j]):
-                parent[root(i)] = root(j)
-    groups: dict[int, list[Rect]] = {}
-    for i, r in enumerate(rects):
-        groups.setdefault(root(i), []).append(r)
-    return [magic.hull(g) for g in groups.values()]
-
-
-def _overlaps(a: Rect, b: Rect) -> bool:
-    return min(a[2], b[2]) > max(a[0], b[0]) and min(a[3], b[3]) > max(a[1], b[1])
-
-
 @dataclass(frozen=True)
 class Block:
     """One generated nf x m device, in its cell's coordinates (origin: its centre), read from the .mag."""
     nf: int
     m: int
     bbox: Rect
-    nwell: Rect
     channels: tuple[Rect, ...]
     sd: tuple[Rect, ...]          # metal1 on each source/drain stripe
     bars: tuple[Rect, ...]        # metal1 on each finger's poly contact, every poly row
@@ -224,57 +191,27 @@ class Block:
         return sorted({round((r[1] + r[3]) / 2, 4) for r in self.bars})
 
 
-def _fixed_bbox(mag: Path) -> Rect:
-    """The FIXED_BBOX property of a generated cell, in um (magscale honoured)."""
-    text = Path(mag).read_text()
-    sc = re.search(r"^magscale (\d+) (\d+)$", text, re.MULTILINE)
-    fb = re.search(r"^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)$", text, re.MULTILINE)
-    if not sc or not fb:
-        raise magic.LayoutError(f"{mag}: no magscale or FIXED_BBOX line (the generator's cell?)")
-    unit = 0.01 * int(sc.group(1)) / int(sc.group(2))
-    return tuple(round(int(v) * unit, 4) for v in fb.groups())
-
-
 def _block(nf: int, m: int, layers: dict, fixed: Rect) -> Block:
     chans = tuple(sorted(layers.get("pmos", [])))
     if len(chans) != nf * m:
         raise magic.LayoutError(f"generated {KIND} nf {nf} m {m}: {len(chans)} channels, not {nf * m}")
-    m1 = _components(layers.get("metal1", []) + layers.get("viali", []))
-    sd = tuple(sorted(r for r in m1 if any(_overlaps(r, c) for c in layers.get("pdiffc", []))))
-    bars = tuple(sorted(r for r in m1 if any(_overlaps(r, c) for c in layers.get("polycont", []))))
-    ring = [r for r in m1 if any(_overlaps(r, c) for c in layers.get("nsubdiffcont", []))]
+    m1 = magic.components(layers.get("metal1", []) + layers.get("viali", []))
+    sd = tuple(sorted(r for r in m1 if any(magic.overlaps(r, c) for c in layers.get("pdiffc", []))))
+    bars = tuple(sorted(r for r in m1 if any(magic.overlaps(r, c) for c in layers.get("polycont", []))))
+    ring = [r for r in m1 if any(magic.overlaps(r, c) for c in layers.get("nsubdiffcont", []))]
     if len(sd) != (nf + 1) * m or len(bars) != nf * (m + 1) or len(ring) != 2:
         raise magic.LayoutError(f"generated {KIND} nf {nf} m {m}: {len(sd)} source/drain stripes, {len(bars)} "
                                 f"gate bars, {len(ring)} guard-ring metal1 sides: not the planned device")
     ring.sort(key=lambda r: r[1])
-    return Block(nf, m, magic.hull(r for rs in layers.values() for r in rs), magic.hull(layers["nwell"]),
-                 chans, sd, bars, ring[0], ring[1], fixed,
+    return Block(nf, m, magic.hull(r for rs in layers.values() for r in rs), chans, sd, bars, ring[0], ring[1], fixed,
                  tuple(sorted(layers.get("pdiff", []) + layers.get("pdiffc", []))),
                  tuple(sorted(layers.get("nsubdiffcont", []))))
 
 
 def probe(f: Filter, shapes: list[tuple[int, int]], folder: Path) -> dict[tuple[int, int], Block]:
     """Generate filter f's device at each (nf, m) once in an empty folder and read back its geometry."""
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("*.mag"):
-        old.unlink()
-    tcl = Tcl("filter capacitor geometry probe")
-    for k, (nf, m) in enumerate(shapes):
-        tcl(f"load probe{k} -silent")
-        tcl("box 0 0 0 0")
-        tcl(gencell(f, nf, m, "XP"))
-        tcl(f"puts \"PROBE {k} [lindex [cellname list children probe{k}] 0]\"")
-    tcl("writeall force")
-    tcl("quit -noprompt")
-    out = magic.run(tcl.write(folder / "probe.tcl"), folder)
-    got = dict(re.findall(r"^PROBE (\d+) (\S+)$", out, re.MULTILINE))
-    res = {}
-    for k, shape in enumerate(shapes):
-        if str(k) not in got:
-            raise magic.LayoutError(f"filter probe {shape}: the generator drew no cell (log {folder / 'probe.log'})")
-        mag = folder / f"{got[str(k)]}.mag"
-        res[shape] = _block(*shape, magic.parse_mag(mag), _fixed_bbox(mag))
-    return res
+    mags = magic.probe([gencell(f, nf, m, "XP") for nf, m in shapes], folder, "filter capacitor")
+    return {shape: _block(*shape, magic.parse_mag(mag), magic.fixed_bbox(mag)) for shape, mag in zip(shapes, mags)}
 
 
 # ---- the arrangement --------------------------------------------------------------------------------------
@@ -563,11 +500,6 @@ class Drawn(magic.Drawn):
         return self.plan["gate_um2"]
 
 
-class Writer(magic.Writer):
-    def __init__(self, header: str = f"{CELL}: the bias filters' MOS capacitors"):
-        super().__init__(header)
-
-
 def check_clearances(b: Block):
     """The wiring's assumptions about the generated device, checked (PlanError if the kit draws otherwise):
     bridges and gate-bar vias clear of the source/drain stripes' ends, ring vias clear of the outer bars."""
@@ -585,7 +517,7 @@ def check_clearances(b: Block):
             raise PlanError("guard-ring via pad too near the outer gate bar")
 
 
-def wire_block(w: Writer, b: Block, cy: float, name: str, cx: float = 0.0):
+def wire_block(w: magic.Writer, b: Block, cy: float, name: str, cx: float = 0.0):
     """The wiring of one placed block (centre (cx, cy)) on metal1 and metal2: the gate bars bridged along
     every poly row; a via1 on every source/drain stripe and one metal2 vertical per source/drain column from
     the guard ring's bottom side to its top side (a via1 on each), so source, drain and n-well are one net."""
@@ -648,7 +580,7 @@ def draw(folder: Path, p: _params.Params | None = None) -> Drawn:
     centres, box = place(pl, blocks, pitch)
     if abs((box[2] - box[0]) - pl.width) > 2e-3 or abs((box[3] - box[1]) - pl.height) > 2e-3:
         raise magic.LayoutError(f"placed box {box} is not the planned {pl.width} x {pl.height} um")
-    w = Writer()
+    w = magic.Writer(f"{CELL}: the bias filters' MOS capacitors")
     t = w.t
     magic.begin(t, CELL)
     fingers = [round((j - (pl.cols - 1) / 2) * pitch.px, 4) for j in range(pl.cols)]
@@ -706,11 +638,10 @@ def draw(folder: Path, p: _params.Params | None = None) -> Drawn:
     for pc, (cx, cy) in zip(pl.pieces, centres):
         b = blocks[(pc.nf, pc.m)]
         pieces.append({"filter": pc.f.name, "inst": pc.inst, "nf": pc.nf, "m": pc.m, "col": pc.col,
-                       "centre": [cx, cy], "gate_um2": b.gate_um2,
+                       "gate_um2": b.gate_um2,
                        "channels": [[round(cx + c[0], 4), round(cy + c[1], 4), round(cx + c[2], 4),
                                      round(cy + c[3], 4)] for c in b.channels]})
-    geo = {"cell": CELL, "filters": [f.__dict__ for f in fs], "order": [f.name for f in order],
+    geo = {"filters": [f.__dict__ for f in fs], "order": [f.name for f in order],
            "ports": pins, "cols": pl.cols, "pitch": pitch.__dict__, "pieces": pieces, "spine_x": spine_x,
-           "fingers_x": fingers, "sd_x": sd_x, "planned_box": list(box), "bbox_um": list(bbox), "gate_um2": gate,
-           "channels": [c for pc in pieces for c in pc["channels"]]}
+           "fingers_x": fingers, "sd_x": sd_x, "planned_box": list(box), "gate_um2": gate}
     return Drawn.save(folder, CELL, bbox, geo)

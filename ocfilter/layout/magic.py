@@ -96,6 +96,8 @@ class Tcl:
 
 VIA1 = 0.26          # via1 0.15 + 2 x 0.055 enclosure (Magic draws the contact with its enclosure)
 VIA1_PAD = 0.32      # 0.15 + 2 x 0.085: the enclosure on one pair of opposite sides (via.5a / m2.5)
+M1_SPACE = 0.14      # m1.2
+M2_SPACE = 0.14      # m2.2
 
 
 class Writer:
@@ -139,10 +141,15 @@ class Drawn:
         x1, y1, x2, y2 = self.bbox_um
         return (x2 - x1) * (y2 - y1)
 
+    @property
+    def cell(self) -> str:
+        """The top cell's name (its files are <cell>.mag and <cell>.gds)."""
+        return self.mag.stem
+
     @classmethod
     def save(cls, folder: Path, cell: str, bbox: tuple, plan: dict):
-        """Write plan.json into folder and name the cell's .mag and .gds there."""
-        (folder / "plan.json").write_text(json.dumps(plan, indent=1))
+        """Write plan.json (the plan and the bounding box) into folder and name the cell's .mag and .gds there."""
+        (folder / "plan.json").write_text(json.dumps({"bbox_um": list(bbox), **plan}, indent=1))
         return cls(folder, folder / f"{cell}.mag", folder / f"{cell}.gds", bbox, plan)
 
 
@@ -171,11 +178,15 @@ def finish(t: Tcl, folder: Path, cell: str) -> tuple[float, float, float, float]
     t("writeall force")
     t(f"gds write {cell}.gds")
     t("quit -noprompt")
-    out = run(t.write(folder / f"{cell}.tcl"), folder)
+    return bbox_reported(run(t.write(folder / f"{cell}.tcl"), folder), folder / f"{cell}.tcl")
+
+
+def bbox_reported(out: str, script: Path) -> tuple[float, float, float, float]:
+    """The top cell's bounding box (um) that a script ended by finish() printed (`BBOX_UM`, in Magic's
+    internal units of 0.005 um); LayoutError naming the script if it printed none."""
     m = re.search(r"^BBOX_UM (\S+) (\S+) (\S+) (\S+)", out, re.MULTILINE)
     if not m:
-        raise LayoutError(f"Magic did not report the bounding box of {cell} (log {folder / (cell + '.log')})")
-    # box values prints internal units (0.005 um)
+        raise LayoutError(f"Magic did not report the bounding box ({script}, log {Path(script).with_suffix('.log')})")
     return tuple(round(int(v) * 0.005, 3) for v in m.groups())
 
 
@@ -208,6 +219,70 @@ def hull(rects) -> Rect:
     if not rects:
         raise LayoutError("no shapes to bound")
     return (min(r[0] for r in rects), min(r[1] for r in rects), max(r[2] for r in rects), max(r[3] for r in rects))
+
+
+def overlaps(a: Rect, b: Rect) -> bool:
+    return min(a[2], b[2]) > max(a[0], b[0]) and min(a[3], b[3]) > max(a[1], b[1])
+
+
+def components(rects: list[Rect]) -> list[Rect]:
+    """Hulls of the connected groups of tiles (tiles that overlap or share a stretch of edge)."""
+    parent = list(range(len(rects)))
+
+    def root(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    def touch(a, b):
+        e = 1e-6
+        ox = min(a[2], b[2]) - max(a[0], b[0])
+        oy = min(a[3], b[3]) - max(a[1], b[1])
+        return (ox > e and oy > -e) or (oy > e and ox > -e)
+
+    for i in range(len(rects)):
+        for j in range(i + 1, len(rects)):
+            if touch(rects[i], rects[j]):
+                parent[root(i)] = root(j)
+    groups: dict[int, list[Rect]] = {}
+    for i, r in enumerate(rects):
+        groups.setdefault(root(i), []).append(r)
+    return [hull(g) for g in groups.values()]
+
+
+def fixed_bbox(mag: Path) -> Rect:
+    """The FIXED_BBOX property of a generated cell, in um (magscale honoured): Magic places the cell by it."""
+    text = Path(mag).read_text()
+    sc = re.search(r"^magscale (\d+) (\d+)$", text, re.MULTILINE)
+    fb = re.search(r"^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)$", text, re.MULTILINE)
+    if not sc or not fb:
+        raise LayoutError(f"{mag}: no magscale or FIXED_BBOX line (the generator's cell?)")
+    unit = 0.01 * int(sc.group(1)) / int(sc.group(2))
+    return tuple(round(int(v) * unit, 4) for v in fb.groups())
+
+
+def probe(calls: list[str], folder: Path, what: str) -> list[Path]:
+    """Run each kit generator call (`magic::gencell ... XP ...`) once, each in its own probe cell, in one
+    Magic run in an emptied folder; the generated cell's .mag of each, in order. LayoutError naming `what`
+    and the log if a call drew no cell."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("*.mag"):
+        old.unlink()
+    tcl = Tcl(f"{what} geometry probe")
+    for k, call in enumerate(calls):
+        tcl(f"load probe{k} -silent")
+        tcl("box 0 0 0 0")
+        tcl(call)
+        tcl(f"puts \"PROBE {k} [lindex [cellname list children probe{k}] 0]\"")
+    tcl("writeall force")
+    tcl("quit -noprompt")
+    out = run(tcl.write(folder / "probe.tcl"), folder)
+    got = dict(re.findall(r"^PROBE (\d+) (\S+)$", out, re.MULTILINE))
+    missing = [calls[k] for k in range(len(calls)) if str(k) not in got]
+    if missing:
+        raise LayoutError(f"{what} probe: the generator drew no cell for {missing[0]!r} (log {folder / 'probe.log'})")
+    return [folder / f"{got[str(k)]}.mag" for k in range(len(calls))]
 
 
 @dataclass(frozen=True)
@@ -263,23 +338,5 @@ def _device_from_mag(kind, w, l, topc, botc, layers) -> Device:
 
 def measure(specs: list[tuple[str, float, float, int, int]], folder: Path) -> dict[tuple, Device]:
     """Generate each (kind, W, L, topc, botc) once in an empty folder and read back its geometry."""
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("*.mag"):
-        old.unlink()
-    tcl = Tcl("device geometry probe")
-    for k, (kind, w, l, topc, botc) in enumerate(specs):
-        tcl(f"load probe{k} -silent")
-        tcl("box 0 0 0 0")
-        dev = Device(kind, w, l, topc, botc, *(None,) * 7)
-        tcl(dev.gencell("XP"))
-        tcl(f"puts \"PROBE {k} [lindex [cellname list children probe{k}] 0]\"")
-    tcl("writeall force")
-    tcl("quit -noprompt")
-    out = run(tcl.write(folder / "probe.tcl"), folder)
-    got = dict(re.findall(r"^PROBE (\d+) (\S+)$", out, re.MULTILINE))
-    devs = {}
-    for k, spec in enumerate(specs):
-        if str(k) not in got:
-            raise LayoutError(f"device probe {spec}: the generator drew no cell (log {folder / 'probe.log'})")
-        devs[spec] = _device_from_mag(*spec, parse_mag(folder / f"{got[str(k)]}.mag"))
-    return devs
+    mags = probe([Device(*spec, *(None,) * 7).gencell("XP") for spec in specs], folder, "device")
+    return {spec: _device_from_mag(*spec, parse_mag(mag)) for spec, mag in zip(specs, mags)}

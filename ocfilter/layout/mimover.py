@@ -33,10 +33,6 @@ MIM_LINE = "XC"      # the integrating capacitor's instance in the rendered netl
 _MIM = re.compile(r"^XC\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(cap_mim_m3_1)\s+W=(\S+)\s+L=(\S+)(.*)$")
 
 
-class PlanError(ValueError):
-    """The rendered netlist has not the lines this cell is made from."""
-
-
 @dataclass(frozen=True)
 class Mim:
     bbox: magic.Rect
@@ -46,20 +42,21 @@ class Mim:
     bot_m4: magic.Rect          # metal4 strip over the bottom plate's via3 column
 
 
-def _mim_line(rendered: str) -> tuple[str, float, float]:
+def _mim_line(rendered: str) -> re.Match:
+    """The integrating capacitor's line (group 3: its model, 4 / 5: W / L); filtcap.PlanError without it."""
     for ln in rendered.splitlines():
-        m = _MIM.match(ln)
+        m = _MIM.match(ln.strip())
         if m:
-            return ln.strip(), float(m.group(4)), float(m.group(5))
-    raise PlanError(f"the rendered netlist has no '{MIM_LINE} ... sky130_fd_pr__cap_mim_m3_1' line")
+            return m
+    raise filtcap.PlanError(f"the rendered netlist has no '{MIM_LINE} ... sky130_fd_pr__cap_mim_m3_1' line")
 
 
 def lvs_reference(rendered: str) -> str:
     """The subcircuit LVS compares ocf_mimover with: the rendered XC line (nets -> top, bot; one cell) and
     the first XCF* line (nets -> low, gate; FINGERS fingers)."""
-    mim, _, _ = _mim_line(rendered)
+    m = _mim_line(rendered)
+    mim = m.group(0)
     f = filtcap.filters(rendered)[0]
-    m = _MIM.match(mim)
     mim_ref = f"XC top bot sky130_fd_pr__{m.group(3)} W={m.group(4)} L={m.group(5)} m=1"
     fet = f.line.split()
     fet_ref = " ".join(["XM", "low", "gate", "low", "low", *[w for w in fet[5:] if not re.match(r"(m|mult)=", w)],
@@ -69,29 +66,20 @@ def lvs_reference(rendered: str) -> str:
                       f".subckt {CELL} {' '.join(PORTS)}", mim_ref, fet_ref, f".ends {CELL}", ""])
 
 
+def _mim_call(w_um: float, l_um: float, name: str) -> str:
+    return f"magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 {name} w {magic.f(w_um)} l {magic.f(l_um)}"
+
+
 def probe_mim(w_um: float, l_um: float, folder: Path) -> Mim:
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("*.mag"):
-        old.unlink()
-    t = magic.Tcl("MIM geometry probe")
-    t("load probemim -silent")
-    t("box 0 0 0 0")
-    t(f"magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XP w {magic.f(w_um)} l {magic.f(l_um)}")
-    t('puts "PROBE [lindex [cellname list children probemim] 0]"')
-    t("writeall force")
-    t("quit -noprompt")
-    out = magic.run(t.write(folder / "probe_mim.tcl"), folder)
-    m = re.search(r"^PROBE (\S+)$", out, re.MULTILINE)
-    if not m:
-        raise magic.LayoutError(f"MIM probe: the generator drew no cell (log {folder / 'probe_mim.log'})")
-    mag = folder / f"{m.group(1)}.mag"
+    """The kit's MIM cell at W x L generated once in an emptied folder, its geometry read back."""
+    mag, = magic.probe([_mim_call(w_um, l_um, "XP")], folder, "MIM")
     layers = magic.parse_mag(mag)
-    m4 = filtcap._components(layers.get("metal4", []) + layers.get("via3", []) + layers.get("mimcapcontact", []))
-    top = [r for r in m4 if any(filtcap._overlaps(r, c) for c in layers.get("mimcapcontact", []))]
-    bot = [r for r in m4 if any(filtcap._overlaps(r, c) for c in layers.get("via3", []))]
+    m4 = magic.components(layers.get("metal4", []) + layers.get("via3", []) + layers.get("mimcapcontact", []))
+    top = [r for r in m4 if any(magic.overlaps(r, c) for c in layers.get("mimcapcontact", []))]
+    bot = [r for r in m4 if any(magic.overlaps(r, c) for c in layers.get("via3", []))]
     if len(top) != 1 or len(bot) != 1 or "mimcap" not in layers:
         raise magic.LayoutError(f"MIM probe {mag}: not one top plate and one bottom-plate strip on metal4")
-    return Mim(magic.hull(r for rs in layers.values() for r in rs), filtcap._fixed_bbox(mag),
+    return Mim(magic.hull(r for rs in layers.values() for r in rs), magic.fixed_bbox(mag),
                magic.hull(layers["mimcap"]), top[0], bot[0])
 
 
@@ -105,12 +93,13 @@ def draw(folder: Path, p: _params.Params | None = None) -> Drawn:
     p = p or _params.load()
     folder = magic.fresh(folder)
     rendered = spice.render("ocfilter.spice.j2", p=p)
-    _, mw, ml = _mim_line(rendered)
+    mline = _mim_line(rendered)
+    mw, ml = float(mline.group(4)), float(mline.group(5))
     f = filtcap.filters(rendered)[0]
     b = filtcap.probe(f, [(FINGERS, 1)], folder / "devices")[(FINGERS, 1)]
     filtcap.check_clearances(b)
-    mim = probe_mim(mw, ml, folder / "devices")
-    w = filtcap.Writer(f"{CELL}: one MIM cell over {FINGERS} MOS capacitors")
+    mim = probe_mim(mw, ml, folder / "mim")   # its own folder: a probe empties the folder it runs in
+    w = magic.Writer(f"{CELL}: one MIM cell over {FINGERS} MOS capacitors")
     t = w.t
     magic.begin(t, CELL)
     # both centred on the origin (Magic places a generated cell by its FIXED_BBOX)
@@ -120,17 +109,16 @@ def draw(folder: Path, p: _params.Params | None = None) -> Drawn:
     filtcap.wire_block(w, b, 0.0, "XM")
     t("# mim")
     t.box(mim.fixed[0], mim.fixed[1], mim.fixed[0], mim.fixed[1])
-    t(f"magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XC w {magic.f(mw)} l {magic.f(ml)}")
+    t(_mim_call(mw, ml, "XC"))
     box = magic.hull([b.bbox, mim.bbox])
     # pins: the devices' gate (finger 0, down from the bottom poly row) and low node (first source/drain
     # column, down from the ring) on metal2 to the bottom edge; the plates on metal4 patches over the
     # generator's metal4
     xg, yg = b.fingers[0], b.rows_y[0]
     w.via1(xg, yg, m1="h", m2="v")
-    ring_bot = (b.ring_bot[1] + b.ring_bot[3]) / 2
     w.R("metal2", xg - filtcap.M2_W / 2, box[1], xg + filtcap.M2_W / 2, yg)
     xl = b.sd_x[0]
-    w.R("metal2", xl - filtcap.M2_W / 2, box[1], xl + filtcap.M2_W / 2, ring_bot)
+    w.R("metal2", xl - filtcap.M2_W / 2, box[1], xl + filtcap.M2_W / 2, b.ring_bot_y)
     tm, bm = mim.top_m4, mim.bot_m4
     pins = {"top": ("metal4", tm[0], tm[3] - 1.0, tm[0] + 1.0, tm[3]),
             "bot": ("metal4", bm[0], bm[3] - 1.0, bm[2], bm[3]),
@@ -147,7 +135,7 @@ def draw(folder: Path, p: _params.Params | None = None) -> Drawn:
         y = max(0.0, min(c[3], cap[3]) - max(c[1], cap[1]))
         return x * y
 
-    geo = {"cell": CELL, "capm_um": list(cap), "channels": [list(c) for c in b.channels],
+    geo = {"capm_um": list(cap), "channels": [list(c) for c in b.channels],
            "gate_um2": b.gate_um2, "gate_under_capm_um2": sum(under(c) for c in b.channels),
-           "mim_w_um": mw, "mim_l_um": ml, "bbox_um": list(bbox)}
+           "mim_w_um": mw, "mim_l_um": ml}
     return Drawn.save(folder, CELL, bbox, geo)

@@ -56,11 +56,12 @@ class Devices(NamedTuple):
 
     @property
     def moscap_gate_um2(self) -> float:
-        return sum(w * l * m for w, l, m in self.moscaps)
+        return gate_um2(self.moscaps)
 
 
-def devices_of(text: str, skip: tuple[str, ...] = ()) -> Devices:
-    """The kit devices of a netlist text, leaving out the subcircuits named in skip. m= is read as a number
+def devices_of(text: str, skip: tuple[str, ...] = (), only: tuple[str, ...] | None = None) -> Devices:
+    """The kit devices of a netlist text, leaving out the subcircuits named in skip (with only: every line
+    outside the subcircuits named there). m= is read as a number
     (m=2.5 counts 2.5 devices; a value that is not a number raises ValueError naming the line). A FET whose
     drain, source and bulk are one net and whose gate is another is a MOS capacitor; cap_mim* are MIM
     capacitors; every other FET is a transistor."""
@@ -71,7 +72,7 @@ def devices_of(text: str, skip: tuple[str, ...] = ()) -> Devices:
             inside = ln.split()[1]
         elif ln.startswith(".ends"):
             inside = None
-        if inside in skip:
+        if inside in skip or (only is not None and inside not in only):
             continue
         m = _DEVICE.match(ln)
         if not m:
@@ -93,10 +94,10 @@ def devices_of(text: str, skip: tuple[str, ...] = ()) -> Devices:
     return Devices(trans, c_mim, caps, mims)
 
 
-def netlist_devices(p: params.Params, skip: tuple[str, ...] = ()) -> Devices:
+def netlist_devices(p: params.Params, skip: tuple[str, ...] = (), only: tuple[str, ...] | None = None) -> Devices:
     """The kit devices of the rendered block netlist (ocfilter.spice.j2 at p), told apart (devices_of),
-    leaving out the subcircuits named in skip."""
-    return devices_of(spice.render("ocfilter.spice.j2", p=p), skip)
+    leaving out the subcircuits named in skip (or all but those named in only)."""
+    return devices_of(spice.render("ocfilter.spice.j2", p=p), skip, only)
 
 
 def estimate_mm2(p: params.Params, skip: tuple[str, ...] = ()) -> float:
@@ -129,11 +130,8 @@ def gate_um2(devs) -> float:
 def dac_density(p: params.Params) -> float:
     """Box per gate area of ocf_dac drawn at p's sizes: its bounding box over the gate area of its netlist's
     transistors (the dummies and the guard ring are overhead of the box, as they would be for any cell)."""
-    gate = gate_um2(netlist_devices(p, skip=_ALL_BUT_DAC).transistors)
+    gate = gate_um2(netlist_devices(p, only=("ocf_dac",)).transistors)
     return dac_layout_mm2(p) * 1e6 / gate
-
-
-_ALL_BUT_DAC = ("ocf_bias", "ocf_splitter", "ocf_divider", "ocf_sinhcosh", "ocf_output", "ocfilter")
 
 
 def transistors_mm2(p: params.Params, d: Devices) -> float:
@@ -155,39 +153,35 @@ def moscap_mm2(p: params.Params, d: Devices | None = None) -> float:
 
 
 _FILT_KEYS = ("filt_w_um", "filt_l_um", "filt_z_m", "filt_r_m", "filt_x_m", "core_m")
+_DAC_KEYS = ("unit_w_um", "unit_l_um", "switch_w_um", "switch_l_um", "i_f_bits", "i_z_bits", "i_x_units",
+             "ref_units")
+_KEYS = {"filtcap": _FILT_KEYS, "dac": _DAC_KEYS}   # the sizes each drawn cell depends on
 
 
-@functools.lru_cache(maxsize=16)
-def _filt_drawn(key: tuple) -> tuple[float, float]:
-    from ocfilter.layout import filtcap
-    p = params.load().replace(**dict(zip(_FILT_KEYS, key)))
+@functools.lru_cache(maxsize=32)
+def _drawn(cell: str, key: tuple):
+    """ocfilter.layout.<cell>.draw at the parameter file with the sizes of key (cached per process, in a folder
+    of its own per process and sizes)."""
+    import importlib
+    p = params.load().replace(**dict(zip(_KEYS[cell], key)))
     tag = hashlib.sha1(repr(key).encode()).hexdigest()[:10]
-    folder = spice.BUILD / "layout" / "area" / f"filtcap_{os.getpid()}_{tag}"
-    d = filtcap.draw(folder, p)
-    return d.area_um2, d.gate_um2
+    folder = spice.BUILD / "layout" / "area" / f"{cell}_{os.getpid()}_{tag}"
+    return importlib.import_module(f"ocfilter.layout.{cell}").draw(folder, p)
+
+
+def _drawn_at(cell: str, p: params.Params):
+    return _drawn(cell, tuple(getattr(p, k) for k in _KEYS[cell]))
 
 
 def filter_array(p: params.Params) -> tuple[float, float]:
     """(bounding box, gate area) of ocf_filtcap drawn at p's filter sizes, um^2 (cached per process)."""
-    return _filt_drawn(tuple(getattr(p, k) for k in _FILT_KEYS))
-
-
-_DAC_KEYS = ("unit_w_um", "unit_l_um", "switch_w_um", "switch_l_um", "i_f_bits", "i_z_bits", "i_x_units",
-             "ref_units")
-
-
-@functools.lru_cache(maxsize=16)
-def _dac_drawn_mm2(key: tuple) -> float:
-    from ocfilter.layout import dac
-    p = params.load().replace(**dict(zip(_DAC_KEYS, key)))
-    tag = hashlib.sha1(repr(key).encode()).hexdigest()[:10]
-    folder = spice.BUILD / "layout" / "area" / f"{os.getpid()}_{tag}"
-    return dac.draw(folder, p).area_um2 * 1e-6
+    d = _drawn_at("filtcap", p)
+    return d.area_um2, d.gate_um2
 
 
 def dac_layout_mm2(p: params.Params) -> float:
     """Bounding box of ocf_dac drawn at p's sizes (mm^2)."""
-    return _dac_drawn_mm2(tuple(getattr(p, k) for k in _DAC_KEYS))
+    return _drawn_at("dac", p).area_um2 * 1e-6
 
 
 @dataclass(frozen=True)
@@ -205,12 +199,10 @@ def breakdown(p: params.Params) -> dict[str, Part]:
     (transistors + filter array), rest (max(mim, devices): MIM over devices), footprint (dac + rest =
     block_area_mm2), and halo_check: the transistors by the hand halo rule (not used; a cross-check)."""
     d = netlist_devices(p, skip=DRAWN)
-    mim, halo = hand.area_parts_mm2(c=d.c_mim, devices=d.transistors)
-    trans = transistors_mm2(p, d)
-    filt = moscap_mm2(p, d)
+    mim, trans, filt = parts_mm2(p, skip=DRAWN)
+    halo = hand.area_parts_mm2(c=0.0, devices=d.transistors)[1]
     box, gate = filter_array(p) if d.moscaps else (0.0, 0.0)
-    dac = dac_layout_mm2(p)
-    rest = max(mim, trans + filt)
+    dac, rest = dac_layout_mm2(p), estimate_mm2(p, skip=DRAWN)   # block_area_mm2's own parts
     ratio = f"{box / gate:.3f}" if gate else "-"
     return {
         "dac": Part(dac, "drawn", "ocf_dac bounding box (beside the rest: its lines run on metal3)"),

@@ -49,9 +49,10 @@ def run_lvs(drawn: dac_layout.Drawn, p: _params.Params | None = None) -> lvs.Lvs
                                                        len(drawn.plan["dummies"])))
 
 
-def lvs_against(drawn: magic.Drawn, reference: str, cell: str = CELL) -> lvs.LvsResult:
+def lvs_against(drawn: magic.Drawn, reference: str) -> lvs.LvsResult:
     """The LVS step proper: the drawn layout, extracted flat, against a schematic netlist text that holds
-    the cell (ocf_dac unless cell says otherwise; written beside the layout as <cell>_schematic_lvs.spice)."""
+    its cell (written beside the layout as <cell>_schematic_lvs.spice)."""
+    cell = drawn.cell
     ref = drawn.folder / f"{cell}_schematic_lvs.spice"
     ref.write_text(reference)
     net = lvs.extract(drawn.folder, cell)
@@ -61,7 +62,6 @@ def lvs_against(drawn: magic.Drawn, reference: str, cell: str = CELL) -> lvs.Lvs
 @dataclass
 class CellCheck:
     """One drawn cell through both DRC decks and LVS."""
-    cell: str
     drawn: magic.Drawn
     magic_drc: drc.DrcResult
     klayout_drc: drc.DrcResult
@@ -69,16 +69,21 @@ class CellCheck:
     ports: list[str]          # the extracted top cell's ports, in order
 
     @property
+    def cell(self) -> str:
+        return self.drawn.cell
+
+    @property
     def clean(self) -> bool:
         return self.magic_drc.clean and self.klayout_drc.clean and self.lvs.clean
 
 
-def check_cell(drawn: magic.Drawn, cell: str, reference: str, threads: int = 1) -> CellCheck:
+def check_cell(drawn: magic.Drawn, reference: str, threads: int = 1) -> CellCheck:
     """Both DRC decks and LVS against the schematic text reference on a drawn cell."""
+    cell = drawn.cell
     m, k = drc.run(drawn.gds, cell, drawn.folder, threads)
-    res = lvs_against(drawn, reference, cell)
+    res = lvs_against(drawn, reference)
     ports = lvs.subckt_ports(drawn.folder / f"{cell}_lvs.spice", f"{cell}_lvs")
-    return CellCheck(cell, drawn, m, k, res, ports)
+    return CellCheck(drawn, m, k, res, ports)
 
 
 def filtcap_signoff(folder: Path | None = None, p: _params.Params | None = None,
@@ -90,9 +95,9 @@ def filtcap_signoff(folder: Path | None = None, p: _params.Params | None = None,
     folder = Path(folder or FOLDER)
     rendered = spice.render("ocfilter.spice.j2", p=p)
     fc = filtcap_layout.draw(folder / filtcap_layout.CELL, p)
-    fc_check = check_cell(fc, filtcap_layout.CELL, filtcap_layout.lvs_reference(rendered), threads)
+    fc_check = check_cell(fc, filtcap_layout.lvs_reference(rendered), threads)
     mo = mimover.draw(folder / mimover.CELL, p)
-    return fc_check, check_cell(mo, mimover.CELL, mimover.lvs_reference(rendered), threads)
+    return fc_check, check_cell(mo, mimover.lvs_reference(rendered), threads)
 
 
 def filtcap(report: Path, st: dict, folder: Path | None = None, p: _params.Params | None = None,

@@ -12,6 +12,13 @@ from ocfilter import params, provenance, spec
 from ocfilter import signoff as so
 
 
+def _print_rules(*results) -> None:
+    """Each DRC result's markers by rule, one line each."""
+    for res in results:
+        for rule, n in sorted(res.rules.items()):
+            print(f"  {res.deck}: {n} x {rule}")
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m ocfilter.signoff", description=__doc__)
     ap.add_argument("step", choices=["layout", "drc", "lvs", "check-layout", "pex", "filtcap"])
@@ -25,9 +32,7 @@ def main(argv=None) -> int:
             print(f"[filtcap] {c.cell}: {c.drawn.gds} ({c.drawn.area_um2:.0f} um^2); Magic drc(full) "
                   f"{c.magic_drc.total} markers, KLayout {c.klayout_drc.total} markers; LVS "
                   f"{'clean' if c.lvs.clean else 'FAILED: ' + '; '.join(c.lvs.reasons)} (devices {c.lvs.devices})")
-            for res in (c.magic_drc, c.klayout_drc):
-                for rule, n in sorted(res.rules.items()):
-                    print(f"  {res.deck}: {n} x {rule}")
+            _print_rules(c.magic_drc, c.klayout_drc)
         print(f"[filtcap] {so.REPORTS / 'filtcap.md'}; {time.time() - t0:.1f} s")
         return 0 if all(c.clean for c in checks) else 1
     drawn = so.layout(p=p, png=so.PICTURE)
@@ -37,9 +42,7 @@ def main(argv=None) -> int:
         m, k = so.run_drc(drawn, threads=max(1, so.spice.jobs()))
         so.write_drc_report(so.REPORTS / "drc.md", drawn, m, k, time.time() - t0, st)
         print(f"[drc] Magic drc(full): {m.total} markers; KLayout sky130A_mr.drc: {k.total} markers")
-        for res in (m, k):
-            for rule, n in sorted(res.rules.items()):
-                print(f"  {res.deck}: {n} x {rule}")
+        _print_rules(m, k)
         ok = m.clean and k.clean
     elif args.step == "lvs":
         res = so.run_lvs(drawn, p)
