@@ -179,8 +179,9 @@ sensitivity` shared the machine; issue 22's re-run (fc read under the pass band)
 on 6 workers while `make noise` and `make mc` shared the machine (`reports/corners.md`, its run line) — it is
 not in CI; the judge runs its worst points. `make mc` (30 dies of the whole block, one deck per die and setting: 240 runs; 30-seed DAC
 linearity and all corners: 37 s on 8 cores) — wall time in `reports/mc_block.md`.
-CI (`.ci/run`, 2 cores): 1079 tests in 29.2 min of pytest on a fresh clone with an empty HOME, pinned to 2 cores
-(commit 1cdc80f, 2026-12-18, issue 23: the scaled core, the op-finder one copy a deck, the drawn filter array;
+CI (`.ci/run`, 2 cores): 1080 tests in 35.9 min of pytest on a fresh clone with an empty HOME, pinned to 2 cores
+(commit dea42b7, 2026-12-18, issue 23's review mends; 1079 tests in 29.2 min for commit 1cdc80f, 2026-12-18, issue 23:
+the scaled core, the op-finder one copy a deck, the drawn filter array;
 1043 tests in 42.8 min for commit 5c487ac, 2026-12-17, issue 22: the gates' removed and garbled inputs, the selectors in both orders, one
 item past its limit among many (466 pure-Python cases), the planted faults as patches; 274 tests in 36.6 min
 for issue 21 (commit 9c0f1e2: the restored fc lines, the one list's two kinds of row, the run lines, the
