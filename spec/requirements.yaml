@@ -116,14 +116,32 @@ requirements:
     title: every translinear-loop device keeps Vds >= 4 U_T over the signal up to the THD-limited input at ss / 1.1 V / -40 C (the rule's intent where the loops must stay exponential)
     source: "the specification's rationale, Headroom at 1.1 V"
     decided_by: tests/test_transistor.py::test_every_loop_device_keeps_4_ut_over_the_signal_at_ss_cold_low_supply
-  fc_agreement_ff_hot:
-    title: fc of the transistor view within 10 % of the behavioural view on its operating point at ff 85 C 1.3 V (every tested code)
-    source: "the agreement bars of the views (tt and a corner with the least and the most headroom)"
-    decided_by: tests/test_transistor.py::test_fc_agrees_with_the_behavioural_view_at_ff_hot
-  fc_agreement_ss_cold:
-    title: fc of the transistor view within 10 % of the behavioural view on its operating point at ss -40 C 1.1 V (every tested code)
-    source: "the agreement bars of the views (tt and a corner with the least and the most headroom)"
-    decided_by: tests/test_transistor.py::test_fc_agrees_with_the_behavioural_view_at_ss_cold
+  # the views' agreement: the system view a product team is handed (ocfilter.model.Block.from_params at the
+  # block's pins: the codes, the PTAT I_REF, the temperature, the kit's MIM corner) against the transistor view
+  # at tt and the judge's points (ocfilter/agreement)
+  views_agree_fc:
+    title: fc of the system view within 10 % of the transistor view's at I_F codes 0, the 1 kHz code and 31, at tt 27 C 1.2 V and the judge's two extreme points
+    source: "the requirements' proof of the two views: both views agree on fc within 10 %, THD within 3 dB, and max SNR within 1.5 dB"
+    decided_by: tests/test_views_agreement.py::test_the_system_view_agrees_with_the_transistor_view
+  views_agree_thd:
+    title: THD at 1 x I_X of the system view within 3 dB of the transistor view's, at tt 27 C 1.2 V and the judge's two extreme points
+    source: "the requirements' proof of the two views: both views agree on fc within 10 %, THD within 3 dB, and max SNR within 1.5 dB"
+    decided_by: tests/test_views_agreement.py::test_the_system_view_agrees_with_the_transistor_view
+  views_agree_snr:
+    title: max SNR of the system view within 1.5 dB of the transistor view's, at tt 27 C 1.2 V and the judge's two noise points
+    source: "the requirements' proof of the two views: both views agree on fc within 10 %, THD within 3 dB, and max SNR within 1.5 dB"
+    decided_by: tests/test_views_agreement.py::test_the_system_view_agrees_with_the_transistor_view
+  # the cutoff law on the transistor's own operating point: the analytic law fed by the same run's I_F, I_X, I_Z
+  # and loop n (Block.from_op); a check of the law against the drawn loops (where the K cell's tilt shows), not
+  # the agreement of the views (views_agree_fc)
+  fc_op_model_ff_hot:
+    title: fc of the transistor view within 10 % of the cutoff law on its own operating point at ff 85 C 1.3 V (every tested code)
+    source: "the cutoff law of the hand analysis held on the drawn loops (tt and a corner with the least and the most headroom)"
+    decided_by: tests/test_transistor.py::test_fc_follows_the_law_on_its_own_op_at_ff_hot
+  fc_op_model_ss_cold:
+    title: fc of the transistor view within 10 % of the cutoff law on its own operating point at ss -40 C 1.1 V (every tested code)
+    source: "the cutoff law of the hand analysis held on the drawn loops (tt and a corner with the least and the most headroom)"
+    decided_by: tests/test_transistor.py::test_fc_follows_the_law_on_its_own_op_at_ss_cold
   # ---- phase-2 options of the requirements ----------------------------------------------------------------
   phase2_second_order:
     title: "phase-2 option: a second-order low-pass section from the same cells"

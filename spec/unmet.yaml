@@ -146,11 +146,26 @@ unmet:
     measured: "at 12.5 x I_X (issue 23's core): S2B 37 mV, E1C 52 mV, D1B 62 mV, E2C 0 mV, E2F 79 mV against 4 U_T = 80 mV at the peaks (make loops, reports/thd_loops.md; tests/test_transistor.py decides)"
     source: "the specification's rationale, Headroom at 1.1 V"
     plan: "no open issue holds it yet: issue 23 raised the cold THD-limited input to 12.5 x I_X (shorter I_k mirror, stiffer lift, wider K cell) but the cascodes into the pfet diodes (S2C, E2KF, KC, D1C, E1KC, E2KC, E2KO) are below 4 U_T already at 1 x I_X: give them room"
-  - requirement: fc_agreement_ss_cold
-    what: "at ss −40 °C 1.1 V the transistor's fc falls more than 10 % under the behavioural view's (on the transistor's own operating point) at the upper I_F codes: issue 23's K cell (KA/LC at W 16) leaves I_k under its law there (8 % at code 31), which the view does not model"
+  - requirement: views_agree_fc
+    what: "the system view a product team is handed (Block.from_params at the block's pins) is more than 10 % from the transistor's fc at code 0 at tt and at both extreme points, and at code 31 at ss with the large MIM −40 °C 1.1 V: it holds the ideal cutoff law, without the K cell's tilt over the codes (fc per unit of I_F falls 17 % from code 0 to 31 at tt), the DAC's gain over its law (I_F 3–6 % high at tt) or any FET corner"
+    measured: "worst ss_caphigh_-40C_1.1V code 31 +21.5 % (4416 against 3635 Hz); tt code 0 −16.3 % (154.6 / 184.6 Hz), code 5 −4.9 %, code 31 +3.6 %; ss_caphigh_-40C_1.1V code 0 −9.7 %, code 5 +4.3 %; ff_caplow_85C_1.3V code 0 −19.9 % (174.6 / 218.1 Hz), code 5 −6.6 %, code 31 +0.3 % (the system view over the transistor; tests/test_views_agreement.py on the judge's run, design 622603784029, 2026-12-18)"
+    source: "the requirements' proof of the two views: both views agree on fc within 10 %, THD within 3 dB, and max SNR within 1.5 dB"
+    plan: "no open issue holds it yet: give the system view the cutoff law the transistor has (the K cell's current-density term and the DAC's gain, from device-level benches of the K cell and the unit cell, not from the block's run), or take the tilt out of the block (issue 24)"
+  - requirement: views_agree_thd
+    what: "the system view's THD at 1 × I_X is 7–17 dB under the transistor's: it has EKV only in the sinh loop and an ideal splitter and dividers, no drawn loop's drain-voltage error, no i_ma mirror lag, no headroom limit and no FET corner"
+    measured: "tt −7.3 dB (0.0217 against 0.0503 %); ss_caphigh_-40C_1.1V −13.3 dB (0.0318 / 0.147 %); ff_caplow_85C_1.3V −16.7 dB (0.0160 / 0.109 %) (tests/test_views_agreement.py on the judge's run, design 622603784029, 2026-12-18)"
+    source: "the requirements' proof of the two views: both views agree on fc within 10 %, THD within 3 dB, and max SNR within 1.5 dB"
+    plan: "no open issue holds it yet: the mirror lag (C_m n_p U_T from the mirror's drawn W·L and the kit's gate capacitance) and the moderate inversion of every loop device (the nfet_wi fit) in the system view, each held on a device-level bench; the extracted view (tests/test_transistor.py) shows the lag is what sets the 1 × I_X THD"
+  - requirement: views_agree_snr
+    what: "the system view's max SNR is 7–8 dB over the transistor's: its THD reaches 1 % at 46–51 × I_X (51.3 at tt), the transistor's at 21.4 × I_X at tt (the THD miss above), and its noise does not grow with the class-AB signal as the drawn devices' does"
+    measured: "tt +7.3 dB (66.60 against 59.32 dB); ff_caphigh_85C_1.3V +8.1 dB (66.43 / 58.36 dB); tt_caphigh_-40C_1.1V +7.6 dB (65.85 / 58.24 dB) (tests/test_views_agreement.py on the judge's run, design 622603784029, 2026-12-18)"
+    source: "the requirements' proof of the two views: both views agree on fc within 10 %, THD within 3 dB, and max SNR within 1.5 dB"
+    plan: "no open issue holds it yet: follows views_agree_thd (the THD-limited input) and the noise laws of the drawn devices' groups (benches.noise.DEVICE_NOISE_MAP) sized from device-level .noise instead of the block's"
+  - requirement: fc_op_model_ss_cold
+    what: "at ss −40 °C 1.1 V the transistor's fc falls more than 10 % under the cutoff law fed by its own operating point (I_F, I_X, I_Z, loop n: Block.from_op) at the upper I_F codes: issue 23's K cell (KA/LC at W 16) leaves I_k under its law there (8 % at code 31), which the law does not hold"
     measured: "code 0 +6.5 %, code 5 −6.3 %, code 15 −12.7 %, code 31 −18.3 % (tests/test_transistor.py on design 622603784029)"
-    source: "the agreement bars of the views (tt and a corner with the least and the most headroom)"
-    plan: "issue 24: the K cell's I_k error taken out (then the bar holds again; issue 22's design was within it), or the view given the K cell's law if it stays"
+    source: "the cutoff law of the hand analysis held on the drawn loops (tt and a corner with the least and the most headroom)"
+    plan: "issue 24: the K cell's I_k error taken out (then the law holds again; issue 22's design was within it), or the law given the K cell's term if it stays"
   - requirement: phase2_second_order
     what: "phase-2 option not started: a second-order low-pass section"
     source: "the requirements' phase-2 options"

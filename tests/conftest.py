@@ -3,7 +3,18 @@ met or not yet built (spec/unmet.yaml: figure rows and requirement rows) at the 
 import time
 from pathlib import Path
 
+import pytest
+
 START = time.time()
+
+
+@pytest.fixture(scope="session")
+def judge_values():
+    """The judge's measurement of the transistor view (judge.measure: tt, its extreme and noise points, its Monte
+    Carlo), once per session: the judge's verdict (tests/test_judge.py) and the views' agreement
+    (tests/test_views_agreement.py) read the same run."""
+    from ocfilter import judge, params, spec
+    return judge.measure(spec.load()[0], params.load())
 
 
 def pytest_terminal_summary(terminalreporter):

@@ -34,6 +34,16 @@ def test_main_job_writes_every_spec_figure_and_plot(tmp_path):
         row = next(ln for ln in text.splitlines() if ln.startswith(f"| `{name}` |")).split("|")
         assert figs[name].passes(float(row[col].split()[0])), row
     assert "![layout of ocf_dac](layout_ocf_dac.png)" in text
+    # the agreement section holds the system view (the Behavioural column) against the transistor at tt, item by
+    # item, with the bars' requirements named; the extracted view is a section of its own
+    sec = text.split("## Agreement of the system view and the transistor view")[1].split("### The extracted view")[0]
+    beh = {name: next(ln for ln in text.splitlines() if ln.startswith(f"| `{name}` |")).split("|")[4].strip()
+           for name in ("fc_code0_hz", "thd_pct", "snr_max_db")}
+    rows = [ln for ln in sec.splitlines() if ln.startswith("| ") and "tt_27C_1.2V" in ln]
+    assert len(rows) == 5, rows  # fc at three codes, THD, max SNR
+    assert all(r in sec for r in ("views_agree_fc", "views_agree_thd", "views_agree_snr"))
+    snr_row = next(r for r in rows if r.startswith("| max SNR"))
+    assert float(snr_row.split("|")[3].split()[0]) == pytest.approx(float(beh["snr_max_db"].split()[0]), abs=0.051)
     for png in ("bode", "fc_vs_code", "thd_vs_amplitude", "snr_vs_input", "iz_tradeoff", "layout_ocf_dac"):
         assert (out / f"{png}.png").stat().st_size > 5000
     assert not (tmp_path / "ds.tmp").exists()

@@ -23,8 +23,8 @@ REPO = Path(__file__).resolve().parents[1]
 # ---- the measurement and the list (CI's verdict on the whole table) ---------------------------------------
 
 @pytest.fixture(scope="module")
-def values():
-    return judge.measure(COND, P)
+def values(judge_values):
+    return judge_values
 
 
 @pytest.fixture(scope="module")

@@ -109,11 +109,12 @@ def test_thd_search_up_stops_where_its_measure_stops():
 
 
 @pytest.mark.spice
-def test_behavioural_view_agrees_with_the_transistor_on_max_snr_within_1p5_db():
-    # the issue-4 bar. Transistor: device-noise transient at its THD-limited input (at_point, as the
-    # main job measures it; cached in-process). Behavioural: extracted characteristic + the drawn devices'
-    # noise sized from .noise at idle; what the bar tests is the rest: the THD-limited input the view
-    # finds and how the noise grows with the class-AB signal. Measured (issue 14's design): tt 54.28 vs 54.34 dB
+def test_extracted_view_max_snr_within_1p5_db_of_the_transistor():
+    # a check of the extraction (the views' agreement is held on the system view: tests/test_views_agreement.py).
+    # Transistor: device-noise transient at its THD-limited input (at_point, as the main job measures it;
+    # cached in-process). Extracted view: the transistor's own characteristic + the drawn devices' noise sized
+    # from .noise at idle; what it tests is the rest: the THD-limited input the extraction finds and how the
+    # noise grows with the class-AB signal. Measured (issue 14's design): tt 54.28 vs 54.34 dB
     # (ss -40 C 1.1 V 53.48 vs 52.58, ff 85 C 1.3 V 54.49 vs 54.32: `make noise`, reports/noise.md). Spread
     # (the design before issue 14): the transistor's stream seed 1, 2, 3 gave 45.41, 45.99, 45.44 dB at tt (one
     # 32 ms record, ~640 band bins: sigma ~0.3 dB); the behavioural view averages 4 records (sigma 0.08 dB)

@@ -367,3 +367,48 @@ def test_corner_table_one_point_past_is_the_worst_row_and_missed(name, side, whe
     assert status == ("pass" if not past else "**MISSED**")
     missed = {n for n, cells in rows.items() if cells[5] == "**MISSED**"}
     assert missed == ({name} if past else set()) | _also_missed(name)
+
+
+# ---- the views' agreement over points and codes (ocfilter.agreement) ----------------------------------------
+def _agreement_base():
+    """Transistor figures at three points (fc at three codes, THD, SNR) and a system view inside every bar by
+    20..60 % of it, with alternating signs."""
+    from ocfilter import agreement as ag
+    tr, model, j = {}, {}, 0
+    for name in ("A", "B", "C"):
+        tr[name] = {"fc": {0: 180.0, CODE_F: 975.0, TOP: 4800.0}, "thd": 0.05, "snr": 59.0}
+        model[name] = {"fc": {}}
+        for c, f in tr[name]["fc"].items():
+            frac = (0.2 + 0.4 * ((j * 7) % 11) / 10) * (1 if j % 2 else -1)
+            model[name]["fc"][c] = f * (1 + frac * ag.BARS["fc"])
+            j += 1
+        frac = (0.2 + 0.4 * ((j * 7) % 11) / 10) * (1 if j % 2 else -1)
+        model[name]["thd"] = 0.05 * 10 ** (frac * ag.BARS["thd"] / 20)
+        model[name]["snr"] = 59.0 - frac * ag.BARS["snr"]
+        j += 1
+    return tr, model
+
+
+@pytest.mark.parametrize("figure,where", [("fc", ("A", 0)), ("fc", ("B", CODE_F)), ("fc", ("C", TOP)),
+                                          ("thd", ("A", None)), ("thd", ("C", None)),
+                                          ("snr", ("B", None)), ("snr", ("C", None))])
+@pytest.mark.parametrize("side", [1, -1], ids=["model-above", "model-below"])
+@pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
+def test_agreement_one_item_past_its_bar_is_the_one_miss(figure, where, side, past):
+    from ocfilter import agreement as ag
+    tr, model = _agreement_base()
+    name, code = where
+    bar = ag.BARS[figure] * (1 + (PAST if past else -PAST)) * side
+    if figure == "fc":
+        model[name]["fc"][code] = tr[name]["fc"][code] * (1 + bar)
+    elif figure == "thd":
+        model[name]["thd"] = tr[name]["thd"] * 10 ** (bar / 20)
+    else:
+        model[name]["snr"] = tr[name]["snr"] + bar
+    items = ag.compare(model, tr)
+    assert all(it.ok for it in items if it.figure != figure or (it.point, it.code) != where)
+    ok, text = ag.verdict(items, figure)
+    assert ok == (not past), text
+    w = ag.worst(items, figure)
+    assert (w.point, w.code) == where and (w.error > 0) == (side > 0)
+    assert all(ag.verdict(items, f)[0] for f in ag.BARS if f != figure)  # the other bars untouched

@@ -415,7 +415,7 @@ def test_datasheet_agreement_line_reports_the_largest_fc_error(monkeypatch, vals
               "agree": {"fc_model_hz": [r["fc_hz"] / (1 + 10 * v / 100) for r, v in zip(fc, vals)],
                         "thd_amps": [1.0, 10.0], "thd_extracted_pct": [0.1, 1.0], "fc_extracted_hz": 1000.0,
                         "code_f": MID, "lag_q": 1e-15}}
-    text = "\n".join(datasheet.agreement_lines(tr_res))
+    text = "\n".join(datasheet.extracted_lines(tr_res))
     m = re.search(r"worst ([+-]\d+\.\d) % at code (\d+)", text)
     assert m, text
     assert float(m.group(1)) == pytest.approx(10 * want)
@@ -519,3 +519,24 @@ def test_opt_figures_add_point(order, s):
     for name, (k, v) in worst_of_three(s).items():
         assert f.worst[name][0] == pytest.approx(v), (name, order)
         assert f.worst[name][1] == PT[k].name, (name, order)
+
+
+# ---------------------------------------------------------------------------------------- the views' agreement
+@pytest.mark.parametrize("figure", ["fc", "thd", "snr"])
+@pytest.mark.parametrize("vals, want", SIGNED, ids=SIGNED_IDS)
+def test_agreement_worst_is_the_item_furthest_from_agreement(figure, vals, want):
+    # errors of vals (relative, for fc) or 10 x vals (dB, for THD and SNR) at three points, the worst past its
+    # bar: the worst is the one of largest magnitude, with its sign and its point
+    from ocfilter import agreement as ag
+    model, tr = {}, {}
+    for k, v in zip("ABC", vals):
+        t = {"fc": 1000.0, "thd": 0.1, "snr": 59.0}[figure]
+        m = {"fc": t * (1 + v), "thd": t * 10 ** (v / 2), "snr": t + v * 10}[figure]
+        tr[k] = {figure: {MID: t} if figure == "fc" else t}
+        model[k] = {figure: {MID: m} if figure == "fc" else m}
+    w = ag.worst(ag.compare(model, tr), figure)
+    k = "ABC"[vals.index(want)]
+    assert w.point == k
+    assert w.error == pytest.approx({"fc": want, "thd": 10 * want, "snr": 10 * want}[figure])
+    ok, text = ag.verdict(ag.compare(model, tr), figure)
+    assert not ok and text.startswith(f"worst {w.text()}")

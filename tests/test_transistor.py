@@ -13,35 +13,37 @@ P = params.load()
 COND, FIGS = spec.load()
 CODE_F, CODE_Z = spec.setting(COND, P)
 TT = Point("tt", 27.0, 1.2)
-# the second corner of the agreement bars: the one with the least headroom and the slowest devices
+# the second corner of the law's check on the transistor's own op: the least headroom and the slowest devices
 SS_COLD = Point("ss", -40.0, 1.1)
-# the third corner of the fc agreement: the most leakage and the fastest devices (a requirement row while it misses)
+# the third: the most leakage and the fastest devices (a requirement row while it misses)
 FF_HOT = Point("ff", 85.0, 1.3)
 CODES = (0, CODE_F, 15, 31)
-AGREE_POINTS = (TT, SS_COLD)
+EXTRACT_POINTS = (TT, SS_COLD)
 THD_AMPS = (1.0, 10.0)
 
 
 @pytest.fixture(scope="module")
 def fc_by_point():
-    return {pt: block.fc_dc(pt, CODES, CODE_Z) for pt in AGREE_POINTS + (FF_HOT,)}
+    return {pt: block.fc_dc(pt, CODES, CODE_Z) for pt in EXTRACT_POINTS + (FF_HOT,)}
 
 
 def behavioural_fc(r, point):
-    """The behavioural view with n, U_T and C of the transistor operating point (issue 3 agreement):
-    n of the sinh-loop devices from their op (Id/(gm U_T)), U_T at the point's temperature, C of the
-    MIM array, and the bias currents the DAC actually delivers."""
+    """The cutoff law on the transistor's own operating point (Block.from_op): n of the sinh-loop devices from
+    their op (Id/(gm U_T)), U_T at the point's temperature, C of the MIM array, and the bias currents the DAC
+    actually delivers. A model fed by the same run: it checks the law against the drawn loops (the K cell's
+    tilt shows here), not the agreement of the views, which tests/test_views_agreement.py holds on the system
+    view."""
     op = r.op
     return ch.fc_hz(Block.from_op(P, op, point.temp_c))
 
 
-def test_fc_agrees_with_the_behavioural_view_within_10_percent_at_tt(fc_by_point):
+def test_fc_follows_the_law_on_its_own_op_within_10_percent_at_tt(fc_by_point):
     # issue 22's design: worst +7.3 % over the whole corner run (code 0, ff 85 C 1.3 V)
     for r in fc_by_point[TT]:
         assert r.fc_hz == pytest.approx(behavioural_fc(r, TT), rel=0.10), f"I_F code {r.code_f} at {TT.name}"
 
 
-def test_fc_agrees_with_the_behavioural_view_at_ss_cold(fc_by_point):
+def test_fc_follows_the_law_on_its_own_op_at_ss_cold(fc_by_point):
     # the same 10 % bar at the cold, slow, low-supply point, decided against spec/unmet.yaml: issue 23's K cell
     # (KA/LC at W 16) leaves I_k under its law at the upper codes, which the view does not have (CI run of
     # b44e97c: code 15 -12.7 %, code 31 -18.3 %)
@@ -50,16 +52,16 @@ def test_fc_agrees_with_the_behavioural_view_at_ss_cold(fc_by_point):
     for c in (0, CODE_F):
         assert abs(errs[c]) <= 10, f"I_F code {c} at {SS_COLD.name}: {errs[c]:+.1f} %"
     worst = max(errs, key=lambda k: abs(errs[k]))
-    unmet.decide("fc_agreement_ss_cold", all(abs(e) <= 10 for e in errs.values()),
+    unmet.decide("fc_op_model_ss_cold", all(abs(e) <= 10 for e in errs.values()),
                  f"worst {errs[worst]:+.1f} % at code {worst} ({', '.join(f'{k}: {e:+.1f} %' for k, e in errs.items())})")
 
 
-def test_fc_agrees_with_the_behavioural_view_at_ff_hot(fc_by_point):
+def test_fc_follows_the_law_on_its_own_op_at_ff_hot(fc_by_point):
     # the case a past commit dropped instead of listing: decided here against spec/unmet.yaml (a listed miss
     # passes and is printed, an unlisted miss or a listed row that is met fails)
     errs = {r.code_f: (r.fc_hz / behavioural_fc(r, FF_HOT) - 1) * 100 for r in fc_by_point[FF_HOT]}
     worst = max(errs, key=lambda k: abs(errs[k]))
-    unmet.decide("fc_agreement_ff_hot", all(abs(e) <= 10 for e in errs.values()),
+    unmet.decide("fc_op_model_ff_hot", all(abs(e) <= 10 for e in errs.values()),
                  f"worst {errs[worst]:+.1f} % at code {worst} ({', '.join(f'{k}: {e:+.1f} %' for k, e in errs.items())})")
 
 
@@ -121,9 +123,11 @@ def _loop_devices(table):
     return [r for r in _lvt(table) if geom[r["device"]][1:3] in LOOP_GEOMETRIES]
 
 
-@pytest.fixture(scope="module", params=AGREE_POINTS, ids=lambda p: p.name)
+@pytest.fixture(scope="module", params=EXTRACT_POINTS, ids=lambda p: p.name)
 def extracted(request):
-    """Transistor THD and the behavioural view built on the transistor's extracted characteristic."""
+    """Transistor THD and the extracted view: the behavioural dynamics on the transistor's own extracted
+    characteristic at the same point (a check of the extraction; the views' agreement is held on the system
+    view, tests/test_views_agreement.py)."""
     pt = request.param
     thd_tr = block.thd(pt, THD_AMPS, float(COND["test_tone_hz"]), CODE_F, CODE_Z)
     b = Block.from_params(P, i_f_code=CODE_F, i_z_code=CODE_Z, temp_c=pt.temp_c).with_(
@@ -133,8 +137,8 @@ def extracted(request):
 
 
 @pytest.mark.parametrize("k", range(len(THD_AMPS)), ids=[f"{a:g}x" for a in THD_AMPS])
-def test_thd_agrees_with_the_extracted_behavioural_view_within_3_db(extracted, k):
-    # the issue-3 bar at 1x and 10x I_X. Measured (4/2 loop devices, sheared characteristic), transistor vs
+def test_thd_of_the_extracted_view_within_3_db_of_the_transistor(extracted, k):
+    # the extraction reproduces the transistor's THD (the 3 dB of the views' bar) at 1x and 10x I_X. Measured (4/2 loop devices, sheared characteristic), transistor vs
     # model: tt 0.063 vs 0.071 % (1x), 1.01 vs 0.85 % (10x); ss -40 C 1.1 V 0.193 vs 0.185 % (1x), 2.35 vs
     # 2.37 % (10x). Without the i_ma mirror's lag (model.Characteristic lag_q) the 1x point is 5.5-6.0 dB
     # apart: the lag must be in the model

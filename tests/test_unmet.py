@@ -32,7 +32,8 @@ def test_the_list_holds_every_unbuilt_part_the_audit_named():
             "layout_check_core", "pex_block", "extraction_corners", "view_lef", "view_verilog_a", "noise_trnoise",
             "fault_loop_device_double_width", "fault_cap_top_plate_open", "fault_iz_mirror_diode_double_l",
             "phase2_second_order", "phase2_sg13g2", "loop_vds_cold_rest", "loop_vds_cold_signal",
-            "fc_agreement_ff_hot", "fc_agreement_ss_cold"}
+            "fc_op_model_ff_hot", "fc_op_model_ss_cold", "views_agree_fc", "views_agree_thd",
+            "views_agree_snr"}
     assert want <= set(CAT)
     listed = {r["requirement"] for r in unmet.requirement_rows(ROWS)}
     assert {w for w in want if "evidence" in CAT[w]} <= listed

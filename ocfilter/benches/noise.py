@@ -474,14 +474,25 @@ def behavioural_snr(pt: h.Point, p: params.Params | None = None, grid=THD_GRID) 
             if got[-1][1] > limit:
                 break
         return got
-    grid, thd = search_up(grid, ch.thd_pct(b, [a * p.i_x_a for a in grid], f0), limit, within_tables)
-    a_rel = thd_limited(grid, thd, limit, f"{pt.name} (behavioural view)")
-    snr = ch.snr_db(b, [a_rel * p.i_x_a] * BEHAV_SEEDS, f0, band, cycles=8, seed=1)
-    idle_rms = ch.idle_noise_rms(b, band)
-    _CACHE[key] = {"snr_max_db": float(10 * np.log10(np.mean(10 ** (snr / 10)))), "snr_spread_db": float(np.std(snr)),
-                   "a_max_rel": a_rel, "idle_noise_a": idle_rms, "mapped": mapped,
-                   "thd_grid": [(a, float(t)) for a, t in zip(grid, thd)]}
+    out = view_max_snr(b, grid, limit, f0, band, p.i_x_a, f"{pt.name} (extracted view)", within_tables)
+    _CACHE[key] = dict(out, idle_noise_a=ch.idle_noise_rms(b, band), mapped=mapped)
     return _CACHE[key]
+
+
+def view_max_snr(b, grid, limit: float, f0: float, band, i_x: float, where: str, more=None) -> dict:
+    """Max SNR of a behavioural block b (the system view or the extracted one) measured the way the transistor's
+    is (at_point): THD over the grid of input peaks (x i_x), the same upward extension (search_up) and log-log
+    interpolation (thd_limited) for the THD-limited input, then SNR with the signal present there (BEHAV_SEEDS
+    records). more(grid, deck) -> [(peak, THD %)]: how the search goes on upward (default: the whole deck)."""
+    from ocfilter.model import characterise as ch
+
+    def whole(_grid, deck):
+        return list(zip(deck, (float(t) for t in ch.thd_pct(b, [a * i_x for a in deck], f0))))
+    grid, thd = search_up(grid, ch.thd_pct(b, [a * i_x for a in grid], f0), limit, more or whole)
+    a_rel = thd_limited(grid, thd, limit, where)
+    snr = ch.snr_db(b, [a_rel * i_x] * BEHAV_SEEDS, f0, band, cycles=8, seed=1)
+    return {"snr_max_db": float(10 * np.log10(np.mean(10 ** (snr / 10)))), "snr_spread_db": float(np.std(snr)),
+            "a_max_rel": a_rel, "thd_grid": [(a, float(t)) for a, t in zip(grid, thd)]}
 
 
 SNR_FRACS = (0.25, 0.5, 1.0)  # of the THD-limited input: SNR rises with the input up to it (the largest
@@ -543,15 +554,18 @@ def summary(r: dict) -> dict:
 
 
 def write_agreement(res: dict, behav: dict, iz, iz_model, report: Path = REPORT, beyond: dict | None = None) -> None:
-    """Append to reports/noise.md: the behavioural view's max SNR against the transistor's per point, and
-    the I_Z experiment of Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters" (Figs. 9, 10) on both views."""
-    lines = ["## Behavioural view against the transistor view (max SNR)", "",
-             "Behavioural view = the transistor's extracted characteristic (static non-linearity and mirror lag) "
-             "with the drawn devices' noise injected where each device acts, sized from the .noise shares above "
-             "(`benches.noise.DEVICE_NOISE_MAP`, `model.calibrated_noise`) and following each device's current; "
-             "max SNR measured as on the transistor (THD-limited input on the same grid, SNR with the signal "
-             f"present, {BEHAV_SEEDS} records). Agreement bar (issue 4): 1.5 dB.", "",
-             "| point | transistor max SNR (dB) | behavioural (dB) | difference (dB) | THD-limited input, transistor / behavioural (× I_X) | idle noise, .noise / behavioural (pA) |",
+    """Append to reports/noise.md: the extracted view's max SNR against the transistor's per point (a check of
+    the extraction; the views' agreement is ocfilter.agreement's), and the I_Z experiment of Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters" (Figs. 9, 10) on both views."""
+    lines = ["## Extracted view against the transistor view (max SNR)", "",
+             "Extracted view = the behavioural dynamics on the transistor's own extracted characteristic (static "
+             "non-linearity and mirror lag) with the drawn devices' noise injected where each device acts, sized "
+             "from the .noise shares above (`benches.noise.DEVICE_NOISE_MAP`, `model.calibrated_noise`) and "
+             "following each device's current; max SNR measured as on the transistor (THD-limited input on the same "
+             f"grid, SNR with the signal present, {BEHAV_SEEDS} records). It is fed by the transistor run it is "
+             "compared with, so it checks the extraction (tests/test_noise.py holds it within 1.5 dB at tt); it is "
+             "not the system view a product team is handed, whose agreement with the transistor view "
+             "tests/test_views_agreement.py decides (the datasheet's agreement section).", "",
+             "| point | transistor max SNR (dB) | extracted view (dB) | difference (dB) | THD-limited input, transistor / extracted (× I_X) | idle noise, .noise / extracted (pA) |",
              "|---|---|---|---|---|---|"]
     for name, b in behav.items():
         r = res[name]
@@ -563,15 +577,15 @@ def write_agreement(res: dict, behav: dict, iz, iz_model, report: Path = REPORT,
         lines.append(f"| {name} | {r['snr_max_db']:.2f} | not measured | — | {r['a_max'] / r['i_x']:.2f} / beyond the "
                      f"view's tables | {r['idle'].rms_a * 1e12:.2f} / — |")
     if beyond:
-        lines += ["", "Not measured on the behavioural view: " + "; ".join(f"{k}: {v}" for k, v in beyond.items()) +
+        lines += ["", "Not measured on the extracted view: " + "; ".join(f"{k}: {v}" for k, v in beyond.items()) +
                   ". The view (static tables and the i_ma mirror lag) keeps its THD within the limit up to its tables' "
                   "reach there; the transistor's THD-limited input at the same point is in the row above. The "
-                  "agreement bar is held at tt (tests/test_noise.py)."]
+                  "extraction is held at tt (tests/test_noise.py)."]
     lines += ["", f"## I_Z experiment (Serdijn et al., *Design of High Dynamic Range Fully Integratable Translinear Filters*, Figs. 9, 10) at {iz.point.name}", "",
               f"Tone {AMP_REL_IZ:g} × I_X at the test frequency, a 12-sine multisine (100 Hz–10 kHz, rms "
               f"{POWER_REL_IZ:g} × I_X) injected at e2 (across the integrating capacitor) or at e3 (into the cosh "
               "mirror's diode: I_cosh = V_T dF/dv), output noise = in-band rms of (injected − clean) "
-              "(`benches.iz_sweep`); behavioural: the same tones on the analytic view.", "",
+              "(`benches.iz_sweep`); behavioural: the same tones on the system view (`Block.from_params`).", "",
               "| I_Z code | I_Z (nA) | e2 transistor (pA) | e2 behavioural (pA) | e3 transistor (pA) | e3 behavioural (pA) | e2+e3 transistor (pA) |",
               "|---|---|---|---|---|---|---|"]
     for k, z in enumerate(iz.codes):
@@ -584,9 +598,9 @@ def write_agreement(res: dict, behav: dict, iz, iz_model, report: Path = REPORT,
 
 def main():
     """make noise: tt nominal, the two extreme corners (ocfilter.points.extremes) and the two points where
-    DR and SNR are worst (points.noise_worst); the behavioural view's max SNR at tt and at the extremes'
-    FET corners with the nominal MIM (the behavioural view holds the parameter file's C, so it is compared
-    where the transistor has it too); the I_Z experiment of Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters" (Figs. 9, 10) at tt."""
+    DR and SNR are worst (points.noise_worst); the extracted view's max SNR at tt and at the extremes'
+    FET corners with the nominal MIM (a check of the extraction, compared where the transistor holds the
+    parameter file's C); the I_Z experiment of Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters" (Figs. 9, 10) at tt."""
     import json
     from ocfilter import spec as _spec
     from ocfilter.benches import iz_sweep
@@ -605,11 +619,11 @@ def main():
             b = behav[pt.name] = behavioural_snr(pt) if pt in agree else None
         except NotBracketed as exc:
             if pt == agree[0]:
-                raise  # tt is the point the agreement bar holds (tests/test_noise.py): never a row instead
+                raise  # tt is the point the extraction is held at (tests/test_noise.py): never a row instead
             b, beyond[pt.name] = None, str(exc)
         print(f"{pt.name}: idle noise {r['idle'].rms_a * 1e12:.2f} pA rms, THD-limited input "
               f"{r['a_max'] / r['i_x']:.2f} x I_X, DR {r['dr_db']:.1f} dB, max SNR {r['snr_max_db']:.1f} dB" +
-              (f" (behavioural {b['snr_max_db']:.1f} dB)" if b else ""), flush=True)
+              (f" (extracted view {b['snr_max_db']:.1f} dB)" if b else ""), flush=True)
     behav = {k: v for k, v in behav.items() if v is not None}
     p = params.load()
     iz = iz_sweep.run(pts[0], code_f, f0=f0, band=band, p=p)

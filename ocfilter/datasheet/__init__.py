@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from ocfilter import hand, params, parallel, points, provenance, spec
+from ocfilter.agreement import BARS
 from ocfilter.opt.area import WHERE as AREA_WHERE, block_area_mm2, hand_estimate_mm2
 from ocfilter.benches.iz_sweep import AMP_REL as IZ_AMP, POWER_REL as IZ_POWER_REL
 from ocfilter.model import Block, characterise as ch, multisine_freqs
@@ -75,8 +76,6 @@ def _task(args):
         return ch.snr_db(b, np.array(kw["amps"]) * b.i_x, kw["f0"], kw["band"], seed=kw["seed"])
     if kind == "idle":
         return ch.idle_noise_rms(b, kw["band"])
-    if kind == "amax":
-        return ch.max_input_for_thd(b, kw["f0"], kw["thd"], 0.3 * b.i_x, 1000 * b.i_x)
     if kind == "iz":
         return ch.iz_sweep([b], amp=kw["amp"] * b.i_x, f0=kw["f0"], source=kw["source"],
                            power=(kw["rel"] * b.i_x) ** 2, band=kw["band"])[0]
@@ -86,12 +85,16 @@ def _task(args):
 
 
 def behavioural_column(p: params.Params) -> tuple[dict, dict]:
+    """The system view a product team is handed (model.Block.from_params) at tt: the datasheet's Behavioural
+    column and curves; its THD-limited input and max SNR measured as the transistor's are and as CI holds them
+    to the agreement bars (ocfilter.agreement)."""
+    from ocfilter import agreement
     c, figs, code_f, code_z, f0, band = _cond()
     fz = dict(code_f=code_f, code_z=code_z)
     tasks = [("fc", p, dict(code_f=k, code_z=code_z)) for k in p.i_f_codes]
     tasks += [("dc", p, dict(code_f=k, code_z=code_z)) for k in (0, code_f, 2**p.i_f_bits - 1)]
     tasks += [("thd", p, dict(fz, amps=AMPS_THD, f0=f0))]
-    tasks += [("idle", p, dict(fz, band=band)), ("amax", p, dict(fz, f0=f0, thd=figs["thd_pct"].maximum))]
+    tasks += [("idle", p, dict(fz, band=band))]
     tasks += [("iz", p, dict(code_f=code_f, code_z=z, amp=IZ_AMP, f0=f0, source=s, rel=IZ_POWER_REL, band=band))
               for s in ("e2", "e3") for z in p.i_z_codes]
     tasks += [("snr", p, dict(code_f=code_f, code_z=z, amps=(IZ_AMP,), f0=f0, band=band, seed=1))
@@ -103,18 +106,18 @@ def behavioural_column(p: params.Params) -> tuple[dict, dict]:
     fc = [next(it) for _ in p.i_f_codes]
     dc = [next(it) for _ in range(3)]
     thd = next(it)
-    idle, amax = next(it), next(it)
+    idle = next(it)
     nz = len(p.i_z_codes)
     iz_e2 = np.array([next(it) for _ in range(nz)])
     iz_e3 = np.array([next(it) for _ in range(nz)])
     iz_snr = np.array([next(it)[0] for _ in range(nz)])
     bode = [next(it) for _ in range(3)]
     snr = np.mean([next(it) for _ in SNR_SEEDS], axis=0)
-    # max SNR over the inputs whose THD meets its limit (spec snr_max_db), incl. the largest one
-    snr_amax = float(np.mean(parallel.pmap(_task, [("snr", p, dict(fz, amps=(amax / p.i_x_a,), f0=f0, band=band,
-                                                                  seed=s)) for s in SNR_SEEDS], "snr@amax")))
-    usable = np.array(AMPS_SNR) * p.i_x_a <= amax
-    snr_max = max(snr_amax, float(np.max(snr[usable])))
+    # max SNR (spec snr_max_db): at the THD-limited input, searched and measured as on the transistor
+    tt = points.nominal(c)
+    _, searched = agreement.system_figures({tt.name: (tt, ("snr",), [])}, p, c, label="behavioural max SNR")
+    top = searched[tt.name]
+    amax, snr_max = top["a_max_rel"] * p.i_x_a, top["snr_max_db"]
     col = {
         "fc_code0_hz": fc[0], "fc_code31_hz": fc[-1],
         "fc_step": worst([(f / p.fc_law_hz(k) - 1) * 100 for k, f in enumerate(fc)]),
@@ -125,7 +128,7 @@ def behavioural_column(p: params.Params) -> tuple[dict, dict]:
         "dac_dnl_lsb": None, "dac_inl_lsb": None, "i_supply_a": None, "area_mm2": None,
     }
     curves = dict(fc=fc, thd=thd, snr=snr, idle=idle, amax=amax, iz_e2=iz_e2, iz_e3=iz_e3, iz_snr=iz_snr,
-                  bode=bode, snr_amax=snr_amax)
+                  bode=bode, snr_amax=snr_max)
     return col, curves
 
 
@@ -417,25 +420,91 @@ def largest_fc_error(cases, model) -> tuple[float, int, str]:
     return worst
 
 
-def agreement_lines(tr_res: dict) -> list[str]:
-    """The issue-3 agreement bars at tt, as measured by this run (CI asserts them at tt and ss -40 C 1.1 V)."""
+def views_agreement(p: params.Params, beh_col: dict, curves: dict, tr_res: dict, runs: dict) -> list:
+    """The system view (the Behavioural column) against the transistor view, as CI holds them
+    (ocfilter.agreement): tt from this run; the judge's other points from the carried corner run (fc at codes 0
+    and 31, the codes it keeps; THD at 1 x I_X; max SNR), with the system view run there; none without it."""
+    from ocfilter import agreement as ag
+    c, figs, code_f, code_z, f0, band = _cond()
+    tt, top = points.nominal(c).name, 2 ** p.i_f_bits - 1
+    fc_tr = {r["code_f"]: r["fc_hz"] for r in tr_res["fc"]}
+    codes = (0, code_f, top)
+    tr = {tt: {"fc": {k: fc_tr[k] for k in codes}, "thd": tr_res["thd_pct"]["1.0"],
+               "snr": tr_res["noise"]["snr_max_db"]}}
+    model = {tt: {"fc": {k: curves["fc"][k] for k in codes}, "thd": beh_col["thd_pct"], "snr": beh_col["snr_max_db"]}}
+    d, _ = runs["corners"]
+    if d is not None:
+        by = {_name(x["point"]): x["figures"] for x in d["points"]}
+        keys = {"thd": "thd_pct", "snr": "snr_max_db"}
+        far = {name: {x: ({0: by[name]["fc_code0_hz"], top: by[name]["fc_code31_hz"]} if x == "fc"
+                          else by[name][keys[x]]) for x in figs_at}
+               for name, (_, figs_at) in ag.judge_points(c).items() if name != tt}
+        got, _ = ag.system_figures(ag.wants_like(far, c), p, c, label="system view at the judge's points")
+        tr.update(far)
+        model.update(got)
+    return ag.compare(model, tr)
+
+
+def views_lines(items: list, corner_run: bool) -> list[str]:
+    """The agreement section: which view a product team is handed, every compared item against its bar, and
+    where the view agrees and where it does not (from the items, nothing typed)."""
+    from ocfilter import agreement as ag
+    names = {"fc": "fc", "thd": "THD at 1 × I_X", "snr": "max SNR"}
+    units = {"fc": "Hz", "thd": "%", "snr": "dB"}
+    lines = ["## Agreement of the system view and the transistor view", "",
+             "The system view a product team is handed is the behavioural model `ocfilter.model.Block.from_params` "
+             "(the Behavioural column): numpy only, fed by the parameter file and what the block's pins and the kit "
+             "give at the point (the I_F and I_Z codes, the PTAT I_REF at its pin, the temperature, the MIM "
+             "corner's capacitance); it has no FET corner and no supply. Nothing in it is taken from a transistor "
+             "run of the block. The requirements' proof holds it to the transistor view: fc within "
+             f"{100 * ag.BARS['fc']:g} %, THD within {ag.BARS['thd']:g} dB, max SNR within {ag.BARS['snr']:g} dB. "
+             "CI decides each bar at tt and the judge's points on the judge's own run "
+             "(tests/test_views_agreement.py), and a miss is a row of the one unmet list (`views_agree_fc`, "
+             "`views_agree_thd`, `views_agree_snr`). Here: tt from this run" +
+             (", the judge's other points from the committed corner run (fc at codes 0 and 31, the codes it keeps)."
+              if corner_run else "; the judge's other points are not here (no corner run of this design)."), "",
+             "| figure | point | system view | transistor | difference | bar | verdict |", "|---|---|---|---|---|---|---|"]
+    for it in items:
+        what = names[it.figure] + ("" if it.code is None else f", code {it.code}")
+        diff = f"{100 * it.error:+.1f} %" if it.figure == "fc" else f"{it.error:+.1f} dB"
+        bar = f"±{100 * ag.BARS['fc']:g} %" if it.figure == "fc" else f"±{ag.BARS[it.figure]:g} dB"
+        u = units[it.figure]
+        lines.append(f"| {what} | {it.point} | {it.model:.4g} {u} | {it.transistor:.4g} {u} | {diff} | {bar} | "
+                     f"{'met' if it.ok else '**MISSED**'} |")
+    good = [f"{names[it.figure]}{'' if it.code is None else f' code {it.code}'} at {it.point}" for it in items if it.ok]
+    bad = [f"{names[it.figure]}{'' if it.code is None else f' code {it.code}'} at {it.point}" for it in items
+           if not it.ok]
+    lines += ["", "Where the system view agrees (within its bar): " + ("; ".join(good) or "nowhere") + ".",
+              "Where it does not: " + ("; ".join(bad) or "nowhere") + ". There a product team takes the transistor "
+              "view's figure from this datasheet (its TT, worst-corner and Monte Carlo columns), not the system "
+              "view's.", ""]
+    return lines
+
+
+def extracted_lines(tr_res: dict) -> list[str]:
+    """The extracted view at tt (a model built on this run's own op and tables): a check of the extraction, not
+    the views' agreement."""
     ag = tr_res["agree"]
     errs = [(r["fc_hz"] / m - 1) * 100 for r, m in zip(tr_res["fc"], ag["fc_model_hz"])]
     k = max(range(len(errs)), key=lambda i: abs(errs[i]))
     wc = worst_corner_fc_agreement()
     wc_txt = "" if wc is None else (f"; over the {wc[0]} points of the last corner run the worst is {wc[1]:+.1f} %, "
                                     f"code {wc[2]} at {wc[3]}, over I_F codes {', '.join(map(str, wc[4]))}")
-    lines = ["## Agreement of the transistor and behavioural views (tt)", "",
-             f"- fc, every I_F code, behavioural view on each code's transistor op (n, U_T, C, bias currents): "
-             f"worst {errs[k]:+.1f} % at code {tr_res['fc'][k]['code_f']} (bar ±10 %{wc_txt}).",
-             "- THD, behavioural view on the transistor's extracted characteristic (`benches.block."
+    lines = ["### The extracted view: a model built on the transistor's own run (tt)", "",
+             "Not the view a product team is handed: it needs the transistor view and ngspice, and it is fed by "
+             "the same run it is compared with, so it checks the extraction and the model's structure, not the "
+             "agreement of the views.", "",
+             f"- fc, every I_F code, the cutoff law on each code's transistor op (n, U_T, C, bias currents: "
+             f"`Block.from_op`): worst {errs[k]:+.1f} % at code {tr_res['fc'][k]['code_f']} (±10 %{wc_txt}).",
+             "- THD, the behavioural dynamics on the transistor's extracted characteristic (`benches.block."
              "characteristic`: capacitor and output current over state × input, and the i_ma mirror's lag):", "",
-             "| input peak | transistor THD (%) | extracted model THD (%) | difference (dB) | bar |", "|---|---|---|---|---|"]
+             "| input peak | transistor THD (%) | extracted view THD (%) | difference (dB) | within 3 dB |",
+             "|---|---|---|---|---|"]
     for a, tm in zip(ag["thd_amps"], ag["thd_extracted_pct"]):
         tt = tr_res["thd_pct"][str(float(a))]
         db = 20 * math.log10(tm / tt)
-        lines.append(f"| {a:g} × I_X | {tt:.3g} | {tm:.3g} | {db:+.1f} | {'met' if abs(db) < 3 else '**MISSED**'} (±3 dB) |")
-    lines += ["", "The analytic model (ideal splitter and dividers, EKV sinh loop) under-predicts THD by 10 dB and more. The "
+        lines.append(f"| {a:g} × I_X | {tt:.3g} | {tm:.3g} | {db:+.1f} | {'yes' if abs(db) < 3 else '**no**'} |")
+    lines += ["", "The system view (ideal splitter and dividers, EKV sinh loop) under-predicts THD (the table above). The "
               "extracted view holds the drawn loops' static second-order effects (two tables over state × input) "
               "and one dynamic one: the pfet mirror that copies the divider current i_ma into the capacitor "
               "(divider MPD/MPO, W/L = 1/20 at ~1 nA) is itself a log-domain first-order stage. Its gate node "
@@ -447,7 +516,7 @@ def agreement_lines(tr_res: dict) -> list[str]:
               "loading each internal node of the transistor view with 0.3 pF in turn (only this node turned the "
               "2nd harmonic's phase, by 140°). The I_k copy MID→MI1/MI2 lags too (~9 µs at 10 × I_X, "
               "reports/thd_loops.md) and is not in the view.",
-              f"- The extracted model's fc at the 1 kHz setting: {ag['fc_extracted_hz']:.0f} Hz (transistor "
+              f"- The extracted view's fc at the 1 kHz setting: {ag['fc_extracted_hz']:.0f} Hz (transistor "
               f"{next(r['fc_hz'] for r in tr_res['fc'] if r['code_f'] == ag['code_f']):.0f} Hz)."]
     return lines
 
@@ -468,11 +537,11 @@ def noise_lines(tr_res: dict, beh_col: dict, figs: dict, curves: dict, i_x: floa
              f"{nz['dr_idle_db']:.1f} dB (spec ≥ {figs['dr_idle_db'].minimum:g} dB).",
              "- SNR with the signal present: " + ", ".join(f"{a:g} × I_X: {s:.1f} dB" for a, s, _ in nz["snr"]) +
              f"; max {nz['snr_max_db']:.1f} dB (spec ≥ {figs['snr_max_db'].minimum:g} dB).",
-             f"- Agreement bar (issue 4: max SNR within 1.5 dB): behavioural view on the extracted characteristic "
-             f"with the drawn devices' noise {be['snr_max_db']:.1f} dB (THD-limited input {be['a_max_rel']:.2f} × I_X, "
-             f"idle noise {be['idle_noise_a'] * 1e12:.2f} pA), transistor {nz['snr_max_db']:.1f} dB: {d_snr:+.1f} dB, "
-             f"{'met' if abs(d_snr) <= 1.5 else '**MISSED**'}. The analytic view (behavioural column) gives "
-             f"{beh_col['snr_max_db']:.1f} dB.",
+             f"- The extracted view (the transistor's own characteristic with the drawn devices' noise, a check of "
+             f"the extraction): {be['snr_max_db']:.1f} dB (THD-limited input {be['a_max_rel']:.2f} × I_X, idle noise "
+             f"{be['idle_noise_a'] * 1e12:.2f} pA), transistor {nz['snr_max_db']:.1f} dB: {d_snr:+.1f} dB "
+             f"({'within' if abs(d_snr) <= 1.5 else '**outside**'} 1.5 dB). The system view (Behavioural column) gives "
+             f"{beh_col['snr_max_db']:.1f} dB: the agreement section above.",
              "",
              "The extracted view: the static tables and mirror lag of the THD bar, plus each drawn device's noise "
              "injected where it acts (input node, capacitor, output, or the sinh exponent), its PSD sized so that "
@@ -482,17 +551,17 @@ def noise_lines(tr_res: dict, beh_col: dict, figs: dict, curves: dict, i_x: floa
              f"({nz['snr'][-1][2] * 1e12:.1f} pA at the THD-limited input against {tot * 1e12:.1f} pA idle on the "
              "transistor).",
              "",
-             f"Why the analytic view is {beh_col['snr_max_db'] - nz['snr_max_db']:.0f} dB more optimistic: (1) not the idle "
-             f"noise: the analytic view's {curves['idle'] * 1e12:.2f} pA against the transistor's {tot * 1e12:.2f} pA "
+             f"Why the system view is {beh_col['snr_max_db'] - nz['snr_max_db']:.0f} dB more optimistic: (1) not the idle "
+             f"noise: the system view's {curves['idle'] * 1e12:.2f} pA against the transistor's {tot * 1e12:.2f} pA "
              "(issue 14's quiet bias took the I_Z chain -- log diode LR, the I_Z line and the sinh cells' forced "
              "sides, ~65 % of the idle power before -- down to the class-AB output's own quiescent shot noise, the "
              "sinh loop's output copies and the output mirror: the sc and out rows above). (2) The transistor "
-             f"reaches 1 % THD at {nz['a_max_rel']:.1f} × I_X, the analytic view at {curves['amax'] / i_x:.1f} ×: "
+             f"reaches 1 % THD at {nz['a_max_rel']:.1f} × I_X, the system view at {curves['amax'] / i_x:.1f} ×: "
              "the loop devices run in moderate inversion at the class-AB peaks (tens of nA against "
              f"I_spec = {p_ispec * 1e9:.0f} nA: their V_GS exceeds the exponential law by ≈ n U_T √(I/I_spec)), the "
              "translinear products err between devices at different drain and source potentials, the reference "
              "vr moves against lift through the log diode's back gate, and at −40 °C 1.1 V the cascodes into the "
-             "pfet diodes run out of headroom (`make loops`, reports/thd_loops.md, ranks the loops). The analytic "
+             "pfet diodes run out of headroom (`make loops`, reports/thd_loops.md, ranks the loops). The system "
              "view has EKV only in the sinh loop. (3) The noise grows with the class-AB signal "
              f"({nz['snr'][-1][2] / tot:.1f} × the idle noise at the THD-limited input)."]
     it = curves.get("iz_tr")
@@ -738,7 +807,7 @@ def carried_files(runs: dict) -> list[tuple[Path, dict]]:
 
 def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit: float,
           tr_col: dict, tr_res: dict, wc_col: dict, wc_at: dict, n_corners: int, mc_col: dict, mc_at: dict,
-          n_mc: int, pl_col: dict, pl_at: dict, pl_facts: dict, runs: dict, stamp: dict):
+          n_mc: int, pl_col: dict, pl_at: dict, pl_facts: dict, runs: dict, stamp: dict, views: list):
     c, figs, code_f, code_z, f0, band = _cond()
 
     def tr_worst(k):
@@ -812,9 +881,15 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         "capacitors too) grown by a {1} µm halo × {2} for routing (the whole block, DAC included, nothing drawn; "
         "the post-layout column has the drawn parts).".format(hand.AREA_OVERHEAD_MIM, hand.AREA_HALO_UM,
                                                                 hand.AREA_ROUTING),
-        "- Behavioural: `ocfilter.model`, time-domain with EKV loop devices and device shot noise "
-        "(noise_excess from the .noise bench). It has no DAC, no supply and no layout, so those cells are "
-        "empty: the DAC and supply figures are transistor-view measurements (Release 2a/2b).",
+        "- Behavioural: the system view a product team is handed (`ocfilter.model.Block.from_params`): "
+        "time-domain, EKV loop devices, device shot noise (noise_excess from the .noise bench), fed only by the "
+        "parameter file and the block's pins, never by a transistor run. It has no DAC, no supply and no "
+        "layout, so those cells are empty: the DAC and supply figures are transistor-view measurements (Release "
+        "2a/2b). Where it agrees with the transistor view and where not: the agreement section ("
+        + (", ".join(f"{n} {'met' if ok else 'missed'}" for n, ok in (
+            (f"fc ±{100 * BARS['fc']:g} %", all(it.ok for it in views if it.figure == "fc")),
+            (f"THD ±{BARS['thd']:g} dB", all(it.ok for it in views if it.figure == "thd")),
+            (f"max SNR ±{BARS['snr']:g} dB", all(it.ok for it in views if it.figure == "snr"))))) + ").",
         f"- THD reaches {figs['thd_pct'].maximum:g} % at {curves['amax'] / p.i_x_a:.1f} × I_X, the largest usable "
         f"signal (the DR's numerator and the end of the max-SNR search; SNR there {curves['snr_amax']:.1f} dB); idle "
         f"noise {curves['idle'] * 1e12:.2f} pA rms (hand {hand_col['_idle_noise_a'] * 1e12:.2f} pA rms).",
@@ -828,7 +903,7 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         "Transistor view, tt / 1.2 V / 27 °C: " + ", ".join(f"{a} × I_X: {t:.3g} %" for a, t in tr_res["thd_pct"].items())
         + ".",
         "",
-    ] + agreement_lines(tr_res) + noise_lines(tr_res, beh_col, figs, curves, p.i_x_a, p.i_spec_a) + layout_lines(
+    ] + views_lines(views, runs["corners"][0] is not None) + extracted_lines(tr_res) + noise_lines(tr_res, beh_col, figs, curves, p.i_x_a, p.i_spec_a) + layout_lines(
         pl_facts, figs) + opt_lines(OPT_SUMMARY, OUT) + [
         "",
         "## Plots",
@@ -873,8 +948,9 @@ def main(argv=None):
     curves["mc"] = monte_carlo_runs(p)
     files = plots(p, curves, tmp)
     pl_col, pl_at, pl_facts = post_layout(p, tmp)
+    views = views_agreement(p, beh_col, curves, tr_res, runs)
     write(p, hand_col, beh_col, curves, files, tmp, time.time() - t0, n_unit, tr_col, tr_res, wc_col, wc_at,
-          n_corners, mc_col, mc_at, n_mc, pl_col, pl_at, pl_facts, runs, stamp)
+          n_corners, mc_col, mc_at, n_mc, pl_col, pl_at, pl_facts, runs, stamp, views)
     # only now replace the committed datasheet: nothing is half-written
     args.out.mkdir(parents=True, exist_ok=True)
     for f in tmp.iterdir():

@@ -110,6 +110,8 @@ def measure(cond: dict, p: params.Params | None = None, seeds=MC_SEEDS, log=prin
             r = corners.block_point(col.point, codes, p, cond, thd_amps=(1.0,))
             for k, v in corners.figures(r, p).items():
                 vals[k] = [v, col.key]
+            # fc at every short-form code, for the views' agreement (ocfilter.agreement); not a figure of the spec
+            vals["fc_hz_by_code"] = [{x["code_f"]: x["fc_hz"] for x in r["fc"]}, col.key]
             lin = dac.linearity(col.point.corner, col.point.temp_c, col.point.vdd_v, p=p)
             for k, what in (("dac_dnl_lsb", "dnl"), ("dac_inl_lsb", "inl")):
                 v, d, _ = lin.worst_of_dacs(what)

@@ -171,9 +171,17 @@ class Block:
 
     @classmethod
     def from_params(cls, p: Params, *, i_f_code: int = 0, i_z_code: int | None = None,
-                    temp_c: float = 27.0, i_f: float | None = None, **over) -> "Block":
-        b = cls(c=p.c_int_f, vt=p.n_wi * hand.ut_v(temp_c), i_f=p.i_f(i_f_code) if i_f is None else i_f,
-                i_x=p.i_x_a, i_z=p.i_z(i_z_code), i_spec=p.i_spec_a, noise_excess=p.noise_excess)
+                    temp_c: float = 27.0, i_f: float | None = None, i_ref_a: float | None = None,
+                    c_ratio: float = 1.0, **over) -> "Block":
+        """The system-level view as a product team runs it: from the parameter file and what the block's pins
+        and the kit give -- the I_F and I_Z codes, the temperature, the reference current at its pin (i_ref_a;
+        default the parameter file's nominal ref_units x i_unit_a: every DAC current scales with it) and the
+        MIM corner's capacitance over the nominal (c_ratio). Nothing here comes from a transistor run of the
+        block (n_wi, i_spec_a and noise_excess are the loop device's own fit, benches.nfet_wi)."""
+        k = 1.0 if i_ref_a is None else i_ref_a / p.i_ref_a
+        b = cls(c=p.c_int_f * c_ratio, vt=p.n_wi * hand.ut_v(temp_c),
+                i_f=p.i_f(i_f_code) * k if i_f is None else i_f, i_x=p.i_x_a * k, i_z=p.i_z(i_z_code) * k,
+                i_spec=p.i_spec_a, noise_excess=p.noise_excess)
         return b.with_(**over) if over else b
 
     @classmethod

@@ -87,20 +87,6 @@ def idle_noise_rms(block: Block, band, t_rec: float = 0.1, seed: int = 1, runs: 
     return float(np.sqrt(np.mean(measure.noise_rms(r["out"][:, n_settle:], dt, band) ** 2)))
 
 
-def max_input_for_thd(block: Block, f0: float, thd_limit_pct: float, a_lo: float, a_hi: float) -> float:
-    """Largest input peak (A) whose THD stays within the limit (bisection in log amplitude)."""
-    if thd_pct(block, a_hi, f0)[0] <= thd_limit_pct:
-        return a_hi
-    lo, hi = math.log(a_lo), math.log(a_hi)
-    for _ in range(14):
-        mid = 0.5 * (lo + hi)
-        if thd_pct(block, math.exp(mid), f0)[0] <= thd_limit_pct:
-            lo = mid
-        else:
-            hi = mid
-    return math.exp(lo)
-
-
 def iz_sweep(blocks: list[Block], *, amp: float, f0: float, source: str, power: float,
              band, cycles: int = 10, seed: int = 12):
     """Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters", Figs. 9/10 experiment: a multisine (12 sines, 100 Hz..10 kHz) of `power` injected at

@@ -10,8 +10,10 @@ sides are `quiet_m` units at `quiet_m` × I_Z, the references iz_line, vr and vx
 (5 pF each, over the devices), every translinear cell's forced (A) device is cascoded like its outputs, and
 the loop devices are nfet_01v8_lvt W/L 4/2.
 
-Views: the hand analysis (`ocfilter.hand`), the behavioural time-domain model (`ocfilter.model`), and
-the transistor view on sky130A: netlists rendered from `ocfilter/templates` (one jinja2 template per
+Views: the hand analysis (`ocfilter.hand`), the system view a product team is handed — the behavioural
+time-domain model `ocfilter.model.Block.from_params`, in numpy, fed by the parameter file and the block's pins
+alone (below: it does not yet agree with the transistor view within the requirements' bars) — and the
+transistor view on sky130A: netlists rendered from `ocfilter/templates` (one jinja2 template per
 subcircuit: DAC, bias/log diodes, splitter, divider, sinh/cosh loop, output stage, top cell), benches in
 `ocfilter/benches`, corners in `ocfilter/corners`.
 
@@ -106,6 +108,36 @@ a test holds it; all 30 for the DACs). Short forms: fc at codes 0, 5, 31 (fc_ste
 1 × I_X, the noise benches as the main job runs them. A figure is judged only where the spec holds it
 (`conditions.over`). `make check` writes `build/check/judge.md` and exits 1 on a problem.
 
+### The two views and their agreement (`ocfilter/agreement`; in CI through `tests/test_views_agreement.py`)
+
+The requirements' proof: both views agree on fc within 10 %, THD within 3 dB and max SNR within 1.5 dB. The
+view held to it is the one a product team is handed: `Block.from_params` (the datasheet's Behavioural
+column) given what the block's pins and the kit give at the point — the I_F and I_Z codes, the temperature,
+the PTAT I_REF at its pin, the MIM corner's capacitance ratio — and nothing from a transistor run of the block
+(its loop-device constants n_wi, I_spec and the noise excess come from the single-device bench `make bench`).
+It has no FET corner and no supply. CI compares it with the judge's own transistor run at tt (fc at I_F codes
+0, 5, 31, THD at 1 × I_X, max SNR), at the judge's two extreme points (fc, THD) and at its two noise points
+(max SNR), the system view's THD-limited input and SNR measured as the transistor's are
+(`benches.noise.view_max_snr`). Each bar is a requirement decided by that test (`views_agree_fc`,
+`views_agree_thd`, `views_agree_snr`): a miss is a row of the one list with its values, a row that is met
+fails CI. The case `c-views-agreement` (`tests/fixtures/c-views-agreement/case.yaml`, an independent .ac
+bench's transistor values at tt) runs in under a minute: each bar its values miss must be a listed row.
+
+**Not mended: the system view misses all three bars.** CI's run on design 622603784029 (2026-12-18) at tt:
+fc at code 0 −16.3 % (154.6 Hz against 184.6 Hz; codes 5 and 31 within the bar), THD at 1 × I_X −7.3 dB
+(0.0217 % against 0.0503 %), max SNR +7.3 dB (66.6 dB against 59.3 dB); the extreme and noise points are
+further out (spec/unmet.yaml carries every value). The view has the ideal translinear law with EKV only in
+the sinh loop: it lacks the K cell's tilt of fc over the codes, the DAC's gain (I_F and I_X 3–6 % over their
+law at tt), the drawn loops' moderate inversion and drain-voltage errors at the class-AB peaks, the i_ma
+mirror's lag, the cold cascodes' headroom and any FET corner (the datasheet's agreement and noise sections
+say where each goes). Until a view agrees, a product team takes THD, max SNR and the corner figures from
+the transistor columns of the datasheet.
+
+The extracted view — the same dynamics on the transistor's own tables (`benches.block.characteristic`),
+operating point (`Block.from_op`) and `.noise` — is fed by the run it is compared with: it checks the
+extraction and the model's structure (`tests/test_transistor.py`, `tests/test_noise.py`, the requirements
+`fc_op_model_ss_cold`/`fc_op_model_ff_hot`), never the agreement of the views.
+
 ### The one list of what is not met or not built (`spec/unmet.yaml`)
 
 Two kinds of row (`ocfilter/unmet.py`), both printed at the end of every CI run:
@@ -188,8 +220,8 @@ for issue 21 (commit 9c0f1e2: the restored fc lines, the one list's two kinds of
 cold corner's Vds rule and the ff 85 °C fc agreement added); 190 tests in 32.3 min for issue 14's design before
 it: 189 devices, the sheared characteristic's walk, the start-up tests; 18 min for 155 tests before that;
 the 60-minute budget leaves room for the layout of the whole block). `tests/test_transistor.py` (tt and ss/−40 °C/1.1 V at
-codes 0, 5, 15, 31 against the behavioural view, the extracted characteristic and THD at both points, op at
-tt, two Monte Carlo dies), the main-job test and the judge are the large parts; the noise benches and the
+codes 0, 5, 15, 31 against the cutoff law on their own op, the extracted characteristic and THD at both points,
+op at tt, two Monte Carlo dies), the main-job test and the judge are the large parts; the noise benches and the
 characteristic cache their results in-process, so the tests reuse what the main job measured. The
 characteristic (the static tables the behavioural view integrates) is extracted on a sheared grid: a first
 deck walks the DC trajectory s(v) (the input where the capacitor current is zero at each state), then every
@@ -197,7 +229,7 @@ state's input is swept ±7 I_X around it — a rectangle's far corners (a high s
 have no DC solution on the normal branch at ss −40 °C 1.1 V, and every table point is checked to hold vcn. Every deck's
 `.spiceinit` sets `num_threads=1` (ngspice here is OpenMP-built: one run took 1.6 cores, so parallel runs
 oversubscribed the machine; this alone took CI from 58 to 11 min on 2 cores), and there is one process pool
-(`ocfilter.parallel.pmap`: its workers run their decks one at a time). `make noise` (the judge's 5 points, the behavioural agreement at tt and the extremes' FET corners with the nominal MIM, and the 16-code I_Z experiment): ~14 min on 6 cores; `make sensitivity`: ~30 min on 4 cores.
+(`ocfilter.parallel.pmap`: its workers run their decks one at a time). `make noise` (the judge's 5 points, the extracted view's max SNR at tt and the extremes' FET corners with the nominal MIM, and the 16-code I_Z experiment): ~14 min on 6 cores; `make sensitivity`: ~30 min on 4 cores.
 
 ## Specification (`spec/ocfilter.yaml`, reasons in `spec/rationale.md`)
 
@@ -212,8 +244,8 @@ code 5 today) and I_Z code 5; test tone 250 Hz; noise band 20 Hz–20 kHz.
 | fc_step (the project's line) | every code within ±15 % of the design's law (today 166.7 Hz·(code+1)) | the same bench |
 | DC gain | 0 ± 0.5 dB | `dc_gain` bench; behavioural `dc_gain_db` |
 | THD at input peak = I_X | ≤ 1 % | `thd` bench (transient, FFT); behavioural `thd_pct` |
-| Max SNR (THD ≤ 1 % inputs) | ≥ 57 dB | `snr_vs_input` bench with device noise; behavioural `snr_db` |
-| Idle-noise DR | ≥ 65 dB | `dr_idle` bench; behavioural `max_input_for_thd` / `idle_noise_rms` |
+| Max SNR (THD ≤ 1 % inputs) | ≥ 57 dB | `snr_vs_input` bench with device noise; behavioural `benches.noise.view_max_snr` (the same search and SNR) |
+| Idle-noise DR | ≥ 65 dB | `dr_idle` bench; behavioural: the THD-limited input of `view_max_snr` / `idle_noise_rms` |
 | DAC DNL / INL (both DACs, end-point) | ≤ 0.5 / 1 LSB | `dac_linearity` bench + Monte Carlo |
 | Supply current at 1 kHz setting | ≤ 2 µA | `supply_current` bench (.op) |
 | Area | ≤ 0.02 mm² | `ocfilter/opt/area.py`: the DAC's drawn box beside the rest; the rest MIM over devices (filter array drawn, transistors at the DAC's density) until it is drawn |
@@ -226,7 +258,8 @@ The current figures of each view are in [`datasheet/ocfilter.md`](datasheet/ocfi
 |---|---|
 | `ocfilter/params.toml` | the one parameter file: sizes, bias currents, fitted device constants |
 | `ocfilter/hand/` | hand analysis: Serdijn et al., *Design of High Dynamic Range Fully Integratable Translinear Filters*, eq. (9)–(43), Table 1, cutoff law, eq. (4) of *Translinear filters: dynamic range and maximal SNR*, I_Z trade-off, estimates |
-| `ocfilter/model/` | behavioural time-domain model and its measurements |
+| `ocfilter/model/` | behavioural time-domain model (the system view, `Block.from_params`) and its measurements |
+| `ocfilter/agreement/` | the system view against the transistor view: the requirements' bars, item by item (CI: `tests/test_views_agreement.py`) |
 | `ocfilter/benches/` | ngspice benches (jinja2 decks) and their Python: block (fc read 3.0103 dB under the gain at 1 Hz, DC gain, THD, op, extracted characteristic), noise, DAC, devices |
 | `ocfilter/points.py` | where the benches run, from the spec's conditions alone: a `Point`, typical, the corner run's points, the extreme and noise-worst points, the Monte Carlo seeds (below the benches: every room takes them from here) |
 | `ocfilter/corners/`, `ocfilter/mc/` | corner run and Monte Carlo (reports in `reports/`) |
@@ -237,6 +270,6 @@ The current figures of each view are in [`datasheet/ocfilter.md`](datasheet/ocfi
 | `ocfilter/signoff/` | DRC (Magic, KLayout), LVS (netgen) with strict verdicts, the KLayout layout check, extraction, the post-layout run |
 | `ocfilter/datasheet/` | the main job |
 | `spec/` | the specification and its rationale; the catalogue of requirements and the one list of what is unmet or unbuilt |
-| `tests/` | pytest; `-m spice` selects the ones that run ngspice, `-m layout` the physical path; `tests/cases/` the recorded tool outputs the gates are tested on |
+| `tests/` | pytest; `-m spice` selects the ones that run ngspice, `-m layout` the physical path; `tests/cases/` the recorded tool outputs the gates are tested on; `tests/fixtures/` the cases taken from elsewhere (`c-views-agreement`) |
 
 Generated files go to `build/` (ignored).

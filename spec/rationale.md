@@ -145,8 +145,9 @@ Where it stands after issue 23 (`make corners`, design 622603784029, commit d32a
 device KA and the cosh diode LC at W 16 (issue 23's lever for the cold THD limit: 6.2 → 11.6 × I_X going
 from W 4 to 16, in scratch probes at core_m 2 before the final filters and C) leave I_k 8.2 % under its law at
 code 31 at ss −40 °C 1.1 V (`block.op_report` on design 622603784029: KB 66.9 nA against 8 · I_F · I_X / I_cosh
-= 72.9 nA; the same design with W 4: −1.1 %). The behavioural view has no such error: at ss −40 °C 1.1 V the transistor's fc is 12.7 % and
-18.3 % under it at codes 15 and 31 (requirement `fc_agreement_ss_cold`, a row of `spec/unmet.yaml`). fc_step leaves the ±15 % window at 22 more of the 55 points. The cutoff law and its
+= 72.9 nA; the same design with W 4: −1.1 %). The cutoff law has no such error: at ss −40 °C 1.1 V the transistor's fc is 12.7 % and
+18.3 % under the law fed by its own operating point at codes 15 and 31 (requirement `fc_op_model_ss_cold`, a row
+of `spec/unmet.yaml`). fc_step leaves the ±15 % window at 22 more of the 55 points. The cutoff law and its
 range are the next issue's (issue 24).
 
 ### DC gain — **confirmed: 0 ± 0.5 dB**
