@@ -109,12 +109,15 @@ def worst(items: list[Item], figure: str) -> Item:
     return max(mine, key=lambda it: abs(it.error))
 
 
+def bar_text(figure: str) -> str:
+    return f"±{100 * BARS[figure]:g} %" if figure == "fc" else f"±{BARS[figure]:g} dB"
+
+
 def verdict(items: list[Item], figure: str) -> tuple[bool, str]:
     """(every item of the figure within its bar, the measured text: the worst item, then every item)."""
     mine = [it for it in items if it.figure == figure]
     w = worst(items, figure)
-    bar = f"±{100 * BARS[figure]:g} %" if figure == "fc" else f"±{BARS[figure]:g} dB"
-    return all(it.ok for it in mine), (f"worst {w.text()} (bar {bar}); " +
+    return all(it.ok for it in mine), (f"worst {w.text()} (bar {bar_text(figure)}); " +
                                        "; ".join(it.text() for it in mine))
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from ocfilter import hand, params, parallel, points, provenance, spec
-from ocfilter.agreement import BARS
+from ocfilter import agreement
 from ocfilter.opt.area import WHERE as AREA_WHERE, block_area_mm2, hand_estimate_mm2
 from ocfilter.benches.iz_sweep import AMP_REL as IZ_AMP, POWER_REL as IZ_POWER_REL
 from ocfilter.model import Block, characterise as ch, multisine_freqs
@@ -88,7 +88,6 @@ def behavioural_column(p: params.Params) -> tuple[dict, dict]:
     """The system view a product team is handed (model.Block.from_params) at tt: the datasheet's Behavioural
     column and curves; its THD-limited input and max SNR measured as the transistor's are and as CI holds them
     to the agreement bars (ocfilter.agreement)."""
-    from ocfilter import agreement
     c, figs, code_f, code_z, f0, band = _cond()
     fz = dict(code_f=code_f, code_z=code_z)
     tasks = [("fc", p, dict(code_f=k, code_z=code_z)) for k in p.i_f_codes]
@@ -424,7 +423,6 @@ def views_agreement(p: params.Params, beh_col: dict, curves: dict, tr_res: dict,
     """The system view (the Behavioural column) against the transistor view, as CI holds them
     (ocfilter.agreement): tt from this run; the judge's other points from the carried corner run (fc at codes 0
     and 31, the codes it keeps; THD at 1 x I_X; max SNR), with the system view run there; none without it."""
-    from ocfilter import agreement as ag
     c, figs, code_f, code_z, f0, band = _cond()
     tt, top = points.nominal(c).name, 2 ** p.i_f_bits - 1
     fc_tr = {r["code_f"]: r["fc_hz"] for r in tr_res["fc"]}
@@ -438,17 +436,16 @@ def views_agreement(p: params.Params, beh_col: dict, curves: dict, tr_res: dict,
         keys = {"thd": "thd_pct", "snr": "snr_max_db"}
         far = {name: {x: ({0: by[name]["fc_code0_hz"], top: by[name]["fc_code31_hz"]} if x == "fc"
                           else by[name][keys[x]]) for x in figs_at}
-               for name, (_, figs_at) in ag.judge_points(c).items() if name != tt}
-        got, _ = ag.system_figures(ag.wants_like(far, c), p, c, label="system view at the judge's points")
+               for name, (_, figs_at) in agreement.judge_points(c).items() if name != tt}
+        got, _ = agreement.system_figures(agreement.wants_like(far, c), p, c, label="system view, judge's points")
         tr.update(far)
         model.update(got)
-    return ag.compare(model, tr)
+    return agreement.compare(model, tr)
 
 
 def views_lines(items: list, corner_run: bool) -> list[str]:
     """The agreement section: which view a product team is handed, every compared item against its bar, and
     where the view agrees and where it does not (from the items, nothing typed)."""
-    from ocfilter import agreement as ag
     names = {"fc": "fc", "thd": "THD at 1 × I_X", "snr": "max SNR"}
     units = {"fc": "Hz", "thd": "%", "snr": "dB"}
     lines = ["## Agreement of the system view and the transistor view", "",
@@ -457,7 +454,8 @@ def views_lines(items: list, corner_run: bool) -> list[str]:
              "give at the point (the I_F and I_Z codes, the PTAT I_REF at its pin, the temperature, the MIM "
              "corner's capacitance); it has no FET corner and no supply. Nothing in it is taken from a transistor "
              "run of the block. The requirements' proof holds it to the transistor view: fc within "
-             f"{100 * ag.BARS['fc']:g} %, THD within {ag.BARS['thd']:g} dB, max SNR within {ag.BARS['snr']:g} dB. "
+             f"{agreement.bar_text('fc')}, THD within {agreement.bar_text('thd')}, max SNR within "
+             f"{agreement.bar_text('snr')}. "
              "CI decides each bar at tt and the judge's points on the judge's own run "
              "(tests/test_views_agreement.py), and a miss is a row of the one unmet list (`views_agree_fc`, "
              "`views_agree_thd`, `views_agree_snr`). Here: tt from this run" +
@@ -467,9 +465,9 @@ def views_lines(items: list, corner_run: bool) -> list[str]:
     for it in items:
         what = names[it.figure] + ("" if it.code is None else f", code {it.code}")
         diff = f"{100 * it.error:+.1f} %" if it.figure == "fc" else f"{it.error:+.1f} dB"
-        bar = f"±{100 * ag.BARS['fc']:g} %" if it.figure == "fc" else f"±{ag.BARS[it.figure]:g} dB"
         u = units[it.figure]
-        lines.append(f"| {what} | {it.point} | {it.model:.4g} {u} | {it.transistor:.4g} {u} | {diff} | {bar} | "
+        lines.append(f"| {what} | {it.point} | {it.model:.4g} {u} | {it.transistor:.4g} {u} | {diff} | "
+                     f"{agreement.bar_text(it.figure)} | "
                      f"{'met' if it.ok else '**MISSED**'} |")
     good = [f"{names[it.figure]}{'' if it.code is None else f' code {it.code}'} at {it.point}" for it in items if it.ok]
     bad = [f"{names[it.figure]}{'' if it.code is None else f' code {it.code}'} at {it.point}" for it in items
@@ -885,11 +883,9 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         "time-domain, EKV loop devices, device shot noise (noise_excess from the .noise bench), fed only by the "
         "parameter file and the block's pins, never by a transistor run. It has no DAC, no supply and no "
         "layout, so those cells are empty: the DAC and supply figures are transistor-view measurements (Release "
-        "2a/2b). Where it agrees with the transistor view and where not: the agreement section ("
-        + (", ".join(f"{n} {'met' if ok else 'missed'}" for n, ok in (
-            (f"fc ±{100 * BARS['fc']:g} %", all(it.ok for it in views if it.figure == "fc")),
-            (f"THD ±{BARS['thd']:g} dB", all(it.ok for it in views if it.figure == "thd")),
-            (f"max SNR ±{BARS['snr']:g} dB", all(it.ok for it in views if it.figure == "snr"))))) + ").",
+        "2a/2b). Where it agrees with the transistor view and where not: the agreement section (" + ", ".join(
+            f"{f} {agreement.bar_text(f)} {'met' if agreement.verdict(views, f)[0] else 'missed'}"
+            for f in agreement.BARS) + ").",
         f"- THD reaches {figs['thd_pct'].maximum:g} % at {curves['amax'] / p.i_x_a:.1f} × I_X, the largest usable "
         f"signal (the DR's numerator and the end of the max-SNR search; SNR there {curves['snr_amax']:.1f} dB); idle "
         f"noise {curves['idle'] * 1e12:.2f} pA rms (hand {hand_col['_idle_noise_a'] * 1e12:.2f} pA rms).",

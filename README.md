@@ -123,7 +123,8 @@ It has no FET corner and no supply. CI compares it with the judge's own transist
 fails CI. The case `c-views-agreement` (`tests/fixtures/c-views-agreement/case.yaml`, an independent .ac
 bench's transistor values at tt) runs in under a minute: each bar its values miss must be a listed row.
 
-**Not mended: the system view misses all three bars.** CI's run on design 622603784029 (2026-12-18) at tt:
+**Not mended: the system view misses all three bars.** Measured on design 622603784029, 2026-12-18 (the
+judge's run, `make check`, compared as `tests/test_views_agreement.py` compares it), at tt:
 fc at code 0 −16.3 % (154.6 Hz against 184.6 Hz; codes 5 and 31 within the bar), THD at 1 × I_X −7.3 dB
 (0.0217 % against 0.0503 %), max SNR +7.3 dB (66.6 dB against 59.3 dB); the extreme and noise points are
 further out (spec/unmet.yaml carries every value). The view has the ideal translinear law with EKV only in
