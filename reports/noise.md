@@ -1,6 +1,6 @@
 # Transistor-view noise (`make noise`, `ocfilter.benches.noise`)
 
-Run: `make noise` · design `622603784029` · commit `11aac8ac3998` · 2026-12-18 00:54 UTC
+Run: `make noise` · design `622603784029` · commit `bb88641e6e2f` · 2026-12-18 08:13 UTC
 
 Idle output noise from ngspice `.noise` at the quiescent point of the 1 kHz setting (no signal), output pin current read through a unity transresistance, integrated over the spec's noise band. Device shares are each device's integrated output contribution (BSIM4 channel noise, white + 1/f). The THD-limited input is interpolated on a transient grid of input peaks (THD bench). DR = rms of that input over the idle output noise (spec `dr_idle_db`). SNR with the signal present from a transient with each device's white channel noise as a fixed-seed stream (see the module's docstring), fundamental over in-band noise with the harmonic bins excluded.
 
@@ -262,11 +262,11 @@ Idle output noise from ngspice `.noise` at the quiescent point of the 1 kHz sett
 | dac.ref | 3.15 | 0.50 | 2.7 % |
 | sc.e2a | 2.74 | 0.11 | 2.1 % |
 | split.s2a | 2.49 | 0.54 | 1.7 % |
-## Behavioural view against the transistor view (max SNR)
+## Extracted view against the transistor view (max SNR)
 
-Behavioural view = the transistor's extracted characteristic (static non-linearity and mirror lag) with the drawn devices' noise injected where each device acts, sized from the .noise shares above (`benches.noise.DEVICE_NOISE_MAP`, `model.calibrated_noise`) and following each device's current; max SNR measured as on the transistor (THD-limited input on the same grid, SNR with the signal present, 4 records). Agreement bar (issue 4): 1.5 dB.
+Extracted view = the behavioural dynamics on the transistor's own extracted characteristic (static non-linearity and mirror lag) with the drawn devices' noise injected where each device acts, sized from the .noise shares above (`benches.noise.DEVICE_NOISE_MAP`, `model.calibrated_noise`) and following each device's current; max SNR measured as on the transistor (THD-limited input on the same grid, SNR with the signal present, 4 records). It is fed by the transistor run it is compared with, so it checks the extraction (tests/test_noise.py holds it within 1.5 dB at tt); it is not the system view a product team is handed, whose agreement with the transistor view tests/test_views_agreement.py decides (the datasheet's agreement section).
 
-| point | transistor max SNR (dB) | behavioural (dB) | difference (dB) | THD-limited input, transistor / behavioural (× I_X) | idle noise, .noise / behavioural (pA) |
+| point | transistor max SNR (dB) | extracted view (dB) | difference (dB) | THD-limited input, transistor / extracted (× I_X) | idle noise, .noise / extracted (pA) |
 |---|---|---|---|---|---|
 | tt_27C_1.2V | 59.32 | 59.57 | +0.25 | 21.39 / 28.55 | 16.60 / 16.47 |
 | ss_-40C_1.1V | 58.53 | 58.53 | +0.00 | 12.54 / 20.47 | 13.66 / 13.54 |
@@ -274,7 +274,7 @@ Behavioural view = the transistor's extracted characteristic (static non-lineari
 
 ## I_Z experiment (Serdijn et al., *Design of High Dynamic Range Fully Integratable Translinear Filters*, Figs. 9, 10) at tt_27C_1.2V
 
-Tone 10 × I_X at the test frequency, a 12-sine multisine (100 Hz–10 kHz, rms 0.1 × I_X) injected at e2 (across the integrating capacitor) or at e3 (into the cosh mirror's diode: I_cosh = V_T dF/dv), output noise = in-band rms of (injected − clean) (`benches.iz_sweep`); behavioural: the same tones on the analytic view.
+Tone 10 × I_X at the test frequency, a 12-sine multisine (100 Hz–10 kHz, rms 0.1 × I_X) injected at e2 (across the integrating capacitor) or at e3 (into the cosh mirror's diode: I_cosh = V_T dF/dv), output noise = in-band rms of (injected − clean) (`benches.iz_sweep`); behavioural: the same tones on the system view (`Block.from_params`).
 
 | I_Z code | I_Z (nA) | e2 transistor (pA) | e2 behavioural (pA) | e3 transistor (pA) | e3 behavioural (pA) | e2+e3 transistor (pA) |
 |---|---|---|---|---|---|---|
