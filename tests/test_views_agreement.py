@@ -64,7 +64,7 @@ def test_the_system_view_is_fed_by_the_pins_not_by_a_transistor_run(judged):
     tt = {it.code: it.model for it in items if it.figure == "fc" and it.point == points.nominal(COND).name}
     ratio = mim.c_ratio([x.corner for x in points.extremes(COND)], P)
     for x in points.extremes(COND):
-        law = harness.iref_a(P, x.temp_c) / P.i_ref_a / ((x.temp_c + 273.15) / 300.15) / ratio[x.corner]
+        law = harness.iref_a(P, x.temp_c) / P.i_ref_a / ((x.temp_c + 273.15) / harness.T_NOM_K) / ratio[x.corner]
         for it in (i for i in items if i.figure == "fc" and i.point == x.name):
             assert it.model == pytest.approx(tt[it.code] * law, rel=0.01), it
 
