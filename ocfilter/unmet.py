@@ -164,15 +164,17 @@ def decide(rid: str, met: bool, measured: str, rows: list[dict] | None = None) -
 
 
 def text(rows: list[dict], now: dict | None = None) -> str:
-    """The list as CI prints it: figure rows with today's value (now: {(figure, point): value}), then the
-    requirement rows."""
+    """The list as CI prints it: figure rows with today's value (now: {(figure, point): a number, or the text of
+    a figure its bench could not measure}), then the requirement rows."""
     now = now or {}
     figs, reqs = figure_rows(rows), requirement_rows(rows)
     lines = [f"Unmet figures (spec/unmet.yaml, {len(figs)} rows):"]
     for r in figs:
         v = now.get((r["figure"], r["point"]))
-        lines.append(f"- {r['figure']} at {r['point']}: listed {r['measured']}, measured now "
-                     f"{'— (not measured in this run)' if v is None else f'{v:.5g}'}; {r['reason']} Plan: {r['plan']}")
+        v = ("measured now — (not measured in this run)" if v is None else f"now {v}" if isinstance(v, str)
+             else f"measured now {v:.5g}")
+        lines.append(f"- {r['figure']} at {r['point']}: listed {r['measured']}, {v}; {r['reason']} "
+                     f"Plan: {r['plan']}")
     lines += ["", f"Requirements not yet built or not yet met (spec/unmet.yaml, {len(reqs)} rows):"]
     for r in reqs:
         lines.append(f"- {r['requirement']}: {r['what']}." + (f" Measured: {r['measured']}." if r.get("measured") else "")

@@ -7,8 +7,9 @@ name: ocfilter
 description: >-
   Tunable first-order class-AB dynamic-translinear (log-domain) low-pass filter, current in / current
   out, 5-bit cutoff (I_F) and 4-bit noise-optimisation (I_Z) current DACs, SKY130, 1.2 V.
-revision: 3   # 2: the MIM capacitor's corners joined the conditions (stricter); 3: the fc range restored to the
-              # table's 100 Hz - 5 kHz (rationale "fc range")
+revision: 4   # 2: the MIM capacitor's corners joined the conditions (stricter); 3: the fc range restored to the
+              # table's 100 Hz - 5 kHz (rationale "fc range"); 4: area only from the layout's bounding box, the
+              # estimate's stand-in removed (rationale "Area")
 
 # Conditions shared by the figures (a figure may narrow them).
 conditions:
@@ -109,7 +110,7 @@ figures:
     bench: supply_current (.op)
   area_mm2:
     original: "<= 0.02 mm2"
-    description: block area, bounding box of the DRC/LVS-clean layout (until Release 3, the estimate of ocfilter.hand)
+    description: block area, bounding box of the DRC/LVS-clean layout of the whole block
     unit: mm^2
     spec: {minimum: null, typical: null, maximum: 0.02}
     conditions: {}

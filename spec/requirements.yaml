@@ -47,7 +47,8 @@ requirements:
   layout_top:
     title: layout of the top cell ocfilter (cells placed and abutted, pins)
     source: "developers' guide, What counts: the taped-out transistor view"
-    evidence: [ocfilter/layout/ocfilter.py]
+    # the area bench (ocfilter/signoff/area.py) draws the top cell by these two and checks it in DRC and LVS
+    evidence: [ocfilter/layout/ocfilter.py::draw, ocfilter/layout/ocfilter.py::lvs_reference]
   drc_block:
     title: DRC of the whole block, Magic drc(full) and KLayout sky130A_mr.drc, zero markers
     source: "developers' guide, What counts: clean in DRC (the kit's full deck)"

@@ -63,6 +63,11 @@ unmet:
     measured: "1.358 (seed 14)"
     reason: "mismatch; mechanism not yet named: THD at 1 × I_X is 0.05 % at tt but 0.54 % on the mean die (reports/mc_block.md, issue 23's core)"
     plan: "no open issue holds it yet (issue 16, which did, ended without it): name the mechanism (make loops on seed 14), then size it"
+  - figure: area_mm2
+    point: tt_27C_1.2V
+    measured: "not measured (estimate 0.0180 mm², design 622603784029)"
+    reason: "the area line's measurement is the bounding box of the DRC/LVS-clean layout of the whole block (ocfilter/signoff/area.py), and the top cell ocfilter is not drawn (requirement layout_top). The estimate printed beside it (ocfilter/opt/area.py, the optimiser's objective) is not a measurement: the DAC's drawn box beside the rest, the rest the larger of the MIM plates and the devices under them. It assumes that the 22 pF MIM and the compensation MIMs sit over the core's devices (not drawn), and that the core's long, narrow mirrors pack at the drawn DAC's box per gate area; its two halves are equal within 1 % (MIM 13461 µm², devices 13373 µm²), so any rise in the transistors' area passes one-for-one into the block's. The hand rule gives 0.0398 mm²."
+    plan: "with layout_top, drc_block and lvs_block: the top cell drawn, its bounding box judged"
 
   # ---- requirements not yet built (spec/requirements.yaml) ----------------------------------------------------
   - requirement: layout_ocf_bias
@@ -90,7 +95,7 @@ unmet:
     source: "developers' guide, What counts: the taped-out transistor view, cell by cell"
     plan: "with the core's cells: the integrating MIM drawn over ocf_filtcap and the core's devices, their wiring on metal1/metal2"
   - requirement: layout_top
-    what: "no top cell ocfilter: the block's area is the DAC's drawn box plus a hand estimate of the rest"
+    what: "no top cell ocfilter: area_mm2 is not measured (its figure row above), only estimated"
     source: "developers' guide, What counts: the taped-out transistor view"
     plan: "after the cells: the top cell placed and abutted, its bounding box judged as area_mm2"
   - requirement: drc_block

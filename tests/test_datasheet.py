@@ -24,12 +24,20 @@ def test_main_job_writes_every_spec_figure_and_plot(tmp_path):
     for name in ("snr_max_db", "dr_idle_db"):
         row = next(ln for ln in text.splitlines() if ln.startswith(f"| `{name}` |"))
         assert re.search(r"\d", row.split("|")[5]), row
-    # the post-layout column (the drawn DAC): DNL/INL from its R+C extraction, area with the drawn DAC
+    # the post-layout column (the drawn DAC): DNL/INL from its R+C extraction; area only from the layout of the
+    # whole block, so while the top cell is not drawn its cell holds no number and the margin is no pass
     header = next(ln for ln in text.splitlines() if ln.startswith("| Figure |")).split("|")
     col = header.index(" Post-layout worst ")
-    for name in ("dac_dnl_lsb", "dac_inl_lsb", "area_mm2"):
+    for name in ("dac_dnl_lsb", "dac_inl_lsb"):
         row = next(ln for ln in text.splitlines() if ln.startswith(f"| `{name}` |")).split("|")
         assert re.search(r"\d", row[col]), row
+    from ocfilter import unmet
+    from ocfilter.signoff import area
+    assert not unmet.built(unmet.load_catalogue()[area.LAYOUT_REQUIREMENT])  # the landed design: no top cell
+    row = next(ln for ln in text.splitlines() if ln.startswith("| `area_mm2` |")).split("|")
+    assert row[col].strip() == "not measured", row
+    assert row[-2].strip().startswith("not measured (a row of `spec/unmet.yaml`); estimate "), row
+    assert "- Area, post-layout: not measured (no layout of the top cell ocfilter" in text
     for name in ("dac_dnl_lsb", "dac_inl_lsb"):
         row = next(ln for ln in text.splitlines() if ln.startswith(f"| `{name}` |")).split("|")
         assert figs[name].passes(float(row[col].split()[0])), row

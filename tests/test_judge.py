@@ -36,6 +36,9 @@ def unmet():
 def test_every_figure_is_judged_where_the_spec_holds_it_and_the_unmet_list_is_true(values, unmet):
     text, problems = judge.write(values, COND, FIGS, unmet, command="pytest tests/test_judge.py")
     assert problems == [], "\n".join(problems)
+    # area: the top cell is not drawn, so the line is "not measured" (a listed row), never a pass on the estimate
+    if not unmet_list.built(unmet_list.load_catalogue()["layout_top"]):
+        assert judge.not_measured(values[points.nominal(COND).name]["area_mm2"][0]) is not None
     cells, _ = judge.judge(values, COND, FIGS, unmet)
     judged = {c.figure for c in cells}
     assert judged == set(FIGS)  # every line of the spec, none left out

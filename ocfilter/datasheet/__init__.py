@@ -10,7 +10,8 @@ import numpy as np
 
 from ocfilter import hand, params, parallel, points, provenance, spec
 from ocfilter import agreement
-from ocfilter.opt.area import WHERE as AREA_WHERE, block_area_mm2, hand_estimate_mm2
+from ocfilter.opt.area import hand_estimate_mm2
+from ocfilter.signoff import area as area_bench
 from ocfilter.benches.iz_sweep import AMP_REL as IZ_AMP, POWER_REL as IZ_POWER_REL
 from ocfilter.model import Block, characterise as ch, multisine_freqs
 
@@ -200,10 +201,15 @@ def post_layout(p: params.Params, out: Path) -> tuple[dict, dict, dict]:
     res = so.post_layout_dnl(ext["rc"].netlist, p=p)
     summ = so.dnl_summary(res)
     col, at = post_layout_dac(summ)
-    col["area_mm2"], at["area_mm2"] = block_area_mm2(p), AREA_WHERE
     facts = {"bbox_um": drawn.bbox_um, "dac_area_mm2": drawn.area_um2 * 1e-6, "drc_magic": m.total,
              "drc_klayout": k.total, "lvs": lv, "check": chk, "extracted": ext, "points": res["points"],
              "mc": res["mc"], "summary": summ, "dummies": len(drawn.plan["dummies"])}
+    # area: the area line's bench, the bounding box of the DRC/LVS-clean top cell; an estimate is never a column
+    a = area_bench.measure(p)
+    if isinstance(a, area_bench.NotMeasured):
+        facts["area_not_measured"] = a
+    else:
+        col["area_mm2"], at["area_mm2"] = a, f"bounding box of the DRC/LVS-clean top cell {area_bench.TOP}"
     return col, at, facts
 
 
@@ -836,10 +842,9 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         "",
         "Margin = distance to the nearest limit (negative = missed), for the worst of the transistor and "
         "post-layout columns. Post-layout: what is laid out (today the DAC, `ocf_dac`): DNL/INL on its R+C "
-        "extraction at tt and the two extreme points and over the 30 Monte Carlo seeds; area = the DAC's drawn "
-        "bounding box beside the rest, the rest the larger of the MIM plates and the devices under them (the bias "
-        "filters' drawn array, the transistors at the drawn DAC's box per gate area; `ocfilter/opt/area.py`). "
-        "Worst corner and "
+        "extraction at tt and the two extreme points and over the 30 Monte Carlo seeds; area = the bounding box "
+        "of the DRC/LVS-clean layout of the whole block (`ocfilter/signoff/area.py`), not measured while the top "
+        "cell is not drawn. Worst corner and "
         "MC: the committed results of the last full runs (`reports/corners.json` from `make corners`: "
         f"{n_corners} points, every FET corner × MIM corner × supply × temperature of the spec plus tt nominal, "
         "the noise benches at each; `reports/mc_block.json`, `reports/mc_dac.json` from `make mc`: the spec's 30 "
@@ -853,6 +858,7 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         "| Post-layout worst | at | Margin (transistor) |",
         "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
+    nm = pl_facts.get("area_not_measured")
     for k in order:
         fig = figs[k]
         m = worst_margin(fig, [col.get(k) for col in (tr_col, wc_col, mc_col, pl_col)])
@@ -861,12 +867,15 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
             mtxt = f"not judged: {nj}"
         else:
             mtxt = "—" if m is None else (("**MISSED** " if m < 0 else "") + _fmt(m, fig.unit))
-        if k == "area_mm2":  # the DAC and the filter array are drawn: the rest of the block is still the estimate
-            mtxt += f" ({AREA_WHERE})"
+        pl_v, pl_where = _fmt(pl_col.get(k), fig.unit), pl_at.get(k, "—")
+        if k == "area_mm2" and nm is not None:  # no layout of the block: not measured, the estimate only beside it
+            pl_v, pl_where = "not measured", nm.reason
+            mtxt = (f"not measured (a row of `spec/unmet.yaml`); estimate {_fmt(nm.estimate_mm2, fig.unit)}, "
+                    "not a pass (note below)")
         lines.append(f"| `{k}` | {fig.limit_text()} | {_fmt(hand_col[k], fig.unit)} | {_fmt(beh_col[k], fig.unit)} "
                      f"| {_fmt(tr_col.get(k), fig.unit)} | {_fmt(wc_col.get(k), fig.unit)} | {wc_at.get(k, '—')} "
                      f"| {_fmt(mc_col.get(k), fig.unit)} | {mc_at.get(k, '—')} "
-                     f"| {_fmt(pl_col.get(k), fig.unit)} | {pl_at.get(k, '—')} | {mtxt} |")
+                     f"| {pl_v} | {pl_where} | {mtxt} |")
     lines += [
         "",
         "Notes on the columns:",
@@ -876,9 +885,14 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         "has no distortion, so the THD hand cell is empty); DAC 3σ mismatch from the Pelgrom coefficient of nfet_01v8 "
         f"({AVT_NFET_MV_UM} mV·µm) with n = {n_unit:.3f} of the unit cell from the nfet_wi bench; supply current "
         "by branch count; area = the larger of every MIM plate of the netlist × {0} and every FET's gate (MOS "
-        "capacitors too) grown by a {1} µm halo × {2} for routing (the whole block, DAC included, nothing drawn; "
-        "the post-layout column has the drawn parts).".format(hand.AREA_OVERHEAD_MIM, hand.AREA_HALO_UM,
-                                                                hand.AREA_ROUTING),
+        "capacitors too) grown by a {1} µm halo × {2} for routing (the whole block, DAC included, nothing drawn: "
+        "an estimate, not judged).".format(hand.AREA_OVERHEAD_MIM, hand.AREA_HALO_UM, hand.AREA_ROUTING),
+    ] + ([
+        f"- Area, post-layout: not measured ({nm.reason}). The area line is judged only on the bounding box of "
+        "the DRC/LVS-clean layout of the whole block (`ocfilter/signoff/area.py`); until then `area_mm2` is a "
+        "row of `spec/unmet.yaml`. The area model's estimate (`ocfilter/opt/area.py`, the optimiser's "
+        f"objective) is {_fmt(nm.estimate_mm2, 'mm^2')}: {nm.assumes}. It is printed, not judged.",
+    ] if nm is not None else []) + [
         "- Behavioural: the system view a product team is handed (`ocfilter.model.Block.from_params`): "
         "time-domain, EKV loop devices, device shot noise (noise_excess from the .noise bench), fed only by the "
         "parameter file and the block's pins, never by a transistor run. It has no DAC, no supply and no "

@@ -2,11 +2,14 @@
 and Monte Carlo (it reads both, neither reads it): every figure of spec/ocfilter.yaml measured
 by the short form of its bench at typical and at the points where its worst case lies, plus a short
 fixed-seed Monte Carlo, held against its limit -- and against spec/unmet.yaml, the ONE list of what is not yet
-met or not yet built (ocfilter/unmet.py). A miss that is not on the list fails; a listed row that now passes
-fails (the list stays true); so do a requirement that is built but listed and one not built and not listed.
+met or not yet built (ocfilter/unmet.py). A miss, or a figure its bench cannot measure yet, that is not on
+the list fails; a listed row that now passes fails (the list stays true); so do a requirement that is built
+but listed and one not built and not listed.
 
 Columns (ocfilter.points; every point from the spec's conditions):
-  tt            typical: every figure (area too)
+  tt            typical: every figure (area too: the bounding box of the DRC/LVS-clean top cell,
+                ocfilter.signoff.area; while the block is not drawn it is "not measured", a row of the list
+                with the estimate beside it)
   extremes      ss with the largest MIM, cold, low supply / ff with the smallest MIM, hot, high supply: fc,
                 fc_step, DC gain, THD, supply current, DAC DNL/INL (the worst points of every corner run)
   noise_worst   where DR and max SNR are worst in the 55-point corner run (both with the large MIM): DR, SNR
@@ -93,13 +96,22 @@ def short_codes(p: params.Params, cond: dict) -> list[int]:
     return sorted({0, spec.setting(cond, p)[0], 2 ** p.i_f_bits - 1})
 
 
+def area_value(p: params.Params, root: Path = REPO) -> list:
+    """[value, where] of area_mm2: the bounding box of the DRC/LVS-clean top cell (ocfilter.signoff.area), or,
+    while the block is not drawn or not clean, its "not measured" value with the estimate beside it."""
+    from ocfilter.signoff import area as area_bench
+    a = area_bench.measure(p, root)
+    if isinstance(a, area_bench.NotMeasured):
+        return [a.as_value(), "no DRC/LVS-clean layout of the block"]
+    return [a, f"bounding box of {area_bench.TOP}"]
+
+
 def measure(cond: dict, p: params.Params | None = None, seeds=MC_SEEDS, log=print) -> dict:
     """{column key: {figure: [value, where]}} by the short forms, in this process (the benches spread their
     decks over the cores; the Monte Carlo dies run in the one process pool)."""
     from ocfilter import parallel
     from ocfilter.benches import dac, noise
     from ocfilter.mc import block as mc_block
-    from ocfilter.opt.area import WHERE as area_where, block_area_mm2
     p = p or params.load()
     codes = short_codes(p, cond)
     out: dict = {}
@@ -121,7 +133,7 @@ def measure(cond: dict, p: params.Params | None = None, seeds=MC_SEEDS, log=prin
             vals["dr_idle_db"] = [s["dr_idle_db"], col.key]
             vals["snr_max_db"] = [s["snr_max_db"], col.key]
         if col.kind == "nominal":
-            vals["area_mm2"] = [block_area_mm2(p), area_where]
+            vals["area_mm2"] = area_value(p)
         if col.kind == "mc":
             _, figs = spec.load()
             dies = parallel.pmap(mc_block.run_seed, [(s, p, cond) for s in seeds], "judge mc")
@@ -148,17 +160,48 @@ def load_unmet(path: Path = UNMET, cond: dict | None = None, figs: dict | None =
 
 # ---- verdict ------------------------------------------------------------------------------------------
 
+NOT_MEASURED_KEYS = {"not_measured", "estimate", "assumes"}
+
+
+def not_measured(v) -> dict | None:
+    """v if it is a bench's "not measured" value ({not_measured: why, estimate: a finite number, assumes: what
+    the estimate rests on}; ocfilter.signoff.area gives one while the block is not drawn), else None."""
+    if not isinstance(v, dict) or set(v) != NOT_MEASURED_KEYS:
+        return None
+    e = v["estimate"]
+    if not all(isinstance(v[k], str) and v[k].strip() for k in ("not_measured", "assumes")) \
+            or isinstance(e, bool) or not isinstance(e, (int, float)) or not math.isfinite(e):
+        return None
+    return v
+
+
+def estimate_text(v: dict, unit: str) -> str:
+    return corners.fmt_value(float(v["estimate"]), unit) + ("" if unit == "A" else f" {unit}")
+
+
+def not_measured_text(v: dict, unit: str) -> str:
+    """How a figure that is not measured is printed: why, then the estimate and what it assumes."""
+    return f"not measured: {v['not_measured']}; estimate {estimate_text(v, unit)}, {v['assumes']}"
+
+
 @dataclass
 class Cell:
     figure: str
     column: str
-    value: float
+    value: float              # nan when not measured
     where: str
-    margin: float
+    margin: float             # nan when not measured
     listed: bool
+    missing: dict | None = None   # the bench's "not measured" value (not_measured), never judged a pass
+
+    @property
+    def measured(self) -> bool:
+        return self.missing is None
 
     @property
     def status(self) -> str:
+        if not self.measured:
+            return "not measured (listed)" if self.listed else "NOT MEASURED, NOT LISTED"
         if self.margin >= 0:
             return "LISTED BUT PASSES" if self.listed else "pass"
         return "missed (listed)" if self.listed else "MISSED, NOT LISTED"
@@ -179,6 +222,18 @@ def judge(values: dict, cond: dict, figs: dict, unmet: list[dict]) -> tuple[list
                 problems.append(f"{name} was not measured at {col.key}")
                 continue
             v, where = got
+            if isinstance(v, dict):  # a bench that could not measure: a row of the list, never a pass
+                if not_measured(v) is None:
+                    problems.append(f"{name} at {col.key}: {v!r} is neither a number nor a bench's 'not measured' "
+                                    f"value: not judged")
+                    continue
+                c = Cell(name, col.key, math.nan, where, math.nan, (name, col.key) in listed, v)
+                cells.append(c)
+                judged.add((name, col.key))
+                if not c.listed:
+                    problems.append(f"{name} at {col.key}: {not_measured_text(v, fig.unit)} -- and is not in "
+                                    f"spec/unmet.yaml")
+                continue
             if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
                 problems.append(f"{name} at {col.key}: {v!r} is not a finite number: not judged")
                 continue
@@ -204,34 +259,42 @@ def table(cells: list[Cell], cond: dict, figs: dict) -> str:
     by = {(c.figure, c.column): c for c in cells}
     head = ["figure", "specification table", "spec limit"] + [c.label for c in cols] + ["worst", "margin", "verdict"]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
-    order = sorted(figs, key=lambda n: min((by[(n, c.key)].margin / figs[n].scale for c in cols if (n, c.key) in by),
-                                           default=0.0))
+    order = sorted(figs, key=lambda n: min((by[(n, c.key)].margin / figs[n].scale for c in cols
+                                            if (n, c.key) in by and by[(n, c.key)].measured), default=0.0))
     for n in order:
         fig = figs[n]
         mine = [by[(n, c.key)] for c in cols if (n, c.key) in by]
         if not mine:
             continue
-        worst = min(mine, key=lambda c: c.margin)
+        measured = [c for c in mine if c.measured]
         lim = fig.limit_text()
         vals = []
         for c in cols:
             cell = by.get((n, c.key))
-            vals.append("—" if cell is None else corners.fmt_value(cell.value, fig.unit) + ("" if cell.margin >= 0 else " ✗"))
+            vals.append("—" if cell is None else
+                        f"not measured (estimate {estimate_text(cell.missing, fig.unit)})"
+                        if not cell.measured else
+                        corners.fmt_value(cell.value, fig.unit) + ("" if cell.margin >= 0 else " ✗"))
         statuses = {c.status for c in mine}
-        verdict = ("MISSED, NOT LISTED" if "MISSED, NOT LISTED" in statuses else
-                   "LISTED BUT PASSES" if "LISTED BUT PASSES" in statuses else
-                   "missed (listed)" if "missed (listed)" in statuses else "pass")
-        lines.append(f"| `{n}` | {fig.origin} | {lim} | " + " | ".join(vals) +
-                     f" | {corners.fmt_value(worst.value, fig.unit)} ({worst.where}) | {corners.fmt_value(worst.margin, fig.unit)}"
-                     f"{'' if fig.unit == 'A' else ' ' + fig.unit} "
-                     f"| {verdict} |")
+        verdict = next((s for s in ("MISSED, NOT LISTED", "NOT MEASURED, NOT LISTED", "LISTED BUT PASSES",
+                                    "missed (listed)", "not measured (listed)") if s in statuses), "pass")
+        if measured:
+            worst = min(measured, key=lambda c: c.margin)
+            wtxt = (f"{corners.fmt_value(worst.value, fig.unit)} ({worst.where}) | "
+                    f"{corners.fmt_value(worst.margin, fig.unit)}{'' if fig.unit == 'A' else ' ' + fig.unit}")
+        else:  # nothing measured: no worst and no margin (an estimate is neither)
+            wtxt = "— | —"
+        lines.append(f"| `{n}` | {fig.origin} | {lim} | " + " | ".join(vals) + f" | {wtxt} | {verdict} |")
     proj = [f"`{n}`: {figs[n].project}" for n in figs if figs[n].project]
     return "\n".join(lines + ([""] + ["Lines of the project (not of the specification table): " + "; ".join(proj)]
                                if proj else []))
 
 
-def unmet_text(unmet: list[dict], cells: list[Cell]) -> str:
-    return unmet_list.text(unmet, {(c.figure, c.column): c.value for c in cells})
+def unmet_text(unmet: list[dict], cells: list[Cell], figs: dict) -> str:
+    """The list with today's value beside each figure row (a figure not measured: why, its estimate and what the
+    estimate assumes)."""
+    return unmet_list.text(unmet, {(c.figure, c.column): c.value if c.measured else
+                                   not_measured_text(c.missing, figs[c.figure].unit) for c in cells})
 
 
 def write(values: dict, cond: dict, figs: dict, unmet: list[dict], folder: Path = OUT,
@@ -239,7 +302,7 @@ def write(values: dict, cond: dict, figs: dict, unmet: list[dict], folder: Path 
     cells, problems = judge(values, cond, figs, unmet)
     text = "\n".join(["# The judge: every spec figure at typical, the extreme points and Monte Carlo", "",
                       provenance.line(provenance.stamp(command)), "",
-                      table(cells, cond, figs), "", unmet_text(unmet, cells), "",
+                      table(cells, cond, figs), "", unmet_text(unmet, cells, figs), "",
                       "Problems: " + ("none" if not problems else ""), *[f"- {x}" for x in problems], ""])
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "judge.md").write_text(text)

@@ -1,4 +1,7 @@
-"""Block area for the optimiser and the datasheet: the ONE place that says how area is counted.
+"""The block's area ESTIMATE: the optimiser's objective, and the figure printed beside area_mm2 while the block is
+not drawn. It is not the area line's measurement: that is the bounding box of the DRC/LVS-clean layout of the
+whole block (ocfilter/signoff/area.py), and until the top cell is drawn the judge and the datasheet hold
+area_mm2 as "not measured", never as a pass on this estimate.
 
 What is laid out counts by its drawn bounding box: the DAC (ocf_dac, drawn by ocfilter.layout.dac at the
 point's sizes) sits BESIDE the rest, because its column lines run on metal3, the MIM's bottom plate.
@@ -20,8 +23,8 @@ routing) is kept beside it as a cross-check: applied to the DAC's own devices it
 (tests/test_opt.py holds that it over-counts), and much more on the core's long, narrow mirrors.
 
 Each drawing takes ~1-3 s of Magic and is cached per process (keyed by the sizes it depends on). The
-optimiser, the datasheet, the judge and the report all call block_area_mm2; breakdown() gives every part,
-each marked drawn or estimated. A design point the DAC generator cannot draw raises layout.dac.PlanError
+optimiser and its report call block_area_mm2, the area bench prints it beside "not measured"; breakdown()
+gives every part, each marked drawn or estimated. A design point the DAC generator cannot draw raises layout.dac.PlanError
 (the optimiser keeps it as infeasible, with the reason); one the filter generator cannot draw raises
 layout.filtcap.PlanError."""
 from __future__ import annotations
@@ -38,8 +41,6 @@ from ocfilter import hand, params, spice
 SOURCE = ("DAC: drawn bounding box, beside the rest; rest of the block: MIM over devices, the larger of the MIM "
           "plates (hand overhead) and the devices (MOS capacitors by the drawn filter array's box per gate area, "
           "transistors estimated by their gate area x the drawn DAC's box per gate area)")
-# the short form the judge and the datasheet print beside the figure
-WHERE = "DAC and filter array drawn, transistors estimated at the DAC's density, MIM over devices"
 DRAWN = ("ocf_dac",)  # subcircuits counted by their own layout's bounding box, beside the rest
 
 # an instance of a kit device: name, the nets before the model, model, W, L, the rest of the line

@@ -57,7 +57,10 @@ the array with its own taps and n-well. Each target draws afresh (3 s) and then:
 | `make pex` | C-only and R+C extraction of the flattened layout, then the `dac_linearity` bench on the R+C netlist at tt 27 °C 1.2 V, ss −40 °C 1.1 V, ff 85 °C 1.3 V and the spec's 30 seeds | `build/layout/ocf_dac_pex_{c,rc}.spice`, `build/postlayout/summary.json`, `reports/layout.md` |
 | `make filtcap` | the bias filters' MOS-capacitor array `ocf_filtcap` (`ocfilter/layout/filtcap.py`, its box per gate area is what the area model applies) and the MIM-over-MOS-capacitor cell (`ocfilter/layout/mimover.py`) drawn, both DRC decks and LVS on each | `reports/filtcap.md` |
 
-Each step exits non-zero on a failed verdict. The area model (`ocfilter/opt/area.py`) counts the DAC by
+Each step exits non-zero on a failed verdict. The area line is measured only on the DRC/LVS-clean layout
+of the whole block (`ocfilter/signoff/area.py`), which is not drawn yet: the judge and the datasheet print
+`area_mm2` as not measured, a row of `spec/unmet.yaml` (`tests/test_area_not_measured.py`). The area
+model (`ocfilter/opt/area.py`, an estimate: the optimiser's objective) counts the DAC by
 its drawn bounding box, beside the rest; the rest is the larger of the MIM plates and the devices under them:
 the bias filters by their drawn array (`ocf_filtcap`, `ocfilter/layout/filtcap.py`, DRC and LVS clean in
 `tests/test_filtcap.py`) and the transistors, not drawn yet, by their gate area times the drawn DAC's box
@@ -144,7 +147,9 @@ extraction and the model's structure (`tests/test_transistor.py`, `tests/test_no
 Two kinds of row (`ocfilter/unmet.py`), both printed at the end of every CI run:
 
 - **figure rows** (figure, point, measured, reason, plan): a figure of the spec that misses its limit at a
-  judge column. A miss not on the list fails CI, and so does a listed row that now passes.
+  judge column, or that its bench cannot measure yet (today `area_mm2`: no layout of the whole block; the
+  judge prints why, the estimate and what the estimate assumes, and never a pass). A miss or a figure not
+  measured that is not on the list fails CI, and so does a listed row that now passes.
 - **requirement rows** (requirement, what, source, plan, and what was measured where there is a figure):
   a cell, view, sign-off step, planted fault, phase-2 option or project rule of the requirements that is
   not built or not met. `spec/requirements.yaml` is the catalogue of all of them with how each is known to
@@ -254,7 +259,7 @@ code 5 today) and I_Z code 5; test tone 250 Hz; noise band 20 Hz–20 kHz.
 | Idle-noise DR | ≥ 65 dB | `dr_idle` bench; behavioural: the THD-limited input of `view_max_snr` / `idle_noise_rms` |
 | DAC DNL / INL (both DACs, end-point) | ≤ 0.5 / 1 LSB | `dac_linearity` bench + Monte Carlo |
 | Supply current at 1 kHz setting | ≤ 2 µA | `supply_current` bench (.op) |
-| Area | ≤ 0.02 mm² | `ocfilter/opt/area.py`: the DAC's drawn box beside the rest; the rest MIM over devices (filter array drawn, transistors at the DAC's density) until it is drawn |
+| Area | ≤ 0.02 mm² | `ocfilter/signoff/area.py`: the bounding box of the DRC/LVS-clean layout of the whole block (top cell `ocfilter`). The top cell is not drawn, so today the line is **not measured**: a row of `spec/unmet.yaml`, printed with the estimate of `ocfilter/opt/area.py` (the optimiser's objective: the DAC's drawn box beside the rest, the rest MIM over devices, filter array drawn, transistors at the DAC's density) and what it assumes; an estimate is never judged a pass |
 
 The current figures of each view are in [`datasheet/ocfilter.md`](datasheet/ocfilter.md).
 
@@ -273,7 +278,7 @@ The current figures of each view are in [`datasheet/ocfilter.md`](datasheet/ocfi
 | `ocfilter/opt/` | the optimiser: search space, area model, staged spec evaluation, optuna study, report |
 | `ocfilter/spice/` | rendering decks and running ngspice through spicelib, in parallel, with failure detection |
 | `ocfilter/layout/` | layout generators (Python writing Magic Tcl): the DAC; the PNG of a GDS |
-| `ocfilter/signoff/` | DRC (Magic, KLayout), LVS (netgen) with strict verdicts, the KLayout layout check, extraction, the post-layout run |
+| `ocfilter/signoff/` | DRC (Magic, KLayout), LVS (netgen) with strict verdicts, the KLayout layout check, extraction, the post-layout run, the area line's bench (`area.py`: the clean top cell's bounding box, or not measured) |
 | `ocfilter/datasheet/` | the main job |
 | `spec/` | the specification and its rationale; the catalogue of requirements and the one list of what is unmet or unbuilt |
 | `tests/` | pytest; `-m spice` selects the ones that run ngspice, `-m layout` the physical path; `tests/cases/` the recorded tool outputs the gates are tested on; `tests/fixtures/` the cases taken from elsewhere (`c-views-agreement`) |

@@ -243,7 +243,13 @@ each gate grown by a 1.5 µm halo, × 1.5 for routing). The largest items are th
 the output/feedback pfet pair (set by DC gain) and the DAC cells (set by DNL). Release 2c minimises it;
 Release 3 replaces the estimate with the layout's bounding box.
 
-How it is counted until the whole block is drawn (`ocfilter/opt/area.py`, the one place; issue 23): the DAC
+The line is judged only on that bounding box (revision 4; `ocfilter/signoff/area.py`): the top cell drawn and
+clean in both DRC decks and in LVS. Until then `area_mm2` is **not measured**, a row of `spec/unmet.yaml` that
+the judge prints with the estimate below beside it and what the estimate assumes; an estimate never passes the
+line. (Revision 3 and before let "the estimate of ocfilter.hand" stand in for the layout, and the judge passed
+the line on it.)
+
+How it is estimated until the whole block is drawn (`ocfilter/opt/area.py`, the optimiser's objective; issue 23): the DAC
 by its drawn bounding box, beside the rest (its column lines are metal3, the MIM's bottom plate); the rest is
 "MIM over devices", the larger of the MIM plates × 1.15 and the devices under them (met3 bottom plate, capm,
 met4 above devices whose routing stays on li/met1/met2), never their sum. Of the devices, the bias filters'
@@ -254,7 +260,7 @@ guard ring, switch bank and routing). The hand rule used before (each gate grown
 routing) is kept only as a cross-check: applied to the DAC's own devices it gives 1.50 × the drawn box, and
 it counts the core's long, narrow mirrors at up to 6.9 × their gate area. At design 622603784029
 (`area.breakdown`, 2026-12-17): DAC 4544 µm² + max(MIM 13 461, transistors 7411 + filter array 5962 = 13 373)
-= 18 005 µm² = 0.0180 mm², 10 % under the line; the MIM sets the rest, and the devices under it are 1 % short
+= 18 005 µm² = 0.0180 mm², an estimate 10 % under the line (not a measurement, so not a pass); the MIM sets the rest, and the devices under it are 1 % short
 of it. What this rests on: a cell of this project draws a cap_mim_m3_1 over two of the filters' MOS
 capacitors, clean in both DRC decks and in LVS with no metal3 under it (`ocfilter/layout/mimover.py`,
 `make filtcap`); the block's own MIM over its devices is not drawn (requirement `layout_integrating_mim`, a row
