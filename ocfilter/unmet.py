@@ -17,6 +17,7 @@ Two kinds of row:
 """
 from __future__ import annotations
 
+import math
 import re
 from pathlib import Path
 
@@ -113,6 +114,32 @@ def load(path: Path = UNMET, figs: dict | None = None, columns: set | None = Non
             raise UnmetError(f"{path}: row {k}: {key[0]} {key[1]} listed twice")
         seen.add(key)
     return rows
+
+
+# A figure its bench cannot measure yet (e.g. area_mm2 while the block is not drawn) is given to the judge as this
+# value instead of a number: why, an estimate printed beside it, and what the estimate assumes. It is a row of
+# the list or a problem, never a pass.
+NOT_MEASURED_KEYS = {"not_measured", "estimate", "assumes"}
+
+
+def not_measured(v) -> dict | None:
+    """v if it is a "not measured" value ({not_measured: why, estimate: a finite number, assumes: what the
+    estimate rests on}, each said), else None."""
+    if not isinstance(v, dict) or set(v) != NOT_MEASURED_KEYS:
+        return None
+    e = v["estimate"]
+    if not all(isinstance(v[k], str) and v[k].strip() for k in ("not_measured", "assumes")) \
+            or isinstance(e, bool) or not isinstance(e, (int, float)) or not math.isfinite(e):
+        return None
+    return v
+
+
+def not_measured_value(reason: str, estimate: float, assumes: str) -> dict:
+    """The "not measured" value of a figure; raises UnmetError if any part of it is missing or not finite."""
+    v = {"not_measured": reason, "estimate": estimate, "assumes": assumes}
+    if not_measured(v) is None:
+        raise UnmetError(f"a 'not measured' value needs a reason, a finite estimate and its assumptions: {v!r}")
+    return v
 
 
 def figure_rows(rows: list[dict]) -> list[dict]:

@@ -114,14 +114,8 @@ def _checked(cell="ocfilter", magic_n=0, klayout_n=0, lvs_clean=True, bbox=(0.0,
                              lvs.LvsResult(lvs_clean, [] if lvs_clean else ["planted: nets differ"]), [])
 
 
-@pytest.fixture
-def no_estimate(monkeypatch):
-    """The estimate replaced (it draws in Magic): these cases are about the verdict on a checked cell."""
-    monkeypatch.setattr(area, "estimate", lambda p, reason: area.NotMeasured(reason, 0.5, "planted estimate"))
-
-
-def test_the_clean_top_cell_gives_its_bounding_box(no_estimate):
-    a = area.from_check(_checked(bbox=(-10.0, 5.0, 90.0, 125.0)), P)
+def test_the_clean_top_cell_gives_its_bounding_box():
+    a = area.from_check(_checked(bbox=(-10.0, 5.0, 90.0, 125.0)))
     assert a == pytest.approx(100.0 * 120.0 * 1e-6)   # mm^2, from the box, not the estimate
     assert not isinstance(a, area.NotMeasured)
 
@@ -132,19 +126,19 @@ def test_the_clean_top_cell_gives_its_bounding_box(no_estimate):
     ("klayout", {"klayout_n": 1}, "KLayout sky130A_mr.drc reports 1 markers"),
     ("lvs", {"lvs_clean": False}, "LVS is not clean (planted: nets differ)"),
 ])
-def test_one_term_of_clean_past_is_not_measured_and_names_it(no_estimate, term, kw, named):
-    got = area.from_check(_checked(**kw), P)
+def test_one_term_of_clean_past_is_not_measured_and_names_it(term, kw, named):
+    got = area.from_check(_checked(**kw))
     assert isinstance(got, area.NotMeasured), term
     assert named in got.reason
     others = {"cell": "not the top cell", "magic": "Magic", "klayout": "KLayout", "lvs": "LVS"}
     assert [t for t, w in others.items() if t != term and w in got.reason] == []
     # just inside: the same cell with that term clean is measured
-    assert area.from_check(_checked(), P) == pytest.approx(0.012)
+    assert area.from_check(_checked()) == pytest.approx(0.012)
 
 
-def test_a_top_cell_without_area_is_an_error(no_estimate):
+def test_a_top_cell_without_area_is_an_error():
     with pytest.raises(area.AreaError, match="has no area"):
-        area.from_check(_checked(bbox=(0.0, 0.0, 0.0, 120.0)), P)
+        area.from_check(_checked(bbox=(0.0, 0.0, 0.0, 120.0)))
 
 
 # ---- the judge on a value that is not a measurement ----------------------------------------------------------
@@ -175,6 +169,9 @@ def _reqs():
 def test_a_garbled_not_measured_value_is_a_problem_never_a_cell(garble):
     v = garble(dict(GOOD))
     assert judge.not_measured(v) is None
+    if set(v) == unmet_list.NOT_MEASURED_KEYS:  # nor can the product make one
+        with pytest.raises(unmet_list.UnmetError, match="needs a reason, a finite estimate"):
+            unmet_list.not_measured_value(v["not_measured"], v["estimate"], v["assumes"])
     for rows in ([], [_row()]):
         cells, problems = judge.judge({TT: {"area_mm2": [v, "planted"]}}, COND, AREA, rows + _reqs())
         assert cells == []

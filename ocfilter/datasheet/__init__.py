@@ -10,6 +10,7 @@ import numpy as np
 
 from ocfilter import hand, params, parallel, points, provenance, spec
 from ocfilter import agreement
+from ocfilter.opt import area as area_model
 from ocfilter.opt.area import hand_estimate_mm2
 from ocfilter.signoff import area as area_bench
 from ocfilter.benches.iz_sweep import AMP_REL as IZ_AMP, POWER_REL as IZ_POWER_REL
@@ -207,7 +208,7 @@ def post_layout(p: params.Params, out: Path) -> tuple[dict, dict, dict]:
     # area: the area line's bench, the bounding box of the DRC/LVS-clean top cell; an estimate is never a column
     a = area_bench.measure(p)
     if isinstance(a, area_bench.NotMeasured):
-        facts["area_not_measured"] = a
+        facts["area_not_measured"] = area_model.not_measured(p, a.reason)
     else:
         col["area_mm2"], at["area_mm2"] = a, f"bounding box of the DRC/LVS-clean top cell {area_bench.TOP}"
     return col, at, facts
@@ -869,8 +870,8 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
             mtxt = "—" if m is None else (("**MISSED** " if m < 0 else "") + _fmt(m, fig.unit))
         pl_v, pl_where = _fmt(pl_col.get(k), fig.unit), pl_at.get(k, "—")
         if k == "area_mm2" and nm is not None:  # no layout of the block: not measured, the estimate only beside it
-            pl_v, pl_where = "not measured", nm.reason
-            mtxt = (f"not measured (a row of `spec/unmet.yaml`); estimate {_fmt(nm.estimate_mm2, fig.unit)}, "
+            pl_v, pl_where = "not measured", nm["not_measured"]
+            mtxt = (f"not measured (a row of `spec/unmet.yaml`); estimate {_fmt(nm['estimate'], fig.unit)}, "
                     "not a pass (note below)")
         lines.append(f"| `{k}` | {fig.limit_text()} | {_fmt(hand_col[k], fig.unit)} | {_fmt(beh_col[k], fig.unit)} "
                      f"| {_fmt(tr_col.get(k), fig.unit)} | {_fmt(wc_col.get(k), fig.unit)} | {wc_at.get(k, '—')} "
@@ -888,10 +889,10 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         "capacitors too) grown by a {1} µm halo × {2} for routing (the whole block, DAC included, nothing drawn: "
         "an estimate, not judged).".format(hand.AREA_OVERHEAD_MIM, hand.AREA_HALO_UM, hand.AREA_ROUTING),
     ] + ([
-        f"- Area, post-layout: not measured ({nm.reason}). The area line is judged only on the bounding box of "
-        "the DRC/LVS-clean layout of the whole block (`ocfilter/signoff/area.py`); until then `area_mm2` is a "
-        "row of `spec/unmet.yaml`. The area model's estimate (`ocfilter/opt/area.py`, the optimiser's "
-        f"objective) is {_fmt(nm.estimate_mm2, 'mm^2')}: {nm.assumes}. It is printed, not judged.",
+        f"- Area, post-layout: not measured ({nm['not_measured']}). The area line is judged only on the bounding "
+        "box of the DRC/LVS-clean layout of the whole block (`ocfilter/signoff/area.py`); until then `area_mm2` is "
+        "a row of `spec/unmet.yaml`. The area model's estimate (`ocfilter/opt/area.py`, the optimiser's "
+        f"objective) is {_fmt(nm['estimate'], 'mm^2')}: {nm['assumes']}. It is printed, not judged.",
     ] if nm is not None else []) + [
         "- Behavioural: the system view a product team is handed (`ocfilter.model.Block.from_params`): "
         "time-domain, EKV loop devices, device shot noise (noise_excess from the .noise bench), fed only by the "

@@ -98,11 +98,13 @@ def short_codes(p: params.Params, cond: dict) -> list[int]:
 
 def area_value(p: params.Params, root: Path = REPO) -> list:
     """[value, where] of area_mm2: the bounding box of the DRC/LVS-clean top cell (ocfilter.signoff.area), or,
-    while the block is not drawn or not clean, its "not measured" value with the estimate beside it."""
+    while the block is not drawn or not clean, its "not measured" value with the area model's estimate beside it
+    (ocfilter.opt.area.not_measured)."""
+    from ocfilter.opt import area as area_model
     from ocfilter.signoff import area as area_bench
     a = area_bench.measure(p, root)
     if isinstance(a, area_bench.NotMeasured):
-        return [a.as_value(), "no DRC/LVS-clean layout of the block"]
+        return [area_model.not_measured(p, a.reason), "no DRC/LVS-clean layout of the block"]
     return [a, f"bounding box of {area_bench.TOP}"]
 
 
@@ -160,19 +162,7 @@ def load_unmet(path: Path = UNMET, cond: dict | None = None, figs: dict | None =
 
 # ---- verdict ------------------------------------------------------------------------------------------
 
-NOT_MEASURED_KEYS = {"not_measured", "estimate", "assumes"}
-
-
-def not_measured(v) -> dict | None:
-    """v if it is a bench's "not measured" value ({not_measured: why, estimate: a finite number, assumes: what
-    the estimate rests on}; ocfilter.signoff.area gives one while the block is not drawn), else None."""
-    if not isinstance(v, dict) or set(v) != NOT_MEASURED_KEYS:
-        return None
-    e = v["estimate"]
-    if not all(isinstance(v[k], str) and v[k].strip() for k in ("not_measured", "assumes")) \
-            or isinstance(e, bool) or not isinstance(e, (int, float)) or not math.isfinite(e):
-        return None
-    return v
+not_measured = unmet_list.not_measured   # a bench's value for a figure it cannot measure yet (ocfilter/unmet.py)
 
 
 def estimate_text(v: dict, unit: str) -> str:

@@ -225,3 +225,20 @@ def block_area_mm2(p: params.Params) -> float:
     """Area of the block with parameters p (mm^2): the drawn DAC beside the rest, the rest MIM over devices
     (estimate_mm2 without ocf_dac: the MOS capacitors at the drawn filter array's density)."""
     return dac_layout_mm2(p) + estimate_mm2(p, skip=DRAWN)
+
+
+def assumptions(p: params.Params) -> str:
+    """What block_area_mm2(p) assumes, in numbers: printed beside area_mm2 while the block is not drawn."""
+    parts = breakdown(p)
+    return (f"an estimate, not a layout: the DAC's drawn box {parts['dac'].mm2 * 1e6:.0f} µm² beside the rest; the "
+            f"rest is the larger of the MIM plates ({parts['mim'].mm2 * 1e6:.0f} µm², assumed drawn over the core's "
+            f"devices) and the devices under them ({parts['transistors'].mm2 * 1e6:.0f} µm² of transistors, not "
+            f"drawn, assumed to pack at the drawn DAC's {dac_density(p):.2f} × box per gate area, plus the drawn "
+            f"filter array's {parts['filter_array'].mm2 * 1e6:.0f} µm²)")
+
+
+def not_measured(p: params.Params, reason: str) -> dict:
+    """area_mm2's "not measured" value (ocfilter.unmet.not_measured_value): the area bench's reason, this estimate
+    and what it assumes. The judge and the datasheet print it; it is never judged against the line."""
+    from ocfilter import unmet
+    return unmet.not_measured_value(reason, block_area_mm2(p), assumptions(p))

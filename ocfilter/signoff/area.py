@@ -2,9 +2,10 @@
 DRC/LVS-clean layout of the whole block, the top cell `ocfilter`. It is the only measurement of area_mm2.
 
 While the top cell is not drawn (requirement layout_top, whose evidence spec/requirements.yaml names), there is
-nothing to measure: the bench returns NotMeasured, with the area model's estimate (ocfilter.opt.area, the
-optimiser's objective) and what that estimate assumes printed beside it. The judge holds a figure that is not
-measured as a row of the one unmet list, never as a pass. A top cell that is drawn but not clean in both DRC
+nothing to measure: the bench returns NotMeasured with the reason; the judge and the datasheet print the area
+model's estimate (ocfilter.opt.area.not_measured, the optimiser's objective) and what it assumes beside it.
+The judge holds a figure that is not measured as a row of the one unmet list, never as a pass. (The sign-off
+room does not import the optimiser's: the optimiser reads the sign-off.) A top cell that is drawn but not clean in both DRC
 decks and in LVS is not measured either (the reason names the deck or LVS). A top cell whose layout file
 exists but cannot be drawn or checked raises AreaError: a check that cannot run is never a pass."""
 from __future__ import annotations
@@ -27,30 +28,12 @@ class AreaError(RuntimeError):
 
 @dataclass(frozen=True)
 class NotMeasured:
-    """area_mm2 could not be measured: why, the area model's estimate (mm^2) and what the estimate assumes."""
+    """area_mm2 could not be measured, and why (the caller prints the area model's estimate beside it:
+    ocfilter.opt.area.not_measured)."""
     reason: str
-    estimate_mm2: float
-    assumes: str
-
-    def as_value(self) -> dict:
-        """The judge's value for a figure that is not measured (JSON-able; ocfilter.judge.not_measured reads it)."""
-        return {"not_measured": self.reason, "estimate": self.estimate_mm2, "assumes": self.assumes}
 
 
-def estimate(p: _params.Params, reason: str) -> NotMeasured:
-    """NotMeasured with the area model's estimate at p and its assumptions in numbers (ocfilter.opt.area)."""
-    from ocfilter.opt import area
-    parts = area.breakdown(p)
-    dens = area.dac_density(p)
-    assumes = (f"an estimate, not a layout: the DAC's drawn box {parts['dac'].mm2 * 1e6:.0f} µm² beside the rest; "
-               f"the rest is the larger of the MIM plates ({parts['mim'].mm2 * 1e6:.0f} µm², assumed drawn over the "
-               f"core's devices) and the devices under them ({parts['transistors'].mm2 * 1e6:.0f} µm² of "
-               f"transistors, not drawn, assumed to pack at the drawn DAC's {dens:.2f} × box per gate area, plus "
-               f"the drawn filter array's {parts['filter_array'].mm2 * 1e6:.0f} µm²)")
-    return NotMeasured(reason, area.block_area_mm2(p), assumes)
-
-
-def from_check(c, p: _params.Params) -> float | NotMeasured:
+def from_check(c) -> float | NotMeasured:
     """The bounding box (mm^2) of a drawn cell checked by ocfilter.signoff.check_cell, if it is the top cell and
     clean in both DRC decks and in LVS; otherwise NotMeasured naming each term that failed."""
     why = []
@@ -63,7 +46,7 @@ def from_check(c, p: _params.Params) -> float | NotMeasured:
     if not c.lvs.clean:
         why.append("LVS is not clean (" + "; ".join(c.lvs.reasons or ["no reason given"]) + ")")
     if why:
-        return estimate(p, "; ".join(why))
+        return NotMeasured("; ".join(why))
     a = c.drawn.area_um2
     if not a > 0:
         raise AreaError(f"{c.drawn.mag}: bounding box {c.drawn.bbox_um} has no area")
@@ -78,7 +61,7 @@ def measure(p: _params.Params | None = None, root: Path = unmet.REPO, folder: Pa
     p = p or _params.load()
     body = unmet.load_catalogue()[LAYOUT_REQUIREMENT]
     if not unmet.built(body, root):
-        return estimate(p, f"no layout of the top cell {TOP} (requirement {LAYOUT_REQUIREMENT}: "
+        return NotMeasured(f"no layout of the top cell {TOP} (requirement {LAYOUT_REQUIREMENT}: "
                            f"{', '.join(body['evidence'])} not built)")
     try:
         top = importlib.import_module(f"ocfilter.layout.{TOP}")
@@ -88,4 +71,4 @@ def measure(p: _params.Params | None = None, root: Path = unmet.REPO, folder: Pa
         raise AreaError(f"the top cell's layout ({', '.join(body['evidence'])}) is built but could not be drawn: "
                         f"{type(exc).__name__}: {exc}") from exc
     from ocfilter import signoff
-    return from_check(signoff.check_cell(drawn, reference, threads), p)
+    return from_check(signoff.check_cell(drawn, reference, threads))
