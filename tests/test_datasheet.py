@@ -37,7 +37,7 @@ def test_main_job_writes_every_spec_figure_and_plot(tmp_path):
     row = next(ln for ln in text.splitlines() if ln.startswith("| `area_mm2` |")).split("|")
     assert row[col].strip() == "not measured", row
     assert row[-2].strip().startswith("not measured (a row of `spec/unmet.yaml`); estimate "), row
-    assert "- Area, post-layout: not measured (no layout of the top cell ocfilter" in text
+    assert "- Area, post-layout: not measured: no layout of the top cell ocfilter" in text
     for name in ("dac_dnl_lsb", "dac_inl_lsb"):
         row = next(ln for ln in text.splitlines() if ln.startswith(f"| `{name}` |")).split("|")
         assert figs[name].passes(float(row[col].split()[0])), row

@@ -889,7 +889,7 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         "capacitors too) grown by a {1} µm halo × {2} for routing (the whole block, DAC included, nothing drawn: "
         "an estimate, not judged).".format(hand.AREA_OVERHEAD_MIM, hand.AREA_HALO_UM, hand.AREA_ROUTING),
     ] + ([
-        f"- Area, post-layout: not measured ({nm['not_measured']}). The area line is judged only on the bounding "
+        f"- Area, post-layout: not measured: {nm['not_measured']}. The area line is judged only on the bounding "
         "box of the DRC/LVS-clean layout of the whole block (`ocfilter/signoff/area.py`); until then `area_mm2` is "
         "a row of `spec/unmet.yaml`. The area model's estimate (`ocfilter/opt/area.py`, the optimiser's "
         f"objective) is {_fmt(nm['estimate'], 'mm^2')}: {nm['assumes']}. It is printed, not judged.",

@@ -61,8 +61,7 @@ def measure(p: _params.Params | None = None, root: Path = unmet.REPO, folder: Pa
     p = p or _params.load()
     body = unmet.load_catalogue()[LAYOUT_REQUIREMENT]
     if not unmet.built(body, root):
-        return NotMeasured(f"no layout of the top cell {TOP} (requirement {LAYOUT_REQUIREMENT}: "
-                           f"{', '.join(body['evidence'])} not built)")
+        return NotMeasured(f"no layout of the top cell {TOP}: requirement {LAYOUT_REQUIREMENT} is not built")
     try:
         top = importlib.import_module(f"ocfilter.layout.{TOP}")
         drawn = top.draw(Path(folder or FOLDER), p)
