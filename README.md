@@ -109,7 +109,9 @@ Carlo (`MC_SEEDS` = 14, 27, 28 of the spec's 30 for the block: the worst die of 
 holds over Monte Carlo in the 30-die run — 27 fc at code 0, 28 fc at code 31, 14 THD and DC gain;
 a test holds it; all 30 for the DACs). Short forms: fc at codes 0, 5, 31 (fc_step over those three), THD at
 1 × I_X, the noise benches as the main job runs them. A figure is judged only where the spec holds it
-(`conditions.over`). `make check` writes `build/check/judge.md` and exits 1 on a problem.
+(`conditions.over`); area at tt is the bounding box of the DRC/LVS-clean top cell, and while the block is not
+drawn its cell reads "not measured" with the estimate beside it, a listed row, never a pass. `make check`
+writes `build/check/judge.md` and exits 1 on a problem.
 
 ### The two views and their agreement (`ocfilter/agreement`; in CI through `tests/test_views_agreement.py`)
 
