@@ -219,12 +219,11 @@ sensitivity` shared the machine; issue 22's re-run (fc read under the pass band)
 on 6 workers while `make noise` and `make mc` shared the machine (`reports/corners.md`, its run line) — it is
 not in CI; the judge runs its worst points. `make mc` (30 dies of the whole block, one deck per die and setting: 240 runs; 30-seed DAC
 linearity and all corners: 37 s on 8 cores) — wall time in `reports/mc_block.md`.
-CI (`.ci/run`, 2 cores): 1133 tests in 73.0 min of pytest on a fresh clone with an empty HOME, pinned to 2 cores
-(commit 91b46eb, 2026-12-18, issue 29: the views' agreement on the system view) — **over the 60-minute budget on
-this machine**: issue 29 added ~3 min of tests (the system view at the judge's five points, the case, the
-datasheet's agreement section), and the suite at the commit before it (688aa5b) took 88.5 min for its 1080 tests
-on a fresh clone here, pinned to two other cores while a second clone's suite ran beside it; the 35.9 min below
-were measured in an earlier session. Not mended in this issue;
+CI (`.ci/run`, 2 cores): 1157 tests in 33.0 min of pytest, 33.4 min for the whole `.ci/run` with its installs, on a
+fresh clone with an empty HOME, pinned to 2 cores of a machine running nothing else (commit 562f1ac, 2026-12-18,
+issue 30: the area line not measured while the block is not drawn). Earlier runs on this machine were slower:
+1133 tests in 73.0 min (commit 91b46eb, issue 29) and 1080 tests in 88.5 min (commit 688aa5b, pinned to two cores
+while a second clone's suite ran beside it). This run does not show why the 73.0 min run was slower. Earlier still:
 1080 tests in 35.9 min of pytest (commit dea42b7, 2026-12-18, issue 23's review mends; 1079 tests in 29.2 min for commit 1cdc80f, 2026-12-18, issue 23:
 the scaled core, the op-finder one copy a deck, the drawn filter array;
 1043 tests in 42.8 min for commit 5c487ac, 2026-12-17, issue 22: the gates' removed and garbled inputs, the selectors in both orders, one
