@@ -10,9 +10,8 @@ import numpy as np
 
 from ocfilter import hand, params, parallel, points, provenance, spec
 from ocfilter import agreement
-from ocfilter.opt import area as area_model
-from ocfilter.opt.area import hand_estimate_mm2
-from ocfilter.signoff import area as area_bench
+from ocfilter.opt.area import hand_estimate_mm2, line_value as area_line_value
+from ocfilter.unmet import not_measured
 from ocfilter.benches.iz_sweep import AMP_REL as IZ_AMP, POWER_REL as IZ_POWER_REL
 from ocfilter.model import Block, characterise as ch, multisine_freqs
 
@@ -205,12 +204,13 @@ def post_layout(p: params.Params, out: Path) -> tuple[dict, dict, dict]:
     facts = {"bbox_um": drawn.bbox_um, "dac_area_mm2": drawn.area_um2 * 1e-6, "drc_magic": m.total,
              "drc_klayout": k.total, "lvs": lv, "check": chk, "extracted": ext, "points": res["points"],
              "mc": res["mc"], "summary": summ, "dummies": len(drawn.plan["dummies"])}
-    # area: the area line's bench, the bounding box of the DRC/LVS-clean top cell; an estimate is never a column
-    a = area_bench.measure(p)
-    if isinstance(a, area_bench.NotMeasured):
-        facts["area_not_measured"] = area_model.not_measured(p, a.reason)
+    # area: the area line's value, as the judge takes it (the bounding box of the DRC/LVS-clean top cell, or
+    # "not measured" with the estimate beside it); an estimate is never a column
+    a, where = area_line_value(p)
+    if not_measured(a) is not None:
+        facts["area_not_measured"] = a
     else:
-        col["area_mm2"], at["area_mm2"] = a, f"bounding box of the DRC/LVS-clean top cell {area_bench.TOP}"
+        col["area_mm2"], at["area_mm2"] = a, where
     return col, at, facts
 
 

@@ -97,15 +97,9 @@ def short_codes(p: params.Params, cond: dict) -> list[int]:
 
 
 def area_value(p: params.Params, root: Path = REPO) -> list:
-    """[value, where] of area_mm2: the bounding box of the DRC/LVS-clean top cell (ocfilter.signoff.area), or,
-    while the block is not drawn or not clean, its "not measured" value with the area model's estimate beside it
-    (ocfilter.opt.area.not_measured)."""
+    """[value, where] of area_mm2 (ocfilter.opt.area.line_value: the bench's bounding box, or "not measured")."""
     from ocfilter.opt import area as area_model
-    from ocfilter.signoff import area as area_bench
-    a = area_bench.measure(p, root)
-    if isinstance(a, area_bench.NotMeasured):
-        return [area_model.not_measured(p, a.reason), "no DRC/LVS-clean layout of the block"]
-    return [a, f"bounding box of {area_bench.TOP}"]
+    return area_model.line_value(p, root)
 
 
 def measure(cond: dict, p: params.Params | None = None, seeds=MC_SEEDS, log=print) -> dict:

@@ -237,6 +237,17 @@ def assumptions(p: params.Params) -> str:
             f"filter array's {parts['filter_array'].mm2 * 1e6:.0f} µm²)")
 
 
+def line_value(p: params.Params, root=None) -> list:
+    """[value, where] of the area line (area_mm2), as the judge and the datasheet take it: the area bench's
+    bounding box of the DRC/LVS-clean top cell (ocfilter.signoff.area), or, while the block is not drawn or not
+    clean, its "not measured" value with this estimate beside it (never a number)."""
+    from ocfilter.signoff import area as area_bench
+    a = area_bench.measure(p, root)
+    if isinstance(a, area_bench.NotMeasured):
+        return [not_measured(p, a.reason), "no DRC/LVS-clean layout of the block"]
+    return [a, f"bounding box of the DRC/LVS-clean top cell {area_bench.TOP}"]
+
+
 def not_measured(p: params.Params, reason: str) -> dict:
     """area_mm2's "not measured" value (ocfilter.unmet.not_measured_value): the area bench's reason, this estimate
     and what it assumes. The judge and the datasheet print it; it is never judged against the line."""

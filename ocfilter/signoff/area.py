@@ -53,14 +53,14 @@ def from_check(c) -> float | NotMeasured:
     return a * 1e-6
 
 
-def measure(p: _params.Params | None = None, root: Path = unmet.REPO, folder: Path | None = None,
+def measure(p: _params.Params | None = None, root: Path | None = None, folder: Path | None = None,
             threads: int = 1) -> float | NotMeasured:
     """area_mm2 of the block at p: the bounding box of the top cell drawn by ocfilter/layout/ocfilter.py
     (draw(folder, p), lvs_reference(rendered netlist)) and checked in both DRC decks and LVS; NotMeasured while
     that layout is not built (requirement layout_top) or not clean."""
     p = p or _params.load()
     body = unmet.load_catalogue()[LAYOUT_REQUIREMENT]
-    if not unmet.built(body, root):
+    if not unmet.built(body, root or unmet.REPO):
         return NotMeasured(f"no layout of the top cell {TOP}: requirement {LAYOUT_REQUIREMENT} is not built")
     try:
         top = importlib.import_module(f"ocfilter.layout.{TOP}")
