@@ -219,9 +219,10 @@ sensitivity` shared the machine; issue 22's re-run (fc read under the pass band)
 on 6 workers while `make noise` and `make mc` shared the machine (`reports/corners.md`, its run line) — it is
 not in CI; the judge runs its worst points. `make mc` (30 dies of the whole block, one deck per die and setting: 240 runs; 30-seed DAC
 linearity and all corners: 37 s on 8 cores) — wall time in `reports/mc_block.md`.
-CI (`.ci/run`, 2 cores): 1157 tests in 33.0 min of pytest, 33.4 min for the whole `.ci/run` with its installs, on a
-fresh clone with an empty HOME, pinned to 2 cores of a machine running nothing else (commit 562f1ac, 2026-12-18,
-issue 30: the area line not measured while the block is not drawn). Earlier runs on this machine were slower:
+CI (`.ci/run`, 2 cores): 1157 tests in 30.6 min of pytest, 30.7 min for the whole `.ci/run` with its installs, on a
+fresh clone with an empty HOME, pinned to 2 cores of a machine running nothing else (commit 34149f8, 2026-12-18,
+issue 30: the area line not measured while the block is not drawn; 33.0 min at 562f1ac the same way). Earlier
+runs on this machine were slower:
 1133 tests in 73.0 min (commit 91b46eb, issue 29) and 1080 tests in 88.5 min (commit 688aa5b, pinned to two cores
 while a second clone's suite ran beside it). This run does not show why the 73.0 min run was slower. Earlier still:
 1080 tests in 35.9 min of pytest (commit dea42b7, 2026-12-18, issue 23's review mends; 1079 tests in 29.2 min for commit 1cdc80f, 2026-12-18, issue 23:
