@@ -14,6 +14,8 @@ from pathlib import Path
 PARAMS_FILE = Path(__file__).with_name("params.toml")
 # cap_mim_m3_1 in libs.tech/combined: C = 2.0 fF/um^2 * (W + 0.15) * (L + 0.15) ("SKY130 toolchain facts for the log-domain filter", §3)
 MIM_F_PER_UM2 = 2.0e-15
+# I_REF at the reference pin is PTAT, i_ref_a at 27 C (the spec's conditions): Params.i_ref_at
+T_NOM_K = 300.15
 
 # key -> (section, lower bound, upper bound); bounds are physical sanity limits, not spec limits
 _SCHEMA = {
@@ -111,6 +113,11 @@ class Params(_Fields):
     def i_ref_a(self) -> float:
         return self.i_unit_a * self.ref_units
 
+    def i_ref_at(self, temp_c: float) -> float:
+        """I_REF at the pin at temp_c (PTAT, i_ref_a at 27 C). Every bench drives the pin with it, and the design's
+        identity (spice.design_id) holds it at the spec's temperatures."""
+        return self.i_ref_a * (temp_c + 273.15) / T_NOM_K
+
     @property
     def i_x_a(self) -> float:
         return self.i_unit_a * self.i_x_units
@@ -133,8 +140,12 @@ class Params(_Fields):
     def i_z_codes(self) -> range:
         return range(2 ** self.i_z_bits)
 
+    def values(self) -> dict:
+        """Every value of the parameter file, by key (the file's order)."""
+        return {k: getattr(self, k) for k in _SCHEMA}
+
     def replace(self, **kw) -> "Params":
-        d = {k: getattr(self, k) for k in _SCHEMA}
+        d = self.values()
         d.update(kw)
         return _validated(d, "<replace>")
 

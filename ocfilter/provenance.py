@@ -1,4 +1,5 @@
-"""Which run made a result: the command, the design (ocfilter.spice.design_id of the rendered netlist), the commit
+"""Which run made a result: the command, the design (ocfilter.spice.design_id:
+the rendered netlist, every value of the parameter file and I_REF at the pin), the commit
 of the code and the date. Every report under reports/, every result file the datasheet reads and the datasheet
 itself carry it; a result of another design is refused where it would be used (check)."""
 from __future__ import annotations

@@ -29,7 +29,6 @@ from ocfilter import params, spice
 V_DROP = 0.45
 MAX_SEEDS = 1000  # a sanity bound on one call (a 30-seed run is the spec's)
 SEED_MAX = 2 ** 31 - 1  # setseed takes a positive C int (0 is refused)
-T_NOM_K = 300.15
 DACS = ("i_f", "i_z")
 
 
@@ -155,7 +154,7 @@ def prepare(corner: str, temp_c: float, vdd_v: float, seeds=None, *, v_drop: flo
         seeds = check_seeds(seeds)
         n = max(1, min(n_decks or spice.jobs(), len(seeds)))
         chunks = [tuple(seeds[k::n]) for k in range(n)]
-    iref = p.i_ref_a * (temp_c + 273.15) / T_NOM_K  # PTAT at the pin, nominal at 27 C (spec conditions)
+    iref = p.i_ref_at(temp_c)  # PTAT at the pin, nominal at 27 C (spec conditions)
     tag = f"{corner}_{temp_c:g}C_{vdd_v:g}V" + (f"_drop{v_drop:g}V" if v_drop != V_DROP else "") + \
         (f"_{dac_netlist.stem}" if dac_netlist else "")
     decks, outs = [], []

@@ -22,7 +22,7 @@ from ocfilter.points import Point  # noqa: F401  (the benches' callers take it f
 OP_TOL_A = 1e-12  # residual current in the break source that counts as balanced
 OP_STEPS = 26  # bisection steps
 VBRK_RANGE = (0.05, 0.9)  # bracket for v(p) - v(lift)
-T_NOM_K = 300.15
+T_NOM_K = params.T_NOM_K
 
 
 @dataclass(frozen=True)
@@ -33,8 +33,8 @@ class Copy:
 
 
 def iref_a(p: params.Params, temp_c: float) -> float:
-    """I_REF at the pin: PTAT, nominal at 27 C (spec conditions)."""
-    return p.i_ref_a * (temp_c + 273.15) / T_NOM_K
+    """I_REF at the pin: PTAT, nominal at 27 C (spec conditions); the law is the parameter file's (Params.i_ref_at)."""
+    return p.i_ref_at(temp_c)
 
 
 def netlist(folder: Path, p: params.Params, op_break: bool = False, devnoise: dict | None = None) -> Path:

@@ -444,7 +444,7 @@ def report(results: list[PointResult], f0: float, code_f: int, code_z: int, desi
              "product law has no contribution row: KCL at k sets i_a − i_b and D1/D2 divide by their own S cell's "
              "forced current, so a wrong split reaches the capacitor only through the D1/D2 relations (an S device "
              "out of saturation shows there) and the forced currents."
-             + (f" Design `{design}` (ocfilter.spice.design_id of the rendered netlist)." if design else ""), ""]
+             + (f" Design `{design}` (ocfilter.spice.design_id: the rendered netlist, the parameter file and I_REF at the pin)." if design else ""), ""]
     for res in results:
         big = max(res.amps, key=lambda a: a.amp_rel)
         lines += [f"## {_point_title(res.point)}", "", f"Decks: `opfind_{res.point.name}_g0.cir` (operating point, "

@@ -285,7 +285,7 @@ def _load(path: Path):
 
 def carried(p: params.Params) -> dict:
     """The committed results of the last full runs (reports/corners.json, mc_block.json, mc_dac.json), each
-    kept only if it measured this design (design_id of the rendered netlist) over every condition the spec
+    kept only if it measured this design (spice.design_id: netlist, parameter file, I_REF at the pin) over every condition the spec
     names; otherwise the reason it is not used. Returns {source: (data or None, reason)}."""
     from ocfilter import corners, mc, spice as _spice
     from ocfilter.mc import block as mc_block
@@ -850,7 +850,7 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         f"{n_corners} points, every FET corner × MIM corner × supply × temperature of the spec plus tt nominal, "
         "the noise benches at each; `reports/mc_block.json`, `reports/mc_dac.json` from `make mc`: the spec's 30 "
         "seeds, section mc with MC_MM_SWITCH=1, 27 °C, 1.2 V; the DAC also at every FET corner), carried forward "
-        "only for the design they measured (the rendered netlist's `design_id`). A figure whose spec conditions "
+        "only for the design they measured (`design_id`: the rendered netlist, every value of the parameter file and I_REF at the pin). A figure whose spec conditions "
         "were not all measured for this design is **not judged**: it gets no margin and no pass (a miss seen "
         "anywhere is still shown as missed). The transistor view's noise figures have no Monte Carlo in the spec.",
         "",

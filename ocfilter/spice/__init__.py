@@ -123,14 +123,33 @@ def render(template: str, **ctx) -> str:
     return _env.get_template(template).render(**ctx)
 
 
+def identity(p=None) -> str:
+    """What a design is, as text: every input that decides what a bench measures on the block, apart from the
+    bench's own condition (corner, temperature, supply, codes, signal, seed). Three parts:
+    - the block netlist as the templates render it from p, without comment and blank lines (a comment is not
+      a design change);
+    - every value of the parameter file: some never reach the netlist but are applied at the pins or choose
+      what is measured (I_REF = ref_units x i_unit_a appears there only as a comment; i_z_code and fc_lsb_hz
+      choose the spec's 1 kHz setting);
+    - I_REF at the pin at the spec's temperatures, as the benches drive it (Params.i_ref_at, PTAT): a change
+      of that law is another bias."""
+    from ocfilter import spec as _spec
+    p = p or _params.load()
+    lines = [ln.rstrip() for ln in render("ocfilter.spice.j2", p=p).splitlines()]
+    net = [ln for ln in lines if ln and not ln.lstrip().startswith("*")]
+    values = [f"{k} = {v!r}" for k, v in sorted(p.values().items())]
+    cond, _ = _spec.load()
+    temps = sorted(set(cond["temperature_c"].values()))
+    pins = [f"iref at {t!r} C = {p.i_ref_at(t)!r}" for t in temps]
+    return "\n".join(["[netlist]", *net, "[parameters]", *values, "[pins]", *pins]) + "\n"
+
+
 def design_id(p=None) -> str:
-    """A short fingerprint of the block as the templates render it from p: results carried from one run to
-    another (the committed corner and Monte Carlo figures) are used only for the design they measured. Comment
-    lines and blank lines are left out: a comment is not a design change."""
+    """A short fingerprint of the design (identity: the rendered netlist without comments, every value of the
+    parameter file, and I_REF at the pin): results carried from one run to another (the committed corner and
+    Monte Carlo figures, the build files the datasheet reads) are used only for the design they measured."""
     import hashlib
-    lines = [ln.rstrip() for ln in render("ocfilter.spice.j2", p=p or _params.load()).splitlines()]
-    text = "\n".join(ln for ln in lines if ln and not ln.lstrip().startswith("*"))
-    return hashlib.sha1(text.encode()).hexdigest()[:12]
+    return hashlib.sha1(identity(p).encode()).hexdigest()[:12]
 
 
 def write_deck(folder: Path, name: str, text: str) -> Path:

@@ -166,7 +166,9 @@ Nothing else is skipped or expected to fail (a test enforces it).
 
 Every report under `reports/`, every result file the datasheet carries or reads, and the datasheet itself
 start with a run line: the command, the design (`ocfilter.spice.design_id`: a fingerprint of the rendered
-netlist without its comments), the commit of the code (`+modified` if the code differed from it) and the
+netlist without its comments, every value of the parameter file, and I_REF at the pin at the spec's
+temperatures as the benches drive it — I_REF reaches the netlist only as a comment, so a change of the
+bias at the pins is another design, issue 31), the commit of the code (`+modified` if the code differed from it) and the
 date (`ocfilter/provenance.py`). The datasheet refuses, and says so, any result of another design or one
 that names none; a stale report (`reports/opt.md`, the study of an older design) says so at its head.
 `tests/test_docs.py` holds all of it, and that no document is cited by file name or number.
