@@ -172,6 +172,13 @@ bias at the pins is another design, issue 31), the commit of the code (`+modifie
 date (`ocfilter/provenance.py`). The datasheet refuses, and says so, any result of another design or one
 that names none; a stale report (`reports/opt.md`, the study of an older design) says so at its head.
 `tests/test_docs.py` holds all of it, and that no document is cited by file name or number.
+`tests/test_design_id.py` holds the identity: the case `c-design-id-bias` (i_unit_a −5 %, which reaches the
+netlist only as a comment) is another design and the committed corner and Monte Carlo results are refused for
+it; every value of the parameter file, changed alone, changes the identity; so does another law at the
+reference pin; a comment or another spelling of a value does not. Design ids written before issue 31 (in
+reports' history, `spec/rationale.md`, `spec/unmet.yaml` and code comments) fingerprint the netlist alone:
+`622603784029` there is the same design that is `01117e7e1e3a` now (the parameter file and the
+reference pin's law are unchanged since commit d32a176, where that id first appears).
 
 The MIM capacitor's corners are conditions since spec revision 2 (`spec/rationale.md`, "Capacitor
 corners"): every FET corner is paired with cap_nom / cap_low / cap_high, sections composed from the kit's
