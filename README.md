@@ -225,7 +225,9 @@ process pool, one point per worker, its decks one at a time; 19 points took 134 
 re-run of the same design for issue 21 took 148.3 min on 4 workers while `make mc`, `make noise` and `make
 sensitivity` shared the machine; issue 22's re-run (fc read under the pass band) 94.9 min on 6 workers while
 `make mc`'s block run, `make sensitivity` and the test suite shared the 8 cores; issue 23's scaled core 60.2 min
-on 6 workers while `make noise` and `make mc` shared the machine (`reports/corners.md`, its run line) — it is
+on 6 workers while `make noise` and `make mc` shared the machine; issue 31's re-run under the new design
+identity (the same design, every figure the same) 77.9 min on 5 workers while `make mc` and `make sensitivity`
+shared the 8 cores for its first 30 min (`reports/corners.md`, its run line) — it is
 not in CI; the judge runs its worst points. `make mc` (30 dies of the whole block, one deck per die and setting: 240 runs; 30-seed DAC
 linearity and all corners: 37 s on 8 cores) — wall time in `reports/mc_block.md`.
 CI (`.ci/run`, 2 cores): 1157 tests in 30.6 min of pytest, 30.7 min for the whole `.ci/run` with its installs, on a
