@@ -44,7 +44,8 @@ REPO = Path(__file__).resolve().parents[2]
 UNMET = unmet_list.UNMET
 OUT = spice.BUILD / "check"
 # A handful of the spec's 30 seeds: the worst dies of the last 30-seed run of the whole block
-# (reports/mc_block.json, design 622603784029): 27 (fc code 0 highest), 28 (fc code 31 lowest), 14 (THD, DC gain).
+# (reports/mc_block.json, design 01117e7e1e3a; 622603784029 in the netlist-only id before issue 31):
+# 27 (fc code 0 highest), 28 (fc code 31 lowest), 14 (THD, DC gain).
 MC_SEEDS = (14, 27, 28)
 
 
