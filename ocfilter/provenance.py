@@ -56,6 +56,7 @@ def check(data, p=None, what: str = "result") -> str | None:
     did = data.get("design_id") or (st or {}).get("design_id")
     if not did:
         return f"{what} names no design (no run stamp)"
-    if did != spice.design_id(p):
-        return f"{what} measured another design ({did}; this one is {spice.design_id(p)})"
+    this = spice.design_id(p)
+    if did != this:
+        return f"{what} measured another design ({did}; this one is {this})"
     return None

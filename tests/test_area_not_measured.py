@@ -27,9 +27,9 @@ CASE = Path(__file__).resolve().parent / "fixtures" / "c-area-not-measured" / "c
 
 @pytest.fixture(scope="module")
 def area_now():
-    """The judge's area_mm2 of the landed design (judge.area_value; the estimate draws the DAC and the filter
+    """The judge's area_mm2 of the landed design (ocfilter.opt.area.line_value; the estimate draws the DAC and the filter
     array in Magic, ~15 s)."""
-    return judge.area_value(P)
+    return area_model.line_value(P)
 
 
 @pytest.mark.layout
@@ -102,7 +102,7 @@ def test_a_top_cell_that_does_not_draw_is_an_error(tmp_path, monkeypatch):
     with pytest.raises(area.AreaError, match="planted: the top cell does not draw"):
         area.measure(P, root=_root_with_top(tmp_path))
     with pytest.raises(area.AreaError):
-        judge.area_value(P, root=_root_with_top(tmp_path / "again"))
+        area_model.line_value(P, root=_root_with_top(tmp_path / "again"))
 
 
 # ---- the bench's gate: the bounding box only of the clean top cell -------------------------------------------

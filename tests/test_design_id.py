@@ -29,8 +29,9 @@ def _changed_copy(tmp_path, key: str, value) -> params.Params:
 
 
 def _netlist(p) -> str:
-    lines = [ln.rstrip() for ln in spice.render("ocfilter.spice.j2", p=p).splitlines()]
-    return "\n".join(ln for ln in lines if ln and not ln.lstrip().startswith("*"))
+    """The identity's netlist part (what the fingerprint before issue 31 held alone)."""
+    text = spice.identity(p)
+    return text[text.index("[netlist]"):text.index("[parameters]")]
 
 
 # ---- the case c-design-id-bias -----------------------------------------------------------------------------

@@ -158,10 +158,10 @@ def test_every_consumer_takes_its_conditions_from_the_spec():
     # the PTAT reference at its pin, nominal at the typical temperature, in the block's and the DAC's decks
     assert "PTAT" in COND["reference"]
     for temp in (t["minimum"], t["maximum"]):
-        assert harness.iref_a(P, temp) == pytest.approx(P.i_ref_a * (temp + 273.15) / (t["typical"] + 273.15))
+        assert P.i_ref_at(temp) == pytest.approx(P.i_ref_a * (temp + 273.15) / (t["typical"] + 273.15))
     job = dac.prepare("tt", float(t["maximum"]), 1.2, folder=Path("build") / "test_conditions", p=P)
     iref = float(re.search(r"^IREF vdd iref (\S+)$", job.decks[0].read_text(), re.MULTILINE).group(1))
-    assert iref == pytest.approx(harness.iref_a(P, t["maximum"]), rel=1e-5)
+    assert iref == pytest.approx(P.i_ref_at(t["maximum"]), rel=1e-5)
     mc_deck = dac.prepare("mc", 27.0, 1.2, seeds=[1], folder=Path("build") / "test_conditions", p=P).decks[0]
     assert ".param MC_MM_SWITCH=1" in mc_deck.read_text() and re.search(r"^\.lib .* mc$", mc_deck.read_text(), re.M)
     # test tone, noise band, THD amplitude and the 1 kHz setting

@@ -59,12 +59,12 @@ def test_the_system_view_agrees_with_the_transistor_view(judged, figure):
 def test_the_system_view_is_fed_by_the_pins_not_by_a_transistor_run(judged):
     # the system view's fc moves with the reference at its pin and the kit's MIM corner only: at the extreme
     # points its fc is the tt value x (I_REF(T) / I_REF) / (n U_T(T) / n U_T) / c_ratio, whatever the transistor did
-    from ocfilter.benches import harness, mim
+    from ocfilter.benches import mim
     items, _ = judged
     tt = {it.code: it.model for it in items if it.figure == "fc" and it.point == points.nominal(COND).name}
     ratio = mim.c_ratio([x.corner for x in points.extremes(COND)], P)
     for x in points.extremes(COND):
-        law = harness.iref_a(P, x.temp_c) / P.i_ref_a / ((x.temp_c + 273.15) / harness.T_NOM_K) / ratio[x.corner]
+        law = P.i_ref_at(x.temp_c) / P.i_ref_a / ((x.temp_c + 273.15) / params.T_NOM_K) / ratio[x.corner]
         for it in (i for i in items if i.figure == "fc" and i.point == x.name):
             assert it.model == pytest.approx(tt[it.code] * law, rel=0.01), it
 

@@ -4,7 +4,7 @@
 The views compared are the ones a product team is handed:
   system view      ocfilter.model.Block.from_params, fed only what the block's pins and the kit give at the
                    point: the I_F and I_Z codes, the temperature, the reference current at its pin (PTAT, the
-                   spec's reference condition: benches.harness.iref_a) and the MIM corner's capacitance ratio
+                   spec's reference condition: params.Params.i_ref_at) and the MIM corner's capacitance ratio
                    (the kit's cap section, benches.mim.c_ratio). It holds no FET corner and no supply: it has
                    neither. Nothing in it is taken from a transistor run of the block.
   transistor view  the judge's figures at the same point (tt and the judge's extreme and noise points) or the
@@ -157,10 +157,9 @@ def transistor_from_judge(values: dict, cond: dict) -> dict:
 def system_block(p: params.Params, pt: Point, code_f: int, code_z: int, c_ratio: float):
     """The system view at a point: the codes, the PTAT reference at its pin at the point's temperature, the
     point's MIM corner (c_ratio)."""
-    from ocfilter.benches import harness
     from ocfilter.model import Block
     return Block.from_params(p, i_f_code=code_f, i_z_code=code_z, temp_c=pt.temp_c,
-                             i_ref_a=harness.iref_a(p, pt.temp_c), c_ratio=c_ratio)
+                             i_ref_a=p.i_ref_at(pt.temp_c), c_ratio=c_ratio)
 
 
 def _task(args):

@@ -22,7 +22,6 @@ from ocfilter.points import Point  # noqa: F401  (the benches' callers take it f
 OP_TOL_A = 1e-12  # residual current in the break source that counts as balanced
 OP_STEPS = 26  # bisection steps
 VBRK_RANGE = (0.05, 0.9)  # bracket for v(p) - v(lift)
-T_NOM_K = params.T_NOM_K
 
 
 @dataclass(frozen=True)
@@ -30,11 +29,6 @@ class Copy:
     code_f: int
     code_z: int
     input: str = "DC 0 AC 1"
-
-
-def iref_a(p: params.Params, temp_c: float) -> float:
-    """I_REF at the pin: PTAT, nominal at 27 C (spec conditions); the law is the parameter file's (Params.i_ref_at)."""
-    return p.i_ref_at(temp_c)
 
 
 def netlist(folder: Path, p: params.Params, op_break: bool = False, devnoise: dict | None = None) -> Path:
@@ -55,7 +49,7 @@ def deck(folder: Path, name: str, point: Point, copies: list[Copy], control: str
     net = netlist(folder, p, op_break, devnoise)
     cps = [dict(f_bits=[(c.code_f >> b) & 1 for b in range(p.i_f_bits)],
                 z_bits=[(c.code_z >> b) & 1 for b in range(p.i_z_bits)],
-                input=c.input, iref=iref_a(p, point.temp_c)) for c in copies]
+                input=c.input, iref=p.i_ref_at(point.temp_c)) for c in copies]
     text = spice.render("harness.cir.j2", p=p, title=title or name, corner=point.corner, seed=point.seed,
                         temp_c=point.temp_c,
                         vdd=point.vdd_v, vout=point.vdd_v / 2 if vout is None else vout, copies=cps,

@@ -97,18 +97,13 @@ def short_codes(p: params.Params, cond: dict) -> list[int]:
     return sorted({0, spec.setting(cond, p)[0], 2 ** p.i_f_bits - 1})
 
 
-def area_value(p: params.Params, root: Path = REPO) -> list:
-    """[value, where] of area_mm2 (ocfilter.opt.area.line_value: the bench's bounding box, or "not measured")."""
-    from ocfilter.opt import area as area_model
-    return area_model.line_value(p, root)
-
-
 def measure(cond: dict, p: params.Params | None = None, seeds=MC_SEEDS, log=print) -> dict:
     """{column key: {figure: [value, where]}} by the short forms, in this process (the benches spread their
     decks over the cores; the Monte Carlo dies run in the one process pool)."""
     from ocfilter import parallel
     from ocfilter.benches import dac, noise
     from ocfilter.mc import block as mc_block
+    from ocfilter.opt import area as area_model
     p = p or params.load()
     codes = short_codes(p, cond)
     out: dict = {}
@@ -130,7 +125,7 @@ def measure(cond: dict, p: params.Params | None = None, seeds=MC_SEEDS, log=prin
             vals["dr_idle_db"] = [s["dr_idle_db"], col.key]
             vals["snr_max_db"] = [s["snr_max_db"], col.key]
         if col.kind == "nominal":
-            vals["area_mm2"] = area_value(p)
+            vals["area_mm2"] = area_model.line_value(p, REPO)
         if col.kind == "mc":
             _, figs = spec.load()
             dies = parallel.pmap(mc_block.run_seed, [(s, p, cond) for s in seeds], "judge mc")
