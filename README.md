@@ -230,9 +230,10 @@ identity (the same design, every figure the same) 77.9 min on 5 workers while `m
 shared the 8 cores for its first 30 min (`reports/corners.md`, its run line) — it is
 not in CI; the judge runs its worst points. `make mc` (30 dies of the whole block, one deck per die and setting: 240 runs; 30-seed DAC
 linearity and all corners: 37 s on 8 cores) — wall time in `reports/mc_block.md`.
-CI (`.ci/run`, 2 cores): 1214 tests in 27.3 min of pytest, 27.4 min for the whole `.ci/run` with its installs, on a
-fresh clone with an empty HOME, pinned to 2 cores of a machine running nothing else (commit 39b2b2c, 2026-12-18,
-issue 31: the design's identity covers the bias at the pins). Before it: 1157 tests in 30.6 min of pytest
+CI (`.ci/run`, 2 cores): 1214 tests in 27.8 min of pytest, 27.9 min for the whole `.ci/run` with its installs, on a
+fresh clone with an empty HOME, pinned to 2 cores of a machine running nothing else (commit bc079d8, 2026-12-18,
+issue 31's review: the design's identity covers the bias at the pins; 27.3 min at 39b2b2c before the review).
+Before it: 1157 tests in 30.6 min of pytest
 (commit 34149f8, issue 30; 33.0 min at 562f1ac the same way). Earlier
 runs on this machine were slower:
 1133 tests in 73.0 min (commit 91b46eb, issue 29) and 1080 tests in 88.5 min (commit 688aa5b, pinned to two cores
