@@ -50,8 +50,7 @@ def hand_column(p: params.Params, n_unit: float) -> dict:
         "snr_max_db": hand.max_snr_db(p.c_int_f, vt),
         "dr_idle_db": 20 * math.log10(i_max / math.sqrt(2) / idle),
         "dac_dnl_lsb": dnl, "dac_inl_lsb": inl,
-        "i_supply_a": hand.supply_current_a(i_f=p.i_f(code_f), i_x=p.i_x_a, i_z=p.i_z(code_z),
-                                            i_unit=p.i_unit_a),
+        "i_supply_a": hand.supply_current_a(p, code_f, code_z),
         "area_mm2": hand_estimate_mm2(p),
         "_idle_noise_a": idle,
     }
@@ -885,7 +884,9 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         f"devices in weak inversion (IC ≤ {WI_EDGE_IC}, a conservative proxy: the ideal translinear integrator "
         "has no distortion, so the THD hand cell is empty); DAC 3σ mismatch from the Pelgrom coefficient of nfet_01v8 "
         f"({AVT_NFET_MV_UM} mV·µm) with n = {n_unit:.3f} of the unit cell from the nfet_wi bench; supply current "
-        "by branch count; area = the larger of every MIM plate of the netlist × {0} and every FET's gate (MOS "
+        "counted on the netlist, every branch that draws from VDD at its mirror's nominal ratio, I_REF included "
+        "(`hand.supply_branches`: the DAC's dumped cells, the quiet feeds at quiet_m × I_Z, the K cell's "
+        "ik_ratio × I_k, the lift bias at lift_bias_m × I_X); area = the larger of every MIM plate of the netlist × {0} and every FET's gate (MOS "
         "capacitors too) grown by a {1} µm halo × {2} for routing (the whole block, DAC included, nothing drawn: "
         "an estimate, not judged).".format(hand.AREA_OVERHEAD_MIM, hand.AREA_HALO_UM, hand.AREA_ROUTING),
     ] + ([

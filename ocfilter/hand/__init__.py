@@ -201,18 +201,60 @@ def dac_mismatch_3sigma(*, bits: int, unit_w_um: float, unit_l_um: float, avt_mv
     return dnl, inl
 
 
-def supply_current_a(*, i_f: float, i_x: float, i_z: float, i_unit: float) -> float:
-    """Quiescent supply current of the Serdijn et al., "Design of High Dynamic Range Fully Integratable Translinear Filters", Fig. 4 block in unity feedback, branch by branch:
-    splitter 2 I_X bias + 2 outputs (i_a = i_b = I_X); each divider I_F, i_a copy, I_cosh copy,
-    output i_m = I_F*I_X/I_cosh (2 halves); sinh/cosh loop 2 I_Z + I2 + I3; output and feedback
-    copies 2 x 2 I_Z; DAC reference branch 1 unit (+ I_REF itself)."""
+# Block instances of the top cell (templates/ocfilter.spice.j2) whose devices the supply count names, as the
+# op report (benches.block.op_report) names them: "<instance>.<device>", lower case, without the X prefixes.
+SUPPLY_BLOCKS = ("dac", "bias", "split", "div", "sc", "out")
+
+
+def supply_branches(p, code_f: int, code_z: int) -> dict[str, float]:
+    """Quiescent current (A) of every branch that draws from VDD in the rendered block (ocfilter/templates), at
+    rest (no input, output at a DC level), at the mirrors' nominal ratios (m x W/L) and I_unit = p.i_unit_a.
+    Keyed "<block>.<device>" as the op report names them, plus "iref": I_REF, which every bench drives from
+    vdd into the pin. Every device with a drain or source on vdd has its entry (0 where none flows at rest).
+
+    At rest i_a = i_b = I_X (splitter), I2 = I3 = I_Z (sinh/cosh), I_cosh = 2 I_Z, and the K cell forms
+    I_k = I_F I_X / I_cosh, ik_ratio times larger in its B device; each divider's B output is I_k.
+    - DAC: every cell of both arrays and I_X's cells draws from vdd at every code: a cell whose bit is 1 (and
+      the always-on cell) through its line's pfet diode (BFD, BZD, BXD), one whose bit is 0 through its dump
+      switch D; the code-bit inverters carry no static current.
+    - bias: BF1 copies I_F into the K cell; BZ1/BZ2/BZ3 are quiet_m x BZD (the sinh cells' forced sides and
+      the I_Z log diode LR); BX1..BX4 copy I_X (splitter, log diode LX, cascode-gate replica); BXL adds
+      lift_bias_m x I_X to the lift node at its drawn W/L ratio. BXL is L = lift_bias_l_um against the
+      mirror's L, so the kit's binned models give it another threshold: at tt 27 C the op report has it at
+      0.73 x that (issue 32); the count keeps the ratio the parameter file states.
+    - splitter: MKD/MKO carry i_b + I3 (the diode) and their copy into k.
+    - divider: MID/MI1/MI2 each ik_ratio x I_k (the K cell's B device and the two dividers' forced sides);
+      MPD/MPO i_ma = I_k (diode and copy into p).
+    - sinh/cosh: MCD/MCO I_cosh (diode and copy into the cosh log diode LC). output: MOD/MOO I3 each."""
+    from ocfilter.params import _check_code
+
+    u = p.i_unit_a
+    i_f, i_z, i_x = p.i_f(code_f), p.i_z(code_z), p.i_x_a
     i_cosh = 2 * i_z
-    i_m = i_f * i_x / i_cosh
-    splitter = 4 * i_x
-    dividers = 2 * (i_f + i_x + i_cosh + i_m)
-    loop = 2 * i_z + i_cosh
-    copies = 2 * 2 * i_cosh
-    return splitter + dividers + loop + copies + 2 * i_unit
+    i_k = i_f * i_x / i_cosh
+    b = {"iref": p.i_ref_a}
+    for dac, bits, code in (("f", p.i_f_bits, _check_code(code_f, p.i_f_bits, "I_F")),
+                            ("z", p.i_z_bits, _check_code(code_z, p.i_z_bits, "I_Z"))):
+        for k in range(bits):
+            b[f"dac.d{dac}{k}"] = 0.0 if (code >> k) & 1 else 2**k * u
+            b[f"dac.ip{dac}{k}"] = 0.0
+    b.update({"bias.bfd": i_f, "bias.bf1": i_f,
+              "bias.bzd": i_z, "bias.bz1": p.quiet_m * i_z, "bias.bz2": p.quiet_m * i_z,
+              "bias.bz3": p.quiet_m * i_z,
+              "bias.bxd": i_x, "bias.bx1": i_x, "bias.bx2": i_x, "bias.bx3": i_x, "bias.bx4": i_x})
+    if p.lift_bias_m > 0:
+        b["bias.bxl"] = p.lift_bias_m * i_x
+    b.update({"split.mkd": i_x + i_z, "split.mko": i_x + i_z,
+              "div.mid": p.ik_ratio * i_k, "div.mi1": p.ik_ratio * i_k, "div.mi2": p.ik_ratio * i_k,
+              "div.mpd": i_k, "div.mpo": i_k,
+              "sc.mcd": i_cosh, "sc.mco": i_cosh,
+              "out.mod": i_z, "out.moo": i_z})
+    return b
+
+
+def supply_current_a(p, code_f: int, code_z: int) -> float:
+    """Quiescent supply current (A) drawn from VDD, I_REF included: the sum of supply_branches."""
+    return sum(supply_branches(p, code_f, code_z).values())
 
 
 # The hand area rule (the datasheet's hand column, and a cross-check in ocfilter.opt.area, which counts what

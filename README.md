@@ -273,7 +273,7 @@ code 5 today) and I_Z code 5; test tone 250 Hz; noise band 20 Hz–20 kHz.
 | Max SNR (THD ≤ 1 % inputs) | ≥ 57 dB | `snr_vs_input` bench with device noise; behavioural `benches.noise.view_max_snr` (the same search and SNR) |
 | Idle-noise DR | ≥ 65 dB | `dr_idle` bench; behavioural: the THD-limited input of `view_max_snr` / `idle_noise_rms` |
 | DAC DNL / INL (both DACs, end-point) | ≤ 0.5 / 1 LSB | `dac_linearity` bench + Monte Carlo |
-| Supply current at 1 kHz setting | ≤ 2 µA | `supply_current` bench (.op) |
+| Supply current at 1 kHz setting | ≤ 2 µA | `ocfilter.benches.block.op_report` (.op of the block, I_REF included; `make sim` prints it with every device's current); hand: `ocfilter.hand.supply_branches`, every branch of the netlist that draws from VDD at its mirror's nominal ratio, held to the .op branch by branch and in total (±15 % at this setting, ±35 % at the extreme codes: `tests/test_hand_supply.py`) |
 | Area | ≤ 0.02 mm² | `ocfilter/signoff/area.py`: the bounding box of the DRC/LVS-clean layout of the whole block (top cell `ocfilter`). The top cell is not drawn, so today the line is **not measured**: a row of `spec/unmet.yaml`, printed with the estimate of `ocfilter/opt/area.py` (the optimiser's objective: the DAC's drawn box beside the rest, the rest MIM over devices, filter array drawn, transistors at the DAC's density) and what it assumes; an estimate is never judged a pass |
 
 The current figures of each view are in [`datasheet/ocfilter.md`](datasheet/ocfilter.md).
