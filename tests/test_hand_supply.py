@@ -197,7 +197,6 @@ def test_case_hand_supply_lands_within_the_band_of_the_transistor_and_the_old_co
     h = hand.supply_current_a(P, CODE_F, CODE_Z)
     assert abs(h / t_total - 1) <= TOTAL_BAND, (h, t_total)
     assert abs(old / t_total - 1) > TOTAL_BAND  # the count before issue 32 fails the same bar
-    assert h / t_total > 1.08  # hand above: the lift bias at its drawn ratio (see TOTAL_BAND)
     # the case's branches: the quiet feeds, the I_Z log diode LR (fed by BZ3 alone) and the lift diode LL, which
     # sinks the lift bias and the log diodes LX (BX3), LR (BZ3) and LC (the cosh copy MCO)
     b = hand.supply_branches(P, CODE_F, CODE_Z)

@@ -201,11 +201,6 @@ def dac_mismatch_3sigma(*, bits: int, unit_w_um: float, unit_l_um: float, avt_mv
     return dnl, inl
 
 
-# Block instances of the top cell (templates/ocfilter.spice.j2) whose devices the supply count names, as the
-# op report (benches.block.op_report) names them: "<instance>.<device>", lower case, without the X prefixes.
-SUPPLY_BLOCKS = ("dac", "bias", "split", "div", "sc", "out")
-
-
 def supply_branches(p, code_f: int, code_z: int) -> dict[str, float]:
     """Quiescent current (A) of every branch that draws from VDD in the rendered block (ocfilter/templates), at
     rest (no input, output at a DC level), at the mirrors' nominal ratios (m x W/L) and I_unit = p.i_unit_a.
@@ -226,15 +221,12 @@ def supply_branches(p, code_f: int, code_z: int) -> dict[str, float]:
     - divider: MID/MI1/MI2 each ik_ratio x I_k (the K cell's B device and the two dividers' forced sides);
       MPD/MPO i_ma = I_k (diode and copy into p).
     - sinh/cosh: MCD/MCO I_cosh (diode and copy into the cosh log diode LC). output: MOD/MOO I3 each."""
-    from ocfilter.params import _check_code
-
     u = p.i_unit_a
-    i_f, i_z, i_x = p.i_f(code_f), p.i_z(code_z), p.i_x_a
+    i_f, i_z, i_x = p.i_f(code_f), p.i_z(code_z), p.i_x_a  # these refuse a code out of range or not an integer
     i_cosh = 2 * i_z
     i_k = i_f * i_x / i_cosh
     b = {"iref": p.i_ref_a}
-    for dac, bits, code in (("f", p.i_f_bits, _check_code(code_f, p.i_f_bits, "I_F")),
-                            ("z", p.i_z_bits, _check_code(code_z, p.i_z_bits, "I_Z"))):
+    for dac, bits, code in (("f", p.i_f_bits, int(code_f)), ("z", p.i_z_bits, int(code_z))):
         for k in range(bits):
             b[f"dac.d{dac}{k}"] = 0.0 if (code >> k) & 1 else 2**k * u
             b[f"dac.ip{dac}{k}"] = 0.0
