@@ -128,3 +128,82 @@ def test_a_comment_is_not_a_design_change(monkeypatch):
     assert spice.design_id(p) != base
     monkeypatch.setattr(spice, "render", orig)
     assert spice.design_id(p.replace(mim_m=p.mim_m + 1)) != base
+
+
+def _hand_cells(text: str) -> dict[str, str]:
+    """{figure: Hand cell} of the datasheet's main table (the column headed "Hand")."""
+    rows = [ln for ln in text.splitlines() if ln.startswith("| ")]
+    head = next(r for r in rows if r.startswith("| Figure |"))
+    col = [c.strip() for c in head.strip("|").split("|")].index("Hand")
+    out = {}
+    for r in rows:
+        cells = [c.strip() for c in r.strip("|").split("|")]
+        m = re.fullmatch(r"`(\w+)`", cells[0])
+        if m and len(cells) > col:
+            out[m.group(1)] = cells[col]
+    return out
+
+
+def hand_misfits(text: str) -> list[str]:
+    """The Hand cells of a datasheet text that differ from what the committed ocfilter.hand gives, with the unit
+    cell's n the text prints (from the nfet_wi bench): to the printed digits, and the DAC's 3 sigma cells (1/n)
+    within what n's three printed decimals move them. A table or n that cannot be read is a misfit too."""
+    from ocfilter import datasheet, params, spec
+    _, figs = spec.load()
+    try:
+        cells = _hand_cells(text)
+    except (StopIteration, ValueError) as exc:
+        return [f"no main table with a Hand column ({exc!r})"]
+    out = [f"{k}: no Hand cell" for k in sorted(set(figs) - set(cells))]
+    m = re.search(r"with n = ([0-9.]+) of the unit cell", text)
+    if not m:
+        return out + ["the unit cell's n is not printed"]
+    n_unit = float(m.group(1))
+    col = datasheet.hand_column(params.load(), n_unit)
+    for k, fig in figs.items():
+        if k not in cells:
+            continue
+        want = datasheet._fmt(col[k], fig.unit)
+        if k in ("dac_dnl_lsb", "dac_inl_lsb"):
+            try:
+                got = float(cells[k].split()[0])
+            except (ValueError, IndexError):
+                out.append(f"{k}: {cells[k]!r} is not a number")
+                continue
+            if got != pytest.approx(col[k], rel=5e-4 / n_unit + 5e-3):
+                out.append(f"{k}: datasheet {cells[k]}, hand today {want}")
+        elif cells[k] != want:
+            out.append(f"{k}: datasheet {cells[k]}, hand today {want}")
+    return out
+
+
+def test_the_datasheets_hand_column_is_what_the_hand_analysis_gives_today():
+    """The hand column does not move the design's identity (a change to ocfilter.hand is not another design), so
+    the test on the design id does not see it go stale (issue 32: the old supply count stayed in the datasheet
+    as 110.4 nA). Every Hand cell of the committed datasheet is recomputed from the committed code."""
+    assert hand_misfits((REPO / "datasheet" / "ocfilter.md").read_text()) == []
+
+
+@pytest.mark.parametrize("cell", ["i_supply_a", "area_mm2", "fc_code0_hz", "dac_dnl_lsb"])
+def test_a_stale_hand_cell_is_caught(cell):
+    text = (REPO / "datasheet" / "ocfilter.md").read_text()
+    row = next(ln for ln in text.splitlines() if ln.startswith(f"| `{cell}` |"))
+    old = _hand_cells(text)[cell]
+    value, unit = old.split(" ", 1)
+    stale_value = f"{float(value.replace(',', '')) * 1.02:.4g}"  # 2 % off: past every cell's rounding
+    stale = row.replace(f"| {old} |", f"| {stale_value} {unit} |", 1)
+    assert stale != row
+    got = hand_misfits(text.replace(row, stale))
+    assert len(got) == 1 and got[0].startswith(cell + ":"), got
+
+
+@pytest.mark.parametrize("garble", ["no n", "no column", "no row"])
+def test_a_datasheet_without_its_hand_column_or_n_fails(garble):
+    text = (REPO / "datasheet" / "ocfilter.md").read_text()
+    if garble == "no n":
+        text = re.sub(r"with n = [0-9.]+ of the unit cell", "with n of the unit cell", text)
+    elif garble == "no column":
+        text = text.replace("| Figure | Limit | Hand |", "| Figure | Limit | By hand |")
+    else:
+        text = "\n".join(ln for ln in text.splitlines() if not ln.startswith("| `i_supply_a` |"))
+    assert hand_misfits(text), garble
