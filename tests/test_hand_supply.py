@@ -33,9 +33,9 @@ TT = Point("tt", float(COND["temperature_c"]["typical"]), float(COND["supply_v"]
 CASE = Path(__file__).resolve().parent / "fixtures" / "c-hand-supply" / "case.yaml"
 
 # The bars (measured at design 01117e7e1e3a, tt 27 C 1.2 V, 2026-12-18; the op report of ocfilter.benches.block):
-# - TOTAL_BAND: the spec's setting (I_F 5, I_Z 5): hand 445.8 nA against 408.5 nA, +9.1 %. All of it is the lift
-#   bias BXL, which carries 0.73 x its drawn ratio (an L 4 device against the L 20 mirror: the kit's binned
-#   models give it another threshold); without BXL the rest is -2.6 %.
+# - TOTAL_BAND: the spec's setting (I_F 5, I_Z 5): hand 445.8 nA against 408.5 nA, +9.1 %. More than all of it is
+#   the lift bias BXL: an L 4 device at the Vsg of the L 20 diode BXD, it carries 0.70 x the W/L ratio's current
+#   in the kit's model (0.73 x the count's); without BXL the rest is -2.6 %.
 # - CODES_BAND: the extreme code pairs: +16.2 % (0, 0), +3.6 % (31, 15), +31.0 % (31, 0), +5.1 % (0, 15). At
 #   (31, 0) I_k = I_F I_X / I_cosh is at its largest (96 units) and the K cell forms it 25 % under its translinear
 #   value (the K cell's tilt of spec/unmet.yaml views_agree_fc); the three ik_ratio copies carry it.

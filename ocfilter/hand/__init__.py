@@ -215,8 +215,9 @@ def supply_branches(p, code_f: int, code_z: int) -> dict[str, float]:
     - bias: BF1 copies I_F into the K cell; BZ1/BZ2/BZ3 are quiet_m x BZD (the sinh cells' forced sides and
       the I_Z log diode LR); BX1..BX4 copy I_X (splitter, log diode LX, cascode-gate replica); BXL adds
       lift_bias_m x I_X to the lift node at its drawn W/L ratio. BXL is L = lift_bias_l_um against the
-      mirror's L, so the kit's binned models give it another threshold: at tt 27 C the op report has it at
-      0.73 x that (issue 32); the count keeps the ratio the parameter file states.
+      mirror's L: at tt 27 C, at the same Vsg as the diode BXD, the kit's model gives it 0.70 x the W/L
+      ratio's current (0.73 x this count's; the op report, issue 32). The count keeps the ratio the parameter
+      file states.
     - splitter: MKD/MKO carry i_b + I3 (the diode) and their copy into k.
     - divider: MID/MI1/MI2 each ik_ratio x I_k (the K cell's B device and the two dividers' forced sides);
       MPD/MPO i_ma = I_k (diode and copy into p).

@@ -234,13 +234,14 @@ measured by Monte Carlo since Release 2b (`make mc`: `reports/mc.md`, 30 seeds a
 Branch count (hand, `ocfilter.hand.supply_branches`): every branch of the netlist that draws from VDD, at its
 mirror's nominal ratio, I_REF included: 445.8 nA at the 1 kHz setting (I_F and I_Z code 5) against the
 transistor view's 408.5 nA at tt, 27 °C, 1.2 V (design 01117e7e1e3a, 2026-12-18; `tests/test_hand_supply.py`
-holds the two within ±15 %). The largest branches: the lift bias BXL (lift_bias_m × I_X = 174 nA by hand; the
-L 4 device carries 0.73 × its drawn ratio: +48 nA, more than the whole +9 %; the rest is −2.6 %), the three quiet feeds (3 × quiet_m × I_Z =
-105 nA), the K cell's I_k and its two copies (3 × ik_ratio × I_k = 52 nA), and the DAC, whose 54 cells draw
-from VDD at every code (39 nA: a cell whose bit is 0 is dumped to vdd). The count before issue 32 (55 nA, then
-110.4 nA) was the bipolar block of Fig. 4 of *Design of High Dynamic Range Fully Integratable Translinear
-Filters* and had none of these four. The limit is kept, not tightened: leakage at ff 85 °C and the corners
-raise it (497.5 nA worst, above), and a limit moves only with a reason, not with an estimate.
+holds the two within ±15 %). The largest branches: the lift bias BXL (lift_bias_m × I_X = 174 nA by hand; the L
+4 device, at the Vsg of the L 20 diode, carries 0.73 × that in the kit's model, so the hand is 48 nA over it,
+more than the whole +9 %: the rest of the count is −2.6 %), the three quiet feeds (3 × quiet_m × I_Z = 105 nA),
+the K cell's I_k and its two copies (3 × ik_ratio × I_k = 52 nA), and the DAC, whose 54 cells draw from VDD at
+every code (39 nA: a cell whose bit is 0 is dumped to vdd). The count before issue 32 (55 nA, then 110.4 nA) was
+the bipolar block of Fig. 4 of *Design of High Dynamic Range Fully Integratable Translinear Filters* and had
+none of these four. The limit is kept, not tightened: leakage at ff 85 °C and the corners raise it (497.5 nA
+worst, above), and a limit moves only with a reason, not with an estimate.
 
 ### Area — **confirmed: ≤ 0.02 mm²**, bounding box of the DRC/LVS-clean layout
 
