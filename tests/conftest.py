@@ -17,6 +17,21 @@ def judge_values():
     return judge.measure(spec.load()[0], params.load())
 
 
+@pytest.fixture(scope="session")
+def tt_setting_op():
+    """The op report (ocfilter.benches.block.op_report: supply current and every device's op) at tt, the spec's
+    typical temperature and supply, at the spec's setting, once per session: the transistor tests
+    (tests/test_transistor.py) and the hand supply count's check (tests/test_hand_supply.py) read the same run."""
+    from ocfilter import params, spec
+    from ocfilter.benches import block
+    from ocfilter.points import Point
+    cond, _ = spec.load()
+    p = params.load()
+    code_f, code_z = spec.setting(cond, p)
+    tt = Point("tt", float(cond["temperature_c"]["typical"]), float(cond["supply_v"]["typical"]))
+    return block.op_report(tt, code_f, code_z, p)
+
+
 def pytest_terminal_summary(terminalreporter):
     from ocfilter import judge
     tr = terminalreporter

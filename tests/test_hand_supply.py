@@ -22,6 +22,7 @@ import pytest
 import yaml
 
 from ocfilter import hand, params, spec, spice
+from ocfilter.benches import harness
 from ocfilter.points import Point
 
 import faults
@@ -56,45 +57,9 @@ KCL_REL = 0.001
 
 def vdd_branches(net: str) -> set[str]:
     """"<block>.<device>" (as the op report names them) of every transistor of the top cell "ocfilter" with a
-    drain or source on the top's vdd, read from the rendered netlist: each block's ports are followed from the
-    top cell's instance line to the block's own net names."""
-    cells: dict[str, tuple[list[str], list[list[str]]]] = {}
-    cur = None
-    for ln in net.splitlines():
-        w = ln.split()
-        if not w or w[0].startswith("*"):
-            continue
-        if w[0].lower() == ".subckt":
-            cur = w[1]
-            cells[cur] = (w[2:], [])
-        elif w[0].lower() == ".ends":
-            cur = None
-        elif cur and w[0][0] in "Xx":
-            cells[cur][1].append(w)
-    if "ocfilter" not in cells or "vdd" not in cells["ocfilter"][0]:
-        raise ValueError("no top cell 'ocfilter' with a vdd pin in the netlist")
-    out = set()
-
-    def fets(cell, block, vdd_nets):
-        for w in cells[cell][1]:
-            model = next((t for t in w[1:] if t.startswith("sky130_fd_pr__")), None)
-            if model and "fet" in model:
-                d, _g, s = w[1:4]
-                if d in vdd_nets or s in vdd_nets:
-                    out.add(f"{block}.{w[0][1:].lower()}")
-
-    fets("ocfilter", "top", {"vdd"})
-    for w in cells["ocfilter"][1]:
-        sub = w[-1]
-        if sub.startswith("sky130_fd_pr__") or "=" in sub:
-            continue
-        if sub not in cells:
-            raise ValueError(f"instance {w[0]}: no subckt {sub} in the netlist")
-        ports, nodes = cells[sub][0], w[1:-1]
-        if len(ports) != len(nodes):
-            raise ValueError(f"instance {w[0]}: {len(nodes)} nodes for the {len(ports)} ports of {sub}")
-        fets(sub, w[0][1:].lower(), {pt for pt, n in zip(ports, nodes) if n == "vdd"})
-    return out
+    drain or source on the top's vdd (harness.device_nets follows each block's ports to the top's nets)."""
+    return {f"{inst or 'top'}.{name}" for inst, name, model, nets in harness.device_nets(net)
+            if "fet" in model and "vdd" in (nets[0], nets[2])}
 
 
 def misfits(hand_b: dict, op_b: dict, op_total: float, vdd: set[str], band: float) -> list[str]:
@@ -178,7 +143,7 @@ def test_a_planted_netlist_branch_fault_is_reported(patch, kind):
     bad = faults.apply(net, path)
     assert bad != net
     b = hand.supply_branches(P, CODE_F, CODE_Z)
-    op = {k: v for k, v in b.items()}
+    op = dict(b)
     got = misfits(b, op, sum(b.values()), vdd_branches(bad), TOTAL_BAND)
     assert len(got) == 1 and kind in got[0], got
     assert misfits(b, op, sum(b.values()), vdd_branches(net), TOTAL_BAND) == []
@@ -327,10 +292,13 @@ OP_CASES = ([("landed", CODE_F, CODE_Z, TOTAL_BAND)]
 
 @pytest.mark.spice
 @pytest.mark.parametrize("variant,cf,cz,band", OP_CASES)
-def test_hand_count_stands_for_the_transistor_op(variant, cf, cz, band):
+def test_hand_count_stands_for_the_transistor_op(variant, cf, cz, band, request):
     from ocfilter.benches import block
     p = P.replace(**VARIANTS[variant])
-    i_vdd, table = block.op_report(TT, cf, cz, p)
+    if p == P and (cf, cz) == (CODE_F, CODE_Z):
+        i_vdd, table = request.getfixturevalue("tt_setting_op")  # the same op the transistor tests read
+    else:
+        i_vdd, table = block.op_report(TT, cf, cz, p)
     op = {f"{r['block']}.{r['device']}": r["id_a"] for r in table}
     vdd = vdd_branches(_netlist(p))
     assert misfits(hand.supply_branches(p, cf, cz), op, i_vdd, vdd, band) == []

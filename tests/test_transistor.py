@@ -197,8 +197,9 @@ def test_thd_at_the_quiescent_current_meets_the_spec(extracted):
     assert thd1 < thd10  # distortion grows with amplitude: the measurement sees the signal
 
 
-def test_supply_current_and_weak_inversion_at_tt():
-    i_sup, table = block.op_report(TT, CODE_F, CODE_Z)
+def test_supply_current_and_weak_inversion_at_tt(tt_setting_op):
+    assert (TT.temp_c, TT.vdd_v) == (float(COND["temperature_c"]["typical"]), float(COND["supply_v"]["typical"]))
+    i_sup, table = tt_setting_op  # block.op_report(TT, CODE_F, CODE_Z), shared with tests/test_hand_supply.py
     assert FIGS["i_supply_a"].passes(i_sup)
     ut = hand.ut_v(TT.temp_c)
     geom = _geom()

@@ -177,38 +177,55 @@ def check_converged(log: Path, deck_path: Path) -> None:
         raise spice.SimulationError(f"closed-loop operating point did not converge in deck {deck_path} (log {log})")
 
 
-_DEV = re.compile(r"^X(\S+)\s+(.*?)\s+(sky130_fd_pr__\S+)", re.IGNORECASE)
+def device_nets(net_text: str) -> list[tuple[str, str, str, tuple[str, ...]]]:
+    """(subckt instance, device name, model, nets) of every device of the top cell "ocfilter" (each block's X
+    lines with a sky130 model, then the top cell's own), from the rendered netlist. nets are the device's
+    terminals as the top cell names them: a block's port by the top's net bound to it, a block's own net as
+    "<instance>.<net>". A missing top cell, an instance of no subckt or a port count that does not match is an
+    error."""
+    cells: dict[str, tuple[list[str], list[list[str]]]] = {}
+    cur = None
+    for ln in net_text.splitlines():
+        w = ln.split()
+        if not w:
+            continue
+        if w[0].lower() == ".subckt":
+            cur = w[1]
+            cells[cur] = (w[2:], [])
+        elif w[0].lower() == ".ends":
+            cur = None
+        elif cur and w[0].startswith("X"):
+            cells[cur][1].append(w)
+    if "ocfilter" not in cells:
+        raise ValueError("no top cell 'ocfilter' in the netlist")
+
+    def model_at(w):
+        return next((k for k, t in enumerate(w) if t.lower().startswith("sky130_fd_pr__")), None)
+
+    out, own = [], []
+    for w in cells["ocfilter"][1]:
+        k = model_at(w)
+        if k is not None:
+            own.append(("", w[0][1:].lower(), w[k].lower(), tuple(w[1:k])))
+            continue
+        inst, sub, nodes = w[0][1:].lower(), w[-1], w[1:-1]
+        if sub not in cells:
+            raise ValueError(f"instance {w[0]}: no subckt {sub} in the netlist")
+        ports = cells[sub][0]
+        if len(ports) != len(nodes):
+            raise ValueError(f"instance {w[0]}: {len(nodes)} nodes for the {len(ports)} ports of {sub}")
+        bound = dict(zip(ports, nodes))
+        for d in cells[sub][1]:
+            k = model_at(d)
+            if k is not None:
+                nets = tuple(bound.get(n, f"{inst}.{n}") for n in d[1:k])
+                out.append((inst, d[0][1:].lower(), d[k].lower(), nets))
+    return out + own
 
 
 def devices(net_text: str) -> list[tuple[str, str, str]]:
-    """(subckt instance, device name, model) of every transistor of the top cell, from the rendered netlist:
-    the top cell's X lines name the block instances; each block's X lines with a sky130 model are devices."""
-    blocks: dict[str, list[tuple[str, str]]] = {}
-    cur = None
-    top_insts: list[tuple[str, str]] = []
-    for ln in net_text.splitlines():
-        low = ln.strip()
-        if low.lower().startswith(".subckt"):
-            cur = low.split()[1]
-            blocks[cur] = []
-            continue
-        if low.lower().startswith(".ends"):
-            cur = None
-            continue
-        if cur and low.startswith("X"):
-            m = _DEV.match(low)
-            if m:
-                blocks[cur].append((m.group(1), m.group(3)))
-            elif cur == "ocfilter":
-                parts = low.split()
-                top_insts.append((parts[0][1:], parts[-1]))
-    out = []
-    for inst, sub in top_insts:
-        for name, model in blocks.get(sub, []):
-            out.append((inst.lower(), name.lower(), model.lower()))
-    for name, model in blocks.get("ocfilter", []):
-        out.append(("", name.lower(), model.lower()))
-    return out
+    """(subckt instance, device name, model) of every device of the top cell (device_nets without the nets)."""
+    return [(inst, name, model) for inst, name, model, _ in device_nets(net_text)]
 
 
 def dev_vector(copy: int, inst: str, name: str, model: str, param: str) -> str:

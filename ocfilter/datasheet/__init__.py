@@ -886,8 +886,8 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
         f"({AVT_NFET_MV_UM} mV·µm) with n = {n_unit:.3f} of the unit cell from the nfet_wi bench; supply current "
         "counted on the netlist, every branch that draws from VDD at its mirror's nominal ratio, I_REF included "
         "(`hand.supply_branches`: the DAC's dumped cells, the quiet feeds at quiet_m × I_Z, the K cell's "
-        "ik_ratio × I_k, the lift bias at lift_bias_m × I_X); area = the larger of every MIM plate of the netlist × {0} and every FET's gate (MOS "
-        "capacitors too) grown by a {1} µm halo × {2} for routing (the whole block, DAC included, nothing drawn: "
+        "ik_ratio × I_k, the lift bias at lift_bias_m × I_X); area = the larger of every MIM plate of the netlist "
+        "× {0} and every FET's gate (MOS capacitors too) grown by a {1} µm halo × {2} for routing (the whole block, DAC included, nothing drawn: "
         "an estimate, not judged).".format(hand.AREA_OVERHEAD_MIM, hand.AREA_HALO_UM, hand.AREA_ROUTING),
     ] + ([
         f"- Area, post-layout: not measured: {nm['not_measured']}. The area line is judged only on the bounding "
