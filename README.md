@@ -230,12 +230,13 @@ identity (the same design, every figure the same) 77.9 min on 5 workers while `m
 shared the 8 cores for its first 30 min (`reports/corners.md`, its run line) — it is
 not in CI; the judge runs its worst points. `make mc` (30 dies of the whole block, one deck per die and setting: 240 runs; 30-seed DAC
 linearity and all corners: 37 s on 8 cores) — wall time in `reports/mc_block.md`.
-CI (`.ci/run`, 2 cores): 1265 tests in 40.5 min of pytest, 40.6 min for the whole `.ci/run` with its installs, on a
-fresh clone with an empty HOME, pinned to 2 cores of a machine running nothing else (commit 8f41fba, 2026-12-19,
-issue 32: the hand supply count on the netlist's branches; its 43 new tests take ~77 s, the datasheet's hand
-column check ~1 s). The same suite took 27.8 min at bc079d8 (1214 tests, issue 31's review, 2026-12-18) in an
-earlier checkout; one op report of the block takes 12.1 s on this machine before and after this run, and this run
-does not show where the other ~11 min went. Before it: 1157 tests in 30.6 min of pytest
+CI (`.ci/run`, 2 cores): 1265 tests in 35.1 min of pytest, 35.2 min for the whole `.ci/run` with its installs, on a
+fresh clone with an empty HOME, pinned to 2 cores of a machine running nothing else (commit e94a04e, 2026-12-19,
+issue 32's review: the hand supply count on the netlist's branches, the tt op shared by its tests; 40.5 min at
+8f41fba before the review). Its 43 new tests take ~65 s and the datasheet's hand column check ~1 s. The suite took
+27.8 min at bc079d8 (1214 tests, issue 31's review, 2026-12-18) in an earlier checkout; one op report of the block
+takes 12.1 s on this machine before and after these runs, and they do not show where the rest of the difference
+went. Before it: 1157 tests in 30.6 min of pytest
 (commit 34149f8, issue 30; 33.0 min at 562f1ac the same way). Earlier
 runs on this machine were slower:
 1133 tests in 73.0 min (commit 91b46eb, issue 29) and 1080 tests in 88.5 min (commit 688aa5b, pinned to two cores
