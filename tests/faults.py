@@ -1,6 +1,9 @@
 """Planted layout faults for the tests: a patch file (tests/cases/faults/*.patch) applied to a COPY of the
 Magic Tcl that ocfilter.layout.dac.draw() wrote, then Magic run on the copy in a folder of its own (under
-pytest's tmp folder), so the checks see a drawn .mag / .gds that differs from the design only by the patch.
+pytest's tmp folder), so the checks see a drawn .mag / .gds that differs from the design only by the patch;
+or (build_gds) a patch of boxes added with KLayout's Python module to a COPY of the drawn GDS, for what Magic
+cannot draw (a shape off the manufacturing grid: Magic rounds every coordinate to its own grid). The text
+operations also apply to a copy of any other text a test plants a fault in (apply).
 Nothing here, and nothing in a patch, touches ocfilter/ or the committed design.
 
 Patch file format (one operation after another; lines before the first "@@" are comments, and every patch
@@ -12,6 +15,10 @@ file says there that it is a deliberate test bug and what it does):
   @@ sub1: REGEX    the same, the first match only
   @@ after: REGEX   REGEX must match exactly one whole line; the "+" lines are inserted after it
   @@ before: REGEX  the same, inserted before it
+  @@ box: L/D X Y W H  (GDS patches only, build_gds) a box on GDS layer L, datatype D, in the top cell: its
+                    lower-left corner X um right of the cell's left edge and Y um above its top edge, W x H um;
+                    each of X, Y, W, H a whole number of the GDS's database units (else PatchError: a value
+                    is never rounded)
 
 @NAME@ in a REGEX or a "+" line is replaced by the value the test passes for NAME (the design's own
 values: group names, rows, a rule read from the kit). An operation whose REGEX finds nothing (or, for
@@ -30,7 +37,8 @@ from ocfilter.layout import magic
 from ocfilter.signoff import drc
 
 FAULTS = Path(__file__).parent / "cases" / "faults"
-_OP = re.compile(r"^@@ (sub1?|after|before): (.+)$")
+_OP = re.compile(r"^@@ (sub1?|after|before|box): (.+)$")
+_BOX = re.compile(r"^(\d+)/(\d+) (\S+) (\S+) (\S+) (\S+)$")
 _HOLE = re.compile(r"@([A-Za-z_][A-Za-z0-9_]*)@")
 
 
@@ -80,6 +88,8 @@ def _fill(text: str, values: dict[str, str], used: set[str], where: str) -> str:
 def apply(text: str, path: Path, **values) -> str:
     """The text with the patch file's operations applied, in order."""
     _, ops = read(path)
+    if any(op.kind == "box" for op in ops):
+        raise PatchError(f"{Path(path).name}: a GDS patch (box operations): apply it with build_gds")
     used: set[str] = set()
     for k, op in enumerate(ops, 1):
         where = f"{Path(path).name} operation {k} ({op.kind}: {op.regex})"
@@ -121,6 +131,49 @@ def build(drawn: magic.Drawn, patch: str | Path, folder: Path, **values) -> magi
         if not f.is_file():
             raise magic.LayoutError(f"Magic wrote no {f.name} for the patched copy ({script})")
     return type(drawn)(folder, folder / f"{cell}.mag", folder / f"{cell}.gds", bbox, copy.deepcopy(drawn.plan))
+
+
+def build_gds(gds: Path, cell: str, patch: str | Path, folder: Path, **values) -> Path:
+    """Copy gds into folder (emptied first) with the patch's boxes added to its top cell `cell` (a file name
+    under tests/cases/faults or a path; box operations only); return the copy's path."""
+    import klayout.db as kdb
+    path = Path(patch) if Path(patch).is_absolute() else FAULTS / patch
+    _, ops = read(path)
+    if any(op.kind != "box" for op in ops):
+        raise PatchError(f"{path.name}: a text patch: apply it with apply() or build()")
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    if top is None:
+        raise PatchError(f"{path.name}: no cell {cell!r} in {gds}")
+    bbox = top.bbox()
+    used: set[str] = set()
+    for k, op in enumerate(ops, 1):
+        where = f"{path.name} operation {k} (box: {op.regex})"
+        m = _BOX.match(_fill(op.regex, values, used, where))
+        if op.lines or m is None:
+            raise PatchError(f"{where}: a box operation is 'L/D X Y W H' on one line, with no '+' lines")
+        dbu = []
+        for v in m.groups()[2:]:
+            n = round(float(v) / ly.dbu)
+            if abs(n * ly.dbu - float(v)) > 1e-9:
+                raise PatchError(f"{where}: {v} um is not a whole number of database units ({ly.dbu} um)")
+            dbu.append(n)
+        x, y, w, h = dbu
+        if w <= 0 or h <= 0:
+            raise PatchError(f"{where}: a box needs a positive width and height")
+        x0, y0 = bbox.left + x, bbox.top + y
+        top.shapes(ly.layer(int(m.group(1)), int(m.group(2)))).insert(kdb.Box(x0, y0, x0 + w, y0 + h))
+    unused = set(values) - used
+    if unused:
+        raise PatchError(f"{path.name}: values given for no placeholder: {sorted(unused)}")
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    out = folder / Path(gds).name
+    ly.write(str(out))
+    return out
 
 
 def spacing_rule_um(layer: str) -> float:

@@ -105,7 +105,7 @@ def checked(request):
 def test_drc_is_clean_in_both_full_decks(array, checked):
     m, k = checked[array].magic_drc, checked[array].klayout_drc
     assert m.deck.startswith("magic drc(full)") and m.total == 0, m.rules
-    assert "feol" in k.deck and "beol" in k.deck and k.total == 0, k.rules
+    assert k.groups == tuple(drc.KLAYOUT_GROUPS) and k.total == 0, k.rules  # feol, beol, offgrid proven run
 
 
 @pytest.mark.parametrize("array", list(ARRAYS))
@@ -318,7 +318,7 @@ def test_a_mim_cell_over_mos_capacitors_is_drc_and_lvs_clean_with_no_metal3_unde
     assert d.plan["gate_under_capm_um2"] == pytest.approx(d.plan["gate_um2"])   # every channel under capm
     assert d.plan["gate_um2"] == pytest.approx(mimover.FINGERS * P.filt_w_um * P.filt_l_um)
     m, k = mim.magic_drc, mim.klayout_drc
-    assert m.deck.startswith("magic drc(full)") and "feol" in k.deck and "beol" in k.deck
+    assert m.deck.startswith("magic drc(full)") and k.groups == tuple(drc.KLAYOUT_GROUPS)
     assert m.total == 0 and k.total == 0, (m.rules, k.rules)
     res = mim.lvs
     assert res.clean and res.devices == (2, 2), res.reasons

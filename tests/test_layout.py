@@ -6,6 +6,7 @@ import re
 from pathlib import Path
 
 import pytest
+import yaml
 
 from ocfilter import mc, params, signoff as so, spec, spice
 from ocfilter.benches import dac as dac_bench
@@ -61,7 +62,7 @@ def drawn(tmp_path_factory):
 def test_drc_is_clean_in_both_full_decks(drawn):
     m, k = so.run_drc(drawn)
     assert m.deck.startswith("magic drc(full)") and m.total == 0, m.rules
-    assert "feol" in k.deck and "beol" in k.deck and k.total == 0, k.rules
+    assert k.groups == tuple(drc.KLAYOUT_GROUPS) and k.total == 0, k.rules  # feol, beol, offgrid proven run
 
 
 def test_lvs_is_a_unique_match_with_pins_and_no_property_errors(drawn):
@@ -300,6 +301,85 @@ def test_fault_e_metal1_just_below_the_spacing_rule_fails_both_drc_decks_and_at_
     assert not k.clean and set(k.rules) == {"m1.2"}, k.rules
     m, k = so.run_drc(planted("e_metal1_at_rule"))     # exactly the rule
     assert m.total == 0 and k.total == 0, (m.rules, k.rules)
+
+
+# The off-grid group of the kit's KLayout deck, on a box added to a COPY of the drawn GDS (offgrid_box.patch,
+# tests/faults.py build_gds): the case c-offgrid (tests/fixtures) gives the layer, the place and the size that
+# is 1 nm off the 5 nm grid; the fixed list below adds the other side (1 nm short), the other edge (height) and
+# another layer, each failing on its layer's off-grid rule alone, and the on-grid control.
+OFFGRID = yaml.safe_load((Path(__file__).parent / "fixtures" / "c-offgrid" / "case.yaml").read_text())
+GRID_UM = 0.005
+
+
+def _box(layer=None, w=None, h=None) -> dict:
+    c = OFFGRID["patch"]
+    return {"layer": "/".join(map(str, layer or c["layer"])), "x_um": f"{c['offset_from_bbox_um']['x_from_left']:.3f}",
+            "y_um": f"{c['offset_from_bbox_um']['y_above_top']:.3f}",
+            "w_um": f"{c['size_um']['w'] if w is None else w:.3f}", "h_um": f"{c['size_um']['h'] if h is None else h:.3f}"}
+
+
+GDS_FAULTS = {  # name: (values of offgrid_box.patch, the rules the kit deck must report: {} = clean)
+    "case_m1_1nm_wide": (_box(), {"m1_OFFGRID"}),
+    "m1_1nm_narrow": (_box(w=0.999), {"m1_OFFGRID"}),
+    "m1_1nm_tall": (_box(w=1.0, h=1.001), {"m1_OFFGRID"}),
+    "m2_1nm_wide": (_box(layer=(69, 20)), {"m2_OFFGRID"}),
+    "m1_on_grid": (_box(w=1.0), set()),
+}
+
+
+def test_the_offgrid_case_is_the_fixtures_and_its_box_is_one_nm_off_the_grid():
+    c = OFFGRID["patch"]
+    assert c["layer"] == [68, 20] and OFFGRID["expected_offgrid_markers"] == {"m1_OFFGRID": ">= 1"}
+    w, h = c["size_um"]["w"], c["size_um"]["h"]
+    off = [round(v * 1000) % round(GRID_UM * 1000) for v in (w, h)]
+    assert sorted(off) == [0, 1], (w, h)      # one edge 1 nm past the grid, the other on it
+    for name, (v, want) in GDS_FAULTS.items():
+        nm = [round(float(v[k]) * 1000) % 5 for k in ("x_um", "y_um", "w_um", "h_um")]
+        assert (sum(nm) > 0) == bool(want), (name, nm)
+
+
+@pytest.mark.parametrize("name", list(GDS_FAULTS))
+def test_fault_g_a_box_off_the_grid_fails_the_klayout_deck_on_its_layer_alone(drawn, tmp_path, name):
+    values, want = GDS_FAULTS[name]
+    # the drawn cell's corners are on the grid, so the box's edges are off it exactly where the patch says
+    assert all(abs(v / GRID_UM - round(v / GRID_UM)) < 1e-6 for v in drawn.bbox_um), drawn.bbox_um
+    gds = faults.build_gds(drawn.gds, dac.CELL, "offgrid_box.patch", tmp_path / "gds", **values)
+    res = drc.run_klayout(gds, dac.CELL, tmp_path / "gds")
+    assert res.groups == tuple(drc.KLAYOUT_GROUPS)
+    assert set(res.rules) == want, (name, res.rules)
+    if want:  # the case: 2 markers were seen (the box's two off-grid vertices); at least one is required
+        assert all(n >= 1 for n in res.rules.values()) and not res.clean
+    else:
+        assert res.clean
+
+
+def test_a_gds_patch_refuses_a_value_off_the_database_unit_and_text_patches(drawn, tmp_path):
+    with pytest.raises(faults.PatchError, match="not a whole number of database units"):
+        faults.build_gds(drawn.gds, dac.CELL, "offgrid_box.patch", tmp_path / "x", **{**_box(), "w_um": "1.0005"})
+    with pytest.raises(faults.PatchError, match="a text patch"):
+        faults.build_gds(drawn.gds, dac.CELL, "ring_cut.patch", tmp_path / "x", row=0)
+    with pytest.raises(faults.PatchError, match="a GDS patch"):
+        faults.apply("text", faults.FAULTS / "offgrid_box.patch", **_box())
+    with pytest.raises(faults.PatchError, match="no cell 'nokit_cell'"):
+        faults.build_gds(drawn.gds, "nokit_cell", "offgrid_box.patch", tmp_path / "x", **_box())
+
+
+def test_magic_rounds_an_off_grid_box_to_its_grid(tmp_path):
+    """Why the off-grid fault is planted in the GDS: the same box drawn through Magic (as the layout's Tcl
+    draws, box values in um) comes out on the grid in the GDS Magic writes."""
+    import klayout.db as kdb
+    t = magic.Tcl("off-grid probe")
+    t("load ogprobe -silent")
+    t("box values 0um 0um 1.001um 1um")
+    t("paint metal1")
+    t("writeall force ogprobe")
+    t("gds write ogprobe.gds")
+    t("quit -noprompt")
+    magic.run(t.write(tmp_path / "draw.tcl"), tmp_path)
+    ly = kdb.Layout()
+    ly.read(str(tmp_path / "ogprobe.gds"))
+    boxes = [s.box for s in ly.cell("ogprobe").shapes(ly.layer(68, 20)).each()]
+    assert [(b.width() * ly.dbu, b.height() * ly.dbu) for b in boxes] == [pytest.approx((1.0, 1.0))], boxes
 
 
 def test_fault_f_unit_length_in_layout_only_fails_lvs_on_the_property(planted):

@@ -6,6 +6,7 @@ import importlib.util
 import os
 import re
 import stat
+import sys
 from pathlib import Path
 
 import pytest
@@ -13,6 +14,8 @@ import pytest
 from ocfilter import params
 from ocfilter.layout import dac, magic
 from ocfilter.signoff import drc, layout_check, lvs, pex
+
+import faults  # tests/faults.py: planted faults as patches on copies
 
 CASES = Path(__file__).parent / "cases"
 P = params.load()
@@ -134,12 +137,45 @@ def _fake_tool(tmp_path: Path, monkeypatch, name: str, body: str) -> Path:
     return exe
 
 
-def _lyrdb(path: Path, cell: str) -> Path:
+def _lyrdb(path: Path, cell: str, categories=()) -> Path:
+    """A KLayout report for `cell` with these rule categories and no markers."""
     import klayout.rdb as rdb
     db = rdb.ReportDatabase("drc")
     db.top_cell_name = cell
+    for c in categories:
+        db.create_category(c)
     db.save(str(path))
     return path
+
+
+GROUPS = tuple(drc.KLAYOUT_GROUPS)   # feol, beol, offgrid
+
+
+def _own_category(group: str) -> str:
+    """One rule category that only the group's section of the kit's deck writes."""
+    return sorted(drc.deck_sections(drc.klayout_deck())[drc.KLAYOUT_GROUPS[group]])[0]
+
+
+def test_the_deck_switches_are_the_kits_full_deck_and_each_group_has_a_section():
+    deck = drc.klayout_deck().read_text()
+    # every on/off switch the deck reads ($NAME == "1" || $NAME == "true") is set by the run, and the groups to
+    # prove are exactly those switched on: every group but the chip-level floating-metal and seal-ring ones
+    switches = set(re.findall(r'^if \$(\w+)\s*==\s*"1"', deck, re.MULTILINE))
+    assert switches == set(drc.KLAYOUT_SWITCHES), switches
+    assert {k for k, v in drc.KLAYOUT_SWITCHES.items() if v == "true"} == set(GROUPS) == {"feol", "beol", "offgrid"}
+    assert {k for k, v in drc.KLAYOUT_SWITCHES.items() if v == "false"} == {"floating_met", "seal"}
+    cmd = drc.klayout_command(Path("x.gds"), "x", Path("x.lyrdb"))
+    assert [cmd[i + 1] for i, a in enumerate(cmd) if a == "-rd" and cmd[i + 1].split("=")[0] in switches] == [
+        f"{k}={v}" for k, v in drc.KLAYOUT_SWITCHES.items()]
+    # each group's section has rule categories no other section writes (what the proof looks for)
+    secs = drc.deck_sections(drc.klayout_deck())
+    for g, sec in drc.KLAYOUT_GROUPS.items():
+        assert len(secs[sec]) >= 20, (g, len(secs[sec]))
+    assert "m1_OFFGRID" in secs["OFFGRID-ANGLES"] and "m1.2" in secs["BEOL"] and "poly.1a" in secs["FEOL"]
+    # the README's sign-off table names the same groups
+    readme = (Path(__file__).resolve().parents[1] / "README.md").read_text()
+    row = re.search(r"KLayout `sky130A_mr\.drc` with ((?:`\w+`(?:, )?)+)", readme)
+    assert row and tuple(re.findall(r"`(\w+)`", row.group(1))) == GROUPS, row and row.group(0)
 
 
 _KL = """for a in "$@"; do case "$a" in report=*) rep="${{a#report=}}";; esac; done
@@ -147,26 +183,119 @@ _KL = """for a in "$@"; do case "$a" in report=*) rep="${{a#report=}}";; esac; d
 {write}
 exit {code}
 """
+_SAY_ALL = "; ".join(f'echo "{drc.KLAYOUT_GROUPS[g]} section"' for g in GROUPS)
+
+
+def _say_but(group: str) -> str:
+    return "; ".join(f'echo "{drc.KLAYOUT_GROUPS[g]} section"' for g in GROUPS if g != group) or "true"
+
+
+def _run_fake(tmp_path, monkeypatch, say, write, code=0, categories=None):
+    good = _lyrdb(tmp_path / "good.lyrdb", "gatecase",
+                  [_own_category(g) for g in GROUPS] if categories is None else categories)
+    _fake_tool(tmp_path, monkeypatch, "klayout", _KL.format(say=say, write=write.format(good=good), code=code))
+    (tmp_path / "run").mkdir()
+    return drc.run_klayout(tmp_path / "gatecase.gds", "gatecase", tmp_path / "run")
+
+
+def test_klayout_run_with_every_group_proven_passes(tmp_path, monkeypatch):
+    # just inside: every group's section in the log and one category of its own in the report
+    res = _run_fake(tmp_path, monkeypatch, _SAY_ALL, 'cp {good} "$rep"')
+    assert res.clean and res.groups == GROUPS and res.deck == "klayout sky130A_mr.drc (feol, beol, offgrid)"
+    assert drc.klayout_unproven(res) == []
 
 
 @pytest.mark.parametrize("say,write,code,match", [
-    ('echo "FEOL section"; echo "BEOL section"', "cp {good} \"$rep\"", 0, None),   # just inside: passes
-    ('echo "FEOL section"; echo "BEOL section"', "cp {good} \"$rep\"", 1, "exit 1"),
-    ('echo "FEOL section"; echo "BEOL section"', "", 0, "wrote no report"),
-    ('echo "BEOL section"', "cp {good} \"$rep\"", 0, "FEOL and BEOL"),
-    ('echo "FEOL section"', "cp {good} \"$rep\"", 0, "FEOL and BEOL"),
-    ('echo "FEOL section"; echo "BEOL section"', "echo garbage > \"$rep\"", 0, "cannot be read"),
+    (_SAY_ALL, "cp {good} \"$rep\"", 1, "exit 1"),
+    (_SAY_ALL, "", 0, "wrote no report"),
+    (_SAY_ALL, "echo garbage > \"$rep\"", 0, "cannot be read"),
+    ("true", "cp {good} \"$rep\"", 0, "feol: .*beol: .*offgrid: the log"),   # an empty log: every group named
+    # a section's name inside another line is not the deck's section line
+    (_SAY_ALL.replace('echo "OFFGRID-ANGLES section"', 'echo "skipped: OFFGRID-ANGLES section"'),
+     "cp {good} \"$rep\"", 0, "offgrid: the log does not name"),
 ])
 def test_klayout_run_refuses_a_failed_or_unproven_run(tmp_path, monkeypatch, say, write, code, match):
-    good = _lyrdb(tmp_path / "good.lyrdb", "gatecase")
-    _fake_tool(tmp_path, monkeypatch, "klayout", _KL.format(say=say, write=write.format(good=good), code=code))
-    (tmp_path / "run").mkdir()
-    if match is None:
-        res = drc.run_klayout(tmp_path / "gatecase.gds", "gatecase", tmp_path / "run")
-        assert res.clean and "feol" in res.deck
-    else:
-        with pytest.raises(drc.DrcError, match=match):
-            drc.run_klayout(tmp_path / "gatecase.gds", "gatecase", tmp_path / "run")
+    with pytest.raises(drc.DrcError, match=match):
+        _run_fake(tmp_path, monkeypatch, say, write, code)
+
+
+@pytest.mark.parametrize("group", GROUPS)
+def test_klayout_run_fails_when_one_group_is_missing_from_the_log_and_names_it(tmp_path, monkeypatch, group):
+    with pytest.raises(drc.DrcError, match=rf"full deck: {group}: the log does not name its") as e:
+        _run_fake(tmp_path, monkeypatch, _say_but(group), 'cp {good} "$rep"')
+    assert [g for g in GROUPS if f"{g}:" in str(e.value)] == [group]   # the others are proven
+
+
+@pytest.mark.parametrize("group", GROUPS)
+def test_klayout_run_fails_when_one_group_left_no_category_in_the_report_and_names_it(tmp_path, monkeypatch, group):
+    cats = [_own_category(g) for g in GROUPS if g != group]
+    with pytest.raises(drc.DrcError, match=rf"full deck: {group}: the report holds none") as e:
+        _run_fake(tmp_path, monkeypatch, _SAY_ALL, 'cp {good} "$rep"', categories=cats)
+    assert [g for g in GROUPS if f"{g}:" in str(e.value)] == [group]
+
+
+def test_a_deck_without_a_groups_section_cannot_prove_it(tmp_path):
+    deck = tmp_path / "deck.drc"
+    deck.write_text(drc.klayout_deck().read_text().replace('log("OFFGRID-ANGLES section")', 'log("nokit")'))
+    cats = {_own_category(g) for g in GROUPS}
+    log = "\n".join(f"{drc.KLAYOUT_GROUPS[g]} section" for g in GROUPS)
+    assert drc.groups_ran(log, cats, drc.klayout_deck(), "x") == GROUPS   # just inside, the kit's own deck
+    with pytest.raises(drc.DrcError, match="offgrid: the deck .* has no 'OFFGRID-ANGLES section'"):
+        drc.groups_ran(log, cats, deck, "x")
+    with pytest.raises(FileNotFoundError):
+        drc.groups_ran(log, cats, tmp_path / "none.drc", "x")
+
+
+# A fake klayout that honours the deck's switches as the deck does ($NAME == "1" || $NAME == "true"): for each
+# group switched on it prints the group's section line and its report holds the group's own category.
+_KL_DECK = """on=""
+for a in "$@"; do case "$a" in
+  report=*) rep="${{a#report=}}";;
+  feol=true|feol=1) f=1;; beol=true|beol=1) b=1;; offgrid=true|offgrid=1) o=1;;
+esac; done
+[ -n "$f" ] && {{ echo "FEOL section"; on="${{on}}F"; }}
+[ -n "$b" ] && {{ echo "BEOL section"; on="${{on}}B"; }}
+[ -n "$o" ] && {{ echo "OFFGRID-ANGLES section"; on="${{on}}O"; }}
+cp "{reports}/rep_$on.lyrdb" "$rep"
+"""
+
+
+def _patched_drc(tmp_path: Path, monkeypatch, patch: str, **values):
+    """A copy of ocfilter/signoff/drc.py with a planted test bug (a patch of tests/cases/faults), loaded as a
+    module of its own (in sys.modules for the test only: its dataclass needs it there)."""
+    src = Path(drc.__file__).read_text()
+    path = tmp_path / f"drc_{patch.split('.')[0]}_{'_'.join(values.values())}.py"
+    path.write_text(faults.apply(src, faults.FAULTS / patch, **values))
+    spec_ = importlib.util.spec_from_file_location(path.stem, path)
+    mod = importlib.util.module_from_spec(spec_)
+    monkeypatch.setitem(sys.modules, path.stem, mod)
+    spec_.loader.exec_module(mod)
+    return mod
+
+
+SWITCH_FAULTS = [("klayout_switch_set.patch", {"group": g, "value": v}) for g in GROUPS for v in ("false", "0")] + [
+    ("klayout_switch_dropped.patch", {"group": g}) for g in GROUPS]
+
+
+@pytest.mark.parametrize("patch,values", SWITCH_FAULTS, ids=lambda v: v if isinstance(v, str) else "-".join(v.values()))
+def test_a_group_switched_off_in_the_drc_step_fails_naming_only_that_group(tmp_path, monkeypatch, patch, values):
+    import itertools
+    reports = tmp_path / "reports"
+    reports.mkdir()
+    for n in range(len(GROUPS) + 1):
+        for on in itertools.combinations(GROUPS, n):
+            key = "".join(g[0].upper() for g in on)
+            _lyrdb(reports / f"rep_{key}.lyrdb", "gatecase", [_own_category(g) for g in on])
+    _fake_tool(tmp_path, monkeypatch, "klayout", _KL_DECK.format(reports=reports))
+    (tmp_path / "gatecase.gds").touch()
+    # just inside: the product's own step passes the fake
+    (tmp_path / "ok").mkdir()
+    assert drc.run_klayout(tmp_path / "gatecase.gds", "gatecase", tmp_path / "ok").groups == GROUPS
+    bad = _patched_drc(tmp_path, monkeypatch, patch, **values)
+    (tmp_path / "bad").mkdir()
+    with pytest.raises(bad.DrcError, match=rf"full deck: {values['group']}: the log does not name") as e:
+        bad.run_klayout(tmp_path / "gatecase.gds", "gatecase", tmp_path / "bad")
+    assert [g for g in GROUPS if f"{g}:" in str(e.value)] == [values["group"]]
 
 
 def test_klayout_report_missing_or_for_another_cell_raises(tmp_path):
@@ -360,3 +489,23 @@ def test_a_tool_not_on_path_is_named(tmp_path, monkeypatch):
         drc.run_klayout(tmp_path / "x.gds", "x", tmp_path)
     with pytest.raises(lvs.LvsError, match="netgen not found on PATH"):
         lvs.compare(lay, "top", lay, "top", tmp_path / "r.out")
+
+
+@pytest.mark.layout
+@pytest.mark.parametrize("patch,values", [("klayout_switch_set.patch", {"group": "offgrid", "value": "false"}),
+                                          ("klayout_switch_dropped.patch", {"group": "offgrid"})],
+                         ids=("offgrid=false", "offgrid_left_off"))
+def test_the_real_deck_with_the_off_grid_group_switched_off_fails_on_the_drawn_dac(drawn, tmp_path, monkeypatch,
+                                                                                   patch, values):
+    """The case's input on the drawn ocf_dac with the kit's own deck: the DRC step's copy that passes
+    offgrid=false (or leaves the switch off) runs to a report with 0 markers, and must fail; the product's step
+    on the same layout passes."""
+    for d in ("ok", "bad"):
+        (tmp_path / d).mkdir()
+    ok = drc.run_klayout(drawn.gds, dac.CELL, tmp_path / "ok")
+    assert ok.clean and ok.groups == GROUPS, ok.rules
+    bad = _patched_drc(tmp_path, monkeypatch, patch, **values)
+    with pytest.raises(bad.DrcError, match="full deck: offgrid: the log does not name its 'OFFGRID-ANGLES section'$"):
+        bad.run_klayout(drawn.gds, dac.CELL, tmp_path / "bad")
+    # the deck did run and wrote a report with no markers: only the proof catches it
+    assert drc.parse_lyrdb(tmp_path / "bad" / f"{dac.CELL}_klayout.lyrdb", dac.CELL).total == 0

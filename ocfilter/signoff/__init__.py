@@ -74,7 +74,8 @@ class CellCheck:
 
     @property
     def clean(self) -> bool:
-        return self.magic_drc.clean and self.klayout_drc.clean and self.lvs.clean
+        return (self.magic_drc.clean and self.klayout_drc.clean and not drc.klayout_unproven(self.klayout_drc)
+                and self.lvs.clean)
 
 
 def check_cell(drawn: magic.Drawn, reference: str, threads: int = 1) -> CellCheck:
@@ -162,7 +163,9 @@ def write_drc_report(path: Path, drawn: dac_layout.Drawn, magic_res, klayout_res
              f"(`build/layout/{CELL}.gds`, bounding box {drawn.area_um2:.0f} µm²). Wall time {seconds:.1f} s.", "",
              f"Magic `drc(full)` style, `drc euclidean on`, on the top cell in place and on a flattened copy "
              f"(markers of both added): **{magic_res.total}** markers.", ""] + _rules_table(magic_res) + [
-             "", f"KLayout `sky130A_mr.drc` with `feol=true beol=true offgrid=true` (floating-metal and seal-ring "
+             "", f"KLayout `sky130A_mr.drc` with `{' '.join(f'{g}={drc.KLAYOUT_SWITCHES[g]}' for g in klayout_res.groups)}` "
+             f"(each group's run proven by its section in the log and its rule categories in the report; "
+             f"floating-metal and seal-ring "
              f"groups off: a block, not a chip): **{klayout_res.total}** markers.", ""] + _rules_table(klayout_res) + [
              "", f"Verdict: {'clean' if magic_res.clean and klayout_res.clean else '**NOT CLEAN**'}.", ""]
     path.write_text("\n".join(lines))
@@ -239,7 +242,7 @@ def _cell_section(c: CellCheck, about: list[str]) -> list[str]:
     return [f"- layout `{_shown(c.drawn.gds)}`: bounding box {x2 - x1:.2f} × {y2 - y1:.2f} µm = "
             f"{c.drawn.area_um2:.0f} µm²"] + about + [
             f"- DRC, Magic `drc(full)` (top cell in place and flattened): **{c.magic_drc.total}** markers; "
-            f"KLayout `sky130A_mr.drc` (feol, beol, offgrid): **{c.klayout_drc.total}** markers"] + [
+            f"KLayout `sky130A_mr.drc` ({', '.join(c.klayout_drc.groups)}): **{c.klayout_drc.total}** markers"] + [
             ln for name, res in (("Magic", c.magic_drc), ("KLayout", c.klayout_drc)) if not res.clean
             for ln in ["", f"  {name}, markers by rule:", "", *(f"  {r}" for r in _rules_table(res)), ""]] + [
             f"- LVS: devices after netgen's parallel merging (layout / schematic) {c.lvs.devices}, "

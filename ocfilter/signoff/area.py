@@ -16,6 +16,7 @@ from pathlib import Path
 
 from ocfilter import params as _params
 from ocfilter import spice, unmet
+from ocfilter.signoff import drc
 
 TOP = "ocfilter"                 # the top cell: the whole block
 LAYOUT_REQUIREMENT = "layout_top"  # its layout (spec/requirements.yaml: evidence ocfilter/layout/ocfilter.py)
@@ -43,6 +44,9 @@ def from_check(c) -> float | NotMeasured:
         why.append(f"Magic drc(full) reports {c.magic_drc.total} errors")
     if not c.klayout_drc.clean:
         why.append(f"KLayout sky130A_mr.drc reports {c.klayout_drc.total} markers")
+    if drc.klayout_unproven(c.klayout_drc):
+        why.append("KLayout sky130A_mr.drc has no proof that its group(s) "
+                   f"{', '.join(drc.klayout_unproven(c.klayout_drc))} ran")
     if not c.lvs.clean:
         why.append("LVS is not clean (" + "; ".join(c.lvs.reasons or ["no reason given"]) + ")")
     if why:

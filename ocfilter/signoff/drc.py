@@ -4,7 +4,8 @@ and off-grid groups switched on (without feol/beol that deck checks nothing: "SK
 
 A verdict is clean only with zero markers in BOTH decks and proof that the deck saw the layout: the style
 in force is drc(full), the top cell has its subcells (a cell that fails to load is a placeholder whose
-DRC reads 0), and KLayout's report was written for the named top cell.
+DRC reads 0), and KLayout's report was written for the named top cell by a run that executed each group of
+KLAYOUT_GROUPS (the group's section named in the log and rule categories of its own in the report).
 """
 from __future__ import annotations
 
@@ -27,6 +28,7 @@ class DrcError(RuntimeError):
 class DrcResult:
     deck: str
     rules: dict[str, int] = field(default_factory=dict)   # rule -> markers
+    groups: tuple[str, ...] = ()   # the KLayout deck's rule groups proven run (run_klayout); Magic: none
 
     @property
     def total(self) -> int:
@@ -131,7 +133,56 @@ def run_magic(folder: Path, cell: str) -> DrcResult:
 
 # ---- KLayout ----------------------------------------------------------------------------------------
 
-def parse_lyrdb(report: Path, cell: str) -> DrcResult:
+# The kit deck's switches as the sign-off run sets them (-rd NAME=VALUE): every rule group on but the
+# chip-level ones (floating metal and the seal ring: a block, not a chip).
+KLAYOUT_SWITCHES = {"feol": "true", "beol": "true", "offgrid": "true", "floating_met": "false", "seal": "false"}
+# The groups a run must prove it ran, each with the section its log names when it runs (the deck's
+# log("FEOL section") ...). Kept apart from the switches on purpose: a switch set wrong (false, 0, left out)
+# is then caught by the proof instead of being followed by it.
+KLAYOUT_GROUPS = {"feol": "FEOL", "beol": "BEOL", "offgrid": "OFFGRID-ANGLES"}
+_SECTION = re.compile(r'^\s*log\(\s*"([^"]+) section"\s*\)\s*$', re.MULTILINE)
+_OUTPUT = re.compile(r'\.output\(\s*"([^"]+)"')
+
+
+def deck_sections(deck: Path) -> dict[str, set[str]]:
+    """{section: the rule categories only that section writes}, read from the deck's text: a section runs from
+    its log("<NAME> section") line to the next such line (a name met twice, as FEOL is, adds up). The deck
+    writes a category into the report for every output it runs, markers or not, so a section that did not
+    run leaves none of its own categories behind."""
+    parts = _SECTION.split(Path(deck).read_text())
+    found: dict[str, set[str]] = {}
+    for name, body in zip(parts[1::2], parts[2::2]):
+        found.setdefault(name, set()).update(_OUTPUT.findall(body))
+    return {name: cats - set().union(*(c for n, c in found.items() if n != name)) for name, cats in found.items()}
+
+
+def groups_ran(log: str, categories: set[str], deck: Path, where: str) -> tuple[str, ...]:
+    """The groups of KLAYOUT_GROUPS, each proven run by BOTH its section line in the log and at least one of its
+    own rule categories in the report; DrcError naming every group without that proof (a switch off, a
+    truncated log, a report of another run, a deck whose sections cannot be found)."""
+    sections = deck_sections(deck)
+    lines = {ln.strip() for ln in log.splitlines()}
+    missing = []
+    for group, sec in KLAYOUT_GROUPS.items():
+        own = sections.get(sec)
+        if not own:
+            missing.append(f"{group}: the deck {deck} has no '{sec} section' with rules of its own")
+        elif f"{sec} section" not in lines:
+            missing.append(f"{group}: the log does not name its '{sec} section'")
+        elif not own & categories:
+            missing.append(f"{group}: the report holds none of the {len(own)} rule categories of its '{sec} section'")
+    if missing:
+        raise DrcError(f"{where} did not run every rule group of the full deck: " + "; ".join(missing))
+    return tuple(KLAYOUT_GROUPS)
+
+
+def klayout_unproven(res: DrcResult) -> list[str]:
+    """The groups of KLAYOUT_GROUPS that res does not show run (none for what run_klayout returns): a KLayout
+    result without them is not a clean verdict of the full deck, whatever its count."""
+    return [g for g in KLAYOUT_GROUPS if g not in res.groups]
+
+
+def _report(report: Path, cell: str):
     import klayout.rdb as rdb
     if not Path(report).is_file():
         raise DrcError(f"KLayout DRC wrote no report at {report}")
@@ -142,11 +193,23 @@ def parse_lyrdb(report: Path, cell: str) -> DrcResult:
         raise DrcError(f"KLayout DRC report {report} cannot be read: {exc}") from exc
     if db.top_cell_name != cell:
         raise DrcError(f"KLayout DRC report {report} is for cell {db.top_cell_name!r}, not {cell!r}")
-    res = DrcResult("klayout sky130A_mr.drc (feol, beol, offgrid)")
+    return db
+
+
+def parse_lyrdb(report: Path, cell: str) -> DrcResult:
+    """Markers per rule of a KLayout report. It proves nothing about which groups ran (run_klayout does)."""
+    db = _report(report, cell)
+    res = DrcResult("klayout sky130A_mr.drc")
     for item in db.each_item():
         cat = db.category_by_id(item.category_id()).name()
         res.rules[cat] = res.rules.get(cat, 0) + 1
     return res
+
+
+def klayout_command(gds: Path, cell: str, report: Path, threads: int = 1) -> list[str]:
+    return (["klayout", "-b", "-r", str(klayout_deck()), "-rd", f"input={Path(gds).resolve()}",
+             "-rd", f"top_cell={cell}", "-rd", f"report={Path(report).resolve()}"] +
+            [a for k, v in KLAYOUT_SWITCHES.items() for a in ("-rd", f"{k}={v}")] + ["-rd", f"thr={threads}"])
 
 
 def run_klayout(gds: Path, cell: str, folder: Path, threads: int = 1) -> DrcResult:
@@ -154,18 +217,19 @@ def run_klayout(gds: Path, cell: str, folder: Path, threads: int = 1) -> DrcResu
     report.unlink(missing_ok=True)
     if shutil.which("klayout") is None:
         raise DrcError(f"klayout not found on PATH: the KLayout DRC of {gds} cannot run")
-    cmd = ["klayout", "-b", "-r", str(klayout_deck()), "-rd", f"input={Path(gds).resolve()}",
-           "-rd", f"top_cell={cell}", "-rd", f"report={report.resolve()}", "-rd", "feol=true",
-           "-rd", "beol=true", "-rd", "offgrid=true", "-rd", "floating_met=false", "-rd", "seal=false",
-           "-rd", f"thr={threads}"]
-    proc = subprocess.run(cmd, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    proc = subprocess.run(klayout_command(gds, cell, report, threads), cwd=folder, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
     log = Path(folder) / f"{cell}_klayout_drc.log"
     log.write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0:
         raise DrcError(f"KLayout DRC failed on {gds} (exit {proc.returncode}, log {log})")
-    if "FEOL section" not in proc.stdout or "BEOL section" not in proc.stdout:
-        raise DrcError(f"KLayout DRC of {gds} did not run its FEOL and BEOL sections (log {log})")
-    return parse_lyrdb(report, cell)
+    db = _report(report, cell)
+    ran = groups_ran(proc.stdout, {c.name() for c in db.each_category()}, klayout_deck(),
+                     f"KLayout DRC of {gds} (log {log})")
+    res = parse_lyrdb(report, cell)
+    res.groups = ran
+    res.deck = f"klayout sky130A_mr.drc ({', '.join(ran)})"
+    return res
 
 
 def run(gds: Path, cell: str, folder: Path, threads: int = 1) -> tuple[DrcResult, DrcResult]:

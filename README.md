@@ -51,7 +51,7 @@ the array with its own taps and n-well. Each target draws afresh (3 s) and then:
 | target | what | writes |
 |---|---|---|
 | `make layout` | draw | `build/layout/ocf_dac.{mag,gds}`, `datasheet/layout_ocf_dac.png` |
-| `make drc` | Magic `drc(full)` (top cell and a flattened copy) and KLayout `sky130A_mr.drc` with `feol`, `beol`, `offgrid`; a cell that fails to load is an error, never a 0 | `reports/drc.md` (markers per rule) |
+| `make drc` | Magic `drc(full)` (top cell and a flattened copy) and KLayout `sky130A_mr.drc` with `feol`, `beol`, `offgrid` (`drc.KLAYOUT_SWITCHES`; floating metal and seal ring off: a block, not a chip); a cell that fails to load is an error, never a 0, and a KLayout run counts only if each of the three groups proves it ran: its section line in the log (`FEOL section`, `BEOL section`, `OFFGRID-ANGLES section`) and at least one rule category of that section's own in the report (`drc.groups_ran`, the sections read from the kit's deck) | `reports/drc.md` (markers per rule) |
 | `make lvs` | flat Magic extraction against the subcircuit rendered from the templates plus the layout's dummies, netgen with the kit's setup; passes only on a unique match with pins, no property errors, no black box of ours, and the extracted top cell's ports in the order of the schematic's `.subckt` line (netgen matches pins by name; the benches instantiate by position) | `reports/lvs.md` |
 | `make check-layout` | KLayout Python on the GDS: guard ring closed, a dummy row/column on every side (gates counted per row and column against the grid from the parameter file), every unit cell L × W, and every switch-bank gate at one of its planned kinds and sizes with the planned count per size (one device of a merged parallel group can be off by n × the LVS tolerance unseen by LVS) | `reports/layout.md` |
 | `make pex` | C-only and R+C extraction of the flattened layout, then the `dac_linearity` bench on the R+C netlist at tt 27 °C 1.2 V, ss −40 °C 1.1 V, ff 85 °C 1.3 V and the spec's 30 seeds | `build/layout/ocf_dac_pex_{c,rc}.spice`, `build/postlayout/summary.json`, `reports/layout.md` |
@@ -82,12 +82,23 @@ unit narrowed or shortened (layout check, each failing its own item alone), a ri
 metal-2 short (LVS), a metal-1 shape at the rule − 0.005 µm from the ring (both DRC decks fail) and at the
 rule (both pass), one switch's W at +1.5 × and its L at −1.5 × the netgen setup's tolerance (read from the
 setup file: LVS alone fails; ±0.5 × passes), two ports swapped in the `.subckt` line (LVS fails on the
-port order), and the start-up bench's cascode-gate line pulled by 20 nA (not started).
+port order), and the start-up bench's cascode-gate line pulled by 20 nA (not started). Off the
+manufacturing grid: Magic rounds a coordinate to its own grid (a 1.001 µm box comes out 1.000 µm in the
+GDS it writes: `test_magic_rounds_an_off_grid_box_to_its_grid`), so those faults are boxes that
+`faults.build_gds` adds with KLayout's Python module to a copy of the drawn GDS (`offgrid_box.patch`): the
+case `c-offgrid` (`tests/fixtures`: a metal-1 box 1.001 × 1.000 µm, 2 µm above `ocf_dac`), the same box
+0.999 µm wide, 1.001 µm tall and on metal 2, each failing the KLayout deck on its own layer's `*_OFFGRID`
+rule alone, and at 1.000 × 1.000 µm clean. The DRC step itself is planted too: a copy of
+`ocfilter/signoff/drc.py` that passes any one group as `false` or `0`, or leaves its switch off
+(`klayout_switch_set.patch`, `klayout_switch_dropped.patch`), must fail naming that group alone; with
+`offgrid=false` and with the switch left off it is run with the kit's deck on the drawn `ocf_dac`, whose
+report then holds 0 markers (`tests/test_signoff_gates.py`).
 
 **A check that cannot run fails.** `spice.run` fails on a non-zero exit, a time-out, spicelib's `.fail` log,
 an error line or a control line that printed nothing; `harness.read_values` on a missing file or an
 unparsable line; `drc.parse_magic` on any `DRC_` line it cannot parse; KLayout on a non-zero exit, a
-missing report or missing FEOL/BEOL sections; netgen on no, empty or truncated output; the layout check on
+missing or unreadable report, or any of the groups feol, beol, offgrid without its section line in the log
+or without a rule category of its own in the report; netgen on no, empty or truncated output; the layout check on
 a missing or empty GDS; extraction that writes nothing; a tool not on PATH; the judge on a value that is
 not a finite number or a figure not measured. Each has a test that removes or garbles its input
 (`tests/test_signoff_gates.py`, `tests/test_spice_gates.py`, `tests/test_judge_gates.py`,
