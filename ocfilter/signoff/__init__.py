@@ -164,7 +164,7 @@ def write_drc_report(path: Path, drawn: dac_layout.Drawn, magic_res, klayout_res
              f"Magic `drc(full)` style, `drc euclidean on`, on the top cell in place and on a flattened copy "
              f"(markers of both added): **{magic_res.total}** markers.", ""] + _rules_table(magic_res) + [
              "", f"KLayout `sky130A_mr.drc` with `{' '.join(f'{g}={drc.KLAYOUT_SWITCHES[g]}' for g in klayout_res.groups)}` "
-             f"(each group's run proven by its section in the log and its rule categories in the report; "
+             f"(each group's run proven by its section line in the log and a rule category of its own in the report; "
              f"floating-metal and seal-ring "
              f"groups off: a block, not a chip): **{klayout_res.total}** markers.", ""] + _rules_table(klayout_res) + [
              "", f"Verdict: {'clean' if magic_res.clean and klayout_res.clean else '**NOT CLEAN**'}.", ""]
