@@ -2,7 +2,8 @@
 Magic Tcl that ocfilter.layout.dac.draw() wrote, then Magic run on the copy in a folder of its own (under
 pytest's tmp folder), so the checks see a drawn .mag / .gds that differs from the design only by the patch;
 or (build_gds) a patch of boxes added with KLayout's Python module to a COPY of the drawn GDS, for what Magic
-cannot draw (a shape off the manufacturing grid: Magic rounds every coordinate to its own grid). The text
+cannot draw (a shape off the manufacturing grid: Magic rounds a box drawn off its grid onto it,
+tests/test_layout.py test_magic_rounds_an_off_grid_box_to_its_grid). The text
 operations also apply to a copy of any other text a test plants a fault in (apply).
 Nothing here, and nothing in a patch, touches ocfilter/ or the committed design.
 
@@ -38,7 +39,8 @@ from ocfilter.signoff import drc
 
 FAULTS = Path(__file__).parent / "cases" / "faults"
 _OP = re.compile(r"^@@ (sub1?|after|before|box): (.+)$")
-_BOX = re.compile(r"^(\d+)/(\d+) (\S+) (\S+) (\S+) (\S+)$")
+_NUM = r"(-?\d+(?:\.\d+)?)"
+_BOX = re.compile(rf"^(\d+)/(\d+) {_NUM} {_NUM} {_NUM} {_NUM}$")
 _HOLE = re.compile(r"@([A-Za-z_][A-Za-z0-9_]*)@")
 
 

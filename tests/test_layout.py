@@ -356,6 +356,8 @@ def test_fault_g_a_box_off_the_grid_fails_the_klayout_deck_on_its_layer_alone(dr
 def test_a_gds_patch_refuses_a_value_off_the_database_unit_and_text_patches(drawn, tmp_path):
     with pytest.raises(faults.PatchError, match="not a whole number of database units"):
         faults.build_gds(drawn.gds, dac.CELL, "offgrid_box.patch", tmp_path / "x", **{**_box(), "w_um": "1.0005"})
+    with pytest.raises(faults.PatchError, match="a box operation is 'L/D X Y W H'"):
+        faults.build_gds(drawn.gds, dac.CELL, "offgrid_box.patch", tmp_path / "x", **{**_box(), "w_um": "wide"})
     with pytest.raises(faults.PatchError, match="a text patch"):
         faults.build_gds(drawn.gds, dac.CELL, "ring_cut.patch", tmp_path / "x", row=0)
     with pytest.raises(faults.PatchError, match="a GDS patch"):

@@ -201,8 +201,8 @@ def post_layout(p: params.Params, out: Path) -> tuple[dict, dict, dict]:
     summ = so.dnl_summary(res)
     col, at = post_layout_dac(summ)
     facts = {"bbox_um": drawn.bbox_um, "dac_area_mm2": drawn.area_um2 * 1e-6, "drc_magic": m.total,
-             "drc_klayout": k.total, "drc_klayout_groups": k.groups, "lvs": lv, "check": chk, "extracted": ext, "points": res["points"],
-             "mc": res["mc"], "summary": summ, "dummies": len(drawn.plan["dummies"])}
+             "drc_klayout": k.total, "drc_klayout_groups": k.groups, "lvs": lv, "check": chk, "extracted": ext,
+             "points": res["points"], "mc": res["mc"], "summary": summ, "dummies": len(drawn.plan["dummies"])}
     # area: the area line's value, as the judge takes it (the bounding box of the DRC/LVS-clean top cell, or
     # "not measured" with the estimate beside it); an estimate is never a column
     a, where = area_line_value(p)
