@@ -167,6 +167,11 @@ def test_the_deck_switches_are_the_kits_full_deck_and_each_group_has_a_section()
     cmd = drc.klayout_command(Path("x.gds"), "x", Path("x.lyrdb"))
     assert [cmd[i + 1] for i, a in enumerate(cmd) if a == "-rd" and cmd[i + 1].split("=")[0] in switches] == [
         f"{k}={v}" for k, v in drc.KLAYOUT_SWITCHES.items()]
+    # each group's section is the one the deck logs first under that group's own switch ("if OFFGRID" then
+    # log("OFFGRID-ANGLES section")), so the proof looks for the group it names, not another one
+    for g, sec in drc.KLAYOUT_GROUPS.items():
+        assert re.search(rf'^if {g.upper()}\s*\n\s*log\("{re.escape(sec)} section"\)', deck, re.MULTILINE), (g, sec)
+    assert len(set(drc.KLAYOUT_GROUPS.values())) == len(GROUPS)
     # each group's section has rule categories no other section writes (what the proof looks for)
     secs = drc.deck_sections(drc.klayout_deck())
     for g, sec in drc.KLAYOUT_GROUPS.items():
