@@ -242,7 +242,13 @@ identity (the same design, every figure the same) 77.9 min on 5 workers while `m
 shared the 8 cores for its first 30 min (`reports/corners.md`, its run line) — it is
 not in CI; the judge runs its worst points. `make mc` (30 dies of the whole block, one deck per die and setting: 240 runs; 30-seed DAC
 linearity and all corners: 37 s on 8 cores) — wall time in `reports/mc_block.md`.
-CI (`.ci/run`, 2 cores): 1265 tests in 35.1 min of pytest, 35.2 min for the whole `.ci/run` with its installs, on a
+CI (`.ci/run`, 2 cores): 1293 tests passed in 86.4 min of pytest, 86.7 min for the whole `.ci/run` with its
+installs, on a fresh clone with an empty HOME, pinned to 2 cores (commit c3cb57d, 2026-12-21, issue 33: the
+KLayout deck's groups proven run, the off-grid boxes and the DRC step's switches planted), on a machine whose
+cores are slower than the earlier runs' below: one op report of the block took 27.3 s there, idle, against 12.1 s.
+That is over the 60 min that CI allows for `.ci/run` on 2 cores; this run does not show which tests take the
+time, and the suite was not shortened in issue 33. Before it: 1265 tests in 35.1 min of pytest, 35.2 min for the
+whole `.ci/run` with its installs, on a
 fresh clone with an empty HOME, pinned to 2 cores of a machine running nothing else (commit e94a04e, 2026-12-19,
 issue 32's review: the hand supply count on the netlist's branches, the tt op shared by its tests; 40.5 min at
 8f41fba before the review). Its 43 new tests take ~65 s and the datasheet's hand column check ~1 s. The suite took
