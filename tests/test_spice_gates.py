@@ -202,3 +202,81 @@ def test_the_op_finder_fails_when_one_copy_fails(monkeypatch):
     with pytest.raises(spice.SimulationError, match="source stepping failed"):
         harness.find_ops(Path("."), Point("mc", 27.0, 1.2, seed=110), [[harness.Copy(c, 5) for c in (0, 5, 31)]],
                          params.load())
+
+
+def test_the_thd_bench_runs_once_per_process_for_the_same_arguments(monkeypatch, tmp_path):
+    """block.thd keeps its result per (point, peaks, tone, codes, parameters, periods, settling): the noise bench's
+    THD search at tt, asked for by the main job, the judge and tests/test_noise.py, runs its decks once. Any
+    argument changed runs a deck of its own; the caller's list is a copy (changing it leaves the kept result)."""
+    import numpy as np
+    from ocfilter import params
+    from ocfilter.benches import block
+    from ocfilter.points import Point
+    p = params.load()
+    f0, settle, periods, ppp = 250.0, 4e-3, 6, 256
+    runs: list = []
+
+    def tone(folder, point, amps_rel, f0_, code_f, code_z, p_, periods_, settle_s):
+        n = periods_ * ppp
+        return block.Tone([None] * len(amps_rel), "", list(amps_rel), settle_s, settle_s + periods_ / f0_, n,
+                          (periods_ / f0_) / n)
+
+    copies: dict = {}
+
+    def deck(folder, name, point, copies_, control, p_, **kw):
+        copies[tmp_path / name] = len(copies_)
+        return tmp_path / name
+
+    def run(decks, want_raw=True):  # wrdata's record: (t, i) per copy, the k-th with a 2nd harmonic of (k+1) %
+        runs.append(decks[0])
+        t = np.linspace(0.0, settle + periods / f0, 8000)
+        cols = []
+        for k in range(copies[decks[0]]):
+            cols += [t, np.sin(2 * np.pi * f0 * t) + (k + 1) * 1e-2 * np.sin(4 * np.pi * f0 * t)]
+        np.savetxt(decks[0].with_suffix(".dat"), np.column_stack(cols))
+        return [(None, decks[0].with_suffix(".log"))]
+
+    monkeypatch.setattr(block, "_THD_CACHE", {})  # the fake records never reach the process's cache
+    monkeypatch.setattr(block, "tone", tone)
+    monkeypatch.setattr(block, "_folder", lambda bench, point: tmp_path)
+    monkeypatch.setattr(block.h, "deck", deck)
+    monkeypatch.setattr(block.h, "check_converged", lambda log, d: None)
+    monkeypatch.setattr(block.spice, "run", run)
+    tt = Point("tt", 27.0, 1.2)
+    first = block.thd(tt, (1.0, 10.0), f0, 5, 5, p)
+    assert len(runs) == 1 and first == pytest.approx([1.0, 2.0], rel=1e-2)
+    first[0] = -1.0
+    assert block.thd(tt, [1, 10], f0, 5, 5, p) == pytest.approx([1.0, 2.0], rel=1e-2) and len(runs) == 1
+    for other in (dict(point=Point("ss", -40.0, 1.1)), dict(amps_rel=(1.0,)), dict(f0=500.0), dict(code_f=6),
+                  dict(code_z=6), dict(p=p.replace(mim_m=p.mim_m + 1)), dict(periods=8), dict(settle_s=5e-3)):
+        args = dict(point=tt, amps_rel=(1.0, 10.0), f0=f0, code_f=5, code_z=5, p=p) | other
+        n = len(runs)
+        block.thd(**args)
+        assert len(runs) == n + 1, other
+
+
+def test_the_op_report_runs_once_per_process_for_the_same_arguments(monkeypatch):
+    """block.op_report keeps its result per (point, codes, parameters); any of them changed runs again, and each
+    caller's table is its own (a row changed by one caller is not what the next one reads)."""
+    from ocfilter import params
+    from ocfilter.benches import block
+    from ocfilter.points import Point
+    p = params.load()
+    runs: list = []
+
+    def fake(point, code_f, code_z, p_):
+        runs.append((point, code_f, code_z, p_))
+        return 1e-7 * (1 + len(runs)), [dict(device="M1", id_a=1e-9 * len(runs))]
+
+    monkeypatch.setattr(block, "_OP_REPORTS", {})  # the fake reports never reach the process's cache
+    monkeypatch.setattr(block, "_op_report", fake)
+    tt = Point("tt", 27.0, 1.2)
+    i_sup, table = block.op_report(tt, 5, 5, p)
+    assert len(runs) == 1 and i_sup == pytest.approx(2e-7) and table == [dict(device="M1", id_a=1e-9)]
+    table[0]["id_a"] = -1.0
+    assert block.op_report(tt, 5, 5, p) == (pytest.approx(2e-7), [dict(device="M1", id_a=1e-9)]) and len(runs) == 1
+    for args in ((Point("ss", -40.0, 1.1), 5, 5, p), (tt, 6, 5, p), (tt, 5, 6, p),
+                 (tt, 5, 5, p.replace(mim_m=p.mim_m + 1))):
+        n = len(runs)
+        block.op_report(*args)
+        assert len(runs) == n + 1, args

@@ -164,8 +164,14 @@ def tone(folder, point: h.Point, amps_rel, f0: float, code_f: int, code_z: int, 
 
 def thd(point: h.Point, amps_rel, f0: float, code_f: int, code_z: int, p: params.Params | None = None,
         periods: int = 6, settle_s: float = 4e-3):
-    """THD (%) at input peaks amps_rel x I_X (nominal I_X of the parameter file) and the op of the copy."""
+    """THD (%) at input peaks amps_rel x I_X (nominal I_X of the parameter file) and the op of the copy.
+    Measured once per process for the same arguments (as characteristic): the noise bench's THD search at tt
+    is asked for by the main job, the judge and tests/test_noise.py."""
     p = p or params.load()
+    amps_rel = tuple(float(a) for a in amps_rel)
+    key = (point, amps_rel, float(f0), code_f, code_z, p, periods, float(settle_s))
+    if key in _THD_CACHE:
+        return list(_THD_CACHE[key])
     folder = _folder("thd", point)
     tn = tone(folder, point, amps_rel, f0, code_f, code_z, p, periods, settle_s)
     data_file = f"thd_{point.name}.dat"
@@ -177,7 +183,12 @@ def thd(point: h.Point, amps_rel, f0: float, code_f: int, code_z: int, p: params
     h.check_converged(log, d)
     raw = np.loadtxt(folder / data_file)
     t = raw[:, 0]
-    return [float(measure.thd_pct(np.interp(tn.grid, t, raw[:, 2 * k + 1]), tn.dt, f0)) for k in range(len(tn.copies))]
+    _THD_CACHE[key] = tuple(float(measure.thd_pct(np.interp(tn.grid, t, raw[:, 2 * k + 1]), tn.dt, f0))
+                            for k in range(len(tn.copies)))
+    return list(_THD_CACHE[key])
+
+
+_THD_CACHE: dict = {}
 
 
 CHAR_V_SPAN = 5.0  # state grid: +-5 n_wi U_T around the quiescent point (4 until issue 23). At 4 its ends were outputs of
@@ -410,8 +421,21 @@ def lag_mirror(vals: dict, temp_c: float) -> tuple[float, float]:
 
 
 def op_report(point: h.Point, code_f: int, code_z: int, p: params.Params | None = None):
-    """Supply current (A) and a table of every transistor: (block, device, model, Id, Vgs, Vds, n, IC)."""
+    """Supply current (A) and a table of every transistor: (block, device, model, Id, Vgs, Vds, n, IC). Run once per
+    process for the same arguments (as thd): the main job, the judge, the noise bench and the tests ask for the
+    setting's op at tt; each caller gets its own copy of the table."""
     p = p or params.load()
+    key = (point, code_f, code_z, p)
+    if key not in _OP_REPORTS:
+        _OP_REPORTS[key] = _op_report(point, code_f, code_z, p)
+    i_sup, table = _OP_REPORTS[key]
+    return i_sup, [dict(r) for r in table]
+
+
+_OP_REPORTS: dict = {}
+
+
+def _op_report(point: h.Point, code_f: int, code_z: int, p: params.Params):
     folder = _folder("op", point)
     nodeset = h.find_op(folder, point, [h.Copy(code_f, code_z)], p)
     devs = [d for d in h.devices(spice.render("ocfilter.spice.j2", p=p)) if "fet" in d[2]]
