@@ -5,6 +5,7 @@
            measured I_F, I_X, I_Z and loop n of each copy (what the behavioural view takes)
   thd      transient sine at the test tone, one copy per amplitude, FFT over whole settled periods
   op       one copy at the 1 kHz setting: supply current and every transistor's operating point
+  filter_caps  every MOS capacitor (the bias filters) alone at the voltages that op gives its nodes: C at 1 kHz
 """
 from __future__ import annotations
 
@@ -461,6 +462,80 @@ def _op_report(point: h.Point, code_f: int, code_z: int, p: params.Params):
     return -vals["i(vdd)"], table
 
 
+FILTER_F_HZ = 1e3  # the filters hold the references at audio frequencies: C read at 1 kHz
+
+
+@dataclass(frozen=True)
+class FilterCap:
+    """A MOS capacitor of the block (its netlist line's size and nets) at the closed block's op: its two nodes'
+    voltages and C two ways from one deck (.ac current at FILTER_F_HZ, and the model's cgg at the .op)."""
+    cap: h.MosCap
+    v_gate: float
+    v_low: float
+    c_ac_f: float
+    c_op_f: float
+
+    @property
+    def name(self) -> str:
+        """The instance as the netlist writes it (XCFZ)."""
+        return self.cap.line.split()[0]
+
+
+def filter_caps(point: h.Point, code_f: int, code_z: int, p: params.Params | None = None) -> list[FilterCap]:
+    """Every MOS capacitor of the rendered block netlist (harness.mos_capacitors: the bias filters), each alone
+    at the voltages the op-finder's solution of the closed block gives its gate and low node (the setting
+    code_f/code_z, pin levels of point), in one deck: C from the gate's .ac current and from the model's cgg.
+    Once per process for the same arguments; a node the op does not give is an error."""
+    p = p or params.load()
+    key = (point, code_f, code_z, p)
+    if key not in _FILTER_CAPS:
+        _FILTER_CAPS[key] = _filter_caps(point, code_f, code_z, p)
+    return list(_FILTER_CAPS[key])
+
+
+_FILTER_CAPS: dict = {}
+
+
+def _filter_caps(point: h.Point, code_f: int, code_z: int, p: params.Params) -> list[FilterCap]:
+    caps = h.mos_capacitors(spice.render("ocfilter.spice.j2", p=p))
+    if not caps:
+        raise spice.SimulationError("the block netlist holds no MOS capacitor to measure")
+    folder = _folder("filters", point)
+    nodeset = h.find_op(folder, point, [h.Copy(code_f, code_z)], p)
+    v = {m.group(1): float(m.group(2)) for m in re.finditer(r"v\(x1\.(\S+?)\)=(\S+)", nodeset)}
+    v.update(vdd=point.vdd_v, vss=0.0)
+
+    def volts(net: str) -> float:
+        key = "x" + net if "." in net else net  # a block's own net "<inst>.<net>" is x1.x<inst>.<net>
+        if key not in v:
+            raise spice.SimulationError(f"the op at {point.name} gives no voltage for node {net} (deck folder {folder})")
+        return v[key]
+
+    rows = []
+    for c in caps:
+        tag = c.name.upper()
+        w = c.line.split()
+        g, lo = f"g_{tag}", f"l_{tag}"
+        line = " ".join([w[0], lo, g, lo, lo] + w[5:])  # drain, gate, source, bulk as the top cell's line has them
+        rows.append(dict(name=tag, line=line, v_gate=volts(c.gate), v_low=volts(c.low),
+                         cgg=f"@m.x{c.name}.m{c.model}[cgg]"))
+    out = f"filters_{point.name}.txt"
+    (folder / out).unlink(missing_ok=True)
+    text = spice.render("filters.cir.j2", corner=spice.check_corner(point.corner), temp_c=point.temp_c,
+                        caps=rows, out=out, f_hz=f"{FILTER_F_HZ:g}")
+    d = spice.write_deck(folder, f"filters_{point.name}.cir", text)
+    spice.run([d], want_raw=False)
+    vals = h.read_values(folder / out)
+    res = []
+    for c, r in zip(caps, rows):
+        try:
+            c_op, c_ac = vals[r["cgg"].lower()], vals[f"c_{c.name}"]
+        except KeyError as exc:
+            raise spice.SimulationError(f"deck {d} printed no {exc.args[0]}") from None
+        res.append(FilterCap(c, r["v_gate"], r["v_low"], c_ac, c_op))
+    return res
+
+
 def main():
     """make sim: the transistor view at the nominal point, printed for a designer."""
     from ocfilter import spec as _spec
@@ -479,6 +554,12 @@ def main():
     for r in table:
         print(f"{r['block']:6s} {r['device']:6s} {r['model']:14s} {r['id_a'] * 1e9:8.3f} {r['vgs_v']:8.3f} "
               f"{r['vds_v']:8.3f} {r['n']:6.3f}")
+    print(f"bias filters (MOS capacitors) at this op, C at {FILTER_F_HZ:g} Hz (.ac) and the model's cgg (.op):")
+    for c in filter_caps(pt, code_f, code_z):
+        d = c.cap
+        print(f"{c.name:6s} {d.model.replace('sky130_fd_pr__', '')} W/L {d.w_um:g}/{d.l_um:g} um x {d.m:g}, "
+              f"gate {d.gate} {c.v_gate:.3f} V, {d.low} {c.v_low:.3f} V: {c.c_ac_f * 1e12:.2f} pF (.ac), "
+              f"{c.c_op_f * 1e12:.2f} pF (cgg)")
 
 
 if __name__ == "__main__":
