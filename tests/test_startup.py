@@ -27,6 +27,9 @@ def test_the_block_starts_from_power_up_at_the_cold_slow_corner(tmp_path):
     assert r.ok, r.failures
     assert abs(r.final["vcn"] - r.target["vcn"]) < startup.V_TOL_V and r.final["vcn"] > 0.5  # not collapsed
     assert r.i_supply_a == pytest.approx(r.i_supply_op_a, rel=startup.I_TOL)
+    # the time budget the bench's docstring states: the run lasts at least SETTLE_MARGIN x the slowest settling
+    slowest, t_s = settled_s(startup.read_data(r.data, r.deck))
+    assert within_budget(t_s), (slowest, t_s)
     # the recorded file itself, cut short or with one number garbled, is an error (not a verdict)
     lines = r.data.read_text().splitlines()
     assert len(lines) == round(startup.T_END_S / startup.TSTEP_S) + 1 and len(lines[0].split()) == startup.N_COLS
@@ -40,6 +43,54 @@ def test_the_block_starts_from_power_up_at_the_cold_slow_corner(tmp_path):
     garbled.write_text("\n".join(lines[:k] + [lines[k].replace("e-", "x-", 1)] + lines[k + 1:]) + "\n")
     with pytest.raises(spice.SimulationError, match="not a number"):
         startup.evaluate(garbled, ctx)
+
+
+SETTLE_MARGIN = 2.0  # the power-up run lasts at least this many times its slowest node's settling
+
+
+def settled_s(raw: np.ndarray) -> tuple[str, float]:
+    """The watched node that settles last in a recorded power-up (read_data's columns) and when: the last time
+    it is more than V_TOL_V from its end value (0 for a node that never is)."""
+    t, out = raw[:, 0], []
+    for k, n in enumerate(startup.WATCH):
+        v = raw[:, 2 * k + 1]
+        off = np.nonzero(np.abs(v - v[-1]) > startup.V_TOL_V)[0]
+        out.append((float(t[off[-1] + 1]) if len(off) else 0.0, n))
+    t_s, n = max(out)
+    return n, t_s
+
+
+def within_budget(t_s: float) -> bool:
+    """A recorded settling inside the run's budget: some node moved (a run that never leaves its end value is not
+    a power-up) and T_END_S is at least SETTLE_MARGIN x its settling."""
+    return 0 < t_s and startup.T_END_S >= SETTLE_MARGIN * t_s
+
+
+def _power_up(settle: dict) -> np.ndarray:
+    """A recorded power-up on the bench's grid: each node of settle {node: s} off its end by 0.1 V until then, the
+    rest at their end value from the start."""
+    t = np.arange(int(round(startup.T_END_S / startup.TSTEP_S)) + 1) * startup.TSTEP_S
+    raw = np.zeros((len(t), startup.N_COLS))
+    raw[:, 0::2] = t[:, None]
+    for k, n in enumerate(startup.WATCH):
+        raw[:, 2 * k + 1] = 0.5 + np.where(t < settle.get(n, 0.0), 0.1 if k % 2 else -0.1, 0.0)
+    return raw
+
+
+@pytest.mark.parametrize("order", [("lift", "vr"), ("vr", "lift")])
+def test_the_slowest_settling_is_the_latest_node_in_either_order(order):
+    """Two nodes settle at 3 ms and 7 ms (the rest at once): the later one is reported, whichever column it has."""
+    early, late = order
+    n, t_s = settled_s(_power_up({early: 3e-3, late: 7e-3}))
+    assert n == late and t_s == pytest.approx(7e-3, abs=2 * startup.TSTEP_S)
+
+
+@pytest.mark.parametrize("node", ["iz_line", "p"])
+def test_a_settling_just_past_the_budget_fails_and_just_inside_passes(node):
+    edge = startup.T_END_S / SETTLE_MARGIN
+    assert within_budget(settled_s(_power_up({node: edge - 3 * startup.TSTEP_S, "vr": 1e-3}))[1])
+    assert not within_budget(settled_s(_power_up({node: edge + 3 * startup.TSTEP_S, "vr": 1e-3}))[1])
+    assert not within_budget(settled_s(_power_up({}))[1])  # nothing moved: not a power-up
 
 
 def apply_patch(text: str, patch: Path) -> str:

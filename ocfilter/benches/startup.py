@@ -10,9 +10,13 @@ common node, the capacitor's state) must sit within V_TOL_V of the op-finder's s
 current within I_TOL of the closed block's .op (block.op_report), and have stopped moving (the last
 SETTLE_WINDOW_S drifts less than V_DRIFT_V).
 
-Time scale: the slowest node is the I_Z line's filter (5 pF to vdd, so it starts at the supply and is pulled
-down by I_Z ~ 2 nA: ~1 ms for 0.45 V, 22 % slower at -40 C with the PTAT bias); the integrator settles with
-fc ~ 1 kHz. T_END_S = 20 ms is ~10 x the slowest.
+Time scale: the bias references charge their filters (the MOS capacitors of block.filter_caps, tens of pF in
+all, against nA bias currents; iz_line's, to vdd, starts at the supply and is pulled down by I_Z) and the
+integrator settles with fc ~ 1 kHz. Measured as the last time a watched node is more than V_TOL_V from its end
+value (startup.run at a2fef4d, design 01117e7e1e3a, 2026-12-21): 2.6 ms at tt 27 C 1.2 V (p; iz_line 2.3 ms),
+7.6 ms at ss -40 C 1.1 V (p and in; iz_line 4.7 ms). T_END_S = 20 ms is ~2.6 x the slowest; tests/test_startup.py
+holds it to at least 2 x on each run at the cold slow corner. The verdict's drift check, not this margin, is
+what shows that a node has stopped.
 
 run = prepare (the deck and its targets) + spice.run + evaluate (the recorded file judged by verdict); a test runs a
 patched copy of prepare's deck and judges it with evaluate (the bench itself has no fault switch).

@@ -5,10 +5,14 @@ a class-AB dynamic-translinear (log-domain) first-order low-pass — a compandin
 loop, one integrating MIM capacitor) in unity feedback, fed by a geometric-mean class-AB splitter
 (Serdijn et al., *Design of High Dynamic Range Fully Integratable Translinear Filters*, Fig. 4). Current in, current out. A 5-bit current DAC sets the cutoff current I_F
 (fc = I_F / (2π n U_T C)), a 4-bit DAC from the same unit-cell array sets the noise-optimisation
-current I_Z. The bias is quiet by construction (issue 14): the I_Z log diode and the sinh cells' forced
-sides are `quiet_m` units at `quiet_m` × I_Z, the references iz_line, vr and vx are held by MIM filters
-(5 pF each, over the devices), every translinear cell's forced (A) device is cascoded like its outputs, and
-the loop devices are nfet_01v8_lvt W/L 4/2.
+current I_Z. The bias is quiet by construction (issue 14): the I_Z log diode LR and the sinh cells' forced
+sides E1A and E2A are `quiet_m` units (of `core_m` fingers) at `quiet_m` × I_Z; the references iz_line, vr and vx are held by
+MOS-capacitor filters, pfet_01v8 in accumulation of W/L 10/10 µm, the gate on the higher node (XCFZ: gate vdd,
+low node iz_line, 28 fingers, 20.0 pF; XCFR: gate vr, low node lift, 14 fingers, 9.66 pF; XCFX: gate vx, low
+node lift, 6 fingers, 4.14 pF; C at 1 kHz, each alone at the voltages the block's op gives its nodes at tt
+27 °C 1.2 V, the 1 kHz setting: `make sim`, design `01117e7e1e3a`, 2026-12-21); every translinear cell's
+forced (A) device is cascoded like its outputs; and the loop devices are nfet_01v8_lvt W/L 4/2, but for the
+K cell's A device KA and the cosh log diode LC, which carry I_F and I_cosh, at 16/2.
 
 Views: the hand analysis (`ocfilter.hand`), the system view a product team is handed — the behavioural
 time-domain model `ocfilter.model.Block.from_params`, in numpy, fed by the parameter file and the block's pins
@@ -26,7 +30,7 @@ make install test         # run the test suite (what CI runs: .ci/run)
 
 `make install` is `python3 -m pip install -e .` (Python 3.11; dependencies in `pyproject.toml`).
 `OCFILTER_JOBS=N` limits the parallel workers (default: all cores). Other targets: `make sim` (transistor
-view at tt / 1.2 V / 27 °C with the op report of every device), `make corners` (corner run →
+view at tt / 1.2 V / 27 °C with the op report of every device and the bias filters' capacitance at it), `make corners` (corner run →
 `reports/corners.md`), `make mc` (Monte Carlo → `reports/mc.md`, `reports/mc_block.md`), `make noise` (transistor noise at
 tt, the judge's extreme and noise points: `.noise` with every device's share, THD-limited input, idle-noise
 DR, SNR with the signal present from a device-noise transient; the behavioural view's max SNR at tt and the
@@ -184,6 +188,11 @@ bias at the pins is another design, issue 31), the commit of the code (`+modifie
 date (`ocfilter/provenance.py`). The datasheet refuses, and says so, any result of another design or one
 that names none; a stale report (`reports/opt.md`, the study of an older design) says so at its head.
 `tests/test_docs.py` holds all of it, and that no document is cited by file name or number.
+What the opening above says of the netlist (the bias filters' device, size, nodes and capacitance, the loop
+devices' W/L, the quiet bias's units, the forced devices' cascodes, the integrating MIM) is read from its words and
+held to the rendered netlist and to `ocfilter.benches.block.filter_caps` by `tests/test_readme_netlist.py`
+(issue 34: it said MIM filters of 5 pF each, and W/L 4/2 for KA and LC too); the filters' figures name the design
+they measured, so another design fails until `make sim` is run again and the sentence rewritten.
 `tests/test_design_id.py` holds the identity: the case `c-design-id-bias` (i_unit_a −5 %, which reaches the
 netlist only as a comment) is another design and the committed corner and Monte Carlo results are refused for
 it; every value of the parameter file, changed alone, changes the identity; so does another law at the
