@@ -21,6 +21,8 @@ import yaml
 from ocfilter import params, spec, spice
 from ocfilter.benches import block
 from ocfilter.benches import harness as h
+from ocfilter.layout import filtcap
+from ocfilter.opt import area
 from ocfilter.points import Point
 
 REPO = Path(__file__).resolve().parents[1]
@@ -64,31 +66,33 @@ WORDS = {"one": 1, "two": 2, "three": 3}
 @dataclass(frozen=True)
 class Net:
     """The rendered netlist, as the claims need it."""
-    text: str
-    fets: dict          # instance (XCFZ) -> (model without the kit prefix, (d, g, s, b) as the top cell names them, W, L, m)
-    mims: dict          # instance -> (W, L, m)
-    moscaps: list       # harness.MosCap
+    fets: dict      # instance (XCFZ) -> (model without the kit prefix, (d, g, s, b) as the top cell names them, W, L, m)
+    mims: dict      # instance -> its two nets as its subcircuit names them
+    filters: list   # layout.filtcap.filters (empty if it refused the netlist: refused says why)
+    refused: str
+    n_moscaps: int  # every MOS capacitor of the netlist (opt.area.devices_of), the filters or not
 
 
 def read_net(text: str) -> Net:
-    sizes = {}
+    lines = {}
     for ln in text.splitlines():
         w = ln.split()
         if w and w[0].startswith("X") and any(t.startswith(KIT) for t in w):
-            kv = dict(re.findall(r"\b(W|L|m)=(\S+)", ln))
-            if w[0].upper() in sizes:
+            if w[0].upper() in lines:
                 raise ValueError(f"two devices named {w[0].upper()}: the claims could not tell them apart")
-            sizes[w[0].upper()] = (next(t for t in w if t.startswith(KIT))[len(KIT):], float(kv.get("W", "nan")),
-                           float(kv.get("L", "nan")), float(kv.get("m", 1)))
-    fets, mims = {}, {}
-    for inst, name, model, nets in h.device_nets(text):
-        x = "X" + name.upper()
+            lines[w[0].upper()] = w
+    fets = {}
+    for _inst, name, model, nets in h.device_nets(text):
         if "fet" in model:
-            fets[x] = (model[len(KIT):], nets) + sizes[x][1:]
-    for x, (model, w, l_, m) in sizes.items():
-        if model.startswith("cap_mim"):
-            mims[x] = (w, l_, m)
-    return Net(text, fets, mims, h.mos_capacitors(text))
+            size = dict(t.split("=", 1) for t in lines["X" + name.upper()] if t[:2] in ("W=", "L=", "m="))
+            fets["X" + name.upper()] = (model[len(KIT):], nets, float(size["W"]), float(size["L"]),
+                                        float(size.get("m", 1)))
+    mims = {x: tuple(w[1:3]) for x, w in lines.items() if w[3].startswith(KIT + "cap_mim")}
+    try:
+        fs, refused = filtcap.filters(text), ""
+    except filtcap.PlanError as exc:
+        fs, refused = [], str(exc)
+    return Net(fets, mims, fs, refused, len(area.devices_of(text).moscaps))
 
 
 def template_names(macro: str) -> list[str]:
@@ -111,8 +115,12 @@ def filter_mismatches(text: str, net: Net, measured: dict | None, design: str, w
     if not held:
         return ["the opening no longer says which filters hold the references ('the references ... are held by ... filters')"]
     nodes = re.split(r", | and ", held.group("nodes"))
-    caps = {c.line.split()[0]: c for c in net.moscaps}
-    mim_nodes = {n for x in net.mims for n in _mim_nets(net.text, x)}
+    caps = {f"XCF{f.name}": f for f in net.filters}
+    if net.refused:
+        out.append(f"the netlist's filters cannot be read: {net.refused}")
+    if net.n_moscaps != len(caps):
+        out.append(f"the netlist holds {net.n_moscaps} MOS capacitors, {len(caps)} of them filters the opening can state")
+    mim_nodes = {n for nets in net.mims.values() for n in nets}
     on_mim = [n for n in nodes if n in mim_nodes]
     kind = held.group("kind")
     if kind == "MIM" and not on_mim:
@@ -139,14 +147,14 @@ def filter_mismatches(text: str, net: Net, measured: dict | None, design: str, w
         out.append(f"the opening states {x}, which is not a MOS capacitor of the netlist")
     for x in sorted(set(items) & set(caps)):
         c, it = caps[x], items[x]
-        if c.model[len(KIT):] != detail.group("model"):
-            out.append(f"{x} is {c.model[len(KIT):]}, the opening says {detail.group('model')}")
-        if (c.w_um, c.l_um) != (float(detail.group("w")), float(detail.group("l"))):
-            out.append(f"{x} is W/L {c.w_um:g}/{c.l_um:g} µm, the opening says {detail.group('w')}/{detail.group('l')}")
+        if filtcap.KIND != detail.group("model"):
+            out.append(f"{x} is {filtcap.KIND}, the opening says {detail.group('model')}")
+        if (c.w, c.l) != (float(detail.group("w")), float(detail.group("l"))):
+            out.append(f"{x} is W/L {c.w:g}/{c.l:g} µm, the opening says {detail.group('w')}/{detail.group('l')}")
         if (it.group(2), it.group(3)) != (c.gate, c.low):
             out.append(f"{x} has its gate on {c.gate} and its low node {c.low}, the opening says {it.group(2)} and {it.group(3)}")
-        if float(it.group(4)) != c.m:
-            out.append(f"{x} has {c.m:g} fingers, the opening says {it.group(4)}")
+        if int(it.group(4)) != c.n:
+            out.append(f"{x} has {c.n} fingers, the opening says {it.group(4)}")
         stated = float(it.group(5)) * 1e-12
         got = (measured or {}).get(x)
         if got is None:
@@ -160,26 +168,12 @@ def filter_mismatches(text: str, net: Net, measured: dict | None, design: str, w
                       "`make sim`, design, date)"]
     if run.group("design") != design:
         out.append(f"the filters' C is of design {run.group('design')}, this design is {design}: run `make sim` again")
-    for k in ("corner", "temp", "vdd", "khz"):
-        if str(where[k]) != run.group(k) and not _same_number(where[k], run.group(k)):
-            out.append(f"the opening measures the filters at {k} {run.group(k)}, the bench at {where[k]}")
+    if run.group("corner") != where["corner"]:
+        out.append(f"the opening measures the filters at corner {run.group('corner')}, the bench at {where['corner']}")
+    for k in ("temp", "vdd", "khz"):
+        if float(run.group(k)) != where[k]:
+            out.append(f"the opening measures the filters at {k} {run.group(k)}, the bench at {where[k]:g}")
     return out
-
-
-def _same_number(a, b: str) -> bool:
-    try:
-        return float(a) == float(b)
-    except (TypeError, ValueError):
-        return False
-
-
-def _mim_nets(text: str, inst: str) -> tuple[str, ...]:
-    """The two nets of a MIM line, as its subcircuit names them (the filters' nodes are ports of the bias)."""
-    for ln in text.splitlines():
-        w = ln.split()
-        if w and w[0] == inst:
-            return tuple(w[1:3])
-    return ()
 
 
 def loop_mismatches(text: str, net: Net) -> list[str]:
@@ -276,7 +270,7 @@ def mismatches(readme: str, net_text: str, p: params.Params, measured: dict | No
 
 COND, _ = spec.load()
 TT = Point("tt", float(COND["temperature_c"]["typical"]), float(COND["supply_v"]["typical"]))
-WHERE_TT = dict(corner=TT.corner, temp=f"{TT.temp_c:g}", vdd=f"{TT.vdd_v:g}", khz=f"{block.FILTER_F_HZ / 1e3:g}")
+WHERE_TT = dict(corner=TT.corner, temp=TT.temp_c, vdd=TT.vdd_v, khz=block.FILTER_F_HZ / 1e3)
 README = (REPO / "README.md").read_text()
 NET = spice.render("ocfilter.spice.j2", p=P)
 
@@ -307,7 +301,7 @@ def test_the_filters_capacitance_two_ways_and_against_the_kits_density(filters):
     assert [f.name for f in filters] == ["XCFZ", "XCFR", "XCFX"]
     for f in filters:
         assert f.c_ac_f == pytest.approx(f.c_op_f, rel=0.01), f.name
-        density = f.c_ac_f / (f.cap.w_um * f.cap.l_um * f.cap.m) * 1e15  # fF/um^2
+        density = f.c_ac_f / (f.filt.w * f.filt.l * f.filt.n) * 1e15  # fF/um^2
         assert 6.5 < density < 7.5, (f.name, density)
     # the largest filter is iz_line's, the smallest vx's: read in both orders
     by_c = sorted(filters, key=lambda f: f.c_ac_f)
@@ -340,13 +334,12 @@ def test_the_case_catches_the_opening_it_was_found_on(measured):
 
 
 def test_the_case_lines_fed_to_the_reader_give_its_three_filters():
-    """The case's three lines, with the subcircuit around them, read as MOS capacitors with the case's sizes."""
+    """The case's three lines, in the subcircuit they sit in, read as the filters (layout.filtcap.filters) with the
+    case's sizes."""
     body = "\n".join(ln.replace(" ... ", " ") for ln in CASE["netlist_lines"])
-    text = (".subckt ocf_bias iz_line vr vx lift vdd\n" + body + "\n.ends\n.subckt ocfilter iz_line vr vx lift vdd\n"
-            "XBIAS iz_line vr vx lift vdd ocf_bias\n.ends\n")
-    caps = [(c.line.split()[0], c.gate, c.low, c.m, c.w_um, c.l_um) for c in h.mos_capacitors(text)]
-    assert caps == [("XCFZ", "vdd", "iz_line", 28, 10, 10), ("XCFR", "vr", "lift", 14, 10, 10),
-                    ("XCFX", "vx", "lift", 6, 10, 10)]
+    text = f".subckt {filtcap.SUBCKT} iz_line vr vx lift vdd\n{body}\n.ends\n"
+    assert [(f.name, f.gate, f.low, f.n, f.w, f.l) for f in filtcap.filters(text)] == [
+        ("Z", "vdd", "iz_line", 28, 10, 10), ("R", "vr", "lift", 14, 10, 10), ("X", "vx", "lift", 6, 10, 10)]
 
 
 # ---- the reader fails where the words and the netlist part -------------------------------------------------

@@ -9,6 +9,7 @@
 """
 from __future__ import annotations
 
+import copy
 import math
 import re
 from dataclasses import dataclass
@@ -17,6 +18,7 @@ import numpy as np
 
 from ocfilter import hand, params, spice
 from ocfilter.benches import harness as h
+from ocfilter.layout import filtcap
 from ocfilter.model import measure
 
 # the devices whose currents are the block's bias and whose n sets V_T (templates: divider KA, splitter
@@ -163,16 +165,26 @@ def tone(folder, point: h.Point, amps_rel, f0: float, code_f: int, code_z: int, 
     return Tone(copies, nodeset, amps, settle_s, settle_s + periods / f0, n_pts, (periods / f0) / n_pts)
 
 
+def _kept(kept: dict, key, make):
+    """make()'s result, made once per process for key and held in kept; each caller gets its own deep copy (an
+    edit by one caller is not what the next one reads)."""
+    if key not in kept:
+        kept[key] = make()
+    return copy.deepcopy(kept[key])
+
+
 def thd(point: h.Point, amps_rel, f0: float, code_f: int, code_z: int, p: params.Params | None = None,
         periods: int = 6, settle_s: float = 4e-3):
     """THD (%) at input peaks amps_rel x I_X (nominal I_X of the parameter file) and the op of the copy.
-    Measured once per process for the same arguments (as characteristic): the noise bench's THD search at tt
-    is asked for by the main job, the judge and tests/test_noise.py."""
+    Measured once per process for the same arguments (_kept): the noise bench's THD search at tt is asked for
+    by the main job, the judge and tests/test_noise.py."""
     p = p or params.load()
     amps_rel = tuple(float(a) for a in amps_rel)
     key = (point, amps_rel, float(f0), code_f, code_z, p, periods, float(settle_s))
-    if key in _THD_CACHE:
-        return list(_THD_CACHE[key])
+    return list(_kept(_THD_CACHE, key, lambda: _thd(*key)))
+
+
+def _thd(point, amps_rel, f0, code_f, code_z, p, periods, settle_s) -> tuple:
     folder = _folder("thd", point)
     tn = tone(folder, point, amps_rel, f0, code_f, code_z, p, periods, settle_s)
     data_file = f"thd_{point.name}.dat"
@@ -184,9 +196,8 @@ def thd(point: h.Point, amps_rel, f0: float, code_f: int, code_z: int, p: params
     h.check_converged(log, d)
     raw = np.loadtxt(folder / data_file)
     t = raw[:, 0]
-    _THD_CACHE[key] = tuple(float(measure.thd_pct(np.interp(tn.grid, t, raw[:, 2 * k + 1]), tn.dt, f0))
-                            for k in range(len(tn.copies)))
-    return list(_THD_CACHE[key])
+    return tuple(float(measure.thd_pct(np.interp(tn.grid, t, raw[:, 2 * k + 1]), tn.dt, f0))
+                 for k in range(len(tn.copies)))
 
 
 _THD_CACHE: dict = {}
@@ -423,14 +434,10 @@ def lag_mirror(vals: dict, temp_c: float) -> tuple[float, float]:
 
 def op_report(point: h.Point, code_f: int, code_z: int, p: params.Params | None = None):
     """Supply current (A) and a table of every transistor: (block, device, model, Id, Vgs, Vds, n, IC). Run once per
-    process for the same arguments (as thd): the main job, the judge, the noise bench and the tests ask for the
+    process for the same arguments (_kept, as thd): the main job, the judge, the noise bench and the tests ask for the
     setting's op at tt; each caller gets its own copy of the table."""
     p = p or params.load()
-    key = (point, code_f, code_z, p)
-    if key not in _OP_REPORTS:
-        _OP_REPORTS[key] = _op_report(point, code_f, code_z, p)
-    i_sup, table = _OP_REPORTS[key]
-    return i_sup, [dict(r) for r in table]
+    return _kept(_OP_REPORTS, (point, code_f, code_z, p), lambda: _op_report(point, code_f, code_z, p))
 
 
 _OP_REPORTS: dict = {}
@@ -467,9 +474,9 @@ FILTER_F_HZ = 1e3  # the filters hold the references at audio frequencies: C rea
 
 @dataclass(frozen=True)
 class FilterCap:
-    """A MOS capacitor of the block (its netlist line's size and nets) at the closed block's op: its two nodes'
-    voltages and C two ways from one deck (.ac current at FILTER_F_HZ, and the model's cgg at the .op)."""
-    cap: h.MosCap
+    """A bias filter (layout.filtcap.filters: its netlist line's size and nets) at the closed block's op: its two
+    nodes' voltages and C two ways from one deck (.ac current at FILTER_F_HZ, and the model's cgg at the .op)."""
+    filt: filtcap.Filter
     v_gate: float
     v_low: float
     c_ac_f: float
@@ -478,61 +485,39 @@ class FilterCap:
     @property
     def name(self) -> str:
         """The instance as the netlist writes it (XCFZ)."""
-        return self.cap.line.split()[0]
+        return f"XCF{self.filt.name}"
 
 
 def filter_caps(point: h.Point, code_f: int, code_z: int, p: params.Params | None = None) -> list[FilterCap]:
-    """Every MOS capacitor of the rendered block netlist (harness.mos_capacitors: the bias filters), each alone
-    at the voltages the op-finder's solution of the closed block gives its gate and low node (the setting
-    code_f/code_z, pin levels of point), in one deck: C from the gate's .ac current and from the model's cgg.
-    Once per process for the same arguments; a node the op does not give is an error."""
+    """Every bias filter of the rendered block netlist (layout.filtcap.filters, which refuses a netlist without
+    one), each alone at the voltages the op-finder's solution of the closed block gives its gate and low node
+    (the setting code_f/code_z, pin levels of point), in one deck: C from the gate's .ac current and from the
+    model's cgg. A node the op does not give is an error."""
     p = p or params.load()
-    key = (point, code_f, code_z, p)
-    if key not in _FILTER_CAPS:
-        _FILTER_CAPS[key] = _filter_caps(point, code_f, code_z, p)
-    return list(_FILTER_CAPS[key])
-
-
-_FILTER_CAPS: dict = {}
-
-
-def _filter_caps(point: h.Point, code_f: int, code_z: int, p: params.Params) -> list[FilterCap]:
-    caps = h.mos_capacitors(spice.render("ocfilter.spice.j2", p=p))
-    if not caps:
-        raise spice.SimulationError("the block netlist holds no MOS capacitor to measure")
+    fs = filtcap.filters(spice.render("ocfilter.spice.j2", p=p))
     folder = _folder("filters", point)
     nodeset = h.find_op(folder, point, [h.Copy(code_f, code_z)], p)
     v = {m.group(1): float(m.group(2)) for m in re.finditer(r"v\(x1\.(\S+?)\)=(\S+)", nodeset)}
     v.update(vdd=point.vdd_v, vss=0.0)
-
-    def volts(net: str) -> float:
-        key = "x" + net if "." in net else net  # a block's own net "<inst>.<net>" is x1.x<inst>.<net>
-        if key not in v:
-            raise spice.SimulationError(f"the op at {point.name} gives no voltage for node {net} (deck folder {folder})")
-        return v[key]
-
-    rows = []
-    for c in caps:
-        tag = c.name.upper()
-        w = c.line.split()
-        g, lo = f"g_{tag}", f"l_{tag}"
-        line = " ".join([w[0], lo, g, lo, lo] + w[5:])  # drain, gate, source, bulk as the top cell's line has them
-        rows.append(dict(name=tag, line=line, v_gate=volts(c.gate), v_low=volts(c.low),
-                         cgg=f"@m.x{c.name}.m{c.model}[cgg]"))
+    missing = sorted({n for f in fs for n in (f.gate, f.low)} - set(v))
+    if missing:
+        raise spice.SimulationError(f"the op at {point.name} gives no voltage for node(s) {', '.join(missing)} "
+                                    f"(deck folder {folder})")
     out = f"filters_{point.name}.txt"
     (folder / out).unlink(missing_ok=True)
-    text = spice.render("filters.cir.j2", corner=spice.check_corner(point.corner), temp_c=point.temp_c,
-                        caps=rows, out=out, f_hz=f"{FILTER_F_HZ:g}")
+    text = spice.render("filters.cir.j2", corner=spice.check_corner(point.corner), temp_c=point.temp_c, filters=fs,
+                        kind=filtcap.KIND, volts=v, out=out, f_hz=f"{FILTER_F_HZ:g}")
     d = spice.write_deck(folder, f"filters_{point.name}.cir", text)
     spice.run([d], want_raw=False)
     vals = h.read_values(folder / out)
     res = []
-    for c, r in zip(caps, rows):
+    for f in fs:
         try:
-            c_op, c_ac = vals[r["cgg"].lower()], vals[f"c_{c.name}"]
+            c_op = vals[f"@m.xcf{f.name}.msky130_fd_pr__{filtcap.KIND}[cgg]".lower()]
+            c_ac = vals[f"c_cf{f.name}".lower()]
         except KeyError as exc:
             raise spice.SimulationError(f"deck {d} printed no {exc.args[0]}") from None
-        res.append(FilterCap(c, r["v_gate"], r["v_low"], c_ac, c_op))
+        res.append(FilterCap(f, v[f.gate], v[f.low], c_ac, c_op))
     return res
 
 
@@ -556,9 +541,9 @@ def main():
               f"{r['vds_v']:8.3f} {r['n']:6.3f}")
     print(f"bias filters (MOS capacitors) at this op, C at {FILTER_F_HZ:g} Hz (.ac) and the model's cgg (.op):")
     for c in filter_caps(pt, code_f, code_z):
-        d = c.cap
-        print(f"{c.name:6s} {d.model.replace('sky130_fd_pr__', '')} W/L {d.w_um:g}/{d.l_um:g} um x {d.m:g}, "
-              f"gate {d.gate} {c.v_gate:.3f} V, {d.low} {c.v_low:.3f} V: {c.c_ac_f * 1e12:.2f} pF (.ac), "
+        f = c.filt
+        print(f"{c.name:6s} {filtcap.KIND} W/L {f.w:g}/{f.l:g} um x {f.n}, "
+              f"gate {f.gate} {c.v_gate:.3f} V, {f.low} {c.v_low:.3f} V: {c.c_ac_f * 1e12:.2f} pF (.ac), "
               f"{c.c_op_f * 1e12:.2f} pF (cgg)")
 
 

@@ -177,8 +177,12 @@ def check_converged(log: Path, deck_path: Path) -> None:
         raise spice.SimulationError(f"closed-loop operating point did not converge in deck {deck_path} (log {log})")
 
 
-def _cells(net_text: str) -> dict[str, tuple[list[str], list[list[str]]]]:
-    """{subckt: (its ports, the words of each of its X lines)} of a netlist text."""
+def device_nets(net_text: str) -> list[tuple[str, str, str, tuple[str, ...]]]:
+    """(subckt instance, device name, model, nets) of every device of the top cell "ocfilter" (each block's X
+    lines with a sky130 model, then the top cell's own), from the rendered netlist. nets are the device's
+    terminals as the top cell names them: a block's port by the top's net bound to it, a block's own net as
+    "<instance>.<net>". A missing top cell, an instance of no subckt or a port count that does not match is an
+    error."""
     cells: dict[str, tuple[list[str], list[list[str]]]] = {}
     cur = None
     for ln in net_text.splitlines():
@@ -192,16 +196,6 @@ def _cells(net_text: str) -> dict[str, tuple[list[str], list[list[str]]]]:
             cur = None
         elif cur and w[0].startswith("X"):
             cells[cur][1].append(w)
-    return cells
-
-
-def device_nets(net_text: str) -> list[tuple[str, str, str, tuple[str, ...]]]:
-    """(subckt instance, device name, model, nets) of every device of the top cell "ocfilter" (each block's X
-    lines with a sky130 model, then the top cell's own), from the rendered netlist. nets are the device's
-    terminals as the top cell names them: a block's port by the top's net bound to it, a block's own net as
-    "<instance>.<net>". A missing top cell, an instance of no subckt or a port count that does not match is an
-    error."""
-    cells = _cells(net_text)
     if "ocfilter" not in cells:
         raise ValueError("no top cell 'ocfilter' in the netlist")
 
@@ -227,42 +221,6 @@ def device_nets(net_text: str) -> list[tuple[str, str, str, tuple[str, ...]]]:
                 nets = tuple(bound.get(n, f"{inst}.{n}") for n in d[1:k])
                 out.append((inst, d[0][1:].lower(), d[k].lower(), nets))
     return out + own
-
-
-@dataclass(frozen=True)
-class MosCap:
-    """A MOS capacitor of the block (a FET whose drain, source and bulk are one net and whose gate another: the
-    bias filters, templates/_devices.j2 filt): where it sits, its two nets as the top cell names them, its size
-    (W, L in um, m as written) and its line as rendered."""
-    inst: str
-    name: str
-    model: str
-    gate: str
-    low: str
-    w_um: float
-    l_um: float
-    m: float
-    line: str
-
-
-def mos_capacitors(net_text: str) -> list[MosCap]:
-    """Every MOS capacitor of the top cell's devices (device_nets), in netlist order. A size that cannot be read
-    from its line is an error naming the line."""
-    cells = _cells(net_text)
-    lines = {(sub, w[0][1:].lower()): " ".join(w) for sub, (_, xs) in cells.items() for w in xs}
-    sub_of = {w[0][1:].lower(): w[-1] for w in cells.get("ocfilter", ([], []))[1]}
-    out = []
-    for inst, name, model, nets in device_nets(net_text):
-        if "fet" not in model or len(nets) != 4 or not (nets[0] == nets[2] == nets[3] != nets[1]):
-            continue
-        line = lines[(sub_of[inst] if inst else "ocfilter", name)]
-        size = dict(re.findall(r"\b(W|L|m)=(\S+)", line))
-        try:
-            w_um, l_um, m = float(size["W"]), float(size["L"]), float(size.get("m", 1))
-        except (KeyError, ValueError):
-            raise ValueError(f"cannot read W, L and m of the MOS capacitor line {line!r}") from None
-        out.append(MosCap(inst, name, model, nets[1], nets[0], w_um, l_um, m, line))
-    return out
 
 
 def devices(net_text: str) -> list[tuple[str, str, str]]:
