@@ -26,7 +26,7 @@ help:
 	@echo "                  resumable, build/opt/study.db) -> reports/opt.md; writes the best feasible design"
 	@echo "make opt-report - rewrite reports/opt.md from the stored study without running trials"
 	@echo "make layout     - draw ocf_dac (Magic Tcl, kit generators) -> build/layout/ocf_dac.{mag,gds}, datasheet/layout_ocf_dac.png"
-	@echo "make drc        - Magic drc(full) + KLayout sky130A_mr.drc (feol, beol, offgrid) -> reports/drc.md"
+	@echo "make drc        - Magic drc(full) + KLayout sky130A_mr.drc (every group; seal off, then on) -> reports/drc.md"
 	@echo "make lvs        - flat extraction vs the rendered ocf_dac (+ the layout's dummies), netgen -> reports/lvs.md"
 	@echo "make check-layout - KLayout check of the GDS: guard ring closed, dummy rows/columns, unit W/L, switch bank sizes -> reports/layout.md"
 	@echo "make pex        - C and R+C extraction (build/layout/ocf_dac_pex_{c,rc}.spice) and post-layout DNL/INL"

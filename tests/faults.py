@@ -184,3 +184,26 @@ def spacing_rule_um(layer: str) -> float:
     m = re.search(rf'\.space\(([0-9.]+)[^)]*\)\.output\("{layer}\.2"', deck.read_text())
     assert m, f"no {layer}.2 spacing rule found in {deck}"
     return float(m.group(1))
+
+
+# Metal and cut layers (GDS layer/datatype) of sky130 and, per lower metal, the stack onto the metal above: its
+# cut's size and a box size whose enclosure of the centred cut meets both metals' rules (via.4a/5a ... via4's
+# m5.3 0.31 um); the boxes of via_stack.patch are squares of that size unless a test says otherwise.
+METAL = {"m1": "68/20", "m2": "69/20", "m3": "70/20", "m4": "71/20", "m5": "72/20"}
+STACK = {  # lower metal: (cut layer, cut size um, upper metal, box um)
+    "m1": ("68/44", 0.15, "m2", 1.0),
+    "m2": ("69/44", 0.20, "m3", 1.0),
+    "m3": ("70/44", 0.20, "m4", 1.0),
+    "m4": ("71/44", 0.80, "m5", 2.0),
+}
+
+
+def via_stack(lower: str, x_um: float, y_um: float, lo_wh=None, hi_wh=None) -> dict[str, str]:
+    """The values of via_stack.patch for the stack from metal `lower` up (STACK), at (x_um, y_um) from the top
+    cell's left and top edges; lo_wh / hi_wh override one metal's (w, h) in um (an off-grid edge)."""
+    cut, c, upper, box = STACK[lower]
+    (lw, lh), (hw, hh) = lo_wh or (box, box), hi_wh or (box, box)
+    off = (box - c) / 2
+    return {"lo": METAL[lower], "hi": METAL[upper], "cut": cut, "x_um": f"{x_um:.3f}", "y_um": f"{y_um:.3f}",
+            "lo_w_um": f"{lw:.3f}", "lo_h_um": f"{lh:.3f}", "hi_w_um": f"{hw:.3f}", "hi_h_um": f"{hh:.3f}",
+            "cut_um": f"{c:.3f}", "cut_x_um": f"{x_um + off:.3f}", "cut_y_um": f"{y_um + off:.3f}"}

@@ -108,11 +108,11 @@ def test_a_top_cell_that_does_not_draw_is_an_error(tmp_path, monkeypatch):
 # ---- the bench's gate: the bounding box only of the clean top cell -------------------------------------------
 
 def _checked(cell="ocfilter", magic_n=0, klayout_n=0, lvs_clean=True, bbox=(0.0, 0.0, 100.0, 120.0),
-             klayout_groups=tuple(drc.KLAYOUT_GROUPS)):
+             klayout_proven=None):
     d = magic.Drawn(Path("/nowhere"), Path(f"/nowhere/{cell}.mag"), Path(f"/nowhere/{cell}.gds"), bbox)
     return signoff.CellCheck(d, drc.DrcResult("magic", {"planted.rule": magic_n} if magic_n else {}),
                              drc.DrcResult("klayout", {"planted_rule": klayout_n} if klayout_n else {},
-                                           klayout_groups),
+                                           dict(drc.KLAYOUT_PROOF) if klayout_proven is None else klayout_proven),
                              lvs.LvsResult(lvs_clean, [] if lvs_clean else ["planted: nets differ"]), [])
 
 
@@ -127,15 +127,19 @@ def test_the_clean_top_cell_gives_its_bounding_box():
     ("magic", {"magic_n": 1}, "Magic drc(full) reports 1 errors"),
     ("klayout", {"klayout_n": 1}, "KLayout sky130A_mr.drc reports 1 markers"),
     ("lvs", {"lvs_clean": False}, "LVS is not clean (planted: nets differ)"),
-    # a KLayout count of 0 from a run that did not prove its off-grid group is not clean
-    ("klayout_groups", {"klayout_groups": ("feol", "beol")}, "no proof that its group(s) offgrid ran"),
+    # a KLayout count of 0 from a run that did not prove one group of one pass is not clean (the floating-metal
+    # group of the seal-off pass; the seal group of the seal-on pass)
+    ("klayout_proven", {"klayout_proven": {**drc.KLAYOUT_PROOF, "seal off": ("feol", "beol", "offgrid")}},
+     "no proof that (pass: group) seal off: floating_met ran"),
+    ("klayout_proven", {"klayout_proven": {**drc.KLAYOUT_PROOF, "seal on": drc.KLAYOUT_PROOF["seal on"][:-1]}},
+     "no proof that (pass: group) seal on: seal ran"),
 ])
 def test_one_term_of_clean_past_is_not_measured_and_names_it(term, kw, named):
     got = area.from_check(_checked(**kw))
     assert isinstance(got, area.NotMeasured), term
     assert named in got.reason
     others = {"cell": "not the top cell", "magic": "Magic", "klayout": "KLayout sky130A_mr.drc reports",
-              "klayout_groups": "no proof that", "lvs": "LVS"}
+              "klayout_proven": "no proof that", "lvs": "LVS"}
     assert [t for t, w in others.items() if t != term and w in got.reason] == []
     # just inside: the same cell with that term clean is measured
     assert area.from_check(_checked()) == pytest.approx(0.012)

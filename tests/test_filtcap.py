@@ -105,7 +105,7 @@ def checked(request):
 def test_drc_is_clean_in_both_full_decks(array, checked):
     m, k = checked[array].magic_drc, checked[array].klayout_drc
     assert m.deck.startswith("magic drc(full)") and m.total == 0, m.rules
-    assert k.groups == tuple(drc.KLAYOUT_GROUPS) and k.total == 0, k.rules  # feol, beol, offgrid proven run
+    assert k.proven == drc.KLAYOUT_PROOF and k.total == 0, k.rules  # every group proven run, each pass
 
 
 @pytest.mark.parametrize("array", list(ARRAYS))
@@ -259,8 +259,8 @@ def _short_values(d: filtcap.Drawn) -> dict:
 
 
 def _near_values(d: filtcap.Drawn, gap_um: float) -> dict:
-    """The second filter's gate line (up-going, at its spine's finger column) moved next to the source/drain
-    column left of it."""
+    """The second filter's gate line (up-going, at its spine's finger column) given a tab that reaches to
+    gap_um from the source/drain column left of it."""
     name = d.plan["order"][1]
     sd = max(x for x in d.plan["sd_x"] if x < d.plan["spine_x"][name])
     return {"filter": name, "edge_um": magic.f(sd + filtcap.M2_W / 2), "gap_um": f"{gap_um:.3f}"}
@@ -274,10 +274,13 @@ def test_fault_patches_refuse_a_missing_anchor_and_say_they_are_bugs(drawn):
                           ("filtcap_metal2_near.patch", _near_values(drawn, 0.1))):
         with pytest.raises(faults.PatchError, match="anchor not found"):
             faults.apply(tcl, faults.FAULTS / patch, **(values | {"filter": "nofilter"}))
-    # the metal2 patch changes exactly one rectangle of the drawing
-    moved = faults.apply(tcl, faults.FAULTS / "filtcap_metal2_near.patch", **_near_values(drawn, 0.1))
-    a, b = tcl.splitlines(), moved.splitlines()
-    assert len(a) == len(b) and sum(x != y for x, y in zip(a, b)) == 1
+    # the metal2 patch adds exactly one rectangle (its box and paint lines) after the gate line, and changes
+    # nothing of the drawing
+    tab = faults.apply(tcl, faults.FAULTS / "filtcap_metal2_near.patch", **_near_values(drawn, 0.1))
+    a, b = tcl.splitlines(), tab.splitlines()
+    k = next(i for i, (x, y) in enumerate(zip(a, b)) if x != y)
+    assert b[:k] == a[:k] and b[k + 2:] == a[k:] and b[k].startswith("box values ") and b[k + 1] == "paint metal2"
+    assert b[k - 1] == "paint metal2" and "# gate exit" in b[k - 9], b[k - 9:k + 2]
 
 
 def test_fault_one_finger_shorter_in_layout_fails_lvs_on_the_property(drawn, tmp_path):
@@ -295,7 +298,7 @@ def test_fault_metal2_just_below_the_spacing_rule_fails_both_drc_decks_and_at_th
     below = faults.build(drawn, "filtcap_metal2_near.patch", tmp_path / "below", **_near_values(drawn, rule - 0.005))
     m, k = drc.run(below.gds, filtcap.CELL, below.folder)
     assert not m.clean and all("(met2.2)" in r for r in m.rules), m.rules
-    assert not k.clean and set(k.rules) == {"m2.2"}, k.rules
+    assert not k.clean and k.rules == {"m2.2 [seal off]": 1, "m2.2 [seal on]": 1}, k.rules
     at = faults.build(drawn, "filtcap_metal2_near.patch", tmp_path / "at", **_near_values(drawn, rule))
     m, k = drc.run(at.gds, filtcap.CELL, at.folder)
     assert m.total == 0 and k.total == 0, (m.rules, k.rules)
@@ -318,7 +321,7 @@ def test_a_mim_cell_over_mos_capacitors_is_drc_and_lvs_clean_with_no_metal3_unde
     assert d.plan["gate_under_capm_um2"] == pytest.approx(d.plan["gate_um2"])   # every channel under capm
     assert d.plan["gate_um2"] == pytest.approx(mimover.FINGERS * P.filt_w_um * P.filt_l_um)
     m, k = mim.magic_drc, mim.klayout_drc
-    assert m.deck.startswith("magic drc(full)") and k.groups == tuple(drc.KLAYOUT_GROUPS)
+    assert m.deck.startswith("magic drc(full)") and k.proven == drc.KLAYOUT_PROOF
     assert m.total == 0 and k.total == 0, (m.rules, k.rules)
     res = mim.lvs
     assert res.clean and res.devices == (2, 2), res.reasons

@@ -62,7 +62,7 @@ def drawn(tmp_path_factory):
 def test_drc_is_clean_in_both_full_decks(drawn):
     m, k = so.run_drc(drawn)
     assert m.deck.startswith("magic drc(full)") and m.total == 0, m.rules
-    assert k.groups == tuple(drc.KLAYOUT_GROUPS) and k.total == 0, k.rules  # feol, beol, offgrid proven run
+    assert k.proven == drc.KLAYOUT_PROOF and k.total == 0, k.rules  # every group proven run, each pass
 
 
 def test_lvs_is_a_unique_match_with_pins_and_no_property_errors(drawn):
@@ -298,55 +298,72 @@ def test_fault_e_metal1_just_below_the_spacing_rule_fails_both_drc_decks_and_at_
     assert rule == dac.M1_SPACE  # the generator routes with the same rule (its m1.2)
     m, k = so.run_drc(planted("e_metal1_below_rule"))  # rule - 0.005 um
     assert not m.clean and all("(met1.2)" in r for r in m.rules), m.rules
-    assert not k.clean and set(k.rules) == {"m1.2"}, k.rules
+    assert not k.clean and k.rules == {"m1.2 [seal off]": 1, "m1.2 [seal on]": 1}, k.rules
     m, k = so.run_drc(planted("e_metal1_at_rule"))     # exactly the rule
     assert m.total == 0 and k.total == 0, (m.rules, k.rules)
 
 
-# The off-grid group of the kit's KLayout deck, on a box added to a COPY of the drawn GDS (offgrid_box.patch,
-# tests/faults.py build_gds): the case c-offgrid (tests/fixtures) gives the layer, the place and the size that
-# is 1 nm off the 5 nm grid; the fixed list below adds the other side (1 nm short), the other edge (height) and
-# another layer, each failing on its layer's off-grid rule alone, and the on-grid control.
+# The off-grid group of the kit's KLayout deck, on boxes added to a COPY of the drawn GDS (tests/faults.py
+# build_gds): the case c-offgrid (tests/fixtures) gives the layer, the place and the size that is 1 nm off the
+# 5 nm grid. Its box alone is also floating metal (the deck's m1.x, run since issue 42), so the off-grid cases
+# are via stacks (via_stack.patch: metal 1, via1, metal 2, each metal touching the cut) with one metal's edge
+# off the grid: the case's box as the stack's metal 1, the other side (1 nm short), the other edge (height) and
+# the other layer (metal 2), each failing on its layer's off-grid rule alone, and the on-grid stack as the
+# clean control. The case's bare box is run as well: it fails on both its off-grid and its floating-metal rule.
 OFFGRID = yaml.safe_load((Path(__file__).parent / "fixtures" / "c-offgrid" / "case.yaml").read_text())
 GRID_UM = 0.005
 
 
-def _box(layer=None, w=None, h=None) -> dict:
+def _stack(lo_wh=None, hi_wh=None) -> dict:
     c = OFFGRID["patch"]
-    return {"layer": "/".join(map(str, layer or c["layer"])), "x_um": f"{c['offset_from_bbox_um']['x_from_left']:.3f}",
-            "y_um": f"{c['offset_from_bbox_um']['y_above_top']:.3f}",
-            "w_um": f"{c['size_um']['w'] if w is None else w:.3f}", "h_um": f"{c['size_um']['h'] if h is None else h:.3f}"}
+    return faults.via_stack("m1", c["offset_from_bbox_um"]["x_from_left"], c["offset_from_bbox_um"]["y_above_top"],
+                            lo_wh, hi_wh)
 
 
-GDS_FAULTS = {  # name: (values of offgrid_box.patch, the rules the kit deck must report: {} = clean)
-    "case_m1_1nm_wide": (_box(), {"m1_OFFGRID"}),
-    "m1_1nm_narrow": (_box(w=0.999), {"m1_OFFGRID"}),
-    "m1_1nm_tall": (_box(w=1.0, h=1.001), {"m1_OFFGRID"}),
-    "m2_1nm_wide": (_box(layer=(69, 20)), {"m2_OFFGRID"}),
-    "m1_on_grid": (_box(w=1.0), set()),
+def _bare() -> dict:
+    c = OFFGRID["patch"]
+    return {"layer": "/".join(map(str, c["layer"])), "x_um": f"{c['offset_from_bbox_um']['x_from_left']:.3f}",
+            "y_um": f"{c['offset_from_bbox_um']['y_above_top']:.3f}", "w_um": f"{c['size_um']['w']:.3f}",
+            "h_um": f"{c['size_um']['h']:.3f}"}
+
+
+CASE_WH = (OFFGRID["patch"]["size_um"]["w"], OFFGRID["patch"]["size_um"]["h"])
+GDS_FAULTS = {  # name: (patch, its values, the rules the kit deck must report in each pass: {} = clean)
+    "case_m1_1nm_wide": ("via_stack.patch", _stack(lo_wh=CASE_WH), {"m1_OFFGRID"}),
+    "m1_1nm_narrow": ("via_stack.patch", _stack(lo_wh=(0.999, 1.0)), {"m1_OFFGRID"}),
+    "m1_1nm_tall": ("via_stack.patch", _stack(lo_wh=(1.0, 1.001)), {"m1_OFFGRID"}),
+    "m2_1nm_wide": ("via_stack.patch", _stack(hi_wh=(1.001, 1.0)), {"m2_OFFGRID"}),
+    "on_grid": ("via_stack.patch", _stack(), set()),
+    "case_bare_box": ("floating_box.patch", _bare(), {"m1_OFFGRID", "m1.x"}),
 }
 
 
 def test_the_offgrid_case_is_the_fixtures_and_its_box_is_one_nm_off_the_grid():
     c = OFFGRID["patch"]
     assert c["layer"] == [68, 20] and OFFGRID["expected_offgrid_markers"] == {"m1_OFFGRID": ">= 1"}
+    assert faults.METAL["m1"] == "68/20" and faults.STACK["m1"][2] == "m2"
     w, h = c["size_um"]["w"], c["size_um"]["h"]
     off = [round(v * 1000) % round(GRID_UM * 1000) for v in (w, h)]
     assert sorted(off) == [0, 1], (w, h)      # one edge 1 nm past the grid, the other on it
-    for name, (v, want) in GDS_FAULTS.items():
-        nm = [round(float(v[k]) * 1000) % 5 for k in ("x_um", "y_um", "w_um", "h_um")]
-        assert (sum(nm) > 0) == bool(want), (name, nm)
+    for name, (_, v, want) in GDS_FAULTS.items():
+        nm = [round(float(x) * 1000) % 5 for k, x in v.items() if k.endswith("_um")]
+        assert (sum(nm) > 0) == any(r.endswith("_OFFGRID") for r in want), (name, nm)
+    # the stack's metal 1 is the case's box: same layer, corner and size
+    s, b = GDS_FAULTS["case_m1_1nm_wide"][1], _bare()
+    assert (s["lo"], s["x_um"], s["y_um"], s["lo_w_um"], s["lo_h_um"]) == (b["layer"], b["x_um"], b["y_um"],
+                                                                          b["w_um"], b["h_um"])
 
 
 @pytest.mark.parametrize("name", list(GDS_FAULTS))
 def test_fault_g_a_box_off_the_grid_fails_the_klayout_deck_on_its_layer_alone(drawn, tmp_path, name):
-    values, want = GDS_FAULTS[name]
+    patch, values, want = GDS_FAULTS[name]
     # the drawn cell's corners are on the grid, so the box's edges are off it exactly where the patch says
     assert all(abs(v / GRID_UM - round(v / GRID_UM)) < 1e-6 for v in drawn.bbox_um), drawn.bbox_um
-    gds = faults.build_gds(drawn.gds, dac.CELL, "offgrid_box.patch", tmp_path / "gds", **values)
+    gds = faults.build_gds(drawn.gds, dac.CELL, patch, tmp_path / "gds", **values)
     res = drc.run_klayout(gds, dac.CELL, tmp_path / "gds")
-    assert res.groups == tuple(drc.KLAYOUT_GROUPS)
-    assert set(res.rules) == want, (name, res.rules)
+    assert res.proven == drc.KLAYOUT_PROOF
+    assert {r.rsplit(" [", 1)[0] for r in res.rules} == want, (name, res.rules)
+    assert {r.rsplit(" [", 1)[1] for r in res.rules} == ({"seal off]", "seal on]"} if want else set())
     if want:  # the case: 2 markers were seen (the box's two off-grid vertices); at least one is required
         assert all(n >= 1 for n in res.rules.values()) and not res.clean
     else:
@@ -355,15 +372,15 @@ def test_fault_g_a_box_off_the_grid_fails_the_klayout_deck_on_its_layer_alone(dr
 
 def test_a_gds_patch_refuses_a_value_off_the_database_unit_and_text_patches(drawn, tmp_path):
     with pytest.raises(faults.PatchError, match="not a whole number of database units"):
-        faults.build_gds(drawn.gds, dac.CELL, "offgrid_box.patch", tmp_path / "x", **{**_box(), "w_um": "1.0005"})
+        faults.build_gds(drawn.gds, dac.CELL, "floating_box.patch", tmp_path / "x", **{**_bare(), "w_um": "1.0005"})
     with pytest.raises(faults.PatchError, match="a box operation is 'L/D X Y W H'"):
-        faults.build_gds(drawn.gds, dac.CELL, "offgrid_box.patch", tmp_path / "x", **{**_box(), "w_um": "wide"})
+        faults.build_gds(drawn.gds, dac.CELL, "floating_box.patch", tmp_path / "x", **{**_bare(), "w_um": "wide"})
     with pytest.raises(faults.PatchError, match="a text patch"):
         faults.build_gds(drawn.gds, dac.CELL, "ring_cut.patch", tmp_path / "x", row=0)
     with pytest.raises(faults.PatchError, match="a GDS patch"):
-        faults.apply("text", faults.FAULTS / "offgrid_box.patch", **_box())
+        faults.apply("text", faults.FAULTS / "via_stack.patch", **_stack())
     with pytest.raises(faults.PatchError, match="no cell 'nokit_cell'"):
-        faults.build_gds(drawn.gds, "nokit_cell", "offgrid_box.patch", tmp_path / "x", **_box())
+        faults.build_gds(drawn.gds, "nokit_cell", "floating_box.patch", tmp_path / "x", **_bare())
 
 
 def test_magic_rounds_an_off_grid_box_to_its_grid(tmp_path):
@@ -475,12 +492,15 @@ def test_klayout_drc_gate_clean_zero_and_one_marker(tmp_path):
     spec_ = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
     make_cases = importlib.util.module_from_spec(spec_)
     spec_.loader.exec_module(make_cases)
-    reports = make_cases.drc_cases(tmp_path, klayout_only=True, names=("clean", "one_error"))  # at_rule: test_signoff_gates
-    assert drc.parse_lyrdb(reports["clean"], "gatecase").clean
-    one = drc.parse_lyrdb(reports["one_error"], "gatecase")
-    assert one.total == 1 and not one.clean and one.rules == {"m1.2": 1}
-    with pytest.raises(drc.DrcError, match="not 'ocf_dac'"):
-        drc.parse_lyrdb(reports["clean"], "ocf_dac")
+    res = make_cases.drc_cases(tmp_path, klayout_only=True, names=("clean", "one_error"))  # at_rule: test_signoff_gates
+    assert res["clean"].clean and res["clean"].proven == drc.KLAYOUT_PROOF
+    one = res["one_error"]   # one marker in each pass
+    assert one.total == 2 and not one.clean and one.rules == {"m1.2 [seal off]": 1, "m1.2 [seal on]": 1}
+    for ps in drc.KLAYOUT_PASSES:
+        report, _ = drc.pass_files(tmp_path / "one_error", "gatecase", ps)
+        assert drc.parse_lyrdb(report, "gatecase").rules == {"m1.2": 1}
+        with pytest.raises(drc.DrcError, match="not 'ocf_dac'"):
+            drc.parse_lyrdb(report, "ocf_dac")
 
 
 def test_lvs_gate_clean_property_only_and_empty_cell():

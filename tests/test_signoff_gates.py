@@ -92,20 +92,21 @@ def test_magic_drc_recorded_cases_clean_at_rule_and_one_error():
     assert drc.parse_magic((CASES / "magic_drc_clean.out").read_text()).clean
     assert drc.parse_magic((CASES / "magic_drc_at_rule.out").read_text()).clean   # 0.14 um: just inside
     one = drc.parse_magic((CASES / "magic_drc_one_error.out").read_text())        # 0.135 um: just past
-    assert one.rules == {"Metal1 spacing < 0.14um (met1.2) [top]": 2, "Metal1 spacing < 0.14um (met1.2) [flat]": 2}
+    # 6 boxes each: the via1 in each square splits its metal1 into strips, each strip's edge marked
+    assert one.rules == {"Metal1 spacing < 0.14um (met1.2) [top]": 6, "Metal1 spacing < 0.14um (met1.2) [flat]": 6}
 
 
 RULE = "Metal1 spacing < 0.14um (met1.2)"
 
 
 @pytest.mark.parametrize("old,new", [
-    (f"DRC_TOP 2 :: {RULE}\n", f"DRC_TOP x :: {RULE}\n"),           # garbled count
-    (f"DRC_FLAT 2 :: {RULE}\n", f"DRC_FLAT 2 {RULE}\n"),            # no ' :: '
-    (f"DRC_TOP 2 :: {RULE}\n", "DRC_TOP 2 :: \n"),                  # no rule
-    ("DRC_AT 127 600 128 700\n", "DRC_AT 127 600\n"),               # half a box
+    (f"DRC_TOP 6 :: {RULE}\n", f"DRC_TOP x :: {RULE}\n"),           # garbled count
+    (f"DRC_FLAT 6 :: {RULE}\n", f"DRC_FLAT 6 {RULE}\n"),            # no ' :: '
+    (f"DRC_TOP 6 :: {RULE}\n", "DRC_TOP 6 :: \n"),                  # no rule
+    ("DRC_AT 127 600 128 624\n", "DRC_AT 127 600\n"),               # half a box
     ("DRC_CHILDREN 1\n", "DRC_CHILDREN one\n"),
     ("DRC_DONE\n", "DRC_DONE 3\n"),
-    (f"DRC_FLAT 2 :: {RULE}\n", f"DRC_FLATTENED 2 :: {RULE}\n"),    # unknown kind
+    (f"DRC_FLAT 6 :: {RULE}\n", f"DRC_FLATTENED 6 :: {RULE}\n"),    # unknown kind
     ("DRC_DONE\n", f"DRC_BOXES 1 :: {RULE}\nDRC_DONE\n"),           # unknown kind
 ])
 def test_magic_drc_garbled_line_raises_naming_it(old, new):
@@ -148,121 +149,207 @@ def _lyrdb(path: Path, cell: str, categories=()) -> Path:
     return path
 
 
-GROUPS = tuple(drc.KLAYOUT_GROUPS)   # feol, beol, offgrid
+GROUPS = tuple(drc.KLAYOUT_GROUPS)   # feol, beol, offgrid, floating_met, seal
+PASSES = tuple(drc.KLAYOUT_PASSES)   # seal off, seal on
+SECTIONED = tuple(g for g, sec in drc.KLAYOUT_GROUPS.items() if sec)
 
 
 def _own_category(group: str) -> str:
-    """One rule category that only the group's section of the kit's deck writes."""
-    return sorted(drc.deck_sections(drc.klayout_deck())[drc.KLAYOUT_GROUPS[group]])[0]
+    """One rule category that only the group writes in the kit's deck."""
+    return sorted(drc.deck_groups(drc.klayout_deck())[group])[0]
 
 
-def test_the_deck_switches_are_the_kits_full_deck_and_each_group_has_a_section():
+def test_the_deck_switches_are_the_kits_full_deck_in_two_passes_and_each_group_has_its_own_rules():
     deck = drc.klayout_deck().read_text()
-    # every on/off switch the deck reads ($NAME == "1" || $NAME == "true") is set by the run, and the groups to
-    # prove are exactly those switched on: every group but the chip-level floating-metal and seal-ring ones
+    # every on/off switch the deck reads ($NAME == "1" || $NAME == "true") is set by each pass; every group is
+    # on in both passes but the seal-ring one, off in the first pass and on in the second
     switches = set(re.findall(r'^if \$(\w+)\s*==\s*"1"', deck, re.MULTILINE))
-    assert switches == set(drc.KLAYOUT_SWITCHES), switches
-    assert {k for k, v in drc.KLAYOUT_SWITCHES.items() if v == "true"} == set(GROUPS) == {"feol", "beol", "offgrid"}
-    assert {k for k, v in drc.KLAYOUT_SWITCHES.items() if v == "false"} == {"floating_met", "seal"}
-    cmd = drc.klayout_command(Path("x.gds"), "x", Path("x.lyrdb"))
-    assert [cmd[i + 1] for i, a in enumerate(cmd) if a == "-rd" and cmd[i + 1].split("=")[0] in switches] == [
-        f"{k}={v}" for k, v in drc.KLAYOUT_SWITCHES.items()]
-    # each group's section is the one the deck logs first under that group's own switch ("if OFFGRID" then
-    # log("OFFGRID-ANGLES section")), so the proof looks for the group it names, not another one
-    for g, sec in drc.KLAYOUT_GROUPS.items():
+    assert switches == set(GROUPS) == {"feol", "beol", "offgrid", "floating_met", "seal"}, switches
+    assert PASSES == ("seal off", "seal on")
+    for ps, sw in drc.KLAYOUT_PASSES.items():
+        assert set(sw) == switches and {k for k, v in sw.items() if v == "true"} == set(drc.KLAYOUT_PROOF[ps]), ps
+        assert {k for k, v in sw.items() if v != "true"} <= {"seal"} and all(v in ("true", "false") for v in sw.values())
+        cmd = drc.klayout_command(Path("x.gds"), "x", Path("x.lyrdb"), sw)
+        assert [cmd[i + 1] for i, a in enumerate(cmd) if a == "-rd" and cmd[i + 1].split("=")[0] in switches] == [
+            f"{k}={v}" for k, v in sw.items()]
+    assert drc.KLAYOUT_PASSES["seal off"]["seal"] == "false" and drc.KLAYOUT_PROOF["seal on"] == GROUPS
+    # each sectioned group's section is the one the deck logs first under that group's own switch ("if OFFGRID"
+    # then log("OFFGRID-ANGLES section")), so the proof looks for the group it names, not another one
+    for g in SECTIONED:
+        sec = drc.KLAYOUT_GROUPS[g]
         assert re.search(rf'^if {g.upper()}\s*\n\s*log\("{re.escape(sec)} section"\)', deck, re.MULTILINE), (g, sec)
-    assert len(set(drc.KLAYOUT_GROUPS.values())) == len(GROUPS)
-    # each group's section has rule categories no other section writes (what the proof looks for)
-    secs = drc.deck_sections(drc.klayout_deck())
-    for g, sec in drc.KLAYOUT_GROUPS.items():
-        assert len(secs[sec]) >= 20, (g, len(secs[sec]))
-    assert "m1_OFFGRID" in secs["OFFGRID-ANGLES"] and "m1.2" in secs["BEOL"] and "poly.1a" in secs["FEOL"]
-    # the README's sign-off table names the same groups
+    # the two unsectioned groups log nothing of their own: their rule categories are their whole proof
+    assert set(GROUPS) - set(SECTIONED) == {"floating_met", "seal"}
+    assert not re.search(r'log\("(?:FLOATING|SEAL)', deck, re.IGNORECASE)
+    own = drc.deck_groups(drc.klayout_deck())
+    for g in SECTIONED:
+        assert len(own[g]) >= 20, (g, len(own[g]))
+    assert "m1_OFFGRID" in own["offgrid"] and "m1.2" in own["beol"] and "poly.1a" in own["feol"]
+    assert own["floating_met"] == {"m1.x", "m2.x", "m3.x", "m4.x", "m5.x"}
+    assert own["seal"] == {f"{c}{s}" for c in ("ct.3", "via.3", "via2.3", "via4.3") for s in ("", "_a", "_b")}
+    # the README's sign-off table names every group
     readme = (Path(__file__).resolve().parents[1] / "README.md").read_text()
-    row = re.search(r"KLayout `sky130A_mr\.drc` with ((?:`\w+`(?:, )?)+)", readme)
+    row = re.search(r"KLayout `sky130A_mr\.drc` with ((?:`\w+`(?:, | and )?)+)", readme)
     assert row and tuple(re.findall(r"`(\w+)`", row.group(1))) == GROUPS, row and row.group(0)
 
 
-_KL = """for a in "$@"; do case "$a" in report=*) rep="${{a#report=}}";; esac; done
-{say}
-{write}
-exit {code}
-"""
-_SAY_ALL = "; ".join(f'echo "{drc.KLAYOUT_GROUPS[g]} section"' for g in GROUPS)
-
-
-def _say_but(group: str) -> str:
-    return "; ".join(f'echo "{drc.KLAYOUT_GROUPS[g]} section"' for g in GROUPS if g != group) or "true"
-
-
-def _run_fake(tmp_path, monkeypatch, say, write, code=0, categories=None):
-    good = _lyrdb(tmp_path / "good.lyrdb", "gatecase",
-                  [_own_category(g) for g in GROUPS] if categories is None else categories)
-    _fake_tool(tmp_path, monkeypatch, "klayout", _KL.format(say=say, write=write.format(good=good), code=code))
-    (tmp_path / "run").mkdir()
-    return drc.run_klayout(tmp_path / "gatecase.gds", "gatecase", tmp_path / "run")
-
-
-def test_klayout_run_with_every_group_proven_passes(tmp_path, monkeypatch):
-    # just inside: every group's section in the log and one category of its own in the report
-    res = _run_fake(tmp_path, monkeypatch, _SAY_ALL, 'cp {good} "$rep"')
-    assert res.clean and res.groups == GROUPS and res.deck == "klayout sky130A_mr.drc (feol, beol, offgrid)"
-    assert drc.klayout_unproven(res) == []
-
-
-@pytest.mark.parametrize("say,write,code,match", [
-    (_SAY_ALL, "cp {good} \"$rep\"", 1, "exit 1"),
-    (_SAY_ALL, "", 0, "wrote no report"),
-    (_SAY_ALL, "echo garbage > \"$rep\"", 0, "cannot be read"),
-    ("true", "cp {good} \"$rep\"", 0, "feol: .*beol: .*offgrid: the log"),   # an empty log: every group named
-    # a section's name inside another line is not the deck's section line
-    (_SAY_ALL.replace('echo "OFFGRID-ANGLES section"', 'echo "skipped: OFFGRID-ANGLES section"'),
-     "cp {good} \"$rep\"", 0, "offgrid: the log does not name"),
+@pytest.mark.parametrize("edit,match", [
+    (lambda t: t.replace("end #OFFGRID", "", 1), r"block\(s\) never closed"),
+    (lambda t: t.replace("if OFFGRID\n", "", 1), "an 'end' with no open block"),
+    (lambda t: t.replace("if FLOATING_MET\n", "if NOKIT\n"), "no rule category of its own under 'if FLOATING_MET'"),
+    (lambda t: t.replace("if SEAL\n", "if NOKIT\n"), "no rule category of its own under 'if SEAL'"),
 ])
-def test_klayout_run_refuses_a_failed_or_unproven_run(tmp_path, monkeypatch, say, write, code, match):
-    with pytest.raises(drc.DrcError, match=match):
-        _run_fake(tmp_path, monkeypatch, say, write, code)
-
-
-@pytest.mark.parametrize("group", GROUPS)
-def test_klayout_run_fails_when_one_group_is_missing_from_the_log_and_names_it(tmp_path, monkeypatch, group):
-    with pytest.raises(drc.DrcError, match=rf"full deck: {group}: the log does not name its") as e:
-        _run_fake(tmp_path, monkeypatch, _say_but(group), 'cp {good} "$rep"')
-    assert [g for g in GROUPS if f"{g}:" in str(e.value)] == [group]   # the others are proven
-
-
-@pytest.mark.parametrize("group", GROUPS)
-def test_klayout_run_fails_when_one_group_left_no_category_in_the_report_and_names_it(tmp_path, monkeypatch, group):
-    cats = [_own_category(g) for g in GROUPS if g != group]
-    with pytest.raises(drc.DrcError, match=rf"full deck: {group}: the report holds none") as e:
-        _run_fake(tmp_path, monkeypatch, _SAY_ALL, 'cp {good} "$rep"', categories=cats)
-    assert [g for g in GROUPS if f"{g}:" in str(e.value)] == [group]
-
-
-def test_a_deck_without_a_groups_section_cannot_prove_it(tmp_path):
+def test_a_deck_whose_groups_cannot_be_read_is_an_error(tmp_path, edit, match):
+    text = drc.klayout_deck().read_text()
+    assert drc.deck_groups(drc.klayout_deck())   # just inside: the kit's own deck
     deck = tmp_path / "deck.drc"
-    deck.write_text(drc.klayout_deck().read_text().replace('log("OFFGRID-ANGLES section")', 'log("nokit")'))
-    cats = {_own_category(g) for g in GROUPS}
-    log = "\n".join(f"{drc.KLAYOUT_GROUPS[g]} section" for g in GROUPS)
-    assert drc.groups_ran(log, cats, drc.klayout_deck(), "x") == GROUPS   # just inside, the kit's own deck
-    with pytest.raises(drc.DrcError, match="offgrid: the deck .* has no 'OFFGRID-ANGLES section'"):
-        drc.groups_ran(log, cats, deck, "x")
+    deck.write_text(edit(text))
+    assert deck.read_text() != text
+    with pytest.raises(drc.DrcError, match=match):
+        drc.deck_groups(deck)
     with pytest.raises(FileNotFoundError):
-        drc.groups_ran(log, cats, tmp_path / "none.drc", "x")
+        drc.deck_groups(tmp_path / "none.drc")
 
 
 # A fake klayout that honours the deck's switches as the deck does ($NAME == "1" || $NAME == "true"): for each
-# group switched on it prints the group's section line and its report holds the group's own category.
+# group switched on it prints the group's section line (if the deck logs one) and its report holds one category of
+# that group's own (rep_<letters of the groups on>.lyrdb, written by _reports). A planted misbehaviour, set by
+# the test in the environment, hits only the pass whose report name holds $KL_PASS: KL_EXIT (exit status),
+# KL_WRITE (none: no report; garbage: an unreadable one), KL_MUTE (a section line left out), KL_MANGLE (that
+# section inside another line), KL_DROP (a group's letter: its category left out of the report), KL_ADD (a
+# group's letter: its category added though it is off).
+_LETTER = {"feol": "F", "beol": "B", "offgrid": "O", "floating_met": "M", "seal": "S"}
 _KL_DECK = """on=""
 for a in "$@"; do case "$a" in
   report=*) rep="${{a#report=}}";;
-  feol=true|feol=1) f=1;; beol=true|beol=1) b=1;; offgrid=true|offgrid=1) o=1;;
+  feol=true|feol=1) on="${{on}}F";; beol=true|beol=1) on="${{on}}B";; offgrid=true|offgrid=1) on="${{on}}O";;
+  floating_met=true|floating_met=1) on="${{on}}M";; seal=true|seal=1) on="${{on}}S";;
 esac; done
-[ -n "$f" ] && {{ echo "FEOL section"; on="${{on}}F"; }}
-[ -n "$b" ] && {{ echo "BEOL section"; on="${{on}}B"; }}
-[ -n "$o" ] && {{ echo "OFFGRID-ANGLES section"; on="${{on}}O"; }}
-cp "{reports}/rep_$on.lyrdb" "$rep"
+hit=""; case "$rep" in *"$KL_PASS"*) [ -n "$KL_PASS" ] && hit=1;; esac
+say() {{ if [ -n "$hit" ] && [ "$KL_MUTE" = "$1" ]; then :; elif [ -n "$hit" ] && [ "$KL_MANGLE" = "$1" ]; then
+  echo "skipped: $1 section"; else echo "$1 section"; fi; }}
+case "$on" in *F*) say FEOL;; esac
+case "$on" in *B*) say BEOL;; esac
+case "$on" in *O*) say OFFGRID-ANGLES;; esac
+key="$on"
+if [ -n "$hit" ]; then
+  [ -n "$KL_DROP" ] && key=$(echo "$key" | tr -d "$KL_DROP")
+  [ -n "$KL_ADD" ] && key="$key$KL_ADD"
+  [ -n "$KL_EXIT" ] && exit "$KL_EXIT"
+  [ "$KL_WRITE" = none ] && exit 0
+  [ "$KL_WRITE" = garbage ] && {{ echo garbage > "$rep"; exit 0; }}
+fi
+key=$(for l in F B O M S; do case "$key" in *$l*) printf %s $l;; esac; done)
+cp "{reports}/rep_$key.lyrdb" "$rep"
 """
+
+
+def _fake_klayout(tmp_path: Path, monkeypatch, **knobs) -> Path:
+    """The fake klayout above, first on PATH, its reports written for every set of groups; the knobs
+    (KL_PASS=..., KL_MUTE=...) in the environment; returns the folder to run in (tmp_path / run)."""
+    import itertools
+    reports = tmp_path / "reports"
+    reports.mkdir()
+    for n in range(len(GROUPS) + 1):
+        for on in itertools.combinations(GROUPS, n):
+            _lyrdb(reports / f"rep_{''.join(_LETTER[g] for g in on)}.lyrdb", "gatecase", [_own_category(g) for g in on])
+    _fake_tool(tmp_path, monkeypatch, "klayout", _KL_DECK.format(reports=reports))
+    for k in ("KL_PASS", "KL_EXIT", "KL_WRITE", "KL_MUTE", "KL_MANGLE", "KL_DROP", "KL_ADD"):
+        monkeypatch.delenv(k, raising=False)
+    for k, v in knobs.items():
+        monkeypatch.setenv(k, v)
+    (tmp_path / "gatecase.gds").touch()
+    (tmp_path / "run").mkdir()
+    return tmp_path / "run"
+
+
+def _tag(ps: str) -> str:
+    return ps.replace(" ", "_")
+
+
+def test_klayout_run_with_every_group_proven_in_each_pass_passes(tmp_path, monkeypatch):
+    # just inside: each pass's groups in its log and report, the seal group's nowhere in the seal-off pass
+    run = _fake_klayout(tmp_path, monkeypatch)
+    res = drc.run_klayout(tmp_path / "gatecase.gds", "gatecase", run)
+    assert res.clean and res.proven == drc.KLAYOUT_PROOF and drc.klayout_unproven(res) == []
+    assert drc.proof_text(res) == ("seal off: feol, beol, offgrid, floating_met; "
+                                   "seal on: feol, beol, offgrid, floating_met, seal")
+    for ps in PASSES:
+        rep, log = drc.pass_files(run, "gatecase", ps)
+        assert rep.is_file() and "BEOL section" in log.read_text()
+
+
+@pytest.mark.parametrize("ps", PASSES)
+@pytest.mark.parametrize("knobs,match", [
+    ({"KL_EXIT": "1"}, r"pass\) failed on .* \(exit 1"),
+    ({"KL_WRITE": "none"}, "wrote no report"),
+    ({"KL_WRITE": "garbage"}, "cannot be read"),
+    # a section's name inside another line is not the deck's section line
+    ({"KL_MANGLE": "OFFGRID-ANGLES"}, "offgrid: the log does not name"),
+])
+def test_klayout_run_refuses_a_failed_or_unproven_pass(tmp_path, monkeypatch, ps, knobs, match):
+    run = _fake_klayout(tmp_path, monkeypatch, KL_PASS=_tag(ps), **knobs)
+    with pytest.raises(drc.DrcError, match=match) as e:
+        drc.run_klayout(tmp_path / "gatecase.gds", "gatecase", run)
+    assert _tag(ps) in str(e.value) or f"{ps} pass" in str(e.value)
+    assert [p for p in PASSES if f"{p} pass" in str(e.value) or _tag(p) in str(e.value)] == [ps]
+
+
+def test_klayout_run_refuses_an_empty_log_naming_every_sectioned_group(tmp_path, monkeypatch):
+    run = _fake_klayout(tmp_path, monkeypatch)
+    _fake_tool(tmp_path, monkeypatch, "klayout", 'for a in "$@"; do case "$a" in report=*) cp '
+               f'"{tmp_path}/reports/rep_FBOMS.lyrdb" "${{a#report=}}";; esac; done\n')
+    with pytest.raises(drc.DrcError, match="seal off pass .*feol: .*beol: .*offgrid: the log .*seal: switched off, it ran"):
+        drc.run_klayout(tmp_path / "gatecase.gds", "gatecase", run)
+
+
+ON = [(ps, g) for ps in PASSES for g in drc.KLAYOUT_PROOF[ps]]
+
+
+@pytest.mark.parametrize("ps,group", [(ps, g) for ps, g in ON if g in SECTIONED])
+def test_klayout_run_fails_when_one_group_is_missing_from_one_pass_log_and_names_it(tmp_path, monkeypatch, ps, group):
+    run = _fake_klayout(tmp_path, monkeypatch, KL_PASS=_tag(ps), KL_MUTE=drc.KLAYOUT_GROUPS[group])
+    with pytest.raises(drc.DrcError, match=rf"{ps} pass .*full deck as set: {group}: the log does not name its") as e:
+        drc.run_klayout(tmp_path / "gatecase.gds", "gatecase", run)
+    assert [g for g in GROUPS if f"{g}:" in str(e.value)] == [group]   # the others are proven
+
+
+@pytest.mark.parametrize("ps,group", ON)
+def test_klayout_run_fails_when_one_group_left_no_category_in_one_pass_report_and_names_it(tmp_path, monkeypatch,
+                                                                                           ps, group):
+    run = _fake_klayout(tmp_path, monkeypatch, KL_PASS=_tag(ps), KL_DROP=_LETTER[group])
+    with pytest.raises(drc.DrcError, match=rf"{ps} pass .*full deck as set: {group}: the report holds none") as e:
+        drc.run_klayout(tmp_path / "gatecase.gds", "gatecase", run)
+    assert [g for g in GROUPS if f"{g}:" in str(e.value)] == [group]
+
+
+def test_klayout_seal_off_pass_that_ran_the_seal_group_fails(tmp_path, monkeypatch):
+    """The seal-off pass is there for the rectangle rules on ring-shaped cuts: a report of it that holds a
+    seal-ring category came from a run with the seal group on, and fails."""
+    run = _fake_klayout(tmp_path, monkeypatch, KL_PASS="seal_off", KL_ADD="S")
+    with pytest.raises(drc.DrcError, match=r"seal off pass .*full deck as set: seal: switched off, it ran \(the "
+                                           r"report holds ct\.3\)$"):
+        drc.run_klayout(tmp_path / "gatecase.gds", "gatecase", run)
+
+
+def test_groups_ran_wants_both_proofs_of_a_sectioned_group_and_one_of_each_other():
+    deck = drc.klayout_deck()
+    cats = {_own_category(g) for g in GROUPS}
+    log = "\n".join(f"{sec} section" for sec in drc.KLAYOUT_GROUPS.values() if sec)
+    assert drc.groups_ran(log, cats, deck, "x") == GROUPS   # just inside: every group proven both ways
+    # its categories without its section line, or its section line without its categories: not proven
+    with pytest.raises(drc.DrcError, match="full deck as set: offgrid: the log does not name its 'OFFGRID-ANGLES section'$"):
+        drc.groups_ran(log.replace("OFFGRID-ANGLES section", "nokit section"), cats, deck, "x")
+    with pytest.raises(drc.DrcError, match="full deck as set: offgrid: the report holds none of its 75 rule categories$"):
+        drc.groups_ran(log, cats - {_own_category("offgrid")}, deck, "x")
+    # a group off: neither its section line nor a category of its own may be there
+    on = tuple(g for g in GROUPS if g != "offgrid")
+    with pytest.raises(drc.DrcError, match="offgrid: switched off, it ran \\(the log names its 'OFFGRID-ANGLES section'\\)$"):
+        drc.groups_ran(log, cats - {_own_category("offgrid")}, deck, "x", on)
+    with pytest.raises(drc.DrcError, match="offgrid: switched off, it ran \\(the report holds "):
+        drc.groups_ran(log.replace("OFFGRID-ANGLES section", ""), cats, deck, "x", on)
+    assert drc.groups_ran(log.replace("OFFGRID-ANGLES section", ""), cats - {_own_category("offgrid")}, deck, "x",
+                          on) == on
 
 
 def _patched_drc(tmp_path: Path, monkeypatch, patch: str, **values):
@@ -278,29 +365,28 @@ def _patched_drc(tmp_path: Path, monkeypatch, patch: str, **values):
     return mod
 
 
+# Each switch the product sets to true, set to false or 0 or left off the command line (the first pass that
+# sets it true: the seal-off pass, the seal-on pass for seal); and the seal-off pass's seal switch set to true.
 SWITCH_FAULTS = [("klayout_switch_set.patch", {"group": g, "value": v}) for g in GROUPS for v in ("false", "0")] + [
-    ("klayout_switch_dropped.patch", {"group": g}) for g in GROUPS]
+    ("klayout_switch_dropped.patch", {"group": g}) for g in GROUPS] + [
+    ("klayout_switch_flipped.patch", {"group": "seal"})]
 
 
 @pytest.mark.parametrize("patch,values", SWITCH_FAULTS, ids=lambda v: v if isinstance(v, str) else "-".join(v.values()))
-def test_a_group_switched_off_in_the_drc_step_fails_naming_only_that_group(tmp_path, monkeypatch, patch, values):
-    import itertools
-    reports = tmp_path / "reports"
-    reports.mkdir()
-    for n in range(len(GROUPS) + 1):
-        for on in itertools.combinations(GROUPS, n):
-            key = "".join(g[0].upper() for g in on)
-            _lyrdb(reports / f"rep_{key}.lyrdb", "gatecase", [_own_category(g) for g in on])
-    _fake_tool(tmp_path, monkeypatch, "klayout", _KL_DECK.format(reports=reports))
-    (tmp_path / "gatecase.gds").touch()
+def test_a_switch_set_wrong_in_the_drc_step_fails_naming_only_that_group_and_pass(tmp_path, monkeypatch, patch,
+                                                                                   values):
+    run = _fake_klayout(tmp_path, monkeypatch)
     # just inside: the product's own step passes the fake
-    (tmp_path / "ok").mkdir()
-    assert drc.run_klayout(tmp_path / "gatecase.gds", "gatecase", tmp_path / "ok").groups == GROUPS
+    assert drc.run_klayout(tmp_path / "gatecase.gds", "gatecase", run).proven == drc.KLAYOUT_PROOF
     bad = _patched_drc(tmp_path, monkeypatch, patch, **values)
+    g = values["group"]
+    ps = "seal on" if g == "seal" and "flipped" not in patch else "seal off"
+    why = ("switched off, it ran" if "flipped" in patch else
+           "the log does not name" if g in SECTIONED else "the report holds none")
     (tmp_path / "bad").mkdir()
-    with pytest.raises(bad.DrcError, match=rf"full deck: {values['group']}: the log does not name") as e:
+    with pytest.raises(bad.DrcError, match=rf"{ps} pass .*full deck as set: {g}: {why}") as e:
         bad.run_klayout(tmp_path / "gatecase.gds", "gatecase", tmp_path / "bad")
-    assert [g for g in GROUPS if f"{g}:" in str(e.value)] == [values["group"]]
+    assert [x for x in GROUPS if f"{x}:" in str(e.value)] == [g]
 
 
 def test_klayout_report_missing_or_for_another_cell_raises(tmp_path):
@@ -313,9 +399,8 @@ def test_klayout_report_missing_or_for_another_cell_raises(tmp_path):
 @pytest.mark.layout
 def test_klayout_metal1_gap_at_the_rule_is_clean(tmp_path):
     """The 0.14 um case (the clean and 0.135 um cases are run by tests/test_layout.py)."""
-    reports = _make_cases().drc_cases(tmp_path, klayout_only=True, names=("at_rule",))
-    res = drc.parse_lyrdb(reports["at_rule"], "gatecase")
-    assert res.clean, res.rules
+    res = _make_cases().drc_cases(tmp_path, klayout_only=True, names=("at_rule",))["at_rule"]
+    assert res.clean and res.proven == drc.KLAYOUT_PROOF, res.rules
 
 
 # ---- 4. netgen's report: empty, truncated or missing is never clean -------------------------------------
@@ -496,21 +581,32 @@ def test_a_tool_not_on_path_is_named(tmp_path, monkeypatch):
         lvs.compare(lay, "top", lay, "top", tmp_path / "r.out")
 
 
+@pytest.fixture(scope="module")
+def real_ok(drawn, tmp_path_factory):
+    """The product's KLayout step with the kit's own deck on the drawn ocf_dac, once per module."""
+    return drc.run_klayout(drawn.gds, dac.CELL, tmp_path_factory.mktemp("kl_ok"))
+
+
 @pytest.mark.layout
-@pytest.mark.parametrize("patch,values", [("klayout_switch_set.patch", {"group": "offgrid", "value": "false"}),
-                                          ("klayout_switch_dropped.patch", {"group": "offgrid"})],
-                         ids=("offgrid=false", "offgrid_left_off"))
-def test_the_real_deck_with_the_off_grid_group_switched_off_fails_on_the_drawn_dac(drawn, tmp_path, monkeypatch,
-                                                                                   patch, values):
-    """The case's input on the drawn ocf_dac with the kit's own deck: the DRC step's copy that passes
-    offgrid=false (or leaves the switch off) runs to a report with 0 markers, and must fail; the product's step
-    on the same layout passes."""
-    for d in ("ok", "bad"):
-        (tmp_path / d).mkdir()
-    ok = drc.run_klayout(drawn.gds, dac.CELL, tmp_path / "ok")
-    assert ok.clean and ok.groups == GROUPS, ok.rules
+@pytest.mark.parametrize("patch,values,ps,why", [
+    ("klayout_switch_set.patch", {"group": "offgrid", "value": "false"}, "seal off",
+     "offgrid: the log does not name its 'OFFGRID-ANGLES section'"),
+    ("klayout_switch_dropped.patch", {"group": "offgrid"}, "seal off",
+     "offgrid: the log does not name its 'OFFGRID-ANGLES section'"),
+    ("klayout_switch_set.patch", {"group": "floating_met", "value": "false"}, "seal off",
+     "floating_met: the report holds none of its 5 rule categories"),
+    ("klayout_switch_flipped.patch", {"group": "seal"}, "seal off", "seal: switched off, it ran (the report holds ct.3)"),
+], ids=("offgrid=false", "offgrid_left_off", "floating_met=false", "seal_on_in_the_seal_off_pass"))
+def test_the_real_deck_with_a_group_switched_wrong_fails_on_the_drawn_dac(drawn, real_ok, tmp_path, monkeypatch,
+                                                                          patch, values, ps, why):
+    """The cases' inputs on the drawn ocf_dac with the kit's own deck: the DRC step's copy that passes
+    offgrid=false (or leaves the switch off), floating_met=false, or seal=true in the seal-off pass runs to
+    reports with 0 markers, and must fail; the product's step on the same layout passes."""
+    assert real_ok.clean and real_ok.proven == drc.KLAYOUT_PROOF, real_ok.rules
     bad = _patched_drc(tmp_path, monkeypatch, patch, **values)
-    with pytest.raises(bad.DrcError, match="full deck: offgrid: the log does not name its 'OFFGRID-ANGLES section'$"):
+    (tmp_path / "bad").mkdir()
+    with pytest.raises(bad.DrcError, match=rf"{ps} pass .*full deck as set: {re.escape(why)}$"):
         bad.run_klayout(drawn.gds, dac.CELL, tmp_path / "bad")
     # the deck did run and wrote a report with no markers: only the proof catches it
-    assert drc.parse_lyrdb(tmp_path / "bad" / f"{dac.CELL}_klayout.lyrdb", dac.CELL).total == 0
+    report, _ = drc.pass_files(tmp_path / "bad", dac.CELL, ps)
+    assert drc.parse_lyrdb(report, dac.CELL).total == 0

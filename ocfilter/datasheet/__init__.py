@@ -201,7 +201,7 @@ def post_layout(p: params.Params, out: Path) -> tuple[dict, dict, dict]:
     summ = so.dnl_summary(res)
     col, at = post_layout_dac(summ)
     facts = {"bbox_um": drawn.bbox_um, "dac_area_mm2": drawn.area_um2 * 1e-6, "drc_magic": m.total,
-             "drc_klayout": k.total, "drc_klayout_groups": k.groups, "lvs": lv, "check": chk, "extracted": ext,
+             "drc_klayout": k.total, "drc_klayout_proof": so.drc.proof_text(k), "lvs": lv, "check": chk, "extracted": ext,
              "points": res["points"], "mc": res["mc"], "summary": summ, "dummies": len(drawn.plan["dummies"])}
     # area: the area line's value, as the judge takes it (the bounding box of the DRC/LVS-clean top cell, or
     # "not measured" with the estimate beside it); an estimate is never a column
@@ -221,7 +221,7 @@ def layout_lines(facts: dict, figs: dict) -> list[str]:
              f"{x2 - x1:.1f} × {y2 - y1:.1f} µm = {facts['dac_area_mm2']:.5f} mm², common-centroid unit grid with "
              f"a full ring of dummy cells ({facts['dummies']}), a p-tap strip under every row and a p-tap guard "
              "ring (`reports/layout.md` has the grid). Sign-off in this run: "
-             f"DRC Magic drc(full) {facts['drc_magic']} / KLayout sky130A_mr.drc ({', '.join(facts['drc_klayout_groups'])}) "
+             f"DRC Magic drc(full) {facts['drc_magic']} / KLayout sky130A_mr.drc ({facts['drc_klayout_proof']}) "
              f"{facts['drc_klayout']} markers; LVS {'clean (unique match, pins, no property errors)' if lv.clean else 'FAILED: ' + '; '.join(lv.reasons)}; "
              f"layout check {'pass' if chk.ok else 'FAIL: ' + '; '.join(chk.failures)}; R+C extraction "
              f"{facts['extracted']['rc'].resistors} R, {facts['extracted']['rc'].capacitors} C.", "",

@@ -163,10 +163,11 @@ def write_drc_report(path: Path, drawn: dac_layout.Drawn, magic_res, klayout_res
              f"(`build/layout/{CELL}.gds`, bounding box {drawn.area_um2:.0f} µm²). Wall time {seconds:.1f} s.", "",
              f"Magic `drc(full)` style, `drc euclidean on`, on the top cell in place and on a flattened copy "
              f"(markers of both added): **{magic_res.total}** markers.", ""] + _rules_table(magic_res) + [
-             "", f"KLayout `sky130A_mr.drc` with `{' '.join(f'{g}={drc.KLAYOUT_SWITCHES[g]}' for g in klayout_res.groups)}` "
-             f"(each group's run proven by its section line in the log and a rule category of its own in the report; "
-             f"floating-metal and seal-ring "
-             f"groups off: a block, not a chip): **{klayout_res.total}** markers.", ""] + _rules_table(klayout_res) + [
+             "", f"KLayout `sky130A_mr.drc`, every rule group on, in two passes (the seal-ring group off, then on: "
+             f"with it on the deck judges ring-shaped cuts by seal-ring rules in place of their rectangle rules); "
+             f"groups proven run ({drc.proof_text(klayout_res)}) by rule categories of each group's own in the "
+             f"report and, where the deck logs one, its section line in the log: **{klayout_res.total}** markers "
+             f"(per rule and pass).", ""] + _rules_table(klayout_res) + [
              "", f"Verdict: {'clean' if magic_res.clean and klayout_res.clean else '**NOT CLEAN**'}.", ""]
     path.write_text("\n".join(lines))
 
@@ -242,7 +243,7 @@ def _cell_section(c: CellCheck, about: list[str]) -> list[str]:
     return [f"- layout `{_shown(c.drawn.gds)}`: bounding box {x2 - x1:.2f} × {y2 - y1:.2f} µm = "
             f"{c.drawn.area_um2:.0f} µm²"] + about + [
             f"- DRC, Magic `drc(full)` (top cell in place and flattened): **{c.magic_drc.total}** markers; "
-            f"KLayout `sky130A_mr.drc` ({', '.join(c.klayout_drc.groups)}): **{c.klayout_drc.total}** markers"] + [
+            f"KLayout `sky130A_mr.drc` ({drc.proof_text(c.klayout_drc)}): **{c.klayout_drc.total}** markers"] + [
             ln for name, res in (("Magic", c.magic_drc), ("KLayout", c.klayout_drc)) if not res.clean
             for ln in ["", f"  {name}, markers by rule:", "", *(f"  {r}" for r in _rules_table(res)), ""]] + [
             f"- LVS: devices after netgen's parallel merging (layout / schematic) {c.lvs.devices}, "

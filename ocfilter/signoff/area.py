@@ -45,7 +45,7 @@ def from_check(c) -> float | NotMeasured:
     if not c.klayout_drc.clean:
         why.append(f"KLayout sky130A_mr.drc reports {c.klayout_drc.total} markers")
     if drc.klayout_unproven(c.klayout_drc):
-        why.append("KLayout sky130A_mr.drc has no proof that its group(s) "
+        why.append("KLayout sky130A_mr.drc has no proof that (pass: group) "
                    f"{', '.join(drc.klayout_unproven(c.klayout_drc))} ran")
     if not c.lvs.clean:
         why.append("LVS is not clean (" + "; ".join(c.lvs.reasons or ["no reason given"]) + ")")

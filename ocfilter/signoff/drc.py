@@ -1,11 +1,14 @@
 """DRC with the kit's full decks: Magic's drc(full) style (on the top cell in place and on a flattened copy,
-so rules between cells are judged in context) and KLayout's sky130A_mr.drc with its front-end, back-end
-and off-grid groups switched on (without feol/beol that deck checks nothing: "SKY130 toolchain facts for the log-domain filter", §8).
+so rules between cells are judged in context) and KLayout's sky130A_mr.drc with every rule group switched on
+(front end, back end, off-grid, floating metal, seal ring; without feol/beol that deck checks nothing: "SKY130
+toolchain facts for the log-domain filter", §8), in two passes, the seal-ring group off and on (KLAYOUT_PASSES
+says why). The deck's sram_exclude is left at its default: it only exempts cells named sky130_sram_*kbyte_*.
 
 A verdict is clean only with zero markers in BOTH decks and proof that the deck saw the layout: the style
 in force is drc(full), the top cell has its subcells (a cell that fails to load is a placeholder whose
-DRC reads 0), and KLayout's report was written for the named top cell by a run that executed each group of
-KLAYOUT_GROUPS (the group's section named in the log and rule categories of its own in the report).
+DRC reads 0), and each KLayout pass wrote its report for the named top cell in a run that executed the groups
+of KLAYOUT_PROOF and no other (rule categories of each group's own in the report, and its section named in the
+log where the deck logs one).
 """
 from __future__ import annotations
 
@@ -28,7 +31,7 @@ class DrcError(RuntimeError):
 class DrcResult:
     deck: str
     rules: dict[str, int] = field(default_factory=dict)   # rule -> markers
-    groups: tuple[str, ...] = ()   # the KLayout deck's rule groups proven run (run_klayout); Magic: none
+    proven: dict[str, tuple[str, ...]] = field(default_factory=dict)   # KLayout: pass -> groups proven run
 
     @property
     def total(self) -> int:
@@ -133,53 +136,127 @@ def run_magic(folder: Path, cell: str) -> DrcResult:
 
 # ---- KLayout ----------------------------------------------------------------------------------------
 
-# The kit deck's switches as the sign-off run sets them (-rd NAME=VALUE): every rule group on but the
-# chip-level ones (floating metal and the seal ring: a block, not a chip).
-KLAYOUT_SWITCHES = {"feol": "true", "beol": "true", "offgrid": "true", "floating_met": "false", "seal": "false"}
-# The groups a run must prove it ran, each with the section its log names when it runs (the deck's
-# log("FEOL section") ...). Kept apart from the switches on purpose: a switch set wrong (false, 0, left out)
-# is then caught by the proof instead of being followed by it.
-KLAYOUT_GROUPS = {"feol": "FEOL", "beol": "BEOL", "offgrid": "OFFGRID-ANGLES"}
-_SECTION = re.compile(r'^\s*log\(\s*"([^"]+) section"\s*\)\s*$', re.MULTILINE)
+# The kit deck's switches (-rd NAME=VALUE), one set per pass. Every rule group of the deck runs (density and
+# fill are not in it: they wait for a finished tile). Floating metal (m1.x .. m5.x: a metal piece that touches
+# no contact or via) is as wrong in a block as in a chip. The seal-ring switch trades one set of checks for
+# another, so it runs both ways: on, the deck takes every ring-shaped cut out of its rectangle rules (licon.1,
+# ct.1, via.1a, via2.1a, via3.1, via4.1) and judges it by the seal-ring rules instead (ring width, inside
+# areaid.sl), which licon and via3 do not have, so a ring-shaped licon passes; off, every cut is judged as a
+# rectangle and the seal-ring rules never run. A block has no seal ring: a ring-shaped cut fails one pass or both.
+KLAYOUT_PASSES = {
+    "seal off": {"feol": "true", "beol": "true", "offgrid": "true", "floating_met": "true", "seal": "false"},
+    "seal on": {"feol": "true", "beol": "true", "offgrid": "true", "floating_met": "true", "seal": "true"},
+}
+# The deck's rule groups, each with the section its log names when it runs (the deck's log("FEOL section")
+# ...), or None for a group the deck switches inside other sections with no log line of its own: its own rule
+# categories in the report are then its whole proof.
+KLAYOUT_GROUPS = {"feol": "FEOL", "beol": "BEOL", "offgrid": "OFFGRID-ANGLES", "floating_met": None, "seal": None}
+# The groups each pass must prove it ran; every other group of KLAYOUT_GROUPS it must prove did not (the seal-off
+# pass is there for its rectangle rules on ring-shaped cuts). Kept apart from the switches on purpose: a switch
+# set wrong (false, 0, true, left out) is then caught by the proof instead of being followed by it.
+KLAYOUT_PROOF = {"seal off": ("feol", "beol", "offgrid", "floating_met"), "seal on": tuple(KLAYOUT_GROUPS)}
+_SECTION = re.compile(r'^\s*log\(\s*"([^"]+) section"\s*\)\s*$')
 _OUTPUT = re.compile(r'\.output\(\s*"([^"]+)"')
+_IF_SWITCH = re.compile(r"^\s*if\s+([A-Z][A-Z0-9_]*)\s*$")
+_OPENS = re.compile(r"^\s*(?:if|unless|case|while|until|def|begin|class|module)\b|\bdo\s*(?:\|[^|]*\|)?\s*$")
+_ENDS = re.compile(r"^\s*end\b")
+_ELSE = re.compile(r"^\s*(?:else|elsif)\b")
 
 
-def deck_sections(deck: Path) -> dict[str, set[str]]:
-    """{section: the rule categories only that section writes}, read from the deck's text: a section runs from
-    its log("<NAME> section") line to the next such line (a name met twice, as FEOL is, adds up). The deck
-    writes a category into the report for every output it runs, markers or not, so a section that did not
-    run leaves none of its own categories behind."""
-    parts = _SECTION.split(Path(deck).read_text())
-    found: dict[str, set[str]] = {}
-    for name, body in zip(parts[1::2], parts[2::2]):
-        found.setdefault(name, set()).update(_OUTPUT.findall(body))
-    return {name: cats - set().union(*(c for n, c in found.items() if n != name)) for name, cats in found.items()}
+def _code(line: str) -> str:
+    """A line of the deck (Ruby) without its comment: from the first # outside a string."""
+    quote = None
+    for i, ch in enumerate(line):
+        if quote:
+            if ch == quote:
+                quote = None
+        elif ch in "\"'":
+            quote = ch
+        elif ch == "#":
+            return line[:i]
+    return line
 
 
-def groups_ran(log: str, categories: set[str], deck: Path, where: str) -> tuple[str, ...]:
-    """The groups of KLAYOUT_GROUPS, each proven run by BOTH its section line in the log and at least one of its
-    own rule categories in the report; DrcError naming every group without that proof (a switch off, a
-    truncated log, a report of another run, a deck whose sections cannot be found)."""
-    sections = deck_sections(deck)
+def _deck_outputs(deck: Path) -> list[tuple[str, tuple[str, ...]]]:
+    """Every rule category the deck writes (.output("NAME", ...)), each with the switches whose `if SWITCH`
+    branch it lies in, outermost first (an else branch does not count). DrcError if the deck's blocks do not
+    close."""
+    outs, stack = [], []   # stack: per open block, the switch it tests while in its `if` branch, else None
+    for n, raw in enumerate(Path(deck).read_text().splitlines(), 1):
+        line = _code(raw)
+        if _ENDS.match(line):
+            if not stack:
+                raise DrcError(f"{deck}:{n}: an 'end' with no open block: the deck's rule groups cannot be read")
+            stack.pop()
+            continue
+        if _ELSE.match(line):
+            if not stack:
+                raise DrcError(f"{deck}:{n}: an 'else' with no open block: the deck's rule groups cannot be read")
+            stack[-1] = None
+            continue
+        active = tuple(s for s in stack if s)
+        outs += [(cat, active) for cat in _OUTPUT.findall(line)]
+        if _OPENS.search(line):
+            m = _IF_SWITCH.match(line)
+            stack.append(m.group(1) if m else None)
+    if stack:
+        raise DrcError(f"{deck}: {len(stack)} block(s) never closed: the deck's rule groups cannot be read")
+    return outs
+
+
+def deck_groups(deck: Path) -> dict[str, set[str]]:
+    """{group of KLAYOUT_GROUPS: the rule categories only that group writes}, read from the deck's text: those
+    whose innermost group switch is the group's (`if FEOL` ... `end`, met twice for FEOL, adds up; m1.x lies in
+    `if FLOATING_MET` inside `if BEOL`, so it is floating_met's, not beol's) and that are written nowhere else.
+    The deck writes a category into the report for every output it runs, markers or not, so a group that did
+    not run leaves none of its own categories behind. DrcError for a group with none."""
+    names = {g.upper() for g in KLAYOUT_GROUPS}
+    inner = [(c, next((s for s in reversed(act) if s in names), None)) for c, act in _deck_outputs(deck)]
+    found = {}
+    for group in KLAYOUT_GROUPS:
+        sw = group.upper()
+        own = {c for c, g in inner if g == sw} - {c for c, g in inner if g != sw}
+        if not own:
+            raise DrcError(f"the deck {deck} has no rule category of its own under 'if {sw}': the run of its "
+                           f"group {group} cannot be proven")
+        found[group] = own
+    return found
+
+
+def groups_ran(log: str, categories: set[str], deck: Path, where: str, on=tuple(KLAYOUT_GROUPS)) -> tuple[str, ...]:
+    """The groups `on`, each proven run by at least one of its own rule categories in the report and, for a group
+    with a section, its section line in the log; every other group of KLAYOUT_GROUPS proven not run (none of
+    either). DrcError naming every group without its proof (a switch set wrong, a truncated log, a report of
+    another run, a deck whose groups cannot be found)."""
+    own = deck_groups(deck)
     lines = {ln.strip() for ln in log.splitlines()}
     missing = []
     for group, sec in KLAYOUT_GROUPS.items():
-        own = sections.get(sec)
-        if not own:
-            missing.append(f"{group}: the deck {deck} has no '{sec} section' with rules of its own")
-        elif f"{sec} section" not in lines:
-            missing.append(f"{group}: the log does not name its '{sec} section'")
-        elif not own & categories:
-            missing.append(f"{group}: the report holds none of the {len(own)} rule categories of its '{sec} section'")
+        said = sec is not None and f"{sec} section" in lines
+        left = sorted(own[group] & categories)
+        if group in on:
+            if sec is not None and not said:
+                missing.append(f"{group}: the log does not name its '{sec} section'")
+            elif not left:
+                missing.append(f"{group}: the report holds none of its {len(own[group])} rule categories")
+        elif said or left:
+            missing.append(f"{group}: switched off, it ran (" +
+                           (f"the log names its '{sec} section'" if said else f"the report holds {left[0]}") + ")")
     if missing:
-        raise DrcError(f"{where} did not run every rule group of the full deck: " + "; ".join(missing))
-    return tuple(KLAYOUT_GROUPS)
+        raise DrcError(f"{where} did not run the kit's full deck as set: " + "; ".join(missing))
+    return tuple(g for g in KLAYOUT_GROUPS if g in on)
 
 
 def klayout_unproven(res: DrcResult) -> list[str]:
-    """The groups of KLAYOUT_GROUPS that res does not show run (none for what run_klayout returns): a KLayout
-    result without them is not a clean verdict of the full deck, whatever its count."""
-    return [g for g in KLAYOUT_GROUPS if g not in res.groups]
+    """'<pass>: <group>' for each group of KLAYOUT_PROOF that res does not show run in that pass (none for what
+    run_klayout returns): a KLayout result without them is not a clean verdict of the full deck, whatever its
+    count."""
+    return [f"{ps}: {g}" for ps, gs in KLAYOUT_PROOF.items() for g in gs if g not in res.proven.get(ps, ())]
+
+
+def proof_text(res: DrcResult) -> str:
+    """What the KLayout result proves ran, per pass: 'seal off: feol, beol, ...; seal on: ...'."""
+    return "; ".join(f"{ps}: {', '.join(gs)}" for ps, gs in res.proven.items()) or "nothing proven run"
 
 
 def _report(report: Path, cell: str):
@@ -197,7 +274,7 @@ def _report(report: Path, cell: str):
 
 
 def parse_lyrdb(report: Path, cell: str) -> DrcResult:
-    """Markers per rule of a KLayout report. It proves nothing about which groups ran (run_klayout does)."""
+    """Markers per rule of one KLayout report. It proves nothing about which groups ran (run_klayout does)."""
     db = _report(report, cell)
     res = DrcResult("klayout sky130A_mr.drc")
     for item in db.each_item():
@@ -206,29 +283,51 @@ def parse_lyrdb(report: Path, cell: str) -> DrcResult:
     return res
 
 
-def klayout_command(gds: Path, cell: str, report: Path, threads: int = 1) -> list[str]:
+def klayout_command(gds: Path, cell: str, report: Path, switches: dict[str, str], threads: int = 1) -> list[str]:
     return (["klayout", "-b", "-r", str(klayout_deck()), "-rd", f"input={Path(gds).resolve()}",
              "-rd", f"top_cell={cell}", "-rd", f"report={Path(report).resolve()}"] +
-            [a for k, v in KLAYOUT_SWITCHES.items() for a in ("-rd", f"{k}={v}")] + ["-rd", f"thr={threads}"])
+            [a for k, v in switches.items() for a in ("-rd", f"{k}={v}")] + ["-rd", f"thr={threads}"])
+
+
+def pass_files(folder: Path, cell: str, ps: str) -> tuple[Path, Path]:
+    """(report, log) of one pass of KLAYOUT_PASSES in folder."""
+    tag = ps.replace(" ", "_")
+    return Path(folder) / f"{cell}_klayout_{tag}.lyrdb", Path(folder) / f"{cell}_klayout_{tag}.log"
 
 
 def run_klayout(gds: Path, cell: str, folder: Path, threads: int = 1) -> DrcResult:
-    report = Path(folder) / f"{cell}_klayout.lyrdb"
-    report.unlink(missing_ok=True)
+    """The kit's deck on gds, once per pass of KLAYOUT_PASSES (side by side when OCFILTER_JOBS allows), each
+    pass's report and log in folder (pass_files). The result holds every pass's markers, keyed
+    '<rule> [<pass>]', and what each pass proved it ran (groups_ran against KLAYOUT_PROOF)."""
     if shutil.which("klayout") is None:
         raise DrcError(f"klayout not found on PATH: the KLayout DRC of {gds} cannot run")
-    proc = subprocess.run(klayout_command(gds, cell, report, threads), cwd=folder, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL)
-    log = Path(folder) / f"{cell}_klayout_drc.log"
-    log.write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0:
-        raise DrcError(f"KLayout DRC failed on {gds} (exit {proc.returncode}, log {log})")
-    db = _report(report, cell)
-    ran = groups_ran(proc.stdout, {c.name() for c in db.each_category()}, klayout_deck(),
-                     f"KLayout DRC of {gds} (log {log})")
-    res = parse_lyrdb(report, cell)
-    res.groups = ran
-    res.deck = f"klayout sky130A_mr.drc ({', '.join(ran)})"
+    deck = klayout_deck()
+    at_once = max(1, min(len(KLAYOUT_PASSES), spice.jobs()))
+    thr = max(1, threads // at_once)
+    passes = list(KLAYOUT_PASSES.items())
+    for ps, _ in passes:
+        for f in pass_files(folder, cell, ps):
+            f.unlink(missing_ok=True)
+    codes = {}
+    for i in range(0, len(passes), at_once):
+        procs = []
+        for ps, switches in passes[i:i + at_once]:
+            report, log = pass_files(folder, cell, ps)
+            with open(log, "w") as out:
+                procs.append((ps, subprocess.Popen(klayout_command(gds, cell, report, switches, thr), cwd=folder,
+                                                   stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)))
+        for ps, proc in procs:
+            codes[ps] = proc.wait()
+    res = DrcResult("klayout sky130A_mr.drc")
+    for ps, _ in passes:
+        report, log = pass_files(folder, cell, ps)
+        if codes[ps] != 0:
+            raise DrcError(f"KLayout DRC ({ps} pass) failed on {gds} (exit {codes[ps]}, log {log})")
+        db = _report(report, cell)
+        res.proven[ps] = groups_ran(log.read_text(), {c.name() for c in db.each_category()}, deck,
+                                    f"KLayout DRC of {gds}, {ps} pass (log {log})", KLAYOUT_PROOF[ps])
+        for rule, n in parse_lyrdb(report, cell).rules.items():
+            res.rules[f"{rule} [{ps}]"] = n
     return res
 
 

@@ -8,9 +8,12 @@ judged on fixed text).
                                     squares side by side above the device (they start at y = 3.0 um, the
                                     device's metal1 ends at y = 2.175 um), apart by the metal1 spacing rule
                                     m1.2 (0.14 um; both decks must find it clean) / by the rule minus
-                                    0.005 um (0.135 um; as recorded, Magic marks it with 2 error boxes in
-                                    the top-cell and 2 in the flattened check, KLayout with one m1.2 marker)
-  (the KLayout reports of the same cells are tool output, not committed: tests/test_layout.py and
+                                    0.005 um (0.135 um; as recorded, Magic marks it with 6 error boxes in
+                                    the top-cell and 6 in the flattened check, the via1 splitting each
+                                    square's metal1 into strips, KLayout with one m1.2 marker in each of
+                                    its two passes); each square carries a via1 and a metal2 pad at its
+                                    centre, so it is no floating metal (the kit deck's m1.x, m2.x)
+  (the KLayout results on the same cells are tool output, not committed: tests/test_layout.py and
   tests/test_signoff_gates.py draw the cells and run KLayout on them with drc_cases(folder, klayout_only=True))
   netgen_{clean,property_only,empty_cell}.out   netgen LVS outputs: a matching pair of small netlists; the
                                     same with one L changed; a layout whose subcell is empty (black-boxed)
@@ -33,9 +36,9 @@ from ocfilter.signoff import drc, lvs  # noqa: E402
 DRC_GAPS = {"clean": None, "at_rule": M1_SPACE, "one_error": round(M1_SPACE - 0.005, 3)}
 
 
-def drc_cases(tmp: Path, out: Path = HERE, klayout_only: bool = False, names=tuple(DRC_GAPS)) -> dict[str, Path]:
+def drc_cases(tmp: Path, out: Path = HERE, klayout_only: bool = False, names=tuple(DRC_GAPS)) -> dict:
     """Draw the gate cells of DRC_GAPS (those in names; all by default) in tmp; write the Magic DRC outputs to
-    out (unless klayout_only) and return the KLayout reports {name: lyrdb path} (keys clean, at_rule,
+    out (unless klayout_only) and return the KLayout results {name: drc.DrcResult} (keys clean, at_rule,
     one_error)."""
     reports = {}
     for name in names:
@@ -47,8 +50,13 @@ def drc_cases(tmp: Path, out: Path = HERE, klayout_only: bool = False, names=tup
         t("box 0 0 0 0")
         t("magic::gencell sky130::sky130_fd_pr__nfet_01v8 XM1 w 1 l 1 nf 1 m 1 guard 1")
         if gap:  # two metal1 squares gap apart, above the device (its metal1 ends at y = 2.175 um)
-            t.rect("metal1", 0, 3.0, 0.5, 3.5)
-            t.rect("metal1", 0.5 + gap, 3.0, 1.0 + gap, 3.5)
+            for x in (0.0, 0.5 + gap):
+                t.rect("metal1", x, 3.0, x + 0.5, 3.5)
+                # a via1 and its metal2 pad (0.085 enclosure along x) at the centre: not floating metal
+                t.rect("metal2", x + 0.25 - magic.VIA1_PAD / 2, 3.25 - magic.VIA1 / 2,
+                       x + 0.25 + magic.VIA1_PAD / 2, 3.25 + magic.VIA1 / 2)
+                t.rect("via1", x + 0.25 - magic.VIA1 / 2, 3.25 - magic.VIA1 / 2,
+                       x + 0.25 + magic.VIA1 / 2, 3.25 + magic.VIA1 / 2)
         t("writeall force")
         t("gds write gatecase.gds")
         t("quit -noprompt")
@@ -56,8 +64,7 @@ def drc_cases(tmp: Path, out: Path = HERE, klayout_only: bool = False, names=tup
         if not klayout_only:
             (d / "drc.tcl").write_text(drc.magic_script("gatecase"))
             (out / f"magic_drc_{name}.out").write_text(magic.run(d / "drc.tcl", d))
-        drc.run_klayout(d / "gatecase.gds", "gatecase", d)
-        reports[name] = d / "gatecase_klayout.lyrdb"
+        reports[name] = drc.run_klayout(d / "gatecase.gds", "gatecase", d)
     return reports
 
 

@@ -55,7 +55,7 @@ the array with its own taps and n-well. Each target draws afresh (3 s) and then:
 | target | what | writes |
 |---|---|---|
 | `make layout` | draw | `build/layout/ocf_dac.{mag,gds}`, `datasheet/layout_ocf_dac.png` |
-| `make drc` | Magic `drc(full)` (top cell and a flattened copy) and KLayout `sky130A_mr.drc` with `feol`, `beol`, `offgrid` (`drc.KLAYOUT_SWITCHES`; floating metal and seal ring off: a block, not a chip); a cell that fails to load is an error, never a 0, and a KLayout run counts only if each of the three groups proves it ran: its section line in the log (`FEOL section`, `BEOL section`, `OFFGRID-ANGLES section`) and at least one rule category of that section's own in the report (`drc.groups_ran`, the sections read from the kit's deck) | `reports/drc.md` (markers per rule) |
+| `make drc` | Magic `drc(full)` (top cell and a flattened copy) and KLayout `sky130A_mr.drc` with `feol`, `beol`, `offgrid`, `floating_met` and `seal`: every rule group of the kit's deck (density and fill are not in it), in two passes (`drc.KLAYOUT_PASSES`), the seal-ring group off and then on, because that switch trades checks: on, the deck judges a ring-shaped cut by seal-ring rules in place of its rectangle rule (a ring-shaped licon then passes), off, it never runs the seal-ring rules; a floating piece of metal (one that touches no contact or via) fails `m1.x` … `m5.x` on every cell. A cell that fails to load is an error, never a 0, and a KLayout pass counts only if it proves which groups ran (`drc.groups_ran`, `drc.KLAYOUT_PROOF`): each group on has at least one rule category of its own in the report (read from the kit's deck, `drc.deck_groups`) and, for `feol`, `beol`, `offgrid`, its section line in the log (`FEOL section`, `BEOL section`, `OFFGRID-ANGLES section`); a group off (seal in the first pass) has neither | `reports/drc.md` (markers per rule) |
 | `make lvs` | flat Magic extraction against the subcircuit rendered from the templates plus the layout's dummies, netgen with the kit's setup; passes only on a unique match with pins, no property errors, no black box of ours, and the extracted top cell's ports in the order of the schematic's `.subckt` line (netgen matches pins by name; the benches instantiate by position) | `reports/lvs.md` |
 | `make check-layout` | KLayout Python on the GDS: guard ring closed, a dummy row/column on every side (gates counted per row and column against the grid from the parameter file), every unit cell L × W, and every switch-bank gate at one of its planned kinds and sizes with the planned count per size (one device of a merged parallel group can be off by n × the LVS tolerance unseen by LVS) | `reports/layout.md` |
 | `make pex` | C-only and R+C extraction of the flattened layout, then the `dac_linearity` bench on the R+C netlist at tt 27 °C 1.2 V, ss −40 °C 1.1 V, ff 85 °C 1.3 V and the spec's 30 seeds | `build/layout/ocf_dac_pex_{c,rc}.spice`, `build/postlayout/summary.json`, `reports/layout.md` |
@@ -84,26 +84,37 @@ refuses a patch whose anchor is not found. The fixed list runs on every design (
 group or the metal-1 rule are read from the parameter file, the plan and the kit): the MSB group at W × 0.8
 (LVS property error; schematic and post-layout DNL), each side's dummy row or column, one dummy cell, one
 unit narrowed or shortened (layout check, each failing its own item alone), a ring cut, an open drain and a
-metal-2 short (LVS), a metal-1 shape at the rule − 0.005 µm from the ring (both DRC decks fail) and at the
-rule (both pass), one switch's W at +1.5 × and its L at −1.5 × the netgen setup's tolerance (read from the
+metal-2 short (LVS), a metal-1 shape (with a via1 and a metal-2 pad on it: no floating metal) at the rule
+− 0.005 µm from the ring (both DRC decks fail) and at the rule (both pass), one switch's W at +1.5 × and its L at −1.5 × the netgen setup's tolerance (read from the
 setup file: LVS alone fails; ±0.5 × passes), two ports swapped in the `.subckt` line (LVS fails on the
 port order), and the start-up bench's cascode-gate line pulled by 20 nA (not started). Off the
 manufacturing grid: Magic rounds a coordinate to its own grid (a 1.001 µm box comes out 1.000 µm in the
 GDS it writes: `test_magic_rounds_an_off_grid_box_to_its_grid`), so those faults are boxes that
-`faults.build_gds` adds with KLayout's Python module to a copy of the drawn GDS (`offgrid_box.patch`): the
-case `c-offgrid` (`tests/fixtures`: a metal-1 box 1.001 × 1.000 µm, 2 µm above `ocf_dac`), the same box
-0.999 µm wide, 1.001 µm tall and on metal 2, each failing the KLayout deck on its own layer's `*_OFFGRID`
-rule alone, and at 1.000 × 1.000 µm clean. The DRC step itself is planted too: a copy of
-`ocfilter/signoff/drc.py` that passes any one group as `false` or `0`, or leaves its switch off
-(`klayout_switch_set.patch`, `klayout_switch_dropped.patch`), must fail naming that group alone; with
-`offgrid=false` and with the switch left off it is run with the kit's deck on the drawn `ocf_dac`, whose
-report then holds 0 markers (`tests/test_signoff_gates.py`).
+`faults.build_gds` adds with KLayout's Python module to a copy of the drawn GDS: the case `c-offgrid`
+(`tests/fixtures`: a metal-1 box 1.001 × 1.000 µm, 2 µm above `ocf_dac`) as the metal 1 of a via stack
+(`via_stack.patch`: metal 1, via1, metal 2, so no metal floats), the same metal 0.999 µm wide and 1.001 µm
+tall and the metal 2 1.001 µm wide, each failing the KLayout deck on its own layer's `*_OFFGRID` rule alone,
+the stack on the grid clean, and the case's bare box failing on `m1_OFFGRID` and `m1.x`. Floating metal
+(case `c-floating-metal`, `tests/test_floating_metal.py`): a 1 × 1 µm box on metal 1 and on metal 2 2 µm
+above each drawn cell (`ocf_dac`, `ocf_filtcap`, `ocf_mimover`), on metals 3, 4 and 5 above `ocf_dac`
+(`floating_box.patch`), and a metal-2 box painted inside `ocf_dac` by a patched copy of its Tcl
+(`metal2_box_inside.patch`), each failing on its layer's `m*.x` rule alone in both passes; the clean control
+is a via stack on every pair of metals on each cell, whose seal-on report also holds every rule category the
+kit's deck writes. Why two passes: a ring-shaped licon fails only the seal-off pass (`ring_cut_box.patch`,
+`licon.1`), a ring-shaped via1 in a moduleCut area only the seal-on pass (`ring_via_modulecut.patch`,
+`via.3_b`). The DRC step itself is planted too: a copy of `ocfilter/signoff/drc.py` that passes any one
+group as `false` or `0`, or leaves its switch off (`klayout_switch_set.patch`, `klayout_switch_dropped.patch`),
+or runs its seal-off pass with `seal=true` (`klayout_switch_flipped.patch`), must fail naming that group and
+pass alone; with `offgrid=false`, with that switch left off, with `floating_met=false` and with the seal
+switch flipped it is run with the kit's deck on the drawn `ocf_dac`, whose reports then hold 0 markers
+(`tests/test_signoff_gates.py`).
 
 **A check that cannot run fails.** `spice.run` fails on a non-zero exit, a time-out, spicelib's `.fail` log,
 an error line or a control line that printed nothing; `harness.read_values` on a missing file or an
 unparsable line; `drc.parse_magic` on any `DRC_` line it cannot parse; KLayout on a non-zero exit, a
-missing or unreadable report, or any of the groups feol, beol, offgrid without its section line in the log
-or without a rule category of its own in the report; netgen on no, empty or truncated output; the layout check on
+missing or unreadable report, or, in either pass, a group it sets on without a rule category of its own in
+the report (or, for feol, beol and offgrid, without its section line in the log), or a group it sets off
+with either; netgen on no, empty or truncated output; the layout check on
 a missing or empty GDS; extraction that writes nothing; a tool not on PATH; the judge on a value that is
 not a finite number or a figure not measured. Each has a test that removes or garbles its input
 (`tests/test_signoff_gates.py`, `tests/test_spice_gates.py`, `tests/test_judge_gates.py`,
