@@ -2,7 +2,11 @@
 so rules between cells are judged in context) and KLayout's sky130A_mr.drc with every rule group switched on
 (front end, back end, off-grid, floating metal, seal ring; without feol/beol that deck checks nothing: "SKY130
 toolchain facts for the log-domain filter", §8), in two passes, the seal-ring group off and on (KLAYOUT_PASSES
-says why). The deck's sram_exclude is left at its default: it only exempts cells named sky130_sram_*kbyte_*.
+says why). The deck's sram_exclude is left at its default: it only exempts cells named sky130_sram_*kbyte_*
+from some implant and well rules. The deck has no floating-metal rule for local interconnect (li1): a
+1 x 1 um li1 box alone 2 um above ocf_dac passes it (both passes, run 2026-12-21); the kit's Magic tech file
+has none either (it has antenna rules, which this step does not run), so nothing here catches a floating li1
+piece.
 
 A verdict is clean only with zero markers in BOTH decks and proof that the deck saw the layout: the style
 in force is drc(full), the top cell has its subcells (a cell that fails to load is a placeholder whose
@@ -155,7 +159,6 @@ KLAYOUT_GROUPS = {"feol": "FEOL", "beol": "BEOL", "offgrid": "OFFGRID-ANGLES", "
 # pass is there for its rectangle rules on ring-shaped cuts). Kept apart from the switches on purpose: a switch
 # set wrong (false, 0, true, left out) is then caught by the proof instead of being followed by it.
 KLAYOUT_PROOF = {"seal off": ("feol", "beol", "offgrid", "floating_met"), "seal on": tuple(KLAYOUT_GROUPS)}
-_SECTION = re.compile(r'^\s*log\(\s*"([^"]+) section"\s*\)\s*$')
 _OUTPUT = re.compile(r'\.output\(\s*"([^"]+)"')
 _IF_SWITCH = re.compile(r"^\s*if\s+([A-Z][A-Z0-9_]*)\s*$")
 _OPENS = re.compile(r"^\s*(?:if|unless|case|while|until|def|begin|class|module)\b|\bdo\s*(?:\|[^|]*\|)?\s*$")

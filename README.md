@@ -55,7 +55,7 @@ the array with its own taps and n-well. Each target draws afresh (3 s) and then:
 | target | what | writes |
 |---|---|---|
 | `make layout` | draw | `build/layout/ocf_dac.{mag,gds}`, `datasheet/layout_ocf_dac.png` |
-| `make drc` | Magic `drc(full)` (top cell and a flattened copy) and KLayout `sky130A_mr.drc` with `feol`, `beol`, `offgrid`, `floating_met` and `seal`: every rule group of the kit's deck (density and fill are not in it), in two passes (`drc.KLAYOUT_PASSES`), the seal-ring group off and then on, because that switch trades checks: on, the deck judges a ring-shaped cut by seal-ring rules in place of its rectangle rule (a ring-shaped licon then passes), off, it never runs the seal-ring rules; a floating piece of metal (one that touches no contact or via) fails `m1.x` … `m5.x` on every cell. A cell that fails to load is an error, never a 0, and a KLayout pass counts only if it proves which groups ran (`drc.groups_ran`, `drc.KLAYOUT_PROOF`): each group on has at least one rule category of its own in the report (read from the kit's deck, `drc.deck_groups`) and, for `feol`, `beol`, `offgrid`, its section line in the log (`FEOL section`, `BEOL section`, `OFFGRID-ANGLES section`); a group off (seal in the first pass) has neither | `reports/drc.md` (markers per rule) |
+| `make drc` | Magic `drc(full)` (top cell and a flattened copy) and KLayout `sky130A_mr.drc` with `feol`, `beol`, `offgrid`, `floating_met` and `seal`: every rule group of the kit's deck (density and fill are not in it), in two passes (`drc.KLAYOUT_PASSES`), the seal-ring group off and then on, because that switch trades checks: on, the deck judges a ring-shaped cut by seal-ring rules in place of its rectangle rule (a ring-shaped licon then passes), off, it never runs the seal-ring rules; a floating piece of metal (one that touches no contact or via) fails `m1.x` … `m5.x` on every cell (the kit's deck has no such rule for local interconnect: a floating li1 box passes it, both passes, on a copy of `ocf_dac`, 2026-12-21; nothing in the project catches one). A cell that fails to load is an error, never a 0, and a KLayout pass counts only if it proves which groups ran (`drc.groups_ran`, `drc.KLAYOUT_PROOF`): each group on has at least one rule category of its own in the report (read from the kit's deck, `drc.deck_groups`) and, for `feol`, `beol`, `offgrid`, its section line in the log (`FEOL section`, `BEOL section`, `OFFGRID-ANGLES section`); a group off (seal in the first pass) has neither | `reports/drc.md` (markers per rule) |
 | `make lvs` | flat Magic extraction against the subcircuit rendered from the templates plus the layout's dummies, netgen with the kit's setup; passes only on a unique match with pins, no property errors, no black box of ours, and the extracted top cell's ports in the order of the schematic's `.subckt` line (netgen matches pins by name; the benches instantiate by position) | `reports/lvs.md` |
 | `make check-layout` | KLayout Python on the GDS: guard ring closed, a dummy row/column on every side (gates counted per row and column against the grid from the parameter file), every unit cell L × W, and every switch-bank gate at one of its planned kinds and sizes with the planned count per size (one device of a merged parallel group can be off by n × the LVS tolerance unseen by LVS) | `reports/layout.md` |
 | `make pex` | C-only and R+C extraction of the flattened layout, then the `dac_linearity` bench on the R+C netlist at tt 27 °C 1.2 V, ss −40 °C 1.1 V, ff 85 °C 1.3 V and the spec's 30 seeds | `build/layout/ocf_dac_pex_{c,rc}.spice`, `build/postlayout/summary.json`, `reports/layout.md` |
