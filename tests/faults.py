@@ -198,6 +198,12 @@ STACK = {  # lower metal: (cut layer, cut size um, upper metal, box um)
 }
 
 
+def floating_box(layer: str, x_um: float, y_um: float, w_um: float, h_um: float) -> dict[str, str]:
+    """The values of floating_box.patch: one box on GDS layer `layer` ("L/D") at (x_um, y_um) from the top cell's
+    left and top edges, w_um x h_um."""
+    return {"layer": layer, "x_um": f"{x_um:.3f}", "y_um": f"{y_um:.3f}", "w_um": f"{w_um:.3f}", "h_um": f"{h_um:.3f}"}
+
+
 def via_stack(lower: str, x_um: float, y_um: float, lo_wh=None, hi_wh=None) -> dict[str, str]:
     """The values of via_stack.patch for the stack from metal `lower` up (STACK), at (x_um, y_um) from the top
     cell's left and top edges; lo_wh / hi_wh override one metal's (w, h) in um (an off-grid edge)."""

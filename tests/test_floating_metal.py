@@ -41,8 +41,7 @@ def _layer(name: str) -> list[int]:
 
 def _box(layer: str, size_um: float = 1.0) -> dict[str, str]:
     """floating_box.patch's values: the case's box (x 0, 2 um above the cell's top edge) on metal `layer`."""
-    return {"layer": faults.METAL[layer], "x_um": "0.000", "y_um": "2.000", "w_um": f"{size_um:.3f}",
-            "h_um": f"{size_um:.3f}"}
+    return faults.floating_box(faults.METAL[layer], 0.0, 2.0, size_um, size_um)
 
 
 def test_the_case_is_the_fixtures_and_its_boxes_are_the_ones_planted_here():

@@ -167,6 +167,12 @@ PLAN = dac.plan(P)
 R, C = PLAN.rows, PLAN.cols
 
 
+def _near_ring(gap_um: float) -> dict:
+    """metal1_near_ring.patch's values: the gap, and the via1 (as Magic draws it) and its metal2 pad of the
+    layout generator (magic.VIA1, magic.VIA1_PAD)."""
+    return {"gap_um": f"{gap_um:.3f}", "via_um": f"{magic.VIA1:.3f}", "pad_um": f"{magic.VIA1_PAD:.3f}"}
+
+
 FAULTS = {  # name: (patch file, values of its @placeholders@: a dict, or a function that returns one)
     "a_msb_narrow": ("narrow_channel.patch", {"cells": rf"X{dac.template_name(MSB)}_\d+", "keep": NARROW}),
     "one_cell_narrow": ("narrow_channel.patch", {"cells": F0_CELL, "keep": NARROW}),
@@ -179,8 +185,8 @@ FAULTS = {  # name: (patch file, values of its @placeholders@: a dict, or a func
     "ring_cut": ("ring_cut.patch", {"row": 0}),
     "c_open_drain": ("open_drain.patch", {"group": MSB}),
     "d_short_tracks": ("short_tracks.patch", {}),
-    "e_metal1_below_rule": ("metal1_near_ring.patch", lambda: {"gap_um": f"{faults.spacing_rule_um('m1') - 0.005:.3f}"}),
-    "e_metal1_at_rule": ("metal1_near_ring.patch", lambda: {"gap_um": f"{faults.spacing_rule_um('m1'):.3f}"}),
+    "e_metal1_below_rule": ("metal1_near_ring.patch", lambda: _near_ring(faults.spacing_rule_um("m1") - 0.005)),
+    "e_metal1_at_rule": ("metal1_near_ring.patch", lambda: _near_ring(faults.spacing_rule_um("m1"))),
 }
 
 
@@ -322,9 +328,8 @@ def _stack(lo_wh=None, hi_wh=None) -> dict:
 
 def _bare() -> dict:
     c = OFFGRID["patch"]
-    return {"layer": "/".join(map(str, c["layer"])), "x_um": f"{c['offset_from_bbox_um']['x_from_left']:.3f}",
-            "y_um": f"{c['offset_from_bbox_um']['y_above_top']:.3f}", "w_um": f"{c['size_um']['w']:.3f}",
-            "h_um": f"{c['size_um']['h']:.3f}"}
+    return faults.floating_box("/".join(map(str, c["layer"])), c["offset_from_bbox_um"]["x_from_left"],
+                               c["offset_from_bbox_um"]["y_above_top"], c["size_um"]["w"], c["size_um"]["h"])
 
 
 CASE_WH = (OFFGRID["patch"]["size_um"]["w"], OFFGRID["patch"]["size_um"]["h"])

@@ -276,14 +276,18 @@ def _report(report: Path, cell: str):
     return db
 
 
-def parse_lyrdb(report: Path, cell: str) -> DrcResult:
-    """Markers per rule of one KLayout report. It proves nothing about which groups ran (run_klayout does)."""
-    db = _report(report, cell)
-    res = DrcResult("klayout sky130A_mr.drc")
+def _markers(db) -> dict[str, int]:
+    """Markers per rule category of a loaded KLayout report."""
+    rules: dict[str, int] = {}
     for item in db.each_item():
         cat = db.category_by_id(item.category_id()).name()
-        res.rules[cat] = res.rules.get(cat, 0) + 1
-    return res
+        rules[cat] = rules.get(cat, 0) + 1
+    return rules
+
+
+def parse_lyrdb(report: Path, cell: str) -> DrcResult:
+    """Markers per rule of one KLayout report. It proves nothing about which groups ran (run_klayout does)."""
+    return DrcResult("klayout sky130A_mr.drc", _markers(_report(report, cell)))
 
 
 def klayout_command(gds: Path, cell: str, report: Path, switches: dict[str, str], threads: int = 1) -> list[str]:
@@ -329,8 +333,7 @@ def run_klayout(gds: Path, cell: str, folder: Path, threads: int = 1) -> DrcResu
         db = _report(report, cell)
         res.proven[ps] = groups_ran(log.read_text(), {c.name() for c in db.each_category()}, deck,
                                     f"KLayout DRC of {gds}, {ps} pass (log {log})", KLAYOUT_PROOF[ps])
-        for rule, n in parse_lyrdb(report, cell).rules.items():
-            res.rules[f"{rule} [{ps}]"] = n
+        res.rules.update({f"{rule} [{ps}]": n for rule, n in _markers(db).items()})
     return res
 
 
