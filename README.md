@@ -262,13 +262,14 @@ identity (the same design, every figure the same) 77.9 min on 5 workers while `m
 shared the 8 cores for its first 30 min (`reports/corners.md`, its run line) — it is
 not in CI; the judge runs its worst points. `make mc` (30 dies of the whole block, one deck per die and setting: 240 runs; 30-seed DAC
 linearity and all corners: 37 s on 8 cores) — wall time in `reports/mc_block.md`.
-CI (`.ci/run`, 2 cores): 1387 tests passed in 57.0 min of pytest, 57.2 min for the whole `.ci/run` with its
-installs, on a fresh clone with an empty HOME, pinned to 2 cores (commit 7de9c97, 2026-12-21, issue 42, nothing
-else of the session running). Issue 42 added 45 tests, among them ~15 KLayout runs of planted floating-metal,
+CI (`.ci/run`, 2 cores): 1387 tests passed in 47.4 min of pytest, 47.6 min for the whole `.ci/run` with its
+installs, on a fresh clone with an empty HOME, pinned to 2 cores (commit 5421789, 2026-12-21, issue 42's review,
+nothing else of the session running; 57.0 min of pytest, 57.2 min in all, at 7de9c97 the same way an hour
+earlier: the review saves seconds, not 10 min, so most of the difference is the machine). Issue 42 added 45 tests, among them ~15 KLayout runs of planted floating-metal,
 via-stack and ring-cut cases (`tests/test_floating_metal.py`: 124 s run alone on a busy machine), and every
-KLayout DRC now runs two passes side by side. That run is inside the 60 min, but the same suite less those tests
+KLayout DRC now runs two passes side by side. Those runs are inside the 60 min, but the same suite less those tests
 took 73.1 min at 46bf987 (issue 34's review) and 82.2 min at 8619efd the same way earlier that day: run to run,
-the time on this machine varies by more than the margin, and one run does not show the bound held. Issue 34 added 47 tests: `tests/test_readme_netlist.py` took 30 s run alone, most of it the
+the time on this machine varies by more than the margin, and two runs do not show the bound held. Issue 34 added 47 tests: `tests/test_readme_netlist.py` took 30 s run alone, most of it the
 tt op the filters are measured at, and the start-up budget's 4 about 2 s. Before it 1295 tests in
 83.0 min of pytest, 83.3 min for `.ci/run` (commit 1de619e, 2026-12-21, issue 33's review: the THD bench and the
 op report kept per process, so the THD search at tt runs once instead of three times; 86.4 min at c3cb57d the
