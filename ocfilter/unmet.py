@@ -11,7 +11,8 @@ Two kinds of row:
                      evidence: [path, path::name ...]  built when every file exists (and defines `name`);
                                                        then its row must leave the list, and while it is
                                                        missing its row may not be deleted (requirement_problems)
-                     decided_by: path::test_name       a test that measures it: the test fails on a miss that
+                     decided_by: path::name            a test that measures it (ci_time: CI's own gate,
+                                                       ocfilter/ci_time.py): it fails on a miss that
                                                        is not listed and on a listed row that is met
                                                        (test_verdict), and passes on a listed miss
 """
@@ -59,7 +60,8 @@ def load_catalogue(path: Path = CATALOGUE) -> dict[str, dict]:
                                    or not all(isinstance(e, str) and e.strip() for e in body["evidence"])):
             raise UnmetError(f"{path}: requirement {rid!r}: evidence must be a list of paths")
         if "decided_by" in body and (not isinstance(body["decided_by"], str) or "::" not in body["decided_by"]):
-            raise UnmetError(f"{path}: requirement {rid!r}: decided_by must be 'tests/<file>.py::<test name>'")
+            raise UnmetError(f"{path}: requirement {rid!r}: decided_by must be '<file>.py::<name>' of the test "
+                             "(or CI's gate) that decides it")
     return reqs
 
 

@@ -2,7 +2,8 @@
 # planted fault and project rule the block must have, and how each is known to be built (ocfilter/unmet.py).
 #   evidence:   files (path, or path::name for a function/test defined in it) that exist once it is built.
 #               Not built: its row must be in spec/unmet.yaml; built: its row must leave it. CI checks both.
-#   decided_by: a test that measures it; that test fails on a miss not listed and on a listed row that is met.
+#   decided_by: a test (or, for ci_time, CI's own gate) that measures it; it fails on a miss not listed and on a
+#               listed row that is met.
 # Sources ("ocfilter — developers' guide", by section): "What counts" = a block counts when it meets its specification over corners, supply, temperature
 # and Monte Carlo, is clean in DRC (the kit's full deck) and LVS (pins, sizes, no property errors, no black
 # box), and still meets it after R+C extraction; "Gates and planted faults" = every gate has a case just past its limit that must
@@ -143,6 +144,11 @@ requirements:
     title: fc of the transistor view within 10 % of the cutoff law on its own operating point at ss -40 C 1.1 V (every tested code)
     source: "the cutoff law of the hand analysis held on the drawn loops (tt and a corner with the least and the most headroom)"
     decided_by: tests/test_transistor.py::test_fc_follows_the_law_on_its_own_op_at_ss_cold
+  # ---- the project's own rules ------------------------------------------------------------------------------
+  ci_time:
+    title: ".ci/run on a clean clone, 2 cores, ends within 3600 s (the clock read before make install and after make test)"
+    source: "developers' guide, How work gets done: CI runs .ci/run inside 60 minutes on 2 cores"
+    decided_by: ocfilter/ci_time.py::gate
   # ---- phase-2 options of the requirements ----------------------------------------------------------------
   phase2_second_order:
     title: "phase-2 option: a second-order low-pass section from the same cells"
