@@ -217,24 +217,25 @@ def test_the_thd_bench_runs_once_per_process_for_the_same_arguments(monkeypatch,
     runs: list = []
 
     def tone(folder, point, amps_rel, f0_, code_f, code_z, p_, periods_, settle_s):
-        n = periods_ * ppp
-        return block.Tone([None] * len(amps_rel), "", list(amps_rel), settle_s, settle_s + periods_ / f0_, n,
+        n = periods_ * ppp  # the copies stand for their input peaks, so each deck's record can be told apart
+        return block.Tone(list(amps_rel), "", list(amps_rel), settle_s, settle_s + periods_ / f0_, n,
                           (periods_ / f0_) / n)
 
     copies: dict = {}
 
     def deck(folder, name, point, copies_, control, p_, **kw):
-        copies[tmp_path / name] = len(copies_)
+        copies[tmp_path / name] = list(copies_)
         return tmp_path / name
 
-    def run(decks, want_raw=True):  # wrdata's record: (t, i) per copy, the k-th with a 2nd harmonic of (k+1) %
-        runs.append(decks[0])
+    def run(decks, want_raw=True):  # wrdata's record: (t, i) per copy, a 2nd harmonic of (peak) % each
+        runs.append(list(decks))
         t = np.linspace(0.0, settle + periods / f0, 8000)
-        cols = []
-        for k in range(copies[decks[0]]):
-            cols += [t, np.sin(2 * np.pi * f0 * t) + (k + 1) * 1e-2 * np.sin(4 * np.pi * f0 * t)]
-        np.savetxt(decks[0].with_suffix(".dat"), np.column_stack(cols))
-        return [(None, decks[0].with_suffix(".log"))]
+        for d in decks:
+            cols = []
+            for a in copies[d]:
+                cols += [t, np.sin(2 * np.pi * f0 * t) + a * 1e-2 * np.sin(4 * np.pi * f0 * t)]
+            np.savetxt(d.with_suffix(".dat"), np.column_stack(cols))
+        return [(None, d.with_suffix(".log")) for d in decks]
 
     monkeypatch.setattr(block, "_THD_CACHE", {})  # the fake records never reach the process's cache
     monkeypatch.setattr(block, "tone", tone)
@@ -243,16 +244,22 @@ def test_the_thd_bench_runs_once_per_process_for_the_same_arguments(monkeypatch,
     monkeypatch.setattr(block.h, "check_converged", lambda log, d: None)
     monkeypatch.setattr(block.spice, "run", run)
     tt = Point("tt", 27.0, 1.2)
-    first = block.thd(tt, (1.0, 10.0), f0, 5, 5, p)
+    first = block.thd(tt, (1.0, 2.0), f0, 5, 5, p)
     assert len(runs) == 1 and first == pytest.approx([1.0, 2.0], rel=1e-2)
     first[0] = -1.0
-    assert block.thd(tt, [1, 10], f0, 5, 5, p) == pytest.approx([1.0, 2.0], rel=1e-2) and len(runs) == 1
+    assert block.thd(tt, [1, 2], f0, 5, 5, p) == pytest.approx([1.0, 2.0], rel=1e-2) and len(runs) == 1
     for other in (dict(point=Point("ss", -40.0, 1.1)), dict(amps_rel=(1.0,)), dict(f0=500.0), dict(code_f=6),
                   dict(code_z=6), dict(p=p.replace(mim_m=p.mim_m + 1)), dict(periods=8), dict(settle_s=5e-3)):
-        args = dict(point=tt, amps_rel=(1.0, 10.0), f0=f0, code_f=5, code_z=5, p=p) | other
+        args = dict(point=tt, amps_rel=(1.0, 2.0), f0=f0, code_f=5, code_z=5, p=p) | other
         n = len(runs)
         block.thd(**args)
         assert len(runs) == n + 1, other
+    # more peaks than THD_GROUP: decks of THD_GROUP copies run together (one spice.run), each THD read back to
+    # its own peak in the caller's order, whatever the order of the peaks
+    for amps in ((0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5), (4.5, 0.5, 4.0, 1.0, 3.5, 1.5, 3.0, 2.0, 2.5)):
+        got = block.thd(tt, amps, f0, 5, 5, p)
+        assert [len(copies[d]) for d in runs[-1]] == [block.THD_GROUP, block.THD_GROUP, 1]
+        assert got == pytest.approx(list(amps), rel=1e-2)
 
 
 def test_the_op_report_runs_once_per_process_for_the_same_arguments(monkeypatch):

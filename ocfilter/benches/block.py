@@ -139,12 +139,20 @@ class Tone:
     setting's op, `periods` settled periods after settle_s, resampled on a uniform grid of pts_per_period points
     a period (benches that watch the same transient, e.g. tl_loops, build it here too)."""
     copies: list
-    nodeset: str
+    op1: str  # the setting's op as the .nodeset of copy 1
     amps_a: list
     settle_s: float
     t_end: float
     n_pts: int
     dt: float
+
+    def nodeset_of(self, n: int) -> str:
+        """The .nodeset of a deck holding n of the copies (numbered 1..n); all start from the same op."""
+        return " ".join([self.op1] + [h.renumber(self.op1, 1, k) for k in range(2, n + 1)])
+
+    @property
+    def nodeset(self) -> str:
+        return self.nodeset_of(len(self.copies))
 
     @property
     def tran(self) -> str:
@@ -158,11 +166,10 @@ class Tone:
 def tone(folder, point: h.Point, amps_rel, f0: float, code_f: int, code_z: int, p: params.Params,
          periods: int = 6, settle_s: float = 4e-3, pts_per_period: int = 256) -> Tone:
     amps = [a * p.i_x_a for a in amps_rel]
-    nodeset1 = h.find_op(folder, point, [h.Copy(code_f, code_z)], p)
-    nodeset = " ".join([nodeset1] + [h.renumber(nodeset1, 1, k) for k in range(2, len(amps) + 1)])
+    op1 = h.find_op(folder, point, [h.Copy(code_f, code_z)], p)
     copies = [h.Copy(code_f, code_z, f"SIN(0 {a:.6g} {f0:g})") for a in amps]
     n_pts = periods * pts_per_period
-    return Tone(copies, nodeset, amps, settle_s, settle_s + periods / f0, n_pts, (periods / f0) / n_pts)
+    return Tone(copies, op1, amps, settle_s, settle_s + periods / f0, n_pts, (periods / f0) / n_pts)
 
 
 def _kept(kept: dict, key, make):
@@ -184,20 +191,37 @@ def thd(point: h.Point, amps_rel, f0: float, code_f: int, code_z: int, p: params
     return list(_kept(_THD_CACHE, key, lambda: _thd(*key)))
 
 
+# Copies per THD deck: a deck's time grows faster than its copies (tt 27 C 1.2 V, the noise bench's 8-point grid:
+# one deck of 8 took 64 s, two of 4 one after the other 42 s, 8 of 1 62 s; each THD within 0.05 % of the one
+# deck's), and the groups run side by side
+THD_GROUP = 4
+
+
 def _thd(point, amps_rel, f0, code_f, code_z, p, periods, settle_s) -> tuple:
     folder = _folder("thd", point)
     tn = tone(folder, point, amps_rel, f0, code_f, code_z, p, periods, settle_s)
-    data_file = f"thd_{point.name}.dat"
-    outs = " ".join(f"i(vout{k})" for k in range(1, len(tn.copies) + 1))
-    ctl = [tn.tran, f"linearize {outs}", f"wrdata {data_file} {outs}"]
-    d = h.deck(folder, f"thd_{point.name}.cir", point, tn.copies, "\n".join(ctl), p, nodeset=tn.nodeset,
-               title=f"THD at {f0:g} Hz, input peaks {list(amps_rel)} x I_X")
-    (_, log), = spice.run([d], want_raw=False)
-    h.check_converged(log, d)
-    raw = np.loadtxt(folder / data_file)
-    t = raw[:, 0]
-    return tuple(float(measure.thd_pct(np.interp(tn.grid, t, raw[:, 2 * k + 1]), tn.dt, f0))
-                 for k in range(len(tn.copies)))
+    decks, files, sizes = [], [], []
+    for g, copies in enumerate(h.groups(tn.copies, THD_GROUP)):
+        data = folder / f"thd_{point.name}_g{g}.dat"
+        data.unlink(missing_ok=True)
+        outs = " ".join(f"i(vout{k})" for k in range(1, len(copies) + 1))
+        ctl = [tn.tran, f"linearize {outs}", f"wrdata {data.name} {outs}"]
+        amps = list(amps_rel[g * THD_GROUP:g * THD_GROUP + len(copies)])
+        decks.append(h.deck(folder, f"thd_{point.name}_g{g}.cir", point, copies, "\n".join(ctl), p,
+                            nodeset=tn.nodeset_of(len(copies)), title=f"THD at {f0:g} Hz, input peaks {amps} x I_X"))
+        files.append(data)
+        sizes.append(len(copies))
+    out = []
+    for d, f, n, (_, log) in zip(decks, files, sizes, spice.run(decks, want_raw=False)):
+        h.check_converged(log, d)
+        if not f.is_file():
+            raise spice.SimulationError(f"THD deck {d} wrote no data file {f.name} (log {log})")
+        raw = np.loadtxt(f, ndmin=2)
+        if raw.shape[1] != 2 * n:
+            raise spice.SimulationError(f"THD deck {d} wrote {raw.shape[1]} columns to {f.name}, want {2 * n}")
+        out += [float(measure.thd_pct(np.interp(tn.grid, raw[:, 2 * k], raw[:, 2 * k + 1]), tn.dt, f0))
+                for k in range(n)]
+    return tuple(out)
 
 
 _THD_CACHE: dict = {}
