@@ -81,27 +81,33 @@ def split_corner(corner: str) -> tuple[str, str]:
 
 
 def model_lib(corner: str) -> Path:
-    """The library file that holds corner: the kit's combined library, or for a FET x MIM pair the library
-    of composed sections written under build/models (regenerated when the kit's text changes)."""
+    """The library file a deck at corner loads: one section, corner's, written under build/models from the kit's
+    text. ngspice reads the includes of every section of the library file a deck names, not only the section's
+    own: an op-finder deck of the block at tt took 5.7 s with the kit's combined library and 2.3 s with its tt
+    section alone, the same 470 values to the last digit (2026-12-21). A kit section is copied as it stands, its
+    includes pointed at the kit's folder; a FET x MIM pair is the kit's FET section with its
+    parameters_cap_nom.spice include swapped for parameters_cap_low/high.spice. The kit is never edited, and the
+    same model files are read (tests/test_benches.py runs each against the kit's own library). Rewritten only
+    when the text changes."""
     check_corner(corner)
     kit = pdk_lib()
-    if corner in KIT_SECTIONS:
-        return kit
     text = kit.read_text()
-    out = [f"* FET corner x MIM corner sections composed from {kit} by ocfilter.spice.model_lib;",
-           "* each is the kit's FET section with parameters_cap_nom.spice replaced; do not edit", ""]
-    for fet in FET_CORNERS:
-        m = re.search(rf"^\.lib {fet}\n(.*?)^\.endl {fet}\s*$", text, re.MULTILINE | re.DOTALL)
-        if not m or "continuous/parameters_cap_nom.spice" not in m.group(1):
-            raise PdkError(f"{kit}: section {fet} not found or without parameters_cap_nom.spice")
-        body = re.sub(r"^\.include (\S+)", lambda mm: f'.include "{kit.parent / mm.group(1)}"', m.group(1),
-                      flags=re.MULTILINE)
-        for mim in ("low", "high"):
-            name = corner_name(fet, mim)
-            out += [f".lib {name}", body.replace("parameters_cap_nom.spice", f"parameters_cap_{mim}.spice"),
-                    f".endl {name}", ""]
-    path = BUILD / "models" / "sky130_fet_x_mim.lib.spice"
-    new = "\n".join(out)
+    fet, mim = split_corner(corner)
+    src = corner if corner in KIT_SECTIONS else fet
+    m = re.search(rf"^\.lib {src}\n(.*?)^\.endl {src}\s*$", text, re.MULTILINE | re.DOTALL)
+    if not m:
+        raise PdkError(f"{kit}: no section {src}")
+    body = re.sub(r"^\.include (\S+)", lambda mm: f'.include "{kit.parent / mm.group(1)}"', m.group(1),
+                  flags=re.MULTILINE)
+    what = f"section {corner} of {kit}"
+    if corner not in KIT_SECTIONS:
+        if m.group(1).count("continuous/parameters_cap_nom.spice") != 1:
+            raise PdkError(f"{kit}: section {fet} does not include parameters_cap_nom.spice once")
+        body = body.replace("parameters_cap_nom.spice", f"parameters_cap_{mim}.spice")
+        what = f"section {fet} of {kit} with parameters_cap_{mim}.spice for parameters_cap_nom.spice (FET x MIM corner)"
+    new = "\n".join([f"* {what},", "* one section alone, so a deck reads only its own includes (ocfilter.spice.model_lib); "
+                     "do not edit", f".lib {corner}", body.rstrip("\n"), f".endl {corner}", ""])
+    path = BUILD / "models" / f"{kit.parents[2].name}_{corner}.lib.spice"
     if not (path.is_file() and path.read_text() == new):
         path.parent.mkdir(parents=True, exist_ok=True)
         tmp = path.with_suffix(f".{os.getpid()}.tmp")
