@@ -247,8 +247,14 @@ Each bench finds its operating point with an op-finder deck (the integrator's ca
 bisected source, see `ocfilter/benches/harness.py`), one deck per copy (issue 23: an 8-copy deck of the
 scaled core took 230 s and failed gmin and source stepping where each copy alone converged in 6 s), and then
 runs the closed block from that exact solution; up to 8 copies of the block share one closed-block deck, so
-the library loads once per deck, and the benches at one point share one op-finder per setting. A corner
-point with all 32 I_F codes is 32 op-finder runs and 4 decks of 8 codes for the .ac, a THD transient and an
+the library loads once per deck, and the benches at one point share one op-finder per setting. Each deck loads
+its corner's section of the kit's library alone (`spice.model_lib`, a one-section copy under `build/models`
+whose includes are the kit's own files): ngspice reads the includes of every section of the file a deck names,
+and an op-finder deck of the block at tt took 5.7 s with the kit's combined library against 2.3 s with its tt
+section alone, the same values to the last digit (issue 43; `tests/test_benches.py` holds every section to
+the kit's library). A corner
+point with all 32 I_F codes is 32 op-finder runs and 4 decks of 8 codes for the .ac, a THD transient (its
+input peaks in decks of 4, side by side) and an
 op report, plus the noise benches
 (.noise, the 8-amplitude THD search, the per-geometry gamma decks, two device-noise transients); the full
 corner run (`make corners`, 55 points: FET × MIM corner × supply × temperature, plus tt nominal) took
