@@ -201,12 +201,11 @@ def _thd(point, amps_rel, f0, code_f, code_z, p, periods, settle_s) -> tuple:
     folder = _folder("thd", point)
     tn = tone(folder, point, amps_rel, f0, code_f, code_z, p, periods, settle_s)
     decks, files, sizes = [], [], []
-    for g, copies in enumerate(h.groups(tn.copies, THD_GROUP)):
+    for g, (copies, amps) in enumerate(zip(h.groups(tn.copies, THD_GROUP), h.groups(list(amps_rel), THD_GROUP))):
         data = folder / f"thd_{point.name}_g{g}.dat"
         data.unlink(missing_ok=True)
         outs = " ".join(f"i(vout{k})" for k in range(1, len(copies) + 1))
         ctl = [tn.tran, f"linearize {outs}", f"wrdata {data.name} {outs}"]
-        amps = list(amps_rel[g * THD_GROUP:g * THD_GROUP + len(copies)])
         decks.append(h.deck(folder, f"thd_{point.name}_g{g}.cir", point, copies, "\n".join(ctl), p,
                             nodeset=tn.nodeset_of(len(copies)), title=f"THD at {f0:g} Hz, input peaks {amps} x I_X"))
         files.append(data)

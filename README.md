@@ -268,42 +268,24 @@ identity (the same design, every figure the same) 77.9 min on 5 workers while `m
 shared the 8 cores for its first 30 min (`reports/corners.md`, its run line) — it is
 not in CI; the judge runs its worst points. `make mc` (30 dies of the whole block, one deck per die and setting: 240 runs; 30-seed DAC
 linearity and all corners: 37 s on 8 cores) — wall time in `reports/mc_block.md`.
-CI (`.ci/run`, 2 cores): 1387 tests passed in 47.4 min of pytest, 47.6 min for the whole `.ci/run` with its
-installs, on a fresh clone with an empty HOME, pinned to 2 cores (commit 5421789, 2026-12-21, issue 42's review,
-nothing else of the session running; 57.0 min of pytest, 57.2 min in all, at 7de9c97 the same way an hour
-earlier: the review saves seconds, not 10 min, so most of the difference is the machine). Issue 42 added 45 tests, among them ~15 KLayout runs of planted floating-metal,
-via-stack and ring-cut cases (`tests/test_floating_metal.py`: 124 s run alone on a busy machine), and every
-KLayout DRC now runs two passes side by side. Those runs are inside the 60 min, but the same suite less those tests
-took 73.1 min at 46bf987 (issue 34's review) and 82.2 min at 8619efd the same way earlier that day: run to run,
-the time on this machine varies by more than the margin, and two runs do not show the bound held. Issue 34 added 47 tests: `tests/test_readme_netlist.py` took 30 s run alone, most of it the
-tt op the filters are measured at, and the start-up budget's 4 about 2 s. Before it 1295 tests in
-83.0 min of pytest, 83.3 min for `.ci/run` (commit 1de619e, 2026-12-21, issue 33's review: the THD bench and the
-op report kept per process, so the THD search at tt runs once instead of three times; 86.4 min at c3cb57d the
-same way before it), on a machine whose cores are slower than the earlier runs' below:
-one op report of the block took 27.3 s there, idle, against 12.1 s. Those runs are over the 60 min that CI allows for
-`.ci/run` on 2 cores, and that is not mended in issues 33, 34 and 42: a 20–30 % shorter suite needs more than the shared runs above. On 6 cores of the same machine
-(pytest --durations, b86d89d) it took 62.0 min, 38 of them in five items: the main job's test 866 s, the
-judge's measurement 777 s, the extracted view's THD at ss −40 °C 1.1 V 274 s, the optimiser study's test 195 s
-and the extracted view's max SNR 186 s. Before it: 1265 tests in 35.1 min of pytest, 35.2 min for the
-whole `.ci/run` with its installs, on a
-fresh clone with an empty HOME, pinned to 2 cores of a machine running nothing else (commit e94a04e, 2026-12-19,
-issue 32's review: the hand supply count on the netlist's branches, the tt op shared by its tests; 40.5 min at
-8f41fba before the review). Its 43 new tests take ~65 s and the datasheet's hand column check ~1 s. The suite took
-27.8 min at bc079d8 (1214 tests, issue 31's review, 2026-12-18) in an earlier checkout; one op report of the block
-takes 12.1 s on this machine before and after these runs, and they do not show where the rest of the difference
-went. Before it: 1157 tests in 30.6 min of pytest
-(commit 34149f8, issue 30; 33.0 min at 562f1ac the same way). Earlier
-runs on this machine were slower:
-1133 tests in 73.0 min (commit 91b46eb, issue 29) and 1080 tests in 88.5 min (commit 688aa5b, pinned to two cores
-while a second clone's suite ran beside it). This run does not show why the 73.0 min run was slower. Earlier still:
-1080 tests in 35.9 min of pytest (commit dea42b7, 2026-12-18, issue 23's review mends; 1079 tests in 29.2 min for commit 1cdc80f, 2026-12-18, issue 23:
-the scaled core, the op-finder one copy a deck, the drawn filter array;
-1043 tests in 42.8 min for commit 5c487ac, 2026-12-17, issue 22: the gates' removed and garbled inputs, the selectors in both orders, one
-item past its limit among many (466 pure-Python cases), the planted faults as patches; 274 tests in 36.6 min
-for issue 21 (commit 9c0f1e2: the restored fc lines, the one list's two kinds of row, the run lines, the
-cold corner's Vds rule and the ff 85 °C fc agreement added); 190 tests in 32.3 min for issue 14's design before
-it: 189 devices, the sheared characteristic's walk, the start-up tests; 18 min for 155 tests before that;
-the 60-minute budget leaves room for the layout of the whole block). `tests/test_transistor.py` (tt and ss/−40 °C/1.1 V at
+CI (`.ci/run`) is held to the developers' guide's hour on 2 cores: `.ci/run` reads the clock (`date +%s`) before
+`make install` and after `make test`, and `ocfilter/ci_time.py` decides requirement `ci_time` (3600 s) against
+the one list as every deciding test does: a run past 3600 s fails CI unless it is a row of `spec/unmet.yaml`, a
+listed row on a run inside the bound fails, and a missing or garbled clock reading is no time and fails; the
+time is judged even when a test failed. The last line of every CI log is that verdict (`tests/test_ci_time.py`,
+case `c-ci-time`: the gate just past and just inside the bound, and a copy of `.ci/run` with a stand-in `make`
+and a scripted clock). Measured: 1419 tests passed in 31.5 min of pytest, 1915 s (31.9 min) for the whole
+`.ci/run` with its installs, on a fresh clone with an empty HOME, pinned to 2 cores, nothing else of the session
+running (commit d9bdfcf, 2026-12-21, issue 43: "CI time: .ci/run took 1915 s (31.9 min) on 2 cores, limit 3600
+s: met"). Issue 43 changed the benches by the one-section library and the THD search in decks of 4, each
+measured alone above; this run does not show how much of its 15.9 min less than 5421789's is theirs and how much
+the machine's. Its largest items: the main job's test 557 s, the judge test's set-up 226 s, the extracted view's
+THD at ss −40 °C 1.1 V 213 s. Earlier runs the same way: 47.4 min of pytest at 5421789 (issue 42's review,
+earlier that day), 57.0 min at 7de9c97, 73.1 min at 46bf987 and 83.0 min at 1de619e (issues 33 and 34, which
+ended blocked on that time with no gate holding it). This machine's speed varies run to run by up to 2× (one op
+report of the block took 27.3 s on a slow day against 12.1 s idle), so one run inside the bound does not show
+every run inside it; a run past it now fails CI instead of passing silently.
+`tests/test_transistor.py` (tt and ss/−40 °C/1.1 V at
 codes 0, 5, 15, 31 against the cutoff law on their own op, the extracted characteristic and THD at both points,
 op at tt, two Monte Carlo dies), the main-job test and the judge are the large parts; the noise benches and the
 characteristic cache their results in-process, so the tests reuse what the main job measured. The
