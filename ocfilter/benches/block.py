@@ -200,18 +200,17 @@ THD_GROUP = 4
 def _thd(point, amps_rel, f0, code_f, code_z, p, periods, settle_s) -> tuple:
     folder = _folder("thd", point)
     tn = tone(folder, point, amps_rel, f0, code_f, code_z, p, periods, settle_s)
-    decks, files, sizes = [], [], []
+    groups = []  # (deck, its data file, its copies)
     for g, (copies, amps) in enumerate(zip(h.groups(tn.copies, THD_GROUP), h.groups(list(amps_rel), THD_GROUP))):
         data = folder / f"thd_{point.name}_g{g}.dat"
         data.unlink(missing_ok=True)
         outs = " ".join(f"i(vout{k})" for k in range(1, len(copies) + 1))
         ctl = [tn.tran, f"linearize {outs}", f"wrdata {data.name} {outs}"]
-        decks.append(h.deck(folder, f"thd_{point.name}_g{g}.cir", point, copies, "\n".join(ctl), p,
-                            nodeset=tn.nodeset_of(len(copies)), title=f"THD at {f0:g} Hz, input peaks {amps} x I_X"))
-        files.append(data)
-        sizes.append(len(copies))
+        groups.append((h.deck(folder, f"thd_{point.name}_g{g}.cir", point, copies, "\n".join(ctl), p,
+                              nodeset=tn.nodeset_of(len(copies)), title=f"THD at {f0:g} Hz, input peaks {amps} x I_X"),
+                       data, len(copies)))
     out = []
-    for d, f, n, (_, log) in zip(decks, files, sizes, spice.run(decks, want_raw=False)):
+    for (d, f, n), (_, log) in zip(groups, spice.run([d for d, _, _ in groups], want_raw=False)):
         h.check_converged(log, d)
         if not f.is_file():
             raise spice.SimulationError(f"THD deck {d} wrote no data file {f.name} (log {log})")
