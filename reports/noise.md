@@ -1,13 +1,13 @@
 # Transistor-view noise (`make noise`, `ocfilter.benches.noise`)
 
-Run: `make noise` · design `01117e7e1e3a` · commit `129dfbec7419` · 2026-12-18 19:53 UTC
+Run: `make noise` · design `01117e7e1e3a` · commit `cd345f1c00e7` · 2026-12-21 23:33 UTC
 
 Idle output noise from ngspice `.noise` at the quiescent point of the 1 kHz setting (no signal), output pin current read through a unity transresistance, integrated over the spec's noise band. Device shares are each device's integrated output contribution (BSIM4 channel noise, white + 1/f). The THD-limited input is interpolated on a transient grid of input peaks (THD bench). DR = rms of that input over the idle output noise (spec `dr_idle_db`). SNR with the signal present from a transient with each device's white channel noise as a fixed-seed stream (see the module's docstring), fundamental over in-band noise with the harmonic bins excluded.
 
 ## tt_27C_1.2V
 
 - idle output noise 16.60 pA rms in 20 Hz–20 kHz (2.6 % of its power 1/f)
-- largest input with THD ≤ 1 %: 21.39 × I_X (93.19 nA peak); THD grid: 1×: 0.0503 %, 1.486×: 0.0762 %, 2.208×: 0.117 %, 3.281×: 0.181 %, 4.876×: 0.275 %, 7.246×: 0.402 %, 10.767×: 0.568 %, 16×: 0.789 %, 23.776×: 1.09 %, 35.332×: 1.53 %, 52.504×: 2.27 %, 78.023×: 4.04 %
+- largest input with THD ≤ 1 %: 21.39 × I_X (93.19 nA peak); THD grid: 1×: 0.0503 %, 1.486×: 0.0762 %, 2.208×: 0.117 %, 3.281×: 0.182 %, 4.876×: 0.275 %, 7.246×: 0.402 %, 10.767×: 0.568 %, 16×: 0.789 %, 23.776×: 1.09 %, 35.332×: 1.53 %, 52.504×: 2.27 %, 78.023×: 4.04 %
 - idle-noise DR 72.0 dB (spec ≥ 65 dB: met, margin +7.0 dB)
 - max SNR with the signal present 59.3 dB at 21.3929 × I_X (spec ≥ 57 dB: met, margin +2.3 dB); device-noise transient, 66 device streams covering 99.87 % of the idle noise power; its idle output 15.82 pA rms against .noise 16.60 pA rms
 
@@ -83,13 +83,13 @@ Idle output noise from ngspice `.noise` at the quiescent point of the 1 kHz sett
 - idle output noise 19.30 pA rms in 20 Hz–20 kHz (2.3 % of its power 1/f)
 - largest input with THD ≤ 1 %: 14.34 × I_X (62.46 nA peak); THD grid: 1×: 0.109 %, 1.486×: 0.157 %, 2.208×: 0.22 %, 3.281×: 0.297 %, 4.876×: 0.39 %, 7.246×: 0.513 %, 10.767×: 0.719 %, 16×: 1.13 %
 - idle-noise DR 67.2 dB (spec ≥ 65 dB: met, margin +2.2 dB)
-- max SNR with the signal present 58.6 dB at 14.3388 × I_X (spec ≥ 57 dB: met, margin +1.6 dB); device-noise transient, 66 device streams covering 99.81 % of the idle noise power; its idle output 18.38 pA rms against .noise 19.30 pA rms
+- max SNR with the signal present 58.6 dB at 14.3387 × I_X (spec ≥ 57 dB: met, margin +1.6 dB); device-noise transient, 66 device streams covering 99.81 % of the idle noise power; its idle output 18.38 pA rms against .noise 19.30 pA rms
 
 | input peak (× I_X) | SNR (dB) | output noise with the signal (pA rms) |
 |---|---|---|
 | 3.5847 | 53.5 | 22.58 |
 | 7.1694 | 56.7 | 31.18 |
-| 14.3388 | 58.6 | 50.51 |
+| 14.3387 | 58.6 | 50.51 |
 
 | block | idle output noise (pA rms) | share of power |
 |---|---|---|
@@ -155,7 +155,7 @@ Idle output noise from ngspice `.noise` at the quiescent point of the 1 kHz sett
 ## tt_caphigh_-40C_1.1V
 
 - idle output noise 13.66 pA rms in 20 Hz–20 kHz (2.8 % of its power 1/f)
-- largest input with THD ≤ 1 %: 11.35 × I_X (49.44 nA peak); THD grid: 1×: 0.0642 %, 1.486×: 0.0978 %, 2.208×: 0.156 %, 3.281×: 0.258 %, 4.876×: 0.421 %, 7.246×: 0.652 %, 10.767×: 0.956 %, 16×: 1.34 %
+- largest input with THD ≤ 1 %: 11.35 × I_X (49.44 nA peak); THD grid: 1×: 0.0641 %, 1.486×: 0.0977 %, 2.208×: 0.156 %, 3.281×: 0.258 %, 4.876×: 0.421 %, 7.246×: 0.652 %, 10.767×: 0.956 %, 16×: 1.34 %
 - idle-noise DR 68.2 dB (spec ≥ 65 dB: met, margin +3.2 dB)
 - max SNR with the signal present 58.2 dB at 11.3488 × I_X (spec ≥ 57 dB: met, margin +1.2 dB); device-noise transient, 66 device streams covering 99.89 % of the idle noise power; its idle output 13.02 pA rms against .noise 13.66 pA rms
 
