@@ -265,7 +265,10 @@ sensitivity` shared the machine; issue 22's re-run (fc read under the pass band)
 `make mc`'s block run, `make sensitivity` and the test suite shared the 8 cores; issue 23's scaled core 60.2 min
 on 6 workers while `make noise` and `make mc` shared the machine; issue 31's re-run under the new design
 identity (the same design, every figure the same) 77.9 min on 5 workers while `make mc` and `make sensitivity`
-shared the 8 cores for its first 30 min (`reports/corners.md`, its run line) — it is
+shared the 8 cores for its first 30 min; issue 43's re-run at cd345f1 (each deck loading its corner's library
+section alone, the THD peaks in decks of 4; every figure as before, DR and max SNR within 4e-5 dB) 75.0 min on 6 workers
+pinned to 6 of the 8 cores while `make noise` and then CI ran on the other two (`reports/corners.md`, its run
+line) — it is
 not in CI; the judge runs its worst points. `make mc` (30 dies of the whole block, one deck per die and setting: 240 runs; 30-seed DAC
 linearity and all corners: 37 s on 8 cores) — wall time in `reports/mc_block.md`.
 CI (`.ci/run`) is held to the developers' guide's hour on 2 cores: `.ci/run` reads the clock (`date +%s`) before
