@@ -287,7 +287,9 @@ THD at ss −40 °C 1.1 V 213 s. Earlier runs the same way: 47.4 min of pytest a
 earlier that day), 57.0 min at 7de9c97, 73.1 min at 46bf987 and 83.0 min at 1de619e (issues 33 and 34, which
 ended blocked on that time with no gate holding it). This machine's speed varies run to run by up to 2× (one op
 report of the block took 27.3 s on a slow day against 12.1 s idle), so one run inside the bound does not show
-every run inside it; a run past it now fails CI instead of passing silently.
+every run inside it (the same way at 333a4b5, 2026-12-22, with the corner, Monte Carlo and datasheet runs on
+the other 6 cores: 2817 s of pytest, "CI time: .ci/run took 2833 s (47.2 min) on 2 cores, limit 3600 s: met"); a
+run past it now fails CI instead of passing silently.
 `tests/test_transistor.py` (tt and ss/−40 °C/1.1 V at
 codes 0, 5, 15, 31 against the cutoff law on their own op, the extracted characteristic and THD at both points,
 op at tt, two Monte Carlo dies), the main-job test and the judge are the large parts; the noise benches and the
