@@ -215,11 +215,12 @@ def test_the_thd_bench_runs_once_per_process_for_the_same_arguments(monkeypatch,
     p = params.load()
     f0, settle, periods, ppp = 250.0, 4e-3, 6, 256
     runs: list = []
+    ends: list = []  # the last tone's end: each fake record runs to it
 
     def tone(folder, point, amps_rel, f0_, code_f, code_z, p_, periods_, settle_s):
         n = periods_ * ppp  # the copies stand for their input peaks, so each deck's record can be told apart
-        return block.Tone(list(amps_rel), "", list(amps_rel), settle_s, settle_s + periods_ / f0_, n,
-                          (periods_ / f0_) / n)
+        ends.append(settle_s + periods_ / f0_)
+        return block.Tone(list(amps_rel), "", list(amps_rel), settle_s, ends[-1], n, (periods_ / f0_) / n)
 
     copies: dict = {}
 
@@ -229,7 +230,7 @@ def test_the_thd_bench_runs_once_per_process_for_the_same_arguments(monkeypatch,
 
     def run(decks, want_raw=True):  # wrdata's record: (t, i) per copy, a 2nd harmonic of (peak) % each
         runs.append(list(decks))
-        t = np.linspace(0.0, settle + periods / f0, 8000)
+        t = np.linspace(0.0, ends[-1], 8000)
         for d in decks:
             cols = []
             for a in copies[d]:
@@ -260,6 +261,83 @@ def test_the_thd_bench_runs_once_per_process_for_the_same_arguments(monkeypatch,
         got = block.thd(tt, amps, f0, 5, 5, p)
         assert [len(copies[d]) for d in runs[-1]] == [block.THD_GROUP, block.THD_GROUP, 1]
         assert got == pytest.approx(list(amps), rel=1e-2)
+
+
+def _wrdata_lines(n_vectors=2, t_end=1e-3, n=11):
+    """A wrdata file of n_vectors linearized vectors from 0 to t_end: (t, value) per vector."""
+    import numpy as np
+    t = np.linspace(0.0, t_end, n)
+    return [" ".join(f"{x:.8e}" for k in range(n_vectors) for x in (ti, (k + 1) * ti)) for ti in t]
+
+
+@pytest.mark.parametrize("damage,match", [
+    (lambda ls: [], "empty"),
+    (lambda ls: ls[:-1], "stopped at"),                               # one step short of t_end
+    (lambda ls: [" ".join(x.split()[:-2]) for x in ls], "columns"),   # the second vector's pair missing
+    (lambda ls: ls[:-1] + [ls[-1][:len(ls[-1]) // 2]], "columns"),    # the last row cut mid-way
+    (lambda ls: ls[:3] + [ls[3].replace("e", "x", 1)] + ls[4:], "not a number"),
+    (lambda ls: ls[:3] + [ls[3].replace(ls[3].split()[1], "nan", 1)] + ls[4:], "not finite"),
+], ids=["empty", "one_step_short", "a_vector_missing", "last_row_cut", "garbled", "nan"])
+def test_a_damaged_transient_data_file_is_an_error_naming_its_deck(tmp_path, damage, match):
+    """harness.read_wrdata, the reader of every transient bench's data file (THD, translinear loops, device
+    noise, I_Z experiment, power-up): the good file reads whole, each damage is an error naming file and deck."""
+    good = tmp_path / "good.dat"
+    good.write_text("\n".join(_wrdata_lines()) + "\n")
+    raw = harness.read_wrdata(good, "d.cir", 2, 1e-3, "the test transient")
+    assert raw.shape == (11, 4) and raw[-1, 0] == pytest.approx(1e-3) and raw[-1, 3] == pytest.approx(2e-3)
+    bad = tmp_path / "bad.dat"
+    bad.write_text("\n".join(damage(_wrdata_lines())) + "\n")
+    with pytest.raises(spice.SimulationError, match=match) as e:
+        harness.read_wrdata(bad, "d.cir", 2, 1e-3, "the test transient")
+    assert "bad.dat" in str(e.value) and "d.cir" in str(e.value)
+    with pytest.raises(spice.SimulationError, match="wrote no data file"):
+        harness.read_wrdata(tmp_path / "none.dat", "d.cir", 2, 1e-3, "the test transient")
+
+
+@pytest.mark.parametrize("group", [0, 2])
+@pytest.mark.parametrize("damage,match", [
+    ("none", "wrote no data file"), ("short", "stopped at"), ("columns", "columns")])
+def test_one_thd_deck_with_a_damaged_data_file_fails_the_bench_naming_it(monkeypatch, tmp_path, group, damage,
+                                                                          match):
+    """The THD search in decks of THD_GROUP: the other decks' files good, one deck's file missing, cut short or
+    a copy's columns missing is an error naming that deck, never a THD read from what is left."""
+    import numpy as np
+    from ocfilter import params
+    from ocfilter.benches import block
+    from ocfilter.points import Point
+    f0, settle, periods = 250.0, 4e-3, 6
+    t_end = settle + periods / f0
+
+    def tone(folder, point, amps_rel, f0_, code_f, code_z, p_, periods_, settle_s):
+        n = periods_ * 256
+        return block.Tone(list(amps_rel), "", list(amps_rel), settle_s, t_end, n, (periods_ / f0_) / n)
+
+    copies: dict = {}
+
+    def deck(folder, name, point, copies_, control, p_, **kw):
+        copies[tmp_path / name] = len(copies_)
+        return tmp_path / name
+
+    def run(decks, want_raw=True):
+        for g, d in enumerate(decks):
+            t = np.linspace(0.0, t_end if (g != group or damage != "short") else t_end / 2, 4000)
+            cols = [c for _ in range(copies[d]) for c in (t, np.sin(2 * np.pi * f0 * t))]
+            if g == group and damage == "columns":
+                cols = cols[:-1]  # the last copy's values missing
+            if g != group or damage != "none":
+                np.savetxt(d.with_suffix(".dat"), np.column_stack(cols))
+        return [(None, d.with_suffix(".log")) for d in decks]
+
+    monkeypatch.setattr(block, "_THD_CACHE", {})
+    monkeypatch.setattr(block, "tone", tone)
+    monkeypatch.setattr(block, "_folder", lambda bench, point: tmp_path)
+    monkeypatch.setattr(block.h, "deck", deck)
+    monkeypatch.setattr(block.h, "check_converged", lambda log, d: None)
+    monkeypatch.setattr(block.spice, "run", run)
+    amps = tuple(0.5 * k for k in range(1, 2 * block.THD_GROUP + 2))  # 3 decks: 4, 4, 1 copies
+    with pytest.raises(spice.SimulationError, match=match) as e:
+        block.thd(Point("tt", 27.0, 1.2), amps, f0, 5, 5, params.load(), periods=periods, settle_s=settle)
+    assert f"_g{group}.cir" in str(e.value)
 
 
 def test_the_op_report_runs_once_per_process_for_the_same_arguments(monkeypatch):

@@ -212,11 +212,7 @@ def _thd(point, amps_rel, f0, code_f, code_z, p, periods, settle_s) -> tuple:
     out = []
     for (d, f, n), (_, log) in zip(groups, spice.run([d for d, _, _ in groups], want_raw=False)):
         h.check_converged(log, d)
-        if not f.is_file():
-            raise spice.SimulationError(f"THD deck {d} wrote no data file {f.name} (log {log})")
-        raw = np.loadtxt(f, ndmin=2)
-        if raw.shape[1] != 2 * n:
-            raise spice.SimulationError(f"THD deck {d} wrote {raw.shape[1]} columns to {f.name}, want {2 * n}")
+        raw = h.read_wrdata(f, d, n, tn.t_end, "the THD transient")
         out += [float(measure.thd_pct(np.interp(tn.grid, raw[:, 2 * k], raw[:, 2 * k + 1]), tn.dt, f0))
                 for k in range(n)]
     return tuple(out)

@@ -16,6 +16,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from ocfilter import params, spice
 from ocfilter.points import Point  # noqa: F401  (the benches' callers take it from here too)
 
@@ -175,6 +177,35 @@ def check_converged(log: Path, deck_path: Path) -> None:
     text = log.read_text(errors="replace")
     if "source stepping failed" in text or "Transient op started" in text:
         raise spice.SimulationError(f"closed-loop operating point did not converge in deck {deck_path} (log {log})")
+
+
+def read_wrdata(path: Path, deck, n_vectors: int, t_end: float, what: str) -> np.ndarray:
+    """A transient's data file as wrdata wrote it: a (time, value) pair of columns per vector, every row complete,
+    every number finite, the time reaching t_end. Anything else (no file, no rows, a missing column, a garbled
+    number, a run stopped early) is a SimulationError naming the file and the deck, never a waveform that
+    np.interp would hold flat past its end."""
+    path = Path(path)
+    where = f"{path}" + (f" (deck {deck})" if deck else "")
+    if not path.is_file():
+        raise spice.SimulationError(f"{what} wrote no data file {where}")
+    rows = [ln.split() for ln in path.read_text(errors="replace").splitlines() if ln.strip()]
+    if not rows:
+        raise spice.SimulationError(f"the data file of {what} {where} is empty")
+    n_cols = 2 * n_vectors
+    for i, r in enumerate(rows, 1):
+        if len(r) != n_cols:
+            raise spice.SimulationError(f"{path}:{i}: {len(r)} columns, the deck writes {n_cols} (deck {deck})")
+    try:
+        raw = np.array(rows, dtype=float)
+    except ValueError as exc:
+        raise spice.SimulationError(f"the data file of {what} {where} holds a value that is not a number: "
+                                    f"{exc}") from None
+    if not np.all(np.isfinite(raw)):
+        i = int(np.argwhere(~np.isfinite(raw))[0][0]) + 1
+        raise spice.SimulationError(f"{path}:{i}: a value that is not finite (deck {deck})")
+    if raw[-1, 0] < t_end * (1 - 1e-6):
+        raise spice.SimulationError(f"{what} stopped at {raw[-1, 0]:.4g} s of {t_end:g} s in {where}")
+    return raw
 
 
 def device_nets(net_text: str) -> list[tuple[str, str, str, tuple[str, ...]]]:

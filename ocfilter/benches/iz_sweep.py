@@ -87,9 +87,7 @@ def run(point: h.Point, code_f: int, *, f0: float, band, amp_rel: float = AMP_RE
     tt = settle_s + np.arange(n_pts) * dt
     for d, f, (_, log) in zip(decks, files, logs):
         h.check_converged(log, d)
-        if not f.exists():
-            raise spice.SimulationError(f"I_Z experiment wrote no data in deck {d} (log {log})")
-        raw = np.loadtxt(f)
+        raw = h.read_wrdata(f, d, 3, settle_s + t_rec, "the I_Z experiment")
         ys = [np.interp(tt, raw[:, 0], raw[:, 2 * k + 1]) for k in range(3)]
         e2.append(float(measure.noise_rms(ys[1] - ys[0], dt, band)))
         e3.append(float(measure.noise_rms(ys[2] - ys[0], dt, band)))

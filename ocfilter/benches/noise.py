@@ -354,9 +354,7 @@ def _transient_runs(point, amps_rel, code_f, code_z, f0, sources, band, p, cycle
     t_uni = settle_s + np.arange(n_pts) * dt
     for k, (d, f, (_, log)) in enumerate(zip(decks, files, logs)):
         h.check_converged(log, d)
-        if not f.exists():
-            raise spice.SimulationError(f"noise transient wrote nothing in deck {d} (log {log})")
-        raw = np.loadtxt(f, ndmin=2)
+        raw = h.read_wrdata(f, d, 1, t_end, "the noise transient")
         y = np.interp(t_uni, raw[:, 0], raw[:, 1])
         if amps_rel[k]:
             snr = float(measure.snr_db(y, dt, f0, band))

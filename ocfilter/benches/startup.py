@@ -131,29 +131,13 @@ def prepare(point: h.Point, p: params.Params | None = None, code_f: int | None =
 
 
 def read_data(path: Path, deck: Path | None = None) -> np.ndarray:
-    """The power-up transient as the deck's wrdata wrote it: N_COLS columns of numbers, every row complete and
-    finite, the time columns one grid from 0 to T_END_S in TSTEP_S steps. Anything else (no file, a garbled
-    number, a missing column or row, a run stopped early) is a SimulationError naming the file."""
-    path = Path(path)
+    """The power-up transient as the deck's wrdata wrote it (harness.read_wrdata: N_COLS columns of numbers,
+    every row complete and finite, the run reaching T_END_S), its time columns one grid from 0 to T_END_S in
+    TSTEP_S steps. Anything else (a row lost or twice, the vectors' times apart) is a SimulationError naming
+    the file."""
     where = f"{path}" + (f" (deck {deck})" if deck else "")
-    if not path.is_file():
-        raise spice.SimulationError(f"the power-up transient wrote no data file {where}")
-    rows = [ln.split() for ln in path.read_text(errors="replace").splitlines() if ln.strip()]
-    if not rows:
-        raise spice.SimulationError(f"the power-up data file {where} is empty")
-    for i, r in enumerate(rows, 1):
-        if len(r) != N_COLS:
-            raise spice.SimulationError(f"{path}:{i}: {len(r)} columns, the deck writes {N_COLS} (deck {deck})")
-    try:
-        raw = np.array(rows, dtype=float)
-    except ValueError as exc:
-        raise spice.SimulationError(f"the power-up data file {where} holds a value that is not a number: {exc}") from None
-    if not np.all(np.isfinite(raw)):
-        i = int(np.argwhere(~np.isfinite(raw))[0][0]) + 1
-        raise spice.SimulationError(f"{path}:{i}: a value that is not finite (deck {deck})")
+    raw = h.read_wrdata(path, deck, N_COLS // 2, T_END_S, "the power-up transient")
     t = raw[:, 0]
-    if t[-1] < T_END_S * (1 - 1e-6):
-        raise spice.SimulationError(f"the power-up transient stopped at {t[-1]:.4g} s of {T_END_S:g} s in {where}")
     n_want = int(round(T_END_S / TSTEP_S)) + 1
     if len(t) != n_want or not np.allclose(t, np.arange(n_want) * TSTEP_S, rtol=0, atol=1e-3 * TSTEP_S):
         raise spice.SimulationError(f"the power-up data file {where} has {len(t)} rows, not the {n_want} of a "

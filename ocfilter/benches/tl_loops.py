@@ -361,15 +361,9 @@ def run_point(args) -> PointResult:
     res = PointResult(point, str(d), ut)
     tt = tn.grid
     for k, (f, (ids, vds, nodes), a_a, a_rel) in enumerate(zip(files, per_copy, amps, amps_rel), 1):
-        if not f.is_file():
-            raise spice.SimulationError(f"transient wrote no waveforms for copy {k} in deck {d} (log {log})")
-        raw = np.loadtxt(f, ndmin=2)
         names = list(ids.values()) + list(vds.values()) + list(nodes.values())
-        if raw.shape[1] != 2 * len(names):
-            raise spice.SimulationError(f"copy {k}: {raw.shape[1]} columns for {len(names)} vectors in deck {d}")
+        raw = h.read_wrdata(f, d, len(names), t_end, f"the transient of copy {k}")
         t = raw[:, 0]
-        if t[-1] < t_end * (1 - 1e-6) or not np.all(np.isfinite(raw)):
-            raise spice.SimulationError(f"copy {k}: waveform short or not finite in deck {d} (log {log})")
         col = {nm: np.interp(tt, t, raw[:, 2 * j + 1]) for j, nm in enumerate(names)}
         c = {s: np.abs(col[v]) for s, v in ids.items()}
         if min(float(np.min(x)) for x in c.values()) <= 0:
