@@ -5,15 +5,20 @@ done: "inside 60 minutes on 2 cores").
 this gate, which decides requirement ci_time (spec/requirements.yaml) against the one list, as every deciding
 test does (unmet.decide): a run past the bound fails CI unless it is a row of spec/unmet.yaml, printed there and
 here with its time; a listed row on a run inside the bound fails too. A reading that is missing, not a whole
-number of seconds, or runs backwards is no time, and no time is a failure, never a pass."""
+number of seconds, or runs backwards is no time, and no time is a failure, never a pass.
+
+A measured time is also written as the run's record (--record: reports/ci_time.md from .ci/run), a run line
+(ocfilter.provenance) whose wall time is this one, with the tests' exit status and the verdict: the README's
+time for `make install test` is held to it (ocfilter.run_times)."""
 from __future__ import annotations
 
 import argparse
 import os
 import re
 import sys
+from pathlib import Path
 
-from ocfilter import unmet
+from ocfilter import provenance, unmet
 
 LIMIT_S = 3600
 REQUIREMENT = "ci_time"
@@ -45,20 +50,45 @@ def gate(seconds: int, cores: int | None = None, rows: list[dict] | None = None)
     return unmet.decide(REQUIREMENT, seconds <= LIMIT_S, text, rows)
 
 
+def write_record(path: Path, seconds: int, tests_rc: str, verdict: str) -> None:
+    """The CI run's record: its run line (wall time = seconds), the tests' exit status and the verdict."""
+    st = provenance.done(provenance.stamp(".ci/run"), wall_s=seconds)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(path.name + ".tmp")
+    tmp.write_text("\n".join([
+        "# CI time", "", provenance.line(st), "",
+        "Written by `.ci/run` (`python -m ocfilter.ci_time`): the clock read (`date +%s`) before `make install` and "
+        f"after `make test`, the tests' exit status {tests_rc}, and the CI time bound's verdict: {verdict}.", ""]))
+    tmp.replace(path)  # nothing half-written
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="The CI time bound: .ci/run's wall time against LIMIT_S.")
     ap.add_argument("--start", help="`date +%%s` before make install")
     ap.add_argument("--end", help="`date +%%s` after make test")
+    ap.add_argument("--tests", default="unknown", help="make test's exit status (for the record)")
+    ap.add_argument("--record", type=Path, help="write the run's record here (a run line with its wall time)")
     args = ap.parse_args(argv)
     cores = len(os.sched_getaffinity(0))
     try:
         s = elapsed(args.start, args.end)
-        verdict = gate(s, cores)
-    except (ClockError, AssertionError, unmet.UnmetError) as exc:
+    except ClockError as exc:
         print(f"CI time: FAIL: {exc}", file=sys.stderr)
         return 1
-    print(f"CI time: .ci/run took {s} s ({s / 60:.1f} min) on {cores} cores, limit {LIMIT_S} s: {verdict}")
-    return 0
+    try:
+        verdict = gate(s, cores)
+        rc = 0
+    except (AssertionError, unmet.UnmetError) as exc:
+        verdict, rc = f"FAIL: {exc}", 1
+    text = f"CI time: .ci/run took {s} s ({s / 60:.1f} min) on {cores} cores, limit {LIMIT_S} s: {verdict}"
+    if args.record:
+        try:
+            write_record(args.record, s, args.tests, verdict)
+        except Exception as exc:  # a run that cannot record its time fails, naming why
+            print(f"CI time: FAIL: the record {args.record} could not be written: {exc}", file=sys.stderr)
+            rc = 1
+    print(text, file=sys.stderr if rc else sys.stdout)
+    return rc
 
 
 if __name__ == "__main__":

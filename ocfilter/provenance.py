@@ -1,11 +1,16 @@
 """Which run made a result: the command, the design (ocfilter.spice.design_id:
 the rendered netlist, every value of the parameter file and I_REF at the pin), the commit
-of the code and the date. Every report under reports/, every result file the datasheet reads and the datasheet
-itself carry it; a result of another design is refused where it would be used (check)."""
+of the code and the date; and, once the run is done (done), its wall time, the workers it ran and the cores it
+had. Every report under reports/, every result file the datasheet reads and the datasheet itself carry it; a
+result of another design is refused where it would be used (check). The run line is the one record of a run's
+time: the README's run times are held to it (ocfilter.run_times)."""
 from __future__ import annotations
 
 import datetime
+import os
+import re
 import subprocess
+import time
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[1]
@@ -33,18 +38,60 @@ def commit() -> str:
 
 
 def stamp(command: str, p=None) -> dict:
-    """{command, design_id, commit, date} of a run now."""
+    """{command, design_id, commit, date, started} of a run starting now (started: seconds since the epoch, the
+    origin of the wall time done records)."""
     from ocfilter import spice
     return {"command": command, "design_id": spice.design_id(p), "commit": commit(),
-            "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
+            "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+            "started": time.time()}
+
+
+def done(st: dict, wall_s: float | None = None) -> dict:
+    """The stamp of a finished run: its wall time (from the stamp's start to now, unless the run measured its own,
+    e.g. .ci/run's clock), the workers it was given (OCFILTER_JOBS) and the cores it could run on (its CPU
+    affinity: a run pinned to 2 cores of 8 says 2)."""
+    from ocfilter import parallel
+    if wall_s is None:
+        if not isinstance(st.get("started"), (int, float)):
+            raise ProvenanceError(f"run stamp without its start: {st!r}")
+        wall_s = time.time() - st["started"]
+    if not wall_s >= 0:
+        raise ProvenanceError(f"a run's wall time of {wall_s!r} s is no time")
+    return {**st, "wall_s": round(float(wall_s), 1), "workers": parallel.cores(),
+            "cores": len(os.sched_getaffinity(0))}
 
 
 def line(st: dict) -> str:
-    """The run line a Markdown report starts with."""
+    """The run line a Markdown report starts with; a finished run's (done) ends with its wall time."""
     for k in ("command", "design_id", "commit", "date"):
         if not st.get(k):
             raise ProvenanceError(f"run stamp without {k}: {st!r}")
-    return f"Run: `{st['command']}` · design `{st['design_id']}` · commit `{st['commit']}` · {st['date']}"
+    out = f"Run: `{st['command']}` · design `{st['design_id']}` · commit `{st['commit']}` · {st['date']}"
+    if "wall_s" in st:
+        w, c = st["workers"], st["cores"]
+        out += f" · wall {st['wall_s']:.0f} s, {w} worker{'s' * (w != 1)} on {c} core{'s' * (c != 1)}"
+    return out
+
+
+RUN_LINE = re.compile(r"^Run: `(?P<command>[^`]+)` · design `(?P<design_id>[0-9a-f]{12})` · "
+                      r"commit `(?P<commit>[0-9a-f]{7,12}(?:\+modified)?)` · (?P<date>\d{4}-\d\d-\d\d(?: \d\d:\d\d UTC)?)"
+                      r"(?: · wall (?P<wall_s>\d+) s, (?P<workers>\d+) workers? on (?P<cores>\d+) cores?)?$")
+
+
+def read_line(text: str, what: str = "report") -> dict:
+    """The run line of a report read back: {command, design_id, commit, date, and wall_s, workers, cores when the
+    run recorded its time (else None)}. A text with no line starting 'Run: ', or one this cannot parse, is an
+    error naming what, never a run without a time."""
+    lines = [ln for ln in text.splitlines() if ln.startswith("Run: ")]
+    if not lines:
+        raise ProvenanceError(f"{what}: no run line")
+    m = RUN_LINE.match(lines[0].rstrip())
+    if not m:
+        raise ProvenanceError(f"{what}: its run line cannot be read: {lines[0]!r}")
+    out = m.groupdict()
+    for k in ("wall_s", "workers", "cores"):
+        out[k] = None if out[k] is None else int(out[k])
+    return out
 
 
 def check(data, p=None, what: str = "result") -> str | None:

@@ -12,8 +12,6 @@ from ocfilter import params, provenance, spice
 REPO = Path(__file__).resolve().parents[1]
 # the forms of a file-number citation (built from parts so this file does not hold them itself)
 FORMS = ["seed " + "00", "000" + "_", "001" + "_", "shared/" + "toolchain/" + "README"]
-RUN_LINE = re.compile(r"^Run: `([^`]+)` · design `([0-9a-f]{12})` · commit `([0-9a-f]{7,12}(\+modified)?)` · "
-                      r"(\d{4}-\d\d-\d\d( \d\d:\d\d UTC)?)$", re.M)
 
 
 def _files():
@@ -59,9 +57,8 @@ REPORTS = sorted((REPO / "reports").glob("*.md"))
 @pytest.mark.parametrize("path", REPORTS, ids=lambda p: p.name)
 def test_every_report_names_its_run(path):
     text = path.read_text()
-    m = RUN_LINE.search("\n".join(text.splitlines()[:6]))
-    assert m, f"{path.name}: no run line (command, design, commit, date) at its head"
-    if m.group(2) != spice.design_id():
+    m = provenance.read_line("\n".join(text.splitlines()[:6]), path.name)  # raises on none or a garbled one
+    if m["design_id"] != spice.design_id():
         # a report of another design says so plainly
         assert "Stale" in "\n".join(text.splitlines()[:8]), f"{path.name} measured {m.group(2)} and does not say it is stale"
 
@@ -78,15 +75,14 @@ def test_every_result_file_names_its_run(path):
 
 def test_the_datasheet_names_its_run_and_is_of_this_design():
     text = (REPO / "datasheet" / "ocfilter.md").read_text()
-    m = RUN_LINE.search(text)
-    assert m and m.group(1) == "make datasheet" and m.group(2) == spice.design_id()
+    m = provenance.read_line(text, "datasheet")
+    assert m["command"] == "make datasheet" and m["design_id"] == spice.design_id()
 
 
 def test_a_stamp_names_command_design_commit_and_date():
     st = provenance.stamp("make nokit")
-    line = provenance.line(st)
-    m = RUN_LINE.search(line)
-    assert m and m.group(1) == "make nokit" and m.group(2) == spice.design_id()
+    m = provenance.read_line(provenance.line(st))
+    assert m["command"] == "make nokit" and m["design_id"] == spice.design_id() and m["wall_s"] is None
     for k in ("command", "design_id", "commit", "date"):
         with pytest.raises(provenance.ProvenanceError, match=k):
             provenance.line({**st, k: ""})

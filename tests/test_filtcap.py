@@ -352,7 +352,7 @@ def test_make_filtcap_report_gives_each_cells_verdict_and_the_exit_status_follow
     assert fc.ports == filtcap.ports(filtcap.filters(RENDERED))
     st = provenance.stamp("make filtcap", P)
     report = tmp_path / "filtcap.md"
-    so.write_filtcap_report(report, fc, mim, 1.0, st)
+    so.write_filtcap_report(report, fc, mim, st)
     lines = report.read_text().splitlines()
     assert provenance.line(st) in lines[:6]
     assert "Verdict ocf_filtcap: DRC clean (Magic 0, KLayout 0 markers), LVS clean." in lines
@@ -362,7 +362,7 @@ def test_make_filtcap_report_gives_each_cells_verdict_and_the_exit_status_follow
     assert any(f"box / gate area **{ratio:.3f}**" in ln for ln in lines) and ratio > 1
     bad = dataclasses.replace(mim, lvs=lvs.verdict(""))
     assert not bad.clean
-    so.write_filtcap_report(report, fc, bad, 1.0, st)
+    so.write_filtcap_report(report, fc, bad, st)
     lines = report.read_text().splitlines()
     assert "Verdict ocf_filtcap: DRC clean (Magic 0, KLayout 0 markers), LVS clean." in lines
     assert any(ln.startswith("Verdict ocf_mimover: DRC clean (Magic 0, KLayout 0 markers), LVS **FAILED**: "
@@ -376,3 +376,5 @@ def test_make_filtcap_report_gives_each_cells_verdict_and_the_exit_status_follow
         assert so_main.main(["filtcap"]) == status
         out = (tmp_path / "reports" / "filtcap.md").read_text().splitlines()
         assert out[-1] == last and out[2].startswith("Run: `make filtcap` ")
+        # the run line of make filtcap records the step's wall time (what the README's run times are held to)
+        assert provenance.read_line("\n".join(out))["wall_s"] is not None

@@ -626,6 +626,7 @@ def main():
     p = params.load()
     iz = iz_sweep.run(pts[0], code_f, f0=f0, band=band, p=p)
     iz_model = iz_sweep.behavioural(code_f, iz.codes, f0=f0, band=band, p=p)
+    st = provenance.done(st)  # the run line records the wall time of every point and the I_Z experiment
     write_report(res, st=st)
     write_agreement(res, behav, iz, iz_model, beyond=beyond)
     out = spice.BUILD / "noise" / "noise.json"  # the datasheet's worst-corner column and I_Z plot read it

@@ -204,7 +204,7 @@ def main():
     from ocfilter import provenance
     st = provenance.stamp("make startup", p)
     res = parallel.pmap(_run_point, [(pt, p) for pt in points.corner_points(cond, mim=False)], "startup")
-    write_report(res, st=st)
+    write_report(res, st=provenance.done(st))  # the run line records the wall time of the points
     bad = [r for r in res if not r.ok]
     for r in res:
         print(f"{r.point.name}: {'started' if r.ok else 'NOT STARTED: ' + '; '.join(r.failures)}")

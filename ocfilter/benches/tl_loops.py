@@ -511,7 +511,7 @@ def main(argv=None):
                                           if (a.amp_tt, a.amp_cold) != (AMP_LIMIT[TT], AMP_LIMIT[COLD]) else ""))
     res = run(amps={TT: a.amp_tt, COLD: a.amp_cold})
     text = report(res, float(cond["test_tone_hz"]), *spec.setting(cond, params.load()),
-                  spice.design_id(), st)
+                  spice.design_id(), provenance.done(st))  # the run line records the wall time
     REPORT.write_text(text)
     print(text)
 

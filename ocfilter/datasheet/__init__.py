@@ -3,7 +3,6 @@ against spec/ocfilter.yaml and write datasheet/ocfilter.md with its plots."""
 from __future__ import annotations
 
 import math
-import time
 from pathlib import Path
 
 import numpy as np
@@ -809,7 +808,7 @@ def carried_files(runs: dict) -> list[tuple[Path, dict]]:
     return [(paths[k], d) for k, (d, _) in runs.items() if d is not None]
 
 
-def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit: float,
+def write(p, hand_col, beh_col, curves, files, out: Path, n_unit: float,
           tr_col: dict, tr_res: dict, wc_col: dict, wc_at: dict, n_corners: int, mc_col: dict, mc_at: dict,
           n_mc: int, pl_col: dict, pl_at: dict, pl_facts: dict, runs: dict, stamp: dict, views: list):
     c, figs, code_f, code_z, f0, band = _cond()
@@ -930,7 +929,6 @@ def write(p, hand_col, beh_col, curves, files, out: Path, seconds: float, n_unit
                                "of every code, and the whole block's fc error and DC gain"}
     for key, name in files.items():
         lines += [f"### {captions[key]}", "", f"![{key}]({name})", ""]
-    lines += [f"_Characterisation wall time: {seconds:.0f} s on {parallel.cores()} cores._", ""]
     (out / "ocfilter.md").write_text("\n".join(lines))
 
 
@@ -940,7 +938,6 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="Characterise ocfilter and write its datasheet.")
     ap.add_argument("--out", type=Path, default=OUT, help="folder for ocfilter.md and the plots")
     args = ap.parse_args(argv)
-    t0 = time.time()
     p = params.load()
     stamp = provenance.stamp("make datasheet", p)
     REFUSED.clear()
@@ -961,14 +958,15 @@ def main(argv=None):
     files = plots(p, curves, tmp)
     pl_col, pl_at, pl_facts = post_layout(p, tmp)
     views = views_agreement(p, beh_col, curves, tr_res, runs)
-    write(p, hand_col, beh_col, curves, files, tmp, time.time() - t0, n_unit, tr_col, tr_res, wc_col, wc_at,
-          n_corners, mc_col, mc_at, n_mc, pl_col, pl_at, pl_facts, runs, stamp, views)
+    fin = provenance.done(stamp)  # the run line records the wall time: every step above, from the stamp
+    write(p, hand_col, beh_col, curves, files, tmp, n_unit, tr_col, tr_res, wc_col, wc_at,
+          n_corners, mc_col, mc_at, n_mc, pl_col, pl_at, pl_facts, runs, fin, views)
     # only now replace the committed datasheet: nothing is half-written
     args.out.mkdir(parents=True, exist_ok=True)
     for f in tmp.iterdir():
         f.replace(args.out / f.name)
     tmp.rmdir()
-    print(f"datasheet written to {args.out / 'ocfilter.md'} in {time.time() - t0:.0f} s")
+    print(f"datasheet written to {args.out / 'ocfilter.md'}; {provenance.line(fin)}")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,6 @@ from __future__ import annotations
 import json
 import statistics
 import sys
-import time
 from pathlib import Path
 
 from ocfilter import parallel, params, provenance, spec, spice
@@ -34,7 +33,6 @@ def run(seeds: list[int] | None = None, report: Path | None = REPORT) -> dict:
     t_nom, v_nom = float(cond["temperature_c"]["typical"]), float(cond["supply_v"]["typical"])
     folder = OUT / "decks"
     st = provenance.stamp("make mc" + ("" if seeds == spec_seeds(cond) else f" (seeds {seeds})"), p)
-    t0 = time.time()
     mc_job = dac.prepare("mc", t_nom, v_nom, seeds, n_decks=parallel.cores(), folder=folder, p=p)
     pts = points.corner_points(cond, mim=False)  # the DAC has no MIM: its corners are the kit's FET sections
     corner_jobs = [dac.prepare(pt.corner, pt.temp_c, pt.vdd_v, folder=folder, p=p) for pt in pts]
@@ -48,9 +46,9 @@ def run(seeds: list[int] | None = None, report: Path | None = REPORT) -> dict:
     from ocfilter import signoff
     ext = signoff.run_pex(signoff.layout(p=p))
     post = signoff.post_layout_dnl(ext["rc"].netlist, seeds, p=p)
-    wall = time.time() - t0
+    st = provenance.done(st)  # the run line records the wall time of every deck and the post-layout run
     OUT.mkdir(parents=True, exist_ok=True)
-    data = {"run": st, "design_id": st["design_id"], "seeds": seeds, "wall_s": wall, "cores": parallel.cores(), "mc": mc_res.to_dict(),
+    data = {"run": st, "design_id": st["design_id"], "seeds": seeds, "mc": mc_res.to_dict(),
             "corners": [r.to_dict() for r in corner_res], "drops": [r.to_dict() for r in drop_res],
             "post_layout": {"points": [r.to_dict() for r in post["points"]], "mc": post["mc"].to_dict()}}
     (OUT / "dac.json").write_text(json.dumps(data, indent=1))
@@ -58,7 +56,7 @@ def run(seeds: list[int] | None = None, report: Path | None = REPORT) -> dict:
     summary = summarise(mc_res, corner_res, drop_res)
     (OUT / "summary.json").write_text(json.dumps(summary, indent=1))  # read by the datasheet
     if report:
-        write_report(report, summary, mc_res, corner_res, drop_res, figs, wall, plots, p, post, st)
+        write_report(report, summary, mc_res, corner_res, drop_res, figs, plots, p, post, st)
         FIGURES.write_text(json.dumps({"design_id": st["design_id"], "run": st, "seeds": seeds,
                                        "corners": [r.corner for r in corner_res],
                                        "summary": summary}, indent=1))
@@ -161,7 +159,7 @@ def post_layout_lines(post: dict, mc_res: dac.Result, figs) -> list[str]:
     return lines + [""]
 
 
-def write_report(path: Path, s: dict, mc_res, corner_res, drop_res, figs, wall, plots, p, post=None,
+def write_report(path: Path, s: dict, mc_res, corner_res, drop_res, figs, plots, p, post=None,
                  st: dict | None = None) -> None:
     lim = {"dnl": figs["dac_dnl_lsb"], "inl": figs["dac_inl_lsb"]}
     seeds = mc_res.seeds
@@ -172,8 +170,7 @@ def write_report(path: Path, s: dict, mc_res, corner_res, drop_res, figs, wall, 
              "its pin. DNL and INL in LSB against the end-point line (LSB = (I_top − I_0)/(2^bits − 1)).", "",
              f"Monte Carlo: section `mc`, `MC_MM_SWITCH=1`, {mc_res.temp_c:g} °C, {mc_res.vdd_v:g} V, "
              f"{len(seeds)} seeds ({_seed_text(seeds)}), `setseed` + `mc_source` per seed. "
-             f"Corners: {len(corner_res)} points (tt nominal, tt/ss/ff × 1.1/1.3 V × −40/27/85 °C). "
-             f"Wall time {wall:.0f} s on {parallel.cores()} cores.", "",
+             f"Corners: {len(corner_res)} points (tt nominal, tt/ss/ff × 1.1/1.3 V × −40/27/85 °C).", "",
              "| Figure | Limit | Nominal (tt 27 °C 1.2 V) | Worst corner | At | MC worst of "
              f"{len(seeds)} | MC mean ± 3σ of per-seed worst abs | Status |",
              "|---|---|---|---|---|---|---|---|"]

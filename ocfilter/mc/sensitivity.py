@@ -21,7 +21,6 @@ import json
 import math
 import re
 import statistics
-import time
 from dataclasses import dataclass
 
 import numpy as np
@@ -270,7 +269,6 @@ def run(only: str | None = None) -> dict:
     for a quick check)."""
     p = params.load()
     st = provenance.stamp("make sensitivity", p)  # at the start: the run is of the code as it was then
-    t0 = time.time()
     sig_fn, mmf = vt_sigma_fn()
     every = devices(spice.render("ocfilter.spice.j2", p=p))
     devs = [d for d in every if (re.search(only, d.label) if only else family(d, p) not in SKIP_FAMILIES)]
@@ -292,8 +290,9 @@ def run(only: str | None = None) -> dict:
     top = max(rows, key=lambda r: r["c_fc"])
     d = next(x for x in devs if x.label == top["device"])
     lin = simulate({"lin_p": (d, DV_LIN), "lin_m": (d, -DV_LIN)}, p)
-    data = dict(run=st, rows=rows, fc_hz=nom["f3_1"], dc_gain_db=nom["g1_1"], mismatch_factor=mmf,
-                skipped=len(every) - len(devs), jobs=parallel.cores(), wall_s=time.time() - t0,
+    # the run line records the wall time, the workers and the cores
+    data = dict(run=provenance.done(st), rows=rows, fc_hz=nom["f3_1"], dc_gain_db=nom["g1_1"], mismatch_factor=mmf,
+                skipped=len(every) - len(devs),
                 lin=dict(device=d.label, s1=[top["s_fc"], top["s_gain"]], s3=list(sens(lin, "lin_p", "lin_m", DV_LIN))))
     if not only:
         JSON.write_text(json.dumps(data, indent=1))
@@ -329,7 +328,7 @@ def write_report(o: dict) -> dict:
          "section mc; coeff nfet_01v8 3.356 mV·µm × a W/L-dependent factor (1.05 at 3×8, 1.57 at 0.42×8), "
          "nfet_01v8_lvt 5.456, pfet_01v8 5.856, pfet_01v8_lvt 10.89 mV·µm). Mismatch in this library is delvto "
          "only, so the RSS is the whole linearised mismatch spread. Contribution = |sensitivity| × σ(Vt). "
-         f"Wall time {o['wall_s'] / 60:.1f} min on {o['jobs']} jobs. Not simulated: the {o['skipped']} code-bit "
+         f"Not simulated: the {o['skipped']} code-bit "
          f"inverters ({', '.join(SKIP_FAMILIES)}; rail-to-rail: an earlier run of this bench on one of them, dac.inf0, "
          "measured 0.0000 %/mV and 0.00000 dB/mV; not simulated in this run).", ""]
     lin = o["lin"]
@@ -465,11 +464,11 @@ def main(argv=None):
         for r in sorted(o["rows"], key=lambda r: -r["c_fc"]):
             print(f"{r['device']:10s} sigVt {r['sigma_mv']:.2f} mV  dlnfc {r['s_fc'] * 100:+.4f} %/mV  "
                   f"dgain {r['s_gain']:+.5f} dB/mV  gm/Id {r['gm_id'] * 100:.2f} %/mV")
-        print(f"linearity {o['lin']}; wall {o['wall_s']:.0f} s")
+        print(f"linearity {o['lin']}; {provenance.line(o['run'])}")
         return
     s = write_report(o)
     print(f"sizing: 3 sigma fc {s['fc3'] * 100:.1f} %, DC gain {s['gain3']:.2f} dB, added {s['added']:.0f} um^2; "
-          f"wall {o['wall_s'] / 60:.1f} min; report {REPORT}", flush=True)
+          f"report {REPORT}; {provenance.line(o['run'])}", flush=True)
 
 
 if __name__ == "__main__":

@@ -40,13 +40,13 @@ def main(argv=None) -> int:
     ok = True
     if args.step == "drc":
         m, k = so.run_drc(drawn, threads=max(1, so.spice.jobs()))
-        so.write_drc_report(so.REPORTS / "drc.md", drawn, m, k, time.time() - t0, st)
+        so.write_drc_report(so.REPORTS / "drc.md", drawn, m, k, provenance.done(st))
         print(f"[drc] Magic drc(full): {m.total} markers; KLayout sky130A_mr.drc: {k.total} markers")
         _print_rules(m, k)
         ok = m.clean and k.clean
     elif args.step == "lvs":
         res = so.run_lvs(drawn, p)
-        so.write_lvs_report(so.REPORTS / "lvs.md", drawn, res, time.time() - t0, st)
+        so.write_lvs_report(so.REPORTS / "lvs.md", drawn, res, provenance.done(st))
         print(f"[lvs] {'clean' if res.clean else 'FAILED: ' + '; '.join(res.reasons)} "
               f"(devices {res.devices}, nets {res.nets})")
         ok = res.clean
@@ -55,7 +55,6 @@ def main(argv=None) -> int:
         print(f"[check-layout] {'pass' if check.ok else 'FAIL: ' + '; '.join(check.failures)}")
         ok = check.ok
         extracted = so.run_pex(drawn) if args.step == "pex" else {}
-        so.write_layout_report(so.REPORTS / "layout.md", drawn, check, extracted, p, st)
         if extracted:
             for k, e in extracted.items():
                 print(f"[pex] {k}: {e.netlist} ({e.devices} devices, {e.resistors} R, {e.capacitors} C)")
@@ -70,6 +69,8 @@ def main(argv=None) -> int:
             so.write_json(so.spice.BUILD / "postlayout" / "summary.json",
                           {"run": st, "summary": summ, "points": [r.to_dict() for r in res["points"]],
                            "mc": res["mc"].to_dict()})
+        # written last, so its run line's wall time is the whole step's (pex: with the post-layout DNL)
+        so.write_layout_report(so.REPORTS / "layout.md", drawn, check, extracted, p, provenance.done(st))
     print(f"[{args.step}] {time.time() - t0:.1f} s")
     return 0 if ok else 1
 
