@@ -21,7 +21,7 @@ help:
 	@echo "make startup    - power-up from 0 V at every FET corner x supply x temperature: does the block reach its op? -> reports/startup.md"
 	@echo "make corners    - full corner run (all I_F codes, tt/ss/ff x 1.1/1.3 V x -40/27/85 C) -> reports/corners.md"
 	@echo "make mc         - 30-seed Monte Carlo: DAC DNL/INL (+ every corner) -> reports/mc.md, whole block -> reports/mc_block.md"
-	@echo "make sensitivity - per-device mismatch sensitivity of fc and DC gain (tt) -> reports/mc_sensitivity.md (~30 min on 4 cores)"
+	@echo "make sensitivity - per-device mismatch sensitivity of fc and DC gain (tt) -> reports/mc_sensitivity.md"
 	@echo "make opt        - optuna area study against the whole spec on the transistor benches (budget: OPT_TRIALS;"
 	@echo "                  resumable, build/opt/study.db) -> reports/opt.md; writes the best feasible design"
 	@echo "make opt-report - rewrite reports/opt.md from the stored study without running trials"

@@ -127,3 +127,16 @@ def test_ci_run_keeps_a_test_failure_and_still_says_its_time(tmp_path):
 def test_ci_run_stops_on_a_failed_install_before_the_tests(tmp_path):
     r, made = _ci_run(tmp_path, ["1000", "1100"], install_rc=2)
     assert r.returncode == 2 and made == ["install"]
+
+
+def test_ci_run_records_its_time_for_the_readme_and_writes_nothing_without_one(tmp_path):
+    """.ci/run's record (reports/ci_time.md, what the README's time for `make install test` is held to): its run
+    line carries the clock's time, and the tests' exit status is written beside it; no time, no record."""
+    from ocfilter import provenance
+    r, _ = _ci_run(tmp_path / "a", ["1000", "3400"], test_rc=3)
+    text = (tmp_path / "a/repo/reports/ci_time.md").read_text()
+    rec = provenance.read_line(text)
+    assert rec["command"] == ".ci/run" and rec["wall_s"] == 2400 and rec["cores"] == len(os.sched_getaffinity(0))
+    assert "exit status 3" in text and r.returncode == (1 if LISTED else 3)
+    r, _ = _ci_run(tmp_path / "b", ["1000", "garbled"])
+    assert r.returncode != 0 and not (tmp_path / "b/repo/reports").exists()

@@ -353,7 +353,7 @@ def test_corner_table_one_point_past_is_the_worst_row_and_missed(name, side, whe
             _plant(r, name, v)
         results.append(r)
     path = tmp_path / "corners.md"
-    corners.write_table(results, P, FIGS, 1.0, path, _codes(name), stamp)
+    corners.write_table(results, P, FIGS, path, _codes(name), stamp)
     rows = {}
     for ln in path.read_text().split("## Every point")[0].splitlines():
         if m := re.match(r"^\| `(\w+)` \|", ln):

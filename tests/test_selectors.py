@@ -192,7 +192,7 @@ def test_corner_table_worst_point_per_figure(tmp_path, order, s):
         results.append(dict(pts[k], point={"corner": PT[k].corner, "temp_c": PT[k].temp_c, "vdd_v": PT[k].vdd_v,
                                            "seed": None}))
     path = tmp_path / "corners.md"
-    corners.write_table(results, P, FIGS, 60.0, path, list(P.i_f_codes), STAMP)
+    corners.write_table(results, P, FIGS, path, list(P.i_f_codes), STAMP)
     rows = _rows(path.read_text(), "## Worst case per figure")
     want = worst_of_three(s)
     assert set(rows) == set(want)
@@ -235,7 +235,7 @@ def test_block_mc_summary_worst_die_per_figure(order, s):
 @pytest.mark.parametrize("s", [1, -1])
 def test_block_mc_report_worst_die_per_figure_worst_margin_first(tmp_path, order, s):
     path = tmp_path / "mc_block.md"
-    mc_block.write_report(path, _dies(order, s), FIGS, P, 60.0, STAMP)
+    mc_block.write_report(path, _dies(order, s), FIGS, P, STAMP)
     rows = _rows(path.read_text(), "| Figure | Limit | Worst of runs |")
     want = {k: v for k, v in worst_of_three(s).items() if k not in ("dr_idle_db", "snr_max_db")}
     assert set(rows) == set(want)
@@ -249,7 +249,7 @@ def test_block_mc_report_worst_die_per_figure_worst_margin_first(tmp_path, order
 @pytest.mark.parametrize("s", [1, -1])
 def test_block_mc_report_every_die_dc_gain_is_its_largest_magnitude(tmp_path, s):
     path = tmp_path / "mc_block.md"
-    mc_block.write_report(path, _dies("ABC", s), FIGS, P, 60.0, STAMP)
+    mc_block.write_report(path, _dies("ABC", s), FIGS, P, STAMP)
     text = path.read_text().split("## Every die", 1)[1]
     got = {}
     for ln in text.splitlines():

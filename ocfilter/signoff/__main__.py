@@ -1,5 +1,5 @@
 """make layout | drc | lvs | check-layout | pex: one step of the DAC's physical sign-off each (every step
-draws the layout afresh first: 3 s, so a target never reads a stale drawing). make filtcap: ocf_filtcap and
+draws the layout afresh first, so a target never reads a stale drawing). make filtcap: ocf_filtcap and
 ocf_mimover drawn afresh, DRC (both decks) and LVS of each -> reports/filtcap.md. Exit status 1 on a failed
 verdict, with the reason printed."""
 from __future__ import annotations
