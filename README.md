@@ -297,7 +297,18 @@ before the stamp) and Python's start-up and imports (before the stamp). A run on
 work, takes longer, and this machine's speed varies from run to run. `make layout` and `make check-layout`
 alone write no record of their own; `make opt` has no run on this design.
 
-{TABLE}
+| command | wall time | workers on cores | run | record |
+|---|---|---|---|---|
+| `make startup` | 29 s | 6 workers on 6 cores | design `01117e7e1e3a`, commit `132467b`, 2026-12-22 | `reports/startup.md` |
+| `make mc` (the DACs: Monte Carlo, corners, post-layout) | 27 s | 6 workers on 6 cores | design `01117e7e1e3a`, commit `132467b`, 2026-12-22 | `reports/mc.md` |
+| `make mc` (the whole block's 30 dies) | 118 s (2.0 min) | 6 workers on 6 cores | design `01117e7e1e3a`, commit `132467b`, 2026-12-22 | `reports/mc_block.md` |
+| `make noise` | 1545 s (25.8 min) | 6 workers on 6 cores | design `01117e7e1e3a`, commit `132467b`, 2026-12-22 | `reports/noise.md` |
+| `make loops` | 16 s | 6 workers on 6 cores | design `01117e7e1e3a`, commit `132467b`, 2026-12-22 | `reports/thd_loops.md` |
+| `make sensitivity` | 585 s (9.8 min) | 2 workers on 2 cores | design `01117e7e1e3a`, commit `132467b`, 2026-12-22 | `reports/mc_sensitivity.md` |
+| `make drc` | 12 s | 6 workers on 6 cores | design `01117e7e1e3a`, commit `132467b`, 2026-12-22 | `reports/drc.md` |
+| `make lvs` | 5 s | 6 workers on 6 cores | design `01117e7e1e3a`, commit `132467b`, 2026-12-22 | `reports/lvs.md` |
+| `make pex` | 21 s | 6 workers on 6 cores | design `01117e7e1e3a`, commit `132467b`, 2026-12-22 | `reports/layout.md` |
+| `make filtcap` | 17 s | 6 workers on 6 cores | design `01117e7e1e3a`, commit `132467b`, 2026-12-22 | `reports/filtcap.md` |
 
 ## Specification (`spec/ocfilter.yaml`, reasons in `spec/rationale.md`)
 

@@ -1,6 +1,6 @@
 # Transistor-view noise (`make noise`, `ocfilter.benches.noise`)
 
-Run: `make noise` · design `01117e7e1e3a` · commit `cd345f1c00e7` · 2026-12-21 23:33 UTC
+Run: `make noise` · design `01117e7e1e3a` · commit `132467bce1b1` · 2026-12-22 03:50 UTC · wall 1545 s, 6 workers on 6 cores
 
 Idle output noise from ngspice `.noise` at the quiescent point of the 1 kHz setting (no signal), output pin current read through a unity transresistance, integrated over the spec's noise band. Device shares are each device's integrated output contribution (BSIM4 channel noise, white + 1/f). The THD-limited input is interpolated on a transient grid of input peaks (THD bench). DR = rms of that input over the idle output noise (spec `dr_idle_db`). SNR with the signal present from a transient with each device's white channel noise as a fixed-seed stream (see the module's docstring), fundamental over in-band noise with the harmonic bins excluded.
 

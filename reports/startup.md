@@ -1,6 +1,6 @@
 # Start-up from power-up (`make startup`, `ocfilter.benches.startup`)
 
-Run: `make startup` · design `01117e7e1e3a` · commit `129dfbec7419` · 2026-12-18 18:36 UTC
+Run: `make startup` · design `01117e7e1e3a` · commit `132467bce1b1` · 2026-12-22 03:46 UTC · wall 29 s, 6 workers on 6 cores
 
 Every node at 0 V (`uic`, no operating point), supply, I_REF (PTAT) and the code levels ramped from zero in 100 µs, no input, 20 ms; the 1 kHz setting. Started = every watched node (lift, vr, vx, vc, vcn, p, in, iz_line, ix_line, if_line) within 5 mV of the op-finder's solution and moving < 1 mV over the last 2 ms, supply current within 2 % of the .op.
 
