@@ -194,8 +194,10 @@ Every report under `reports/`, every result file the datasheet carries or reads,
 start with a run line: the command, the design (`ocfilter.spice.design_id`: a fingerprint of the rendered
 netlist without its comments, every value of the parameter file, and I_REF at the pin at the spec's
 temperatures as the benches drive it — I_REF reaches the netlist only as a comment, so a change of the
-bias at the pins is another design, issue 31), the commit of the code (`+modified` if the code differed from it) and the
-date (`ocfilter/provenance.py`). The datasheet refuses, and says so, any result of another design or one
+bias at the pins is another design, issue 31), the commit of the code (`+modified` if the code differed from it), the
+date (`ocfilter/provenance.py`) and, in every report but the optimiser's (written from its stored study), the
+run's wall time, the workers it was given and the cores it had (`provenance.done`; "Run times" below is held to
+it). The datasheet refuses, and says so, any result of another design or one
 that names none; a stale report (`reports/opt.md`, the study of an older design) says so at its head.
 `tests/test_docs.py` holds all of it, and that no document is cited by file name or number.
 What the opening above says of the netlist (the bias filters' device, size, nodes and capacitance, the loop
@@ -341,6 +343,7 @@ The current figures of each view are in [`datasheet/ocfilter.md`](datasheet/ocfi
 | `ocfilter/agreement/` | the system view against the transistor view: the requirements' bars, item by item (CI: `tests/test_views_agreement.py`) |
 | `ocfilter/benches/` | ngspice benches (jinja2 decks) and their Python: block (fc read 3.0103 dB under the gain at 1 Hz, DC gain, THD, op, extracted characteristic), noise, DAC, devices |
 | `ocfilter/points.py` | where the benches run, from the spec's conditions alone: a `Point`, typical, the corner run's points, the extreme and noise-worst points, the Monte Carlo seeds (below the benches: every room takes them from here) |
+| `ocfilter/provenance.py`, `ocfilter/run_times.py` | which run made a result (its run line: command, design, commit, date, wall time, workers, cores), and the README's run times held to those lines |
 | `ocfilter/corners/`, `ocfilter/mc/` | corner run and Monte Carlo (reports in `reports/`) |
 | `ocfilter/judge/` | the judge (`make check`): every figure at its worst points against the spec and the one list; a room above the corner run and Monte Carlo, read by none (`tests/test_imports.py` holds the house free of import circles) |
 | `ocfilter/opt/` | the optimiser: search space, area model, staged spec evaluation, optuna study, report |
