@@ -8,7 +8,7 @@ here with its time; a listed row on a run inside the bound fails too. A reading 
 number of seconds, or runs backwards is no time, and no time is a failure, never a pass.
 
 A measured time is also written as the run's record (--record: reports/ci_time.md from .ci/run), a run line
-(ocfilter.provenance) whose wall time is this one, with the tests' exit status and the verdict: the README's
+(ocfilter.provenance) whose wall time is this one, with `make test`'s exit status and the verdict: the README's
 time for `make install test` is held to it (ocfilter.run_times)."""
 from __future__ import annotations
 
@@ -51,14 +51,14 @@ def gate(seconds: int, cores: int | None = None, rows: list[dict] | None = None)
 
 
 def write_record(path: Path, seconds: int, tests_rc: str, verdict: str) -> None:
-    """The CI run's record: its run line (wall time = seconds), the tests' exit status and the verdict."""
+    """The CI run's record: its run line (wall time = seconds), `make test`'s exit status and the verdict."""
     st = provenance.done(provenance.stamp(".ci/run"), wall_s=seconds)
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(path.name + ".tmp")
     tmp.write_text("\n".join([
         "# CI time", "", provenance.line(st), "",
         "Written by `.ci/run` (`python -m ocfilter.ci_time`): the clock read (`date +%s`) before `make install` and "
-        f"after `make test`, the tests' exit status {tests_rc}, and the CI time bound's verdict: {verdict}.", ""]))
+        f"after `make test`; `make test` exited {tests_rc}; the CI time bound's verdict: {verdict}.", ""]))
     tmp.replace(path)  # nothing half-written
 
 

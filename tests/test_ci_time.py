@@ -131,12 +131,12 @@ def test_ci_run_stops_on_a_failed_install_before_the_tests(tmp_path):
 
 def test_ci_run_records_its_time_for_the_readme_and_writes_nothing_without_one(tmp_path):
     """.ci/run's record (reports/ci_time.md, what the README's time for `make install test` is held to): its run
-    line carries the clock's time, and the tests' exit status is written beside it; no time, no record."""
+    line carries the clock's time, and `make test`'s exit status is written beside it; no time, no record."""
     from ocfilter import provenance
     r, _ = _ci_run(tmp_path / "a", ["1000", "3400"], test_rc=3)
     text = (tmp_path / "a/repo/reports/ci_time.md").read_text()
     rec = provenance.read_line(text)
     assert rec["command"] == ".ci/run" and rec["wall_s"] == 2400 and rec["cores"] == len(os.sched_getaffinity(0))
-    assert "exit status 3" in text and r.returncode == (1 if LISTED else 3)
+    assert "`make test` exited 3" in text and r.returncode == (1 if LISTED else 3)
     r, _ = _ci_run(tmp_path / "b", ["1000", "garbled"])
     assert r.returncode != 0 and not (tmp_path / "b/repo/reports").exists()

@@ -278,7 +278,7 @@ clock (`date +%s`) before `make install` and after `make test`, and `ocfilter/ci
 of `spec/unmet.yaml`, a listed row on a run inside the bound fails, and a missing or garbled clock reading is
 no time and fails; the time is judged even when a test failed. The last line of every CI log is that verdict
 (`tests/test_ci_time.py`, case `c-ci-time`: the gate just past and just inside the bound, and a copy of
-`.ci/run` with a stand-in `make` and a scripted clock), and `.ci/run` writes the time, the tests' exit status
+`.ci/run` with a stand-in `make` and a scripted clock), and `.ci/run` writes the time, `make test`'s exit status
 and the verdict under its run line to `reports/ci_time.md`, the record of its row in "Run times". This
 machine's speed varies from run to run (up to 2× between runs of one op report of the block in issue 43), so
 one run inside the bound does not show every run inside it; a run past it fails CI instead of passing
@@ -297,11 +297,15 @@ datasheet's own record by 2× and of a run pinned to 2 cores by 3×, and nothing
 record, and CI fails until its row is written again from it. Not in a recorded time: `make install` (pip,
 before the stamp) and Python's start-up and imports (before the stamp). A run on fewer cores, or beside other
 work, takes longer, and this machine's speed varies from run to run. `make layout` and `make check-layout`
-alone write no record of their own; `make opt` has no run on this design.
+alone write no record of their own; `make opt` has no run on this design. The rows below are runs of one
+commit on a fresh clone, `make sensitivity` pinned to 2 cores and the rest to 6 of the machine's 8, while
+the test suite or `make sensitivity` ran on the other two for part of the noise, corner and datasheet runs.
 
 | command | wall time | workers on cores | run | record |
 |---|---|---|---|---|
+| `make datasheet` | 497 s (8.3 min) | 6 workers on 6 cores | design `01117e7e1e3a`, commit `132467b`, 2026-12-22 | `datasheet/ocfilter.md` |
 | `make startup` | 29 s | 6 workers on 6 cores | design `01117e7e1e3a`, commit `132467b`, 2026-12-22 | `reports/startup.md` |
+| `make corners` | 4639 s (77.3 min) | 6 workers on 6 cores | design `01117e7e1e3a`, commit `132467b`, 2026-12-22 | `reports/corners.md` |
 | `make mc` (the DACs: Monte Carlo, corners, post-layout) | 27 s | 6 workers on 6 cores | design `01117e7e1e3a`, commit `132467b`, 2026-12-22 | `reports/mc.md` |
 | `make mc` (the whole block's 30 dies) | 118 s (2.0 min) | 6 workers on 6 cores | design `01117e7e1e3a`, commit `132467b`, 2026-12-22 | `reports/mc_block.md` |
 | `make noise` | 1545 s (25.8 min) | 6 workers on 6 cores | design `01117e7e1e3a`, commit `132467b`, 2026-12-22 | `reports/noise.md` |
