@@ -48,6 +48,7 @@ class Row:
     commit: str
     day: str
     record: str  # path relative to the repository
+    rest: str = ""  # the row's other cells, where no time may stand
 
 
 class RunTimeError(ValueError):
@@ -96,7 +97,7 @@ def table(text: str) -> tuple[list[Row], set[int]]:
             if not m:
                 raise RunTimeError(f"line {n}: a run-times row without {what}: {lines[k].strip()!r}")
         rows.append(Row(n, cmd.group(1), c[1], int(cores.group(1)), int(cores.group(2)), design.group(1),
-                        commit.group(1), day.group(1), rec.group(1)))
+                        commit.group(1), day.group(1), rec.group(1), " | ".join([c[0], *c[2:]])))
         k += 1
     if not rows:
         raise RunTimeError(f"line {k0 + 1}: the run-times table has no rows")
@@ -115,7 +116,8 @@ def row_problems(row: Row, design_id: str, repo: Path = REPO) -> list[str]:
         return [f"{where}: {exc}"]
     if rec["wall_s"] is None:
         return [f"{where}: the run line of {row.record} records no wall time"]
-    out = []
+    out = [f"{where}: a run time outside its wall-time cell ({', '.join(d[0] for d in found)})"
+           for found in [durations(row.rest)] if found]
     if rec["command"] != row.command:
         out.append(f"{where}: {row.record} is a run of `{rec['command']}`")
     if rec["design_id"] != row.design_id:

@@ -41,8 +41,11 @@ def test_the_readme_states_run_times_only_as_rows_its_records_bear_out():
     text = (REPO / "README.md").read_text()
     assert run_times.problems(text, DID) == []
     rows, _ = run_times.table(text)
-    # the quick start's main job and the case's start-up bench have their times
-    assert {"make datasheet", "make startup"} <= {r.command for r in rows}
+    # the quick start's two commands and the case's start-up bench have their times
+    assert {"make datasheet", ".ci/run", "make startup"} <= {r.command for r in rows}
+    # the test command's time is a passing CI run's, inside the bound
+    ci = (REPO / next(r.record for r in rows if r.command == ".ci/run")).read_text()
+    assert "`make test` exited 0;" in ci and ci.rstrip().endswith("verdict: met.")
     # every row is this design's and a committed run's
     assert all(r.design_id == DID for r in rows)
 
@@ -135,8 +138,9 @@ def test_one_row_of_several_past_its_record_fails_alone_on_either_side(tmp_path)
     ({"workers": 5}, {}, "says 5 workers on 6 cores"),
     ({"cores": 2}, {}, "says 6 workers on 2 cores"),
     ({"wall": "fast"}, {}, "states no time"),
+    ({"command": "make datasheet` (`~4 min"}, {}, "outside its wall-time cell (~4 min)"),
 ], ids=["control", "command", "design", "another-design", "commit", "modified", "day", "workers", "cores",
-        "no-time"])
+        "no-time", "time-in-another-cell"])
 def test_each_term_of_a_row_fails_alone(tmp_path, row, record, expect):
     rec = _record(tmp_path, **record)
     probs = _problems(tmp_path, _row(record=rec, **row))

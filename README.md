@@ -25,7 +25,7 @@ subcircuit: DAC, bias/log diodes, splitter, divider, sinh/cosh loop, output stag
 
 ```sh
 make install datasheet    # characterise the block, write datasheet/ocfilter.md and its plots (run time: "Run times" below)
-make install test         # run the test suite (what CI runs: .ci/run)
+make install test         # run the test suite (what CI runs: .ci/run; run time: "Run times" below)
 ```
 
 `make install` is `python3 -m pip install -e .` (Python 3.11; dependencies in `pyproject.toml`).
@@ -298,8 +298,10 @@ record, and CI fails until its row is written again from it. Not in a recorded t
 before the stamp) and Python's start-up and imports (before the stamp). A run on fewer cores, or beside other
 work, takes longer, and this machine's speed varies from run to run. `make layout` and `make check-layout`
 alone write no record of their own; `make opt` has no run on this design. The rows below are runs of one
-commit on a fresh clone, `make sensitivity` pinned to 2 cores and the rest to 6 of the machine's 8, while
-the test suite or `make sensitivity` ran on the other two for part of the noise, corner and datasheet runs.
+commit on fresh clones, `make sensitivity` pinned to 2 cores and the rest to 6 of the machine's 8, while
+the test suite or `make sensitivity` ran on the other two for part of the noise, corner and datasheet runs;
+the `.ci/run` row is CI at the commit that committed those records, on a fresh clone with an empty HOME,
+pinned to 2 cores, nothing else running.
 
 | command | wall time | workers on cores | run | record |
 |---|---|---|---|---|
@@ -315,6 +317,7 @@ the test suite or `make sensitivity` ran on the other two for part of the noise,
 | `make lvs` | 5 s | 6 workers on 6 cores | design `01117e7e1e3a`, commit `132467b`, 2026-12-22 | `reports/lvs.md` |
 | `make pex` | 21 s | 6 workers on 6 cores | design `01117e7e1e3a`, commit `132467b`, 2026-12-22 | `reports/layout.md` |
 | `make filtcap` | 17 s | 6 workers on 6 cores | design `01117e7e1e3a`, commit `132467b`, 2026-12-22 | `reports/filtcap.md` |
+| `.ci/run` (`make install test`) | 2368 s (39.5 min) | 2 workers on 2 cores | design `01117e7e1e3a`, commit `5a031e9`, 2026-12-22 | `reports/ci_time.md` |
 
 ## Specification (`spec/ocfilter.yaml`, reasons in `spec/rationale.md`)
 
