@@ -139,9 +139,9 @@ def row_problems(row: Row, design_id: str, repo: Path = REPO) -> list[str]:
     for text, seconds, precision in said:
         # the two intervals (as written, and the record's own rounding to the second) must overlap
         if abs(seconds - rec["wall_s"]) >= precision + 0.5:
+            ratio = f"; {seconds / rec['wall_s']:.2f} x" if rec["wall_s"] else ""
             out.append(f"{where}: says {text}, {row.record} recorded {rec['wall_s']} s "
-                       f"({rec['wall_s'] / 60:.1f} min; {seconds / rec['wall_s']:.2f} x)" if rec["wall_s"] else
-                       f"{where}: says {text}, {row.record} recorded 0 s")
+                       f"({rec['wall_s'] / 60:.1f} min{ratio})")
     return out
 
 

@@ -105,7 +105,7 @@ def test_the_cases_times_fail_against_their_runs_and_the_measured_ones_pass(tmp_
     ("583 s", 583, True), ("583 s", 584, False), ("583 s", 582, False),
     ("9.7 min", 585, True), ("9.7 min", 586, False), ("9.7 min", 579, True), ("9.7 min", 578, False),
     ("~10 min", 630, True), ("~10 min", 631, False), ("~10 min", 570, True), ("~10 min", 569, False),
-    ("1.5 h", 5580, True), ("1.5 h", 5219, False),
+    ("1.5 h", 5580, True), ("1.5 h", 5219, False), ("0 s", 0, True), ("1 s", 0, False),
     ("583 s (9.7 min)", 583, True), ("583 s (~4 min)", 583, False), ("~4 min (583 s)", 583, False)])
 def test_the_wall_time_holds_within_the_precision_written_and_no_further(tmp_path, wall, recorded, ok):
     rec = _record(tmp_path, wall_s=recorded)
