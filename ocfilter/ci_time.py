@@ -13,12 +13,11 @@ time for `make install test` is held to it (ocfilter.run_times)."""
 from __future__ import annotations
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
-from ocfilter import provenance, unmet
+from ocfilter import parallel, provenance, unmet
 
 LIMIT_S = 3600
 REQUIREMENT = "ci_time"
@@ -69,7 +68,7 @@ def main(argv=None) -> int:
     ap.add_argument("--tests", default="unknown", help="make test's exit status (for the record)")
     ap.add_argument("--record", type=Path, help="write the run's record here (a run line with its wall time)")
     args = ap.parse_args(argv)
-    cores = len(os.sched_getaffinity(0))
+    cores = parallel.affinity()
     try:
         s = elapsed(args.start, args.end)
     except ClockError as exc:

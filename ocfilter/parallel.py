@@ -6,9 +6,15 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 
 
+def affinity() -> int:
+    """The cores this process may run on (its CPU affinity: a run pinned to 2 cores of 8 has 2)."""
+    return max(1, len(os.sched_getaffinity(0)))
+
+
 def cores() -> int:
+    """The workers a run is given: OCFILTER_JOBS, else every core it may run on."""
     env = os.environ.get("OCFILTER_JOBS")
-    return max(1, int(env)) if env else max(1, len(os.sched_getaffinity(0)))
+    return max(1, int(env)) if env else affinity()
 
 
 def _worker_init():

@@ -7,7 +7,6 @@ time: the README's run times are held to it (ocfilter.run_times)."""
 from __future__ import annotations
 
 import datetime
-import os
 import re
 import subprocess
 import time
@@ -57,8 +56,7 @@ def done(st: dict, wall_s: float | None = None) -> dict:
         wall_s = time.time() - st["started"]
     if not wall_s >= 0:
         raise ProvenanceError(f"a run's wall time of {wall_s!r} s is no time")
-    return {**st, "wall_s": round(float(wall_s), 1), "workers": parallel.cores(),
-            "cores": len(os.sched_getaffinity(0))}
+    return {**st, "wall_s": round(float(wall_s), 1), "workers": parallel.cores(), "cores": parallel.affinity()}
 
 
 def line(st: dict) -> str:

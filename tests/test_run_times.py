@@ -4,6 +4,7 @@ workers, cores and the wall time within the precision written), and a time writt
 c-readme-run-time (tests/fixtures/c-readme-run-time/case.yaml): the quick start's "~4 min on 6 cores, ~8 on 2"
 and the start-up bench's "~1 min on 5 cores" against the runs the case measured. Every case here reads text and
 small files: the whole module ends in seconds."""
+import os
 from pathlib import Path
 
 import pytest
@@ -226,7 +227,7 @@ def test_a_finished_run_records_its_wall_time_workers_and_cores(monkeypatch):
     st = provenance.stamp("make nokit")
     st = provenance.done({**st, "started": st["started"] - 583.4})  # a run that started 583.4 s ago
     assert 583.4 <= st["wall_s"] < 584 and st["workers"] == 3
-    assert st["cores"] == len(provenance.os.sched_getaffinity(0))
+    assert st["cores"] == len(os.sched_getaffinity(0))
     rec = provenance.read_line(provenance.line(st))
     assert (rec["wall_s"], rec["workers"], rec["cores"]) == (round(st["wall_s"]), 3, st["cores"])
     assert provenance.done(provenance.stamp("make nokit"), wall_s=2400)["wall_s"] == 2400  # .ci/run's own clock

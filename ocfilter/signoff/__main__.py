@@ -6,7 +6,6 @@ from __future__ import annotations
 
 import argparse
 import sys
-import time
 
 from ocfilter import params, provenance, spec
 from ocfilter import signoff as so
@@ -24,8 +23,7 @@ def main(argv=None) -> int:
     ap.add_argument("step", choices=["layout", "drc", "lvs", "check-layout", "pex", "filtcap"])
     args = ap.parse_args(argv)
     p = params.load()
-    st = provenance.stamp(f"make {args.step}", p)
-    t0 = time.time()
+    st = provenance.stamp(f"make {args.step}", p)  # its start is the step's clock
     if args.step == "filtcap":
         checks = so.filtcap(so.REPORTS / "filtcap.md", st, p=p, threads=max(1, so.spice.jobs()))
         for c in checks:
@@ -33,7 +31,7 @@ def main(argv=None) -> int:
                   f"{c.magic_drc.total} markers, KLayout {c.klayout_drc.total} markers; LVS "
                   f"{'clean' if c.lvs.clean else 'FAILED: ' + '; '.join(c.lvs.reasons)} (devices {c.lvs.devices})")
             _print_rules(c.magic_drc, c.klayout_drc)
-        print(f"[filtcap] {so.REPORTS / 'filtcap.md'}; {time.time() - t0:.1f} s")
+        print(f"[filtcap] {so.REPORTS / 'filtcap.md'}; {provenance.line(provenance.done(st))}")
         return 0 if all(c.clean for c in checks) else 1
     drawn = so.layout(p=p, png=so.PICTURE)
     print(f"[layout] {so.CELL}: {drawn.gds} ({drawn.area_um2:.0f} um^2), picture {so.PICTURE}")
@@ -71,7 +69,7 @@ def main(argv=None) -> int:
                            "mc": res["mc"].to_dict()})
         # written last, so its run line's wall time is the whole step's (pex: with the post-layout DNL)
         so.write_layout_report(so.REPORTS / "layout.md", drawn, check, extracted, p, provenance.done(st))
-    print(f"[{args.step}] {time.time() - t0:.1f} s")
+    print(f"[{args.step}] {provenance.line(provenance.done(st))}")
     return 0 if ok else 1
 
 

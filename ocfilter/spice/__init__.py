@@ -168,8 +168,9 @@ def write_deck(folder: Path, name: str, text: str) -> Path:
 
 
 def jobs() -> int:
-    env = os.environ.get("OCFILTER_JOBS")
-    return max(1, int(env)) if env else max(1, len(os.sched_getaffinity(0)))
+    """The parallel ngspice runs: the run's workers (parallel.cores)."""
+    from ocfilter import parallel
+    return parallel.cores()
 
 
 def _check_task(deck: Path, retcode, log: Path | None, why: str = "") -> None:
