@@ -131,9 +131,9 @@ unmet:
     source: "the user's requirements: device noise from trnoise sources sized from .noise"
     plan: "the trnoise transient beside the filesource one (sources sized from the .noise shares, band-limited), run a few times, its spread stated and its idle noise and max SNR held against .noise and the filesource result"
   - requirement: crosscheck_every_figure
-    what: "only the idle noise has an independent second simulation (.noise against the device-noise transient); fc, THD, supply, DC gain, DNL/INL, DR, max SNR and the datasheet's summary columns have none"
+    what: "the idle-noise DR and the max SNR that the judge judges (tt and its two noise points) have a second measurement the judge holds them to (benches.noise_second, issue 45), and the idle noise its device-noise transient; fc, THD, supply, DC gain, DNL/INL, the corner run's and Monte Carlo's figures and the datasheet's summary columns have none (the datasheet's DR and max SNR are the same bench's as the judge's, not compared with the second measurement themselves)"
     source: "developers' guide, Gates and planted faults: each reported figure is compared with an independent simulation"
-    plan: "no open issue holds it yet (issue 17, which did, ended without it): fc from the step response, THD by ngspice's fourier, supply from the transient's average, DC gain from two .op points, DNL/INL from a second deck, DR/SNR recomputed from the saved waveforms"
+    plan: "no open issue holds it yet (issue 17, which did, ended without it): fc from the step response, THD by ngspice's fourier (as benches.noise_second measures it at the THD limit), supply from the transient's average, DC gain from two .op points, DNL/INL from a second deck"
   - requirement: fault_loop_device_double_width
     what: "the user's planted fault (one translinear-loop device at double width, the gain error must fail) is not in CI"
     source: "the user's planted faults"

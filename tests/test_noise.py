@@ -48,9 +48,9 @@ def test_device_noise_transient_reproduces_dot_noise(idle_tt):
 def test_streams_repeat_with_their_seed_and_differ_between_seeds(tmp_path):
     src = {"devices": {"e1a": {"s_w": 1e-27, "block": "sc", "sign": 0},
                        "lr": {"s_w": 4e-27, "block": "bias", "sign": 0}}}
-    a = noise._streams(tmp_path / "a", src, 2e-3, seed=3)
-    b = noise._streams(tmp_path / "b", src, 2e-3, seed=3)
-    c = noise._streams(tmp_path / "c", src, 2e-3, seed=4)
+    a = noise.streams(tmp_path / "a", src, 2e-3, seed=3)
+    b = noise.streams(tmp_path / "b", src, 2e-3, seed=3)
+    c = noise.streams(tmp_path / "c", src, 2e-3, seed=4)
     xa, xb, xc = (np.loadtxt(tmp_path / d / a["lr"]["file"]) for d in "abc")
     assert np.array_equal(xa, xb) and not np.array_equal(xa, xc)
     # the stream's PSD in band is the device's: white of s_w, so rms over the band ~ sqrt(s_w * 20 kHz)

@@ -284,7 +284,7 @@ def noise_sources(point: h.Point, code_f: int, code_z: int, idle_noise: IdleNois
     return _CACHE[key]
 
 
-def _streams(folder: Path, sources: dict, t_end: float, seed: int) -> dict:
+def streams(folder: Path, sources: dict, t_end: float, seed: int) -> dict:
     """Write one band-limited white stream per device (A per V of the file, PSD s_w flat in band);
     return the template's devnoise dict. Same seed, same streams."""
     from scipy import signal
@@ -335,7 +335,7 @@ def _transient_runs(point, amps_rel, code_f, code_z, f0, sources, band, p, cycle
     folder = spice.BUILD / "benches" / "devnoise" / point.name
     nodeset = h.find_op(folder, point, [h.Copy(code_f, code_z)], p)
     t_end = settle_s + cycles / f0
-    devnoise = _streams(folder, sources, t_end, seed) if with_noise else None
+    devnoise = streams(folder, sources, t_end, seed) if with_noise else None
     n_pts = cycles * 512
     dt = cycles / f0 / n_pts
     decks, files = [], []

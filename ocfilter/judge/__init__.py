@@ -26,13 +26,19 @@ them (the same DR and SNR to the last digit: 61.94 / 58.36 / 58.67 dB and 54.28 
 worst die of every figure the spec holds over Monte Carlo in issue 23's 30-die run (design 622603784029): fc
 code 0: seed 27, fc code 31: 28 -- the slowest die, since the restored line is a minimum --, THD and DC gain: 14
 (reports/mc_block.json, a test holds it), so the MC column's worst is the 30-die run's.
+
+Second measurement (SECOND): at every column where it judges the idle-noise DR and the max SNR, the judge measures
+both again with decks and analyses of their own (ocfilter.benches.noise_second: its own THD search with ngspice's
+fourier, the input's rms from the simulator, its own .noise, its own device-noise transient and SNR estimator) and
+holds its figures, and the THD-limited input and idle noise they are built from, to that within
+noise_second.TOL_DB; a term that disagrees, or that cannot be compared, is a problem like a missed limit.
 """
 from __future__ import annotations
 
 import json
 import math
 import time
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from ocfilter import corners, params, points, provenance, spec, spice
@@ -93,6 +99,12 @@ def applies(fig: spec.Figure, col: Column) -> bool:
     return "corners" in fig.over
 
 
+# the figures the second measurement holds (benches.noise_second), and the terms of the noise bench's run they are
+# built from that it holds too: the THD-limited input, the idle noise (.noise) and the idle transient's noise
+SECOND = ("dr_idle_db", "snr_max_db")
+DR_TERMS = ("a_max_rel", "idle_noise_a", "idle_tran_a")
+
+
 def short_codes(p: params.Params, cond: dict) -> list[int]:
     return sorted({0, spec.setting(cond, p)[0], 2 ** p.i_f_bits - 1})
 
@@ -101,7 +113,7 @@ def measure(cond: dict, p: params.Params | None = None, seeds=MC_SEEDS, log=prin
     """{column key: {figure: [value, where]}} by the short forms, in this process (the benches spread their
     decks over the cores; the Monte Carlo dies run in the one process pool)."""
     from ocfilter import parallel
-    from ocfilter.benches import dac, noise
+    from ocfilter.benches import dac, noise, noise_second
     from ocfilter.mc import block as mc_block
     from ocfilter.opt import area as area_model
     p = p or params.load()
@@ -124,6 +136,9 @@ def measure(cond: dict, p: params.Params | None = None, seeds=MC_SEEDS, log=prin
             s = noise.summary(noise.at_point(col.point, p, snr_fracs=(1.0,)))
             vals["dr_idle_db"] = [s["dr_idle_db"], col.key]
             vals["snr_max_db"] = [s["snr_max_db"], col.key]
+            # what the two are built from, and the second measurement they are held to (second_opinion)
+            vals["dr_terms"] = [{k: s[k] for k in DR_TERMS}, col.key]
+            vals["second"] = [asdict(noise_second.measure(col.point, p)), col.key]
         if col.kind == "nominal":
             vals["area_mm2"] = area_model.line_value(p, REPO)
         if col.kind == "mc":
@@ -232,6 +247,58 @@ def judge(values: dict, cond: dict, figs: dict, unmet: list[dict]) -> tuple[list
     return cells, problems
 
 
+def second_opinion(values: dict, cond: dict, figs: dict):
+    """(rows, problems): at every column where the judge judges a figure of SECOND, each term of its run against
+    the second measurement there (noise_second.compare); a term apart by more than its tolerance, or one that
+    cannot be compared (no second measurement, a missing or garbled value), is a problem."""
+    from ocfilter.benches import noise_second
+    rows, problems = [], []
+    for col in columns(cond):
+        if not any(applies(figs[n], col) for n in SECOND if n in figs):
+            continue
+        vals = values.get(col.key, {})
+        judged = {n: vals[n][0] for n in SECOND if isinstance(vals.get(n), list) and vals[n]}
+        terms = vals.get("dr_terms")
+        judged.update(terms[0] if isinstance(terms, list) and terms and isinstance(terms[0], dict) else {})
+        second = vals.get("second")
+        second = second[0] if isinstance(second, list) and second and isinstance(second[0], dict) else None
+        for r in noise_second.compare(col.key, judged, second):
+            rows.append(r)
+            if r.why:
+                problems.append(f"{r.term} at {col.key}: not compared with the second measurement: {r.why}")
+            elif not r.ok:
+                problems.append(f"{r.term} at {col.key}: {_term_value(r.term, r.judged)} against the second "
+                                f"measurement's {_term_value(r.term, r.second)}: {r.diff_db:+.2f} dB apart, more "
+                                f"than the {r.tol_db:.2f} dB allowed")
+    return rows, problems
+
+
+TERM_LABELS = {"dr_idle_db": "idle-noise DR", "snr_max_db": "max SNR", "a_max_rel": "THD-limited input",
+               "idle_noise_a": "idle noise (.noise)",
+               "idle_tran_a": "idle noise, device-noise transient (second: .noise)"}
+
+
+def _term_value(term: str, v: float) -> str:
+    if term.endswith("_db"):
+        return f"{v:.2f} dB"
+    return f"{v:.4g} x I_X" if term == "a_max_rel" else f"{v * 1e12:.2f} pA rms"
+
+
+def second_table(rows) -> str:
+    """The second measurement beside the judge's run, one row per term and column."""
+    lines = ["Second measurement of the idle-noise DR and the max SNR (`ocfilter.benches.noise_second`: own decks "
+             "and analyses), against the judge's run:", "",
+             "| column | term | judged | second | apart (dB) | allowed (dB) | verdict |", "|---|---|---|---|---|---|---|"]
+    for r in rows:
+        if r.why:
+            lines.append(f"| {r.point} | {TERM_LABELS[r.term]} | — | — | — | {r.tol_db:.2f} | NOT COMPARED: {r.why} |")
+        else:
+            lines.append(f"| {r.point} | {TERM_LABELS[r.term]} | {_term_value(r.term, r.judged)} | "
+                         f"{_term_value(r.term, r.second)} | {r.diff_db:+.2f} | {r.tol_db:.2f} | "
+                         f"{'agree' if r.ok else 'DISAGREE'} |")
+    return "\n".join(lines)
+
+
 def table(cells: list[Cell], cond: dict, figs: dict) -> str:
     """ONE table: figure, the specification table's figure (or that the line is the project's), the limit, the
     value at each column, the worst, its margin and the verdict."""
@@ -280,9 +347,11 @@ def unmet_text(unmet: list[dict], cells: list[Cell], figs: dict) -> str:
 def write(values: dict, cond: dict, figs: dict, unmet: list[dict], folder: Path = OUT,
           command: str = "make check") -> tuple[str, list[str]]:
     cells, problems = judge(values, cond, figs, unmet)
+    rows, disagree = second_opinion(values, cond, figs)
+    problems = problems + disagree
     text = "\n".join(["# The judge: every spec figure at typical, the extreme points and Monte Carlo", "",
                       provenance.line(provenance.stamp(command)), "",
-                      table(cells, cond, figs), "", unmet_text(unmet, cells, figs), "",
+                      table(cells, cond, figs), "", second_table(rows), "", unmet_text(unmet, cells, figs), "",
                       "Problems: " + ("none" if not problems else ""), *[f"- {x}" for x in problems], ""])
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "judge.md").write_text(text)

@@ -86,7 +86,9 @@ unit narrowed or shortened (layout check, each failing its own item alone), a ri
 metal-2 short (LVS), a metal-1 shape (with a via1 and a metal-2 pad on it: no floating metal) at the rule
 − 0.005 µm from the ring (both DRC decks fail) and at the rule (both pass), one switch's W at +1.5 × and its L at −1.5 × the netgen setup's tolerance (read from the
 setup file: LVS alone fails; ±0.5 × passes), two ports swapped in the `.subckt` line (LVS fails on the
-port order), and the start-up bench's cascode-gate line pulled by 20 nA (not started). Off the
+port order), the start-up bench's cascode-gate line pulled by 20 nA (not started), and, in a copy of the noise
+bench, the DR taken from twice the input's rms and the `.noise` transresistance halved (the judge's second
+measurement disagrees at every column). Off the
 manufacturing grid: Magic rounds a coordinate to its own grid (a 1.001 µm box comes out 1.000 µm in the
 GDS it writes: `test_magic_rounds_an_off_grid_box_to_its_grid`), so those faults are boxes that
 `faults.build_gds` adds with KLayout's Python module to a copy of the drawn GDS: the case `c-offgrid`
@@ -115,9 +117,10 @@ missing or unreadable report, or, in either pass, a group it sets on without a r
 the report (or, for feol, beol and offgrid, without its section line in the log), or a group it sets off
 with either; netgen on no, empty or truncated output; the layout check on
 a missing or empty GDS; extraction that writes nothing; a tool not on PATH; the judge on a value that is
-not a finite number or a figure not measured. Each has a test that removes or garbles its input
-(`tests/test_signoff_gates.py`, `tests/test_spice_gates.py`, `tests/test_judge_gates.py`,
-`tests/test_startup.py`, `tests/test_fc_read.py`); every worst-of selector is tested on unequal inputs in
+not a finite number or a figure not measured; the second measurement of DR and max SNR on a THD search that
+does not cross the limit once, a `fourier` or `.noise` output it cannot read, or a term it cannot compare. Each
+has a test that removes or garbles its input (`tests/test_signoff_gates.py`, `tests/test_spice_gates.py`,
+`tests/test_judge_gates.py`, `tests/test_startup.py`, `tests/test_fc_read.py`, `tests/test_noise_second.py`); every worst-of selector is tested on unequal inputs in
 both orders (`tests/test_selectors.py`), and every check over several items with one item just past its
 limit on each side (`tests/test_one_item.py`).
 
@@ -138,6 +141,27 @@ a test holds it; all 30 for the DACs). Short forms: fc at codes 0, 5, 31 (fc_ste
 (`conditions.over`); area at tt is the bounding box of the DRC/LVS-clean top cell, and while the block is not
 drawn its cell reads "not measured" with the estimate beside it, a listed row, never a pass. `make check`
 writes `build/check/judge.md` and exits 1 on a problem.
+
+**DR and max SNR are measured twice** (issue 45: a DR computed from twice the input's rms, 6.02 dB high, passed
+every check). At every column where the judge judges them, `ocfilter/benches/noise_second.py` measures them
+again with decks and analyses of its own: the THD-limited input searched by simulation (one deck per input
+peak, THD by ngspice's `fourier` over the last of three periods after 8 ms, a doubling ladder and two rounds of
+refinement, and a deck at the answer whose THD must be the limit within 2 %), the input's rms measured by the
+simulator, its own `.noise` (linear grid, integrated in Python) and its own device-noise transient for the SNR
+(another seed, another record, the harmonics fitted out by least squares). The judge holds its DR and max SNR,
+the THD-limited input and idle noise they are built from, and the noise bench's idle transient (whose noise
+streams make the SNR's noise) to it: DR, input and idle noise within 0.5 dB, max SNR within 1 dB (two records of
+the noise, each ~0.2 dB uncertain), the idle transient within 10 % in rms; each catches a factor of 2. A term
+apart by more, or one that cannot be compared, is a problem; `build/check/judge.md` prints the two side by side.
+What the two share: the operating point's starting guess and the device-noise streams' sizes
+(`noise.noise_sources`), which the idle transient's hold to the second `.noise` ties to it at every column.
+`tests/test_noise_second.py` holds the judge's run to it, plants the fault of the case `c-dr-crosscheck`
+(`tests/fixtures`: the answers of independent benches at tt and at ff with the large MIM, 85 °C, 1.3 V) and the
+`.noise` transresistance halved as patches to a copy of the noise bench (each must disagree at every column while
+the limits alone pass it), and compares the judge's DR, THD-limited input and idle noise with the case's
+answers from the judge's own run. The datasheet's DR and max SNR are the same bench's figures but are not
+compared with the second measurement themselves (the requirement row `crosscheck_every_figure` says which
+figures have no second measurement).
 
 ### The two views and their agreement (`ocfilter/agreement`; in CI through `tests/test_views_agreement.py`)
 
@@ -332,8 +356,8 @@ code 5 today) and I_Z code 5; test tone 250 Hz; noise band 20 Hz–20 kHz.
 | fc_step (the project's line) | every code within ±15 % of the design's law (today 166.7 Hz·(code+1)) | the same bench |
 | DC gain | 0 ± 0.5 dB | `dc_gain` bench; behavioural `dc_gain_db` |
 | THD at input peak = I_X | ≤ 1 % | `thd` bench (transient, FFT); behavioural `thd_pct` |
-| Max SNR (THD ≤ 1 % inputs) | ≥ 57 dB | `snr_vs_input` bench with device noise; behavioural `benches.noise.view_max_snr` (the same search and SNR) |
-| Idle-noise DR | ≥ 65 dB | `dr_idle` bench; behavioural: the THD-limited input of `view_max_snr` / `idle_noise_rms` |
+| Max SNR (THD ≤ 1 % inputs) | ≥ 57 dB | `snr_vs_input` bench with device noise; measured a second time by `benches.noise_second` (within 1 dB, held by the judge); behavioural `benches.noise.view_max_snr` (the same search and SNR) |
+| Idle-noise DR | ≥ 65 dB | `dr_idle` bench; measured a second time by `benches.noise_second` (the judge holds the two within 0.5 dB); behavioural: the THD-limited input of `view_max_snr` / `idle_noise_rms` |
 | DAC DNL / INL (both DACs, end-point) | ≤ 0.5 / 1 LSB | `dac_linearity` bench + Monte Carlo |
 | Supply current at 1 kHz setting | ≤ 2 µA | `ocfilter.benches.block.op_report` (.op of the block, I_REF included; `make sim` prints it with every device's current); hand: `ocfilter.hand.supply_branches`, every branch of the netlist that draws from VDD at its mirror's nominal ratio, held to the .op branch by branch and in total (±15 % at this setting, ±35 % at the extreme codes: `tests/test_hand_supply.py`) |
 | Area | ≤ 0.02 mm² | `ocfilter/signoff/area.py`: the bounding box of the DRC/LVS-clean layout of the whole block (top cell `ocfilter`). The top cell is not drawn, so today the line is **not measured**: a row of `spec/unmet.yaml`, printed with the estimate of `ocfilter/opt/area.py` (the optimiser's objective: the DAC's drawn box beside the rest, the rest MIM over devices, filter array drawn, transistors at the DAC's density) and what it assumes; an estimate is never judged a pass |
@@ -348,7 +372,7 @@ The current figures of each view are in [`datasheet/ocfilter.md`](datasheet/ocfi
 | `ocfilter/hand/` | hand analysis: Serdijn et al., *Design of High Dynamic Range Fully Integratable Translinear Filters*, eq. (9)–(43), Table 1, cutoff law, eq. (4) of *Translinear filters: dynamic range and maximal SNR*, I_Z trade-off, estimates |
 | `ocfilter/model/` | behavioural time-domain model (the system view, `Block.from_params`) and its measurements |
 | `ocfilter/agreement/` | the system view against the transistor view: the requirements' bars, item by item (CI: `tests/test_views_agreement.py`) |
-| `ocfilter/benches/` | ngspice benches (jinja2 decks) and their Python: block (fc read 3.0103 dB under the gain at 1 Hz, DC gain, THD, op, extracted characteristic), noise, DAC, devices |
+| `ocfilter/benches/` | ngspice benches (jinja2 decks) and their Python: block (fc read 3.0103 dB under the gain at 1 Hz, DC gain, THD, op, extracted characteristic), noise and its second measurement (`noise_second`: DR and max SNR, which the judge holds its own to), DAC, devices |
 | `ocfilter/points.py` | where the benches run, from the spec's conditions alone: a `Point`, typical, the corner run's points, the extreme and noise-worst points, the Monte Carlo seeds (below the benches: every room takes them from here) |
 | `ocfilter/provenance.py`, `ocfilter/run_times.py` | which run made a result (its run line: command, design, commit, date, wall time, workers, cores), and the README's run times held to those lines |
 | `ocfilter/corners/`, `ocfilter/mc/` | corner run and Monte Carlo (reports in `reports/`) |
