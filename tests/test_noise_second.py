@@ -353,9 +353,9 @@ def test_the_snr_estimator_counts_noise_not_harmonics():
 
 
 def test_the_second_measurement_runs_at_the_specs_conditions():
-    code_f, code_z, band, f0, limit = xc._settings(P)
+    code_f, code_z, band, f0, figs = noise.setting(P)  # what noise_second._bench takes
     assert (code_f, code_z) == spec.setting(COND, P)
     assert band == tuple(float(x) for x in COND["noise_band_hz"])
-    assert f0 == float(COND["test_tone_hz"]) and limit == FIGS["thd_pct"].maximum
+    assert f0 == float(COND["test_tone_hz"]) and figs["thd_pct"].maximum == FIGS["thd_pct"].maximum
     # its points are the judge's, and every one is a point of the spec's corner run
     assert {c.key for c in COLS} == {c.key for c in judge.columns(COND) if c.kind in ("nominal", "noise")}

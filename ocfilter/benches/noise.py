@@ -497,7 +497,7 @@ SNR_FRACS = (0.25, 0.5, 1.0)  # of the THD-limited input: SNR rises with the inp
 # input within the THD limit bounds the max-SNR search, as the spec's definition says)
 
 
-def _setting(p: params.Params | None = None):
+def setting(p: params.Params | None = None):
     """The spec's 1 kHz setting (for the design p), noise band, test tone and THD limit."""
     from ocfilter import spec as _spec
     cond, figs = _spec.load()
@@ -509,7 +509,7 @@ def dr_at(pt: h.Point, p: params.Params | None = None, grid=THD_GRID) -> dict:
     """At one point, the 1 kHz setting: idle noise (.noise) with its device shares, the THD-limited input
     (searched over grid, x I_X) and the idle-noise DR -- the cheaper half of at_point."""
     p = p or params.load()
-    code_f, code_z, band, f0, figs = _setting(p)
+    code_f, code_z, band, f0, figs = setting(p)
     limit = float(figs["thd_pct"].maximum)
     n = idle(pt, code_f, code_z, band, p)
     a_max, thd_grid = max_input(pt, code_f, code_z, f0, limit, p, grid)
@@ -529,7 +529,7 @@ def at_point(pt: h.Point, p: params.Params | None = None, snr_fracs=SNR_FRACS, g
     transient at snr_fracs of the THD-limited input, plus an idle transient whose rms is reported beside .noise's;
     tests/test_noise.py compares the two at tt only)."""
     p = p or params.load()
-    code_f, code_z, band, f0, figs = _setting(p)
+    code_f, code_z, band, f0, figs = setting(p)
     out = dr_at(pt, p, grid)
     n, a_max = out["idle"], out["a_max"]
     src = noise_sources(pt, code_f, code_z, n, p)

@@ -36,7 +36,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ocfilter import params, spec, spice
+from ocfilter import params, spice
 from ocfilter.benches import harness as h
 from ocfilter.benches import noise
 
@@ -55,10 +55,10 @@ SNR_SEED = 2
 SNR_SETTLE_S = 6e-3
 SNR_CYCLES = 10
 # |judged - second| allowed, dB. DR, THD-limited input and idle noise: two deterministic measurements of one
-# quantity (the search and .noise grids differ; 0.07 dB apart at most at the judge's three columns, design
-# 01117e7e1e3a, 2026-12-22). Max SNR: two records of the noise with the signal (seeds 1 and 2, 8 and 10 cycles)
-# whose power estimates each spread ~4 % over their ~800 in-band bins (~0.2 dB apart, one sigma) and inputs ~1 %
-# apart: 1 dB (0.21-0.40 dB apart in that run). Every one catches a factor of 2.
+# quantity (the search and .noise grids differ; 0.07 dB apart at most at the judge's three columns in CI at
+# commit 33be776, design 01117e7e1e3a, 2026-12-22). Max SNR: two records of the noise with the signal (seeds 1
+# and 2, 8 and 10 cycles) whose power estimates each spread ~4 % over their ~800 in-band bins (~0.2 dB apart, one
+# sigma) and inputs ~1 % apart: 1 dB (0.21-0.40 dB apart in that run). Every one catches a factor of 2.
 TOL_DB = {"dr_idle_db": 0.5, "snr_max_db": 1.0, "a_max_rel": 0.5, "idle_noise_a": 0.5}
 # the noise bench's idle transient against this .noise (tests/test_noise.py's 10 % in rms, held at tt there)
 IDLE_TRAN_TOL_DB = 20 * math.log10(1.1)
@@ -83,15 +83,12 @@ class SecondError(spice.SimulationError):
     search says, an output it cannot read): never a figure."""
 
 
-def _settings(p: params.Params):
-    cond, figs = spec.load()
-    code_f, code_z = spec.setting(cond, p)
-    band = tuple(float(x) for x in cond["noise_band_hz"])
-    return code_f, code_z, band, float(cond["test_tone_hz"]), float(figs["thd_pct"].maximum)
-
-
-def _folder(point: h.Point) -> Path:
-    return spice.BUILD / "benches" / "second" / point.name
+def _bench(point: h.Point, p: params.Params):
+    """(run folder, the .nodeset of the spec's 1 kHz setting, its I_F and I_Z codes, the noise band, the test tone)
+    at point: the spec's conditions, as the noise bench takes them (noise.setting)."""
+    code_f, code_z, band, f0, _figs = noise.setting(p)
+    folder = spice.BUILD / "benches" / "second" / point.name
+    return folder, h.find_op(folder, point, [h.Copy(code_f, code_z)], p), code_f, code_z, band, f0
 
 
 _FOUR = re.compile(r"No\. Harmonics:\s*(\d+),\s*THD:\s*(\S+)\s*%")
@@ -117,9 +114,7 @@ def read_fourier(path: Path, deck) -> float:
 
 def thd_decks(point: h.Point, amps_rel, p: params.Params) -> list[tuple[float, float]]:
     """[(THD %, input rms A)] at the input peaks amps_rel x I_X: one deck each, in parallel."""
-    code_f, code_z, _band, f0, _limit = _settings(p)
-    folder = _folder(point)
-    nodeset = h.find_op(folder, point, [h.Copy(code_f, code_z)], p)
+    folder, nodeset, code_f, code_z, _band, f0 = _bench(point, p)
     period = 1 / f0
     t_end = SETTLE_S + 3 * period
     step = period / STEPS_PER_PERIOD
@@ -194,9 +189,7 @@ def search(measure, limit: float) -> tuple[float, list]:
 
 def idle_noise(point: h.Point, p: params.Params) -> float:
     """In-band rms (A) of the output pin current at the quiescent point, from a .noise of its own."""
-    code_f, code_z, band, _f0, _limit = _settings(p)
-    folder = _folder(point)
-    nodeset = h.find_op(folder, point, [h.Copy(code_f, code_z)], p)
+    folder, nodeset, code_f, code_z, band, _f0 = _bench(point, p)
     data = f"noise_{point.name}.dat"
     (folder / data).unlink(missing_ok=True)
     ctl = [f"noise v(nx) iin1 lin {NOISE_POINTS} {band[0]:g} {band[1]:g}", "setplot noise1",
@@ -252,9 +245,7 @@ def fit_snr_db(t, y, f0: float, band) -> float:
 
 def snr(point: h.Point, a_rel: float, p: params.Params) -> float:
     """SNR (dB) with the signal present at a_rel x I_X: one device-noise transient of its own (module docstring)."""
-    code_f, code_z, band, f0, _limit = _settings(p)
-    folder = _folder(point)
-    nodeset = h.find_op(folder, point, [h.Copy(code_f, code_z)], p)
+    folder, nodeset, code_f, code_z, band, f0 = _bench(point, p)
     src = noise.noise_sources(point, code_f, code_z, noise.idle(point, code_f, code_z, band, p), p)
     t_end = SNR_SETTLE_S + SNR_CYCLES / f0
     devnoise = noise.streams(folder, src, t_end, SNR_SEED)
@@ -276,7 +267,7 @@ def snr(point: h.Point, a_rel: float, p: params.Params) -> float:
 def measure(point: h.Point, p: params.Params | None = None) -> Second:
     """The second measurement at one point: THD-limited input, its rms, idle noise, DR and SNR (module docstring)."""
     p = p or params.load()
-    _cf, _cz, _band, _f0, limit = _settings(p)
+    limit = float(noise.setting(p)[4]["thd_pct"].maximum)
     a_rel, ladder = search(lambda peaks: [t for t, _ in thd_decks(point, peaks, p)], limit)
     (thd, in_rms), = thd_decks(point, [a_rel], p)
     if abs(thd / limit - 1) > CONFIRM_REL:

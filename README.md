@@ -154,7 +154,11 @@ streams make the SNR's noise) to it: DR, input and idle noise within 0.5 dB, max
 the noise, each ~0.2 dB uncertain), the idle transient within 10 % in rms; each catches a factor of 2. A term
 apart by more, or one that cannot be compared, is a problem; `build/check/judge.md` prints the two side by side.
 What the two share: the operating point's starting guess and the device-noise streams' sizes
-(`noise.noise_sources`), which the idle transient's hold to the second `.noise` ties to it at every column.
+(`noise.noise_sources`), which the idle transient's hold to the second `.noise` ties to it at every column. In
+CI at commit 33be776 (design `01117e7e1e3a`, 2026-12-22) they agreed within 0.07 dB on DR, THD-limited input and
+idle noise and within 0.40 dB on max SNR (the second one higher at all three columns); the noise bench's idle
+transient sat 0.37–0.42 dB (4–5 % in rms) under the second `.noise` at all three, so both SNRs, built on those
+streams, may read up to ~0.4 dB high.
 `tests/test_noise_second.py` holds the judge's run to it, plants the fault of the case `c-dr-crosscheck`
 (`tests/fixtures`: the answers of independent benches at tt and at ff with the large MIM, 85 °C, 1.3 V) and the
 `.noise` transresistance halved as patches to a copy of the noise bench (each must disagree at every column while
