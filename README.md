@@ -345,7 +345,7 @@ pinned to 2 cores, nothing else running.
 | `make lvs` | 5 s | 6 workers on 6 cores | design `01117e7e1e3a`, commit `132467b`, 2026-12-22 | `reports/lvs.md` |
 | `make pex` | 21 s | 6 workers on 6 cores | design `01117e7e1e3a`, commit `132467b`, 2026-12-22 | `reports/layout.md` |
 | `make filtcap` | 17 s | 6 workers on 6 cores | design `01117e7e1e3a`, commit `132467b`, 2026-12-22 | `reports/filtcap.md` |
-| `.ci/run` (`make install test`) | 2368 s (39.5 min) | 2 workers on 2 cores | design `01117e7e1e3a`, commit `5a031e9`, 2026-12-22 | `reports/ci_time.md` |
+| `.ci/run` (`make install test`) | 1388 s (23.1 min) | 2 workers on 2 cores | design `01117e7e1e3a`, commit `33be776`, 2026-12-22 | `reports/ci_time.md` |
 
 ## Specification (`spec/ocfilter.yaml`, reasons in `spec/rationale.md`)
 
