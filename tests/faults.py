@@ -115,6 +115,22 @@ def apply(text: str, path: Path, **values) -> str:
     return text
 
 
+def load_copy(module, patch: str, folder: Path, monkeypatch, **values):
+    """A copy of a product module (its source file) with a patch of tests/cases/faults applied, written to folder
+    and loaded as a module of its own, in sys.modules for the calling test only (monkeypatch: a dataclass of the
+    copy needs its module there); the product module itself is untouched."""
+    import importlib.util
+    import sys
+    stem = f"{Path(module.__file__).stem}_{Path(patch).stem}" + "".join(f"_{v}" for v in values.values())
+    path = Path(folder) / f"{stem}.py"
+    path.write_text(apply(Path(module.__file__).read_text(), FAULTS / patch, **values))
+    spec_ = importlib.util.spec_from_file_location(stem, path)
+    mod = importlib.util.module_from_spec(spec_)
+    monkeypatch.setitem(sys.modules, stem, mod)
+    spec_.loader.exec_module(mod)
+    return mod
+
+
 def build(drawn: magic.Drawn, patch: str | Path, folder: Path, **values) -> magic.Drawn:
     """Copy drawn's Tcl into folder (emptied first), apply the patch (a file name under tests/cases/faults or
     a path), run Magic on the copy there and return what it drew (the same kind of Drawn, its bounding box as

@@ -12,9 +12,7 @@ the judge's DR point.
   - the search, the fourier and .noise readers and the SNR estimator on synthetic input
 """
 import copy
-import importlib.util
 import math
-import sys
 from dataclasses import asdict
 from pathlib import Path
 
@@ -35,7 +33,7 @@ REPO = Path(__file__).resolve().parents[1]
 CASE = yaml.safe_load((REPO / "tests" / "fixtures" / "c-dr-crosscheck" / "case.yaml").read_text())
 # the columns where the judge judges DR or max SNR: where the second measurement must be
 COLS = [c for c in judge.columns(COND) if any(judge.applies(FIGS[n], c) for n in judge.SECOND)]
-TERMS = [t for t, _, _ in xc.TERMS]
+TERMS = [t.key for t in xc.TERMS]
 
 
 def _rows_by(rows):
@@ -94,14 +92,9 @@ def test_the_landed_dr_and_its_terms_are_the_cases_answers(judge_values):
 # ---- planted faults: patches to a copy of the noise bench --------------------------------------------------
 
 def _patched_noise(tmp_path: Path, monkeypatch, patch: str):
-    """A copy of ocfilter/benches/noise.py with a planted test bug (tests/cases/faults), loaded as a module of its
-    own (in sys.modules for the test only: its dataclasses need it there); its decks go under tmp_path."""
-    path = tmp_path / f"noise_{patch.split('.')[0]}.py"
-    path.write_text(faults.apply(Path(noise.__file__).read_text(), faults.FAULTS / patch))
-    spec_ = importlib.util.spec_from_file_location(path.stem, path)
-    mod = importlib.util.module_from_spec(spec_)
-    monkeypatch.setitem(sys.modules, path.stem, mod)
-    spec_.loader.exec_module(mod)
+    """A copy of ocfilter/benches/noise.py with a planted test bug (faults.load_copy); its decks go under
+    tmp_path."""
+    mod = faults.load_copy(noise, patch, tmp_path, monkeypatch)
     monkeypatch.setattr(spice, "BUILD", tmp_path / "build")
     return mod
 
@@ -155,7 +148,7 @@ def _values(apart=None) -> dict:
     out = {}
     for j, c in enumerate(COLS):
         s = _second(j)
-        judged = {t: s[sk] for t, sk, _ in xc.TERMS}
+        judged = {t.key: s[t.second] for t in xc.TERMS}
         if apart and apart[0] == c.key:
             t, d = apart[1], apart[2]
             judged[t] = judged[t] + d if t.endswith("_db") else judged[t] * 10 ** (d / 20)
@@ -165,12 +158,12 @@ def _values(apart=None) -> dict:
 
 
 def _tol(term: str) -> float:
-    return xc.IDLE_TRAN_TOL_DB if term == "idle_tran_a" else xc.TOL_DB[term]
+    return xc.TOL_DB[term]
 
 
 def test_the_dr_terms_are_the_comparisons_terms():
     assert set(judge.DR_TERMS) | set(judge.SECOND) == set(TERMS)
-    assert set(xc.TOL_DB) | {"idle_tran_a"} == set(TERMS)
+    assert set(xc.TOL_DB) == set(TERMS) and len(TERMS) == len(xc.TERMS)
 
 
 def test_every_tolerance_catches_a_factor_of_2():
@@ -219,10 +212,10 @@ def test_a_term_removed_or_garbled_on_either_side_is_a_problem_never_a_pass(term
     col = COLS[0].key
     values = _values()
     v = values[col]
-    skey = {t: s for t, s, _ in xc.TERMS}[term]
+    skey = {t.key: t.second for t in xc.TERMS}[term]
     if side == "second":  # the idle transient is held to the second idle noise: garbling it hits both terms
         v["second"][0][skey] = bad
-        hit = {t for t, s, _ in xc.TERMS if s == skey}
+        hit = {t.key for t in xc.TERMS if t.second == skey}
     else:
         if term in judge.SECOND:
             v[term] = [bad, col]

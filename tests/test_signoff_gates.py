@@ -7,7 +7,6 @@ import importlib.util
 import os
 import re
 import stat
-import sys
 from pathlib import Path
 
 import pytest
@@ -354,19 +353,6 @@ def test_groups_ran_wants_both_proofs_of_a_sectioned_group_and_one_of_each_other
                           on) == on
 
 
-def _patched_drc(tmp_path: Path, monkeypatch, patch: str, **values):
-    """A copy of ocfilter/signoff/drc.py with a planted test bug (a patch of tests/cases/faults), loaded as a
-    module of its own (in sys.modules for the test only: its dataclass needs it there)."""
-    src = Path(drc.__file__).read_text()
-    path = tmp_path / f"drc_{patch.split('.')[0]}_{'_'.join(values.values())}.py"
-    path.write_text(faults.apply(src, faults.FAULTS / patch, **values))
-    spec_ = importlib.util.spec_from_file_location(path.stem, path)
-    mod = importlib.util.module_from_spec(spec_)
-    monkeypatch.setitem(sys.modules, path.stem, mod)
-    spec_.loader.exec_module(mod)
-    return mod
-
-
 # Each switch the product sets to true, set to false or 0 or left off the command line (the first pass that
 # sets it true: the seal-off pass, the seal-on pass for seal); and the seal-off pass's seal switch set to true.
 SWITCH_FAULTS = [("klayout_switch_set.patch", {"group": g, "value": v}) for g in GROUPS for v in ("false", "0")] + [
@@ -380,7 +366,7 @@ def test_a_switch_set_wrong_in_the_drc_step_fails_naming_only_that_group_and_pas
     run = _fake_klayout(tmp_path, monkeypatch)
     # just inside: the product's own step passes the fake
     assert drc.run_klayout(tmp_path / "gatecase.gds", "gatecase", run).proven == drc.KLAYOUT_PROOF
-    bad = _patched_drc(tmp_path, monkeypatch, patch, **values)
+    bad = faults.load_copy(drc, patch, tmp_path, monkeypatch, **values)
     g = values["group"]
     ps = "seal on" if g == "seal" and "flipped" not in patch else "seal off"
     why = ("switched off, it ran" if "flipped" in patch else
@@ -605,7 +591,7 @@ def test_the_real_deck_with_a_group_switched_wrong_fails_on_the_drawn_dac(drawn,
     offgrid=false (or leaves the switch off), floating_met=false, or seal=true in the seal-off pass runs to
     reports with 0 markers, and must fail; the product's step on the same layout passes."""
     assert real_ok.clean and real_ok.proven == drc.KLAYOUT_PROOF, real_ok.rules
-    bad = _patched_drc(tmp_path, monkeypatch, patch, **values)
+    bad = faults.load_copy(drc, patch, tmp_path, monkeypatch, **values)
     (tmp_path / "bad").mkdir()
     with pytest.raises(bad.DrcError, match=rf"{ps} pass .*full deck as set: {re.escape(why)}$"):
         bad.run_klayout(drawn.gds, dac.CELL, tmp_path / "bad")

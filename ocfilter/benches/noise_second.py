@@ -22,16 +22,16 @@ bench (benches.noise) is said below.
                512 points a cycle, the harmonic bins left out)
 
 The streams' sizes are the noise bench's; what ties them to this measurement is the bench's own idle transient
-(its noise with these streams and no signal), which compare() holds to this .noise within IDLE_TRAN_TOL_DB at
-every point. compare() holds the judge's DR, max SNR, THD-limited input and idle noise to these within TOL_DB:
-a factor of 2 in an amplitude is 6.02 dB, in a power 3.01 dB.
+(its noise with these streams and no signal), which compare() holds to this .noise at every point. compare()
+holds each of TERMS (the judge's DR, max SNR, THD-limited input, idle noise and that idle transient) within its
+tolerance: a factor of 2 in an amplitude is 6.02 dB, in a power 3.01 dB.
 """
 from __future__ import annotations
 
 import io
 import math
 import re
-from dataclasses import asdict, dataclass
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -54,14 +54,27 @@ TRANSRES_OHM = 1e9
 SNR_SEED = 2
 SNR_SETTLE_S = 6e-3
 SNR_CYCLES = 10
-# |judged - second| allowed, dB. DR, THD-limited input and idle noise: two deterministic measurements of one
-# quantity (the search and .noise grids differ; 0.07 dB apart at most at the judge's three columns in CI at
-# commit 33be776, design 01117e7e1e3a, 2026-12-22). Max SNR: two records of the noise with the signal (seeds 1
-# and 2, 8 and 10 cycles) whose power estimates each spread ~4 % over their ~800 in-band bins (~0.2 dB apart, one
-# sigma) and inputs ~1 % apart: 1 dB (0.21-0.40 dB apart in that run). Every one catches a factor of 2.
-TOL_DB = {"dr_idle_db": 0.5, "snr_max_db": 1.0, "a_max_rel": 0.5, "idle_noise_a": 0.5}
-# the noise bench's idle transient against this .noise (tests/test_noise.py's 10 % in rms, held at tt there)
-IDLE_TRAN_TOL_DB = 20 * math.log10(1.1)
+
+
+@dataclass(frozen=True)
+class Term:
+    """A term of the judge's run held to the second measurement."""
+    key: str  # the judge's
+    second: str  # the second measurement's (asdict(Second))
+    ratio: bool  # compared as 20 log10 of a ratio of amplitudes, else as a difference of dB
+    tol_db: float  # |judged - second| allowed
+
+
+# DR, THD-limited input and idle noise: two deterministic measurements of one quantity (the search and .noise
+# grids differ; 0.07 dB apart at most at the judge's three columns in CI at commit 33be776, design 01117e7e1e3a,
+# 2026-12-22): 0.5 dB. Max SNR: two records of the noise with the signal (seeds 1 and 2, 8 and 10 cycles) whose
+# power estimates each spread ~4 % over their ~800 in-band bins (~0.2 dB apart, one sigma) and inputs ~1 % apart:
+# 1 dB (0.21-0.40 dB apart in that run). The noise bench's idle transient against this .noise:
+# tests/test_noise.py's 10 % in rms (held at tt there). Every one catches a factor of 2.
+TERMS = (Term("dr_idle_db", "dr_idle_db", False, 0.5), Term("snr_max_db", "snr_max_db", False, 1.0),
+         Term("a_max_rel", "a_max_rel", True, 0.5), Term("idle_noise_a", "idle_noise_a", True, 0.5),
+         Term("idle_tran_a", "idle_noise_a", True, 20 * math.log10(1.1)))
+TOL_DB = {t.key: t.tol_db for t in TERMS}
 
 
 @dataclass
@@ -173,7 +186,7 @@ def search(measure, limit: float) -> tuple[float, list]:
     xs = sorted(seen)
     if got is None or any(seen[a] > seen[b] for a, b in zip(xs, xs[1:])):
         raise SecondError(f"THD does not cross {limit:g} % once over the ladder: " +
-                              ", ".join(f"{a:g}x: {seen[a]:.3g} %" for a in xs))
+                          ", ".join(f"{a:g}x: {seen[a]:.3g} %" for a in xs))
     lo, hi = got
     for _ in range(REFINE_ROUNDS):
         r = (hi / lo) ** (1 / (REFINE_POINTS + 1))
@@ -181,7 +194,7 @@ def search(measure, limit: float) -> tuple[float, list]:
         inner = sorted(a for a in seen if lo <= a <= hi)
         if any(seen[a] > seen[b] for a, b in zip(inner, inner[1:])):
             raise SecondError(f"THD falls as the input rises between {lo:g} and {hi:g} x I_X: " +
-                                  ", ".join(f"{a:g}x: {seen[a]:.4g} %" for a in inner))
+                              ", ".join(f"{a:g}x: {seen[a]:.4g} %" for a in inner))
         lo, hi = next((a, b) for a, b in zip(inner, inner[1:]) if seen[a] <= limit < seen[b])
     x = math.exp(np.interp(math.log(limit), [math.log(seen[lo]), math.log(seen[hi])], [math.log(lo), math.log(hi)]))
     return x, list(seen.items())
@@ -216,7 +229,7 @@ def band_rms(path: Path, deck, band) -> float:
           and np.isclose(sp[0, 0], band[0]) and np.isclose(sp[-1, 0], band[1]))
     if not ok:
         raise SecondError(f"the .noise data {path} is not {NOISE_POINTS} finite positive densities from "
-                              f"{band[0]:g} to {band[1]:g} Hz (shape {sp.shape}; deck {deck})")
+                          f"{band[0]:g} to {band[1]:g} Hz (shape {sp.shape}; deck {deck})")
     psd = (sp[:, 1] / TRANSRES_OHM) ** 2
     return float(math.sqrt(np.sum((psd[1:] + psd[:-1]) / 2 * np.diff(sp[:, 0]))))
 
@@ -229,7 +242,7 @@ def fit_snr_db(t, y, f0: float, band) -> float:
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float)
     w = 2 * math.pi * f0 * (t - t[0])
-    harm = [k for k in range(1, int(band[1] // f0) + 1)]
+    harm = range(1, int(band[1] // f0) + 1)
     basis = np.column_stack([np.ones_like(t)] + [f(k * w) for k in harm for f in (np.cos, np.sin)])
     coef, *_ = np.linalg.lstsq(basis, y, rcond=None)
     res = y - basis @ coef
@@ -272,7 +285,7 @@ def measure(point: h.Point, p: params.Params | None = None) -> Second:
     (thd, in_rms), = thd_decks(point, [a_rel], p)
     if abs(thd / limit - 1) > CONFIRM_REL:
         raise SecondError(f"at {point.name} the THD at the interpolated {a_rel:.4g} x I_X is {thd:.4g} %, not "
-                              f"the {limit:g} % limit within {100 * CONFIRM_REL:g} %: the search did not find the crossing")
+                          f"the {limit:g} % limit within {100 * CONFIRM_REL:g} %: the search did not find the crossing")
     n_rms = idle_noise(point, p)
     return Second(point.name, a_rel, thd, in_rms, n_rms, 20 * math.log10(in_rms / n_rms), snr(point, a_rel, p),
                   SNR_SEED, [list(x) for x in ladder])
@@ -283,7 +296,7 @@ def measure(point: h.Point, p: params.Params | None = None) -> Second:
 @dataclass
 class Row:
     point: str
-    term: str  # a key of TOL_DB, or "idle_tran_a"
+    term: str  # the judge's key of a Term
     judged: float
     second: float
     diff_db: float  # judged against second, dB (nan when either is missing)
@@ -295,31 +308,23 @@ class Row:
         return not self.why and abs(self.diff_db) <= self.tol_db
 
 
-# what each term of the judge's run is held to: (the judge's key, the second measurement's key, dB of a ratio of
-# amplitudes (20 log) or a difference of dB)
-TERMS = (("dr_idle_db", "dr_idle_db", "db"), ("snr_max_db", "snr_max_db", "db"),
-         ("a_max_rel", "a_max_rel", "ratio"), ("idle_noise_a", "idle_noise_a", "ratio"),
-         ("idle_tran_a", "idle_noise_a", "ratio"))
-
-
 def compare(point: str, judged: dict, second: dict | None) -> list[Row]:
     """Every term of the judge's run at one point against the second measurement: judged holds dr_idle_db,
     snr_max_db, a_max_rel, idle_noise_a and idle_tran_a (the noise bench's idle transient); second is
     asdict(Second). A term missing or not a finite number on either side is a row that cannot be compared
     (never a pass); so is every term when the second measurement is missing."""
     rows = []
-    for key, skey, kind in TERMS:
-        tol = IDLE_TRAN_TOL_DB if key == "idle_tran_a" else TOL_DB[key]
-        a = (judged or {}).get(key)
-        b = None if second is None else second.get(skey)
+    for t in TERMS:
+        a = (judged or {}).get(t.key)
+        b = None if second is None else second.get(t.second)
         why = ("no second measurement" if second is None else
-               next((f"{side} value {v!r} is not a finite number" + (" above 0" if kind == "ratio" else "")
+               next((f"{side} value {v!r} is not a finite number" + (" above 0" if t.ratio else "")
                      for side, v in (("judged", a), ("second", b))
                      if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v)
-                     or (kind == "ratio" and v <= 0)), ""))
+                     or (t.ratio and v <= 0)), ""))
         if why:
-            rows.append(Row(point, key, math.nan, math.nan, math.nan, tol, why))
+            rows.append(Row(point, t.key, math.nan, math.nan, math.nan, t.tol_db, why))
             continue
-        diff = a - b if kind == "db" else 20 * math.log10(a / b)
-        rows.append(Row(point, key, float(a), float(b), diff, tol))
+        diff = 20 * math.log10(a / b) if t.ratio else a - b
+        rows.append(Row(point, t.key, float(a), float(b), diff, t.tol_db))
     return rows

@@ -31,7 +31,7 @@ Second measurement (SECOND): at every column where it judges the idle-noise DR a
 both again with decks and analyses of their own (ocfilter.benches.noise_second: its own THD search with ngspice's
 fourier, the input's rms from the simulator, its own .noise, its own device-noise transient and SNR estimator) and
 holds its figures, and the THD-limited input and idle noise they are built from, to that within
-noise_second.TOL_DB; a term that disagrees, or that cannot be compared, is a problem like a missed limit.
+noise_second.TERMS' tolerances; a term that disagrees, or that cannot be compared, is a problem like a missed limit.
 """
 from __future__ import annotations
 
